@@ -1,0 +1,68 @@
+# inv_chain: viafinger_hd demonstration block for OpenROAD-flow-scripts (sky130hd).
+# Run from a run folder under build/ (viafinger/signoff/block.py does this):
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> WORK_HOME=<run folder> ...
+# Values that ../shared/spec.yaml fixes are compared by tests/test_spec.py.
+
+BLOCK_DIR      := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+VIAFINGER_REPO ?= $(abspath $(BLOCK_DIR)/../..)
+VIAFINGER_BUILD ?= $(VIAFINGER_REPO)/build
+KIT_LIB_DIR    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+KIT_RCX_DIR    := $(PDK_ROOT)/sky130A/libs.tech/openlane
+
+export DESIGN_NAME     = inv_chain
+export DESIGN_NICKNAME = inv_chain
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(BLOCK_DIR)/src/inv_chain.v
+export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
+
+# Our cells: abstract, typical Liberty (synthesis), layout.
+export ADDITIONAL_LEFS = $(VIAFINGER_REPO)/views/lef/viafinger_hd__inv_1.lef
+export ADDITIONAL_LIBS = $(VIAFINGER_REPO)/views/lib/viafinger_hd__tt_025C_1v80.lib
+export ADDITIONAL_GDS  = $(VIAFINGER_BUILD)/gds/viafinger_hd.gds
+
+# Corners (spec corners + block.signoff_corners): Liberty <-> OpenRCX rules per corner.
+# The flow reads <CORNER>_LIB_FILES for every corner in CORNERS; sign-off
+# (viafinger/signoff/block_sta.tcl) extracts each corner with <CORNER>_RCX_RULES.
+export CORNERS = ss ff tt
+export SS_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib \
+                      $(VIAFINGER_REPO)/views/lib/viafinger_hd__ss_100C_1v60.lib
+export FF_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib \
+                      $(VIAFINGER_REPO)/views/lib/viafinger_hd__ff_n40C_1v95.lib
+export TT_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib \
+                      $(VIAFINGER_REPO)/views/lib/viafinger_hd__tt_025C_1v80.lib
+export SS_RCX_RULES = $(KIT_RCX_DIR)/rules.openrcx.sky130A.max.calibre
+export FF_RCX_RULES = $(KIT_RCX_DIR)/rules.openrcx.sky130A.min.calibre
+export TT_RCX_RULES = $(KIT_RCX_DIR)/rules.openrcx.sky130A.nom.calibre
+export SETUP_CORNER   = ss
+export HOLD_CORNER    = ff
+export TYPICAL_CORNER = tt
+# The flow's own final report extracts one corner: the typical one.
+export RCX_RULES = $(TT_RCX_RULES)
+
+# Keep our inverters: the resizer swaps instantiated cells for any kit cell of
+# the same function, so every kit cell with function !A is dont_use.
+KIT_INVERTERS = \
+    sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 \
+    sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__inv_12 \
+    sky130_fd_sc_hd__inv_16 \
+    sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__clkinv_2 sky130_fd_sc_hd__clkinv_4 \
+    sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__clkinv_16 \
+    sky130_fd_sc_hd__clkinvlp_2 sky130_fd_sc_hd__clkinvlp_4 \
+    sky130_fd_sc_hd__bufinv_8 sky130_fd_sc_hd__bufinv_16
+KIT_BUFFERS = \
+    sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 \
+    sky130_fd_sc_hd__buf_6 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__buf_12 \
+    sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__bufbuf_8 sky130_fd_sc_hd__bufbuf_16 \
+    sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 \
+    sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__clkbuf_16
+export DONT_USE_CELLS += $(KIT_INVERTERS) $(KIT_BUFFERS)
+
+# Floorplan and placement
+export DIE_AREA  = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.28 54.4
+export PLACE_DENSITY = 0.60
+export TNS_END_PERCENT = 100
+
+# Detailed routing seed (spec block.or_seed)
+export OR_SEED = 42

@@ -1,0 +1,33 @@
+"""Build every registered cell's GDS into build/gds/ (one file per cell plus
+the library file viafinger_hd.gds with all cells)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from . import cells, kit, paths, tech
+
+
+def build_cell(name: str, out: Path | None = None) -> Path:
+    cd = cells.get(name)
+    cv = cd.build()
+    out = out or paths.gds(name)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    cv.write(out)
+    return out
+
+
+def build_all(names: list[str] | None = None) -> list[Path]:
+    kit.check()
+    names = names or cells.names()
+    for n in names:
+        cells.get(n)  # unknown names fail before anything is written
+    outs = [build_cell(n) for n in names]
+    lib = db.Layout()
+    lib.dbu = tech.DBU
+    for p in outs:
+        lib.read(str(p))
+    paths.library_gds().parent.mkdir(parents=True, exist_ok=True)
+    lib.write(str(paths.library_gds()))
+    return outs

@@ -1,0 +1,54 @@
+"""The cell factory: every library cell registered by name.
+
+A CellDef carries what the views need besides the layout: pin lists, the
+logic function of each output (Liberty syntax), the drive strength and the
+generator function that draws the layout.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from typing import Callable
+
+from ..errors import BadInput
+
+LIB = "viafinger_hd"
+
+
+@dataclass(frozen=True)
+class CellDef:
+    name: str
+    inputs: tuple[str, ...]
+    outputs: dict[str, str]          # output pin -> Liberty function, e.g. {"Y": "!A"}
+    drive: int
+    build: Callable                  # build(layout) -> klayout.db.Cell
+    kit_equivalent: str              # nearest sky130_fd_sc_hd cell, for comparisons
+    supplies: tuple[str, ...] = ("VPWR", "VGND", "VPB", "VNB")
+    notes: dict = field(default_factory=dict)
+
+    @property
+    def pins(self) -> tuple[str, ...]:
+        return self.inputs + tuple(self.outputs) + self.supplies
+
+
+REGISTRY: dict[str, CellDef] = {}
+
+
+def register(cd: CellDef) -> CellDef:
+    REGISTRY[cd.name] = cd
+    return cd
+
+
+def get(name: str) -> CellDef:
+    _load()
+    if name not in REGISTRY:
+        raise BadInput(f"unknown cell {name!r}; known: {', '.join(sorted(REGISTRY))}")
+    return REGISTRY[name]
+
+
+def names() -> list[str]:
+    _load()
+    return sorted(REGISTRY)
+
+
+def _load() -> None:
+    from . import inv  # noqa: F401  (registers on import)

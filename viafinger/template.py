@@ -1,0 +1,101 @@
+"""The hd template: the frame every viafinger_hd cell is drawn in.
+
+Values are the kit's (read from the kit GDS of inv_1, xor2_1, fa_1); the
+spec test compares them with ../shared/spec.yaml `template`.
+
+    y=2.96 +-------------------------------------------+  met1 VPWR rail 0.48
+    y=2.72 |=============== li1 + mcon =================|  (pins VPWR, VPB)
+           |  nwell 1.305..2.91 (x -0.19..w+0.19)       |
+           |  psdm 1.355..2.91, hvtp 1.25..2.72         |  pfet_01v8_hvt row
+    y=1.36 |- - - - - - - - - - - - - - - - - - - - - - |
+           |  nsdm -0.19..1.015                         |  nfet_01v8 row
+    y=0    |=============== li1 + mcon =================|  (pins VGND, VNB)
+    y=-0.24+-------------------------------------------+  met1 VGND rail
+           x=0                      x=w (k * 0.46)
+"""
+from __future__ import annotations
+
+import klayout.db as db
+
+from .errors import BadInput
+from .tech import LAYERS, DBU
+
+TEMPLATE = {
+    "height": 2.72,
+    "site": "unithd",
+    "site_width": 0.46,
+    "rail_layer": "met1",
+    "rail_width": 0.48,
+    "li_rail_height": 0.17,
+    "mcon_x0": 0.23,          # rail mcon at x = 0.23 + 0.46 i
+    "pin_layer": "li1",
+    "gate_length": 0.15,
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8_hvt",
+    "nfet_min_width": 0.36,
+    "pfet_min_width": 0.42,
+    "areaid_standardc": (81, 4),
+    "taps_inside_cells": False,
+    "nwell": {"bottom": 1.305, "top": 2.91, "overhang_x": 0.19},
+    "nsdm": {"bottom": -0.19, "top": 1.015},
+    "psdm": {"bottom": 1.355, "top": 2.91},
+    "hvtp": {"bottom": 1.25, "top": 2.72},
+    "bulk_pins": {"VPB": (64, 16), "VNB": (122, 16)},
+    "pin_purposes": {"pin": 16, "label": 5},
+}
+
+H = TEMPLATE["height"]
+SITE = TEMPLATE["site_width"]
+
+
+def um(x: float) -> int:
+    return int(round(x / DBU))
+
+
+def box(x1: float, y1: float, x2: float, y2: float) -> db.Box:
+    return db.Box(um(x1), um(y1), um(x2), um(y2))
+
+
+def layer(ly: db.Layout, name: str) -> int:
+    l, d = LAYERS[name]
+    return ly.layer(l, d)
+
+
+def width_of(sites: int) -> float:
+    if not isinstance(sites, int) or sites < 1:
+        raise BadInput(f"a cell is a whole number of sites >= 1, got {sites!r}")
+    return round(sites * SITE, 4)
+
+
+def frame(ly: db.Layout, cell: db.Cell, sites: int) -> float:
+    """Draw the template into `cell`: outline, areaid.sc, wells, implants, hvtp,
+    li1 and met1 rails with mcon, supply and bulk pins. Returns the width."""
+    w = width_of(sites)
+    T = TEMPLATE
+    ins = lambda name, b: cell.shapes(layer(ly, name)).insert(b)  # noqa: E731
+    ins("outline", box(0, 0, w, H))
+    ins("areaid.sc", box(0, 0, w, H))
+    nw = T["nwell"]
+    ins("nwell", box(-nw["overhang_x"], nw["bottom"], w + nw["overhang_x"], nw["top"]))
+    ins("nsdm", box(0, T["nsdm"]["bottom"], w, T["nsdm"]["top"]))
+    ins("psdm", box(0, T["psdm"]["bottom"], w, T["psdm"]["top"]))
+    ins("hvtp", box(0, T["hvtp"]["bottom"], w, T["hvtp"]["top"]))
+    half_li = T["li_rail_height"] / 2
+    half_m1 = T["rail_width"] / 2
+    for y in (0.0, H):
+        ins("li", box(0, y - half_li, w, y + half_li))
+        ins("met1", box(0, y - half_m1, w, y + half_m1))
+        for i in range(sites):
+            x = T["mcon_x0"] + SITE * i
+            ins("mcon", box(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+    # supply pins: met1 pin shape over the whole rail, label at the first mcon
+    for name, y in (("VGND", 0.0), ("VPWR", H)):
+        ins("met1.pin", box(0, y - half_m1, w, y + half_m1))
+        cell.shapes(layer(ly, "met1.label")).insert(db.Text(name, db.Trans(um(0.23), um(y))))
+    # bulk pins (a label becomes a port only with a pin shape under it)
+    x = T["mcon_x0"]
+    ins("nwell.pin", box(x - 0.085, H - 0.085, x + 0.085, H + 0.085))
+    cell.shapes(layer(ly, "nwell.label")).insert(db.Text("VPB", db.Trans(um(x), um(H))))
+    ins("pwell.pin", box(x - 0.085, -0.085, x + 0.085, 0.085))
+    cell.shapes(layer(ly, "pwell.label")).insert(db.Text("VNB", db.Trans(um(x), um(0))))
+    return w

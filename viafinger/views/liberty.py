@@ -1,0 +1,458 @@
+"""Liberty (.lib) for viafinger_hd: logic-function expressions, a writer and a small reader.
+
+The writer takes characterized numbers (viafinger.char.characterize) and puts them in a
+library whose header values all come from the spec's `liberty` and `corners` sections.
+Output is deterministic: the same numbers give the same bytes (no dates, no dict order
+dependence, numbers printed with 7 significant digits).
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import LIBRARY
+from ..errors import BadInput, ViafingerError
+from ..spec import corner as spec_corner
+from ..spec import spec
+
+
+# ============================================================ logic functions (Liberty syntax)
+# Precedence (Liberty reference): inversion (! prefix, ' postfix) first, then ^, then AND
+# (&, *, or juxtaposition), then OR (|, +). AST: ('var', n) ('const', 0|1) ('not', a)
+# ('and', a, b) ('or', a, b) ('xor', a, b).
+_TOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()])")
+
+
+def parse_function(expr: str):
+    toks, pos = [], 0
+    expr = expr.strip()
+    while pos < len(expr):
+        m = _TOK.match(expr, pos)
+        if not m:
+            raise BadInput(f"cannot parse Liberty function {expr!r} at {expr[pos:]!r}")
+        toks.append(m.group(1))
+        pos = m.end()
+        while pos < len(expr) and expr[pos].isspace():
+            pos += 1
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else None
+
+    def take():
+        nonlocal i
+        i += 1
+        return toks[i - 1]
+
+    def p_or():
+        a = p_and()
+        while peek() in ("|", "+"):
+            take()
+            a = ("or", a, p_and())
+        return a
+
+    def starts_factor(t):
+        return t is not None and (t in ("!", "(") or t in ("0", "1") or re.match(r"[A-Za-z_]", t))
+
+    def p_and():
+        a = p_xor()
+        while True:
+            if peek() in ("&", "*"):
+                take()
+                a = ("and", a, p_xor())
+            elif starts_factor(peek()):
+                a = ("and", a, p_xor())
+            else:
+                return a
+
+    def p_xor():
+        a = p_not()
+        while peek() == "^":
+            take()
+            a = ("xor", a, p_not())
+        return a
+
+    def p_not():
+        if peek() == "!":
+            take()
+            a = ("not", p_not())
+        else:
+            a = p_atom()
+        while peek() == "'":
+            take()
+            a = ("not", a)
+        return a
+
+    def p_atom():
+        t = peek()
+        if t is None:
+            raise BadInput(f"Liberty function {expr!r} ends early")
+        take()
+        if t == "(":
+            a = p_or()
+            if peek() != ")":
+                raise BadInput(f"Liberty function {expr!r}: missing ')'")
+            take()
+            return a
+        if t in ("0", "1"):
+            return ("const", int(t))
+        if re.match(r"[A-Za-z_]", t):
+            return ("var", t)
+        raise BadInput(f"Liberty function {expr!r}: unexpected {t!r}")
+
+    ast = p_or()
+    if i != len(toks):
+        raise BadInput(f"Liberty function {expr!r}: trailing {toks[i:]}")
+    return ast
+
+
+def function_vars(ast) -> set[str]:
+    if ast[0] == "var":
+        return {ast[1]}
+    if ast[0] == "const":
+        return set()
+    return set().union(*(function_vars(a) for a in ast[1:]))
+
+
+def evaluate(ast, env: dict[str, int]) -> int:
+    op = ast[0]
+    if op == "var":
+        return int(env[ast[1]])
+    if op == "const":
+        return ast[1]
+    if op == "not":
+        return 1 - evaluate(ast[1], env)
+    a, b = evaluate(ast[1], env), evaluate(ast[2], env)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[op]
+
+
+def when_string(env: dict[str, int], order) -> str:
+    """A `when` condition in Liberty syntax, e.g. {'A':1,'B':0} -> 'A&!B'."""
+    return "&".join((p if env[p] else "!" + p) for p in order)
+
+
+# ============================================================ data written to a library
+@dataclass
+class Table:
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]        # values[i1][i2]
+
+
+@dataclass
+class TimingArc:
+    related_pin: str
+    timing_sense: str                # positive_unate | negative_unate | non_unate
+    cell_rise: Table
+    cell_fall: Table
+    rise_transition: Table
+    fall_transition: Table
+    timing_type: str = "combinational"
+    when: str | None = None
+
+
+@dataclass
+class PowerArc:
+    related_pin: str
+    rise_power: Table
+    fall_power: Table
+    when: str | None = None
+
+
+@dataclass
+class InputPin:
+    name: str
+    capacitance: float
+    rise_capacitance: float
+    fall_capacitance: float
+
+
+@dataclass
+class OutputPin:
+    name: str
+    function: str
+    max_capacitance: float
+    timing: list[TimingArc] = field(default_factory=list)
+    power: list[PowerArc] = field(default_factory=list)
+
+
+@dataclass
+class CellData:
+    name: str
+    area: float
+    leakage: list[tuple[str, float]]       # (when, nW)
+    cell_leakage_power: float
+    inputs: list[InputPin]
+    outputs: list[OutputPin]
+    comment: str = ""
+
+
+def num(v: float) -> str:
+    """7 significant digits, no trailing noise; deterministic."""
+    s = f"{v:.7g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def _list(vals) -> str:
+    return '"' + ", ".join(num(v) for v in vals) + '"'
+
+
+def header(corner_key: str) -> list[str]:
+    L = spec()["liberty"]
+    c = spec_corner(corner_key)
+    name = f"{LIBRARY}__{c['name']}"
+    cap = L["capacitive_load_unit"]
+    out = [
+        f'library ("{name}") {{',
+        '    technology ("cmos");',
+        f'    delay_model : "{L["delay_model"]}";',
+        f'    time_unit : "{L["time_unit"]}";',
+        f'    voltage_unit : "{L["voltage_unit"]}";',
+        f'    current_unit : "{L["current_unit"]}";',
+        f'    leakage_power_unit : "{L["leakage_power_unit"]}";',
+        f'    capacitive_load_unit ({num(cap[0])}, "{cap[1]}");',
+        '    pulling_resistance_unit : "1kohm";',
+        f'    input_threshold_pct_rise : {num(L["input_threshold_pct"]["rise"])};',
+        f'    input_threshold_pct_fall : {num(L["input_threshold_pct"]["fall"])};',
+        f'    output_threshold_pct_rise : {num(L["output_threshold_pct"]["rise"])};',
+        f'    output_threshold_pct_fall : {num(L["output_threshold_pct"]["fall"])};',
+        f'    slew_lower_threshold_pct_rise : {num(L["slew_lower_threshold_pct"]["rise"])};',
+        f'    slew_lower_threshold_pct_fall : {num(L["slew_lower_threshold_pct"]["fall"])};',
+        f'    slew_upper_threshold_pct_rise : {num(L["slew_upper_threshold_pct"]["rise"])};',
+        f'    slew_upper_threshold_pct_fall : {num(L["slew_upper_threshold_pct"]["fall"])};',
+        f'    slew_derate_from_library : {num(L["slew_derate_from_library"])};',
+        f'    default_max_transition : {num(L["default_max_transition"])};',
+        '    default_cell_leakage_power : 0;',
+        '    default_fanout_load : 1;',
+        '    default_inout_pin_cap : 0;',
+        '    default_input_pin_cap : 0;',
+        '    default_output_pin_cap : 0;',
+        '    default_leakage_power_density : 0;',
+        '    nom_process : 1;',
+        f'    nom_voltage : {num(c["voltage"])};',
+        f'    nom_temperature : {num(c["temperature"])};',
+        f'    operating_conditions ("{c["name"]}") {{',
+        '        process : 1;',
+        f'        voltage : {num(c["voltage"])};',
+        f'        temperature : {num(c["temperature"])};',
+        '        tree_type : "balanced_tree";',
+        '    }',
+        f'    default_operating_conditions : "{c["name"]}";',
+        f'    voltage_map ("VPWR", {num(c["voltage"])});',
+        f'    voltage_map ("VPB", {num(c["voltage"])});',
+        '    voltage_map ("VGND", 0);',
+        '    voltage_map ("VNB", 0);',
+        '    lu_table_template ("del_1_7_7") {',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
+        '        index_2 ("1, 2, 3, 4, 5, 6, 7");',
+        '    }',
+        '    power_lut_template ("power_outputs_1") {',
+        '        variable_1 : "input_transition_time";',
+        '        variable_2 : "total_output_net_capacitance";',
+        '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
+        '        index_2 ("1, 2, 3, 4, 5, 6, 7");',
+        '    }',
+    ]
+    return out
+
+
+def _table(kind: str, template: str, t: Table, ind: str) -> list[str]:
+    rows = [ind + "        " + _list(r) for r in t.values]
+    return [
+        f"{ind}{kind} (\"{template}\") {{",
+        f"{ind}    index_1 ({_list(t.index_1)});",
+        f"{ind}    index_2 ({_list(t.index_2)});",
+        f"{ind}    values ( \\",
+        *[r + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)],
+        f"{ind}    );",
+        f"{ind}}}",
+    ]
+
+
+def cell_lines(cd: CellData) -> list[str]:
+    out = [f'    cell ("{cd.name}") {{']
+    if cd.comment:
+        out.append(f"        /* {cd.comment} */")
+    out += [f"        area : {num(cd.area)};",
+            f"        cell_leakage_power : {num(cd.cell_leakage_power)};"]
+    for when, v in cd.leakage:
+        out += ["        leakage_power () {", f'            when : "{when}";',
+                f"            value : {num(v)};", "        }"]
+    for pg, typ, extra in (("VPWR", "primary_power", 'related_bias_pin : "VPB";'),
+                           ("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
+                           ("VPB", "nwell", 'physical_connection : "device_layer";'),
+                           ("VNB", "pwell", 'physical_connection : "device_layer";')):
+        out += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{typ}";',
+                f'            voltage_name : "{pg}";', f"            {extra}", "        }"]
+    for p in cd.inputs:
+        out += [f'        pin ("{p.name}") {{',
+                '            direction : "input";',
+                '            related_power_pin : "VPWR";',
+                '            related_ground_pin : "VGND";',
+                f"            capacitance : {num(p.capacitance)};",
+                f"            rise_capacitance : {num(p.rise_capacitance)};",
+                f"            fall_capacitance : {num(p.fall_capacitance)};",
+                "        }"]
+    for p in cd.outputs:
+        out += [f'        pin ("{p.name}") {{',
+                '            direction : "output";',
+                f'            function : "{p.function}";',
+                '            related_power_pin : "VPWR";',
+                '            related_ground_pin : "VGND";',
+                f"            max_capacitance : {num(p.max_capacitance)};"]
+        for a in p.timing:
+            ind = "                "
+            out += ["            timing () {", f'{ind}related_pin : "{a.related_pin}";',
+                    f'{ind}timing_sense : "{a.timing_sense}";',
+                    f'{ind}timing_type : "{a.timing_type}";']
+            if a.when:
+                out.append(f'{ind}when : "{a.when}";')
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                out += _table(kind, "del_1_7_7", getattr(a, kind), ind)
+            out.append("            }")
+        for a in p.power:
+            ind = "                "
+            out += ["            internal_power () {", f'{ind}related_pin : "{a.related_pin}";']
+            if a.when:
+                out.append(f'{ind}when : "{a.when}";')
+            for kind in ("rise_power", "fall_power"):
+                out += _table(kind, "power_outputs_1", getattr(a, kind), ind)
+            out.append("            }")
+        out.append("        }")
+    out.append("    }")
+    return out
+
+
+def write_library(path: Path, corner_key: str, cells: list[CellData], comment: str = "") -> Path:
+    lines = header(corner_key)
+    if comment:
+        lines.insert(1, "    /* " + comment.replace("*/", "* /") + " */")
+    for cd in sorted(cells, key=lambda c: c.name):
+        lines += cell_lines(cd)
+    lines.append("}")
+    text = "\n".join(lines) + "\n"
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
+
+
+# ============================================================ a small reader
+@dataclass
+class Group:
+    kind: str
+    args: list[str]
+    attrs: dict = field(default_factory=dict)       # simple attr -> value (str)
+    complex: dict = field(default_factory=dict)     # complex attr -> list of arg lists
+    groups: list = field(default_factory=list)
+
+    def find(self, kind: str, arg: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (arg is None or (g.args and g.args[0] == arg))]
+
+    def one(self, kind: str, arg: str | None = None) -> "Group":
+        r = self.find(kind, arg)
+        if len(r) != 1:
+            raise ViafingerError(f"expected one {kind}({arg}) in {self.kind}({self.args}), found {len(r)}")
+        return r[0]
+
+
+_LTOK = re.compile(r'\s*("(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+)')
+
+
+def _tokens(text: str):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = text.replace("\\\n", " ")
+    pos = 0
+    while True:
+        m = _LTOK.match(text, pos)
+        if not m:
+            if text[pos:].strip():
+                raise ViafingerError(f"Liberty: cannot read near {text[pos:pos + 40]!r}")
+            return
+        pos = m.end()
+        yield m.group(1)
+
+
+def _unq(t: str) -> str:
+    return t[1:-1] if t.startswith('"') else t
+
+
+def read(path: Path) -> Group:
+    toks = list(_tokens(Path(path).read_text()))
+    i = 0
+
+    def parse_group(kind, args):
+        nonlocal i
+        g = Group(kind, args)
+        while True:
+            t = toks[i]
+            if t == "}":
+                i += 1
+                return g
+            name = t
+            i += 1
+            if toks[i] == ":":
+                i += 1
+                vals = []
+                while toks[i] != ";":
+                    vals.append(_unq(toks[i]))
+                    i += 1
+                i += 1
+                g.attrs[name] = " ".join(vals)
+            elif toks[i] == "(":
+                i += 1
+                a = []
+                while toks[i] != ")":
+                    if toks[i] != ",":
+                        a.append(_unq(toks[i]))
+                    i += 1
+                i += 1
+                if toks[i] == "{":
+                    i += 1
+                    g.groups.append(parse_group(name, a))
+                else:
+                    if toks[i] == ";":
+                        i += 1
+                    g.complex.setdefault(name, []).append(a)
+            else:
+                raise ViafingerError(f"Liberty: unexpected {toks[i]!r} after {name!r}")
+
+    if toks[0] != "library":
+        raise ViafingerError(f"{path}: not a Liberty library")
+    i = 1
+    assert toks[i] == "("
+    i += 1
+    args = []
+    while toks[i] != ")":
+        args.append(_unq(toks[i]))
+        i += 1
+    i += 2   # ')' '{'
+    return parse_group("library", args)
+
+
+def table(g: Group) -> Table:
+    def floats(s):
+        return [float(x) for x in s.replace(",", " ").split()]
+    i1 = floats(g.complex["index_1"][0][0])
+    i2 = floats(g.complex["index_2"][0][0])
+    vals = [floats(r) for r in g.complex["values"][0]]
+    return Table(i1, i2, vals)
+
+
+def bilinear(t: Table, x: float, y: float) -> float:
+    """Bilinear interpolation (linear extrapolation outside) on index_1=x, index_2=y."""
+    def seg(idx, v):
+        k = 0
+        while k < len(idx) - 2 and v > idx[k + 1]:
+            k += 1
+        return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+    i, fx = seg(t.index_1, x)
+    j, fy = seg(t.index_2, y)
+    v = t.values
+    return ((1 - fx) * (1 - fy) * v[i][j] + fx * (1 - fy) * v[i + 1][j]
+            + (1 - fx) * fy * v[i][j + 1] + fx * fy * v[i + 1][j + 1])
