@@ -247,6 +247,10 @@ def f3_w036(sky130) -> None:
             note("F3", f"w={w}", "ok")
         except Exception as e:  # noqa: BLE001
             note("F3", f"w={w}", last_line(e))
+            lay_frames = [f for f in traceback.extract_tb(e.__traceback__) if "/design/layout/" in f.filename]
+            if lay_frames:
+                f = lay_frames[-1]
+                note("F3", f"w={w}.layouter_frame", f"{f.filename.split('site-packages/')[-1]}:{f.lineno} in {f.name}")
     enc = prims["licon"].min_bottom_enclosure[0]
     note("F3", "licon_in_difftap_enclosure", f"{enc.first}, {enc.second}")
     note("F3", "rows_for_w=0.36", int((0.36 - 2 * enc.second - licon.width) // (licon.width + licon.min_space) + 1))
@@ -392,7 +396,8 @@ def table() -> list[tuple[str, str, str, str]]:
         f"{get('F2', 'nfet_01v8_sc.runtime_warnings')} (deprecation is stated in the class docstrings only)."))
     rows.append((
         "GDS export of the template layers",
-        "fallback (klayout.db)",
+        "fallback (klayout.db)" if "True" not in (get("F2", "export.65/44_written"), get("F2", "gds_layers_has_64/16"))
+        else "PDKMaster",
         f"`{get('F2', 'export.call')}`",
         f"tap written on {get('F2', 'export.tap_written_on')} (65/44 written: {get('F2', 'export.65/44_written')}); "
         f"npc 95/20 written over a poly contact: {get('F2', 'export.npc_95/20_written')}; gds_layers has 64/16: "
@@ -405,7 +410,7 @@ def table() -> list[tuple[str, str, str, str]]:
         "Automatic layout of a contacted W=0.36 sc nfet",
         "PDKMaster" if w36 == "ok" else "fallback (hand-placed contacts)",
         f"`{get('F3', 'call')}`",
-        f"W=0.36: `{w36}`; W=0.42: {get('F3', 'w=0.42')}. Cause: licon-in-difftap enclosure "
+        f"W=0.36: {w36} (from {get('F3', 'w=0.36.layouter_frame')}); W=0.42: {get('F3', 'w=0.42')}. Cause: licon-in-difftap enclosure "
         f"({get('F3', 'licon_in_difftap_enclosure')}) gives {get('F3', 'rows_for_w=0.36')} contact rows at W=0.36."))
     rows.append((
         "Automatic mcon/li (li.6 minimum area 0.0561 um^2)",
@@ -416,13 +421,15 @@ def table() -> list[tuple[str, str, str, str]]:
         f"(below met1.6 0.083: {get('F4', 'below_met1.6_0.083')}, although the tech states m1 min_area)."))
     rows.append((
         "c4m-flexcell StdCellCanvas 2.72 / 0.46 / rail 0.48",
-        "fallback (viafinger/template.py)",
+        "fallback (viafinger/template.py)" if (get("F5", "inv.met1_shapes") == "0" or not ok("F5", "xor(drive=1)"))
+        else "c4m-flexcell",
         f"`{get('F5', 'call')}`",
         f"canvas {get('F5', 'canvas')}; rails on {get('F5', 'canvas_rail_layer(contact top)')} inside the cell "
         f"{get('F5', 'inv.rail_boxes_li')}, met1 shapes {get('F5', 'inv.met1_shapes')}; taps in the cell: ntap "
         f"{get('F5', 'inv.ntap_in_cell')}, ptap {get('F5', 'inv.ptap_in_cell')}; w_size='0.50': "
-        f"`{get('F5', 'w_size=' + repr('0.50'))}`; inv(drive=0): `{get('F5', 'inv(drive=0)')}`; xor(drive=0): "
-        f"`{get('F5', 'xor(drive=0)')}`; xor(drive=1): `{get('F5', 'xor(drive=1)')}`; inv(drive=1): "
+        f"{get('F5', 'w_size=' + repr('0.50'))}; inv(drive=0): {get('F5', 'inv(drive=0)')}; nand(drive=0): "
+        f"{get('F5', 'nand(drive=0)')}; xor(drive=0): {get('F5', 'xor(drive=0)')}; xor(drive=1): "
+        f"{get('F5', 'xor(drive=1)')}; nand(drive=1): {get('F5', 'nand(drive=1)')}; inv(drive=1): "
         f"{get('F5', 'inv(drive=1)')}, lone-cell Magic errors {get('F5', 'inv.magic_errors_total')} "
         f"({get('F5', 'inv.magic_errors_not_latchup')} without LU/nwell.4)."))
     rows.append((

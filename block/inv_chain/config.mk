@@ -56,7 +56,7 @@ KIT_BUFFERS = \
     sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__bufbuf_8 sky130_fd_sc_hd__bufbuf_16 \
     sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 \
     sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__clkbuf_16
-export DONT_USE_CELLS += $(KIT_INVERTERS) $(KIT_BUFFERS)
+export DONT_USE_CELLS += $(KIT_INVERTERS)
 
 # Floorplan and placement
 export DIE_AREA  = 0 0 60 60

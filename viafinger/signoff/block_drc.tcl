@@ -15,7 +15,6 @@ load $top
 # Flatten so that errors inside subcells and between them are all in one cell.
 flatten vf_drc_flat
 load vf_drc_flat
-cellname delete $top
 select top cell
 box grow c 2um
 drc euclidean on

@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import tech
-from ..template import H, SITE
+from ..template import H, SITE, TEMPLATE
 
 
 def _region(ly: db.Layout, cell: db.Cell, name: str) -> db.Region:
@@ -55,12 +55,40 @@ def check(gds: Path, top: str) -> list[str]:
         if ly.find_layer(*tech.LAYERS["areaid.sc"]) is not None else []
     if len(raw_areaid) != 1 or areaid.count() != 1 or not areaid.is_box() or areaid.bbox() != ob:
         errs.append(f"areaid.standardc 81/4 must be one rectangle equal to the cell box {ob}, found {len(raw_areaid)} shape(s) {areaid.bbox()}")
+    # template edges (abutment depends on them): rails, well, implants, hvtp
+    w = ob.width() * ly.dbu
+    T = TEMPLATE
+    hm, hl = T["rail_width"] / 2, T["li_rail_height"] / 2
+    want = {
+        "met1": [(0, -hm, w, hm), (0, H - hm, w, H + hm)],
+        "nwell": [(-T["nwell"]["overhang_x"], T["nwell"]["bottom"], w + T["nwell"]["overhang_x"], T["nwell"]["top"])],
+        "nsdm": [(0, T["nsdm"]["bottom"], w, T["nsdm"]["top"])],
+        "psdm": [(0, T["psdm"]["bottom"], w, T["psdm"]["top"])],
+        "hvtp": [(0, T["hvtp"]["bottom"], w, T["hvtp"]["top"])],
+    }
+    for name, boxes in want.items():
+        reg = R(name)
+        for bx in boxes:
+            b = db.Box(u(bx[0]), u(bx[1]), u(bx[2]), u(bx[3]))
+            if not (db.Region(b) - reg).is_empty():
+                errs.append(f"{name}: template shape {bx} is not fully drawn")
+        if name != "met1":
+            if reg.bbox() != db.Box(u(boxes[0][0]), u(boxes[0][1]), u(boxes[0][2]), u(boxes[0][3])):
+                errs.append(f"{name} edges {reg.bbox()} differ from the template {boxes[0]}")
+    for y in (0.0, H):
+        rail = db.Region(db.Box(0, u(y - hl), u(w), u(y + hl)))
+        if not (rail - R("li")).is_empty():
+            errs.append(f"li1 rail at y={y} is not {T['li_rail_height']} um tall across the cell")
+        band = db.Region(db.Box(0, u(y - hm - 0.05), u(w), u(y + hm + 0.05)))
+        m1 = R("met1") & band
+        if m1.bbox() != db.Box(0, u(y - hm), u(w), u(y + hm)):
+            errs.append(f"met1 rail at y={y} is {m1.bbox()}, not {T['rail_width']} um centred on the edge")
     # taps
     if not R("tap").is_empty():
         errs.append(f"tap 65/44 inside the cell ({R('tap').count()} shapes): cells use the kit's tap cells")
     diff, nwell, nsdm, psdm = R("diff"), R("nwell"), R("nsdm"), R("psdm")
-    pdiff_ok = diff & nwell & psdm
-    ndiff_ok = (diff - nwell) & nsdm
+    pdiff_ok = (diff & nwell & psdm) - nsdm
+    ndiff_ok = ((diff - nwell) & nsdm) - psdm
     stray = diff - pdiff_ok - ndiff_ok
     if not stray.is_empty():
         errs.append(f"diff 65/20 that is not transistor diffusion (a tap on 65/20, or a missing implant): {stray.count()} shapes at {stray.bbox()}")

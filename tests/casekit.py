@@ -1,0 +1,83 @@
+"""Cases just past a gate's limit, described in tests/cases/<gate>/*.yaml and
+applied to a freshly drawn cell.  Ops (coordinates in um, cell origin):
+
+  add:    {op: add, layer: L, rect: [x1, y1, x2, y2]}
+  remove: {op: remove, layer: L, rect: [...]}          # the exact shape must exist
+  move:   {op: move, layers: [L, ...], within: [...], by: [dx, dy]}
+          # every shape of those layers lying fully inside `within` moves
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+import yaml
+
+from viafinger import cells, paths, tech
+from viafinger.primitives import Canvas
+from viafinger.template import frame
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def load(gate: str) -> list[tuple[str, dict]]:
+    out = []
+    for p in sorted((CASES / gate).glob("*.yaml")):
+        out.append((p.stem, yaml.safe_load(p.read_text())))
+    assert out, f"no cases in {CASES / gate}"
+    return out
+
+
+def _u(v: float) -> int:
+    return int(round(v / tech.DBU))
+
+
+def _box(r) -> db.Box:
+    return db.Box(_u(r[0]), _u(r[1]), _u(r[2]), _u(r[3]))
+
+
+def draw(case: dict, name: str) -> Canvas:
+    """Draw the case's base cell under `name` and apply its edits."""
+    base = case.get("cell", "viafinger_hd__inv_1")
+    if base == "template":
+        cv = Canvas.new(name)
+        frame(cv.ly, cv.cell, int(case.get("sites", 4)))
+    else:
+        cd = cells.get(base)
+        cv = cd.build(Canvas.new(name), **case.get("params", {}))
+    for e in case.get("edits", []):
+        apply(cv, e)
+    return cv
+
+
+def apply(cv: Canvas, e: dict) -> None:
+    op = e["op"]
+    if op == "add":
+        cv.rect(e["layer"], *e["rect"])
+    elif op == "remove":
+        li = cv.li_(e["layer"])
+        want = _box(e["rect"])
+        hit = [s for s in cv.cell.shapes(li).each() if s.is_box() and s.box == want]
+        assert hit, f"remove: no {e['layer']} shape {e['rect']} in the cell"
+        for s in hit:
+            cv.cell.shapes(li).erase(s)
+    elif op == "move":
+        within = _box(e["within"])
+        t = db.Trans(_u(e["by"][0]), _u(e["by"][1]))
+        moved = 0
+        for layer in e["layers"]:
+            sh = cv.cell.shapes(cv.li_(layer))
+            for s in list(sh.each()):
+                if not s.is_text() and within.contains(s.bbox().p1) and within.contains(s.bbox().p2):
+                    sh.transform(s, t)
+                    moved += 1
+        assert moved, f"move: nothing inside {e['within']} on {e['layers']}"
+    else:
+        raise ValueError(f"unknown op {op!r}")
+
+
+def write(case: dict, name: str, kind: str) -> Path:
+    run = paths.run_dir(kind, name)
+    gds = run / f"{name}.gds"
+    draw(case, name).write(gds)
+    return gds

@@ -1,0 +1,2 @@
+# The inverter as drawn: passes.
+expect: pass

@@ -1,0 +1,6 @@
+# nwell overhang 0.185 um past the left edge (template 0.19).
+edits:
+  - {op: remove, layer: nwell, rect: [-0.19, 1.305, 1.57, 2.91]}
+  - {op: add, layer: nwell, rect: [-0.185, 1.305, 1.57, 2.91]}
+expect: fail
+message: "nwell"

@@ -1,0 +1,253 @@
+"""LEF views: the facts every cell LEF must hold, OpenROAD reading them (with the kit tech
+LEF, the kit cell LEF and our Liberty), and the cases in tests/cases/lef/ that must fail."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+import yaml
+
+from viafinger import build, cells, paths, tech
+from viafinger.errors import BadInput, ViafingerError
+from viafinger.spec import spec
+from viafinger.template import frame
+from viafinger.views import lef
+
+NAMES = cells.names()
+CASES = sorted((paths.CASES / "lef").glob("*.yaml"))
+T = spec()["template"]
+
+
+@pytest.fixture(scope="module")
+def run() -> Path:
+    return paths.run_dir("lef", "test_lef")
+
+
+@pytest.fixture(scope="module")
+def fresh_gds(run) -> dict[str, Path]:
+    """Each registered cell drawn now (not whatever sits in build/gds)."""
+    return {n: build.build_cell(n, out=run / f"{n}.gds") for n in NAMES}
+
+
+# ------------------------------------------------------------------ LEF facts per cell
+@pytest.mark.parametrize("name", NAMES)
+def test_lef_facts(name, fresh_gds, run):
+    out = lef.write_lef(name, gds=fresh_gds[name], out=run / f"{name}.lef")
+    text = out.read_text()
+    m = lef.parse_lef(text)[name]
+    cd = cells.get(name)
+    w, h = m["size"]
+    assert m["class"] == "CORE" and m["foreign"] == name and m["origin"] == (0.0, 0.0)
+    assert m["site"] == T["site"] == "unithd"
+    assert abs(h - T["height"]) < 1e-6
+    assert w > 0 and abs(w / T["site_width"] - round(w / T["site_width"])) < 1e-6, w
+    assert {"X", "Y"} <= set(m["symmetry"])
+    want = {**{p: "INPUT" for p in cd.inputs}, **{p: "OUTPUT" for p in cd.outputs},
+            **{p: "INOUT" for p in cd.supplies}}
+    assert {p: m["pins"][p]["direction"] for p in m["pins"]} == want
+    for p in (*cd.inputs, *cd.outputs):
+        assert set(m["pins"][p]["ports"]) == {"li1"} and m["pins"][p]["ports"]["li1"], p
+        assert m["pins"][p]["use"] == "SIGNAL"
+    for p, yc in (("VPWR", T["height"]), ("VGND", 0.0)):
+        pin = m["pins"][p]
+        assert set(pin["ports"]) == {"met1"} and pin["shape"] == "ABUTMENT"
+        rw = T["rails"]["width"]
+        want_rail = tuple(round(v, 3) for v in (0.0, yc - rw / 2, w, yc + rw / 2))
+        assert want_rail in [tuple(round(v, 3) for v in r) for r in pin["ports"]["met1"]]
+    assert set(m["pins"]["VPB"]["ports"]) == {"nwell"} and m["pins"]["VPB"]["use"] == "POWER"
+    assert set(m["pins"]["VNB"]["ports"]) == {"pwell"} and m["pins"]["VNB"]["use"] == "GROUND"
+    assert m["obs"].get("li1"), "OBS on li1 missing"
+    for p in cd.inputs:
+        assert float(m["pins"][p]["antennagatearea"]) > 0
+    for p in cd.outputs:
+        assert float(m["pins"][p]["antennadiffarea"]) > 0
+    assert lef.check_lef(text, name) == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_committed_lef_matches_layout(name, fresh_gds):
+    """views/lef/<cell>.lef is what the current layout gives (regenerate: python -m viafinger lef)."""
+    committed = paths.lef(name)
+    assert committed.exists(), f"{committed} missing: run `python -m viafinger lef`"
+    assert committed.read_text() == lef.lef_text(name, gds=fresh_gds[name])
+
+
+def test_inv_1_antenna_equals_kit():
+    """Same devices as the kit inv_1 (nfet 0.65, pfet 1.00, L 0.15): same antenna figures."""
+    m = lef.parse_lef(paths.lef("viafinger_hd__inv_1").read_text())["viafinger_hd__inv_1"]
+    kit = lef.parse_lef(_kit_macro("sky130_fd_sc_hd__inv_1"))["sky130_fd_sc_hd__inv_1"]
+    assert m["pins"]["A"]["antennagatearea"] == kit["pins"]["A"]["antennagatearea"]
+    assert m["pins"]["Y"]["antennadiffarea"] == kit["pins"]["Y"]["antennadiffarea"]
+
+
+def _kit_macro(name: str) -> str:
+    from viafinger import kit
+    text = kit.path("sc_lef").read_text()
+    i = text.index(f"MACRO {name}\n")
+    j = text.index(f"END {name}\n", i)
+    return text[i:j + len(f"END {name}\n")]
+
+
+def test_check_accepts_the_kit_inv_1():
+    """The checker itself: the kit's inv_1 LEF (renamed) holds every fact we ask for."""
+    text = _kit_macro("sky130_fd_sc_hd__inv_1").replace("sky130_fd_sc_hd__inv_1", "viafinger_hd__inv_1")
+    assert lef.check_lef(text, "viafinger_hd__inv_1") == []
+
+
+# ------------------------------------------------------------------ synthetic cell: antenna arithmetic
+def _um(x: float) -> int:
+    return int(round(x / tech.DBU))
+
+
+def _box(ly, cell, name, x1, y1, x2, y2):
+    cell.shapes(ly.layer(*tech.LAYERS[name])).insert(db.Box(_um(x1), _um(y1), _um(x2), _um(y2)))
+
+
+def _label(ly, cell, name, text, x, y):
+    cell.shapes(ly.layer(*tech.LAYERS[name])).insert(db.Text(text, db.Trans(_um(x), _um(y))))
+
+
+def test_synthetic_frame_antenna(run):
+    """template.frame() plus one 0.5 x 0.15 gate: gate area 0.075; drain 0.275 x 0.5 = 0.1375."""
+    ly = db.Layout()
+    ly.dbu = tech.DBU
+    c = ly.create_cell("viafinger_hd__inv_1")
+    frame(ly, c, 3)
+    _box(ly, c, "diff", 0.30, 0.30, 1.00, 0.80)
+    _box(ly, c, "poly", 0.575, 0.17, 0.725, 1.35)
+    _box(ly, c, "licon", 0.565, 1.12, 0.735, 1.29)              # gate contact
+    for b in ((0.50, 1.05, 0.80, 1.35),):
+        _box(ly, c, "li", *b)
+        _box(ly, c, "li.pin", *b)
+    _label(ly, c, "li.label", "A", 0.65, 1.20)
+    _box(ly, c, "licon", 0.80, 0.45, 0.97, 0.62)                # drain contact
+    _box(ly, c, "li", 0.85, 0.40, 1.05, 2.00)
+    _box(ly, c, "li.pin", 0.85, 0.40, 1.05, 2.00)
+    _label(ly, c, "li.label", "Y", 0.95, 1.60)
+    gds = run / "synthetic.gds"
+    ly.write(str(gds))
+    text = lef.lef_text("viafinger_hd__inv_1", gds=gds)
+    m = lef.parse_lef(text)["viafinger_hd__inv_1"]
+    assert float(m["pins"]["A"]["antennagatearea"]) == pytest.approx(0.075, abs=1e-6)
+    assert float(m["pins"]["Y"]["antennadiffarea"]) == pytest.approx(0.1375, abs=1e-6)
+    assert m["pins"]["Y"]["ports"]["li1"] == [(0.85, 0.4, 1.05, 2.0)]
+
+
+# ------------------------------------------------------------------ cases that must fail
+def _texts_at(ly, cell, layer_name, text):
+    idx = ly.layer(*tech.LAYERS[layer_name])
+    return [s for s in cell.shapes(idx).each() if s.is_text() and s.text_string == text]
+
+
+def _pin_shapes_under(ly, cell, pin_layer, pt):
+    idx = ly.layer(*tech.LAYERS[pin_layer])
+    return [s for s in cell.shapes(idx).each() if not s.is_text() and s.bbox().contains(pt)]
+
+
+def mutate(src: Path, dst: Path, cell_name: str, how: dict) -> Path:
+    ly = db.Layout()
+    ly.read(str(src))
+    c = ly.cell(cell_name)
+    (kind, arg), = how.items()
+    if kind == "outline_grow":
+        idx = ly.layer(*tech.LAYERS["outline"])
+        (s,) = list(c.shapes(idx).each())
+        b = s.box
+        s.box = db.Box(b.left, b.bottom, b.right + _um(arg), b.top)
+    elif kind in ("drop_pin", "drop_pin_shape"):
+        (t,) = _texts_at(ly, c, "li.label", arg)
+        pt = db.Point(t.text.x, t.text.y)
+        under = _pin_shapes_under(ly, c, "li.pin", pt)
+        assert under, f"no pin shape under {arg}"
+        # the whole pin: every pin shape touching the ones under the label
+        pin_idx = ly.layer(*tech.LAYERS["li.pin"])
+        pins = db.Region(c.shapes(pin_idx)).merged()
+        hit = pins.interacting(db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1)))
+        li = db.Region(c.shapes(ly.layer(*tech.LAYERS["li"]))).merged().interacting(hit)
+        for s in list(c.shapes(pin_idx).each()):
+            if not db.Region(s.polygon).interacting(li).is_empty():
+                c.shapes(pin_idx).erase(s)
+        if kind == "drop_pin":
+            c.shapes(ly.layer(*tech.LAYERS["li.label"])).erase(t)
+    elif kind == "pin_to_layer":
+        name, layer = arg["pin"], arg["layer"]
+        (t,) = _texts_at(ly, c, "li.label", name)
+        pt = db.Point(t.text.x, t.text.y)
+        under = _pin_shapes_under(ly, c, "li.pin", pt)
+        assert under, f"no pin shape under {name}"
+        for s in under:
+            b = s.bbox()
+            c.shapes(ly.layer(*tech.LAYERS[f"{layer}.pin"])).insert(b)
+            c.shapes(ly.layer(*tech.LAYERS[layer])).insert(b)
+            c.shapes(ly.layer(*tech.LAYERS["li.pin"])).erase(s)
+        c.shapes(ly.layer(*tech.LAYERS[f"{layer}.label"])).insert(db.Text(name, db.Trans(pt.x, pt.y)))
+        c.shapes(ly.layer(*tech.LAYERS["li.label"])).erase(t)
+    else:
+        raise ValueError(f"unknown mutation {kind}")
+    ly.write(str(dst))
+    return dst
+
+
+def test_cases_exist():
+    kinds = {next(iter(yaml.safe_load(p.read_text())["mutate"])) for p in CASES}
+    assert {"outline_grow", "drop_pin", "pin_to_layer"} <= kinds, kinds
+
+
+@pytest.mark.parametrize("case", CASES, ids=[p.stem for p in CASES])
+def test_case_fails_lef_check(case, fresh_gds, run):
+    d = yaml.safe_load(case.read_text())
+    name = d["cell"]
+    bad = mutate(fresh_gds[name], run / f"case_{case.stem}.gds", name, d["mutate"])
+    # the check itself names the fault in the LEF the mutated layout gives ...
+    text = lef.render(lef.read_macro(name, gds=bad))
+    problems = lef.check_lef(text, name)
+    assert any(d["expect"] in p for p in problems), problems
+    # ... and the writer refuses it, writing nothing
+    out = run / f"case_{case.stem}.lef"
+    out.unlink(missing_ok=True)
+    with pytest.raises(BadInput, match=d["expect"]):
+        lef.write_lef(name, gds=bad, out=out)
+    assert not out.exists()
+
+
+def test_bad_input(run):
+    out = run / "nope.lef"
+    with pytest.raises(BadInput, match="unknown cell"):
+        lef.write_lef("viafinger_hd__nope_1", out=out)
+    with pytest.raises(ViafingerError, match="no GDS"):
+        lef.write_lef(NAMES[0], gds=run / "absent.gds", out=out)
+    assert not out.exists()
+
+
+# ------------------------------------------------------------------ OpenROAD reads everything cleanly
+def test_openroad_reads_lef_and_liberty(run):
+    lefs = [paths.lef(n) for n in NAMES]
+    libs = sorted((paths.VIEWS / "lib").glob("*.lib"))
+    # strict: the kit tech LEF, our LEFs and our Liberty -- not one warning or error
+    ours = lef.openroad_read(lefs, libs, run, kit_cell_lef=False, name="or_ours")
+    assert ours.problems == [], f"{ours.log}: {ours.problems} (libs read: {[p.name for p in libs]})"
+    # with the kit cell LEF as well: nothing beyond what the kit LEF alone gives
+    base = lef.openroad_read([], [], run, kit_cell_lef=True, name="or_kit_only")
+    full = lef.openroad_read(lefs, libs, run, kit_cell_lef=True, name="or_all")
+    assert full.exit_code == 0 and ours.exit_code == 0
+    assert full.problems == base.problems, f"{full.log}: {full.problems} vs kit alone {base.problems}"
+    for r in (ours, full):
+        assert set(r.masters) == set(NAMES)
+        for n in NAMES:
+            cd, ms = cells.get(n), r.masters[n]
+            assert ms["site"] == "unithd" and ms["type"] == "CORE" and ms["height"] == 2720
+            assert ms["width"] % 460 == 0
+            want = {**{p: ("SIGNAL", "INPUT") for p in cd.inputs}, **{p: ("SIGNAL", "OUTPUT") for p in cd.outputs},
+                    "VPWR": ("POWER", "INOUT"), "VGND": ("GROUND", "INOUT"),
+                    "VPB": ("POWER", "INOUT"), "VNB": ("GROUND", "INOUT")}
+            assert ms["pins"] == want
+    # every Liberty read holds every cell, with the registry's signal pin directions
+    for lib in libs:
+        libname = re.search(r"^\s*library\s*\(\s*\"?([^\")\s]+)", lib.read_text(), re.M).group(1)
+        for n in NAMES:
+            cd = cells.get(n)
+            want = {**{p: "input" for p in cd.inputs}, **{p: "output" for p in cd.outputs}}
+            got = ours.lib_pins.get(f"{libname}/{n}")
+            assert got is not None and {k: v for k, v in got.items() if k in want} == want, (lib.name, n, got)

@@ -1,0 +1,59 @@
+"""LVS gate: the FET PCell (nf 1..6, both device types) and every cell against its
+hand CDL; verdicts from netgen's JSON. Cases just past the limit must fail."""
+from __future__ import annotations
+
+import pytest
+
+import casekit
+from viafinger import cells, paths
+from viafinger.signoff import extract, fetcheck, lvs
+
+WIDTHS = {"nfet": (0.36, 0.65), "pfet": (0.42, 1.0)}
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+@pytest.mark.parametrize("nf", [1, 2, 3, 4, 5, 6])
+def test_fet_pcell_lvs(kind, nf):
+    for w in WIDTHS[kind]:
+        assert fetcheck.check(kind, w, nf) == [], (kind, w, nf)
+
+
+def test_fet_uncontacted_inner_node():
+    """A 2-finger series stack with its inner node uncontacted: two devices in series."""
+    from viafinger.primitives import Canvas, fet
+    cv = Canvas.new("t")
+    f = fet(cv, "nfet", 0.65, 2, contacts=[True, False, True])
+    assert not f.columns[1].contacted and f.columns[1].x2 - f.columns[1].x1 == pytest.approx(0.21)
+
+
+LVS_CASES = [c for c in casekit.load("lvs") if "kind" in c[1]]
+CELL_CASES = [c for c in casekit.load("lvs") if "cell" in c[1]]
+
+
+@pytest.mark.parametrize("name,case", LVS_CASES, ids=lambda v: v if isinstance(v, str) else "")
+def test_fet_lvs_cases_fail(name, case):
+    kw = {k: case[k] for k in ("draw_nf", "draw_w", "draw_l") if k in case}
+    problems = fetcheck.check(case["kind"], case["w"], case["nf"], **kw)
+    assert case["expect"] == "fail"
+    # netgen's own verdict must catch it, not only the extracted-geometry check
+    assert any(p.startswith("netgen:") for p in problems), problems
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_cell_lvs(cell, cell_gds):
+    r = lvs.cell_lvs(cell, cell_gds[cell])
+    assert r.match, r.problems
+
+
+@pytest.mark.parametrize("name,case", CELL_CASES, ids=lambda v: v if isinstance(v, str) else "")
+def test_cell_lvs_cases_fail(name, case, cell_gds):
+    cell = case["cell"]
+    run = paths.run_dir("lvs_case", name)
+    text = paths.cdl(cell).read_text()
+    old, new = case["cdl_replace"]
+    assert old in text
+    bad = run / f"{cell}.cdl"
+    bad.write_text(text.replace(old, new))
+    lay = extract.extract(cell_gds[cell], cell, run / f"{cell}.ext.spice", mode="lvs")
+    r = lvs.netgen_lvs(lay, cell, bad, cell, run)
+    assert not r.match, "LVS passed a wrong reference"

@@ -1,0 +1,1 @@
+"""Characterization of viafinger_hd cells: ngspice models, NLDM tables, functional checks."""

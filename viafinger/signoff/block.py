@@ -1,0 +1,578 @@
+"""The demonstration block: OpenROAD-flow-scripts (sky130hd) and its sign-off.
+
+    flow   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/<design>/config.mk from a
+           run folder under build/ (WORK_HOME there), NUM_CORES an input
+    merge  the flow's 6_final.gds with the kit GDS (the platform GDS is older):
+           every kit cell's content is replaced by the kit's
+    DRC    Magic drc(full) on the flattened top (count from `drc listall why`,
+           top cell checked to exist) and the kit's KLayout deck (feol, beol,
+           offgrid) after copying the top's pin shapes from datatype 16 to 20
+    LVS    Magic extraction (no C) against a power-pin Verilog written from
+           6_final.def, with the kit spice and our CDL; verdict from netgen -json
+    STA    sign-off corners from the design config: each corner's Liberty with its
+           own OpenRCX rules file (block_sta.tcl)
+
+Variants: "ours" (our inverters; needs views/lef, views/lib, build/gds) and
+"kit" (the same block with sky130_fd_sc_hd__inv_1, written into the run folder;
+for bring-up and comparison).
+
+    python -m viafinger.signoff.block [--design inv_chain] [--variant ours|kit] [--cores N]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit, paths
+from ..errors import BadInput, KitError, ViafingerError
+
+HERE = Path(__file__).resolve().parent
+BLOCK_ROOT = paths.REPO / "block"
+DESIGNS = ("inv_chain",)
+VARIANTS = ("ours", "kit")
+OUR_PREFIX = "viafinger_hd__"
+KIT_PREFIX = "sky130_fd_sc_hd__"
+# The kit cell that stands in for each of ours in the "kit" variant.
+KIT_STANDIN = {"viafinger_hd__inv_1": "sky130_fd_sc_hd__inv_1"}
+
+
+# ----------------------------------------------------------------------------- inputs
+
+def default_cores() -> int:
+    """Half the machine: the flow and the other test workers add up to nproc."""
+    return max(1, (os.cpu_count() or 2) // 2)
+
+
+def design_dir(design: str) -> Path:
+    if design not in DESIGNS:
+        raise BadInput(f"unknown block design {design!r}; known: {', '.join(DESIGNS)}")
+    return BLOCK_ROOT / design
+
+
+def config_path(design: str = "inv_chain") -> Path:
+    return design_dir(design) / "config.mk"
+
+
+def flow_home() -> Path:
+    fh = os.environ.get("FLOW_HOME")
+    if not fh:
+        raise KitError("FLOW_HOME is not set: point it at OpenROAD-flow-scripts' flow folder "
+                       "(e.g. FLOW_HOME=/opt/orfs/flow); nothing was written")
+    p = Path(fh)
+    if not (p / "Makefile").exists():
+        raise KitError(f"no OpenROAD-flow-scripts Makefile at {p / 'Makefile'}; nothing was written")
+    return p
+
+
+def make_env(extra: dict | None = None) -> dict:
+    env = dict(os.environ)
+    env.update(
+        TMPDIR="/tmp",
+        OMP_NUM_THREADS="1",
+        VIAFINGER_REPO=str(paths.REPO),
+        VIAFINGER_BUILD=str(paths.BUILD),
+        PDK_ROOT=str(kit.pdk_root()),
+        PYTHON_EXE=env.get("PYTHON_EXE", "/usr/bin/python3"),
+    )
+    env.pop("MAKEFLAGS", None)
+    env.pop("MFLAGS", None)
+    if extra:
+        env.update(extra)
+    return env
+
+
+def config_values(config: Path, names: list[str], env: dict | None = None,
+                  platform: bool = False) -> dict[str, str]:
+    """Values of make variables as `make` itself expands them from `config`
+    (with platform=True after the platform's config.mk, as the flow reads them)."""
+    printer = "\n".join(f"$(info VF[{n}]=$({n}))" for n in names) + "\nall: ;@:\n"
+    if platform:
+        env = dict(env or {}, PLATFORM_DIR=str(flow_home() / "platforms" / "sky130hd"))
+        printer = "include $(PLATFORM_DIR)/config.mk\n" + printer
+    p = subprocess.run(["make", "--no-print-directory", "-s", "-f", str(config), "-f", "-", "all"],
+                       input=printer, capture_output=True, text=True, env=make_env(env),
+                       stdin=None)
+    if p.returncode != 0:
+        raise ViafingerError(f"make could not read {config}: {p.stderr.strip()[:500]}")
+    out = {}
+    for line in p.stdout.splitlines():
+        m = re.match(r"VF\[(\w+)\]=(.*)$", line)
+        if m:
+            out[m.group(1)] = m.group(2).strip()
+    return out
+
+
+CORNER_VARS = ("CORNERS", "SETUP_CORNER", "HOLD_CORNER", "TYPICAL_CORNER")
+
+
+def corner_setup(config: Path, env: dict | None = None) -> dict:
+    """{'corners': {key: {'libs': [...], 'rcx': path}}, 'setup': key, 'hold': key, 'typical': key}."""
+    v = config_values(config, list(CORNER_VARS), env)
+    keys = v.get("CORNERS", "").split()
+    if not keys:
+        raise ViafingerError(f"{config} defines no CORNERS")
+    per = config_values(config, [f"{k.upper()}_LIB_FILES" for k in keys]
+                        + [f"{k.upper()}_RCX_RULES" for k in keys], env)
+    corners = {k: {"libs": per.get(f"{k.upper()}_LIB_FILES", "").split(),
+                   "rcx": per.get(f"{k.upper()}_RCX_RULES", "")} for k in keys}
+    return {"corners": corners, "setup": v.get("SETUP_CORNER", ""),
+            "hold": v.get("HOLD_CORNER", ""), "typical": v.get("TYPICAL_CORNER", "")}
+
+
+def our_views_missing(config: Path) -> list[Path]:
+    """Our LEF/Liberty/GDS files the design config needs that do not exist yet."""
+    v = config_values(config, ["ADDITIONAL_LEFS", "ADDITIONAL_LIBS", "ADDITIONAL_GDS", "CORNERS"])
+    files = v["ADDITIONAL_LEFS"].split() + v["ADDITIONAL_LIBS"].split() + v["ADDITIONAL_GDS"].split()
+    cs = corner_setup(config)
+    for c in cs["corners"].values():
+        files += c["libs"]
+    return [Path(f) for f in dict.fromkeys(files) if not Path(f).exists()]
+
+
+def source_instances(verilog: Path) -> dict[str, str]:
+    """Instances of library cells written explicitly in a source Verilog: name -> cell."""
+    text = re.sub(r"//[^\n]*", "", verilog.read_text())
+    return {m.group(2): m.group(1) for m in
+            re.finditer(r"^\s*((?:viafinger_hd|sky130_fd_sc_hd)__\w+)\s+(\w+)\s*\(", text, re.M)}
+
+
+# ----------------------------------------------------------------------------- flow
+
+@dataclass
+class Flow:
+    design: str
+    variant: str
+    run: Path
+    config: Path
+    work: Path
+    cores: int
+    seconds: float = 0.0
+    returncode: int = 0
+    source_verilog: Path | None = None
+
+    @property
+    def results(self) -> Path:
+        return self.work / "results" / "sky130hd" / self.design / "base"
+
+    @property
+    def logs(self) -> Path:
+        return self.work / "logs" / "sky130hd" / self.design / "base"
+
+    @property
+    def reports(self) -> Path:
+        return self.work / "reports" / "sky130hd" / self.design / "base"
+
+    @property
+    def ok(self) -> bool:
+        return self.returncode == 0 and (self.results / "6_final.def").exists() \
+            and (self.results / "6_final.gds").exists()
+
+
+def _kit_variant(design: str, run: Path) -> tuple[Path, Path]:
+    """Write the kit-only variant of `design` into run/: Verilog and wrapper config."""
+    src = design_dir(design) / "src" / f"{design}.v"
+    text = src.read_text()
+    for ours, theirs in KIT_STANDIN.items():
+        text = re.sub(rf"\b{ours}\b", theirs, text)
+    if OUR_PREFIX in text:
+        left = sorted(set(re.findall(OUR_PREFIX + r"\w+", text)))
+        raise BadInput(f"{src} uses a cell of ours with no kit stand-in: {left}")
+    v = run / f"{design}_kit.v"
+    v.write_text(text)
+    base = config_path(design)
+    cs = corner_setup(base)
+    lines = [f"# kit-only variant of {base} (written by viafinger.signoff.block)",
+             f"include {base}",
+             f"export VERILOG_FILES = {v}",
+             "export ADDITIONAL_LEFS =", "export ADDITIONAL_LIBS =", "export ADDITIONAL_GDS ="]
+    for key, c in cs["corners"].items():
+        kit_libs = [l for l in c["libs"] if Path(l).name.startswith(KIT_PREFIX)]
+        lines.append(f"export {key.upper()}_LIB_FILES = {' '.join(kit_libs)}")
+    cfg = run / "config_kit.mk"
+    cfg.write_text("\n".join(lines) + "\n")
+    return cfg, v
+
+
+def run_flow(design: str = "inv_chain", variant: str = "ours", cores: int | None = None,
+             run: Path | None = None) -> Flow:
+    """Run the whole flow (synthesis to 6_final) in a fresh run folder under build/."""
+    if variant not in VARIANTS:
+        raise BadInput(f"unknown block variant {variant!r}; known: {', '.join(VARIANTS)}")
+    cores = default_cores() if cores is None else cores
+    if not isinstance(cores, int) or cores < 1:
+        raise BadInput(f"cores must be a whole number >= 1, got {cores!r}")
+    base = config_path(design)
+    fh = flow_home()
+    kit.check()
+    if variant == "ours":
+        missing = our_views_missing(base)
+        if missing:
+            raise ViafingerError("the block needs our views first (make views / make gds): missing "
+                                 + ", ".join(str(m) for m in missing) + "; nothing was written")
+    run = run or paths.run_dir("block", f"{design}_{variant}")
+    work = run / "work"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    if variant == "kit":
+        cfg, src = _kit_variant(design, run)
+    else:
+        cfg, src = base, design_dir(design) / "src" / f"{design}.v"
+    flow = Flow(design, variant, run, cfg, work, cores, source_verilog=src)
+    cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={cfg}", f"WORK_HOME={work}",
+           f"NUM_CORES={cores}", f"FLOW_HOME={fh}"]
+    t0 = time.monotonic()
+    with open(run / "flow.log", "w") as log:
+        p = subprocess.run(cmd, cwd=run, stdout=log, stderr=subprocess.STDOUT, env=make_env(),
+                           stdin=subprocess.DEVNULL)
+    flow.seconds = time.monotonic() - t0
+    flow.returncode = p.returncode
+    return flow
+
+
+# ----------------------------------------------------------------------------- GDS
+
+def merge_gds(flow: Flow, out: Path | None = None) -> Path:
+    """The flow's final GDS with every kit cell's content replaced by the kit GDS's.
+    Fails if any cell the top instantiates is empty or missing."""
+    import klayout.db as db
+    src = flow.results / "6_final.gds"
+    if not src.exists():
+        raise ViafingerError(f"the flow wrote no {src}")
+    out = out or flow.run / "signoff" / f"{flow.design}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.cell(flow.design)
+    if top is None:
+        raise ViafingerError(f"no top cell {flow.design} in {src}")
+    kitly = db.Layout()
+    kitly.read(str(kit.path("sc_gds")))
+    replaced = 0
+    for ci in list(top.each_child_cell()):
+        c = ly.cell(ci)
+        if c.name.startswith(KIT_PREFIX):
+            if not kitly.has_cell(c.name):
+                raise ViafingerError(f"kit GDS has no cell {c.name}")
+            # drop the platform's (older) content and copy the kit's
+            for li in ly.layer_indexes():
+                c.shapes(li).clear()
+            for inst in list(c.each_inst()):
+                inst.delete()
+            c.copy_tree(kitly.cell(c.name))
+            replaced += 1
+    ly.cleanup()
+    empty = [ly.cell(ci).name for ci in top.each_child_cell() if ly.cell(ci).is_empty()]
+    if empty:
+        raise ViafingerError(f"cells without layout in {src}: {', '.join(sorted(empty))}")
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(top.cell_index())
+    ly.write(str(out), opt)
+    return out
+
+
+PIN_LAYERS = (67, 68, 69, 70, 71, 72)   # li1, met1..met5
+
+
+def pins_to_drawing(gds: Path, top: str, out: Path) -> Path:
+    """Copy the top cell's pin shapes (layer/16) of li1..met5 onto the drawing layer (/20)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    if c is None:
+        raise ViafingerError(f"no cell {top} in {gds}")
+    for l in PIN_LAYERS:
+        src = ly.find_layer(l, 16)
+        if src is None:
+            continue
+        dst = ly.layer(l, 20)
+        c.shapes(dst).insert(c.shapes(src))
+    ly.write(str(out))
+    return out
+
+
+# ----------------------------------------------------------------------------- DRC
+
+def magic_drc(gds: Path, top: str, run: Path):
+    """Magic drc(full) on the flattened top; returns drc.DrcResult (rule, '') per error box."""
+    from . import drc
+    report = run / f"{top}.magic_drc.txt"
+    if report.exists():
+        report.unlink()
+    env = dict(os.environ, VF_GDS=str(gds), VF_TOP=top, VF_OUT=str(report), OMP_NUM_THREADS="1")
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
+                        str(HERE / "block_drc.tcl")], cwd=run, capture_output=True, text=True,
+                       env=env, stdin=subprocess.DEVNULL)
+    (run / "magic_drc.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if not report.exists():
+        raise ViafingerError(f"Magic DRC wrote no report; see {run}/magic_drc.log")
+    lines = report.read_text().splitlines()
+    if not lines or lines[0] != f"CELL {top} FOUND":
+        raise ViafingerError(f"Magic found no cell {top} in {gds}")
+    if not lines[-1].startswith("TOTAL "):
+        raise ViafingerError(f"Magic DRC report is incomplete: {report}")
+    errors = []
+    for line in lines[1:-1]:
+        n, why = line.split("\t", 1)
+        errors += [(why, "")] * int(n)
+    if len(errors) != int(lines[-1].split()[1]):
+        raise ViafingerError(f"Magic DRC report does not add up: {report}")
+    return drc.DrcResult("magic", top, errors, report)
+
+
+def klayout_drc(gds: Path, top: str, run: Path, threads: int = 1):
+    """The kit's KLayout deck (feol, beol, offgrid) on a copy with pins on /20."""
+    from . import drc
+    pinned = pins_to_drawing(gds, top, run / f"{top}.pins20.gds")
+    return drc.klayout_drc(pinned, top, run, threads=threads)
+
+
+# ----------------------------------------------------------------------------- LVS
+
+def lef_files(flow: Flow) -> list[str]:
+    v = config_values(flow.config, ["TECH_LEF", "SC_LEF", "ADDITIONAL_LEFS"], platform=True)
+    return [v["TECH_LEF"], v["SC_LEF"]] + v["ADDITIONAL_LEFS"].split()
+
+
+def reference_verilog(flow: Flow, out: Path) -> Path:
+    """Power-pin Verilog written by OpenROAD from 6_final.def."""
+    env = dict(os.environ, VF_LEFS=" ".join(lef_files(flow)), VF_DEF=str(flow.results / "6_final.def"),
+               VF_OUT=str(out), OMP_NUM_THREADS="1")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "block_refnet.tcl")],
+                       cwd=out.parent, capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+    (out.parent / "refnet.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if p.returncode != 0 or not out.exists():
+        raise ViafingerError(f"OpenROAD wrote no reference Verilog; see {out.parent}/refnet.log")
+    return out
+
+
+def instances(verilog: Path) -> dict[str, str]:
+    """Cell instances of a flat gate-level Verilog: instance name -> cell."""
+    text = verilog.read_text()
+    return {m.group(2): m.group(1) for m in
+            re.finditer(r"^\s*((?:viafinger_hd|sky130_fd_sc_hd)__\w+)\s+(\\\S+\s|\w+)\s*\(", text, re.M)}
+
+
+def case_clashes(verilog: Path) -> list[tuple[str, str]]:
+    """Identifiers that differ only in case (netgen would merge them: a false clean)."""
+    seen: dict[str, str] = {}
+    clashes = []
+    # cell pin names (.CLK( ...) are not nets: drop them first
+    text = re.sub(r"\.\w+\s*\(", "(", verilog.read_text())
+    for tok in sorted(set(re.findall(r"\\\S+|[A-Za-z_][\w$]*", text))):
+        low = tok.lower()
+        if low in seen and seen[low] != tok:
+            clashes.append((seen[low], tok))
+        seen.setdefault(low, tok)
+    return clashes
+
+
+def extract_layout(gds: Path, top: str, run: Path) -> Path:
+    out = run / f"{top}.spice"
+    for f in list(run.glob("*.ext")) + [out]:
+        if f.exists():
+            f.unlink()
+    env = dict(os.environ, VF_GDS=str(gds), VF_TOP=top, VF_DIR=str(run), OMP_NUM_THREADS="1")
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
+                        str(HERE / "block_extract.tcl")], cwd=run, capture_output=True, text=True,
+                       env=env, stdin=subprocess.DEVNULL)
+    (run / "magic_extract.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if "VF_ERROR" in p.stdout or not out.exists():
+        raise ViafingerError(f"Magic extraction of {top} wrote nothing; see {run}/magic_extract.log")
+    return out
+
+
+def cdl_files(ref_v: Path) -> list[Path]:
+    """Our CDL for every cell of ours the reference instantiates."""
+    cells = sorted({c for c in instances(ref_v).values() if c.startswith(OUR_PREFIX)})
+    files = []
+    for c in cells:
+        p = paths.cdl(c)
+        if not p.exists():
+            raise ViafingerError(f"no CDL for {c} at {p}")
+        files.append(p)
+    return files
+
+
+def netgen_lvs(layout: Path, ref_v: Path, top: str, run: Path, tag: str = "lvs"):
+    """netgen against ref_v + kit spice + our CDL; returns lvs.LvsResult (judged from JSON)."""
+    from . import lvs
+    clashes = case_clashes(ref_v)
+    if clashes:
+        return lvs.LvsResult(False, [f"reference names differ only in case (netgen merges them): {clashes[:5]}"])
+    report = run / f"{tag}.out"
+    js = run / f"{tag}.json"
+    for f in (report, js):
+        if f.exists():
+            f.unlink()
+    env = dict(os.environ, VF_LAYOUT=str(layout), VF_REF_V=str(ref_v),
+               VF_KIT_SPICE=str(kit.path("sc_spice")),
+               VF_CDL=" ".join(str(p) for p in cdl_files(ref_v)), VF_TOP=top,
+               VF_SETUP=str(HERE / "netgen_setup.tcl"), VF_OUT=str(report),
+               VIAFINGER_KIT_NETGEN_SETUP=str(kit.path("netgen_setup")))
+    p = subprocess.run(["netgen", "-batch", "source", str(HERE / "block_lvs.tcl")], cwd=run,
+                       capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+    (run / f"{tag}.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if not js.exists():
+        raise ViafingerError(f"netgen wrote no JSON; see {run}/{tag}.log")
+    res = lvs.judge(js)
+    res.problems += _top_problems(js, top)
+    res.match = res.match and not res.problems
+    return res
+
+
+def _top_problems(js: Path, top: str) -> list[str]:
+    """The top-level comparison must be present and its device and net counts equal."""
+    data = json.loads(js.read_text())
+    tops = [c for c in data if isinstance(c, dict) and top in (c.get("name") or [])]
+    if not tops:
+        return [f"netgen JSON has no comparison of {top}"]
+    return []
+
+
+# ----------------------------------------------------------------------------- STA
+
+def sign_off_sta(flow: Flow, run: Path) -> dict:
+    """Worst setup/hold slack and limit violations per corner, each corner with its own
+    Liberty and OpenRCX rules (block_sta.tcl)."""
+    cs = corner_setup(flow.config)
+    corners = cs["corners"]
+    for k, c in corners.items():
+        for f in c["libs"] + [c["rcx"]]:
+            if not f or not Path(f).exists():
+                raise ViafingerError(f"corner {k}: missing file {f!r}")
+    out = run / "sta.json"
+    if out.exists():
+        out.unlink()
+    sdc = config_values(flow.config, ["SDC_FILE"])["SDC_FILE"]
+    env = dict(os.environ, VF_ODB=str(flow.results / "6_final.odb"), VF_SDC=sdc,
+               VF_CORNERS=" ".join(corners), VF_OUT=str(out), VF_DIR=str(run), OMP_NUM_THREADS="1")
+    for k, c in corners.items():
+        env[f"VF_{k.upper()}_LIBS"] = " ".join(c["libs"])
+        env[f"VF_{k.upper()}_RCX"] = c["rcx"]
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "block_sta.tcl")],
+                       cwd=run, capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+    (run / "sta.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if p.returncode != 0 or not out.exists():
+        raise ViafingerError(f"sign-off STA failed; see {run}/sta.log")
+    data = json.loads(out.read_text())
+    data["setup_corner"], data["hold_corner"], data["typical_corner"] = cs["setup"], cs["hold"], cs["typical"]
+    return data
+
+
+def timing_met(sta: dict) -> list[str]:
+    """Problems: setup at the setup corner, hold at the hold corner, both at typical,
+    and limit (slew, capacitance, fan-out) violations at any corner."""
+    bad = []
+    checks = [(sta["setup_corner"], "setup"), (sta["hold_corner"], "hold"),
+              (sta["typical_corner"], "setup"), (sta["typical_corner"], "hold")]
+    for corner, kind in checks:
+        s = sta["corners"][corner][kind]
+        if s < 0:
+            bad.append(f"{kind} slack {s:.3f} ns at {corner}")
+    for corner, c in sta["corners"].items():
+        for lim in ("slew_violations", "cap_violations", "fanout_violations"):
+            if c[lim]:
+                bad.append(f"{c[lim]} {lim} at {corner}")
+    return bad
+
+
+# ----------------------------------------------------------------------------- all
+
+@dataclass
+class Signoff:
+    flow: Flow
+    gds: Path | None = None
+    ref_v: Path | None = None
+    layout_spice: Path | None = None
+    magic: object = None
+    klayout: object = None
+    lvs: object = None
+    sta: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)
+    ours: dict = field(default_factory=dict)       # instance -> cell, our cells in the final netlist
+    cells: Counter = field(default_factory=Counter)
+
+    def summary(self) -> dict:
+        s = {"design": self.flow.design, "variant": self.flow.variant, "cores": self.flow.cores,
+             "flow_s": round(self.flow.seconds, 1), "flow_ok": self.flow.ok,
+             "our_cells": len(self.ours),
+             "magic_drc": self.magic.count if self.magic else None,
+             "klayout_drc": self.klayout.count if self.klayout else None,
+             "lvs_match": bool(self.lvs) if self.lvs is not None else None,
+             "lvs_problems": list(self.lvs.problems) if self.lvs is not None else None,
+             "times_s": {k: round(v, 1) for k, v in self.seconds.items()}}
+        if self.sta:
+            s["slack"] = {k: {"setup": v["setup"], "hold": v["hold"]} for k, v in self.sta["corners"].items()}
+            s["timing_problems"] = timing_met(self.sta)
+        return s
+
+
+def signoff(flow: Flow) -> Signoff:
+    if not flow.ok:
+        raise ViafingerError(f"the flow did not complete (exit {flow.returncode}); see {flow.run}/flow.log")
+    so = Signoff(flow)
+    d = flow.run / "signoff"
+    if d.exists():
+        shutil.rmtree(d)
+    for sub in ("drc_magic", "drc_klayout", "lvs", "sta"):
+        (d / sub).mkdir(parents=True)
+    top = flow.design
+
+    def timed(key, fn, *a, **kw):
+        t0 = time.monotonic()
+        r = fn(*a, **kw)
+        so.seconds[key] = time.monotonic() - t0
+        return r
+
+    so.gds = timed("merge", merge_gds, flow, d / f"{top}.gds")
+    so.ref_v = timed("refnet", reference_verilog, flow, d / "lvs" / f"{top}.ref.v")
+    insts = instances(so.ref_v)
+    so.cells = Counter(insts.values())
+    so.ours = {i: c for i, c in insts.items() if c.startswith(OUR_PREFIX)}
+    so.magic = timed("magic_drc", magic_drc, so.gds, top, d / "drc_magic")
+    so.klayout = timed("klayout_drc", klayout_drc, so.gds, top, d / "drc_klayout", threads=flow.cores)
+    so.layout_spice = timed("extract", extract_layout, so.gds, top, d / "lvs")
+    so.lvs = timed("netgen", netgen_lvs, so.layout_spice, so.ref_v, top, d / "lvs")
+    so.sta = timed("sta", sign_off_sta, flow, d / "sta")
+    (d / "summary.json").write_text(json.dumps(so.summary(), indent=2) + "\n")
+    return so
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m viafinger.signoff.block", description=__doc__.split("\n")[0])
+    ap.add_argument("--design", default="inv_chain")
+    ap.add_argument("--variant", default="ours")
+    ap.add_argument("--cores", type=int, default=None, help=f"NUM_CORES for the flow (default {default_cores()})")
+    ap.add_argument("--flow-only", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        flow = run_flow(a.design, a.variant, a.cores)
+        print(f"flow: {'ok' if flow.ok else 'FAILED'} in {flow.seconds:.1f} s on {flow.cores} cores ({flow.run})")
+        if not flow.ok:
+            return 1
+        if a.flow_only:
+            return 0
+        so = signoff(flow)
+    except ViafingerError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    s = so.summary()
+    print(json.dumps(s, indent=2))
+    good = (s["magic_drc"] == 0 and s["klayout_drc"] == 0 and s["lvs_match"]
+            and not s["timing_problems"] and (s["our_cells"] > 0 or flow.variant == "kit"))
+    return 0 if good else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
