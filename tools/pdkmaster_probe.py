@@ -471,6 +471,35 @@ def write_md() -> None:
         "",
     ]
     MD.write_text("\n".join(lines))
+    write_readme_table()
+
+
+README = REPO / "README.md"
+BEGIN, END = "<!-- pdkmaster-table:begin -->", "<!-- pdkmaster-table:end -->"
+
+
+def md_table(text: str) -> str:
+    """The table lines of docs/pdkmaster.md (header to the first blank line)."""
+    out, inside = [], False
+    for line in text.splitlines():
+        if line.startswith("| Feature"):
+            inside = True
+        if inside:
+            if not line.strip():
+                break
+            out.append(line)
+    return "\n".join(out)
+
+
+def readme_table(text: str) -> str:
+    return text[text.index(BEGIN) + len(BEGIN):text.index(END)].strip()
+
+
+def write_readme_table() -> None:
+    """The README carries the same table, between the markers."""
+    r = README.read_text()
+    i, j = r.index(BEGIN) + len(BEGIN), r.index(END)
+    README.write_text(r[:i] + "\n" + md_table(MD.read_text()) + "\n" + r[j:])
 
 
 def main(argv=None) -> int:

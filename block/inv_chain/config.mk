@@ -40,8 +40,13 @@ export TYPICAL_CORNER = tt
 # The flow's own final report extracts one corner: the typical one.
 export RCX_RULES = $(TT_RCX_RULES)
 
-# Keep our inverters: the resizer swaps instantiated cells for any kit cell of
-# the same function, so every kit cell with function !A is dont_use.
+# Keep our inverters. After global routing the resizer swaps instantiated cells
+# for any kit cell of the same function (footprints ignored), so every kit cell
+# whose Liberty function is !A is dont_use (tests/test_block.py derives that set
+# from the kit Liberty and checks it is here). Kit buffers (function A) cannot
+# stand in for an inverter and stay usable for port buffers, repair and CTS:
+# with them dont_use too, the flow quietly built the port buffers and the
+# whole clock tree from clkdlybuf4s25 delay cells.
 KIT_INVERTERS = \
     sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 \
     sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__inv_12 \
@@ -50,13 +55,11 @@ KIT_INVERTERS = \
     sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__clkinv_16 \
     sky130_fd_sc_hd__clkinvlp_2 sky130_fd_sc_hd__clkinvlp_4 \
     sky130_fd_sc_hd__bufinv_8 sky130_fd_sc_hd__bufinv_16
-KIT_BUFFERS = \
-    sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 \
-    sky130_fd_sc_hd__buf_6 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__buf_12 \
-    sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__bufbuf_8 sky130_fd_sc_hd__bufbuf_16 \
-    sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 \
-    sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__clkbuf_16
 export DONT_USE_CELLS += $(KIT_INVERTERS)
+
+# Port buffers: a plain kit buffer (left to itself, buffer_ports picks a
+# clkdlybuf4s15 delay cell).
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # Floorplan and placement
 export DIE_AREA  = 0 0 60 60

@@ -1,5 +1,5 @@
 library ("viafinger_hd__tt_025C_1v80") {
-    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'tt' (1.8 V FETs), tran step 5 ps, reltol 0.0001, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2, fall = E(VPWR), leakage energy of the window removed */
+    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'tt' (1.8 V FETs), tran step 10 ps, reltol 0.001, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2, fall = E(VPWR), leakage energy of the window removed */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -86,9 +86,9 @@ library ("viafinger_hd__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002535204;
-            rise_capacitance : 0.002535577;
-            fall_capacitance : 0.00253483;
+            capacitance : 0.002536522;
+            rise_capacitance : 0.002534865;
+            fall_capacitance : 0.002538179;
         }
         pin ("Y") {
             direction : "output";
@@ -104,52 +104,52 @@ library ("viafinger_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.02263588, 0.02848525, 0.04319347, 0.08033122, 0.1759919, 0.425195, 1.076457", \
-                        "0.02828294, 0.0339672, 0.04859362, 0.08593324, 0.1819033, 0.4313116, 1.082676", \
-                        "0.04235099, 0.04809032, 0.06238955, 0.09956744, 0.1957447, 0.44546, 1.097016", \
-                        "0.0664322, 0.07606352, 0.09506643, 0.1323815, 0.2283239, 0.478243, 1.130085", \
-                        "0.1053284, 0.1211151, 0.1523673, 0.2068964, 0.3049509, 0.5544908, 1.206492", \
-                        "0.1708769, 0.1954975, 0.2456192, 0.3347827, 0.4782073, 0.7321072, 1.383411", \
-                        "0.291446, 0.3272591, 0.4027184, 0.5437004, 0.7774746, 1.137741, 1.793647" \
+                        "0.02246143, 0.02833545, 0.04300081, 0.08012089, 0.1757789, 0.4249689, 1.076229", \
+                        "0.02818783, 0.03385117, 0.0484659, 0.08579546, 0.1817688, 0.4311768, 1.082539", \
+                        "0.04224847, 0.0479928, 0.0622927, 0.0994466, 0.1956035, 0.4453157, 1.096868", \
+                        "0.06634893, 0.07596747, 0.09500089, 0.1323124, 0.2282461, 0.4781445, 1.129977", \
+                        "0.1051733, 0.1210059, 0.1522311, 0.2068475, 0.3048877, 0.5543953, 1.206383", \
+                        "0.170809, 0.1954682, 0.24558, 0.3347521, 0.4781638, 0.7320726, 1.38336", \
+                        "0.2914346, 0.3272426, 0.4026926, 0.5436713, 0.7774519, 1.137727, 1.793629" \
                     );
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.01247961, 0.01493251, 0.02113221, 0.03694545, 0.07795421, 0.1850155, 0.4649319", \
-                        "0.01677649, 0.01956743, 0.02582294, 0.04172911, 0.08280502, 0.1898992, 0.4698298", \
-                        "0.0224677, 0.02693251, 0.03595481, 0.05286225, 0.09398544, 0.2011182, 0.4810679", \
-                        "0.02814111, 0.03524341, 0.04954105, 0.07531346, 0.1199903, 0.2270461, 0.5069809", \
-                        "0.02971006, 0.04100567, 0.06373139, 0.1044847, 0.1724147, 0.2872958, 0.5668944", \
-                        "0.01556471, 0.03346382, 0.06951066, 0.1341906, 0.24132, 0.4128217, 0.7059388", \
-                        "-0.04362567, -0.01571685, 0.04087141, 0.1431151, 0.312907, 0.5827045, 1.007553" \
+                        "0.01238512, 0.0148003, 0.02098705, 0.03678189, 0.07778226, 0.1848407, 0.464755", \
+                        "0.01675775, 0.01955702, 0.02580991, 0.04171145, 0.08278362, 0.1898757, 0.4698062", \
+                        "0.02245134, 0.02691276, 0.03594578, 0.05286078, 0.09397956, 0.2011097, 0.4810615", \
+                        "0.02809734, 0.03522391, 0.04952033, 0.07529701, 0.1199829, 0.2270328, 0.5069673", \
+                        "0.02969523, 0.04100371, 0.06370182, 0.1044711, 0.1723908, 0.2872944, 0.566881", \
+                        "0.01555501, 0.03341632, 0.06947115, 0.1341383, 0.2412873, 0.4127885, 0.7059248", \
+                        "-0.04363494, -0.01571734, 0.04084809, 0.1430828, 0.3128802, 0.5826826, 1.007533" \
                     );
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.0177153, 0.02518752, 0.04471388, 0.0958506, 0.2295702, 0.5793, 1.493959", \
-                        "0.01773772, 0.02515778, 0.04473493, 0.09586584, 0.2295768, 0.5792949, 1.493958", \
-                        "0.02173359, 0.02741396, 0.04492005, 0.0958649, 0.2295691, 0.5792983, 1.493959", \
-                        "0.03606941, 0.0421538, 0.05483706, 0.09766373, 0.2295868, 0.5792956, 1.493957", \
-                        "0.06025834, 0.06989112, 0.08877802, 0.1236419, 0.2340169, 0.5792988, 1.493958", \
-                        "0.09899104, 0.1154684, 0.1472971, 0.2010109, 0.2929961, 0.5867462, 1.493959", \
-                        "0.1630446, 0.1884743, 0.2409773, 0.3325014, 0.4733416, 0.7126162, 1.50314" \
+                        "0.01778235, 0.02519959, 0.04489433, 0.09596955, 0.2296538, 0.5793243, 1.493971", \
+                        "0.01801615, 0.02545392, 0.04480039, 0.09593971, 0.2296975, 0.5793494, 1.49398", \
+                        "0.022103, 0.02776778, 0.04518127, 0.09602046, 0.2297144, 0.5793523, 1.49398", \
+                        "0.03662036, 0.043069, 0.05506182, 0.09813208, 0.2297146, 0.5793517, 1.493977", \
+                        "0.06112531, 0.07075942, 0.08954227, 0.1239696, 0.2341859, 0.579353, 1.493978", \
+                        "0.09920076, 0.115859, 0.1477001, 0.2013674, 0.2932262, 0.5868257, 1.493976", \
+                        "0.1632143, 0.1886522, 0.2411275, 0.3326611, 0.4734892, 0.7127127, 1.503179" \
                     );
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.006990441, 0.00992726, 0.01770763, 0.038079, 0.09134661, 0.2306466, 0.5949721", \
-                        "0.008732995, 0.01102185, 0.01792468, 0.03808058, 0.0913469, 0.2306453, 0.5949757", \
-                        "0.01447788, 0.01733163, 0.02325093, 0.0396972, 0.0913434, 0.2306465, 0.5949763", \
-                        "0.02467229, 0.02898824, 0.03777916, 0.05422264, 0.09583968, 0.2306596, 0.5949794", \
-                        "0.04271672, 0.04955416, 0.06308731, 0.08760661, 0.1301839, 0.2398419, 0.5949752", \
-                        "0.07537056, 0.08610767, 0.1074007, 0.1453095, 0.2090862, 0.3159707, 0.6107716", \
-                        "0.1359819, 0.1528497, 0.1864377, 0.2459657, 0.3445304, 0.5048462, 0.7731012" \
+                        "0.007193412, 0.01001736, 0.01772152, 0.03810984, 0.09141955, 0.2306808, 0.5950193", \
+                        "0.008765946, 0.01108903, 0.01797945, 0.03811351, 0.09142852, 0.2306713, 0.5950066", \
+                        "0.01454646, 0.01745391, 0.02328079, 0.03976703, 0.09137923, 0.2306759, 0.5950083", \
+                        "0.02500241, 0.02922255, 0.03787742, 0.05432601, 0.09589094, 0.2307018, 0.5950298", \
+                        "0.04293661, 0.04975293, 0.06322315, 0.08773812, 0.1303595, 0.2399757, 0.5950223", \
+                        "0.07574817, 0.08645865, 0.1075438, 0.1454846, 0.209247, 0.3161311, 0.6108427", \
+                        "0.1362155, 0.1530787, 0.1865873, 0.2460632, 0.3446509, 0.5049331, 0.773168" \
                     );
                 }
             }
@@ -159,26 +159,26 @@ library ("viafinger_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.007035543, 0.007175088, 0.007371755, 0.007556391, 0.007669953, 0.007725218, 0.007747566", \
-                        "0.006835221, 0.006934723, 0.00712441, 0.007368855, 0.007569054, 0.007680783, 0.007730116", \
-                        "0.006722341, 0.00678424, 0.006906975, 0.007129249, 0.007395787, 0.007591917, 0.007693189", \
-                        "0.006735085, 0.006755156, 0.006798784, 0.006929639, 0.007164655, 0.007429349, 0.00761206", \
-                        "0.006936821, 0.006916857, 0.006895535, 0.006897609, 0.006999885, 0.00721814, 0.007466442", \
-                        "0.00763274, 0.007547968, 0.007413487, 0.007250478, 0.007123609, 0.007132002, 0.00730197", \
-                        "0.009613253, 0.009392595, 0.009035708, 0.008565116, 0.008037286, 0.007586733, 0.007375459" \
+                        "0.006999569, 0.007132831, 0.007340183, 0.0075153, 0.007624857, 0.007684764, 0.007707553", \
+                        "0.006787603, 0.00689591, 0.007082628, 0.00732999, 0.00753389, 0.007650872, 0.007701355", \
+                        "0.006685483, 0.00675087, 0.006881323, 0.007090267, 0.007368133, 0.007566148, 0.00766803", \
+                        "0.006746343, 0.006768181, 0.006751297, 0.006896362, 0.007140888, 0.00740687, 0.007589471", \
+                        "0.006942556, 0.006925748, 0.006910683, 0.006868943, 0.006980008, 0.007197735, 0.007445418", \
+                        "0.007635267, 0.007550537, 0.007416024, 0.007256223, 0.007115036, 0.007122567, 0.007291484", \
+                        "0.009614336, 0.009393714, 0.009036823, 0.008566231, 0.008038915, 0.007583214, 0.007370857" \
                     );
                 }
                 fall_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "-0.0008990898, -0.0008035291, -0.0006844643, -0.0005986521, -0.0005558886, -0.0005379005, -0.000530657", \
-                        "-0.001147789, -0.001019239, -0.0008403298, -0.0006813427, -0.0005920186, -0.0005522344, -0.0005360552", \
-                        "-0.001383589, -0.001272075, -0.001070572, -0.0008344713, -0.000667302, -0.0005840195, -0.0005486697", \
-                        "-0.001514347, -0.001454215, -0.001308597, -0.001058852, -0.0008058412, -0.00064923, -0.0005757042", \
-                        "-0.001413331, -0.001416184, -0.001380867, -0.001244841, -0.0009951858, -0.0007618772, -0.0006271894", \
-                        "-0.0007699963, -0.0008695979, -0.001004066, -0.001101997, -0.001060219, -0.000875008, -0.0006964976", \
-                        "0.001255427, 0.0009963537, 0.0005535281, 2.703654e-06, -0.000460068, -0.0006740191, -0.0006577276" \
+                        "-0.0009090928, -0.0008060974, -0.0006884538, -0.0005966548, -0.0005512892, -0.0005327381, -0.0005250031", \
+                        "-0.001161314, -0.001022067, -0.000841046, -0.0006777497, -0.0005876057, -0.000547985, -0.000531641", \
+                        "-0.001374313, -0.00126345, -0.001072996, -0.0008367517, -0.0006675701, -0.0005839872, -0.0005484368", \
+                        "-0.001498762, -0.001446039, -0.001310324, -0.00106242, -0.0008070773, -0.0006504861, -0.0005766426", \
+                        "-0.001402054, -0.001412625, -0.001382163, -0.001247298, -0.0009972109, -0.0007626826, -0.0006278635", \
+                        "-0.0007606068, -0.0008658554, -0.001004468, -0.001102067, -0.00106017, -0.0008754484, -0.0006970805", \
+                        "0.001256852, 0.0009978798, 0.0005545031, 3.946617e-06, -0.0004591659, -0.0006735794, -0.0006576731" \
                     );
                 }
             }

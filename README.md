@@ -1,0 +1,105 @@
+# viafinger_hd
+
+Compact standard cells for SKY130 that drop straight into `sky130_fd_sc_hd` rows: full
+adders, half adders, MAJ3, XOR/XNOR and 4:2 compressors, drawn from our own primitive
+PCells on the hd template (2.72 um rows, 0.46 um sites, 0.48 um met1 rails, pins on li1,
+the kit's tap cells). This first step carries one cell, the inverter
+`viafinger_hd__inv_1`, through every sign-off step.
+
+## Set-up (two commands on a fresh machine)
+
+```
+make lib     # creates .venv if missing, builds every cell's GDS into build/, refreshes the committed views
+make test    # runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, spec, nokit)
+```
+
+Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-flow-scripts at
+`$FLOW_HOME`, and magic, netgen, ngspice, openroad, yosys, klayout, iverilog on PATH.
+`.ci/run` installs what the project uses (apt packages, the venv), checks the tools, prints
+`UNMET.md` and runs `make test`.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `viafinger/tech.py` | the one tech module: GDS layers; rule values read from c4m-pdk-sky130's PDKMaster technology object; `OVERRIDES`, the one table of values that differ from it, each naming the Magic rule that allows it |
+| `viafinger/primitives.py` | primitive PCells: fingered `fet()` (nfet_01v8 / pfet_01v8_hvt, 1-6 fingers, shared diffusion, inner series nodes optionally uncontacted), `poly_contact()` (with npc), `stack()` (licon/mcon/via), `Pen` (the textbook's wire, Figure 2-33), `fet_testcell()` |
+| `viafinger/template.py` | the hd template (outline, areaid.standardc, nwell, nsdm, psdm, hvtp, li1 + met1 rails with mcon, supply and bulk pins) |
+| `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell; `inv.py` |
+| `cdl/` | hand-written CDL per cell |
+| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
+| `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check |
+| `viafinger/views/` | Liberty, LEF and Verilog writers |
+| `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v` |
+| `reports/` | one report per cell |
+| `block/` | OpenROAD-flow-scripts designs (platform sky130hd) |
+| `tests/` | the gates; `tests/bench/` is the independent simulation bench; `tests/cases/` the cases just past each limit (ours), `tests/fixtures/` files taken from elsewhere |
+| `tools/pdkmaster_probe.py` | reproduces the PDKMaster/c4m-flexcell failures in the table below |
+| `UNMET.md` | the one list of figures not yet met |
+
+GDS, extraction output, run folders and logs live under `build/` and are never committed.
+
+## Jobs
+
+| command | does |
+|---|---|
+| `make gds` | GDS of every cell: `build/gds/<cell>.gds` and `build/gds/viafinger_hd.gds` |
+| `make extract` | C-only Magic extraction per corner (spec `cell_rc` style) into `build/ext/<corner>/` |
+| `make drc` / `make lvs` | Magic + KLayout DRC in the abutment context, LVS against the hand CDL |
+| `make liberty` | characterization at tt, ss, ff into `views/lib/` |
+| `make lef`, `make verilog`, `make reports` | the other committed views |
+| `python -m viafinger fet --kind nfet --w 0.65 --nf 3 --out f.gds` | one FET PCell, wired as one device |
+
+## Sign-off, each step a test
+
+- **DRC** (`tests/test_drc.py`, `tests/test_rules.py`): Magic `drc(full)` with the box grown 2 um, errors
+  counted from `drc listall why`, on the cell in a tapped two-row context
+  (`tapvpwrvgnd_1 | kit inv_1 | cell | cell mirrored | tapvpwrvgnd_1`, and the row above flipped,
+  sharing the VPWR rail); the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS.
+  `signoff/layers.py` checks what Magic cannot see: npc over every poly contact, no taps in cells
+  and none drawn on 65/20, areaid.standardc equal to the cell box, site-multiple width, the template's
+  rail, well and implant edges.
+- **LVS** (`tests/test_lvs.py`): FET PCell nf = 1..6 for both devices, extracted to exactly the asked
+  W, L and finger count and matched by netgen against one device of total W; each cell against its
+  CDL. The verdict is read from netgen's `-json` output. `netgen_setup.tcl` sources the kit setup and
+  tightens the FET W/L tolerance from 1 % to 0.1 %, so one 0.005 um grid step is an error.
+- **Function, Liberty, LEF, Verilog, block, spec**: see `tests/`.
+
+## Rule values and overrides
+
+`viafinger/tech.py` reads every rule value from `c4m.pdk.sky130.tech`. Where the kit's cells and
+Magic's deck accept a tighter value, or PDKMaster has no rule, `OVERRIDES` holds the value, the
+Magic rule and the reason; `tests/cases/rules/` proves each: Magic accepts the value and rejects it
+0.005 um tighter (npc, which Magic does not read, is proven by the layer check).
+
+| rule | PDKMaster | used | Magic / kit rule |
+|---|---|---|---|
+| diffusion contact to gate | 0.055 | 0.050 | licon.11 (standard-cell gate, inside areaid.sc) |
+| diff enclosure of licon, one direction | 0.12 (tap value) | 0.060 | licon.5c |
+| li1 minimum area | none | 0.0561 um2 | li.6 |
+| npc around a poly contact | none (no npc layer) | 0.10 | kit cells; checked by `signoff/layers.py` |
+| poly contact to P-diffusion | 0.19 (licon-difftap) | 0.235 | licon.9 + psdm.5a |
+
+## PDKMaster or fallback
+
+The project stands on PDKMaster 0.12.1, c4m-pdk-sky130 0.2.7 and c4m-flexcell 0.4.7. Rule values
+come from PDKMaster; drawing is done with **klayout.db** where PDKMaster fails to draw what an hd
+cell needs. Each row was reproduced on this machine by `tools/pdkmaster_probe.py`
+(its raw output: `docs/pdkmaster_probe.txt`; `--check` fails when a row stops reproducing).
+
+<!-- pdkmaster-table:begin -->
+| Feature | PDKMaster or fallback | Call | Observed (message / evidence) |
+|---|---|---|---|
+| Rule values (widths, spaces, enclosures, min W/L) | PDKMaster | `viafinger.tech.pdkmaster_rules() <- c4m.pdk.sky130.tech.primitives` | 42 values read (poly.width 0.15, nfet.min_w 0.36, pfet.min_w 0.42). Gaps overridden in viafinger/tech.py OVERRIDES: li.min_area = None, npc primitive = False, licon in diff (min,max) = 0.04, 0.12 (tap value), contact-gate 0.055. |
+| Fingered nfet/pfet, shared diffusion (circuit layouter) | PDKMaster draws it | `layoutfab.new_circuitlayouter(...).transistors_layout(MOSFETInstSpec(contact_left=licon, contact_right=licon) x2), w=0.42 l=0.15; export2db(gds_layers=sky130.gds_layers)` | nfet: ok, 1 diffusion region, 2 gates, 3 licon; pfet_01v8_hvt: ok; Magic errors other than latch-up (nfet): 0; series stack: ok licon=2 diff_regions=1, 0 non-latch-up errors. Runtime deprecation warnings: 0 (deprecation is stated in the class docstrings only). |
+| GDS export of the template layers | fallback (klayout.db) | `add_wire(licon on difftap+psdm) [tap]; add_wire(licon on poly); add_wire(li, pin=li.pin); export2db(textgds_layers={'li.pin': (67, 5)})` | tap written on 65/20 (65/44 written: False); npc 95/20 written over a poly contact: False; gds_layers has 64/16: False, 122/16: False, 64/5: False, 64/59: False; li pin 67/16: True, label 67/5 (via textgds_layers): True. Magic does not see npc and reads a 65/20 tap as diffusion, so these layers are drawn by klayout.db. |
+| Automatic layout of a contacted W=0.36 sc nfet | fallback (hand-placed contacts) | `transistors_layout(MOSFETInstSpec(inst=nfet_01v8_sc w=0.36 l=0.15, contact_left=licon, contact_right=licon))` | W=0.36: AssertionError @ pdkmaster/technology/geometry.py:890 `assert (left < right) and (bottom < top)` (from pdkmaster/design/layout/_primitivelayouter.py:983 in Via); W=0.42: ok. Cause: licon-in-difftap enclosure (0.04, 0.12) gives 0 contact rows at W=0.36. |
+| Automatic mcon/li (li.6 minimum area 0.0561 um^2) | fallback (li grown to li.6) | `circuitlayouter.add_wire(net, wire=mcon) (automatic li/met1 around one mcon); add_wire(wire=licon, bottom=poly)` | li drawn under one mcon: 0.0289 um^2 (below li.6: True); li areas drawn: 0.0289 0.0561; met1 around the mcon 0.0667 um^2 (below met1.6 0.083: True, although the tech states m1 min_area). |
+| c4m-flexcell StdCellCanvas 2.72 / 0.46 / rail 0.48 | fallback (viafinger/template.py) | `c4m.flexcell.factory.StdCellCanvas(nmos=nfet_01v8_sc, nmos_min_w=0.36, pmos=pfet_01v8_hvt, pmos_min_w=0.42, cell_height=2.72, cell_horplacement_grid=0.46, m1_vssrail_width=0.48, m1_vddrail_width=0.48, well_edge_height=1.305, inside=areaid_sc); StdCellFactory(canvas=...)` | canvas accepted; rails on li inside the cell (0,0;1.38,0.48) (0,2.24;1.38,2.72), met1 shapes 0; taps in the cell: ntap (0.135,2.21;1.245,2.585), ptap (0.135,0.135;1.245,0.51); w_size='0.50': ValueError: w has to be one of ('max', 'min') @ c4m/flexcell/activecolumnscell.py:670 `raise ValueError(f"w has to be one of {w_s}")`; inv(drive=0): ValueError: Not enough height for fitting one row @ pdkmaster/design/layout/_circuitlayouter.py:666 `raise ValueError("Not enough height for fitting one row")`; nand(drive=0): ValueError: Not enough height for fitting one row @ pdkmaster/design/layout/_circuitlayouter.py:666 `raise ValueError("Not enough height for fitting one row")`; xor(drive=0): ValueError: Not enough height for fitting one row @ pdkmaster/design/layout/_circuitlayouter.py:666 `raise ValueError("Not enough height for fitting one row")`; xor(drive=1): ValueError: Not enough height for fitting one row @ pdkmaster/design/layout/_circuitlayouter.py:666 `raise ValueError("Not enough height for fitting one row")`; nand(drive=1): ok nand2_x1 width=1.84; inv(drive=1): ok inv_x1 width=1.38, lone-cell Magic errors 163 (155 without LU/nwell.4). |
+| Guard-ring generator | fallback (contacts placed on a ring by hand) | `c4m.pdk.sky130.io.Sky130IOFactory(...).guardring(type_='p', width=3.0, height=2.72)` | PDKMaster LayoutFactory/CircuitLayouter ring methods: none/none; c4m-flexcell: none; c4m-flexio IOFactory has ['guardring']: ok GuardRing_P600W544HFF, fixed ring width 0.48, layers 65/20 66/44 67/20 94/20 (tap on 65/20, no mcon/met1). |
+<!-- pdkmaster-table:end -->
+
+Why the FET PCell is drawn with klayout.db although PDKMaster's circuit layouter draws fingered
+FETs with shared diffusion Magic-clean at W >= 0.42: the library's cells need the contacted
+W = 0.36 sc nfet (it crashes there), gate contacts with npc (it writes none), and one PCell that
+covers every width; two drawing paths for one device would be two things to sign off.
