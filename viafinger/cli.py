@@ -109,6 +109,14 @@ def cmd_verilog(args) -> None:
     print(verilog.write_verilog())
 
 
+def cmd_report(args) -> None:
+    from . import kit
+    from .views import report
+    kit.check()
+    for p in report.write_reports(_cells(args)):
+        print(p)
+
+
 def cmd_kit(args) -> None:
     from . import kit
     print(kit.check())
@@ -134,6 +142,7 @@ def main(argv: list[str] | None = None) -> int:
     add("liberty", cmd_liberty, corners=True)
     add("lef", cmd_lef)
     add("verilog", cmd_verilog, cells=False)
+    add("report", cmd_report)
     add("kit", cmd_kit, cells=False)
     p = add("fet", cmd_fet, cells=False)
     p.add_argument("--kind", required=True)

@@ -37,8 +37,9 @@ export TT_RCX_RULES = $(KIT_RCX_DIR)/rules.openrcx.sky130A.nom.calibre
 export SETUP_CORNER   = ss
 export HOLD_CORNER    = ff
 export TYPICAL_CORNER = tt
-# The flow's own final report extracts one corner: the typical one.
-export RCX_RULES = $(TT_RCX_RULES)
+# The flow's own final report extracts one corner: the typical one. `override`:
+# the platform's config.mk (read after this file) sets its own rcx_patterns.rules.
+override export RCX_RULES = $(TT_RCX_RULES)
 
 # Keep our inverters. After global routing the resizer swaps instantiated cells
 # for any kit cell of the same function (footprints ignored), so every kit cell

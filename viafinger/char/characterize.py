@@ -16,12 +16,12 @@ Definitions (all thresholds from the spec's `liberty` section)
 * Energy (pJ = pF * V^2, the library's units), per output transition, in the window
   [edge, edge + WINDOW] of the instance's own supply (VPWR and VPB):
       E_supply = V * integral(-i(Vdd)) dt - V * I_static * WINDOW
-  where I_static is the supply current at the end of the window (settled: the leakage of
-  the new state).  rise_power = E_supply - C_load * V^2 (the load's whole charge passes
+  where I_static is the DC supply current (leakage) of the state after the edge, from the
+  leakage instances.  rise_power = E_supply - C_load * V^2 (the load's whole charge passes
   through the supply on a rising output; tools add C*V^2/2 per toggle as switching power),
   fall_power = E_supply.
-* Pin capacitance: charge delivered by the input source over each edge window divided by
-  V, at input transition = characterization.compare_input_transition and load =
+* Pin capacitance: charge delivered by the input source during the input ramp (0 to 100 %
+  of the swing) divided by V, at input transition = characterization.compare_input_transition and load =
   characterization.compare_loads[0]; rise_ from the rising input edge, fall_ from the
   falling one; capacitance = their mean.
 * Leakage: V * DC supply current (operating point) per input vector, in nW, `when` in
@@ -55,15 +55,16 @@ from . import models
 
 # Fixed simulation settings (documented in the Liberty header comment as well).
 SETTINGS = {
-    "tstep_ps": 1.0,        # tran step; also the maximum internal step (ngspice: tmax = tstep)
-    "reltol": 1e-4,
+    "tstep_ps": 10.0,       # tran step; also the maximum internal step (ngspice: tmax = tstep)
+    "reltol": 3e-5,
     "abstol": 1e-14,        # A
     "vntol": 1e-7,          # V
     "chgtol": 1e-17,        # C
     "method": "gear",
     "t_edge1_ns": 0.5,      # first input edge starts here
-    "window_ns": 12.0,      # each edge's measurement window (output settles well inside)
-    "settle_frac": 0.01,    # the output must be within 1 % of a rail at every window end
+    "window_ns": 25.0,      # each edge's measurement window (output settles well inside)
+    "settle_frac": 1e-4,    # the output must be within 0.01 % of a rail at every window end
+                            # (1 % left would miss 1 % of C*V^2, ~70 % of rise_power at ss)
 }
 MAX_JOBS = 3                # the characterization's own core budget
 
@@ -319,19 +320,25 @@ def measure(corner_key: str, insts: list[Inst], op: dict, tr: dict) -> dict:
     tol = S["settle_frac"] * V
     pct = lambda p: V * p / 100.0  # noqa: E731
     res: dict = {}
+    leak_current = {}
     for inst in insts:
         cell = res.setdefault(inst.cell, {"arcs": {}, "cap": {}, "leak": []})
         k = inst.k
         if inst.kind == "leak":
-            i = op[f"i(vdd{k})"][0]
+            i = -op[f"i(vdd{k})"][0]
             outs = {o: op[f"v(o{k}_{o})".lower()][0] for o in cells.get(inst.cell).outputs}
-            cell["leak"].append({"vector": list(inst.vector), "nW": -i * V * 1e9, "outputs": outs})
+            cell["leak"].append({"vector": list(inst.vector), "nW": i * V * 1e9, "outputs": outs})
+            leak_current[(inst.cell, tuple(sorted(inst.vector)))] = i
+    for inst in insts:
+        cell = res[inst.cell]
+        k = inst.k
+        if inst.kind == "leak":
             continue
         arc = inst.arc
         r = inst.slew * ns / 0.6
         if inst.kind == "cap":
-            q1 = _integral(t, tr[f"i(vin{k})"], e1, e2)
-            q2 = _integral(t, tr[f"i(vin{k})"], e2, e3)
+            q1 = _integral(t, tr[f"i(vin{k})"], e1, e1 + r)      # during the rising ramp
+            q2 = _integral(t, tr[f"i(vin{k})"], e2, e2 + r)      # during the falling ramp
             cell["cap"][arc.pin] = {"rise": -q1 / V * 1e12, "fall": q2 / V * 1e12}
             continue
         vo = tr[f"v(o{k}_{arc.out})".lower()]
@@ -360,7 +367,8 @@ def measure(corner_key: str, insts: list[Inst], op: dict, tr: dict) -> dict:
             tlo = last(pct(L["slew_lower_threshold_pct"][th]))
             thi = last(pct(L["slew_upper_threshold_pct"][th]))
             trans = (thi - tlo if out_dir == "r" else tlo - thi) * L["slew_derate_from_library"]
-            i_static = -_at(t, ivdd, te)
+            state = dict(arc.side, **{arc.pin: 1 if in_dir == "r" else 0})
+            i_static = leak_current[(inst.cell, tuple(sorted(state.items())))]
             e = V * (-_integral(t, ivdd, ts, te)) - V * i_static * (te - ts)
             if out_dir == "r":
                 e -= inst.load * 1e-12 * V * V

@@ -47,9 +47,17 @@ KIT_STANDIN = {"viafinger_hd__inv_1": "sky130_fd_sc_hd__inv_1"}
 
 # ----------------------------------------------------------------------------- inputs
 
+def nproc() -> int:
+    """Processors this process may use (as `nproc`: the affinity mask, else os.cpu_count())."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 def default_cores() -> int:
     """Half the machine: the flow and the other test workers add up to nproc."""
-    return max(1, (os.cpu_count() or 2) // 2)
+    return max(1, nproc() // 2)
 
 
 def design_dir(design: str) -> Path:
@@ -136,6 +144,49 @@ def our_views_missing(config: Path) -> list[Path]:
     for c in cs["corners"].values():
         files += c["libs"]
     return [Path(f) for f in dict.fromkeys(files) if not Path(f).exists()]
+
+
+def _tcl_words(line: str) -> list[str]:
+    """Split one Tcl command into words, keeping [...] and {...} groups whole."""
+    words, cur, depth = [], "", 0
+    for ch in line:
+        if ch in "[{":
+            depth += 1
+        elif ch in "]}":
+            depth -= 1
+        if ch.isspace() and depth == 0:
+            if cur:
+                words.append(cur)
+            cur = ""
+        else:
+            cur += ch
+    if cur:
+        words.append(cur)
+    return words
+
+
+SDC_COMMANDS = ("current_design", "create_clock", "set_clock_uncertainty", "set_input_delay",
+                "set_output_delay", "set_driving_cell", "set_load", "set_timing_derate",
+                "set_max_transition", "set_max_fanout", "set_max_capacitance")
+
+
+def read_sdc(path: Path) -> dict:
+    """The constraints of a literal SDC (no variables, no expr): each command's words.
+
+    Returns {command: [words after the command, ...] per occurrence}; commands other
+    than SDC_COMMANDS, and any $variable, are listed under "unparsed"."""
+    out: dict[str, list] = {"unparsed": []}
+    text = path.read_text().replace("\\\n", " ")
+    for raw in text.splitlines():
+        line = raw.split("#", 1)[0].strip() if not raw.lstrip().startswith("#") else ""
+        if not line:
+            continue
+        words = _tcl_words(line)
+        if "$" in line or words[0] not in SDC_COMMANDS:
+            out["unparsed"].append(line)
+            continue
+        out.setdefault(words[0], []).append(words[1:])
+    return out
 
 
 def source_instances(verilog: Path) -> dict[str, str]:
@@ -442,9 +493,9 @@ def _top_problems(js: Path, top: str) -> list[str]:
 
 # ----------------------------------------------------------------------------- STA
 
-def sign_off_sta(flow: Flow, run: Path) -> dict:
+def sign_off_sta(flow: Flow, run: Path, sdc: Path | None = None) -> dict:
     """Worst setup/hold slack and limit violations per corner, each corner with its own
-    Liberty and OpenRCX rules (block_sta.tcl)."""
+    Liberty and OpenRCX rules (block_sta.tcl), against the design's SDC (or `sdc`)."""
     cs = corner_setup(flow.config)
     corners = cs["corners"]
     for k, c in corners.items():
@@ -454,7 +505,7 @@ def sign_off_sta(flow: Flow, run: Path) -> dict:
     out = run / "sta.json"
     if out.exists():
         out.unlink()
-    sdc = config_values(flow.config, ["SDC_FILE"])["SDC_FILE"]
+    sdc = str(sdc or config_values(flow.config, ["SDC_FILE"])["SDC_FILE"])
     env = dict(os.environ, VF_ODB=str(flow.results / "6_final.odb"), VF_SDC=sdc,
                VF_CORNERS=" ".join(corners), VF_OUT=str(out), VF_DIR=str(run), OMP_NUM_THREADS="1")
     for k, c in corners.items():

@@ -1,5 +1,5 @@
 library ("viafinger_hd__tt_025C_1v80") {
-    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'tt' (1.8 V FETs), tran step 10 ps, reltol 0.001, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2, fall = E(VPWR), leakage energy of the window removed */
+    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'tt' (1.8 V FETs), tran step 10.0 ps, reltol 3e-05, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2, fall = E(VPWR), leakage energy of the window removed */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -86,9 +86,9 @@ library ("viafinger_hd__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002536522;
-            rise_capacitance : 0.002534865;
-            fall_capacitance : 0.002538179;
+            capacitance : 0.002375021;
+            rise_capacitance : 0.002504319;
+            fall_capacitance : 0.002245724;
         }
         pin ("Y") {
             direction : "output";
@@ -104,52 +104,52 @@ library ("viafinger_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.02246143, 0.02833545, 0.04300081, 0.08012089, 0.1757789, 0.4249689, 1.076229", \
-                        "0.02818783, 0.03385117, 0.0484659, 0.08579546, 0.1817688, 0.4311768, 1.082539", \
-                        "0.04224847, 0.0479928, 0.0622927, 0.0994466, 0.1956035, 0.4453157, 1.096868", \
-                        "0.06634893, 0.07596747, 0.09500089, 0.1323124, 0.2282461, 0.4781445, 1.129977", \
-                        "0.1051733, 0.1210059, 0.1522311, 0.2068475, 0.3048877, 0.5543953, 1.206383", \
-                        "0.170809, 0.1954682, 0.24558, 0.3347521, 0.4781638, 0.7320726, 1.38336", \
-                        "0.2914346, 0.3272426, 0.4026926, 0.5436713, 0.7774519, 1.137727, 1.793629" \
+                        "0.02265379, 0.02851001, 0.04321908, 0.08036068, 0.1760237, 0.4252264, 1.076491", \
+                        "0.02829006, 0.03399537, 0.04862215, 0.08596186, 0.1819317, 0.4313423, 1.082707", \
+                        "0.04235952, 0.04808681, 0.0624008, 0.09958243, 0.195761, 0.4454787, 1.097037", \
+                        "0.06643806, 0.07606378, 0.0950759, 0.1323921, 0.2283359, 0.4782622, 1.130106", \
+                        "0.1053257, 0.1211242, 0.1523688, 0.2069034, 0.3049559, 0.5545015, 1.206504", \
+                        "0.1708798, 0.1954973, 0.24562, 0.3347707, 0.4781841, 0.7320985, 1.383399", \
+                        "0.2914284, 0.3272384, 0.4027025, 0.5436796, 0.7774575, 1.137733, 1.793635" \
                     );
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.01238512, 0.0148003, 0.02098705, 0.03678189, 0.07778226, 0.1848407, 0.464755", \
-                        "0.01675775, 0.01955702, 0.02580991, 0.04171145, 0.08278362, 0.1898757, 0.4698062", \
-                        "0.02245134, 0.02691276, 0.03594578, 0.05286078, 0.09397956, 0.2011097, 0.4810615", \
-                        "0.02809734, 0.03522391, 0.04952033, 0.07529701, 0.1199829, 0.2270328, 0.5069673", \
-                        "0.02969523, 0.04100371, 0.06370182, 0.1044711, 0.1723908, 0.2872944, 0.566881", \
-                        "0.01555501, 0.03341632, 0.06947115, 0.1341383, 0.2412873, 0.4127885, 0.7059248", \
-                        "-0.04363494, -0.01571734, 0.04084809, 0.1430828, 0.3128802, 0.5826826, 1.007533" \
+                        "0.01248298, 0.01494868, 0.0211533, 0.03696979, 0.07798007, 0.1850422, 0.4649589", \
+                        "0.016782, 0.01957188, 0.02582787, 0.04173485, 0.08281153, 0.1899058, 0.4698363", \
+                        "0.02246658, 0.02693173, 0.03595576, 0.05286247, 0.09398531, 0.2011192, 0.4810699", \
+                        "0.02814661, 0.03523936, 0.04954097, 0.07531563, 0.119991, 0.2270477, 0.5069828", \
+                        "0.02971379, 0.04101257, 0.06373344, 0.1044926, 0.1724183, 0.2872965, 0.5668974", \
+                        "0.01556763, 0.03346723, 0.06951306, 0.1341945, 0.2413229, 0.4128241, 0.7059447", \
+                        "-0.0435984, -0.01570607, 0.04089854, 0.1431116, 0.3128876, 0.5826903, 1.007546" \
                     );
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.01778235, 0.02519959, 0.04489433, 0.09596955, 0.2296538, 0.5793243, 1.493971", \
-                        "0.01801615, 0.02545392, 0.04480039, 0.09593971, 0.2296975, 0.5793494, 1.49398", \
-                        "0.022103, 0.02776778, 0.04518127, 0.09602046, 0.2297144, 0.5793523, 1.49398", \
-                        "0.03662036, 0.043069, 0.05506182, 0.09813208, 0.2297146, 0.5793517, 1.493977", \
-                        "0.06112531, 0.07075942, 0.08954227, 0.1239696, 0.2341859, 0.579353, 1.493978", \
-                        "0.09920076, 0.115859, 0.1477001, 0.2013674, 0.2932262, 0.5868257, 1.493976", \
-                        "0.1632143, 0.1886522, 0.2411275, 0.3326611, 0.4734892, 0.7127127, 1.503179" \
+                        "0.01770596, 0.02516669, 0.04470867, 0.09582901, 0.2295681, 0.579306, 1.493972", \
+                        "0.01770612, 0.02515667, 0.04471356, 0.09583561, 0.2295737, 0.5793057, 1.493973", \
+                        "0.0216338, 0.02736843, 0.04487791, 0.09584429, 0.2295723, 0.5793098, 1.493975", \
+                        "0.03589786, 0.04201492, 0.05480482, 0.09764478, 0.2295656, 0.5793146, 1.493972", \
+                        "0.06015885, 0.06984071, 0.08868064, 0.1235904, 0.2340603, 0.5793067, 1.493973", \
+                        "0.0991067, 0.1155474, 0.147304, 0.2010717, 0.2930761, 0.5868222, 1.493975", \
+                        "0.1632314, 0.1886159, 0.2410682, 0.3325879, 0.4734897, 0.7126872, 1.503167" \
                     );
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.007193412, 0.01001736, 0.01772152, 0.03810984, 0.09141955, 0.2306808, 0.5950193", \
-                        "0.008765946, 0.01108903, 0.01797945, 0.03811351, 0.09142852, 0.2306713, 0.5950066", \
-                        "0.01454646, 0.01745391, 0.02328079, 0.03976703, 0.09137923, 0.2306759, 0.5950083", \
-                        "0.02500241, 0.02922255, 0.03787742, 0.05432601, 0.09589094, 0.2307018, 0.5950298", \
-                        "0.04293661, 0.04975293, 0.06322315, 0.08773812, 0.1303595, 0.2399757, 0.5950223", \
-                        "0.07574817, 0.08645865, 0.1075438, 0.1454846, 0.209247, 0.3161311, 0.6108427", \
-                        "0.1362155, 0.1530787, 0.1865873, 0.2460632, 0.3446509, 0.5049331, 0.773168" \
+                        "0.006955299, 0.009918213, 0.01770564, 0.03807562, 0.09134217, 0.2306405, 0.5949722", \
+                        "0.008715047, 0.01100379, 0.01791963, 0.03807422, 0.09133934, 0.2306405, 0.5949697", \
+                        "0.01444026, 0.01730782, 0.02324162, 0.03968596, 0.091339, 0.2306418, 0.5949694", \
+                        "0.02462916, 0.02896095, 0.03775408, 0.05420069, 0.09582345, 0.2306486, 0.5949978", \
+                        "0.04269497, 0.04951977, 0.06307659, 0.08758881, 0.1301532, 0.2398213, 0.5949772", \
+                        "0.07534924, 0.08609563, 0.1073841, 0.145289, 0.2090581, 0.3159893, 0.6107895", \
+                        "0.1360632, 0.1529022, 0.1864657, 0.2460148, 0.3445497, 0.5048877, 0.7731625" \
                     );
                 }
             }
@@ -159,26 +159,26 @@ library ("viafinger_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.006999569, 0.007132831, 0.007340183, 0.0075153, 0.007624857, 0.007684764, 0.007707553", \
-                        "0.006787603, 0.00689591, 0.007082628, 0.00732999, 0.00753389, 0.007650872, 0.007701355", \
-                        "0.006685483, 0.00675087, 0.006881323, 0.007090267, 0.007368133, 0.007566148, 0.00766803", \
-                        "0.006746343, 0.006768181, 0.006751297, 0.006896362, 0.007140888, 0.00740687, 0.007589471", \
-                        "0.006942556, 0.006925748, 0.006910683, 0.006868943, 0.006980008, 0.007197735, 0.007445418", \
-                        "0.007635267, 0.007550537, 0.007416024, 0.007256223, 0.007115036, 0.007122567, 0.007291484", \
-                        "0.009614336, 0.009393714, 0.009036823, 0.008566231, 0.008038915, 0.007583214, 0.007370857" \
+                        "0.007040717, 0.007179872, 0.007378213, 0.007563001, 0.007674882, 0.007728531, 0.007752631", \
+                        "0.006840557, 0.006942142, 0.007132157, 0.007376201, 0.007574166, 0.00768409, 0.007734905", \
+                        "0.006726548, 0.006787401, 0.006911925, 0.007133045, 0.007397898, 0.007592673, 0.007695509", \
+                        "0.00673226, 0.006752842, 0.006803714, 0.006928736, 0.007162718, 0.007429278, 0.007614212", \
+                        "0.006939101, 0.006916935, 0.006893322, 0.006891532, 0.006998701, 0.007215644, 0.007467145", \
+                        "0.007636549, 0.00754946, 0.007409083, 0.007240689, 0.007113108, 0.007129728, 0.00729834", \
+                        "0.009615197, 0.009393183, 0.009032323, 0.008562603, 0.008039153, 0.007582892, 0.007373507" \
                     );
                 }
                 fall_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "-0.0009090928, -0.0008060974, -0.0006884538, -0.0005966548, -0.0005512892, -0.0005327381, -0.0005250031", \
-                        "-0.001161314, -0.001022067, -0.000841046, -0.0006777497, -0.0005876057, -0.000547985, -0.000531641", \
-                        "-0.001374313, -0.00126345, -0.001072996, -0.0008367517, -0.0006675701, -0.0005839872, -0.0005484368", \
-                        "-0.001498762, -0.001446039, -0.001310324, -0.00106242, -0.0008070773, -0.0006504861, -0.0005766426", \
-                        "-0.001402054, -0.001412625, -0.001382163, -0.001247298, -0.0009972109, -0.0007626826, -0.0006278635", \
-                        "-0.0007606068, -0.0008658554, -0.001004468, -0.001102067, -0.00106017, -0.0008754484, -0.0006970805", \
-                        "0.001256852, 0.0009978798, 0.0005545031, 3.946617e-06, -0.0004591659, -0.0006735794, -0.0006576731" \
+                        "-0.0008999922, -0.0008020047, -0.0006830642, -0.0005977998, -0.0005552634, -0.0005373489, -0.0005302124", \
+                        "-0.001144357, -0.001017427, -0.0008383494, -0.0006806409, -0.0005916585, -0.0005519969, -0.0005359237", \
+                        "-0.001385227, -0.00127279, -0.001070368, -0.0008341429, -0.0006671874, -0.0005839821, -0.0005486754", \
+                        "-0.001516571, -0.001454741, -0.001308355, -0.001058479, -0.0008057998, -0.0006492093, -0.0005757051", \
+                        "-0.001415038, -0.001416296, -0.001380723, -0.001244458, -0.0009952661, -0.0007619139, -0.0006272174", \
+                        "-0.0007710187, -0.00086965, -0.001004036, -0.001102147, -0.00106061, -0.0008752508, -0.0006964812", \
+                        "0.001257007, 0.0009972126, 0.0005540966, 3.227409e-06, -0.000459991, -0.0006739447, -0.0006576856" \
                     );
                 }
             }

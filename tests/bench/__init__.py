@@ -1,0 +1,1 @@
+"""Independent Liberty bench (tests only; shares no code with viafinger.char)."""

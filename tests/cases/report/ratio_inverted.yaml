@@ -1,0 +1,5 @@
+# one ratio printed as kit / ours (0.9981 -> 1.0019)
+expect: fail
+must_mention: "ratio tt"
+edits:
+  - {op: set, row: "cell_rise @ 0.005 pF (ps)", column: "ratio tt", value: "1.0019"}

@@ -1,0 +1,462 @@
+"""The project's files against ../shared/spec.yaml (read in place).
+
+Compared, each from the real file (never re-derived from the spec):
+  block SDC (block/inv_chain/constraint.sdc): clock port and period, uncertainty,
+      input/output delay = io_delay_fraction x period, driving cell and pin, output
+      load, timing derates, max transition / fan-out / capacitance;
+  block config (block/inv_chain/config.mk, as make expands it after the platform's
+      config): platform, place density, OR_SEED, tap and fill cells, sign-off corners;
+  corner-RC pairs: per spec corner the config's Liberty files and OpenRCX rules file,
+      and the Magic extract style our code (signoff/extract.py) uses for that corner;
+  Liberty headers (views/lib/*.lib): delay model, units, thresholds, slew derate,
+      default_max_transition, and nom_* / operating conditions matching the corner;
+  template (viafinger.template.TEMPLATE and the rails frame() draws).
+
+tests/cases/spec/*.yaml: one value one step off in a temp copy; the comparison must fail.
+  target: sdc | config | lib:<corner key> | template | magic_style
+  replace: [old, new]      (file targets; `old` must occur exactly once)
+  set: {key: value}        (template: dotted keys; magic_style: corner -> style)
+  expect: the problem key the comparison must report
+"""
+from __future__ import annotations
+
+import copy
+import re
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+import yaml
+
+from viafinger import kit, paths, spec, template
+from viafinger.signoff import block
+
+CASES = Path(__file__).resolve().parent / "cases" / "spec"
+DESIGN = "inv_chain"
+EPS = 1e-9
+
+
+def _num(x) -> float | None:
+    try:
+        return float(x)
+    except (TypeError, ValueError):
+        return None
+
+
+def _eq(a, b) -> bool:
+    fa, fb = _num(a), _num(b)
+    if fa is not None and fb is not None:
+        return abs(fa - fb) <= EPS * max(1.0, abs(fb))
+    return a == b
+
+
+# ----------------------------------------------------------------------------- SDC
+
+def _opt(words: list[str], flag: str):
+    return words[words.index(flag) + 1] if flag in words else None
+
+
+def _positional(words: list[str], flags_with_value=("-clock", "-name", "-period", "-lib_cell", "-pin",
+                                                    "-waveform")) -> list[str]:
+    out, skip = [], False
+    for w in words:
+        if skip:
+            skip = False
+        elif w in flags_with_value:
+            skip = True
+        elif not w.startswith("-"):
+            out.append(w)
+    return out
+
+
+def sdc_problems(sdc: Path, sp: dict) -> list[tuple[str, str]]:
+    b = sp["block"]
+    s = block.read_sdc(sdc)
+    bad: list[tuple[str, str]] = []
+
+    def need(key, got, want):
+        if not _eq(got, want):
+            bad.append((key, f"{got!r} != spec {want!r}"))
+
+    def one(cmd):
+        occ = s.get(cmd, [])
+        if len(occ) != 1:
+            bad.append((cmd, f"{len(occ)} {cmd} commands (want 1)"))
+            return None
+        return occ[0]
+
+    if s["unparsed"]:
+        bad.append(("unparsed", f"SDC lines not compared: {s['unparsed']}"))
+    clk = one("create_clock")
+    period = None
+    clock_name = None
+    if clk:
+        period = _num(_opt(clk, "-period"))
+        clock_name = _opt(clk, "-name")
+        need("clock_period", period, b["clock_period"])
+        need("clock_port", _positional(clk), [f"[get_ports {b['clock_port']}]"])
+    unc = one("set_clock_uncertainty")
+    if unc:
+        pos = _positional(unc)
+        need("clock_uncertainty", _num(pos[0]) if pos else None, b["clock_uncertainty"])
+        need("clock_uncertainty_target", pos[1:], [f"[get_clocks {clock_name}]"])
+    for cmd, key, target in (("set_input_delay", "input_delay", "[all_inputs -no_clocks]"),
+                             ("set_output_delay", "output_delay", "[all_outputs]")):
+        w = one(cmd)
+        if w:
+            pos = _positional(w)
+            want = b["io_delay_fraction"] * b["clock_period"]
+            need(key, _num(pos[0]) if pos else None, want)
+            need(f"{key}_clock", _opt(w, "-clock"), clock_name)
+            need(f"{key}_target", pos[1:], [target])
+    drv = one("set_driving_cell")
+    if drv:
+        need("driving_cell", [_opt(drv, "-lib_cell"), _opt(drv, "-pin")], list(b["driving_cell"]))
+        need("driving_cell_target", _positional(drv), ["[all_inputs -no_clocks]"])
+    load = one("set_load")
+    if load:
+        pos = _positional(load)
+        need("output_load", _num(pos[0]) if pos else None, b["output_load"])
+        need("output_load_target", pos[1:], ["[all_outputs]"])
+    derates = {}
+    for w in s.get("set_timing_derate", []):
+        flags = [x for x in w if x.startswith("-")]
+        pos = _positional(w)
+        if len(flags) != 1 or flags[0] not in ("-early", "-late") or len(pos) != 1:
+            bad.append(("timing_derate", f"derate restricted or malformed: {w}"))
+            continue
+        if flags[0] in derates:
+            bad.append(("timing_derate", f"{flags[0]} given twice"))
+        derates[flags[0]] = _num(pos[0])
+    need("timing_derate_early", derates.get("-early"), b["timing_derate"]["early"])
+    need("timing_derate_late", derates.get("-late"), b["timing_derate"]["late"])
+    for cmd, key in (("set_max_transition", "max_transition"), ("set_max_fanout", "max_fanout"),
+                     ("set_max_capacitance", "max_capacitance")):
+        w = one(cmd)
+        if w:
+            pos = _positional(w)
+            need(key, _num(pos[0]) if pos else None, b[key])
+            need(f"{key}_target", pos[1:], ["[current_design]"])
+    return bad
+
+
+# ----------------------------------------------------------------------------- config
+
+def config_problems(config: Path, sp: dict) -> list[tuple[str, str]]:
+    b = sp["block"]
+    names = ["PLATFORM", "PLACE_DENSITY", "PLACE_DENSITY_LB_ADDON", "OR_SEED", "TAP_CELL_NAME",
+             "FILL_CELLS", "CORNERS", "SETUP_CORNER", "HOLD_CORNER", "TYPICAL_CORNER", "SDC_FILE"]
+    v = block.config_values(config, names, platform=True)
+    bad = []
+
+    def need(key, got, want):
+        if not _eq(got, want):
+            bad.append((key, f"{got!r} != spec {want!r}"))
+
+    need("platform", v["PLATFORM"], b["platform"])
+    need("place_density", _num(v["PLACE_DENSITY"]), b["place_density"])
+    need("place_density_lb_addon", v["PLACE_DENSITY_LB_ADDON"], "")
+    need("or_seed", _num(v["OR_SEED"]), b["or_seed"])
+    need("tap_cell", v["TAP_CELL_NAME"], sp["kit"]["tap_cell"])
+    need("fill_cells", sorted(v["FILL_CELLS"].split()), sorted(sp["kit"]["fill_cells"]))
+    need("corners", sorted(v["CORNERS"].split()), sorted(spec.corner_keys()))
+    sc = b["signoff_corners"]
+    need("setup_corner", v["SETUP_CORNER"], sc["setup"])
+    need("hold_corner", v["HOLD_CORNER"], sc["hold"])
+    need("typical_corner", v["TYPICAL_CORNER"], sc["typical"])
+    return bad
+
+
+def magic_styles(monkeypatch) -> dict[str, str]:
+    """The Magic extract style our code (signoff/extract.py) runs for each corner:
+    the Tcl it would hand to Magic is captured instead of run."""
+    from viafinger.signoff import extract, magic
+
+    class Captured(Exception):
+        pass
+
+    seen = {}
+
+    def fake_run(script, cwd, name="run"):
+        raise Captured(script)
+
+    monkeypatch.setattr(magic, "run", fake_run)
+    for key in spec.corner_keys():
+        try:
+            extract.extract_for_corner("viafinger_hd__inv_1", key, gds=kit.path("sc_gds"))
+        except Captured as e:
+            m = re.search(r"^set style \{(.*)\}$", str(e), re.M)
+            seen[key] = m.group(1) if m else None
+    return seen
+
+
+def magic_extract_styles() -> set[str]:
+    """Extract style names of the kit's Magic tech ("ngspice" with variants "()", "(hrhc)" ...)."""
+    text = kit.path("magic_tech").read_text()
+    m = re.search(r"^extract\s*$(.*?)^end\s*$", text, re.M | re.S)
+    assert m, "no extract section in the Magic tech file"
+    names = set()
+    for base, variants in re.findall(r"^\s*style\s+(\S+)(?:\s+variants\s+(\S+))?", m.group(1), re.M):
+        names.add(base)
+        for v in re.findall(r"\([^)]*\)", variants or ""):
+            names.add(base + v)
+    return names
+
+
+def corner_rc_problems(config: Path, styles: dict[str, str], sp: dict) -> list[tuple[str, str]]:
+    """Per spec corner: Liberty files, OpenRCX rules file and Magic style."""
+    keys = spec.corner_keys()
+    names = [f"{k.upper()}_LIB_FILES" for k in keys] + [f"{k.upper()}_RCX_RULES" for k in keys]
+    v = block.config_values(config, names + ["RCX_RULES"], platform=True)
+    openlane = kit.path("openlane_dir")
+    bad = []
+    for k in keys:
+        c = sp["corners"][k]
+        libs = v[f"{k.upper()}_LIB_FILES"].split()
+        want_libs = [str(kit.sc_lib(c["name"])), str(paths.liberty(c["name"]))]
+        if sorted(libs) != sorted(want_libs):
+            bad.append((f"corner_lib:{k}", f"{libs} != {want_libs}"))
+        rcx = v[f"{k.upper()}_RCX_RULES"]
+        if rcx != str(openlane / c["block_rc"]):
+            bad.append((f"corner_rcx:{k}", f"{rcx} != {openlane / c['block_rc']}"))
+        elif not Path(rcx).exists():
+            bad.append((f"corner_rcx:{k}", f"{rcx} does not exist"))
+        st = styles.get(k)
+        if st != c["cell_rc"]:
+            bad.append((f"corner_style:{k}", f"{st!r} != spec {c['cell_rc']!r}"))
+        elif st not in magic_extract_styles():
+            bad.append((f"corner_style:{k}", f"Magic tech has no extract style {st}"))
+    typ = sp["block"]["signoff_corners"]["typical"]
+    if v["RCX_RULES"] != v[f"{typ.upper()}_RCX_RULES"]:
+        bad.append(("rcx_rules", f"the flow's RCX_RULES {v['RCX_RULES']} is not the typical corner's"))
+    return bad
+
+
+# ----------------------------------------------------------------------------- Liberty
+
+def liberty_header(lib: Path) -> dict:
+    """Library-level attributes (before the first cell) of a Liberty file."""
+    text = lib.read_text()
+    head = text[:text.find("\n    cell") if "\n    cell" in text else len(text)]
+    head = re.sub(r"/\*.*?\*/", "", head, flags=re.S)
+    h: dict = {}
+    m = re.search(r'^\s*library\s*\(\s*"?([\w.]+)"?\s*\)', head, re.M)
+    h["library"] = m.group(1) if m else None
+    for k, val in re.findall(r"^\s{4}(\w+)\s*:\s*\"?([^\";]*)\"?\s*;", head, re.M):
+        h.setdefault(k, val.strip())
+    m = re.search(r'capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*"?(\w+)"?\s*\)', head)
+    h["capacitive_load_unit"] = [float(m.group(1)), m.group(2)] if m else None
+    m = re.search(r'operating_conditions\s*\(\s*"?(\w+)"?\s*\)\s*\{(.*?)\}', head, re.S)
+    if m:
+        h["operating_conditions"] = m.group(1)
+        h["oc"] = dict(re.findall(r"(\w+)\s*:\s*\"?([^\";]*)\"?\s*;", m.group(2)))
+    h["voltage_map"] = {n: float(x) for n, x in
+                        re.findall(r'voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([-0-9.]+)\s*\)', head)}
+    return h
+
+
+def liberty_problems(lib: Path, corner_key: str, sp: dict) -> list[tuple[str, str]]:
+    L = sp["liberty"]
+    c = sp["corners"][corner_key]
+    h = liberty_header(lib)
+    kith = liberty_header(kit.sc_lib(c["name"]))
+    bad = []
+
+    def need(key, got, want):
+        if not _eq(got, want):
+            bad.append((key, f"{lib.name}: {got!r} != {want!r}"))
+
+    for key in ("delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+                "slew_derate_from_library", "default_max_transition"):
+        need(key, h.get(key), L[key])
+    need("capacitive_load_unit", h.get("capacitive_load_unit"), [float(x) for x in L["capacitive_load_unit"][:1]]
+         + [L["capacitive_load_unit"][1]])
+    for base in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                 "slew_upper_threshold_pct"):
+        for edge in ("rise", "fall"):
+            need(f"{base}_{edge}", _num(h.get(f"{base}_{edge}")), L[base][edge])
+    need("library", h.get("library"), f"viafinger_hd__{c['name']}")
+    need("nom_voltage", _num(h.get("nom_voltage")), c["voltage"])
+    need("nom_temperature", _num(h.get("nom_temperature")), c["temperature"])
+    # Liberty's nom_process is a number: the kit's own value at this corner
+    need("nom_process", _num(h.get("nom_process")), _num(kith.get("nom_process")))
+    need("operating_conditions", h.get("operating_conditions"), c["name"])
+    need("default_operating_conditions", h.get("default_operating_conditions"), c["name"])
+    oc = h.get("oc", {})
+    need("oc_voltage", _num(oc.get("voltage")), c["voltage"])
+    need("oc_temperature", _num(oc.get("temperature")), c["temperature"])
+    need("vpwr", h["voltage_map"].get("VPWR"), c["voltage"])
+    # the corner name itself: <process>_<temp>C_<v>v<vv>
+    m = re.fullmatch(r"(\w\w)_(n?)(\d+)C_(\d)v(\d+)", c["name"])
+    if not m or m.group(1) != c["process"] or \
+            not _eq((-1 if m.group(2) else 1) * int(m.group(3)), c["temperature"]) or \
+            not _eq(float(f"{m.group(4)}.{m.group(5)}"), c["voltage"]):
+        bad.append(("corner_name", f"{c['name']} does not spell {c['process']}/{c['temperature']}/{c['voltage']}"))
+    return bad
+
+
+# ----------------------------------------------------------------------------- template
+
+def _get(d: dict, dotted: str):
+    for k in dotted.split("."):
+        d = d[k]
+    return d
+
+
+def _set(d: dict, dotted: str, value) -> None:
+    ks = dotted.split(".")
+    for k in ks[:-1]:
+        d = d[k]
+    d[ks[-1]] = value
+
+
+def template_problems(tpl: dict, sp: dict) -> list[tuple[str, str]]:
+    t = sp["template"]
+    bad = []
+
+    def need(key, got, want):
+        g = list(got) if isinstance(got, tuple) else got
+        w = list(want) if isinstance(want, tuple) else want
+        if isinstance(w, dict) and isinstance(g, dict):
+            g = {a: list(b) if isinstance(b, tuple) else b for a, b in g.items()}
+            w = {a: list(b) if isinstance(b, tuple) else b for a, b in w.items()}
+            if set(g) != set(w) or any(not _eq(g[x], w[x]) for x in w):
+                bad.append((key, f"{got!r} != spec {want!r}"))
+        elif isinstance(w, list) and isinstance(g, list):
+            if len(g) != len(w) or any(not _eq(a, b) for a, b in zip(g, w)):
+                bad.append((key, f"{got!r} != spec {want!r}"))
+        elif not _eq(g, w):
+            bad.append((key, f"{got!r} != spec {want!r}"))
+
+    for key in ("height", "site", "site_width", "pin_layer", "gate_length", "nfet", "pfet",
+                "nfet_min_width", "pfet_min_width", "areaid_standardc", "taps_inside_cells",
+                "nwell", "nsdm", "psdm", "hvtp", "bulk_pins", "pin_purposes"):
+        need(key, tpl.get(key), t[key])
+    need("rails.layer", tpl.get("rail_layer"), t["rails"]["layer"])
+    need("rails.width", tpl.get("rail_width"), t["rails"]["width"])
+    return bad
+
+
+def drawn_rails() -> dict:
+    """Rails as template.frame() draws them (2 sites): met1 boxes and supply labels."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell("t")
+    w = template.frame(ly, cell, 2)
+    m1 = ly.layer(68, 20)
+    boxes = sorted(((s.box.bottom * ly.dbu, s.box.top * ly.dbu, s.box.left * ly.dbu, s.box.right * ly.dbu)
+                    for s in cell.shapes(m1).each() if s.is_box()))
+    labels = {s.text.string: s.text.y * ly.dbu for s in cell.shapes(ly.layer(68, 5)).each() if s.is_text()}
+    return {"width": w, "met1": boxes, "labels": labels}
+
+
+# ----------------------------------------------------------------------------- tests on the real files
+
+@pytest.fixture(scope="module")
+def sp():
+    return spec.spec()
+
+
+def _real_sdc() -> Path:
+    return Path(block.config_values(block.config_path(DESIGN), ["SDC_FILE"])["SDC_FILE"])
+
+
+def test_sdc_matches_spec(sp):
+    assert _real_sdc() == block.design_dir(DESIGN) / "constraint.sdc"
+    assert sdc_problems(_real_sdc(), sp) == []
+
+
+def test_config_matches_spec(sp):
+    assert config_problems(block.config_path(DESIGN), sp) == []
+
+
+def test_corner_rc_pairs_match_spec(sp, monkeypatch):
+    styles = magic_styles(monkeypatch)
+    assert corner_rc_problems(block.config_path(DESIGN), styles, sp) == []
+
+
+@pytest.mark.parametrize("key", ["tt", "ss", "ff"])
+def test_liberty_header_matches_spec(sp, key):
+    assert key in spec.corner_keys()
+    lib = paths.liberty(sp["corners"][key]["name"])
+    assert lib.exists(), f"{lib} is missing"
+    assert liberty_problems(lib, key, sp) == []
+
+
+def test_views_lib_holds_only_spec_corners(sp):
+    names = {sp["corners"][k]["name"] for k in spec.corner_keys()}
+    found = {p.name for p in (paths.VIEWS / "lib").glob("*.lib")}
+    assert found == {f"viafinger_hd__{n}.lib" for n in names}
+
+
+def test_template_matches_spec(sp):
+    assert template_problems(template.TEMPLATE, sp) == []
+    assert template.H == sp["template"]["height"] and template.SITE == sp["template"]["site_width"]
+
+
+def test_drawn_rails_match_spec(sp):
+    """Rails on met1, width 0.48, centred on the cell edges; VPWR on top, VGND at the bottom."""
+    t = sp["template"]
+    r = drawn_rails()
+    assert t["rails"]["layer"] == "met1" and t["rails"]["centred_on_cell_edges"] is True
+    half = t["rails"]["width"] / 2
+    want = [(-half, half), (t["height"] - half, t["height"] + half)]
+    got = sorted({(round(b, 4), round(tp, 4)) for b, tp, l, rt in r["met1"]
+                  if l <= 0 and rt >= r["width"]})
+    assert got == [(round(a, 4), round(b, 4)) for a, b in want]
+    top, bottom = ("VPWR", "VGND") if t["rails"]["vpwr"] == "top" else ("VGND", "VPWR")
+    assert abs(r["labels"][top] - t["height"]) < EPS and abs(r["labels"][bottom]) < EPS
+    assert t["rails"]["vgnd"] == ("bottom" if t["rails"]["vpwr"] == "top" else "top")
+
+
+# ----------------------------------------------------------------------------- cases that must fail
+
+def _cases():
+    files = sorted(CASES.glob("*.yaml"))
+    assert files, f"no cases in {CASES}"
+    return [pytest.param(yaml.safe_load(p.read_text()), id=p.stem) for p in files]
+
+
+def _replace_once(src: Path, dst: Path, old: str, new: str) -> Path:
+    text = src.read_text()
+    assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times in {src}"
+    dst.write_text(text.replace(old, new))
+    return dst
+
+
+@pytest.mark.parametrize("case", _cases())
+def test_case_fails(case, sp, tmp_path, monkeypatch):
+    target = case["target"]
+    expect = case["expect"]
+    if target == "sdc":
+        f = _replace_once(_real_sdc(), tmp_path / "constraint.sdc", *case["replace"])
+        bad = sdc_problems(f, sp)
+    elif target == "config":
+        f = _replace_once(block.config_path(DESIGN), tmp_path / "config.mk", *case["replace"])
+        # the copy lives elsewhere: keep its sources pointing at the block folder
+        text = f.read_text().replace("BLOCK_DIR      := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))",
+                                     f"BLOCK_DIR      := {block.design_dir(DESIGN)}")
+        f.write_text(text)
+        bad = config_problems(f, sp) + corner_rc_problems(f, magic_styles(monkeypatch), sp)
+    elif target.startswith("lib:"):
+        key = target.split(":", 1)[1]
+        src = paths.liberty(sp["corners"][key]["name"])
+        f = _replace_once(src, tmp_path / src.name, *case["replace"])
+        bad = liberty_problems(f, key, sp)
+    elif target == "template":
+        tpl = copy.deepcopy(template.TEMPLATE)
+        for k, val in case["set"].items():
+            _get(tpl, k)  # the key must exist
+            _set(tpl, k, val)
+        bad = template_problems(tpl, sp)
+    elif target == "magic_style":
+        styles = magic_styles(monkeypatch)
+        for k, val in case["set"].items():
+            assert k in styles
+            styles[k] = val
+        bad = corner_rc_problems(block.config_path(DESIGN), styles, sp)
+    else:
+        raise AssertionError(f"unknown case target {target!r}")
+    keys = [k for k, _ in bad]
+    assert expect in keys, f"the comparison did not report {expect!r}; it reported {bad}"
