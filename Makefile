@@ -50,6 +50,10 @@ drc: gds
 lvs: gds
 	$(PY) -m viafinger lvs
 
+## the demonstration block through OpenROAD-flow-scripts and its sign-off (build/block/)
+block: gds
+	$(PY) -m viafinger.signoff.block --cores $(BLOCK_CORES)
+
 ## every test; the block flow runs inside (tests/test_block.py) on BLOCK_CORES cores
 test: extract
 	VIAFINGER_BLOCK_CORES=$(BLOCK_CORES) $(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests

@@ -22,6 +22,9 @@ from viafinger.errors import BadInput
 from viafinger.signoff import block
 
 DESIGN = "inv_chain"
+# One flow per module: with pytest-xdist run `--dist loadgroup` (or loadfile) so that
+# every test of this module lands on the worker that ran the flow.
+pytestmark = pytest.mark.xdist_group("block")
 
 
 # ----------------------------------------------------------------------------- fixtures

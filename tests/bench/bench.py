@@ -42,20 +42,25 @@ from . import libparse
 # largest slew / smallest load, and two interior points.
 POINTS = [(0, 6), (6, 6), (6, 0), (3, 3), (2, 4)]
 T1_NS = 1.0          # first input edge
-WINDOW_NS = 15.0     # per edge; differs on purpose from the characterizer's
+WINDOW_NS = 20.0     # per edge; differs on purpose from the characterizer's
 TSTEP_PS = 2.0
 
-# Relative tolerances per entry type. Measured agreement of this bench with the committed
-# Liberty (tt/ss/ff, all points): see tests/test_liberty.py and the report; tolerances are
-# a few times the worst measured disagreement and far below a factor of 2 and below the
-# rise/fall ratio of the inverter at every point checked.
+# Relative tolerances per entry type. Measured worst disagreement of this bench with the
+# Liberty over tt/ss/ff and all checked points (viafinger_hd__inv_1): delays 0.07 %,
+# transitions 0.15 %, energies 0.19 %, capacitances 0.02 %, leakage 0.002 %. The tolerances
+# are 10x that or more, yet far below a factor of 2, below the inverter's |cell_rise /
+# cell_fall| (>= 1.5 at every checked point) and its rise/fall capacitance difference
+# (~6-10 %).
 TOL = {
-    "cell_rise": 0.03, "cell_fall": 0.03,
-    "rise_transition": 0.03, "fall_transition": 0.03,
-    "rise_power": 0.05, "fall_power": 0.05,
-    "rise_capacitance": 0.03, "fall_capacitance": 0.03, "capacitance": 0.03,
-    "leakage_power": 0.05, "cell_leakage_power": 0.05,
+    "cell_rise": 0.02, "cell_fall": 0.02,
+    "rise_transition": 0.02, "fall_transition": 0.02,
+    "rise_power": 0.03, "fall_power": 0.03,
+    "rise_capacitance": 0.02, "fall_capacitance": 0.02, "capacitance": 0.02,
+    "leakage_power": 0.02, "cell_leakage_power": 0.02,
 }
+# Output must be this close to a rail (fraction of V) at the end of each window, or the
+# energy misses part of C*V^2 (1e-4 of C*V^2 is < 1 % of the inverter's rise_power).
+SETTLE_FRAC = 1e-4
 # Absolute floor for energies (pJ): fall_power crosses zero inside the table. 2e-5 pJ is
 # 0.02 fJ, under 3 % of the smallest |fall_power| of the inverter at the checked points.
 ENERGY_FLOOR_PJ = 2e-5
@@ -258,6 +263,9 @@ def simulate(corner_key: str, liberty: Path | None = None) -> dict:
             ya, yb = m[f"y{k}_{e}a"], m[f"y{k}_{e}b"]
             if abs(yb - ya) < V / 2:
                 pt["error"] = f"output did not switch on edge {e} ({ya:.3f} -> {yb:.3f} V)"
+                break
+            if min(abs(yb), abs(yb - V)) > SETTLE_FRAC * V:
+                pt["error"] = f"output not settled at the end of window {e} ({yb:.5f} V)"
                 break
             dout = "r" if yb > ya else "f"
             senses.append(dout)

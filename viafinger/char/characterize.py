@@ -447,8 +447,9 @@ def _settings_text(corner_key: str) -> str:
             f"E(VPWR) - C_load*V^2, fall = E(VPWR), leakage energy of the window removed")
 
 
-def characterize_corner(names: list[str], corner_key: str) -> tuple[Path, float]:
-    """Simulate `names` at one corner, write its Liberty; return (path, wall seconds)."""
+def characterize_corner(names: list[str], corner_key: str, out: Path | None = None) -> tuple[Path, float]:
+    """Simulate `names` at one corner, write its Liberty (to `out`, default
+    views/lib/viafinger_hd__<corner>.lib); return (path, wall seconds)."""
     t0 = time.monotonic()
     c = spec_corner(corner_key)
     subs = {n: models.read_subckt(paths.extracted(n, c["key"]), n) for n in names}
@@ -461,7 +462,7 @@ def characterize_corner(names: list[str], corner_key: str) -> tuple[Path, float]
     models.run_ngspice(deck, run / "ngspice.log")
     res = measure(c["key"], insts, models.read_raw(run / "op.raw"), models.read_raw(run / "tran.raw"))
     data = [cell_data(n, c["key"], res[n]) for n in names]
-    out = lib.write_library(paths.liberty(c["name"]), c["key"], data, _settings_text(c["key"]))
+    out = lib.write_library(out or paths.liberty(c["name"]), c["key"], data, _settings_text(c["key"]))
     return out, time.monotonic() - t0
 
 
