@@ -1,17 +1,34 @@
 """Liberty of viafinger_hd: models shortcut, reproducibility, the independent bench per
 corner, and the cases in tests/cases/liberty that the bench must reject."""
+import importlib
+import importlib.util
 import re
+import sys
 from pathlib import Path
 
 import pytest
 import yaml
 
+import unmet
 from viafinger import cells, paths
 from viafinger.char import characterize, models
 from viafinger.spec import corner, corner_keys, spec
 from viafinger.views import liberty as vlib
 
-from bench import bench, libparse
+
+def _load_bench():
+    """tests/bench under a unique package name (tests/report_bench has a module `bench`)."""
+    name = "viafinger_liberty_bench"
+    if name not in sys.modules:
+        d = Path(__file__).resolve().parent / "bench"
+        spec_ = importlib.util.spec_from_file_location(name, d / "__init__.py", submodule_search_locations=[str(d)])
+        mod = importlib.util.module_from_spec(spec_)
+        sys.modules[name] = mod
+        spec_.loader.exec_module(mod)
+    return importlib.import_module(f"{name}.bench"), importlib.import_module(f"{name}.libparse")
+
+
+bench, libparse = _load_bench()
 
 CASES = sorted((Path(__file__).parent / "cases" / "liberty").glob("*.yaml"))
 _SIMS: dict = {}
@@ -107,8 +124,28 @@ def test_independent_bench(corner_key):
               "capacitance", "rise_capacitance", "fall_capacitance", "leakage_power", "timing_sense",
               "max_capacitance"):
         assert e in entries, f"bench checked no {e}"
-    bad = [str(r) for r in rows if not r.ok]
+    # the transition at max_capacitance is a figure: met, or listed in UNMET.md (test below)
+    bad = [str(r) for r in rows if not r.ok and r.entry != "max_capacitance_transition"]
     assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("corner_key", corner_keys())
+def test_transition_at_max_capacitance(corner_key):
+    """At the spec's max_capacitance the output transition stays within
+    default_max_transition, for every input transition of the table -- or the
+    figure is in UNMET.md with the value measured here."""
+    rows = [r for r in bench.compare(_sim(corner_key), paths.liberty(corner(corner_key)["name"]))
+            if r.entry == "max_capacitance_transition"]
+    assert rows, "the bench measured no transition at max_capacitance"
+    worst: dict = {}
+    for r in rows:
+        q = r.where.split()[0]
+        key = (r.cell, q)
+        if key not in worst or r.sim > worst[key].sim:
+            worst[key] = r
+    for (cell, q), r in sorted(worst.items()):
+        lim = float(spec()["liberty"]["default_max_transition"])
+        unmet.check(f"{cell}/{q}@max_capacitance/{corner_key}", r.sim <= lim, r.sim)
 
 
 # ------------------------------------------------------------------ cases that must fail

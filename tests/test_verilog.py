@@ -1,8 +1,12 @@
 """The Verilog models: up to date, specify delays = tt Liberty interpolation, and an Icarus
 simulation of every cell over all input vectors (with and without USE_POWER_PINS)."""
 import itertools
+import importlib
+import importlib.util
 import re
+import sys
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -10,7 +14,20 @@ from viafinger import cells, paths
 from viafinger.spec import corner, spec
 from viafinger.views import verilog
 
-from bench import libparse      # the bench's own Liberty reader and function evaluator
+
+def _load_bench():
+    """tests/bench under a unique package name (tests/report_bench has a module `bench`)."""
+    name = "viafinger_liberty_bench"
+    if name not in sys.modules:
+        d = Path(__file__).resolve().parent / "bench"
+        spec_ = importlib.util.spec_from_file_location(name, d / "__init__.py", submodule_search_locations=[str(d)])
+        mod = importlib.util.module_from_spec(spec_)
+        sys.modules[name] = mod
+        spec_.loader.exec_module(mod)
+    return importlib.import_module(f"{name}.bench"), importlib.import_module(f"{name}.libparse")
+
+
+_, libparse = _load_bench()       # the bench's own Liberty reader and function evaluator
 
 
 def _interp(t, x, y):

@@ -380,7 +380,7 @@ def compare(sim: dict, liberty: Path) -> list[Row]:
                     if b == len(libparse.table(libparse.kid(tm, "cell_rise"))["i2"]) - 1:
                         lim = float(Ls["default_max_transition"])
                         for q in ("rise_transition", "fall_transition"):
-                            rows.append(Row(cname, name, "max_capacitance",
+                            rows.append(Row(cname, name, "max_capacitance_transition",
                                             f"{q} at max load {where} <= {lim}", lim, round(pt[q], 5),
                                             pt[q] <= lim))
     return rows

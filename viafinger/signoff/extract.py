@@ -3,7 +3,6 @@ netlists with the corner's cell_rc extract style (spec `corners`)."""
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 from .. import paths, spec
@@ -26,8 +25,40 @@ def extract(gds: Path, top: str, out: Path, *, mode: str = "lvs", style: str = "
     if not local.exists():
         raise ViafingerError(f"Magic extraction of {top} wrote nothing; see {run}/ext_{top}.log\n{p.stderr[-1500:]}")
     out.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(local, out)
+    out.write_text(canonical(local.read_text()))
     return out
+
+
+def canonical(text: str) -> str:
+    """Magic writes devices and parasitic capacitors in a run-dependent order (the
+    values are the same); ngspice's results depend on the order in the last digits.
+    Sort the X and C cards of each subckt and renumber them, so that one layout
+    always gives one netlist and one Liberty."""
+    lines = text.replace("\n+", " ").splitlines()
+    out: list[str] = []
+    xs: list[str] = []
+    cs: list[str] = []
+
+    def flush() -> None:
+        for i, body in enumerate(sorted(xs)):
+            out.append(f"X{i} {body}")
+        for i, body in enumerate(sorted(cs)):
+            out.append(f"C{i} {body}")
+        xs.clear()
+        cs.clear()
+
+    for line in lines:
+        head = line.split(" ", 1)
+        if len(head) == 2 and re.fullmatch(r"X\d+", head[0]):
+            xs.append(head[1])
+        elif len(head) == 2 and re.fullmatch(r"C\d+", head[0]):
+            cs.append(head[1])
+        else:
+            if line.lower().startswith(".ends"):
+                flush()
+            out.append(line)
+    flush()
+    return "\n".join(out) + "\n"
 
 
 def extract_for_corner(cell: str, corner_key: str, gds: Path | None = None) -> Path:

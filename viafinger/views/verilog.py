@@ -130,6 +130,9 @@ def write(out: Path | None = None, liberty_path: Path | None = None) -> Path:
     return out
 
 
+write_verilog = write     # the name viafinger/cli.py calls
+
+
 def main(argv: list[str] | None = None) -> int:
     try:
         p = write()

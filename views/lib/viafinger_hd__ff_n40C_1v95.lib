@@ -86,9 +86,9 @@ library ("viafinger_hd__ff_n40C_1v95") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002321223;
-            rise_capacitance : 0.002430389;
-            fall_capacitance : 0.002212056;
+            capacitance : 0.002321225;
+            rise_capacitance : 0.00243039;
+            fall_capacitance : 0.00221206;
         }
         pin ("Y") {
             direction : "output";
@@ -104,52 +104,52 @@ library ("viafinger_hd__ff_n40C_1v95") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.01606186, 0.02024662, 0.03095393, 0.05819957, 0.1281388, 0.3098518, 0.7843788", \
-                        "0.02173871, 0.02573702, 0.03620083, 0.06334124, 0.1334554, 0.3154053, 0.7900789", \
-                        "0.03314817, 0.0385926, 0.04954448, 0.07627406, 0.1462167, 0.3283337, 0.803231", \
-                        "0.05190031, 0.06021923, 0.07704123, 0.1075698, 0.1768349, 0.3586657, 0.8336913", \
-                        "0.08615657, 0.09791596, 0.1229149, 0.169664, 0.2493971, 0.4300096, 0.9044968", \
-                        "0.1556823, 0.1712995, 0.2053836, 0.2736502, 0.3951417, 0.5975253, 1.069625", \
-                        "0.3049922, 0.3250254, 0.369818, 0.4621092, 0.6391955, 0.944785, 1.455578" \
+                        "0.01606119, 0.02024639, 0.03095363, 0.0581996, 0.1281402, 0.3098519, 0.7843794", \
+                        "0.02174058, 0.02573857, 0.03620011, 0.06333927, 0.1334555, 0.3154037, 0.7900781", \
+                        "0.03314719, 0.0385951, 0.04954488, 0.07627468, 0.1462168, 0.3283335, 0.8032314", \
+                        "0.05190962, 0.0602121, 0.07704109, 0.1075699, 0.1768349, 0.358666, 0.8336888", \
+                        "0.08615827, 0.097919, 0.122916, 0.1696631, 0.2493966, 0.4300132, 0.9044979", \
+                        "0.155735, 0.1712515, 0.205382, 0.2736499, 0.3951442, 0.5975265, 1.069626", \
+                        "0.3050282, 0.3250597, 0.3697919, 0.4621069, 0.6392069, 0.9447833, 1.455582" \
                     );
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.008521396, 0.01024149, 0.01461161, 0.02577059, 0.0546783, 0.1301166, 0.3273369", \
-                        "0.009990127, 0.01265025, 0.01807745, 0.02930103, 0.05822806, 0.1336819, 0.3309094", \
-                        "0.009736377, 0.01375058, 0.02197066, 0.03718499, 0.06653766, 0.1419396, 0.3391521", \
-                        "0.004418458, 0.01027028, 0.02244556, 0.04529593, 0.08509779, 0.1612391, 0.3582532", \
-                        "-0.01420951, -0.005710783, 0.01192261, 0.04545779, 0.104923, 0.2054541, 0.4028087", \
-                        "-0.06657988, -0.05418425, -0.02847971, 0.02015231, 0.1072831, 0.257179, 0.5072384", \
-                        "-0.2002361, -0.1826126, -0.1454241, -0.07455159, 0.0518831, 0.2717589, 0.6444691" \
+                        "0.008521396, 0.01024149, 0.01461161, 0.02577059, 0.05467831, 0.1301166, 0.3273369", \
+                        "0.009990126, 0.01265025, 0.01807745, 0.02930102, 0.05822806, 0.1336819, 0.3309094", \
+                        "0.009736302, 0.01375058, 0.02197066, 0.03718499, 0.06653775, 0.1419397, 0.3391521", \
+                        "0.004418856, 0.01027043, 0.02244554, 0.04529599, 0.08509743, 0.1612391, 0.3582532", \
+                        "-0.01420997, -0.005711543, 0.01192257, 0.04545779, 0.1049226, 0.2054548, 0.4028078", \
+                        "-0.0665798, -0.05418508, -0.02848003, 0.02015142, 0.1072813, 0.2571788, 0.5072413", \
+                        "-0.200237, -0.1826149, -0.1454271, -0.07455206, 0.05189117, 0.2717506, 0.6444625" \
                     );
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.01204328, 0.0175292, 0.0318839, 0.06942511, 0.1676057, 0.4243873, 1.095931", \
-                        "0.01295069, 0.01775826, 0.03189747, 0.06942501, 0.1676108, 0.4243919, 1.095932", \
-                        "0.01948753, 0.02307609, 0.03420186, 0.0694418, 0.1676237, 0.4243837, 1.095928", \
-                        "0.03016288, 0.03623917, 0.04833213, 0.07614754, 0.1676287, 0.4244306, 1.095933", \
-                        "0.04673896, 0.05601241, 0.07502348, 0.1087102, 0.1824926, 0.4243951, 1.095935", \
-                        "0.07660919, 0.0884213, 0.1156907, 0.1687412, 0.2565595, 0.4533776, 1.095942", \
-                        "0.1411184, 0.1541291, 0.1867865, 0.2602886, 0.3984064, 0.6185687, 1.147841" \
+                        "0.01204445, 0.01753089, 0.03188405, 0.06942542, 0.1676048, 0.4243886, 1.095935", \
+                        "0.01294355, 0.01775809, 0.03189003, 0.06942886, 0.167611, 0.4243923, 1.095936", \
+                        "0.01947912, 0.0230738, 0.03418903, 0.06945028, 0.167626, 0.4243914, 1.095944", \
+                        "0.03013947, 0.03623009, 0.04833119, 0.07614657, 0.1676234, 0.4243937, 1.095946", \
+                        "0.04670835, 0.05601232, 0.0750309, 0.1087285, 0.1824931, 0.4243918, 1.095932", \
+                        "0.07655398, 0.08842657, 0.1157641, 0.1687978, 0.2566065, 0.4534163, 1.095941", \
+                        "0.1410853, 0.1541841, 0.1867361, 0.2603279, 0.3983709, 0.6185816, 1.147833" \
                     );
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.005130416, 0.006924118, 0.01215399, 0.02649041, 0.0639844, 0.1620464, 0.4185067", \
-                        "0.008081496, 0.009958593, 0.01405392, 0.0267489, 0.06398684, 0.1620487, 0.4185071", \
-                        "0.01307249, 0.01583879, 0.02148898, 0.03236242, 0.06481388, 0.1620459, 0.4185068", \
-                        "0.02136082, 0.02549538, 0.03399571, 0.04970392, 0.07805044, 0.1635199, 0.4185072", \
-                        "0.03660112, 0.04238888, 0.05456373, 0.0779638, 0.1189084, 0.1921669, 0.4202705", \
-                        "0.06673221, 0.07478462, 0.09177076, 0.1247942, 0.1854437, 0.288614, 0.4791763", \
-                        "0.1302214, 0.1405948, 0.1638237, 0.2100547, 0.2955008, 0.4484724, 0.7045353" \
+                        "0.005130416, 0.006924119, 0.01215399, 0.02649053, 0.06398424, 0.1620465, 0.4185069", \
+                        "0.008081494, 0.009958594, 0.01405396, 0.02674898, 0.06398685, 0.1620487, 0.4185073", \
+                        "0.01307254, 0.01583843, 0.02148906, 0.03236212, 0.06481397, 0.1620459, 0.4185068", \
+                        "0.02136082, 0.02549605, 0.03399732, 0.04970379, 0.07805041, 0.1635197, 0.4185078", \
+                        "0.03660076, 0.04238956, 0.05456422, 0.07796223, 0.118909, 0.1921674, 0.4202685", \
+                        "0.06673963, 0.07478513, 0.09177181, 0.1247941, 0.1854443, 0.2886074, 0.4791776", \
+                        "0.1302518, 0.14061, 0.1638414, 0.2100595, 0.295494, 0.4484688, 0.7045347" \
                     );
                 }
             }
@@ -159,26 +159,26 @@ library ("viafinger_hd__ff_n40C_1v95") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.007371808, 0.007505029, 0.007746065, 0.008051846, 0.008294707, 0.008428123, 0.00849144", \
-                        "0.007249125, 0.00731797, 0.007475187, 0.007749481, 0.008077477, 0.008317782, 0.008445287", \
-                        "0.007314386, 0.007323288, 0.007368932, 0.00751981, 0.007795912, 0.008119555, 0.00834641", \
-                        "0.007713827, 0.007666085, 0.007597533, 0.007544402, 0.007633465, 0.00787694, 0.008175189", \
-                        "0.008973979, 0.008812165, 0.008560114, 0.008246093, 0.007951225, 0.007854118, 0.008008386", \
-                        "0.01249669, 0.01208029, 0.01142767, 0.01060358, 0.009674664, 0.008820307, 0.008306492", \
-                        "0.02172652, 0.02088493, 0.01938094, 0.01737518, 0.01517258, 0.01279598, 0.01061019" \
+                        "0.007371408, 0.007504671, 0.007745754, 0.008051551, 0.008294645, 0.008427985, 0.008491364", \
+                        "0.007249218, 0.007318128, 0.007475189, 0.007749389, 0.008077402, 0.008317458, 0.008444927", \
+                        "0.007314049, 0.007323064, 0.007369101, 0.007519831, 0.007796091, 0.008119565, 0.008346377", \
+                        "0.007713645, 0.007666064, 0.007597503, 0.007544731, 0.007633264, 0.007877071, 0.00817518", \
+                        "0.008973106, 0.008811866, 0.008559994, 0.008246369, 0.007950796, 0.007854318, 0.008008436", \
+                        "0.01249664, 0.01208031, 0.01142782, 0.0106033, 0.009674214, 0.008819871, 0.008306309", \
+                        "0.02172666, 0.02088498, 0.01938107, 0.01737525, 0.01517263, 0.01279602, 0.01061021" \
                     );
                 }
                 fall_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "-0.001114557, -0.0009935084, -0.0008344433, -0.0007078773, -0.0006399553, -0.0006104237, -0.0005985668", \
-                        "-0.001361511, -0.001235328, -0.001032656, -0.0008264147, -0.0006953826, -0.0006332377, -0.0006073746", \
-                        "-0.001499969, -0.001423847, -0.00125404, -0.001006544, -0.0007958185, -0.000678292, -0.0006257382", \
-                        "-0.001259695, -0.001293118, -0.001278496, -0.001141209, -0.0009182991, -0.0007448125, -0.0006546138", \
-                        "-7.296699e-06, -0.0002358013, -0.0005592644, -0.000808122, -0.0008453602, -0.0007471809, -0.000660109", \
-                        "0.003722914, 0.003236904, 0.002349627, 0.001183321, 0.0002556361, -0.000225957, -0.0004208884", \
-                        "0.01321896, 0.01244681, 0.01086242, 0.008204175, 0.004991837, 0.002530288, 0.001048605" \
+                        "-0.001114557, -0.0009935084, -0.0008344434, -0.0007078778, -0.0006399551, -0.0006104239, -0.0005985677", \
+                        "-0.001361511, -0.001235329, -0.00103265, -0.0008264151, -0.0006953829, -0.000633238, -0.0006073757", \
+                        "-0.001499966, -0.001423847, -0.001254038, -0.001006536, -0.00079582, -0.0006782912, -0.0006257386", \
+                        "-0.001259734, -0.001293157, -0.00127853, -0.001141259, -0.0009183284, -0.0007448424, -0.0006546453", \
+                        "-7.284779e-06, -0.0002357808, -0.0005592618, -0.0008081241, -0.0008453567, -0.0007471708, -0.0006601042", \
+                        "0.003722931, 0.003236915, 0.002349577, 0.001183322, 0.0002556137, -0.0002258848, -0.0004208957", \
+                        "0.0132189, 0.01244675, 0.01086241, 0.00820417, 0.004991881, 0.002530335, 0.001048639" \
                     );
                 }
             }

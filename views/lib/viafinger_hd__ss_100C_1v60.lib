@@ -86,9 +86,9 @@ library ("viafinger_hd__ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00238468;
+            capacitance : 0.002384667;
             rise_capacitance : 0.002453047;
-            fall_capacitance : 0.002316312;
+            fall_capacitance : 0.002316287;
         }
         pin ("Y") {
             direction : "output";
@@ -104,52 +104,52 @@ library ("viafinger_hd__ss_100C_1v60") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.03940926, 0.0490468, 0.07318678, 0.1347528, 0.2944526, 0.711397, 1.8015", \
-                        "0.0447004, 0.0544148, 0.0788604, 0.1408265, 0.3008118, 0.717897, 1.80806", \
-                        "0.05878838, 0.06834015, 0.09278502, 0.1551236, 0.3155558, 0.7329136, 1.823204", \
-                        "0.09183082, 0.1026995, 0.126712, 0.1889349, 0.3497697, 0.7675718, 1.858117", \
-                        "0.1468852, 0.1656725, 0.2026016, 0.2688508, 0.4294696, 0.8476621, 1.938618", \
-                        "0.2336663, 0.2661659, 0.3298661, 0.4388639, 0.6153687, 1.033154, 2.124417", \
-                        "0.3674325, 0.4228074, 0.5320916, 0.7194214, 1.009778, 1.463287, 2.553715" \
+                        "0.03941046, 0.04905058, 0.0731883, 0.1347551, 0.2944542, 0.7113981, 1.801501", \
+                        "0.04469303, 0.0544062, 0.07885374, 0.1408208, 0.3008074, 0.7178929, 1.808056", \
+                        "0.05879658, 0.06834197, 0.09278222, 0.1551215, 0.3155519, 0.7329116, 1.823201", \
+                        "0.09183293, 0.1027, 0.1267124, 0.1889355, 0.3497694, 0.7675723, 1.858117", \
+                        "0.1468791, 0.1656708, 0.2026069, 0.2688527, 0.4294716, 0.8476629, 1.93862", \
+                        "0.233664, 0.2661646, 0.3298664, 0.4388627, 0.6153614, 1.033154, 2.124417", \
+                        "0.3674331, 0.4228071, 0.532088, 0.7194235, 1.009779, 1.463286, 2.553715" \
                     );
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.02243361, 0.02692977, 0.03828641, 0.06739602, 0.1430625, 0.340709, 0.8575099", \
-                        "0.02804922, 0.0326516, 0.0441876, 0.07346223, 0.1492221, 0.3469105, 0.8637287", \
-                        "0.041416, 0.04633438, 0.05799714, 0.08749364, 0.1634228, 0.3611951, 0.8780489", \
-                        "0.06395459, 0.07232433, 0.08905057, 0.1201082, 0.1962287, 0.3941363, 0.9110557", \
-                        "0.09813851, 0.1123183, 0.1404687, 0.18968, 0.2722199, 0.4701869, 0.9871664", \
-                        "0.1466129, 0.1711224, 0.2191443, 0.3019841, 0.4333479, 0.6461098, 1.162835", \
-                        "0.2057911, 0.2483807, 0.3316249, 0.4734307, 0.694209, 1.026297, 1.568946" \
+                        "0.02243361, 0.02692977, 0.03828641, 0.06739602, 0.1430625, 0.3407097, 0.8575096", \
+                        "0.02804922, 0.0326516, 0.0441876, 0.07346223, 0.1492221, 0.3469106, 0.8637285", \
+                        "0.041416, 0.04633438, 0.05799714, 0.08749364, 0.1634226, 0.3611953, 0.8780486", \
+                        "0.06395401, 0.07232728, 0.08904979, 0.1201084, 0.1962277, 0.3941366, 0.9110562", \
+                        "0.09813759, 0.1123399, 0.1404656, 0.1896807, 0.2722212, 0.4701811, 0.9871669", \
+                        "0.1466377, 0.1711306, 0.2191431, 0.3019858, 0.4333482, 0.6461069, 1.162835", \
+                        "0.2058034, 0.2483907, 0.3316257, 0.4734284, 0.6942025, 1.026297, 1.568945" \
                     );
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.03191245, 0.04423165, 0.07655227, 0.1610608, 0.3821126, 0.9602399, 2.472179", \
-                        "0.03188066, 0.04426015, 0.07654936, 0.1610554, 0.38211, 0.9602355, 2.472179", \
-                        "0.0319456, 0.04426915, 0.07654385, 0.1610571, 0.3821089, 0.9602362, 2.472179", \
-                        "0.04238187, 0.05095529, 0.07818558, 0.1611013, 0.3821155, 0.960243, 2.47218", \
-                        "0.0740992, 0.08458113, 0.1055836, 0.1696335, 0.3821683, 0.96024, 2.472174", \
-                        "0.1314812, 0.148292, 0.1816952, 0.2412279, 0.4038711, 0.960235, 2.472178", \
-                        "0.2328151, 0.262557, 0.3189041, 0.4141254, 0.5690506, 1.002784, 2.472174" \
+                        "0.03189194, 0.04423165, 0.07655323, 0.1610593, 0.3821091, 0.9602397, 2.472178", \
+                        "0.03188162, 0.04423103, 0.07655431, 0.1610564, 0.3821079, 0.9602335, 2.47218", \
+                        "0.03191858, 0.04426788, 0.07654033, 0.1610644, 0.3821101, 0.9602339, 2.47218", \
+                        "0.04237583, 0.05095197, 0.0781845, 0.1611211, 0.3821121, 0.9602429, 2.472178", \
+                        "0.07399869, 0.08458459, 0.1056149, 0.1696248, 0.3821678, 0.9602422, 2.472177", \
+                        "0.1314805, 0.1482844, 0.1816967, 0.2412343, 0.4038649, 0.9602328, 2.47218", \
+                        "0.2328232, 0.262546, 0.3189024, 0.4141276, 0.5690487, 1.002792, 2.472176" \
                     );
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.01434173, 0.02002124, 0.03482774, 0.07359213, 0.1749793, 0.4401501, 1.133663", \
-                        "0.01436603, 0.02002231, 0.03482283, 0.07358842, 0.1749777, 0.4401445, 1.133663", \
-                        "0.01724683, 0.02168793, 0.03506233, 0.07360458, 0.1749819, 0.4401566, 1.133663", \
-                        "0.02962845, 0.03461262, 0.04500499, 0.07625958, 0.1749931, 0.4401632, 1.133654", \
-                        "0.0529639, 0.06063978, 0.07616525, 0.1050233, 0.1830446, 0.4401544, 1.133647", \
-                        "0.09743286, 0.1097196, 0.1338737, 0.1772683, 0.2518882, 0.4570075, 1.13365", \
-                        "0.1814276, 0.2023881, 0.2421176, 0.3100516, 0.4224059, 0.6099723, 1.162303" \
+                        "0.01434173, 0.02002124, 0.03482774, 0.07359213, 0.1749802, 0.4401471, 1.133664", \
+                        "0.01436603, 0.02002231, 0.03482283, 0.07358842, 0.1749778, 0.4401527, 1.133658", \
+                        "0.01724683, 0.02168792, 0.03506234, 0.07360328, 0.1749821, 0.4401473, 1.133657", \
+                        "0.02961889, 0.03460446, 0.04499959, 0.07626248, 0.1749934, 0.4401621, 1.133654", \
+                        "0.05296503, 0.06063144, 0.07618567, 0.1050218, 0.183024, 0.4401487, 1.133648", \
+                        "0.09744262, 0.1096977, 0.1339258, 0.1772656, 0.2518913, 0.4569961, 1.133659", \
+                        "0.1814335, 0.2023905, 0.2421157, 0.3100652, 0.4224035, 0.6099697, 1.162303" \
                     );
                 }
             }
@@ -159,26 +159,26 @@ library ("viafinger_hd__ss_100C_1v60") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.006358298, 0.006439711, 0.006532105, 0.006595654, 0.006628282, 0.006644361, 0.006651207", \
-                        "0.006180155, 0.006275133, 0.006410998, 0.006528265, 0.006597634, 0.006631745, 0.006646061", \
-                        "0.006017426, 0.006097985, 0.006237478, 0.00640747, 0.006535408, 0.006605097, 0.006635479", \
-                        "0.00590356, 0.005957455, 0.00606269, 0.006237855, 0.006421632, 0.006549398, 0.006612268", \
-                        "0.005860561, 0.005888783, 0.005947474, 0.006060928, 0.006256533, 0.006442789, 0.006560809", \
-                        "0.005913243, 0.005915041, 0.005928113, 0.005978375, 0.006097288, 0.006285353, 0.006464174", \
-                        "0.006180288, 0.006151216, 0.006105625, 0.006065204, 0.006066702, 0.006155493, 0.006328124" \
+                        "0.006358215, 0.006439733, 0.006532144, 0.006595746, 0.006628196, 0.00664433, 0.006651178", \
+                        "0.006179857, 0.006274848, 0.006410485, 0.006527902, 0.006597151, 0.006631347, 0.006645685", \
+                        "0.006017496, 0.006097876, 0.006237386, 0.006407464, 0.006535223, 0.006604933, 0.006635325", \
+                        "0.005903517, 0.00595754, 0.006062995, 0.006237766, 0.006421687, 0.006549406, 0.006612304", \
+                        "0.005859974, 0.005888516, 0.005947385, 0.006060673, 0.006256625, 0.006442792, 0.006560834", \
+                        "0.005913206, 0.005914987, 0.005927929, 0.005979633, 0.006097152, 0.006285263, 0.006464081", \
+                        "0.006180272, 0.006151205, 0.006105616, 0.006065204, 0.00606671, 0.0061555, 0.006328132" \
                     );
                 }
                 fall_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "-0.0006387715, -0.0005777442, -0.0005123069, -0.000469368, -0.0004488536, -0.0004402741, -0.0004368738", \
-                        "-0.0008083355, -0.0007146179, -0.0005984872, -0.0005107967, -0.0004658937, -0.0004467249, -0.0004390835", \
-                        "-0.001031553, -0.0009201219, -0.0007536777, -0.0005977302, -0.0005051683, -0.0004629077, -0.0004456357", \
-                        "-0.001242809, -0.001150282, -0.0009766609, -0.0007551353, -0.0005860373, -0.0004978534, -0.0004597247", \
-                        "-0.001372995, -0.001318629, -0.001195478, -0.0009770457, -0.0007341673, -0.0005702825, -0.0004902455", \
-                        "-0.001376478, -0.001359386, -0.001306449, -0.001174262, -0.00094145, -0.0007021663, -0.0005528917", \
-                        "-0.001149818, -0.001174312, -0.001201135, -0.001193942, -0.001091313, -0.0008761201, -0.0006614157" \
+                        "-0.0006387715, -0.0005777442, -0.0005123069, -0.0004693681, -0.0004488543, -0.0004402739, -0.0004368738", \
+                        "-0.0008083355, -0.0007146179, -0.0005984872, -0.0005107968, -0.0004658947, -0.0004467247, -0.0004390835", \
+                        "-0.001031553, -0.0009201218, -0.0007536777, -0.000597729, -0.00050517, -0.0004629079, -0.0004456357", \
+                        "-0.00124274, -0.001150272, -0.000976612, -0.000755098, -0.0005860029, -0.0004978209, -0.0004596921", \
+                        "-0.001373072, -0.001318715, -0.001195537, -0.0009771119, -0.0007342243, -0.0005703327, -0.0004903", \
+                        "-0.001376581, -0.001359486, -0.001306464, -0.001174348, -0.0009414689, -0.0007021949, -0.0005529185", \
+                        "-0.001149772, -0.001174305, -0.001201129, -0.00119393, -0.001091302, -0.000876111, -0.000661406" \
                     );
                 }
             }

@@ -86,9 +86,9 @@ library ("viafinger_hd__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002375021;
+            capacitance : 0.002375022;
             rise_capacitance : 0.002504319;
-            fall_capacitance : 0.002245724;
+            fall_capacitance : 0.002245725;
         }
         pin ("Y") {
             direction : "output";
@@ -104,13 +104,13 @@ library ("viafinger_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.02265379, 0.02851001, 0.04321908, 0.08036068, 0.1760237, 0.4252264, 1.076491", \
-                        "0.02829006, 0.03399537, 0.04862215, 0.08596186, 0.1819317, 0.4313423, 1.082707", \
-                        "0.04235952, 0.04808681, 0.0624008, 0.09958243, 0.195761, 0.4454787, 1.097037", \
-                        "0.06643806, 0.07606378, 0.0950759, 0.1323921, 0.2283359, 0.4782622, 1.130106", \
-                        "0.1053257, 0.1211242, 0.1523688, 0.2069034, 0.3049559, 0.5545015, 1.206504", \
-                        "0.1708798, 0.1954973, 0.24562, 0.3347707, 0.4781841, 0.7320985, 1.383399", \
-                        "0.2914284, 0.3272384, 0.4027025, 0.5436796, 0.7774575, 1.137733, 1.793635" \
+                        "0.02265673, 0.02851052, 0.0432168, 0.08036063, 0.1760239, 0.4252267, 1.076491", \
+                        "0.02829381, 0.03399108, 0.04862045, 0.08595853, 0.181929, 0.4313401, 1.082705", \
+                        "0.04236258, 0.04809031, 0.06240236, 0.09958462, 0.195763, 0.4454806, 1.097038", \
+                        "0.06643892, 0.0760649, 0.09507826, 0.1323925, 0.2283406, 0.4782621, 1.130106", \
+                        "0.1053372, 0.1211332, 0.1523664, 0.2069047, 0.3049551, 0.5545017, 1.206504", \
+                        "0.1708718, 0.1955059, 0.2456232, 0.3347692, 0.4781832, 0.7321004, 1.383399", \
+                        "0.2914256, 0.3272423, 0.402702, 0.5436784, 0.7774546, 1.137732, 1.793633" \
                     );
                 }
                 cell_fall ("del_1_7_7") {
@@ -121,22 +121,22 @@ library ("viafinger_hd__tt_025C_1v80") {
                         "0.016782, 0.01957188, 0.02582787, 0.04173485, 0.08281153, 0.1899058, 0.4698363", \
                         "0.02246658, 0.02693173, 0.03595576, 0.05286247, 0.09398531, 0.2011192, 0.4810699", \
                         "0.02814661, 0.03523936, 0.04954097, 0.07531563, 0.119991, 0.2270477, 0.5069828", \
-                        "0.02971379, 0.04101257, 0.06373344, 0.1044926, 0.1724183, 0.2872965, 0.5668974", \
-                        "0.01556763, 0.03346723, 0.06951306, 0.1341945, 0.2413229, 0.4128241, 0.7059447", \
-                        "-0.0435984, -0.01570607, 0.04089854, 0.1431116, 0.3128876, 0.5826903, 1.007546" \
+                        "0.02971379, 0.04101259, 0.06373343, 0.1044926, 0.1724184, 0.2872965, 0.5668974", \
+                        "0.01556772, 0.03346732, 0.06951308, 0.1341944, 0.2413229, 0.4128238, 0.7059455", \
+                        "-0.04360273, -0.01569787, 0.04089821, 0.143112, 0.3128937, 0.5826887, 1.007549" \
                     );
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.01770596, 0.02516669, 0.04470867, 0.09582901, 0.2295681, 0.579306, 1.493972", \
-                        "0.01770612, 0.02515667, 0.04471356, 0.09583561, 0.2295737, 0.5793057, 1.493973", \
-                        "0.0216338, 0.02736843, 0.04487791, 0.09584429, 0.2295723, 0.5793098, 1.493975", \
-                        "0.03589786, 0.04201492, 0.05480482, 0.09764478, 0.2295656, 0.5793146, 1.493972", \
-                        "0.06015885, 0.06984071, 0.08868064, 0.1235904, 0.2340603, 0.5793067, 1.493973", \
-                        "0.0991067, 0.1155474, 0.147304, 0.2010717, 0.2930761, 0.5868222, 1.493975", \
-                        "0.1632314, 0.1886159, 0.2410682, 0.3325879, 0.4734897, 0.7126872, 1.503167" \
+                        "0.0176714, 0.02516481, 0.0447073, 0.09582683, 0.2295721, 0.5793057, 1.493972", \
+                        "0.01769575, 0.02515635, 0.04470135, 0.09583398, 0.2295848, 0.5793037, 1.493974", \
+                        "0.02164672, 0.02735939, 0.04487873, 0.09584322, 0.2295717, 0.5793093, 1.493976", \
+                        "0.03590142, 0.04200334, 0.05480379, 0.09765098, 0.229567, 0.5793122, 1.493973", \
+                        "0.06015802, 0.06984315, 0.08867479, 0.1235879, 0.2340451, 0.5793046, 1.493975", \
+                        "0.09911275, 0.1155505, 0.1473147, 0.2010706, 0.2930813, 0.5868209, 1.493979", \
+                        "0.1632401, 0.1886232, 0.2410585, 0.3325836, 0.4734886, 0.7127062, 1.503177" \
                     );
                 }
                 fall_transition ("del_1_7_7") {
@@ -144,12 +144,12 @@ library ("viafinger_hd__tt_025C_1v80") {
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
                         "0.006955299, 0.009918213, 0.01770564, 0.03807562, 0.09134217, 0.2306405, 0.5949722", \
-                        "0.008715047, 0.01100379, 0.01791963, 0.03807422, 0.09133934, 0.2306405, 0.5949697", \
-                        "0.01444026, 0.01730782, 0.02324162, 0.03968596, 0.091339, 0.2306418, 0.5949694", \
-                        "0.02462916, 0.02896095, 0.03775408, 0.05420069, 0.09582345, 0.2306486, 0.5949978", \
-                        "0.04269497, 0.04951977, 0.06307659, 0.08758881, 0.1301532, 0.2398213, 0.5949772", \
-                        "0.07534924, 0.08609563, 0.1073841, 0.145289, 0.2090581, 0.3159893, 0.6107895", \
-                        "0.1360632, 0.1529022, 0.1864657, 0.2460148, 0.3445497, 0.5048877, 0.7731625" \
+                        "0.008715047, 0.01100379, 0.01791963, 0.03807422, 0.09133934, 0.2306405, 0.5949701", \
+                        "0.01444026, 0.01730782, 0.02324162, 0.03968596, 0.09133899, 0.2306418, 0.5949697", \
+                        "0.02462916, 0.02896095, 0.03775408, 0.05420069, 0.09582344, 0.2306486, 0.5949987", \
+                        "0.04269505, 0.04951984, 0.06307662, 0.08758879, 0.1301532, 0.2398213, 0.5949765", \
+                        "0.07534926, 0.08609601, 0.1073844, 0.1452889, 0.2090589, 0.3159887, 0.6107809", \
+                        "0.1360652, 0.152892, 0.1864499, 0.2460079, 0.3445492, 0.5048917, 0.7731516" \
                     );
                 }
             }
@@ -159,13 +159,13 @@ library ("viafinger_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.007040717, 0.007179872, 0.007378213, 0.007563001, 0.007674882, 0.007728531, 0.007752631", \
-                        "0.006840557, 0.006942142, 0.007132157, 0.007376201, 0.007574166, 0.00768409, 0.007734905", \
-                        "0.006726548, 0.006787401, 0.006911925, 0.007133045, 0.007397898, 0.007592673, 0.007695509", \
-                        "0.00673226, 0.006752842, 0.006803714, 0.006928736, 0.007162718, 0.007429278, 0.007614212", \
-                        "0.006939101, 0.006916935, 0.006893322, 0.006891532, 0.006998701, 0.007215644, 0.007467145", \
-                        "0.007636549, 0.00754946, 0.007409083, 0.007240689, 0.007113108, 0.007129728, 0.00729834", \
-                        "0.009615197, 0.009393183, 0.009032323, 0.008562603, 0.008039153, 0.007582892, 0.007373507" \
+                        "0.007041071, 0.007179983, 0.007378163, 0.00756296, 0.007674866, 0.007728494, 0.007752579", \
+                        "0.006839889, 0.006941564, 0.007131707, 0.007375534, 0.007573668, 0.007683622, 0.007734465", \
+                        "0.00672673, 0.006787988, 0.006912462, 0.007133378, 0.007398296, 0.007593, 0.007695818", \
+                        "0.006732494, 0.006752761, 0.006803465, 0.006928918, 0.007162791, 0.007429305, 0.007614272", \
+                        "0.006938954, 0.006916781, 0.006893196, 0.00689128, 0.006998806, 0.007215574, 0.00746709", \
+                        "0.007636101, 0.007549311, 0.007408989, 0.007240704, 0.007113017, 0.007129704, 0.00729833", \
+                        "0.00961526, 0.009393168, 0.00903231, 0.008562599, 0.008039127, 0.007582914, 0.007373506" \
                     );
                 }
                 fall_power ("power_outputs_1") {
@@ -174,11 +174,11 @@ library ("viafinger_hd__tt_025C_1v80") {
                     values ( \
                         "-0.0008999922, -0.0008020047, -0.0006830642, -0.0005977998, -0.0005552634, -0.0005373489, -0.0005302124", \
                         "-0.001144357, -0.001017427, -0.0008383494, -0.0006806409, -0.0005916585, -0.0005519969, -0.0005359237", \
-                        "-0.001385227, -0.00127279, -0.001070368, -0.0008341429, -0.0006671874, -0.0005839821, -0.0005486754", \
-                        "-0.001516571, -0.001454741, -0.001308355, -0.001058479, -0.0008057998, -0.0006492093, -0.0005757051", \
-                        "-0.001415038, -0.001416296, -0.001380723, -0.001244458, -0.0009952661, -0.0007619139, -0.0006272174", \
-                        "-0.0007710187, -0.00086965, -0.001004036, -0.001102147, -0.00106061, -0.0008752508, -0.0006964812", \
-                        "0.001257007, 0.0009972126, 0.0005540966, 3.227409e-06, -0.000459991, -0.0006739447, -0.0006576856" \
+                        "-0.001385227, -0.00127279, -0.001070368, -0.0008341429, -0.0006671875, -0.0005839821, -0.0005486754", \
+                        "-0.001516571, -0.001454741, -0.001308355, -0.001058479, -0.0008057997, -0.0006492093, -0.0005757049", \
+                        "-0.001415039, -0.001416297, -0.001380722, -0.001244458, -0.0009952663, -0.0007619142, -0.0006272175", \
+                        "-0.0007710172, -0.0008696481, -0.001004036, -0.001102148, -0.00106061, -0.0008752486, -0.0006964794", \
+                        "0.001257036, 0.0009972652, 0.0005541684, 3.263854e-06, -0.0004599454, -0.0006739006, -0.0006576423" \
                     );
                 }
             }
