@@ -39,7 +39,8 @@ from .. import cells, kit, paths
 from ..errors import BadInput, ViafingerError
 from ..spec import corner as spec_corner
 from ..spec import spec
-from . import models
+from ..views import liberty as vlib
+from . import models, wave
 
 # Fixed bench settings (stated in the report).
 BENCH = {
@@ -57,70 +58,9 @@ SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 
 
 # ----------------------------------------------------------------------------- functions
-def _tokens(func: str) -> list[str]:
-    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!'&*|+^()01]", func)
-    if "".join(toks) != re.sub(r"\s+", "", func):
-        raise ViafingerError(f"cannot read Liberty function {func!r}")
-    return toks
-
-
 def evaluate(func: str, env: dict[str, int]) -> int:
-    """Evaluate a Liberty function (! ' & * | + ^, parentheses; precedence ! > ^ > & > |)."""
-    toks = _tokens(func)
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return toks[pos - 1]
-
-    def atom():
-        t = take()
-        if t == "!":
-            v = 1 - atom()
-        elif t == "(":
-            v = orx()
-            if take() != ")":
-                raise ViafingerError(f"unbalanced parentheses in {func!r}")
-        elif t in ("0", "1"):
-            v = int(t)
-        elif t in env:
-            v = int(env[t])
-        else:
-            raise ViafingerError(f"function {func!r} uses {t!r}, not an input")
-        while peek() == "'":
-            take()
-            v = 1 - v
-        return v
-
-    def xorx():
-        v = atom()
-        while peek() == "^":
-            take()
-            v ^= atom()
-        return v
-
-    def andx():
-        v = xorx()
-        while peek() in ("&", "*"):
-            take()
-            v &= xorx()
-        return v
-
-    def orx():
-        v = andx()
-        while peek() in ("|", "+"):
-            take()
-            v |= andx()
-        return v
-
-    v = orx()
-    if pos != len(toks):
-        raise ViafingerError(f"trailing tokens in {func!r}")
-    return v
+    """Evaluate a Liberty function (the Liberty writer's parser)."""
+    return vlib.evaluate(vlib.parse_function(func), env)
 
 
 def arcs(cell: str) -> list[tuple[str, str, dict[str, int]]]:
@@ -263,47 +203,7 @@ def build_deck(corner_key: str, subs: dict[str, models.Subckt], cell: str, run: 
 
 
 # ----------------------------------------------------------------------------- measuring
-def _interp(t, v, when):
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= when:
-            lo = mid
-        else:
-            hi = mid
-    if t[hi] == t[lo]:
-        return v[lo]
-    return v[lo] + (v[hi] - v[lo]) * (when - t[lo]) / (t[hi] - t[lo])
-
-
-def _last_cross(t, v, level, a, b, rising):
-    last = None
-    for n in range(1, len(t)):
-        if t[n] < a:
-            continue
-        if t[n - 1] > b:
-            break
-        x0, x1 = v[n - 1] - level, v[n] - level
-        if (rising and x0 < 0 <= x1) or (not rising and x0 > 0 >= x1):
-            last = t[n - 1] + (t[n] - t[n - 1]) * x0 / (x0 - x1)
-    if last is None:
-        raise ViafingerError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V")
-    return last
-
-
-def _integ(t, y, a, b):
-    s = 0.0
-    for n in range(1, len(t)):
-        t0, t1 = t[n - 1], t[n]
-        if t1 <= a or t0 >= b:
-            continue
-        y0, y1 = y[n - 1], y[n]
-        if t0 < a:
-            y0, t0 = y0 + (y1 - y0) * (a - t0) / (t1 - t0), a
-        if t1 > b:
-            y1, t1 = y[n - 1] + (y[n] - y[n - 1]) * (b - t[n - 1]) / (t[n] - t[n - 1]), b
-        s += 0.5 * (y0 + y1) * (t1 - t0)
-    return s
+_interp, _last_cross, _integ = wave.at, wave.last_crossing, wave.integral
 
 
 def measure(corner_key: str, insts: list[dict], op: dict, tr: dict) -> dict:
