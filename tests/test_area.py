@@ -1,0 +1,26 @@
+"""Area gate: no cell wider than its nearest kit cell (adders: strictly narrower)."""
+from __future__ import annotations
+
+import pytest
+
+import casekit
+from viafinger import cells
+from viafinger.signoff import area
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_area(cell, cell_gds):
+    assert area.check(cell, cell_gds[cell]) == []
+
+
+def test_kit_widths_read_from_the_kit_lef():
+    assert area.kit_sites("sky130_fd_sc_hd__inv_1") == 3
+    assert area.kit_sites("sky130_fd_sc_hd__fa_1") == 16
+
+
+@pytest.mark.parametrize("name,case", casekit.load("area"), ids=lambda v: v if isinstance(v, str) else "")
+def test_area_cases(name, case):
+    cname = f"area_{name}"
+    gds = casekit.write(case, cname, "area_case")
+    errs = area.check(case["cell"], gds, cname)
+    assert (errs == []) == (case["expect"] == "pass"), errs

@@ -47,6 +47,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make extract` | C-only Magic extraction per corner (spec `cell_rc` style) into `build/ext/<corner>/` |
 | `make drc` / `make lvs` | Magic + KLayout DRC in the abutment context, LVS against the hand CDL |
 | `make liberty` | characterization at tt, ss, ff into `views/lib/` |
+| `make block` | the demonstration block and its sign-off (runs also inside `make test`) |
 | `make lef`, `make verilog`, `make reports` | the other committed views |
 | `python -m viafinger fet --kind nfet --w 0.65 --nf 3 --out f.gds` | one FET PCell, wired as one device |
 
@@ -63,7 +64,43 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   W, L and finger count and matched by netgen against one device of total W; each cell against its
   CDL. The verdict is read from netgen's `-json` output. `netgen_setup.tcl` sources the kit setup and
   tightens the FET W/L tolerance from 1 % to 0.1 %, so one 0.005 um grid step is an error.
-- **Function, Liberty, LEF, Verilog, block, spec**: see `tests/`.
+- **Function** (`tests/test_function.py`): the C-only extracted netlist (spec `cell_rc` style per
+  corner) over every input vector in one ngspice session per corner, tt and ss, against the
+  cell's function.
+- **Liberty** (`tests/test_liberty.py`): NLDM 7x7 tables on the spec indices, pin capacitance, leakage
+  per state, timing_sense, max_capacitance at tt, ss, ff from our ngspice runs
+  (`viafinger/char/`, libs.tech/ngspice corners through a small library of the 1.8 V FET model
+  files); `tests/bench/` re-simulates table points of every entry type with its own decks and
+  `.meas` lines; a regenerated Liberty must equal the committed one byte for byte.
+- **LEF** (`tests/test_lef.py`): written from the GDS (pin shapes on li1, rails on met1, OBS,
+  antenna areas); OpenROAD reads it with the kit tech LEF and our Liberty without warnings.
+- **Verilog** (`tests/test_verilog.py`): functional models with specify delays from the tt Liberty
+  at the spec's comparison point; Icarus over every input vector.
+- **Area** (`tests/test_area.py`): no cell wider than its nearest kit cell (adders: narrower).
+- **Report** (`tests/test_report.py`): every figure of `reports/<cell>.md` re-measured by a separate bench.
+- **Block** (`tests/test_block.py`): `block/inv_chain`, a registered chain of our inverters through
+  OpenROAD-flow-scripts (sky130hd, kit taps and fill, OR_SEED 42), Magic DRC and KLayout DRC = 0
+  on the GDS merged with the kit GDS, Magic extraction + netgen LVS against a power-pin Verilog
+  written from 6_final.def, timing met at ss/ff/tt, our inverters counted in the final netlist.
+  Every kit cell with an inverter's function is in DONT_USE_CELLS (a test derives the set from the
+  kit Liberty), so the resizer cannot swap ours; kit buffers stay usable for port buffers and CTS.
+- **Spec** (`tests/test_spec.py`): the block's SDC, derates, limits, corner-RC pairs, the Liberty
+  headers and the template against `../shared/spec.yaml`, read in place.
+- **nokit / bad input** (`tests/test_nokit.py`, `tests/test_badinput.py`): a clear error naming the
+  path or the value, exit 2, nothing written.
+
+Every gate has cases just past its limit in `tests/cases/<gate>/`, each asserted to fail (and,
+where it makes sense, the same at the exact limit asserted to pass). A figure not yet met is a
+row of `UNMET.md`; the tests require the row while the figure is unmet (with the measured value)
+and its removal once it is met.
+
+## The inverter against kit inv_1
+
+`viafinger_hd__inv_1`: 3 sites (kit inv_1: 3), nfet 0.65 / pfet 1.00 um, the kit's sizing. At tt,
+input transition 0.1 ns, both cells Magic-extracted the same way on one bench: cell_rise 95.4 ps
+(kit 95.5) and cell_fall 53.7 ps (kit 53.8) at 0.005 pF; energy per cycle 5.71 fJ (kit 5.80).
+Details: `reports/viafinger_hd__inv_1.md`. One cell cannot fit 2 sites: a contacted single
+finger needs 0.67 um of diffusion plus 0.135 um to each edge.
 
 ## Rule values and overrides
 
