@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 import pytest
+
+import benchload
 import yaml
 
 import unmet
@@ -16,19 +18,7 @@ from viafinger.spec import corner, corner_keys, spec
 from viafinger.views import liberty as vlib
 
 
-def _load_bench():
-    """tests/bench under a unique package name (tests/report_bench has a module `bench`)."""
-    name = "viafinger_liberty_bench"
-    if name not in sys.modules:
-        d = Path(__file__).resolve().parent / "bench"
-        spec_ = importlib.util.spec_from_file_location(name, d / "__init__.py", submodule_search_locations=[str(d)])
-        mod = importlib.util.module_from_spec(spec_)
-        sys.modules[name] = mod
-        spec_.loader.exec_module(mod)
-    return importlib.import_module(f"{name}.bench"), importlib.import_module(f"{name}.libparse")
-
-
-bench, libparse = _load_bench()
+bench, libparse = benchload.load()
 
 CASES = sorted((Path(__file__).parent / "cases" / "liberty").glob("*.yaml"))
 _SIMS: dict = {}

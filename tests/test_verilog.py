@@ -10,24 +10,14 @@ from pathlib import Path
 
 import pytest
 
+import benchload
+
 from viafinger import cells, paths
 from viafinger.spec import corner, spec
 from viafinger.views import verilog
 
 
-def _load_bench():
-    """tests/bench under a unique package name (tests/report_bench has a module `bench`)."""
-    name = "viafinger_liberty_bench"
-    if name not in sys.modules:
-        d = Path(__file__).resolve().parent / "bench"
-        spec_ = importlib.util.spec_from_file_location(name, d / "__init__.py", submodule_search_locations=[str(d)])
-        mod = importlib.util.module_from_spec(spec_)
-        sys.modules[name] = mod
-        spec_.loader.exec_module(mod)
-    return importlib.import_module(f"{name}.bench"), importlib.import_module(f"{name}.libparse")
-
-
-_, libparse = _load_bench()       # the bench's own Liberty reader and function evaluator
+_, libparse = benchload.load()       # the bench's own Liberty reader and function evaluator
 
 
 def _interp(t, x, y):
