@@ -12,7 +12,7 @@ its own Liberty reader) and re-measures a committed Liberty with its own ngspice
   the edge);
 * energy: .meas integ of the instance's own supply current over a window of WINDOW ns,
   minus the static energy of the new state (taken from this deck's own leakage instances),
-  minus C_load*V^2 on a rising output;
+  minus C_load*V^2/2 on either edge (the kit Liberty's convention);
 * pin capacitance: .meas integ of the input source current during the input ramp, / V, at
   input transition 0.1 ns and load 0.005 pF (characterization compare point);
 * leakage: .meas avg of the supply current of a static instance per input vector;
@@ -273,8 +273,7 @@ def simulate(corner_key: str, liberty: Path | None = None) -> dict:
             state = dict(env, **{pin: 1 if e == 1 else 0})
             i_leak = out["cells"][cell]["leak"][tuple(sorted(state.items()))] / V * 1e-9     # A
             energy = -m[f"q{k}_{e}"] * V - V * i_leak * W
-            if dout == "r":
-                energy -= load * 1e-12 * V * V
+            energy -= 0.5 * load * 1e-12 * V * V
             pt[f"cell_{word}"] = m[f"d{k}_{e}{dout}"] * 1e9
             pt[f"{word}_transition"] = m[f"t{k}_{e}{dout}"] * 1e9
             pt[f"{word}_power"] = energy * 1e12

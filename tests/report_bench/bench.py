@@ -221,8 +221,7 @@ def run_corner(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str
         d = "rise" if it["out_rise"] else "fall"
         leak_w = leak_of[(s, tuple(sorted(it["state_after"].items())))] * 1e-12 / V    # A
         e = -V * vals[f"q{n}"] - V * leak_w * WIN_NS * 1e-9
-        if it["out_rise"]:
-            e -= it["load"] * 1e-12 * V * V
+        e -= 0.5 * it["load"] * 1e-12 * V * V
         a = res[s]["arcs"].setdefault(it["arc"], {})
         a.setdefault(f"cell_{d}", {})[it["load"]] = vals[f"d{n}"] * 1e12            # ps
         a.setdefault(f"{d}_transition", {})[it["load"]] = vals[f"s{n}"] * 1e12      # ps

@@ -17,9 +17,10 @@ Definitions (all thresholds from the spec's `liberty` section)
   [edge, edge + WINDOW] of the instance's own supply (VPWR and VPB):
       E_supply = V * integral(-i(Vdd)) dt - V * I_static * WINDOW
   where I_static is the DC supply current (leakage) of the state after the edge, from the
-  leakage instances.  rise_power = E_supply - C_load * V^2 (the load's whole charge passes
-  through the supply on a rising output; tools add C*V^2/2 per toggle as switching power),
-  fall_power = E_supply.
+  leakage instances.  rise_power = fall_power = E_supply - C_load * V^2 / 2: the kit's
+  convention (sky130_fd_sc_hd Liberty: positive and growing with load on the rise,
+  negative on the fall); tools add C*V^2/2 per toggle as switching power, so a cycle
+  totals E_supply(rise) + E_supply(fall).
 * Pin capacitance: charge delivered by the input source during the input ramp (0 to 100 %
   of the swing) divided by V, at input transition = characterization.compare_input_transition and load =
   characterization.compare_loads[0]; rise_ from the rising input edge, fall_ from the
@@ -325,8 +326,7 @@ def measure(corner_key: str, insts: list[Inst], op: dict, tr: dict) -> dict:
             state = dict(arc.side, **{arc.pin: 1 if in_dir == "r" else 0})
             i_static = leak_current[(inst.cell, tuple(sorted(state.items())))]
             e = V * (-_integral(t, ivdd, ts, te)) - V * i_static * (te - ts)
-            if out_dir == "r":
-                e -= inst.load * 1e-12 * V * V
+            e -= 0.5 * inst.load * 1e-12 * V * V      # the kit's convention, both edges
             edges.append({"in": in_dir, "out": out_dir, "delay": (t50 - t_in50) / ns,
                           "trans": trans / ns, "energy": e * 1e12})
         key = f"{arc.pin}->{arc.out}"
@@ -399,7 +399,7 @@ def _settings_text(corner_key: str) -> str:
     return (f"viafinger.char.characterize: ngspice, models sky130.lib.spice '{c['process']}' (1.8 V FETs), "
             f"tran step {S['tstep_ps']} ps, reltol {S['reltol']}, {S['method']}; linear input ramps "
             f"(20-80 % = index_1); power = internal energy per output transition in pJ: rise = "
-            f"E(VPWR) - C_load*V^2, fall = E(VPWR), leakage energy of the window removed")
+            f"E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed")
 
 
 def characterize_corner(names: list[str], corner_key: str, out: Path | None = None) -> tuple[Path, float]:

@@ -243,8 +243,7 @@ def measure(corner_key: str, insts: list[dict], op: dict, tr: dict) -> dict:
             thi = _last_cross(t, vo, V * L["slew_upper_threshold_pct"][d] / 100.0, ts, te, up)
             i_end = -_interp(t, iv, te)
             e = V * -_integ(t, iv, ts, te) - V * i_end * (te - ts)
-            if up:
-                e -= it["load"] * 1e-12 * V * V
+            e -= 0.5 * it["load"] * 1e-12 * V * V      # the kit Liberty's convention
             load = it["load"]
             arc.setdefault(f"cell_{d}", {})[load] = (t50 - t_in) / ns
             arc.setdefault(f"{d}_transition", {})[load] = abs(thi - tlo) / ns

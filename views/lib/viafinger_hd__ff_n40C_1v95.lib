@@ -1,5 +1,5 @@
 library ("viafinger_hd__ff_n40C_1v95") {
-    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'ff' (1.8 V FETs), tran step 10.0 ps, reltol 3e-05, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2, fall = E(VPWR), leakage energy of the window removed */
+    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'ff' (1.8 V FETs), tran step 10.0 ps, reltol 3e-05, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -159,26 +159,26 @@ library ("viafinger_hd__ff_n40C_1v95") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.007371408, 0.007504671, 0.007745754, 0.008051551, 0.008294645, 0.008427985, 0.008491364", \
-                        "0.007249218, 0.007318128, 0.007475189, 0.007749389, 0.008077402, 0.008317458, 0.008444927", \
-                        "0.007314049, 0.007323064, 0.007369101, 0.007519831, 0.007796091, 0.008119565, 0.008346377", \
-                        "0.007713645, 0.007666064, 0.007597503, 0.007544731, 0.007633264, 0.007877071, 0.00817518", \
-                        "0.008973106, 0.008811866, 0.008559994, 0.008246369, 0.007950796, 0.007854318, 0.008008436", \
-                        "0.01249664, 0.01208031, 0.01142782, 0.0106033, 0.009674214, 0.008819871, 0.008306309", \
-                        "0.02172666, 0.02088498, 0.01938107, 0.01737525, 0.01517263, 0.01279602, 0.01061021" \
+                        "0.008322033, 0.00999086, 0.01424794, 0.02505685, 0.05276895, 0.1247426, 0.3126914", \
+                        "0.008199843, 0.009804316, 0.01397737, 0.02475469, 0.05255171, 0.1246321, 0.3126449", \
+                        "0.008264674, 0.009809253, 0.01387128, 0.02452513, 0.0522704, 0.1244342, 0.3125464", \
+                        "0.00866427, 0.01015225, 0.01409969, 0.02455003, 0.05210757, 0.1241917, 0.3123752", \
+                        "0.009923731, 0.01129805, 0.01506218, 0.02525167, 0.0524251, 0.1241689, 0.3122084", \
+                        "0.01344727, 0.01456649, 0.01793, 0.0276086, 0.05414852, 0.1251345, 0.3125063", \
+                        "0.02267729, 0.02337117, 0.02588325, 0.03438054, 0.05964693, 0.1291106, 0.3148102" \
                     );
                 }
                 fall_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "-0.001114557, -0.0009935084, -0.0008344434, -0.0007078778, -0.0006399551, -0.0006104239, -0.0005985677", \
-                        "-0.001361511, -0.001235329, -0.00103265, -0.0008264151, -0.0006953829, -0.000633238, -0.0006073757", \
-                        "-0.001499966, -0.001423847, -0.001254038, -0.001006536, -0.00079582, -0.0006782912, -0.0006257386", \
-                        "-0.001259734, -0.001293157, -0.00127853, -0.001141259, -0.0009183284, -0.0007448424, -0.0006546453", \
-                        "-7.284779e-06, -0.0002357808, -0.0005592618, -0.0008081241, -0.0008453567, -0.0007471708, -0.0006601042", \
-                        "0.003722931, 0.003236915, 0.002349577, 0.001183322, 0.0002556137, -0.0002258848, -0.0004208957", \
-                        "0.0132189, 0.01244675, 0.01086241, 0.00820417, 0.004991881, 0.002530335, 0.001048639" \
+                        "-0.002065182, -0.003479697, -0.007336627, -0.01771317, -0.04511426, -0.116925, -0.3047986", \
+                        "-0.002312136, -0.003721517, -0.007534834, -0.01783171, -0.04516969, -0.1169478, -0.3048074", \
+                        "-0.002450591, -0.003910036, -0.007756222, -0.01801183, -0.04527013, -0.1169929, -0.3048257", \
+                        "-0.002210359, -0.003779345, -0.007780714, -0.01814656, -0.04539263, -0.1170594, -0.3048546", \
+                        "-0.0009579098, -0.002721969, -0.007061446, -0.01781342, -0.04531966, -0.1170618, -0.3048601", \
+                        "0.002772306, 0.0007507267, -0.004152607, -0.01582198, -0.04421869, -0.1165405, -0.3046209", \
+                        "0.01226827, 0.009960566, 0.004360223, -0.008801127, -0.03948242, -0.1137843, -0.3031514" \
                     );
                 }
             }

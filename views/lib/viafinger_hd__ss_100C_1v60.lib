@@ -1,5 +1,5 @@
 library ("viafinger_hd__ss_100C_1v60") {
-    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'ss' (1.8 V FETs), tran step 10.0 ps, reltol 3e-05, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2, fall = E(VPWR), leakage energy of the window removed */
+    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'ss' (1.8 V FETs), tran step 10.0 ps, reltol 3e-05, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -159,26 +159,26 @@ library ("viafinger_hd__ss_100C_1v60") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.006358215, 0.006439733, 0.006532144, 0.006595746, 0.006628196, 0.00664433, 0.006651178", \
-                        "0.006179857, 0.006274848, 0.006410485, 0.006527902, 0.006597151, 0.006631347, 0.006645685", \
-                        "0.006017496, 0.006097876, 0.006237386, 0.006407464, 0.006535223, 0.006604933, 0.006635325", \
-                        "0.005903517, 0.00595754, 0.006062995, 0.006237766, 0.006421687, 0.006549406, 0.006612304", \
-                        "0.005859974, 0.005888516, 0.005947385, 0.006060673, 0.006256625, 0.006442792, 0.006560834", \
-                        "0.005913206, 0.005914987, 0.005927929, 0.005979633, 0.006097152, 0.006285263, 0.006464081", \
-                        "0.006180272, 0.006151205, 0.006105616, 0.006065204, 0.00606671, 0.0061555, 0.006328132" \
+                        "0.006998215, 0.008113538, 0.01090968, 0.01804441, 0.03657014, 0.08495212, 0.2114512", \
+                        "0.006819857, 0.007948653, 0.01078802, 0.01797657, 0.03653909, 0.08493914, 0.2114457", \
+                        "0.006657496, 0.007771681, 0.01061492, 0.01785613, 0.03647716, 0.08491272, 0.2114353", \
+                        "0.006543517, 0.007631344, 0.01044053, 0.01768643, 0.03636363, 0.08485719, 0.2114123", \
+                        "0.006499974, 0.007562321, 0.01032492, 0.01750934, 0.03619856, 0.08475058, 0.2113608", \
+                        "0.006553206, 0.007588792, 0.01030547, 0.0174283, 0.03603909, 0.08459305, 0.2112641", \
+                        "0.006820272, 0.00782501, 0.01048315, 0.01751387, 0.03600865, 0.08446329, 0.2111281" \
                     );
                 }
                 fall_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "-0.0006387715, -0.0005777442, -0.0005123069, -0.0004693681, -0.0004488543, -0.0004402739, -0.0004368738", \
-                        "-0.0008083355, -0.0007146179, -0.0005984872, -0.0005107968, -0.0004658947, -0.0004467247, -0.0004390835", \
-                        "-0.001031553, -0.0009201218, -0.0007536777, -0.000597729, -0.00050517, -0.0004629079, -0.0004456357", \
-                        "-0.00124274, -0.001150272, -0.000976612, -0.000755098, -0.0005860029, -0.0004978209, -0.0004596921", \
-                        "-0.001373072, -0.001318715, -0.001195537, -0.0009771119, -0.0007342243, -0.0005703327, -0.0004903", \
-                        "-0.001376581, -0.001359486, -0.001306464, -0.001174348, -0.0009414689, -0.0007021949, -0.0005529185", \
-                        "-0.001149772, -0.001174305, -0.001201129, -0.00119393, -0.001091302, -0.000876111, -0.000661406" \
+                        "-0.001278772, -0.002251549, -0.004889845, -0.01191804, -0.03039079, -0.07874806, -0.2052369", \
+                        "-0.001448335, -0.002388423, -0.004976026, -0.01195946, -0.03040783, -0.07875451, -0.2052391", \
+                        "-0.001671553, -0.002593927, -0.005131216, -0.0120464, -0.03044711, -0.0787707, -0.2052456", \
+                        "-0.00188274, -0.002824077, -0.005354151, -0.01220377, -0.03052794, -0.07880561, -0.2052597", \
+                        "-0.002013072, -0.00299252, -0.005573075, -0.01242578, -0.03067616, -0.07887812, -0.2052903", \
+                        "-0.002016581, -0.00303329, -0.005684002, -0.01262302, -0.03088341, -0.07900998, -0.2053529", \
+                        "-0.001789772, -0.00284811, -0.005578668, -0.0126426, -0.03103324, -0.0791839, -0.2054614" \
                     );
                 }
             }

@@ -1,5 +1,5 @@
 library ("viafinger_hd__tt_025C_1v80") {
-    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'tt' (1.8 V FETs), tran step 10.0 ps, reltol 3e-05, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2, fall = E(VPWR), leakage energy of the window removed */
+    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'tt' (1.8 V FETs), tran step 10.0 ps, reltol 3e-05, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -159,26 +159,26 @@ library ("viafinger_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "0.007041071, 0.007179983, 0.007378163, 0.00756296, 0.007674866, 0.007728494, 0.007752579", \
-                        "0.006839889, 0.006941564, 0.007131707, 0.007375534, 0.007573668, 0.007683622, 0.007734465", \
-                        "0.00672673, 0.006787988, 0.006912462, 0.007133378, 0.007398296, 0.007593, 0.007695818", \
-                        "0.006732494, 0.006752761, 0.006803465, 0.006928918, 0.007162791, 0.007429305, 0.007614272", \
-                        "0.006938954, 0.006916781, 0.006893196, 0.00689128, 0.006998806, 0.007215574, 0.00746709", \
-                        "0.007636101, 0.007549311, 0.007408989, 0.007240704, 0.007113017, 0.007129704, 0.00729833", \
-                        "0.00961526, 0.009393168, 0.00903231, 0.008562599, 0.008039127, 0.007582914, 0.007373506" \
+                        "0.007851071, 0.009298393, 0.01291849, 0.02205268, 0.04557013, 0.1068368, 0.2669526", \
+                        "0.007649889, 0.009059973, 0.01267203, 0.02186525, 0.04546893, 0.1067919, 0.2669345", \
+                        "0.00753673, 0.008906397, 0.01245278, 0.0216231, 0.04529356, 0.1067013, 0.2668958", \
+                        "0.007542494, 0.00887117, 0.01234379, 0.02141864, 0.04505806, 0.1065376, 0.2668143", \
+                        "0.007748954, 0.00903519, 0.01243352, 0.021381, 0.04489407, 0.1063239, 0.2666671", \
+                        "0.008446101, 0.00966772, 0.01294931, 0.02173043, 0.04500828, 0.106238, 0.2664983", \
+                        "0.01042526, 0.01151158, 0.01457263, 0.02305232, 0.04593439, 0.1066912, 0.2665735" \
                     );
                 }
                 fall_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
                     values ( \
-                        "-0.0008999922, -0.0008020047, -0.0006830642, -0.0005977998, -0.0005552634, -0.0005373489, -0.0005302124", \
-                        "-0.001144357, -0.001017427, -0.0008383494, -0.0006806409, -0.0005916585, -0.0005519969, -0.0005359237", \
-                        "-0.001385227, -0.00127279, -0.001070368, -0.0008341429, -0.0006671875, -0.0005839821, -0.0005486754", \
-                        "-0.001516571, -0.001454741, -0.001308355, -0.001058479, -0.0008057997, -0.0006492093, -0.0005757049", \
-                        "-0.001415039, -0.001416297, -0.001380722, -0.001244458, -0.0009952663, -0.0007619142, -0.0006272175", \
-                        "-0.0007710172, -0.0008696481, -0.001004036, -0.001102148, -0.00106061, -0.0008752486, -0.0006964794", \
-                        "0.001257036, 0.0009972652, 0.0005541684, 3.263854e-06, -0.0004599454, -0.0006739006, -0.0006576423" \
+                        "-0.001709992, -0.002920414, -0.006223386, -0.01508752, -0.03845053, -0.09964564, -0.2597302", \
+                        "-0.001954357, -0.003135836, -0.006378672, -0.01517036, -0.03848693, -0.09966029, -0.2597359", \
+                        "-0.002195227, -0.003391199, -0.00661069, -0.01532386, -0.03856245, -0.09969228, -0.2597487", \
+                        "-0.002326571, -0.00357315, -0.006848677, -0.0155482, -0.03870107, -0.0997575, -0.2597757", \
+                        "-0.002225039, -0.003534706, -0.006921044, -0.01573418, -0.03889053, -0.09987021, -0.2598272", \
+                        "-0.001581017, -0.002988057, -0.006544358, -0.01559187, -0.03895588, -0.09998354, -0.2598965", \
+                        "0.0004470362, -0.001121144, -0.004986154, -0.01448646, -0.03835521, -0.0997822, -0.2598576" \
                     );
                 }
             }

@@ -24,10 +24,10 @@ Both cells C-only extracted by Magic the same way (ours: build/ext/<corner>/viaf
 | rise_transition @ 0.02 pF (ps) | 198.15 | 198.39 | 0.9988 | 330.19 | 330.69 | 0.9985 |
 | fall_transition @ 0.005 pF (ps) | 38.35 | 38.42 | 0.9982 | 49.59 | 49.77 | 0.9964 |
 | fall_transition @ 0.02 pF (ps) | 81.83 | 81.91 | 0.9990 | 151.17 | 151.40 | 0.9985 |
-| rise_energy @ 0.005 pF (fJ) | 6.871 | 6.934 | 0.9910 | 6.172 | 6.238 | 0.9895 |
-| rise_energy @ 0.02 pF (fJ) | 7.183 | 7.246 | 0.9913 | 6.436 | 6.502 | 0.9899 |
-| fall_energy @ 0.005 pF (fJ) | -1.163 | -1.139 | 1.0212 | -0.834 | -0.809 | 1.0304 |
-| fall_energy @ 0.02 pF (fJ) | -0.798 | -0.774 | 1.0306 | -0.579 | -0.555 | 1.0438 |
+| rise_energy @ 0.005 pF (fJ) | 14.971 | 15.034 | 0.9958 | 12.572 | 12.638 | 0.9948 |
+| rise_energy @ 0.02 pF (fJ) | 39.583 | 39.646 | 0.9984 | 32.036 | 32.102 | 0.9980 |
+| fall_energy @ 0.005 pF (fJ) | -9.263 | -9.239 | 1.0026 | -7.234 | -7.209 | 1.0034 |
+| fall_energy @ 0.02 pF (fJ) | -33.198 | -33.174 | 1.0007 | -26.179 | -26.155 | 1.0009 |
 | cycle_energy @ 0.005 pF (fJ) | 5.708 | 5.795 | 0.9850 | 5.339 | 5.428 | 0.9835 |
 | cycle_energy @ 0.02 pF (fJ) | 6.385 | 6.472 | 0.9866 | 5.857 | 5.947 | 0.9849 |
 | input cap A (fF) | 2.5352 | 2.5457 | 0.9959 | 2.6944 | 2.7098 | 0.9943 |
@@ -36,7 +36,7 @@ Both cells C-only extracted by Magic the same way (ours: build/ext/<corner>/viaf
 
 Largest |ours / kit - 1|: tt: delays and transitions 0.3 %, cycle energy 1.5 %, input cap 0.4 %, leakage 0.0 %; ss: delays and transitions 0.5 %, cycle energy 1.7 %, input cap 0.6 %, leakage 0.0 %.
 
-Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output; energy = energy drawn from VPWR (with VPB) in the 5 ns window of the output edge, leakage removed, and on a rising output the load's C*V^2 removed too (internal energy, the Liberty rise_power / fall_power convention; negative on the fall when the switching input pushes more charge back into VPWR through the pfet gate than the crossover current draws); cycle_energy = rise + fall; input cap = input charge over an edge / V at 0.005 pF, mean of rise and fall; leakage = V x DC supply current per input state. Width in sites from the outline 236/0 (ours) and areaid.sc 81/4 (kit) in the GDS; W from the extracted netlists. Bench: viafinger.char.compare; every figure is re-measured by tests/test_report.py with its own deck.
+Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output; energy = energy drawn from VPWR (with VPB) in the 5 ns window of the output edge, leakage removed, and the load's C*V^2/2 removed on either edge (internal energy in the kit Liberty's rise_power / fall_power convention: positive on the rise, negative on the fall); cycle_energy = rise + fall (+ C*V^2 switching energy = the supply's energy per cycle); input cap = input charge over an edge / V at 0.005 pF, mean of rise and fall; leakage = V x DC supply current per input state. Width in sites from the outline 236/0 (ours) and areaid.sc 81/4 (kit) in the GDS; W from the extracted netlists. Bench: viafinger.char.compare; every figure is re-measured by tests/test_report.py with its own deck.
 
 ## Sign-off
 
