@@ -98,7 +98,7 @@ and its removal once it is met.
 
 `viafinger_hd__inv_1`: 3 sites (kit inv_1: 3), nfet 0.65 / pfet 1.00 um, the kit's sizing. At tt,
 input transition 0.1 ns, both cells Magic-extracted the same way on one bench: cell_rise 95.4 ps
-(kit 95.5) and cell_fall 53.7 ps (kit 53.8) at 0.005 pF; energy per cycle 5.71 fJ (kit 5.80).
+(kit 95.5) and cell_fall 53.7 ps (kit 53.8) at 0.005 pF; internal energy per cycle (rise_power + fall_power) 5.71 fJ (kit 5.80).
 Details: `reports/viafinger_hd__inv_1.md`. One cell cannot fit 2 sites: a contacted single
 finger needs 0.67 um of diffusion plus 0.135 um to each edge.
 
