@@ -98,10 +98,8 @@ foreach {{why boxes}} [drc listall why] {{ puts "PROBE_WHY [llength $boxes] $why
 puts PROBE_DONE
 quit -noprompt
 """)
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")), str(tcl)],
-                       cwd=run, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                       env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (run / f"drc_{top}.log").write_text(p.stdout + p.stderr)
+    from viafinger.signoff import magic
+    p = magic.run_file(tcl, run, f"drc_{top}")
     if "PROBE_DONE" not in p.stdout:
         raise RuntimeError(f"Magic DRC of {top} did not finish (see {run}/drc_{top}.log)")
     counts: dict[str, int] = {}

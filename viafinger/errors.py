@@ -11,3 +11,17 @@ class KitError(ViafingerError):
 
 class BadInput(ViafingerError):
     """A parameter is outside what the rules or the library allow."""
+
+
+def guarded(fn):
+    """Run fn() for a command line: (result, 0); or print one error line and return
+    (None, 2) for bad input, (None, 1) for any other ViafingerError."""
+    import sys
+    try:
+        return fn(), 0
+    except BadInput as e:
+        print(f"error: {e}", file=sys.stderr)
+        return None, 2
+    except ViafingerError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return None, 1

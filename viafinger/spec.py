@@ -12,12 +12,34 @@ from .errors import BadInput, ViafingerError
 REPO = Path(__file__).resolve().parent.parent
 
 
+def _origin_dir() -> Path | None:
+    """The local repository this clone was made from, if any (git remote origin)."""
+    import subprocess
+    try:
+        url = subprocess.run(["git", "-C", str(REPO), "remote", "get-url", "origin"],
+                             capture_output=True, text=True, timeout=30).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        return None
+    url = url.removeprefix("file://")
+    return Path(url) if url.startswith("/") and Path(url).is_dir() else None
+
+
 def spec_path() -> Path:
+    """shared/spec.yaml, read in place: $VIAFINGER_SPEC, else the shared/ beside this
+    clone (as CI lays it), else the shared/ beside the local repository it was cloned from."""
     env = os.environ.get("VIAFINGER_SPEC")
-    p = Path(env) if env else REPO.parent / "shared" / "spec.yaml"
-    if not p.exists():
-        raise ViafingerError(f"spec not found at {p} (set VIAFINGER_SPEC or lay shared/ beside the clone)")
-    return p
+    if env:
+        tried = [Path(env)]
+    else:
+        tried = [REPO.parent / "shared" / "spec.yaml"]
+        origin = _origin_dir()
+        if origin is not None:
+            tried.append(origin.resolve().parent / "shared" / "spec.yaml")
+    for p in tried:
+        if p.exists():
+            return p
+    raise ViafingerError(f"spec not found at {' or '.join(map(str, tried))} "
+                         "(set VIAFINGER_SPEC or lay shared/ beside the clone)")
 
 
 @functools.lru_cache(maxsize=None)

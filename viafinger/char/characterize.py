@@ -48,7 +48,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells, paths
-from ..errors import BadInput, ViafingerError
+from ..errors import BadInput, ViafingerError, guarded
 from ..spec import corner as spec_corner
 from ..spec import corner_keys, spec
 from ..views import liberty as lib
@@ -171,6 +171,17 @@ def _pwl(v: float, slew_ns: float) -> str:
     return "PWL(" + " ".join(f"{t:.9g}n {x:.9g}" for t, x in pts) + ")"
 
 
+def _conn(cd, arc: Arc, k: int) -> dict[str, str]:
+    """Port -> node of instance k: its own supply, the switching pin on its own
+    source, side inputs tied per the arc, each output on its own node."""
+    conn = {"VPWR": f"vdd{k}", "VPB": f"vdd{k}", "VGND": "0", "VNB": "0"}
+    for p in cd.inputs:
+        conn[p] = f"in{k}" if p == arc.pin else ("hi" if dict(arc.side)[p] else "0")
+    for o in cd.outputs:
+        conn[o] = f"o{k}_{o}"
+    return conn
+
+
 def build_deck(corner_key: str, subs: dict, run: Path) -> tuple[Path, list[Inst]]:
     c = spec_corner(corner_key)
     V = float(c["voltage"])
@@ -204,11 +215,7 @@ def build_deck(corner_key: str, subs: dict, run: Path) -> tuple[Path, list[Inst]
             for a, slew in enumerate(index_1()):
                 for b, load in enumerate(i2s):
                     k += 1
-                    conn = {"VPWR": f"vdd{k}", "VPB": f"vdd{k}", "VGND": "0", "VNB": "0"}
-                    for p in cd.inputs:
-                        conn[p] = f"in{k}" if p == arc.pin else ("hi" if dict(arc.side)[p] else "0")
-                    for o in cd.outputs:
-                        conn[o] = f"o{k}_{o}"
+                    conn = _conn(cd, arc, k)
                     add(Inst(k, "arc", name, arc, a, b, slew, load),
                         conn, [f"Vdd{k} vdd{k} 0 {V}", f"Vin{k} in{k} 0 {_pwl(V, slew)}",
                                f"Cl{k} o{k}_{arc.out} 0 {load!r}p"])
@@ -220,11 +227,7 @@ def build_deck(corner_key: str, subs: dict, run: Path) -> tuple[Path, list[Inst]
                 continue
             seen.add(arc.pin)
             k += 1
-            conn = {"VPWR": f"vdd{k}", "VPB": f"vdd{k}", "VGND": "0", "VNB": "0"}
-            for p in cd.inputs:
-                conn[p] = f"in{k}" if p == arc.pin else ("hi" if dict(arc.side)[p] else "0")
-            for o in cd.outputs:
-                conn[o] = f"o{k}_{o}"
+            conn = _conn(cd, arc, k)
             slew, load = float(ch["compare_input_transition"]), float(ch["compare_loads"][0])
             add(Inst(k, "cap", name, arc, -1, -1, slew, load),
                 conn, [f"Vdd{k} vdd{k} 0 {V}", f"Vin{k} in{k} 0 {_pwl(V, slew)}",
@@ -455,15 +458,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", action="append", help="tt | ss | ff or a Liberty corner name (repeatable)")
     ap.add_argument("--jobs", type=int, default=None, help=f"parallel corners (at most {MAX_JOBS})")
     a = ap.parse_args(argv)
-    try:
-        tm: dict = {}
-        outs = characterize(a.cell, a.corner, a.jobs, tm)
-    except BadInput as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    except ViafingerError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 1
+    tm: dict = {}
+    outs, code = guarded(lambda: characterize(a.cell, a.corner, a.jobs, tm))
+    if code:
+        return code
     for p, (k, dt) in zip(outs, tm.items()):
         print(f"{p}  ({k}: {dt:.1f} s)")
     return 0

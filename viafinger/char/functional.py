@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells, paths
-from ..errors import BadInput, ViafingerError
+from ..errors import BadInput, ViafingerError, guarded
 from ..spec import corner as spec_corner
 from ..spec import spec
 from ..views import liberty as lib
@@ -133,14 +133,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cell", action="append")
     ap.add_argument("--corner", action="append")
     a = ap.parse_args(argv)
-    try:
-        res = check(a.corner, a.cell)
-    except BadInput as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    except ViafingerError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 1
+    res, code = guarded(lambda: check(a.corner, a.cell))
+    if code:
+        return code
     for s in res:
         print(s)
     bad = [s for s in res if not s.ok]

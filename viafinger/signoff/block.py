@@ -33,6 +33,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, paths
+from . import magic
 from ..errors import BadInput, KitError, ViafingerError
 
 HERE = Path(__file__).resolve().parent
@@ -360,11 +361,8 @@ def magic_drc(gds: Path, top: str, run: Path):
     report = run / f"{top}.magic_drc.txt"
     if report.exists():
         report.unlink()
-    env = dict(os.environ, VF_GDS=str(gds), VF_TOP=top, VF_OUT=str(report), OMP_NUM_THREADS="1")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
-                        str(HERE / "block_drc.tcl")], cwd=run, capture_output=True, text=True,
-                       env=env, stdin=subprocess.DEVNULL)
-    (run / "magic_drc.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    p = magic.run_file(HERE / "block_drc.tcl", run, "magic_drc",
+                       env=dict(VF_GDS=str(gds), VF_TOP=top, VF_OUT=str(report)))
     if not report.exists():
         raise ViafingerError(f"Magic DRC wrote no report; see {run}/magic_drc.log")
     lines = report.read_text().splitlines()
@@ -433,11 +431,8 @@ def extract_layout(gds: Path, top: str, run: Path) -> Path:
     for f in list(run.glob("*.ext")) + [out]:
         if f.exists():
             f.unlink()
-    env = dict(os.environ, VF_GDS=str(gds), VF_TOP=top, VF_DIR=str(run), OMP_NUM_THREADS="1")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
-                        str(HERE / "block_extract.tcl")], cwd=run, capture_output=True, text=True,
-                       env=env, stdin=subprocess.DEVNULL)
-    (run / "magic_extract.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    p = magic.run_file(HERE / "block_extract.tcl", run, "magic_extract",
+                       env=dict(VF_GDS=str(gds), VF_TOP=top, VF_DIR=str(run)))
     if "VF_ERROR" in p.stdout or not out.exists():
         raise ViafingerError(f"Magic extraction of {top} wrote nothing; see {run}/magic_extract.log")
     return out

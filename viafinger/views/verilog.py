@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 from .. import LIBRARY, cells, paths
-from ..errors import BadInput, ViafingerError
+from ..errors import BadInput, ViafingerError, guarded
 from ..spec import corner as spec_corner
 from ..spec import spec
 from . import liberty as lib
@@ -134,14 +134,9 @@ write_verilog = write     # the name viafinger/cli.py calls
 
 
 def main(argv: list[str] | None = None) -> int:
-    try:
-        p = write()
-    except BadInput as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    except ViafingerError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 1
+    p, code = guarded(write)
+    if code:
+        return code
     print(p)
     return 0
 
