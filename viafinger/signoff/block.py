@@ -12,15 +12,22 @@
     STA    sign-off corners from the design config: each corner's Liberty with its
            own OpenRCX rules file (block_sta.tcl)
 
-Variants: "ours" (our inverters; needs views/lef, views/lib, build/gds) and
-"kit" (the same block with sky130_fd_sc_hd__inv_1, written into the run folder;
-for bring-up and comparison).
+Variants: "ours" (our cells; needs views/lef, views/lib, build/gds) and "kit" (the
+same block with each of our cells replaced by its CellDef.kit_equivalent, written
+into the run folder; for bring-up and comparison).
 
-    python -m viafinger.signoff.block [--design inv_chain] [--variant ours|kit] [--cores N]
+Keeping our cells: every kit cell whose Liberty functions equal one of ours
+(kit_equivalents) must be in the design's DONT_USE_CELLS (dont_use_problems), and
+the final netlist must hold each of our instances, with its cell, as the source
+instantiates it (our_cell_problems).
+
+    python -m viafinger.signoff.block [--design rca8] [--variant ours|kit] [--cores N]
+    python -m viafinger.signoff.block --dont-use      (the kit cells to be dont_use)
 """
 from __future__ import annotations
 
 import argparse
+import itertools
 import json
 import os
 import re
@@ -32,18 +39,19 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import kit, paths
+from .. import cells, kit, paths
+from ..views import liberty as vlib
 from . import magic
 from ..errors import BadInput, KitError, ViafingerError
 
 HERE = Path(__file__).resolve().parent
 BLOCK_ROOT = paths.REPO / "block"
-DESIGNS = ("inv_chain",)
+DESIGN = "inv_chain"       # the block `make block` and tests/test_block.py run
+DESIGNS = ("inv_chain", "rca8")
 VARIANTS = ("ours", "kit")
 OUR_PREFIX = "viafinger_hd__"
 KIT_PREFIX = "sky130_fd_sc_hd__"
-# The kit cell that stands in for each of ours in the "kit" variant.
-KIT_STANDIN = {"viafinger_hd__inv_1": "sky130_fd_sc_hd__inv_1"}
+CORES_ENV = "VIAFINGER_BLOCK_CORES"   # set by the Makefile (BLOCK_CORES)
 
 
 # ----------------------------------------------------------------------------- inputs
@@ -57,8 +65,14 @@ def nproc() -> int:
 
 
 def default_cores() -> int:
-    """Half the machine: the flow and the other test workers add up to nproc."""
-    return max(1, nproc() // 2)
+    """$VIAFINGER_BLOCK_CORES (the Makefile's BLOCK_CORES), else half the machine:
+    the flow and the other test workers add up to nproc."""
+    v = os.environ.get(CORES_ENV)
+    if v is None or v == "":
+        return max(1, nproc() // 2)
+    if not v.isdigit() or int(v) < 1:
+        raise BadInput(f"{CORES_ENV}={v!r}: a whole number >= 1 is needed")
+    return int(v)
 
 
 def design_dir(design: str) -> Path:
@@ -67,7 +81,7 @@ def design_dir(design: str) -> Path:
     return BLOCK_ROOT / design
 
 
-def config_path(design: str = "inv_chain") -> Path:
+def config_path(design: str = DESIGN) -> Path:
     return design_dir(design) / "config.mk"
 
 
@@ -197,6 +211,115 @@ def source_instances(verilog: Path) -> dict[str, str]:
             re.finditer(r"^\s*((?:viafinger_hd|sky130_fd_sc_hd)__\w+)\s+(\w+)\s*\(", text, re.M)}
 
 
+def source_verilog(design: str = DESIGN) -> Path:
+    return design_dir(design) / "src" / f"{design}.v"
+
+
+# ----------------------------------------------------------------------------- keeping our cells
+
+def _truth_table(func: str, inputs: list[str]) -> tuple[int, ...]:
+    ast = vlib.parse_function(func)
+    if not vlib.function_vars(ast) <= set(inputs):
+        raise BadInput(f"function {func!r} names pins other than {inputs}")
+    return tuple(vlib.evaluate(ast, dict(zip(inputs, bits)))
+                 for bits in itertools.product((0, 1), repeat=len(inputs)))
+
+
+def _combinational_cells(lib: Path) -> dict[str, tuple[list[str], dict[str, str]]]:
+    """Liberty cells without state: name -> (input pins, {output pin: function})."""
+    out = {}
+    for c in vlib.read(lib).find("cell"):
+        if any(g.kind in ("ff", "latch", "statetable", "ff_bank", "latch_bank") for g in c.groups):
+            continue
+        ins, outs, ok = [], {}, True
+        for p in c.find("pin"):
+            d = p.attrs.get("direction")
+            if d == "input":
+                ins.append(p.args[0])
+            elif d in ("output", "inout"):
+                f = p.attrs.get("function")
+                if d == "inout" or not f or "three_state" in p.attrs:
+                    ok = False
+                outs[p.args[0]] = f
+        if ok and outs:
+            out[c.args[0]] = (ins, outs)
+    return out
+
+
+def equivalents(inputs, outputs: dict[str, str], lib: Path | None = None) -> list[str]:
+    """Kit cells computing the same outputs from the same number of inputs: some
+    one-to-one matching of their input pins to `inputs` and of their output pins to
+    `outputs` gives every output the same truth table (pin names do not matter)."""
+    ins = list(inputs)
+    want = sorted(_truth_table(f, ins) for f in outputs.values())
+    found = []
+    for name, (kin, kout) in _combinational_cells(lib or kit.sc_lib("tt_025C_1v80")).items():
+        if len(kin) != len(ins) or len(kout) != len(outputs):
+            continue
+        for perm in itertools.permutations(kin):
+            try:
+                got = sorted(_truth_table(f, list(perm)) for f in kout.values())
+            except BadInput:
+                break
+            if got == want:
+                found.append(name)
+                break
+    return sorted(found)
+
+
+def kit_equivalents(cell: str, lib: Path | None = None) -> list[str]:
+    """Kit cells with the function of our registered `cell`."""
+    cd = cells.get(cell)
+    return equivalents(cd.inputs, cd.outputs, lib)
+
+
+def our_cells(verilog: Path) -> list[str]:
+    """Our cells a source Verilog instantiates (sorted, each once)."""
+    return sorted({c for c in source_instances(verilog).values() if c.startswith(OUR_PREFIX)})
+
+
+def dont_use_required(design: str = DESIGN) -> dict[str, list[str]]:
+    """Per cell of ours the design uses: the kit cells that must be dont_use."""
+    return {c: kit_equivalents(c) for c in our_cells(source_verilog(design))}
+
+
+def dont_use_problems(config: Path, required: dict[str, list[str]]) -> list[str]:
+    """Kit cells with the function of one of ours that the config leaves usable
+    (DONT_USE_CELLS as the flow reads it, after the platform's config)."""
+    dont_use = set(config_values(config, ["DONT_USE_CELLS"], platform=True)["DONT_USE_CELLS"].split())
+    bad = []
+    for cell, eq in sorted(required.items()):
+        if not eq:
+            bad.append(f"no kit cell found with {cell}'s function (the derivation is broken)")
+        missing = [c for c in eq if c not in dont_use]
+        if missing:
+            bad.append(f"kit cells with {cell}'s function are not dont_use: {missing}")
+    return bad
+
+
+def our_cell_problems(source: dict[str, str], final: dict[str, str],
+                      equivalent: dict[str, list[str]]) -> list[str]:
+    """Our instances in the final netlist against the source: every instance kept with
+    its cell, per cell the same count, no kit cell with the function of one of ours."""
+    bad = []
+    ours_src = {i: c for i, c in source.items() if c.startswith(OUR_PREFIX)}
+    if not ours_src:
+        bad.append("the source instantiates none of our cells")
+    lost = {i: final.get(i) for i, c in ours_src.items() if final.get(i) != c}
+    if lost:
+        bad.append(f"instances of ours replaced or lost: {lost}")
+    n_src = Counter(ours_src.values())
+    n_fin = Counter(c for c in final.values() if c.startswith(OUR_PREFIX))
+    for c in sorted(set(n_src) | set(n_fin)):
+        if n_src[c] != n_fin[c]:
+            bad.append(f"{c}: {n_fin[c]} in the final netlist, {n_src[c]} instantiated")
+    kit_eq = {k for eq in equivalent.values() for k in eq}
+    stand_ins = {i: c for i, c in final.items() if c in kit_eq}
+    if stand_ins:
+        bad.append(f"kit cells with the function of one of ours in the block: {stand_ins}")
+    return bad
+
+
 # ----------------------------------------------------------------------------- flow
 
 @dataclass
@@ -229,15 +352,27 @@ class Flow:
             and (self.results / "6_final.gds").exists()
 
 
-def _kit_variant(design: str, run: Path) -> tuple[Path, Path]:
-    """Write the kit-only variant of `design` into run/: Verilog and wrapper config."""
-    src = design_dir(design) / "src" / f"{design}.v"
+def _kit_source(design: str) -> str:
+    """The design's Verilog with each of our cells replaced by its CellDef.kit_equivalent
+    (whose pins must be the same)."""
+    src = source_verilog(design)
     text = src.read_text()
-    for ours, theirs in KIT_STANDIN.items():
+    kit_cells = _combinational_cells(kit.sc_lib("tt_025C_1v80"))
+    for ours in our_cells(src):
+        cd = cells.get(ours)
+        theirs = cd.kit_equivalent
+        kin, kout = kit_cells.get(theirs, ([], {}))
+        if sorted(kin) != sorted(cd.inputs) or sorted(kout) != sorted(cd.outputs):
+            raise BadInput(f"{ours}'s kit_equivalent {theirs} has other pins: {kin} -> {list(kout)}")
         text = re.sub(rf"\b{ours}\b", theirs, text)
     if OUR_PREFIX in text:
         left = sorted(set(re.findall(OUR_PREFIX + r"\w+", text)))
         raise BadInput(f"{src} uses a cell of ours with no kit stand-in: {left}")
+    return text
+
+
+def _kit_variant(design: str, text: str, run: Path) -> tuple[Path, Path]:
+    """Write the kit-only variant of `design` into run/: Verilog (`text`) and wrapper config."""
     v = run / f"{design}_kit.v"
     v.write_text(text)
     base = config_path(design)
@@ -254,7 +389,7 @@ def _kit_variant(design: str, run: Path) -> tuple[Path, Path]:
     return cfg, v
 
 
-def run_flow(design: str = "inv_chain", variant: str = "ours", cores: int | None = None,
+def run_flow(design: str = DESIGN, variant: str = "ours", cores: int | None = None,
              run: Path | None = None) -> Flow:
     """Run the whole flow (synthesis to 6_final) in a fresh run folder under build/."""
     if variant not in VARIANTS:
@@ -270,15 +405,20 @@ def run_flow(design: str = "inv_chain", variant: str = "ours", cores: int | None
         if missing:
             raise ViafingerError("the block needs our views first (make views / make gds): missing "
                                  + ", ".join(str(m) for m in missing) + "; nothing was written")
+        bad = dont_use_problems(base, dont_use_required(design))
+        if bad:
+            raise ViafingerError(f"{base}: " + "; ".join(bad) + "; nothing was written")
+    else:
+        kit_text = _kit_source(design)
     run = run or paths.run_dir("block", f"{design}_{variant}")
     work = run / "work"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
     if variant == "kit":
-        cfg, src = _kit_variant(design, run)
+        cfg, src = _kit_variant(design, kit_text, run)
     else:
-        cfg, src = base, design_dir(design) / "src" / f"{design}.v"
+        cfg, src = base, source_verilog(design)
     flow = Flow(design, variant, run, cfg, work, cores, source_verilog=src)
     cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={cfg}", f"WORK_HOME={work}",
            f"NUM_CORES={cores}", f"FLOW_HOME={fh}"]
@@ -548,11 +688,14 @@ class Signoff:
     seconds: dict = field(default_factory=dict)
     ours: dict = field(default_factory=dict)       # instance -> cell, our cells in the final netlist
     cells: Counter = field(default_factory=Counter)
+    kept: list = field(default_factory=list)       # our_cell_problems (variant "ours")
 
     def summary(self) -> dict:
         s = {"design": self.flow.design, "variant": self.flow.variant, "cores": self.flow.cores,
              "flow_s": round(self.flow.seconds, 1), "flow_ok": self.flow.ok,
              "our_cells": len(self.ours),
+             "our_cells_by_cell": dict(sorted(Counter(self.ours.values()).items())),
+             "our_cell_problems": list(self.kept),
              "magic_drc": self.magic.count if self.magic else None,
              "klayout_drc": self.klayout.count if self.klayout else None,
              "lvs_match": bool(self.lvs) if self.lvs is not None else None,
@@ -586,6 +729,10 @@ def signoff(flow: Flow) -> Signoff:
     insts = instances(so.ref_v)
     so.cells = Counter(insts.values())
     so.ours = {i: c for i, c in insts.items() if c.startswith(OUR_PREFIX)}
+    if flow.variant == "ours":
+        src = source_instances(flow.source_verilog)
+        eq = {c: kit_equivalents(c) for c in our_cells(flow.source_verilog)}
+        so.kept = our_cell_problems(src, insts, eq)
     so.magic = timed("magic_drc", magic_drc, so.gds, top, d / "drc_magic")
     so.klayout = timed("klayout_drc", klayout_drc, so.gds, top, d / "drc_klayout", threads=flow.cores)
     so.layout_spice = timed("extract", extract_layout, so.gds, top, d / "lvs")
@@ -597,12 +744,22 @@ def signoff(flow: Flow) -> Signoff:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m viafinger.signoff.block", description=__doc__.split("\n")[0])
-    ap.add_argument("--design", default="inv_chain")
+    ap.add_argument("--design", default=DESIGN)
     ap.add_argument("--variant", default="ours")
     ap.add_argument("--cores", type=int, default=None, help=f"NUM_CORES for the flow (default {default_cores()})")
     ap.add_argument("--flow-only", action="store_true")
+    ap.add_argument("--dont-use", action="store_true",
+                    help="print the kit cells with the function of each of our cells the design uses")
     a = ap.parse_args(argv)
     try:
+        if a.dont_use:
+            req = dont_use_required(a.design)
+            for cell, eq in req.items():
+                print(f"{cell}: {' '.join(eq)}")
+            bad = dont_use_problems(config_path(a.design), req)
+            for b in bad:
+                print(f"problem: {b}", file=sys.stderr)
+            return 1 if bad else 0
         flow = run_flow(a.design, a.variant, a.cores)
         print(f"flow: {'ok' if flow.ok else 'FAILED'} in {flow.seconds:.1f} s on {flow.cores} cores ({flow.run})")
         if not flow.ok:
@@ -616,7 +773,8 @@ def main(argv: list[str] | None = None) -> int:
     s = so.summary()
     print(json.dumps(s, indent=2))
     good = (s["magic_drc"] == 0 and s["klayout_drc"] == 0 and s["lvs_match"]
-            and not s["timing_problems"] and (s["our_cells"] > 0 or flow.variant == "kit"))
+            and not s["timing_problems"] and not s["our_cell_problems"]
+            and (s["our_cells"] > 0 or flow.variant == "kit"))
     return 0 if good else 1
 
 
