@@ -23,7 +23,8 @@ from . import tech
 from .errors import BadInput
 from .tech import snap
 
-MAX_FINGERS = 6
+MAX_FINGERS = 6             # the FET PCell's range (CLI, LVS test cell)
+MAX_STRIP = 40              # fingers of one diffusion strip drawn by the generator
 
 # Conductor layers in stack order; a via layer sits between each neighbour pair.
 _ORDER = ["diff", "li", "met1", "met2"]
@@ -103,6 +104,7 @@ class Fet:
     columns: list[Column]
     gates: list[tuple[float, float]]    # gate poly x extents
     poly_y: tuple[float, float]         # gate poly y extent (with endcaps)
+    ws: list = field(default_factory=list)   # W per finger
 
     @property
     def x1(self) -> float:
@@ -163,12 +165,12 @@ def _contacts(nf: int, contacts: Sequence[bool] | None) -> list[bool]:
     return contacts
 
 
-def check_fet(kind: str, w: float, nf: int, l: float) -> None:
+def check_fet(kind: str, w: float, nf: int, l: float, max_nf: int = MAX_FINGERS) -> None:
     r = tech.rules()
     if kind not in ("nfet", "pfet"):
         raise BadInput(f"unknown FET kind {kind!r}; use 'nfet' (nfet_01v8) or 'pfet' (pfet_01v8_hvt)")
-    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1 or nf > MAX_FINGERS:
-        raise BadInput(f"finger count must be 1..{MAX_FINGERS}, got {nf!r}")
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1 or nf > max_nf:
+        raise BadInput(f"finger count must be 1..{max_nf}, got {nf!r}")
     wmin = r["nfet.min_w"] if kind == "nfet" else r["pfet.min_w"]
     if w < wmin - 1e-9:
         raise BadInput(f"{kind} W {w} um is below the rule minimum {wmin} um (diff/tap.2)")
@@ -179,9 +181,11 @@ def check_fet(kind: str, w: float, nf: int, l: float) -> None:
             raise BadInput(f"{what} {v} um is off the 0.005 um grid")
 
 
-def fet(cv: Canvas, kind: str, w: float, nf: int = 1, *, x0: float = 0.0, y0: float = 0.0,
+def fet(cv: Canvas, kind: str, w: float | Sequence[float], nf: int = 1, *, x0: float = 0.0, y0: float = 0.0,
         l: float = 0.15, contacts: Sequence[bool] | None = None,
-        li: Sequence[str | None] | str | None = "v") -> Fet:
+        li: Sequence[str | None] | str | None = "v", align: str = "bottom",
+        widen: Sequence[float] | None = None,
+        cwindow: Sequence[tuple[float, float] | None] | None = None) -> Fet:
     """A fingered FET on shared diffusion, gates vertical.
 
             poly  poly  poly            nf = 3, contacts = [1, 1, 0, 1]
@@ -192,14 +196,27 @@ def fet(cv: Canvas, kind: str, w: float, nf: int = 1, *, x0: float = 0.0, y0: fl
          S0  g0  D1  g1  n2 g2 S3       W along y, from y0 to y0 + W
 
     kind: 'nfet' (sky130_fd_pr__nfet_01v8) or 'pfet' (sky130_fd_pr__pfet_01v8_hvt).
-    w: width per finger (um); nf: finger count 1..6; l: gate length.
+    w: width per finger (um), one value or one per finger (a strip of devices of
+       different W sharing diffusion; W may change only across a contacted node);
+    nf: finger count 1..6; l: gate length.
+    align: 'bottom' (fingers share their bottom edge y0) or 'top' (y0 is the shared top edge).
     contacts: per source/drain column (nf+1 entries) whether it is contacted.
+    widen: per column extra width (um) beyond the rule minimum (the contact stays centred).
+    cwindow: per column (y1, y2) the licons must stay inside as well (e.g. clear of a rail's
+        li1), or None; the column gets as many licons as fit.
     li: per column 'v' (li1 over the contacts, 0.08 beyond them in y), 'h'
         (0.08 beyond them in x) or None (no li1); one string for all columns.
     Draws diffusion, gate poly with endcaps, licon; implants and wells are the
     template's (or fet_testcell's). Returns the geometry for routing.
     """
-    check_fet(kind, w, nf, l)
+    ws = [w] * nf if isinstance(w, (int, float)) else list(w)
+    if not isinstance(nf, int) or isinstance(nf, bool) or len(ws) != nf:
+        check_fet(kind, ws[0] if ws else 0.0, nf, l)
+        raise BadInput(f"w needs one value or nf = {nf} values, got {len(ws)}")
+    for wi in ws:
+        check_fet(kind, wi, nf, l, MAX_FINGERS if len(set(ws)) == 1 and nf <= MAX_FINGERS else MAX_STRIP)
+    if align not in ("bottom", "top"):
+        raise BadInput(f"align must be 'bottom' or 'top', got {align!r}")
     r = tech.rules()
     contacts = _contacts(nf, contacts)
     if li is None or isinstance(li, str):
@@ -207,31 +224,77 @@ def fet(cv: Canvas, kind: str, w: float, nf: int = 1, *, x0: float = 0.0, y0: fl
     li = list(li)
     if len(li) != nf + 1:
         raise BadInput(f"li needs nf+1 = {nf + 1} entries")
-    x0, y0, w = snap(x0), snap(y0), snap(w)
+    widen = [0.0] * (nf + 1) if widen is None else [snap(v) for v in widen]
+    if len(widen) != nf + 1 or min(widen) < 0:
+        raise BadInput(f"widen needs nf+1 = {nf + 1} entries >= 0")
+    x0, y0 = snap(x0), snap(y0)
+    ws = [snap(v) for v in ws]
+
+    def yspan(wi: float) -> tuple[float, float]:
+        return (y0, snap(y0 + wi)) if align == "bottom" else (snap(y0 - wi), y0)
+
     enc, cw, cs, gs = r["licon.diff_enc"], r["licon.width"], r["licon.space"], r["licon.gate_space"]
-    ncont = n_contacts(w)
-    span = ncont * cw + (ncont - 1) * cs
-    cy0 = snap(y0 + (w - span) / 2)
     columns: list[Column] = []
     gates: list[tuple[float, float]] = []
     x = x0
     for i in range(nf + 1):
+        near = [ws[k] for k in (i - 1, i) if 0 <= k < nf]
+        wmin = min(near)
         if contacts[i]:
             lead = enc if i == 0 else gs
             trail = enc if i == nf else gs
-            col = Column(x, snap(x + lead + cw + trail), True, snap(x + lead), snap(x + lead + cw))
+            cx1 = snap(x + lead + widen[i] / 2)
+            col = Column(x, snap(x + lead + cw + trail + widen[i]), True, cx1, snap(cx1 + cw))
+            lo, hi = yspan(wmin)
+            win = cwindow[i] if cwindow is not None else None
+            if win is not None:
+                d_enc = r["licon.diff_enc_dir"]
+                a, b = max(lo + d_enc, win[0]), min(hi - d_enc, win[1])
+                ncont = int(math.floor((b - a + cs) / (cw + cs) + 1e-9))
+                if ncont < 1:
+                    raise BadInput(f"column {i}: no licon fits in y {a:.3f}..{b:.3f}")
+                span = ncont * cw + (ncont - 1) * cs
+                cy0 = snap(a + (b - a - span) / 2)
+            else:
+                ncont = n_contacts(wmin)
+                span = ncont * cw + (ncont - 1) * cs
+                cy0 = snap(lo + (wmin - span) / 2)
             col.cy = [snap(cy0 + k * (cw + cs)) for k in range(ncont)]
         else:
-            col = Column(x, snap(x + r["poly.space"]), False)
+            if len(set(near)) > 1:
+                raise BadInput("W may change only across a contacted node "
+                               f"(column {i}: {near[0]} / {near[1]} um)")
+            col = Column(x, snap(x + r["poly.space"] + widen[i]), False)
         columns.append(col)
         x = col.x2
         if i < nf:
             gates.append((x, snap(x + l)))
             x = snap(x + l)
-    cv.rect("diff", x0, y0, x, y0 + w)
-    py = (snap(y0 - r["poly.endcap"]), snap(y0 + w + r["poly.endcap"]))
-    for gx1, gx2 in gates:
-        cv.rect("poly", gx1, py[0], gx2, py[1])
+    # diffusion: each gate region at its finger's W, each column at the W of its fingers;
+    # a column between fingers of different W is tall only up to poly.diff_space short of
+    # the narrower finger's gate
+    for i, (gx1, gx2) in enumerate(gates):
+        cv.rect("diff", gx1, yspan(ws[i])[0], gx2, yspan(ws[i])[1])
+    for i, col in enumerate(columns):
+        near = [(k, ws[k]) for k in (i - 1, i) if 0 <= k < nf]
+        lo_w = min(v for _, v in near)
+        cv.rect("diff", col.x1, yspan(lo_w)[0], col.x2, yspan(lo_w)[1])
+        if len(near) == 2 and near[0][1] != near[1][1]:
+            wide_k, wide = max(near, key=lambda kv: kv[1])
+            if wide_k == i - 1:          # wide finger on the left
+                xa, xb = col.x1, snap(gates[i][0] - r["poly.diff_space"])
+            else:
+                xa, xb = snap(gates[i - 1][1] + r["poly.diff_space"]), col.x2
+            if xb - xa < r["diff.sd_width"] - 1e-9:
+                raise BadInput(f"column {i} too narrow for a W step: the wider finger's diffusion "
+                               f"runs {xb - xa:.3f} um past its gate, poly.7 needs {r['diff.sd_width']}")
+            cv.rect("diff", xa, yspan(wide)[0], xb, yspan(wide)[1])
+    ylo = min(yspan(v)[0] for v in ws)
+    yhi = max(yspan(v)[1] for v in ws)
+    py = (snap(ylo - r["poly.endcap"]), snap(yhi + r["poly.endcap"]))
+    for i, (gx1, gx2) in enumerate(gates):
+        a, b = yspan(ws[i])
+        cv.rect("poly", gx1, snap(a - r["poly.endcap"]), gx2, snap(b + r["poly.endcap"]))
     e = r["li.enc_licon_dir"]
     for col, mode in zip(columns, li):
         if not col.contacted:
@@ -247,11 +310,13 @@ def fet(cv: Canvas, kind: str, w: float, nf: int = 1, *, x0: float = 0.0, y0: fl
             raise BadInput(f"li mode must be 'v', 'h' or None, got {mode!r}")
         if col.li:
             cv.rect("li", *col.li)
-    return Fet(kind, w, l, nf, x0, y0, columns, gates, py)
+    return Fet(kind, ws[0], l, nf, x0, min(yspan(v)[0] for v in ws), columns, gates, py, ws)
 
 
-def poly_contact(cv: Canvas, x: float, y: float, *, li: str = "h", npc: bool = True) -> tuple:
+def poly_contact(cv: Canvas, x: float, y: float, *, li: str = "h", npc: bool = True,
+                 poly: str | None = None) -> tuple:
     """A gate contact with its licon's lower-left corner at (x, y).
+    `poly` orients the poly pad ('h' or 'v', default: as `li`).
 
         +-----------+   npc 0.10 around the licon (Magic does not read npc)
         | +=======+ |   poly pad: 0.05 around, 0.08 on the two sides along `li`
@@ -265,11 +330,13 @@ def poly_contact(cv: Canvas, x: float, y: float, *, li: str = "h", npc: bool = T
     x, y = snap(x), snap(y)
     cv.rect("licon", x, y, x + cw, y + cw)
     pe, pd = r["licon.poly_enc"], r["licon.poly_enc_dir"]
-    if li == "h":
+    if (poly or li) == "h":
         cv.rect("poly", x - pd, y - pe, x + cw + pd, y + cw + pe)
-        pad = (snap(x - r["li.enc_licon_dir"]), y, snap(x + cw + r["li.enc_licon_dir"]), snap(y + cw))
     else:
         cv.rect("poly", x - pe, y - pd, x + cw + pe, y + cw + pd)
+    if li == "h":
+        pad = (snap(x - r["li.enc_licon_dir"]), y, snap(x + cw + r["li.enc_licon_dir"]), snap(y + cw))
+    else:
         pad = (x, snap(y - r["li.enc_licon_dir"]), snap(x + cw), snap(y + cw + r["li.enc_licon_dir"]))
     if npc:
         n = r["npc.enc_polylicon"]

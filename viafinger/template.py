@@ -42,6 +42,10 @@ TEMPLATE = {
     "hvtp": {"bottom": 1.25, "top": 2.72},
     "bulk_pins": {"VPB": (64, 16), "VNB": (122, 16)},
     "pin_purposes": {"pin": 16, "label": 5},
+    # diffusion window of the rows (kit cells): n fingers share their bottom edge, p fingers
+    # their top edge; a signal contact's li1 (0.08 beyond the licon) then keeps li.3 to the rail
+    "n_diff_bottom": 0.235,
+    "p_diff_top": 2.485,
 }
 
 H = TEMPLATE["height"]

@@ -1,75 +1,44 @@
 """viafinger_hd__inv_1: the inverter (the textbook's example 2-5), the smoke test.
 
-        VPWR rail (met1 + li1 + mcon)
-    +-----|--------------------------+
-    |   [S]##[D]     pfet_01v8_hvt   |  W 1.00: three contacts per column
-    |   [S]##[D]                     |
-    |   [S]##[D]                     |
-    |  A[]###  |  Y  (li1, 0.23 wide) |  gate contact left of the gate, npc band
-    |   [S]##[D]     nfet_01v8       |  W 0.65: two contacts per column
-    |   [S]##[D]                     |
-    +-----|--------------------------+
-        VGND rail                       3 sites = 1.38 um
+Stick diagram (one gate column; the generator places, contacts and orients it):
 
-Sizing: nfet 0.65 / pfet 1.00 um, the kit inv_1's, so the comparison with
-sky130_fd_sc_hd__inv_1 is at equal drive and input load.  Width: a single
-finger needs 0.67 um of diffusion (0.04 + 0.17 + 0.05 + 0.15 + 0.05 + 0.17 +
-0.04) plus 0.135 um to each cell edge (half the 0.27 diff spacing), 0.94 um:
-just over 2 sites (0.92), so 3 sites.
+        VPWR  ##  Y        p row: MP0 (pfet_01v8_hvt 1.00)
+              ##  |
+          A  [##] |        gate contact (rule d: moved off the Y column)
+              ##  |
+        VGND  ##  Y        n row: MN0 (nfet_01v8 0.65)
+
+Routes by track: Y joins its n and p drains in li1 straight across the band (column
+"Y"); A's pin is its gate contact's li1 pad.  3 sites (kit inv_1: 3): the strip is
+0.94 um and needs 0.135 um to each cell edge, just over 2 sites.
 """
 from __future__ import annotations
 
 from . import CellDef, register
-from .. import tech
-from ..primitives import Canvas, Pen, fet, poly_contact
-from ..template import frame
+from .. import generator, paths
+from ..primitives import Canvas
 
 NAME = "viafinger_hd__inv_1"
 SITES = 3
-WN, WP = 0.65, 1.00
-# geometry (um, cell origin at the lower left)
-X_DIFF = 0.34          # left edge of both diffusions
-Y_N, Y_P = 0.235, 1.485  # nfet / pfet diffusion bottoms
-Y_A = 1.075            # gate-contact licon bottom
+ORDER = [("MN0", "MP0")]
 
 
-def build(cv: Canvas | None = None, *, wn: float = WN, wp: float = WP, sites: int = SITES) -> Canvas:
-    """Draw the inverter; parameters exist for the failing cases only."""
+def build(cv: Canvas | None = None, *, sites: int = SITES, wn: float | None = None,
+          wp: float | None = None) -> Canvas:
+    """Draw the inverter; `sites`, `wn`, `wp` exist for the failing cases only."""
+    widths = {k: v for k, v in (("MN0", wn), ("MP0", wp)) if v is not None}
+    pl = generator.place(NAME, paths.cdl(NAME), ORDER, sites=sites, widths=widths)
     cv = cv or Canvas.new(NAME)
-    w = frame(cv.ly, cv.cell, sites)
-    n = fet(cv, "nfet", wn, 1, x0=X_DIFF, y0=Y_N, li=["v", "h"])
-    p = fet(cv, "pfet", wp, 1, x0=X_DIFF, y0=Y_P, li=["v", "h"])
-    # one gate poly from the nfet endcap to the pfet endcap
-    g1, g2 = n.gates[0]
-    cv.rect("poly", g1, n.poly_y[0], g2, p.poly_y[1])
-    # input A: gate contact left of the gate; its poly pad joins the gate
-    r = tech.rules()
-    xa = n.columns[0].cx1 + 0.02
-    pad = poly_contact(cv, xa, Y_A, li="h")
-    cv.rect("poly", xa, Y_A - r["licon.poly_enc"], g2, Y_A + 0.17 + r["licon.poly_enc"])
-    a_li = (pad[0], pad[1] - 0.01, pad[2], pad[3] + 0.06)
-    cv.rect("li", *a_li)
-    # sources to the rails: li1 straight down / up from the source columns
-    s_n, s_p = n.columns[0], p.columns[0]
-    Pen(cv, "li", (s_n.cxm, 0.0), width=0.17).to(s_n.cxm, s_n.li[3] - 0.085)
-    Pen(cv, "li", (s_p.cxm, tech_h()), width=0.17).to(s_p.cxm, s_p.li[1] + 0.085)
-    # output Y: the two drain pads joined by a li1 bar clear of A's pad
-    d_n, d_p = n.columns[1], p.columns[1]
-    yx1 = a_li[2] + r["li.space"]
-    y_bar = (yx1, d_n.li[1], d_n.li[2], d_p.li[3])
-    cv.rect("li", *y_bar)
-    # pins on li1 (pin shape /16 + label /5)
-    cv.pin("A", "li", *a_li)
-    cv.rect("li.pin", *d_n.li)
-    cv.rect("li.pin", *d_p.li)
-    cv.pin("Y", "li", *y_bar)
-    assert w > p.x2
+    generator.draw(pl, cv)
+    # Y: the n and p drain contacts joined across the band in li1
+    yn, yp = pl.node("Y", "n"), pl.node("Y", "p")
+    bar = (yn.li["n"][0], yn.li["n"][1], yn.li["n"][2], yp.li["p"][3])
+    cv.rect("li", *bar)
+    cv.pin("Y", "li", *bar)
+    # A: the gate contact's li1 pad is the pin
+    pad = pl.pads[0].li
+    cv.pin("A", "li", *pad)
     return cv
-
-
-def tech_h() -> float:
-    from ..template import H
-    return H
 
 
 CELL = register(CellDef(
@@ -79,5 +48,5 @@ CELL = register(CellDef(
     drive=1,
     build=build,
     kit_equivalent="sky130_fd_sc_hd__inv_1",
-    notes={"sites": SITES, "wn": WN, "wp": WP},
+    notes={"sites": SITES, "wn": 0.65, "wp": 1.00, "order": ORDER},
 ))

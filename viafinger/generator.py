@@ -1,0 +1,740 @@
+"""The stick-level generator: one policy for folding, shared diffusion, contacting and
+gate contacts, applied to every cell and nowhere else.
+
+A cell is declared by its devices -- read from its hand CDL, so the layout and the
+reference netlist are the same list -- and by the column order of its gate columns:
+
+    order = [("MN1", "MP1"), ("MN2", "MP2"), ...]     # left to right, (n row, p row)
+
+Each column is one gate: the n-row device and the p-row device listed there must share
+their gate net.  A device listed k times is drawn as k fingers of W/k.  The generator then
+decides, by rule:
+
+(a) folding: a device listed once whose W exceeds its row's maximum (the template's
+    diffusion window: 0.65 um n, 1.00 um p) is split into ceil(W / max) fingers placed
+    side by side in that column's place;
+(b) shared diffusion: each finger's source/drain orientation is chosen so that the net on
+    its right equals the net on the left of the next finger; a diffusion break (0.94 um
+    gate pitch) is drawn only where no orientation can share;
+(c) contacting: a node that joins exactly two series devices of its row and nothing else
+    (no gate, no port, no third terminal) is left uncontacted (gate pitch 0.36 um); every
+    other node gets as many licons as its W allows (0.42 um pitch), and a supply node is
+    strapped to its rail in li1;
+(d) gate contacts: one poly contact (licon + poly pad + npc) per gate in the band between
+    the rows.  Adjacent gates of the same net are joined by a poly bridge and share one
+    contact.  A contact is centred on its gate when both neighbouring gaps are contacted;
+    beside an uncontacted node it sits flush on that side and protrudes on the other,
+    whose gap is widened to keep the poly spacing (a gate between two uncontacted nodes
+    widens its right gap).  Contacts whose pads come closer than the poly spacing in x sit
+    on the other of two levels, L1 (low) and L2 (high), alternating along the strip; the
+    cell's track plan may ask for a level per net where that keeps the alternation.
+
+The cell module then routes by track (li1 first, met1 where li1 cannot close) with the
+Pen and the via stack, using the placement's coordinates (gate and node x, track y).
+Errors (a device not placed, placed twice over its W, gate nets that differ in a column,
+an unknown device) are BadInput naming the device or net; nothing is written.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Sequence
+
+import klayout.db as db
+
+from . import tech
+from .errors import BadInput
+from .primitives import Canvas, Pen, fet, poly_contact, stack
+from .template import H, SITE, TEMPLATE, frame
+from .tech import snap
+
+SUPPLIES = {"VGND": "n", "VPWR": "p"}         # supply net -> the row whose rail it is
+BULK = {"n": "VNB", "p": "VPB"}
+KIND = {"n": "nfet", "p": "pfet"}
+
+
+# ----------------------------------------------------------------------------- devices
+@dataclass(frozen=True)
+class Device:
+    name: str
+    row: str          # 'n' | 'p'
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+
+
+def read_cdl(path: Path, cell: str) -> tuple[list[str], dict[str, Device]]:
+    """Ports and devices of `.SUBCKT cell` in a hand CDL (X cards, W/L in um)."""
+    text = Path(path).read_text()
+    lines: list[str] = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    ports: list[str] | None = None
+    devs: dict[str, Device] = {}
+    for ln in lines:
+        w = ln.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].upper() == ".SUBCKT" and len(w) > 1 and w[1] == cell:
+            ports = w[2:]
+            continue
+        if ports is None:
+            continue
+        if w[0].upper().startswith(".ENDS"):
+            break
+        if w[0][0].upper() in "XM":
+            params = {k.upper(): float(v) for k, v in (p.split("=", 1) for p in w if "=" in p)}
+            model = next((x for x in w[1:] if "fet" in x), "")
+            row = "n" if "nfet" in model else "p" if "pfet" in model else None
+            if row is None or len(w) < 6 or "W" not in params or "L" not in params:
+                raise BadInput(f"{path}: cannot read device card {ln.strip()!r}")
+            name = w[0][1:] if w[0][0].upper() == "X" else w[0]
+            devs[name] = Device(name, row, w[1], w[2], w[3], w[4], params["W"], params["L"])
+    if ports is None:
+        raise BadInput(f"{path}: no .SUBCKT {cell}")
+    return ports, devs
+
+
+# ----------------------------------------------------------------------------- geometry
+def _rows() -> dict[str, dict]:
+    """Per row: the diffusion edge the fingers align to, and the largest W the row allows."""
+    T, r = TEMPLATE, tech.rules()
+    n0 = T["n_diff_bottom"]
+    p1 = T["p_diff_top"]
+    nmax = snap(T["nsdm"]["top"] - r["diff.implant_enc"] - n0)
+    pmin = max(T["psdm"]["bottom"] + r["diff.implant_enc"], T["nwell"]["bottom"] + r["diff.nwell_enc"])
+    pmax = snap(p1 - pmin)
+    return {"n": {"align": "bottom", "y0": n0, "wmax": nmax, "wmin": r["nfet.min_w"]},
+            "p": {"align": "top", "y0": p1, "wmax": pmax, "wmin": r["pfet.min_w"]}}
+
+
+def pitches() -> dict[str, float]:
+    """Column widths between two gates (gate edge to gate edge) and the end margin."""
+    r = tech.rules()
+    end = r["licon.diff_enc"] + r["licon.width"] + r["licon.gate_space"]
+    return {
+        "contacted": snap(2 * r["licon.gate_space"] + r["licon.width"]),       # 0.27 -> pitch 0.42
+        "uncontacted": snap(r["poly.space"]),                                   # 0.21 -> pitch 0.36
+        "break": snap(2 * end + r["diff.space"]),                               # 0.79 -> pitch 0.94
+        "end": snap(end),                                                       # 0.26
+        "edge": snap(r["diff.space"] / 2),                                      # 0.135 diff to cell edge
+        # a pad protrudes (licon + 2 x enclosure - L) beyond its gate in total
+        "pad_protrusion": snap(r["licon.width"] + 2 * r["licon.poly_enc"] - 0.15),
+    }
+
+
+def signal_window(row: str) -> tuple[float, float]:
+    """Where a signal node's licons may sit: their li1 (0.08 beyond in y) keeps li.3 to the
+    row's rail li1."""
+    r = tech.rules()
+    half = TEMPLATE["li_rail_height"] / 2
+    e = r["li.enc_licon_dir"]
+    if row == "n":
+        return snap(half + r["li.space"] + e), H
+    return 0.0, snap(H - half - r["li.space"] - e)
+
+
+def supply_window(row: str, w: float) -> tuple[float, float]:
+    """A supply node's licons sit in one row against its rail side of the diffusion (the kit's
+    way: its li1 stays low, so li1 can pass above it)."""
+    r = tech.rules()
+    rows = _rows()
+    e, cw = r["licon.diff_enc_dir"], r["licon.width"]
+    if row == "n":
+        a = rows["n"]["y0"] + e
+        return snap(a), snap(a + cw)
+    b = rows["p"]["y0"] - e
+    return snap(b - cw), snap(b)
+
+
+def contact_li(row: str, w: float, rows: dict | None = None) -> tuple[float, float]:
+    """y extent of the li1 ('v': 0.08 beyond the licons) over a signal contact column of a W finger."""
+    r = tech.rules()
+    rows = rows or _rows()
+    lo = rows[row]["y0"] if row == "n" else rows[row]["y0"] - w
+    hi = lo + w
+    d_enc, cw, cs = r["licon.diff_enc_dir"], r["licon.width"], r["licon.space"]
+    wa, wb = signal_window(row)
+    a, b = max(lo + d_enc, wa), min(hi - d_enc, wb)
+    n = max(1, int(math.floor((b - a + cs) / (cw + cs) + 1e-9)))
+    span = n * cw + (n - 1) * cs
+    c0 = a + (b - a - span) / 2
+    e = r["li.enc_licon_dir"]
+    return snap(c0 - e), snap(c0 + span + e)
+
+
+@dataclass
+class Finger:
+    dev: Device
+    left: str = ""
+    right: str = ""
+    w: float = 0.0
+
+
+@dataclass
+class Col:
+    """One gate column of the placement."""
+    k: int
+    n: Finger
+    p: Finger
+    net: str
+    x: float = 0.0                  # gate centre
+    pad: "Pad | None" = None        # the pad serving this gate (shared in a bridge group)
+
+
+@dataclass
+class Gap:
+    """The diffusion between column k-1 and k (k = 0: left end; k = ncols: right end)."""
+    k: int
+    nets: dict = field(default_factory=dict)        # row -> net ('' where the row breaks)
+    contacted: dict = field(default_factory=dict)   # row -> bool
+    brk: dict = field(default_factory=dict)         # row -> True if the row breaks here
+    width: float = 0.0              # gate edge to gate edge (ends: gate edge to diff end)
+    x: float = 0.0                  # centre
+    li: dict = field(default_factory=dict)          # row -> li box over the contacts
+
+
+@dataclass
+class Pad:
+    net: str
+    cols: list[int]
+    anchor: float                   # licon centre x
+    level: str = ""                 # 'L1' | 'L2'
+    y: float = 0.0                  # licon bottom
+    li: tuple = ()                  # li pad box
+    mode: str = "v"                 # li1 over the licon: 'v' (0.08 beyond in y) or 'h' (in x)
+
+    @property
+    def poly_x(self) -> tuple[float, float]:
+        r = tech.rules()
+        h = r["licon.width"] / 2 + r["licon.poly_enc"]
+        return snap(self.anchor - h), snap(self.anchor + h)
+
+
+@dataclass
+class Placement:
+    name: str
+    ports: list[str]
+    devices: dict[str, Device]
+    cols: list[Col]
+    gaps: list[Gap]
+    pads: list[Pad]
+    sites: int
+    width: float
+    rows: dict
+    levels: dict                    # 'L1'/'L2' -> licon bottom (global)
+    bands: list = field(default_factory=list)   # per gate: diffusion / contact-li1 edges around it
+    obstacles: dict = field(default_factory=dict)  # diffusion and contact li1 rectangles
+
+    def gate(self, k: int) -> float:
+        return self.cols[k].x
+
+    def node(self, net: str, row: str, nth: int = 0) -> Gap:
+        hits = [g for g in self.gaps if g.nets.get(row) == net and g.contacted.get(row)]
+        if len(hits) <= nth:
+            raise BadInput(f"{self.name}: no contacted {row}-row node {net} #{nth}")
+        return hits[nth]
+
+    def pad_of(self, k: int) -> Pad:
+        return self.cols[k].pad
+
+    def report(self) -> list[dict]:
+        """Per column gap: pitch and whether contacted (for the cell report)."""
+        out = []
+        for g in self.gaps[1:-1]:
+            out.append({"between": (g.k - 1, g.k), "pitch": round(self.cols[g.k].x - self.cols[g.k - 1].x, 4),
+                        "nets": dict(g.nets), "contacted": dict(g.contacted),
+                        "break": any(g.brk.values())})
+        return out
+
+
+# ----------------------------------------------------------------------------- placement
+class _Stack(Exception):
+    def __init__(self, gap: int, need: float):
+        self.gap, self.need = gap, need
+
+
+def place(name: str, cdl: Path, order: Sequence[tuple[str, str]], *, sites: int | None = None,
+          levels: dict[str, str] | None = None, widths: dict[str, float] | None = None) -> Placement:
+    """Place the devices of `cdl` in `order` by the policy above. `widths` overrides a
+    device's W (failing cases only); `levels` asks for a contact level per gate net.
+    Two neighbouring contacts that fit neither one above the other nor side by side widen
+    the gap between them until they fit side by side."""
+    extra: dict[int, float] = {}
+    for _ in range(64):
+        try:
+            return _place(name, cdl, order, sites, levels, widths, extra)
+        except _Stack as e:
+            extra[e.gap] = snap(extra.get(e.gap, 0.0) + e.need)
+    raise BadInput(f"{name}: gate contacts do not settle")
+
+
+def _place(name, cdl, order, sites, levels, widths, extra) -> Placement:
+    ports, devs = read_cdl(cdl, name)
+    for dn, w in (widths or {}).items():
+        if dn not in devs:
+            raise BadInput(f"{name}: no device {dn} to resize")
+        d = devs[dn]
+        devs[dn] = Device(d.name, d.row, d.d, d.g, d.s, d.b, w, d.l)
+    rows = _rows()
+    P = pitches()
+    r = tech.rules()
+    # ---- every column names known devices of the right row; every device placed
+    listed: dict[str, int] = {}
+    for k, colspec in enumerate(order):
+        if len(colspec) != 2:
+            raise BadInput(f"{name}: column {k} must name an n-row and a p-row device, got {colspec!r}")
+        for row, dn in zip("np", colspec):
+            if dn not in devs:
+                raise BadInput(f"{name}: column {k} names device {dn!r}, which is not in {cdl.name}")
+            if devs[dn].row != row:
+                raise BadInput(f"{name}: column {k}: device {dn} is a {KIND[devs[dn].row]}, "
+                               f"listed in the {row} row")
+            listed[dn] = listed.get(dn, 0) + 1
+    missing = sorted(set(devs) - set(listed))
+    if missing:
+        raise BadInput(f"{name}: device(s) {', '.join(missing)} of {cdl.name} not placed in the column order")
+    # ---- (a) folding
+    expanded: list[tuple[Finger, Finger]] = []
+    nf: dict[str, int] = {}
+    for dn, cnt in listed.items():
+        d = devs[dn]
+        rw = rows[d.row]
+        need = max(1, math.ceil(round(d.w / rw["wmax"], 6)))
+        nf[dn] = cnt if cnt > 1 else need
+        if cnt > 1 and need > cnt:
+            raise BadInput(f"{name}: device {dn} W {d.w} needs {need} fingers in the {d.row} row "
+                           f"(max {rw['wmax']} um), listed {cnt} times")
+        wf = d.w / nf[dn]
+        if abs(snap(wf) - wf) > 1e-9:
+            raise BadInput(f"{name}: device {dn} W {d.w} does not divide into {nf[dn]} fingers on the grid")
+        if wf < rw["wmin"] - 1e-9:
+            raise BadInput(f"{name}: device {dn} W {d.w} / {nf[dn]} fingers = {wf:g} um is below the "
+                           f"{KIND[d.row]} minimum {rw['wmin']} um")
+    for k, (an, ap) in enumerate(order):
+        dn, dp = devs[an], devs[ap]
+        if dn.g != dp.g:
+            raise BadInput(f"{name}: column {k}: {an} has gate net {dn.g}, {ap} has {dp.g}; "
+                           "an n/p column pair must share its gate net")
+        rn = nf[an] if listed[an] == 1 else 1
+        rp = nf[ap] if listed[ap] == 1 else 1
+        if rn != rp:
+            raise BadInput(f"{name}: column {k}: {an} folds into {rn} fingers, {ap} into {rp}; "
+                           "list them so both rows fold alike")
+        for _ in range(rn):
+            expanded.append((Finger(dn, w=snap(dn.w / nf[an])), Finger(dp, w=snap(dp.w / nf[ap]))))
+    ncol = len(expanded)
+    # ---- (b) orientation: fewest breaks per row (dynamic programming, left flip second)
+    for ri, row in enumerate("np"):
+        fs = [pair[ri] for pair in expanded]
+
+        def ends(f: Finger, o: int) -> tuple[str, str]:
+            return (f.dev.s, f.dev.d) if o == 0 else (f.dev.d, f.dev.s)
+        INF = 10 ** 9
+        cost = [[INF, INF] for _ in fs]
+        back = [[0, 0] for _ in fs]
+        cost[0] = [0, 0]
+        for i in range(1, len(fs)):
+            for o in (0, 1):
+                for po in (0, 1):
+                    c = cost[i - 1][po] + (0 if ends(fs[i - 1], po)[1] == ends(fs[i], o)[0] else 1)
+                    if c < cost[i][o]:
+                        cost[i][o], back[i][o] = c, po
+        o = 0 if cost[-1][0] <= cost[-1][1] else 1
+        orient = [0] * len(fs)
+        for i in range(len(fs) - 1, -1, -1):
+            orient[i] = o
+            o = back[i][o]
+        for f, o in zip(fs, orient):
+            f.left, f.right = ends(f, o)
+    cols = [Col(k, n, p, n.dev.g) for k, (n, p) in enumerate(expanded)]
+    # ---- (c) contacting
+    terms: dict[str, list[tuple[str, str]]] = {}
+    for d in devs.values():
+        for role in ("d", "g", "s"):
+            terms.setdefault(getattr(d, role), []).append((d.name, role))
+    ports_set = set(ports)
+
+    def series_only(net: str, row: str) -> bool:
+        t = terms.get(net, [])
+        return (net not in ports_set and len(t) == 2 and all(role in "ds" for _, role in t)
+                and all(devs[dn].row == row for dn, _ in t))
+    gaps: list[Gap] = []
+    for k in range(ncol + 1):
+        g = Gap(k)
+        for ri, row in enumerate("np"):
+            left = cols[k - 1].n if (k > 0 and row == "n") else cols[k - 1].p if k > 0 else None
+            right = (cols[k].n if row == "n" else cols[k].p) if k < ncol else None
+            if left is not None and right is not None and left.right != right.left:
+                g.brk[row] = True
+                g.nets[row] = ""
+                g.contacted[row] = True
+                continue
+            g.brk[row] = False
+            net = left.right if left is not None else right.left
+            g.nets[row] = net
+            inner = left is not None and right is not None
+            g.contacted[row] = not (inner and series_only(net, row))
+        gaps.append(g)
+    # ---- column widths
+    for g in gaps:
+        if g.k in (0, ncol):
+            g.width = P["end"]
+        elif any(g.brk.values()):
+            g.width = P["break"]
+        elif any(g.contacted.values()):
+            g.width = P["contacted"]
+        else:
+            g.width = P["uncontacted"]
+    # a contacted node between fingers of different W: the wider finger's diffusion runs
+    # diff.sd_width past its gate before stepping down, poly.diff_space short of the other gate
+    step_min = snap(r["diff.sd_width"] + r["poly.diff_space"])
+    for g in gaps[1:-1]:
+        for row in "np":
+            a = cols[g.k - 1].n if row == "n" else cols[g.k - 1].p
+            b = cols[g.k].n if row == "n" else cols[g.k].p
+            if not g.brk[row] and a.w != b.w:
+                g.width = max(g.width, step_min)
+    for gk, v in extra.items():
+        gaps[gk].width = snap(gaps[gk].width + v)
+    # ---- (d) gate contacts: groups, offsets and widening
+    groups: list[list[int]] = []
+    for k in range(ncol):
+        if groups and cols[groups[-1][-1]].net == cols[k].net and not any(gaps[k].brk.values()):
+            groups[-1].append(k)
+        else:
+            groups.append([k])
+    through = {g.k for g in gaps if _through(g) and g.nets["n"] in ports_set}
+    _positions(cols, gaps, P, None)
+    obst = _obstacles(cols, gaps, rows)
+    bands = [_colband(k, cols, obst) for k in range(ncol)]
+    modes = [_pad_mode(b) for b in bands]
+    pads: list[Pad] = []
+    plan: list[tuple[list[int], int, float]] = []     # (group, anchor, licon offset); anchor < 0: over gap -anchor-1
+    for grp in groups:
+        over = [k for k in grp[1:] if k not in through]
+        if len(grp) > 1 and over:
+            plan.append((grp, -over[0] - 1, 0.0))
+            continue
+        best = None
+        for k in ([grp[0]] if len(grp) == 1 else [grp[0], grp[-1]]):
+            lo, hi, side = _offset_window(k, grp, gaps, ncol, through, P, modes[k])
+            deficit = max(0.0, lo - hi)
+            # of equal anchors, the one whose outer neighbour has this finger's W
+            outer = k - 1 if k == grp[0] else k + 1
+            tall = (cols[outer].n.w + cols[outer].p.w) if 0 <= outer < ncol else 0.0
+            key = (round(deficit, 4), round(tall, 4))
+            if best is None or key < best[0]:
+                best = (key, k, lo, hi, side)
+        (deficit, _), k, lo, hi, side = best
+        if deficit > 1e-9:
+            if side is None:
+                raise BadInput(f"{name}: no room for the gate contact of column {k} ({cols[k].net})")
+            gk, factor = side
+            gaps[gk].width = snap(gaps[gk].width + deficit * factor)
+            lo, hi, _ = _offset_window(k, grp, gaps, ncol, through, P, modes[k])
+        off = snap(min(max(0.0, lo), hi))
+        plan.append((grp, k, off))
+    # ---- x positions
+    sites = _positions(cols, gaps, P, sites, name)
+    for grp, k, off in plan:
+        if k < 0:
+            gk = -k - 1
+            anchor = gaps[gk].x
+        else:
+            anchor = snap(cols[k].x + off)
+        pad = Pad(cols[grp[0]].net, grp, anchor, mode=modes[k if k >= 0 else grp[0]])
+        pads.append(pad)
+        for c in grp:
+            cols[c].pad = pad
+    # ---- levels: L1 just clear of the internal n diffusion, L2 one pad plus poly space above
+    wn = min(c.n.w for c in cols)
+    L1 = snap(max(rows["n"]["y0"] + wn + r["licon.diff_space"],
+                  contact_li("n", wn, rows)[1] + r["li.space"] + r["li.enc_licon_dir"]))
+    pad_h = snap(r["licon.width"] + 2 * r["licon.poly_enc_dir"])
+    L2 = snap(L1 + pad_h + r["poly.space"])
+    pl = Placement(name, ports, devs, cols, gaps, pads, sites, sites * SITE, rows, {"L1": L1, "L2": L2}, bands,
+                   _obstacles(cols, gaps, rows))
+    _assign_levels(pl, dict(levels or {}))
+    return pl
+
+
+def _positions(cols: list[Col], gaps: list[Gap], P: dict, sites: int | None, name: str = "") -> int:
+    """Gate and node x from the gap widths; the strip centred in the fewest sites (or `sites`)."""
+    ncol = len(cols)
+    x = P["edge"] + gaps[0].width
+    for k in range(ncol):
+        cols[k].x = snap(x + 0.075)
+        x = snap(x + 0.15 + gaps[k + 1].width)
+    width = snap(x + P["edge"])
+    need = math.ceil(round(width / SITE, 6))
+    if sites is None:
+        sites = need
+    if sites < need:
+        raise BadInput(f"{name}: the strip needs {width:.3f} um = {need} sites, asked {sites}")
+    shift = snap((sites * SITE - width) / 2)
+    for c in cols:
+        c.x = snap(c.x + shift)
+    for g in gaps:
+        if g.k == 0:
+            g.x = snap(cols[0].x - 0.075 - g.width / 2)
+        elif g.k == ncol:
+            g.x = snap(cols[-1].x + 0.075 + g.width / 2)
+        else:
+            g.x = snap((cols[g.k - 1].x + cols[g.k].x) / 2)
+    return sites
+
+
+def _through(g: Gap) -> bool:
+    """A node whose n and p diffusions are one signal net: its li1 crosses the band."""
+    return (g.contacted.get("n") and g.contacted.get("p") and g.nets.get("n") == g.nets.get("p")
+            and g.nets.get("n") not in SUPPLIES and g.nets.get("n") != "")
+
+
+def _offset_window(k: int, grp: list[int], gaps: list[Gap], ncol: int, through: set[int],
+                   P: dict, mode: str) -> tuple[float, float, tuple[int, float] | None]:
+    """Allowed licon-centre offsets (lo, hi) from gate k's centre, and the gap to widen
+    (gap index, relief per um of widening) when the window is empty."""
+    r = tech.rules()
+    half_pad = r["licon.width"] / 2 + r["licon.poly_enc"]           # 0.135
+    half_li = r["licon.width"] / 2 + (r["li.enc_licon_dir"] if mode == "h" else 0.0)
+    L = 0.15
+    lo, hi = -(half_pad + L / 2), half_pad + L / 2                  # the pad must touch its gate
+    widen = None
+    for side, gk in ((-1, k), (+1, k + 1)):
+        g = gaps[gk]
+        inner = 0 < gk < ncol
+        same = (side < 0 and k - 1 in grp) or (side > 0 and k + 1 in grp)
+        if same:
+            continue
+        if gk in through:
+            if inner:
+                room = g.width / 2 + L / 2 - (half_li + r["li.space"] + half_li)
+                relief = 0.5
+            else:   # an output at a cell edge: its li1 runs against the edge (li.space / 2 from
+                    # it) at the contact's level, the kit's way
+                room = P["end"] + P["edge"] + L / 2 - (r["li.space"] / 2 + r["li.width"] + r["li.space"] + half_li)
+                relief = 0.0
+        elif inner:
+            room = g.width + L / 2 - r["poly.space"] - half_pad
+            relief = 1.0
+        else:       # a supply end: the pad stays half a poly space inside the cell
+            room = P["end"] + P["edge"] + L / 2 - r["poly.space"] / 2 - half_pad
+            relief = 0.0
+        if side < 0:
+            lo = max(lo, -room)
+        else:
+            hi = min(hi, room)
+        if relief and (widen is None or side > 0):
+            widen = (gk, 1.0 / relief)
+    return snap(lo), snap(hi), widen
+
+
+def _obstacles(cols: list[Col], gaps: list[Gap], rows: dict) -> dict:
+    """Diffusion and contact-li1 rectangles of both rows, computed as draw() will draw them."""
+    r = tech.rules()
+    P = pitches()
+    out = {"diff": [], "li": []}
+    for row in "np":
+        y0 = rows[row]["y0"]
+        span = (lambda w: (y0, y0 + w)) if row == "n" else (lambda w: (y0 - w, y0))
+        fw = [(c.n if row == "n" else c.p).w for c in cols]
+        for c, w in zip(cols, fw):
+            out["diff"].append((row, c.x - 0.075, *span(w)[:1], c.x + 0.075, span(w)[1]))
+        for g in gaps:
+            k = g.k
+            left = cols[k - 1].x + 0.075 if k > 0 else cols[0].x - 0.075 - P["end"]
+            right = cols[k].x - 0.075 if k < len(cols) else cols[-1].x + 0.075 + P["end"]
+            ws = [fw[i] for i in (k - 1, k) if 0 <= i < len(cols)]
+            if g.brk.get(row):
+                continue
+            out["diff"].append((row, left, span(max(ws))[0], right, span(max(ws))[1]))
+            if g.contacted.get(row):
+                cx = (left + right) / 2 if 0 < k < len(cols) else (
+                    left + r["licon.diff_enc"] + r["licon.width"] / 2 if k == 0 else right - r["licon.diff_enc"] - r["licon.width"] / 2)
+                if g.nets.get(row) in SUPPLIES:
+                    a, b = supply_window(row, min(ws))
+                    lo, hi = (0.0, b) if row == "n" else (a, H)
+                    half = r["li.width"] / 2 + r["li.enc_licon_dir"]
+                else:
+                    lo, hi = contact_li(row, min(ws), rows)
+                    half = r["li.width"] / 2
+                out["li"].append((row, cx - half, lo, cx + half, hi))
+    return out
+
+
+def _colband(k: int, cols: list[Col], obst: dict) -> dict:
+    """Top of the n contact li1 and bottom of the p contact li1 within li.3 reach of gate k."""
+    x = cols[k].x
+    nli, pli = 0.0, H
+    for row, x1, y1, x2, y2 in obst["li"]:
+        if x1 < x + 0.25 and x2 > x - 0.25:
+            if row == "n":
+                nli = max(nli, y2)
+            else:
+                pli = min(pli, y1)
+    return {"nli_top": nli, "pli_bot": pli}
+
+
+def _pad_mode(band: dict) -> str:
+    """'v' li1 on a gate contact where the band is tall enough, else 'h'."""
+    r = tech.rules()
+    tall = r["licon.width"] + 2 * r["li.enc_licon_dir"] + 2 * r["li.space"]
+    return "v" if band["pli_bot"] - band["nli_top"] >= tall - 1e-9 else "h"
+
+
+def _pad_window(pl: Placement, pad: Pad) -> tuple[float, float]:
+    """Lowest and highest licon bottom for the pad: licon.diff_space to the n diffusion,
+    the P-diffusion spacing to the p diffusion, li.3 from the pad's li1 to contact li1."""
+    r = tech.rules()
+    cw = r["licon.width"]
+    lx1, lx2 = pad.anchor - cw / 2, pad.anchor + cw / 2
+    ey = r["li.enc_licon_dir"] if pad.mode == "v" else 0.0
+    ex = 0.0 if pad.mode == "v" else r["li.enc_licon_dir"]
+    lo, hi = 0.0, H
+    for row, x1, y1, x2, y2 in pl.obstacles["diff"]:
+        sp = r["licon.diff_space"] if row == "n" else r["licon.pdiff_space"]
+        if x1 < lx2 + sp - 1e-9 and x2 > lx1 - sp + 1e-9:
+            if row == "n":
+                lo = max(lo, y2 + sp)
+            else:
+                hi = min(hi, y1 - sp - cw)
+    for row, x1, y1, x2, y2 in pl.obstacles["li"]:
+        sp = r["li.space"]
+        if x1 < lx2 + ex + sp - 1e-9 and x2 > lx1 - ex - sp + 1e-9:
+            if row == "n":
+                lo = max(lo, y2 + sp + ey)
+            else:
+                hi = min(hi, y1 - sp - ey - cw)
+    return snap(lo), snap(hi)
+
+
+def _assign_levels(pl: Placement, prefs: dict[str, str]) -> None:
+    """Levels alternate between neighbouring contacts that would come closer than the poly
+    spacing side by side; each contact sits at its level's y, or as near as its window
+    allows; two neighbours that still come too close widen the gap between them."""
+    r = tech.rules()
+    gap_min = r["poly.space"]
+    pad_h = snap(r["licon.width"] + 2 * r["licon.poly_enc_dir"])
+    wins = [_pad_window(pl, pad) for pad in pl.pads]
+    # L1: the lowest level every contact that has a two-level band can take
+    two = [lo for lo, hi in wins if hi - lo >= pad_h + gap_min - 1e-9]
+    if two:
+        pl.levels["L1"] = snap(max(two))
+        pl.levels["L2"] = snap(pl.levels["L1"] + pad_h + gap_min)
+    prev: Pad | None = None
+    for pad, (lo, hi) in zip(pl.pads, wins):
+        if hi < lo - 1e-9:
+            raise BadInput(f"{pl.name}: no room in the band for the gate contact of {pad.net} at x={pad.anchor}")
+        xgap = round(pad.poly_x[0] - prev.poly_x[1], 4) if prev is not None else 9.0
+        conflict = xgap < gap_min - 1e-9
+        if conflict:
+            level = "L2" if prev.level == "L1" else "L1"
+        else:
+            level = prefs.get(pad.net) or ("L2" if (prev is not None and prev.level == "L1") else "L1")
+        y = snap(min(max(pl.levels[level], lo), hi))
+        if conflict and round(abs(y - prev.y), 4) < pad_h + gap_min - 1e-9:
+            raise _Stack(max(prev.cols) + 1, snap(gap_min - xgap))
+        pad.level, pad.y = level, y
+        prev = pad
+
+
+# ----------------------------------------------------------------------------- drawing
+def draw(pl: Placement, cv: Canvas | None = None) -> Canvas:
+    """Draw the template, both rows, gate lines, supply straps and gate contacts."""
+    r = tech.rules()
+    P = pitches()
+    cv = cv or Canvas.new(pl.name)
+    frame(cv.ly, cv.cell, pl.sites)
+    ncol = len(pl.cols)
+    for row in "np":
+        rw = pl.rows[row]
+        # strips between the breaks of this row
+        start = 0
+        for k in range(1, ncol + 1):
+            if k < ncol and not pl.gaps[k].brk[row]:
+                continue
+            ks = list(range(start, k))
+            fingers = [pl.cols[i].n if row == "n" else pl.cols[i].p for i in ks]
+            gs = [pl.gaps[start]] + [pl.gaps[i] for i in ks[1:]] + [pl.gaps[k]]
+            widen = []
+            for j, g in enumerate(gs):
+                if j in (0, len(gs) - 1):
+                    widen.append(0.0)
+                else:
+                    base = P["contacted"] if g.contacted[row] else P["uncontacted"]
+                    widen.append(snap(g.width - base))
+            x0 = snap(pl.cols[start].x - 0.075 - P["end"])
+            win = [supply_window(row, min(fg.w for fg in fingers)) if g.nets.get(row) in SUPPLIES
+                   else signal_window(row) for g in gs]
+            lim = ["h" if g.nets.get(row) in SUPPLIES else "v" for g in gs]
+            f = fet(cv, KIND[row], [fg.w for fg in fingers], len(ks), x0=x0, y0=rw["y0"],
+                    contacts=[g.contacted[row] for g in gs], li=lim, align=rw["align"], widen=widen,
+                    cwindow=win)
+            for j, g in enumerate(gs):
+                col = f.columns[j]
+                if col.contacted:
+                    g.li[row] = col.li
+            start = k
+    # supply nodes strapped to their rail in li1
+    for g in pl.gaps:
+        for row in "np":
+            net = g.nets.get(row)
+            if net in SUPPLIES and SUPPLIES[net] == row and g.li.get(row):
+                x1, y1, x2, y2 = g.li[row]
+                if row == "n":
+                    cv.rect("li", x1, 0.0, x2, y2)
+                else:
+                    cv.rect("li", x1, y1, x2, H)
+    # gate lines through the band
+    for c in pl.cols:
+        ntop = snap(pl.rows["n"]["y0"] + c.n.w + r["poly.endcap"])
+        pbot = snap(pl.rows["p"]["y0"] - c.p.w - r["poly.endcap"])
+        cv.rect("poly", c.x - 0.075, ntop, c.x + 0.075, pbot)
+    # gate contacts, bridges, one merged npc
+    cw = r["licon.width"]
+    npc = db.Region()
+    for pad in pl.pads:
+        x = snap(pad.anchor - cw / 2)
+        pad.li = poly_contact(cv, x, pad.y, li=pad.mode, npc=False, poly="v")
+        ylo = snap(pad.y - r["licon.poly_enc_dir"])
+        yhi = snap(pad.y + cw + r["licon.poly_enc_dir"])
+        xs = [pl.cols[k].x for k in pad.cols]
+        cv.rect("poly", min(xs + [pad.anchor]) - 0.075, ylo, max(xs + [pad.anchor]) + 0.075, yhi)
+        n = r["npc.enc_polylicon"]
+        lo, hi = _pad_window(pl, pad)
+        npc.insert(_box(x - n, min(lo, pad.y) - n, x + cw + n, max(hi, pad.y) + cw + n))
+    close = int(round(r["npc.space"] / 2 / tech.DBU))   # merge npc closer than its spacing (npc.2)
+    npc = npc.merged().sized(close).sized(-close)
+    cv.cell.shapes(cv.li_("npc")).insert(npc)
+    return cv
+
+
+def _box(x1, y1, x2, y2) -> db.Box:
+    u = lambda v: int(round(snap(v) / tech.DBU))   # noqa: E731
+    return db.Box(u(x1), u(y1), u(x2), u(y2))
+
+
+def describe(pl: Placement) -> str:
+    """A text stick diagram of the placement (for reports and errors)."""
+    top, mid, bot, xs = [], [], [], []
+    for g in pl.gaps:
+        for row, out in (("p", top), ("n", bot)):
+            net = g.nets[row] or "|"
+            out.append(net if g.contacted[row] else "(" + net + ")")
+        mid.append("")
+        if g.k < len(pl.cols):
+            c = pl.cols[g.k]
+            top.append("#")
+            bot.append("#")
+            mid.append(c.net)
+    w = max(len(s) for s in top + mid + bot) + 1
+    return "\n".join("".join(s.ljust(w) for s in line) for line in (top, mid, bot))
