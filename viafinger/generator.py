@@ -131,15 +131,26 @@ def pitches() -> dict[str, float]:
     }
 
 
-def signal_window(row: str) -> tuple[float, float]:
-    """Where a signal node's licons may sit: their li1 (0.08 beyond in y) keeps li.3 to the
-    row's rail li1."""
+def signal_window(row: str, w: float | None = None) -> tuple[float, float]:
+    """Where a signal node's licons sit: their li1 (0.08 beyond in y) keeps li.3 to the row's
+    rail li1; with `w`, the licons that fit are packed against that limit (the kit's way:
+    the band keeps as much room as it can)."""
     r = tech.rules()
     half = TEMPLATE["li_rail_height"] / 2
     e = r["li.enc_licon_dir"]
     if row == "n":
-        return snap(half + r["li.space"] + e), H
-    return 0.0, snap(H - half - r["li.space"] - e)
+        lim = (snap(half + r["li.space"] + e), H)
+    else:
+        lim = (0.0, snap(H - half - r["li.space"] - e))
+    if w is None:
+        return lim
+    rows = _rows()
+    lo = rows[row]["y0"] if row == "n" else rows[row]["y0"] - w
+    d_enc, cw, cs = r["licon.diff_enc_dir"], r["licon.width"], r["licon.space"]
+    a, b = max(lo + d_enc, lim[0]), min(lo + w - d_enc, lim[1])
+    n = max(1, int(math.floor((b - a + cs) / (cw + cs) + 1e-9)))
+    span = n * cw + (n - 1) * cs
+    return (snap(a), snap(a + span)) if row == "n" else (snap(b - span), snap(b))
 
 
 def supply_window(row: str, w: float) -> tuple[float, float]:
@@ -156,19 +167,11 @@ def supply_window(row: str, w: float) -> tuple[float, float]:
 
 
 def contact_li(row: str, w: float, rows: dict | None = None) -> tuple[float, float]:
-    """y extent of the li1 ('v': 0.08 beyond the licons) over a signal contact column of a W finger."""
+    """y extent of the li1 ('v': 0.08 beyond the licons) over a signal contact column."""
     r = tech.rules()
-    rows = rows or _rows()
-    lo = rows[row]["y0"] if row == "n" else rows[row]["y0"] - w
-    hi = lo + w
-    d_enc, cw, cs = r["licon.diff_enc_dir"], r["licon.width"], r["licon.space"]
-    wa, wb = signal_window(row)
-    a, b = max(lo + d_enc, wa), min(hi - d_enc, wb)
-    n = max(1, int(math.floor((b - a + cs) / (cw + cs) + 1e-9)))
-    span = n * cw + (n - 1) * cs
-    c0 = a + (b - a - span) / 2
+    a, b = signal_window(row, w)
     e = r["li.enc_licon_dir"]
-    return snap(c0 - e), snap(c0 + span + e)
+    return snap(a - e), snap(b + e)
 
 
 @dataclass
@@ -211,6 +214,10 @@ class Pad:
     y: float = 0.0                  # licon bottom
     li: tuple = ()                  # li pad box
     mode: str = "v"                 # li1 over the licon: 'v' (0.08 beyond in y) or 'h' (in x)
+    band_keepout: list = field(default_factory=list)
+    base: float = 0.0               # x the offset window is counted from (gate or gap centre)
+    olo: float = 0.0                # allowed licon-centre offsets from base
+    ohi: float = 0.0
 
     @property
     def poly_x(self) -> tuple[float, float]:
@@ -233,6 +240,8 @@ class Placement:
     levels: dict                    # 'L1'/'L2' -> licon bottom (global)
     bands: list = field(default_factory=list)   # per gate: diffusion / contact-li1 edges around it
     obstacles: dict = field(default_factory=dict)  # diffusion and contact li1 rectangles
+    pad_mode: str | None = None     # the cell's li1 mode for every gate contact, or None: by band
+    fixed_levels: bool = False      # the cell set the level heights (its track plan)
 
     def gate(self, k: int) -> float:
         return self.cols[k].x
@@ -263,7 +272,8 @@ class _Stack(Exception):
 
 
 def place(name: str, cdl: Path, order: Sequence[tuple[str, str]], *, sites: int | None = None,
-          levels: dict[str, str] | None = None, widths: dict[str, float] | None = None) -> Placement:
+          levels: dict | None = None, widths: dict[str, float] | None = None,
+          keepout=None, level_y: dict | None = None, pad_mode: str | None = None) -> Placement:
     """Place the devices of `cdl` in `order` by the policy above. `widths` overrides a
     device's W (failing cases only); `levels` asks for a contact level per gate net.
     Two neighbouring contacts that fit neither one above the other nor side by side widen
@@ -271,13 +281,14 @@ def place(name: str, cdl: Path, order: Sequence[tuple[str, str]], *, sites: int 
     extra: dict[int, float] = {}
     for _ in range(64):
         try:
-            return _place(name, cdl, order, sites, levels, widths, extra)
+            return _place(name, cdl, order, sites, levels, widths, extra, keepout, level_y, pad_mode)
         except _Stack as e:
             extra[e.gap] = snap(extra.get(e.gap, 0.0) + e.need)
     raise BadInput(f"{name}: gate contacts do not settle")
 
 
-def _place(name, cdl, order, sites, levels, widths, extra) -> Placement:
+def _place(name, cdl, order, sites, levels, widths, extra, keepout=None, level_y=None,
+           pad_mode=None) -> Placement:
     ports, devs = read_cdl(cdl, name)
     for dn, w in (widths or {}).items():
         if dn not in devs:
@@ -408,7 +419,7 @@ def _place(name, cdl, order, sites, levels, widths, extra) -> Placement:
     # ---- (d) gate contacts: groups, offsets and widening
     groups: list[list[int]] = []
     for k in range(ncol):
-        if groups and cols[groups[-1][-1]].net == cols[k].net and not any(gaps[k].brk.values()):
+        if groups and cols[groups[-1][-1]].net == cols[k].net:
             groups[-1].append(k)
         else:
             groups.append([k])
@@ -416,13 +427,14 @@ def _place(name, cdl, order, sites, levels, widths, extra) -> Placement:
     _positions(cols, gaps, P, None)
     obst = _obstacles(cols, gaps, rows)
     bands = [_colband(k, cols, obst) for k in range(ncol)]
-    modes = [_pad_mode(b) for b in bands]
+    modes = [pad_mode or _pad_mode(b) for b in bands]
     pads: list[Pad] = []
     plan: list[tuple[list[int], int, float]] = []     # (group, anchor, licon offset); anchor < 0: over gap -anchor-1
     for grp in groups:
         over = [k for k in grp[1:] if k not in through]
+        over = [k for k in over if any(gaps[k].brk.values())] or over    # a break is free room
         if len(grp) > 1 and over:
-            plan.append((grp, -over[0] - 1, 0.0))
+            plan.append((grp, -over[0] - 1, 0.0, 0.0, 0.0))
             continue
         best = None
         for k in ([grp[0]] if len(grp) == 1 else [grp[0], grp[-1]]):
@@ -442,16 +454,18 @@ def _place(name, cdl, order, sites, levels, widths, extra) -> Placement:
             gaps[gk].width = snap(gaps[gk].width + deficit * factor)
             lo, hi, _ = _offset_window(k, grp, gaps, ncol, through, P, modes[k])
         off = snap(min(max(0.0, lo), hi))
-        plan.append((grp, k, off))
+        plan.append((grp, k, off, lo, hi))
     # ---- x positions
     sites = _positions(cols, gaps, P, sites, name)
-    for grp, k, off in plan:
+    for grp, k, off, olo, ohi in plan:
         if k < 0:
             gk = -k - 1
-            anchor = gaps[gk].x
+            base = gaps[gk].x
         else:
-            anchor = snap(cols[k].x + off)
-        pad = Pad(cols[grp[0]].net, grp, anchor, mode=modes[k if k >= 0 else grp[0]])
+            base = cols[k].x
+        anchor = snap(base + off)
+        pad = Pad(cols[grp[0]].net, grp, anchor, mode=modes[k if k >= 0 else grp[0]], base=base,
+                  olo=snap(olo), ohi=snap(ohi))
         pads.append(pad)
         for c in grp:
             cols[c].pad = pad
@@ -463,6 +477,14 @@ def _place(name, cdl, order, sites, levels, widths, extra) -> Placement:
     L2 = snap(L1 + pad_h + r["poly.space"])
     pl = Placement(name, ports, devs, cols, gaps, pads, sites, sites * SITE, rows, {"L1": L1, "L2": L2}, bands,
                    _obstacles(cols, gaps, rows))
+    if keepout is not None:
+        # the cell's own li1 routes near the rows (arms), from its track plan: contacts keep clear
+        for row, x1, y1, x2, y2 in keepout(pl):
+            pl.obstacles["li"].append((row, snap(x1), snap(y1), snap(x2), snap(y2)))
+    pl.pad_mode = pad_mode
+    if level_y:
+        pl.levels.update(level_y)
+        pl.fixed_levels = True
     _assign_levels(pl, dict(levels or {}))
     return pl
 
@@ -607,44 +629,102 @@ def _pad_window(pl: Placement, pad: Pad) -> tuple[float, float]:
                 lo = max(lo, y2 + sp)
             else:
                 hi = min(hi, y1 - sp - cw)
+    band = []
     for row, x1, y1, x2, y2 in pl.obstacles["li"]:
         sp = r["li.space"]
         if x1 < lx2 + ex + sp - 1e-9 and x2 > lx1 - ex - sp + 1e-9:
             if row == "n":
                 lo = max(lo, y2 + sp + ey)
-            else:
+            elif row == "p":
                 hi = min(hi, y1 - sp - ey - cw)
+            else:
+                band.append((y1, y2))
+    pad.band_keepout = band
     return snap(lo), snap(hi)
 
 
-def _assign_levels(pl: Placement, prefs: dict[str, str]) -> None:
+def _li_half(pad: Pad) -> float:
+    r = tech.rules()
+    return r["licon.width"] / 2 + (r["li.enc_licon_dir"] if pad.mode == "h" else 0.0)
+
+
+def _windows(pl: Placement, pad: Pad) -> dict[str, tuple[float, float]]:
+    keep = pad.mode
+    out = {}
+    for m in ("v", "h"):
+        pad.mode = m
+        out[m] = _pad_window(pl, pad)
+    pad.mode = keep
+    return out
+
+
+def _assign_levels(pl: Placement, prefs: dict) -> None:
     """Levels alternate between neighbouring contacts that would come closer than the poly
-    spacing side by side; each contact sits at its level's y, or as near as its window
-    allows; two neighbours that still come too close widen the gap between them."""
+    spacing side by side (or follow the cell's track plan); each contact sits at its
+    level's y, with li1 0.08 beyond the licon in y ('v') where the band allows, else in x
+    ('h'); two neighbours that still come too close widen the gap between them."""
     r = tech.rules()
     gap_min = r["poly.space"]
     pad_h = snap(r["licon.width"] + 2 * r["licon.poly_enc_dir"])
-    wins = [_pad_window(pl, pad) for pad in pl.pads]
-    # L1: the lowest level every contact that has a two-level band can take
-    two = [lo for lo, hi in wins if hi - lo >= pad_h + gap_min - 1e-9]
-    if two:
+    wins = [_windows(pl, pad) for pad in pl.pads]
+    two = [w["h"][0] for w in wins if w["h"][1] - w["h"][0] >= pad_h + gap_min - 1e-9]
+    if two and not pl.fixed_levels:
         pl.levels["L1"] = snap(max(two))
         pl.levels["L2"] = snap(pl.levels["L1"] + pad_h + gap_min)
     prev: Pad | None = None
-    for pad, (lo, hi) in zip(pl.pads, wins):
-        if hi < lo - 1e-9:
+    for pad, w in zip(pl.pads, wins):
+        if w["h"][1] < w["h"][0] - 1e-9:
             raise BadInput(f"{pl.name}: no room in the band for the gate contact of {pad.net} at x={pad.anchor}")
         xgap = round(pad.poly_x[0] - prev.poly_x[1], 4) if prev is not None else 9.0
         conflict = xgap < gap_min - 1e-9
-        if conflict:
+        want = next((prefs[c] for c in pad.cols if c in prefs), None) or prefs.get(pad.net)
+        if want is not None:
+            level = want
+        elif conflict:
             level = "L2" if prev.level == "L1" else "L1"
         else:
-            level = prefs.get(pad.net) or ("L2" if (prev is not None and prev.level == "L1") else "L1")
-        y = snap(min(max(pl.levels[level], lo), hi))
-        if conflict and round(abs(y - prev.y), 4) < pad_h + gap_min - 1e-9:
-            raise _Stack(max(prev.cols) + 1, snap(gap_min - xgap))
-        pad.level, pad.y = level, y
+            level = "L2" if (prev is not None and prev.level == "L1") else "L1"
+        t = pl.levels[level]
+        # a band keepout (the cell's li1 track) the 'v' li1 would touch forces 'h'
+        cw = r["licon.width"]
+        e = r["li.enc_licon_dir"]
+        hit_v = any(t - e < b2 + r["li.space"] and t + cw + e > b1 - r["li.space"] for b1, b2 in pad.band_keepout)
+        if pl.pad_mode == "h" or hit_v:
+            mode, y = "h", snap(min(max(t, w["h"][0]), w["h"][1]))
+        elif w["v"][0] - 1e-9 <= w["v"][1]:
+            mode, y = "v", snap(min(max(t, w["v"][0]), w["v"][1]))
+        else:
+            mode, y = "h", snap(min(max(t, w["h"][0]), w["h"][1]))
+        pad.level, pad.y, pad.mode = level, y, mode
         prev = pad
+    # contacts at clashing heights: slide them apart within their offset windows, then widen
+    pads = pl.pads
+    for i in range(1, len(pads)):
+        a, b = pads[i - 1], pads[i]
+        need = round(a.poly_x[1] + gap_min - b.poly_x[0], 4) \
+            if round(abs(a.y - b.y), 4) < pad_h + gap_min - 1e-9 else -1.0
+        # their li1 too: li.space between the pads' li1 where their heights overlap
+        ha, hb = _li_half(a), _li_half(b)
+        ea = r["li.enc_licon_dir"] if a.mode == "v" else 0.0
+        eb = r["li.enc_licon_dir"] if b.mode == "v" else 0.0
+        cw = r["licon.width"]
+        if a.y - ea < b.y + cw + eb + r["li.space"] and b.y - eb < a.y + cw + ea + r["li.space"]:
+            need = max(need, round(a.anchor + ha + r["li.space"] - (b.anchor - hb), 4))
+        if need <= 0:
+            continue
+        room = round(a.anchor - (a.base + a.olo), 4)
+        if i >= 2:
+            z = pads[i - 2]
+            if round(abs(z.y - a.y), 4) < pad_h + gap_min - 1e-9:
+                room = min(room, round(a.poly_x[0] - z.poly_x[1] - gap_min, 4))
+        da = max(0.0, min(room, need))
+        a.anchor = snap(a.anchor - da)
+        need = round(need - da, 4)
+        db = max(0.0, min(round(b.base + b.ohi - b.anchor, 4), need))
+        b.anchor = snap(b.anchor + db)
+        need = round(need - db, 4)
+        if need > 1e-9:
+            raise _Stack(max(a.cols) + 1, snap(need))
 
 
 # ----------------------------------------------------------------------------- drawing
@@ -673,8 +753,11 @@ def draw(pl: Placement, cv: Canvas | None = None) -> Canvas:
                     base = P["contacted"] if g.contacted[row] else P["uncontacted"]
                     widen.append(snap(g.width - base))
             x0 = snap(pl.cols[start].x - 0.075 - P["end"])
-            win = [supply_window(row, min(fg.w for fg in fingers)) if g.nets.get(row) in SUPPLIES
-                   else signal_window(row) for g in gs]
+            win = []
+            for j, g in enumerate(gs):
+                near = [fingers[i].w for i in (j - 1, j) if 0 <= i < len(fingers)]
+                win.append(supply_window(row, min(near)) if g.nets.get(row) in SUPPLIES
+                           else signal_window(row, min(near)))
             lim = ["h" if g.nets.get(row) in SUPPLIES else "v" for g in gs]
             f = fet(cv, KIND[row], [fg.w for fg in fingers], len(ks), x0=x0, y0=rw["y0"],
                     contacts=[g.contacted[row] for g in gs], li=lim, align=rw["align"], widen=widen,
@@ -682,18 +765,24 @@ def draw(pl: Placement, cv: Canvas | None = None) -> Canvas:
             for j, g in enumerate(gs):
                 col = f.columns[j]
                 if col.contacted:
-                    g.li[row] = col.li
+                    if g.brk.get(row):       # a break: the strip end on its left, the start on its right
+                        g.li[row + ("L" if j == len(gs) - 1 else "R")] = col.li
+                    else:
+                        g.li[row] = col.li
             start = k
     # supply nodes strapped to their rail in li1
     for g in pl.gaps:
         for row in "np":
-            net = g.nets.get(row)
-            if net in SUPPLIES and SUPPLIES[net] == row and g.li.get(row):
-                x1, y1, x2, y2 = g.li[row]
-                if row == "n":
-                    cv.rect("li", x1, 0.0, x2, y2)
-                else:
-                    cv.rect("li", x1, y1, x2, H)
+            for key in (row, row + "L", row + "R"):
+                if key not in g.li:
+                    continue
+                net = _node_net(pl, g, key)
+                if net in SUPPLIES and SUPPLIES[net] == row:
+                    x1, y1, x2, y2 = g.li[key]
+                    if row == "n":
+                        cv.rect("li", x1, 0.0, x2, y2)
+                    else:
+                        cv.rect("li", x1, y1, x2, H)
     # gate lines through the band
     for c in pl.cols:
         ntop = snap(pl.rows["n"]["y0"] + c.n.w + r["poly.endcap"])
@@ -711,11 +800,50 @@ def draw(pl: Placement, cv: Canvas | None = None) -> Canvas:
         cv.rect("poly", min(xs + [pad.anchor]) - 0.075, ylo, max(xs + [pad.anchor]) + 0.075, yhi)
         n = r["npc.enc_polylicon"]
         lo, hi = _pad_window(pl, pad)
+        lo = max(lo, min(pl.levels.values()))          # within the band the levels span
+        hi = min(hi, max(pl.levels.values()))
         npc.insert(_box(x - n, min(lo, pad.y) - n, x + cw + n, max(hi, pad.y) + cw + n))
     close = int(round(r["npc.space"] / 2 / tech.DBU))   # merge npc closer than its spacing (npc.2)
     npc = npc.merged().sized(close).sized(-close)
+    # npc keeps licon.4 (0.09) from diffusion contacts
+    dlic = db.Region(cv.cell.shapes(cv.li_("licon"))) & db.Region(cv.cell.shapes(cv.li_("diff")))
+    npc = npc - dlic.sized(int(round(r["npc.diff_licon_space"] / tech.DBU)))
+    npc = npc.sized(-close).sized(close)
+    plic = db.Region(cv.cell.shapes(cv.li_("licon"))) - dlic
+    npc = npc.interacting(plic)                        # no npc island without a gate contact
     cv.cell.shapes(cv.li_("npc")).insert(npc)
     return cv
+
+
+def _node_net(pl: Placement, g: Gap, key: str) -> str:
+    row = key[0]
+    if len(key) == 1:
+        return g.nets[row]
+    fingers = [c.n if row == "n" else c.p for c in pl.cols]
+    return fingers[g.k - 1].right if key.endswith("L") else fingers[g.k].left
+
+
+def edge_output(pl: Placement, cv: Canvas, net: str, pin: bool = True) -> None:
+    """An output at a cell edge: its n and p contact li1 joined by a li1 track that runs
+    li.space/2 from the cell edge across the band (the track rule (d) keeps clear of)."""
+    r = tech.rules()
+    n, p = pl.node(net, "n"), pl.node(net, "p")
+    nx1, ny1, nx2, ny2 = n.li["n"]
+    px1, py1, px2, py2 = p.li["p"]
+    left = n.k == 0
+    w = r["li.width"]
+    ex1 = snap(r["li.space"] / 2) if left else snap(pl.width - r["li.space"] / 2 - w)
+    ex2 = snap(ex1 + w)
+    shapes = [(nx1, ny1, nx2, ny2), (px1, py1, px2, py2),
+              (min(ex1, nx1), ny2 - w, max(ex2, nx2), ny2),          # jog at the n contact's top
+              (ex1, ny2 - w, ex2, py1 + w),                          # the edge track
+              (min(ex1, px1), py1, max(ex2, px2), py1 + w)]          # jog at the p contact's bottom
+    for b in shapes:
+        cv.rect("li", *b)
+        if pin:
+            cv.rect("li.pin", *b)
+    if pin:
+        cv.label("li.label", net, (ex1 + ex2) / 2, (ny2 + py1) / 2)
 
 
 def _box(x1, y1, x2, y2) -> db.Box:

@@ -71,6 +71,8 @@ OVERRIDES: dict[str, Override] = {o.rule: o for o in (
              "PDKMaster has no npc layer; Magic does not read npc, checked by signoff/layers.py"),
     Override("licon.pdiff_space", None, 0.235, "licon.9 + psdm.5a (poly contact to P-diffusion)",
              "PDKMaster gives only licon-difftap 0.19"),
+    Override("npc.diff_licon_space", None, 0.09, "licon.4 (diffusion licon to npc; the kit's KLayout deck checks it)",
+             "PDKMaster has no npc layer; the generator keeps npc this far from diffusion contacts"),
     Override("npc.space", None, 0.27, "npc.2 (npc spacing; the kit's KLayout deck checks it)",
              "PDKMaster has no npc layer; Magic does not read npc: the generator merges closer npc"),
 )}

@@ -51,4 +51,4 @@ def names() -> list[str]:
 
 
 def _load() -> None:
-    from . import inv  # noqa: F401  (registers on import)
+    from . import fa, inv  # noqa: F401  (registers on import)

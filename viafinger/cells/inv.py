@@ -30,11 +30,9 @@ def build(cv: Canvas | None = None, *, sites: int = SITES, wn: float | None = No
     pl = generator.place(NAME, paths.cdl(NAME), ORDER, sites=sites, widths=widths)
     cv = cv or Canvas.new(NAME)
     generator.draw(pl, cv)
-    # Y: the n and p drain contacts joined across the band in li1
-    yn, yp = pl.node("Y", "n"), pl.node("Y", "p")
-    bar = (yn.li["n"][0], yn.li["n"][1], yn.li["n"][2], yp.li["p"][3])
-    cv.rect("li", *bar)
-    cv.pin("Y", "li", *bar)
+    # Y: the n and p drain contacts joined across the band in li1, against the cell edge
+    # (rule d keeps A's contact clear of that track)
+    generator.edge_output(pl, cv, "Y")
     # A: the gate contact's li1 pad is the pin
     pad = pl.pads[0].li
     cv.pin("A", "li", *pad)

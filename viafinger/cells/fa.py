@@ -1,0 +1,248 @@
+"""viafinger_hd__fa_1: the 28-transistor mirror full adder, COUT = maj(A,B,CIN), SUM = A^B^CIN.
+
+Stick diagram (columns left to right; n row below, p row above, the same gate in both;
+(x) an uncontacted series node; || the diffusion break; the generator places, folds,
+orients, contacts and puts each gate contact on its level):
+
+    p: COUT |VPWR (x1) cobar x2 VPWR x2 || VPWR y1 VPWR y1 sumbar (y2) (y3) VPWR| SUM
+    g:   cobar  A   B    CIN  A    B   ==  B   CIN  A  cobar  CIN   B   A  sumbar
+    n: COUT |VGND (x1) cobar x2 VGND x2 || VGND y1 VGND y1 sumbar (y2) (y3) VGND| SUM
+        carry stage: B-A series from cobar, CIN to x2, A|B from x2    sum stage, 3-stack
+        the two B gates either side of the break share one contact (a poly bridge)
+
+Routes by track (y from bottom):
+    Rn  met1 over the n contacts: the x2 and y1 stubs; cobar and sumbar from their nodes
+    M1  met1 at the L1 contacts: cobar, from its riser CV (beside the COUT inverter, on
+        that inverter's gate contact) to e6's contact
+    T   li1 between the contact levels: CIN (a dip under B's riser in the break)
+    Mm  met1 at T's height: B (risers from its contacts)
+    M2  met1 at the L2 contacts: A (risers from its L1 contacts)
+    Rp  met1 over the p contacts: as Rn
+    edges: COUT and SUM li1 straps against the cell edges; sumbar's riser SV on the SUM
+    inverter's gate contact.
+Every met1 use is internal (OBS) and listed in the report. Pins on li1: A and B at their
+last contacts (no met1 within a via's reach there), CIN along T.
+
+Width: 16 sites (kit fa_1: 16). The strip alone places in 15 sites (one strip with a
+two-finger inverter: 6.86 um); the band between the rows cannot carry the three input
+buses, cobar to e6 and the two n-p joins at that pitch (see the report).
+"""
+from __future__ import annotations
+
+from . import CellDef, register
+from .. import generator, paths, tech
+from ..primitives import Canvas
+from ..template import H, TEMPLATE
+from ..tech import snap
+
+NAME = "viafinger_hd__fa_1"
+SITES = 16
+ORDER = [("MN13", "MP13"),                                   # COUT inverter
+         ("MN2", "MP2"), ("MN1", "MP1"),                     # A-B series (x1 inner)
+         ("MN3", "MP3"),                                     # CIN to x2
+         ("MN4", "MP4"), ("MN5", "MP5"),                     # A | B from x2
+         ("MN8", "MP8"), ("MN9", "MP9"), ("MN7", "MP7"),     # B, CIN, A to y1
+         ("MN6", "MP6"),                                     # cobar: sumbar to y1
+         ("MN10", "MP10"), ("MN11", "MP11"), ("MN12", "MP12"),  # CIN-B-A series (y2, y3 inner)
+         ("MN14", "MP14")]                                   # SUM inverter
+# the track plan: gate contacts at L1 (low) or L2 (high), li1 track T between them for CIN
+LEVELS = {1: "L1", 2: "L2", 3: "L1", 4: "L2", 5: "L2", 6: "L2", 7: "L1", 8: "L2", 9: "L1", 10: "L2",
+          11: "L1", 12: "L2"}
+
+
+def level_y() -> dict:
+    """L1 as low as licon.diff_space allows over the 0.42 n fingers; L2 one li1 track (T)
+    and li.space on each side above it."""
+    r = tech.rules()
+    l1 = snap(generator._rows()["n"]["y0"] + 0.42 + r["licon.diff_space"])
+    l2 = snap(l1 + 2 * r["licon.width"] + 2 * r["li.space"])     # L1 li, space, T, space
+    return {"L1": l1, "L2": l2}
+
+
+def t_track() -> tuple[float, float]:
+    """The li1 track T between the two contact levels ('h' contacts: li1 only over the licon)."""
+    r = tech.rules()
+    ly = level_y()
+    y1 = snap(ly["L1"] + r["licon.width"] + r["li.space"])
+    return y1, snap(y1 + r["li.width"])
+
+
+def keepout(pl) -> list:
+    """T runs from CIN's first contact to its last (the contacts in between keep clear)."""
+    ks = [c.k for c in pl.cols if c.net == "CIN"]
+    y1, y2 = t_track()
+    return [("b", pl.cols[ks[0]].x, y1, pl.cols[ks[-1]].x, y2)]
+
+
+def place(**kw):
+    return generator.place(NAME, paths.cdl(NAME), ORDER, sites=SITES, levels=LEVELS, level_y=level_y(),
+                           keepout=keepout, **kw)
+
+
+
+
+# ----------------------------------------------------------------------------- routes
+def _tracks() -> dict:
+    """y of every routing track (centre of the wire; mcon bottom where a via lands)."""
+    r = tech.rules()
+    m, me, med = r["mcon.width"], r["met1.enc_mcon"], r["met1.enc_mcon_dir"]
+    ly = level_y()
+    half_rail = TEMPLATE["rail_width"] / 2
+    rn = snap(half_rail + r["met1.space"] + med)            # R_n mcon bottom: 'v' landing above the rail
+    rp = snap(H - half_rail - r["met1.space"] - med - m)    # R_p mcon bottom
+    t1, t2 = t_track()
+    return {"Rn": rn, "Rp": rp, "M1": ly["L1"], "M2": ly["L2"], "Mm": t1, "T": (t1, t2)}
+
+
+def _mcon(cv, x, y0, orient="h"):
+    """An mcon with its bottom at y0 centred on x; li under it, met1 landing ('h': wide)."""
+    r = tech.rules()
+    m, e, ed = r["mcon.width"], r["met1.enc_mcon"], r["met1.enc_mcon_dir"]
+    x1 = snap(x - m / 2)
+    cv.rect("mcon", x1, y0, x1 + m, y0 + m)
+    cv.rect("li", x1, y0, x1 + m, y0 + m)
+    if orient == "h":
+        cv.rect("met1", x1 - ed, y0 - e, x1 + m + ed, y0 + m + e)
+    else:
+        cv.rect("met1", x1 - e, y0 - ed, x1 + m + e, y0 + m + ed)
+
+
+def _m1h(cv, y0, xa, xb):
+    """A met1 wire along the track whose mcon bottom is y0, from xa to xb."""
+    r = tech.rules()
+    yc = y0 + r["mcon.width"] / 2
+    w = r["met1.width"] / 2
+    cv.rect("met1", min(xa, xb) - w, yc - w, max(xa, xb) + w, yc + w)
+
+
+def _liv(cv, x, ya, yb):
+    w = tech.rule("li.width") / 2
+    cv.rect("li", x - w, min(ya, yb), x + w, max(ya, yb))
+
+
+def _lih(cv, y1, y2, xa, xb):
+    w = tech.rule("li.width") / 2
+    cv.rect("li", min(xa, xb) - w, y1, max(xa, xb) + w, y2)
+
+
+def route(pl, cv) -> None:
+    """Route by track (see the module docstring)."""
+    r = tech.rules()
+    T = _tracks()
+    m = r["mcon.width"]
+    pad = {k: pl.pad_of(k) for k in range(len(pl.cols))}
+    g = [c.x for c in pl.cols]
+
+    def contact(k, row, side=None):
+        key = row + (side or "")
+        return pl.gaps[k].li[key]
+
+    def row_pad(k, row, side=None, x=None):
+        """A row-track via on the contact of gap k: its li reaches the mcon."""
+        x1, y1, x2, y2 = contact(k, row, side)
+        xc = snap((x1 + x2) / 2) if x is None else x
+        if row == "n":
+            cv.rect("li", x1, y1, x2, max(y2, T["Rn"] + m))
+            _mcon(cv, xc, T["Rn"], "v")
+        else:
+            cv.rect("li", x1, min(y1, T["Rp"]), x2, y2)
+            _mcon(cv, xc, T["Rp"], "v")
+        return xc
+
+    def row_wire(row, xa, xb):
+        _m1h(cv, T["Rn"] if row == "n" else T["Rp"], xa, xb)
+
+    # ---- outputs at the cell edges
+    generator.edge_output(pl, cv, "COUT")
+    generator.edge_output(pl, cv, "SUM")
+    # ---- stubs: x2 (gap 4 and the end of the first strip), y1 (gaps 7 and 9), in both rows
+    brk = 6
+    for row in "np":
+        a = row_pad(4, row)
+        b = row_pad(brk, row, "L")
+        row_wire(row, a, b)
+        a = row_pad(7, row)
+        b = row_pad(9, row)
+        row_wire(row, a, b)
+    # ---- cobar: rows from its node (gap 3) to a met1 riser CV beside the COUT inverter's
+    # contact, which it also lands on; M1 from CV to e6's contact (column 9)
+    p0 = pad[0]
+    xcv = snap(p0.li[2] - m / 2)
+    for row in "np":
+        b = row_pad(3, row)
+        row_wire(row, xcv, b)
+    w = r["met1.width"] / 2
+    cv.rect("met1", xcv - w, T["Rn"], xcv + w, T["Rp"] + m)
+    _mcon(cv, xcv, p0.y, "v")                       # on the inverter's gate contact
+    e, ed = r["met1.enc_mcon"], r["met1.enc_mcon_dir"]
+    cv.rect("met1", xcv - m / 2 - e, T["M1"] + m / 2 - w, xcv + m / 2 + e, p0.y + m + ed)
+    _mcon(cv, g[9], T["M1"], "h")                   # e6's contact (L1)
+    _m1h(cv, T["M1"], xcv, g[9])
+    # ---- sumbar: rows from its node (gap 10) to a met1 riser SV over the SUM inverter's contact
+    p13 = pad[13]
+    xsv = snap(p13.li[0] + m / 2 + 0.02)
+    for row in "np":
+        a = row_pad(10, row)
+        row_wire(row, a, xsv)
+    cv.rect("met1", xsv - w, T["Rn"], xsv + w, T["Rp"] + m)
+    _mcon(cv, xsv, p13.y, "v")
+    # ---- A on M2: contacts at L2 land directly; the others rise in li at their gate
+    for k in (1, 4, 8, 12):
+        p = pad[k]
+        if p.y < T["M2"]:
+            _liv(cv, p.anchor, p.y, T["M2"] + m)
+        _mcon(cv, p.anchor, T["M2"], "h")
+    _m1h(cv, T["M2"], pad[1].anchor, pad[12].anchor)
+    # ---- B on Mm: risers from L2 down / from L1 up at each contact
+    for k in (2, 5, 11):
+        p = pad[k]
+        x = p.anchor if k != 5 else snap(p.li[0] + r["li.width"] / 2)
+        if p.y > T["Mm"]:
+            _liv(cv, x, T["Mm"], p.y + r["licon.width"])
+        else:
+            _liv(cv, x, p.y, T["Mm"] + m)
+        _mcon(cv, x, T["Mm"], "h")
+    _m1h(cv, T["Mm"], pad[2].anchor, pad[11].anchor)
+    # ---- CIN on T (li1): risers at its contacts; a dip under B's riser in the break
+    t1, t2 = T["T"]
+    for k in (3, 7, 10):
+        p = pad[k]
+        if p.y < t1:
+            _liv(cv, p.anchor, p.y, t2)
+        else:
+            _liv(cv, p.anchor, t1, p.y + r["licon.width"])
+    lw = r["li.width"]
+    bx = snap(pad[5].li[0] + lw / 2)                   # B's riser in the break
+    da = snap(bx - lw / 2 - r["li.space"] - lw / 2)    # dip down left of it
+    db = snap(pad[5].li[2] + r["li.space"] + lw / 2)   # and up right of the bridge contact
+    dy1 = T["M1"]
+    _lih(cv, t1, t2, pad[3].anchor, da)
+    _liv(cv, da, dy1, t2)
+    _lih(cv, dy1, dy1 + lw, da, db)
+    _liv(cv, db, dy1, t2)
+    _lih(cv, t1, t2, db, pad[10].anchor)
+    # ---- pins on li1: each input where the router can land a via clear of the met1
+    # (A: the last A contact, below M2; B: the last B contact, below Mm; CIN: its T track)
+    for net, k in (("A", 12), ("B", 11)):
+        cv.pin(net, "li", *pad[k].li)
+    cv.rect("li.pin", db, t1, pad[10].anchor, t2)
+    cv.label("li.label", "CIN", snap((db + pad[10].anchor) / 2), snap((t1 + t2) / 2))
+
+
+def build(cv: Canvas | None = None, **kw) -> Canvas:
+    pl = place(**kw)
+    cv = cv or Canvas.new(NAME)
+    generator.draw(pl, cv)
+    route(pl, cv)
+    return cv
+
+
+CELL = register(CellDef(
+    name=NAME,
+    inputs=("A", "B", "CIN"),
+    outputs={"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"},
+    drive=1,
+    build=build,
+    kit_equivalent="sky130_fd_sc_hd__fa_1",
+    notes={"sites": SITES, "narrower": True, "order": ORDER},
+))
