@@ -10,11 +10,15 @@ Compared, each from the real file (never re-derived from the spec):
       and the Magic extract style our code (signoff/extract.py) uses for that corner;
   Liberty headers (views/lib/*.lib): delay model, units, thresholds, slew derate,
       default_max_transition, and nom_* / operating conditions matching the corner;
+  Liberty loads: max_capacitance on max_capacitance_step's grid and reaching the transition
+      max_capacitance_from names; index_2_first_load, index_2_points and the
+      index_2_last_load rule in every table (and the characterizer reading the same);
   template (viafinger.template.TEMPLATE and the rails frame() draws).
 
 tests/cases/spec/*.yaml: one value one step off in a temp copy; the comparison must fail.
   target: sdc | config | lib:<corner key> | template | magic_style
   replace: [old, new]      (file targets; `old` must occur exactly once)
+  edit: {op: ..., ...}     (lib targets: one liberty load rule one step off, see lib_edit)
   set: {key: value}        (template: dotted keys; magic_style: corner -> style)
   expect: the problem key the comparison must report
 """
@@ -295,6 +299,124 @@ def liberty_problems(lib: Path, corner_key: str, sp: dict) -> list[tuple[str, st
     return bad
 
 
+# ----------------------------------------------------------------------------- Liberty loads
+# The rule viafinger.char.characterize implements for the last index_2 load (it refuses any
+# other spec text); compared here with the spec's words.
+INDEX_2_LAST_RULE = "max(corner, tt) max_capacitance of the pin"
+# The tables' transitions at max_capacitance come from runs identical to the search's up to
+# ngspice's tolerances: 1e-4 relative (0.15 ps at 1.5 ns).
+NUMERIC_TOL = 1e-4
+
+
+def _floats(text: str) -> list[float]:
+    return [float(x) for x in re.findall(r"-?\d[\d.eE+-]*", text)]
+
+
+def liberty_pins(lib: Path) -> dict:
+    """Per (cell, output pin): max_capacitance and every table (kind, index_2, values rows)."""
+    text = re.sub(r"/\*.*?\*/", "", lib.read_text(), flags=re.S)
+    out: dict = {}
+    cells_ = [(m.group(1), m.start()) for m in re.finditer(r'\bcell\s*\(\s*"?([\w]+)"?\s*\)\s*\{', text)]
+    for i, (cell, start) in enumerate(cells_):
+        end = cells_[i + 1][1] if i + 1 < len(cells_) else len(text)
+        body = text[start:end]
+        pins = [(m.group(1), m.start()) for m in re.finditer(r'\bpin\s*\(\s*"?([\w]+)"?\s*\)\s*\{', body)]
+        for j, (pin, ps) in enumerate(pins):
+            pb = body[ps:pins[j + 1][1] if j + 1 < len(pins) else len(body)]
+            if not re.search(r'direction\s*:\s*"?output', pb):
+                continue
+            m = re.search(r"max_capacitance\s*:\s*([^;]+);", pb)
+            tables = []
+            for t in re.finditer(r'\b(\w+)\s*\(\s*"[^"]*"\s*\)\s*\{([^{}]*)\}', pb):
+                i2 = re.search(r'index_2\s*\(\s*"([^"]*)"', t.group(2))
+                vals = re.search(r"values\s*\((.*?)\);", t.group(2), re.S)
+                if i2 and vals:
+                    rows = [_floats(r) for r in re.findall(r'"([^"]*)"', vals.group(1))]
+                    tables.append((t.group(1), _floats(i2.group(1)), rows))
+            out[(cell, pin)] = {"max_capacitance": _num(m.group(1)) if m else None, "tables": tables}
+    return out
+
+
+def liberty_load_problems(lib: Path, corner_key: str, sp: dict, tt_lib: Path) -> list[tuple[str, str]]:
+    """max_capacitance and index_2 of every output pin against the spec's liberty keys:
+    max_capacitance on the max_capacitance_step grid; every index_2 starting at
+    index_2_first_load with index_2_points loads and ending at max(this corner's, tt's)
+    max_capacitance of the pin; where the tables end at the pin's own max_capacitance, the
+    worst transition there (every timing group, every input transition) reaches the value
+    named by max_capacitance_from: within it, and within two steps' worth of it."""
+    L = sp["liberty"]
+    bad: list[tuple[str, str]] = []
+    step, first, npts = float(L["max_capacitance_step"]), float(L["index_2_first_load"]), int(L["index_2_points"])
+    if " ".join(str(L["index_2_last_load"]).split()) != INDEX_2_LAST_RULE:
+        bad.append(("index_2_last_load", f"spec rule {L['index_2_last_load']!r} is not {INDEX_2_LAST_RULE!r}"))
+    src = L["max_capacitance_from"]
+    target = _num(L.get(src)) if src in L else None
+    if target is None:
+        bad.append(("max_capacitance_from", f"{src!r} names no liberty value"))
+    pins, tt = liberty_pins(lib), liberty_pins(tt_lib)
+    if not pins:
+        bad.append(("liberty_pins", f"{lib.name}: no output pins read"))
+    for (cell, pin), d in sorted(pins.items()):
+        m = d["max_capacitance"]
+        mt = tt.get((cell, pin), {}).get("max_capacitance")
+        if m is None or mt is None:
+            bad.append(("max_capacitance_step", f"{cell} {pin}: max_capacitance missing here or at tt"))
+            continue
+        if abs(m / step - round(m / step)) > 1e-6:
+            bad.append(("max_capacitance_step", f"{cell} {pin}: {m} is not a multiple of {step}"))
+        last = max(m, mt)
+        for kind, i2, _ in d["tables"]:
+            if not _eq(i2[0], first):
+                bad.append(("index_2_first_load", f"{cell} {pin} {kind}: {i2[0]} != {first}"))
+            if len(i2) != npts:
+                bad.append(("index_2_points", f"{cell} {pin} {kind}: {len(i2)} loads != {npts}"))
+            if not _eq(i2[-1], last):
+                bad.append(("index_2_last_load", f"{cell} {pin} {kind}: ends at {i2[-1]} != max({m}, tt {mt})"))
+        trans = [(i2, rows) for kind, i2, rows in d["tables"] if kind in ("rise_transition", "fall_transition")]
+        if target is None or not trans or not all(_eq(i2[-1], m) for i2, _ in trans):
+            continue
+        worst = max(r[-1] for _, rows in trans for r in rows)
+        slope = max((r[-1] - r[-2]) / (i2[-1] - i2[-2]) for i2, rows in trans for r in rows)
+        if not (target - 2 * slope * step - NUMERIC_TOL * target <= worst <= target * (1 + NUMERIC_TOL)):
+            bad.append(("max_capacitance_from", f"{cell} {pin}: worst transition {worst} ns at max_capacitance "
+                                                f"{m} pF does not reach {src} = {target} ns within one step"))
+    return bad
+
+
+def lib_edit(text: str, e: dict, sp: dict) -> str:
+    """A Liberty edited by one rule one step off (spec cases): op index_2_first | index_2_last
+    (every index_2's first / last load moved by `steps` max_capacitance steps), index_2_drop
+    (the load at position `at` removed from every index_2), max_capacitance (every value moved
+    by `steps` steps), transitions (every rise/fall_transition value times `factor`)."""
+    step = float(sp["liberty"]["max_capacitance_step"])
+
+    def fmt(v):
+        return f"{v:.7g}"
+
+    def on_index_2(fn):
+        return re.sub(r'(index_2\s*\(\s*")([^"]*)(")',
+                      lambda m: m.group(1) + ", ".join(fmt(v) for v in fn(_floats(m.group(2)))) + m.group(3), text)
+    op = e["op"]
+    if op == "index_2_first":
+        new = on_index_2(lambda v: [v[0] + e["steps"] * step] + v[1:])
+    elif op == "index_2_last":
+        new = on_index_2(lambda v: v[:-1] + [v[-1] + e["steps"] * step])
+    elif op == "index_2_drop":
+        new = on_index_2(lambda v: v[:e["at"]] + v[e["at"] + 1:])
+    elif op == "max_capacitance":
+        new = re.sub(r"(max_capacitance\s*:\s*)([^;]+);",
+                     lambda m: f"{m.group(1)}{fmt(float(m.group(2)) + e['steps'] * step)};", text)
+    elif op == "transitions":
+        new = re.sub(r'(\b(?:rise|fall)_transition\s*\(\s*"[^"]*"\s*\)\s*\{[^{}]*?values\s*\()(.*?)(\);)',
+                     lambda m: m.group(1) + re.sub(r"-?\d[\d.eE+-]*",
+                                                   lambda x: fmt(float(x.group()) * e["factor"]), m.group(2))
+                     + m.group(3), text, flags=re.S)
+    else:
+        raise AssertionError(f"unknown lib edit {op!r}")
+    assert new != text, f"edit {e} changed nothing"
+    return new
+
+
 # ----------------------------------------------------------------------------- template
 
 def _get(d: dict, dotted: str):
@@ -383,6 +505,20 @@ def test_liberty_header_matches_spec(sp, key):
     assert liberty_problems(lib, key, sp) == []
 
 
+@pytest.mark.parametrize("key", ["tt", "ss", "ff"])
+def test_liberty_loads_match_spec(sp, key):
+    """max_capacitance and index_2 of the committed Liberty against the spec's rules, and
+    the characterizer reading the same rules."""
+    from viafinger.char import characterize
+    L = sp["liberty"]
+    R = characterize._check_rules()
+    assert R == {"target": float(L[L["max_capacitance_from"]]), "step": float(L["max_capacitance_step"]),
+                 "first": float(L["index_2_first_load"]), "points": int(L["index_2_points"])}
+    assert characterize.TT == "tt"
+    lib = paths.liberty(sp["corners"][key]["name"])
+    assert liberty_load_problems(lib, key, sp, paths.liberty(sp["corners"]["tt"]["name"])) == []
+
+
 def test_views_lib_holds_only_spec_corners(sp):
     names = {sp["corners"][k]["name"] for k in spec.corner_keys()}
     found = {p.name for p in (paths.VIEWS / "lib").glob("*.lib")}
@@ -441,8 +577,13 @@ def test_case_fails(case, sp, tmp_path, monkeypatch):
     elif target.startswith("lib:"):
         key = target.split(":", 1)[1]
         src = paths.liberty(sp["corners"][key]["name"])
-        f = _replace_once(src, tmp_path / src.name, *case["replace"])
-        bad = liberty_problems(f, key, sp)
+        if "edit" in case:
+            f = tmp_path / src.name
+            f.write_text(lib_edit(src.read_text(), case["edit"], sp))
+        else:
+            f = _replace_once(src, tmp_path / src.name, *case["replace"])
+        tt_lib = f if key == "tt" else paths.liberty(sp["corners"]["tt"]["name"])
+        bad = liberty_problems(f, key, sp) + liberty_load_problems(f, key, sp, tt_lib)
     elif target == "template":
         tpl = copy.deepcopy(template.TEMPLATE)
         for k, val in case["set"].items():

@@ -1,27 +1,36 @@
 """The independent Liberty bench.
 
 It shares no code with viafinger.char (it imports only viafinger.spec, viafinger.paths and
-its own Liberty reader) and re-measures a committed Liberty with its own ngspice decks:
+its own Liberty reader) and re-measures a committed Liberty with its own ngspice runs:
 
 * models: the kit's whole `.lib sky130.lib.spice <process>` section (not the small library
   the characterizer writes), the corner's temperature;
-* the extracted netlist build/ext/<corner>/<cell>.spice, instantiated by port name;
-* stimulus: a PULSE source whose 20-80 % time is measured with .meas (trig/targ) and must
+* the extracted netlist build/ext/<corner>/<cell>.spice, instantiated by port name, one
+  small circuit per cell; one ngspice session per corner runs each circuit once per point
+  (`alter` of the sources and the load), measuring with control-mode `meas`;
+* stimulus: PULSE sources whose 20-80 % time is measured with meas (trig/targ) and must
   equal the table's index_1 value;
-* delays and transitions: .meas trig/targ at the Liberty thresholds (first crossing after
-  the edge);
-* energy: .meas integ of the instance's own supply current over a window of WINDOW ns,
-  minus the static energy of the new state (taken from this deck's own leakage instances),
+* delays and transitions: meas trig/targ at the Liberty thresholds (first crossing after
+  the edge); numerics of its own (gear, its own step limits and tolerances);
+* energy: meas integ of the instance's own supply current over a window of WINDOW ns,
+  minus the static energy of the new state (from this session's own operating points),
   minus C_load*V^2/2 on either edge (the kit Liberty's convention);
-* pin capacitance: .meas integ of the input source current during the input ramp, / V, at
+* pin capacitance: meas integ of the input source current during the input ramp, / V, at
   input transition 0.1 ns and load 0.005 pF (characterization compare point);
-* leakage: .meas avg of the supply current of a static instance per input vector;
+* leakage: the operating-point supply current per input vector;
 * timing_sense: from the output levels before and after each input edge.
 
-Points: for every arc, POINTS (table corners and interior points) of the 7x7 tables.
-max_capacitance must equal spec max_capacitance_by_drive and the last index_2 point, and at
-that load the simulated output transitions (smallest and largest input transition) must
-stay within default_max_transition.
+Arcs: for every output and related pin the bench finds the sensitizing side vectors from
+the Liberty's own function string, simulates each, and groups them by the sense the
+simulation shows.  The related pin's timing groups must carry exactly those senses (one
+group per sense); each group's tables must equal, at POINTS, the WORST (max) over the
+vectors of its sense; the pin's one internal_power group the max over all its vectors.
+
+max_capacitance, per output pin, both sides: at the declared value the worst output
+transition over every index_1 input transition and every sensitizing vector of every
+related pin is within default_max_transition (to MAXCAP_TOL, the bench's resolution), and
+at MAXCAP_OVER x the declared value it is past it.  Every table of the pin ends at the
+larger of its declared max_capacitance and the tt Liberty's for the same pin.
 """
 from __future__ import annotations
 
@@ -34,7 +43,7 @@ from pathlib import Path
 
 from viafinger import paths
 from viafinger.spec import corner as spec_corner
-from viafinger.spec import spec
+from viafinger.spec import corner_keys, spec
 
 from . import libparse
 
@@ -44,13 +53,14 @@ POINTS = [(0, 6), (6, 6), (6, 0), (3, 3), (2, 4)]
 T1_NS = 1.0          # first input edge
 WINDOW_NS = 20.0     # per edge; differs on purpose from the characterizer's
 TSTEP_PS = 2.0
+TMAX_PS = 100.0      # the largest step; trtol and reltol keep steps small while outputs move
+OPTIONS = "reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 method=gear maxord=2 trtol=1"
 
 # Relative tolerances per entry type. Measured worst disagreement of this bench with the
-# Liberty over tt/ss/ff and all checked points (viafinger_hd__inv_1): delays 0.07 %,
-# transitions 0.15 %, energies 0.19 %, capacitances 0.02 %, leakage 0.002 %. The tolerances
-# are 10x that or more, yet far below a factor of 2, below the inverter's |cell_rise /
-# cell_fall| (>= 1.5 at every checked point) and its rise/fall capacitance difference
-# (~6-10 %).
+# Liberty over tt/ss/ff and all checked points: see tests/test_liberty.py output
+# (bench.max_errors); delays and transitions well under 0.5 %, energies under 1 %.
+# The tolerances are far below a factor of 2, below the inverter's |cell_rise / cell_fall|
+# and its rise/fall capacitance difference (~6-10 %).
 TOL = {
     "cell_rise": 0.02, "cell_fall": 0.02,
     "rise_transition": 0.02, "fall_transition": 0.02,
@@ -58,6 +68,15 @@ TOL = {
     "rise_capacitance": 0.02, "fall_capacitance": 0.02, "capacitance": 0.02,
     "leakage_power": 0.02, "cell_leakage_power": 0.02,
 }
+# max_capacitance: at the declared load the worst transition (every index_1 input transition,
+# every sensitizing vector of every related pin) may exceed the limit by at most MAXCAP_TOL
+# (relative: the two simulators agree on a 1.5 ns transition to ~0.1 %; 0.3 % is ~5 steps of
+# 0.0001 pF on the inverter).  At MAXCAP_OVER x the load some transition must be past the
+# limit (there transitions are ~4 % above those at the declared load): the bench simulates
+# the largest index_1 input transition of every vector there, enough to show one past it
+# (a pass is a proof; a miss would fail loudly, never pass wrongly).
+MAXCAP_TOL = 0.003
+MAXCAP_OVER = 1.05
 # Output must be this close to a rail (fraction of V) at the end of each window, or the
 # energy misses part of C*V^2 (1e-4 of C*V^2 is < 1 % of the inverter's rise_power).
 SETTLE_FRAC = 1e-4
@@ -65,6 +84,7 @@ SETTLE_FRAC = 1e-4
 # 0.02 fJ, under 3 % of the smallest |fall_power| of the inverter at the checked points.
 ENERGY_FLOOR_PJ = 2e-5
 INPUT_SLEW_TOL = 0.005
+SENSES = ("positive_unate", "negative_unate")
 
 
 @dataclass
@@ -115,7 +135,7 @@ def _models_line(process: str) -> str:
     return f'.lib "{m.replace("$PDK_ROOT", root)}" {process}'
 
 
-# ----------------------------------------------------------------------------- deck
+# ----------------------------------------------------------------------------- Liberty helpers
 def _cells(L: dict) -> list[dict]:
     return libparse.kids(L, "cell")
 
@@ -125,171 +145,252 @@ def _pins(cell: dict, direction: str) -> list[dict]:
 
 
 def _sensitizing(inputs, func, pin):
+    """(side vector, the function's sense under it) for every vector the output follows pin on."""
     others = [p for p in inputs if p != pin]
     for bits in itertools.product((0, 1), repeat=len(others)):
         env = dict(zip(others, bits))
-        if libparse.eval_function(func, {**env, pin: 0}) != libparse.eval_function(func, {**env, pin: 1}):
-            yield env
+        lo = libparse.eval_function(func, {**env, pin: 0})
+        hi = libparse.eval_function(func, {**env, pin: 1})
+        if lo != hi:
+            yield env, ("positive_unate" if hi else "negative_unate")
 
 
-def build(corner_key: str, L: dict, run: Path):
-    c = spec_corner(corner_key)
-    V = float(c["voltage"])
-    ch = spec()["characterization"]
-    t1, W = T1_NS, WINDOW_NS
-    deck = [f"* independent bench {c['name']}", _models_line(c["process"])]
-    deck += [f".temp {c['temperature']}",
-             ".options reltol=5e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 method=gear maxord=2",
-             f"Vhigh vhigh 0 {V}"]
-    meas, plan = [], []
-    k = 0
-    for cell in _cells(L):
-        name = cell["name"]
-        ports, text = _subckt(paths.extracted(name, c["key"]), name)
-        deck.append(text)
-        ins = [p["name"] for p in _pins(cell, "input")]
-        outs = [p for p in _pins(cell, "output")]
-
-        def inst(kk, drive_pin, env):
-            conn = {"VPWR": f"vd{kk}", "VPB": f"vd{kk}", "VGND": "0", "VNB": "0", "VSUBS": "0"}
-            for p in ins:
-                conn[p] = f"a{kk}" if p == drive_pin else ("vhigh" if env[p] else "0")
-            for o in outs:
-                conn[o["name"]] = f"y{kk}_{o['name']}"
-            return f"XB{kk} " + " ".join(conn[p] for p in ports) + f" {name}"
-
-        def pulse(kk, slew):
-            r = slew / 0.6
-            # full precision so that the falling edge lands on T1+W for every instance (edges
-            # 1e-17 s apart make ngspice abort with "timestep too small")
-            return (f"Va{kk} a{kk} 0 PULSE(0 {V} {t1}n {r!r}n {r!r}n {W - r!r}n {3 * W}n)")
-
-        def slew_meas(kk):
-            lo, hi = 0.2 * V, 0.8 * V
-            return [f".meas tran sr{kk} trig v(a{kk}) val={lo} td={t1}n rise=1 targ v(a{kk}) val={hi} td={t1}n rise=1",
-                    f".meas tran sf{kk} trig v(a{kk}) val={hi} td={t1 + W}n fall=1 targ v(a{kk}) val={lo} td={t1 + W}n fall=1"]
-
-        for o in outs:
-            oname, func = o["name"], o["attr"]["function"]
-            for tm in libparse.kids(o, "timing"):
-                pin = tm["attr"]["related_pin"]
-                tab = libparse.table(libparse.kid(tm, "cell_rise"))
-                for env in _sensitizing(ins, func, pin):
-                    for (a, b) in POINTS:
-                        k += 1
-                        slew, load = tab["i1"][a], tab["i2"][b]
-                        y = f"y{k}_{oname}"
-                        deck += [f"Vd{k} vd{k} 0 {V}", pulse(k, slew), inst(k, pin, env), f"CL{k} {y} 0 {load}p"]
-                        meas += slew_meas(k)
-                        for e, (ts, te) in enumerate(((t1, t1 + W), (t1 + W, t1 + 2 * W)), 1):
-                            din = "rise" if e == 1 else "fall"
-                            meas += [f".meas tran y{k}_{e}a find v({y}) at={ts}n",
-                                     f".meas tran y{k}_{e}b find v({y}) at={te}n",
-                                     f".meas tran q{k}_{e} integ i(vd{k}) from={ts}n to={te}n"]
-                            for dout, (x1, x2) in (("rise", (0.2, 0.8)), ("fall", (0.8, 0.2))):
-                                meas += [f".meas tran d{k}_{e}{dout[0]} trig v(a{k}) val={V / 2} td={ts}n {din}=1 "
-                                         f"targ v({y}) val={V / 2} td={ts}n {dout}=1",
-                                         f".meas tran t{k}_{e}{dout[0]} trig v({y}) val={x1 * V} td={ts}n {dout}=1 "
-                                         f"targ v({y}) val={x2 * V} td={ts}n {dout}=1"]
-                        plan.append(("arc", k, name, pin, oname, dict(env), a, b, slew, load))
-            # pin capacitance: compare point
-        for pin in ins:
-            func = outs[0]["attr"]["function"]
-            env = next(_sensitizing(ins, func, pin), {p: 0 for p in ins if p != pin})
-            k += 1
-            slew, load = float(ch["compare_input_transition"]), float(ch["compare_loads"][0])
-            r = slew / 0.6
-            deck += [f"Vd{k} vd{k} 0 {V}", pulse(k, slew), inst(k, pin, env),
-                     f"CL{k} y{k}_{outs[0]['name']} 0 {load}p"]
-            meas += slew_meas(k)
-            meas += [f".meas tran qr{k} integ i(va{k}) from={t1}n to={t1 + r}n",
-                     f".meas tran qf{k} integ i(va{k}) from={t1 + W}n to={t1 + W + r}n"]
-            plan.append(("cap", k, name, pin, None, env, -1, -1, slew, load))
-        for bits in itertools.product((0, 1), repeat=len(ins)):
-            k += 1
-            env = dict(zip(ins, bits))
-            conn_line = inst(k, None, env)
-            deck += [f"Vd{k} vd{k} 0 {V}", conn_line]
-            meas += [f".meas tran lk{k} avg i(vd{k}) from={t1}n to={t1 + 2 * W}n"]
-            plan.append(("leak", k, name, None, None, env, -1, -1, 0, 0))
-    deck += [f".tran {TSTEP_PS}p {t1 + 2 * W}n", *meas,
-             ".control", "set num_threads=1", "run", ".endc", ".end"]
-    p = run / "bench.sp"
-    p.write_text("\n".join(deck) + "\n")
-    return p, plan
+def _related(o: dict) -> list[str]:
+    seen = []
+    for g in libparse.kids(o, "timing") + libparse.kids(o, "internal_power"):
+        p = g["attr"].get("related_pin")
+        if p not in seen:
+            seen.append(p)
+    return seen
 
 
-def run_ngspice(deck: Path) -> dict[str, float]:
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env, capture_output=True, text=True)
-    (deck.parent / "bench.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {r.returncode}); see bench.log")
-    vals = {}
-    for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", r.stdout, re.M):
-        vals[m.group(1).lower()] = float(m.group(2))
-    return vals
+def max_caps(L: dict) -> dict[tuple[str, str], float]:
+    """Declared max_capacitance per (cell, output pin) of a parsed Liberty."""
+    return {(c["name"], o["name"]): float(o["attr"].get("max_capacitance", "nan"))
+            for c in _cells(L) for o in _pins(c, "output")}
+
+
+# ----------------------------------------------------------------------------- session
+class _Session:
+    def __init__(self, corner_key: str, run: Path):
+        c = spec_corner(corner_key)
+        self.c, self.V, self.run = c, float(c["voltage"]), run
+        self.ctl: list[str] = []
+        self.plan: list[tuple] = []
+        self.k = 0
+        self.t_end = T1_NS + 2 * WINDOW_NS
+
+    def circuit(self, name: str, ins: list[str], outs: list[str]) -> None:
+        ports, text = _subckt(paths.extracted(name, self.c["key"]), name)
+        conn = {"VPWR": "vd", "VPB": "vd", "VGND": "0", "VNB": "0", "VSUBS": "0"}
+        conn.update({p: f"a_{p}" for p in ins})
+        conn.update({o: f"y_{o}" for o in outs})
+        lines = [f"* bench circuit {name}", _models_line(self.c["process"]), text,
+                 f".temp {self.c['temperature']}", f".options {OPTIONS}", f"Vd vd 0 {self.V}"]
+        lines += [f"Va_{p} a_{p} 0 PULSE(0 0 0 1n 1n 1n {3 * WINDOW_NS}n)" for p in ins]
+        lines += [f"CL_{o} y_{o} 0 0" for o in outs]
+        lines += [f"XB {' '.join(conn[p] for p in ports)} {name}", ".end"]
+        f = self.run / f"b_{name}.cir"
+        f.write_text("\n".join(lines) + "\n")
+        self.ctl += [f"source {f.name}"]
+        self.ins, self.outs = ins, outs
+
+    def _inputs(self, drive_pin, env, slew):
+        V, W = self.V, WINDOW_NS
+        out = []
+        for p in self.ins:
+            if p == drive_pin:
+                r = slew / 0.6
+                out.append(f"alter @va_{p}[pulse] = [ 0 {V} {T1_NS}n {r!r}n {r!r}n {W - r!r}n {3 * W}n ]")
+            else:
+                lv = V if env[p] else 0
+                out.append(f"alter @va_{p}[pulse] = [ {lv} {lv} 0 1n 1n 1n {3 * W}n ]")
+        return out
+
+    def edge_run(self, tag, name, pin, oname, env, slew, load, energy: bool):
+        """One run: rising edge of `pin` at T1, falling at T1 + WINDOW; output `oname` loaded."""
+        self.k += 1
+        k, V, t1, W = self.k, self.V, T1_NS, WINDOW_NS
+        y = f"y_{oname}"
+        self.ctl += self._inputs(pin, env, slew)
+        self.ctl += [f"alter cl_{o} = {load if o == oname else 0}p" for o in self.outs]
+        self.ctl += [f"tran {TSTEP_PS}p {self.t_end}n 0 {TMAX_PS}p"]
+        lo, hi = 0.2 * V, 0.8 * V
+        self.ctl += [f"meas tran sr{k} trig v(a_{pin}) val={lo} td={t1}n rise=1 targ v(a_{pin}) val={hi} td={t1}n rise=1",
+                     f"meas tran sf{k} trig v(a_{pin}) val={hi} td={t1 + W}n fall=1 "
+                     f"targ v(a_{pin}) val={lo} td={t1 + W}n fall=1"]
+        for e, (ts, te) in enumerate(((t1, t1 + W), (t1 + W, t1 + 2 * W)), 1):
+            din = "rise" if e == 1 else "fall"
+            self.ctl += [f"meas tran y{k}_{e}a find v({y}) at={ts}n",
+                         f"meas tran y{k}_{e}b find v({y}) at={te}n"]
+            if energy:
+                self.ctl += [f"meas tran q{k}_{e} integ i(vd) from={ts}n to={te}n"]
+            for dout, (x1, x2) in (("rise", (0.2, 0.8)), ("fall", (0.8, 0.2))):
+                if energy:
+                    self.ctl += [f"meas tran d{k}_{e}{dout[0]} trig v(a_{pin}) val={V / 2} td={ts}n {din}=1 "
+                                 f"targ v({y}) val={V / 2} td={ts}n {dout}=1"]
+                self.ctl += [f"meas tran t{k}_{e}{dout[0]} trig v({y}) val={x1 * V} td={ts}n {dout}=1 "
+                             f"targ v({y}) val={x2 * V} td={ts}n {dout}=1"]
+        self.ctl += ["destroy all"]
+        self.plan.append((tag, k, name, pin, oname, dict(env), slew, load))
+        return k
+
+    def cap_run(self, name, pin, env, oname, slew, load):
+        self.k += 1
+        k, t1, W = self.k, T1_NS, WINDOW_NS
+        r = slew / 0.6
+        V = self.V
+        self.ctl += self._inputs(pin, env, slew)
+        self.ctl += [f"alter cl_{o} = {load if o == oname else 0}p" for o in self.outs]
+        self.ctl += [f"tran {TSTEP_PS}p {self.t_end}n 0 {TMAX_PS}p",
+                     f"meas tran sr{k} trig v(a_{pin}) val={0.2 * V} td={t1}n rise=1 "
+                     f"targ v(a_{pin}) val={0.8 * V} td={t1}n rise=1",
+                     f"meas tran sf{k} trig v(a_{pin}) val={0.8 * V} td={t1 + W}n fall=1 "
+                     f"targ v(a_{pin}) val={0.2 * V} td={t1 + W}n fall=1",
+                     f"meas tran qr{k} integ i(va_{pin}) from={t1}n to={t1 + r}n",
+                     f"meas tran qf{k} integ i(va_{pin}) from={t1 + W}n to={t1 + W + r}n",
+                     "destroy all"]
+        self.plan.append(("cap", k, name, pin, None, dict(env), slew, load))
+
+    def leak_run(self, name, env):
+        self.k += 1
+        k = self.k
+        self.ctl += self._inputs(None, env, 0) + ["op", f"let lk{k} = i(vd)", f"print lk{k}", "destroy all"]
+        self.plan.append(("leak", k, name, None, None, dict(env), 0, 0))
+
+    def execute(self) -> dict[str, float]:
+        deck = self.run / "bench.sp"
+        deck.write_text("\n".join([f"* independent bench {self.c['name']}", ".control", "set num_threads=1",
+                                   *self.ctl, "quit", ".endc", ".end"]) + "\n")
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env, capture_output=True, text=True)
+        (deck.parent / "bench.log").write_text(r.stdout + r.stderr)
+        if r.returncode != 0 or re.search(r"aborted|timestep too small|singular matrix", r.stdout + r.stderr, re.I):
+            raise RuntimeError(f"ngspice failed on {deck} (exit {r.returncode}); see bench.log")
+        vals = {}
+        for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", r.stdout, re.M):
+            vals[m.group(1).lower()] = float(m.group(2))
+        return vals
 
 
 # ----------------------------------------------------------------------------- simulate
-def simulate(corner_key: str, liberty: Path | None = None) -> dict:
-    """Simulate the points of the Liberty's tables (axes taken from `liberty`)."""
+def simulate(corner_key: str, liberty: Path | None = None, parts=("tables", "max_capacitance"),
+             only_cells=None) -> dict:
+    """Simulate the points of the Liberty's tables (axes taken from `liberty`) and its
+    max_capacitance claims (loads taken from `liberty`); `parts` and `only_cells` narrow it."""
     c = spec_corner(corner_key)
     V = float(c["voltage"])
     L = libparse.parse(liberty or paths.liberty(c["name"]))
-    run = paths.run_dir("bench", c["name"])
-    deck, plan = build(c["key"], L, run)
-    m = run_ngspice(deck)
-    W = WINDOW_NS * 1e-9
-    out: dict = {"corner": c["key"], "V": V, "cells": {}, "slew_errors": []}
-    for kind, k, cell, pin, oname, env, a, b, slew, load in plan:
-        cd = out["cells"].setdefault(cell, {"arcs": {}, "cap": {}, "leak": {}})
-        if kind == "leak":
-            cd["leak"][tuple(sorted(env.items()))] = -m[f"lk{k}"] * V * 1e9       # nW
-    for kind, k, cell, pin, oname, env, a, b, slew, load in plan:
-        cd = out["cells"][cell]
-        if kind == "leak":
+    ch = spec()["characterization"]
+    run = paths.run_dir("bench", c["name"] + ("" if set(parts) == {"tables", "max_capacitance"} and only_cells is None
+                                              else "_part"))
+    s = _Session(c["key"], run)
+    for cell in _cells(L):
+        name = cell["name"]
+        if only_cells is not None and name not in only_cells:
             continue
-        for s in ("sr", "sf"):
-            got = m.get(f"{s}{k}")
+        ins = [p["name"] for p in _pins(cell, "input")]
+        outs = _pins(cell, "output")
+        s.circuit(name, ins, [o["name"] for o in outs])
+        if "tables" in parts:
+            for bits in itertools.product((0, 1), repeat=len(ins)):
+                s.leak_run(name, dict(zip(ins, bits)))
+            for o in outs:
+                func = o["attr"]["function"]
+                for pin in _related(o):
+                    tm = libparse.kids(o, "timing")
+                    tab = libparse.table(libparse.kid(tm[0], "cell_rise")) if tm else None
+                    for env, fsense in _sensitizing(ins, func, pin):
+                        for (a, b) in POINTS:
+                            s.edge_run(("arc", a, b, fsense), name, pin, o["name"], env,
+                                       tab["i1"][a], tab["i2"][b], energy=True)
+            for pin in ins:
+                func = outs[0]["attr"]["function"]
+                env = next((e for e, _ in _sensitizing(ins, func, pin)), {p: 0 for p in ins if p != pin})
+                s.cap_run(name, pin, env, outs[0]["name"], float(ch["compare_input_transition"]),
+                          float(ch["compare_loads"][0]))
+        if "max_capacitance" in parts:
+            slews = [float(x) for x in spec()["liberty"]["index_1_input_transition"]]
+            for o in outs:
+                m = float(o["attr"].get("max_capacitance", "nan"))
+                for load, side in ((m, "declared"), (m * MAXCAP_OVER, "over")):
+                    for pin in ins:
+                        for env, fsense in _sensitizing(ins, o["attr"]["function"], pin):
+                            for slew in (slews if side == "declared" else slews[-1:]):
+                                s.edge_run(("maxcap", side, m), name, pin, o["name"], env, slew, load,
+                                           energy=False)
+    m = s.execute()
+    W = WINDOW_NS * 1e-9
+    out: dict = {"corner": c["key"], "V": V, "cells": {}, "slew_errors": [], "parts": tuple(parts)}
+    for tag, k, cell, pin, oname, env, slew, load in s.plan:
+        cd = out["cells"].setdefault(cell, {"arcs": {}, "cap": {}, "leak": {}, "maxcap": {}})
+        if tag == "leak":
+            cd["leak"][tuple(sorted(env.items()))] = -m[f"lk{k}"] * V * 1e9       # nW
+    for tag, k, cell, pin, oname, env, slew, load in s.plan:
+        cd = out["cells"][cell]
+        if tag == "leak":
+            continue
+        for sm in ("sr", "sf"):
+            got = m.get(f"{sm}{k}")
             if got is None or abs(got * 1e9 - slew) > INPUT_SLEW_TOL * slew:
-                out["slew_errors"].append((cell, k, s, slew, got))
-        if kind == "cap":
+                out["slew_errors"].append((cell, k, sm, slew, got))
+        if tag == "cap":
             cd["cap"][pin] = {"rise": -m[f"qr{k}"] / V * 1e12, "fall": m[f"qf{k}"] / V * 1e12}
             continue
-        pt = {}
+        energy = tag[0] == "arc"
+        pt: dict = {}
         senses = []
         for e in (1, 2):
             ya, yb = m[f"y{k}_{e}a"], m[f"y{k}_{e}b"]
             if abs(yb - ya) < V / 2:
                 pt["error"] = f"output did not switch on edge {e} ({ya:.3f} -> {yb:.3f} V)"
                 break
-            if min(abs(yb), abs(yb - V)) > SETTLE_FRAC * V:
+            if energy and min(abs(yb), abs(yb - V)) > SETTLE_FRAC * V:
                 pt["error"] = f"output not settled at the end of window {e} ({yb:.5f} V)"
                 break
             dout = "r" if yb > ya else "f"
             senses.append(dout)
             word = "rise" if dout == "r" else "fall"
-            state = dict(env, **{pin: 1 if e == 1 else 0})
-            i_leak = out["cells"][cell]["leak"][tuple(sorted(state.items()))] / V * 1e-9     # A
-            energy = -m[f"q{k}_{e}"] * V - V * i_leak * W
-            energy -= 0.5 * load * 1e-12 * V * V
-            pt[f"cell_{word}"] = m[f"d{k}_{e}{dout}"] * 1e9
-            pt[f"{word}_transition"] = m[f"t{k}_{e}{dout}"] * 1e9
-            pt[f"{word}_power"] = energy * 1e12
+            tr = m.get(f"t{k}_{e}{dout}")
+            if tr is None:
+                pt["error"] = f"no {word} transition measured on edge {e}"
+                break
+            pt[f"{word}_transition"] = tr * 1e9
+            if energy:
+                state = dict(env, **{pin: 1 if e == 1 else 0})
+                i_leak = cd["leak"][tuple(sorted(state.items()))] / V * 1e-9     # A
+                en = -m[f"q{k}_{e}"] * V - V * i_leak * W
+                en -= 0.5 * load * 1e-12 * V * V
+                pt[f"cell_{word}"] = m[f"d{k}_{e}{dout}"] * 1e9
+                pt[f"{word}_power"] = en * 1e12
         if len(senses) == 2:
             pt["timing_sense"] = {("f", "r"): "negative_unate", ("r", "f"): "positive_unate"}.get(
                 tuple(senses), "non_unate")
-        arc = cd["arcs"].setdefault((pin, oname), {})
-        old = arc.get((a, b))
-        if old is None or "error" in pt:
-            arc[(a, b)] = pt
-        else:                               # several sensitizing vectors: worst case
-            for q, v in pt.items():
-                if q != "timing_sense" and q in old:
-                    old[q] = max(old[q], v)
-                elif q == "timing_sense" and old.get(q) != v:
-                    old[q] = "non_unate"
+        vec = tuple(sorted(env.items()))
+        if energy:
+            _, a, b, fsense = tag
+            arc = cd["arcs"].setdefault((pin, oname), {})
+            arc.setdefault(vec, {"function_sense": fsense, "points": {}})["points"][(a, b)] = pt
+        else:
+            _, side, declared = tag
+            mc = cd["maxcap"].setdefault(oname, {"declared": declared, "declared_load": None, "over_load": None,
+                                                 "declared_worst": None, "over_worst": None, "errors": []})
+            mc[f"{side}_load"] = load
+            if "error" in pt:
+                mc["errors"].append(f"{pin} {dict(env)} slew {slew}: {pt['error']}")
+                continue
+            w = max(pt.get("rise_transition", 0.0), pt.get("fall_transition", 0.0))
+            if mc[f"{side}_worst"] is None or w > mc[f"{side}_worst"][0]:
+                mc[f"{side}_worst"] = (w, f"{pin}->{oname} side {dict(env)} slew {slew}")
+    return out
+
+
+def merge(sim: dict, other: dict) -> dict:
+    """`sim` with the parts simulated in `other` taking their place."""
+    out = {**sim, "cells": {}}
+    for cell, cd in sim["cells"].items():
+        od = other["cells"].get(cell, {})
+        out["cells"][cell] = {k: (od[k] if k in od and od[k] else v) for k, v in cd.items()}
     return out
 
 
@@ -298,12 +399,16 @@ def _rel(lib_v, sim_v, floor=0.0):
     return abs(lib_v - sim_v) / max(abs(sim_v), floor, 1e-30)
 
 
-def compare(sim: dict, liberty: Path) -> list[Row]:
+def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None) -> list[Row]:
     c = spec_corner(sim["corner"])
     cname = c["key"]
-    V = sim["V"]
     L = libparse.parse(liberty)
+    tt = next(k for k in corner_keys() if spec_corner(k)["key"] == "tt")
+    if tt_liberty is None:
+        tt_liberty = liberty if cname == "tt" else paths.liberty(spec_corner(tt)["name"])
+    tt_caps = max_caps(libparse.parse(tt_liberty))
     Ls = spec()["liberty"]
+    lim = float(Ls["default_max_transition"])
     rows: list[Row] = []
 
     def add(cell, entry, where, lv, sv, tol, floor=0.0):
@@ -325,7 +430,6 @@ def compare(sim: dict, liberty: Path) -> list[Row]:
             add(name, "fall_capacitance", pn, float(p["attr"]["fall_capacitance"]), simc["fall"], TOL["fall_capacitance"])
             add(name, "capacitance", pn, float(p["attr"]["capacitance"]), (simc["rise"] + simc["fall"]) / 2,
                 TOL["capacitance"])
-        ins = [p["name"] for p in _pins(cell, "input")]
         lk_lib = {}
         for lp in libparse.kids(cell, "leakage_power"):
             env = {}
@@ -344,45 +448,94 @@ def compare(sim: dict, liberty: Path) -> list[Row]:
                 sum(sd["leak"].values()) / len(sd["leak"]), TOL["cell_leakage_power"])
         for o in _pins(cell, "output"):
             on = o["name"]
-            # max_capacitance: spec value = last index_2 point; transitions there within limit
-            drive = int(re.search(r"_(\d+)$", name).group(1))
-            spec_max = float(Ls["max_capacitance_by_drive"][drive])
             lib_max = float(o["attr"].get("max_capacitance", "nan"))
-            rows.append(Row(cname, name, "max_capacitance", f"{on} = spec", lib_max, spec_max,
-                            abs(lib_max - spec_max) <= 1e-9))
-            powers = {pw["attr"]["related_pin"]: pw for pw in libparse.kids(o, "internal_power")}
-            for tm in libparse.kids(o, "timing"):
-                pin = tm["attr"]["related_pin"]
-                pts = sd["arcs"].get((pin, on), {})
-                last_i2 = libparse.table(libparse.kid(tm, "cell_rise"))["i2"][-1]
-                rows.append(Row(cname, name, "max_capacitance", f"{on} = last index_2", lib_max, last_i2,
-                                abs(lib_max - last_i2) <= 1e-9))
-                senses = {pt.get("timing_sense") for pt in pts.values()}
-                rows.append(Row(cname, name, "timing_sense", f"{pin}->{on}", tm["attr"].get("timing_sense"),
-                                "/".join(sorted(map(str, senses))),
-                                senses == {tm["attr"].get("timing_sense")}))
-                for (a, b), pt in sorted(pts.items()):
-                    where = f"{pin}->{on} [{a},{b}]"
-                    if "error" in pt:
-                        rows.append(Row(cname, name, "simulation", where, "", pt["error"], False))
+            _max_capacitance_rows(rows, cname, name, o, lib_max, tt_caps.get((name, on)), sd["maxcap"].get(on), lim)
+            timings = libparse.kids(o, "timing")
+            powers = libparse.kids(o, "internal_power")
+            ins = [p["name"] for p in _pins(cell, "input")]
+            for pin in ins:
+                if pin not in _related(o) and any(True for _ in _sensitizing(ins, o["attr"]["function"], pin)):
+                    rows.append(Row(cname, name, "timing_sense", f"{pin}->{on}", "no timing group",
+                                    "the function depends on the pin", False))
+            for pin in _related(o):
+                vecs = sd["arcs"].get((pin, on), {})
+                where0 = f"{pin}->{on}"
+                # senses: the Liberty's groups for this pin against the simulation
+                groups = [t for t in timings if t["attr"].get("related_pin") == pin]
+                declared = sorted(t["attr"].get("timing_sense", "") for t in groups)
+                sim_sense = {}
+                bad_vec = []
+                for vec, v in vecs.items():
+                    ss = {pt.get("timing_sense") for pt in v["points"].values()}
+                    s1 = ss.pop() if len(ss) == 1 else "mixed"
+                    sim_sense[vec] = s1
+                    if s1 != v["function_sense"]:
+                        bad_vec.append(f"{dict(vec)}: sim {s1}, function {v['function_sense']}")
+                simulated = sorted(set(sim_sense.values()))
+                rows.append(Row(cname, name, "timing_sense", where0, "/".join(declared),
+                                "/".join(simulated) + (f" ({'; '.join(bad_vec)})" if bad_vec else ""),
+                                declared == simulated and not bad_vec))
+                for t in groups:
+                    sense = t["attr"].get("timing_sense")
+                    mine = [v["points"] for vec, v in sorted(vecs.items()) if sim_sense[vec] == sense]
+                    if not mine:
+                        rows.append(Row(cname, name, "timing_sense", f"{where0} {sense} group", sense,
+                                        "no side input of this sense", False))
                         continue
-                    for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                        t = libparse.table(libparse.kid(tm, q))
-                        add(name, q, where, t["v"][a][b], pt[q], TOL[q])
-                    pw = powers.get(pin)
-                    for q in ("rise_power", "fall_power"):
-                        if pw is None:
-                            rows.append(Row(cname, name, q, where, None, pt[q], False))
+                    for (a, b) in POINTS:
+                        where = f"{where0} {sense} [{a},{b}]"
+                        pts = [p[(a, b)] for p in mine]
+                        err = [p["error"] for p in pts if "error" in p]
+                        if err:
+                            rows.append(Row(cname, name, "simulation", where, "", "; ".join(err), False))
                             continue
-                        t = libparse.table(libparse.kid(pw, q))
-                        add(name, q, where, t["v"][a][b], pt[q], TOL[q], ENERGY_FLOOR_PJ)
-                    if b == len(libparse.table(libparse.kid(tm, "cell_rise"))["i2"]) - 1:
-                        lim = float(Ls["default_max_transition"])
-                        for q in ("rise_transition", "fall_transition"):
-                            rows.append(Row(cname, name, "max_capacitance_transition",
-                                            f"{q} at max load {where} <= {lim}", lim, round(pt[q], 5),
-                                            pt[q] <= lim))
+                        for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                            tab = libparse.table(libparse.kid(t, q))
+                            add(name, q, where, tab["v"][a][b], max(p[q] for p in pts), TOL[q])
+                pw = [g for g in powers if g["attr"].get("related_pin") == pin]
+                if len(pw) != 1:
+                    rows.append(Row(cname, name, "rise_power", f"{where0} internal_power groups", len(pw), 1, False))
+                    continue
+                allpts = [v["points"] for _, v in sorted(vecs.items())]
+                for (a, b) in POINTS:
+                    where = f"{where0} [{a},{b}]"
+                    pts = [p[(a, b)] for p in allpts]
+                    if any("error" in p for p in pts) or not pts:
+                        continue
+                    for q in ("rise_power", "fall_power"):
+                        tab = libparse.table(libparse.kid(pw[0], q))
+                        add(name, q, where, tab["v"][a][b], max(p[q] for p in pts), TOL[q], ENERGY_FLOOR_PJ)
     return rows
+
+
+def _max_capacitance_rows(rows, cname, name, o, lib_max, tt_max, mc, lim):
+    on = o["name"]
+    # every table of the pin ends at max(this corner, tt)
+    want = max(lib_max, tt_max) if tt_max is not None else float("nan")
+    ends = set()
+    for g in libparse.kids(o, "timing") + libparse.kids(o, "internal_power"):
+        for t in g["kids"]:
+            if "index_2" in t["cplx"]:
+                ends.add(libparse.table(t)["i2"][-1])
+    rows.append(Row(cname, name, "max_capacitance", f"{on}: last index_2 = max(corner, tt) max_capacitance",
+                    sorted(ends), want, bool(ends) and all(abs(e - want) <= 1e-9 for e in ends)))
+    if mc is None:
+        rows.append(Row(cname, name, "max_capacitance", f"{on}: transitions", lib_max, "not simulated", False))
+        return
+    if abs(mc["declared"] - lib_max) > 1e-12:
+        rows.append(Row(cname, name, "max_capacitance", f"{on}: transitions", lib_max,
+                        f"simulated at {mc['declared']} pF (re-simulate this Liberty)", False))
+        return
+    if mc["errors"]:
+        rows.append(Row(cname, name, "simulation", f"{on} max_capacitance", "", "; ".join(mc["errors"][:3]), False))
+        return
+    w, where = mc["declared_worst"]
+    rows.append(Row(cname, name, "max_capacitance", f"{on}: worst transition at the declared load <= {lim} ns",
+                    lib_max, f"{w:.6f} ns ({where})", w <= lim * (1 + MAXCAP_TOL)))
+    w, where = mc["over_worst"]
+    rows.append(Row(cname, name, "max_capacitance",
+                    f"{on}: worst transition at {MAXCAP_OVER} x the declared load > {lim} ns",
+                    round(mc["over_load"], 9), f"{w:.6f} ns ({where})", w > lim))
 
 
 def check(corner_key: str, liberty: Path | None = None, sim: dict | None = None) -> list[Row]:

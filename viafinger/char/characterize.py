@@ -1,16 +1,39 @@
 """NLDM characterization of viafinger_hd cells with ngspice, written as Liberty.
 
-One ngspice session per corner simulates every table point of every cell at once: one
-instance of the extracted cell per (arc, input transition, load), each with its own supply
-source (so its energy can be integrated), plus one instance per input vector for leakage
-and one per input pin for pin capacitance.
+Two phases per corner, each round of each phase one ngspice session (one thread) that
+simulates every cell of the library at once: one instance of the extracted cell per
+simulated point, each with its own supply source (so its energy can be integrated).
+
+1. Search (max_capacitance): per output pin, the largest load at which the worst output
+   transition -- rise or fall, over every index_1 input transition and every sensitizing
+   side-input vector of every related pin -- reaches the spec's `max_capacitance_from`
+   (default_max_transition), rounded down to `max_capacitance_step`: two start loads, an
+   estimate, then at most SEARCH['settle_rounds'] rounds that prove the rounded value is
+   the largest step multiple within the limit (search_corner).  Limits are counts, never
+   seconds.
+2. Tables: NLDM 7x7 on index_1 = spec index_1_input_transition and index_2 = 7 loads
+   geometric from index_2_first_load to the larger of the pin's max_capacitance at this
+   corner and at tt (so every corner's tables cover every legal load: ss runs past its own
+   max_capacitance, ff ends at its own).  Plus one instance per input vector for leakage
+   and one per input pin for pin capacitance.
+
+Arcs and senses
+---------------
+For each output and related input pin, every side-input vector under which the output
+follows the pin is simulated.  The function's sense under that vector (positive_unate if
+the output follows the pin, negative_unate if it inverts it) groups the vectors: a pin the
+function is unate in gives one timing group; a pin it is not unate in (SUM = A^B^CIN) gives
+one positive_unate and one negative_unate group, as the kit's sky130_fd_sc_hd__fa_1 does,
+no `when`.  Each table point of a group holds the WORST (largest) value over the group's
+vectors.  internal_power: one group per related pin (the kit's fa_1 SUM has one per related
+pin, no `when`), each point the largest over all sensitizing vectors of that pin.
 
 Definitions (all thresholds from the spec's `liberty` section)
 -------------------------------------------------------------
 * Input stimulus: an ideal linear ramp between the rails; its 20-80 % time equals the
   index_1 value (slew_derate 1.0), so the full ramp lasts index_1 / 0.6.  Each instance sees
   one input edge at T_EDGE1 and the opposite edge at T_EDGE2 = T_EDGE1 + WINDOW; side
-  inputs sit at a sensitizing vector (from the cell function) on a shared DC source.
+  inputs sit at the vector on shared DC sources.
 * cell_rise / cell_fall: input 50 % (known exactly from the ramp) to the output's last
   50 % crossing in the edge's window.  rise/fall_transition: output 20 %..80 % time.
 * Energy (pJ = pF * V^2, the library's units), per output transition, in the window
@@ -28,20 +51,21 @@ Definitions (all thresholds from the spec's `liberty` section)
 * Leakage: V * DC supply current (operating point) per input vector, in nW, `when` in
   Liberty syntax; cell_leakage_power = mean over the vectors.
 * timing_sense: from the simulation: negative_unate when a rising input moves the output
-  down (and a falling input moves it up), positive_unate for the converse.
-* max_capacitance: spec liberty.max_capacitance_by_drive[drive] = the last index_2 point.
-* Arcs with several sensitizing side vectors: each vector is simulated and the table holds
-  the largest value per point (worst case); the cell's function must be unate in the pin.
+  down (and a falling input moves it up), positive_unate for the converse; it must equal
+  the group's sense from the function at every point of every vector.
 
-Simulation settings (fixed): see SETTINGS.  The netlist is the C-only extracted netlist
-build/ext/<tt|ss|ff>/<cell>.spice; it must exist (no CDL fallback).
+Simulation settings (fixed): see SETTINGS and SEARCH.  The netlist is the C-only extracted
+netlist build/ext/<tt|ss|ff>/<cell>.spice; it must exist (no CDL fallback).
 """
 from __future__ import annotations
 
 import argparse
+import hashlib
 import itertools
+import math
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -56,18 +80,29 @@ from . import models, wave
 
 # Fixed simulation settings (documented in the Liberty header comment as well).
 SETTINGS = {
-    "tstep_ps": 10.0,       # tran step; also the maximum internal step (ngspice: tmax = tstep)
-    "reltol": 3e-5,
+    "tstep_ps": 10.0,       # tran step
+    "tmax_ps": 1000.0,      # the largest internal step (quiet stretches); while the output
+                            # moves, trtol and reltol keep the steps small (transitions and
+                            # delays within ~0.2 %, energies ~0.1 % of a 2 ps-step solution)
+    "reltol": 5e-5,
+    "trtol": 0.5,
     "abstol": 1e-14,        # A
     "vntol": 1e-7,          # V
     "chgtol": 1e-17,        # C
-    "method": "gear",
+    "method": "trap",
     "t_edge1_ns": 0.5,      # first input edge starts here
     "window_ns": 25.0,      # each edge's measurement window (output settles well inside)
     "settle_frac": 1e-4,    # the output must be within 0.01 % of a rail at every window end
                             # (1 % left would miss 1 % of C*V^2, ~70 % of rise_power at ss)
 }
+# The max_capacitance search: counts, never seconds.
+SEARCH = {
+    "start_loads_pf": (0.05, 0.2),   # any two loads: the secant rounds take over
+    "subset": 3,                     # combinations (arc, input transition) that steer it
+    "settle_rounds": 4,              # rounding down and proving it, at most
+}
 MAX_JOBS = 3                # the characterization's own core budget
+TT = "tt"                   # the corner whose max_capacitance every corner's index_2 reaches
 
 
 # ----------------------------------------------------------------------------- axes
@@ -75,16 +110,47 @@ def index_1() -> list[float]:
     return [float(v) for v in spec()["liberty"]["index_1_input_transition"]]
 
 
-def index_2(drive: int) -> list[float]:
+def _check_rules() -> dict:
+    """The spec's max_capacitance / index_2 rules, checked to be the ones implemented here."""
     L = spec()["liberty"]
-    try:
-        cmax = float(L["max_capacitance_by_drive"][drive])
-    except KeyError:
-        raise BadInput(f"no max_capacitance for drive {drive} in spec liberty.max_capacitance_by_drive")
-    c0, n = float(L["index_2_first_load"]), int(L["index_2_points"])
+    for k in ("max_capacitance_from", "max_capacitance_step", "index_2_first_load", "index_2_points",
+              "index_2_last_load"):
+        if k not in L:
+            raise BadInput(f"spec liberty.{k} is missing")
+    src = L["max_capacitance_from"]
+    if src not in L:
+        raise BadInput(f"spec liberty.max_capacitance_from names {src!r}, which is not a liberty key")
+    rule = " ".join(str(L["index_2_last_load"]).split())
+    if rule != "max(corner, tt) max_capacitance of the pin":
+        raise BadInput(f"spec liberty.index_2_last_load {rule!r}: only "
+                       "'max(corner, tt) max_capacitance of the pin' is implemented")
+    step = float(L["max_capacitance_step"])
+    n = int(L["index_2_points"])
+    if step <= 0 or n < 2 or float(L["index_2_first_load"]) <= 0:
+        raise BadInput("spec liberty: max_capacitance_step, index_2_first_load must be > 0 and "
+                       "index_2_points >= 2")
+    return {"target": float(L[src]), "step": step, "first": float(L["index_2_first_load"]), "points": n}
+
+
+def index_2(cmax_corner: float, cmax_tt: float) -> list[float]:
+    """7 loads geometric from index_2_first_load to max(cmax_corner, cmax_tt)."""
+    R = _check_rules()
+    cmax = max(cmax_corner, cmax_tt)
+    c0, n = R["first"], R["points"]
+    if cmax <= c0:
+        raise ViafingerError(f"max_capacitance {cmax} pF is not above index_2_first_load {c0} pF")
     pts = [float(f"{c0 * (cmax / c0) ** (k / (n - 1)):.7g}") for k in range(n)]
     pts[0], pts[-1] = c0, cmax
     return pts
+
+
+def _steps(c: float, step: float) -> int:
+    """c / step as an integer, rounded down (a hair of float noise forgiven)."""
+    return int(math.floor(c / step + 1e-9))
+
+
+def _on_grid(k: int, step: float) -> float:
+    return float(f"{k * step:.10g}")
 
 
 # ----------------------------------------------------------------------------- area
@@ -115,15 +181,20 @@ def cell_area(name: str) -> tuple[float, int]:
 
 
 # ----------------------------------------------------------------------------- arcs
+SENSES = ("positive_unate", "negative_unate")
+
+
 @dataclass(frozen=True)
 class Arc:
     pin: str
     out: str
-    side: tuple[tuple[str, int], ...]    # side input levels
-    expect_sense: str                    # from the function, checked against simulation
+    side: tuple[tuple[str, int], ...]    # side input levels (sorted by pin)
+    sense: str                           # the function's sense in `pin` under `side`
 
 
 def arcs_of(cd) -> list[Arc]:
+    """Every (output, related pin, sensitizing side vector) of a cell, in the cell's pin
+    order, vectors in counting order; each with the function's sense under the vector."""
     arcs = []
     for out, func in cd.outputs.items():
         ast = lib.parse_function(func)
@@ -132,26 +203,28 @@ def arcs_of(cd) -> list[Arc]:
             raise ViafingerError(f"{cd.name}: function {out}={func} uses unknown pins {sorted(unknown)}")
         for pin in cd.inputs:
             others = [p for p in cd.inputs if p != pin]
-            found = []
             for bits in itertools.product((0, 1), repeat=len(others)):
                 env = dict(zip(others, bits))
                 lo = lib.evaluate(ast, {**env, pin: 0})
                 hi = lib.evaluate(ast, {**env, pin: 1})
                 if lo != hi:
-                    found.append((tuple(sorted(env.items())), "positive_unate" if hi else "negative_unate"))
-            senses = {s for _, s in found}
-            if len(senses) > 1:
-                raise ViafingerError(f"{cd.name}: {out}={func} is not unate in {pin}; "
-                                     "non_unate arcs (when-split) are not supported yet")
-            arcs += [Arc(pin, out, side, s) for side, s in found]
+                    arcs.append(Arc(pin, out, tuple(sorted(env.items())),
+                                    "positive_unate" if hi else "negative_unate"))
     return arcs
 
 
-# ----------------------------------------------------------------------------- deck
+def timing_groups(cd) -> list[tuple[str, str, str]]:
+    """(output, related pin, sense) of every timing group, in writing order: outputs and
+    pins in the cell's order, positive_unate before negative_unate (the kit's order)."""
+    have = {(a.out, a.pin, a.sense) for a in arcs_of(cd)}
+    return [(o, p, s) for o in cd.outputs for p in cd.inputs for s in SENSES if (o, p, s) in have]
+
+
+# ----------------------------------------------------------------------------- session
 @dataclass
-class Inst:
-    k: int
-    kind: str                # "arc" | "cap" | "leak"
+class Run:
+    n: int
+    kind: str                # "arc" (table point) | "tran" (search point) | "cap" | "leak"
     cell: str
     arc: Arc | None = None
     i1: int = -1
@@ -161,113 +234,113 @@ class Inst:
     vector: tuple = ()
 
 
-def _pwl(v: float, slew_ns: float) -> str:
+def _ramp(v: float, slew_ns: float) -> list[tuple[float, float]]:
     """Input low, rising ramp at T_EDGE1, falling ramp at T_EDGE1 + WINDOW."""
     S = SETTINGS
     r = slew_ns / 0.6
     t1 = S["t_edge1_ns"]
     t2 = t1 + S["window_ns"]
-    pts = [(0, 0), (t1, 0), (t1 + r, v), (t2, v), (t2 + r, 0)]
-    return "PWL(" + " ".join(f"{t:.9g}n {x:.9g}" for t, x in pts) + ")"
+    return [(0, 0), (t1, 0), (t1 + r, v), (t2, v), (t2 + r, 0)]
 
 
-def _conn(cd, arc: Arc, k: int) -> dict[str, str]:
-    """Port -> node of instance k: its own supply, the switching pin on its own
-    source, side inputs tied per the arc, each output on its own node."""
-    conn = {"VPWR": f"vdd{k}", "VPB": f"vdd{k}", "VGND": "0", "VNB": "0"}
-    for p in cd.inputs:
-        conn[p] = f"in{k}" if p == arc.pin else ("hi" if dict(arc.side)[p] else "0")
-    for o in cd.outputs:
-        conn[o] = f"o{k}_{o}"
-    return conn
+def _t_end() -> float:
+    return SETTINGS["t_edge1_ns"] + 2 * SETTINGS["window_ns"]
 
 
-def build_deck(corner_key: str, subs: dict, run: Path) -> tuple[Path, list[Inst]]:
-    c = spec_corner(corner_key)
-    V = float(c["voltage"])
-    S = SETTINGS
-    ch = spec()["characterization"]
-    lines = [
-        f"* viafinger characterization, corner {c['name']}",
-        f'.include "{models.model_lib(corner_key)}"',
-    ]
-    for name in sorted(subs):
-        (run / f"{name}.sub").write_text(subs[name].text)
-        lines.append(f'.include "{name}.sub"')
-    lines += [f".temp {c['temperature']}",
-              f".options reltol={S['reltol']} abstol={S['abstol']} vntol={S['vntol']} "
-              f"chgtol={S['chgtol']} method={S['method']}",
-              f"Vhi hi 0 {V}"]
-    insts: list[Inst] = []
-    save = []
+def _pwl(pts) -> str:
+    return "[ " + " ".join(f"{t:.9g}n {x:.9g}" for t, x in pts) + " ]"
 
-    def add(inst: Inst, conn: dict, src_lines: list[str]):
-        insts.append(inst)
-        lines.extend(src_lines)
-        lines.append(models.instance(subs[inst.cell], f"X{inst.k}", conn))
 
-    k = 0
-    for name in sorted(subs):
-        cd = cells.get(name)
-        i2s = index_2(cd.drive)
-        # timing / power instances
-        for arc in arcs_of(cd):
-            for a, slew in enumerate(index_1()):
-                for b, load in enumerate(i2s):
-                    k += 1
-                    conn = _conn(cd, arc, k)
-                    add(Inst(k, "arc", name, arc, a, b, slew, load),
-                        conn, [f"Vdd{k} vdd{k} 0 {V}", f"Vin{k} in{k} 0 {_pwl(V, slew)}",
-                               f"Cl{k} o{k}_{arc.out} 0 {load!r}p"])
-                    save += [f"v(o{k}_{arc.out})", f"i(vdd{k})"]
-        # pin capacitance instances (first sensitizing vector of each pin)
-        seen = set()
-        for arc in arcs_of(cd):
-            if arc.pin in seen:
-                continue
-            seen.add(arc.pin)
-            k += 1
-            conn = _conn(cd, arc, k)
-            slew, load = float(ch["compare_input_transition"]), float(ch["compare_loads"][0])
-            add(Inst(k, "cap", name, arc, -1, -1, slew, load),
-                conn, [f"Vdd{k} vdd{k} 0 {V}", f"Vin{k} in{k} 0 {_pwl(V, slew)}",
-                       f"Cl{k} o{k}_{arc.out} 0 {load!r}p"])
-            save += [f"i(vin{k})", f"v(o{k}_{arc.out})"]
-        # leakage instances, one per input vector
-        for bits in itertools.product((0, 1), repeat=len(cd.inputs)):
-            k += 1
-            conn = {"VPWR": f"vdd{k}", "VPB": f"vdd{k}", "VGND": "0", "VNB": "0"}
-            for p, bit in zip(cd.inputs, bits):
-                conn[p] = "hi" if bit else "0"
-            for o in cd.outputs:
-                conn[o] = f"o{k}_{o}"
-            add(Inst(k, "leak", name, vector=tuple(zip(cd.inputs, bits))),
-                conn, [f"Vdd{k} vdd{k} 0 {V}"])
-            save += [f"i(vdd{k})"] + [f"v(o{k}_{o})" for o in cd.outputs]
-    t_end = S["t_edge1_ns"] + 2 * S["window_ns"]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        "save " + " ".join(save),
-        "op",
-        "write op.raw",
-        f"tran {S['tstep_ps']}p {t_end}n",
-        "write tran.raw",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    deck = run / "char.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck, insts
+class _Session:
+    """One ngspice session (one process, one thread) of one corner.  Each cell is a small
+    circuit of its own (<cell>.cir: one instance, one PWL source per input, one capacitor
+    per output, one supply for VPWR and VPB); the session's .control script loads each
+    circuit in turn and runs it once per point, changing only the sources and the load
+    (`alter`), each run's waveforms written to r<n>.raw.  (One deck with an instance per
+    point costs ~20x more: every instance is solved at every step of every other.)"""
+
+    def __init__(self, corner_key: str, subs: dict, run: Path, title: str):
+        c = spec_corner(corner_key)
+        self.c, self.V = c, float(c["voltage"])
+        self.subs, self.run, self.title = subs, run, title
+        self.runs: list[Run] = []
+        self.ctl: dict[str, list[str]] = {}
+        for f in run.glob("r*.raw"):
+            f.unlink()
+        S = SETTINGS
+        for name in sorted(subs):
+            cd = cells.get(name)
+            (run / f"{name}.sub").write_text(subs[name].text)
+            conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+            conn.update({p: f"in_{p}" for p in cd.inputs})
+            conn.update({o: f"out_{o}" for o in cd.outputs})
+            lines = [f"* {name} at {c['name']}",
+                     f'.include "{models.model_lib(c["key"])}"',
+                     f'.include "{name}.sub"',
+                     f".temp {c['temperature']}",
+                     f".options reltol={S['reltol']} abstol={S['abstol']} vntol={S['vntol']} "
+                     f"chgtol={S['chgtol']} trtol={S['trtol']} method={S['method']}",
+                     f"Vdd vdd 0 {self.V}"]
+            lines += [f"Vin_{p} in_{p} 0 PWL(0 0 {_t_end()}n 0)" for p in cd.inputs]
+            lines += [f"Cl_{o} out_{o} 0 0" for o in cd.outputs]
+            lines += [models.instance(subs[name], "X1", conn), ".end"]
+            (run / f"{name}.cir").write_text("\n".join(lines) + "\n")
+            save = ["i(vdd)"] + [f"i(vin_{p})" for p in cd.inputs] + [f"v(out_{o})" for o in cd.outputs]
+            self.ctl[name] = [f"source {name}.cir", "save " + " ".join(save)]
+
+    def _levels(self, cd, env: dict, switching: str | None, slew: float) -> list[str]:
+        out = []
+        for p in cd.inputs:
+            pts = _ramp(self.V, slew) if p == switching else \
+                [(0, self.V * env[p]), (_t_end(), self.V * env[p])]
+            out.append(f"alter @vin_{p}[pwl] = {_pwl(pts)}")
+        return out
+
+    def switching(self, kind: str, cd, arc: Arc, slew: float, load: float, i1=-1, i2=-1) -> Run:
+        S = SETTINGS
+        r = Run(len(self.runs) + 1, kind, cd.name, arc, i1, i2, slew, load)
+        self.runs.append(r)
+        self.ctl[cd.name] += self._levels(cd, dict(arc.side), arc.pin, slew)
+        self.ctl[cd.name] += [f"alter cl_{o} = {load!r}p" if o == arc.out else f"alter cl_{o} = 0"
+                              for o in cd.outputs]
+        self.ctl[cd.name] += [f"tran {S['tstep_ps']}p {_t_end()}n 0 {S['tmax_ps']}p",
+                              f"write r{r.n}.raw", "destroy all"]
+        return r
+
+    def leak(self, cd, bits) -> Run:
+        r = Run(len(self.runs) + 1, "leak", cd.name, vector=tuple(zip(cd.inputs, bits)))
+        self.runs.append(r)
+        self.ctl[cd.name] += self._levels(cd, dict(zip(cd.inputs, bits)), None, 0.0)
+        self.ctl[cd.name] += ["op", f"write r{r.n}.raw", "destroy all"]
+        return r
+
+    def execute(self) -> dict[int, dict]:
+        lines = [f"* viafinger characterization, corner {self.c['name']}: {self.title}",
+                 ".control", "set num_threads=1", "set filetype=binary"]
+        for name in sorted(self.ctl):
+            lines += self.ctl[name]
+        lines += ["quit", ".endc", ".end"]
+        deck = self.run / "char.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        models.run_ngspice(deck, self.run / "ngspice.log")
+        out = {}
+        for r in self.runs:
+            f = self.run / f"r{r.n}.raw"
+            if not f.exists():
+                raise ViafingerError(f"ngspice wrote no {f} ({r.cell} {r.kind}); see {self.run / 'ngspice.log'}")
+            out[r.n] = models.read_raw(f)
+        return out
 
 
 # ----------------------------------------------------------------------------- measurement
 _crossings, _at, _integral = wave.crossings, wave.at, wave.integral
 
 
-def measure(corner_key: str, insts: list[Inst], op: dict, tr: dict) -> dict:
+def _edges(corner_key: str, inst: Run, tr: dict, settle: bool) -> list[dict]:
+    """Per input edge (rising at T_EDGE1, falling at T_EDGE2): output direction, delay,
+    transition and the window's supply charge (if saved).  With `settle` the output must sit
+    within settle_frac of a rail at both window ends (energy needs it); without, it must have
+    passed both slew thresholds (the search measures transitions only)."""
     c = spec_corner(corner_key)
     V = float(c["voltage"])
     S, L = SETTINGS, spec()["liberty"]
@@ -276,83 +349,300 @@ def measure(corner_key: str, insts: list[Inst], op: dict, tr: dict) -> dict:
     e1 = S["t_edge1_ns"] * ns
     e2 = e1 + S["window_ns"] * ns
     e3 = e2 + S["window_ns"] * ns
-    tol = S["settle_frac"] * V
     pct = lambda p: V * p / 100.0  # noqa: E731
+    arc = inst.arc
+    cd = cells.get(inst.cell)
+    vo = tr[f"v(out_{arc.out})".lower()]
+    r = inst.slew * ns / 0.6
+    out = []
+    for (ts, te, in_dir) in ((e1, e2, "r"), (e2, e3, "f")):
+        v0, vend = _at(t, vo, ts), _at(t, vo, te)
+        tol = S["settle_frac"] * V if settle else \
+            V * min(L["slew_lower_threshold_pct"]["rise"], L["slew_lower_threshold_pct"]["fall"],
+                    100 - L["slew_upper_threshold_pct"]["rise"], 100 - L["slew_upper_threshold_pct"]["fall"]) / 100
+        if min(abs(v0), abs(v0 - V)) > tol or min(abs(vend), abs(vend - V)) > tol:
+            raise ViafingerError(f"{inst.cell} {arc.pin}->{arc.out} slew {inst.slew} load {inst.load} "
+                                 f"at {c['name']}: output not settled (v={v0:.3f}->{vend:.3f} V); "
+                                 "widen SETTINGS['window_ns']")
+        if abs(vend - v0) < V / 2:
+            raise ViafingerError(f"{inst.cell} {arc.pin}->{arc.out}: the output did not switch on the "
+                                 f"{'rising' if in_dir == 'r' else 'falling'} input at {c['name']} "
+                                 f"(slew {inst.slew}, load {inst.load}, side {dict(arc.side)}) although "
+                                 f"{arc.out}={cd.outputs[arc.out]} says it should")
+        out_dir = "r" if vend > v0 else "f"
+        t_in50 = ts + r * L["input_threshold_pct"]["rise" if in_dir == "r" else "fall"] / 100.0
+        th = "rise" if out_dir == "r" else "fall"
+
+        def last(level):
+            xs = [x for x, d in _crossings(t, vo, level, ts, te) if d == out_dir]
+            if not xs:
+                raise ViafingerError(f"{inst.cell}: no {out_dir} crossing of {level:.3f} V")
+            return xs[-1]
+        t50 = last(pct(L["output_threshold_pct"][th]))
+        tlo = last(pct(L["slew_lower_threshold_pct"][th]))
+        thi = last(pct(L["slew_upper_threshold_pct"][th]))
+        trans = (thi - tlo if out_dir == "r" else tlo - thi) * L["slew_derate_from_library"]
+        ed = {"in": in_dir, "out": out_dir, "delay": (t50 - t_in50) / ns, "trans": trans / ns,
+              "t0": ts, "t1": te}
+        out.append(ed)
+    return out
+
+
+def _sense_of(edges: list[dict]) -> str:
+    if edges[1]["out"] == edges[0]["out"]:
+        return "non_unate"
+    return "negative_unate" if edges[0]["out"] == "f" else "positive_unate"
+
+
+def measure(corner_key: str, insts: list[Run], raws: dict) -> dict:
+    c = spec_corner(corner_key)
+    V = float(c["voltage"])
     res: dict = {}
     leak_current = {}
     for inst in insts:
-        cell = res.setdefault(inst.cell, {"arcs": {}, "cap": {}, "leak": []})
-        k = inst.k
+        cell = res.setdefault(inst.cell, {"points": {}, "cap": {}, "leak": []})
         if inst.kind == "leak":
-            i = -op[f"i(vdd{k})"][0]
-            outs = {o: op[f"v(o{k}_{o})".lower()][0] for o in cells.get(inst.cell).outputs}
+            op = raws[inst.n]
+            i = -op["i(vdd)"][0]
+            outs = {o: op[f"v(out_{o})".lower()][0] for o in cells.get(inst.cell).outputs}
             cell["leak"].append({"vector": list(inst.vector), "nW": i * V * 1e9, "outputs": outs})
             leak_current[(inst.cell, tuple(sorted(inst.vector)))] = i
     for inst in insts:
         cell = res[inst.cell]
-        k = inst.k
         if inst.kind == "leak":
             continue
         arc = inst.arc
-        r = inst.slew * ns / 0.6
+        tr = raws[inst.n]
+        t = tr["time"]
         if inst.kind == "cap":
-            q1 = _integral(t, tr[f"i(vin{k})"], e1, e1 + r)      # during the rising ramp
-            q2 = _integral(t, tr[f"i(vin{k})"], e2, e2 + r)      # during the falling ramp
+            vin = tr[f"i(vin_{arc.pin})".lower()]
+            r = inst.slew * 1e-9 / 0.6
+            e1 = SETTINGS["t_edge1_ns"] * 1e-9
+            e2 = e1 + SETTINGS["window_ns"] * 1e-9
+            q1 = _integral(t, vin, e1, e1 + r)      # during the rising ramp
+            q2 = _integral(t, vin, e2, e2 + r)      # during the falling ramp
             cell["cap"][arc.pin] = {"rise": -q1 / V * 1e12, "fall": q2 / V * 1e12}
             continue
-        vo = tr[f"v(o{k}_{arc.out})".lower()]
-        ivdd = tr[f"i(vdd{k})"]
-        edges = []
-        for (ts, te, in_dir) in ((e1, e2, "r"), (e2, e3, "f")):
-            v0, vend = _at(t, vo, ts), _at(t, vo, te)
-            if min(abs(v0), abs(v0 - V)) > tol or min(abs(vend), abs(vend - V)) > tol:
-                raise ViafingerError(f"{inst.cell} {arc.pin}->{arc.out} slew {inst.slew} load {inst.load} "
-                                     f"at {c['name']}: output not settled (v={v0:.3f}->{vend:.3f} V); "
-                                     "widen SETTINGS['window_ns']")
-            if abs(vend - v0) < V / 2:
-                raise ViafingerError(f"{inst.cell} {arc.pin}->{arc.out}: the output did not switch on the "
-                                     f"{'rising' if in_dir == 'r' else 'falling'} input at {c['name']} "
-                                     f"(slew {inst.slew}, load {inst.load}) although {arc.out}="
-                                     f"{cells.get(inst.cell).outputs[arc.out]} says it should")
-            out_dir = "r" if vend > v0 else "f"
-            t_in50 = ts + r * L["input_threshold_pct"]["rise" if in_dir == "r" else "fall"] / 100.0
-            th = "rise" if out_dir == "r" else "fall"
-            def last(level):
-                xs = [x for x, d in _crossings(t, vo, level, ts, te) if d == out_dir]
-                if not xs:
-                    raise ViafingerError(f"{inst.cell}: no {out_dir} crossing of {level:.3f} V")
-                return xs[-1]
-            t50 = last(pct(L["output_threshold_pct"][th]))
-            tlo = last(pct(L["slew_lower_threshold_pct"][th]))
-            thi = last(pct(L["slew_upper_threshold_pct"][th]))
-            trans = (thi - tlo if out_dir == "r" else tlo - thi) * L["slew_derate_from_library"]
-            state = dict(arc.side, **{arc.pin: 1 if in_dir == "r" else 0})
+        edges = _edges(corner_key, inst, tr, settle=True)
+        ivdd = tr["i(vdd)"]
+        for ed in edges:
+            state = dict(arc.side, **{arc.pin: 1 if ed["in"] == "r" else 0})
             i_static = leak_current[(inst.cell, tuple(sorted(state.items())))]
-            e = V * (-_integral(t, ivdd, ts, te)) - V * i_static * (te - ts)
+            e = V * (-_integral(t, ivdd, ed["t0"], ed["t1"])) - V * i_static * (ed["t1"] - ed["t0"])
             e -= 0.5 * inst.load * 1e-12 * V * V      # the kit's convention, both edges
-            edges.append({"in": in_dir, "out": out_dir, "delay": (t50 - t_in50) / ns,
-                          "trans": trans / ns, "energy": e * 1e12})
-        key = f"{arc.pin}->{arc.out}"
-        a = cell["arcs"].setdefault(key, {"pin": arc.pin, "out": arc.out, "points": {}, "senses": set(),
-                                          "expect": arc.expect_sense})
-        sense = "negative_unate" if edges[0]["out"] == "f" else "positive_unate"
-        if edges[1]["out"] == edges[0]["out"]:
-            sense = "non_unate"
-        a["senses"].add(sense)
-        pt = a["points"].setdefault((inst.i1, inst.i2), {})
+            ed["energy"] = e * 1e12
+        sim_sense = _sense_of(edges)
+        if sim_sense != arc.sense:
+            raise ViafingerError(f"{inst.cell} {arc.pin}->{arc.out} side {dict(arc.side)} at {c['name']}: "
+                                 f"simulation gives {sim_sense}, the function "
+                                 f"{cells.get(inst.cell).outputs[arc.out]} says {arc.sense}")
+        pt = cell["points"].setdefault(arc, {}).setdefault((inst.i1, inst.i2), {})
         for ed in edges:
             d = "rise" if ed["out"] == "r" else "fall"
-            for q, v in ((f"cell_{d}", ed["delay"]), (f"{d}_transition", ed["trans"]),
-                         (f"{d}_power", ed["energy"])):
-                pt[q] = max(pt.get(q, v), v)          # worst case over side vectors
+            pt.update({f"cell_{d}": ed["delay"], f"{d}_transition": ed["trans"], f"{d}_power": ed["energy"]})
     return res
 
 
-# ----------------------------------------------------------------------------- assembly
-def cell_data(name: str, corner_key: str, r: dict) -> lib.CellData:
+TIMING_Q = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_Q = ("rise_power", "fall_power")
+
+
+def combine(points: dict, arcs: list[Arc], qs, how=max) -> dict:
+    """{(i1, i2): {q: how(value over `arcs`)}}: the worst (max) over side vectors."""
+    keys = points[arcs[0]].keys()
+    return {ij: {q: how(points[a][ij][q] for a in arcs) for q in qs} for ij in keys}
+
+
+# ----------------------------------------------------------------------------- search
+def _combos(cd, out: str) -> list[tuple[Arc, float]]:
+    """Every (sensitizing arc, index_1 input transition) of an output pin."""
+    return [(arc, slew) for arc in arcs_of(cd) if arc.out == out for slew in index_1()]
+
+
+def _search_round(corner_key: str, subs: dict, run: Path, trials: dict) -> dict:
+    """Simulate trials {(cell, out): [(load, [(arc, slew), ...]), ...]}; return
+    {(cell, out): {(load, arc, slew): worst of the rise and fall output transitions}}."""
+    d = _Session(corner_key, subs, run, "max_capacitance search")
+    for (name, out), todo in sorted(trials.items()):
+        cd = cells.get(name)
+        for load, combos in todo:
+            for arc, slew in combos:
+                d.switching("tran", cd, arc, slew, load)
+    raws = d.execute()
+    got: dict = {}
+    for r in d.runs:
+        edges = _edges(corner_key, r, raws[r.n], settle=False)
+        if _sense_of(edges) != r.arc.sense:
+            raise ViafingerError(f"{r.cell} {r.arc.pin}->{r.arc.out} side {dict(r.arc.side)}: "
+                                 f"simulation gives {_sense_of(edges)}, the function says {r.arc.sense}")
+        got.setdefault((r.cell, r.arc.out), {})[(r.load, r.arc, r.slew)] = max(e["trans"] for e in edges)
+    return got
+
+
+def _secant(pts: dict, target: float, what: str) -> float:
+    """Next trial load from the two simulated loads whose worst transition is nearest the target."""
+    (c1, t1), (c2, t2) = sorted(pts.items(), key=lambda kv: (abs(kv[1] - target), kv[0]))[:2]
+    if t1 == t2 or (t2 - t1) / (c2 - c1) <= 0:
+        raise ViafingerError(f"{what}: the worst output transition does not grow with the load "
+                             f"({c1} pF: {t1} ns, {c2} pF: {t2} ns); no max_capacitance")
+    c = c1 + (target - t1) * (c2 - c1) / (t2 - t1)
+    return c if c > 0 else min(pts) / 2
+
+
+_SEARCH_CACHE: dict = {}
+_SEARCH_LOCK = threading.Lock()
+
+
+def search_corner(names: list[str], corner_key: str) -> dict[tuple[str, str], float]:
+    """max_capacitance per (cell, output pin) at one corner, in a fixed number of rounds
+    (each one ngspice session for all pins):
+
+    1. every (arc, index_1) combination of the pin at the larger start load; the
+       SEARCH['subset'] combinations with the largest transition there steer step 2;
+    2. the subset at the smaller start load; the secant through the two gives an estimate;
+    3. every combination at the estimate;
+    4. settling, at most SEARCH['settle_rounds'] rounds: k = a Newton step to the target
+       from the loads where every combination is known (slope between the two most distant
+       of them), rounded down to the step.  The answer is k when EVERY combination is within
+       the target at k and some combination is past it at k + step (then so is the worst
+       over every one): each round simulates every combination at k (unless known) and, at
+       k + step, the combinations worst at the nearest load where every one is known.  Past
+       the target at k: k goes down (Newton, at least one step); within at k + step: up.
+       Still undecided after the last round: an error.
+    """
+    c = spec_corner(corner_key)
+    R = _check_rules()
+    subs = {n: models.read_subckt(paths.extracted(n, c["key"]), n) for n in names}
+    key = (c["key"], hashlib.sha256("".join(subs[n].text for n in sorted(subs)).encode()).hexdigest(),
+           models.model_lib(c["key"]).read_text(), repr(SETTINGS), repr(SEARCH), repr(R))
+    with _SEARCH_LOCK:
+        if key in _SEARCH_CACHE:
+            return dict(_SEARCH_CACHE[key])
+    target, step = R["target"], R["step"]
+    pins = [(n, o) for n in sorted(subs) for o in cells.get(n).outputs]
+    every = {p: _combos(cells.get(p[0]), p[1]) for p in pins}
+    seen: dict = {p: {} for p in pins}            # (load, arc, slew) -> transition
+    log: list[str] = []
+    rnd = [0]
+
+    def run_round(trials: dict) -> None:
+        rnd[0] += 1
+        run = paths.run_dir("char", f"{c['name']}_search") / f"round{rnd[0]}"
+        run.mkdir(exist_ok=True)
+        got = _search_round(c["key"], subs, run, trials)
+        for p, todo in sorted(trials.items()):
+            seen[p].update(got[p])
+            for load, combos in todo:
+                w = max(got[p][(load, a, s)] for a, s in combos)
+                log.append(f"round {rnd[0]} {p[0]} {p[1]}: {load!r} pF, {len(combos)} combinations: "
+                           f"worst {w:.6f} ns")
+
+    def worst(p, load, combos) -> float:
+        return max(seen[p][(load, a, s)] for a, s in combos)
+
+    def top(p, load):
+        return sorted(every[p], key=lambda x: (-seen[p][(load, *x)], every[p].index(x)))[:SEARCH["subset"]]
+
+    def newton(p, curve, load):
+        """Load where the worst transition reaches the target, by a Newton step from `load`
+        with the slope between the two most distant loads of `curve`."""
+        a, b = min(curve), max(curve)
+        slope = (curve[b] - curve[a]) / (b - a)
+        if slope <= 0:
+            raise ViafingerError(f"{p[0]} {p[1]} at {c['name']}: the worst output transition does not grow "
+                                 f"with the load ({a} pF: {curve[a]} ns, {b} pF: {curve[b]} ns)")
+        return load + (target - curve[load]) / slope
+
+    lo_start, hi_start = sorted(SEARCH["start_loads_pf"])
+    # 1-2: every combination at the larger start load, the subset at the smaller
+    run_round({p: [(hi_start, every[p])] for p in pins})
+    subset = {p: top(p, hi_start) for p in pins}
+    run_round({p: [(lo_start, subset[p])] for p in pins})
+    est = {}
+    for p in pins:
+        curve = {ld: worst(p, ld, subset[p]) for ld in (lo_start, hi_start)}
+        est[p] = _secant(curve, target, f"{p[0]} {p[1]} at {c['name']}")
+    # 3: every combination at the estimate; from here on `full` holds the worst over every
+    # combination, known exactly at each of its loads
+    run_round({p: [(est[p], every[p])] for p in pins})
+    full = {p: {ld: worst(p, ld, every[p]) for ld in (hi_start, est[p])} for p in pins}
+    k = {p: _steps(newton(p, full[p], est[p]), step) for p in pins}
+    # 4: settle on the step grid
+    out: dict = {}
+    for _ in range(SEARCH["settle_rounds"]):
+        todo = [p for p in pins if p not in out]
+        if not todo:
+            break
+        trials, probes = {}, {}
+        for p in todo:
+            if k[p] < 2:
+                raise ViafingerError(f"{p[0]} {p[1]} at {c['name']}: max_capacitance {_on_grid(k[p], step)} pF "
+                                     f"is below two steps of {step} pF")
+            here, nxt = _on_grid(k[p], step), _on_grid(k[p] + 1, step)
+            t = []
+            if here not in full[p]:
+                t.append((here, every[p]))
+                near = min(full[p], key=lambda ld: (abs(ld - here), ld))
+                probes[p] = top(p, near)
+            else:
+                probes[p] = top(p, here)
+            probe = [x for x in probes[p] if (nxt, *x) not in seen[p]]
+            if probe:
+                t.append((nxt, probe))
+            if t:
+                trials[p] = t
+        if trials:
+            run_round(trials)
+        for p in todo:
+            here, nxt = _on_grid(k[p], step), _on_grid(k[p] + 1, step)
+            full[p][here] = worst(p, here, every[p])
+            if full[p][here] > target:
+                k[p] = min(k[p] - 1, _steps(newton(p, full[p], here), step))
+            elif any(seen[p].get((nxt, *x), -1.0) > target for x in every[p]):
+                out[p] = here
+            elif all((nxt, *x) in seen[p] for x in top(p, here)):
+                k[p] = max(k[p] + 1, _steps(newton(p, full[p], here), step))
+    missing = [p for p in pins if p not in out]
+    (paths.run_dir("char", f"{c['name']}_search") / "search.txt").write_text("\n".join(log) + "\n")
+    if missing:
+        raise ViafingerError(f"the max_capacitance search did not settle in {rnd[0]} rounds for "
+                             + ", ".join(f"{p[0]} {p[1]} (last tried {_on_grid(k[p], step)} pF)" for p in missing)
+                             + f" at {c['name']}; see {paths.run_dir('char', c['name'] + '_search')}/search.txt")
+    for p in pins:
+        log.append(f"max_capacitance {p[0]} {p[1]}: {out[p]} pF")
+    (paths.run_dir("char", f"{c['name']}_search") / "search.txt").write_text("\n".join(log) + "\n")
+    with _SEARCH_LOCK:
+        _SEARCH_CACHE[key] = dict(out)
+    return out
+
+
+# ----------------------------------------------------------------------------- tables
+def build_session(corner_key: str, subs: dict, run: Path, cmax: dict, cmax_tt: dict) -> _Session:
+    ch = spec()["characterization"]
+    d = _Session(corner_key, subs, run, "tables")
+    for name in sorted(subs):
+        cd = cells.get(name)
+        for arc in arcs_of(cd):
+            i2s = index_2(cmax[(name, arc.out)], cmax_tt[(name, arc.out)])
+            for a, slew in enumerate(index_1()):
+                for b, load in enumerate(i2s):
+                    d.switching("arc", cd, arc, slew, load, a, b)
+        # pin capacitance instances (first sensitizing vector of each pin)
+        seen = set()
+        for arc in arcs_of(cd):
+            if arc.pin in seen:
+                continue
+            seen.add(arc.pin)
+            d.switching("cap", cd, arc, float(ch["compare_input_transition"]), float(ch["compare_loads"][0]))
+        for bits in itertools.product((0, 1), repeat=len(cd.inputs)):
+            d.leak(cd, bits)
+    return d
+
+
+def cell_data(name: str, corner_key: str, r: dict, cmax: dict, cmax_tt: dict) -> lib.CellData:
     cd = cells.get(name)
     area, sites = cell_area(name)
-    I1, I2 = index_1(), index_2(cd.drive)
+    I1 = index_1()
     inputs = []
     for p in cd.inputs:
         if p not in r["cap"]:
@@ -360,32 +650,31 @@ def cell_data(name: str, corner_key: str, r: dict) -> lib.CellData:
         cr, cf = r["cap"][p]["rise"], r["cap"][p]["fall"]
         inputs.append(lib.InputPin(p, (cr + cf) / 2, cr, cf))
     outputs = []
+    groups = timing_groups(cd)
     for o, func in cd.outputs.items():
-        op = lib.OutputPin(o, func, I2[-1])
-        for key in sorted(r["arcs"]):
-            a = r["arcs"][key]
-            if a["out"] != o:
-                continue
-            if len(a["senses"]) != 1:
-                raise ViafingerError(f"{name} {key}: simulated senses differ over the table: {a['senses']}")
-            sense = next(iter(a["senses"]))
-            if sense != a["expect"]:
-                raise ViafingerError(f"{name} {key}: simulation gives {sense}, the function {func} "
-                                     f"says {a['expect']}")
+        I2 = index_2(cmax[(name, o)], cmax_tt[(name, o)])
+        op = lib.OutputPin(o, func, cmax[(name, o)])
 
-            def tab(q):
-                return lib.Table(I1, I2, [[a["points"][(i, j)][q] for j in range(len(I2))]
-                                          for i in range(len(I1))])
-            op.timing.append(lib.TimingArc(a["pin"], sense, tab("cell_rise"), tab("cell_fall"),
-                                           tab("rise_transition"), tab("fall_transition")))
-            op.power.append(lib.PowerArc(a["pin"], tab("rise_power"), tab("fall_power")))
+        def tab(points, q):
+            return lib.Table(I1, I2, [[points[(i, j)][q] for j in range(len(I2))] for i in range(len(I1))])
+        arcs = arcs_of(cd)
+        for (go, pin, sense) in groups:
+            if go != o:
+                continue
+            pts = combine(r["points"], [a for a in arcs if (a.out, a.pin, a.sense) == (o, pin, sense)], TIMING_Q)
+            op.timing.append(lib.TimingArc(pin, sense, *(tab(pts, q) for q in TIMING_Q)))
+        for pin in cd.inputs:
+            mine = [a for a in arcs if (a.out, a.pin) == (o, pin)]
+            if mine:
+                pts = combine(r["points"], mine, POWER_Q)
+                op.power.append(lib.PowerArc(pin, *(tab(pts, q) for q in POWER_Q)))
         outputs.append(op)
     leak = []
+    V = float(spec_corner(corner_key)["voltage"])
     for lk in r["leak"]:
         env = dict(lk["vector"])
         for o, func in cd.outputs.items():
             want = lib.evaluate(lib.parse_function(func), env)
-            V = float(spec_corner(corner_key)["voltage"])
             got = lk["outputs"][o]
             if abs(got - want * V) > 0.1 * V:
                 raise ViafingerError(f"{name}: DC output {o}={got:.3f} V at {env} but {func} gives {want}")
@@ -396,30 +685,70 @@ def cell_data(name: str, corner_key: str, r: dict) -> lib.CellData:
     return lib.CellData(name, area, leak, cell_leak, inputs, outputs, comment)
 
 
+def timing_group(name: str, corner_key: str, out: str, pin: str, sense: str, cmax: float, cmax_tt: float,
+                 how=max) -> dict[str, lib.Table]:
+    """The four tables of one timing group simulated alone, its side vectors combined by
+    `how` (the Liberty uses max, the worst; the Liberty cases build a wrong table with min)."""
+    c = spec_corner(corner_key)
+    cd = cells.get(name)
+    subs = {name: models.read_subckt(paths.extracted(name, c["key"]), name)}
+    arcs = [a for a in arcs_of(cd) if (a.out, a.pin, a.sense) == (out, pin, sense)]
+    if not arcs:
+        raise BadInput(f"{name} has no {sense} arc {pin}->{out}")
+    d = _Session(c["key"], subs, paths.run_dir("char", f"{c['name']}_group"), f"{pin}->{out} {sense}")
+    I1, I2 = index_1(), index_2(cmax, cmax_tt)
+    for arc in arcs:
+        for a, slew in enumerate(I1):
+            for b, load in enumerate(I2):
+                d.switching("arc", cd, arc, slew, load, a, b)
+    for bits in itertools.product((0, 1), repeat=len(cd.inputs)):
+        d.leak(cd, bits)
+    pts = combine(measure(c["key"], d.runs, d.execute())[name]["points"], arcs, TIMING_Q, how)
+    return {q: lib.Table(I1, I2, [[pts[(i, j)][q] for j in range(len(I2))] for i in range(len(I1))])
+            for q in TIMING_Q}
+
+
 def _settings_text(corner_key: str) -> str:
     S = SETTINGS
     c = spec_corner(corner_key)
+    R = _check_rules()
+    L = spec()["liberty"]
     return (f"viafinger.char.characterize: ngspice, models sky130.lib.spice '{c['process']}' (1.8 V FETs), "
-            f"tran step {S['tstep_ps']} ps, reltol {S['reltol']}, {S['method']}; linear input ramps "
+            f"tran step {S['tstep_ps']} ps (at most {S['tmax_ps']} ps), reltol {S['reltol']}, trtol {S['trtol']}, "
+            f"{S['method']}, one run per point; linear input ramps "
             f"(20-80 % = index_1); power = internal energy per output transition in pJ: rise = "
-            f"E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed")
+            f"E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed; "
+            f"max_capacitance = the largest load at which the worst output transition reaches "
+            f"{L['max_capacitance_from']} ({R['target']} ns), rounded down to {R['step']} pF; "
+            f"index_2 ends at the larger of the pin's max_capacitance at this corner and at {TT}; tables "
+            f"of several side inputs hold the worst")
 
 
-def characterize_corner(names: list[str], corner_key: str, out: Path | None = None) -> tuple[Path, float]:
+def max_caps_of(liberty: Path) -> dict[tuple[str, str], float]:
+    """max_capacitance per (cell, output pin) of a written Liberty."""
+    g = lib.read(liberty)
+    return {(cell.args[0], pin.args[0]): float(pin.attrs["max_capacitance"])
+            for cell in g.find("cell") for pin in cell.find("pin") if pin.attrs.get("direction") == "output"}
+
+
+def characterize_corner(names: list[str], corner_key: str, out: Path | None = None,
+                        cmax: dict | None = None, cmax_tt: dict | None = None) -> tuple[Path, float]:
     """Simulate `names` at one corner, write its Liberty (to `out`, default
-    views/lib/viafinger_hd__<corner>.lib); return (path, wall seconds)."""
+    views/lib/viafinger_hd__<corner>.lib); return (path, wall seconds).  max_capacitance of
+    this corner and of tt are searched unless given."""
     t0 = time.monotonic()
     c = spec_corner(corner_key)
     subs = {n: models.read_subckt(paths.extracted(n, c["key"]), n) for n in names}
     for n in names:
         cell_area(n)                          # fail before simulating
+    if cmax_tt is None:
+        cmax_tt = search_corner(names, TT)
+    if cmax is None:
+        cmax = cmax_tt if c["key"] == TT else search_corner(names, c["key"])
     run = paths.run_dir("char", c["name"])
-    for f in ("op.raw", "tran.raw"):
-        (run / f).unlink(missing_ok=True)
-    deck, insts = build_deck(c["key"], subs, run)
-    models.run_ngspice(deck, run / "ngspice.log")
-    res = measure(c["key"], insts, models.read_raw(run / "op.raw"), models.read_raw(run / "tran.raw"))
-    data = [cell_data(n, c["key"], res[n]) for n in names]
+    d = build_session(c["key"], subs, run, cmax, cmax_tt)
+    res = measure(c["key"], d.runs, d.execute())
+    data = [cell_data(n, c["key"], res[n], cmax, cmax_tt) for n in names]
     out = lib.write_library(out or paths.liberty(c["name"]), c["key"], data, _settings_text(c["key"]))
     return out, time.monotonic() - t0
 
@@ -430,7 +759,9 @@ def characterize(cell_names: list[str] | None = None, corners: list[str] | None 
 
     A library holds every registered cell, so the cells asked for are simulated together
     with the rest of the registry (the Liberty is never written with cells missing).
-    Unknown cells or corners raise BadInput before anything is written."""
+    Every corner's tables need tt's max_capacitance: the search runs first at tt and at
+    every asked corner, then the tables.  Unknown cells or corners raise BadInput before
+    anything is written."""
     known = cells.names()
     cell_names = list(cell_names or known)
     for n in cell_names:
@@ -438,15 +769,22 @@ def characterize(cell_names: list[str] | None = None, corners: list[str] | None 
     corners = list(corners or corner_keys())
     keys = [spec_corner(k)["key"] for k in corners]
     names = sorted(set(known) | set(cell_names))
-    for k in keys:                                    # inputs present before any write
+    _check_rules()
+    for k in sorted(set(keys) | {TT}):                # inputs present before any write
         for n in names:
             if not paths.extracted(n, k).exists():
                 raise ViafingerError(f"{paths.extracted(n, k)} is missing: extract {n} for corner {k} "
                                      "first (no CDL fallback); nothing was written")
-    jobs = max(1, min(jobs or MAX_JOBS, MAX_JOBS, os.cpu_count() or 1, len(keys)))
+    t0 = time.monotonic()
+    search_keys = sorted(set(keys) | {TT})
+    jobs = max(1, min(jobs or MAX_JOBS, MAX_JOBS, os.cpu_count() or 1, len(search_keys)))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        done = list(ex.map(lambda k: characterize_corner(names, k), keys))
+        found = dict(zip(search_keys, ex.map(lambda k: search_corner(names, k), search_keys)))
+    t_search = time.monotonic() - t0
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        done = list(ex.map(lambda k: characterize_corner(names, k, None, found[k], found[TT]), keys))
     if timings is not None:
+        timings["search"] = t_search
         for k, (_, dt) in zip(keys, done):
             timings[k] = dt
     return [p for p, _ in done]
@@ -462,6 +800,7 @@ def main(argv: list[str] | None = None) -> int:
     outs, code = guarded(lambda: characterize(a.cell, a.corner, a.jobs, tm))
     if code:
         return code
+    print(f"max_capacitance search: {tm.pop('search'):.1f} s")
     for p, (k, dt) in zip(outs, tm.items()):
         print(f"{p}  ({k}: {dt:.1f} s)")
     return 0

@@ -1,5 +1,5 @@
 library ("viafinger_hd__ff_n40C_1v95") {
-    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'ff' (1.8 V FETs), tran step 10.0 ps, reltol 3e-05, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed */
+    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'ff' (1.8 V FETs), tran step 10.0 ps (at most 1000.0 ps), reltol 5e-05, trtol 0.5, trap, one run per point; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed; max_capacitance = the largest load at which the worst output transition reaches default_max_transition (1.5 ns), rounded down to 0.0001 pF; index_2 ends at the larger of the pin's max_capacitance at this corner and at tt; tables of several side inputs hold the worst */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -53,14 +53,14 @@ library ("viafinger_hd__ff_n40C_1v95") {
     cell ("viafinger_hd__inv_1") {
         /* 3 sites; from the C-only extracted netlist build/ext/ff/viafinger_hd__inv_1.spice */
         area : 3.7536;
-        cell_leakage_power : 0.006514722;
+        cell_leakage_power : 0.006514731;
         leakage_power () {
             when : "!A";
-            value : 0.003836589;
+            value : 0.003836621;
         }
         leakage_power () {
             when : "A";
-            value : 0.009192855;
+            value : 0.009192841;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -86,70 +86,70 @@ library ("viafinger_hd__ff_n40C_1v95") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002321225;
-            rise_capacitance : 0.00243039;
-            fall_capacitance : 0.00221206;
+            capacitance : 0.002255992;
+            rise_capacitance : 0.002362925;
+            fall_capacitance : 0.002149059;
         }
         pin ("Y") {
             direction : "output";
             function : "!A";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_capacitance : 0.16;
+            max_capacitance : 0.2164;
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001375154, 0.003782095, 0.01040192, 0.02860848, 0.07868212, 0.2164");
                     values ( \
-                        "0.01606119, 0.02024639, 0.03095363, 0.0581996, 0.1281402, 0.3098519, 0.7843794", \
-                        "0.02174058, 0.02573857, 0.03620011, 0.06333927, 0.1334555, 0.3154037, 0.7900781", \
-                        "0.03314719, 0.0385951, 0.04954488, 0.07627468, 0.1462168, 0.3283335, 0.8032314", \
-                        "0.05190962, 0.0602121, 0.07704109, 0.1075699, 0.1768349, 0.358666, 0.8336888", \
-                        "0.08615827, 0.097919, 0.122916, 0.1696631, 0.2493966, 0.4300132, 0.9044979", \
-                        "0.155735, 0.1712515, 0.205382, 0.2736499, 0.3951442, 0.5975265, 1.069626", \
-                        "0.3050282, 0.3250597, 0.3697919, 0.4621069, 0.6392069, 0.9447833, 1.455582" \
+                        "0.01587134, 0.02041099, 0.03259825, 0.06515163, 0.1532209, 0.3941484, 1.055562", \
+                        "0.02154985, 0.02588949, 0.0378086, 0.07028008, 0.1585012, 0.3994381, 1.06151", \
+                        "0.03287495, 0.03877052, 0.051108, 0.08320549, 0.1713105, 0.4127795, 1.074024", \
+                        "0.05149578, 0.0605118, 0.07922052, 0.1143462, 0.2018462, 0.4431267, 1.104676", \
+                        "0.08559103, 0.09835533, 0.1262381, 0.1793458, 0.2742162, 0.5139896, 1.176283", \
+                        "0.1550158, 0.1718483, 0.2100972, 0.2882984, 0.4291437, 0.6812598, 1.341055", \
+                        "0.3040743, 0.325773, 0.3760491, 0.4826547, 0.690541, 1.052106, 1.725236" \
                     );
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001375154, 0.003782095, 0.01040192, 0.02860848, 0.07868212, 0.2164");
                     values ( \
-                        "0.008521396, 0.01024149, 0.01461161, 0.02577059, 0.05467831, 0.1301166, 0.3273369", \
-                        "0.009990126, 0.01265025, 0.01807745, 0.02930102, 0.05822806, 0.1336819, 0.3309094", \
-                        "0.009736302, 0.01375058, 0.02197066, 0.03718499, 0.06653775, 0.1419397, 0.3391521", \
-                        "0.004418856, 0.01027043, 0.02244554, 0.04529599, 0.08509743, 0.1612391, 0.3582532", \
-                        "-0.01420997, -0.005711543, 0.01192257, 0.04545779, 0.1049226, 0.2054548, 0.4028078", \
-                        "-0.0665798, -0.05418508, -0.02848003, 0.02015142, 0.1072813, 0.2571788, 0.5072413", \
-                        "-0.200237, -0.1826149, -0.1454271, -0.07455206, 0.05189117, 0.2717506, 0.6444625" \
+                        "0.008429928, 0.01029404, 0.01526562, 0.0286148, 0.06502693, 0.1649843, 0.4398796", \
+                        "0.009846781, 0.01272796, 0.01877914, 0.03213629, 0.06858266, 0.168593, 0.4435515", \
+                        "0.009539053, 0.01388324, 0.02303665, 0.04035422, 0.07687981, 0.176822, 0.4517523", \
+                        "0.004151166, 0.01048741, 0.02405566, 0.05008129, 0.09634437, 0.1960739, 0.4708549", \
+                        "-0.01458194, -0.005380107, 0.01429317, 0.05260251, 0.1217318, 0.2414026, 0.5152116", \
+                        "-0.0671234, -0.05367436, -0.02502087, 0.03049947, 0.1323363, 0.3106255, 0.6193585", \
+                        "-0.2010409, -0.1819256, -0.1403782, -0.05946325, 0.08829903, 0.3513361, 0.8055447" \
                     );
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001375154, 0.003782095, 0.01040192, 0.02860848, 0.07868212, 0.2164");
                     values ( \
-                        "0.01204445, 0.01753089, 0.03188405, 0.06942542, 0.1676048, 0.4243886, 1.095935", \
-                        "0.01294355, 0.01775809, 0.03189003, 0.06942886, 0.167611, 0.4243923, 1.095936", \
-                        "0.01947912, 0.0230738, 0.03418903, 0.06945028, 0.167626, 0.4243914, 1.095944", \
-                        "0.03013947, 0.03623009, 0.04833119, 0.07614657, 0.1676234, 0.4243937, 1.095946", \
-                        "0.04670835, 0.05601232, 0.0750309, 0.1087285, 0.1824931, 0.4243918, 1.095932", \
-                        "0.07655398, 0.08842657, 0.1157641, 0.1687978, 0.2566065, 0.4534163, 1.095941", \
-                        "0.1410853, 0.1541841, 0.1867361, 0.2603279, 0.3983709, 0.6185816, 1.147833" \
+                        "0.01183319, 0.01778329, 0.0341503, 0.07915374, 0.202883, 0.5432588, 1.479705", \
+                        "0.01277119, 0.01798926, 0.03414904, 0.07915121, 0.2029611, 0.5434323, 1.479744", \
+                        "0.01925794, 0.0232449, 0.03615825, 0.0791566, 0.2029583, 0.5433202, 1.479826", \
+                        "0.02984351, 0.03644594, 0.04993736, 0.08437316, 0.2029534, 0.5433368, 1.47971", \
+                        "0.04614648, 0.05631577, 0.07752172, 0.115758, 0.2130331, 0.5434445, 1.479346", \
+                        "0.07588771, 0.08879848, 0.1195122, 0.1798121, 0.2810891, 0.559235, 1.479438", \
+                        "0.1404423, 0.1546587, 0.191625, 0.2770797, 0.4368198, 0.7011382, 1.49944" \
                     );
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001375154, 0.003782095, 0.01040192, 0.02860848, 0.07868212, 0.2164");
                     values ( \
-                        "0.005130416, 0.006924119, 0.01215399, 0.02649053, 0.06398424, 0.1620465, 0.4185069", \
-                        "0.008081494, 0.009958594, 0.01405396, 0.02674898, 0.06398685, 0.1620487, 0.4185073", \
-                        "0.01307254, 0.01583843, 0.02148906, 0.03236212, 0.06481397, 0.1620459, 0.4185068", \
-                        "0.02136082, 0.02549605, 0.03399732, 0.04970379, 0.07805041, 0.1635197, 0.4185078", \
-                        "0.03660076, 0.04238956, 0.05456422, 0.07796223, 0.118909, 0.1921674, 0.4202685", \
-                        "0.06673963, 0.07478513, 0.09177181, 0.1247941, 0.1854443, 0.2886074, 0.4791776", \
-                        "0.1302518, 0.14061, 0.1638414, 0.2100595, 0.295494, 0.4484688, 0.7045347" \
+                        "0.005069714, 0.007016842, 0.01301669, 0.03019829, 0.0774519, 0.2074249, 0.5648989", \
+                        "0.008004084, 0.01004556, 0.01476159, 0.03032556, 0.07744922, 0.20741, 0.5648544", \
+                        "0.01295811, 0.01597127, 0.02227401, 0.03523314, 0.0777315, 0.2074347, 0.5649265", \
+                        "0.02118952, 0.02567561, 0.03515488, 0.05305834, 0.08852366, 0.2075499, 0.5648387", \
+                        "0.03634858, 0.04265503, 0.05626418, 0.08302366, 0.1305986, 0.2285734, 0.5649074", \
+                        "0.06639349, 0.0751252, 0.0941326, 0.1321003, 0.203046, 0.3256287, 0.601147", \
+                        "0.1297449, 0.1409084, 0.1671227, 0.220149, 0.3209308, 0.5041952, 0.8157699" \
                     );
                 }
             }
@@ -157,28 +157,28 @@ library ("viafinger_hd__ff_n40C_1v95") {
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001375154, 0.003782095, 0.01040192, 0.02860848, 0.07868212, 0.2164");
                     values ( \
-                        "0.008322033, 0.00999086, 0.01424794, 0.02505685, 0.05276895, 0.1247426, 0.3126914", \
-                        "0.008199843, 0.009804316, 0.01397737, 0.02475469, 0.05255171, 0.1246321, 0.3126449", \
-                        "0.008264674, 0.009809253, 0.01387128, 0.02452513, 0.0522704, 0.1244342, 0.3125464", \
-                        "0.00866427, 0.01015225, 0.01409969, 0.02455003, 0.05210757, 0.1241917, 0.3123752", \
-                        "0.009923731, 0.01129805, 0.01506218, 0.02525167, 0.0524251, 0.1241689, 0.3122084", \
-                        "0.01344727, 0.01456649, 0.01793, 0.0276086, 0.05414852, 0.1251345, 0.3125063", \
-                        "0.02267729, 0.02337117, 0.02588325, 0.03438054, 0.05964693, 0.1291106, 0.3148102" \
+                        "0.008247783, 0.01005473, 0.01489265, 0.02779806, 0.06264969, 0.1579696, 0.4198548", \
+                        "0.0081282, 0.009869807, 0.01461802, 0.02750771, 0.06245745, 0.1578786, 0.4198186", \
+                        "0.008194133, 0.009871593, 0.01450669, 0.02726108, 0.06218798, 0.1577119, 0.4197423", \
+                        "0.008598696, 0.01020928, 0.01471474, 0.02726937, 0.06199641, 0.1574828, 0.4196051", \
+                        "0.009858853, 0.01134973, 0.01565752, 0.02791073, 0.06224954, 0.1574072, 0.4194444", \
+                        "0.01339614, 0.01460883, 0.01848233, 0.03018771, 0.06381732, 0.1581725, 0.4196089", \
+                        "0.02265145, 0.02340013, 0.02633081, 0.03676854, 0.06901697, 0.1617117, 0.4214336" \
                     );
                 }
                 fall_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001375154, 0.003782095, 0.01040192, 0.02860848, 0.07868212, 0.2164");
                     values ( \
-                        "-0.002065182, -0.003479697, -0.007336627, -0.01771317, -0.04511426, -0.116925, -0.3047986", \
-                        "-0.002312136, -0.003721517, -0.007534834, -0.01783171, -0.04516969, -0.1169478, -0.3048074", \
-                        "-0.002450591, -0.003910036, -0.007756222, -0.01801183, -0.04527013, -0.1169929, -0.3048257", \
-                        "-0.002210359, -0.003779345, -0.007780714, -0.01814656, -0.04539263, -0.1170594, -0.3048546", \
-                        "-0.0009579098, -0.002721969, -0.007061446, -0.01781342, -0.04531966, -0.1170618, -0.3048601", \
-                        "0.002772306, 0.0007507267, -0.004152607, -0.01582198, -0.04421869, -0.1165405, -0.3046209", \
-                        "0.01226827, 0.009960566, 0.004360223, -0.008801127, -0.03948242, -0.1137843, -0.3031514" \
+                        "-0.002129035, -0.003662941, -0.008072715, -0.02053432, -0.055088, -0.1502655, -0.4120921", \
+                        "-0.00237395, -0.003902606, -0.008261793, -0.02064035, -0.0551344, -0.1502837, -0.412099", \
+                        "-0.002508271, -0.004090033, -0.008480006, -0.02080591, -0.05521927, -0.1503191, -0.4121126", \
+                        "-0.002262324, -0.003961924, -0.008517008, -0.02094317, -0.05532818, -0.150372, -0.412134", \
+                        "-0.001000644, -0.002911543, -0.007833973, -0.02065989, -0.05528021, -0.1503758, -0.4121371", \
+                        "0.002742368, 0.0005510723, -0.005000472, -0.0188169, -0.05432443, -0.1499476, -0.4119472", \
+                        "0.01225307, 0.00975069, 0.003412073, -0.01211434, -0.05005274, -0.1475829, -0.4107538" \
                     );
                 }
             }

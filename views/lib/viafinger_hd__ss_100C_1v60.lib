@@ -1,5 +1,5 @@
 library ("viafinger_hd__ss_100C_1v60") {
-    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'ss' (1.8 V FETs), tran step 10.0 ps, reltol 3e-05, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed */
+    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'ss' (1.8 V FETs), tran step 10.0 ps (at most 1000.0 ps), reltol 5e-05, trtol 0.5, trap, one run per point; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed; max_capacitance = the largest load at which the worst output transition reaches default_max_transition (1.5 ns), rounded down to 0.0001 pF; index_2 ends at the larger of the pin's max_capacitance at this corner and at tt; tables of several side inputs hold the worst */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -53,14 +53,14 @@ library ("viafinger_hd__ss_100C_1v60") {
     cell ("viafinger_hd__inv_1") {
         /* 3 sites; from the C-only extracted netlist build/ext/ss/viafinger_hd__inv_1.spice */
         area : 3.7536;
-        cell_leakage_power : 0.005678684;
+        cell_leakage_power : 0.00567868;
         leakage_power () {
             when : "!A";
-            value : 0.005385057;
+            value : 0.005385059;
         }
         leakage_power () {
             when : "A";
-            value : 0.005972312;
+            value : 0.0059723;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -86,70 +86,70 @@ library ("viafinger_hd__ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002384667;
-            rise_capacitance : 0.002453047;
-            fall_capacitance : 0.002316287;
+            capacitance : 0.00227439;
+            rise_capacitance : 0.002339035;
+            fall_capacitance : 0.002209746;
         }
         pin ("Y") {
             direction : "output";
             function : "!A";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_capacitance : 0.16;
+            max_capacitance : 0.0961;
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "0.03941046, 0.04905058, 0.0731883, 0.1347551, 0.2944542, 0.7113981, 1.801501", \
-                        "0.04469303, 0.0544062, 0.07885374, 0.1408208, 0.3008074, 0.7178929, 1.808056", \
-                        "0.05879658, 0.06834197, 0.09278222, 0.1551215, 0.3155519, 0.7329116, 1.823201", \
-                        "0.09183293, 0.1027, 0.1267124, 0.1889355, 0.3497694, 0.7675723, 1.858117", \
-                        "0.1468791, 0.1656708, 0.2026069, 0.2688527, 0.4294716, 0.8476629, 1.93862", \
-                        "0.233664, 0.2661646, 0.3298664, 0.4388627, 0.6153614, 1.033154, 2.124417", \
-                        "0.3674331, 0.4228071, 0.532088, 0.7194235, 1.009779, 1.463286, 2.553715" \
+                        "0.03850768, 0.04809909, 0.07222457, 0.1335822, 0.2929335, 0.7080249, 1.793737", \
+                        "0.04386786, 0.05354176, 0.07793526, 0.1397697, 0.2994007, 0.7152669, 1.80138", \
+                        "0.05799519, 0.06751438, 0.09192531, 0.1540222, 0.3139541, 0.7302715, 1.815348", \
+                        "0.09081903, 0.1018736, 0.1258677, 0.1879293, 0.3483963, 0.7649247, 1.850464", \
+                        "0.1454059, 0.1643561, 0.2014749, 0.2678417, 0.4280865, 0.8443895, 1.931627", \
+                        "0.2311921, 0.2642215, 0.3282029, 0.4374031, 0.6138074, 1.030511, 2.117852", \
+                        "0.3636174, 0.4194182, 0.5291642, 0.7168801, 1.007649, 1.460457, 2.545158" \
                     );
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "0.02243361, 0.02692977, 0.03828641, 0.06739602, 0.1430625, 0.3407097, 0.8575096", \
-                        "0.02804922, 0.0326516, 0.0441876, 0.07346223, 0.1492221, 0.3469106, 0.8637285", \
-                        "0.041416, 0.04633438, 0.05799714, 0.08749364, 0.1634226, 0.3611953, 0.8780486", \
-                        "0.06395401, 0.07232728, 0.08904979, 0.1201084, 0.1962277, 0.3941366, 0.9110562", \
-                        "0.09813759, 0.1123399, 0.1404656, 0.1896807, 0.2722212, 0.4701811, 0.9871669", \
-                        "0.1466377, 0.1711306, 0.2191431, 0.3019858, 0.4333482, 0.6461069, 1.162835", \
-                        "0.2058034, 0.2483907, 0.3316257, 0.4734284, 0.6942025, 1.026297, 1.568945" \
+                        "0.02197399, 0.0264637, 0.03781838, 0.06688021, 0.1423777, 0.3392078, 0.8543421", \
+                        "0.02760205, 0.03219583, 0.04369355, 0.07288451, 0.1485247, 0.3453659, 0.8605479", \
+                        "0.04091004, 0.04588803, 0.05754256, 0.08691978, 0.1627066, 0.359888, 0.8746063", \
+                        "0.06321904, 0.07165038, 0.0884608, 0.1195693, 0.1954823, 0.3928057, 0.9075591", \
+                        "0.09704396, 0.1113512, 0.1396102, 0.188964, 0.2714504, 0.4686563, 0.983198", \
+                        "0.1448689, 0.1695976, 0.2177973, 0.3008008, 0.4322059, 0.644504, 1.159203", \
+                        "0.2028885, 0.2458382, 0.3297536, 0.471502, 0.6922141, 1.024124, 1.565212" \
                     );
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "0.03189194, 0.04423165, 0.07655323, 0.1610593, 0.3821091, 0.9602397, 2.472178", \
-                        "0.03188162, 0.04423103, 0.07655431, 0.1610564, 0.3821079, 0.9602335, 2.47218", \
-                        "0.03191858, 0.04426788, 0.07654033, 0.1610644, 0.3821101, 0.9602339, 2.47218", \
-                        "0.04237583, 0.05095197, 0.0781845, 0.1611211, 0.3821121, 0.9602429, 2.472178", \
-                        "0.07399869, 0.08458459, 0.1056149, 0.1696248, 0.3821678, 0.9602422, 2.472177", \
-                        "0.1314805, 0.1482844, 0.1816967, 0.2412343, 0.4038649, 0.9602328, 2.47218", \
-                        "0.2328232, 0.262546, 0.3189024, 0.4141276, 0.5690487, 1.002792, 2.472176" \
+                        "0.03128759, 0.04362444, 0.07592045, 0.160265, 0.3807159, 0.9566817, 2.462137", \
+                        "0.03129172, 0.04364009, 0.07591893, 0.1602182, 0.3806316, 0.9568608, 2.461609", \
+                        "0.03128674, 0.04362334, 0.07592181, 0.1602575, 0.3806748, 0.9568639, 2.461719", \
+                        "0.04217262, 0.05069022, 0.0777935, 0.1602438, 0.3807012, 0.9565889, 2.46172", \
+                        "0.07351723, 0.08412636, 0.1055046, 0.1691813, 0.3807166, 0.9567042, 2.462492", \
+                        "0.1308056, 0.1477883, 0.1813593, 0.2411653, 0.4031009, 0.956699, 2.462334", \
+                        "0.2313691, 0.261849, 0.3187838, 0.4140756, 0.5690581, 1.00102, 2.46201" \
                     );
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "0.01434173, 0.02002124, 0.03482774, 0.07359213, 0.1749802, 0.4401471, 1.133664", \
-                        "0.01436603, 0.02002231, 0.03482283, 0.07358842, 0.1749778, 0.4401527, 1.133658", \
-                        "0.01724683, 0.02168792, 0.03506234, 0.07360328, 0.1749821, 0.4401473, 1.133657", \
-                        "0.02961889, 0.03460446, 0.04499959, 0.07626248, 0.1749934, 0.4401621, 1.133654", \
-                        "0.05296503, 0.06063144, 0.07618567, 0.1050218, 0.183024, 0.4401487, 1.133648", \
-                        "0.09744262, 0.1096977, 0.1339258, 0.1772656, 0.2518913, 0.4569961, 1.133659", \
-                        "0.1814335, 0.2023905, 0.2421157, 0.3100652, 0.4224035, 0.6099697, 1.162303" \
+                        "0.01406754, 0.01973608, 0.0345431, 0.07322616, 0.1743715, 0.4385951, 1.129367", \
+                        "0.01406759, 0.0197358, 0.03454001, 0.07321485, 0.1743676, 0.4386041, 1.129353", \
+                        "0.01709834, 0.02152758, 0.03481871, 0.0732112, 0.1743206, 0.4386417, 1.129357", \
+                        "0.02942697, 0.03451477, 0.04499239, 0.07604517, 0.1743869, 0.438681, 1.129244", \
+                        "0.05267854, 0.06049828, 0.07612072, 0.104984, 0.1827087, 0.4386291, 1.129278", \
+                        "0.09700566, 0.1093127, 0.133835, 0.1773808, 0.2521193, 0.4564603, 1.129197", \
+                        "0.1806177, 0.2018888, 0.2416135, 0.3103369, 0.4230372, 0.610026, 1.160188" \
                     );
                 }
             }
@@ -157,28 +157,28 @@ library ("viafinger_hd__ss_100C_1v60") {
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "0.006998215, 0.008113538, 0.01090968, 0.01804441, 0.03657014, 0.08495212, 0.2114512", \
-                        "0.006819857, 0.007948653, 0.01078802, 0.01797657, 0.03653909, 0.08493914, 0.2114457", \
-                        "0.006657496, 0.007771681, 0.01061492, 0.01785613, 0.03647716, 0.08491272, 0.2114353", \
-                        "0.006543517, 0.007631344, 0.01044053, 0.01768643, 0.03636363, 0.08485719, 0.2114123", \
-                        "0.006499974, 0.007562321, 0.01032492, 0.01750934, 0.03619856, 0.08475058, 0.2113608", \
-                        "0.006553206, 0.007588792, 0.01030547, 0.0174283, 0.03603909, 0.08459305, 0.2112641", \
-                        "0.006820272, 0.00782501, 0.01048315, 0.01751387, 0.03600865, 0.08446329, 0.2111281" \
+                        "0.006835804, 0.007948657, 0.01073588, 0.0178506, 0.03631329, 0.0844957, 0.210382", \
+                        "0.006669383, 0.007794338, 0.01062143, 0.01778836, 0.03628561, 0.08448434, 0.2103785", \
+                        "0.006512107, 0.00762266, 0.01045726, 0.01767312, 0.03622707, 0.08445897, 0.2103686", \
+                        "0.006402971, 0.007487725, 0.01028988, 0.01750784, 0.0361168, 0.08440494, 0.210346", \
+                        "0.006359194, 0.007418729, 0.01017797, 0.01734715, 0.03595698, 0.08430321, 0.2102975", \
+                        "0.006415933, 0.007449828, 0.01016209, 0.01726388, 0.03580754, 0.08415392, 0.2102063", \
+                        "0.006686971, 0.007688906, 0.01034119, 0.01734953, 0.03577938, 0.08403042, 0.2100757" \
                     );
                 }
                 fall_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "-0.001278772, -0.002251549, -0.004889845, -0.01191804, -0.03039079, -0.07874806, -0.2052369", \
-                        "-0.001448335, -0.002388423, -0.004976026, -0.01195946, -0.03040783, -0.07875451, -0.2052391", \
-                        "-0.001671553, -0.002593927, -0.005131216, -0.0120464, -0.03044711, -0.0787707, -0.2052456", \
-                        "-0.00188274, -0.002824077, -0.005354151, -0.01220377, -0.03052794, -0.07880561, -0.2052597", \
-                        "-0.002013072, -0.00299252, -0.005573075, -0.01242578, -0.03067616, -0.07887812, -0.2052903", \
-                        "-0.002016581, -0.00303329, -0.005684002, -0.01262302, -0.03088341, -0.07900998, -0.2053529", \
-                        "-0.001789772, -0.00284811, -0.005578668, -0.0126426, -0.03103324, -0.0791839, -0.2054614" \
+                        "-0.001272865, -0.002246802, -0.004882753, -0.01189403, -0.03030531, -0.07846478, -0.2043434", \
+                        "-0.001437371, -0.002379705, -0.004966452, -0.01193479, -0.03032252, -0.0784717, -0.2043462", \
+                        "-0.001654782, -0.00258038, -0.005117304, -0.01201876, -0.03036011, -0.07848705, -0.2043522", \
+                        "-0.001862026, -0.002804722, -0.005333577, -0.01217124, -0.03043839, -0.07852069, -0.2043657", \
+                        "-0.001987127, -0.002966482, -0.005545371, -0.01238629, -0.03058184, -0.07859065, -0.2043953", \
+                        "-0.001986872, -0.003002675, -0.005650338, -0.01257579, -0.03078211, -0.07871815, -0.2044556", \
+                        "-0.001756169, -0.002813381, -0.005540563, -0.01258926, -0.03092416, -0.07888501, -0.2045596" \
                     );
                 }
             }

@@ -1,5 +1,5 @@
 library ("viafinger_hd__tt_025C_1v80") {
-    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'tt' (1.8 V FETs), tran step 10.0 ps, reltol 3e-05, gear; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed */
+    /* viafinger.char.characterize: ngspice, models sky130.lib.spice 'tt' (1.8 V FETs), tran step 10.0 ps (at most 1000.0 ps), reltol 5e-05, trtol 0.5, trap, one run per point; linear input ramps (20-80 % = index_1); power = internal energy per output transition in pJ: rise = E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed; max_capacitance = the largest load at which the worst output transition reaches default_max_transition (1.5 ns), rounded down to 0.0001 pF; index_2 ends at the larger of the pin's max_capacitance at this corner and at tt; tables of several side inputs hold the worst */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -53,14 +53,14 @@ library ("viafinger_hd__tt_025C_1v80") {
     cell ("viafinger_hd__inv_1") {
         /* 3 sites; from the C-only extracted netlist build/ext/tt/viafinger_hd__inv_1.spice */
         area : 3.7536;
-        cell_leakage_power : 0.004073922;
+        cell_leakage_power : 0.004073896;
         leakage_power () {
             when : "!A";
-            value : 0.003421187;
+            value : 0.003421174;
         }
         leakage_power () {
             when : "A";
-            value : 0.004726657;
+            value : 0.004726619;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -86,70 +86,70 @@ library ("viafinger_hd__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002375022;
-            rise_capacitance : 0.002504319;
-            fall_capacitance : 0.002245725;
+            capacitance : 0.0022942;
+            rise_capacitance : 0.00241935;
+            fall_capacitance : 0.002169051;
         }
         pin ("Y") {
             direction : "output";
             function : "!A";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_capacitance : 0.16;
+            max_capacitance : 0.1593;
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "0.02265673, 0.02851052, 0.0432168, 0.08036063, 0.1760239, 0.4252267, 1.076491", \
-                        "0.02829381, 0.03399108, 0.04862045, 0.08595853, 0.181929, 0.4313401, 1.082705", \
-                        "0.04236258, 0.04809031, 0.06240236, 0.09958462, 0.195763, 0.4454806, 1.097038", \
-                        "0.06643892, 0.0760649, 0.09507826, 0.1323925, 0.2283406, 0.4782621, 1.130106", \
-                        "0.1053372, 0.1211332, 0.1523664, 0.2069047, 0.3049551, 0.5545017, 1.206504", \
-                        "0.1708718, 0.1955059, 0.2456232, 0.3347692, 0.4781832, 0.7321004, 1.383399", \
-                        "0.2914256, 0.3272423, 0.402702, 0.5436784, 0.7774546, 1.137732, 1.793633" \
+                        "0.02233903, 0.02818312, 0.04288385, 0.07996982, 0.1753609, 0.4235963, 1.072868", \
+                        "0.02798322, 0.03369166, 0.04829493, 0.08551205, 0.1813314, 0.4300217, 1.078595", \
+                        "0.04200794, 0.04778345, 0.06207815, 0.09917687, 0.1951743, 0.4440638, 1.093295", \
+                        "0.06588851, 0.07560478, 0.09470957, 0.1319801, 0.2277116, 0.4769242, 1.126363", \
+                        "0.1045322, 0.120436, 0.1517342, 0.2063404, 0.3042863, 0.552961, 1.202827", \
+                        "0.1696851, 0.1944116, 0.2446555, 0.3339499, 0.4773466, 0.7308056, 1.378621", \
+                        "0.2897859, 0.3257951, 0.4014767, 0.5422736, 0.7756566, 1.135306, 1.788957" \
                     );
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "0.01248298, 0.01494868, 0.0211533, 0.03696979, 0.07798007, 0.1850422, 0.4649589", \
-                        "0.016782, 0.01957188, 0.02582787, 0.04173485, 0.08281153, 0.1899058, 0.4698363", \
-                        "0.02246658, 0.02693173, 0.03595576, 0.05286247, 0.09398531, 0.2011192, 0.4810699", \
-                        "0.02814661, 0.03523936, 0.04954097, 0.07531563, 0.119991, 0.2270477, 0.5069828", \
-                        "0.02971379, 0.04101259, 0.06373343, 0.1044926, 0.1724184, 0.2872965, 0.5668974", \
-                        "0.01556772, 0.03346732, 0.06951308, 0.1341944, 0.2413229, 0.4128238, 0.7059455", \
-                        "-0.04360273, -0.01569787, 0.04089821, 0.143112, 0.3128937, 0.5826887, 1.007549" \
+                        "0.01233061, 0.01479323, 0.02099099, 0.03677206, 0.07764955, 0.1843119, 0.4629855", \
+                        "0.0165952, 0.01941715, 0.02566287, 0.041528, 0.08248124, 0.189132, 0.4677902", \
+                        "0.02220821, 0.02668909, 0.03574033, 0.0526543, 0.09363914, 0.200328, 0.4790317", \
+                        "0.02776279, 0.03489284, 0.04925248, 0.0750225, 0.119657, 0.2263113, 0.5049394", \
+                        "0.02915647, 0.04053137, 0.06330228, 0.1040457, 0.1719123, 0.28653, 0.5648761", \
+                        "0.01469743, 0.03271327, 0.06886835, 0.1336045, 0.2405395, 0.4116836, 0.7038801", \
+                        "-0.04490532, -0.01686464, 0.03995411, 0.1421499, 0.3116781, 0.5808866, 1.005034" \
                     );
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "0.0176714, 0.02516481, 0.0447073, 0.09582683, 0.2295721, 0.5793057, 1.493972", \
-                        "0.01769575, 0.02515635, 0.04470135, 0.09583398, 0.2295848, 0.5793037, 1.493974", \
-                        "0.02164672, 0.02735939, 0.04487873, 0.09584322, 0.2295717, 0.5793093, 1.493976", \
-                        "0.03590142, 0.04200334, 0.05480379, 0.09765098, 0.229567, 0.5793122, 1.493973", \
-                        "0.06015802, 0.06984315, 0.08867479, 0.1235879, 0.2340451, 0.5793046, 1.493975", \
-                        "0.09911275, 0.1155505, 0.1473147, 0.2010706, 0.2930813, 0.5868209, 1.493979", \
-                        "0.1632401, 0.1886232, 0.2410585, 0.3325836, 0.4734886, 0.7127062, 1.503177" \
+                        "0.01739009, 0.02485831, 0.04438178, 0.09540976, 0.2287704, 0.577283, 1.488049", \
+                        "0.01739046, 0.02485673, 0.04437992, 0.0954119, 0.2287543, 0.5772603, 1.488085", \
+                        "0.02143342, 0.02714171, 0.04461549, 0.09541176, 0.2287643, 0.5771858, 1.488018", \
+                        "0.03562239, 0.04178384, 0.05468429, 0.09736364, 0.2287529, 0.5772505, 1.488099", \
+                        "0.05961644, 0.06947756, 0.08849977, 0.1234669, 0.233619, 0.5771766, 1.488023", \
+                        "0.09821615, 0.1148475, 0.1470094, 0.2009951, 0.2932896, 0.5853961, 1.487861", \
+                        "0.1620239, 0.1876408, 0.240335, 0.3322059, 0.4731169, 0.7118563, 1.499548" \
                     );
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "0.006955299, 0.009918213, 0.01770564, 0.03807562, 0.09134217, 0.2306405, 0.5949722", \
-                        "0.008715047, 0.01100379, 0.01791963, 0.03807422, 0.09133934, 0.2306405, 0.5949701", \
-                        "0.01444026, 0.01730782, 0.02324162, 0.03968596, 0.09133899, 0.2306418, 0.5949697", \
-                        "0.02462916, 0.02896095, 0.03775408, 0.05420069, 0.09582344, 0.2306486, 0.5949987", \
-                        "0.04269505, 0.04951984, 0.06307662, 0.08758879, 0.1301532, 0.2398213, 0.5949765", \
-                        "0.07534926, 0.08609601, 0.1073844, 0.1452889, 0.2090589, 0.3159887, 0.6107809", \
-                        "0.1360652, 0.152892, 0.1864499, 0.2460079, 0.3445492, 0.5048917, 0.7731516" \
+                        "0.006827317, 0.009799226, 0.01757506, 0.03789341, 0.09100627, 0.2297699, 0.5924437", \
+                        "0.008645077, 0.01092432, 0.01781316, 0.03789573, 0.09098263, 0.229786, 0.5925275", \
+                        "0.01433123, 0.0172139, 0.02317127, 0.03954082, 0.0909961, 0.2297742, 0.5924224", \
+                        "0.02446164, 0.02885381, 0.03770383, 0.05413474, 0.09557257, 0.2297742, 0.5924297", \
+                        "0.0424396, 0.04930231, 0.06292119, 0.08747852, 0.1301004, 0.2391801, 0.5924677", \
+                        "0.07493451, 0.0857465, 0.1071098, 0.1451381, 0.2089608, 0.3157405, 0.6093116", \
+                        "0.1353164, 0.1523793, 0.1861886, 0.2456533, 0.3445455, 0.5045653, 0.7720646" \
                     );
                 }
             }
@@ -157,28 +157,28 @@ library ("viafinger_hd__tt_025C_1v80") {
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "0.007851071, 0.009298393, 0.01291849, 0.02205268, 0.04557013, 0.1068368, 0.2669526", \
-                        "0.007649889, 0.009059973, 0.01267203, 0.02186525, 0.04546893, 0.1067919, 0.2669345", \
-                        "0.00753673, 0.008906397, 0.01245278, 0.0216231, 0.04529356, 0.1067013, 0.2668958", \
-                        "0.007542494, 0.00887117, 0.01234379, 0.02141864, 0.04505806, 0.1065376, 0.2668143", \
-                        "0.007748954, 0.00903519, 0.01243352, 0.021381, 0.04489407, 0.1063239, 0.2666671", \
-                        "0.008446101, 0.00966772, 0.01294931, 0.02173043, 0.04500828, 0.106238, 0.2664983", \
-                        "0.01042526, 0.01151158, 0.01457263, 0.02305232, 0.04593439, 0.1066912, 0.2665735" \
+                        "0.007756045, 0.009199683, 0.01281009, 0.02191792, 0.04535864, 0.1063727, 0.2657122", \
+                        "0.007559351, 0.00896858, 0.01257052, 0.02173786, 0.04525925, 0.1063291, 0.2656963", \
+                        "0.007448758, 0.008816093, 0.01235729, 0.02150026, 0.04508574, 0.1062395, 0.2656574", \
+                        "0.007454364, 0.00878094, 0.01225196, 0.02130602, 0.04485864, 0.1060795, 0.2655773", \
+                        "0.007662542, 0.008947474, 0.01233961, 0.02127515, 0.04469922, 0.1058741, 0.265436", \
+                        "0.00836294, 0.009583013, 0.01286229, 0.02162241, 0.04482296, 0.1057899, 0.2652733", \
+                        "0.01035184, 0.01143391, 0.01448933, 0.02294231, 0.04573838, 0.1062481, 0.265353" \
                     );
                 }
                 fall_power ("power_outputs_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
-                    index_2 ("0.0005, 0.00130766, 0.003419952, 0.008944272, 0.02339214, 0.06117796, 0.16");
+                    index_2 ("0.0005, 0.001306705, 0.003414957, 0.008924685, 0.02332386, 0.06095483, 0.1593");
                     values ( \
-                        "-0.001709992, -0.002920414, -0.006223386, -0.01508752, -0.03845053, -0.09964564, -0.2597302", \
-                        "-0.001954357, -0.003135836, -0.006378672, -0.01517036, -0.03848693, -0.09966029, -0.2597359", \
-                        "-0.002195227, -0.003391199, -0.00661069, -0.01532386, -0.03856245, -0.09969228, -0.2597487", \
-                        "-0.002326571, -0.00357315, -0.006848677, -0.0155482, -0.03870107, -0.0997575, -0.2597757", \
-                        "-0.002225039, -0.003534706, -0.006921044, -0.01573418, -0.03889053, -0.09987021, -0.2598272", \
-                        "-0.001581017, -0.002988057, -0.006544358, -0.01559187, -0.03895588, -0.09998354, -0.2598965", \
-                        "0.0004470362, -0.001121144, -0.004986154, -0.01448646, -0.03835521, -0.0997822, -0.2598576" \
+                        "-0.001745748, -0.002953558, -0.006251759, -0.0150936, -0.0383785, -0.09932306, -0.2586353", \
+                        "-0.001984809, -0.003167143, -0.006404657, -0.01517529, -0.03841448, -0.09933769, -0.2586411", \
+                        "-0.002224588, -0.00341996, -0.006634432, -0.0153267, -0.03848894, -0.09936928, -0.2586537", \
+                        "-0.002352065, -0.003597224, -0.006868017, -0.0155474, -0.03862541, -0.0994334, -0.2586803", \
+                        "-0.002245978, -0.003554469, -0.006936006, -0.01572892, -0.03881084, -0.0995437, -0.2587307", \
+                        "-0.001597254, -0.003003596, -0.006555193, -0.01558186, -0.0388711, -0.0996528, -0.2587976", \
+                        "0.0004390359, -0.001129875, -0.004991636, -0.01447146, -0.03826393, -0.09944534, -0.2587537" \
                     );
                 }
             }
