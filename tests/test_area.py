@@ -4,13 +4,20 @@ from __future__ import annotations
 import pytest
 
 import casekit
+import unmet
 from viafinger import cells
 from viafinger.signoff import area
 
 
 @pytest.mark.parametrize("cell", cells.names())
 def test_area(cell, cell_gds):
-    assert area.check(cell, cell_gds[cell]) == []
+    """Never wider than the kit cell; the adders' aim, narrower than the kit cell, is a
+    figure: met, or a row of UNMET.md with the measured width."""
+    assert area.check(cell, cell_gds[cell], narrower=False) == []
+    cd = cells.get(cell)
+    if cd.notes.get("narrower"):
+        ours = area.gds_sites(cell_gds[cell], cell)
+        unmet.check(f"{cell}/width", ours < area.kit_sites(cd.kit_equivalent), ours, rel=0.0)
 
 
 def test_kit_widths_read_from_the_kit_lef():

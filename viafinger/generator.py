@@ -866,3 +866,67 @@ def describe(pl: Placement) -> str:
             mid.append(c.net)
     w = max(len(s) for s in top + mid + bot) + 1
     return "\n".join("".join(s.ljust(w) for s in line) for line in (top, mid, bot))
+
+
+# ----------------------------------------------------------------------------- order search
+def euler_order(name: str, cdl: Path, max_nodes: int = 200000) -> list[tuple[str, str]]:
+    """A column order found by search: n and p devices paired by gate net, ordered so that
+    both rows share diffusion wherever they can (fewest breaks first, then the first such
+    order in a fixed device order). The search stops after `max_nodes` expansions (a
+    count, not a time) and returns the best order seen; BadInput if the devices cannot be
+    paired (a gate net with unequal n and p device counts)."""
+    _, devs = read_cdl(cdl, name)
+    ns = sorted(d.name for d in devs.values() if d.row == "n")
+    ps = sorted(d.name for d in devs.values() if d.row == "p")
+    by_gate: dict[str, list[str]] = {}
+    for p in ps:
+        by_gate.setdefault(devs[p].g, []).append(p)
+    pairs = []
+    for n in ns:
+        cand = by_gate.get(devs[n].g, [])
+        if not cand:
+            raise BadInput(f"{name}: no p device left for n device {n} (gate {devs[n].g})")
+        pairs.append((n, cand.pop(0)))
+    left = [p for v in by_gate.values() for p in v]
+    if left:
+        raise BadInput(f"{name}: p device(s) {', '.join(left)} have no n device with their gate net")
+
+    def ends(dn: str, o: int) -> tuple[str, str]:
+        d = devs[dn]
+        return (d.s, d.d) if o == 0 else (d.d, d.s)
+
+    best: list = [None, 10 ** 9]
+    count = [0]
+    n_pairs = len(pairs)
+
+    def dfs(seq: list, used: int, en: str | None, ep: str | None, breaks: int) -> None:
+        if count[0] >= max_nodes or breaks >= best[1]:
+            return
+        if used == (1 << n_pairs) - 1:
+            best[0], best[1] = list(seq), breaks
+            return
+        count[0] += 1
+        opts = []
+        for i, (n, p) in enumerate(pairs):
+            if used >> i & 1:
+                continue
+            for on in (0, 1):
+                for op in (0, 1):
+                    ln, rn = ends(n, on)
+                    lp, rp = ends(p, op)
+                    b = 0 if en is None or (ln == en and lp == ep) else 1
+                    opts.append((b, i, rn, rp))
+        opts.sort(key=lambda t: (t[0], t[1]))
+        seen = set()
+        for b, i, rn, rp in opts:
+            if (i, rn, rp) in seen:
+                continue
+            seen.add((i, rn, rp))
+            seq.append(pairs[i])
+            dfs(seq, used | 1 << i, rn, rp, breaks + b)
+            seq.pop()
+
+    dfs([], 0, None, None, 0)
+    if best[0] is None:
+        raise BadInput(f"{name}: no column order found within {max_nodes} expansions")
+    return best[0]

@@ -20,8 +20,9 @@ class CellDef:
     inputs: tuple[str, ...]
     outputs: dict[str, str]          # output pin -> Liberty function, e.g. {"Y": "!A"}
     drive: int
-    build: Callable                  # build(layout) -> klayout.db.Cell
+    build: Callable                  # build(canvas) -> the drawn Canvas
     kit_equivalent: str              # nearest sky130_fd_sc_hd cell, for comparisons
+    place: Callable | None = None    # place() -> the generator's Placement (the stick diagram)
     supplies: tuple[str, ...] = ("VPWR", "VGND", "VPB", "VNB")
     notes: dict = field(default_factory=dict)
 

@@ -243,6 +243,7 @@ CELL = register(CellDef(
     outputs={"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"},
     drive=1,
     build=build,
+    place=place,
     kit_equivalent="sky130_fd_sc_hd__fa_1",
     notes={"sites": SITES, "narrower": True, "order": ORDER},
 ))

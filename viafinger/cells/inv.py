@@ -23,11 +23,15 @@ SITES = 3
 ORDER = [("MN0", "MP0")]
 
 
+def place(*, sites: int = SITES, wn: float | None = None, wp: float | None = None):
+    widths = {k: v for k, v in (("MN0", wn), ("MP0", wp)) if v is not None}
+    return generator.place(NAME, paths.cdl(NAME), ORDER, sites=sites, widths=widths)
+
+
 def build(cv: Canvas | None = None, *, sites: int = SITES, wn: float | None = None,
           wp: float | None = None) -> Canvas:
     """Draw the inverter; `sites`, `wn`, `wp` exist for the failing cases only."""
-    widths = {k: v for k, v in (("MN0", wn), ("MP0", wp)) if v is not None}
-    pl = generator.place(NAME, paths.cdl(NAME), ORDER, sites=sites, widths=widths)
+    pl = place(sites=sites, wn=wn, wp=wp)
     cv = cv or Canvas.new(NAME)
     generator.draw(pl, cv)
     # Y: the n and p drain contacts joined across the band in li1, against the cell edge
@@ -45,6 +49,7 @@ CELL = register(CellDef(
     outputs={"Y": "!A"},
     drive=1,
     build=build,
+    place=place,
     kit_equivalent="sky130_fd_sc_hd__inv_1",
     notes={"sites": SITES, "wn": 0.65, "wp": 1.00, "order": ORDER},
 ))

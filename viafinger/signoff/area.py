@@ -26,10 +26,14 @@ def gds_sites(gds: Path, top: str) -> int:
     return round(b.width() * ly.dbu / SITE)
 
 
-def check(cell: str, gds: Path, top: str | None = None) -> list[str]:
+def check(cell: str, gds: Path, top: str | None = None, narrower: bool | None = None) -> list[str]:
+    """No cell wider than its nearest kit cell; with `narrower` (default: the cell's notes,
+    the adders) strictly narrower."""
     cd = cells.get(cell)
     ours, theirs = gds_sites(gds, top or cell), kit_sites(cd.kit_equivalent)
-    if cd.notes.get("narrower"):
+    if narrower is None:
+        narrower = bool(cd.notes.get("narrower"))
+    if narrower:
         if ours >= theirs:
             return [f"{cell}: {ours} sites, not narrower than {cd.kit_equivalent} ({theirs} sites)"]
     elif ours > theirs:

@@ -1,0 +1,109 @@
+"""The stick-level generator: one policy for every cell (folding, shared diffusion,
+contacting, gate contacts), its checks of the column order, and the order search."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+import yaml
+
+from viafinger import cells, generator, paths
+from viafinger.errors import BadInput
+
+CASES = Path(__file__).parent / "cases" / "generator"
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_every_device_placed_once_and_pairs_share_gates(cell):
+    pl = cells.get(cell).place()
+    _, devs = generator.read_cdl(paths.cdl(cell), cell)
+    placed = {}
+    for c in pl.cols:
+        assert c.n.dev.g == c.p.dev.g == c.net
+        for f in (c.n, c.p):
+            placed[f.dev.name] = placed.get(f.dev.name, 0.0) + f.w
+    assert set(placed) == set(devs)
+    for dn, w in placed.items():
+        assert abs(w - devs[dn].w) < 1e-9, (dn, w, devs[dn].w)
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_one_contacting_rule(cell):
+    """(c): a node joining exactly two series devices and nothing else is uncontacted (pitch
+    0.36 um before any widening the contacts need); every other node is contacted."""
+    pl = cells.get(cell).place()
+    _, devs = generator.read_cdl(paths.cdl(cell), cell)
+    terms: dict = {}
+    for d in devs.values():
+        for role in ("d", "g", "s"):
+            terms.setdefault(getattr(d, role), []).append((d, role))
+    for g in pl.gaps[1:-1]:
+        for row in "np":
+            if g.brk[row]:
+                continue
+            t = terms[g.nets[row]]
+            series = (g.nets[row] not in pl.ports and len(t) == 2
+                      and all(role in "ds" and d.row == row for d, role in t))
+            assert g.contacted[row] == (not series), (cell, g.k, row, g.nets[row])
+            if series:
+                assert g.width >= generator.pitches()["uncontacted"] - 1e-9
+
+
+def test_fa1_strip_and_report():
+    from viafinger.cells import fa
+    pl = fa.place()
+    rep = pl.report()
+    assert len(pl.cols) == 14 and sum(1 for x in rep if x["break"]) == 1
+    unc = [x for x in rep if not any(x["contacted"].values())]
+    assert len(unc) == 3                       # x1, y2, y3
+    assert pl.sites == fa.SITES
+
+
+@pytest.mark.parametrize("case", sorted(CASES.glob("*.yaml")), ids=lambda p: p.stem)
+def test_bad_orders_are_refused_naming_the_culprit(case, tmp_path):
+    d = yaml.safe_load(case.read_text())
+    order = [list(c) for c in cells.get(d["cell"]).notes["order"]]
+    e = d["edit"]
+    if "drop" in e:
+        order = [c for c in order if e["drop"] not in c]
+    if "swap_n" in e:
+        i, j = e["swap_n"]
+        order[i][0], order[j][0] = order[j][0], order[i][0]
+    if "rename" in e:
+        i, new = e["rename"]
+        order[i][0] = new
+    if "n_is" in e:
+        i, new = e["n_is"]
+        order[i][0] = new
+    out = tmp_path / "x.gds"
+    with pytest.raises(BadInput) as ei:
+        pl = generator.place(d["cell"], paths.cdl(d["cell"]), [tuple(c) for c in order])
+        generator.draw(pl).write(out)
+    assert d["expect"] in str(ei.value), str(ei.value)
+    assert not out.exists()
+
+
+def test_order_search_finds_unbroken_strips():
+    assert generator.euler_order("viafinger_hd__inv_1", paths.cdl("viafinger_hd__inv_1")) == [("MN0", "MP0")]
+    order = generator.euler_order("t_nand2", CASES / "nand2.cdl")
+    pl = generator.place("t_nand2", CASES / "nand2.cdl", order)
+    assert not any(any(g.brk.values()) for g in pl.gaps)
+
+
+def test_order_search_refuses_unpaired_gates(tmp_path):
+    bad = tmp_path / "bad.cdl"
+    bad.write_text((CASES / "nand2.cdl").read_text().replace("XMP1 Y B", "XMP1 Y C"))
+    with pytest.raises(BadInput, match="no p device left|no n device"):
+        generator.euler_order("t_nand2", bad)
+
+
+def test_folding_rule_splits_a_wide_device(tmp_path):
+    """(a): a device wider than its row allows is split into ceil(W / max) fingers."""
+    cdl = tmp_path / "wide.cdl"
+    cdl.write_text(".SUBCKT t_inv A Y VGND VNB VPB VPWR\n"
+                   "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=1.3 L=0.15\n"
+                   "XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=2.0 L=0.15\n.ENDS\n")
+    pl = generator.place("t_inv", cdl, [("MN0", "MP0")])
+    assert len(pl.cols) == 2 and all(c.n.w == 0.65 and c.p.w == 1.0 for c in pl.cols)
+    assert not any(pl.gaps[1].brk.values())           # the two fingers share their middle node
+    assert {pl.gaps[0].nets["n"], pl.gaps[1].nets["n"]} == {"Y", "VGND"}
