@@ -247,3 +247,28 @@ CELL = register(CellDef(
     kit_equivalent="sky130_fd_sc_hd__fa_1",
     notes={"sites": SITES, "narrower": True, "order": ORDER},
 ))
+
+
+# ----------------------------------------------------------------------------- report text
+MET1_USES = [
+    ("Rn / Rp: x2 and y1 stubs", "the two diffusion nodes of x2 (and of y1) sit either side of a supply contact "
+     "whose li1 runs to the rail; li1 cannot pass over it in the row"),
+    ("Rn / Rp: cobar and sumbar from their nodes to their risers", "the band above the node is taken by "
+     "the neighbouring gates' contacts (li1 would come within li.3 of them)"),
+    ("CV, SV: cobar and sumbar risers", "the n-p join of each internal net, beside its inverter's gate "
+     "contact; li1 there would cross the input tracks"),
+    ("M1: cobar to e6 (column 9)", "cobar crosses every input's span; T (li1) carries CIN"),
+    ("Mm: B", "the contacts alternate between two levels, so a third input cannot run in li1"),
+    ("M2: A", "as B"),
+]
+
+
+def why_not_fewer_sites() -> str:
+    return ("One site less (15 sites, 6.90 um) places: one strip with a two-finger output inverter "
+            "(the issue's arithmetic) needs 6.64 um plus the contact widening the generator's rule (d) "
+            "adds (about 0.22 um), 6.86 um. It does not route: around e6 (the cobar-gated device of the "
+            "sum stage) all three inputs have gates on both sides, so A, B, CIN and cobar need four tracks "
+            "a gate contact can reach there; with two contact levels the band offers three (two met1 "
+            "tracks at the contact levels and one li1 or met1 track between them, which exclude each other "
+            "at a riser), and the rows are taken by the x2/y1 stubs and the internal nets' n-p joins. "
+            "The kit's own fa_1 (16 sites) solves the same count with three contact levels at wider pitch.")
