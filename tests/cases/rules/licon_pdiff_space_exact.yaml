@@ -1,8 +1,8 @@
-# licon.pdiff_space (licon.9 + psdm.5a, PDKMaster has only 0.19): the gate contact of
-# the inverter (licon, poly pad, li pad, npc) moved up 0.005 um, 0.235 um from the pfet
-# diffusion: passes.
+# licon.pdiff_space (licon.9 + psdm.5a, PDKMaster has only 0.19): the inverter's gate
+# contact (licon 1.075..1.245, poly pads, li1 pad and pin, npc) moved up 0.005 um, from
+# 0.24 to 0.235 um below the pfet diffusion (1.485): passes.
 rule: licon.pdiff_space
 value: 0.235
 edits:
-  - {op: move, layers: [licon, poly, li, npc, li.pin], within: [0.29, 0.97, 0.76, 1.35], by: [0, 0.005]}
+  - {op: move, layers: [licon, poly, li, npc, li.pin], within: [0.46, 0.97, 0.84, 1.351], by: [0, 0.005]}
 expect: pass
