@@ -2,9 +2,12 @@
 applied to a freshly drawn cell.  Ops (coordinates in um, cell origin):
 
   add:    {op: add, layer: L, rect: [x1, y1, x2, y2]}
-  remove: {op: remove, layer: L, rect: [...]}          # the exact shape must exist
+  remove: {op: remove, layer: L, rect: [...]}          # the exact rectangle must exist
+          # (a box, or a polygon that is exactly that rectangle: merged npc is written as one)
   move:   {op: move, layers: [L, ...], within: [...], by: [dx, dy]}
           # every shape of those layers lying fully inside `within` moves
+  swap_labels: {op: swap_labels, layer: L, texts: [A, B]}
+          # the two labels (each drawn once on L) trade their texts: pins swapped
 """
 from __future__ import annotations
 
@@ -57,7 +60,9 @@ def apply(cv: Canvas, e: dict) -> None:
     elif op == "remove":
         li = cv.li_(e["layer"])
         want = _box(e["rect"])
-        hit = [s for s in cv.cell.shapes(li).each() if s.is_box() and s.box == want]
+        hit = [s for s in cv.cell.shapes(li).each()
+               if (s.is_box() and s.box == want)
+               or ((s.is_polygon() or s.is_simple_polygon()) and s.polygon.is_box() and s.polygon.bbox() == want)]
         assert hit, f"remove: no {e['layer']} shape {e['rect']} in the cell"
         for s in hit:
             cv.cell.shapes(li).erase(s)
@@ -72,6 +77,13 @@ def apply(cv: Canvas, e: dict) -> None:
                     sh.transform(s, t)
                     moved += 1
         assert moved, f"move: nothing inside {e['within']} on {e['layers']}"
+    elif op == "swap_labels":
+        sh = cv.cell.shapes(cv.li_(e["layer"]))
+        a, b = e["texts"]
+        found = {t: [s for s in sh.each() if s.is_text() and s.text_string == t] for t in (a, b)}
+        for t, hits in found.items():
+            assert len(hits) == 1, f"swap_labels: {len(hits)} labels {t!r} on {e['layer']}"
+        found[a][0].text_string, found[b][0].text_string = b, a
     else:
         raise ValueError(f"unknown op {op!r}")
 
