@@ -1,5 +1,6 @@
 """LVS gate: the FET PCell (nf 1..6, both device types) and every cell against its
-hand CDL; verdicts from netgen's JSON. Cases just past the limit must fail."""
+hand CDL; verdicts from netgen's JSON. Cases just past the limit must fail: a wrong
+reference (cdl_replace) or a broken layout (casekit edits, e.g. fa_1's cobar cut)."""
 from __future__ import annotations
 
 import pytest
@@ -47,13 +48,28 @@ def test_cell_lvs(cell, cell_gds):
 
 @pytest.mark.parametrize("name,case", CELL_CASES, ids=lambda v: v if isinstance(v, str) else "")
 def test_cell_lvs_cases_fail(name, case, cell_gds):
+    """A cell case edits either its reference (cdl_replace: [old, new]) or its layout
+    (edits: casekit ops on the freshly drawn cell, which is then Magic-extracted)."""
     cell = case["cell"]
+    assert case["expect"] == "fail"
+    assert ("cdl_replace" in case) != ("edits" in case), f"{name}: edit the reference or the layout"
     run = paths.run_dir("lvs_case", name)
-    text = paths.cdl(cell).read_text()
-    old, new = case["cdl_replace"]
-    assert old in text
-    bad = run / f"{cell}.cdl"
-    bad.write_text(text.replace(old, new))
-    lay = extract.extract(cell_gds[cell], cell, run / f"{cell}.ext.spice", mode="lvs")
-    r = lvs.netgen_lvs(lay, cell, bad, cell, run)
-    assert not r.match, "LVS passed a wrong reference"
+    ref, gds = paths.cdl(cell), cell_gds[cell]
+    if "cdl_replace" in case:
+        text = ref.read_text()
+        old, new = case["cdl_replace"]
+        assert old in text
+        ref = run / f"{cell}.cdl"
+        ref.write_text(text.replace(old, new))
+    else:
+        # control: the cell drawn the same way without the edits matches, so the edit is
+        # what LVS catches
+        gds = run / f"{cell}.gds"
+        casekit.draw({k: v for k, v in case.items() if k != "edits"}, cell).write(gds)
+        lay = extract.extract(gds, cell, run / f"{cell}.ext.spice", mode="lvs")
+        ok = lvs.netgen_lvs(lay, cell, ref, cell, run)
+        assert ok.match, ok.problems
+        casekit.draw(case, cell).write(gds)
+    lay = extract.extract(gds, cell, run / f"{cell}.ext.spice", mode="lvs")
+    r = lvs.netgen_lvs(lay, cell, ref, cell, run)
+    assert not r.match, "LVS passed a wrong reference or a broken layout"
