@@ -209,12 +209,15 @@ def fet(cv: Canvas, kind: str, w: float | Sequence[float], nf: int = 1, *, x0: f
     Draws diffusion, gate poly with endcaps, licon; implants and wells are the
     template's (or fet_testcell's). Returns the geometry for routing.
     """
+    # one W: the PCell (1..MAX_FINGERS fingers); one W per finger: a generator strip
+    max_nf = MAX_FINGERS if isinstance(w, (int, float)) else MAX_STRIP
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1 or nf > max_nf:
+        raise BadInput(f"finger count must be 1..{max_nf}, got {nf!r}")
     ws = [w] * nf if isinstance(w, (int, float)) else list(w)
-    if not isinstance(nf, int) or isinstance(nf, bool) or len(ws) != nf:
-        check_fet(kind, ws[0] if ws else 0.0, nf, l)
+    if len(ws) != nf:
         raise BadInput(f"w needs one value or nf = {nf} values, got {len(ws)}")
     for wi in ws:
-        check_fet(kind, wi, nf, l, MAX_FINGERS if len(set(ws)) == 1 and nf <= MAX_FINGERS else MAX_STRIP)
+        check_fet(kind, wi, nf, l, max_nf)
     if align not in ("bottom", "top"):
         raise BadInput(f"align must be 'bottom' or 'top', got {align!r}")
     r = tech.rules()

@@ -107,7 +107,9 @@ finger needs 0.67 um of diffusion plus 0.135 um to each edge.
 `viafinger/tech.py` reads every rule value from `c4m.pdk.sky130.tech`. Where the kit's cells and
 Magic's deck accept a tighter value, or PDKMaster has no rule, `OVERRIDES` holds the value, the
 Magic rule and the reason; `tests/cases/rules/` proves each: Magic accepts the value and rejects it
-0.005 um tighter (npc, which Magic does not read, is proven by the layer check).
+0.005 um tighter. npc, which Magic does not read: its spacing and its distance to diffusion
+contacts are proven the same way by the kit's KLayout deck (npc.2, licon.4); the npc enclosure of
+a poly contact, which that deck checks only inside areaid.ce, by the layer check.
 
 | rule | PDKMaster | used | Magic / kit rule |
 |---|---|---|---|
@@ -115,6 +117,8 @@ Magic rule and the reason; `tests/cases/rules/` proves each: Magic accepts the v
 | diff enclosure of licon, one direction | 0.12 (tap value) | 0.060 | licon.5c |
 | li1 minimum area | none | 0.0561 um2 | li.6 |
 | npc around a poly contact | none (no npc layer) | 0.10 | kit cells; checked by `signoff/layers.py` |
+| npc spacing | none (no npc layer) | 0.27 | npc.2 (KLayout deck); closer npc is merged by the generator |
+| npc to a diffusion licon | none (no npc layer) | 0.09 | licon.4 (KLayout deck); npc is clipped by the generator |
 | poly contact to P-diffusion | 0.19 (licon-difftap) | 0.235 | licon.9 + psdm.5a |
 
 ## PDKMaster or fallback
