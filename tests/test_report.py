@@ -1,26 +1,32 @@
 """The committed reports/<cell>.md against an independent bench (tests/report_bench/bench.py).
 
 Every figure of the page is parsed from the committed Markdown and compared with what the
-bench measures or reads itself: the comparison table (ours, kit, ratio per corner), the
-widths in sites (GDS), the FET widths (netlists), the comparison point (spec), the summary
-line, the sizing sentences, the picture and the sign-off line.
+bench measures or reads itself: the figure table (per timing arc: the worst over its
+sensitizing side vectors; ours, kit, ratio per corner), the aims table (worst and mean
+delay, energy per transition, leakage, input cap, max_capacitance; ours, kit, ratio,
+target and status) and UNMET.md, the widths in sites (GDS), the FET widths (netlists), the
+comparison point (spec), the summary line, the sizing sentences, the layout section
+(gate columns, pitches, contacting and met1 uses, against the GDS), the sizing sweep
+(its chosen row against the cell), the picture and the sign-off line.
 
 Tolerances, from the measured agreement of the two benches on the same netlists (tt and ss,
-ours and kit): delays within 0.005 %, transitions within 0.034 %, input cap within 0.05 %,
-rise energy within 0.003 %, fall energy within 0.19 % (0.0015 fJ), leakage within 0.001 %;
-ratios ours/kit within 3e-5.  So:
-* REL_TOL = 1 % on every value (5x the worst disagreement; a factor of 2, rise and fall
-  swapped (~45 % apart) or the loads swapped (~50 %) are far outside), plus half a unit
-  of the printed last digit;
-* RATIO_TOL = 0.0005 on each ratio (16x the worst disagreement, 10x the 4-decimal
-  rounding): ours and kit swapped inverts every ratio, which moves the smallest nonzero
-  |ratio - 1| here (0.0008) by 0.0016 -- caught;
-* PCT_TOL = 0.06 percentage points on the summary line (0.05 of rounding).
-tests/cases/report/*.yaml are mutated copies of the committed page that must fail (and two
-nudges inside the tolerance that must pass).
+ours and kit; the inverter and the kit fa_1 renamed): delays within 0.01 %, transitions
+within 0.06 %, input cap within 0.14 %, energies within 0.16 % or 0.015 fJ, leakage within
+0.003 %, max_capacitance within 0.02 %.  So:
+* REL_TOL = 1 % on every value (a factor of 2, rise and fall swapped, the loads swapped,
+  a worst replaced by a mean or by the best side vector are far outside), plus half a unit
+  of the printed last digit, plus E_ABS = 0.03 fJ on energies (2x the worst seen);
+* RATIO_TOL = 0.003 on each ratio (2x the worst value disagreement, if ours and kit erred
+  in opposite directions; plus what E_ABS allows on energies): ours and kit swapped inverts
+  every ratio, which moves the inverter's delay ratios by 0.004;
+* MAXCAP_TOL = 0.3 % plus one max_capacitance_step: 0.9x and 1.1x are far outside;
+* PCT_TOL = 0.35 percentage points on the summary line (RATIO_TOL and 0.05 of rounding).
+tests/cases/report/*.yaml are mutated copies of a committed page that must fail (and nudges
+inside the tolerance that must pass).
 """
 from __future__ import annotations
 
+import math
 import re
 import struct
 import sys
@@ -30,49 +36,52 @@ import pytest
 import yaml
 
 from viafinger import cells, kit, paths, spec
-from viafinger.char import models
+from viafinger.char import compare, models
+
+import unmet
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "report_bench"))
 import bench  # noqa: E402
 
 CORNERS = ("tt", "ss")
 REL_TOL = 0.01
-RATIO_TOL = 0.0005
-PCT_TOL = 0.06
+E_ABS = 0.03
+RATIO_TOL = 0.003
+MAXCAP_TOL = 0.003
+PCT_TOL = 0.35
 PNG_MAX = 100_000
+COORD_TOL = 0.005
 CASES = Path(__file__).resolve().parent / "cases" / "report"
-
-
-# ----------------------------------------------------------------------------- bench
-@pytest.fixture(scope="module")
-def measured(cell_gds):
-    """{cell: {"sites": {...}, "corners": {corner: {side: figures}}}} from the bench."""
-    ch = spec.spec()["characterization"]
-    T = spec.spec()["template"]
-    out = {}
-    for cell in cells.names():
-        cd = cells.get(cell)
-        gds = cell_gds[cell]
-        s_ours = bench.sites(gds, cell, (236, 0), T["site_width"])
-        s_kit = bench.sites(kit.path("sc_gds"), cd.kit_equivalent, tuple(T["areaid_standardc"]), T["site_width"])
-        r = {"sites": {"ours": s_ours, "kit": s_kit}, "corners": {}}
-        for k in CORNERS:
-            c = spec.corner(k)
-            run = paths.run_dir("report_bench", f"{cell}_{k}")
-            kn = bench.kit_extract(kit.path("sc_gds"), cd.kit_equivalent, c["cell_rc"], run / "kit")
-            r["corners"][k] = bench.run_corner(
-                cell=cell, kit_cell=cd.kit_equivalent, inputs=list(cd.inputs), outputs=dict(cd.outputs),
-                netlists={"ours": paths.extracted(cell, k), "kit": kn}, model_lib=models.model_lib(k),
-                V=float(c["voltage"]), temp=float(c["temperature"]),
-                slew=float(ch["compare_input_transition"]),
-                loads=[float(x) for x in ch["compare_loads"]], run=run)
-        out[cell] = r
-    return out
+NUM = r"-?[0-9]+(?:\.[0-9]+)?"
+ARC_Q = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy",
+         "cycle_energy")
 
 
 # ----------------------------------------------------------------------------- parsing
-NUM = r"[0-9]+(?:\.[0-9]+)?"
-_ARC_Q = r"cell_rise|cell_fall|rise_transition|fall_transition|rise_energy|fall_energy|cycle_energy"
+def tables(text: str) -> dict[str, dict]:
+    """Markdown tables by their first header cell: {name: {"head", "rows", "start", "end"}}."""
+    lines = text.splitlines()
+    out, i = {}, 0
+    split = lambda ln: [c.strip() for c in ln.strip().strip("|").split("|")]  # noqa: E731
+    while i < len(lines):
+        if lines[i].startswith("|") and i + 1 < len(lines) and set(lines[i + 1].replace("|", "").strip()) <= set("-: "):
+            j = i + 2
+            while j < len(lines) and lines[j].startswith("|"):
+                j += 1
+            head = split(lines[i])
+            assert head[0] not in out, f"two tables headed {head[0]!r}"
+            out[head[0]] = {"head": head, "rows": [split(ln) for ln in lines[i + 2:j]], "start": i, "end": j}
+            i = j
+        else:
+            i += 1
+    return out
+
+
+def emit(text: str, name: str, head: list[str], rows: list[list[str]]) -> str:
+    lines = text.splitlines()
+    t = tables(text)[name]
+    new = ["| " + " | ".join(head) + " |", lines[t["start"] + 1]] + ["| " + " | ".join(r) + " |" for r in rows]
+    return "\n".join(lines[:t["start"]] + new + lines[t["end"]:]) + "\n"
 
 
 def row_key(label: str):
@@ -81,52 +90,195 @@ def row_key(label: str):
     m = re.fullmatch(r"(nfet|pfet) W total \(um\)", label)
     if m:
         return ("fet", m.group(1))
-    m = re.fullmatch(rf"(?:(\S+->\S+) )?({_ARC_Q}) @ ({NUM}) pF \((ps|fJ)\)", label)
+    m = re.fullmatch(rf"(?:(\S+->\S+ (?:positive|negative)_unate) )?({'|'.join(ARC_Q)}) @ ({NUM}) pF \((ps|fJ)\)",
+                     label)
     if m:
         return ("arc", m.group(1), m.group(2), float(m.group(3)))
-    m = re.fullmatch(r"input cap (\S+) \(fF\)", label)
-    if m:
-        return ("cap", m.group(1))
     m = re.fullmatch(r"leakage (.+) \(pW\)", label)
     if m:
         return ("leak", m.group(1))
     return ("unknown", label)
 
 
-def parse_table(text: str) -> tuple[list[str], list[list[str]]]:
-    """(header cells, rows of cells) of the comparison table."""
-    lines = [ln for ln in text.splitlines() if ln.startswith("|")]
-    assert lines and lines[0].startswith("| figure |"), "no comparison table"
-    cellsplit = lambda ln: [c.strip() for c in ln.strip().strip("|").split("|")]  # noqa: E731
-    return cellsplit(lines[0]), [cellsplit(ln) for ln in lines[2:]]
-
-
-def emit_table(text: str, head: list[str], rows: list[list[str]]) -> str:
-    lines = text.splitlines()
-    idx = [i for i, ln in enumerate(lines) if ln.startswith("|")]
-    new = ["| " + " | ".join(head) + " |", lines[idx[1]]] + ["| " + " | ".join(r) + " |" for r in rows]
-    return "\n".join(lines[:idx[0]] + new + lines[idx[-1] + 1:]) + "\n"
+def aim_key(label: str):
+    m = re.fullmatch(rf"(worst delay|mean delay|worst energy per transition|mean energy per transition) @ ({NUM}) pF "
+                     r"\((ps|fJ)\)", label)
+    if m:
+        return (m.group(1), float(m.group(2)))
+    m = re.fullmatch(r"(mean leakage|worst leakage) \(pW\)", label)
+    if m:
+        return (m.group(1), None)
+    m = re.fullmatch(r"(input cap|max_capacitance) (\S+) \((fF|pF)\)", label)
+    if m:
+        return (m.group(1), m.group(2))
+    return ("unknown", label)
 
 
 def _half_unit(s: str) -> float:
     return 0.5 * 10 ** -(len(s.split(".")[1]) if "." in s else 0)
 
 
+# ----------------------------------------------------------------------------- bench figures
+def groups(F: dict) -> dict:
+    """{group: {q: {load: worst over the group's side vectors}}} of one side's bench figures."""
+    out: dict = {}
+    for key, a in F["paths"].items():
+        g = out.setdefault(a["group"], {})
+        for q in ARC_Q[:-1]:
+            for x, v in a[q].items():
+                g.setdefault(q, {})[x] = max(g.get(q, {}).get(x, v), v)
+        for x in a["rise_energy"]:
+            v = a["rise_energy"][x] + a["fall_energy"][x]
+            g.setdefault("cycle_energy", {})[x] = max(g.get("cycle_energy", {}).get(x, v), v)
+    return out
+
+
+def aggregates(F: dict, loads: list[float]) -> dict:
+    """{(aim name, arg): value} of one side at one corner, from the bench's side vectors."""
+    P = list(F["paths"].values())
+    out = {}
+    for x in loads:
+        d = [a[q][x] for a in P for q in ("cell_rise", "cell_fall")]
+        e = [(a["rise_energy"][x] + a["fall_energy"][x]) / 2 for a in P]
+        out[("worst delay", x)], out[("mean delay", x)] = max(d), sum(d) / len(d)
+        out[("worst energy per transition", x)] = max(e)
+        out[("mean energy per transition", x)] = sum(e) / len(e)
+    lk = list(F["leak"].values())
+    out[("mean leakage", None)], out[("worst leakage", None)] = sum(lk) / len(lk), max(lk)
+    for p, c in F["cap"].items():
+        out[("input cap", p)] = (c["rise"] + c["fall"]) / 2
+    return out
+
+
+def maxcap_value(M: dict, side: str, out: str) -> float:
+    step = float(spec.spec()["liberty"]["max_capacitance_step"])
+    return math.floor(M["maxcap"][(side, out)]["cross"] / step + 1e-9) * step
+
+
+def hints_from(text: str | None, cd) -> dict | None:
+    """max_capacitance claims of a report (ours, kit per output) to place the bench's loads."""
+    if text is None:
+        return None
+    t = tables(text).get("aim")
+    if not t:
+        return None
+    out = {}
+    for r in t["rows"]:
+        k = aim_key(r[0])
+        if k[0] == "max_capacitance" and r[1] == compare.MAXCAP_CORNER:
+            try:
+                out[("ours", k[1])], out[("kit", k[1])] = float(r[2]), float(r[3])
+            except ValueError:
+                return None
+    return out if set(out) == {(s, o) for s in bench.SIDES for o in cd.outputs} else None
+
+
+def gds_columns(gds: Path, cell: str) -> dict:
+    """Gate columns (x centres of poly over diff), per-gap contacting/breaks, met1 islands."""
+    import klayout.db as db
+    from viafinger import tech
+    T = spec.spec()["template"]
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    reg = lambda name: db.Region(c.begin_shapes_rec(ly.layer(*tech.LAYERS[name]))).merged()  # noqa: E731
+    dbu = ly.dbu
+    diff, poly, licon, met1 = reg("diff"), reg("poly"), reg("licon"), reg("met1")
+    box = db.Region(c.begin_shapes_rec(ly.layer(236, 0))).bbox()
+    width = box.width() * dbu
+    mid = T["height"] / 2 / dbu
+    rows = {"n": db.Region(db.Box(box.left, box.bottom, box.right, int(mid))),
+            "p": db.Region(db.Box(box.left, int(mid), box.right, box.top))}
+    gates = {r: sorted((g.bbox().center().x * dbu) for g in (poly & diff & rows[r]).each()) for r in rows}
+    xs: list[float] = []
+    for x in sorted(gates["n"] + gates["p"]):
+        if not xs or x - xs[-1] > COORD_TOL:
+            xs.append(x)
+    kinds = []
+    for a, b in zip(xs, xs[1:]):
+        kind = "uncontacted"
+        for r in rows:
+            has = [any(abs(g - x) <= COORD_TOL for g in gates[r]) for x in (a, b)]
+            if not all(has):
+                continue
+            seg = db.Region(db.Box(int(round(a / dbu)), box.bottom, int(round(b / dbu)), box.top)) & rows[r]
+            d = (diff & seg).merged()
+            joined = any(p.bbox().left <= int(round(a / dbu)) and p.bbox().right >= int(round(b / dbu))
+                         for p in d.each())
+            if not joined:
+                kind = "break"
+                break
+            if not (licon & d).is_empty():
+                kind = "contacted"
+        kinds.append(kind)
+    H = T["height"]
+    rails = db.Region(db.Box(box.left, int(-0.24 / dbu), box.right, int(0.24 / dbu))) + \
+        db.Region(db.Box(box.left, int((H - 0.24) / dbu), box.right, int((H + 0.24) / dbu)))
+    m1 = [p for p in met1.each() if (db.Region(p) & rails).is_empty()]
+    return {"x": xs, "kinds": ["edge"] + kinds, "width": width, "met1": len(m1)}
+
+
+@pytest.fixture(scope="module")
+def measured(cell_gds):
+    """{cell: {"sites", "corners": {corner: {side: figures}}, "maxcap", "gds"}} from the bench."""
+    ch = spec.spec()["characterization"]
+    L = spec.spec()["liberty"]
+    T = spec.spec()["template"]
+    out = {}
+    for cell in cells.names():
+        cd = cells.get(cell)
+        gds = cell_gds[cell]
+        r = {"sites": {"ours": bench.sites(gds, cell, (236, 0), T["site_width"]),
+                       "kit": bench.sites(kit.path("sc_gds"), cd.kit_equivalent, tuple(T["areaid_standardc"]),
+                                          T["site_width"])},
+             "corners": {}, "gds": gds_columns(gds, cell)}
+        nets = {}
+        for k in CORNERS:
+            c = spec.corner(k)
+            run = paths.run_dir("report_bench", f"{cell}_{k}")
+            kn = bench.kit_extract(kit.path("sc_gds"), cd.kit_equivalent, c["cell_rc"], run / "kit")
+            nets[k] = {"ours": paths.extracted(cell, k), "kit": kn}
+            r["corners"][k] = bench.run_corner(
+                cell=cell, kit_cell=cd.kit_equivalent, inputs=list(cd.inputs), outputs=dict(cd.outputs),
+                netlists=nets[k], model_lib=models.model_lib(k),
+                V=float(c["voltage"]), temp=float(c["temperature"]),
+                slew=float(ch["compare_input_transition"]),
+                loads=[float(x) for x in ch["compare_loads"]], run=run)
+        # max_capacitance: two loads near the committed figure, else near a linear guess
+        rep = paths.report(cell)
+        hints = hints_from(rep.read_text() if rep.exists() else None, cd)
+        k = compare.MAXCAP_CORNER
+        if hints is None:
+            hints = {}
+            loads = [float(x) for x in ch["compare_loads"]]
+            for s in bench.SIDES:
+                for o in cd.outputs:
+                    P = [a for key, a in r["corners"][k][s]["paths"].items() if f"->{o}" in key.split()[0]]
+                    T0, T1 = (max(max(a["rise_transition"][x], a["fall_transition"][x]) for a in P) / 1e3
+                              for x in loads)
+                    hints[(s, o)] = loads[0] + (float(L["default_max_transition"]) - T0) * (loads[1] - loads[0]) / (T1 - T0)
+        c = spec.corner(k)
+        r["maxcap"] = bench.run_maxcap(
+            cell=cell, kit_cell=cd.kit_equivalent, inputs=list(cd.inputs), outputs=dict(cd.outputs),
+            netlists=nets[k], model_lib=models.model_lib(k), V=float(c["voltage"]), temp=float(c["temperature"]),
+            slews=[float(x) for x in L["index_1_input_transition"]], limit=float(L["default_max_transition"]),
+            hints=hints, run=paths.run_dir("report_bench", f"{cell}_maxcap"))
+        out[cell] = r
+    return out
+
+
 # ----------------------------------------------------------------------------- the check
-def bench_value(cell: str, M: dict, corner: str, side: str, key: tuple) -> float:
+def bench_value(M: dict, corner: str, side: str, key: tuple) -> float:
     if key[0] == "sites":
         return M["sites"][side]
     F = M["corners"][corner][side]
     if key[0] == "fet":
         return F["fets"][key[1]]
     if key[0] == "arc":
-        arcs = F["arcs"]
-        arc = key[1] or (next(iter(arcs)) if len(arcs) == 1 else None)
-        assert arc in arcs, f"arc {key[1]} unknown"
-        return arcs[arc][key[2]][key[3]]
-    if key[0] == "cap":
-        cp = F["cap"][key[1]]
-        return (cp["rise"] + cp["fall"]) / 2
+        G = groups(F)
+        g = key[1] or (next(iter(G)) if len(G) == 1 else None)
+        assert g in G, f"arc {key[1]} unknown"
+        return G[g][key[2]][key[3]]
     if key[0] == "leak":
         return F["leak"][key[1]]
     raise KeyError(key)
@@ -135,23 +287,31 @@ def bench_value(cell: str, M: dict, corner: str, side: str, key: tuple) -> float
 def expected_keys(M: dict) -> set:
     F = M["corners"][CORNERS[0]]["ours"]
     keys = {("sites",), ("fet", "nfet"), ("fet", "pfet")}
-    single = len(F["arcs"]) == 1
-    for arc, a in F["arcs"].items():
+    G = groups(F)
+    single = len(G) == 1
+    for g, a in G.items():
         for q, d in a.items():
             for load in d:
-                keys.add(("arc", None if single else arc, q, load))
-    keys |= {("cap", p) for p in F["cap"]} | {("leak", v) for v in F["leak"]}
-    return keys
+                keys.add(("arc", None if single else g, q, load))
+    return keys | {("leak", v) for v in F["leak"]}
 
 
-def check(cell: str, text: str, M: dict) -> list[str]:
-    """Problems of a report text against the bench figures M (empty = agrees)."""
+def _tol(want: float, s: str, energy: bool) -> float:
+    return REL_TOL * abs(want) + _half_unit(s) + (E_ABS if energy else 0.0)
+
+
+def _ratio_tol(o: float, t: float, energy: bool) -> float:
+    if not energy or not t:
+        return RATIO_TOL
+    return RATIO_TOL + abs(o / t) * (E_ABS / max(abs(o), 1e-9) + E_ABS / max(abs(t), 1e-9))
+
+
+def check_figures(cell: str, text: str, M: dict) -> list[str]:
     P: list[str] = []
-    cd = cells.get(cell)
-    T = spec.spec()["template"]
-    ch = spec.spec()["characterization"]
-    # --- the table
-    head, rows = parse_table(text)
+    t = tables(text).get("figure")
+    if not t:
+        return ["no figure table"]
+    head, rows = t["head"], t["rows"]
     want_head = ["figure"] + [f"{s} {k}" for k in CORNERS for s in ("ours", "kit", "ratio")]
     if head != want_head:
         return [f"table header {head} != {want_head}"]
@@ -167,20 +327,24 @@ def check(cell: str, text: str, M: dict) -> list[str]:
         if key[0] == "unknown":
             P.append(f"unknown row {r[0]!r}")
             continue
+        energy = key[0] == "arc" and "energy" in key[2]
         for ci, k in enumerate(CORNERS):
             so, sk, sr = r[1 + 3 * ci: 4 + 3 * ci]
             try:
-                o, t, ratio = float(so), float(sk), float(sr)
+                o, tk, ratio = float(so), float(sk), float(sr)
             except ValueError:
                 P.append(f"{r[0]} {k}: not numbers {so!r} {sk!r} {sr!r}")
                 continue
-            bo = bench_value(cell, M, k, "ours", key)
-            bk = bench_value(cell, M, k, "kit", key)
-            for side, got, want, s in (("ours", o, bo, so), ("kit", t, bk, sk)):
-                if abs(got - want) > REL_TOL * abs(want) + _half_unit(s):
+            try:
+                bo, bk = bench_value(M, k, "ours", key), bench_value(M, k, "kit", key)
+            except (AssertionError, KeyError) as e:
+                P.append(f"{r[0]}: {e}")
+                continue
+            for side, got, want, s in (("ours", o, bo, so), ("kit", tk, bk, sk)):
+                if abs(got - want) > _tol(want, s, energy):
                     P.append(f"{r[0]} {side} {k}: report {s}, bench {want:.6g} (tol {REL_TOL:.0%})")
             b_ratio = bo / bk if bk else float("nan")
-            if not abs(ratio - b_ratio) <= RATIO_TOL:
+            if not abs(ratio - b_ratio) <= _ratio_tol(bo, bk, energy):
                 P.append(f"{r[0]} ratio {k}: report {sr}, bench {b_ratio:.5f}")
     want_keys = expected_keys(M)
     for key in sorted(want_keys - seen, key=str):
@@ -188,6 +352,202 @@ def check(cell: str, text: str, M: dict) -> list[str]:
     for key in sorted(seen - want_keys, key=str):
         if key[0] != "unknown":
             P.append(f"row {key} not measured by the bench")
+    return P
+
+
+def aim_bench(cell: str, M: dict) -> dict:
+    """{(name, arg, corner): (ours, kit)} from the bench, for every aim of compare.AIMS."""
+    cd = cells.get(cell)
+    loads = [float(x) for x in spec.spec()["characterization"]["compare_loads"]]
+    out = {}
+    for name, rel, limit, corners in compare.AIMS:
+        for k in corners:
+            if name == "max_capacitance":
+                for o in cd.outputs:
+                    out[(name, o, k)] = (maxcap_value(M, "ours", o), maxcap_value(M, "kit", o))
+                continue
+            ag = {s: aggregates(M["corners"][k][s], loads) for s in bench.SIDES}
+            for (n, arg), v in ag["ours"].items():
+                if n == name:
+                    out[(name, arg, k)] = (v, ag["kit"][(n, arg)])
+    return out
+
+
+def check_aims(cell: str, text: str, M: dict) -> tuple[list[str], list[dict]]:
+    """Problems of the aims table, and its rows as read (with the UNMET.md id of each)."""
+    P: list[str] = []
+    t = tables(text).get("aim")
+    if not t:
+        return ["no aims table"], []
+    if t["head"] != ["aim", "corner", "ours", "kit", "ratio", "target", "status"]:
+        return [f"aims table header {t['head']}"], []
+    want = aim_bench(cell, M)
+    limits = {n: (rel, lim) for n, rel, lim, _ in compare.AIMS}
+    seen, read = set(), []
+    for r in t["rows"]:
+        if len(r) != 7:
+            P.append(f"aim row {r[0]!r}: {len(r)} cells")
+            continue
+        name, arg = aim_key(r[0])
+        key = (name, arg, r[1])
+        if key in seen:
+            P.append(f"aim {r[0]} {r[1]} twice")
+        seen.add(key)
+        if key not in want:
+            P.append(f"aim row {r[0]!r} {r[1]} not measured by the bench")
+            continue
+        try:
+            o, tk, ratio = float(r[2]), float(r[3]), float(r[4])
+        except ValueError:
+            P.append(f"aim {r[0]} {r[1]}: not numbers {r[2:5]}")
+            continue
+        bo, bk = want[key]
+        energy = "energy" in name
+        where = f"{r[0]} {r[1]}"
+        for side, got, w, s in (("ours", o, bo, r[2]), ("kit", tk, bk, r[3])):
+            if name == "max_capacitance":
+                step = float(spec.spec()["liberty"]["max_capacitance_step"])
+                lo, hi = M["maxcap"][(side, arg)]["loads"]
+                cross = M["maxcap"][(side, arg)]["cross"]
+                if not lo * (1 - MAXCAP_TOL) <= cross <= hi * (1 + MAXCAP_TOL):
+                    P.append(f"{where} {side}: the bench's loads {lo:.5f}..{hi:.5f} pF do not bracket its "
+                             f"crossing {cross:.5f} pF (the committed figure is far off)")
+                if abs(got - w) > MAXCAP_TOL * w + step + 1e-12:
+                    P.append(f"{where} {side}: report {s} pF, bench {w:.4f} pF (crossing {cross:.5f})")
+            elif abs(got - w) > _tol(w, s, energy):
+                P.append(f"{where} {side}: report {s}, bench {w:.6g} (tol {REL_TOL:.0%})")
+        b_ratio = bo / bk if bk else float("nan")
+        rtol = _ratio_tol(bo, bk, energy) + (2 * (MAXCAP_TOL + 0.001) if name == "max_capacitance" else 0)
+        if not abs(ratio - b_ratio) <= rtol:
+            P.append(f"{where} ratio: report {r[4]}, bench {b_ratio:.5f}")
+        if abs(ratio - (o / tk if tk else float("nan"))) > 0.0001 + abs(o / tk) * (_half_unit(r[2]) / abs(o) +
+                                                                                  _half_unit(r[3]) / abs(tk)):
+            P.append(f"{where} ratio {r[4]} is not ours / kit = {r[2]} / {r[3]}")
+        rel, lim = limits[name]
+        if r[5] != f"ratio {rel} {lim:g}":
+            P.append(f"{where} target {r[5]!r}, the aim is ratio {rel} {lim:g}")
+        met = compare.judge(ratio, rel, lim)
+        if r[6] != ("met" if met else "UNMET"):
+            P.append(f"{where} status {r[6]!r}, ratio {r[4]} {rel} {lim:g} is {'met' if met else 'not met'}")
+        read.append({"id": compare.aim_id(cell, name, arg, r[1]), "met": met, "ours_bench": bo})
+    for key in sorted(set(want) - seen, key=str):
+        P.append(f"aim {key} missing from the aims table")
+    unmet_ids = [x["id"] for x in read if not x["met"]]
+    m = re.search(r"Aims not met: (\d+), each a row of UNMET\.md \(([^)]*)\)\.", text)
+    if unmet_ids:
+        if not m or int(m.group(1)) != len(unmet_ids) or re.findall(r"`([^`]+)`", m.group(2)) != unmet_ids:
+            P.append(f"the aims-not-met sentence does not list {unmet_ids}")
+    elif m or "Every aim is met." not in text:
+        P.append("every aim is met, the page does not say so")
+    return P, read
+
+
+def check_layout(cell: str, text: str, M: dict) -> list[str]:
+    P: list[str] = []
+    T = spec.spec()["template"]
+    G = M["gds"]
+    tb = tables(text)
+    sites = round(M["sites"]["ours"])
+    if "column" in tb:
+        rows = tb["column"]["rows"]
+        if len(rows) != len(G["x"]):
+            P.append(f"layout: {len(rows)} gate columns listed, the GDS has {len(G['x'])}")
+        m = re.search(r"(\d+) gate columns?, left to right", text)
+        if not m or int(m.group(1)) != len(rows):
+            P.append("layout: the column count sentence disagrees with the table")
+        prev = 0.0
+        tot = 0.0
+        for i, r in enumerate(rows):
+            try:
+                pitch = float(r[2])
+            except (ValueError, IndexError):
+                P.append(f"layout column row {r}")
+                continue
+            tot += pitch
+            if i < len(G["x"]):
+                want = G["x"][i] - prev
+                prev = G["x"][i]
+                if abs(pitch - want) > COORD_TOL:
+                    P.append(f"layout column {i + 1}: pitch {r[2]} um, GDS {want:.3f} um")
+                kind = "edge" if r[3] == "cell edge" else r[3]
+                if kind != G["kinds"][i]:
+                    P.append(f"layout column {i + 1}: '{r[3]}', the GDS has {G['kinds'][i]}")
+        m = re.search(rf"Pitches: (\d+) contacted, (\d+) uncontacted, (\d+) breaks?\. Sum of the pitches plus "
+                      rf"({NUM}) um from the last gate to the right edge: ({NUM}) um; (\d+) sites = ({NUM}) um\.", text)
+        if not m:
+            P.append("layout: the pitch summary sentence is missing")
+        else:
+            cnt = [int(m.group(i)) for i in (1, 2, 3)]
+            if cnt != [G["kinds"].count(k) for k in ("contacted", "uncontacted", "break")]:
+                P.append(f"layout: pitch counts {cnt}, GDS {G['kinds']}")
+            right = float(m.group(4))
+            if G["x"] and abs(right - (G["width"] - G["x"][-1])) > COORD_TOL:
+                P.append(f"layout: right edge {right} um, GDS {G['width'] - G['x'][-1]:.3f} um")
+            if abs(float(m.group(5)) - (tot + right)) > COORD_TOL or float(m.group(5)) > G["width"] + COORD_TOL:
+                P.append(f"layout: total {m.group(5)} um is not the pitches plus the edge or exceeds the cell")
+            if int(m.group(6)) != sites:
+                P.append(f"layout: {m.group(6)} sites, GDS {sites}")
+    m = re.search(rf"One site less \((\d+) sites = ({NUM}) um\) does not fit", text)
+    if m and (int(m.group(1)) != sites - 1 or abs(float(m.group(2)) - (sites - 1) * T["site_width"]) > COORD_TOL):
+        P.append(f"layout: 'one site less' says {m.group(1)} sites = {m.group(2)} um")
+    m = re.search(r"met1 inside the cell: (\d+|none) ", text)
+    if m:
+        n = 0 if m.group(1) == "none" else int(m.group(1))
+        listed = len(tb["met1"]["rows"]) if "met1" in tb else 0
+        if n != G["met1"] or listed != G["met1"]:
+            P.append(f"layout: met1 uses {m.group(1)} ({listed} listed), the GDS has {G['met1']} met1 shapes off the rails")
+    elif G["met1"]:
+        P.append(f"the GDS has {G['met1']} met1 shapes off the rails; the report lists no met1 use")
+    return P
+
+
+def check_sweep(cell: str, text: str, M: dict) -> list[str]:
+    import json
+    p = paths.REPORTS / "data" / f"{cell}_sweep.json"
+    tb = tables(text)
+    if not p.exists():
+        return ["a sizing sweep table without reports/data file"] if "variant" in tb else []
+    d = json.loads(p.read_text())
+    if "variant" not in tb:
+        return [f"{p.name} exists, the page has no sweep table"]
+    P = []
+    rows = tb["variant"]["rows"]
+    n_par = len(d["params"])
+    if len(rows) != len(d["rows"]) + 1:
+        P.append(f"sweep: {len(rows) - 1} variants on the page, {len(d['rows'])} in {p.name}")
+    loads = [float(x) for x in spec.spec()["characterization"]["compare_loads"]]
+    ag = {(k, s): aggregates(M["corners"][k][s], loads) for k in CORNERS for s in bench.SIDES}
+
+    def bench_fig(label: str, side: str) -> float:
+        m = re.fullmatch(rf"(.+?)(?: @ ({NUM}) pF)? (tt|ss) \((\w+)\)", label)
+        name, load, k = m.group(1), m.group(2), m.group(3)
+        if name == "max input cap":
+            return max(v for (n, _), v in ag[(k, side)].items() if n == "input cap")
+        return ag[(k, side)][(name, float(load) if load else None)]
+    chosen = [r for r in d["rows"] if r["chosen"]]
+    if len(chosen) != 1:
+        return P + [f"sweep: {len(chosen)} chosen rows"]
+    for who, figs, side in (("chosen", chosen[0]["ours"], "ours"), ("kit", d["kit"], "kit")):
+        for i, lab in enumerate(d["figures"]):
+            want = bench_fig(lab, side)
+            got = figs[lab]
+            if abs(got - want) > REL_TOL * abs(want) + ("energy" in lab) * E_ABS:
+                P.append(f"sweep {who} row {lab}: {got:.4g}, the cell measures {want:.4g} (stale sweep?)")
+            page_row = rows[0] if who == "kit" else next((r for r in rows if r[0].endswith("(chosen)")), None)
+            if page_row is None or abs(float(page_row[1 + n_par + i]) - got) > 10 ** (math.floor(math.log10(abs(got))) - 2):
+                P.append(f"sweep {who} row {lab}: the page does not show {got:.4g}")
+    return P
+
+
+def check(cell: str, text: str, M: dict) -> list[str]:
+    """Problems of a report text against the bench figures M (empty = agrees)."""
+    cd = cells.get(cell)
+    T = spec.spec()["template"]
+    ch = spec.spec()["characterization"]
+    P = check_figures(cell, text, M)
+    P += check_aims(cell, text, M)[0]
+    P += check_layout(cell, text, M)
+    P += check_sweep(cell, text, M)
     # --- sentences
     so, sk = M["sites"]["ours"], M["sites"]["kit"]
     m = re.search(rf"drive (\d+); (\d+) sites \(({NUM}) um\) x ({NUM}) um\. Nearest kit cell: (\S+) \((\d+) sites\)", text)
@@ -217,6 +577,15 @@ def check(cell: str, text: str, M: dict) -> list[str]:
     if not m or float(m.group(1)) != float(ch["compare_input_transition"]) or \
             [float(m.group(2)), float(m.group(3))] != [float(x) for x in ch["compare_loads"]]:
         P.append("comparison point sentence missing or not the spec's")
+    m = re.search(rf"in the ({NUM}) ns window of the output edge", text)
+    if not m or float(m.group(1)) != bench.WIN_NS:
+        P.append(f"the energy window stated ({m.group(1) if m else 'none'} ns) is not the bench's {bench.WIN_NS:g} ns")
+    n_sv = len(bench.side_vectors(list(cd.inputs), dict(cd.outputs)))
+    n_g = len({sv["group"] for sv in bench.side_vectors(list(cd.inputs), dict(cd.outputs))})
+    m = re.search(r"(\d+) arcs?: every input to every output under every sensitizing side-input vector "
+                  r"\((\d+) timing arcs? by input, output and sense\)", text)
+    if not m or (int(m.group(1)), int(m.group(2))) != (n_sv, n_g):
+        P.append(f"arc count sentence missing or not {n_sv} arcs / {n_g} timing arcs")
     # --- summary line
     m = re.search(r"Largest \|ours / kit - 1\|: (.*)\.\n", text)
     if not m:
@@ -228,11 +597,12 @@ def check(cell: str, text: str, M: dict) -> list[str]:
                 P.append(f"summary corner {k!r}")
                 continue
             C = M["corners"][k]
+            go, gk = groups(C["ours"]), groups(C["kit"])
             for g, v in re.findall(rf"([a-z ]+?) ({NUM}) %", rest):
                 g = g.strip(", ")
                 ds = []
-                for arc, a in C["ours"]["arcs"].items():
-                    b = C["kit"]["arcs"][arc]
+                for arc, a in go.items():
+                    b = gk[arc]
                     if g == "delays and transitions":
                         ds += [a[q][x] / b[q][x] - 1 for q in
                                ("cell_rise", "cell_fall", "rise_transition", "fall_transition") for x in a[q]]
@@ -280,9 +650,10 @@ def check(cell: str, text: str, M: dict) -> list[str]:
 
 
 # ----------------------------------------------------------------------------- mutations
-def _row(rows, label):
-    hit = [r for r in rows if r[0] == label]
-    assert hit, f"no row {label!r}"
+def _row(t, label, corner=None):
+    hit = [r for r in t["rows"] if (r[0] == label or (label == "(chosen)" and r[0].endswith(label)))
+           and (corner is None or r[1] == corner)]
+    assert hit, f"no row {label!r} {corner or ''}"
     return hit[0]
 
 
@@ -301,14 +672,23 @@ def _recompute_ratio(head, r, corner):
     r[_col(head, f"ratio {corner}")] = f"{o / t:.4f}" if t else "nan"
 
 
-def mutate(text: str, case: dict) -> str:
+def _recompute_aim_ratio(r):
+    r[4] = f"{float(r[2]) / float(r[3]):.4f}"
+
+
+def mutate(text: str, case: dict, M: dict | None = None) -> str:
+    """Edits of a case.  table "figure" (default): columns "ours tt" .. ; table "aim": rows by
+    label and "corner", columns "ours" / "kit" / "status"; table "column": rows by index."""
     for e in case["edits"]:
         op = e["op"]
         if op == "replace":
             assert e["old"] in text, f"replace: {e['old']!r} not in the report"
             text = text.replace(e["old"], e["new"], 1)
             continue
-        head, rows = parse_table(text)
+        name = e.get("table", "figure")
+        t = tables(text)[name]
+        head, rows = t["head"], t["rows"]
+        aim = name == "aim"
         if op == "swap_sides":
             for r in rows:
                 for k in CORNERS:
@@ -322,23 +702,52 @@ def mutate(text: str, case: dict) -> str:
                 for k in CORNERS:
                     _recompute_ratio(head, r, k)
         elif op == "swap_rows":
-            ra, rb = _row(rows, e["a"]), _row(rows, e["b"])
-            ra[1:], rb[1:] = rb[1:], ra[1:]
+            ra, rb = _row(t, e["a"], e.get("corner")), _row(t, e["b"], e.get("corner"))
+            lo = 2 if aim else 1
+            ra[lo:], rb[lo:] = rb[lo:], ra[lo:]
         elif op == "scale":
-            r = _row(rows, e["row"])
-            for name in e["columns"]:
-                c = _col(head, name)
+            r = rows[e["index"]] if "index" in e else _row(t, e["row"], e.get("corner"))
+            for cname in e["columns"]:
+                c = _col(head, cname)
                 r[c] = _fmt_like(r[c], float(r[c]) * e["factor"])
             if e.get("ratio", "recompute") == "recompute":
-                for k in CORNERS:
-                    _recompute_ratio(head, r, k)
+                if aim:
+                    _recompute_aim_ratio(r)
+                elif name == "figure":
+                    for k in CORNERS:
+                        _recompute_ratio(head, r, k)
+        elif op == "copy":
+            # one row's cells into another's (e.g. the mean delay into the worst delay row)
+            src, dst = _row(t, e["from"], e.get("corner")), _row(t, e["row"], e.get("corner"))
+            for cname in e["columns"]:
+                dst[_col(head, cname)] = src[_col(head, cname)]
+            if aim:
+                _recompute_aim_ratio(dst)
+        elif op == "best_side":
+            # a timing-arc figure taken from the best (smallest) side vector of its group
+            assert M is not None, "best_side needs the bench figures"
+            r = _row(t, e["row"])
+            key = row_key(r[0])
+            for cname in e["columns"]:
+                side, k = cname.split()
+                vals = [a[key[2]][key[3]] for a in M["corners"][k][side]["paths"].values() if a["group"] == key[1]]
+                assert len(vals) > 1, f"{key[1]} has one side vector"
+                r[_col(head, cname)] = _fmt_like(r[_col(head, cname)], min(vals))
+            for k in CORNERS:
+                _recompute_ratio(head, r, k)
+        elif op == "offset":
+            # one printed number moved by delta (same decimals), nothing else recomputed
+            r = rows[e["index"]] if "index" in e else _row(t, e["row"], e.get("corner"))
+            c = _col(head, e["column"])
+            r[c] = _fmt_like(r[c], float(r[c]) + e["delta"])
         elif op == "set":
-            _row(rows, e["row"])[_col(head, e["column"])] = str(e["value"])
+            r = rows[e["index"]] if "index" in e else _row(t, e["row"], e.get("corner"))
+            r[_col(head, e["column"])] = str(e["value"])
         elif op == "drop_row":
-            rows.remove(_row(rows, e["row"]))
+            rows.remove(rows[e["index"]] if "index" in e else _row(t, e["row"], e.get("corner")))
         else:
             raise ValueError(f"unknown op {op!r}")
-        text = emit_table(text, head, rows)
+        text = emit(text, name, head, rows)
     return text
 
 
@@ -355,6 +764,16 @@ def test_report_agrees_with_bench(cell, measured):
     assert rep.exists(), f"{rep} missing: run `python -m viafinger report`"
     problems = check(cell, rep.read_text(), measured[cell])
     assert problems == [], "\n".join(problems)
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_aims_and_unmet(cell, measured):
+    """Each aim (compare.AIMS) not met is a row of UNMET.md with the bench's value; a met aim has none."""
+    problems, read = check_aims(cell, paths.report(cell).read_text(), measured[cell])
+    assert problems == [], "\n".join(problems)
+    assert read, "no aims read"
+    for a in read:
+        unmet.check(a["id"], a["met"], a["ours_bench"])
 
 
 @pytest.mark.parametrize("cell", cells.names())
@@ -378,7 +797,7 @@ def test_bench_reads_the_kit_cell(cell, measured):
 def test_report_cases(name, case, measured):
     cell = case.get("cell", "viafinger_hd__inv_1")
     text = paths.report(cell).read_text()
-    bad = mutate(text, case)
+    bad = mutate(text, case, measured[cell])
     assert bad != text, f"case {name} changed nothing"
     problems = check(cell, bad, measured[cell])
     if case["expect"] == "fail":

@@ -3,16 +3,28 @@
 What it shares with the report's bench: the inputs only -- our C-only extracted netlist
 build/ext/<corner>/<cell>.spice, the kit GDS, the corner's model files (the small library
 of viafinger.char.models.model_lib, checked against the full kit library by that module's
-own test) and the spec's comparison point.  Everything else is its own:
+own test) and the spec's comparison point and Liberty limits.  Everything else is its own:
 
 * the kit cell is extracted again by Magic into this bench's run folder (not the report's
   cache), with the corner's cell_rc style;
-* subcircuits are read and instantiated by port name by the parser here;
-* one instance per (cell, load, input edge): a single PWL edge from a settled state, a
-  finer time step (0.5 ps) and a different window (4 ns) than the report's bench;
+* subcircuits are read and instantiated by port name by the parser here; the sensitizing
+  side vectors come from this file's own evaluation of the Liberty function;
+* one instance per (cell, side vector, load): from the DC state with the input low, a rising
+  input edge and, one window later, a falling one (the report's definition: a floating
+  internal node of a series stack keeps the charge of the edge before, which moves a delay
+  of the mirror adder by up to 5 % against a DC start), its own time step (2.5 ps), the
+  window the report states (5 ns: a window still moves the energy by ~0.03 fJ/ns at its
+  end, and the state an edge starts from by a little), one ngspice session per side vector
+  (ours and kit side by side);
 * every timing, charge and energy figure is an ngspice `.meas` statement (TRIG/TARG and
   INTEG), leakage is `print` of the operating point; Python only does the arithmetic
-  (energy = -V * INTEG i(Vdd) - leakage * window - [C_L V^2 on a rising output]).
+  (energy = -V * INTEG i(Vdd) - leakage * window - C_L V^2 / 2 on either edge).
+* max_capacitance: every side vector of an output, every index_1 input transition in
+  sequence on one instance (7 ns per edge, 25 ps step), at two loads close to the crossing
+  (the caller's hint, normally the committed report's figure, and 1 % above it): each side
+  vector's load where its worst transition reaches the limit is interpolated linearly
+  between them, the smallest over the side vectors is the bench's max_capacitance; the
+  caller checks that the two loads bracket it (so the hint only places the loads).
 * widths in sites are read from the GDS layers with KLayout here.
 """
 from __future__ import annotations
@@ -23,9 +35,12 @@ import re
 import subprocess
 from pathlib import Path
 
-STEP_PS = 0.5
+STEP_PS = 2.5
 T0_NS = 0.2          # the single input edge starts here
-WIN_NS = 4.0         # measurement window after the edge start
+WIN_NS = 5.0         # each edge's window: the one the report states (energy depends on it)
+MC_STEP_PS = 25.0
+MC_WIN_NS = 7.0
+MC_ABOVE = 1.01      # the second max_capacitance load: hint x MC_ABOVE
 SIDES = ("ours", "kit")
 
 
@@ -120,117 +135,203 @@ def evaluate(func: str, env: dict[str, int]) -> int:
     return int(eval(expr, {"__builtins__": {}}, dict(env))) & 1
 
 
-# ----------------------------------------------------------------------------- the deck
-def run_corner(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str, str],
-               netlists: dict[str, Path], model_lib: Path, V: float, temp: float,
-               slew: float, loads: list[float], run: Path) -> dict:
-    """Simulate ours and the kit cell; return {side: figures}."""
+def side_vectors(inputs: list[str], outputs: dict[str, str]) -> list[dict]:
+    """Every (pin, output, side vector) where the output follows the pin; with the sense."""
+    out = []
+    for o, func in outputs.items():
+        for pin in inputs:
+            others = [p for p in inputs if p != pin]
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                e = dict(zip(others, bits))
+                lo, hi = evaluate(func, {**e, pin: 0}), evaluate(func, {**e, pin: 1})
+                if lo != hi:
+                    key = f"{pin}->{o}" + "".join(f" {p}={b}" for p, b in e.items())
+                    out.append({"pin": pin, "out": o, "env": e, "positive": bool(hi), "key": key,
+                                "group": f"{pin}->{o} {'positive' if hi else 'negative'}_unate"})
+    return out
+
+
+# ----------------------------------------------------------------------------- running
+def _ngspice(deck: list[str], run: Path, name: str) -> str:
     run.mkdir(parents=True, exist_ok=True)
-    subs = {"ours": read_sub(netlists["ours"], cell), "kit": read_sub(netlists["kit"], kit_cell)}
-    names = {"ours": cell, "kit": kit_cell}
-    ramp = slew / 0.6
-    deck = [f"* report bench {cell} / {kit_cell}", f'.include "{model_lib}"']
-    for s in SIDES:
-        deck.append(subs[s][1])
-    deck += [f".temp {temp}", ".options method=gear reltol=1e-4",
-             f"VH vh 0 {V}"]
-    meas, prints, plan = [], [], []
-    n = 0
-    half = V / 2
-    for s in SIDES:
-        ports = subs[s][0]
-        for o, func in outputs.items():
-            for pin in inputs:
-                others = [p for p in inputs if p != pin]
-                side_env = None
-                for bits in itertools.product((0, 1), repeat=len(others)):
-                    e = dict(zip(others, bits))
-                    if evaluate(func, {**e, pin: 0}) != evaluate(func, {**e, pin: 1}):
-                        side_env = e
-                        break
-                assert side_env is not None, f"{o} does not depend on {pin}"
-                out_hi_when_in_hi = evaluate(func, {**side_env, pin: 1})
-                for load in loads:
-                    for in_rise in (True, False):
-                        n += 1
-                        out_rise = (in_rise == bool(out_hi_when_in_hi))
-                        v0, v1 = (0, V) if in_rise else (V, 0)
-                        conn = {"VPWR": f"p{n}", "VPB": f"p{n}", "VGND": "0", "VNB": "0"}
-                        for p in inputs:
-                            conn[p] = f"a{n}" if p == pin else ("vh" if side_env[p] else "0")
-                        for q in outputs:
-                            conn[q] = f"y{n}_{q}"
-                        deck += [f"Vdd{n} p{n} 0 {V}",
-                                 f"Vin{n} a{n} 0 PWL(0 {v0} {T0_NS}n {v0} {T0_NS + ramp:.9g}n {v1})",
-                                 f"CL{n} y{n}_{o} 0 {load}p",
-                                 xcard(f"X{n}", names[s], ports, conn)]
-                        ie, oe = ("RISE" if in_rise else "FALL"), ("RISE" if out_rise else "FALL")
-                        y = f"v(y{n}_{o})"
-                        meas += [
-                            f".meas tran d{n} TRIG v(a{n}) VAL={half} {ie}=1 TARG {y} VAL={half} {oe}=1",
-                            f".meas tran s{n} TRIG {y} VAL={(0.2 if out_rise else 0.8) * V} {oe}=1 "
-                            f"TARG {y} VAL={(0.8 if out_rise else 0.2) * V} {oe}=1",
-                            f".meas tran q{n} INTEG i(Vdd{n}) FROM={T0_NS}n TO={T0_NS + WIN_NS}n",
-                            f".meas tran c{n} INTEG i(Vin{n}) FROM={T0_NS}n TO={T0_NS + WIN_NS}n",
-                            f".meas tran f{n} FIND {y} AT={T0_NS + WIN_NS}n",
-                        ]
-                        plan.append({"n": n, "side": s, "arc": f"{pin}->{o}", "load": load,
-                                     "in_rise": in_rise, "out_rise": out_rise,
-                                     "state_after": {**side_env, pin: 1 if in_rise else 0}})
-        for bits in itertools.product((0, 1), repeat=len(inputs)):
-            n += 1
-            conn = {"VPWR": f"p{n}", "VPB": f"p{n}", "VGND": "0", "VNB": "0"}
-            vec = dict(zip(inputs, bits))
-            for p in inputs:
-                conn[p] = "vh" if vec[p] else "0"
-            for q in outputs:
-                conn[q] = f"y{n}_{q}"
-            deck += [f"Vdd{n} p{n} 0 {V}", xcard(f"X{n}", names[s], ports, conn)]
-            prints.append(f"i(Vdd{n})")
-            plan.append({"n": n, "side": s, "leak": vec})
-    deck += meas
-    deck += [".control", "set num_threads=1", "op", "print " + " ".join(prints),
-             f"tran {STEP_PS}p {T0_NS + WIN_NS}n 0 {STEP_PS}p", "quit", ".endc", ".end"]
-    sp = run / "bench.sp"
+    sp = run / f"{name}.sp"
     sp.write_text("\n".join(deck) + "\n")
     p = subprocess.run(["ngspice", "-b", sp.name], cwd=run, capture_output=True, text=True,
                        env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
     log = p.stdout + "\n" + p.stderr
-    (run / "bench.log").write_text(log)
-    assert p.returncode == 0, f"ngspice failed, see {run}/bench.log"
+    (run / f"{name}.log").write_text(log)
+    assert p.returncode == 0, f"ngspice failed, see {run}/{name}.log"
+    assert not re.search(r"meas.*failed|failed.*meas", log, re.I), f"a .meas failed; see {run}/{name}.log"
+    return log
+
+
+def _values(log: str) -> dict[str, float]:
     vals: dict[str, float] = {}
-    for m in re.finditer(r"^\s*([a-z]+\d+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+    for m in re.finditer(r"^\s*([a-z]+\d+(?:_\d+)?)\s*=\s*([-+0-9.eE]+)", log, re.M):
         vals[m.group(1).lower()] = float(m.group(2))
     for m in re.finditer(r"^\s*i\(vdd(\d+)\)\s*=\s*([-+0-9.eE]+)", log, re.M | re.I):
         vals[f"leak{m.group(1)}"] = float(m.group(2))
-    assert not re.search(r"meas.*failed|failed.*meas", log, re.I), f"a .meas failed; see {run}/bench.log"
-    res = {s: {"arcs": {}, "cap": {}, "leak": {}, "fets": fet_w(subs[s][1])} for s in SIDES}
-    leak_of = {}
-    for it in plan:
-        if "leak" in it:
-            key = " ".join(f"{p}={b}" for p, b in it["leak"].items())
-            pw = -vals[f"leak{it['n']}"] * V * 1e12
-            res[it["side"]]["leak"][key] = pw
-            leak_of[(it["side"], tuple(sorted(it["leak"].items())))] = pw
-    for it in plan:
-        if "leak" in it:
-            continue
-        n, s = it["n"], it["side"]
-        v_end = vals[f"f{n}"]
-        assert abs(v_end - (V if it["out_rise"] else 0.0)) < 0.01 * V, f"instance {n} not settled"
-        d = "rise" if it["out_rise"] else "fall"
-        leak_w = leak_of[(s, tuple(sorted(it["state_after"].items())))] * 1e-12 / V    # A
-        e = -V * vals[f"q{n}"] - V * leak_w * WIN_NS * 1e-9
-        e -= 0.5 * it["load"] * 1e-12 * V * V
-        a = res[s]["arcs"].setdefault(it["arc"], {})
-        a.setdefault(f"cell_{d}", {})[it["load"]] = vals[f"d{n}"] * 1e12            # ps
-        a.setdefault(f"{d}_transition", {})[it["load"]] = vals[f"s{n}"] * 1e12      # ps
-        a.setdefault(f"{d}_energy", {})[it["load"]] = e * 1e15                      # fJ
-        if it["load"] == loads[0]:
-            pin = it["arc"].split("->")[0]
-            q = vals[f"c{n}"]
-            res[s]["cap"].setdefault(pin, {})["rise" if it["in_rise"] else "fall"] = abs(q) / V * 1e15
+    return vals
+
+
+def _head(cell, kit_cell, subs, model_lib, temp, V) -> list[str]:
+    deck = [f"* report bench {cell} / {kit_cell}", f'.include "{model_lib}"']
     for s in SIDES:
-        for a in res[s]["arcs"].values():
-            a["cycle_energy"] = {x: a["rise_energy"][x] + a["fall_energy"][x] for x in loads}
+        deck.append(subs[s][1])
+    return deck + [f".temp {temp}", ".options method=gear reltol=1e-4", f"VH vh 0 {V}"]
+
+
+def _conn(n: int, inputs, outputs, pin: str, env: dict) -> dict[str, str]:
+    conn = {"VPWR": f"p{n}", "VPB": f"p{n}", "VGND": "0", "VNB": "0"}
+    for p in inputs:
+        conn[p] = f"a{n}" if p == pin else ("vh" if env[p] else "0")
+    for q in outputs:
+        conn[q] = f"y{n}_{q}"
+    return conn
+
+
+# ----------------------------------------------------------------------------- comparison point
+def run_corner(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str, str],
+               netlists: dict[str, Path], model_lib: Path, V: float, temp: float,
+               slew: float, loads: list[float], run: Path) -> dict:
+    """Simulate ours and the kit cell at the comparison point; return {side: figures}:
+    "paths" {key: {q: {load: v}}} (ps, fJ), "cap" {pin: {"rise", "fall"}} (fF, mean over the
+    pin's side vectors), "leak" {vector: pW}, "fets"."""
+    subs = {"ours": read_sub(netlists["ours"], cell), "kit": read_sub(netlists["kit"], kit_cell)}
+    names = {"ours": cell, "kit": kit_cell}
+    ramp = slew / 0.6
+    half = V / 2
+    # leakage first: the energy needs the static current of the state after each edge
+    deck = _head(cell, kit_cell, subs, model_lib, temp, V)
+    prints, plan, n = [], [], 0
+    for s in SIDES:
+        for bits in itertools.product((0, 1), repeat=len(inputs)):
+            n += 1
+            vec = dict(zip(inputs, bits))
+            conn = {"VPWR": f"p{n}", "VPB": f"p{n}", "VGND": "0", "VNB": "0"}
+            for p in inputs:
+                conn[p] = "vh" if vec[p] else "0"
+            for q in outputs:
+                conn[q] = f"y{n}_{q}"
+            deck += [f"Vdd{n} p{n} 0 {V}", xcard(f"X{n}", names[s], subs[s][0], conn)]
+            prints.append(f"i(Vdd{n})")
+            plan.append((n, s, vec))
+    deck += [".control", "set num_threads=1", "op", "print " + " ".join(prints), "quit", ".endc", ".end"]
+    vals = _values(_ngspice(deck, run / "leak", "leak"))
+    res = {s: {"paths": {}, "cap": {}, "leak": {}, "fets": fet_w(subs[s][1])} for s in SIDES}
+    leak_of = {}
+    for n, s, vec in plan:
+        pw = -vals[f"leak{n}"] * V * 1e12
+        res[s]["leak"][" ".join(f"{p}={b}" for p, b in vec.items())] = pw
+        leak_of[(s, tuple(sorted(vec.items())))] = pw
+    caps: dict = {}
+    for i, sv in enumerate(side_vectors(inputs, outputs)):
+        deck = _head(cell, kit_cell, subs, model_lib, temp, V)
+        meas, plan, n = [], [], 0
+        o, pin = sv["out"], sv["pin"]
+        for s in SIDES:
+            for load in loads:
+                n += 1
+                deck += [f"Vdd{n} p{n} 0 {V}",
+                         f"Vin{n} a{n} 0 PWL(0 0 {T0_NS}n 0 {T0_NS + ramp:.9g}n {V} "
+                         f"{T0_NS + WIN_NS}n {V} {T0_NS + WIN_NS + ramp:.9g}n 0)",
+                         f"CL{n} y{n}_{o} 0 {load}p",
+                         xcard(f"X{n}", names[s], subs[s][0], _conn(n, inputs, outputs, pin, sv["env"]))]
+                y = f"v(y{n}_{o})"
+                for j, in_rise in enumerate((True, False)):
+                    t0 = T0_NS + j * WIN_NS
+                    out_rise = in_rise == sv["positive"]
+                    ie, oe = ("RISE" if in_rise else "FALL"), ("RISE" if out_rise else "FALL")
+                    m = f"{n}_{j}"
+                    meas += [
+                        f".meas tran d{m} TRIG v(a{n}) VAL={half} {ie}=1 TD={t0}n TARG {y} VAL={half} {oe}=1 TD={t0}n",
+                        f".meas tran s{m} TRIG {y} VAL={(0.2 if out_rise else 0.8) * V} {oe}=1 TD={t0}n "
+                        f"TARG {y} VAL={(0.8 if out_rise else 0.2) * V} {oe}=1 TD={t0}n",
+                        f".meas tran q{m} INTEG i(Vdd{n}) FROM={t0}n TO={t0 + WIN_NS}n",
+                        f".meas tran c{m} INTEG i(Vin{n}) FROM={t0}n TO={t0 + WIN_NS}n",
+                        f".meas tran f{m} FIND {y} AT={t0 + WIN_NS}n",
+                    ]
+                    plan.append({"n": n, "m": m, "side": s, "load": load, "in_rise": in_rise, "out_rise": out_rise,
+                                 "state_after": {**sv["env"], pin: 1 if in_rise else 0}})
+        deck += meas
+        deck += [".control", "set num_threads=1", f"tran {STEP_PS}p {T0_NS + 2 * WIN_NS}n 0 {STEP_PS}p",
+                 "quit", ".endc", ".end"]
+        vals = _values(_ngspice(deck, run / f"sv{i:02d}", "bench"))
+        for it in plan:
+            n, m, s = it["n"], it["m"], it["side"]
+            v_end = vals[f"f{m}"]
+            assert abs(v_end - (V if it["out_rise"] else 0.0)) < 0.01 * V, f"{sv['key']} instance {n} not settled"
+            d = "rise" if it["out_rise"] else "fall"
+            leak_w = leak_of[(s, tuple(sorted(it["state_after"].items())))] * 1e-12 / V    # A
+            e = -V * vals[f"q{m}"] - V * leak_w * WIN_NS * 1e-9
+            e -= 0.5 * it["load"] * 1e-12 * V * V
+            a = res[s]["paths"].setdefault(sv["key"], {"group": sv["group"]})
+            a.setdefault(f"cell_{d}", {})[it["load"]] = vals[f"d{m}"] * 1e12            # ps
+            a.setdefault(f"{d}_transition", {})[it["load"]] = vals[f"s{m}"] * 1e12      # ps
+            a.setdefault(f"{d}_energy", {})[it["load"]] = e * 1e15                      # fJ
+            if it["load"] == loads[0]:
+                caps.setdefault((s, pin, "rise" if it["in_rise"] else "fall"), []).append(
+                    abs(vals[f"c{m}"]) / V * 1e15)
+    for (s, pin, e), v in caps.items():
+        res[s]["cap"].setdefault(pin, {})[e] = sum(v) / len(v)
     return res
+
+
+# ----------------------------------------------------------------------------- max_capacitance
+def run_maxcap(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str, str],
+               netlists: dict[str, Path], model_lib: Path, V: float, temp: float,
+               slews: list[float], limit: float, hints: dict, run: Path) -> dict:
+    """hints {(side, output): pF}.  Returns {(side, output): {"loads": (lo, hi), "worst": (T_lo, T_hi),
+    "cross": pF}} with transitions in ns."""
+    subs = {"ours": read_sub(netlists["ours"], cell), "kit": read_sub(netlists["kit"], kit_cell)}
+    names = {"ours": cell, "kit": kit_cell}
+    pts, t, edges = [], T0_NS, []
+    for sl in slews:
+        r = sl / 0.6
+        edges += [(t, True), (t + MC_WIN_NS, False)]
+        pts += [(t, 0.0), (t + r, V), (t + MC_WIN_NS, V), (t + MC_WIN_NS + r, 0.0)]
+        t += 2 * MC_WIN_NS
+    pwl = "PWL(0 0 " + " ".join(f"{a:.9g}n {b:.9g}" for a, b in pts) + ")"
+    per: dict = {}
+    for i, sv in enumerate(side_vectors(inputs, outputs)):
+        o = sv["out"]
+        deck = _head(cell, kit_cell, subs, model_lib, temp, V)
+        meas, plan, n = [], [], 0
+        for s in SIDES:
+            h = hints[(s, o)]
+            for load in (h, h * MC_ABOVE):
+                n += 1
+                deck += [f"Vdd{n} p{n} 0 {V}", f"Vin{n} a{n} 0 {pwl}", f"CL{n} y{n}_{o} 0 {load!r}p",
+                         xcard(f"X{n}", names[s], subs[s][0], _conn(n, inputs, outputs, sv["pin"], sv["env"]))]
+                y = f"v(y{n}_{o})"
+                for j, (te, in_rise) in enumerate(edges):
+                    out_rise = in_rise == sv["positive"]
+                    oe = "RISE" if out_rise else "FALL"
+                    meas.append(f".meas tran t{n}_{j} TRIG {y} VAL={(0.2 if out_rise else 0.8) * V} {oe}=1 TD={te}n "
+                                f"TARG {y} VAL={(0.8 if out_rise else 0.2) * V} {oe}=1 TD={te}n")
+                    meas.append(f".meas tran e{n}_{j} FIND {y} AT={te + MC_WIN_NS - 0.001}n")
+                plan.append((n, s, load))
+        deck += meas
+        deck += [".control", "set num_threads=1", f"tran {MC_STEP_PS}p {t}n 0 {MC_STEP_PS}p",
+                 "quit", ".endc", ".end"]
+        vals = _values(_ngspice(deck, run / f"mc{i:02d}", "maxcap"))
+        for n, s, load in plan:
+            worst = 0.0
+            for j, (te, in_rise) in enumerate(edges):
+                out_rise = in_rise == sv["positive"]
+                v_end = vals[f"e{n}_{j}"]
+                assert abs(v_end - (V if out_rise else 0.0)) < 0.01 * V, \
+                    f"max_capacitance {sv['key']} {s} load {load}: edge {j} not settled ({v_end:.3f} V)"
+                worst = max(worst, vals[f"t{n}_{j}"] * 1e9)
+            per.setdefault((s, o), {}).setdefault(sv["key"], {})[load] = worst
+    out = {}
+    for (s, o), d in per.items():
+        lo, hi = hints[(s, o)], hints[(s, o)] * MC_ABOVE
+        cross = []
+        for T in d.values():
+            slope = (T[hi] - T[lo]) / (hi - lo)
+            assert slope > 0, f"{s} {o}: transition does not grow with the load"
+            cross.append(lo + (limit - T[lo]) / slope)
+        out[(s, o)] = {"loads": (lo, hi), "worst": (max(T[lo] for T in d.values()), max(T[hi] for T in d.values())),
+                       "cross": min(cross)}
+    return out

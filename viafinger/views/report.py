@@ -12,6 +12,7 @@ tests/test_report.py re-measures every figure with its own bench (tests/report_b
 from __future__ import annotations
 
 import importlib
+import json
 import os
 import re
 import subprocess
@@ -25,9 +26,45 @@ from ..spec import spec
 CORNERS = ("tt", "ss")
 PNG_MAX_BYTES = 100_000
 
-# Table rows: (label, key, unit, scale, format).  key: ("arc", quantity, load index) |
-# ("cap",) | ("leak", vector) | ("sites",) | ("fet", kind).  Parsed back by tests/test_report.py.
+# Main table rows: (label, key, unit, format).  key: ("arc", group, quantity, load index) |
+# ("leak", vector) | ("sites",) | ("fet", kind).  Parsed back by tests/test_report.py.
 UNITS = {"ps": 1e3, "fJ": 1.0, "fF": 1.0, "pW": 1.0}
+ARC_ROWS = (("cell_rise", "ps", "{:.2f}"), ("cell_fall", "ps", "{:.2f}"),
+            ("rise_transition", "ps", "{:.2f}"), ("fall_transition", "ps", "{:.2f}"),
+            ("rise_energy", "fJ", "{:.3f}"), ("fall_energy", "fJ", "{:.3f}"),
+            ("cycle_energy", "fJ", "{:.3f}"))
+
+# The layout section reads CellDef.place (the generator's Placement: the gate columns, their
+# x and the contacting of each gap) when the cell has one, and these CellDef.notes keys
+# (everything else in notes that is a plain number or word is listed in the
+# "(CellDef.notes: ...)" line):
+#   "columns":  (only without CellDef.place)
+#               [(gate, pitch_um, kind), ...] every gate column of the cell left to right;
+#               gate: the gate net(s) as text (e.g. "A" or "A/CIN" for n/p); pitch_um: the
+#               distance from the previous gate centre (the first: from the left cell edge);
+#               kind: "edge" (first column only), "contacted", "uncontacted" or "break" --
+#               the diffusion between this gate and the previous one.
+#               A gap that breaks in either row is "break", else one contacted in either
+#               row is "contacted", else "uncontacted".
+#   "right_edge": um from the last gate centre to the right cell edge (only with "columns").
+#   "one_site_less": text: why the cell does not fit one site narrower.
+#   "met1":     [(what, reason), ...] every met1 shape inside the cell (not the rails).
+# The tests check columns, pitches and kinds and the met1 count against the GDS.
+LAYOUT_KEYS = ("columns", "right_edge", "one_site_less", "met1")
+COLUMN_KINDS = ("edge", "contacted", "uncontacted", "break")
+
+
+def _groups(res: dict) -> list[str]:
+    return list(res["groups"])
+
+
+def _gfig(res: dict, corner: str, side: str) -> dict:
+    from ..char import compare
+    key = (corner, side)
+    cache = res.setdefault("_gfig", {})
+    if key not in cache:
+        cache[key] = compare.group_figures(res["cell"], res["corners"][corner][side])
+    return cache[key]
 
 
 def _rows(cell: str, res: dict) -> list[tuple[str, tuple, str, str]]:
@@ -35,19 +72,13 @@ def _rows(cell: str, res: dict) -> list[tuple[str, tuple, str, str]]:
     rows = [("width (sites)", ("sites",), "", "{:d}")]
     for kind in ("nfet", "pfet"):
         rows.append((f"{kind} W total (um)", ("fet", kind), "", "{:.2f}"))
-    arcs = sorted(next(iter(res["corners"].values()))["ours"]["arcs"])
-    for arc in arcs:
-        pre = f"{arc} " if len(arcs) > 1 else ""
-        for q, unit, fmt in (("cell_rise", "ps", "{:.2f}"), ("cell_fall", "ps", "{:.2f}"),
-                             ("rise_transition", "ps", "{:.2f}"), ("fall_transition", "ps", "{:.2f}"),
-                             ("rise_energy", "fJ", "{:.3f}"), ("fall_energy", "fJ", "{:.3f}"),
-                             ("cycle_energy", "fJ", "{:.3f}")):
+    groups = _groups(res)
+    for g in groups:
+        pre = f"{g} " if len(groups) > 1 else ""
+        for q, unit, fmt in ARC_ROWS:
             for j, load in enumerate(loads):
-                rows.append((f"{pre}{q} @ {load:g} pF ({unit})", ("arc", arc, q, j), unit, fmt))
-    pins = sorted(next(iter(res["corners"].values()))["ours"]["cap"])
-    for p in pins:
-        rows.append((f"input cap {p} (fF)", ("cap", p), "fF", "{:.4f}"))
-    vectors = sorted(next(iter(res["corners"].values()))["ours"]["leak"])
+                rows.append((f"{pre}{q} @ {load:g} pF ({unit})", ("arc", g, q, j), unit, fmt))
+    vectors = list(next(iter(res["corners"].values()))["ours"]["leak"])
     for v in vectors:
         rows.append((f"leakage {v} (pW)", ("leak", v), "pW", "{:.3f}"))
     return rows
@@ -61,13 +92,7 @@ def _value(res: dict, corner: str, side: str, key: tuple, unit: str) -> float:
         return c["fets"][key[1]]
     if key[0] == "arc":
         load = res["point"]["loads"][key[3]]
-        a = c["arcs"][key[1]]
-        if key[2] == "cycle_energy":
-            return (a["rise_energy"][load] + a["fall_energy"][load]) * UNITS[unit]
-        return a[key[2]][load] * UNITS[unit]
-    if key[0] == "cap":
-        cp = c["cap"][key[1]]
-        return (cp["rise"] + cp["fall"]) / 2
+        return _gfig(res, corner, side)[key[1]][key[2]][load] * UNITS[unit]
     if key[0] == "leak":
         return c["leak"][key[1]]
     raise KeyError(key)
@@ -88,18 +113,30 @@ def table(cell: str, res: dict) -> list[str]:
     return out
 
 
-def summary(res: dict) -> str:
+def aims_table(cell: str, res: dict) -> tuple[list[str], list[dict]]:
+    """The aims (compare.AIMS): | aim | corner | ours | kit | ratio | target | status |."""
+    from ..char import compare
+    rows = compare.aims(cell, res)
+    out = ["| aim | corner | ours | kit | ratio | target | status |", "|---|---|---:|---:|---:|---|---|"]
+    for r in rows:
+        fmt = compare.AIM_UNITS[r["name"]][1]
+        out.append(f"| {r['label']} | {r['corner']} | {fmt.format(r['ours'])} | {fmt.format(r['kit'])} | "
+                   f"{r['ratio']:.4f} | ratio {r['rel']} {r['limit']:g} | {'met' if r['met'] else 'UNMET'} |")
+    return out, rows
+
+
+def summary(cell: str, res: dict) -> str:
     """One line: the largest |ours/kit - 1| per group of figures, per corner."""
     parts = []
     for k in [c for c in CORNERS if c in res["corners"]]:
         C = res["corners"][k]
+        go, gk = _gfig(res, k, "ours"), _gfig(res, k, "kit")
         groups = {"delays and transitions": [], "cycle energy": [], "input cap": [], "leakage": []}
-        for arc, a in C["ours"]["arcs"].items():
-            b = C["kit"]["arcs"][arc]
+        for g, a in go.items():
+            b = gk[g]
             for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 groups["delays and transitions"] += [a[q][x] / b[q][x] - 1 for x in a[q]]
-            groups["cycle energy"] += [(a["rise_energy"][x] + a["fall_energy"][x]) /
-                                       (b["rise_energy"][x] + b["fall_energy"][x]) - 1 for x in a["rise_energy"]]
+            groups["cycle energy"] += [a["cycle_energy"][x] / b["cycle_energy"][x] - 1 for x in a["cycle_energy"]]
         for p, cp in C["ours"]["cap"].items():
             kp = C["kit"]["cap"][p]
             groups["input cap"].append((cp["rise"] + cp["fall"]) / (kp["rise"] + kp["fall"]) - 1)
@@ -108,6 +145,146 @@ def summary(res: dict) -> str:
         txt = ", ".join(f"{g} {100 * max(abs(d) for d in ds):.1f} %" for g, ds in groups.items() if ds)
         parts.append(f"{k}: {txt}")
     return "Largest |ours / kit - 1|: " + "; ".join(parts) + "."
+
+
+# ----------------------------------------------------------------------------- layout notes
+def layout_notes(cell: str) -> dict:
+    """LAYOUT_KEYS of a cell: columns and right_edge from CellDef.place when it has one,
+    else from CellDef.notes; one_site_less and met1 from CellDef.notes."""
+    cd = cells.get(cell)
+    n = {k: cd.notes[k] for k in LAYOUT_KEYS if k in cd.notes}
+    place = getattr(cd, "place", None)
+    if place is not None:
+        pl = place()
+        cols = []
+        for k, c in enumerate(pl.cols):
+            g = pl.gaps[k]
+            if k == 0:
+                kind = "edge"
+            elif any(g.brk.values()):
+                kind = "break"
+            elif any(g.contacted.values()):
+                kind = "contacted"
+            else:
+                kind = "uncontacted"
+            cols.append((c.net, round(c.x - (pl.cols[k - 1].x if k else 0.0), 4), kind))
+        n["columns"] = cols
+        n["right_edge"] = round(pl.width - pl.cols[-1].x, 4)
+    return n
+
+
+def check_layout_notes(cell: str) -> None:
+    """The structured notes a cell module gives (LAYOUT_KEYS), checked for shape."""
+    n = layout_notes(cell)
+    if "columns" in n:
+        cols = n["columns"]
+        if not cols or any(len(c) != 3 for c in cols):
+            raise ViafingerError(f"{cell}: notes['columns'] must be [(gate, pitch_um, kind), ...]")
+        for i, (g, p, kind) in enumerate(cols):
+            if kind not in COLUMN_KINDS or (kind == "edge") != (i == 0):
+                raise ViafingerError(f"{cell}: column {i + 1} kind {kind!r}: the first is 'edge', the others "
+                                     f"one of {COLUMN_KINDS[1:]}")
+            if not isinstance(p, (int, float)) or p <= 0:
+                raise ViafingerError(f"{cell}: column {i + 1} pitch {p!r}")
+        if not isinstance(n.get("right_edge"), (int, float)):
+            raise ViafingerError(f"{cell}: notes['columns'] needs notes['right_edge'] (um)")
+    if "met1" in n and any(len(m) != 2 for m in n["met1"]):
+        raise ViafingerError(f"{cell}: notes['met1'] must be [(what, reason), ...]")
+
+
+def layout_section(cell: str, res: dict) -> list[str]:
+    n = layout_notes(cell)
+    if not any(k in n for k in LAYOUT_KEYS):
+        return []
+    check_layout_notes(cell)
+    T = spec()["template"]
+    sites, w = res["widths"]["ours"]
+    out = ["## Layout", ""]
+    if "columns" in n:
+        cols = n["columns"]
+        out += [f"{len(cols)} gate {'column' if len(cols) == 1 else 'columns'}, left to right; pitch = distance from the previous gate centre "
+                "(the first: from the left cell edge); the diffusion between a gate and the one before it "
+                "is contacted, left uncontacted (a node joining two series devices only) or broken.", "",
+                "| column | gate | pitch (um) | diffusion before it |", "|---:|---|---:|---|"]
+        for i, (g, p, kind) in enumerate(cols):
+            out.append(f"| {i + 1} | {g} | {p:.3f} | {'cell edge' if kind == 'edge' else kind} |")
+        tot = sum(p for _, p, _ in cols) + n["right_edge"]
+        counts = {k: sum(1 for c in cols if c[2] == k) for k in COLUMN_KINDS[1:]}
+        out += ["", f"Pitches: {counts['contacted']} contacted, {counts['uncontacted']} uncontacted, "
+                f"{counts['break']} {'break' if counts['break'] == 1 else 'breaks'}. Sum of the pitches plus {n['right_edge']:.3f} um from the last gate "
+                f"to the right edge: {tot:.3f} um; {sites} sites = {w:.2f} um."]
+    if "one_site_less" in n:
+        out += ["", f"One site less ({sites - 1} sites = {(sites - 1) * T['site_width']:.2f} um) does not fit: "
+                f"{n['one_site_less'].strip()}"]
+    if "met1" in n:
+        m = n["met1"]
+        out += ["", f"met1 inside the cell: {len(m)} {'use' if len(m) == 1 else 'uses'} (each OBS in the LEF, "
+                "the rails aside)." if m else "met1 inside the cell: none (the rails aside)."]
+        if m:
+            out += ["", "| met1 | reason |", "|---|---|"] + [f"| {a} | {b} |" for a, b in m]
+    return out + [""]
+
+
+# ----------------------------------------------------------------------------- sizing sweep
+def sweep_path(cell: str) -> Path:
+    """reports/data/<cell>_sweep.json, the committed sizing sweep (viafinger.char.sweep writes
+    it; its figures are compare.sweep_figures of each variant, on this report's bench)."""
+    return paths.REPORTS / "data" / f"{cell}_sweep.json"
+
+
+def read_sweep(cell: str) -> dict | None:
+    """The committed sweep, checked for shape (None when the cell has none).  Keys: cell,
+    note, params [names], figures [compare.sweep_label ...], kit {figure: v}, rows [{label,
+    params, chosen, status "fits" | "does not fit", reason, ours {figure: v}}], optionally
+    rule {text, objective, constraints [{figure, rel, limit}]} and cdl {param: v}."""
+    from ..char import compare
+    p = sweep_path(cell)
+    if not p.exists():
+        return None
+    try:
+        d = json.loads(p.read_text())
+        labels = [compare.sweep_label(n, li, k) for n, li, k in compare.SWEEP_FIGURES]
+        ok = (d["cell"] == cell and d["figures"] == labels and set(d["kit"]) == set(labels)
+              and sum(bool(r["chosen"]) for r in d["rows"]) == 1
+              and all(list(r["params"]) == d["params"] for r in d["rows"])
+              and all(r.get("status", "fits") != "fits" or set(r["ours"]) == set(labels) for r in d["rows"])
+              and all(r.get("status", "fits") == "fits" for r in d["rows"] if r["chosen"]))
+    except (KeyError, TypeError, ValueError) as e:
+        raise ViafingerError(f"{p}: unreadable sweep ({e})")
+    if not ok:
+        raise ViafingerError(f"{p}: not a sweep of {cell} with the figures {labels}, one chosen row that fits")
+    return d
+
+
+def sweep_section(cell: str) -> list[str]:
+    from ..char import compare
+    d = read_sweep(cell)
+    if d is None:
+        return []
+
+    def num(v):
+        return f"{v:.4g}" if isinstance(v, float) else str(v)
+    R = d.get("rule")
+    short = [lab.replace(" per transition", "/transition") for lab in d["figures"]]
+    head = ["variant"] + d["params"] + short + ["verdict"]
+    out = ["## Sizing sweep", "", d["note"], "", "| " + " | ".join(head) + " |",
+           "|---|" + "---:|" * (len(head) - 2) + "---|",
+           "| kit | " + " | ".join(["-"] * len(d["params"]) + [num(d["kit"][k]) for k in d["figures"]]) + " | - |"]
+    for r in d["rows"]:
+        fits = r.get("status", "fits") == "fits"
+        fails = [c["figure"] for c in (R or {}).get("constraints", []) if fits and not
+                 compare.judge(r["ours"][c["figure"]] / d["kit"][c["figure"]], c["rel"], c["limit"])]
+        verdict = ("does not fit" if not fits else "chosen" if r["chosen"] else
+                   "fails: " + ", ".join(fails) if fails else "meets the rule" if R else "fits")
+        figs = [num(r["ours"][k]) if fits else "-" for k in d["figures"]]
+        out.append(f"| {r['label']}{' (chosen)' if r['chosen'] else ''} | "
+                   + " | ".join([num(r["params"][k]) for k in d["params"]] + figs) + f" | {verdict} |")
+    nofit = [f"- {r['label']}: {r.get('reason', '')}" for r in d["rows"] if r.get("status", "fits") != "fits"]
+    if nofit:
+        out += ["", "Variants that do not fit:", "", *nofit]
+    ch = next(r for r in d["rows"] if r["chosen"])
+    out += ["", f"Chosen: {ch['label']} (" + ", ".join(f"{k} {num(ch['params'][k])}" for k in d["params"]) + ")."]
+    return out + [""]
 
 
 # ----------------------------------------------------------------------------- text pieces
@@ -214,11 +391,17 @@ def render(cell: str, res: dict, signoff_line: str) -> str:
     desc, sizing = _doc(cell)
     (s_o, w_o), (s_k, w_k) = res["widths"]["ours"], res["widths"]["kit"]
     pt = res["point"]
+    L = spec()["liberty"]
     funcs = ", ".join(f"{o} = {f}" for o, f in cd.outputs.items())
-    notes = ", ".join(f"{k} {v}" for k, v in sorted(cd.notes.items()))
+    notes = ", ".join(f"{k} {v}" for k, v in sorted(cd.notes.items())
+                      if k not in LAYOUT_KEYS and isinstance(v, (int, float, str)))
     corners = [k for k in CORNERS if k in res["corners"]]
     cnames = ", ".join(f"{k} = {spec_corner(k)['name']}" for k in corners)
     B = compare.BENCH
+    aims_lines, aim_rows = aims_table(cell, res)
+    unmet = [r for r in aim_rows if not r["met"]]
+    n_arcs, n_groups = len(res["arcs"]), len(res["groups"])
+    mck = compare.MAXCAP_CORNER
     lines = [
         f"# {cell}",
         "",
@@ -231,25 +414,51 @@ def render(cell: str, res: dict, signoff_line: str) -> str:
         "",
         f"![layout of {cell}](img/{cell}.png)",
         "",
+        *layout_section(cell, res),
+        *sweep_section(cell),
         f"## Against {cd.kit_equivalent}",
         "",
         f"Both cells C-only extracted by Magic the same way (ours: build/ext/<corner>/{cell}.spice; "
-        f"the kit cell from the kit GDS with the same cell_rc style), simulated side by side in one "
-        f"ngspice session per corner ({cnames}; libs.tech/ngspice models), input transition "
+        f"the kit cell from the kit GDS with the same cell_rc style), simulated side by side, one "
+        f"ngspice session per arc and corner ({cnames}; libs.tech/ngspice models), input transition "
         f"{pt['slew']:g} ns (20-80 %, linear ramp), loads {' and '.join(f'{x:g}' for x in pt['loads'])} pF. "
+        f"{n_arcs} {'arc' if n_arcs == 1 else 'arcs'}: every input to every output under every sensitizing side-input vector "
+        f"({n_groups} timing {'arc' if n_groups == 1 else 'arcs'} by input, output and sense). "
         f"Ratio = ours / kit.",
+        "",
+        "### Aims",
+        "",
+        *aims_lines,
+        "",
+        (f"Aims not met: {len(unmet)}, each a row of UNMET.md ("
+         + ", ".join(f"`{r['id']}`" for r in unmet) + ")." if unmet else "Every aim is met."),
+        "",
+        "Worst and mean delay: over every arc, side vector and both edges (cell_rise and cell_fall) "
+        "at one corner and load. Energy per transition: (rise_energy + fall_energy) / 2 of one arc "
+        "and side vector (the internal energy per output transition), worst and mean over them. "
+        "Leakage: mean and worst over the input vectors. Input cap of a pin: mean over rise and fall "
+        "and over every arc of the pin. max_capacitance of an output, at "
+        f"{spec_corner(mck)['name']}: the largest load at which the worst output transition (rise or "
+        f"fall, over the {len(L['index_1_input_transition'])} index_1 input transitions of the spec and "
+        f"every sensitizing side input) reaches {float(L['default_max_transition']):g} ns, rounded down "
+        f"to {float(L['max_capacitance_step']):g} pF; both cells on the same bench. A ratio meets its "
+        "target when, rounded to 4 decimals as printed, it satisfies the relation.",
+        "",
+        "### Per timing arc" if n_groups > 1 else "### Figures",
+        "",
+        "Each arc's figure is the worst (largest) over its sensitizing side vectors." if n_groups > 1 else "",
         "",
         *table(cell, res),
         "",
-        summary(res),
+        summary(cell, res),
         "",
         "Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output; energy = "
         f"energy drawn from VPWR (with VPB) in the {B['window_ns']:g} ns window of the output edge, "
-        "leakage removed, and the load's C*V^2/2 removed on either edge (internal energy in the "
+        "the leakage of the state after the edge removed (DC leakage power x window), and the load's C*V^2/2 removed on either edge (internal energy in the "
         "kit Liberty's rise_power / fall_power convention: positive on the rise, negative on the "
         "fall); cycle_energy = rise + fall (+ C*V^2 switching energy = the supply's energy per "
         "cycle); input cap = input charge over "
-        f"an edge / V at {pt['loads'][0]:g} pF, mean of rise and fall; leakage = V x DC supply "
+        f"an edge / V at {pt['loads'][0]:g} pF; leakage = V x DC supply "
         "current per input state. Width in sites from the outline 236/0 (ours) and areaid.sc 81/4 "
         "(kit) in the GDS; W from the extracted netlists. Bench: viafinger.char.compare; every figure "
         "is re-measured by tests/test_report.py with its own deck.",
@@ -269,6 +478,8 @@ def write_report(cell: str) -> Path:
     from ..char import compare
     cells.get(cell)
     kit.check()
+    check_layout_notes(cell)
+    sweep_section(cell)                      # a broken sweep file fails before the runs
     res = compare.compare(cell, list(CORNERS))
     png = render_png(cell)
     text = render(cell, res, signoff(cell))

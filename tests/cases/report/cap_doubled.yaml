@@ -1,5 +1,5 @@
-# input capacitance of both cells doubled at tt (ratio unchanged)
+# input capacitance of both cells doubled at tt (ratio unchanged), in the aims table
 expect: fail
-must_mention: "input cap A (fF) ours tt"
+must_mention: "input cap A (fF) tt ours"
 edits:
-  - {op: scale, row: "input cap A (fF)", columns: ["ours tt", "kit tt"], factor: 2.0}
+  - {op: scale, table: aim, row: "input cap A (fF)", corner: tt, columns: [ours, kit], factor: 2.0}

@@ -1,5 +1,5 @@
-# just past the ratio limit: ratio 0.0006 off (RATIO_TOL 0.0005)
+# just past the ratio limit: ratio 0.0035 off (RATIO_TOL 0.003)
 expect: fail
 must_mention: "ratio ss"
 edits:
-  - {op: set, row: "cell_rise @ 0.02 pF (ps)", column: "ratio ss", value: "0.9992"}
+  - {op: offset, row: "cell_rise @ 0.02 pF (ps)", column: "ratio ss", delta: 0.0035}

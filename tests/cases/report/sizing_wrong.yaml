@@ -1,5 +1,5 @@
-# the sizing sentence states the pfet 20 % wider than drawn
+# the notes line states the pfet 20 % wider than drawn
 expect: fail
-must_mention: "sizing says"
+must_mention: "notes line"
 edits:
-  - {op: replace, old: "nfet 0.65 / pfet 1.00 um", new: "nfet 0.65 / pfet 1.20 um"}
+  - {op: replace, old: "wn 0.65, wp 1.0.", new: "wn 0.65, wp 1.2."}

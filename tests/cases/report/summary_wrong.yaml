@@ -1,5 +1,5 @@
-# the summary line claims a 0.1 % input cap difference at tt (the table says 0.4 %)
+# the summary line claims a 2.9 % cycle energy difference at tt (the table says 3.6 %)
 expect: fail
-must_mention: "summary tt input cap"
+must_mention: "summary tt cycle energy"
 edits:
-  - {op: replace, old: "input cap 0.4 %, leakage 0.0 %; ss", new: "input cap 0.1 %, leakage 0.0 %; ss"}
+  - {op: replace, old: "tt: delays and transitions 0.7 %, cycle energy 3.6 %", new: "tt: delays and transitions 0.7 %, cycle energy 2.9 %"}

@@ -1,0 +1,5 @@
+# the input cap aim stated as 1.2x instead of the issue's 1.1x
+expect: fail
+must_mention: "target"
+edits:
+  - {op: set, table: aim, row: "input cap A (fF)", corner: ss, column: target, value: "ratio <= 1.2"}
