@@ -487,7 +487,9 @@ def check_layout(cell: str, text: str, M: dict) -> list[str]:
                 P.append(f"layout: total {m.group(5)} um is not the pitches plus the edge or exceeds the cell")
             if int(m.group(6)) != sites:
                 P.append(f"layout: {m.group(6)} sites, GDS {sites}")
-    m = re.search(rf"One site less \((\d+) sites = ({NUM}) um\) does not fit", text)
+    m = re.search(rf"One site less \((\d+) sites = ({NUM}) um\) does not fit: \S", text)
+    if "column" in tb and not m:
+        P.append("layout: no reason why one site less does not fit (CellDef.notes['one_site_less'])")
     if m and (int(m.group(1)) != sites - 1 or abs(float(m.group(2)) - (sites - 1) * T["site_width"]) > COORD_TOL):
         P.append(f"layout: 'one site less' says {m.group(1)} sites = {m.group(2)} um")
     m = re.search(r"met1 inside the cell: (\d+|none) ", text)
