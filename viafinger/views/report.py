@@ -2,10 +2,14 @@
 
 The page holds what the cell is and why it is sized so (the cell module's docstring and
 CellDef.notes), the layout rendered by KLayout in batch from build/gds/<cell>.gds, the
-comparison with the nearest kit cell from viafinger.char.compare (tt and ss), and the
-sign-off status (Magic DRC in the tapped context, the kit KLayout deck, the layer checks,
-netgen LVS), all computed afresh.  The text has fixed number formats and no dates or
-absolute paths, so re-running on the same inputs rewrites it byte for byte.
+layout section (gate columns and pitches from CellDef.place, why one site less does not
+fit and every met1 use from CellDef.notes: see LAYOUT_KEYS), the committed sizing sweep
+(reports/data/<cell>_sweep.json, written by viafinger.char.sweep), the comparison with the
+nearest kit cell from viafinger.char.compare (tt and ss): the aims (compare.AIMS, each not
+met named for UNMET.md) and the figures per timing arc, and the sign-off status (Magic DRC
+in the tapped context, the kit KLayout deck, the layer checks, netgen LVS), all computed
+afresh.  The text has fixed number formats and no dates or absolute paths, so re-running
+on the same inputs rewrites it byte for byte.
 
 tests/test_report.py re-measures every figure with its own bench (tests/report_bench/).
 """
