@@ -493,6 +493,90 @@ def pins_to_drawing(gds: Path, top: str, out: Path) -> Path:
     return out
 
 
+# ----------------------------------------------------------------------------- pin access
+
+def _tracks_file() -> Path:
+    return flow_home() / "platforms" / "sky130hd" / "make_tracks.tcl"
+
+
+def _x_pitches_nm(tracks: Path, layers=("met1", "met2")) -> list[int]:
+    """x pitches (nm) of the layers the router's access vias land on (make_tracks.tcl)."""
+    out = []
+    for line in tracks.read_text().splitlines():
+        m = re.match(r"\s*make_tracks\s+(\S+)\s.*-x_pitch\s+([0-9.]+)", line)
+        if m and m.group(1) in layers:
+            out.append(round(float(m.group(2)) * 1000))
+    if len(out) != len(layers):
+        raise ViafingerError(f"{tracks}: no x pitch for each of {layers}")
+    return out
+
+
+def _lef_size(lef: Path, cell: str) -> tuple[float, float]:
+    m = re.search(rf"MACRO\s+{cell}\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text(), re.S)
+    if not m:
+        raise ViafingerError(f"{lef}: no SIZE for {cell}")
+    return float(m.group(1)), float(m.group(2))
+
+
+ORIENTS = ("R0", "MX", "MY", "R180")   # row 0 is N (R0, MY fit), row 1 FS (MX, R180 fit)
+
+
+def pin_access_problems(lefs: dict[str, Path], run: Path, threads: int = 1) -> list[str]:
+    """Every signal pin of each cell (name -> its LEF) must have an access point for the
+    detailed router: each cell placed alone in its row, in the four orientations the rows
+    allow, at every site offset against the met1/met2 tracks (17 on sky130hd), its pins on
+    nets; then OpenROAD's pin_access. Problems name '<cell>/<pin>' (DRT-0073)."""
+    import math
+    from ..spec import spec
+    site = spec()["template"]["site_width"]
+    height = spec()["template"]["height"]
+    site_nm = round(site * 1000)
+    period = 1
+    for p in _x_pitches_nm(_tracks_file()):
+        period = math.lcm(period, p // math.gcd(site_nm, p))
+    run.mkdir(parents=True, exist_ok=True)
+    names = sorted(lefs)
+    defs = {n: cells.get(n) for n in names}
+    widths = {n: round(_lef_size(lefs[n], n)[0] / site) for n in names}
+    ports, body, place, inst_cell = [], [], [], {}
+    for n in names:
+        cd = defs[n]
+        for pin in cd.inputs:
+            ports.append(f"    input  wire {n}_{pin}")
+        for pin in cd.outputs:
+            ports.append(f"    output wire {n}_{pin}")
+    rows = len(ORIENTS) * period
+    right = 0
+    for r in range(rows):
+        orient = ORIENTS[r % len(ORIENTS)]
+        x = 2 + r // len(ORIENTS)
+        for n in names:
+            inst = f"u{r}_{n}"
+            inst_cell[inst] = n
+            conns = ", ".join(f".{p}({n}_{p})" for p in defs[n].inputs + tuple(defs[n].outputs))
+            body.append(f"    {n} {inst} ({conns});")
+            place.append(f"{inst} {x * site:.3f} {r * height:.3f} {orient}")
+            x += widths[n] + 3
+        right = max(right, x)
+    v = run / "pa_check.v"
+    v.write_text("module pa_check (\n" + ",\n".join(ports) + "\n);\n" + "\n".join(body) + "\nendmodule\n")
+    pl = run / "pa_check.place"
+    pl.write_text("\n".join(place) + "\n")
+    plat = config_values(config_path(), ["TECH_LEF"], platform=True)["TECH_LEF"]
+    env = dict(os.environ, VF_LEFS=" ".join([plat] + [str(lefs[n]) for n in names]), VF_V=str(v),
+               VF_PLACE=str(pl), VF_DIE=f"0 0 {(right + 2) * site:.3f} {rows * height:.3f}",
+               VF_TRACKS=str(_tracks_file()), VF_THREADS=str(threads), OMP_NUM_THREADS="1")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "block_pinaccess.tcl")],
+                       cwd=run, capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+    (run / "pin_access.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    text = p.stdout + p.stderr
+    bad = sorted({f"{inst_cell.get(i, i)}/{pin}" for i, pin in
+                  re.findall(r"No access point for (\S+)/(\w+)", text)})
+    if not bad and "VF_PA_DONE" not in p.stdout:
+        raise ViafingerError(f"pin access check did not finish; see {run}/pin_access.log")
+    return [f"{b}: no access point for the detailed router (DRT-0073)" for b in bad]
+
+
 # ----------------------------------------------------------------------------- DRC
 
 def magic_drc(gds: Path, top: str, run: Path):
