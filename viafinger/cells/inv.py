@@ -51,5 +51,9 @@ CELL = register(CellDef(
     build=build,
     place=place,
     kit_equivalent="sky130_fd_sc_hd__inv_1",
-    notes={"sites": SITES, "wn": 0.65, "wp": 1.00, "order": ORDER},
+    notes={"sites": SITES, "wn": 0.65, "wp": 1.00, "order": ORDER,
+           "one_site_less": "one contacted finger needs 0.67 um of diffusion (0.04 + 0.17 + 0.05 + 0.15 + "
+                            "0.05 + 0.17 + 0.04) plus 0.135 um (half the 0.27 diff spacing) to each cell "
+                            "edge: 0.94 um > 0.92 um.",
+           "met1": []},
 ))

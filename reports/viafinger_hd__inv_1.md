@@ -16,6 +16,10 @@ The inverter (the textbook's example 2-5), the smoke test. Function Y = !A; inpu
 
 Pitches: 0 contacted, 0 uncontacted, 0 breaks. Sum of the pitches plus 0.690 um from the last gate to the right edge: 1.380 um; 3 sites = 1.38 um.
 
+One site less (2 sites = 0.92 um) does not fit: one contacted finger needs 0.67 um of diffusion (0.04 + 0.17 + 0.05 + 0.15 + 0.05 + 0.17 + 0.04) plus 0.135 um (half the 0.27 diff spacing) to each cell edge: 0.94 um > 0.92 um.
+
+met1 inside the cell: none (the rails aside).
+
 ## Against sky130_fd_sc_hd__inv_1
 
 Both cells C-only extracted by Magic the same way (ours: build/ext/<corner>/viafinger_hd__inv_1.spice; the kit cell from the kit GDS with the same cell_rc style), simulated side by side, one ngspice session per arc and corner (tt = tt_025C_1v80, ss = ss_100C_1v60; libs.tech/ngspice models), input transition 0.1 ns (20-80 %, linear ramp), loads 0.005 and 0.02 pF. 1 arc: every input to every output under every sensitizing side-input vector (1 timing arc by input, output and sense). Ratio = ours / kit.
