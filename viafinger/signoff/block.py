@@ -161,6 +161,28 @@ def our_views_missing(config: Path) -> list[Path]:
     return [Path(f) for f in dict.fromkeys(files) if not Path(f).exists()]
 
 
+def our_views_lacking(config: Path, used: list[str]) -> list[str]:
+    """Each of our cells the design uses must be a MACRO of the config's LEFs, a cell of
+    every corner's Liberty of ours and a cell of the GDS; what lacks one, by file."""
+    v = config_values(config, ["ADDITIONAL_LEFS", "ADDITIONAL_GDS"])
+    libs = [l for c in corner_setup(config)["corners"].values() for l in c["libs"]
+            if not Path(l).name.startswith(KIT_PREFIX)]
+    lef_text = "".join(Path(f).read_text() for f in v["ADDITIONAL_LEFS"].split())
+    bad = []
+    for cell in used:
+        if not re.search(rf"^MACRO\s+{cell}\s*$", lef_text, re.M):
+            bad.append(f"no MACRO {cell} in {v['ADDITIONAL_LEFS']}")
+        for lib in dict.fromkeys(libs):
+            if not re.search(rf'^\s*cell\s*\(\s*"?{cell}"?\s*\)', Path(lib).read_text(), re.M):
+                bad.append(f"no cell {cell} in {lib}")
+    import klayout.db as db
+    for g in v["ADDITIONAL_GDS"].split():
+        ly = db.Layout()
+        ly.read(g)
+        bad += [f"no cell {cell} in {g}" for cell in used if not ly.has_cell(cell)]
+    return bad
+
+
 def _tcl_words(line: str) -> list[str]:
     """Split one Tcl command into words, keeping [...] and {...} groups whole."""
     words, cur, depth = [], "", 0
@@ -405,6 +427,10 @@ def run_flow(design: str = DESIGN, variant: str = "ours", cores: int | None = No
         if missing:
             raise ViafingerError("the block needs our views first (make views / make gds): missing "
                                  + ", ".join(str(m) for m in missing) + "; nothing was written")
+        lacking = our_views_lacking(base, our_cells(source_verilog(design)))
+        if lacking:
+            raise ViafingerError("the block needs our views of every cell it uses (make lib): "
+                                 + "; ".join(lacking) + "; nothing was written")
         bad = dont_use_problems(base, dont_use_required(design))
         if bad:
             raise ViafingerError(f"{base}: " + "; ".join(bad) + "; nothing was written")
