@@ -687,6 +687,10 @@ def mutate(text: str, case: dict, M: dict | None = None) -> str:
             assert e["old"] in text, f"replace: {e['old']!r} not in the report"
             text = text.replace(e["old"], e["new"], 1)
             continue
+        if op == "regex":
+            text, n = re.subn(e["pattern"], e["repl"], text, count=1)
+            assert n == 1, f"regex: {e['pattern']!r} not in the report"
+            continue
         name = e.get("table", "figure")
         t = tables(text)[name]
         head, rows = t["head"], t["rows"]
