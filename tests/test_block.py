@@ -1,30 +1,49 @@
-"""The demonstration block (block/inv_chain) through OpenROAD-flow-scripts and its sign-off.
+"""The demonstration block (block.DESIGN, block/rca8: an 8-bit registered ripple-carry
+adder of our fa_1, its carry out through two of our inverters) through
+OpenROAD-flow-scripts and its sign-off.
 
-One flow run per module (NUM_CORES = half the machine, so the flow and the other
-test workers add up to nproc), then: our inverters in the final netlist and none
-swapped for a kit cell, Magic and KLayout DRC at the spec's allowance (0), LVS match
-(judged from netgen's JSON), timing met at every sign-off corner. Cases just past
-each gate (a met1 sliver 0.005 um under minimum width, one inverter input moved,
-one inverter removed, the clock period shortened 0.05 ns past the worst slack) must fail.
+One flow run per module on the Makefile's BLOCK_CORES (VIAFINGER_BLOCK_CORES; else
+half the machine, so the flow and the other test workers add up to nproc), then: each
+of our instances in the final netlist with its cell and, per cell, as many as the
+source instantiates, no kit cell of one of our functions; Magic and KLayout DRC at the
+spec's allowance (0); LVS match (judged from netgen's JSON); timing met at every
+sign-off corner. Without the flow: the design's RTL adds (Icarus, our Verilog models)
+and every kit cell with the function of one of ours is dont_use (derived from the kit
+Liberty by truth tables).
+
+Cases just past each gate, each asserted to fail: a met1 sliver 0.005 um under minimum
+width; one input of one of our instances moved to another net, one instance removed
+(LVS); the clock period 0.05 ns past the worst slack (STA); one of our instances
+replaced by its kit equivalent, one lost (the count); one kit equivalent left usable
+(DONT_USE); one carry input moved in the RTL (the adder check); a function one minterm
+off finds no kit equivalent.
 """
 from __future__ import annotations
 
-import itertools
+import json
 import re
 import shutil
+import subprocess
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from viafinger import cells, kit, spec
+from viafinger import cells, paths, spec
 from viafinger.errors import BadInput
 from viafinger.signoff import block
 
-DESIGN = "inv_chain"
+DESIGN = block.DESIGN
 # One flow per module: with pytest-xdist run `--dist loadgroup` (or loadfile) so that
 # every test of this module lands on the worker that ran the flow.
 pytestmark = pytest.mark.xdist_group("block")
+
+FA_IN = ("A", "B", "CIN")
+FA_OUT = {"COUT": "(A&B) | (A&CIN) | (B&CIN)",
+          "SUM": "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"}
+KIT_FA = ("sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__fa_2", "sky130_fd_sc_hd__fa_4",
+          "sky130_fd_sc_hd__fah_1")
 
 
 # ----------------------------------------------------------------------------- fixtures
@@ -49,92 +68,197 @@ def neg_dir(flow):
     return d
 
 
-# ----------------------------------------------------------------------------- Liberty functions
-
-def _liberty_cells(lib: Path) -> dict[str, dict]:
-    """cell -> {'inputs': set, 'outputs': {pin: function}} from a Liberty file (signal pins)."""
-    text = lib.read_text()
-    out: dict[str, dict] = {}
-    for m in re.finditer(r'\n\s*cell\s*\(\s*"?([\w]+)"?\s*\)\s*\{', text):
-        name, start = m.group(1), m.end()
-        depth, i = 1, start
-        while depth and i < len(text):
-            depth += {"{": 1, "}": -1}.get(text[i], 0)
-            i += 1
-        body = text[start:i]
-        ins, outs = set(), {}
-        for pm in re.finditer(r'\n\s*pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', body):
-            j, d = pm.end(), 1
-            while d and j < len(body):
-                d += {"{": 1, "}": -1}.get(body[j], 0)
-                j += 1
-            pbody = body[pm.end():j]
-            direction = re.search(r"direction\s*:\s*\"?(\w+)", pbody)
-            func = re.search(r'\bfunction\s*:\s*"([^"]*)"', pbody)
-            if direction and direction.group(1) == "input":
-                ins.add(pm.group(1))
-            elif direction and direction.group(1) == "output":
-                outs[pm.group(1)] = func.group(1) if func else None
-            if re.search(r"three_state\s*:", pbody):
-                outs[pm.group(1)] = "tristate"
-        out[name] = {"inputs": ins, "outputs": outs}
-    return out
+def _src() -> Path:
+    return block.source_verilog(DESIGN)
 
 
-def _truth(func: str | None, inputs: list[str]) -> tuple | None:
-    """Truth table of a Liberty function over `inputs` (None if it does not parse)."""
-    if not func or func == "tristate":
-        return None
-    expr = func.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
-    for a, b in ((r"\(\s*", "("), (r"\s*\)", ")")):
-        expr = re.sub(a, b, expr)
-    if set(re.findall(r"[A-Za-z_]\w*", expr)) - set(inputs) - {"not", "and", "or"}:
-        return None
-    rows = []
-    for bits in itertools.product((False, True), repeat=len(inputs)):
-        try:
-            rows.append(bool(eval(expr, {"__builtins__": {}}, dict(zip(inputs, bits)))))
-        except Exception:  # noqa: BLE001 -- an unparsable function is not a match
-            return None
-    return tuple(rows)
+# ----------------------------------------------------------------------------- kit equivalents
+
+def test_equivalents_of_the_full_adder():
+    """Every kit cell computing COUT = maj(A,B,CIN) and SUM = A^B^CIN, whatever its pins
+    are called (fah_1 names its carry input CI); none with an inverted pin."""
+    for ins in (FA_IN, ("CIN", "B", "A")):
+        eq = block.equivalents(ins, FA_OUT)
+        assert eq == sorted(KIT_FA), eq
 
 
-def kit_equivalents(cell: str) -> list[str]:
-    """Kit cells with the same input pins and the same output functions as our `cell`."""
-    cd = cells.get(cell)
-    ins = sorted(cd.inputs)
-    ours = {p: _truth(f, ins) for p, f in cd.outputs.items()}
-    found = []
-    for name, c in _liberty_cells(kit.sc_lib("tt_025C_1v80")).items():
-        if sorted(c["inputs"]) != ins or set(c["outputs"]) != set(ours):
-            continue
-        if all(_truth(c["outputs"][p], ins) == t and t is not None for p, t in ours.items()):
-            found.append(name)
-    return sorted(found)
-
-
-# ----------------------------------------------------------------------------- no flow needed
-
-def test_dont_use_covers_every_kit_equivalent():
-    """The resizer swaps for any kit cell of the same function: all of them are dont_use."""
-    dont_use = set(block.config_values(block.config_path(DESIGN), ["DONT_USE_CELLS"],
-                                       platform=True)["DONT_USE_CELLS"].split())
-    used = {c for c in block.source_instances(block.design_dir(DESIGN) / "src" / f"{DESIGN}.v").values()
-            if c.startswith(block.OUR_PREFIX)}
-    assert used, "the block instantiates none of our cells"
-    for cell in sorted(used):
-        eq = kit_equivalents(cell)
-        assert "sky130_fd_sc_hd__inv_1" in eq or not cell.startswith("viafinger_hd__inv"), eq
-        missing = [c for c in eq if c not in dont_use]
-        assert not missing, f"kit cells with {cell}'s function are not dont_use: {missing}"
-
-
-def test_kit_equivalents_finds_the_inverters():
-    eq = kit_equivalents("viafinger_hd__inv_1")
+def test_equivalents_of_the_inverter():
+    eq = block.equivalents(("A",), {"Y": "!A"})
     for c in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__clkinv_1",
               "sky130_fd_sc_hd__clkinvlp_2", "sky130_fd_sc_hd__bufinv_8"):
         assert c in eq
     assert "sky130_fd_sc_hd__buf_1" not in eq and "sky130_fd_sc_hd__einvn_1" not in eq
+
+
+def test_equivalents_one_minterm_off_finds_none():
+    """SUM with its A&B&CIN term dropped, or COUT with B&CIN dropped: no kit adder."""
+    off_sum = dict(FA_OUT, SUM="(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN)")
+    off_cout = dict(FA_OUT, COUT="(A&B) | (A&CIN)")
+    assert block.equivalents(FA_IN, off_sum) == []
+    assert block.equivalents(FA_IN, off_cout) == []
+
+
+def test_equivalents_of_every_registered_cell_match_its_kit_equivalent():
+    """Each registered cell's own kit_equivalent is found by its function."""
+    for name in cells.names():
+        cd = cells.get(name)
+        assert cd.kit_equivalent in block.kit_equivalents(name), name
+
+
+# ----------------------------------------------------------------------------- no flow needed
+
+def test_block_uses_every_registered_cell():
+    used = block.our_cells(_src())
+    assert used == cells.names(), f"the block instantiates {used}, the library has {cells.names()}"
+
+
+def test_dont_use_covers_every_kit_equivalent():
+    """The resizer swaps for any kit cell of the same function: all of them are dont_use."""
+    req = block.dont_use_required(DESIGN)
+    assert sorted(req) == block.our_cells(_src()) and req
+    assert block.dont_use_problems(block.config_path(DESIGN), req) == []
+
+
+def test_dont_use_fails_with_one_kit_equivalent_usable(tmp_path):
+    """Each cell's own kit_equivalent taken out of DONT_USE_CELLS."""
+    req = block.dont_use_required(DESIGN)
+    for cell, eq in req.items():
+        left = cells.get(cell).kit_equivalent
+        assert left in eq
+        cfg = tmp_path / f"config_{cell}.mk"
+        cfg.write_text(f"include {block.config_path(DESIGN)}\n"
+                       f"DONT_USE_CELLS := $(filter-out {left},$(DONT_USE_CELLS))\n")
+        bad = block.dont_use_problems(cfg, req)
+        assert bad and left in bad[0], (cell, bad)
+
+
+# The block's RTL against a + b + ci, one new input every cycle (so that a register
+# missing from the carry's or the operands' alignment shows), results LATENCY clock
+# edges later; every a, b, ci once.
+LATENCY = 4
+_TB = """`timescale 1ns/1ps
+module tb;
+    reg clk = 0;
+    reg [7:0] a = 0, b = 0;
+    reg ci = 0;
+    wire [7:0] s;
+    wire co;
+    reg [8:0] want [0:%(lat)d];
+    integer n, bad;
+    %(top)s dut (.clk(clk), .a(a), .b(b), .ci(ci), .s(s), .co(co));
+    always #5 clk = ~clk;
+    initial begin
+        bad = 0;
+        for (n = 0; n < 131072 + %(lat)d; n = n + 1) begin
+            @(negedge clk);
+            if (n >= %(lat)d && {co, s} !== want[(n - %(lat)d) %% (%(lat)d + 1)]) begin
+                if (bad < 5) $display("MISMATCH vector %%0d: %%0d, want %%0d", n - %(lat)d, {co, s},
+                                      want[(n - %(lat)d) %% (%(lat)d + 1)]);
+                bad = bad + 1;
+            end
+            {a, b, ci} = n;
+            want[n %% (%(lat)d + 1)] = a + b + ci;
+        end
+        $display("BAD %%0d", bad);
+        $finish;
+    end
+endmodule
+"""
+
+
+def _adds(src: Path, d: Path) -> int:
+    """Icarus: every a, b, ci through the block RTL with our Verilog models; mismatches."""
+    tb = d / "tb.v"
+    tb.write_text(_TB % {"top": DESIGN, "lat": LATENCY})
+    exe = d / "tb.vvp"
+    p = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(src), str(paths.verilog())],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=d)
+    m = re.search(r"^BAD (\d+)$", p.stdout, re.M)
+    assert m, p.stdout[-2000:] + p.stderr[-2000:]
+    return int(m.group(1))
+
+
+def test_rtl_adds(tmp_path):
+    """{co, s} = a + b + ci LATENCY clock edges after the inputs, over all 2^17 inputs."""
+    assert _adds(_src(), tmp_path) == 0
+
+
+@pytest.mark.parametrize("old,new", [(".CIN(c1[2])", ".CIN(c1[1])"), ("c3_q  <= c0[3];", "c3_q  <= c0[2];"),
+                                     ("a2    <= a1[4:3];", "a2    <= a_q[7:6];")],
+                         ids=["carry_from_a_bit_earlier", "registered_carry_from_bit_3", "operands_not_delayed"])
+def test_rtl_check_fails(tmp_path, old, new):
+    """One carry input moved a bit earlier; the registered carry taken from the wrong
+    bit; the upper operand bits not delayed with the carry (the streamed inputs show it)."""
+    text = _src().read_text()
+    new = text.replace(old, new)
+    assert new != text
+    bad = tmp_path / f"{DESIGN}.v"
+    bad.write_text(new)
+    assert _adds(bad, tmp_path) > 0
+
+
+def _with_flops(src: dict[str, str]) -> dict[str, str]:
+    return dict(src, _100_="sky130_fd_sc_hd__dfxtp_1", input1="sky130_fd_sc_hd__buf_2")
+
+
+def test_cell_count_of_the_source_passes():
+    src = block.source_instances(_src())
+    eq = {c: block.kit_equivalents(c) for c in block.our_cells(_src())}
+    assert block.our_cell_problems(src, _with_flops(src), eq) == []
+
+
+@pytest.mark.parametrize("how", ["kit_equivalent", "lost", "extra"])
+def test_cell_count_fails(how):
+    src = block.source_instances(_src())
+    eq = {c: block.kit_equivalents(c) for c in block.our_cells(_src())}
+    final = _with_flops(src)
+    inst, cell = sorted(src.items())[0]
+    if how == "kit_equivalent":
+        final[inst] = cells.get(cell).kit_equivalent
+    elif how == "lost":
+        del final[inst]
+    else:
+        final["u_extra"] = cell
+    assert block.our_cell_problems(src, final, eq)
+
+
+# ----------------------------------------------------------------------------- pin access
+
+def test_pin_access_of_our_cells(tmp_path):
+    """Every signal pin of every cell of ours the block uses has an access point for the
+    detailed router, in every orientation the rows allow (DRT-0073 stops the flow)."""
+    lefs = {c: paths.lef(c) for c in block.our_cells(_src())}
+    assert block.pin_access_problems(lefs, tmp_path, threads=block.default_cores()) == []
+
+
+def _buried(lef: Path, cell: str, pin: str, out: Path) -> Path:
+    """`cell`'s LEF with a met1 obstruction over `pin`'s shapes grown 0.3 um each way."""
+    text = lef.read_text()
+    m = re.search(rf"\n  PIN {pin}\n(.*?)\n  END {pin}\n", text, re.S)
+    xs, ys = [], []
+    for r in re.findall(r"RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)", m.group(1)):
+        x1, y1, x2, y2 = map(float, r)
+        xs += [x1, x2]
+        ys += [y1, y2]
+    box = f"RECT {min(xs) - 0.3:.3f} {min(ys) - 0.3:.3f} {max(xs) + 0.3:.3f} {max(ys) + 0.3:.3f} ;"
+    if "\n  OBS\n" in text:
+        new = text.replace("\n  OBS\n", f"\n  OBS\n      LAYER met1 ;\n        {box}\n", 1)
+    else:
+        new = text.replace(f"\nEND {cell}\n", f"\n  OBS\n      LAYER met1 ;\n        {box}\n  END\nEND {cell}\n", 1)
+    assert new != text
+    out.write_text(new)
+    return out
+
+
+def test_pin_access_fails_on_a_buried_pin(tmp_path):
+    """The first input of each cell of ours under a met1 obstruction: that pin is named."""
+    for cell in block.our_cells(_src()):
+        pin = cells.get(cell).inputs[0]
+        lef = _buried(paths.lef(cell), cell, pin, tmp_path / f"{cell}.lef")
+        bad = block.pin_access_problems({cell: lef}, tmp_path / cell, threads=block.default_cores())
+        assert any(b.startswith(f"{cell}/{pin}:") for b in bad), bad
 
 
 @pytest.mark.parametrize("kw", [{"design": "nosuch"}, {"variant": "nosuch"}, {"cores": 0}, {"cores": 1.5}])
@@ -147,6 +271,13 @@ def test_bad_input_writes_nothing(kw, tmp_path):
     assert not run.exists()
 
 
+@pytest.mark.parametrize("value", ["0", "two", "-1"])
+def test_bad_block_cores(value, monkeypatch):
+    monkeypatch.setenv(block.CORES_ENV, value)
+    with pytest.raises(BadInput, match=block.CORES_ENV):
+        block.default_cores()
+
+
 # ----------------------------------------------------------------------------- the flow
 
 def test_flow_completes(flow):
@@ -155,23 +286,30 @@ def test_flow_completes(flow):
     assert not re.search(r"^\[ERROR", log, re.M)
     # the detailed router's own DRC: an empty report and 0 violations at the end
     assert (flow.reports / "5_route_drc.rpt").read_text().strip() == ""
-    counts = re.findall(r"Number of violations = (\d+)", (flow.logs / "5_2_route.log").read_text())
+    route = (flow.logs / "5_2_route.log").read_text()
+    counts = re.findall(r"Number of violations = (\d+)", route)
     assert counts and counts[-1] == "0"
-    # the fixed seed reached the detailed router
-    assert re.search(r"-or_seed\s+42\b", (flow.logs / "5_2_route.log").read_text())
+    # the spec's seed reached the detailed router
+    assert re.search(rf"-or_seed\s+{spec.spec()['block']['or_seed']}\b", route)
 
 
-def test_our_inverters_in_final_netlist(so):
+def test_flow_runs_on_block_cores(flow):
+    """The flow's tools ran on the cores the Makefile gave (BLOCK_CORES), no more."""
+    assert flow.cores == block.default_cores()
+    used = set()
+    for log in flow.logs.glob("*.log"):
+        used |= {int(n) for n in re.findall(r"Using (\d+) thread\(s\)", log.read_text())}
+    assert used == {flow.cores}, used
+
+
+def test_our_cells_kept(so):
+    """Each of our instances in the final netlist with its cell; per cell as many as
+    instantiated (8 fa_1, 2 inv_1); no kit cell with the function of one of ours."""
+    assert so.kept == [], so.kept
     src = block.source_instances(so.flow.source_verilog)
-    ours_src = {i: c for i, c in src.items() if c.startswith(block.OUR_PREFIX)}
-    assert len(so.ours) > 0
-    final = block.instances(so.ref_v)
-    swapped = {i: final.get(i) for i, c in ours_src.items() if final.get(i) != c}
-    assert not swapped, f"instances of ours replaced or lost: {swapped}"
-    eq = set(kit_equivalents("viafinger_hd__inv_1"))
-    kit_inv = {i: c for i, c in final.items() if c in eq}
-    assert not kit_inv, f"kit inverters in the block: {kit_inv}"
-    assert len(so.ours) == len(ours_src)
+    want = {c: n for c, n in Counter(src.values()).items() if c.startswith(block.OUR_PREFIX)}
+    got = dict(Counter(so.ours.values()))
+    assert got == want and got
 
 
 def test_magic_drc_clean(so):
@@ -187,11 +325,12 @@ def test_klayout_drc_clean(so):
 def test_lvs_match(so):
     assert spec.spec()["block"]["lvs"] == "match"
     assert so.lvs.match, so.lvs.problems
-    # our cell was compared device by device (layout vs our CDL), not as a black box
-    import json
+    # each of our cells was compared device by device (layout vs our CDL), not as a black box
     comps = json.loads(so.lvs.report.read_text())
     names = [c.get("name", [None])[0] for c in comps if isinstance(c, dict)]
-    assert "viafinger_hd__inv_1" in names and DESIGN in names
+    for cell in block.our_cells(so.flow.source_verilog):
+        assert cell in names, (cell, names)
+    assert DESIGN in names
 
 
 def test_timing_met(so):
@@ -220,33 +359,45 @@ def test_drc_fails_on_sliver(so, neg_dir):
     assert k.count >= 1 and any(r.startswith("m1.1") for r, _ in k.errors), k.summary()
 
 
-def _inst_block(text: str, inst: str) -> re.Match:
-    m = re.search(rf"^\s*viafinger_hd__\w+\s+{inst}\s*\((.*?)\);\n", text, re.S | re.M)
-    assert m, f"no instance {inst} in the reference"
-    return m
+def _ours_in_ref(text: str) -> list[tuple[str, str, str, dict[str, str]]]:
+    """(whole instance text, cell, instance, {pin: net}) of our instances in a reference."""
+    out = []
+    for m in re.finditer(r"^\s*(viafinger_hd__\w+)\s+(\S+)\s*\((.*?)\);\n", text, re.S | re.M):
+        pins = dict(re.findall(r"\.(\w+)\((.*?)\)(?=\s*[,)]|\s*$)", m.group(3) + ")"))
+        out.append((m.group(0), m.group(1), m.group(2), pins))
+    assert out, "no instance of ours in the reference"
+    return out
 
 
 def _moved_input(text: str) -> str:
-    """u_l1_s3's input moved from its lane to lane 2's net at the same stage."""
-    m = _inst_block(text, "u_l1_s3")
-    new = re.sub(r"\.A\(\\l1\[3\] \)", r".A(\\l2[3] )", m.group(0))
-    assert new != m.group(0)
-    return text.replace(m.group(0), new)
+    """The first input of one of our instances moved to the net that the same input of
+    another instance of the same cell has (a net it was not on)."""
+    ours = _ours_in_ref(text)
+    for whole, cell, inst, pins in ours:
+        pin = cells.get(cell).inputs[0]
+        for _, cell2, inst2, pins2 in ours:
+            if cell2 == cell and inst2 != inst and pins2[pin] not in pins.values():
+                new = whole.replace(f".{pin}({pins[pin]})", f".{pin}({pins2[pin]})")
+                assert new != whole
+                return text.replace(whole, new)
+    raise AssertionError("no input to move")
 
 
 def _removed(text: str) -> str:
-    m = _inst_block(text, "u_l2_s4")
-    return text.replace(m.group(0), "")
+    """The middle one of our instances removed."""
+    ours = _ours_in_ref(text)
+    return text.replace(ours[len(ours) // 2][0], "")
 
 
-@pytest.mark.parametrize("edit", [_moved_input, _removed], ids=["moved_input", "removed_inverter"])
+@pytest.mark.parametrize("edit", [_moved_input, _removed], ids=["moved_input", "removed_instance"])
 def test_lvs_fails_on_changed_reference(so, neg_dir, edit):
     d = neg_dir / f"lvs_{edit.__name__}"
     d.mkdir()
     ref = d / f"{DESIGN}.ref.v"
     ref.write_text(edit(so.ref_v.read_text()))
+    assert ref.read_text() != so.ref_v.read_text()
     res = block.netgen_lvs(so.layout_spice, ref, DESIGN, d)
-    assert not res.match, "LVS passed a reference with one inverter changed"
+    assert not res.match, "LVS passed a reference with one of our instances changed"
 
 
 def test_timing_fails_just_past_slack(so, neg_dir):

@@ -1,10 +1,10 @@
 """The project's files against ../shared/spec.yaml (read in place).
 
 Compared, each from the real file (never re-derived from the spec):
-  block SDC (block/inv_chain/constraint.sdc): clock port and period, uncertainty,
+  block SDC (block/<block.DESIGN>/constraint.sdc): clock port and period, uncertainty,
       input/output delay = io_delay_fraction x period, driving cell and pin, output
       load, timing derates, max transition / fan-out / capacitance;
-  block config (block/inv_chain/config.mk, as make expands it after the platform's
+  block config (block/<block.DESIGN>/config.mk, as make expands it after the platform's
       config): platform, place density, OR_SEED, tap and fill cells, sign-off corners;
   corner-RC pairs: per spec corner the config's Liberty files and OpenRCX rules file,
       and the Magic extract style our code (signoff/extract.py) uses for that corner;
@@ -36,7 +36,7 @@ from viafinger import kit, paths, spec, template
 from viafinger.signoff import block
 
 CASES = Path(__file__).resolve().parent / "cases" / "spec"
-DESIGN = "inv_chain"
+DESIGN = block.DESIGN
 EPS = 1e-9
 
 

@@ -46,8 +46,8 @@ from ..errors import BadInput, KitError, ViafingerError
 
 HERE = Path(__file__).resolve().parent
 BLOCK_ROOT = paths.REPO / "block"
-DESIGN = "inv_chain"       # the block `make block` and tests/test_block.py run
-DESIGNS = ("inv_chain", "rca8")
+DESIGN = "rca8"            # the block `make block` and tests/test_block.py run
+DESIGNS = ("rca8",)
 VARIANTS = ("ours", "kit")
 OUR_PREFIX = "viafinger_hd__"
 KIT_PREFIX = "sky130_fd_sc_hd__"
