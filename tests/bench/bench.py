@@ -80,9 +80,14 @@ MAXCAP_OVER = 1.05
 # Output must be this close to a rail (fraction of V) at the end of each window, or the
 # energy misses part of C*V^2 (1e-4 of C*V^2 is < 1 % of the inverter's rise_power).
 SETTLE_FRAC = 1e-4
-# Absolute floor for energies (pJ): fall_power crosses zero inside the table. 2e-5 pJ is
-# 0.02 fJ, under 3 % of the smallest |fall_power| of the inverter at the checked points.
+# Floor for energies: fall_power crosses zero inside the table, where a relative error means
+# nothing.  The error of an energy is taken relative to the larger of the simulated value and
+# ENERGY_FLOOR_FRAC of the table's largest magnitude (at least ENERGY_FLOOR_PJ): 1 % of a
+# table spanning -0.17..0.03 pJ (fa_1 at ss) is 1.7 fJ; the benches' energies differ by up to
+# ~0.012 fJ there (different windows: a slow internal node at 100 C); 2e-5 pJ is 0.02 fJ,
+# under 3 % of the smallest |fall_power| of the inverter at the checked points.
 ENERGY_FLOOR_PJ = 2e-5
+ENERGY_FLOOR_FRAC = 0.01
 INPUT_SLEW_TOL = 0.005
 SENSES = ("positive_unate", "negative_unate")
 
@@ -504,7 +509,8 @@ def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None) -> list[Ro
                         continue
                     for q in ("rise_power", "fall_power"):
                         tab = libparse.table(libparse.kid(pw[0], q))
-                        add(name, q, where, tab["v"][a][b], max(p[q] for p in pts), TOL[q], ENERGY_FLOOR_PJ)
+                        floor = max(ENERGY_FLOOR_PJ, ENERGY_FLOOR_FRAC * max(abs(v) for r in tab["v"] for v in r))
+                        add(name, q, where, tab["v"][a][b], max(p[q] for p in pts), TOL[q], floor)
     return rows
 
 

@@ -1,8 +1,9 @@
 """NLDM characterization of viafinger_hd cells with ngspice, written as Liberty.
 
-Two phases per corner, each round of each phase one ngspice session (one thread) that
-simulates every cell of the library at once: one instance of the extracted cell per
-simulated point, each with its own supply source (so its energy can be integrated).
+Two phases per corner, each round of each phase one ngspice session (one process, one
+thread) for every cell of the library: each cell is a small circuit of its own (one
+instance of the extracted cell, its own supply so that its energy can be integrated), run
+once per simulated point with only the sources and the load changed (_Session).
 
 1. Search (max_capacitance): per output pin, the largest load at which the worst output
    transition -- rise or fall, over every index_1 input transition and every sensitizing
@@ -14,8 +15,8 @@ simulated point, each with its own supply source (so its energy can be integrate
 2. Tables: NLDM 7x7 on index_1 = spec index_1_input_transition and index_2 = 7 loads
    geometric from index_2_first_load to the larger of the pin's max_capacitance at this
    corner and at tt (so every corner's tables cover every legal load: ss runs past its own
-   max_capacitance, ff ends at its own).  Plus one instance per input vector for leakage
-   and one per input pin for pin capacitance.
+   max_capacitance, ff ends at its own).  Plus one operating point per input vector for leakage
+   and one run per input pin for pin capacitance.
 
 Arcs and senses
 ---------------
@@ -31,16 +32,16 @@ pin, no `when`), each point the largest over all sensitizing vectors of that pin
 Definitions (all thresholds from the spec's `liberty` section)
 -------------------------------------------------------------
 * Input stimulus: an ideal linear ramp between the rails; its 20-80 % time equals the
-  index_1 value (slew_derate 1.0), so the full ramp lasts index_1 / 0.6.  Each instance sees
+  index_1 value (slew_derate 1.0), so the full ramp lasts index_1 / 0.6.  Each run sees
   one input edge at T_EDGE1 and the opposite edge at T_EDGE2 = T_EDGE1 + WINDOW; side
-  inputs sit at the vector on shared DC sources.
+  inputs sit at the vector (constant sources); outputs other than the loaded one are open.
 * cell_rise / cell_fall: input 50 % (known exactly from the ramp) to the output's last
   50 % crossing in the edge's window.  rise/fall_transition: output 20 %..80 % time.
 * Energy (pJ = pF * V^2, the library's units), per output transition, in the window
-  [edge, edge + WINDOW] of the instance's own supply (VPWR and VPB):
+  [edge, edge + WINDOW] of the cell's own supply (VPWR and VPB):
       E_supply = V * integral(-i(Vdd)) dt - V * I_static * WINDOW
   where I_static is the DC supply current (leakage) of the state after the edge, from the
-  leakage instances.  rise_power = fall_power = E_supply - C_load * V^2 / 2: the kit's
+  leakage operating points.  rise_power = fall_power = E_supply - C_load * V^2 / 2: the kit's
   convention (sky130_fd_sc_hd Liberty: positive and growing with load on the rise,
   negative on the fall); tools add C*V^2/2 per toggle as switching power, so a cycle
   totals E_supply(rise) + E_supply(fall).
@@ -318,7 +319,8 @@ class _Session:
         lines = [f"* viafinger characterization, corner {self.c['name']}: {self.title}",
                  ".control", "set num_threads=1", "set filetype=binary"]
         for name in sorted(self.ctl):
-            lines += self.ctl[name]
+            if len(self.ctl[name]) > 2:            # a cell with runs in this session
+                lines += self.ctl[name]
         lines += ["quit", ".endc", ".end"]
         deck = self.run / "char.sp"
         deck.write_text("\n".join(lines) + "\n")

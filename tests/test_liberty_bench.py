@@ -1,0 +1,199 @@
+"""The independent bench (tests/bench) over viafinger_hd's Liberty per corner, and the
+cases in tests/cases/liberty that it must reject."""
+import re
+from pathlib import Path
+
+import pytest
+
+import benchload
+import yaml
+
+from viafinger import cells, paths
+from viafinger.char import characterize
+from viafinger.spec import corner, corner_keys
+from viafinger.views import liberty as vlib
+
+
+bench, libparse = benchload.load()
+
+CASES = sorted((Path(__file__).parent / "cases" / "liberty").glob("*.yaml"))
+_SIMS: dict = {}
+
+
+def _sim(corner_key):
+    if corner_key not in _SIMS:
+        _SIMS[corner_key] = bench.simulate(corner_key, paths.liberty(corner(corner_key)["name"]))
+    return _SIMS[corner_key]
+
+
+def _tt_name():
+    return corner("tt")["name"]
+
+
+# ------------------------------------------------------------------ independent bench
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+           "capacitance", "rise_capacitance", "fall_capacitance", "leakage_power", "timing_sense",
+           "max_capacitance")
+
+
+@pytest.mark.parametrize("corner_key", corner_keys())
+def test_independent_bench(corner_key):
+    rows = bench.compare(_sim(corner_key), paths.liberty(corner(corner_key)["name"]))
+    print({k: f"{v * 100:.3f}%" for k, v in bench.max_errors(rows).items()})
+    entries = {r.entry for r in rows}
+    for e in ENTRIES:
+        assert e in entries, f"bench checked no {e}"
+    bad = [str(r) for r in rows if not r.ok]
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("corner_key", corner_keys())
+def test_transition_at_max_capacitance(corner_key):
+    """Both sides of every output pin's max_capacitance, re-simulated by the bench: the
+    worst transition over every index_1 input transition and sensitizing side input is
+    within default_max_transition at the declared load and past it at 1.05x."""
+    rows = [r for r in bench.compare(_sim(corner_key), paths.liberty(corner(corner_key)["name"]))
+            if r.entry == "max_capacitance"]
+    for name in cells.names():
+        for o in cells.get(name).outputs:
+            mine = [r for r in rows if r.cell == name and r.where.startswith(f"{o}: ")]
+            for what in ("at the declared load", f"at {bench.MAXCAP_OVER} x the declared load", "last index_2"):
+                hit = [r for r in mine if what in r.where]
+                assert hit, f"{name} {o}: no max_capacitance check {what!r}"
+                assert all(r.ok for r in hit), "\n".join(map(str, hit))
+            print("\n".join(str(r) for r in mine))
+
+
+# ------------------------------------------------------------------ cases that must fail
+def _blocks(text: str, head: str, lo: int = 0, hi: int | None = None) -> list[tuple[int, int]]:
+    """Spans of the brace-balanced groups whose header matches regex `head` in text[lo:hi]."""
+    hi = len(text) if hi is None else hi
+    out = []
+    for m in re.finditer(head, text[lo:hi]):
+        start = lo + m.start()
+        depth, i = 0, text.index("{", start)
+        while True:
+            if text[i] == "{":
+                depth += 1
+            elif text[i] == "}":
+                depth -= 1
+                if depth == 0:
+                    out.append((start, i + 1))
+                    break
+            i += 1
+    return out
+
+
+def _attr(block: str, name: str) -> str | None:
+    m = re.search(rf'\b{name}\s*:\s*"?([^";]*)"?\s*;', block)
+    return m.group(1) if m else None
+
+
+def _regions(text: str, m: dict) -> list[tuple[int, int]]:
+    """The cell block, narrowed to an output pin (`pin`) and to its timing groups of one
+    related pin and sense (`related_pin`, `sense`) when the case names them."""
+    spans = _blocks(text, rf'\bcell\s*\("{re.escape(m["cell"])}"\)\s*\{{')
+    assert len(spans) == 1, f"no cell {m['cell']} in the Liberty"
+    if "pin" in m:
+        spans = [s for a, b in spans for s in _blocks(text, rf'\bpin\s*\("{re.escape(m["pin"])}"\)\s*\{{', a + 1, b)]
+    if "related_pin" in m or "sense" in m:
+        spans = [(ta, tb) for a, b in spans for ta, tb in _blocks(text, r"\btiming\s*\(\s*\)\s*\{", a + 1, b)
+                 if _attr(text[ta:tb], "related_pin") == m.get("related_pin", _attr(text[ta:tb], "related_pin"))
+                 and _attr(text[ta:tb], "timing_sense") == m.get("sense", _attr(text[ta:tb], "timing_sense"))]
+    assert spans, f"mutation {m} found nothing to change"
+    return spans
+
+
+_TAB = r'(\b{}\s*\("[^"]*"\)\s*\{{)([^{{}}]*)(\}})'
+
+
+def _values(rows) -> str:
+    return "values ( \\\n" + ", \\\n".join('"' + ", ".join(vlib.num(v) for v in r) + '"' for r in rows) + " \\\n);"
+
+
+def _best_side_tables(m: dict, ck: str) -> dict:
+    """The group's tables rebuilt by the characterizer from the BEST (min) side input in
+    place of the worst: the mistake the case stands for."""
+    real = paths.liberty(corner(ck)["name"])
+    cm = characterize.max_caps_of(real)[(m["cell"], m["pin"])]
+    ct = characterize.max_caps_of(paths.liberty(_tt_name()))[(m["cell"], m["pin"])]
+    return characterize.timing_group(m["cell"], ck, m["pin"], m["related_pin"], m["sense"], cm, ct, how=min)
+
+
+def mutate(text: str, m: dict, ck: str = "tt") -> str:
+    spans = _regions(text, m)
+    total = 0
+    for a, b in sorted(spans, reverse=True):
+        part = text[a:b]
+        if m["op"] == "scale":
+            def scale(mt):
+                body = re.sub(r"values\s*\((.*?)\);",
+                              lambda v: "values (" + re.sub(r"-?\d[\d.eE+-]*",
+                                                            lambda x: repr(float(x.group()) * m["factor"]),
+                                                            v.group(1)) + ");", mt.group(2), flags=re.S)
+                return mt.group(1) + body + mt.group(3)
+            new, n = re.subn(_TAB.format(m["table"]), scale, part)
+        elif m["op"] == "swap":
+            t1, t2 = m["tables"]
+            b1 = [x.group(2) for x in re.finditer(_TAB.format(t1), part)]
+            b2 = [x.group(2) for x in re.finditer(_TAB.format(t2), part)]
+            it1, it2 = iter(b2), iter(b1)
+            new = re.sub(_TAB.format(t1), lambda x: x.group(1) + next(it1) + x.group(3), part)
+            new = re.sub(_TAB.format(t2), lambda x: x.group(1) + next(it2) + x.group(3), new)
+            n = len(b1)
+        elif m["op"] == "set_attr":
+            new, n = re.subn(rf'({m["attr"]}\s*:\s*)"[^"]*"', rf'\1"{m["value"]}"', part)
+        elif m["op"] == "max_cap_first_load":
+            first = re.search(r'index_2\s*\("([^",]+)', part).group(1)
+            new, n = re.subn(r"(max_capacitance\s*:\s*)[^;]+;", rf"\g<1>{first};", part)
+        elif m["op"] == "max_cap_scale":
+            new, n = re.subn(r"(max_capacitance\s*:\s*)([^;]+);",
+                             lambda x: f"{x.group(1)}{vlib.num(float(x.group(2)) * m['factor'])};", part)
+        elif m["op"] == "best_side":
+            assert len(spans) == 1, f"{m}: names {len(spans)} timing groups, want one"
+            tabs = _best_side_tables(m, ck)
+            new, n = part, 0
+            for q, t in tabs.items():
+                new, k = re.subn(_TAB.format(q), lambda x: x.group(1) + re.sub(r"values\s*\(.*?\);",
+                                                                             lambda _: _values(t.values),
+                                                                             x.group(2), flags=re.S) + x.group(3),
+                                 new)
+                n += k
+        else:
+            raise ValueError(m["op"])
+        assert n >= 1 and new != part, f"mutation {m} changed nothing"
+        total += n
+        text = text[:a] + new + text[b:]
+    return text
+
+
+@pytest.mark.parametrize("case", CASES, ids=[c.stem for c in CASES])
+def test_bench_rejects_case(case, tmp_path):
+    d = yaml.safe_load(case.read_text())
+    ck = d["corner"]
+    real = paths.liberty(corner(ck)["name"])
+    mutant = tmp_path / real.name
+    mutant.write_text(mutate(real.read_text(), d["mutate"], ck))
+    assert libparse.parse(mutant)          # still a readable Liberty
+    sim = _sim(ck)
+    # the bench re-simulates the max_capacitance claims the mutant makes
+    real_caps, mut_caps = (bench.max_caps(libparse.parse(p)) for p in (real, mutant))
+    changed = sorted({cell for (cell, pin), v in mut_caps.items() if v != real_caps.get((cell, pin))})
+    if changed:
+        sim = bench.merge(sim, bench.simulate(ck, mutant, parts=("max_capacitance",), only_cells=changed))
+    real_rows = {(r.entry, r.where): r for r in bench.compare(sim, real)}
+    mut_rows = bench.compare(sim, mutant)
+
+    def caught(entry):
+        return [r for r in mut_rows if r.entry == entry and not r.ok
+                and getattr(real_rows.get((r.entry, r.where)), "ok", True)]
+    want = d.get("expect_fail", [])
+    want = want if isinstance(want, list) else [want]
+    assert want or d.get("expect_fail_any"), f"{case.name}: says nothing to expect"
+    for entry in want:
+        assert caught(entry), f"{case.name}: the bench did not reject the mutated {entry}"
+        print(case.stem, [str(r) for r in caught(entry)][:3])
+    if d.get("expect_fail_any"):
+        hit = [r for e in d["expect_fail_any"] for r in caught(e)]
+        assert hit, f"{case.name}: the bench rejected none of {d['expect_fail_any']}"
+        print(case.stem, [str(r) for r in hit][:5])
