@@ -5,6 +5,115 @@
 `default_nettype none
 
 `celldefine
+module viafinger_hd__fa_1 (
+    COUT,
+    SUM,
+    A,
+    B,
+    CIN
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input  A;
+    input  B;
+    input  CIN;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire COUT_and0;
+    wire COUT_and1;
+    wire COUT_or2;
+    wire COUT_and3;
+    wire COUT_or4;
+    and  and0_COUT (COUT_and0, A, B);
+    and  and1_COUT (COUT_and1, A, CIN);
+    or   or2_COUT (COUT_or2, COUT_and0, COUT_and1);
+    and  and3_COUT (COUT_and3, B, CIN);
+    or   or4_COUT (COUT_or4, COUT_or2, COUT_and3);
+`ifdef USE_POWER_PINS
+    wire COUT_pg = pwrgood ? COUT_or4 : 1'bx;
+    buf  buf_COUT (COUT, COUT_pg);
+`else
+    buf  buf_COUT (COUT, COUT_or4);
+`endif
+    wire SUM_not0;
+    wire SUM_and1;
+    wire SUM_not2;
+    wire SUM_and3;
+    wire SUM_not4;
+    wire SUM_and5;
+    wire SUM_not6;
+    wire SUM_and7;
+    wire SUM_or8;
+    wire SUM_not9;
+    wire SUM_not10;
+    wire SUM_and11;
+    wire SUM_and12;
+    wire SUM_or13;
+    wire SUM_and14;
+    wire SUM_and15;
+    wire SUM_or16;
+    not  not0_SUM (SUM_not0, B);
+    and  and1_SUM (SUM_and1, A, SUM_not0);
+    not  not2_SUM (SUM_not2, CIN);
+    and  and3_SUM (SUM_and3, SUM_and1, SUM_not2);
+    not  not4_SUM (SUM_not4, A);
+    and  and5_SUM (SUM_and5, SUM_not4, B);
+    not  not6_SUM (SUM_not6, CIN);
+    and  and7_SUM (SUM_and7, SUM_and5, SUM_not6);
+    or   or8_SUM (SUM_or8, SUM_and3, SUM_and7);
+    not  not9_SUM (SUM_not9, A);
+    not  not10_SUM (SUM_not10, B);
+    and  and11_SUM (SUM_and11, SUM_not9, SUM_not10);
+    and  and12_SUM (SUM_and12, SUM_and11, CIN);
+    or   or13_SUM (SUM_or13, SUM_or8, SUM_and12);
+    and  and14_SUM (SUM_and14, A, B);
+    and  and15_SUM (SUM_and15, SUM_and14, CIN);
+    or   or16_SUM (SUM_or16, SUM_or13, SUM_and15);
+`ifdef USE_POWER_PINS
+    wire SUM_pg = pwrgood ? SUM_or16 : 1'bx;
+    buf  buf_SUM (SUM, SUM_pg);
+`else
+    buf  buf_SUM (SUM, SUM_or16);
+`endif
+
+    specify
+        // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
+        (A => COUT) = (0.190, 0.415);  // positive_unate
+        (B => COUT) = (0.193, 0.419);  // positive_unate
+        (CIN => COUT) = (0.184, 0.381);  // positive_unate
+        if (!B & !CIN) (A => SUM) = (0.195, 0.490);  // positive_unate
+        if (!B & CIN) (A => SUM) = (0.560, 0.391);  // negative_unate
+        if (B & !CIN) (A => SUM) = (0.560, 0.391);  // negative_unate
+        if (B & CIN) (A => SUM) = (0.195, 0.490);  // positive_unate
+        if (!A & !CIN) (B => SUM) = (0.191, 0.467);  // positive_unate
+        if (!A & CIN) (B => SUM) = (0.563, 0.418);  // negative_unate
+        if (A & !CIN) (B => SUM) = (0.563, 0.418);  // negative_unate
+        if (A & CIN) (B => SUM) = (0.191, 0.467);  // positive_unate
+        if (!A & !B) (CIN => SUM) = (0.190, 0.452);  // positive_unate
+        if (!A & B) (CIN => SUM) = (0.526, 0.411);  // negative_unate
+        if (A & !B) (CIN => SUM) = (0.526, 0.411);  // negative_unate
+        if (A & B) (CIN => SUM) = (0.190, 0.452);  // positive_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module viafinger_hd__inv_1 (
     Y,
     A
@@ -40,7 +149,7 @@ module viafinger_hd__inv_1 (
 
     specify
         // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
-        (A => Y) = (0.095, 0.052);  // negative_unate
+        (A => Y) = (0.095, 0.051);  // negative_unate
     endspecify
 endmodule
 `endcelldefine
