@@ -1,0 +1,5 @@
+# the chosen variant does not fit
+expect: fail
+must_mention: "does not fit or breaks"
+edits:
+  - {op: chosen_unfit}
