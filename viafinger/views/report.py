@@ -261,7 +261,6 @@ def read_sweep(cell: str) -> dict | None:
 
 
 def sweep_section(cell: str) -> list[str]:
-    from ..char import compare
     d = read_sweep(cell)
     if d is None:
         return []
@@ -274,10 +273,13 @@ def sweep_section(cell: str) -> list[str]:
     out = ["## Sizing sweep", "", d["note"], "", "| " + " | ".join(head) + " |",
            "|---|" + "---:|" * (len(head) - 2) + "---|",
            "| kit | " + " | ".join(["-"] * len(d["params"]) + [num(d["kit"][k]) for k in d["figures"]]) + " | - |"]
+    J = {}
+    if R:                                    # the rule's verdicts, judged as the sweep judges them
+        from ..char import sweep
+        J = {j["label"]: j for j in sweep.judge_rows(d)}
     for r in d["rows"]:
         fits = r.get("status", "fits") == "fits"
-        fails = [c["figure"] for c in (R or {}).get("constraints", []) if fits and not
-                 compare.judge(r["ours"][c["figure"]] / d["kit"][c["figure"]], c["rel"], c["limit"])]
+        fails = [f for f, ok in J[r["label"]]["meets"].items() if not ok] if R and fits else []
         verdict = ("does not fit" if not fits else "chosen" if r["chosen"] else
                    "fails: " + ", ".join(fails) if fails else "meets the rule" if R else "fits")
         figs = [num(r["ours"][k]) if fits else "-" for k in d["figures"]]
