@@ -107,3 +107,54 @@ def test_folding_rule_splits_a_wide_device(tmp_path):
     assert len(pl.cols) == 2 and all(c.n.w == 0.65 and c.p.w == 1.0 for c in pl.cols)
     assert not any(pl.gaps[1].brk.values())           # the two fingers share their middle node
     assert {pl.gaps[0].nets["n"], pl.gaps[1].nets["n"]} == {"Y", "VGND"}
+
+
+def test_template_met1_tracks_are_the_platforms():
+    """Pins are placed to reach the router's met1 tracks: the template's grid must be the one
+    OpenROAD-flow-scripts builds for sky130hd (make_tracks.tcl)."""
+    import re
+    from viafinger.signoff import block
+    from viafinger.template import TEMPLATE
+    text = (block.flow_home() / "platforms" / "sky130hd" / "make_tracks.tcl").read_text()
+    m = re.search(r"make_tracks\s+met1\s.*-y_offset\s+([0-9.]+)\s+-y_pitch\s+([0-9.]+)", text)
+    assert m, "no met1 line in make_tracks.tcl"
+    assert TEMPLATE["met1_tracks"] == {"offset": float(m.group(1)), "pitch": float(m.group(2))}
+
+
+def test_fa1_pins_reach_free_router_tracks():
+    """Each input pin of fa_1 holds an mcon centred on a router met1 track whose landing (the
+    tech LEF's L1M1 via) keeps met1.space to all of the cell's met1."""
+    import klayout.db as db
+    from viafinger import tech
+    from viafinger.template import TEMPLATE
+    cv = cells.get("viafinger_hd__fa_1").build()
+    ly, top = cv.ly, cv.cell
+    li = lambda name: ly.layer(*tech.LAYERS[name])
+    met1 = db.Region(top.begin_shapes_rec(li("met1")))
+    r = tech.rules()
+    dbu = ly.dbu
+    half_m = round(r["mcon.width"] / 2 / dbu)
+    land = (round((r["mcon.width"] / 2 + r["met1.enc_mcon_dir"]) / dbu),
+            round((r["mcon.width"] / 2 + r["met1.enc_mcon"]) / dbu))
+    space = round(r["met1.space"] / dbu)
+    t = TEMPLATE["met1_tracks"]
+    tracks = [round((t["offset"] + k * t["pitch"]) / dbu) for k in range(8)]
+    pins = {}
+    for s in top.shapes(li("li.label")).each():
+        if s.is_text() and s.text.string in ("A", "B", "CIN"):
+            pins[s.text.string] = s.text.trans.disp
+    net_li = db.Region(top.begin_shapes_rec(li("li"))).merged()
+    for name, p in pins.items():
+        shape = [poly for poly in net_li.each() if poly.inside(db.Point(p.x, p.y))]
+        assert shape, name
+        pin_li = db.Region(shape[0])
+        found = []
+        for y in tracks:
+            for x in range(0, top.bbox().right, 5):
+                cut = db.Region(db.Box(x - half_m, y - half_m, x + half_m, y + half_m))
+                if not (cut - pin_li).is_empty():
+                    continue
+                pad = db.Region(db.Box(x - land[0], y - land[1], x + land[0], y + land[1]))
+                if (met1 & pad.sized(space - 1)).is_empty():
+                    found.append((x * dbu, y * dbu))
+        assert found, f"{name}: no access via on a met1 track clear of the cell's met1"

@@ -46,6 +46,9 @@ TEMPLATE = {
     # their top edge; a signal contact's li1 (0.08 beyond the licon) then keeps li.3 to the rail
     "n_diff_bottom": 0.235,
     "p_diff_top": 2.485,
+    # the platform's met1 routing tracks (OpenROAD-flow-scripts sky130hd make_tracks.tcl,
+    # y = offset + k * pitch): an input pin is reachable where an access via fits on one
+    "met1_tracks": {"offset": 0.17, "pitch": 0.34},
 }
 
 H = TEMPLATE["height"]

@@ -5,9 +5,9 @@ Stick diagram (columns left to right; n row below, p row above, the same gate in
 orients, contacts and puts each gate contact on its level):
 
     p: COUT |VPWR (x1) cobar x2 VPWR x2 || VPWR y1 VPWR y1 sumbar (y2) (y3) VPWR| SUM
-    g:   cobar  A   B    CIN  A    B   ==  B   CIN  A  cobar  CIN   B   A  sumbar
+    g:   cobar  A   B    CIN  A    B   ==  B   CIN  A  cobar   A   CIN   B  sumbar
     n: COUT |VGND (x1) cobar x2 VGND x2 || VGND y1 VGND y1 sumbar (y2) (y3) VGND| SUM
-        carry stage: B-A series from cobar, CIN to x2, A|B from x2    sum stage, 3-stack
+        carry stage: B-A series from cobar, CIN to x2, A|B from x2    sum stage, 3-stack A-CIN-B
         the two B gates either side of the break share one contact (a poly bridge)
 
 Routes by track (y from bottom):
@@ -20,8 +20,13 @@ Routes by track (y from bottom):
     Rp  met1 over the p contacts: as Rn
     edges: COUT and SUM li1 straps against the cell edges; sumbar's riser SV on the SUM
     inverter's gate contact.
-Every met1 use is internal (OBS) and listed in the report. Pins on li1: A and B at their
-last contacts (no met1 within a via's reach there), CIN along T.
+Every met1 use is internal (OBS) and listed in the report. Pins on li1, each reaching one of
+the router's met1 tracks where no met1 of the cell is within a via's reach and there is room
+along the track: CIN (its last contact) and B (its last contact, after T has ended) on the
+track just below M1's level right of e6, A on the track above M2's level right of M2's end.
+The 3-stack's order (A, CIN, B from sumbar) is what leaves these three places free: the
+net whose bus ends on a column cannot be reached on its own bus's track or the neighbours,
+and T cannot pass a B riser.
 
 Width: 16 sites (kit fa_1: 16). The strip alone places in 15 sites (one strip with a
 two-finger inverter: 6.86 um); the band between the rows cannot carry the three input
@@ -43,7 +48,7 @@ ORDER = [("MN13", "MP13"),                                   # COUT inverter
          ("MN4", "MP4"), ("MN5", "MP5"),                     # A | B from x2
          ("MN8", "MP8"), ("MN9", "MP9"), ("MN7", "MP7"),     # B, CIN, A to y1
          ("MN6", "MP6"),                                     # cobar: sumbar to y1
-         ("MN10", "MP10"), ("MN11", "MP11"), ("MN12", "MP12"),  # CIN-B-A series (y2, y3 inner)
+         ("MN10", "MP10"), ("MN11", "MP11"), ("MN12", "MP12"),  # A-CIN-B series (y2, y3 inner)
          ("MN14", "MP14")]                                   # SUM inverter
 # the track plan: gate contacts at L1 (low) or L2 (high), li1 track T between them for CIN
 LEVELS = {1: "L1", 2: "L2", 3: "L1", 4: "L2", 5: "L2", 6: "L2", 7: "L1", 8: "L2", 9: "L1", 10: "L2",
@@ -92,6 +97,17 @@ def _tracks() -> dict:
     rp = snap(H - half_rail - r["met1.space"] - med - m)    # R_p mcon bottom
     t1, t2 = t_track()
     return {"Rn": rn, "Rp": rp, "M1": ly["L1"], "M2": ly["L2"], "Mm": t1, "T": (t1, t2)}
+
+
+def access_tracks() -> dict:
+    """The router's met1 tracks the pins are reached on: 'low' just above M1's level
+    (free where M1 has ended), 'high' the first above M2's level (free where M2 has ended)."""
+    t = TEMPLATE["met1_tracks"]
+    ly = level_y()
+    ys = [snap(t["offset"] + k * t["pitch"]) for k in range(int(H / t["pitch"]))]
+    low = max(y for y in ys if y <= ly["L1"] + tech.rule("mcon.width") / 2)
+    high = min(y for y in ys if y > ly["L2"] + tech.rule("mcon.width"))
+    return {"low": low, "high": high}
 
 
 def _mcon(cv, x, y0, orient="h"):
@@ -187,14 +203,14 @@ def route(pl, cv) -> None:
     cv.rect("met1", xsv - w, T["Rn"], xsv + w, T["Rp"] + m)
     _mcon(cv, xsv, p13.y, "v")
     # ---- A on M2: contacts at L2 land directly; the others rise in li at their gate
-    for k in (1, 4, 8, 12):
+    for k in (1, 4, 8, 10):
         p = pad[k]
         if p.y < T["M2"]:
             _liv(cv, p.anchor, p.y, T["M2"] + m)
         _mcon(cv, p.anchor, T["M2"], "h")
-    _m1h(cv, T["M2"], pad[1].anchor, pad[12].anchor)
+    _m1h(cv, T["M2"], pad[1].anchor, pad[10].anchor)
     # ---- B on Mm: risers from L2 down / from L1 up at each contact
-    for k in (2, 5, 11):
+    for k in (2, 5, 12):
         p = pad[k]
         x = p.anchor if k != 5 else snap(p.li[0] + r["li.width"] / 2)
         if p.y > T["Mm"]:
@@ -202,10 +218,10 @@ def route(pl, cv) -> None:
         else:
             _liv(cv, x, p.y, T["Mm"] + m)
         _mcon(cv, x, T["Mm"], "h")
-    _m1h(cv, T["Mm"], pad[2].anchor, pad[11].anchor)
+    _m1h(cv, T["Mm"], pad[2].anchor, pad[12].anchor)
     # ---- CIN on T (li1): risers at its contacts; a dip under B's riser in the break
     t1, t2 = T["T"]
-    for k in (3, 7, 10):
+    for k in (3, 7, 11):
         p = pad[k]
         if p.y < t1:
             _liv(cv, p.anchor, p.y, t2)
@@ -220,13 +236,22 @@ def route(pl, cv) -> None:
     _liv(cv, da, dy1, t2)
     _lih(cv, dy1, dy1 + lw, da, db)
     _liv(cv, db, dy1, t2)
-    _lih(cv, t1, t2, db, pad[10].anchor)
-    # ---- pins on li1: each input where the router can land a via clear of the met1
-    # (A: the last A contact, below M2; B: the last B contact, below Mm; CIN: its T track)
-    for net, k in (("A", 12), ("B", 11)):
+    _lih(cv, t1, t2, db, pad[11].anchor)
+    # ---- pins on li1, each reaching a router track (y = 0.17 + k 0.34) clear of the
+    # cell's met1, with room along it: CIN and B below their last contacts (track 0.85,
+    # where M1 has ended), A above its last contact (track 1.87, where M2 has ended)
+    acc = access_tracks()
+    ya = snap(acc["low"] - m / 2)                      # mcon bottom on the low access track
+    _liv(cv, pad[12].anchor, ya, pad[12].y)            # B: down from its last contact
+    _liv(cv, pad[11].anchor, ya, pad[11].y)            # CIN: its contact is already there
+    yb = snap(acc["high"] - m / 2)
+    xa = pad[12].anchor                                # (vias from M2's end + met1.space on)
+    # A: up from its last contact, li.space right of the sumbar p contact's li, then along
+    xr = snap(pl.gaps[10].li["p"][2] + r["li.space"] + r["li.width"] / 2)
+    _liv(cv, xr, pad[10].li[1], yb + m)
+    _lih(cv, yb, yb + m, xr, xa)
+    for net, k in (("A", 10), ("B", 12), ("CIN", 11)):
         cv.pin(net, "li", *pad[k].li)
-    cv.rect("li.pin", db, t1, pad[10].anchor, t2)
-    cv.label("li.label", "CIN", snap((db + pad[10].anchor) / 2), snap((t1 + t2) / 2))
 
 
 def build(cv: Canvas | None = None, **kw) -> Canvas:

@@ -14,7 +14,7 @@ MACRO viafinger_hd__inv_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 0.320 1.065 0.650 1.305 ;
+        RECT 0.565 0.995 0.735 1.325 ;
     END
   END A
   PIN VGND
@@ -57,16 +57,18 @@ MACRO viafinger_hd__inv_1
     ANTENNADIFFAREA 0.429000 ;
     PORT
       LAYER li1 ;
-        RECT 0.720 0.305 1.050 0.815 ;
-        RECT 0.820 0.815 1.050 1.560 ;
-        RECT 0.720 1.560 1.050 2.410 ;
+        RECT 0.815 0.255 0.985 0.585 ;
+        RECT 0.985 0.415 1.295 0.585 ;
+        RECT 1.125 0.585 1.295 1.795 ;
+        RECT 0.815 1.795 1.295 1.965 ;
+        RECT 0.815 1.965 0.985 2.465 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.380 0.085 0.550 0.895 ;
-        RECT 0.380 1.480 0.550 2.635 ;
+        RECT 0.315 0.085 0.645 0.465 ;
+        RECT 0.315 2.255 0.645 2.635 ;
         RECT 0.000 2.635 1.380 2.805 ;
   END
 END viafinger_hd__inv_1
