@@ -496,8 +496,10 @@ def check_layout(cell: str, text: str, M: dict) -> list[str]:
     if m:
         n = 0 if m.group(1) == "none" else int(m.group(1))
         listed = len(tb["met1"]["rows"]) if "met1" in tb else 0
-        if n != G["met1"] or listed != G["met1"]:
-            P.append(f"layout: met1 uses {m.group(1)} ({listed} listed), the GDS has {G['met1']} met1 shapes off the rails")
+        if n != G["met1"]:
+            P.append(f"layout: {m.group(1)} met1 shapes stated, the GDS has {G['met1']} off the rails")
+        if (listed > 0) != (G["met1"] > 0):
+            P.append(f"layout: {listed} met1 uses listed for the GDS's {G['met1']} met1 shapes off the rails")
     elif G["met1"]:
         P.append(f"the GDS has {G['met1']} met1 shapes off the rails; the report lists no met1 use")
     return P

@@ -270,7 +270,8 @@ CELL = register(CellDef(
     build=build,
     place=place,
     kit_equivalent="sky130_fd_sc_hd__fa_1",
-    notes={"sites": SITES, "narrower": True, "order": ORDER},
+    notes={"sites": SITES, "narrower": True, "order": ORDER,
+           "met1": lambda: MET1_USES, "one_site_less": lambda: why_not_fewer_sites()},
 ))
 
 

@@ -52,7 +52,10 @@ ARC_ROWS = (("cell_rise", "ps", "{:.2f}"), ("cell_fall", "ps", "{:.2f}"),
 #               row is "contacted", else "uncontacted".
 #   "right_edge": um from the last gate centre to the right cell edge (only with "columns").
 #   "one_site_less": text: why the cell does not fit one site narrower.
-#   "met1":     [(what, reason), ...] every met1 shape inside the cell (not the rails).
+#   "met1":     [(what, reason), ...] every use of met1 inside the cell (not the rails); one
+#               entry may name several shapes.  The page states the number of met1 shapes
+#               off the rails, counted in the GDS, beside the list.
+# A value may be a callable (called with no arguments when the report is written).
 # The tests check columns, pitches and kinds and the met1 count against the GDS.
 LAYOUT_KEYS = ("columns", "right_edge", "one_site_less", "met1")
 COLUMN_KINDS = ("edge", "contacted", "uncontacted", "break")
@@ -156,7 +159,7 @@ def layout_notes(cell: str) -> dict:
     """LAYOUT_KEYS of a cell: columns and right_edge from CellDef.place when it has one,
     else from CellDef.notes; one_site_less and met1 from CellDef.notes."""
     cd = cells.get(cell)
-    n = {k: cd.notes[k] for k in LAYOUT_KEYS if k in cd.notes}
+    n = {k: (cd.notes[k]() if callable(cd.notes[k]) else cd.notes[k]) for k in LAYOUT_KEYS if k in cd.notes}
     place = getattr(cd, "place", None)
     if place is not None:
         pl = place()
@@ -175,6 +178,25 @@ def layout_notes(cell: str) -> dict:
         n["columns"] = cols
         n["right_edge"] = round(pl.width - pl.cols[-1].x, 4)
     return n
+
+
+def met1_shapes(cell: str) -> int:
+    """Merged met1 shapes of build/gds/<cell>.gds that touch neither rail."""
+    import klayout.db as db
+    from .. import tech
+    gds = paths.gds(cell)
+    if not gds.exists():
+        raise ViafingerError(f"{gds} is missing: run `python -m viafinger gds` first")
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    H, rail = spec()["template"]["height"], spec()["template"]["rails"]["width"] / 2
+    box = db.Region(c.begin_shapes_rec(ly.layer(*tech.LAYERS["outline"]))).bbox()
+    um = lambda v: int(round(v / ly.dbu))  # noqa: E731
+    rails = db.Region(db.Box(box.left, um(-rail), box.right, um(rail))) + \
+        db.Region(db.Box(box.left, um(H - rail), box.right, um(H + rail)))
+    met1 = db.Region(c.begin_shapes_rec(ly.layer(*tech.LAYERS["met1"]))).merged()
+    return sum(1 for p in met1.each() if (db.Region(p) & rails).is_empty())
 
 
 def check_layout_notes(cell: str) -> None:
@@ -220,11 +242,14 @@ def layout_section(cell: str, res: dict) -> list[str]:
     if "one_site_less" in n:
         out += ["", f"One site less ({sites - 1} sites = {(sites - 1) * T['site_width']:.2f} um) does not fit: "
                 f"{n['one_site_less'].strip()}"]
-    if "met1" in n:
-        m = n["met1"]
-        out += ["", f"met1 inside the cell: {len(m)} {'use' if len(m) == 1 else 'uses'} (each OBS in the LEF, "
-                "the rails aside)." if m else "met1 inside the cell: none (the rails aside)."]
-        if m:
+    shapes = met1_shapes(cell)
+    m = n.get("met1", [])
+    if shapes and not m:
+        raise ViafingerError(f"{cell}: {shapes} met1 shapes off the rails, and CellDef.notes['met1'] lists no use")
+    if "met1" in n or shapes:
+        out += ["", f"met1 inside the cell: {shapes} {'shape' if shapes == 1 else 'shapes'} off the rails "
+                "(each OBS in the LEF), for these uses:" if shapes else "met1 inside the cell: none (the rails aside)."]
+        if shapes:
             out += ["", "| met1 | reason |", "|---|---|"] + [f"| {a} | {b} |" for a, b in m]
     return out + [""]
 
