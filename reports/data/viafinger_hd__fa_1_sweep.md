@@ -5,18 +5,18 @@ Stage widths (W in um) swept on the C-only Magic-extracted netlist of each varia
 | variant | carry n | carry p | sum n | sum p | inv n | inv p | worst delay @ 0.005 pF tt (ps) | worst delay @ 0.02 pF tt (ps) | mean delay @ 0.005 pF tt (ps) | mean delay @ 0.02 pF tt (ps) | worst delay @ 0.005 pF ss (ps) | worst delay @ 0.02 pF ss (ps) | mean delay @ 0.005 pF ss (ps) | mean delay @ 0.02 pF ss (ps) | mean energy/transition @ 0.005 pF tt (fJ) | mean energy/transition @ 0.005 pF ss (fJ) | mean leakage tt (pW) | max input cap tt (fF) | output nfet W (um) | output pfet W (um) | rule |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
 | kit | - | - | - | - | - | - | 581.9 | 685 | 348.4 | 439.9 | 1325 | 1503 | 783.5 | 953.4 | 23.15 | 19.62 | 36.62 | 7.592 | 0.65 | 1 | - |
-| cdl = kit sizing | 0.42 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | 563 | 666.2 | 347.8 | 439.6 | 1279 | 1458 | 778.5 | 948.6 | 22.98 | 19.44 | 36.62 | 7.155 | 0.65 | 1 | meets the rule |
-| carry n 0.36 | 0.36 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | 551.3 | 654.5 | 345.1 | 436.8 | 1249 | 1428 | 779.7 | 949.9 | 22.8 | 19.29 | 36.66 | 7.026 | 0.65 | 1 | fails: mean leakage tt (pW) |
-| sum n 0.36 | 0.42 | 0.42 | 0.36 | 0.42 | 0.65 | 1 | 554.1 | 657 | 342.4 | 433.9 | 1296 | 1475 | 774.8 | 944.4 | 22.65 | 19.13 | 36.69 | 7.031 | 0.65 | 1 | fails: mean leakage tt (pW) |
+| cdl = carry p 0.55, sum n 0.36 | 0.42 | 0.55 | 0.36 | 0.42 | 0.65 | 1 | 485.2 | 587.7 | 322.2 | 412.4 | 1100 | 1274 | 715.8 | 882.4 | 22.94 | 19.45 | 34.5 | 7.275 | 0.65 | 1 | chosen |
+| kit sizing | 0.42 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | 567.2 | 669.8 | 348.2 | 440 | 1285 | 1460 | 779.7 | 950 | 23.03 | 19.5 | 36.62 | 7.139 | 0.65 | 1 | fails: mean delay @ 0.02 pF tt (ps) |
+| carry n 0.36 | 0.36 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | 558.3 | 660.9 | 345.5 | 437.2 | 1255 | 1430 | 780.9 | 951.2 | 22.86 | 19.34 | 36.66 | 7.008 | 0.65 | 1 | fails: mean leakage tt (pW) |
+| sum n 0.36 | 0.42 | 0.42 | 0.36 | 0.42 | 0.65 | 1 | 559.8 | 662.4 | 342.8 | 434.3 | 1305 | 1481 | 776.1 | 945.7 | 22.7 | 19.18 | 36.69 | 7.012 | 0.65 | 1 | fails: mean leakage tt (pW) |
 | carry n 0.50 | 0.5 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | does not fit |
-| carry p 0.55 | 0.42 | 0.55 | 0.42 | 0.42 | 0.65 | 1 | 488.9 | 587.6 | 326.9 | 417.3 | 1139 | 1316 | 718.2 | 885.3 | 23.21 | 19.7 | 34.43 | 7.421 | 0.65 | 1 | fails: mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ) |
-| sum p 0.55 | 0.42 | 0.42 | 0.42 | 0.55 | 0.65 | 1 | 572.6 | 675.9 | 335.2 | 425.3 | 1304 | 1483 | 741.8 | 908.3 | 23.62 | 20.06 | 34.85 | 7.415 | 0.65 | 1 | fails: mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ) |
+| carry p 0.55 | 0.42 | 0.55 | 0.42 | 0.42 | 0.65 | 1 | 490.9 | 593.5 | 327.3 | 417.8 | 1139 | 1316 | 719.4 | 886.6 | 23.28 | 19.76 | 34.43 | 7.402 | 0.65 | 1 | fails: mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ) |
+| sum p 0.55 | 0.42 | 0.42 | 0.42 | 0.55 | 0.65 | 1 | 581.7 | 684.6 | 335.5 | 425.7 | 1318 | 1494 | 742.8 | 909.4 | 23.68 | 20.12 | 34.85 | 7.41 | 0.65 | 1 | fails: mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ) |
 | carry p 0.65 | 0.42 | 0.65 | 0.42 | 0.42 | 0.65 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | does not fit |
-| inv 0.55/0.84 | 0.42 | 0.42 | 0.42 | 0.42 | 0.55 | 0.84 | 549 | 670.5 | 347.6 | 455 | 1243 | 1450 | 764.1 | 958.1 | 21.63 | 18.32 | 35.73 | 7.156 | 0.55 | 0.84 | fails: mean delay @ 0.02 pF tt (ps), mean delay @ 0.02 pF ss (ps), output nfet W, output pfet W |
+| inv 0.55/0.84 | 0.42 | 0.42 | 0.42 | 0.42 | 0.55 | 0.84 | 554.1 | 675.3 | 348.2 | 455.7 | 1248 | 1453 | 765.7 | 959.9 | 21.71 | 18.38 | 35.73 | 7.147 | 0.55 | 0.84 | fails: mean delay @ 0.02 pF tt (ps), mean delay @ 0.02 pF ss (ps), output nfet W, output pfet W |
 | inv 2 fingers | 0.42 | 0.42 | 0.42 | 0.42 | 1.3 | 2 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | does not fit |
-| carry p 0.55, sum n 0.36 | 0.42 | 0.55 | 0.36 | 0.42 | 0.65 | 1 | 479.1 | 581 | 321.8 | 412 | 1100 | 1274 | 714.5 | 881 | 22.88 | 19.39 | 34.5 | 7.297 | 0.65 | 1 | meets the rule |
-| carry p 0.55, n 0.36 | 0.36 | 0.55 | 0.36 | 0.42 | 0.65 | 1 | 474.3 | 574.5 | 319.7 | 409.8 | 1100 | 1274 | 717.6 | 884.2 | 22.7 | 19.23 | 34.54 | 7.168 | 0.65 | 1 | chosen |
-| p 0.55, n 0.36 | 0.36 | 0.55 | 0.36 | 0.55 | 0.65 | 1 | 483.4 | 585.5 | 307.3 | 395.8 | 1073 | 1248 | 681.9 | 845 | 23.34 | 19.84 | 32.77 | 7.427 | 0.65 | 1 | fails: mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ) |
+| carry p 0.55, n 0.36 | 0.36 | 0.55 | 0.36 | 0.42 | 0.65 | 1 | 478.3 | 580.7 | 320.1 | 410.3 | 1100 | 1274 | 718.8 | 885.6 | 22.77 | 19.29 | 34.54 | 7.141 | 0.65 | 1 | meets the rule |
+| p 0.55, n 0.36 | 0.36 | 0.55 | 0.36 | 0.55 | 0.65 | 1 | 490.8 | 593.5 | 307.7 | 396.2 | 1086 | 1263 | 683 | 846.2 | 23.41 | 19.9 | 32.77 | 7.407 | 0.65 | 1 | fails: mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ) |
 
 Variants that do not fit:
 
@@ -24,4 +24,4 @@ Variants that do not fit:
 - carry p 0.65: Magic DRC in context: 54 errors poly contact spacing to diffusion < 38 (licon.14) x5; Local interconnect spacing < 34 (li.3) x32; poly contact spacing to P-diffusion < 47 (licon.9 + psdm.5a) x5; Core local interconnect spacing < 28 (li.c2) x8; poly spacing to Diffusion < 15 (poly.4) x4
 - inv 2 fingers: viafinger_hd__fa_1: the strip needs 7.870 um = 18 sites, asked 16
 
-Chosen: **carry p 0.55, n 0.36** (carry n 0.36, carry p 0.55, sum n 0.36, sum p 0.42, inv n 0.65, inv p 1); differs from the hand CDL (carry n 0.42, carry p 0.42, sum n 0.42): the cell and its CDL are to follow.
+Chosen: **cdl = carry p 0.55, sum n 0.36** (carry n 0.42, carry p 0.55, sum n 0.36, sum p 0.42, inv n 0.65, inv p 1); the hand CDL's sizing.
