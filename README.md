@@ -3,8 +3,9 @@
 Compact standard cells for SKY130 that drop straight into `sky130_fd_sc_hd` rows: full
 adders, half adders, MAJ3, XOR/XNOR and 4:2 compressors, drawn from our own primitive
 PCells on the hd template (2.72 um rows, 0.46 um sites, 0.48 um met1 rails, pins on li1,
-the kit's tap cells). This first step carries one cell, the inverter
-`viafinger_hd__inv_1`, through every sign-off step.
+the kit's tap cells). Two cells so far, each through every sign-off step: the full adder
+`viafinger_hd__fa_1` (28-transistor mirror adder) and the inverter `viafinger_hd__inv_1`
+(smoke test), both laid out by one stick-level generator.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -25,13 +26,14 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | `viafinger/tech.py` | the one tech module: GDS layers; rule values read from c4m-pdk-sky130's PDKMaster technology object; `OVERRIDES`, the one table of values that differ from it, each naming the Magic rule that allows it |
 | `viafinger/primitives.py` | primitive PCells: fingered `fet()` (nfet_01v8 / pfet_01v8_hvt, 1-6 fingers, shared diffusion, inner series nodes optionally uncontacted), `poly_contact()` (with npc), `stack()` (licon/mcon/via), `Pen` (the textbook's wire, Figure 2-33), `fet_testcell()` |
 | `viafinger/template.py` | the hd template (outline, areaid.standardc, nwell, nsdm, psdm, hvtp, li1 + met1 rails with mcon, supply and bulk pins) |
-| `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell; `inv.py` |
+| `viafinger/generator.py` | the stick-level generator: one policy for folding, shared diffusion, contacting of series nodes and gate contacts (below) |
+| `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py` |
 | `cdl/` | hand-written CDL per cell |
 | `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
-| `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check |
+| `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`) |
 | `viafinger/views/` | Liberty, LEF and Verilog writers |
 | `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v` |
-| `reports/` | one report per cell |
+| `reports/` | one report per cell; `reports/data/` the sizing sweep (JSON + table) |
 | `block/` | OpenROAD-flow-scripts designs (platform sky130hd) |
 | `tests/` | the gates; `tests/bench/` is the independent simulation bench; `tests/cases/` the cases just past each limit (ours), `tests/fixtures/` files taken from elsewhere |
 | `tools/pdkmaster_probe.py` | reproduces the PDKMaster/c4m-flexcell failures in the table below |
@@ -56,7 +58,9 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 - **DRC** (`tests/test_drc.py`, `tests/test_rules.py`): Magic `drc(full)` with the box grown 2 um, errors
   counted from `drc listall why`, on the cell in a tapped two-row context
   (`tapvpwrvgnd_1 | kit inv_1 | cell | cell mirrored | tapvpwrvgnd_1`, and the row above flipped,
-  sharing the VPWR rail); the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS.
+  sharing the VPWR rail), the context itself checked by placement (order, orientation, abutment, the
+  shared rail), so a second copy placed unmirrored fails; the kit's KLayout deck `sky130A_mr.drc`
+  (feol, beol, offgrid) on the same GDS.
   `signoff/layers.py` checks what Magic cannot see: npc over every poly contact, no taps in cells
   and none drawn on 65/20, areaid.standardc equal to the cell box, site-multiple width, the template's
   rail, well and implant edges.
@@ -74,16 +78,38 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   `.meas` lines; a regenerated Liberty must equal the committed one byte for byte.
 - **LEF** (`tests/test_lef.py`): written from the GDS (pin shapes on li1, rails on met1, OBS,
   antenna areas); OpenROAD reads it with the kit tech LEF and our Liberty without warnings.
+- **Pin access** (`tests/test_block.py`, `tests/test_generator.py`): each cell alone in a row, in
+  the four orientations, at every site offset against the met1/met2 tracks, through OpenROAD's
+  `pin_access`: every signal pin must have an access point for the detailed router. A geometric
+  test asks the same of fa_1's inputs: an mcon on a met1 track of the platform grid
+  (`TEMPLATE["met1_tracks"]`, checked against `make_tracks.tcl`) whose landing keeps met1.space to
+  all of the cell's met1.
+- **No copy** (`tests/test_nocopy.py`): each cell XORed (KLayout) with every kit hd cell of its
+  width in four orientations on diff, poly, li1 and met1; identical diff and poly fails. Cases: kit
+  cells read from the kit GDS at test time, renamed to our names, turned, with an li1 edit.
 - **Verilog** (`tests/test_verilog.py`): functional models with specify delays from the tt Liberty
-  at the spec's comparison point; Icarus over every input vector.
-- **Area** (`tests/test_area.py`): no cell wider than its nearest kit cell (adders: narrower).
-- **Report** (`tests/test_report.py`): every figure of `reports/<cell>.md` re-measured by a separate bench.
-- **Block** (`tests/test_block.py`): `block/inv_chain`, a registered chain of our inverters through
-  OpenROAD-flow-scripts (sky130hd, kit taps and fill, OR_SEED 42), Magic DRC and KLayout DRC = 0
-  on the GDS merged with the kit GDS, Magic extraction + netgen LVS against a power-pin Verilog
-  written from 6_final.def, timing met at ss/ff/tt, our inverters counted in the final netlist.
-  Every kit cell with an inverter's function is in DONT_USE_CELLS (a test derives the set from the
-  kit Liberty), so the resizer cannot swap ours; kit buffers stay usable for port buffers and CTS.
+  at the spec's comparison point; where the Liberty has a positive and a negative unate arc
+  without `when` (fa_1's SUM, as the kit's), one state-dependent path per side-input state with
+  the arc the function selects there; Icarus over every input vector times every single-input
+  change against the arc it picks from the Liberty itself.
+- **Area** (`tests/test_area.py`): no cell wider than its nearest kit cell; adders aim narrower,
+  a figure in `UNMET.md` until met.
+- **Generator** (`tests/test_generator.py`): every CDL device placed exactly once, each column's n
+  and p gates on one net, the one contacting rule on every cell, folding, the Euler order search;
+  a column order that drops a device or pairs different gate nets is refused naming it, nothing
+  written.
+- **Sizing sweep** (`tests/test_sweep.py`): the committed sweep re-judged by its stated rule, its
+  choice equal to the CDL's widths.
+- **Report** (`tests/test_report.py`): every figure of `reports/<cell>.md` re-measured by a separate
+  bench (its own decks and `.meas` lines), the layout section against the GDS.
+- **Block** (`tests/test_block.py`): `block/rca8`, an 8-bit registered ripple-carry adder of our
+  fa_1 (and our inverters) through OpenROAD-flow-scripts (sky130hd, kit taps and fill, OR_SEED 42):
+  the RTL's additions checked by Icarus first, our cells' pin access before the flow, Magic DRC and
+  KLayout DRC = 0 on the GDS merged with the kit GDS, Magic extraction + netgen LVS against a
+  power-pin Verilog written from 6_final.def, timing met at ss/ff/tt, the number of our fa_1 in the
+  final netlist equal to the number instantiated. Every kit cell with the function of one of ours
+  (derived from the kit Liberty by truth table) is in DONT_USE_CELLS and applied before
+  floorplan's repair_timing, so the resizer cannot swap ours; kit buffers stay usable.
 - **Spec** (`tests/test_spec.py`): the block's SDC, derates, limits, corner-RC pairs, the Liberty
   headers and the template against `../shared/spec.yaml`, read in place.
 - **nokit / bad input** (`tests/test_nokit.py`, `tests/test_badinput.py`): a clear error naming the
@@ -94,11 +120,64 @@ where it makes sense, the same at the exact limit asserted to pass). A figure no
 row of `UNMET.md`; the tests require the row while the figure is unmet (with the measured value)
 and its removal once it is met.
 
+## The stick-level generator
+
+A cell is declared by its hand CDL (the devices) and a column order for the shared n and p rows,
+given by hand or found by `generator.euler_order` (a count-limited search). `generator.place`
+checks that every CDL device is placed exactly once and that each column's n and p devices share
+their gate net (else a clear error naming the device or net, nothing written), then decides by one
+policy, for every cell and nowhere else:
+
+- (a) folding: a device wider than its row's window (n 0.65, p 1.00 um) is split into
+  ceil(W / max) fingers;
+- (b) shared diffusion: each finger's orientation is chosen so neighbours share a source/drain;
+  a break (0.94 um gate pitch) only where no orientation can share;
+- (c) contacting: a node joining exactly two series devices and nothing else is left uncontacted
+  (gate pitch 0.36 um); every other node gets as many licons as its W allows (0.42 um pitch);
+  supply nodes are strapped to their rail in li1;
+- (d) gate contacts: one poly contact with npc per gate in the band between the rows, adjacent
+  gates of one net bridged in poly, contacts alternating between two levels where their pads
+  would collide.
+
+`generator.draw` draws the placement from the primitives (`fet`, `poly_contact`, `stack`, `Pen`);
+the cell module then routes by track, li1 first and met1 where li1 cannot close. Every met1 use is
+OBS in the LEF and listed with its reason in the cell's report.
+
+## The full adder against kit fa_1
+
+`viafinger_hd__fa_1`: the 28-transistor mirror adder (carry stage giving cobar, sum stage using
+cobar, two output inverters), 14 gate columns in one placement with one diffusion break (the two
+B gates either side share a poly bridge), 16 sites = 7.36 um, the kit fa_1's width (UNMET: the aim
+is narrower). Column pitches, contacted or not, and the reason one site less does not route are in
+the report: the strip places in 15 sites (6.86 um) but the band between the rows cannot carry the
+three input buses, cobar to e6 and the two n-p joins there. Routed by track (`viafinger/cells/fa.py`):
+met1 for the x2/y1 stubs and the cobar/sumbar joins over the rows, cobar to e6, the A and B buses;
+CIN in li1. The sum stage's 3-stack is ordered A-CIN-B from sumbar so that each input pin reaches a
+free met1 track of the router (the pin-access test). Sizes from the sweep
+(`reports/data/viafinger_hd__fa_1_sweep.md`): carry stage n 0.42 / p 0.55, sum stage n 0.36 / p 0.42,
+inverters 0.65 / 1.00.
+
+Beside kit fa_1, both Magic-extracted the same way, one bench (0.1 ns inputs; every arc and
+sensitizing side input, both edges):
+
+| figure | tt ours / kit | ss ours / kit |
+|---|---|---|
+| worst delay @ 5 fF / 20 fF (ps) | 485 / 588 vs 582 / 685 | 1099 / 1274 vs 1325 / 1503 |
+| mean delay @ 5 fF / 20 fF (ps) | 322 / 412 vs 348 / 440 | 716 / 882 vs 783 / 953 |
+| mean energy per transition @ 5 fF (fJ) | 22.94 vs 23.15 | 19.45 vs 19.62 |
+| worst energy per transition @ 5 fF (fJ) | 29.48 vs 28.41 (UNMET) | 24.79 vs 24.14 (UNMET) |
+| leakage mean / worst (pW) | 34.5 / 40.1 vs 36.6 / 43.3 | 34.9 / 39.7 vs 35.1 / 36.6 (worst UNMET) |
+| max_capacitance COUT / SUM (pF) | 0.1600 / 0.1599 vs 0.1600 / 0.1598 | |
+
+Input capacitance: A 0.93x, CIN 1.00x, B 1.11x the kit's (UNMET, limit 1.1x). Details and the
+independent re-measurement: `reports/viafinger_hd__fa_1.md`.
+
 ## The inverter against kit inv_1
 
 `viafinger_hd__inv_1`: 3 sites (kit inv_1: 3), nfet 0.65 / pfet 1.00 um, the kit's sizing. At tt,
-input transition 0.1 ns, both cells Magic-extracted the same way on one bench: cell_rise 95.4 ps
-(kit 95.5) and cell_fall 53.7 ps (kit 53.8) at 0.005 pF; internal energy per cycle (rise_power + fall_power) 5.71 fJ (kit 5.80).
+input transition 0.1 ns, both cells Magic-extracted the same way on one bench: cell_rise 95.0 ps
+(kit 95.5) and cell_fall 53.4 ps (kit 53.8) at 0.005 pF; internal energy per cycle (rise_power + fall_power) 5.59 fJ (kit 5.79).
+Rebuilt on the generator (one contacted finger each, gate contact by rule (d), no met1).
 Details: `reports/viafinger_hd__inv_1.md`. One cell cannot fit 2 sites: a contacted single
 finger needs 0.67 um of diffusion plus 0.135 um to each edge.
 
