@@ -527,6 +527,8 @@ def check_sweep(cell: str, text: str, M: dict) -> list[str]:
         name, load, k = m.group(1), m.group(2), m.group(3)
         if name == "max input cap":
             return max(v for (n, _), v in ag[(k, side)].items() if n == "input cap")
+        if name.startswith("input cap "):
+            return ag[(k, side)][("input cap", name.split()[-1])]
         return ag[(k, side)][(name, float(load) if load else None)]
     chosen = [r for r in d["rows"] if r["chosen"]]
     if len(chosen) != 1:

@@ -622,18 +622,34 @@ def aims(cell: str, res: dict) -> list[dict]:
 
 
 # ----------------------------------------------------------------------------- sweep support
-SWEEP_FIGURES = tuple((n, load, k) for k in ("tt", "ss") for n in ("worst delay", "mean delay")
-                      for load in (0, 1)) + \
-    (("mean energy per transition", 0, "tt"), ("mean energy per transition", 0, "ss"),
-     ("mean leakage", None, "tt"), ("max input cap", None, "tt"))
+# The sweep's figures: every aim of AIMS that the comparison point measures (max_capacitance
+# aside), as (aim name, arg, corner) with arg a load index into compare_loads, None, or (input
+# cap, per pin: sweep_figure_list) a pin name.  Their values are aggregate()'s, the report's.
+SWEEP_FIGURES = tuple((n, li, k) for n, _, _, ks in AIMS if n not in ("max_capacitance", "input cap")
+                      for k in ks for li in ((0, 1) if n.endswith(("delay", "transition")) else (None,)))
+
+
+def sweep_figure_list(cell: str) -> tuple:
+    """SWEEP_FIGURES and the input capacitance of each of the cell's pins at the aim's corners
+    (in AIMS order: input cap comes after leakage, max_capacitance is not simulated)."""
+    cd = cells.get(cell)
+    ks = next(a[3] for a in AIMS if a[0] == "input cap")
+    return SWEEP_FIGURES + tuple(("input cap", p, k) for k in ks for p in cd.inputs)
+
+
+def sweep_aim(name: str) -> tuple[str, float]:
+    """(relation, limit) of the aim a sweep figure belongs to (AIMS)."""
+    return next((rel, lim) for n, rel, lim, _ in AIMS if n == name)
 
 
 def sweep_figures(cell: str, netlists: dict[str, Path]) -> dict:
     """The sweep's figures of one sizing variant: `netlists` maps tt and ss to C-only netlists
     of the variant (extracted like build/ext/<corner>/<cell>.spice, subckt named `cell`).
-    Returns {"ours": {label: value}, "kit": {label: value}} on the report's bench."""
+    Returns {"ours": {label: value}, "kit": {label: value}} on the report's bench
+    (aggregate(), the values the report's aims judge)."""
     loads = [float(x) for x in spec()["characterization"]["compare_loads"]]
-    keys = sorted({k for _, _, k in SWEEP_FIGURES})
+    figs = sweep_figure_list(cell)
+    keys = sorted({k for _, _, k in figs})
     for k in keys:
         if k not in netlists or not Path(netlists[k]).exists():
             raise ViafingerError(f"sweep_figures({cell}): no netlist for corner {k} ({netlists.get(k)})")
@@ -642,20 +658,16 @@ def sweep_figures(cell: str, netlists: dict[str, Path]) -> dict:
         pt = point(cell, k, Path(netlists[k]), tag="_sweep")
         ag[k] = {s: aggregate(pt[s], loads) for s in SIDES}
     out = {s: {} for s in SIDES}
-    for name, li, k in SWEEP_FIGURES:
+    for name, li, k in figs:
+        arg = loads[li] if isinstance(li, int) else li
         for s in SIDES:
-            if name == "max input cap":
-                v = max(v for (n, _), v in ag[k][s].items() if n == "input cap")
-            elif li is None:
-                v = ag[k][s][(name, None)]
-            else:
-                v = ag[k][s][(name, loads[li])]
-            out[s][sweep_label(name, li, k)] = v
+            out[s][sweep_label(name, li, k)] = ag[k][s][(name, arg)]
     return out
 
 
 def sweep_label(name: str, li, corner: str) -> str:
+    """E.g. "worst delay @ 0.02 pF ss (ps)", "mean leakage tt (pW)", "input cap B tt (fF)"."""
     loads = [float(x) for x in spec()["characterization"]["compare_loads"]]
-    unit = "fF" if name == "max input cap" else AIM_UNITS[name][0]
-    at = f" @ {loads[li]:g} pF" if li is not None else ""
+    unit = AIM_UNITS[name][0]
+    at = f" @ {loads[li]:g} pF" if isinstance(li, int) else f" {li}" if li else ""
     return f"{name}{at} {corner} ({unit})"

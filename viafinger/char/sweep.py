@@ -16,23 +16,27 @@ sizing.  For each variant, in order:
 3. it is extracted C-only with each corner's cell_rc style, as the cell itself is
    (signoff.extract), and simulated on the comparison bench (char.compare.sweep_figures:
    every arc -- each input to each output under each sensitizing side vector, both edges --
-   at the comparison input transition and both comparison loads, tt and ss; mean energy per
-   transition, mean leakage, largest input capacitance over the pins).
+   at the comparison input transition and both comparison loads, tt and ss): every aim of the
+   report that this bench measures, with the report's definitions (compare.aggregate): worst
+   and mean delay and energy per transition at both loads, mean and worst leakage, each
+   pin's input capacitance, at tt and ss.
 
 The kit cell (CellDef.kit_equivalent, extracted the same way, compare.kit_netlist) is
 simulated once per corner on the same bench, and every variant alone: the bench's decks,
 settings and netlists are those of compare.point, whose session would otherwise carry the
-kit beside every variant (2.6x the run time; the figures agree to 5 digits).  About 7 min
-on 2 cores for 12 variants.
+kit beside every variant (2.6x the run time; the figures agree to 5 digits).  About 10 min
+on 2 cores for 16 variants.
 
-The choice follows one rule (`rule()`): among the variants that fit, whose constraint
-figures stay within their limits against the kit (ratio ours / kit rounded to 4 decimals,
-compare.judge: the issue's aims on delay, energy, leakage and input capacitance) and whose
-output stage is at least as wide as the kit's (n and p W on each output, read from both
-extracted netlists: the sweep does not simulate max_capacitance, which that stage sets), the
-smallest objective figure (worst delay at ss and the larger load); equal objectives (as
-recorded) keep the earlier variant.  The rule is judged on the recorded figures (6 significant digits), so the
-committed file re-judges to the same choice.
+The choice follows one rule (`rule()`, `choose()`).  Its constraints are the report's aims
+(compare.AIMS, judged as compare.judge does: ratio ours / kit rounded to 4 decimals within the
+aim's limit) on every figure above -- each pin's input capacitance against the kit's same
+pin -- and an output stage at least as wide as the kit's (n and p W on each output, read from
+both extracted netlists: the sweep does not simulate max_capacitance, which that stage sets).
+Among the variants that fit, those meeting every constraint; if none does, those with the
+fewest unmet constraints; of these the smallest objective figure (worst delay at ss and the
+larger load); equal objectives (as recorded) keep the earlier variant, the CDL's row first.
+The rule is judged on the recorded figures (6 significant digits), so the committed file
+re-judges to the same choice; each fitting row records its unmet constraints.
 
 Written (small, committed): reports/data/<cell>_sweep.json (the note, params, figure
 labels, kit figures, every variant with its figures or "does not fit" and its reason, the
@@ -98,35 +102,40 @@ SWEEPS = {
             ("carry p 0.55, sum n 0.36", {"carry p": 0.55, "sum n": 0.36}),
             ("carry p 0.55, n 0.36", {"carry p": 0.55, "carry n": 0.36, "sum n": 0.36}),
             ("p 0.55, n 0.36", {"carry p": 0.55, "sum p": 0.55, "carry n": 0.36, "sum n": 0.36}),
+            # candidates for every aim at once (worst energy, worst leakage, each pin's input
+            # cap): narrower n without the carry stage's wider p, or the wider p in one stage
+            ("n 0.36", {"carry n": 0.36, "sum n": 0.36}),
+            ("carry p 0.55, carry n 0.36", {"carry p": 0.55, "carry n": 0.36}),
+            ("sum p 0.55, n 0.36", {"sum p": 0.55, "carry n": 0.36, "sum n": 0.36}),
+            ("sum p 0.55, sum n 0.36", {"sum p": 0.55, "sum n": 0.36}),
         ],
     },
 }
-MAX_VARIANTS = 12          # rows including the CDL's
+MAX_VARIANTS = 16          # rows including the CDL's
 
 
 def _label(name: str, li, k: str) -> str:
     return compare.sweep_label(name, li, k)
 
 
-def rule() -> dict:
-    """The one rule of the choice: the issue's aims that the sweep measures, as constraints
-    against the kit (compare.SWEEP_FIGURES labels), and the objective."""
-    delays = [_label(n, li, k) for n, li, k in compare.SWEEP_FIGURES if n.endswith(" delay")]
+def rule(cell: str) -> dict:
+    """The one rule of the choice: every aim of the report that the sweep measures
+    (compare.sweep_figure_list, each with its aim's relation and limit from compare.AIMS) as a
+    constraint against the kit, the output stage's W for max_capacitance, and the objective."""
+    figs = compare.sweep_figure_list(cell)
     return {
-        "text": "among the variants that fit, those whose worst and mean delays (tt and ss, both "
-                "loads), mean energy per transition (tt and ss) and mean leakage are at most the kit's "
-                "and whose largest input capacitance is at most 1.1x the kit's (ratio ours/kit rounded "
-                "to 4 decimals), and whose output stage has at least the kit's n and p W on every "
-                "output (the sweep does not simulate max_capacitance, aim >= 0.95x the kit's at tt; "
-                "the output stage sets it); of these the smallest worst delay at ss and the larger "
-                "load, equal values keeping the earlier variant",
+        "text": "among the variants that fit, those meeting every constraint -- each aim of the report "
+                "that this bench measures, ratio ours/kit rounded to 4 decimals: worst and mean delay and "
+                "worst and mean energy per transition (tt and ss, both loads), mean and worst leakage (tt "
+                "and ss) at most the kit's, the input capacitance of each pin (tt and ss) at most 1.1x the "
+                "kit's same pin; and an output stage with at least the kit's n and p W on every output "
+                "(the sweep does not simulate max_capacitance, aim >= 0.95x the kit's at tt; the output "
+                "stage sets it) --; if none meets every constraint, those with the fewest unmet; of these "
+                "the smallest worst delay at ss and the larger load, equal values keeping the earlier "
+                "variant (the CDL's row first)",
         "objective": _label("worst delay", 1, "ss"),
-        "constraints": [{"figure": f, "rel": "<=", "limit": 1.0} for f in delays] + [
-            {"figure": _label("mean energy per transition", 0, "tt"), "rel": "<=", "limit": 1.0},
-            {"figure": _label("mean energy per transition", 0, "ss"), "rel": "<=", "limit": 1.0},
-            {"figure": _label("mean leakage", None, "tt"), "rel": "<=", "limit": 1.0},
-            {"figure": _label("max input cap", None, "tt"), "rel": "<=", "limit": 1.1},
-        ],
+        "constraints": [{"figure": _label(n, a, k), "rel": compare.sweep_aim(n)[0], "limit": compare.sweep_aim(n)[1]}
+                        for n, a, k in figs],
         "output_w": ">= kit",
     }
 
@@ -262,8 +271,8 @@ def _r6(v: float) -> float:
 
 
 def judge_rows(data: dict) -> list[dict]:
-    """Per row: {"label", "fits", "meets" {constraint: bool}, "ok", "objective"} from the
-    recorded figures."""
+    """Per row: {"label", "fits", "meets" {constraint: bool}, "unmet" [constraint], "ok",
+    "objective"} from the recorded figures."""
     R = data["rule"]
     kit = data["kit"]
     out = []
@@ -275,18 +284,21 @@ def judge_rows(data: dict) -> list[dict]:
                 meets[c["figure"]] = compare.judge(r["ours"][c["figure"]] / kit[c["figure"]], c["rel"], c["limit"])
             for k, w in data["kit_output_w"].items():
                 meets[f"output {k} W"] = r["output_w"][k] >= w
-        out.append({"label": r["label"], "fits": fits, "meets": meets, "ok": fits and all(meets.values()),
-                    "objective": r["ours"][R["objective"]] if fits else None})
+        unmet = [f for f, ok in meets.items() if not ok]
+        out.append({"label": r["label"], "fits": fits, "meets": meets, "unmet": unmet,
+                    "ok": fits and not unmet, "objective": r["ours"][R["objective"]] if fits else None})
     return out
 
 
 def choose(data: dict) -> str:
+    """The rule: of the rows that fit, the fewest unmet constraints (none if any row meets
+    them all), then the smallest objective; ties keep the earlier row."""
     best = None
     for j in judge_rows(data):
-        if j["ok"] and (best is None or j["objective"] < best["objective"]):
+        if j["fits"] and (best is None or (len(j["unmet"]), j["objective"]) < (len(best["unmet"]), best["objective"])):
             best = j
     if best is None:
-        raise ViafingerError(f"{data['cell']} sweep: no variant meets the rule ({data['rule']['text']})")
+        raise ViafingerError(f"{data['cell']} sweep: no variant fits")
     return best["label"]
 
 
@@ -296,12 +308,12 @@ def run(cell: str, log=print) -> dict:
     t0 = time.monotonic()
     vs = variants(cell)                                 # bad input fails before any run
     cd = cells.get(cell)
-    corners = tuple(sorted({k for _, _, k in compare.SWEEP_FIGURES}))
-    labels = [_label(n, li, k) for n, li, k in compare.SWEEP_FIGURES]
-    R = rule()
+    corners = tuple(sorted({k for _, _, k in compare.sweep_figure_list(cell)}))
+    labels = [_label(n, li, k) for n, li, k in compare.sweep_figure_list(cell)]
+    R = rule(cell)
     for f in [R["objective"]] + [c["figure"] for c in R["constraints"]]:
         if f not in labels:
-            raise ViafingerError(f"sweep rule names {f!r}, not a compare.SWEEP_FIGURES label")
+            raise ViafingerError(f"sweep rule names {f!r}, not a compare.sweep_figure_list label")
     root = paths.run_dir("sweep", cell)
     prepared = []
     for i, v in enumerate(vs):
@@ -346,8 +358,11 @@ def run(cell: str, log=print) -> dict:
         "cdl": vs[0]["params"],
     }
     data["chosen"] = choose(data)
+    J = {j["label"]: j for j in judge_rows(data)}
     for r in data["rows"]:
         r["chosen"] = r["label"] == data["chosen"]
+        if r["status"] == "fits":
+            r["unmet"] = J[r["label"]]["unmet"]
     log(f"[{time.monotonic() - t0:6.1f} s] chosen: {data['chosen']}")
     return data
 
@@ -375,9 +390,9 @@ def markdown(data: dict) -> str:
         if not j["fits"]:
             verdict = NOT_FIT
         elif j["ok"]:
-            verdict = "chosen" if r["chosen"] else "meets the rule"
+            verdict = "chosen" if r["chosen"] else "meets every constraint"
         else:
-            verdict = "fails: " + ", ".join(f for f, ok in j["meets"].items() if not ok)
+            verdict = ("chosen, " if r["chosen"] else "") + "fails: " + ", ".join(j["unmet"])
         figs = ([num(r["ours"][f]) for f in data["figures"]] + [num(r["output_w"][k]) for k in kinds]
                 if j["fits"] else ["-"] * (len(data["figures"]) + len(kinds)))
         lines.append(f"| {r['label']} | " + " | ".join([num(r["params"][p]) for p in data["params"]] + figs)
@@ -390,7 +405,9 @@ def markdown(data: dict) -> str:
               + ", ".join(f"{p} {num(ch['params'][p])}" for p in data["params"]) + ")"
               + ("; the hand CDL's sizing." if same else "; differs from the hand CDL ("
                  + ", ".join(f"{p} {num(data['cdl'][p])}" for p in data["params"] if data["cdl"][p] != ch["params"][p])
-                 + "): the cell and its CDL are to follow."), ""]
+                 + "): the cell and its CDL are to follow."),
+              "", "Unmet by the chosen: " + ("none." if not J[ch["label"]]["unmet"] else
+                                             ", ".join(J[ch["label"]]["unmet"]) + " (no variant meets every constraint)."), ""]
     return "\n".join(lines)
 
 

@@ -272,7 +272,7 @@ def read_sweep(cell: str) -> dict | None:
         return None
     try:
         d = json.loads(p.read_text())
-        labels = [compare.sweep_label(n, li, k) for n, li, k in compare.SWEEP_FIGURES]
+        labels = [compare.sweep_label(n, li, k) for n, li, k in compare.sweep_figure_list(cell)]
         ok = (d["cell"] == cell and d["figures"] == labels and set(d["kit"]) == set(labels)
               and sum(bool(r["chosen"]) for r in d["rows"]) == 1
               and all(list(r["params"]) == d["params"] for r in d["rows"])

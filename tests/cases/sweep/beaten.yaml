@@ -1,5 +1,5 @@
-# another variant meets the constraints with a 0.01 % smaller objective than the chosen one
+# another variant breaks the same constraints as the chosen one with a 0.01 % smaller objective
 expect: fail
-must_mention: "meets the rule"
+must_mention: "ranks before"
 edits:
   - {op: beat_chosen, factor: 0.9999}

@@ -1,4 +1,4 @@
-# the chosen variant's largest input capacitance at exactly 1.1x the kit's: within the rule
+# the chosen variant's input capacitance of B at tt at exactly 1.1x the kit's B: within the rule
 expect: pass
 edits:
-  - {op: chosen_ratio, figure: "max input cap tt (fF)", ratio: 1.1}
+  - {op: chosen_ratio, figure: "input cap B tt (fF)", ratio: 1.1}

@@ -1,5 +1,5 @@
 # the chosen variant does not fit
 expect: fail
-must_mention: "does not fit or breaks"
+must_mention: "does not fit"
 edits:
   - {op: chosen_unfit}

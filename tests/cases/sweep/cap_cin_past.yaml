@@ -1,0 +1,5 @@
+# the chosen variant's input capacitance of CIN at tt at 1.1001x the kit's CIN, claimed met
+expect: fail
+must_mention: "the rule judges"
+edits:
+  - {op: chosen_ratio, figure: "input cap CIN tt (fF)", ratio: 1.1001}
