@@ -290,11 +290,13 @@ MET1_USES = [
 
 
 def why_not_fewer_sites() -> str:
-    return ("One site less (15 sites, 6.90 um) places: one strip with a two-finger output inverter "
-            "(the issue's arithmetic) needs 6.64 um plus the contact widening the generator's rule (d) "
-            "adds (about 0.22 um), 6.86 um. It does not route: around e6 (the cobar-gated device of the "
+    return ("the strip places (one strip with a two-finger output inverter, the issue's arithmetic, "
+            "needs 6.64 um plus the contact widening the generator's rule (d) adds, about 0.22 um: "
+            "6.86 um), but it does not route: around e6 (the cobar-gated device of the "
             "sum stage) all three inputs have gates on both sides, so A, B, CIN and cobar need four tracks "
             "a gate contact can reach there; with two contact levels the band offers three (two met1 "
             "tracks at the contact levels and one li1 or met1 track between them, which exclude each other "
             "at a riser), and the rows are taken by the x2/y1 stubs and the internal nets' n-p joins. "
-            "The kit's own fa_1 (16 sites) solves the same count with three contact levels at wider pitch.")
+            "At 16 sites the same band leaves, right of e6, just the three places where the input pins "
+            "reach a free met1 track of the router. The kit's own fa_1 (16 sites) solves the count with "
+            "its A and B buses on met1 as pins.")

@@ -11,7 +11,7 @@ MACRO viafinger_hd__fa_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.525000 ;
+    ANTENNAGATEAREA 0.507000 ;
     PORT
       LAYER li1 ;
         RECT 5.245 1.525 5.455 1.695 ;
@@ -22,7 +22,7 @@ MACRO viafinger_hd__fa_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.525000 ;
+    ANTENNAGATEAREA 0.507000 ;
     PORT
       LAYER li1 ;
         RECT 6.225 0.765 6.395 1.355 ;
@@ -31,7 +31,7 @@ MACRO viafinger_hd__fa_1
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.379500 ;
+    ANTENNAGATEAREA 0.370500 ;
     PORT
       LAYER li1 ;
         RECT 5.745 0.765 5.915 0.845 ;
