@@ -252,6 +252,49 @@ def _buried(lef: Path, cell: str, pin: str, out: Path) -> Path:
     return out
 
 
+def test_our_cells_route_alone(tmp_path):
+    """Each cell of ours alone in its row, every signal pin on a net to the same pin one
+    row up: global and detailed routing end with 0 violations within the block's
+    iteration limit (a pin the router reaches but cannot leave shows here)."""
+    lefs = {c: paths.lef(c) for c in block.our_cells(_src())}
+    assert block.cell_array_problems(lefs, tmp_path, threads=block.default_cores()) == []
+
+
+def _boxed(lef: Path, cell: str, pin: str, out: Path) -> Path:
+    """`cell`'s LEF with `pin` boxed in: a met1 ring 0.3 um around its shapes (0.14 wide)
+    and met2 over them, so that no route can leave it."""
+    text = lef.read_text()
+    m = re.search(rf"\n  PIN {pin}\n(.*?)\n  END {pin}\n", text, re.S)
+    xs, ys = [], []
+    for r in re.findall(r"RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)", m.group(1)):
+        x1, y1, x2, y2 = map(float, r)
+        xs += [x1, x2]
+        ys += [y1, y2]
+    x1, y1, x2, y2 = min(xs) - 0.3, min(ys) - 0.3, max(xs) + 0.3, max(ys) + 0.3
+    w = 0.14
+    ring = [(x1 - w, y1 - w, x2 + w, y1), (x1 - w, y2, x2 + w, y2 + w),
+            (x1 - w, y1, x1, y2), (x2, y1, x2 + w, y2)]
+    obs = "      LAYER met1 ;\n" + "".join(
+        f"        RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;\n" for a, b, c, d in ring)
+    obs += f"      LAYER met2 ;\n        RECT {x1 - w:.3f} {y1 - w:.3f} {x2 + w:.3f} {y2 + w:.3f} ;\n"
+    if "\n  OBS\n" in text:
+        new = text.replace("\n  OBS\n", "\n  OBS\n" + obs, 1)
+    else:
+        new = text.replace(f"\nEND {cell}\n", f"\n  OBS\n{obs}  END\nEND {cell}\n", 1)
+    assert new != text
+    out.write_text(new)
+    return out
+
+
+def test_route_alone_fails_on_a_boxed_pin(tmp_path):
+    """The inverter's input boxed in (met1 ring, met2 over it): the check names it."""
+    cell = "viafinger_hd__inv_1"
+    pin = cells.get(cell).inputs[0]
+    lef = _boxed(paths.lef(cell), cell, pin, tmp_path / f"{cell}.lef")
+    bad = block.cell_array_problems({cell: lef}, tmp_path / "run", threads=block.default_cores())
+    assert bad and f"{cell}/{pin}" in " ".join(bad), bad
+
+
 def test_pin_access_fails_on_a_buried_pin(tmp_path):
     """The first input of each cell of ours under a met1 obstruction: that pin is named."""
     for cell in block.our_cells(_src()):
@@ -289,8 +332,9 @@ def test_flow_completes(flow):
     route = (flow.logs / "5_2_route.log").read_text()
     counts = re.findall(r"Number of violations = (\d+)", route)
     assert counts and counts[-1] == "0"
-    # the spec's seed reached the detailed router
+    # the spec's seed and the iteration limit reached the detailed router
     assert re.search(rf"-or_seed\s+{spec.spec()['block']['or_seed']}\b", route)
+    assert re.search(rf"-droute_end_iter\s+{block.ROUTE_ITERATIONS}\b", route)
 
 
 def test_flow_runs_on_block_cores(flow):

@@ -446,8 +446,9 @@ def run_flow(design: str = DESIGN, variant: str = "ours", cores: int | None = No
     else:
         cfg, src = base, source_verilog(design)
     flow = Flow(design, variant, run, cfg, work, cores, source_verilog=src)
+    # detailed routing limited by count: a design that does not converge fails in minutes
     cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={cfg}", f"WORK_HOME={work}",
-           f"NUM_CORES={cores}", f"FLOW_HOME={fh}"]
+           f"NUM_CORES={cores}", f"FLOW_HOME={fh}", f"DETAILED_ROUTE_END_ITERATION={ROUTE_ITERATIONS}"]
     t0 = time.monotonic()
     with open(run / "flow.log", "w") as log:
         p = subprocess.run(cmd, cwd=run, stdout=log, stderr=subprocess.STDOUT, env=make_env(),
@@ -545,13 +546,22 @@ def _lef_size(lef: Path, cell: str) -> tuple[float, float]:
 
 
 ORIENTS = ("R0", "MX", "MY", "R180")   # row 0 is N (R0, MY fit), row 1 FS (MX, R180 fit)
+ROUTE_ITERATIONS = 20                  # detailed-route iterations allowed (the block's too)
 
 
-def pin_access_problems(lefs: dict[str, Path], run: Path, threads: int = 1) -> list[str]:
-    """Every signal pin of each cell (name -> its LEF) must have an access point for the
-    detailed router: each cell placed alone in its row, in the four orientations the rows
-    allow, at every site offset against the met1/met2 tracks (17 on sky130hd), its pins on
-    nets; then OpenROAD's pin_access. Problems name '<cell>/<pin>' (DRT-0073)."""
+ROUTE_OFFSETS = 2                      # site offsets of the routed array (pin access: all)
+
+
+def cell_array_problems(lefs: dict[str, Path], run: Path, threads: int = 1,
+                        route: bool = True) -> list[str]:
+    """Our cells as the router meets them: each cell (name -> its LEF) placed alone in
+    its row, in the four orientations the rows allow, at site offsets against the
+    met1/met2 tracks (every one, 17 on sky130hd, for pin access; ROUTE_OFFSETS when
+    routed). Each signal pin is on a two-pin net to the same pin of the same cell one row
+    up (every pin must be left by a route). Then OpenROAD's pin_access (problem:
+    '<cell>/<pin>: no access point', DRT-0073) and, with route, global and detailed
+    routing within ROUTE_ITERATIONS iterations (problem: the violations left, with the
+    pins of the nets they touch)."""
     import math
     from ..spec import spec
     site = spec()["template"]["site_width"]
@@ -560,18 +570,14 @@ def pin_access_problems(lefs: dict[str, Path], run: Path, threads: int = 1) -> l
     period = 1
     for p in _x_pitches_nm(_tracks_file()):
         period = math.lcm(period, p // math.gcd(site_nm, p))
-    run.mkdir(parents=True, exist_ok=True)
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
     names = sorted(lefs)
     defs = {n: cells.get(n) for n in names}
     widths = {n: round(_lef_size(lefs[n], n)[0] / site) for n in names}
-    ports, body, place, inst_cell = [], [], [], {}
-    for n in names:
-        cd = defs[n]
-        for pin in cd.inputs:
-            ports.append(f"    input  wire {n}_{pin}")
-        for pin in cd.outputs:
-            ports.append(f"    output wire {n}_{pin}")
-    rows = len(ORIENTS) * period
+    body, place, wires, inst_cell, net_pin = [], [], [], {}, {}
+    rows = len(ORIENTS) * (min(period, ROUTE_OFFSETS) if route else period)
     right = 0
     for r in range(rows):
         orient = ORIENTS[r % len(ORIENTS)]
@@ -579,28 +585,52 @@ def pin_access_problems(lefs: dict[str, Path], run: Path, threads: int = 1) -> l
         for n in names:
             inst = f"u{r}_{n}"
             inst_cell[inst] = n
-            conns = ", ".join(f".{p}({n}_{p})" for p in defs[n].inputs + tuple(defs[n].outputs))
-            body.append(f"    {n} {inst} ({conns});")
+            conns = []
+            for pin in defs[n].inputs + tuple(defs[n].outputs):
+                net = f"n{r // 2}_{n}_{pin}"
+                if r % 2 == 0:
+                    wires.append(f"    wire {net};")
+                    net_pin[net] = f"{n}/{pin}"
+                conns.append(f".{pin}({net})")
+            body.append(f"    {n} {inst} ({', '.join(conns)});")
             place.append(f"{inst} {x * site:.3f} {r * height:.3f} {orient}")
             x += widths[n] + 3
         right = max(right, x)
-    v = run / "pa_check.v"
-    v.write_text("module pa_check (\n" + ",\n".join(ports) + "\n);\n" + "\n".join(body) + "\nendmodule\n")
-    pl = run / "pa_check.place"
+    v = run / "cell_array.v"
+    v.write_text("module cell_array ();\n" + "\n".join(wires + body) + "\nendmodule\n")
+    pl = run / "cell_array.place"
     pl.write_text("\n".join(place) + "\n")
     plat = config_values(config_path(), ["TECH_LEF"], platform=True)["TECH_LEF"]
+    drc = run / "route_drc.rpt"
     env = dict(os.environ, VF_LEFS=" ".join([plat] + [str(lefs[n]) for n in names]), VF_V=str(v),
                VF_PLACE=str(pl), VF_DIE=f"0 0 {(right + 2) * site:.3f} {rows * height:.3f}",
-               VF_TRACKS=str(_tracks_file()), VF_THREADS=str(threads), OMP_NUM_THREADS="1")
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "block_pinaccess.tcl")],
+               VF_TRACKS=str(_tracks_file()), VF_THREADS=str(threads), OMP_NUM_THREADS="1",
+               VF_ROUTE="1" if route else "0", VF_ITER=str(ROUTE_ITERATIONS), VF_DRC=str(drc),
+               VF_SEED=str(spec()["block"]["or_seed"]))
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "block_cellarray.tcl")],
                        cwd=run, capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
-    (run / "pin_access.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    (run / "cell_array.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     text = p.stdout + p.stderr
     bad = sorted({f"{inst_cell.get(i, i)}/{pin}" for i, pin in
                   re.findall(r"No access point for (\S+)/(\w+)", text)})
-    if not bad and "VF_PA_DONE" not in p.stdout:
-        raise ViafingerError(f"pin access check did not finish; see {run}/pin_access.log")
-    return [f"{b}: no access point for the detailed router (DRT-0073)" for b in bad]
+    if bad:
+        return [f"{b}: no access point for the detailed router (DRT-0073)" for b in bad]
+    if "VF_PA_DONE" not in p.stdout or (route and "VF_ROUTE_DONE" not in p.stdout):
+        raise ViafingerError(f"the cell array check did not finish; see {run}/cell_array.log")
+    if not route:
+        return []
+    counts = re.findall(r"Number of violations = (\d+)", p.stdout)
+    left = int(counts[-1]) if counts else -1
+    if left == 0:
+        return []
+    pins = sorted({net_pin.get(n, n) for n in re.findall(r"net:(\S+)", drc.read_text() if drc.exists() else "")})
+    return [f"detailed route left {left} violations after {ROUTE_ITERATIONS} iterations "
+            f"(nets of {', '.join(pins) or '?'}); see {drc}"]
+
+
+def pin_access_problems(lefs: dict[str, Path], run: Path, threads: int = 1) -> list[str]:
+    """cell_array_problems without routing: access points only."""
+    return cell_array_problems(lefs, run, threads, route=False)
 
 
 # ----------------------------------------------------------------------------- DRC
