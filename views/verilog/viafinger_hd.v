@@ -94,20 +94,20 @@ module viafinger_hd__fa_1 (
 
     specify
         // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
-        (A => COUT) = (0.195, 0.354);  // positive_unate
-        (B => COUT) = (0.198, 0.348);  // positive_unate
-        (CIN => COUT) = (0.186, 0.316);  // positive_unate
+        (A => COUT) = (0.195, 0.347);  // positive_unate
+        (B => COUT) = (0.198, 0.339);  // positive_unate
+        (CIN => COUT) = (0.186, 0.309);  // positive_unate
         if (!B & !CIN) (A => SUM) = (0.191, 0.438);  // positive_unate
-        if (!B & CIN) (A => SUM) = (0.486, 0.413);  // negative_unate
-        if (B & !CIN) (A => SUM) = (0.486, 0.413);  // negative_unate
+        if (!B & CIN) (A => SUM) = (0.479, 0.412);  // negative_unate
+        if (B & !CIN) (A => SUM) = (0.479, 0.412);  // negative_unate
         if (B & CIN) (A => SUM) = (0.191, 0.438);  // positive_unate
         if (!A & !CIN) (B => SUM) = (0.191, 0.475);  // positive_unate
-        if (!A & CIN) (B => SUM) = (0.479, 0.393);  // negative_unate
-        if (A & !CIN) (B => SUM) = (0.479, 0.393);  // negative_unate
+        if (!A & CIN) (B => SUM) = (0.470, 0.394);  // negative_unate
+        if (A & !CIN) (B => SUM) = (0.470, 0.394);  // negative_unate
         if (A & CIN) (B => SUM) = (0.191, 0.475);  // positive_unate
         if (!A & !B) (CIN => SUM) = (0.188, 0.452);  // positive_unate
-        if (!A & B) (CIN => SUM) = (0.451, 0.403);  // negative_unate
-        if (A & !B) (CIN => SUM) = (0.451, 0.403);  // negative_unate
+        if (!A & B) (CIN => SUM) = (0.444, 0.404);  // negative_unate
+        if (A & !B) (CIN => SUM) = (0.444, 0.404);  // negative_unate
         if (A & B) (CIN => SUM) = (0.188, 0.452);  // positive_unate
     endspecify
 endmodule
