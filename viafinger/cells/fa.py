@@ -95,8 +95,13 @@ def _tracks() -> dict:
     half_rail = TEMPLATE["rail_width"] / 2
     rn = snap(half_rail + r["met1.space"] + med)            # R_n mcon bottom: 'v' landing above the rail
     rp = snap(H - half_rail - r["met1.space"] - med - m)    # R_p mcon bottom
+    # the sumbar rows, nearer the rails ('h' landings): a via up to met2 then fits on the
+    # router tracks beside the pins (the track above R_n and the one below R_p)
+    rnh = snap(half_rail + r["met1.space"] + me)
+    rph = snap(H - half_rail - r["met1.space"] - me - m)
     t1, t2 = t_track()
-    return {"Rn": rn, "Rp": rp, "M1": ly["L1"], "M2": ly["L2"], "Mm": t1, "T": (t1, t2)}
+    return {"Rn": rn, "Rp": rp, "Rnh": rnh, "Rph": rph, "M1": ly["L1"], "M2": ly["L2"], "Mm": t1,
+            "T": (t1, t2)}
 
 
 def access_tracks() -> dict:
@@ -153,20 +158,22 @@ def route(pl, cv) -> None:
         key = row + (side or "")
         return pl.gaps[k].li[key]
 
-    def row_pad(k, row, side=None, x=None):
-        """A row-track via on the contact of gap k: its li reaches the mcon."""
+    def row_pad(k, row, side=None, x=None, near=False):
+        """A row-track via on the contact of gap k: its li reaches the mcon ('near': the
+        track nearer the rail, an 'h' landing)."""
         x1, y1, x2, y2 = contact(k, row, side)
         xc = snap((x1 + x2) / 2) if x is None else x
         if row == "n":
-            cv.rect("li", x1, y1, x2, max(y2, T["Rn"] + m))
-            _mcon(cv, xc, T["Rn"], "v")
+            y = T["Rnh"] if near else T["Rn"]
+            cv.rect("li", x1, y1, x2, max(y2, y + m))
         else:
-            cv.rect("li", x1, min(y1, T["Rp"]), x2, y2)
-            _mcon(cv, xc, T["Rp"], "v")
+            y = T["Rph"] if near else T["Rp"]
+            cv.rect("li", x1, min(y1, y), x2, y2)
+        _mcon(cv, xc, y, "h" if near else "v")
         return xc
 
-    def row_wire(row, xa, xb):
-        _m1h(cv, T["Rn"] if row == "n" else T["Rp"], xa, xb)
+    def row_wire(row, xa, xb, near=False):
+        _m1h(cv, T[("Rn" if row == "n" else "Rp") + ("h" if near else "")], xa, xb)
 
     # ---- outputs at the cell edges
     generator.edge_output(pl, cv, "COUT")
@@ -198,9 +205,9 @@ def route(pl, cv) -> None:
     p13 = pad[13]
     xsv = snap(p13.li[0] + m / 2 + 0.02)
     for row in "np":
-        a = row_pad(10, row)
-        row_wire(row, a, xsv)
-    cv.rect("met1", xsv - w, T["Rn"], xsv + w, T["Rp"] + m)
+        a = row_pad(10, row, near=True)
+        row_wire(row, a, xsv, near=True)
+    cv.rect("met1", xsv - w, T["Rnh"] + m / 2 - w, xsv + w, T["Rph"] + m / 2 + w)
     _mcon(cv, xsv, p13.y, "v")
     # ---- A on M2: contacts at L2 land directly; the others rise in li at their gate
     for k in (1, 4, 8, 10):

@@ -120,7 +120,7 @@ MACRO viafinger_hd__fa_1
         RECT 2.915 0.255 3.085 0.610 ;
         RECT 3.855 0.255 4.025 0.610 ;
         RECT 4.695 0.255 4.865 0.610 ;
-        RECT 5.115 0.255 5.285 0.610 ;
+        RECT 5.115 0.255 5.285 0.585 ;
         RECT 4.825 0.845 5.155 1.015 ;
         RECT 0.485 0.995 0.655 1.325 ;
         RECT 0.965 0.995 1.135 1.695 ;
@@ -136,8 +136,8 @@ MACRO viafinger_hd__fa_1
         RECT 2.915 2.110 3.085 2.465 ;
         RECT 3.855 2.110 4.025 2.465 ;
         RECT 4.695 2.110 4.865 2.465 ;
-        RECT 5.115 2.110 5.285 2.465 ;
         RECT 3.435 2.135 3.605 2.635 ;
+        RECT 5.115 2.135 5.285 2.465 ;
         RECT 0.655 2.255 0.985 2.635 ;
         RECT 2.415 2.255 2.745 2.635 ;
         RECT 4.195 2.255 4.525 2.635 ;
@@ -149,17 +149,17 @@ MACRO viafinger_hd__fa_1
         RECT 2.885 0.380 3.115 0.670 ;
         RECT 3.825 0.380 4.055 0.455 ;
         RECT 4.665 0.380 4.895 0.670 ;
-        RECT 5.085 0.380 5.315 0.455 ;
+        RECT 5.055 0.380 5.345 0.565 ;
+        RECT 5.345 0.425 6.740 0.565 ;
+        RECT 6.740 0.425 6.880 1.015 ;
         RECT 0.500 0.440 0.640 0.455 ;
-        RECT 6.740 0.440 6.880 1.015 ;
         RECT 0.500 0.455 1.595 0.595 ;
         RECT 2.045 0.455 2.885 0.595 ;
         RECT 3.825 0.455 4.665 0.595 ;
-        RECT 5.085 0.455 6.740 0.595 ;
+        RECT 5.055 0.565 5.345 0.610 ;
         RECT 0.500 0.595 0.640 0.860 ;
         RECT 2.045 0.595 2.275 0.670 ;
         RECT 3.825 0.595 4.055 0.670 ;
-        RECT 5.085 0.595 5.315 0.670 ;
         RECT 4.845 0.815 5.135 1.045 ;
         RECT 0.455 0.860 4.845 1.000 ;
         RECT 0.455 1.000 0.685 1.305 ;
@@ -169,7 +169,7 @@ MACRO viafinger_hd__fa_1
         RECT 6.165 1.155 6.455 1.385 ;
         RECT 1.385 1.200 6.165 1.340 ;
         RECT 0.500 1.305 0.640 2.125 ;
-        RECT 6.740 1.305 6.880 2.280 ;
+        RECT 6.740 1.305 6.880 2.295 ;
         RECT 1.385 1.340 1.675 1.385 ;
         RECT 3.035 1.340 3.325 1.385 ;
         RECT 0.905 1.495 1.195 1.540 ;
@@ -185,15 +185,15 @@ MACRO viafinger_hd__fa_1
         RECT 2.885 2.050 3.115 2.340 ;
         RECT 3.825 2.050 4.055 2.125 ;
         RECT 4.665 2.050 4.895 2.340 ;
-        RECT 5.085 2.050 5.315 2.125 ;
+        RECT 5.055 2.110 5.345 2.155 ;
         RECT 0.500 2.125 1.595 2.265 ;
         RECT 2.045 2.125 2.885 2.265 ;
         RECT 3.825 2.125 4.665 2.265 ;
-        RECT 5.085 2.125 6.740 2.265 ;
+        RECT 5.055 2.155 5.345 2.340 ;
+        RECT 5.345 2.155 6.740 2.295 ;
         RECT 0.500 2.265 0.640 2.280 ;
         RECT 2.045 2.265 2.275 2.340 ;
         RECT 3.825 2.265 4.055 2.340 ;
-        RECT 5.085 2.265 5.315 2.340 ;
   END
 END viafinger_hd__fa_1
 END LIBRARY
