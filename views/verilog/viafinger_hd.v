@@ -98,17 +98,17 @@ module viafinger_hd__fa_1 (
         (B => COUT) = (0.198, 0.339);  // positive_unate
         (CIN => COUT) = (0.186, 0.309);  // positive_unate
         if (!B & !CIN) (A => SUM) = (0.191, 0.438);  // positive_unate
-        if (!B & CIN) (A => SUM) = (0.479, 0.412);  // negative_unate
-        if (B & !CIN) (A => SUM) = (0.479, 0.412);  // negative_unate
+        if (!B & CIN) (A => SUM) = (0.480, 0.413);  // negative_unate
+        if (B & !CIN) (A => SUM) = (0.480, 0.413);  // negative_unate
         if (B & CIN) (A => SUM) = (0.191, 0.438);  // positive_unate
-        if (!A & !CIN) (B => SUM) = (0.191, 0.475);  // positive_unate
+        if (!A & !CIN) (B => SUM) = (0.191, 0.476);  // positive_unate
         if (!A & CIN) (B => SUM) = (0.470, 0.394);  // negative_unate
         if (A & !CIN) (B => SUM) = (0.470, 0.394);  // negative_unate
-        if (A & CIN) (B => SUM) = (0.191, 0.475);  // positive_unate
-        if (!A & !B) (CIN => SUM) = (0.188, 0.452);  // positive_unate
+        if (A & CIN) (B => SUM) = (0.191, 0.476);  // positive_unate
+        if (!A & !B) (CIN => SUM) = (0.188, 0.453);  // positive_unate
         if (!A & B) (CIN => SUM) = (0.444, 0.404);  // negative_unate
         if (A & !B) (CIN => SUM) = (0.444, 0.404);  // negative_unate
-        if (A & B) (CIN => SUM) = (0.188, 0.452);  // positive_unate
+        if (A & B) (CIN => SUM) = (0.188, 0.453);  // positive_unate
     endspecify
 endmodule
 `endcelldefine

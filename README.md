@@ -153,23 +153,25 @@ the report: the strip places in 15 sites (6.86 um) but the band between the rows
 three input buses, cobar to e6 and the two n-p joins there. Routed by track (`viafinger/cells/fa.py`):
 met1 for the x2/y1 stubs and the cobar/sumbar joins over the rows, cobar to e6, the A and B buses;
 CIN in li1. The sum stage's 3-stack is ordered A-CIN-B from sumbar so that each input pin reaches a
-free met1 track of the router (the pin-access test). Sizes from the sweep
-(`reports/data/viafinger_hd__fa_1_sweep.md`): carry stage n 0.42 / p 0.55, sum stage n 0.36 / p 0.42,
-inverters 0.65 / 1.00.
+free met1 track of the router, and sumbar's row wires sit nearer the rails so that a via up to
+met2 fits beside each pin (the cell routes alone in every orientation). Sizes from the sweep
+(`reports/data/viafinger_hd__fa_1_sweep.md`, every aim of the report as a constraint; none of 16
+variants meets all, the rule takes the fewest unmet, then the smallest worst delay): stage nfets
+0.36 (special_nfet_01v8), carry-stage pfets 0.55, sum-stage pfets 0.42, inverters 0.65 / 1.00.
 
 Beside kit fa_1, both Magic-extracted the same way, one bench (0.1 ns inputs; every arc and
 sensitizing side input, both edges):
 
 | figure | tt ours / kit | ss ours / kit |
 |---|---|---|
-| worst delay @ 5 fF / 20 fF (ps) | 485 / 588 vs 582 / 685 | 1099 / 1274 vs 1325 / 1503 |
-| mean delay @ 5 fF / 20 fF (ps) | 322 / 412 vs 348 / 440 | 716 / 882 vs 783 / 953 |
-| mean energy per transition @ 5 fF (fJ) | 22.94 vs 23.15 | 19.45 vs 19.62 |
-| worst energy per transition @ 5 fF (fJ) | 29.48 vs 28.41 (UNMET) | 24.79 vs 24.14 (UNMET) |
-| leakage mean / worst (pW) | 34.5 / 40.1 vs 36.6 / 43.3 | 34.9 / 39.7 vs 35.1 / 36.6 (worst UNMET) |
+| worst delay @ 5 fF / 20 fF (ps) | 479 / 581 vs 582 / 685 | 1102 / 1277 vs 1325 / 1503 |
+| mean delay @ 5 fF / 20 fF (ps) | 320 / 411 vs 348 / 440 | 720 / 886 vs 783 / 953 |
+| mean energy per transition @ 5 fF (fJ) | 22.78 vs 23.15 | 19.31 vs 19.62 |
+| worst energy per transition @ 5 fF (fJ) | 29.19 vs 28.41 (UNMET) | 24.56 vs 24.14 (UNMET) |
+| leakage mean / worst (pW) | 34.5 / 40.3 vs 36.6 / 43.3 | 35.0 / 39.7 vs 35.1 / 36.6 (worst UNMET) |
 | max_capacitance COUT / SUM (pF) | 0.1600 / 0.1599 vs 0.1600 / 0.1598 | |
 
-Input capacitance: A 0.93x, CIN 1.00x, B 1.11x the kit's (UNMET, limit 1.1x). Details and the
+Input capacitance: A 0.91x, B 1.09x, CIN 0.98x the kit's (limit 1.1x). Details and the
 independent re-measurement: `reports/viafinger_hd__fa_1.md`.
 
 ## The inverter against kit inv_1
