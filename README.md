@@ -102,14 +102,16 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   choice equal to the CDL's widths.
 - **Report** (`tests/test_report.py`): every figure of `reports/<cell>.md` re-measured by a separate
   bench (its own decks and `.meas` lines), the layout section against the GDS.
-- **Block** (`tests/test_block.py`): `block/rca8`, an 8-bit registered ripple-carry adder of our
-  fa_1 (and our inverters) through OpenROAD-flow-scripts (sky130hd, kit taps and fill, OR_SEED 42):
-  the RTL's additions checked by Icarus first, our cells' pin access before the flow, Magic DRC and
-  KLayout DRC = 0 on the GDS merged with the kit GDS, Magic extraction + netgen LVS against a
-  power-pin Verilog written from 6_final.def, timing met at ss/ff/tt, the number of our fa_1 in the
-  final netlist equal to the number instantiated. Every kit cell with the function of one of ours
-  (derived from the kit Liberty by truth table) is in DONT_USE_CELLS and applied before
-  floorplan's repair_timing, so the resizer cannot swap ours; kit buffers stay usable.
+- **Block** (`tests/test_block.py`): `block/rca8`, an 8-bit registered ripple-carry adder of eight
+  of our fa_1 (the carry registered after bits 2 and 5, so it meets the spec's clock at ss) and two
+  of our inverters, through OpenROAD-flow-scripts (sky130hd, kit taps and fill, the spec's or_seed,
+  detailed routing capped at 20 iterations): the RTL's additions checked by Icarus first; before the
+  flow, our cells routed alone (each in its row, four orientations, every pin on a net: pin access
+  and 0 violations); Magic DRC and KLayout DRC = 0 on the GDS merged with the kit GDS, Magic
+  extraction + netgen LVS against a power-pin Verilog written from 6_final.def, timing met at
+  ss/ff/tt, the number of our fa_1 in the final netlist equal to the number instantiated. Every kit
+  cell with the function of one of ours (derived from the kit Liberty by truth table) is in
+  DONT_USE_CELLS, applied before floorplan's repair_timing too, so the resizer cannot swap ours.
 - **Spec** (`tests/test_spec.py`): the block's SDC, derates, limits, corner-RC pairs, the Liberty
   headers and the template against `../shared/spec.yaml`, read in place.
 - **nokit / bad input** (`tests/test_nokit.py`, `tests/test_badinput.py`): a clear error naming the
