@@ -71,8 +71,11 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 - **Function** (`tests/test_function.py`): the C-only extracted netlist (spec `cell_rc` style per
   corner) over every input vector in one ngspice session per corner, tt and ss, against the
   cell's function.
-- **Liberty** (`tests/test_liberty.py`): NLDM 7x7 tables on the spec indices, pin capacitance, leakage
-  per state, timing_sense, max_capacitance at tt, ss, ff from our ngspice runs
+- **Liberty** (`tests/test_liberty.py`, `tests/test_liberty_bench.py`): NLDM 7x7 tables on the spec
+  indices, pin capacitance, leakage per state, timing_sense (a non-unate pin gets a positive and a
+  negative unate group, each the worst over its side inputs), max_capacitance per output pin and
+  corner (the largest load at which the worst output transition reaches 1.5 ns, checked on both
+  sides: within at the declared value, past at 1.05x) at tt, ss, ff from our ngspice runs
   (`viafinger/char/`, libs.tech/ngspice corners through a small library of the 1.8 V FET model
   files); `tests/bench/` re-simulates table points of every entry type with its own decks and
   `.meas` lines; a regenerated Liberty must equal the committed one byte for byte.
