@@ -4,9 +4,10 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 NPROC  := $(shell nproc)
-# the block flow and the other test workers share the cores (their counts add up to nproc)
+# the block flow and the other test workers share the cores: the flow runs inside one test
+# worker, which waits on it, so the busy cores are BLOCK_CORES + (TEST_WORKERS - 1) = nproc
 BLOCK_CORES ?= $(shell n=$(NPROC); echo $$(( n > 3 ? n / 2 : 1 )))
-TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - b > 1 ? n - b : 1 )))
+TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - b + 1 > 1 ? n - b + 1 : 1 )))
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
