@@ -14,6 +14,9 @@ make lib     # creates .venv if missing, builds every cell's GDS into build/, re
 make test    # runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, spec, nokit)
 ```
 
+`make test` took 1063 s on 2 cores (a clean clone under `taskset -c 0,1`) and 754 s on 6; its
+workers and the block flow's threads add up to `nproc`.
+
 Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-flow-scripts at
 `$FLOW_HOME`, and magic, netgen, ngspice, openroad, yosys, klayout, iverilog on PATH.
 `.ci/run` installs what the project uses (apt packages, the venv), checks the tools, prints
