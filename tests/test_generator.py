@@ -121,13 +121,12 @@ def test_template_met1_tracks_are_the_platforms():
     assert TEMPLATE["met1_tracks"] == {"offset": float(m.group(1)), "pitch": float(m.group(2))}
 
 
-def test_fa1_pins_reach_free_router_tracks():
-    """Each input pin of fa_1 holds an mcon centred on a router met1 track whose landing (the
-    tech LEF's L1M1 via) keeps met1.space to all of the cell's met1."""
+def _access_spots(cv, pins=("A", "B", "CIN")) -> dict:
+    """Per input pin: the (x, y) of every mcon on a router met1 track inside the pin's li1
+    whose landing (the tech LEF's L1M1 via, 0.29 x 0.23) keeps met1.space to all met1."""
     import klayout.db as db
     from viafinger import tech
     from viafinger.template import TEMPLATE
-    cv = cells.get("viafinger_hd__fa_1").build()
     ly, top = cv.ly, cv.cell
     li = lambda name: ly.layer(*tech.LAYERS[name])
     met1 = db.Region(top.begin_shapes_rec(li("met1")))
@@ -139,12 +138,11 @@ def test_fa1_pins_reach_free_router_tracks():
     space = round(r["met1.space"] / dbu)
     t = TEMPLATE["met1_tracks"]
     tracks = [round((t["offset"] + k * t["pitch"]) / dbu) for k in range(8)]
-    pins = {}
-    for s in top.shapes(li("li.label")).each():
-        if s.is_text() and s.text.string in ("A", "B", "CIN"):
-            pins[s.text.string] = s.text.trans.disp
+    labels = {s.text.string: s.text.trans.disp for s in top.shapes(li("li.label")).each()
+              if s.is_text() and s.text.string in pins}
     net_li = db.Region(top.begin_shapes_rec(li("li"))).merged()
-    for name, p in pins.items():
+    out = {}
+    for name, p in labels.items():
         shape = [poly for poly in net_li.each() if poly.inside(db.Point(p.x, p.y))]
         assert shape, name
         pin_li = db.Region(shape[0])
@@ -156,5 +154,33 @@ def test_fa1_pins_reach_free_router_tracks():
                     continue
                 pad = db.Region(db.Box(x - land[0], y - land[1], x + land[0], y + land[1]))
                 if (met1 & pad.sized(space - 1)).is_empty():
-                    found.append((x * dbu, y * dbu))
+                    found.append((x, y))
+        out[name] = found
+    return out
+
+
+def test_fa1_pins_reach_free_router_tracks():
+    """Each input pin of fa_1 holds an mcon centred on a router met1 track whose landing
+    keeps met1.space to all of the cell's met1."""
+    spots = _access_spots(cells.get("viafinger_hd__fa_1").build())
+    assert set(spots) == {"A", "B", "CIN"}
+    for name, found in spots.items():
         assert found, f"{name}: no access via on a met1 track clear of the cell's met1"
+
+
+@pytest.mark.parametrize("pin", ["A", "B", "CIN"])
+def test_pin_access_check_fails_just_past_the_space(pin):
+    """A met1 bar along each track a pin is reached on, met1.space from the landings'
+    edge: the pin keeps its places; 0.005 um nearer: the check finds none for it."""
+    from viafinger import tech
+    r = tech.rules()
+    cv0 = cells.get("viafinger_hd__fa_1").build()
+    dbu = cv0.ly.dbu
+    ys = sorted({y for _, y in _access_spots(cv0, (pin,))[pin]})
+    land_half_y = r["mcon.width"] / 2 + r["met1.enc_mcon"]
+    for gap, keeps in ((r["met1.space"], True), (r["met1.space"] - 0.005, False)):
+        cv = cells.get("viafinger_hd__fa_1").build()
+        for y in ys:
+            top = y * dbu - land_half_y - gap
+            cv.rect("met1", 0.0, top - r["met1.width"], cv.cell.bbox().right * dbu, top)
+        assert bool(_access_spots(cv, (pin,))[pin]) == keeps, (pin, gap)

@@ -76,3 +76,20 @@ def test_series_stack_shares_diffusion_without_inner_contact():
     f = fet(cv, "pfet", 1.0, 3, contacts=[True, False, False, True])
     assert _region(cv, "licon").count() == 2 * n_contacts(1.0)
     assert f.gates[1][0] - f.gates[0][1] == pytest.approx(tech.rule("poly.space"))
+
+
+def test_stack_landing_on_a_drawn_track():
+    """land=False drops the mcon on li1 already drawn: li1 no larger than the cut, met1
+    landing as usual; a cut on drawn diffusion or poly (which need enclosure) is refused."""
+    from viafinger.primitives import stack
+    r = tech.rules()
+    for land, li_h in ((True, r["mcon.width"] + 2 * r["li.enc_licon_dir"]), (False, r["mcon.width"])):
+        cv = Canvas.new("s")
+        stack(cv, 1.0, 1.0, "li", "met1", dir="v", land=land)
+        li = db.Region(cv.cell.begin_shapes_rec(cv.li_("li"))).bbox()
+        m1 = db.Region(cv.cell.begin_shapes_rec(cv.li_("met1"))).bbox()
+        assert round(li.height() * cv.ly.dbu, 3) == round(li_h, 3)
+        assert round(m1.height() * cv.ly.dbu, 3) == round(r["mcon.width"] + 2 * r["met1.enc_mcon_dir"], 3)
+    for frm in ("poly", "ndiff"):
+        with pytest.raises(BadInput, match="land=False"):
+            stack(Canvas.new("s"), 1.0, 1.0, frm, "met1", land=False)

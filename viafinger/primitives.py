@@ -351,13 +351,16 @@ def poly_contact(cv: Canvas, x: float, y: float, *, li: str = "h", npc: bool = T
 # ---------------------------------------------------------------- via stacks and Pen
 
 
-def stack(cv: Canvas, x: float, y: float, frm: str, to: str, *, dir: str = "h") -> None:
+def stack(cv: Canvas, x: float, y: float, frm: str, to: str, *, dir: str = "h",
+          land: bool = True) -> None:
     """Drop the via stack centred at (x, y) from layer `frm` to layer `to`.
 
     frm/to in diff (ndiff, pdiff), poly, li, met1, met2.  diff/poly -> li uses a
     licon (a poly pad for poly), li -> met1 an mcon, met1 -> met2 a via; every
     intermediate conductor gets a landing pad with the rule enclosures (the
-    larger enclosure along `dir`, 'h' or 'v').
+    larger enclosure along `dir`, 'h' or 'v').  land=False: the bottom cut lands on
+    a shape of the lower layer already drawn (a routed track), which gets no pad of
+    its own beyond the cut (li -> met1: li needs no enclosure of mcon).
     """
     r = tech.rules()
     a, b = _norm(frm), _norm(to)
@@ -377,6 +380,9 @@ def stack(cv: Canvas, x: float, y: float, frm: str, to: str, *, dir: str = "h") 
     layers = ["diff", "li", "met1", "met2"] if a != "poly" else ["poly", "li", "met1", "met2"]
     path = layers[layers.index(a): layers.index(b) + 1]
     for lo, hi in zip(path, path[1:]):
+        first = lo == path[0]
+        if first and not land and lo != "li":
+            raise BadInput(f"land=False drops a cut on drawn {lo}: only li (no enclosure rule) may")
         if (lo, hi) in (("diff", "li"), ("poly", "li")):
             cw = r["licon.width"] / 2
             sq("licon", cw)
@@ -389,7 +395,7 @@ def stack(cv: Canvas, x: float, y: float, frm: str, to: str, *, dir: str = "h") 
         elif (lo, hi) == ("li", "met1"):
             cw = r["mcon.width"] / 2
             sq("mcon", cw)
-            sq("li", cw, *enc(r["li.enc_licon"], r["li.enc_licon_dir"]))
+            sq("li", cw, *(enc(r["li.enc_licon"], r["li.enc_licon_dir"]) if land or not first else (0, 0)))
             sq("met1", cw, *enc(r["met1.enc_mcon"], r["met1.enc_mcon_dir"]))
         elif (lo, hi) == ("met1", "met2"):
             cw = r["via.width"] / 2

@@ -36,7 +36,7 @@ from __future__ import annotations
 
 from . import CellDef, register
 from .. import generator, paths, tech
-from ..primitives import Canvas
+from ..primitives import Canvas, Pen, stack
 from ..template import H, TEMPLATE
 from ..tech import snap
 
@@ -116,34 +116,34 @@ def access_tracks() -> dict:
 
 
 def _mcon(cv, x, y0, orient="h"):
-    """An mcon with its bottom at y0 centred on x; li under it, met1 landing ('h': wide)."""
-    r = tech.rules()
-    m, e, ed = r["mcon.width"], r["met1.enc_mcon"], r["met1.enc_mcon_dir"]
-    x1 = snap(x - m / 2)
-    cv.rect("mcon", x1, y0, x1 + m, y0 + m)
-    cv.rect("li", x1, y0, x1 + m, y0 + m)
-    if orient == "h":
-        cv.rect("met1", x1 - ed, y0 - e, x1 + m + ed, y0 + m + e)
-    else:
-        cv.rect("met1", x1 - e, y0 - ed, x1 + m + e, y0 + m + ed)
+    """An mcon with its bottom at y0 centred on x, dropped on the li1 drawn there; its met1
+    landing wide along `orient` ('h' or 'v')."""
+    stack(cv, x, y0 + tech.rule("mcon.width") / 2, "li", "met1", dir=orient, land=False)
 
 
 def _m1h(cv, y0, xa, xb):
     """A met1 wire along the track whose mcon bottom is y0, from xa to xb."""
-    r = tech.rules()
-    yc = y0 + r["mcon.width"] / 2
-    w = r["met1.width"] / 2
-    cv.rect("met1", min(xa, xb) - w, yc - w, max(xa, xb) + w, yc + w)
+    yc = y0 + tech.rule("mcon.width") / 2
+    Pen(cv, "met1", (xa, yc)).to(xb, yc)
 
 
-def _liv(cv, x, ya, yb):
-    w = tech.rule("li.width") / 2
-    cv.rect("li", x - w, min(ya, yb), x + w, max(ya, yb))
+def _riser(cv, layer, x, ya, yb, width=None):
+    """A vertical stroke at x covering ya..yb (at least its width long)."""
+    pen = Pen(cv, layer, (x, min(ya, yb)), width)
+    h = pen.width / 2
+    lo, hi = min(ya, yb) + h, max(max(ya, yb) - h, min(ya, yb) + h)
+    Pen(cv, layer, (x, lo), width).to(x, hi)
 
 
-def _lih(cv, y1, y2, xa, xb):
-    w = tech.rule("li.width") / 2
-    cv.rect("li", min(xa, xb) - w, y1, max(xa, xb) + w, y2)
+def _liv(cv, x, ya, yb, width=None):
+    """An li1 riser at x covering ya..yb."""
+    _riser(cv, "li", x, ya, yb, width)
+
+
+def _lih(cv, y1, xa, xb):
+    """An li1 track whose bottom edge is y1, from xa to xb."""
+    yc = y1 + tech.rule("li.width") / 2
+    Pen(cv, "li", (xa, yc)).to(xb, yc)
 
 
 def route(pl, cv) -> None:
@@ -165,10 +165,10 @@ def route(pl, cv) -> None:
         xc = snap((x1 + x2) / 2) if x is None else x
         if row == "n":
             y = T["Rnh"] if near else T["Rn"]
-            cv.rect("li", x1, y1, x2, max(y2, y + m))
+            _liv(cv, (x1 + x2) / 2, y1, max(y2, y + m), x2 - x1)
         else:
             y = T["Rph"] if near else T["Rp"]
-            cv.rect("li", x1, min(y1, y), x2, y2)
+            _liv(cv, (x1 + x2) / 2, min(y1, y), y2, x2 - x1)
         _mcon(cv, xc, y, "h" if near else "v")
         return xc
 
@@ -195,10 +195,10 @@ def route(pl, cv) -> None:
         b = row_pad(3, row)
         row_wire(row, xcv, b)
     w = r["met1.width"] / 2
-    cv.rect("met1", xcv - w, T["Rn"], xcv + w, T["Rp"] + m)
+    _riser(cv, "met1", xcv, T["Rn"], T["Rp"] + m)
     _mcon(cv, xcv, p0.y, "v")                       # on the inverter's gate contact
     e, ed = r["met1.enc_mcon"], r["met1.enc_mcon_dir"]
-    cv.rect("met1", xcv - m / 2 - e, T["M1"] + m / 2 - w, xcv + m / 2 + e, p0.y + m + ed)
+    _riser(cv, "met1", xcv, T["M1"] + m / 2 - w, p0.y + m + ed, m + 2 * e)   # M1 up to it
     _mcon(cv, g[9], T["M1"], "h")                   # e6's contact (L1)
     _m1h(cv, T["M1"], xcv, g[9])
     # ---- sumbar: rows from its node (gap 10) to a met1 riser SV over the SUM inverter's contact
@@ -207,7 +207,7 @@ def route(pl, cv) -> None:
     for row in "np":
         a = row_pad(10, row, near=True)
         row_wire(row, a, xsv, near=True)
-    cv.rect("met1", xsv - w, T["Rnh"] + m / 2 - w, xsv + w, T["Rph"] + m / 2 + w)
+    Pen(cv, "met1", (xsv, T["Rnh"] + m / 2)).to(xsv, T["Rph"] + m / 2)
     _mcon(cv, xsv, p13.y, "v")
     # ---- A on M2: contacts at L2 land directly; the others rise in li at their gate
     for k in (1, 4, 8, 10):
@@ -239,11 +239,11 @@ def route(pl, cv) -> None:
     da = snap(bx - lw / 2 - r["li.space"] - lw / 2)    # dip down left of it
     db = snap(pad[5].li[2] + r["li.space"] + lw / 2)   # and up right of the bridge contact
     dy1 = T["M1"]
-    _lih(cv, t1, t2, pad[3].anchor, da)
+    _lih(cv, t1, pad[3].anchor, da)
     _liv(cv, da, dy1, t2)
-    _lih(cv, dy1, dy1 + lw, da, db)
+    _lih(cv, dy1, da, db)
     _liv(cv, db, dy1, t2)
-    _lih(cv, t1, t2, db, pad[11].anchor)
+    _lih(cv, t1, db, pad[11].anchor)
     # ---- pins on li1, each reaching a router track (y = 0.17 + k 0.34) clear of the
     # cell's met1, with room along it: CIN and B below their last contacts (track 0.85,
     # where M1 has ended), A above its last contact (track 1.87, where M2 has ended)
@@ -256,7 +256,7 @@ def route(pl, cv) -> None:
     # A: up from its last contact, li.space right of the sumbar p contact's li, then along
     xr = snap(pl.gaps[10].li["p"][2] + r["li.space"] + r["li.width"] / 2)
     _liv(cv, xr, pad[10].li[1], yb + m)
-    _lih(cv, yb, yb + m, xr, xa)
+    _lih(cv, yb, xr, xa)
     for net, k in (("A", 10), ("B", 12), ("CIN", 11)):
         cv.pin(net, "li", *pad[k].li)
 
