@@ -53,6 +53,7 @@ from .tech import snap
 SUPPLIES = {"VGND": "n", "VPWR": "p"}         # supply net -> the row whose rail it is
 BULK = {"n": "VNB", "p": "VPB"}
 KIND = {"n": "nfet", "p": "pfet"}
+HALF_L = TEMPLATE["gate_length"] / 2     # a gate line's half width (L)
 
 
 # ----------------------------------------------------------------------------- devices
@@ -494,7 +495,7 @@ def _positions(cols: list[Col], gaps: list[Gap], P: dict, sites: int | None, nam
     ncol = len(cols)
     x = P["edge"] + gaps[0].width
     for k in range(ncol):
-        cols[k].x = snap(x + 0.075)
+        cols[k].x = snap(x + HALF_L)
         x = snap(x + 0.15 + gaps[k + 1].width)
     width = snap(x + P["edge"])
     need = math.ceil(round(width / SITE, 6))
@@ -507,9 +508,9 @@ def _positions(cols: list[Col], gaps: list[Gap], P: dict, sites: int | None, nam
         c.x = snap(c.x + shift)
     for g in gaps:
         if g.k == 0:
-            g.x = snap(cols[0].x - 0.075 - g.width / 2)
+            g.x = snap(cols[0].x - HALF_L - g.width / 2)
         elif g.k == ncol:
-            g.x = snap(cols[-1].x + 0.075 + g.width / 2)
+            g.x = snap(cols[-1].x + HALF_L + g.width / 2)
         else:
             g.x = snap((cols[g.k - 1].x + cols[g.k].x) / 2)
     return sites
@@ -570,11 +571,11 @@ def _obstacles(cols: list[Col], gaps: list[Gap], rows: dict) -> dict:
         span = (lambda w: (y0, y0 + w)) if row == "n" else (lambda w: (y0 - w, y0))
         fw = [(c.n if row == "n" else c.p).w for c in cols]
         for c, w in zip(cols, fw):
-            out["diff"].append((row, c.x - 0.075, *span(w)[:1], c.x + 0.075, span(w)[1]))
+            out["diff"].append((row, c.x - HALF_L, *span(w)[:1], c.x + HALF_L, span(w)[1]))
         for g in gaps:
             k = g.k
-            left = cols[k - 1].x + 0.075 if k > 0 else cols[0].x - 0.075 - P["end"]
-            right = cols[k].x - 0.075 if k < len(cols) else cols[-1].x + 0.075 + P["end"]
+            left = cols[k - 1].x + HALF_L if k > 0 else cols[0].x - HALF_L - P["end"]
+            right = cols[k].x - HALF_L if k < len(cols) else cols[-1].x + HALF_L + P["end"]
             ws = [fw[i] for i in (k - 1, k) if 0 <= i < len(cols)]
             if g.brk.get(row):
                 continue
@@ -752,7 +753,7 @@ def draw(pl: Placement, cv: Canvas | None = None) -> Canvas:
                 else:
                     base = P["contacted"] if g.contacted[row] else P["uncontacted"]
                     widen.append(snap(g.width - base))
-            x0 = snap(pl.cols[start].x - 0.075 - P["end"])
+            x0 = snap(pl.cols[start].x - HALF_L - P["end"])
             win = []
             for j, g in enumerate(gs):
                 near = [fingers[i].w for i in (j - 1, j) if 0 <= i < len(fingers)]
@@ -787,7 +788,7 @@ def draw(pl: Placement, cv: Canvas | None = None) -> Canvas:
     for c in pl.cols:
         ntop = snap(pl.rows["n"]["y0"] + c.n.w + r["poly.endcap"])
         pbot = snap(pl.rows["p"]["y0"] - c.p.w - r["poly.endcap"])
-        cv.rect("poly", c.x - 0.075, ntop, c.x + 0.075, pbot)
+        cv.rect("poly", c.x - HALF_L, ntop, c.x + HALF_L, pbot)
     # gate contacts, bridges, one merged npc
     cw = r["licon.width"]
     npc = db.Region()
@@ -797,7 +798,7 @@ def draw(pl: Placement, cv: Canvas | None = None) -> Canvas:
         ylo = snap(pad.y - r["licon.poly_enc_dir"])
         yhi = snap(pad.y + cw + r["licon.poly_enc_dir"])
         xs = [pl.cols[k].x for k in pad.cols]
-        cv.rect("poly", min(xs + [pad.anchor]) - 0.075, ylo, max(xs + [pad.anchor]) + 0.075, yhi)
+        cv.rect("poly", min(xs + [pad.anchor]) - HALF_L, ylo, max(xs + [pad.anchor]) + HALF_L, yhi)
         n = r["npc.enc_polylicon"]
         lo, hi = _pad_window(pl, pad)
         lo = max(lo, min(pl.levels.values()))          # within the band the levels span
