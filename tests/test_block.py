@@ -233,23 +233,33 @@ def test_pin_access_of_our_cells(tmp_path):
     assert block.pin_access_problems(lefs, tmp_path, threads=block.default_cores()) == []
 
 
-def _buried(lef: Path, cell: str, pin: str, out: Path) -> Path:
-    """`cell`'s LEF with a met1 obstruction over `pin`'s shapes grown 0.3 um each way."""
-    text = lef.read_text()
+def _pin_box(text: str, pin: str, grow: float = 0.3) -> tuple[float, float, float, float]:
+    """The bounding box of `pin`'s LEF shapes grown `grow` um each way."""
     m = re.search(rf"\n  PIN {pin}\n(.*?)\n  END {pin}\n", text, re.S)
     xs, ys = [], []
     for r in re.findall(r"RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)", m.group(1)):
         x1, y1, x2, y2 = map(float, r)
         xs += [x1, x2]
         ys += [y1, y2]
-    box = f"RECT {min(xs) - 0.3:.3f} {min(ys) - 0.3:.3f} {max(xs) + 0.3:.3f} {max(ys) + 0.3:.3f} ;"
+    return min(xs) - grow, min(ys) - grow, max(xs) + grow, max(ys) + grow
+
+
+def _with_obs(lef: Path, cell: str, obs: str, out: Path) -> Path:
+    """`cell`'s LEF with the OBS lines `obs` added."""
+    text = lef.read_text()
     if "\n  OBS\n" in text:
-        new = text.replace("\n  OBS\n", f"\n  OBS\n      LAYER met1 ;\n        {box}\n", 1)
+        new = text.replace("\n  OBS\n", "\n  OBS\n" + obs, 1)
     else:
-        new = text.replace(f"\nEND {cell}\n", f"\n  OBS\n      LAYER met1 ;\n        {box}\n  END\nEND {cell}\n", 1)
+        new = text.replace(f"\nEND {cell}\n", f"\n  OBS\n{obs}  END\nEND {cell}\n", 1)
     assert new != text
     out.write_text(new)
     return out
+
+
+def _buried(lef: Path, cell: str, pin: str, out: Path) -> Path:
+    """`cell`'s LEF with a met1 obstruction over `pin`'s shapes grown 0.3 um each way."""
+    x1, y1, x2, y2 = _pin_box(lef.read_text(), pin)
+    return _with_obs(lef, cell, f"      LAYER met1 ;\n        RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} ;\n", out)
 
 
 def test_our_cells_route_alone(tmp_path):
@@ -263,27 +273,14 @@ def test_our_cells_route_alone(tmp_path):
 def _boxed(lef: Path, cell: str, pin: str, out: Path) -> Path:
     """`cell`'s LEF with `pin` boxed in: a met1 ring 0.3 um around its shapes (0.14 wide)
     and met2 over them, so that no route can leave it."""
-    text = lef.read_text()
-    m = re.search(rf"\n  PIN {pin}\n(.*?)\n  END {pin}\n", text, re.S)
-    xs, ys = [], []
-    for r in re.findall(r"RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)", m.group(1)):
-        x1, y1, x2, y2 = map(float, r)
-        xs += [x1, x2]
-        ys += [y1, y2]
-    x1, y1, x2, y2 = min(xs) - 0.3, min(ys) - 0.3, max(xs) + 0.3, max(ys) + 0.3
+    x1, y1, x2, y2 = _pin_box(lef.read_text(), pin)
     w = 0.14
     ring = [(x1 - w, y1 - w, x2 + w, y1), (x1 - w, y2, x2 + w, y2 + w),
             (x1 - w, y1, x1, y2), (x2, y1, x2 + w, y2)]
     obs = "      LAYER met1 ;\n" + "".join(
         f"        RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;\n" for a, b, c, d in ring)
     obs += f"      LAYER met2 ;\n        RECT {x1 - w:.3f} {y1 - w:.3f} {x2 + w:.3f} {y2 + w:.3f} ;\n"
-    if "\n  OBS\n" in text:
-        new = text.replace("\n  OBS\n", "\n  OBS\n" + obs, 1)
-    else:
-        new = text.replace(f"\nEND {cell}\n", f"\n  OBS\n{obs}  END\nEND {cell}\n", 1)
-    assert new != text
-    out.write_text(new)
-    return out
+    return _with_obs(lef, cell, obs, out)
 
 
 def test_route_alone_fails_on_a_boxed_pin(tmp_path):
