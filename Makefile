@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
 
-.PHONY: all lib venv gds extract views liberty lef verilog reports drc lvs test block clean
+.PHONY: all lib venv gds extract views liberty lef verilog reports drc lvs array test block clean
 
 all: lib
 
@@ -50,6 +50,10 @@ drc: gds
 	$(PY) -m viafinger drc
 lvs: gds
 	$(PY) -m viafinger lvs
+
+## every registered cell beside every other and beside kit cells, two tapped rows; Magic + KLayout DRC
+array: gds
+	$(PY) -m viafinger array
 
 ## the demonstration block through OpenROAD-flow-scripts and its sign-off (build/block/)
 block: gds

@@ -63,6 +63,26 @@ def cmd_drc(args) -> None:
         raise ViafingerError(f"{bad} DRC errors")
 
 
+def cmd_array(args) -> None:
+    """The abutment array of every registered cell (signoff/array.py), then its DRC."""
+    from . import kit
+    from .signoff import array
+    kit.check()
+    names = _cells(args)
+    out = Path(args.out) if args.out else array.default_out()
+    info = array.make_array(out, names, tuple(args.kit_neighbour or array.KIT_NEIGHBOURS),
+                            make_folder=not args.out)
+    print(info.gds)
+    print(info.summary())
+    if args.no_drc:
+        return
+    m, k = array.run_drc(info.gds, info.top)
+    print(f"{m.summary()} ({m.seconds:.1f} s)")
+    print(f"{k.summary()} ({k.seconds:.1f} s)")
+    if m.count + k.count:
+        raise ViafingerError(f"{m.count + k.count} DRC errors in the abutment array {info.gds}")
+
+
 def cmd_lvs(args) -> None:
     from . import kit
     from .signoff import lvs
@@ -138,6 +158,11 @@ def main(argv: list[str] | None = None) -> int:
     add("gds", cmd_gds)
     add("drc", cmd_drc)
     add("lvs", cmd_lvs)
+    p = add("array", cmd_array)
+    p.add_argument("--out", help="the array's GDS (its folder must exist; default build/array/)")
+    p.add_argument("--kit-neighbour", action="append",
+                   help="a sky130_fd_sc_hd cell to abut (repeatable; default inv_1, fa_1, xor2_1, fill_1)")
+    p.add_argument("--no-drc", action="store_true", help="write the array only")
     add("extract", cmd_extract, corners=True)
     add("liberty", cmd_liberty, corners=True)
     add("lef", cmd_lef)

@@ -32,7 +32,7 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | `viafinger/generator.py` | the stick-level generator: one policy for folding, shared diffusion, contacting of series nodes and gate contacts (below) |
 | `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py` |
 | `cdl/` | hand-written CDL per cell |
-| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
+| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
 | `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`) |
 | `viafinger/views/` | Liberty, LEF and Verilog writers |
 | `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v` |
@@ -51,6 +51,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make gds` | GDS of every cell: `build/gds/<cell>.gds` and `build/gds/viafinger_hd.gds` |
 | `make extract` | C-only Magic extraction per corner (spec `cell_rc` style) into `build/ext/<corner>/` |
 | `make drc` / `make lvs` | Magic + KLayout DRC in the abutment context, LVS against the hand CDL |
+| `make array` | the abutment array (`build/array/viafinger_hd_array.gds`): every registered cell beside every other and beside kit cells in two tapped rows, Magic + KLayout DRC (`python -m viafinger array [--out f.gds] [--kit-neighbour K] [--no-drc]`) |
 | `make liberty` | characterization at tt, ss, ff into `views/lib/` |
 | `make block` | the demonstration block and its sign-off (runs also inside `make test`) |
 | `make lef`, `make verilog`, `make reports` | the other committed views |
@@ -67,6 +68,19 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   `signoff/layers.py` checks what Magic cannot see: npc over every poly contact, no taps in cells
   and none drawn on 65/20, areaid.standardc equal to the cell box, site-multiple width, the template's
   rail, well and implant edges.
+- **Abutment array** (`tests/test_array.py`, `signoff/array.py`): one GDS of two rows (the upper
+  flipped, sharing VPWR) built from the cell registry, so a new cell joins without edits. A
+  placement and its mirror image are one check for the decks, so "a beside b, each N or FN" has
+  n(2n+1) distinct cases for n cells (the unordered pairs of facing sides); an Euler circuit walks
+  each once (2n^2+n+1 cells), then each kit neighbour (inv_1, fa_1, xor2_1, fill_1) as K c1 K c2 ...
+  K with the cells N, then FN (4n+1 cells each). tapvpwrvgnd_1 at both ends and wherever the next
+  cell's diffusion would leave the tap reach, read from Magic's tech (the `grow` steps of
+  ptap_reach/ntap_reach in cifoutput style drc: 14.915 um from the tap contact's edge, 15.0 um from
+  its centre, the LU.2/LU.3 distance); the cell left of a put-in tap is repeated right of it, so
+  no pair is lost. The test reads every placement back from the GDS (coverage, abutment, reach);
+  Magic drc(full) and the KLayout deck = 0. Cases: one cell shifted 0.005 um into its neighbour
+  fails (li.3, met1.2, ct.1_b, subcell overlap); diffusion exactly at the tap reach passes,
+  0.005 um past it fails LU.2 and LU.3.
 - **LVS** (`tests/test_lvs.py`): FET PCell nf = 1..6 for both devices, extracted to exactly the asked
   W, L and finger count and matched by netgen against one device of total W; each cell against its
   CDL. The verdict is read from netgen's `-json` output. `netgen_setup.tcl` sources the kit setup and
