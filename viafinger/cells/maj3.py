@@ -1,0 +1,200 @@
+"""viafinger_hd__maj3_1: majority, X = maj(A,B,C): the mirror adder's carry stage (12 FETs
+with its output inverter).
+
+Stick diagram (columns left to right; n row below, p row above, the same gate in both;
+(x) an uncontacted series node; the generator places, orients, contacts and puts each
+gate contact on its level):
+
+    p:  X |VPWR  x2p  VPWR (x1p) xbar  x2p|
+    g:  xbar   B    A    A    B    C
+    n:  X |VGND  x2n  VGND (x1n) xbar  x2n|
+         inverter, then B|A from x2 (the parallel pair), A-B series from xbar, C xbar to x2;
+         the two A gates either side of the VGND/VPWR node share one contact (a poly bridge)
+
+The majority stage is the carry stage of the mirror adder (fa_1's first strip) with its
+parallel pair moved to the left of the series pair, so that xbar's node is the last but
+one and the A gates meet; x2 then sits at both ends of the stage, either side of the
+series pair and xbar.
+
+Routes by track, every track on one of the router's met1 tracks (y = 0.17 + k 0.34):
+    Rn (k=1)  met1 over the n contacts: x2n from its left node to the strip end
+    N  (k=2)  li1: xbar's n node to the ring R at the inverter
+    Bt (k=3)  li1: B, its two contacts; C's contact (right of xbar) at the same height
+    At (k=4)  li1: A's bridged contact
+    P  (k=5)  li1: xbar's p node to the ring R
+    Rp (k=6)  met1 over the p contacts: x2p, as Rn
+    R         li1 riser beside the inverter's gate contact (on it) joining N and P: the n-p
+              join of xbar; B and A sit inside the ring N-R-P, which is open at xbar's node
+    X         li1 strap against the left cell edge (the generator's edge output)
+met1 only for the two x2 stubs (OBS in the LEF), each on a router track; pins on li1.
+
+Width: 7 sites (kit maj3_1: 8). The strip of six gates (four contacted gaps, one
+uncontacted, the inverter's W step) places in 3.14 um of 3.22.
+"""
+from __future__ import annotations
+
+from . import CellDef, register
+from .. import generator, paths, tech
+from ..primitives import Canvas, Pen, stack
+from ..template import H, TEMPLATE
+from ..tech import snap
+
+NAME = "viafinger_hd__maj3_1"
+SITES = 7
+ORDER = [("MN6", "MP6"),                    # output inverter (gate xbar)
+         ("MN2", "MP2"), ("MN1", "MP1"),    # A-B series from xbar (x1 inner)
+         ("MN3", "MP3"),                    # C from xbar to x2
+         ("MN4", "MP4"), ("MN5", "MP5")]    # A | B from x2
+# gate contacts: C and B (last) low, B (first) and A (last) high (A's last under the B
+# track); A's first sits where the inverter's wide diffusions leave room (the generator
+# clamps it there)
+LEVELS = {1: "L1", 2: "L2", 3: "L1", 4: "L2", 5: "L1"}
+
+
+def track(k: int) -> float:
+    """Centre y of the router's met1 track k (TEMPLATE['met1_tracks'])."""
+    t = TEMPLATE["met1_tracks"]
+    return snap(t["offset"] + k * t["pitch"])
+
+
+def level_y() -> dict:
+    """L1 as low as licon.diff_space allows over the stage's n fingers (C and B's last);
+    L2 ('h' li1) li.space over the A track (B's first)."""
+    r = tech.rules()
+    wn = max(d.w for d in generator.read_cdl(paths.cdl(NAME), NAME)[1].values()
+             if d.row == "n" and d.g != "xbar")
+    l1 = snap(generator._rows()["n"]["y0"] + wn + r["licon.diff_space"])
+    a2 = snap(l1 + r["licon.width"] + r["li.space"] + r["li.width"])     # the A track's top
+    return {"L1": l1, "L2": snap(a2 + r["li.space"])}
+
+
+def _tracks() -> dict:
+    """(bottom, top) of the li1 tracks in the band and y of the met1 stubs."""
+    r = tech.rules()
+    w = r["li.width"]
+    ly = level_y()
+    a2 = snap(ly["L2"] - r["li.space"])                  # A: over C's low contact ('h')
+    b1 = snap(track(5) - w / 2)                          # B: on router track 5
+    return {"A": (snap(a2 - w), a2), "B": (b1, snap(b1 + w)),
+            "Rn": track(1), "Rp": track(6)}
+
+
+def keepout(pl) -> list:
+    """The li1 tracks in the band, as the contacts must see them: A (row 'b') passes over
+    C's contact and under B's first, which take 'h' li1; B (row 'p', a ceiling) passes over
+    A's last contact, right of B's first; A's first contact, beside the inverter, is clear
+    of both."""
+    r = tech.rules()
+    T = _tracks()
+    reach = r["licon.width"] / 2 + r["li.enc_licon_dir"] + r["li.space"]
+    x0 = snap(pl.cols[1].pad.anchor + reach + 0.005)
+    xa4 = snap(pl.cols[4].pad.anchor + r["licon.width"] / 2)
+    xb0 = snap(pl.cols[2].pad.anchor + reach + 0.005)
+    xb5 = snap(pl.cols[5].pad.anchor + r["licon.width"] / 2)
+    return [("b", x0, *T["A"][:1], xa4, T["A"][1]), ("p", xb0, T["B"][0], xb5, T["B"][1])]
+
+
+def place(**kw):
+    return generator.place(NAME, paths.cdl(NAME), ORDER, sites=SITES, levels=LEVELS, level_y=level_y(),
+                           keepout=keepout, **kw)
+
+
+# ----------------------------------------------------------------------------- routes
+def _box(cv, x1, y1, x2, y2, layer="li"):
+    cv.rect(layer, x1, y1, x2, y2)
+
+
+def route(pl, cv) -> None:
+    """Route by track (see the module docstring)."""
+    r = tech.rules()
+    w, sp, m = r["li.width"], r["li.space"], r["mcon.width"]
+    T = _tracks()
+    pads = {c.k: c.pad for c in pl.cols}
+    xb = pl.node("xbar", "n")                  # xbar's node (n and p contacted there)
+    sup = pl.gaps[1]                           # the supply node shared with the inverter
+    # ---- X at the left cell edge
+    generator.edge_output(pl, cv, "X")
+    # ---- the ring: R beside the X contact, on the inverter's gate contact
+    rx1 = snap(pl.node("X", "n").li["n"][2] + sp)
+    rx2 = snap(rx1 + w)
+    # N: over the VGND contact (li.space above its li1), down to contact height right of it
+    sx2 = sup.li["n"][2]
+    n_hi = snap(sup.li["n"][3] + sp)
+    cx1, cy1, cx2, cy2 = xb.li["n"]
+    jx1 = snap(sx2 + sp)
+    _box(cv, rx1, n_hi, snap(jx1 + w), n_hi + w)            # over VGND
+    _box(cv, jx1, snap(cy2 - w), snap(jx1 + w), n_hi + w)   # the step
+    _box(cv, jx1, snap(cy2 - w), cx2, cy2)                  # at contact height to xbar
+    # P: the same under the VPWR contact
+    p_lo = snap(sup.li["p"][1] - sp - w)
+    cx1, cy1, cx2, cy2 = xb.li["p"]
+    _box(cv, rx1, p_lo, snap(jx1 + w), p_lo + w)
+    _box(cv, jx1, p_lo, snap(jx1 + w), snap(cy1 + w))
+    _box(cv, jx1, cy1, cx2, snap(cy1 + w))
+    _box(cv, rx1, n_hi, rx2, p_lo + w)                      # R
+    # ---- A: first contact (beside the inverter) to the last along the A track
+    a1, a2 = T["A"]
+    p1, p4 = pads[1], pads[4]
+    _box(cv, p1.li[0], a1, p4.li[2], a2)
+    _box(cv, p4.li[0], a1, p4.li[2], p4.li[3])         # up to A's last contact
+    # ---- B: first contact (over the A track) up to the B track, along it, down to B's last
+    b1, b2 = T["B"]
+    p2, p5 = pads[2], pads[5]
+    bx = snap(jx1 + w + sp)                    # the riser keeps li.space from P's step
+    _box(cv, bx, p2.li[1], p2.li[2], b2)
+    _box(cv, bx, b1, p5.li[2], b2)
+    _box(cv, p5.li[0], p5.li[1], p5.li[2], b2)
+    # ---- C: its contact's li1 down to router track 2 and left, for the router's via
+    p3 = pads[3]
+    c1 = snap(track(2) - m / 2)
+    cxl = snap(cx2 - w / 2)                   # over xbar's node, li.space above its n li1
+    _box(cv, cxl, c1, p3.li[2], p3.li[3])
+    # ---- x2: met1 stubs on Rn and Rp between its two contacts in each row
+    for row, y in (("n", T["Rn"]), ("p", T["Rp"])):
+        xs = []
+        for g in pl.gaps:
+            if g.nets.get(row) == f"x2{row}" and g.contacted.get(row):
+                x1, y1, x2, y2 = g.li[row]
+                _box(cv, x1, min(y1, snap(y - m / 2)), x2, max(y2, snap(y + m / 2)))
+                xc = snap((x1 + x2) / 2)
+                stack(cv, xc, y, "li", "met1", dir="h", land=False)
+                xs.append(xc)
+        Pen(cv, "met1", (min(xs), y)).to(max(xs), y)
+    # ---- pins on li1
+    cv.pin("A", "li", p1.li[0], a1, p4.li[2], a2)
+    cv.pin("B", "li", bx, b1, p5.li[2], b2)
+    cv.pin("C", "li", cxl, c1, p3.li[2], p3.li[3])
+
+
+def build(cv: Canvas | None = None, **kw) -> Canvas:
+    pl = place(**kw)
+    cv = cv or Canvas.new(NAME)
+    generator.draw(pl, cv)
+    route(pl, cv)
+    return cv
+
+
+CELL = register(CellDef(
+    name=NAME,
+    inputs=("A", "B", "C"),
+    outputs={"X": "(A&B) | (A&C) | (B&C)"},
+    drive=1,
+    build=build,
+    place=place,
+    kit_equivalent="sky130_fd_sc_hd__maj3_1",
+    notes={"sites": SITES, "narrower": True, "order": ORDER,
+           "met1": lambda: MET1_USES, "one_site_less": lambda: why_not_fewer_sites()},
+))
+
+
+# ----------------------------------------------------------------------------- report text
+MET1_USES = [
+    ("Rn / Rp: x2 stubs", "x2's two nodes sit at both ends of the stage, with a supply node and xbar's node "
+     "between them; li1 over the row would cross xbar's contact, whose li1 leaves the row to the ring"),
+]
+
+
+def why_not_fewer_sites() -> str:
+    return ("six gate columns need four contacted gaps (0.42 um pitch), one uncontacted (0.36), the "
+            "contacted ends (0.47 um from the outer gate centres to the cell edges) and the inverter's "
+            "W step: 3.14 um, more than 6 sites (2.76 um).")
