@@ -57,35 +57,40 @@ def track(k: int) -> float:
     return snap(t["offset"] + k * t["pitch"])
 
 
-def level_y() -> dict:
+def _widths(widths: dict | None = None) -> dict[str, float]:
+    """Device W: the CDL's, with the overrides `widths` (the sizing sweep's)."""
+    return {n: d.w for n, d in generator.read_cdl(paths.cdl(NAME), NAME)[1].items()} | dict(widths or {})
+
+
+def level_y(widths: dict | None = None) -> dict:
     """L1 as low as licon.diff_space allows over the stage's n fingers (C and B's last);
     L2 ('h' li1) li.space over the A track (B's first)."""
     r = tech.rules()
-    wn = max(d.w for d in generator.read_cdl(paths.cdl(NAME), NAME)[1].values()
-             if d.row == "n" and d.g != "xbar")
+    devs = generator.read_cdl(paths.cdl(NAME), NAME)[1]
+    wn = max(w for n, w in _widths(widths).items() if devs[n].row == "n" and devs[n].g != "xbar")
     l1 = snap(generator._rows()["n"]["y0"] + wn + r["licon.diff_space"])
     a2 = snap(l1 + r["licon.width"] + r["li.space"] + r["li.width"])     # the A track's top
     return {"L1": l1, "L2": snap(a2 + r["li.space"])}
 
 
-def _tracks() -> dict:
-    """(bottom, top) of the li1 tracks in the band and y of the met1 stubs."""
+def _tracks(ly: dict) -> dict:
+    """(bottom, top) of the li1 tracks in the band and y of the met1 stubs, for the contact
+    levels `ly`."""
     r = tech.rules()
     w = r["li.width"]
-    ly = level_y()
     a2 = snap(ly["L2"] - r["li.space"])                  # A: over C's low contact ('h')
     b1 = snap(track(5) - w / 2)                          # B: on router track 5
     return {"A": (snap(a2 - w), a2), "B": (b1, snap(b1 + w)),
             "Rn": track(1), "Rp": track(6)}
 
 
-def keepout(pl) -> list:
+def keepout(pl, ly: dict) -> list:
     """The li1 tracks in the band, as the contacts must see them: A (row 'b') passes over
     C's contact and under B's first, which take 'h' li1; B (row 'p', a ceiling) passes over
     A's last contact, right of B's first; A's first contact, beside the inverter, is clear
     of both."""
     r = tech.rules()
-    T = _tracks()
+    T = _tracks(ly)
     reach = r["licon.width"] / 2 + r["li.enc_licon_dir"] + r["li.space"]
     x0 = snap(pl.cols[1].pad.anchor + reach + 0.005)
     xa4 = snap(pl.cols[4].pad.anchor + r["licon.width"] / 2)
@@ -95,8 +100,9 @@ def keepout(pl) -> list:
 
 
 def place(**kw):
-    return generator.place(NAME, paths.cdl(NAME), ORDER, sites=SITES, levels=LEVELS, level_y=level_y(),
-                           keepout=keepout, **kw)
+    ly = level_y(kw.get("widths"))
+    return generator.place(NAME, paths.cdl(NAME), ORDER, sites=SITES, levels=LEVELS, level_y=ly,
+                           keepout=lambda pl: keepout(pl, ly), **kw)
 
 
 # ----------------------------------------------------------------------------- routes
@@ -108,7 +114,7 @@ def route(pl, cv) -> None:
     """Route by track (see the module docstring)."""
     r = tech.rules()
     w, sp, m = r["li.width"], r["li.space"], r["mcon.width"]
-    T = _tracks()
+    T = _tracks(pl.levels)
     pads = {c.k: c.pad for c in pl.cols}
     xb = pl.node("xbar", "n")                  # xbar's node (n and p contacted there)
     sup = pl.gaps[1]                           # the supply node shared with the inverter
