@@ -226,8 +226,25 @@ def test_cases_present():
     assert len(names) >= 8
 
 
-@pytest.mark.parametrize("case_path", _cases(), ids=lambda p: p.stem)
-@pytest.mark.parametrize("path", FILES, ids=lambda p: p.stem)
+def test_every_sweep_has_a_pin_case():
+    """Each sweep file meets a case on one of its own pins' input capacitance."""
+    for p in FILES:
+        cell = p.name.removesuffix("_sweep.json")
+        own = [c for f, c in _case_pairs() if f == p and yaml.safe_load(c.read_text()).get("cell") == cell]
+        assert any(c.stem.startswith("cap_") for c in own), cell
+
+
+def _case_pairs():
+    """(sweep file, case) pairs: a case naming a `cell` (it edits a figure of that cell's
+    pins) goes with that cell's file only, every other case with every file."""
+    out = []
+    for c in _cases():
+        cell = yaml.safe_load(c.read_text()).get("cell")
+        out += [(p, c) for p in FILES if cell in (None, p.name.removesuffix("_sweep.json"))]
+    return out
+
+
+@pytest.mark.parametrize("path,case_path", _case_pairs(), ids=lambda p: p.stem)
 def test_sweep_cases(path, case_path):
     case = yaml.safe_load(case_path.read_text())
     d = mutate(_load(path), case)

@@ -96,7 +96,25 @@ def keepout(pl, ly: dict) -> list:
     xa4 = snap(pl.cols[4].pad.anchor + r["licon.width"] / 2)
     xb0 = snap(pl.cols[2].pad.anchor + reach + 0.005)
     xb5 = snap(pl.cols[5].pad.anchor + r["licon.width"] / 2)
-    return [("b", x0, *T["A"][:1], xa4, T["A"][1]), ("p", xb0, T["B"][0], xb5, T["B"][1])]
+    out = [("b", x0, *T["A"][:1], xa4, T["A"][1]), ("p", xb0, T["B"][0], xb5, T["B"][1])]
+    # x2's contacts, their li1 grown to the stubs' mcons
+    for g, row, k in _x2_contacts(pl):
+        li = next(o[1:] for o in pl.obstacles["li"] if o[0] == row and o[1] < g.x < o[3])
+        lo, hi = _stub_li(li, T[k])
+        out.append((row, li[0], lo, li[2], hi))
+    return out
+
+
+def _x2_contacts(pl):
+    """(gap, row, stub track) of each x2 node: the met1 stub Rn (n row) or Rp (p row)."""
+    return [(g, row, k) for row, k in (("n", "Rn"), ("p", "Rp")) for g in pl.gaps
+            if g.nets.get(row) == f"x2{row}" and g.contacted.get(row)]
+
+
+def _stub_li(li: tuple, y: float) -> tuple[float, float]:
+    """y extent of a contact's li1 grown to hold an mcon centred at y."""
+    m = tech.rule("mcon.width")
+    return min(li[1], snap(y - m / 2)), max(li[3], snap(y + m / 2))
 
 
 def place(**kw):
@@ -156,16 +174,16 @@ def route(pl, cv) -> None:
     cxl = snap(cx2 - w / 2)                   # over xbar's node, li.space above its n li1
     _box(cv, cxl, c1, p3.li[2], p3.li[3])
     # ---- x2: met1 stubs on Rn and Rp between its two contacts in each row
-    for row, y in (("n", T["Rn"]), ("p", T["Rp"])):
-        xs = []
-        for g in pl.gaps:
-            if g.nets.get(row) == f"x2{row}" and g.contacted.get(row):
-                x1, y1, x2, y2 = g.li[row]
-                _box(cv, x1, min(y1, snap(y - m / 2)), x2, max(y2, snap(y + m / 2)))
-                xc = snap((x1 + x2) / 2)
-                stack(cv, xc, y, "li", "met1", dir="h", land=False)
-                xs.append(xc)
-        Pen(cv, "met1", (min(xs), y)).to(max(xs), y)
+    xs: dict = {}
+    for g, row, k in _x2_contacts(pl):
+        x1, y1, x2, y2 = g.li[row]
+        lo, hi = _stub_li(g.li[row], T[k])
+        _box(cv, x1, lo, x2, hi)
+        xc = snap((x1 + x2) / 2)
+        stack(cv, xc, T[k], "li", "met1", dir="h", land=False)
+        xs.setdefault(k, []).append(xc)
+    for k, x in xs.items():
+        Pen(cv, "met1", (min(x), T[k])).to(max(x), T[k])
     # ---- pins on li1
     cv.pin("A", "li", p1.li[0], a1, p4.li[2], a2)
     cv.pin("B", "li", bx, b1, p5.li[2], b2)

@@ -110,6 +110,38 @@ SWEEPS = {
             ("sum p 0.55, sum n 0.36", {"sum p": 0.55, "sum n": 0.36}),
         ],
     },
+    "viafinger_hd__maj3_1": {
+        # the stage's A and B devices (two gates per pin) apart from C's (one gate): the
+        # input capacitance aim is per pin; the strip has 0.01 um to spare in 7 sites, so a
+        # W step between neighbouring columns (diff.sd_width + poly.diff_space) does not fit
+        "groups": {
+            "AB n": ("MN1", "MN2", "MN4", "MN5"),
+            "C n": ("MN3",),
+            "AB p": ("MP1", "MP2", "MP4", "MP5"),
+            "C p": ("MP3",),
+            "inv n": ("MN6",),
+            "inv p": ("MP6",),
+        },
+        # the kit maj3_1's sizing (its extracted netlist: every stage device 0.42, the output
+        # inverter n 0.65 / p 1.00)
+        "base": {"AB n": 0.42, "C n": 0.42, "AB p": 0.42, "C p": 0.42, "inv n": 0.65, "inv p": 1.00},
+        "variants": [
+            ("kit sizing", {}),
+            # n down to the sc minimum (special_nfet, A's and B's input capacitance), p up to
+            # the next bin edge, and both
+            ("n 0.36", {"AB n": 0.36, "C n": 0.36}),
+            ("p 0.55", {"AB p": 0.55, "C p": 0.55}),
+            ("n 0.36, p 0.55", {"AB n": 0.36, "C n": 0.36, "AB p": 0.55, "C p": 0.55}),
+            # one branch apart from the others: a W step inside the strip (gate pitch 0.475)
+            ("AB n 0.36", {"AB n": 0.36}),
+            ("n 0.36, C p 0.55", {"AB n": 0.36, "C n": 0.36, "C p": 0.55}),
+            # past what the band allows: n 0.50 and p 0.65 everywhere
+            ("n 0.50", {"AB n": 0.50, "C n": 0.50}),
+            ("p 0.65", {"AB p": 0.65, "C p": 0.65}),
+            # a smaller output inverter (below the kit's output stage)
+            ("n 0.36, inv 0.55/0.84", {"AB n": 0.36, "C n": 0.36, "inv n": 0.55, "inv p": 0.84}),
+        ],
+    },
 }
 MAX_VARIANTS = 16          # rows including the CDL's
 
