@@ -1,42 +1,45 @@
-"""viafinger_hd__maj3_1: majority, X = maj(A,B,C): the mirror adder's carry stage (12 FETs
-with its output inverter).
+"""viafinger_hd__maj3_1: majority, X = maj(A,B,C): the mirror adder's carry stage and an
+output inverter, 12 FETs (fa_1's first strip).
 
 Stick diagram (columns left to right; n row below, p row above, the same gate in both;
-(x) an uncontacted series node; the generator places, orients, contacts and puts each
-gate contact on its level):
+(x) an uncontacted series node; the generator places, folds, orients, contacts and puts
+each gate contact on its level):
 
-    p:  X |VPWR  x2p  VPWR (x1p) xbar  x2p|
-    g:  xbar   B    A    A    B    C
-    n:  X |VGND  x2n  VGND (x1n) xbar  x2n|
-         inverter, then B|A from x2 (the parallel pair), A-B series from xbar, C xbar to x2;
-         the two A gates either side of the VGND/VPWR node share one contact (a poly bridge)
+    p:  X |VPWR (x1p) xbar  x2p  VPWR  x2p|
+    g:  xbar   A    B    C    A    B
+    n:  X |VGND (x1n) xbar  x2n  VGND  x2n|
+         inverter, A-B series from xbar, C from xbar to x2, A|B from x2
 
-The majority stage is the carry stage of the mirror adder (fa_1's first strip) with its
-parallel pair moved to the left of the series pair, so that xbar's node is the last but
-one and the A gates meet; x2 then sits at both ends of the stage, either side of the
-series pair and xbar.
+Contact levels (licon bottom): L1 as low as licon.diff_space allows over the stage's n
+fingers (C, B's last), L2 li.space over the A track (B's first); A's last sits under the B
+track (the generator reads the tracks as keepouts), A's first where the inverter's wide
+diffusions leave room (the generator clamps it there).
 
-Routes by track, every track on one of the router's met1 tracks (y = 0.17 + k 0.34):
-    Rn (k=1)  met1 over the n contacts: x2n from its left node to the strip end
-    N  (k=2)  li1: xbar's n node to the ring R at the inverter
-    Bt (k=3)  li1: B, its two contacts; C's contact (right of xbar) at the same height
-    At (k=4)  li1: A's bridged contact
-    P  (k=5)  li1: xbar's p node to the ring R
-    Rp (k=6)  met1 over the p contacts: x2p, as Rn
-    R         li1 riser beside the inverter's gate contact (on it) joining N and P: the n-p
-              join of xbar; B and A sit inside the ring N-R-P, which is open at xbar's node
-    X         li1 strap against the left cell edge (the generator's edge output)
+Routes by track (y from the bottom):
+    Rn  met1 on the router's track 1 over the n contacts: x2n, its two nodes (either side
+        of a VGND node; li1 cannot pass over that node's contact)
+    N   li1 from xbar's n contact, at contact height, up over the VGND contact by the
+        inverter, to the riser R
+    C   C's contact ('h'), its li1 down to the router's track 2 for the via
+    A   li1 track over C's contact: A's first contact (beside the inverter) to its last
+    B   li1 on the router's track 5: up from B's first contact (over the A track), over A's
+        last, down to B's last
+    P   li1 from xbar's p contact, as N, under the VPWR contact
+    Rp  met1 on the router's track 6 over the p contacts: x2p, as Rn
+    R   li1 riser li.space right of X's contacts, on the inverter's gate contact: the n-p
+        join of xbar (the ring N-R-P, open at xbar's node, where A and B leave it)
+    X   li1 strap against the left cell edge (the generator's edge output)
 met1 only for the two x2 stubs (OBS in the LEF), each on a router track; pins on li1.
 
-Width: 7 sites (kit maj3_1: 8). The strip of six gates (four contacted gaps, one
-uncontacted, the inverter's W step) places in 3.14 um of 3.22.
+Width: 7 sites (kit maj3_1: 8); the strip places in 3.20 um of 3.22 (see
+why_not_fewer_sites for 6).
 """
 from __future__ import annotations
 
 from . import CellDef, register
 from .. import generator, paths, tech
 from ..primitives import Canvas, Pen, stack
-from ..template import H, TEMPLATE
+from ..template import TEMPLATE
 from ..tech import snap
 
 NAME = "viafinger_hd__maj3_1"
@@ -213,12 +216,25 @@ CELL = register(CellDef(
 
 # ----------------------------------------------------------------------------- report text
 MET1_USES = [
-    ("Rn / Rp: x2 stubs", "x2's two nodes sit at both ends of the stage, with a supply node and xbar's node "
-     "between them; li1 over the row would cross xbar's contact, whose li1 leaves the row to the ring"),
+    ("Rn / Rp: x2 stubs (router tracks 1 and 6)", "x2's two nodes sit either side of a supply node whose "
+     "contact's li1 runs to the rail; an li1 track over that contact would leave the band at C's column "
+     "two li1 levels, and C's contact with the A and B tracks passing it needs three"),
 ]
 
 
 def why_not_fewer_sites() -> str:
-    return ("six gate columns need four contacted gaps (0.42 um pitch), one uncontacted (0.36), the "
-            "contacted ends (0.47 um from the outer gate centres to the cell edges) and the inverter's "
-            "W step: 3.14 um, more than 6 sites (2.76 um).")
+    """Six gate columns whose five inner gaps hold one series node only (x1): the others
+    are contacted; plus the contacted ends to the cell edges."""
+    P = generator.pitches()
+    L = TEMPLATE["gate_length"]
+    inner = 4 * (P["contacted"] + L) + (P["uncontacted"] + L)
+    ends = 2 * (L / 2 + P["end"] + P["edge"])
+    pl = place()
+    placed = snap(pl.cols[-1].x - pl.cols[0].x + ends)
+    return (f"six gate columns with four contacted inner gaps ({P['contacted'] + L:.2f} um pitch) and one "
+            f"uncontacted ({P['uncontacted'] + L:.2f}, the series node x1: every other node joins three "
+            f"devices or a supply), and {ends / 2:.2f} um from each outer gate centre to its cell edge, need "
+            f"{inner + ends:.2f} um at the least, more than 6 sites ({6 * TEMPLATE['site_width']:.2f} um); as "
+            f"placed, with the W step at the inverter and room for B's first contact, {placed:.2f} um. Any "
+            f"unbroken strip runs from X to x2 (the odd nodes of each row's graph) and leaves only x1 "
+            f"uncontacted, so no column order does better.")
