@@ -11,33 +11,34 @@ MACRO viafinger_hd__maj3_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.252000 ;
+    ANTENNAGATEAREA 0.234000 ;
     PORT
       LAYER li1 ;
-        RECT 0.915 0.995 1.085 1.355 ;
-        RECT 1.085 1.185 2.155 1.355 ;
-        RECT 2.155 1.185 2.485 1.615 ;
+        RECT 0.915 0.995 1.085 1.295 ;
+        RECT 1.085 1.125 2.155 1.295 ;
+        RECT 2.155 1.125 2.485 1.615 ;
+        RECT 0.915 1.295 1.085 1.325 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.252000 ;
+    ANTENNAGATEAREA 0.234000 ;
     PORT
       LAYER li1 ;
         RECT 2.655 0.765 2.825 1.955 ;
-        RECT 1.315 1.525 1.445 1.695 ;
-        RECT 1.445 1.525 1.645 1.785 ;
+        RECT 1.315 1.465 1.645 1.635 ;
+        RECT 1.445 1.635 1.645 1.785 ;
         RECT 1.445 1.785 2.655 1.955 ;
     END
   END B
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER li1 ;
-        RECT 1.660 0.765 2.065 1.015 ;
+        RECT 1.660 0.765 2.065 0.955 ;
     END
   END C
   PIN VGND
