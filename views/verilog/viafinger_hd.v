@@ -154,4 +154,59 @@ module viafinger_hd__inv_1 (
 endmodule
 `endcelldefine
 
+`celldefine
+module viafinger_hd__maj3_1 (
+    X,
+    A,
+    B,
+    C
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output X;
+    input  A;
+    input  B;
+    input  C;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire X_and0;
+    wire X_and1;
+    wire X_or2;
+    wire X_and3;
+    wire X_or4;
+    and  and0_X (X_and0, A, B);
+    and  and1_X (X_and1, A, C);
+    or   or2_X (X_or2, X_and0, X_and1);
+    and  and3_X (X_and3, B, C);
+    or   or4_X (X_or4, X_or2, X_and3);
+`ifdef USE_POWER_PINS
+    wire X_pg = pwrgood ? X_or4 : 1'bx;
+    buf  buf_X (X, X_pg);
+`else
+    buf  buf_X (X, X_or4);
+`endif
+
+    specify
+        // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
+        (A => X) = (0.155, 0.312);  // positive_unate
+        (B => X) = (0.157, 0.305);  // positive_unate
+        (C => X) = (0.149, 0.272);  // positive_unate
+    endspecify
+endmodule
+`endcelldefine
+
 `default_nettype wire
