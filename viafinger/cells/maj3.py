@@ -1,5 +1,6 @@
-"""viafinger_hd__maj3_1: majority, X = maj(A,B,C): the mirror adder's carry stage and an
-output inverter, 12 FETs (fa_1's first strip).
+"""viafinger_hd__maj3_1: majority X = maj(A,B,C), the mirror adder's carry stage with an output inverter (12 FETs).
+
+The carry stage and inverter are fa_1's first strip.
 
 Stick diagram (columns left to right; n row below, p row above, the same gate in both;
 (x) an uncontacted series node; the generator places, folds, orients, contacts and puts
@@ -33,6 +34,13 @@ met1 only for the two x2 stubs (OBS in the LEF), each on a router track; pins on
 
 Width: 7 sites (kit maj3_1: 8); the strip places in 3.20 um of 3.22 (see
 why_not_fewer_sites for 6).
+
+Sizing: stage nfets 0.36 (special_nfet_01v8), stage pfets 0.42, the output inverter the kit's
+(n 0.65, p 1.00), as the sizing sweep chose (reports/data/viafinger_hd__maj3_1_sweep.md): with
+the kit's 0.42 nfets A's and B's input capacitance is 1.10-1.11x the kit's (each drives two n and
+two p gates, as in the kit cell, plus its li1 tracks); 0.36 brings it to 1.06x and is faster (less
+drain capacitance on xbar); p 0.55 would be faster still but costs 1.15-1.21x in input
+capacitance; any W step between neighbouring stage columns needs 0.03 um more than the strip has.
 """
 from __future__ import annotations
 
