@@ -3,9 +3,10 @@
 Compact standard cells for SKY130 that drop straight into `sky130_fd_sc_hd` rows: full
 adders, half adders, MAJ3, XOR/XNOR and 4:2 compressors, drawn from our own primitive
 PCells on the hd template (2.72 um rows, 0.46 um sites, 0.48 um met1 rails, pins on li1,
-the kit's tap cells). Two cells so far, each through every sign-off step: the full adder
-`viafinger_hd__fa_1` (28-transistor mirror adder) and the inverter `viafinger_hd__inv_1`
-(smoke test), both laid out by one stick-level generator.
+the kit's tap cells). Three cells so far, each through every sign-off step: the full adder
+`viafinger_hd__fa_1` (28-transistor mirror adder), the majority `viafinger_hd__maj3_1` (its carry
+stage and an inverter, 7 sites against the kit's 8) and the inverter `viafinger_hd__inv_1` (smoke
+test), all laid out by one stick-level generator.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -30,7 +31,7 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | `viafinger/primitives.py` | primitive PCells: fingered `fet()` (nfet_01v8 / pfet_01v8_hvt, 1-6 fingers, shared diffusion, inner series nodes optionally uncontacted), `poly_contact()` (with npc), `stack()` (licon/mcon/via), `Pen` (the textbook's wire, Figure 2-33), `fet_testcell()` |
 | `viafinger/template.py` | the hd template (outline, areaid.standardc, nwell, nsdm, psdm, hvtp, li1 + met1 rails with mcon, supply and bulk pins) |
 | `viafinger/generator.py` | the stick-level generator: one policy for folding, shared diffusion, contacting of series nodes and gate contacts (below) |
-| `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py` |
+| `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py`, `maj3.py` |
 | `cdl/` | hand-written CDL per cell |
 | `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
 | `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`) |
@@ -181,6 +182,30 @@ sensitizing side input, both edges):
 
 Input capacitance: A 0.91x, B 1.09x, CIN 0.98x the kit's (limit 1.1x). Details and the
 independent re-measurement: `reports/viafinger_hd__fa_1.md`.
+
+## The majority cell against kit maj3_1
+
+`viafinger_hd__maj3_1`: X = maj(A,B,C), fa_1's carry stage (A-B series from xbar, C from xbar to
+x2, A|B from x2) and an output inverter: 12 FETs, 6 gate columns in one unbroken strip, 7 sites =
+3.22 um (kit maj3_1, 14 FETs: 8 sites). Routed by track (`viafinger/cells/maj3.py`): li1 for
+everything but x2's two stubs, which are met1 on the router's tracks 1 and 6 (an li1 track over
+the supply contact between x2's nodes would leave the band at C's column two li1 levels where three
+are needed); xbar's n and p contacts reach the inverter's gate contact by a ring N-R-P open at
+xbar's node, where the A and B tracks leave it; B's li1 track on router track 5. Six sites cannot
+hold the strip (2.98 um at the least). Sizes from the sweep
+(`reports/data/viafinger_hd__maj3_1_sweep.md`): stage nfets 0.36 (special_nfet_01v8), stage pfets
+0.42, inverter 0.65 / 1.00; every aim is met:
+
+| figure | tt ours / kit | ss ours / kit |
+|---|---|---|
+| worst delay @ 5 fF / 20 fF (ps) | 313 / 381 vs 371 / 446 | 689 / 824 vs 845 / 994 |
+| mean delay @ 5 fF / 20 fF (ps) | 219 / 305 vs 254 / 346 | 467 / 623 vs 554 / 723 |
+| mean / worst energy per transition @ 5 fF (fJ) | 11.39 / 12.09 vs 13.78 / 14.28 | 9.64 / 10.15 vs 11.79 / 12.07 |
+| leakage mean / worst (pW) | 17.2 / 21.8 vs 22.7 / 27.5 | 16.3 / 21.8 vs 21.3 / 27.3 |
+| max_capacitance X (pF) | 0.1601 vs 0.1598 | |
+
+Input capacitance: A 1.06x, B 1.06x, C 0.44x the kit's (C drives one n and one p gate). Details:
+`reports/viafinger_hd__maj3_1.md`.
 
 ## The inverter against kit inv_1
 
