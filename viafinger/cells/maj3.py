@@ -46,6 +46,7 @@ from __future__ import annotations
 
 from . import CellDef, register
 from .. import generator, paths, tech
+from ..errors import ViafingerError
 from ..primitives import Canvas, Pen, stack
 from ..template import TEMPLATE
 from ..tech import snap
@@ -103,9 +104,9 @@ def keepout(pl, ly: dict) -> list:
     r = tech.rules()
     T = _tracks(ly)
     reach = r["licon.width"] / 2 + r["li.enc_licon_dir"] + r["li.space"]
-    x0 = snap(pl.cols[1].pad.anchor + reach + 0.005)
+    x0 = snap(pl.cols[1].pad.anchor + reach + tech.GRID)
     xa4 = snap(pl.cols[4].pad.anchor + r["licon.width"] / 2)
-    xb0 = snap(pl.cols[2].pad.anchor + reach + 0.005)
+    xb0 = snap(pl.cols[2].pad.anchor + reach + tech.GRID)
     xb5 = snap(pl.cols[5].pad.anchor + r["licon.width"] / 2)
     out = [("b", x0, *T["A"][:1], xa4, T["A"][1]), ("p", xb0, T["B"][0], xb5, T["B"][1])]
     # x2's contacts, their li1 grown to the stubs' mcons
@@ -136,7 +137,19 @@ def place(**kw):
 
 # ----------------------------------------------------------------------------- routes
 def _box(cv, x1, y1, x2, y2, layer="li"):
-    cv.rect(layer, x1, y1, x2, y2)
+    """The wire covering (x1, y1)-(x2, y2): one Pen stroke along its longer side, as wide as
+    the shorter (its centre line on the grid)."""
+    x1, y1, x2, y2 = snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))
+    w, h = round(x2 - x1, 4), round(y2 - y1, 4)
+    if w >= h:
+        yc = round((y1 + y2) / 2, 4)
+        pts, width = ((x1 + h / 2, yc), (x2 - h / 2, yc)), h
+    else:
+        xc = round((x1 + x2) / 2, 4)
+        pts, width = ((xc, y1 + w / 2), (xc, y2 - w / 2)), w
+    if any(abs(snap(v) - v) > 1e-9 for p in pts for v in p):
+        raise ViafingerError(f"{NAME}: wire {x1, y1, x2, y2} has its centre line off the grid")
+    Pen(cv, layer, pts[0], width).to(*pts[1])
 
 
 def route(pl, cv) -> None:
