@@ -1,0 +1,234 @@
+"""viafinger_hd__ha_1: the half adder, COUT = A&B, SUM = A^B.
+
+The kit ha_1's gates (NAND2, OAI21, two output inverters; 14 FETs): majb = !(A&B),
+sumb = !((A|B)&majb) = XNOR, COUT = !majb, SUM = !sumb.  The OAI21's n network has its
+parallel A|B pair at sumb and majb's device at VGND (the kit: majb at sumb): the n row
+then has four odd diffusion nodes, one break, and the strip fits 9 sites (kit ha_1: 10).
+
+Stick diagram (columns left to right; n row below, p row above, the same gate in both;
+(x) an uncontacted series node; || the diffusion break; the generator places, folds,
+orients, contacts and puts each gate contact on its level):
+
+    p: COUT |VPWR  sumb  (u)  VPWR || VPWR  majb (s..) VPWR| SUM
+    g:   majb  majb   A    B   ==   B    A        sumb
+    n: COUT |VGND  t    sumb  t    || majb (s)  VGND  | SUM
+        COUT inverter, OAI21 (majb to VGND, A|B to sumb) || NAND2 (B-A from majb), SUM inverter
+        the two majb gates share one contact (a poly bridge), so do the two B gates
+        either side of the break
+
+Routes by track (y from bottom; li1 tracks on the router's met1 tracks where a pin is
+reached):
+    Tt  li1 just above the n contacts: t, an arch from its first node over sumb's n
+        contact to its second (the node the break ends)
+    L1  B's contact (the bridge over the break), centred on a router track: B's pin
+    L2  A's contacts and the li1 track between them, centred on the next router track:
+        A's pin (the contact beside the SUM inverter sits lower, the inverter's p
+        diffusion above it; a riser joins it)
+    Tm  li1 below the p contacts: majb, from its contact (a riser) to its p node
+    Rn  met1 through mcons on the n contacts: majb's n node to its riser MV
+    Rp  met1 through mcons on the p contacts: sumb, from its p node to its riser SV
+    risers (met1): SN, sumb's n node up to Rp; MV, majb's n node (via Rn) up to Tm;
+        SV, Rp down to the SUM inverter's contact
+    edges: COUT and SUM li1 straps against the cell edges.
+Every met1 use is internal (OBS) and listed in the report.  The pins stay clear of the
+cell's met1: A on its router track between SN and MV, B on its own.
+
+Width: 9 sites (kit ha_1: 10).  Why not 8: see why_not_fewer_sites().
+"""
+from __future__ import annotations
+
+from . import CellDef, register
+from .. import generator, paths, tech
+from ..primitives import Canvas, Pen, stack
+from ..template import H, TEMPLATE
+from ..tech import snap
+
+NAME = "viafinger_hd__ha_1"
+SITES = 9
+ORDER = [("MN6", "MP6"),                                    # COUT inverter
+         ("MN5", "MP3"),                                    # OAI21: majb (t to VGND / sumb to VPWR)
+         ("MN3", "MP4"), ("MN4", "MP5"),                    # OAI21: A, B (sumb to t / sumb-u-VPWR)
+         ("MN1", "MP2"), ("MN2", "MP1"),                    # NAND2: B, A (majb-s-VGND / majb to VPWR)
+         ("MN7", "MP7")]                                    # SUM inverter
+# the track plan: A's contacts on L2, B's (the bridge) on L1; the others where their
+# windows allow (between the inverters' diffusions)
+LEVELS = {"A": "L2", "B": "L1"}
+
+
+def _router_tracks() -> list[float]:
+    t = TEMPLATE["met1_tracks"]
+    return [snap(t["offset"] + k * t["pitch"]) for k in range(int(H / t["pitch"]) + 1)]
+
+
+def _n_li_top() -> float:
+    """Top of the li1 over an internal n contact (the narrowest n finger)."""
+    _, devs = generator.read_cdl(paths.cdl(NAME), NAME)
+    wn = min(d.w for d in devs.values() if d.row == "n")
+    return generator.contact_li("n", wn)[1]
+
+
+def _p_li_bottom() -> float:
+    _, devs = generator.read_cdl(paths.cdl(NAME), NAME)
+    wp = min(d.w for d in devs.values() if d.row == "p")
+    return generator.contact_li("p", wp)[0]
+
+
+def tracks() -> dict:
+    """y of the track plan: li1 bands (bottom, top) and met1 centres."""
+    r = tech.rules()
+    m, s, w = r["mcon.width"], r["li.space"], r["li.width"]
+    nli, pli = _n_li_top(), _p_li_bottom()
+    tt = snap(nli + s)                                   # t's arch, li.space above the n contacts
+    rt = _router_tracks()
+    # B's contact: its licon (= mcon size) centred on the first router track li.space above Tt
+    l1c = min(y for y in rt if y - m / 2 >= tt + w + s - 1e-9)
+    l2c = min(y for y in rt if y - m / 2 >= l1c + m / 2 + s - 1e-9)   # A: the next one
+    l1, l2 = snap(l1c - m / 2), snap(l2c - m / 2)
+    tm = snap(l2 + m + s)                                # majb below the p contacts
+    if tm + w + s > pli + 1e-9:
+        raise ValueError(f"{NAME}: no room for Tm between A's track and the p contacts")
+    return {"Tt": (tt, snap(tt + w)), "L1": l1, "L2": l2, "A": (l2, snap(l2 + m)),
+            "Tm": (tm, snap(tm + w)),
+            "Rn": snap(nli - m / 2),                     # mcon centre: its top on the contact li's
+            "Rp": snap(pli + m / 2)}
+
+
+def level_y() -> dict:
+    T = tracks()
+    return {"L1": T["L1"], "L2": T["L2"]}
+
+
+def keepout(pl) -> list:
+    """The band's li1 tracks (contacts next to them take 'h' li1, clear of them)."""
+    T = tracks()
+    g = {k: pl.gaps[k].x for k in range(len(pl.gaps))}
+    c = {k: pl.cols[k].x for k in range(len(pl.cols))}
+    brk = next(k for k in g if any(pl.gaps[k].brk.values()))
+    return [("b", g[2], T["Tt"][0], c[brk - 1], T["Tt"][1]),     # t: gap 2 to the break
+            ("b", c[2], T["A"][0], c[5], T["A"][1]),             # A: its two gates
+            ("b", c[1], T["Tm"][0], g[5], T["Tm"][1])]           # majb: to its p node
+
+
+def place(**kw):
+    return generator.place(NAME, paths.cdl(NAME), ORDER, sites=SITES, levels=LEVELS, level_y=level_y(),
+                           keepout=keepout, **kw)
+
+
+# ----------------------------------------------------------------------------- routes
+def _mcon(cv, x, y, orient="h"):
+    """An mcon centred on (x, y), dropped on the li1 drawn there; met1 landing along `orient`."""
+    stack(cv, x, y, "li", "met1", dir=orient, land=False)
+
+
+def _wire(cv, layer, x1, y1, x2, y2, width=None):
+    """A straight stroke from (x1, y1) to (x2, y2) (centre line)."""
+    Pen(cv, layer, (x1, y1), width).to(x2, y2)
+
+
+def _box(cv, layer, x1, y1, x2, y2):
+    cv.rect(layer, x1, y1, x2, y2)
+
+
+def route(pl, cv) -> None:
+    """Route by track (see the module docstring)."""
+    r = tech.rules()
+    T = tracks()
+    m = r["mcon.width"]
+    pad = {k: pl.pad_of(k) for k in range(len(pl.cols))}
+    gaps = pl.gaps
+    brk = next(g.k for g in gaps if any(g.brk.values()))
+
+    def li(k, key):
+        return gaps[k].li[key]
+
+    def cx(box):
+        return snap((box[0] + box[2]) / 2)
+
+    # ---- outputs at the cell edges
+    generator.edge_output(pl, cv, "COUT")
+    generator.edge_output(pl, cv, "SUM")
+
+    # ---- t: an li1 arch on Tt from its node left of A (gap 2) to the strip end at the break
+    ta, tb = li(2, "n"), li(brk, "nL")
+    y1, y2 = T["Tt"]
+    _box(cv, "li", ta[0], ta[3], ta[2], y2)
+    _box(cv, "li", tb[0], tb[3], tb[2], y2)
+    _box(cv, "li", ta[0], y1, tb[2], y2)
+
+    # ---- B: the bridge's contact on L1 is the pin
+    # ---- A: its contacts joined on L2's track; the second rises to it
+    a1, a2 = pad[2], pad[5]
+    ya1, ya2 = T["A"]
+    _box(cv, "li", a1.li[0], ya1, a2.li[2], ya2)
+    if a2.li[3] < ya2:
+        xa = snap(a2.anchor - r["li.width"] / 2)
+        _box(cv, "li", xa, a2.li[1], snap(xa + r["li.width"]), ya2)
+
+    # ---- majb: Tm from its contact (a riser over the bridge's pad) to its p node (gap 5)
+    mp = pad[0]
+    mpn = li(5, "p")
+    t1, t2 = T["Tm"]
+    xm = snap(mp.anchor - r["li.width"] / 2)
+    _box(cv, "li", xm, mp.li[1], snap(xm + r["li.width"]), t2)
+    _box(cv, "li", xm, t1, mpn[2], t2)
+    _box(cv, "li", mpn[0], t1, mpn[2], mpn[1])
+    # its n node (the strip start after the break) on Rn, MV up to Tm at the p node's x
+    mn = li(brk, "nR")
+    xmn, xmv = cx(mn), cx(mpn)
+    _mcon(cv, xmn, T["Rn"])
+    _mcon(cv, xmv, snap((t1 + t2) / 2))
+    _wire(cv, "met1", xmn, T["Rn"], xmv, T["Rn"])
+    _wire(cv, "met1", xmv, T["Rn"], xmv, snap((t1 + t2) / 2))
+
+    # ---- sumb: Rp from its p node (gap 2) to SV over the SUM inverter's contact; SN from
+    # its n node (gap 3) up to Rp
+    sp, sn = li(2, "p"), li(3, "n")
+    xsp, xsn = cx(sp), cx(sn)
+    _box(cv, "li", sp[0], snap(T["Rp"] - m / 2), sp[2], sp[1])      # the contact's li1 down to the mcon
+    _mcon(cv, xsp, T["Rp"])
+    _mcon(cv, xsn, T["Rn"])
+    sv = pad[6]
+    xsv = sv.anchor
+    ysv = snap(sv.y + r["licon.width"] / 2)
+    _mcon(cv, xsv, ysv, "v")
+    _wire(cv, "met1", xsp, T["Rp"], xsv, T["Rp"])
+    _wire(cv, "met1", xsn, T["Rn"], xsn, T["Rp"])
+    _wire(cv, "met1", xsv, T["Rp"], xsv, ysv)
+
+    # ---- pins on li1: A its track and contacts, B its contact
+    cv.pin("A", "li", a1.li[0], ya1, a2.li[2], ya2)
+    cv.pin("B", "li", *pad[3].li)
+
+
+def build(cv: Canvas | None = None, **kw) -> Canvas:
+    pl = place(**kw)
+    cv = cv or Canvas.new(NAME)
+    generator.draw(pl, cv)
+    route(pl, cv)
+    return cv
+
+
+CELL = register(CellDef(
+    name=NAME,
+    inputs=("A", "B"),
+    outputs={"COUT": "(A&B)", "SUM": "(A&!B) | (!A&B)"},
+    drive=1,
+    build=build,
+    place=place,
+    kit_equivalent="sky130_fd_sc_hd__ha_1",
+    notes={"sites": SITES, "narrower": True, "order": ORDER,
+           "met1": lambda: MET1_USES, "one_site_less": lambda: why_not_fewer_sites()},
+))
+
+
+# ----------------------------------------------------------------------------- report text
+MET1_USES = [
+    ("Rp, SN, SV: sumb", "sumb's n and p nodes sit either side of A's gate, whose contact leaves no "
+     "room for an li1 join; its way to the SUM inverter crosses majb's join and A's track"),
+    ("Rn, MV: majb's n node", "majb's n node (after the break) lies below t's arch and A's track; "
+     "MV rises to Tm beside the p node"),
+]
+
+
+def why_not_fewer_sites() -> str:
+    return "TODO"
