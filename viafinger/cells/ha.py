@@ -50,9 +50,9 @@ ORDER = [("MN6", "MP6"),                                    # COUT inverter
          ("MN3", "MP4"), ("MN4", "MP5"),                    # OAI21: A, B (sumb to t / sumb-u-VPWR)
          ("MN1", "MP2"), ("MN2", "MP1"),                    # NAND2: B, A (majb-s-VGND / majb to VPWR)
          ("MN7", "MP7")]                                    # SUM inverter
-# the track plan: A's contacts on L2, B's (the bridge) on L1; the others where their
+# the track plan: A's contacts on L1, B's (the bridge) on L2; the others where their
 # windows allow (between the inverters' diffusions)
-LEVELS = {"A": "L2", "B": "L1"}
+LEVELS = {"A": "L1", "B": "L2"}
 
 
 def _router_tracks() -> list[float]:
@@ -60,37 +60,32 @@ def _router_tracks() -> list[float]:
     return [snap(t["offset"] + k * t["pitch"]) for k in range(int(H / t["pitch"]) + 1)]
 
 
-def _n_li_top() -> float:
-    """Top of the li1 over an internal n contact (the narrowest n finger)."""
+def _contact_li(row: str) -> tuple[float, float]:
+    """y extent of the li1 over an internal contact of `row` (its narrowest finger)."""
     _, devs = generator.read_cdl(paths.cdl(NAME), NAME)
-    wn = min(d.w for d in devs.values() if d.row == "n")
-    return generator.contact_li("n", wn)[1]
-
-
-def _p_li_bottom() -> float:
-    _, devs = generator.read_cdl(paths.cdl(NAME), NAME)
-    wp = min(d.w for d in devs.values() if d.row == "p")
-    return generator.contact_li("p", wp)[0]
+    w = min(d.w for d in devs.values() if d.row == row)
+    return generator.contact_li(row, w)
 
 
 def tracks() -> dict:
-    """y of the track plan: li1 bands (bottom, top) and met1 centres."""
+    """y of the track plan: li1 bands (bottom, top), contact levels, met1 centres."""
     r = tech.rules()
     m, s, w = r["mcon.width"], r["li.space"], r["li.width"]
-    nli, pli = _n_li_top(), _p_li_bottom()
+    nli, pli = _contact_li("n")[1], _contact_li("p")[0]
     tt = snap(nli + s)                                   # t's arch, li.space above the n contacts
     rt = _router_tracks()
-    # B's contact: its licon (= mcon size) centred on the first router track li.space above Tt
+    # A's contacts and track: a licon (the mcon's size) centred on the first router track
+    # li.space above Tt; B's contact on the next one
     l1c = min(y for y in rt if y - m / 2 >= tt + w + s - 1e-9)
-    l2c = min(y for y in rt if y - m / 2 >= l1c + m / 2 + s - 1e-9)   # A: the next one
+    l2c = min(y for y in rt if y - m / 2 >= l1c + m / 2 + s - 1e-9)
     l1, l2 = snap(l1c - m / 2), snap(l2c - m / 2)
-    tm = snap(l2 + m + s)                                # majb below the p contacts
+    tm = snap(l2 + m + s)                                # sumb, li.space above B's contact
     if tm + w + s > pli + 1e-9:
-        raise ValueError(f"{NAME}: no room for Tm between A's track and the p contacts")
-    return {"Tt": (tt, snap(tt + w)), "L1": l1, "L2": l2, "A": (l2, snap(l2 + m)),
+        raise ValueError(f"{NAME}: no room for Tm between B's contact and the p contacts")
+    return {"Tt": (tt, snap(tt + w)), "L1": l1, "L2": l2, "A": (l1, snap(l1 + m)),
             "Tm": (tm, snap(tm + w)),
             "Rn": snap(nli - m / 2),                     # mcon centre: its top on the contact li's
-            "Rp": snap(pli + m / 2)}
+            "Rp": snap(pli + m / 2)}                     # its bottom on the contact li's
 
 
 def level_y() -> dict:
@@ -99,14 +94,14 @@ def level_y() -> dict:
 
 
 def keepout(pl) -> list:
-    """The band's li1 tracks (contacts next to them take 'h' li1, clear of them)."""
+    """The band's li1 tracks t and sumb: contacts within li.space of them take 'h' li1."""
     T = tracks()
     g = {k: pl.gaps[k].x for k in range(len(pl.gaps))}
     c = {k: pl.cols[k].x for k in range(len(pl.cols))}
     brk = next(k for k in g if any(pl.gaps[k].brk.values()))
+    last = len(pl.cols) - 1
     return [("b", g[2], T["Tt"][0], c[brk - 1], T["Tt"][1]),     # t: gap 2 to the break
-            ("b", c[2], T["A"][0], c[5], T["A"][1]),             # A: its two gates
-            ("b", c[1], T["Tm"][0], g[5], T["Tm"][1])]           # majb: to its p node
+            ("b", g[2], T["Tm"][0], c[last - 1], T["Tm"][1])]    # sumb: gap 2 to A's last gate
 
 
 def place(**kw):
@@ -133,10 +128,11 @@ def route(pl, cv) -> None:
     """Route by track (see the module docstring)."""
     r = tech.rules()
     T = tracks()
-    m = r["mcon.width"]
+    lw = r["li.width"]
     pad = {k: pl.pad_of(k) for k in range(len(pl.cols))}
     gaps = pl.gaps
     brk = next(g.k for g in gaps if any(g.brk.values()))
+    last = len(pl.cols) - 1
 
     def li(k, key):
         return gaps[k].li[key]
@@ -155,45 +151,42 @@ def route(pl, cv) -> None:
     _box(cv, "li", tb[0], tb[3], tb[2], y2)
     _box(cv, "li", ta[0], y1, tb[2], y2)
 
-    # ---- B: the bridge's contact on L1 is the pin
-    # ---- A: its contacts joined on L2's track; the second rises to it
-    a1, a2 = pad[2], pad[5]
+    # ---- A: its two contacts joined on L1's track (the pin); B: the bridge's contact on L2
+    a1, a2 = pad[2], pad[last - 1]
     ya1, ya2 = T["A"]
     _box(cv, "li", a1.li[0], ya1, a2.li[2], ya2)
-    if a2.li[3] < ya2:
-        xa = snap(a2.anchor - r["li.width"] / 2)
-        _box(cv, "li", xa, a2.li[1], snap(xa + r["li.width"]), ya2)
 
-    # ---- majb: Tm from its contact (a riser over the bridge's pad) to its p node (gap 5)
-    mp = pad[0]
-    mpn = li(5, "p")
-    t1, t2 = T["Tm"]
-    xm = snap(mp.anchor - r["li.width"] / 2)
-    _box(cv, "li", xm, mp.li[1], snap(xm + r["li.width"]), t2)
-    _box(cv, "li", xm, t1, mpn[2], t2)
-    _box(cv, "li", mpn[0], t1, mpn[2], mpn[1])
-    # its n node (the strip start after the break) on Rn, MV up to Tm at the p node's x
-    mn = li(brk, "nR")
-    xmn, xmv = cx(mn), cx(mpn)
-    _mcon(cv, xmn, T["Rn"])
-    _mcon(cv, xmv, snap((t1 + t2) / 2))
-    _wire(cv, "met1", xmn, T["Rn"], xmv, T["Rn"])
-    _wire(cv, "met1", xmv, T["Rn"], xmv, snap((t1 + t2) / 2))
-
-    # ---- sumb: Rp from its p node (gap 2) to SV over the SUM inverter's contact; SN from
-    # its n node (gap 3) up to Rp
+    # ---- sumb: Tm from its p node (gap 2) to a riser down to the SUM inverter's contact,
+    # clear of that inverter's p contact; SN (met1) from its n node (gap 3) up to Tm
     sp, sn = li(2, "p"), li(3, "n")
-    xsp, xsn = cx(sp), cx(sn)
-    _box(cv, "li", sp[0], snap(T["Rp"] - m / 2), sp[2], sp[1])      # the contact's li1 down to the mcon
-    _mcon(cv, xsp, T["Rp"])
+    t1, t2 = T["Tm"]
+    sv = pad[last]
+    outp = li(len(gaps) - 1, "p")
+    xr2 = snap(min(sv.li[2], outp[0] - r["li.space"]))
+    xr1 = snap(xr2 - lw)
+    _box(cv, "li", sp[0], t1, sp[2], sp[1])
+    _box(cv, "li", sp[0], t1, xr2, t2)
+    _box(cv, "li", xr1, sv.li[1], xr2, t2)
+    xsn = cx(sn)
+    ysm = snap((t1 + t2) / 2)
     _mcon(cv, xsn, T["Rn"])
-    sv = pad[6]
-    xsv = sv.anchor
-    ysv = snap(sv.y + r["licon.width"] / 2)
-    _mcon(cv, xsv, ysv, "v")
-    _wire(cv, "met1", xsp, T["Rp"], xsv, T["Rp"])
-    _wire(cv, "met1", xsn, T["Rn"], xsn, T["Rp"])
-    _wire(cv, "met1", xsv, T["Rp"], xsv, ysv)
+    _mcon(cv, xsn, ysm)
+    _wire(cv, "met1", xsn, T["Rn"], xsn, ysm)
+
+    # ---- majb: Rp from its contact (a riser MV over the bridge's pad) to its p node
+    # (gap 5); its n node (after the break) on Rn, joined to Rp by a riser beside the p node
+    mp = pad[0]
+    mpn, mn = li(5, "p"), li(brk, "nR")
+    xmp, xmn, xmv = mp.anchor, cx(mn), cx(mpn)
+    ymp = snap(mp.y + r["licon.width"] / 2)
+    _mcon(cv, xmp, ymp, "v")
+    _box(cv, "li", mpn[0], snap(T["Rp"] - r["mcon.width"] / 2), mpn[2], mpn[1])
+    _mcon(cv, xmv, T["Rp"])
+    _mcon(cv, xmn, T["Rn"])
+    _wire(cv, "met1", xmp, ymp, xmp, T["Rp"])
+    _wire(cv, "met1", xmp, T["Rp"], xmv, T["Rp"])
+    _wire(cv, "met1", xmn, T["Rn"], xmv, T["Rn"])
+    _wire(cv, "met1", xmv, T["Rn"], xmv, T["Rp"])
 
     # ---- pins on li1: A its track and contacts, B its contact
     cv.pin("A", "li", a1.li[0], ya1, a2.li[2], ya2)
