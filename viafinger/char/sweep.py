@@ -110,6 +110,40 @@ SWEEPS = {
             ("sum p 0.55, sum n 0.36", {"sum p": 0.55, "sum n": 0.36}),
         ],
     },
+    "viafinger_hd__ha_1": {
+        "groups": {
+            "nand n": ("MN1", "MN2"),
+            "nand p": ("MP1", "MP2"),
+            "oai n": ("MN3", "MN4", "MN5"),
+            "oai p": ("MP3", "MP4", "MP5"),
+            "inv n": ("MN6", "MN7"),
+            "inv p": ("MP6", "MP7"),
+        },
+        # the kit ha_1's sizing (its extracted netlist: every internal device 0.42, the output
+        # inverters n 0.65 / p 1.00).  A stage's devices share one W: a W step between
+        # neighbouring columns widens their gap past the 9 sites.
+        "base": {"nand n": 0.42, "nand p": 0.42, "oai n": 0.42, "oai p": 0.42, "inv n": 0.65, "inv p": 1.00},
+        "variants": [
+            ("kit sizing", {}),
+            # n down to the sc minimum (special_nfet) in one stage or both
+            ("n 0.36", {"nand n": 0.36, "oai n": 0.36}),
+            # p up to the next bin edge: the NAND2's (majb's rise, COUT's fall), the OAI21's
+            # (sumb's rise, SUM's fall), both; with the n stages at 0.36 and at 0.42
+            ("nand p 0.55, n 0.36", {"nand p": 0.55, "nand n": 0.36, "oai n": 0.36}),
+            ("oai p 0.55, n 0.36", {"oai p": 0.55, "nand n": 0.36, "oai n": 0.36}),
+            ("p 0.55, n 0.36", {"nand p": 0.55, "oai p": 0.55, "nand n": 0.36, "oai n": 0.36}),
+            ("p 0.55, oai n 0.36", {"nand p": 0.55, "oai p": 0.55, "oai n": 0.36}),
+            ("p 0.55, nand n 0.36", {"nand p": 0.55, "oai p": 0.55, "nand n": 0.36}),
+            ("p 0.55", {"nand p": 0.55, "oai p": 0.55}),
+            ("nand p 0.55", {"nand p": 0.55}),
+            ("oai p 0.55", {"oai p": 0.55}),
+            # the ceilings: a wider NAND2 p (B's contact over the break no longer clears the
+            # p diffusion), two-finger output inverters (no room in 9 sites)
+            ("nand p 0.65, n 0.36", {"nand p": 0.65, "oai p": 0.55, "nand n": 0.36, "oai n": 0.36}),
+            ("inv 2 fingers", {"nand p": 0.55, "oai p": 0.55, "nand n": 0.36, "oai n": 0.36,
+                               "inv n": 1.30, "inv p": 2.00}),
+        ],
+    },
 }
 MAX_VARIANTS = 16          # rows including the CDL's
 
