@@ -224,10 +224,24 @@ def _cases():
 def test_cases_present():
     names = {p.stem for p in _cases()}
     assert len(names) >= 8
+    for path in FILES:                       # every sweep file meets most of the cases
+        assert sum(1 for p in _case_pairs() if p.values[0] == path) >= len(names) - 2, path.name
 
 
-@pytest.mark.parametrize("case_path", _cases(), ids=lambda p: p.stem)
-@pytest.mark.parametrize("path", FILES, ids=lambda p: p.stem)
+def _case_pairs():
+    """(sweep file, case) for every case whose edits name only figures that file records
+    (a case on CIN's input capacitance applies to the cells with a CIN pin)."""
+    out = []
+    for path in FILES:
+        figs = set(_load(path)["figures"])
+        for cp in _cases():
+            named = [e["figure"] for e in yaml.safe_load(cp.read_text())["edits"] if "figure" in e]
+            if all(f in figs for f in named):
+                out.append(pytest.param(path, cp, id=f"{path.stem}-{cp.stem}"))
+    return out
+
+
+@pytest.mark.parametrize("path,case_path", _case_pairs())
 def test_sweep_cases(path, case_path):
     case = yaml.safe_load(case_path.read_text())
     d = mutate(_load(path), case)
