@@ -188,9 +188,17 @@ def route(pl, cv) -> None:
     _wire(cv, "met1", xmn, T["Rn"], xmv, T["Rn"])
     _wire(cv, "met1", xmv, T["Rn"], xmv, T["Rp"])
 
-    # ---- pins on li1: A its track and contacts, B its contact
+    # ---- B: its contact's li1 on L2, right up to where an access via's landing (an 'h'
+    # mcon landing on L2's router track) keeps met1.space to MV: A and B then each have
+    # places between SN and MV on their router tracks, apart from each other
+    b = pad[3]
+    m, e_dir = r["mcon.width"], r["met1.enc_mcon_dir"]
+    bx2 = snap(xmv - r["met1.width"] / 2 - r["met1.space"] - e_dir)
+    _box(cv, "li", b.li[0], b.li[1], bx2, b.li[3])
+
+    # ---- pins on li1: A its track and contacts, B its contact's strip
     cv.pin("A", "li", a1.li[0], ya1, a2.li[2], ya2)
-    cv.pin("B", "li", *pad[3].li)
+    cv.pin("B", "li", b.li[0], b.li[1], bx2, b.li[3])
 
 
 def build(cv: Canvas | None = None, **kw) -> Canvas:
