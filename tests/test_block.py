@@ -226,10 +226,17 @@ def test_cell_count_fails(how):
 
 # ----------------------------------------------------------------------------- pin access
 
+def _library_lefs() -> dict:
+    """Every cell of ours (the block's and the rest of the library): a cell a design may
+    place must be reachable and leavable by the router."""
+    names = set(cells.names()) | set(block.our_cells(_src()))
+    return {c: paths.lef(c) for c in sorted(names)}
+
+
 def test_pin_access_of_our_cells(tmp_path):
-    """Every signal pin of every cell of ours the block uses has an access point for the
-    detailed router, in every orientation the rows allow (DRT-0073 stops the flow)."""
-    lefs = {c: paths.lef(c) for c in block.our_cells(_src())}
+    """Every signal pin of every cell of ours has an access point for the detailed router,
+    in every orientation the rows allow (DRT-0073 stops the flow)."""
+    lefs = _library_lefs()
     assert block.pin_access_problems(lefs, tmp_path, threads=block.default_cores()) == []
 
 
@@ -266,7 +273,7 @@ def test_our_cells_route_alone(tmp_path):
     """Each cell of ours alone in its row, every signal pin on a net to the same pin one
     row up: global and detailed routing end with 0 violations within the block's
     iteration limit (a pin the router reaches but cannot leave shows here)."""
-    lefs = {c: paths.lef(c) for c in block.our_cells(_src())}
+    lefs = _library_lefs()
     assert block.cell_array_problems(lefs, tmp_path, threads=block.default_cores()) == []
 
 
