@@ -3,37 +3,41 @@
 The kit ha_1's gates (NAND2, OAI21, two output inverters; 14 FETs): majb = !(A&B),
 sumb = !((A|B)&majb) = XNOR, COUT = !majb, SUM = !sumb.  The OAI21's n network has its
 parallel A|B pair at sumb and majb's device at VGND (the kit: majb at sumb): the n row
-then has four odd diffusion nodes, one break, and the strip fits 9 sites (kit ha_1: 10).
+then has four odd diffusion nodes (COUT, SUM, majb, t), one break, and the strip fits
+9 sites (kit ha_1: 10; with the kit's order six odd nodes, two breaks, 10 sites).
 
 Stick diagram (columns left to right; n row below, p row above, the same gate in both;
 (x) an uncontacted series node; || the diffusion break; the generator places, folds,
 orients, contacts and puts each gate contact on its level):
 
-    p: COUT |VPWR  sumb  (u)  VPWR || VPWR  majb (s..) VPWR| SUM
-    g:   majb  majb   A    B   ==   B    A        sumb
-    n: COUT |VGND  t    sumb  t    || majb (s)  VGND  | SUM
-        COUT inverter, OAI21 (majb to VGND, A|B to sumb) || NAND2 (B-A from majb), SUM inverter
-        the two majb gates share one contact (a poly bridge), so do the two B gates
-        either side of the break
+    p: COUT |VPWR  sumb   (u)  VPWR || VPWR  majb  VPWR | SUM
+    g:   majb   majb    A     B    ==    B     A    sumb
+    n: COUT |VGND  t     sumb  t    || majb  (s)   VGND | SUM
+       COUT inverter | OAI21 (majb to VGND, A|B to sumb) || NAND2 (B-A from majb) | SUM inverter
+       the two majb gates share one contact (a poly bridge), so do the two B gates
+       either side of the break
 
-Routes by track (y from bottom; li1 tracks on the router's met1 tracks where a pin is
-reached):
-    Tt  li1 just above the n contacts: t, an arch from its first node over sumb's n
-        contact to its second (the node the break ends)
-    L1  B's contact (the bridge over the break), centred on a router track: B's pin
-    L2  A's contacts and the li1 track between them, centred on the next router track:
-        A's pin (the contact beside the SUM inverter sits lower, the inverter's p
-        diffusion above it; a riser joins it)
-    Tm  li1 below the p contacts: majb, from its contact (a riser) to its p node
-    Rn  met1 through mcons on the n contacts: majb's n node to its riser MV
-    Rp  met1 through mcons on the p contacts: sumb, from its p node to its riser SV
-    risers (met1): SN, sumb's n node up to Rp; MV, majb's n node (via Rn) up to Tm;
-        SV, Rp down to the SUM inverter's contact
+Routes by track (y from bottom):
+    Rn  met1 through mcons on the n contacts (the mcon's top on the contact's li1):
+        majb's n node, along to MV; sumb's n node, SN's foot
+    Tt  li1 li.space above the n contacts: t, an arch from its node left of A over
+        sumb's n contact to the strip end at the break
+    L1  A's contacts and the li1 track between them, centred on a router met1 track:
+        A's pin (the contact beside the SUM inverter sits lower, between the inverter's
+        diffusions; the track runs down over it)
+    L2  B's contact (the bridge over the break), centred on the next router track:
+        B's pin, its strip run right to MV's clearance
+    Tm  li1 li.space above L2: sumb, from its p node (gap 2) to a riser down to the
+        SUM inverter's contact
+    Rp  met1 through mcons on the p contacts: majb, from MV over the bridge's contact
+        (an mcon on it) to its p node
+    risers (met1): SN, sumb's n node up to Tm; MV, majb's Rn to Rp beside its p node
     edges: COUT and SUM li1 straps against the cell edges.
-Every met1 use is internal (OBS) and listed in the report.  The pins stay clear of the
-cell's met1: A on its router track between SN and MV, B on its own.
+Every met1 use is internal (OBS) and listed in the report.  A and B are reached on their
+router tracks between SN and MV, where no met1 of the cell is within a via's landing
+and met1.space; t and the input tracks are li1.
 
-Width: 9 sites (kit ha_1: 10).  Why not 8: see why_not_fewer_sites().
+Width: 9 sites (kit ha_1: 10).  Why not 8: why_not_fewer_sites().
 """
 from __future__ import annotations
 
@@ -224,12 +228,29 @@ CELL = register(CellDef(
 
 # ----------------------------------------------------------------------------- report text
 MET1_USES = [
-    ("Rp, SN, SV: sumb", "sumb's n and p nodes sit either side of A's gate, whose contact leaves no "
-     "room for an li1 join; its way to the SUM inverter crosses majb's join and A's track"),
-    ("Rn, MV: majb's n node", "majb's n node (after the break) lies below t's arch and A's track; "
-     "MV rises to Tm beside the p node"),
+    ("SN: sumb's n node up to Tm", "the n node sits inside t's arch and under A's track (li1), "
+     "between A's and B's gates whose contacts leave no room for an li1 riser"),
+    ("Rn, MV, Rp: majb from its n node and its contact to its p node", "majb's n node lies under "
+     "Tt, A's track and B's strip, its p node above sumb's Tm, its contact left of all of them: "
+     "li1 would cross sumb, A or B"),
 ]
 
 
 def why_not_fewer_sites() -> str:
-    return "TODO"
+    P = generator.pitches()
+    L = TEMPLATE["gate_length"]
+    ends = 2 * (P["edge"] + P["end"])
+    least = ends + 7 * L + P["break"] + P["uncontacted"] + 4 * P["contacted"]
+    pl = place()
+    drawn = (pl.cols[-1].x - pl.cols[0].x) + L + ends
+    one_less = (SITES - 1) * TEMPLATE["site_width"]
+    return ("seven gate columns and the n row's break need more than 8 sites whatever the order: "
+            f"the edge margins and strip ends ({ends:.2f} um), seven gates ({7 * L:.2f} um), the break's "
+            f"gap ({P['break']:.2f} um) and five more gaps, of which one at most is "
+            f"uncontacted ({P['uncontacted']:.2f} um, the others {P['contacted']:.2f} um; only s in the n row and u in the p row join two series devices and "
+            f"nothing else, and a gap is uncontacted only where both rows are): {least:.3f} um > "
+            f"{one_less:.2f} um. Drawn, all five are contacted and the two beside the output inverters step "
+            f"from their W to the stages' (diff.sd_width past the wider gate): {drawn:.3f} um. One break "
+            "at least: with the output inverters the n row has four odd diffusion nodes (COUT, SUM, "
+            "majb, and t with three terminals); the kit's OAI21 order (majb at sumb) has six, two "
+            "breaks, 10 sites.")
