@@ -101,6 +101,48 @@ def test_liberty_contents():
                         assert t.index_2[-1] == max(m, tt_caps[(cd.name, o)])
 
 
+def _arc_structure(cell_group) -> dict:
+    """Per output pin: its timing groups (related_pin, timing_sense, when) as a sorted list,
+    its internal_power related pins (sorted); and the leakage states' `when`s (sorted)."""
+    out = {"leakage": sorted(x.attrs.get("when", "") for x in cell_group.find("leakage_power"))}
+    for pin in cell_group.find("pin"):
+        if not pin.find("timing"):
+            continue
+        out[pin.args[0]] = (sorted((t.attrs["related_pin"], t.attrs["timing_sense"], t.attrs.get("when", ""))
+                                   for t in pin.find("timing")),
+                            sorted(x.attrs["related_pin"] for x in pin.find("internal_power")))
+    return out
+
+
+def test_arcs_as_the_kit_cells(tmp_path):
+    """Each cell's arc structure is its kit equivalent's (read from the kit's tt Liberty):
+    per output the same timing groups (related pin, sense, when), the same internal_power
+    related pins, and leakage per the same input states."""
+    from viafinger import kit
+    text = kit.sc_lib(_tt_name()).read_text()
+    ours = {c.args[0]: c for c in vlib.read(paths.liberty(_tt_name())).find("cell")}
+    for name in cells.names():
+        k = cells.get(name).kit_equivalent
+        i = text.index(f'cell ("{k}")')
+        j = text.find("\n    cell (", i + 1)
+        one = tmp_path / f"{k}.lib"
+        one.write_text("library (kit) {\n" + text[i:j if j > 0 else len(text)].rsplit("}", 1)[0] + "}\n}\n")
+        theirs = vlib.read(one).find("cell")[0]
+        assert _arc_structure(ours[name]) == _arc_structure(theirs), (name, k)
+
+
+def test_arc_structure_differs_without_one_group(tmp_path):
+    """The comparison above sees one timing group less (ha_1's SUM without its negative_unate
+    arc from B, as a cell whose B->SUM arc were characterized positive only)."""
+    g = vlib.read(paths.liberty(_tt_name()))
+    cell = next(c for c in g.find("cell") if c.args[0] == "viafinger_hd__ha_1")
+    before = _arc_structure(cell)
+    pin = cell.one("pin", "SUM")
+    pin.groups = [x for x in pin.groups if not (x.kind == "timing" and x.attrs["related_pin"] == "B"
+                                                  and x.attrs["timing_sense"] == "negative_unate")]
+    assert _arc_structure(cell) != before
+
+
 def test_bad_input_writes_nothing():
     libs = [paths.liberty(corner(k)["name"]) for k in corner_keys()]
     before = [(p.stat().st_mtime_ns if p.exists() else None) for p in libs]

@@ -114,6 +114,72 @@ endmodule
 `endcelldefine
 
 `celldefine
+module viafinger_hd__ha_1 (
+    COUT,
+    SUM,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire COUT_and0;
+    and  and0_COUT (COUT_and0, A, B);
+`ifdef USE_POWER_PINS
+    wire COUT_pg = pwrgood ? COUT_and0 : 1'bx;
+    buf  buf_COUT (COUT, COUT_pg);
+`else
+    buf  buf_COUT (COUT, COUT_and0);
+`endif
+    wire SUM_not0;
+    wire SUM_and1;
+    wire SUM_not2;
+    wire SUM_and3;
+    wire SUM_or4;
+    not  not0_SUM (SUM_not0, B);
+    and  and1_SUM (SUM_and1, A, SUM_not0);
+    not  not2_SUM (SUM_not2, A);
+    and  and3_SUM (SUM_and3, SUM_not2, B);
+    or   or4_SUM (SUM_or4, SUM_and1, SUM_and3);
+`ifdef USE_POWER_PINS
+    wire SUM_pg = pwrgood ? SUM_or4 : 1'bx;
+    buf  buf_SUM (SUM, SUM_pg);
+`else
+    buf  buf_SUM (SUM, SUM_or4);
+`endif
+
+    specify
+        // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
+        (A => COUT) = (0.167, 0.186);  // positive_unate
+        (B => COUT) = (0.166, 0.174);  // positive_unate
+        if (!B) (A => SUM) = (0.150, 0.229);  // positive_unate
+        if (B) (A => SUM) = (0.299, 0.255);  // negative_unate
+        if (!A) (B => SUM) = (0.157, 0.242);  // positive_unate
+        if (A) (B => SUM) = (0.282, 0.254);  // negative_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module viafinger_hd__inv_1 (
     Y,
     A
