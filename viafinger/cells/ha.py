@@ -38,6 +38,21 @@ router tracks between SN and MV, where no met1 of the cell is within a via's lan
 and met1.space; t and the input tracks are li1.
 
 Width: 9 sites (kit ha_1: 10).  Why not 8: why_not_fewer_sites().
+
+Sizing: the topology first. The issue's NOR2 + AOI21 + NOR2 (n = NOR(A,B), SUM = AOI21,
+COUT = NOR(n, SUM); 14 FETs) drives both outputs through two pfets in series: at the kit
+inverters' 1.00 um each the pull-up is half an inverter's, so the rising output and
+max_capacitance (aim >= 0.95x the kit's) are about halved, and SUM carries COUT's NOR2 gate
+besides its pin's load; 2.00 um pfets (four fingers for the NOR2, six for the AOI21) do not
+fit 9 sites. So the kit's gates stay, both outputs from inverters of the kit's size
+(max_capacitance 1.00x), and the 9 sites come from the OAI21's n order (majb's nfet at
+VGND, one break). Its price: t, between the A|B pair and majb's nfet, now hangs on sumb and
+swings in the four arcs that switch both outputs (the kit's t swings in the two SUM-only
+arcs), and sits at sumb's level minus a threshold in state A=B=1: energy per transition
+1.13-1.21x the kit's and ss leakage (mean 1.03x, worst 1.14x) are unmet in every variant of
+the sweep (UNMET.md). The widths follow the sweep's rule: the stages' pfets 0.55 (majb's and
+sumb's rise, COUT's and SUM's fall), the NAND2's nfets 0.36 (less load on A and B), the
+OAI21's 0.42, the inverters the kit's; every delay aim is met by 2.7-9.7 %.
 """
 from __future__ import annotations
 
