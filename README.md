@@ -3,9 +3,10 @@
 Compact standard cells for SKY130 that drop straight into `sky130_fd_sc_hd` rows: full
 adders, half adders, MAJ3, XOR/XNOR and 4:2 compressors, drawn from our own primitive
 PCells on the hd template (2.72 um rows, 0.46 um sites, 0.48 um met1 rails, pins on li1,
-the kit's tap cells). Two cells so far, each through every sign-off step: the full adder
-`viafinger_hd__fa_1` (28-transistor mirror adder) and the inverter `viafinger_hd__inv_1`
-(smoke test), both laid out by one stick-level generator.
+the kit's tap cells). Cells so far, each through every sign-off step: the full adder
+`viafinger_hd__fa_1` (28-transistor mirror adder), the half adder `viafinger_hd__ha_1` (9 sites,
+kit ha_1: 10) and the inverter `viafinger_hd__inv_1` (smoke test), all laid out by one
+stick-level generator.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -81,13 +82,15 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   sides: within at the declared value, past at 1.05x) at tt, ss, ff from our ngspice runs
   (`viafinger/char/`, libs.tech/ngspice corners through a small library of the 1.8 V FET model
   files); `tests/bench/` re-simulates table points of every entry type with its own decks and
-  `.meas` lines; a regenerated Liberty must equal the committed one byte for byte.
+  `.meas` lines; a regenerated Liberty must equal the committed one byte for byte; each cell's
+  arc structure (timing groups, internal_power related pins, leakage states) is its kit
+  equivalent's in the kit tt Liberty.
 - **LEF** (`tests/test_lef.py`): written from the GDS (pin shapes on li1, rails on met1, OBS,
   antenna areas); OpenROAD reads it with the kit tech LEF and our Liberty without warnings.
 - **Pin access** (`tests/test_block.py`, `tests/test_generator.py`): each cell alone in a row, in
   the four orientations, at every site offset against the met1/met2 tracks, through OpenROAD's
-  `pin_access`: every signal pin must have an access point for the detailed router. A geometric
-  test asks the same of fa_1's inputs: an mcon on a met1 track of the platform grid
+  `pin_access`, every cell of the library: every signal pin must have an access point for the
+  detailed router. A geometric test asks the same of every cell's inputs: an mcon on a met1 track of the platform grid
   (`TEMPLATE["met1_tracks"]`, checked against `make_tracks.tcl`) whose landing keeps met1.space to
   all of the cell's met1.
 - **No copy** (`tests/test_nocopy.py`): each cell XORed (KLayout) with every kit hd cell of its
@@ -181,6 +184,28 @@ sensitizing side input, both edges):
 
 Input capacitance: A 0.91x, B 1.09x, CIN 0.98x the kit's (limit 1.1x). Details and the
 independent re-measurement: `reports/viafinger_hd__fa_1.md`.
+
+## The half adder against kit ha_1
+
+`viafinger_hd__ha_1`: the kit's gates (NAND2 majb, OAI21 sumb = XNOR, two output inverters; 14
+FETs) with the OAI21's A|B pair at sumb and majb's nfet at VGND, so the n row needs one break:
+7 gate columns, 9 sites = 4.14 um (kit ha_1: 10). Routed by track (`viafinger/cells/ha.py`): t, A
+and B in li1 (A's and B's pins centred on router tracks), met1 for sumb's n-node riser and majb (n
+node, contact and p node over the p row); pin access and route-alone clean. The NOR2 + AOI21 + NOR2
+alternative drives both outputs through two series pfets (half the inverter's pull-up at 1.00 um)
+and was not taken. Sizes from the sweep (`reports/data/viafinger_hd__ha_1_sweep.md`): stage pfets
+0.55, NAND2 nfets 0.36, OAI21 nfets 0.42, inverters 0.65 / 1.00. On the same bench as kit ha_1:
+
+| figure | tt ours / kit | ss ours / kit |
+|---|---|---|
+| worst delay @ 5 fF / 20 fF (ps) | 299 / 400 vs 310 / 411 | 587 / 761 vs 651 / 802 |
+| mean delay @ 5 fF / 20 fF (ps) | 214 / 294 vs 225 / 305 | 441 / 584 vs 463 / 607 |
+| mean / worst energy per transition @ 5 fF (fJ) | 21.22 / 27.13 vs 18.66 / 22.42 (UNMET) | 18.32 / 23.24 vs 15.92 / 19.17 (UNMET) |
+| leakage mean / worst (pW) | 25.5 / 31.9 vs 27.5 / 32.1 | 27.9 / 33.5 vs 27.2 / 29.5 (UNMET) |
+| max_capacitance COUT / SUM (pF) | 0.1603 / 0.1602 vs 0.1602 / 0.1603 | |
+
+Input capacitance: A 0.89x, B 0.93x the kit's. The energy and ss leakage rows follow from the
+9-site order (t hangs on sumb); details: `reports/viafinger_hd__ha_1.md`.
 
 ## The inverter against kit inv_1
 
