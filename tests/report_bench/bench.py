@@ -124,7 +124,7 @@ def sites(gds: Path, cell: str, layer: tuple[int, int], site_w: float) -> float:
     li = ly.layer(*layer)
     for it in c.begin_shapes_rec(li).each():
         bb += it.shape().bbox().transformed(it.trans())
-    return bb.width() * ly.dbu / site_w
+    return bb.width() / round(site_w / ly.dbu)      # in database units: 4140 / 460 is 9 exactly
 
 
 # ----------------------------------------------------------------------------- function
