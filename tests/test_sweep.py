@@ -224,27 +224,31 @@ def _cases():
 def test_cases_present():
     names = {p.stem for p in _cases()}
     assert len(names) >= 8
+    for path in FILES:                       # every sweep file meets most of the cases
+        assert sum(1 for p in _case_pairs() if p.values[0] == path) >= len(names) - 2, path.name
 
 
 def test_every_sweep_has_a_pin_case():
     """Each sweep file meets a case on one of its own pins' input capacitance."""
-    for p in FILES:
-        cell = p.name.removesuffix("_sweep.json")
-        own = [c for f, c in _case_pairs() if f == p and yaml.safe_load(c.read_text()).get("cell") == cell]
-        assert any(c.stem.startswith("cap_") for c in own), cell
+    for path in FILES:
+        own = [p.values[1] for p in _case_pairs() if p.values[0] == path]
+        assert any(c.stem.startswith("cap_") for c in own), path.name
 
 
 def _case_pairs():
-    """(sweep file, case) pairs: a case naming a `cell` (it edits a figure of that cell's
-    pins) goes with that cell's file only, every other case with every file."""
+    """(sweep file, case) for every case whose edits name only figures that file records
+    (a case on CIN's input capacitance applies to the cells with a CIN pin)."""
     out = []
-    for c in _cases():
-        cell = yaml.safe_load(c.read_text()).get("cell")
-        out += [(p, c) for p in FILES if cell in (None, p.name.removesuffix("_sweep.json"))]
+    for path in FILES:
+        figs = set(_load(path)["figures"])
+        for cp in _cases():
+            named = [e["figure"] for e in yaml.safe_load(cp.read_text())["edits"] if "figure" in e]
+            if all(f in figs for f in named):
+                out.append(pytest.param(path, cp, id=f"{path.stem}-{cp.stem}"))
     return out
 
 
-@pytest.mark.parametrize("path,case_path", _case_pairs(), ids=lambda p: p.stem)
+@pytest.mark.parametrize("path,case_path", _case_pairs())
 def test_sweep_cases(path, case_path):
     case = yaml.safe_load(case_path.read_text())
     d = mutate(_load(path), case)
