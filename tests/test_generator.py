@@ -184,3 +184,39 @@ def test_pin_access_check_fails_just_past_the_space(pin):
             top = y * dbu - land_half_y - gap
             cv.rect("met1", 0.0, top - r["met1.width"], cv.cell.bbox().right * dbu, top)
         assert bool(_access_spots(cv, (pin,))[pin]) == keeps, (pin, gap)
+
+
+def test_pad_side_puts_a_single_contact_at_its_window_ends():
+    """(d): a cell may ask for a single gate's contact at the 'lo' or 'hi' end of the offset
+    window the policy gives it; nothing else moves, and the contact still touches its gate."""
+    cdl = CASES / "nand2.cdl"
+    order = generator.euler_order("t_nand2", cdl)
+    base = generator.place("t_nand2", cdl, order)
+    for side in ("lo", "hi"):
+        pl = generator.place("t_nand2", cdl, order, pad_side={0: side})
+        p = pl.pads[0]
+        want = p.base + (p.olo if side == "lo" else p.ohi)
+        assert abs(p.anchor - want) < 1e-9, (side, p.anchor, want)
+        assert [c.x for c in pl.cols] == [c.x for c in base.cols]
+        x1, x2 = p.poly_x
+        g = pl.cols[0].x
+        assert x1 <= g + generator.HALF_L and x2 >= g - generator.HALF_L     # touches its gate
+
+
+@pytest.mark.parametrize("req", [{0: "lo"}, {2: "hi"}], ids=["bridged", "no_column"])
+def test_pad_side_refused_naming_the_column(req, tmp_path):
+    """One step past what pad_side takes: a column whose contact a bridge shares (an
+    inverter folded into two fingers: one contact over both gates), a column that does not
+    exist; and a side other than 'lo'/'hi' on a single gate."""
+    cdl = tmp_path / "wide.cdl"
+    cdl.write_text(".SUBCKT t_inv A Y VGND VNB VPB VPWR\n"
+                   "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=1.3 L=0.15\n"
+                   "XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=2.0 L=0.15\n.ENDS\n")
+    out = tmp_path / "x.gds"
+    with pytest.raises(BadInput, match=f"column {next(iter(req))}"):
+        pl = generator.place("t_inv", cdl, [("MN0", "MP0")], pad_side=req)
+        generator.draw(pl).write(out)
+    assert not out.exists()
+    with pytest.raises(BadInput, match="'left' for column 0"):
+        generator.place("t_nand2", CASES / "nand2.cdl", generator.euler_order("t_nand2", CASES / "nand2.cdl"),
+                        pad_side={0: "left"})

@@ -27,7 +27,9 @@ decides, by rule:
     whose gap is widened to keep the poly spacing (a gate between two uncontacted nodes
     widens its right gap).  Contacts whose pads come closer than the poly spacing in x sit
     on the other of two levels, L1 (low) and L2 (high), alternating along the strip; the
-    cell's track plan may ask for a level per net where that keeps the alternation.
+    cell's track plan may ask for a level per net where that keeps the alternation, and
+    for a single gate's contact at either end of its offset window ('lo' / 'hi') instead
+    of the centre (the window is the policy's; the contact still touches its gate).
 
 The cell module then routes by track (li1 first, met1 where li1 cannot close) with the
 Pen and the via stack, using the placement's coordinates (gate and node x, track y).
@@ -274,22 +276,26 @@ class _Stack(Exception):
 
 def place(name: str, cdl: Path, order: Sequence[tuple[str, str]], *, sites: int | None = None,
           levels: dict | None = None, widths: dict[str, float] | None = None,
-          keepout=None, level_y: dict | None = None, pad_mode: str | None = None) -> Placement:
+          keepout=None, level_y: dict | None = None, pad_mode: str | None = None,
+          pad_side: dict[int, str] | None = None) -> Placement:
     """Place the devices of `cdl` in `order` by the policy above. `widths` overrides a
-    device's W (failing cases only); `levels` asks for a contact level per gate net.
+    device's W (failing cases only); `levels` asks for a contact level per gate net;
+    `pad_side` asks for column k's contact (a single gate) at the 'lo' or 'hi' end of its
+    offset window.
     Two neighbouring contacts that fit neither one above the other nor side by side widen
     the gap between them until they fit side by side."""
     extra: dict[int, float] = {}
     for _ in range(64):
         try:
-            return _place(name, cdl, order, sites, levels, widths, extra, keepout, level_y, pad_mode)
+            return _place(name, cdl, order, sites, levels, widths, extra, keepout, level_y, pad_mode,
+                          pad_side)
         except _Stack as e:
             extra[e.gap] = snap(extra.get(e.gap, 0.0) + e.need)
     raise BadInput(f"{name}: gate contacts do not settle")
 
 
 def _place(name, cdl, order, sites, levels, widths, extra, keepout=None, level_y=None,
-           pad_mode=None) -> Placement:
+           pad_mode=None, pad_side=None) -> Placement:
     ports, devs = read_cdl(cdl, name)
     for dn, w in (widths or {}).items():
         if dn not in devs:
@@ -424,6 +430,11 @@ def _place(name, cdl, order, sites, levels, widths, extra, keepout=None, level_y
             groups[-1].append(k)
         else:
             groups.append([k])
+    singles = {grp[0] for grp in groups if len(grp) == 1}
+    for k, want in (pad_side or {}).items():
+        if k not in singles or want not in ("lo", "hi"):
+            raise BadInput(f"{name}: pad_side asks {want!r} for column {k}; it takes 'lo' or 'hi' for a "
+                           f"column whose gate has a contact of its own ({sorted(singles)})")
     through = {g.k for g in gaps if _through(g) and g.nets["n"] in ports_set}
     _positions(cols, gaps, P, None)
     obst = _obstacles(cols, gaps, rows)
@@ -455,6 +466,9 @@ def _place(name, cdl, order, sites, levels, widths, extra, keepout=None, level_y
             gaps[gk].width = snap(gaps[gk].width + deficit * factor)
             lo, hi, _ = _offset_window(k, grp, gaps, ncol, through, P, modes[k])
         off = snap(min(max(0.0, lo), hi))
+        want = (pad_side or {}).get(k)
+        if want is not None:
+            off = snap(lo if want == "lo" else hi)
         plan.append((grp, k, off, lo, hi))
     # ---- x positions
     sites = _positions(cols, gaps, P, sites, name)
