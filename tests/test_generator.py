@@ -220,3 +220,19 @@ def test_pad_side_refused_naming_the_column(req, tmp_path):
     with pytest.raises(BadInput, match="'left' for column 0"):
         generator.place("t_nand2", CASES / "nand2.cdl", generator.euler_order("t_nand2", CASES / "nand2.cdl"),
                         pad_side={0: "left"})
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_npc_touches_the_cell_edge_or_keeps_its_spacing(cell):
+    """npc nearer a cell edge than npc.space runs to the edge (the kit's cells: every npc
+    touches its cell edge or keeps npc.space from it), so that abutting cells' npc merge or
+    keep npc.2 between them."""
+    import klayout.db as db
+    from viafinger import tech
+    cv = cells.get(cell).build()
+    sp = int(round(tech.rule("npc.space") / tech.DBU))
+    w = cv.cell.bbox_per_layer(cv.li_("outline")).width()
+    for poly in db.Region(cv.cell.shapes(cv.li_("npc"))).merged().each():
+        b = poly.bbox()
+        for gap in (b.left, w - b.right):
+            assert gap == 0 or gap >= sp, (cell, str(b), gap)

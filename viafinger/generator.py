@@ -826,6 +826,18 @@ def draw(pl: Placement, cv: Canvas | None = None) -> Canvas:
     npc = npc.sized(-close).sized(close)
     plic = db.Region(cv.cell.shapes(cv.li_("licon"))) - dlic
     npc = npc.interacting(plic)                        # no npc island without a gate contact
+    # npc nearer a cell edge than its spacing runs to the edge, as in the kit's cells (npc
+    # touches the edge or keeps npc.space from it): an abutting neighbour's npc then merges
+    sp, wc = int(round(r["npc.space"] / tech.DBU)), int(round(pl.width / tech.DBU))
+    edge = db.Region()
+    for poly in npc.each():
+        b = poly.bbox()
+        if 0 < b.left < sp:
+            edge.insert(db.Box(0, b.bottom, b.left, b.top))
+        if 0 < wc - b.right < sp:
+            edge.insert(db.Box(b.right, b.bottom, wc, b.top))
+    if not edge.is_empty():
+        npc = (npc + edge).merged() - dlic.sized(int(round(r["npc.diff_licon_space"] / tech.DBU)))
     cv.cell.shapes(cv.li_("npc")).insert(npc)
     return cv
 
