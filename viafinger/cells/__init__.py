@@ -52,4 +52,4 @@ def names() -> list[str]:
 
 
 def _load() -> None:
-    from . import fa, inv  # noqa: F401  (registers on import)
+    from . import fa, inv, xor2  # noqa: F401  (registers on import)
