@@ -226,8 +226,19 @@ def test_cases_present():
     assert len(names) >= 8
 
 
-@pytest.mark.parametrize("case_path", _cases(), ids=lambda p: p.stem)
-@pytest.mark.parametrize("path", FILES, ids=lambda p: p.stem)
+def _pairs() -> list:
+    """Every (sweep file, case); a case naming a `cell` (a figure only that cell has, e.g. the
+    full adder's CIN) goes with that cell's file only."""
+    out = []
+    for f in FILES:
+        for c in _cases():
+            cell = yaml.safe_load(c.read_text()).get("cell")
+            if cell is None or f.stem == f"{cell}_sweep":
+                out.append(pytest.param(f, c, id=f"{f.stem}-{c.stem}"))
+    return out
+
+
+@pytest.mark.parametrize("path,case_path", _pairs())
 def test_sweep_cases(path, case_path):
     case = yaml.safe_load(case_path.read_text())
     d = mutate(_load(path), case)

@@ -110,6 +110,40 @@ SWEEPS = {
             ("sum p 0.55, sum n 0.36", {"sum p": 0.55, "sum n": 0.36}),
         ],
     },
+    "viafinger_hd__xor2_1": {
+        "groups": {
+            "nor n": ("MN1", "MN2"),
+            "nor p": ("MP1", "MP2"),
+            "aoi n": ("MN3", "MN4", "MN5"),
+            "aoi p": ("MP3", "MP4", "MP5"),
+        },
+        # the kit xor2_1's sizing (its extracted netlist: every nfet 0.65, every pfet 1.00)
+        "base": {"nor n": 0.65, "nor p": 1.00, "aoi n": 0.65, "aoi p": 1.00},
+        # the strip takes one W step (0.055 um, in the VGND/VPWR gap between the stages) in
+        # 7 sites; a second step or a folded device does not fit
+        "variants": [
+            ("kit sizing", {}),
+            # the NOR pfets inside the pfet_01v8_hvt model's 0.94-1.00 um bin (1.00 is the lower
+            # edge of the next bin): at L 0.15 the off-current falls with W there, the drive
+            # barely; and at that bin's lower edge
+            ("nor p 0.99", {"nor p": 0.99}),
+            ("nor p 0.98", {"nor p": 0.98}),
+            ("nor p 0.97", {"nor p": 0.97}),
+            ("nor p 0.95", {"nor p": 0.95}),
+            ("nor p 0.94", {"nor p": 0.94}),
+            ("nor p 0.84", {"nor p": 0.84}),
+            ("nor p 2 fingers", {"nor p": 1.96}),
+            # narrower NOR nfets (input cap, energy), AOI stage
+            ("nor n 0.55", {"nor n": 0.55}),
+            ("nor n 0.42", {"nor n": 0.42}),
+            ("aoi n 0.55", {"aoi n": 0.55}),
+            ("aoi p 0.99", {"aoi p": 0.99}),
+            ("nor p 0.98, nor n 0.55", {"nor p": 0.98, "nor n": 0.55}),
+            ("nor p 0.98, aoi p 0.99", {"nor p": 0.98, "aoi p": 0.99}),
+            ("n 0.55", {"nor n": 0.55, "aoi n": 0.55}),
+        ],
+        "note": "The NOR pfets are swept inside the pfet model's 0.94-1.00 um W bin as well as on bin edges.",
+    },
 }
 MAX_VARIANTS = 16          # rows including the CDL's
 
@@ -339,6 +373,7 @@ def run(cell: str, log=print) -> dict:
             row |= {"status": NOT_FIT, "reason": p["reason"], "ours": {k: NOT_FIT for k in labels}}
         rows.append(row)
     ch = spec()["characterization"]
+    bins = SWEEPS[cell].get("note", "p widths on lower edges of the pfet model's W bins.")
     data = {
         "cell": cell,
         "note": (f"Stage widths (W in um) swept on the C-only Magic-extracted netlist of each variant, "
@@ -347,7 +382,7 @@ def run(cell: str, log=print) -> dict:
                  f"{float(ch['compare_input_transition']):g} ns, loads "
                  f"{' and '.join(f'{float(x):g}' for x in ch['compare_loads'])} pF, tt and ss; delays over "
                  f"every arc and sensitizing side input, both edges. Rule: {R['text']}. "
-                 f"p widths on lower edges of the pfet model's W bins. "
+                 f"{bins} "
                  f"`python -m viafinger.char.sweep` (viafinger/char/sweep.py)."),
         "params": list(vs[0]["params"]),
         "figures": labels,

@@ -1,4 +1,5 @@
 # the chosen variant's input capacitance of CIN at tt at 1.1001x the kit's CIN, claimed met
+cell: viafinger_hd__fa_1
 expect: fail
 must_mention: "the rule judges"
 edits:
