@@ -3,8 +3,9 @@
 * Series orders are as laid out: NOR p VPWR-A-x1p-B-nor; AOI n X-B-y1n-A-VGND; AOI p
 * (A | B) from VPWR to y1p, then the nor-gated pfet to X.
 * Widths from the sizing sweep (reports/data/viafinger_hd__xor2_1_sweep.md): the kit's n 0.65 and
-* p 1.00, but the NOR2 pfets 0.98: pfet_01v8_hvt at W 0.98 is in the model's 0.94-1.00 bin,
-* which at L 0.15 leaks 10 % less (tt) than W 1.00 (the 1.00-1.12 bin) for the same drive.
+* p 1.00, but the NOR2 pfets 0.98: pfet_01v8_hvt at W 0.98 is in the model's 0.94-1.00 um bin,
+* where at L 0.15 the drive barely grows towards 1.00 while the off-current keeps growing (the
+* sweep's rows kit sizing and nor p 0.99 / 0.98 / 0.97).
 .SUBCKT viafinger_hd__xor2_1 A B VGND VNB VPB VPWR X
 *.PININFO A:I B:I X:O VGND:P VNB:P VPB:P VPWR:P
 * NOR2: nor = !(A|B)

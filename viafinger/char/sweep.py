@@ -142,7 +142,9 @@ SWEEPS = {
             ("nor p 0.98, aoi p 0.99", {"nor p": 0.98, "aoi p": 0.99}),
             ("n 0.55", {"nor n": 0.55, "aoi n": 0.55}),
         ],
-        "note": "The NOR pfets are swept inside the pfet model's 0.94-1.00 um W bin as well as on bin edges.",
+        "note": ("p widths on the pfet model's W bin edges (0.84, 0.94, 1.00), and the NOR pfets inside the "
+                 "0.94-1.00 um bin, where at L 0.15 the drive barely grows towards 1.00 um while the "
+                 "off-current keeps growing (compare the rows kit sizing and nor p 0.99 / 0.98 / 0.97)."),
     },
 }
 MAX_VARIANTS = 16          # rows including the CDL's

@@ -3,9 +3,10 @@
 Compact standard cells for SKY130 that drop straight into `sky130_fd_sc_hd` rows: full
 adders, half adders, MAJ3, XOR/XNOR and 4:2 compressors, drawn from our own primitive
 PCells on the hd template (2.72 um rows, 0.46 um sites, 0.48 um met1 rails, pins on li1,
-the kit's tap cells). Two cells so far, each through every sign-off step: the full adder
-`viafinger_hd__fa_1` (28-transistor mirror adder) and the inverter `viafinger_hd__inv_1`
-(smoke test), both laid out by one stick-level generator.
+the kit's tap cells). Three cells so far, each through every sign-off step: the full adder
+`viafinger_hd__fa_1` (28-transistor mirror adder), the XOR2 `viafinger_hd__xor2_1` (NOR2 +
+AOI21) and the inverter `viafinger_hd__inv_1` (smoke test), all laid out by one stick-level
+generator.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -30,7 +31,7 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | `viafinger/primitives.py` | primitive PCells: fingered `fet()` (nfet_01v8 / pfet_01v8_hvt, 1-6 fingers, shared diffusion, inner series nodes optionally uncontacted), `poly_contact()` (with npc), `stack()` (licon/mcon/via), `Pen` (the textbook's wire, Figure 2-33), `fet_testcell()` |
 | `viafinger/template.py` | the hd template (outline, areaid.standardc, nwell, nsdm, psdm, hvtp, li1 + met1 rails with mcon, supply and bulk pins) |
 | `viafinger/generator.py` | the stick-level generator: one policy for folding, shared diffusion, contacting of series nodes and gate contacts (below) |
-| `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py` |
+| `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py`, `xor2.py` |
 | `cdl/` | hand-written CDL per cell |
 | `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
 | `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`) |
@@ -181,6 +182,30 @@ sensitizing side input, both edges):
 
 Input capacitance: A 0.91x, B 1.09x, CIN 0.98x the kit's (limit 1.1x). Details and the
 independent re-measurement: `reports/viafinger_hd__fa_1.md`.
+
+## The XOR2 against kit xor2_1
+
+`viafinger_hd__xor2_1`: X = A^B as a NOR2 and an AOI21 (nor = !(A|B), X = !(A&B | nor)), the kit
+xor2_1's 10 devices, 7 sites (kit: 7). Columns B A A B nor, the p row broken once (its four odd
+diffusion nodes), the n series node under the break, A's two gates on one bridged contact; li1
+tracks above the n contacts and under the p contacts, one contact level; met1 only for nor (its
+p node over B's contact to its gate contact, which X closes in) and y1p (around the break-end
+supply contact); X rises between B's and nor's contacts, placed at the ends of their windows
+(`pad_side`). Sizes from the sweep (`reports/data/viafinger_hd__xor2_1_sweep.md`): the kit's
+n 0.65 / p 1.00 except the NOR pfets, 0.98 (the pfet model's 0.94-1.00 um bin: nearly the drive,
+less leakage); the only one of 14 fitting variants meeting every constraint. Beside kit xor2_1 on
+one bench, every aim is met:
+
+| figure | tt ours / kit | ss ours / kit |
+|---|---|---|
+| worst delay @ 5 fF / 20 fF (ps) | 190.6 / 398.8 vs 192.2 / 400.0 | 334.3 / 678.3 vs 334.8 / 684.8 |
+| mean delay @ 5 fF / 20 fF (ps) | 151.6 / 286.6 vs 154.2 / 288.7 | 269.1 / 513.7 vs 275.2 / 518.9 |
+| worst / mean energy per transition @ 5 fF (fJ) | 13.88 / 10.51 vs 14.70 / 11.06 | 12.13 / 9.19 vs 12.90 / 9.71 |
+| leakage mean / worst (pW) | 14.39 / 16.13 vs 14.62 / 16.59 | 18.94 / 21.93 vs 19.71 / 21.97 |
+| max_capacitance X (pF) | 0.0767 vs 0.0765 | |
+
+Input capacitance: A 0.98x, B 0.99x (tt). Details, the independent re-measurement and why 6
+sites do not fit: `reports/viafinger_hd__xor2_1.md`.
 
 ## The inverter against kit inv_1
 
