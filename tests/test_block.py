@@ -227,9 +227,9 @@ def test_cell_count_fails(how):
 # ----------------------------------------------------------------------------- pin access
 
 def test_pin_access_of_our_cells(tmp_path):
-    """Every signal pin of every cell of ours the block uses has an access point for the
-    detailed router, in every orientation the rows allow (DRT-0073 stops the flow)."""
-    lefs = {c: paths.lef(c) for c in block.our_cells(_src())}
+    """Every signal pin of every cell of ours (the registry's and the block's) has an access
+    point for the detailed router, in every orientation the rows allow (DRT-0073 stops the flow)."""
+    lefs = {c: paths.lef(c) for c in sorted(set(block.our_cells(_src())) | set(cells.names()))}
     assert block.pin_access_problems(lefs, tmp_path, threads=block.default_cores()) == []
 
 
@@ -265,8 +265,9 @@ def _buried(lef: Path, cell: str, pin: str, out: Path) -> Path:
 def test_our_cells_route_alone(tmp_path):
     """Each cell of ours alone in its row, every signal pin on a net to the same pin one
     row up: global and detailed routing end with 0 violations within the block's
-    iteration limit (a pin the router reaches but cannot leave shows here)."""
-    lefs = {c: paths.lef(c) for c in block.our_cells(_src())}
+    iteration limit (a pin the router reaches but cannot leave shows here). Every cell of
+    ours: the registry's and the block's."""
+    lefs = {c: paths.lef(c) for c in sorted(set(block.our_cells(_src())) | set(cells.names()))}
     assert block.cell_array_problems(lefs, tmp_path, threads=block.default_cores()) == []
 
 
