@@ -200,8 +200,9 @@ def why_not_fewer_sites() -> str:
             "has two (nor, y1p) and places in 2.62 um (6 sites), but it is a different cell on "
             "the bench: its y1p no longer sits between two off pfets in the A&B state (no stack "
             "effect: the two AOI pfets leak at the full supply) and it charges y1p in the arcs "
-            "where nor toggles, the worst-energy arcs; and every column order of it puts X's p "
-            "node between the two y1p nodes and its n node next to a contact whose window is "
-            "shut (contacted gaps on both sides), so X cannot rise between two contacts 0.42 um "
-            "apart (0.38 um between their li1, 0.51 um needed). The kit's xor2_1 has the same "
-            "NOR2 + AOI21 in 7 sites.")
+            "where nor toggles, the worst-energy arcs; and both of its unbroken column orders put "
+            "X's p node between the two y1p nodes and beside a gate contact whose window is shut "
+            "(contacted gaps on both sides), so X cannot pass from its p node to its n node between "
+            "that contact and the next (0.46 um between their li1 with the next one at the far end "
+            "of its window; an li1 track and its two spaces need 0.51 um). The kit's xor2_1 has "
+            "the same NOR2 + AOI21 in 7 sites.")
