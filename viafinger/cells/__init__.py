@@ -52,4 +52,4 @@ def names() -> list[str]:
 
 
 def _load() -> None:
-    from . import fa, ha, inv, maj3  # noqa: F401  (registers on import)
+    from . import fa, ha, inv, maj3, xor2  # noqa: F401  (registers on import)
