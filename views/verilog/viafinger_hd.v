@@ -275,4 +275,58 @@ module viafinger_hd__maj3_1 (
 endmodule
 `endcelldefine
 
+`celldefine
+module viafinger_hd__xor2_1 (
+    X,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output X;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire X_not0;
+    wire X_and1;
+    wire X_not2;
+    wire X_and3;
+    wire X_or4;
+    not  not0_X (X_not0, B);
+    and  and1_X (X_and1, A, X_not0);
+    not  not2_X (X_not2, A);
+    and  and3_X (X_and3, X_not2, B);
+    or   or4_X (X_or4, X_and1, X_and3);
+`ifdef USE_POWER_PINS
+    wire X_pg = pwrgood ? X_or4 : 1'bx;
+    buf  buf_X (X, X_pg);
+`else
+    buf  buf_X (X, X_or4);
+`endif
+
+    specify
+        // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
+        if (!B) (A => X) = (0.165, 0.183);  // positive_unate
+        if (B) (A => X) = (0.192, 0.081);  // negative_unate
+        if (!A) (B => X) = (0.175, 0.169);  // positive_unate
+        if (A) (B => X) = (0.169, 0.078);  // negative_unate
+    endspecify
+endmodule
+`endcelldefine
+
 `default_nettype wire
