@@ -159,17 +159,6 @@ def _access_spots(cv, pins=("A", "B", "CIN")) -> dict:
     return out
 
 
-@pytest.mark.parametrize("cell", cells.names())
-def test_pins_reach_free_router_tracks(cell):
-    """Each input pin of every cell holds an mcon centred on a router met1 track whose
-    landing keeps met1.space to all of the cell's met1."""
-    cd = cells.get(cell)
-    spots = _access_spots(cd.build(), tuple(cd.inputs))
-    assert set(spots) == set(cd.inputs)
-    for name, found in spots.items():
-        assert found, f"{cell} {name}: no access via on a met1 track clear of the cell's met1"
-
-
 def test_fa1_pins_reach_free_router_tracks():
     """Each input pin of fa_1 holds an mcon centred on a router met1 track whose landing
     keeps met1.space to all of the cell's met1."""

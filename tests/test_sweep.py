@@ -224,8 +224,15 @@ def _cases():
 def test_cases_present():
     names = {p.stem for p in _cases()}
     assert len(names) >= 8
-    for path in FILES:                       # every sweep file meets most of the cases
-        assert sum(1 for p in _case_pairs() if p.values[0] == path) >= len(names) - 2, path.name
+    pairs = [(p.values[0], p.values[1].stem) for p in _case_pairs()]
+    assert {c for _, c in pairs} == names, "a case no sweep file meets"
+    for path in FILES:                       # a file misses only the cases on another cell's pins
+        figs = set(_load(path)["figures"])
+        for cp in _cases():
+            if (path, cp.stem) not in pairs:
+                named = [e["figure"] for e in yaml.safe_load(cp.read_text())["edits"] if "figure" in e]
+                assert named and all(f.startswith("input cap ") for f in named if f not in figs), \
+                    (path.name, cp.stem)
 
 
 def test_every_sweep_has_a_pin_case():
