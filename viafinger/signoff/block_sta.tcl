@@ -1,7 +1,8 @@
 # Sign-off STA of a routed block: every corner with its own Liberty and its own
 # OpenRCX rules file (the flow's final report extracts one corner only).
 # In: env VF_ODB, VF_SDC, VF_CORNERS (e.g. "ss ff tt"), VF_<C>_LIBS, VF_<C>_RCX,
-#     VF_DIR (spef folder), VF_OUT (JSON: per corner setup/hold worst slack, limit violations).
+#     VF_DIR (spef folder), VF_OUT (JSON: per corner setup/hold worst slack, limit
+#     violations, total power in W with OpenSTA's default activities at the SDC's clock).
 set corners $::env(VF_CORNERS)
 read_db $::env(VF_ODB)
 define_corners {*}$corners
@@ -46,6 +47,13 @@ foreach c $corners {
         set txt [sta::redirect_string_end]
         lappend row "\"$key\": [regexp -all {VIOLATED} $txt]"
     }
+    sta::redirect_string_begin
+    report_power -corner $c -digits 8
+    set txt [sta::redirect_string_end]
+    if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $txt -> total]} {
+        error "no total power at $c in: $txt"
+    }
+    lappend row "\"power\": $total"
     if {!$first} { puts $out "," }
     set first 0
     puts -nonewline $out "  \"$c\": \{[join $row {, }]\}"

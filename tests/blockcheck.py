@@ -1,0 +1,127 @@
+"""Shared by tests/test_block.py (our cells) and tests/test_block_kit.py (the same block in
+kit cells): the independent re-derivation of a run's report figures (tests/blockfig.py)
+and the report's cases (tests/cases/block_report/*.yaml).
+
+A case edits one figure of one column of reports/block.md and says whether the
+comparison with the re-derivation must pass or fail:
+
+    column: ours | kit
+    figure: a key of viafinger.signoff.block_report.FIGURES
+    factor: 2.0              # the committed figure times this
+    offset: 0.0011           # or: the re-derived figure plus this (a tolerance's edge)
+    rel_offset: 0.006        # or: the re-derived figure times (1 + this)
+    expect: fail | pass      # fail: a problem naming the row and the column
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import yaml
+
+import blockfig
+from viafinger import spec
+from viafinger.signoff import block, block_report
+
+CASES = Path(__file__).resolve().parent / "cases" / "block_report"
+
+
+# ----------------------------------------------------------------------------- the flow's gates
+
+def check_flow_log(flow: block.Flow) -> None:
+    """The flow completed without errors; the detailed router's own DRC empty and 0
+    violations at its end; the spec's seed and the iteration limit reached it."""
+    assert flow.ok, f"exit {flow.returncode}; see {flow.run}/flow.log"
+    log = (flow.run / "flow.log").read_text()
+    assert not re.search(r"^\[ERROR", log, re.M)
+    assert (flow.reports / "5_route_drc.rpt").read_text().strip() == ""
+    route = (flow.logs / "5_2_route.log").read_text()
+    counts = re.findall(r"Number of violations = (\d+)", route)
+    assert counts and counts[-1] == "0"
+    assert re.search(rf"-or_seed\s+{spec.spec()['block']['or_seed']}\b", route)
+    assert re.search(rf"-droute_end_iter\s+{block.ROUTE_ITERATIONS}\b", route)
+
+
+def check_flow_cores(flow: block.Flow) -> None:
+    """The flow's tools ran on the cores the Makefile gave (BLOCK_CORES), no more."""
+    assert flow.cores == block.default_cores()
+    used = set()
+    for log in flow.logs.glob("*.log"):
+        used |= {int(n) for n in re.findall(r"Using (\d+) thread\(s\)", log.read_text())}
+    assert used == {flow.cores}, used
+
+
+def check_drc(result) -> None:
+    allowed = spec.spec()["block"]["drc_errors_allowed"]
+    assert result.count <= allowed, result.summary()
+
+
+def check_timing(so: block.Signoff) -> None:
+    sc = spec.spec()["block"]["signoff_corners"]
+    assert (so.sta["setup_corner"], so.sta["hold_corner"], so.sta["typical_corner"]) == \
+        (sc["setup"], sc["hold"], sc["typical"])
+    assert set(so.sta["corners"]) == set(spec.corner_keys())
+    assert block.timing_met(so.sta) == []
+
+
+# ----------------------------------------------------------------------------- report figures
+
+def lefs(flow: block.Flow) -> list[Path]:
+    return [Path(p) for p in block.lef_files(flow)]
+
+
+def rederive(so: block.Signoff) -> dict[str, float]:
+    """The report's figures of a signed-off run, from the final netlist, the DEF, the LEFs
+    and a separate OpenSTA run on the netlist and the sign-off SPEF of each corner."""
+    flow = so.flow
+    cs = block.corner_setup(flow.config)
+    k = spec.spec()["kit"]
+    excluded = {k["tap_cell"], *k["fill_cells"]}
+    netlist = flow.results / "6_final.v"
+    out = {
+        "cell_area": blockfig.cell_area(netlist, lefs(flow), excluded),
+        "core_area": blockfig.core_area(flow.results / "6_final.def", lefs(flow)),
+        "wirelength": blockfig.wirelength(flow.results / "6_final.def"),
+    }
+    spefs = {c: flow.run / "signoff" / "sta" / f"{c}.spef" for c in cs["corners"]}
+    sdc = Path(block.config_values(flow.config, ["SDC_FILE"])["SDC_FILE"])
+    out.update(blockfig.sta(netlist, flow.design, {c: v["libs"] for c, v in cs["corners"].items()},
+                            spefs, sdc, cs["setup"], cs["hold"], cs["typical"],
+                            flow.run / "blockfig"))
+    return out
+
+
+def cases(column: str) -> list[tuple[str, dict]]:
+    out = []
+    for p in sorted(CASES.glob("*.yaml")):
+        c = yaml.safe_load(p.read_text())
+        if c["column"] == column:
+            out.append((p.stem, c))
+    assert out, f"no cases for column {column} in {CASES}"
+    return out
+
+
+def apply(case: dict, committed: dict[str, float], derived: dict[str, float]) -> dict[str, float]:
+    """The column as the case edits it."""
+    key = case["figure"]
+    assert key in block_report.KEYS, key
+    edited = dict(committed)
+    ways = [w for w in ("factor", "offset", "rel_offset") if w in case]
+    assert len(ways) == 1, case
+    if "factor" in case:
+        edited[key] = committed[key] * case["factor"]
+    elif "offset" in case:
+        edited[key] = derived[key] + case["offset"]
+    else:
+        edited[key] = derived[key] * (1 + case["rel_offset"])
+    return edited
+
+
+def check_case(case: dict, committed: dict[str, float], derived: dict[str, float]) -> None:
+    column = case["column"]
+    bad = block_report.problems(apply(case, committed, derived), derived, column)
+    if case["expect"] == "pass":
+        assert bad == [], bad
+    else:
+        label = block_report.LABEL[case["figure"]]
+        assert any(b.startswith(f"{label} {column}:") for b in bad), bad

@@ -1,0 +1,5 @@
+# the kit block's core_area in reports/block.md times 2: the re-derivation must catch it
+column: kit
+figure: core_area
+factor: 2.0
+expect: fail

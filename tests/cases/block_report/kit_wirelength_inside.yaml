@@ -1,0 +1,5 @@
+# wirelength 0.45 % above the re-derived one: inside the 0.5 % tolerance
+column: kit
+figure: wirelength
+rel_offset: 0.0045
+expect: pass

@@ -1,0 +1,5 @@
+# cell area 0.019 um^2 above the re-derived one: inside the 0.02 um^2 tolerance
+column: ours
+figure: cell_area
+offset: 0.019
+expect: pass
