@@ -4,10 +4,12 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 NPROC  := $(shell nproc)
-# the block flow and the other test workers share the cores: the flow runs inside one test
-# worker, which waits on it, so the busy cores are BLOCK_CORES + (TEST_WORKERS - 1) = nproc
-BLOCK_CORES ?= $(shell n=$(NPROC); echo $$(( n > 3 ? n / 2 : 1 )))
-TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - b + 1 > 1 ? n - b + 1 : 1 )))
+# the two block flows (our cells: tests/test_block.py, kit cells: tests/test_block_kit.py)
+# and the other test workers share the cores: each flow runs inside its own test worker,
+# which waits on it, on BLOCK_CORES; the two modules are scheduled first (conftest.py), so
+# while both flows run the busy cores are 2 x BLOCK_CORES + (TEST_WORKERS - 2) = nproc
+BLOCK_CORES ?= $(shell n=$(NPROC); echo $$(( n > 7 ? n / 4 : 1 )))
+TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - 2 * b + 2 > 1 ? n - 2 * b + 2 : 1 )))
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
@@ -51,13 +53,14 @@ drc: gds
 lvs: gds
 	$(PY) -m viafinger lvs
 
-## the demonstration block through OpenROAD-flow-scripts and its sign-off (build/block/)
+## the demonstration block through OpenROAD-flow-scripts, with our cells and with kit cells,
+## each with its sign-off (build/runs/), then reports/block.md
 block: gds
-	$(PY) -m viafinger.signoff.block --cores $(BLOCK_CORES)
+	$(PY) -m viafinger.signoff.block --report --cores $(BLOCK_CORES)
 
-## every test; the block flow runs inside (tests/test_block.py) on BLOCK_CORES cores
+## every test; the block flows run inside (tests/test_block.py, tests/test_block_kit.py), each on BLOCK_CORES cores
 test: extract
-	VIAFINGER_BLOCK_CORES=$(BLOCK_CORES) $(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests
+	VIAFINGER_BLOCK_CORES=$(BLOCK_CORES) $(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder tests
 
 clean:
 	rm -rf build

@@ -17,3 +17,13 @@ def cell_gds():
             build.build_cell(n, p)
         out[n] = p
     return out
+
+
+# The two block flows (our cells, kit cells) take the longest: their modules go first, so
+# that with `--dist loadfile --no-loadscope-reorder` (make test) two workers start them at
+# once, each flow on BLOCK_CORES, while the other workers take the other modules.
+FIRST = ("test_block.py", "test_block_kit.py")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    items.sort(key=lambda it: FIRST.index(it.path.name) if it.path.name in FIRST else len(FIRST))

@@ -1,22 +1,27 @@
-"""The demonstration block (block.DESIGN, block/rca8: an 8-bit registered ripple-carry
-adder of our fa_1, its carry out through two of our inverters) through
-OpenROAD-flow-scripts and its sign-off.
+"""The demonstration block (block.DESIGN, block/csacc6: a 6-bit carry-save accumulator with
+a two-stage ripple adder and an odd parity bit, every cell of ours instantiated several
+times) through OpenROAD-flow-scripts and its sign-off, with our cells. The same block in
+kit cells: tests/test_block_kit.py (its own module, so that pytest-xdist runs the two
+flows in two workers at once).
 
-One flow run per module on the Makefile's BLOCK_CORES (VIAFINGER_BLOCK_CORES; else
-half the machine, so the flow and the other test workers add up to nproc), then: each
-of our instances in the final netlist with its cell and, per cell, as many as the
-source instantiates, no kit cell of one of our functions; Magic and KLayout DRC at the
-spec's allowance (0); LVS match (judged from netgen's JSON); timing met at every
-sign-off corner. Without the flow: the design's RTL adds (Icarus, our Verilog models)
-and every kit cell with the function of one of ours is dont_use (derived from the kit
-Liberty by truth tables).
+One flow run per module on the Makefile's BLOCK_CORES (VIAFINGER_BLOCK_CORES; else a
+quarter of the machine, so the two flows and the other test workers add up to nproc),
+then: each of our instances in the final netlist with its cell and, per cell, as many as
+the source instantiates, no kit cell of one of our functions; Magic and KLayout DRC at the
+spec's allowance (0); LVS match (judged from netgen's JSON); timing met at every sign-off
+corner; the figures of reports/block.md's `ours` column re-derived independently
+(tests/blockfig.py). Without the flow: the design's RTL accumulates (Icarus, our Verilog
+models; the kit variant's RTL with the kit's models) and every kit cell with the function
+of one of ours is dont_use (derived from the kit Liberty by truth tables).
 
 Cases just past each gate, each asserted to fail: a met1 sliver 0.005 um under minimum
 width; one input of one of our instances moved to another net, one instance removed
 (LVS); the clock period 0.05 ns past the worst slack (STA); one of our instances
-replaced by its kit equivalent, one lost (the count); one kit equivalent left usable
-(DONT_USE); one carry input moved in the RTL (the adder check); a function one minterm
-off finds no kit equivalent.
+replaced by its kit equivalent, one lost, one extra (the count); each kit equivalent the
+design's config lists taken out of DONT_USE_CELLS, one at a time (DONT_USE); an operand,
+a registered carry or a parity input moved in the RTL (the accumulator check); a function
+one minterm off finds no kit equivalent; each report figure times 2 and each just past
+its tolerance (tests/cases/block_report/, with the edges just inside that pass).
 """
 from __future__ import annotations
 
@@ -30,12 +35,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from viafinger import cells, paths, spec
+import blockcheck
+from viafinger import cells, kit, paths, spec
 from viafinger.errors import BadInput
-from viafinger.signoff import block
+from viafinger.signoff import block, block_report
 
 DESIGN = block.DESIGN
-# One flow per module: with pytest-xdist run `--dist loadgroup` (or loadfile) so that
+# One flow per module: with pytest-xdist run `--dist loadfile` (or loadgroup) so that
 # every test of this module lands on the worker that ran the flow.
 pytestmark = pytest.mark.xdist_group("block")
 
@@ -44,6 +50,16 @@ FA_OUT = {"COUT": "(A&B) | (A&CIN) | (B&CIN)",
           "SUM": "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"}
 KIT_FA = ("sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__fa_2", "sky130_fd_sc_hd__fa_4",
           "sky130_fd_sc_hd__fah_1")
+HA_IN = ("A", "B")
+HA_OUT = {"COUT": "A&B", "SUM": "(A&!B) | (!A&B)"}
+KIT_HA = ("sky130_fd_sc_hd__ha_1", "sky130_fd_sc_hd__ha_2", "sky130_fd_sc_hd__ha_4")
+MAJ_IN = ("A", "B", "C")
+MAJ_OUT = {"X": "(A&B) | (A&C) | (B&C)"}
+KIT_MAJ = ("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__maj3_2", "sky130_fd_sc_hd__maj3_4")
+XOR_IN = ("A", "B")
+XOR_OUT = {"X": "(A&!B) | (!A&B)"}
+KIT_XOR = ("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xor2_2", "sky130_fd_sc_hd__xor2_4")
+SEVERAL = 2          # each cell of ours instantiated at least this many times
 
 
 # ----------------------------------------------------------------------------- fixtures
@@ -90,12 +106,51 @@ def test_equivalents_of_the_inverter():
     assert "sky130_fd_sc_hd__buf_1" not in eq and "sky130_fd_sc_hd__einvn_1" not in eq
 
 
-def test_equivalents_one_minterm_off_finds_none():
-    """SUM with its A&B&CIN term dropped, or COUT with B&CIN dropped: no kit adder."""
-    off_sum = dict(FA_OUT, SUM="(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN)")
-    off_cout = dict(FA_OUT, COUT="(A&B) | (A&CIN)")
-    assert block.equivalents(FA_IN, off_sum) == []
-    assert block.equivalents(FA_IN, off_cout) == []
+def test_equivalents_of_the_half_adder():
+    """Two outputs matched in either order, inputs in either order: ha_1/2/4 only."""
+    for ins in (HA_IN, ("B", "A")):
+        assert block.equivalents(ins, HA_OUT) == sorted(KIT_HA)
+    swapped = {"SUM": HA_OUT["COUT"], "COUT": HA_OUT["SUM"]}   # the outputs named the other way
+    assert block.equivalents(HA_IN, swapped) == sorted(KIT_HA)
+
+
+def test_equivalents_of_the_majority_gate():
+    """Three inputs in any order: maj3_1/2/4 only."""
+    for ins in (MAJ_IN, ("C", "A", "B")):
+        assert block.equivalents(ins, MAJ_OUT) == sorted(KIT_MAJ)
+
+
+def test_equivalents_of_the_xor():
+    """By truth table only: xor2_1/2/4; xnor2 (the inverse) is not one, and it is found
+    for the inverted function."""
+    assert block.equivalents(XOR_IN, XOR_OUT) == sorted(KIT_XOR)
+    xnor = block.equivalents(XOR_IN, {"Y": "!((A&!B) | (!A&B))"})
+    assert xnor == ["sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__xnor2_2", "sky130_fd_sc_hd__xnor2_4"]
+
+
+INV_OUT = {"Y": "!A"}
+
+
+@pytest.mark.parametrize("ins,outs,edit", [
+    (FA_IN, FA_OUT, {"SUM": "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN)"}),
+    (FA_IN, FA_OUT, {"COUT": "(A&B) | (A&CIN)"}),
+    (HA_IN, HA_OUT, {"COUT": "A&B | !A&!B"}),
+    (HA_IN, HA_OUT, {"SUM": "A&!B"}),
+    (MAJ_IN, MAJ_OUT, {"X": "(A&B&!C) | (A&!B&C) | (!A&B&C)"}),
+    (MAJ_IN, MAJ_OUT, {"X": "(A&B) | (A&C) | (B&C) | (!A&!B&!C)"}),
+    (XOR_IN, XOR_OUT, {"X": "(A&!B) | (!A&B) | (A&B)"}),
+    (XOR_IN, XOR_OUT, {"X": "!A&B"}),
+    (("A",), INV_OUT, {"Y": "!A | A"}),
+], ids=["fa_sum", "fa_cout", "ha_cout", "ha_sum", "maj_term_dropped", "maj_term_added",
+        "xor_term_added", "xor_term_dropped", "inv_is_const"])
+def test_equivalents_one_minterm_off(ins, outs, edit):
+    """Each function with one output one minterm off (the inverter: a constant): none of
+    the right function's kit cells is found. (A two-input function one minterm off an
+    XOR is an or2 or an and2b: those are found, as what they are.)"""
+    right = set(block.equivalents(ins, outs))
+    assert right
+    found = block.equivalents(ins, dict(outs, **edit))
+    assert not right & set(found), found
 
 
 def test_equivalents_of_every_registered_cell_match_its_kit_equivalent():
@@ -112,95 +167,152 @@ def test_block_uses_every_registered_cell():
     assert used == cells.names(), f"the block instantiates {used}, the library has {cells.names()}"
 
 
+def test_block_uses_each_cell_several_times():
+    n = Counter(c for c in block.source_instances(_src()).values() if c.startswith(block.OUR_PREFIX))
+    few = {c: k for c, k in n.items() if k < SEVERAL}
+    assert n and not few, f"instantiated fewer than {SEVERAL} times: {few}"
+
+
 def test_dont_use_covers_every_kit_equivalent():
     """The resizer swaps for any kit cell of the same function: all of them are dont_use."""
     req = block.dont_use_required(DESIGN)
     assert sorted(req) == block.our_cells(_src()) and req
+    assert all(req.values()), req
     assert block.dont_use_problems(block.config_path(DESIGN), req) == []
 
 
-def test_dont_use_fails_with_one_kit_equivalent_usable(tmp_path):
-    """Each cell's own kit_equivalent taken out of DONT_USE_CELLS."""
+def _config_lists() -> set[str]:
+    """The kit cells the design's config itself puts in DONT_USE_CELLS (without the platform's)."""
+    return set(block.config_values(block.config_path(DESIGN), ["DONT_USE_CELLS"])["DONT_USE_CELLS"].split())
+
+
+def test_dont_use_config_lists_what_the_platform_does_not():
+    """Every derived kit equivalent is in the design's list or in the platform's."""
     req = block.dont_use_required(DESIGN)
-    for cell, eq in req.items():
-        left = cells.get(cell).kit_equivalent
-        assert left in eq
-        cfg = tmp_path / f"config_{cell}.mk"
+    mine = _config_lists()
+    platform = set(block.config_values(block.config_path(DESIGN), ["DONT_USE_CELLS"], platform=True)
+                   ["DONT_USE_CELLS"].split()) - mine
+    left = {k for eq in req.values() for k in eq} - mine - platform
+    assert not left, left
+
+
+def test_dont_use_fails_with_one_kit_equivalent_usable(tmp_path):
+    """Each derived kit equivalent that the design's config lists, taken out of
+    DONT_USE_CELLS one at a time: the derivation names exactly that cell."""
+    req = block.dont_use_required(DESIGN)
+    mine = _config_lists()
+    removed = sorted({k for eq in req.values() for k in eq} & mine)
+    for cell in req:
+        assert cells.get(cell).kit_equivalent in removed, cell
+    for left in removed:
+        cfg = tmp_path / f"config_{left}.mk"
         cfg.write_text(f"include {block.config_path(DESIGN)}\n"
                        f"DONT_USE_CELLS := $(filter-out {left},$(DONT_USE_CELLS))\n")
         bad = block.dont_use_problems(cfg, req)
-        assert bad and left in bad[0], (cell, bad)
+        assert len(bad) == 1 and re.search(rf"\b{left}\b", bad[0]), (left, bad)
+        owner = [c for c, eq in req.items() if left in eq]
+        assert f"{owner[0]}'s function" in bad[0], (left, bad)
 
 
-# The block's RTL against a + b + ci, one new input every cycle (so that a register
-# missing from the carry's or the operands' alignment shows), results LATENCY clock
-# edges later; every a, b, ci once.
+# The block's RTL against a behavioural accumulator: a new x every cycle from a fixed seed,
+# clr (asynchronous, like the block's) at the start and about once every 128 cycles; s and
+# par compared on every falling edge once the model's pipeline holds a value.
+# s after edge n + LATENCY is the sum of the x sampled at edges 1..n since the clear.
 LATENCY = 4
+CYCLES = 40000          # every (accumulator, x) pair of 64 x 64 many times over
+SEED = spec.spec()["block"]["or_seed"]
 _TB = """`timescale 1ns/1ps
 module tb;
-    reg clk = 0;
-    reg [7:0] a = 0, b = 0;
-    reg ci = 0;
-    wire [7:0] s;
-    wire co;
-    reg [8:0] want [0:%(lat)d];
-    integer n, bad;
-    %(top)s dut (.clk(clk), .a(a), .b(b), .ci(ci), .s(s), .co(co));
+    reg clk = 0, clr = 1;
+    reg [5:0] x = 0;
+    wire [5:0] s;
+    wire par;
+    reg [5:0] xq_m, acc_m;
+    reg [5:0] d [1:%(lat)d - 1];
+    integer n, i, bad, checked, seed;
+    %(top)s dut (.clk(clk), .clr(clr), .x(x), .s(s), .par(par));
     always #5 clk = ~clk;
+    always @(posedge clk) xq_m <= x;
+    always @(posedge clk or posedge clr)
+        if (clr) acc_m <= 6'd0;
+        else     acc_m <= acc_m + xq_m;
+    always @(posedge clk) begin
+        d[1] <= acc_m;
+        for (i = 2; i < %(lat)d; i = i + 1) d[i] <= d[i - 1];
+    end
     initial begin
-        bad = 0;
-        for (n = 0; n < 131072 + %(lat)d; n = n + 1) begin
+        bad = 0; checked = 0; seed = %(seed)d;
+        for (n = 0; n < %(cycles)d; n = n + 1) begin
             @(negedge clk);
-            if (n >= %(lat)d && {co, s} !== want[(n - %(lat)d) %% (%(lat)d + 1)]) begin
-                if (bad < 5) $display("MISMATCH vector %%0d: %%0d, want %%0d", n - %(lat)d, {co, s},
-                                      want[(n - %(lat)d) %% (%(lat)d + 1)]);
-                bad = bad + 1;
+            if (^d[%(lat)d - 1] !== 1'bx) begin
+                checked = checked + 1;
+                if ({s, par} !== {d[%(lat)d - 1], ~^d[%(lat)d - 1]}) begin
+                    if (bad < 5) $display("MISMATCH cycle %%0d: s %%b par %%b, want %%b %%b", n, s, par,
+                                          d[%(lat)d - 1], ~^d[%(lat)d - 1]);
+                    bad = bad + 1;
+                end
             end
-            {a, b, ci} = n;
-            want[n %% (%(lat)d + 1)] = a + b + ci;
+            x = $random(seed);
+            clr = (n < 2) || (($random(seed) & 127) == 0);
         end
-        $display("BAD %%0d", bad);
+        $display("CHECKED %%0d BAD %%0d", checked, bad);
         $finish;
     end
 endmodule
 """
 
 
-def _adds(src: Path, d: Path) -> int:
-    """Icarus: every a, b, ci through the block RTL with our Verilog models; mismatches."""
+def _accumulates(src: Path, d: Path, models: list[Path], defines: tuple[str, ...] = ()) -> int:
+    """Icarus: the block's RTL against the behavioural accumulator; mismatches."""
+    d.mkdir(parents=True, exist_ok=True)
     tb = d / "tb.v"
-    tb.write_text(_TB % {"top": DESIGN, "lat": LATENCY})
+    tb.write_text(_TB % {"top": DESIGN, "lat": LATENCY, "cycles": CYCLES, "seed": SEED})
     exe = d / "tb.vvp"
-    p = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(src), str(paths.verilog())],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
+    p = subprocess.run(["iverilog", "-g2012", *[f"-D{x}" for x in defines], "-o", str(exe), str(tb),
+                        str(src), *map(str, models)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr[-3000:]
     p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=d)
-    m = re.search(r"^BAD (\d+)$", p.stdout, re.M)
+    m = re.search(r"^CHECKED (\d+) BAD (\d+)$", p.stdout, re.M)
     assert m, p.stdout[-2000:] + p.stderr[-2000:]
-    return int(m.group(1))
+    assert int(m.group(1)) > CYCLES - 16, f"only {m.group(1)} cycles checked"
+    return int(m.group(2))
 
 
-def test_rtl_adds(tmp_path):
-    """{co, s} = a + b + ci LATENCY clock edges after the inputs, over all 2^17 inputs."""
-    assert _adds(_src(), tmp_path) == 0
+def test_rtl_accumulates(tmp_path):
+    """s = the sum of every x since the clear (mod 64), LATENCY edges later, par its odd
+    parity; our cells through our Verilog models."""
+    assert _accumulates(_src(), tmp_path, [paths.verilog()]) == 0
 
 
-@pytest.mark.parametrize("old,new", [(".CIN(c1[2])", ".CIN(c1[1])"), ("c3_q  <= c0[3];", "c3_q  <= c0[2];"),
-                                     ("a2    <= a1[4:3];", "a2    <= a_q[7:6];")],
-                         ids=["carry_from_a_bit_earlier", "registered_carry_from_bit_3", "operands_not_delayed"])
+def test_kit_variant_rtl_accumulates(tmp_path):
+    """The kit variant's RTL (each of our cells replaced by its kit_equivalent) through
+    the kit's own Verilog models: the substitution keeps the function."""
+    v = tmp_path / f"{DESIGN}_kit.v"
+    v.write_text(block._kit_source(DESIGN))
+    vdir = kit.path("sc_verilog").parent
+    assert _accumulates(v, tmp_path / "sim", [vdir / "primitives.v", kit.path("sc_verilog")],
+                        ("FUNCTIONAL", "UNIT_DELAY=#0")) == 0
+
+
+@pytest.mark.parametrize("old,new", [(".CIN(xq[3])", ".CIN(xq[2])"), ("k3_q <= k[3];", "k3_q <= k[2];"),
+                                     ("sh   <= sa[5:3];", "sh   <= sn[5:3];"),
+                                     ("u_p05 (.A(p03), .B(p45)", "u_p05 (.A(p03), .B(p23)")],
+                         ids=["operand_from_the_bit_below", "registered_carry_from_bit_2",
+                              "high_half_not_registered_state", "parity_misses_bits_4_5"])
 def test_rtl_check_fails(tmp_path, old, new):
-    """One carry input moved a bit earlier; the registered carry taken from the wrong
-    bit; the upper operand bits not delayed with the carry (the streamed inputs show it)."""
+    """An operand bit moved, the registered carry taken from the wrong bit, the high half
+    fed the next state instead of the registered one, a parity input moved."""
     text = _src().read_text()
     new = text.replace(old, new)
-    assert new != text
+    assert new != text and text.count(old) == 1
     bad = tmp_path / f"{DESIGN}.v"
     bad.write_text(new)
-    assert _adds(bad, tmp_path) > 0
+    assert _accumulates(bad, tmp_path / "sim", [paths.verilog()]) > 0
 
 
 def _with_flops(src: dict[str, str]) -> dict[str, str]:
-    return dict(src, _100_="sky130_fd_sc_hd__dfxtp_1", input1="sky130_fd_sc_hd__buf_2")
+    return dict(src, _100_="sky130_fd_sc_hd__dfxtp_1", _101_="sky130_fd_sc_hd__dfrtp_1",
+                input1="sky130_fd_sc_hd__buf_2")
 
 
 def test_cell_count_of_the_source_passes():
@@ -321,31 +433,16 @@ def test_bad_block_cores(value, monkeypatch):
 # ----------------------------------------------------------------------------- the flow
 
 def test_flow_completes(flow):
-    assert flow.ok, f"exit {flow.returncode}; see {flow.run}/flow.log"
-    log = (flow.run / "flow.log").read_text()
-    assert not re.search(r"^\[ERROR", log, re.M)
-    # the detailed router's own DRC: an empty report and 0 violations at the end
-    assert (flow.reports / "5_route_drc.rpt").read_text().strip() == ""
-    route = (flow.logs / "5_2_route.log").read_text()
-    counts = re.findall(r"Number of violations = (\d+)", route)
-    assert counts and counts[-1] == "0"
-    # the spec's seed and the iteration limit reached the detailed router
-    assert re.search(rf"-or_seed\s+{spec.spec()['block']['or_seed']}\b", route)
-    assert re.search(rf"-droute_end_iter\s+{block.ROUTE_ITERATIONS}\b", route)
+    blockcheck.check_flow_log(flow)
 
 
 def test_flow_runs_on_block_cores(flow):
-    """The flow's tools ran on the cores the Makefile gave (BLOCK_CORES), no more."""
-    assert flow.cores == block.default_cores()
-    used = set()
-    for log in flow.logs.glob("*.log"):
-        used |= {int(n) for n in re.findall(r"Using (\d+) thread\(s\)", log.read_text())}
-    assert used == {flow.cores}, used
+    blockcheck.check_flow_cores(flow)
 
 
 def test_our_cells_kept(so):
     """Each of our instances in the final netlist with its cell; per cell as many as
-    instantiated (8 fa_1, 2 inv_1); no kit cell with the function of one of ours."""
+    instantiated; no kit cell with the function of one of ours."""
     assert so.kept == [], so.kept
     src = block.source_instances(so.flow.source_verilog)
     want = {c: n for c, n in Counter(src.values()).items() if c.startswith(block.OUR_PREFIX)}
@@ -354,13 +451,11 @@ def test_our_cells_kept(so):
 
 
 def test_magic_drc_clean(so):
-    allowed = spec.spec()["block"]["drc_errors_allowed"]
-    assert so.magic.count <= allowed, so.magic.summary()
+    blockcheck.check_drc(so.magic)
 
 
 def test_klayout_drc_clean(so):
-    allowed = spec.spec()["block"]["drc_errors_allowed"]
-    assert so.klayout.count <= allowed, so.klayout.summary()
+    blockcheck.check_drc(so.klayout)
 
 
 def test_lvs_match(so):
@@ -375,11 +470,7 @@ def test_lvs_match(so):
 
 
 def test_timing_met(so):
-    sc = spec.spec()["block"]["signoff_corners"]
-    assert (so.sta["setup_corner"], so.sta["hold_corner"], so.sta["typical_corner"]) == \
-        (sc["setup"], sc["hold"], sc["typical"])
-    assert set(so.sta["corners"]) == set(spec.corner_keys())
-    assert block.timing_met(so.sta) == []
+    blockcheck.check_timing(so)
 
 
 # ----------------------------------------------------------------------------- cases that must fail
@@ -455,3 +546,42 @@ def test_timing_fails_just_past_slack(so, neg_dir):
     sta = block.sign_off_sta(so.flow, d, sdc=sdc)
     assert sta["corners"][c]["setup"] < 0
     assert block.timing_met(sta)
+
+
+# ----------------------------------------------------------------------------- reports/block.md
+
+def _page() -> dict:
+    return block_report.parse(block_report.REPORT.read_text())
+
+
+def test_report_page_reads():
+    """Every figure in both columns, each ours / kit ratio as its two figures give it."""
+    page = _page()
+    assert block_report.ratio_problems(page) == []
+
+
+def test_report_ratio_check_fails():
+    page = _page()
+    page["ratio"]["cell_area"] *= 1.01
+    assert block_report.ratio_problems(page)
+
+
+@pytest.fixture(scope="module")
+def derived(so):
+    return blockcheck.rederive(so)
+
+
+def test_report_side_of_this_run_matches_rederivation(so, derived):
+    """This run's figures as the report takes them (flow metrics, sign-off STA) against the
+    independent re-derivation."""
+    assert block_report.problems(so.figures, derived, "ours") == []
+
+
+def test_report_ours_column_matches_rederivation(derived):
+    """reports/block.md's `ours` column against the re-derivation from this run."""
+    assert block_report.problems(_page()["ours"], derived, "ours") == []
+
+
+@pytest.mark.parametrize("name,case", blockcheck.cases("ours"), ids=lambda v: v if isinstance(v, str) else "")
+def test_report_case(name, case, derived):
+    blockcheck.check_case(case, _page()["ours"], derived)

@@ -14,19 +14,23 @@
 
 Variants: "ours" (our cells; needs views/lef, views/lib, build/gds) and "kit" (the
 same block with each of our cells replaced by its CellDef.kit_equivalent, written
-into the run folder; for bring-up and comparison).
+into the run folder with a config that includes the design's: the same SDC,
+floorplan, density and seed). reports/block.md sets the two side by side
+(block_report; report_page).
 
 Keeping our cells: every kit cell whose Liberty functions equal one of ours
 (kit_equivalents) must be in the design's DONT_USE_CELLS (dont_use_problems), and
 the final netlist must hold each of our instances, with its cell, as the source
-instantiates it (our_cell_problems).
+instantiates it (our_cell_problems; the kit variant its kit cells, kit_cell_problems).
 
-    python -m viafinger.signoff.block [--design rca8] [--variant ours|kit] [--cores N]
+    python -m viafinger.signoff.block [--design csacc6] [--variant ours|kit] [--cores N]
+    python -m viafinger.signoff.block --report        (both variants, then reports/block.md)
     python -m viafinger.signoff.block --dont-use      (the kit cells to be dont_use)
 """
 from __future__ import annotations
 
 import argparse
+import functools
 import itertools
 import json
 import os
@@ -41,13 +45,13 @@ from pathlib import Path
 
 from .. import cells, kit, paths
 from ..views import liberty as vlib
-from . import magic
+from . import block_report, magic
 from ..errors import BadInput, KitError, ViafingerError
 
 HERE = Path(__file__).resolve().parent
 BLOCK_ROOT = paths.REPO / "block"
-DESIGN = "rca8"            # the block `make block` and tests/test_block.py run
-DESIGNS = ("rca8",)
+DESIGN = "csacc6"           # the block `make block` and tests/test_block.py run
+DESIGNS = ("csacc6",)
 VARIANTS = ("ours", "kit")
 OUR_PREFIX = "viafinger_hd__"
 KIT_PREFIX = "sky130_fd_sc_hd__"
@@ -65,11 +69,13 @@ def nproc() -> int:
 
 
 def default_cores() -> int:
-    """$VIAFINGER_BLOCK_CORES (the Makefile's BLOCK_CORES), else half the machine:
-    the flow and the other test workers add up to nproc."""
+    """$VIAFINGER_BLOCK_CORES (the Makefile's BLOCK_CORES), else as the Makefile sets it:
+    a quarter of the machine from 8 processors up, else 1 (two flows, ours and kit, and
+    the other test workers add up to nproc)."""
     v = os.environ.get(CORES_ENV)
     if v is None or v == "":
-        return max(1, nproc() // 2)
+        n = nproc()
+        return n // 4 if n > 7 else 1
     if not v.isdigit() or int(v) < 1:
         raise BadInput(f"{CORES_ENV}={v!r}: a whole number >= 1 is needed")
     return int(v)
@@ -249,6 +255,13 @@ def _truth_table(func: str, inputs: list[str]) -> tuple[int, ...]:
 
 def _combinational_cells(lib: Path) -> dict[str, tuple[list[str], dict[str, str]]]:
     """Liberty cells without state: name -> (input pins, {output pin: function})."""
+    st = Path(lib).stat()
+    return _combinational_cells_read(str(lib), st.st_mtime_ns, st.st_size)
+
+
+@functools.lru_cache(maxsize=4)
+def _combinational_cells_read(lib: str, mtime_ns: int, size: int) -> dict:
+    """_combinational_cells, read once per file version (the kit Liberty takes seconds)."""
     out = {}
     for c in vlib.read(lib).find("cell"):
         if any(g.kind in ("ff", "latch", "statetable", "ff_bank", "latch_bank") for g in c.groups):
@@ -319,27 +332,45 @@ def dont_use_problems(config: Path, required: dict[str, list[str]]) -> list[str]
     return bad
 
 
-def our_cell_problems(source: dict[str, str], final: dict[str, str],
-                      equivalent: dict[str, list[str]]) -> list[str]:
-    """Our instances in the final netlist against the source: every instance kept with
-    its cell, per cell the same count, no kit cell with the function of one of ours."""
+def kept_problems(source: dict[str, str], final: dict[str, str], kept: set[str],
+                  equivalent: dict[str, list[str]]) -> list[str]:
+    """The source's instances of the cells in `kept` against the final netlist: every
+    instance kept with its cell, per cell the same count, and no other kit cell with the
+    function of one of ours (`equivalent`: our cell -> its kit equivalents)."""
     bad = []
-    ours_src = {i: c for i, c in source.items() if c.startswith(OUR_PREFIX)}
-    if not ours_src:
-        bad.append("the source instantiates none of our cells")
-    lost = {i: final.get(i) for i, c in ours_src.items() if final.get(i) != c}
+    src = {i: c for i, c in source.items() if c in kept}
+    lost = {i: final.get(i) for i, c in src.items() if final.get(i) != c}
     if lost:
-        bad.append(f"instances of ours replaced or lost: {lost}")
-    n_src = Counter(ours_src.values())
-    n_fin = Counter(c for c in final.values() if c.startswith(OUR_PREFIX))
+        bad.append(f"instances replaced or lost: {lost}")
+    n_src = Counter(src.values())
+    n_fin = Counter(c for c in final.values() if c in kept)
     for c in sorted(set(n_src) | set(n_fin)):
         if n_src[c] != n_fin[c]:
             bad.append(f"{c}: {n_fin[c]} in the final netlist, {n_src[c]} instantiated")
     kit_eq = {k for eq in equivalent.values() for k in eq}
-    stand_ins = {i: c for i, c in final.items() if c in kit_eq}
+    stand_ins = {i: c for i, c in final.items() if c in kit_eq and c not in kept}
     if stand_ins:
         bad.append(f"kit cells with the function of one of ours in the block: {stand_ins}")
     return bad
+
+
+def our_cell_problems(source: dict[str, str], final: dict[str, str],
+                      equivalent: dict[str, list[str]]) -> list[str]:
+    """Our instances in the final netlist against the source: every instance kept with
+    its cell, per cell the same count, no kit cell with the function of one of ours."""
+    ours = {c for c in source.values() if c.startswith(OUR_PREFIX)}
+    bad = [] if ours else ["the source instantiates none of our cells"]
+    return bad + kept_problems(source, final, ours, equivalent)
+
+
+def kit_cell_problems(source: dict[str, str], final: dict[str, str],
+                      equivalent: dict[str, list[str]]) -> list[str]:
+    """The kit variant: its kit cells in place of ours (those of `equivalent`'s lists it
+    instantiates) kept as instantiated, per cell the same count, no other equivalent."""
+    kit_eq = {k for eq in equivalent.values() for k in eq}
+    stand = {c for c in source.values() if c in kit_eq}
+    bad = [] if stand else ["the source instantiates no kit equivalent of our cells"]
+    return bad + kept_problems(source, final, stand, equivalent)
 
 
 # ----------------------------------------------------------------------------- flow
@@ -828,19 +859,23 @@ class Signoff:
     seconds: dict = field(default_factory=dict)
     ours: dict = field(default_factory=dict)       # instance -> cell, our cells in the final netlist
     cells: Counter = field(default_factory=Counter)
-    kept: list = field(default_factory=list)       # our_cell_problems (variant "ours")
+    kept: list = field(default_factory=list)       # our_cell_problems / kit_cell_problems
+    source: dict = field(default_factory=dict)     # instance -> cell as the source Verilog writes it
+    figures: dict = field(default_factory=dict)    # block_report.figures: the report's column
 
     def summary(self) -> dict:
         s = {"design": self.flow.design, "variant": self.flow.variant, "cores": self.flow.cores,
              "flow_s": round(self.flow.seconds, 1), "flow_ok": self.flow.ok,
              "our_cells": len(self.ours),
              "our_cells_by_cell": dict(sorted(Counter(self.ours.values()).items())),
-             "our_cell_problems": list(self.kept),
+             "kept_cell_problems": list(self.kept),
              "magic_drc": self.magic.count if self.magic else None,
              "klayout_drc": self.klayout.count if self.klayout else None,
              "lvs_match": bool(self.lvs) if self.lvs is not None else None,
              "lvs_problems": list(self.lvs.problems) if self.lvs is not None else None,
              "times_s": {k: round(v, 1) for k, v in self.seconds.items()}}
+        if self.figures:
+            s["figures"] = dict(self.figures)
         if self.sta:
             s["slack"] = {k: {"setup": v["setup"], "hold": v["hold"]} for k, v in self.sta["corners"].items()}
             s["timing_problems"] = timing_met(self.sta)
@@ -869,17 +904,74 @@ def signoff(flow: Flow) -> Signoff:
     insts = instances(so.ref_v)
     so.cells = Counter(insts.values())
     so.ours = {i: c for i, c in insts.items() if c.startswith(OUR_PREFIX)}
-    if flow.variant == "ours":
-        src = source_instances(flow.source_verilog)
-        eq = {c: kit_equivalents(c) for c in our_cells(flow.source_verilog)}
-        so.kept = our_cell_problems(src, insts, eq)
+    src = source_instances(flow.source_verilog)
+    eq = {c: kit_equivalents(c) for c in our_cells(source_verilog(flow.design))}
+    so.kept = (our_cell_problems if flow.variant == "ours" else kit_cell_problems)(src, insts, eq)
+    so.source = src
     so.magic = timed("magic_drc", magic_drc, so.gds, top, d / "drc_magic")
     so.klayout = timed("klayout_drc", klayout_drc, so.gds, top, d / "drc_klayout", threads=flow.cores)
     so.layout_spice = timed("extract", extract_layout, so.gds, top, d / "lvs")
     so.lvs = timed("netgen", netgen_lvs, so.layout_spice, so.ref_v, top, d / "lvs")
     so.sta = timed("sta", sign_off_sta, flow, d / "sta")
+    so.figures = block_report.figures(flow, so.sta)
     (d / "summary.json").write_text(json.dumps(so.summary(), indent=2) + "\n")
     return so
+
+
+DESCRIPTION = {
+    "csacc6": "a 6-bit carry-save accumulator with a two-stage ripple adder that resolves it "
+              "and an odd parity bit, every cell of ours instantiated several times",
+}
+
+
+def gates_passed(s: dict) -> bool:
+    """A sign-off summary's gates: DRC 0 (both decks), LVS match, timing met, the cells kept."""
+    return (s["magic_drc"] == 0 and s["klayout_drc"] == 0 and bool(s["lvs_match"])
+            and not s["timing_problems"] and not s["kept_cell_problems"])
+
+
+def report_page(sos: dict[str, "Signoff"]) -> str:
+    """reports/block.md from the sign-off of both variants of one design."""
+    if set(sos) != set(VARIANTS):
+        raise BadInput(f"the report needs both variants {VARIANTS}, got {sorted(sos)}")
+    design = sos["ours"].flow.design
+    for v, so in sos.items():
+        s = so.summary()
+        if so.flow.design != design or not gates_passed(s):
+            raise ViafingerError(f"variant {v}: sign-off did not pass; no report written: {s}")
+    kit_cells = sorted({cells.get(c).kit_equivalent for c in our_cells(source_verilog(design))})
+    counts = ", ".join(f"{n} {c.removeprefix(OUR_PREFIX)}"
+                       for c, n in sorted(Counter(sos["ours"].ours.values()).items()))
+    sta = sos["ours"].sta
+    meta = {
+        "design": design,
+        "what": DESCRIPTION[design],
+        "kit_cells": [f"`{c}`" for c in kit_cells],
+        "flow": "Both pass the block's gates: Magic and KLayout DRC 0 on the GDS merged with "
+                "the kit GDS, LVS match (Magic extraction + netgen against a power-pin Verilog "
+                "from 6_final.def), timing met at ss, ff and tt, each instance of the source "
+                f"kept with its cell in the final netlist ({counts}).",
+        "notes": [
+            "Where each figure comes from (`viafinger/signoff/block_report.py`): core area and "
+            "cell area from the flow's final metrics (cell area: the standard-cell instance "
+            "area less the tap cells; fill is not counted), wirelength from the detailed "
+            "router's metric; the slacks and the power from the sign-off STA (OpenROAD, each "
+            f"corner with its own Liberty and OpenRCX rules: setup at {sta['setup_corner']}, "
+            f"hold at {sta['hold_corner']}, power at {sta['typical_corner']} with OpenSTA's "
+            "default activities at the SDC's clock).",
+            "",
+            "Each figure is re-derived by `tests/blockfig.py` without those reports and "
+            "compared within the tolerance beside it in `block_report.FIGURES` "
+            "(tests/test_block.py for ours, tests/test_block_kit.py for kit): cell area as "
+            "the sum of the LEF sizes of the final netlist's instances, core area from the "
+            "DEF's rows, wirelength from the DEF's routed segments, slack and power from a "
+            "separate standalone OpenSTA run on the final netlist and the sign-off SPEF of "
+            "each corner.",
+            "",
+            "Regenerate: `make block` (both flows and their sign-off, then this page).",
+        ],
+    }
+    return block_report.render({v: so.figures for v, so in sos.items()}, meta)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -888,6 +980,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--variant", default="ours")
     ap.add_argument("--cores", type=int, default=None, help=f"NUM_CORES for the flow (default {default_cores()})")
     ap.add_argument("--flow-only", action="store_true")
+    ap.add_argument("--report", action="store_true",
+                    help=f"run both variants (ours, kit) with their sign-off and write {block_report.REPORT}")
     ap.add_argument("--dont-use", action="store_true",
                     help="print the kit cells with the function of each of our cells the design uses")
     a = ap.parse_args(argv)
@@ -900,6 +994,18 @@ def main(argv: list[str] | None = None) -> int:
             for b in bad:
                 print(f"problem: {b}", file=sys.stderr)
             return 1 if bad else 0
+        if a.report:
+            sos = {}
+            for v in VARIANTS:
+                flow = run_flow(a.design, v, a.cores)
+                print(f"flow {v}: {'ok' if flow.ok else 'FAILED'} in {flow.seconds:.1f} s "
+                      f"on {flow.cores} cores ({flow.run})", flush=True)
+                sos[v] = signoff(flow)
+                print(json.dumps(sos[v].summary(), indent=2), flush=True)
+            page = report_page(sos)
+            block_report.REPORT.write_text(page)
+            print(f"wrote {block_report.REPORT}")
+            return 0
         flow = run_flow(a.design, a.variant, a.cores)
         print(f"flow: {'ok' if flow.ok else 'FAILED'} in {flow.seconds:.1f} s on {flow.cores} cores ({flow.run})")
         if not flow.ok:
@@ -912,9 +1018,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     s = so.summary()
     print(json.dumps(s, indent=2))
-    good = (s["magic_drc"] == 0 and s["klayout_drc"] == 0 and s["lvs_match"]
-            and not s["timing_problems"] and not s["our_cell_problems"]
-            and (s["our_cells"] > 0 or flow.variant == "kit"))
+    good = gates_passed(s) and (s["our_cells"] > 0 or flow.variant == "kit")
     return 0 if good else 1
 
 

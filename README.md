@@ -15,7 +15,7 @@ make test    # runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, V
 ```
 
 `make test` took 1063 s on 2 cores (a clean clone under `taskset -c 0,1`) and 754 s on 6; its
-workers and the block flow's threads add up to `nproc`.
+workers and the two block flows' threads add up to `nproc`.
 
 Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-flow-scripts at
 `$FLOW_HOME`, and magic, netgen, ngspice, openroad, yosys, klayout, iverilog on PATH.
@@ -52,7 +52,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make extract` | C-only Magic extraction per corner (spec `cell_rc` style) into `build/ext/<corner>/` |
 | `make drc` / `make lvs` | Magic + KLayout DRC in the abutment context, LVS against the hand CDL |
 | `make liberty` | characterization at tt, ss, ff into `views/lib/` |
-| `make block` | the demonstration block and its sign-off (runs also inside `make test`) |
+| `make block` | the demonstration block with our cells and with kit cells, their sign-off, then `reports/block.md` (the flows run also inside `make test`) |
 | `make lef`, `make verilog`, `make reports` | the other committed views |
 | `python -m viafinger fet --kind nfet --w 0.65 --nf 3 --out f.gds` | one FET PCell, wired as one device |
 
@@ -108,16 +108,31 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   choice equal to the CDL's widths.
 - **Report** (`tests/test_report.py`): every figure of `reports/<cell>.md` re-measured by a separate
   bench (its own decks and `.meas` lines), the layout section against the GDS.
-- **Block** (`tests/test_block.py`): `block/rca8`, an 8-bit registered ripple-carry adder of eight
-  of our fa_1 (the carry registered after bits 2 and 5, so it meets the spec's clock at ss) and two
-  of our inverters, through OpenROAD-flow-scripts (sky130hd, kit taps and fill, the spec's or_seed,
-  detailed routing capped at 20 iterations): the RTL's additions checked by Icarus first; before the
-  flow, our cells routed alone (each in its row, four orientations, every pin on a net: pin access
-  and 0 violations); Magic DRC and KLayout DRC = 0 on the GDS merged with the kit GDS, Magic
+- **Block** (`tests/test_block.py`, `tests/test_block_kit.py`): `block/csacc6`, a 6-bit
+  carry-save accumulator (one 3:2 compressor per bit: ha_1, fa_1, maj3_1 + two xor2_1), a
+  ripple adder that resolves it (registered at its middle, so that it meets the spec's clock
+  at ss) and an odd parity bit (five xor2_1 and an inv_1); two inv_1 make the accumulator's
+  active-low clear. Every cell of ours is instantiated explicitly, several times (fa_1 x4,
+  ha_1 x2, maj3_1 x3, xor2_1 x15, inv_1 x3); the rest is registers. The RTL is checked by
+  Icarus against a behavioural accumulator first (40000 cycles from the spec's seed, clears
+  among them). Through OpenROAD-flow-scripts (sky130hd, kit taps and fill, the spec's SDC
+  and or_seed, detailed routing capped at 20 iterations) twice: with our cells, and with the
+  kit cell of the same name in each place (`tests/test_block_kit.py`: same RTL otherwise,
+  same config, SDC, floorplan, density and seed). Before the flow, our cells routed alone
+  (each in its row, four orientations, every pin on a net: pin access and 0 violations).
+  Both blocks: Magic DRC and KLayout DRC = 0 on the GDS merged with the kit GDS, Magic
   extraction + netgen LVS against a power-pin Verilog written from 6_final.def, timing met at
-  ss/ff/tt, the number of our fa_1 in the final netlist equal to the number instantiated. Every kit
-  cell with the function of one of ours (derived from the kit Liberty by truth table) is in
-  DONT_USE_CELLS, applied before floorplan's repair_timing too, so the resizer cannot swap ours.
+  ss/ff/tt, each instantiated cell kept in the final netlist, per cell as many as
+  instantiated. Every kit cell with the function of one of ours (derived from the kit
+  Liberty by truth table: inputs and outputs matched in any order, so ha_1's two outputs and
+  maj3's three inputs too; xnor2 is not an xor2) is in DONT_USE_CELLS, applied before
+  floorplan's repair_timing too, so the resizer cannot swap ours; each one the design lists,
+  taken out, is named. `reports/block.md` sets the two blocks side by side (core area, cell
+  area without taps and fill, worst setup slack at ss, worst hold slack at ff, total power
+  at tt, wirelength); each figure is re-derived by `tests/blockfig.py` without the flow's
+  reports (cell area from the final netlist and the LEF sizes, core area and wirelength from
+  the DEF, slack and power from a separate standalone OpenSTA run on the final netlist and
+  the sign-off SPEF), with cases: each figure times 2 and each tolerance's edges.
 - **Spec** (`tests/test_spec.py`): the block's SDC, derates, limits, corner-RC pairs, the Liberty
   headers and the template against `../shared/spec.yaml`, read in place.
 - **nokit / bad input** (`tests/test_nokit.py`, `tests/test_badinput.py`): a clear error naming the
