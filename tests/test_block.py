@@ -423,6 +423,36 @@ def test_bad_input_writes_nothing(kw, tmp_path):
     assert not run.exists()
 
 
+def _make_test_cores(n: int) -> tuple[int, int]:
+    """(BLOCK_CORES, pytest workers) that `make test` would use on n processors."""
+    p = subprocess.run(["make", "-n", "-s", "-C", str(paths.REPO), "test", f"NPROC={n}"],
+                       capture_output=True, text=True)
+    m = re.search(r"VIAFINGER_BLOCK_CORES=(\d+) .*pytest.* -n (\d+) ", p.stdout)
+    assert m, p.stdout[-2000:] + p.stderr[-2000:]
+    return int(m.group(1)), int(m.group(2))
+
+
+@pytest.mark.parametrize("n", [2, 3, 4, 6, 8, 12, 16])
+def test_make_test_cores_add_up(n, monkeypatch):
+    """Both block flows (each on BLOCK_CORES, each in its own worker) and the other
+    workers add up to nproc; block.default_cores() falls back to the same BLOCK_CORES."""
+    b, w = _make_test_cores(n)
+    assert b >= 1 and w >= 2 and 2 * b + (w - 2) == n, (n, b, w)
+    monkeypatch.delenv(block.CORES_ENV, raising=False)
+    monkeypatch.setattr(block, "nproc", lambda: n)
+    assert block.default_cores() == b
+
+
+def test_block_modules_scheduled_first(request):
+    """make test runs --dist loadfile --no-loadscope-reorder: the two flow modules must be
+    the first two scopes of the collection (conftest.py orders them)."""
+    make = (paths.REPO / "Makefile").read_text()
+    assert "--dist loadfile --no-loadscope-reorder" in make
+    import conftest
+    assert conftest.FIRST == ("test_block.py", "test_block_kit.py")
+    assert all((paths.TESTS / f).exists() for f in conftest.FIRST)
+
+
 @pytest.mark.parametrize("value", ["0", "two", "-1"])
 def test_bad_block_cores(value, monkeypatch):
     monkeypatch.setenv(block.CORES_ENV, value)
