@@ -110,6 +110,108 @@ SWEEPS = {
             ("sum p 0.55, sum n 0.36", {"sum p": 0.55, "sum n": 0.36}),
         ],
     },
+    "viafinger_hd__maj3_1": {
+        # the stage's A and B devices (two gates per pin) apart from C's (one gate): the
+        # input capacitance aim is per pin; the strip has 0.01 um to spare in 7 sites, so a
+        # W step between neighbouring columns (diff.sd_width + poly.diff_space) does not fit
+        "groups": {
+            "AB n": ("MN1", "MN2", "MN4", "MN5"),
+            "C n": ("MN3",),
+            "AB p": ("MP1", "MP2", "MP4", "MP5"),
+            "C p": ("MP3",),
+            "inv n": ("MN6",),
+            "inv p": ("MP6",),
+        },
+        # the kit maj3_1's sizing (its extracted netlist: every stage device 0.42, the output
+        # inverter n 0.65 / p 1.00)
+        "base": {"AB n": 0.42, "C n": 0.42, "AB p": 0.42, "C p": 0.42, "inv n": 0.65, "inv p": 1.00},
+        "variants": [
+            ("kit sizing", {}),
+            # n down to the sc minimum (special_nfet, A's and B's input capacitance), p up to
+            # the next bin edge, and both
+            ("n 0.36", {"AB n": 0.36, "C n": 0.36}),
+            ("p 0.55", {"AB p": 0.55, "C p": 0.55}),
+            ("n 0.36, p 0.55", {"AB n": 0.36, "C n": 0.36, "AB p": 0.55, "C p": 0.55}),
+            # one branch apart from the others: a W step inside the strip (gate pitch 0.475)
+            ("AB n 0.36", {"AB n": 0.36}),
+            ("n 0.36, C p 0.55", {"AB n": 0.36, "C n": 0.36, "C p": 0.55}),
+            # past what the band allows: n 0.50 and p 0.65 everywhere
+            ("n 0.50", {"AB n": 0.50, "C n": 0.50}),
+            ("p 0.65", {"AB p": 0.65, "C p": 0.65}),
+            # a smaller output inverter (below the kit's output stage)
+            ("n 0.36, inv 0.55/0.84", {"AB n": 0.36, "C n": 0.36, "inv n": 0.55, "inv p": 0.84}),
+        ],
+    },
+    "viafinger_hd__ha_1": {
+        "groups": {
+            "nand n": ("MN1", "MN2"),
+            "nand p": ("MP1", "MP2"),
+            "oai n": ("MN3", "MN4", "MN5"),
+            "oai p": ("MP3", "MP4", "MP5"),
+            "inv n": ("MN6", "MN7"),
+            "inv p": ("MP6", "MP7"),
+        },
+        # the kit ha_1's sizing (its extracted netlist: every internal device 0.42, the output
+        # inverters n 0.65 / p 1.00).  A stage's devices share one W: a W step between
+        # neighbouring columns widens their gap past the 9 sites.
+        "base": {"nand n": 0.42, "nand p": 0.42, "oai n": 0.42, "oai p": 0.42, "inv n": 0.65, "inv p": 1.00},
+        "variants": [
+            ("kit sizing", {}),
+            # n down to the sc minimum (special_nfet) in one stage or both
+            ("n 0.36", {"nand n": 0.36, "oai n": 0.36}),
+            # p up to the next bin edge: the NAND2's (majb's rise, COUT's fall), the OAI21's
+            # (sumb's rise, SUM's fall), both; with the n stages at 0.36 and at 0.42
+            ("nand p 0.55, n 0.36", {"nand p": 0.55, "nand n": 0.36, "oai n": 0.36}),
+            ("oai p 0.55, n 0.36", {"oai p": 0.55, "nand n": 0.36, "oai n": 0.36}),
+            ("p 0.55, n 0.36", {"nand p": 0.55, "oai p": 0.55, "nand n": 0.36, "oai n": 0.36}),
+            ("p 0.55, oai n 0.36", {"nand p": 0.55, "oai p": 0.55, "oai n": 0.36}),
+            ("p 0.55, nand n 0.36", {"nand p": 0.55, "oai p": 0.55, "nand n": 0.36}),
+            ("p 0.55", {"nand p": 0.55, "oai p": 0.55}),
+            ("nand p 0.55", {"nand p": 0.55}),
+            ("oai p 0.55", {"oai p": 0.55}),
+            # the ceilings: a wider NAND2 p (B's contact over the break no longer clears the
+            # p diffusion), two-finger output inverters (no room in 9 sites)
+            ("nand p 0.65, n 0.36", {"nand p": 0.65, "oai p": 0.55, "nand n": 0.36, "oai n": 0.36}),
+            ("inv 2 fingers", {"nand p": 0.55, "oai p": 0.55, "nand n": 0.36, "oai n": 0.36,
+                               "inv n": 1.30, "inv p": 2.00}),
+        ],
+    },
+    "viafinger_hd__xor2_1": {
+        "groups": {
+            "nor n": ("MN1", "MN2"),
+            "nor p": ("MP1", "MP2"),
+            "aoi n": ("MN3", "MN4", "MN5"),
+            "aoi p": ("MP3", "MP4", "MP5"),
+        },
+        # the kit xor2_1's sizing (its extracted netlist: every nfet 0.65, every pfet 1.00)
+        "base": {"nor n": 0.65, "nor p": 1.00, "aoi n": 0.65, "aoi p": 1.00},
+        # the strip takes one W step (0.055 um, in the VGND/VPWR gap between the stages) in
+        # 7 sites; a second step or a folded device does not fit
+        "variants": [
+            ("kit sizing", {}),
+            # the NOR pfets inside the pfet_01v8_hvt model's 0.94-1.00 um bin (1.00 is the lower
+            # edge of the next bin): at L 0.15 the off-current falls with W there, the drive
+            # barely; and at that bin's lower edge
+            ("nor p 0.99", {"nor p": 0.99}),
+            ("nor p 0.98", {"nor p": 0.98}),
+            ("nor p 0.97", {"nor p": 0.97}),
+            ("nor p 0.95", {"nor p": 0.95}),
+            ("nor p 0.94", {"nor p": 0.94}),
+            ("nor p 0.84", {"nor p": 0.84}),
+            ("nor p 2 fingers", {"nor p": 1.96}),
+            # narrower NOR nfets (input cap, energy), AOI stage
+            ("nor n 0.55", {"nor n": 0.55}),
+            ("nor n 0.42", {"nor n": 0.42}),
+            ("aoi n 0.55", {"aoi n": 0.55}),
+            ("aoi p 0.99", {"aoi p": 0.99}),
+            ("nor p 0.98, nor n 0.55", {"nor p": 0.98, "nor n": 0.55}),
+            ("nor p 0.98, aoi p 0.99", {"nor p": 0.98, "aoi p": 0.99}),
+            ("n 0.55", {"nor n": 0.55, "aoi n": 0.55}),
+        ],
+        "note": ("p widths on the pfet model's W bin edges (0.84, 0.94, 1.00), and the NOR pfets inside the "
+                 "0.94-1.00 um bin, where at L 0.15 the drive barely grows towards 1.00 um while the "
+                 "off-current keeps growing (compare the rows kit sizing and nor p 0.99 / 0.98 / 0.97)."),
+    },
 }
 MAX_VARIANTS = 16          # rows including the CDL's
 
@@ -339,6 +441,7 @@ def run(cell: str, log=print) -> dict:
             row |= {"status": NOT_FIT, "reason": p["reason"], "ours": {k: NOT_FIT for k in labels}}
         rows.append(row)
     ch = spec()["characterization"]
+    bins = SWEEPS[cell].get("note", "p widths on lower edges of the pfet model's W bins.")
     data = {
         "cell": cell,
         "note": (f"Stage widths (W in um) swept on the C-only Magic-extracted netlist of each variant, "
@@ -347,7 +450,7 @@ def run(cell: str, log=print) -> dict:
                  f"{float(ch['compare_input_transition']):g} ns, loads "
                  f"{' and '.join(f'{float(x):g}' for x in ch['compare_loads'])} pF, tt and ss; delays over "
                  f"every arc and sensitizing side input, both edges. Rule: {R['text']}. "
-                 f"p widths on lower edges of the pfet model's W bins. "
+                 f"{bins} "
                  f"`python -m viafinger.char.sweep` (viafinger/char/sweep.py)."),
         "params": list(vs[0]["params"]),
         "figures": labels,

@@ -114,6 +114,72 @@ endmodule
 `endcelldefine
 
 `celldefine
+module viafinger_hd__ha_1 (
+    COUT,
+    SUM,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire COUT_and0;
+    and  and0_COUT (COUT_and0, A, B);
+`ifdef USE_POWER_PINS
+    wire COUT_pg = pwrgood ? COUT_and0 : 1'bx;
+    buf  buf_COUT (COUT, COUT_pg);
+`else
+    buf  buf_COUT (COUT, COUT_and0);
+`endif
+    wire SUM_not0;
+    wire SUM_and1;
+    wire SUM_not2;
+    wire SUM_and3;
+    wire SUM_or4;
+    not  not0_SUM (SUM_not0, B);
+    and  and1_SUM (SUM_and1, A, SUM_not0);
+    not  not2_SUM (SUM_not2, A);
+    and  and3_SUM (SUM_and3, SUM_not2, B);
+    or   or4_SUM (SUM_or4, SUM_and1, SUM_and3);
+`ifdef USE_POWER_PINS
+    wire SUM_pg = pwrgood ? SUM_or4 : 1'bx;
+    buf  buf_SUM (SUM, SUM_pg);
+`else
+    buf  buf_SUM (SUM, SUM_or4);
+`endif
+
+    specify
+        // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
+        (A => COUT) = (0.167, 0.186);  // positive_unate
+        (B => COUT) = (0.166, 0.174);  // positive_unate
+        if (!B) (A => SUM) = (0.150, 0.229);  // positive_unate
+        if (B) (A => SUM) = (0.299, 0.255);  // negative_unate
+        if (!A) (B => SUM) = (0.157, 0.242);  // positive_unate
+        if (A) (B => SUM) = (0.282, 0.254);  // negative_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module viafinger_hd__inv_1 (
     Y,
     A
@@ -150,6 +216,115 @@ module viafinger_hd__inv_1 (
     specify
         // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
         (A => Y) = (0.095, 0.051);  // negative_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module viafinger_hd__maj3_1 (
+    X,
+    A,
+    B,
+    C
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output X;
+    input  A;
+    input  B;
+    input  C;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire X_and0;
+    wire X_and1;
+    wire X_or2;
+    wire X_and3;
+    wire X_or4;
+    and  and0_X (X_and0, A, B);
+    and  and1_X (X_and1, A, C);
+    or   or2_X (X_or2, X_and0, X_and1);
+    and  and3_X (X_and3, B, C);
+    or   or4_X (X_or4, X_or2, X_and3);
+`ifdef USE_POWER_PINS
+    wire X_pg = pwrgood ? X_or4 : 1'bx;
+    buf  buf_X (X, X_pg);
+`else
+    buf  buf_X (X, X_or4);
+`endif
+
+    specify
+        // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
+        (A => X) = (0.155, 0.312);  // positive_unate
+        (B => X) = (0.157, 0.305);  // positive_unate
+        (C => X) = (0.149, 0.272);  // positive_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module viafinger_hd__xor2_1 (
+    X,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    output X;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire X_not0;
+    wire X_and1;
+    wire X_not2;
+    wire X_and3;
+    wire X_or4;
+    not  not0_X (X_not0, B);
+    and  and1_X (X_and1, A, X_not0);
+    not  not2_X (X_not2, A);
+    and  and3_X (X_and3, X_not2, B);
+    or   or4_X (X_or4, X_and1, X_and3);
+`ifdef USE_POWER_PINS
+    wire X_pg = pwrgood ? X_or4 : 1'bx;
+    buf  buf_X (X, X_pg);
+`else
+    buf  buf_X (X, X_or4);
+`endif
+
+    specify
+        // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
+        if (!B) (A => X) = (0.165, 0.183);  // positive_unate
+        if (B) (A => X) = (0.192, 0.081);  // negative_unate
+        if (!A) (B => X) = (0.175, 0.169);  // positive_unate
+        if (A) (B => X) = (0.169, 0.078);  // negative_unate
     endspecify
 endmodule
 `endcelldefine

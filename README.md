@@ -3,9 +3,11 @@
 Compact standard cells for SKY130 that drop straight into `sky130_fd_sc_hd` rows: full
 adders, half adders, MAJ3, XOR/XNOR and 4:2 compressors, drawn from our own primitive
 PCells on the hd template (2.72 um rows, 0.46 um sites, 0.48 um met1 rails, pins on li1,
-the kit's tap cells). Two cells so far, each through every sign-off step: the full adder
-`viafinger_hd__fa_1` (28-transistor mirror adder) and the inverter `viafinger_hd__inv_1`
-(smoke test), both laid out by one stick-level generator.
+the kit's tap cells). Five cells so far, each through every sign-off step and all laid out by one
+stick-level generator: the full adder `viafinger_hd__fa_1` (28-transistor mirror adder), the half
+adder `viafinger_hd__ha_1` (9 sites, kit ha_1: 10), the majority `viafinger_hd__maj3_1` (7 sites,
+kit maj3_1: 8), the XOR `viafinger_hd__xor2_1` (7 sites, kit xor2_1: 7) and the inverter
+`viafinger_hd__inv_1` (smoke test).
 
 ## Set-up (two commands on a fresh machine)
 
@@ -30,9 +32,9 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | `viafinger/primitives.py` | primitive PCells: fingered `fet()` (nfet_01v8 / pfet_01v8_hvt, 1-6 fingers, shared diffusion, inner series nodes optionally uncontacted), `poly_contact()` (with npc), `stack()` (licon/mcon/via), `Pen` (the textbook's wire, Figure 2-33), `fet_testcell()` |
 | `viafinger/template.py` | the hd template (outline, areaid.standardc, nwell, nsdm, psdm, hvtp, li1 + met1 rails with mcon, supply and bulk pins) |
 | `viafinger/generator.py` | the stick-level generator: one policy for folding, shared diffusion, contacting of series nodes and gate contacts (below) |
-| `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py` |
+| `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py`, `ha.py`, `maj3.py`, `xor2.py` |
 | `cdl/` | hand-written CDL per cell |
-| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
+| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
 | `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`) |
 | `viafinger/views/` | Liberty, LEF and Verilog writers |
 | `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v` |
@@ -51,6 +53,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make gds` | GDS of every cell: `build/gds/<cell>.gds` and `build/gds/viafinger_hd.gds` |
 | `make extract` | C-only Magic extraction per corner (spec `cell_rc` style) into `build/ext/<corner>/` |
 | `make drc` / `make lvs` | Magic + KLayout DRC in the abutment context, LVS against the hand CDL |
+| `make array` | the abutment array (`build/array/viafinger_hd_array.gds`): every registered cell beside every other and beside kit cells in two tapped rows, Magic + KLayout DRC (`python -m viafinger array [--out f.gds] [--kit-neighbour K] [--no-drc]`) |
 | `make liberty` | characterization at tt, ss, ff into `views/lib/` |
 | `make block` | the demonstration block with our cells and with kit cells, their sign-off, then `reports/block.md` (the flows run also inside `make test`) |
 | `make lef`, `make verilog`, `make reports` | the other committed views |
@@ -67,6 +70,19 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   `signoff/layers.py` checks what Magic cannot see: npc over every poly contact, no taps in cells
   and none drawn on 65/20, areaid.standardc equal to the cell box, site-multiple width, the template's
   rail, well and implant edges.
+- **Abutment array** (`tests/test_array.py`, `signoff/array.py`): one GDS of two rows (the upper
+  flipped, sharing VPWR) built from the cell registry, so a new cell joins without edits. A
+  placement and its mirror image are one check for the decks, so "a beside b, each N or FN" has
+  n(2n+1) distinct cases for n cells (the unordered pairs of facing sides); an Euler circuit walks
+  each once (2n^2+n+1 cells), then each kit neighbour (inv_1, fa_1, xor2_1, fill_1) as K c1 K c2 ...
+  K with the cells N, then FN (4n+1 cells each). tapvpwrvgnd_1 at both ends and wherever the next
+  cell's diffusion would leave the tap reach, read from Magic's tech (the `grow` steps of
+  ptap_reach/ntap_reach in cifoutput style drc: 14.915 um from the tap contact's edge, 15.0 um from
+  its centre, the LU.2/LU.3 distance); the cell left of a put-in tap is repeated right of it, so
+  no pair is lost. The test reads every placement back from the GDS (coverage, abutment, reach);
+  Magic drc(full) and the KLayout deck = 0. Cases: one cell shifted 0.005 um into its neighbour
+  fails (li.3, met1.2, ct.1_b, subcell overlap); diffusion exactly at the tap reach passes,
+  0.005 um past it fails LU.2 and LU.3.
 - **LVS** (`tests/test_lvs.py`): FET PCell nf = 1..6 for both devices, extracted to exactly the asked
   W, L and finger count and matched by netgen against one device of total W; each cell against its
   CDL. The verdict is read from netgen's `-json` output. `netgen_setup.tcl` sources the kit setup and
@@ -81,13 +97,15 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   sides: within at the declared value, past at 1.05x) at tt, ss, ff from our ngspice runs
   (`viafinger/char/`, libs.tech/ngspice corners through a small library of the 1.8 V FET model
   files); `tests/bench/` re-simulates table points of every entry type with its own decks and
-  `.meas` lines; a regenerated Liberty must equal the committed one byte for byte.
+  `.meas` lines; a regenerated Liberty must equal the committed one byte for byte; each cell's
+  arc structure (timing groups, internal_power related pins, leakage states) is its kit
+  equivalent's in the kit tt Liberty.
 - **LEF** (`tests/test_lef.py`): written from the GDS (pin shapes on li1, rails on met1, OBS,
   antenna areas); OpenROAD reads it with the kit tech LEF and our Liberty without warnings.
 - **Pin access** (`tests/test_block.py`, `tests/test_generator.py`): each cell alone in a row, in
   the four orientations, at every site offset against the met1/met2 tracks, through OpenROAD's
-  `pin_access`: every signal pin must have an access point for the detailed router. A geometric
-  test asks the same of fa_1's inputs: an mcon on a met1 track of the platform grid
+  `pin_access`, every cell of the library: every signal pin must have an access point for the
+  detailed router. A geometric test asks the same of every cell's inputs: an mcon on a met1 track of the platform grid
   (`TEMPLATE["met1_tracks"]`, checked against `make_tracks.tcl`) whose landing keeps met1.space to
   all of the cell's met1.
 - **No copy** (`tests/test_nocopy.py`): each cell XORed (KLayout) with every kit hd cell of its
@@ -196,6 +214,76 @@ sensitizing side input, both edges):
 
 Input capacitance: A 0.91x, B 1.09x, CIN 0.98x the kit's (limit 1.1x). Details and the
 independent re-measurement: `reports/viafinger_hd__fa_1.md`.
+
+## The majority cell against kit maj3_1
+
+`viafinger_hd__maj3_1`: X = maj(A,B,C), fa_1's carry stage (A-B series from xbar, C from xbar to
+x2, A|B from x2) and an output inverter: 12 FETs, 6 gate columns in one unbroken strip, 7 sites =
+3.22 um (kit maj3_1, 14 FETs: 8 sites). Routed by track (`viafinger/cells/maj3.py`): li1 for
+everything but x2's two stubs, which are met1 on the router's tracks 1 and 6 (an li1 track over
+the supply contact between x2's nodes would leave the band at C's column two li1 levels where three
+are needed); xbar's n and p contacts reach the inverter's gate contact by a ring N-R-P open at
+xbar's node, where the A and B tracks leave it; B's li1 track on router track 5. Six sites cannot
+hold the strip (2.98 um at the least). Sizes from the sweep
+(`reports/data/viafinger_hd__maj3_1_sweep.md`): stage nfets 0.36 (special_nfet_01v8), stage pfets
+0.42, inverter 0.65 / 1.00; every aim is met:
+
+| figure | tt ours / kit | ss ours / kit |
+|---|---|---|
+| worst delay @ 5 fF / 20 fF (ps) | 313 / 381 vs 371 / 446 | 689 / 824 vs 845 / 994 |
+| mean delay @ 5 fF / 20 fF (ps) | 219 / 305 vs 254 / 346 | 467 / 623 vs 554 / 723 |
+| mean / worst energy per transition @ 5 fF (fJ) | 11.39 / 12.09 vs 13.78 / 14.28 | 9.64 / 10.15 vs 11.79 / 12.07 |
+| leakage mean / worst (pW) | 17.2 / 21.8 vs 22.7 / 27.5 | 16.3 / 21.8 vs 21.3 / 27.3 |
+| max_capacitance X (pF) | 0.1601 vs 0.1598 | |
+
+Input capacitance: A 1.06x, B 1.06x, C 0.44x the kit's (C drives one n and one p gate). Details:
+`reports/viafinger_hd__maj3_1.md`.
+
+## The half adder against kit ha_1
+
+`viafinger_hd__ha_1`: the kit's gates (NAND2 majb, OAI21 sumb = XNOR, two output inverters; 14
+FETs) with the OAI21's A|B pair at sumb and majb's nfet at VGND, so the n row needs one break:
+7 gate columns, 9 sites = 4.14 um (kit ha_1: 10). Routed by track (`viafinger/cells/ha.py`): t, A
+and B in li1 (A's and B's pins centred on router tracks), met1 for sumb's n-node riser and majb (n
+node, contact and p node over the p row); pin access and route-alone clean. The NOR2 + AOI21 + NOR2
+alternative drives both outputs through two series pfets (half the inverter's pull-up at 1.00 um)
+and was not taken. Sizes from the sweep (`reports/data/viafinger_hd__ha_1_sweep.md`): stage pfets
+0.55, NAND2 nfets 0.36, OAI21 nfets 0.42, inverters 0.65 / 1.00. On the same bench as kit ha_1:
+
+| figure | tt ours / kit | ss ours / kit |
+|---|---|---|
+| worst delay @ 5 fF / 20 fF (ps) | 299 / 400 vs 310 / 411 | 587 / 761 vs 651 / 802 |
+| mean delay @ 5 fF / 20 fF (ps) | 214 / 294 vs 225 / 305 | 441 / 584 vs 463 / 607 |
+| mean / worst energy per transition @ 5 fF (fJ) | 21.22 / 27.13 vs 18.66 / 22.42 (UNMET) | 18.32 / 23.24 vs 15.92 / 19.17 (UNMET) |
+| leakage mean / worst (pW) | 25.5 / 31.9 vs 27.5 / 32.1 | 27.9 / 33.5 vs 27.2 / 29.5 (UNMET) |
+| max_capacitance COUT / SUM (pF) | 0.1603 / 0.1602 vs 0.1602 / 0.1603 | |
+
+Input capacitance: A 0.89x, B 0.93x the kit's. The energy and ss leakage rows follow from the
+9-site order (t hangs on sumb); details: `reports/viafinger_hd__ha_1.md`.
+
+## The XOR2 against kit xor2_1
+
+`viafinger_hd__xor2_1`: X = A^B as a NOR2 and an AOI21 (nor = !(A|B), X = !(A&B | nor)), the kit
+xor2_1's 10 devices, 7 sites (kit: 7). Columns B A A B nor, the p row broken once (its four odd
+diffusion nodes), the n series node under the break, A's two gates on one bridged contact; li1
+tracks above the n contacts and under the p contacts, one contact level; met1 only for nor (its
+p node over B's contact to its gate contact, which X closes in) and y1p (around the break-end
+supply contact); X rises between B's and nor's contacts, placed at the ends of their windows
+(`pad_side`). Sizes from the sweep (`reports/data/viafinger_hd__xor2_1_sweep.md`): the kit's
+n 0.65 / p 1.00 except the NOR pfets, 0.98 (the pfet model's 0.94-1.00 um bin: nearly the drive,
+less leakage); the only one of 14 fitting variants meeting every constraint. Beside kit xor2_1 on
+one bench, every aim is met:
+
+| figure | tt ours / kit | ss ours / kit |
+|---|---|---|
+| worst delay @ 5 fF / 20 fF (ps) | 190.6 / 398.8 vs 192.2 / 400.0 | 334.3 / 678.3 vs 334.8 / 684.8 |
+| mean delay @ 5 fF / 20 fF (ps) | 151.6 / 286.6 vs 154.2 / 288.7 | 269.1 / 513.7 vs 275.2 / 518.9 |
+| worst / mean energy per transition @ 5 fF (fJ) | 13.88 / 10.51 vs 14.70 / 11.06 | 12.13 / 9.19 vs 12.90 / 9.71 |
+| leakage mean / worst (pW) | 14.39 / 16.13 vs 14.62 / 16.59 | 18.94 / 21.93 vs 19.71 / 21.97 |
+| max_capacitance X (pF) | 0.0767 vs 0.0765 | |
+
+Input capacitance: A 0.98x, B 0.99x (tt). Details, the independent re-measurement and why 6
+sites do not fit: `reports/viafinger_hd__xor2_1.md`.
 
 ## The inverter against kit inv_1
 
