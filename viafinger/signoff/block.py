@@ -960,6 +960,14 @@ def report_page(sos: dict[str, "Signoff"]) -> str:
             f"hold at {sta['hold_corner']}, power at {sta['typical_corner']} with OpenSTA's "
             "default activities at the SDC's clock).",
             "",
+            "The power is STA's: switching power from the extracted wiring and the pins' "
+            "capacitance, internal power from each library's internal_power tables. Ours "
+            "come from `viafinger.char` (each table point the largest over the pin's "
+            "sensitizing side inputs, the cell's whole supply energy less C*V^2/2), the kit's "
+            "from its own characterization, so the power row compares the two libraries' "
+            "tables as much as the cells; each cell's energy beside its kit cell on one "
+            "bench is in its report (`reports/viafinger_hd__<cell>.md`).",
+            "",
             "Each figure is re-derived by `tests/blockfig.py` without those reports and "
             "compared within the tolerance beside it in `block_report.FIGURES` "
             "(tests/test_block.py for ours, tests/test_block_kit.py for kit): cell area as "
