@@ -1,7 +1,7 @@
-# rca8 constraints. Values from ../shared/spec.yaml `block` (tests/test_spec.py
+# csacc6 constraints. Values from ../shared/spec.yaml `block` (tests/test_spec.py
 # parses this file and compares each value with the spec). Literal numbers only:
 # input/output delay = io_delay_fraction x clock_period = 0.20 x 5.0.
-current_design rca8
+current_design csacc6
 
 create_clock -name core_clock -period 5.0 [get_ports clk]
 set_clock_uncertainty 0.10 [get_clocks core_clock]
