@@ -34,6 +34,20 @@ class CellDef:
 REGISTRY: dict[str, CellDef] = {}
 
 
+def stick_build(name: str, place: Callable, route: Callable) -> Callable:
+    """A cell's build(): the generator draws its placement (place(**kw): the stick diagram),
+    then the cell's own routes (route(placement, canvas))."""
+    def build(cv=None, **kw):
+        from .. import generator
+        from ..primitives import Canvas
+        pl = place(**kw)
+        cv = cv or Canvas.new(name)
+        generator.draw(pl, cv)
+        route(pl, cv)
+        return cv
+    return build
+
+
 def register(cd: CellDef) -> CellDef:
     REGISTRY[cd.name] = cd
     return cd

@@ -34,9 +34,9 @@ buses, cobar to e6 and the two n-p joins at that pitch (see the report).
 """
 from __future__ import annotations
 
-from . import CellDef, register
+from . import CellDef, register, stick_build
 from .. import generator, paths, tech
-from ..primitives import Canvas, Pen, stack
+from ..primitives import Pen, stack
 from ..template import H, TEMPLATE
 from ..tech import snap
 
@@ -261,12 +261,7 @@ def route(pl, cv) -> None:
         cv.pin(net, "li", *pad[k].li)
 
 
-def build(cv: Canvas | None = None, **kw) -> Canvas:
-    pl = place(**kw)
-    cv = cv or Canvas.new(NAME)
-    generator.draw(pl, cv)
-    route(pl, cv)
-    return cv
+build = stick_build(NAME, place, route)
 
 
 CELL = register(CellDef(

@@ -56,9 +56,9 @@ OAI21's 0.42, the inverters the kit's; every delay aim is met by 2.7-9.7 %.
 """
 from __future__ import annotations
 
-from . import CellDef, register
+from . import CellDef, register, stick_build
 from .. import generator, paths, tech
-from ..primitives import Canvas, Pen, stack
+from ..primitives import Pen, stack
 from ..template import H, TEMPLATE
 from ..tech import snap
 
@@ -220,12 +220,7 @@ def route(pl, cv) -> None:
     cv.pin("B", "li", b.li[0], b.li[1], bx2, b.li[3])
 
 
-def build(cv: Canvas | None = None, **kw) -> Canvas:
-    pl = place(**kw)
-    cv = cv or Canvas.new(NAME)
-    generator.draw(pl, cv)
-    route(pl, cv)
-    return cv
+build = stick_build(NAME, place, route)
 
 
 CELL = register(CellDef(

@@ -44,10 +44,10 @@ capacitance; any W step between neighbouring stage columns needs 0.03 um more th
 """
 from __future__ import annotations
 
-from . import CellDef, register
+from . import CellDef, register, stick_build
 from .. import generator, paths, tech
 from ..errors import ViafingerError
-from ..primitives import Canvas, Pen, stack
+from ..primitives import Pen, stack
 from ..template import TEMPLATE
 from ..tech import snap
 
@@ -214,12 +214,7 @@ def route(pl, cv) -> None:
     cv.pin("C", "li", cxl, c1, p3.li[2], p3.li[3])
 
 
-def build(cv: Canvas | None = None, **kw) -> Canvas:
-    pl = place(**kw)
-    cv = cv or Canvas.new(NAME)
-    generator.draw(pl, cv)
-    route(pl, cv)
-    return cv
+build = stick_build(NAME, place, route)
 
 
 CELL = register(CellDef(

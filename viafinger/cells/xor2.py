@@ -33,9 +33,9 @@ Pins on li1: A, B (T2, on a router track), X (its rise and T2).
 """
 from __future__ import annotations
 
-from . import CellDef, register
+from . import CellDef, register, stick_build
 from .. import generator, paths, tech
-from ..primitives import Canvas, Pen, stack
+from ..primitives import Pen, stack
 from ..template import H, TEMPLATE
 from ..tech import snap
 
@@ -158,12 +158,7 @@ def route(pl, cv) -> None:
     cv.pin("X", "li", xn[0], t2, xp[2], t2 + lw)
 
 
-def build(cv: Canvas | None = None, **kw) -> Canvas:
-    pl = place(**kw)
-    cv = cv or Canvas.new(NAME)
-    generator.draw(pl, cv)
-    route(pl, cv)
-    return cv
+build = stick_build(NAME, place, route)
 
 
 CELL = register(CellDef(
