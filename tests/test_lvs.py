@@ -48,19 +48,26 @@ def test_cell_lvs(cell, cell_gds):
 
 @pytest.mark.parametrize("name,case", CELL_CASES, ids=lambda v: v if isinstance(v, str) else "")
 def test_cell_lvs_cases_fail(name, case, cell_gds):
-    """A cell case edits either its reference (cdl_replace: [old, new]) or its layout
+    """A cell case edits either its reference (cdl_replace: [old, new]; cdl_swap: [a, b], two
+    nets trading places on every device line, the port list as it was) or its layout
     (edits: casekit ops on the freshly drawn cell, which is then Magic-extracted)."""
     cell = case["cell"]
     assert case["expect"] == "fail"
-    assert ("cdl_replace" in case) != ("edits" in case), f"{name}: edit the reference or the layout"
+    kinds = [k for k in ("cdl_replace", "cdl_swap", "edits") if k in case]
+    assert len(kinds) == 1, f"{name}: edit the reference or the layout, one way"
     run = paths.run_dir("lvs_case", name)
     ref, gds = paths.cdl(cell), cell_gds[cell]
-    if "cdl_replace" in case:
+    if "cdl_replace" in case or "cdl_swap" in case:
         text = ref.read_text()
-        old, new = case["cdl_replace"]
-        assert old in text
+        if "cdl_replace" in case:
+            old, new = case["cdl_replace"]
+            assert old in text
+            changed = text.replace(old, new)
+        else:
+            changed = _swap_nets(text, *case["cdl_swap"])
+        assert changed != text
         ref = run / f"{cell}.cdl"
-        ref.write_text(text.replace(old, new))
+        ref.write_text(changed)
     else:
         # control: the cell drawn the same way without the edits matches, so the edit is
         # what LVS catches
@@ -73,3 +80,25 @@ def test_cell_lvs_cases_fail(name, case, cell_gds):
     lay = extract.extract(gds, cell, run / f"{cell}.ext.spice", mode="lvs")
     r = lvs.netgen_lvs(lay, cell, ref, cell, run)
     assert not r.match, "LVS passed a wrong reference or a broken layout"
+
+
+def _swap_nets(text: str, a: str, b: str) -> str:
+    """The CDL with nets `a` and `b` trading places on every device line (whole names only;
+    the .SUBCKT port list and comments unchanged)."""
+    import re
+    pat = re.compile(rf"(?<![\w.]){re.escape(a)}(?![\w.])|(?<![\w.]){re.escape(b)}(?![\w.])")
+    out = []
+    for line in text.splitlines(keepends=True):
+        if line.lstrip()[:1] in ("X", "x", "M", "m"):
+            line = pat.sub(lambda m: b if m.group(0) == a else a, line)
+        out.append(line)
+    return "".join(out)
+
+
+def test_swap_nets_trades_two_nets_on_device_lines_only():
+    text = paths.cdl("viafinger_hd__maj3_1").read_text()
+    once = _swap_nets(text, "A", "C")
+    assert _swap_nets(once, "A", "C") == text
+    head = [ln for ln in text.splitlines() if ln.upper().startswith(".SUBCKT")]
+    assert head and all(ln in once.splitlines() for ln in head)
+    assert "XMN2 x1n C VGND" in once and "XMN3 xbar A x2n" in once
