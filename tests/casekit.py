@@ -93,3 +93,19 @@ def write(case: dict, name: str, kind: str) -> Path:
     gds = run / f"{name}.gds"
     draw(case, name).write(gds)
     return gds
+
+
+def run_cli(args: list[str], build: Path):
+    """`python -m viafinger ARGS` with its build folder at `build` (the bad-input tests)."""
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ, VIAFINGER_BUILD=str(build))
+    return subprocess.run([sys.executable, "-m", "viafinger", *args], env=env,
+                          capture_output=True, text=True, cwd=paths.REPO)
+
+
+def tree(d: Path) -> dict:
+    """Every file under d with its sha256: what a refused command must leave unchanged."""
+    import hashlib
+    return {p.relative_to(d): hashlib.sha256(p.read_bytes()).hexdigest() for p in d.rglob("*") if p.is_file()}

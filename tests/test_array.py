@@ -9,11 +9,7 @@ its neighbour fails; a diffusion exactly at the tap reach read from Magic's tech
 0.005 um past it fails LU.2 and LU.3."""
 from __future__ import annotations
 
-import hashlib
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -361,14 +357,7 @@ def test_empty_registry(monkeypatch, tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-def _run(args, build):
-    env = dict(os.environ, VIAFINGER_BUILD=str(build))
-    return subprocess.run([sys.executable, "-m", "viafinger", *args], env=env,
-                          capture_output=True, text=True, cwd=paths.REPO)
-
-
-def _tree(d):
-    return {p.relative_to(d): hashlib.sha256(p.read_bytes()).hexdigest() for p in d.rglob("*") if p.is_file()}
+_run, _tree = casekit.run_cli, casekit.tree
 
 
 BAD = [

@@ -1,26 +1,14 @@
 """Bad input: a clear error, exit 2, nothing written, nothing else lost."""
 from __future__ import annotations
 
-import hashlib
-import subprocess
-import sys
-
 import pytest
 
-from viafinger import paths
+import casekit
 from viafinger.errors import BadInput
 from viafinger.primitives import Canvas, fet
 
 
-def _run(args, build):
-    import os
-    env = dict(os.environ, VIAFINGER_BUILD=str(build))
-    return subprocess.run([sys.executable, "-m", "viafinger", *args], env=env,
-                          capture_output=True, text=True, cwd=paths.REPO)
-
-
-def _tree(d):
-    return {p.relative_to(d): hashlib.sha256(p.read_bytes()).hexdigest() for p in d.rglob("*") if p.is_file()}
+_run, _tree = casekit.run_cli, casekit.tree
 
 
 CASES = [
