@@ -222,17 +222,39 @@ def test_pad_side_refused_naming_the_column(req, tmp_path):
                         pad_side={0: "left"})
 
 
+def _npc_edge_problems(npc, width: int) -> list[str]:
+    """Each npc shape touches the cell edge (x = 0 or the width) or keeps npc.space from it."""
+    from viafinger import tech
+    sp = int(round(tech.rule("npc.space") / tech.DBU))
+    out = []
+    for poly in npc.merged().each():
+        b = poly.bbox()
+        out += [f"{b} {gap} dbu from the edge" for gap in (b.left, width - b.right) if 0 != gap < sp]
+    return out
+
+
 @pytest.mark.parametrize("cell", cells.names())
 def test_npc_touches_the_cell_edge_or_keeps_its_spacing(cell):
     """npc nearer a cell edge than npc.space runs to the edge (the kit's cells: every npc
     touches its cell edge or keeps npc.space from it), so that abutting cells' npc merge or
     keep npc.2 between them."""
     import klayout.db as db
-    from viafinger import tech
     cv = cells.get(cell).build()
-    sp = int(round(tech.rule("npc.space") / tech.DBU))
     w = cv.cell.bbox_per_layer(cv.li_("outline")).width()
-    for poly in db.Region(cv.cell.shapes(cv.li_("npc"))).merged().each():
-        b = poly.bbox()
-        for gap in (b.left, w - b.right):
-            assert gap == 0 or gap >= sp, (cell, str(b), gap)
+    assert _npc_edge_problems(db.Region(cv.cell.shapes(cv.li_("npc"))), w) == []
+
+
+@pytest.mark.parametrize("left,ok", [(0.0, True), ("space", True), ("space-", False)],
+                         ids=["touching", "at_space", "under_space"])
+def test_npc_edge_check_cases(left, ok):
+    """The check itself: an npc box touching the left edge, npc.space from it, and one grid
+    step (0.005 um) nearer than npc.space; the same on the right edge."""
+    import klayout.db as db
+    from viafinger import tech
+    sp = tech.rule("npc.space")
+    gap = {0.0: 0.0, "space": sp, "space-": sp - 0.005}[left]
+    d = lambda v: int(round(v / tech.DBU))
+    w = d(3.22)
+    for box in (db.Box(d(gap), d(1.0), d(gap + 0.5), d(1.3)),
+                db.Box(w - d(gap + 0.5), d(1.0), w - d(gap), d(1.3))):
+        assert (_npc_edge_problems(db.Region(box), w) == []) == ok, (left, str(box))
