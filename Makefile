@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
 
-.PHONY: all lib venv gds extract views liberty lef verilog reports drc lvs array test block clean
+.PHONY: all lib venv gds extract views liberty lef verilog reports drc lvs array prims test block clean
 
 all: lib
 
@@ -56,6 +56,11 @@ lvs: gds
 ## every registered cell beside every other and beside kit cells, two tapped rows; Magic + KLayout DRC
 array: gds
 	$(PY) -m viafinger array
+
+## the primitives: every tie, via stack and guard ring alone, 3 x 3 at the minimum pitch and
+## 3 x 3 abutted (one gallery GDS), fa_1 in a nested guard ring; Magic + KLayout DRC, its LVS
+prims: venv
+	$(PY) -m viafinger prims
 
 ## the demonstration block through OpenROAD-flow-scripts, with our cells and with kit cells,
 ## each with its sign-off (build/runs/), then reports/block.md

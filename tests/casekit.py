@@ -8,6 +8,8 @@ applied to a freshly drawn cell.  Ops (coordinates in um, cell origin):
           # every shape of those layers lying fully inside `within` moves
   swap_labels: {op: swap_labels, layer: L, texts: [A, B]}
           # the two labels (each drawn once on L) trade their texts: pins swapped
+  slot:   {op: slot, rect: [...], layers: [L, ...]}     # cut through a ring (cuts nearby go too)
+  edge:   {op: edge, layer: L, side: bottom, by: -0.005} # the only shape's edge moved
 """
 from __future__ import annotations
 
@@ -40,9 +42,25 @@ def _box(r) -> db.Box:
 
 
 def draw(case: dict, name: str) -> Canvas:
-    """Draw the case's base cell under `name` and apply its edits."""
+    """Draw the case's base cell under `name` and apply its edits.  A case with `prim`
+    draws a registered primitive instead: `array: [nx, ny, min|abut]` of it (default one),
+    with `rule_values` (rule -> value) drawn in place of tech's."""
     base = case.get("cell", "viafinger_hd__inv_1")
-    if base == "template":
+    if "prim" in case:
+        from viafinger import gallery
+        nx, ny, mode = case.get("array", [1, 1, "min"])
+        ly = db.Layout()
+        ly.dbu = tech.DBU
+        gap = None
+        if mode == "gap":
+            # gap: {layer: L, rule: R, by: d}: shapes of L rule R + d apart along x
+            gd = case["gap"]
+            gap = (gd["layer"], tech.rule(gd["rule"]) + gd["by"])
+        with tech.trial(case.get("rule_values")):
+            cell, _ = gallery.array_cell(ly, case["prim"], nx, ny, mode, gap=gap)
+        cell.name = name
+        cv = Canvas(ly, cell)
+    elif base == "template":
         cv = Canvas.new(name)
         frame(cv.ly, cv.cell, int(case.get("sites", 4)))
     else:
@@ -84,6 +102,35 @@ def apply(cv: Canvas, e: dict) -> None:
         for t, hits in found.items():
             assert len(hits) == 1, f"swap_labels: {len(hits)} labels {t!r} on {e['layer']}"
         found[a][0].text_string, found[b][0].text_string = b, a
+    elif op == "slot":
+        # a slot through a ring or a wire: `rect` cut out of `layers`; every cut (licon,
+        # mcon) within its one-direction enclosure of the slot goes too, so that what is
+        # left breaks no rule but the slot's own width
+        slot = db.Region(_box(e["rect"]))
+        for layer in e["layers"]:
+            li = cv.li_(layer)
+            reg = db.Region(cv.cell.shapes(li)) - slot
+            cv.cell.shapes(li).clear()
+            cv.cell.shapes(li).insert(reg)
+        r = tech.rules()
+        for cut, enc in (("licon", "licon.tap_enc_dir"), ("mcon", "met1.enc_mcon_dir")):
+            li = cv.li_(cut)
+            near = slot.sized(_u(r[enc]))
+            for s in list(cv.cell.shapes(li).each()):
+                if not db.Region(s.bbox()).interacting(near).is_empty():
+                    cv.cell.shapes(li).erase(s)
+    elif op == "edge":
+        # move one edge of the only shape on `layer` by `by` um (positive: outwards)
+        li = cv.li_(e["layer"])
+        shapes = [s for s in cv.cell.shapes(li).each() if not s.is_text()]
+        assert len(shapes) == 1, f"edge: {len(shapes)} shapes on {e['layer']}"
+        b = shapes[0].bbox()
+        d = _u(e["by"])
+        side = e["side"]
+        nb = db.Box(b.left - (d if side == "left" else 0), b.bottom - (d if side == "bottom" else 0),
+                    b.right + (d if side == "right" else 0), b.top + (d if side == "top" else 0))
+        cv.cell.shapes(li).erase(shapes[0])
+        cv.cell.shapes(li).insert(nb)
     else:
         raise ValueError(f"unknown op {op!r}")
 

@@ -21,6 +21,15 @@ CASES = [
     (["extract", "--corner", "tt_999C_9v99"], "unknown corner 'tt_999C_9v99'"),
     (["liberty", "--corner", "xx"], "unknown corner 'xx'"),
     (["lef", "--cell", "inv_1"], "unknown cell 'inv_1'"),
+    (["tie", "--kind", "p", "--contacts", "0"], "a tie needs at least one cut"),
+    (["tie", "--kind", "q", "--contacts", "2"], "unknown tap kind 'q'"),
+    (["stack", "--rows", "0"], "a stack needs at least one cut: rows must be >= 1"),
+    (["stack", "--cols", "0"], "a stack needs at least one cut: cols must be >= 1"),
+    (["stack", "--from", "li", "--to", "met3"], "unknown layer pair li-met3"),
+    (["stack", "--from", "poly", "--to", "met1"], "unknown layer pair poly-met1"),
+    (["ring", "--kind", "p", "--box", "0", "0", "5", "2", "--around", "viafinger_hd__fa_1"],
+     "ring too small for its contents"),
+    (["ring", "--kind", "pn", "--around", "viafinger_hd__nosuch_1"], "unknown cell 'viafinger_hd__nosuch_1'"),
 ]
 
 
@@ -32,7 +41,7 @@ def test_bad_input(args, msg, tmp_path):
     keep.write_bytes(b"precious")
     before = _tree(build)
     out = tmp_path / "out.gds"
-    if args[0] == "fet":
+    if args[0] in ("fet", "tie", "stack", "ring"):
         args = args + ["--out", str(out)]
     p = _run(args, build)
     assert p.returncode == 2, p.stderr

@@ -10,7 +10,8 @@ import pytest
 
 from viafinger import paths
 
-JOBS = [["gds"], ["drc"], ["lvs"], ["array"], ["extract"], ["lef"], ["liberty"], ["kit"]]
+JOBS = [["gds"], ["drc"], ["lvs"], ["array"], ["extract"], ["lef"], ["liberty"], ["kit"], ["prims"],
+        ["tie", "--kind", "p", "--contacts", "2", "--out", "t.gds"]]
 
 
 def _run(args, env, build):

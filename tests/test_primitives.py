@@ -93,3 +93,141 @@ def test_stack_landing_on_a_drawn_track():
     for frm in ("poly", "ndiff"):
         with pytest.raises(BadInput, match="land=False"):
             stack(Canvas.new("s"), 1.0, 1.0, frm, "met1", land=False)
+
+
+# ------------------------------------------------------- ties, the via stack, guard rings
+
+from viafinger import gallery, taps  # noqa: E402
+from viafinger.primitives import via_stack  # noqa: E402
+
+
+def _boxes(cv: Canvas, layer: str) -> list:
+    return sorted((b.left, b.bottom, b.right, b.top) for b in
+                  (s.bbox() for s in cv.cell.shapes(cv.li_(layer)).each() if not s.is_text()))
+
+
+def _enc(outer, inner) -> tuple:
+    """(left, bottom, right, top) enclosure of box `inner` by box `outer`, in um."""
+    return tuple(round(v * tech.DBU, 4) for v in (inner[0] - outer[0], inner[1] - outer[1],
+                                                  outer[2] - inner[2], outer[3] - inner[3]))
+
+
+@pytest.mark.parametrize("frm,to,rows,cols,dir", [("li", "met2", 1, 1, "h"), ("li", "met2", 2, 3, "h"),
+                                                  ("li", "met1", 1, 2, "v"), ("met1", "met2", 3, 1, "v")])
+def test_via_stack_enclosures_are_the_rules(frm, to, rows, cols, dir):
+    """Each conductor encloses each cut array it touches by at least its rule, by exactly the
+    rule across `dir` where no other cut or the area rule widens it; cuts at their pitch."""
+    r = tech.rules()
+    cv = Canvas.new("s")
+    st = via_stack(cv, frm=frm, to=to, rows=rows, cols=cols, dir=dir)
+    layers = ["li", "met1", "met2"][["li", "met1", "met2"].index(frm): ["li", "met1", "met2"].index(to) + 1]
+    for cut in ("mcon", "via"):
+        boxes = _boxes(cv, cut)
+        if not boxes:
+            continue
+        assert len(boxes) == rows * cols
+        xs = sorted({b[0] for b in boxes})
+        assert all(round((b - a) * tech.DBU, 4) == r[f"{cut}.width"] + r[f"{cut}.space"] for a, b in zip(xs, xs[1:]))
+    encs = {("li", "mcon"): "li.enc_mcon", ("met1", "mcon"): "met1.enc_mcon", ("met1", "via"): "met1.enc_via",
+            ("met2", "via"): "met2.enc_via"}
+    for (metal, cut), rule in encs.items():
+        if metal not in layers or not _boxes(cv, cut):
+            continue
+        m = _boxes(cv, metal)
+        assert len(m) == 1
+        c = _region(cv, cut).bbox()
+        e = _enc(m[0], (c.left, c.bottom, c.right, c.top))
+        along = (e[0], e[2]) if dir == "h" else (e[1], e[3])
+        assert min(e) >= r[rule], (metal, cut, e)
+        assert min(along) >= r[rule + "_dir"] if rule + "_dir" in r else True
+    for metal in layers:
+        b = _boxes(cv, metal)[0]
+        assert (b[2] - b[0]) * (b[3] - b[1]) * tech.DBU ** 2 >= r[f"{metal}.area"] - 1e-9, metal
+    assert set(st.boxes) >= set(layers)
+
+
+def test_tie_geometry():
+    """A tie's licons keep licon.7 (0.12) to both ends and the all-round tap enclosure
+    across; li1 covers the whole tap (ties abut end to end)."""
+    r = tech.rules()
+    for n in (1, 2, 5):
+        cv = Canvas.new("t")
+        t = taps.tie(cv, "p", contacts=n)
+        lic = _boxes(cv, "licon")
+        assert len(lic) == n and t.contacts == n
+        tap = _boxes(cv, "tap")[0]
+        assert _enc(tap, (lic[0][0], lic[0][1], lic[-1][2], lic[-1][3])) == (
+            r["licon.tap_enc_dir"], r["licon.tap_enc"], r["licon.tap_enc_dir"], r["licon.tap_enc"])
+        assert _boxes(cv, "li")[0][0::2] == tap[0::2]
+        assert taps.tie_contacts(None, taps.tie_length(n)) == n
+        assert taps.tie_contacts(None, round(taps.tie_length(n) - 0.005, 3)) == n - 1 if n > 1 else True
+
+
+def test_tie_refuses_bad_counts():
+    for kw, msg in (({"contacts": 0}, "at least one cut"), ({}, "one of the two"),
+                    ({"contacts": 1, "length": 1.0}, "one of the two"), ({"length": 0.405}, "holds no cut")):
+        cv = Canvas.new("t")
+        with pytest.raises(BadInput, match=msg):
+            taps.tie(cv, "p", **kw)
+        assert cv.cell.bbox().empty()
+    with pytest.raises(BadInput, match="unknown tap kind"):
+        taps.tie(Canvas.new("t"), "x", contacts=1)
+
+
+@pytest.mark.parametrize("kind", ["p", "n", "pn"])
+def test_ring_contacts_at_the_minimum_pitch(kind):
+    """Licon and mcon run all round each band at their minimum pitch (the kit's density):
+    neighbours along a side exactly width + space apart."""
+    r = tech.rules()
+    cv = Canvas.new("r")
+    ring = taps.guard_ring(cv, kind, (0.0, 0.0, 3.0, 2.5))
+    for cut in ("licon", "mcon"):
+        p = r[f"{cut}.width"] + r[f"{cut}.space"]
+        boxes = _boxes(cv, cut)
+        for (ix1, iy1, ix2, iy2), _ in ring.taps:
+            yc = _u(iy1 - taps.band() / 2)
+            row = sorted(b[0] for b in boxes if (b[1] + b[3]) // 2 == yc
+                         and _u(ix1 - taps.band()) <= b[0] and b[2] <= _u(ix2 + taps.band()))
+            assert len(row) >= int((ix2 - ix1) / p), (cut, len(row))
+            assert {round((b - a) * tech.DBU, 4) for a, b in zip(row, row[1:])} == {p}
+
+
+def test_ring_refuses_too_small_an_opening():
+    with pytest.raises(BadInput, match="ring too small"):
+        taps.guard_ring(Canvas.new("r"), "n", (0.0, 0.0, 1.0, 1.0))
+    cv = Canvas.new("r")
+    with pytest.raises(BadInput, match="ring too small"):
+        taps.guard_ring(cv, "pn", (0.0, 0.0, 0.2, 3.0))
+    assert cv.cell.bbox().empty(), "nothing drawn when refused"
+    contents = {"diff": (0.0, 0.0, 2.0, 1.0)}
+    need = taps.ring_opening("p", contents)
+    taps.check_fits("p", need, contents)
+    with pytest.raises(BadInput, match="too small for its contents"):
+        taps.check_fits("p", (need[0] + 0.005, *need[1:]), contents)
+
+
+@pytest.mark.parametrize("prim", gallery.names())
+def test_min_pitch_is_the_limit(prim):
+    """Two copies at the gallery's minimum pitch keep every spacing rule (geometry); one grid
+    step closer, the binding layer's spacing breaks."""
+    import klayout.db as kdb
+    r = tech.rules()
+    for axis in (0, 1):
+        for step, ok in ((0.0, True), (-0.005, False)):
+            ly = kdb.Layout()
+            ly.dbu = tech.DBU
+            pc, _ = gallery._prim_cell(ly, prim)
+            pitch = gallery.min_pitch(ly, pc)[axis] + step
+            top = ly.create_cell("two")
+            for k in (0, 1):
+                d = _u(k * pitch)
+                top.insert(kdb.CellInstArray(pc.cell_index(), kdb.Trans(d, 0) if axis == 0 else kdb.Trans(0, d)))
+            bad = []
+            for layer, rule in gallery.SPACED.items():
+                li = ly.find_layer(*tech.LAYERS[layer])
+                if li is None:
+                    continue
+                reg = kdb.Region(top.begin_shapes_rec(li))
+                if not reg.space_check(_u(r[rule])).is_empty() or not reg.merged().space_check(_u(r[rule])).is_empty():
+                    bad.append(layer)
+            assert (bad == []) == ok, (prim, axis, step, bad)

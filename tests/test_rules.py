@@ -58,9 +58,15 @@ def test_every_override_has_both_cases():
 
 
 def _judge(case: dict, gds, cname: str):
-    """(result, rule) of the case's deck on the cell in the tapped context."""
+    """(result, rule) of the case's deck on the cell in the tapped context (a primitive
+    case: on the primitive alone)."""
     run = gds.parent
     deck = case.get("deck", "magic")
+    if "prim" in case:
+        # a primitive (no standard cell: no tapped context needed)
+        if deck == "magic":
+            return drc.magic_drc(gds, cname, run), case.get("magic_rule")
+        return drc.klayout_drc(gds, cname, run), case.get("klayout_rule")
     if deck == "magic":
         return drc.cell_in_context(gds, cname, run), case.get("magic_rule")
     assert deck == "klayout", f"unknown deck {deck!r}"

@@ -432,7 +432,7 @@ def table() -> list[tuple[str, str, str, str]]:
         f"({get('F5', 'inv.magic_errors_not_latchup')} without LU/nwell.4)."))
     rows.append((
         "Guard-ring generator",
-        "fallback (contacts placed on a ring by hand)",
+        "fallback (klayout.db: `viafinger/taps.py` guard_ring(), tie(); licon/mcon placed on the ring)",
         f"`{get('F6', 'call')}`",
         f"PDKMaster LayoutFactory/CircuitLayouter ring methods: {get('F6', 'pdkmaster.LayoutFactory_ring_methods')}/"
         f"{get('F6', 'pdkmaster.CircuitLayouter_ring_methods')}; c4m-flexcell: {get('F6', 'flexcell.StdCellFactory_ring_methods')}; "
@@ -465,7 +465,8 @@ def write_md() -> None:
         "  taps fails (kit cells too); the probe runs Magic drc(full) with the box grown 2 um.",
         "- Error messages are the last line of the traceback with the raising file:line of the pinned versions.",
         "- The guard ring of c4m-flexio is an IO-library cell: it exists, but its ring width is fixed and it",
-        "  shares the export's 65/20 tap limitation, so viafinger does not use it.",
+        "  shares the export's 65/20 tap limitation, so viafinger does not use it. The ties and rings of",
+        "  `viafinger/taps.py` draw taps on 65/44 with klayout.db for the same reason (row 'GDS export').",
         "",
     ]
     MD.write_text("\n".join(lines))

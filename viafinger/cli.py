@@ -46,6 +46,83 @@ def cmd_fet(args) -> None:
     print(out)
 
 
+def _write_prim(cv, out: str) -> None:
+    path = Path(out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cv.write(path)
+    print(path)
+
+
+def cmd_tie(args) -> None:
+    """Draw one tie: p (substrate), n (well) or well (n tie strapped to a met1 pin VPWR)."""
+    from . import kit, taps
+    from .primitives import Canvas
+    kind = {"well": "n"}.get(args.kind, args.kind)
+    taps._check_kind(kind)
+    taps.tie_contacts(args.contacts, args.length)       # bad input fails before any write
+    kit.check()
+    cv = Canvas.new(f"tie_{args.kind}")
+    if args.kind == "well":
+        taps.well_tie(cv, contacts=args.contacts, length=args.length)
+    else:
+        taps.tie(cv, kind, contacts=args.contacts, length=args.length)
+    _write_prim(cv, args.out)
+
+
+def cmd_stack(args) -> None:
+    """Draw one li1-mcon-met1-via-met2 stack (or a part of it) with rows x cols cuts."""
+    from . import kit
+    from .primitives import Canvas, check_stack, via_stack
+    check_stack(args.frm, args.to, args.rows, args.cols)
+    kit.check()
+    cv = Canvas.new(f"stack_{args.frm}_{args.to}_{args.rows}x{args.cols}")
+    via_stack(cv, frm=args.frm, to=args.to, rows=args.rows, cols=args.cols, dir=args.dir)
+    _write_prim(cv, args.out)
+
+
+def cmd_ring(args) -> None:
+    """Draw a guard ring around --box (its inner tap edge) or around a placed cell (--around:
+    the opening it needs, or --box checked against it)."""
+    from . import gallery, kit, taps
+    from .primitives import Canvas
+    taps._check_kind(args.kind, taps.RING_KINDS)
+    if args.box is None and args.around is None:
+        raise ViafingerError("ring needs --box X1 Y1 X2 Y2, --around CELL, or both")
+    kit.check()
+    if args.around:
+        from . import cells
+        cells.get(args.around)
+        cv, _ = gallery.ringed(args.around, args.kind, box=tuple(args.box) if args.box else None)
+    else:
+        cv = Canvas.new(f"ring_{args.kind}")
+        probe = Canvas.new("probe")
+        taps.guard_ring(probe, args.kind, tuple(args.box))       # refused before any write
+        taps.guard_ring(cv, args.kind, tuple(args.box))
+    _write_prim(cv, args.out)
+
+
+def cmd_prims(args) -> None:
+    """The primitive gallery (every primitive alone, 3 x 3 at the minimum pitch, 3 x 3
+    abutted) and fa_1 in a nested guard ring; Magic + KLayout DRC, the ringed cell's LVS."""
+    from . import kit
+    from .signoff import prims
+    kit.check()
+    g = prims.gallery_drc(Path(args.out) if args.out else None)
+    print(g.gallery.gds)
+    bad = 0
+    for (p, mode), rules in g.per_item().items():
+        print(f"{p:20s} {mode:6s} {'clean' if not rules else '; '.join(rules)}")
+        bad += len(rules)
+    for p, why in g.gallery.not_abutted.items():
+        print(f"{p:20s} abut   not drawn: {why}")
+    r = prims.ringed_check()
+    print(f"{r.top}: {r.magic.summary()}; {r.klayout.summary()}; LVS {'match' if r.lvs.match else 'MISMATCH'} "
+          + "; ".join(r.lvs.problems))
+    bad += r.magic.count + r.klayout.count + (0 if r.lvs.match else 1)
+    if bad:
+        raise ViafingerError(f"{bad} problems in the primitives' sign-off")
+
+
 def cmd_drc(args) -> None:
     from . import kit, paths
     from .signoff import drc, layers
@@ -169,6 +246,26 @@ def main(argv: list[str] | None = None) -> int:
     add("verilog", cmd_verilog, cells=False)
     add("report", cmd_report)
     add("kit", cmd_kit, cells=False)
+    p = add("tie", cmd_tie, cells=False)
+    p.add_argument("--kind", required=True, help="p (substrate tie), n (well tie) or well (n tie + met1 pin VPWR)")
+    p.add_argument("--contacts", type=int, help="licon count (or --length)")
+    p.add_argument("--length", type=float, help="tap length in um (or --contacts)")
+    p.add_argument("--out", required=True)
+    p = add("stack", cmd_stack, cells=False)
+    p.add_argument("--from", dest="frm", default="li", help="li, met1 or met2 (default li)")
+    p.add_argument("--to", default="met2", help="li, met1 or met2 (default met2)")
+    p.add_argument("--rows", type=int, default=1)
+    p.add_argument("--cols", type=int, default=1)
+    p.add_argument("--dir", default="h", help="h or v: the larger enclosures along x or y")
+    p.add_argument("--out", required=True)
+    p = add("ring", cmd_ring, cells=False)
+    p.add_argument("--kind", required=True, help="p (p+ in substrate), n (n+ in nwell) or pn (both, nested)")
+    p.add_argument("--box", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"),
+                   help="the ring's opening (inner tap edge), um")
+    p.add_argument("--around", help="a registered cell placed inside (with its ties)")
+    p.add_argument("--out", required=True)
+    p = add("prims", cmd_prims, cells=False)
+    p.add_argument("--out", help="the gallery's GDS (default build/runs/.../viafinger_primitives.gds)")
     p = add("fet", cmd_fet, cells=False)
     p.add_argument("--kind", required=True)
     p.add_argument("--w", type=float, required=True)

@@ -404,6 +404,109 @@ def stack(cv: Canvas, x: float, y: float, frm: str, to: str, *, dir: str = "h",
             sq("met2", cw, *enc(r["met2.enc_via"], r["met2.enc_via_dir"]))
 
 
+# The metal stack of via_stack(): each neighbour pair and the cut between them.
+STACK_LAYERS = ("li", "met1", "met2")
+_STACK_CUT = {("li", "met1"): "mcon", ("met1", "met2"): "via"}
+# (conductor, cut) -> the rule names of its enclosure (all round, one direction)
+_STACK_ENC = {("li", "mcon"): ("li.enc_mcon", "li.enc_mcon"),
+              ("met1", "mcon"): ("met1.enc_mcon", "met1.enc_mcon_dir"),
+              ("met1", "via"): ("met1.enc_via", "met1.enc_via_dir"),
+              ("met2", "via"): ("met2.enc_via", "met2.enc_via_dir")}
+
+
+def cut_array(cv: Canvas, cut: str, x: float, y: float, rows: int, cols: int) -> tuple:
+    """rows x cols cuts of layer `cut` at the rule pitch (width + space), centred at (x, y);
+    returns the array's box (x1, y1, x2, y2)."""
+    r = tech.rules()
+    w, s = r[f"{cut}.width"], r[f"{cut}.space"]
+    x1 = snap(x - (cols * w + (cols - 1) * s) / 2)
+    y1 = snap(y - (rows * w + (rows - 1) * s) / 2)
+    for i in range(rows):
+        for j in range(cols):
+            cx, cy = snap(x1 + j * (w + s)), snap(y1 + i * (w + s))
+            cv.rect(cut, cx, cy, cx + w, cy + w)
+    return (x1, y1, snap(x1 + cols * w + (cols - 1) * s), snap(y1 + rows * w + (rows - 1) * s))
+
+
+def grow_to_area(box: tuple, area: float, dir: str = "h") -> tuple:
+    """The box grown symmetrically along `dir` ('h': x, 'v': y) on the grid until it holds
+    `area` (a layer's minimum area rule)."""
+    x1, y1, x2, y2 = box
+    w, h = x2 - x1, y2 - y1
+    if w * h >= area - 1e-9:
+        return box
+    if dir == "h":
+        d = tech.snap_up((area / h - w) / 2)
+        return (snap(x1 - d), y1, snap(x2 + d), y2)
+    d = tech.snap_up((area / w - h) / 2)
+    return (x1, snap(y1 - d), x2, snap(y2 + d))
+
+
+@dataclass
+class ViaStack:
+    frm: str
+    to: str
+    rows: int
+    cols: int
+    boxes: dict                       # layer -> drawn box (x1, y1, x2, y2)
+
+    @property
+    def bbox(self) -> tuple:
+        return bbox(self.boxes.values())
+
+
+def check_stack(frm: str, to: str, rows: int, cols: int) -> tuple[str, str]:
+    """The layer pair in stack order; BadInput for an unknown pair or no cuts."""
+    if frm not in STACK_LAYERS or to not in STACK_LAYERS or frm == to:
+        raise BadInput(f"unknown layer pair {frm}-{to}: the stack joins two of "
+                       f"{', '.join(STACK_LAYERS)} (li-met1, met1-met2, li-met2)")
+    for v, what in ((rows, "rows"), (cols, "cols")):
+        if not isinstance(v, int) or isinstance(v, bool) or v < 1:
+            raise BadInput(f"a stack needs at least one cut: {what} must be >= 1, got {v!r}")
+    if STACK_LAYERS.index(frm) > STACK_LAYERS.index(to):
+        frm, to = to, frm
+    return frm, to
+
+
+def via_stack(cv: Canvas, x: float = 0.0, y: float = 0.0, *, frm: str = "li", to: str = "met2",
+              rows: int = 1, cols: int = 1, dir: str = "h") -> ViaStack:
+    """The li1-mcon-met1-via-met2 stack (or a part of it) as one PCell, centred at (x, y).
+
+    Each cut layer gets rows x cols cuts at its rule pitch; each conductor encloses every
+    cut array it touches by the rule (the larger, one-direction value along `dir`), then
+    grows along `dir` to its minimum area.  All values from tech.rules().
+
+        met2  +---------+      rows = cols = 1, dir = 'h'
+        met1  | +-----+ |      via 0.15 (met1/met2 0.055 / 0.085)
+        via   | | [x] | |      mcon 0.17 (li 0, met1 0.03 / 0.06)
+        mcon  | | [ ] | |
+        li    +---------+
+    """
+    frm, to = check_stack(frm, to, rows, cols)
+    if dir not in ("h", "v"):
+        raise BadInput(f"dir must be 'h' or 'v', got {dir!r}")
+    r = tech.rules()
+    path = STACK_LAYERS[STACK_LAYERS.index(frm): STACK_LAYERS.index(to) + 1]
+    cuts = {}
+    for lo, hi in zip(path, path[1:]):
+        cut = _STACK_CUT[(lo, hi)]
+        cuts[cut] = (lo, hi, cut_array(cv, cut, x, y, rows, cols))
+    boxes = {}
+    for layer in path:
+        parts = []
+        for cut, (lo, hi, cb) in cuts.items():
+            if layer in (lo, hi):
+                e, ed = (r[n] for n in _STACK_ENC[(layer, cut)])
+                ex, ey = (ed, e) if dir == "h" else (e, ed)
+                parts.append((snap(cb[0] - ex), snap(cb[1] - ey), snap(cb[2] + ex), snap(cb[3] + ey)))
+        b = grow_to_area(bbox(parts), r[f"{layer}.area"], dir)
+        boxes[layer] = b
+        cv.rect(layer, *b)
+    for cut, (_, _, cb) in cuts.items():
+        boxes[cut] = cb
+    return ViaStack(frm, to, rows, cols, boxes)
+
+
 def _norm(layer: str) -> str:
     return "diff" if layer in _DIFFS else layer
 

@@ -9,6 +9,7 @@ rejects it 0.005 um tighter.
 """
 from __future__ import annotations
 
+import contextlib
 import functools
 import os
 import warnings
@@ -73,6 +74,9 @@ OVERRIDES: dict[str, Override] = {o.rule: o for o in (
              "PDKMaster gives only licon-difftap 0.19"),
     Override("npc.diff_licon_space", None, 0.09, "licon.4 (diffusion licon to npc; the kit's KLayout deck checks it)",
              "PDKMaster has no npc layer; the generator keeps npc this far from diffusion contacts"),
+    Override("tap.nwell_space", 0.13, 0.135, "diff/tap.10 (Magic's reading of an nwell band with p taps on both sides)",
+             "diff/tap.11 allows a p tap 0.13 from nwell, but Magic's GDS reading of an nwell band with p taps "
+             "0.13 away on both sides (abutted nested guard rings) reports N-well overlap of N-tap (diff/tap.10)"),
     Override("npc.space", None, 0.27, "npc.2 (npc spacing; the kit's KLayout deck checks it)",
              "PDKMaster has no npc layer; Magic does not read npc: the generator merges closer npc"),
 )}
@@ -109,10 +113,18 @@ def pdkmaster_rules() -> dict[str, float]:
     r["diff.implant_enc"] = _first(diff.min_implant_enclosure[0])[0]
     r["diff.nwell_enc"] = _first(diff.min_well_enclosure[0])[0]
     r["diff.nwell_space"] = _first(diff.min_substrate_enclosure)[0]
+    r["tap.nwell_enc"] = _first(diff.min_well_enclosure[0])[0]          # diff/tap.10
+    r["tap.nwell_space"] = _first(diff.min_substrate_enclosure_same_type)[0]  # diff/tap.11
+    nwell = prims["nwm"]
+    r["nwell.width"] = nwell.min_width
+    r["nwell.space"] = nwell.min_space
     r["licon.width"] = licon.width
     r["licon.space"] = licon.min_space
     d_enc, p_enc = licon.min_bottom_enclosure
     r["licon.diff_enc"], r["licon.diff_enc_dir"] = _first(d_enc)
+    # taps (ties, guard rings): PDKMaster's difftap enclosure of licon is the tap value
+    # (licon.7, 0.12 in one direction), kept here unchanged for taps
+    r["licon.tap_enc"], r["licon.tap_enc_dir"] = _first(d_enc)
     r["licon.poly_enc"], r["licon.poly_enc_dir"] = _first(p_enc)
     r["li.enc_licon"], r["li.enc_licon_dir"] = _first(licon.min_top_enclosure[0])
     r["licon.gate_space"] = nfet.computed.min_contactgate_space
@@ -122,6 +134,7 @@ def pdkmaster_rules() -> dict[str, float]:
     r["li.space"] = li.min_space
     r["mcon.width"] = mcon.width
     r["mcon.space"] = mcon.min_space
+    r["li.enc_mcon"] = _first(mcon.min_bottom_enclosure[0])[0]
     r["met1.enc_mcon"], r["met1.enc_mcon_dir"] = _first(mcon.min_top_enclosure[0])
     r["met1.width"] = m1.min_width
     r["met1.space"] = m1.min_space
@@ -138,6 +151,8 @@ def pdkmaster_rules() -> dict[str, float]:
     r["pfet.min_w"] = pfet.computed.min_w
     r["gate.min_l"] = nfet.computed.min_l
     r["implant.width"] = prims["nsdm"].min_width
+    r["implant.space"] = prims["nsdm"].min_space
+    r["implant.area"] = prims["nsdm"].min_area
     return {k: round(float(v), 4) for k, v in r.items()}
 
 
@@ -148,6 +163,18 @@ def rules() -> dict[str, float]:
     for name, o in OVERRIDES.items():
         r[name] = o.value
     return r
+
+
+@contextlib.contextmanager
+def trial(values: dict[str, float] | None):
+    """Draw with some rule values changed (cases just past a rule only); restored after."""
+    r = rules()
+    old = {k: r[k] for k in (values or {})}
+    r.update(values or {})
+    try:
+        yield r
+    finally:
+        r.update(old)
 
 
 def rule(name: str) -> float:

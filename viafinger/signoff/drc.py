@@ -9,7 +9,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, paths
@@ -23,6 +23,8 @@ class DrcResult:
     top: str
     errors: list[tuple[str, str]]   # (rule text, location)
     report: Path
+    cells: list[str] = field(default_factory=list)   # per error, the cell its location is in
+                                                     # (KLayout's deep mode: the subcell's frame)
 
     @property
     def count(self) -> int:
@@ -77,10 +79,15 @@ def klayout_drc(gds: Path, top: str, run: Path, threads: int = 1) -> DrcResult:
     (run / f"klayout_drc_{top}.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0 or not report.exists():
         raise ViafingerError(f"KLayout DRC failed on {top} (exit {p.returncode}); see {run}/klayout_drc_{top}.log")
-    return DrcResult("klayout", top, parse_lyrdb(report), report)
+    return DrcResult("klayout", top, parse_lyrdb(report), report, [c for c, _ in _lyrdb_items(report)])
 
 
 def parse_lyrdb(report: Path) -> list[tuple[str, str]]:
+    return [e for _, e in _lyrdb_items(report)]
+
+
+def _lyrdb_items(report: Path) -> list[tuple[str, tuple[str, str]]]:
+    """(cell, (category, first value)) per marker of a KLayout report database."""
     import xml.etree.ElementTree as ET
     root = ET.parse(report).getroot()
     out = []
@@ -91,5 +98,5 @@ def parse_lyrdb(report: Path) -> list[tuple[str, str]]:
         cat = (it.findtext("category") or "").strip("'")
         vals = it.find("values")
         where = vals.findtext("value") if vals is not None else ""
-        out.append((cat, where or ""))
+        out.append(((it.findtext("cell") or "").strip("'"), (cat, where or "")))
     return out

@@ -29,12 +29,14 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | path | what |
 |---|---|
 | `viafinger/tech.py` | the one tech module: GDS layers; rule values read from c4m-pdk-sky130's PDKMaster technology object; `OVERRIDES`, the one table of values that differ from it, each naming the Magic rule that allows it |
-| `viafinger/primitives.py` | primitive PCells: fingered `fet()` (nfet_01v8 / pfet_01v8_hvt, 1-6 fingers, shared diffusion, inner series nodes optionally uncontacted), `poly_contact()` (with npc), `stack()` (licon/mcon/via), `Pen` (the textbook's wire, Figure 2-33), `fet_testcell()` |
+| `viafinger/primitives.py` | primitive PCells: fingered `fet()` (nfet_01v8 / pfet_01v8_hvt, 1-6 fingers, shared diffusion, inner series nodes optionally uncontacted), `poly_contact()` (with npc), `stack()` (one cut, the pen's layer change), `via_stack()` (the li1-mcon-met1-via-met2 stack, rows x cols cuts), `Pen` (the textbook's wire, Figure 2-33), `fet_testcell()` |
+| `viafinger/taps.py` | tap primitives: `tie()` (p+ substrate tie, n+ well tie, by contact count or length), `well_tie()` (n+ tie strapped to a met1 pin VPWR), `guard_ring()` (p+ in substrate, n+ in nwell, or both nested) and the opening a ring needs around given contents |
+| `viafinger/gallery.py` | the primitive registry (`PRIMS`) and gallery: each primitive alone, 3 x 3 at the minimum pitch, 3 x 3 abutted; a library cell placed in a guard ring (`ringed()`) |
 | `viafinger/template.py` | the hd template (outline, areaid.standardc, nwell, nsdm, psdm, hvtp, li1 + met1 rails with mcon, supply and bulk pins) |
 | `viafinger/generator.py` | the stick-level generator: one policy for folding, shared diffusion, contacting of series nodes and gate contacts (below) |
 | `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py`, `ha.py`, `maj3.py`, `xor2.py` |
 | `cdl/` | hand-written CDL per cell |
-| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
+| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), the primitives' sign-off (`prims.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
 | `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`) |
 | `viafinger/views/` | Liberty, LEF and Verilog writers |
 | `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v` |
@@ -58,6 +60,10 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make block` | the demonstration block with our cells and with kit cells, their sign-off, then `reports/block.md` (the flows run also inside `make test`) |
 | `make lef`, `make verilog`, `make reports` | the other committed views |
 | `python -m viafinger fet --kind nfet --w 0.65 --nf 3 --out f.gds` | one FET PCell, wired as one device |
+| `make prims` | the primitive gallery (every tie, via stack and guard ring alone, 3 x 3 at the minimum pitch, 3 x 3 abutted) and fa_1 in a nested guard ring: Magic + KLayout DRC, the ringed fa_1's LVS |
+| `python -m viafinger tie --kind p\|n\|well --contacts N (or --length L) --out f.gds` | one tie (well: the n tie with a met1 pin VPWR) |
+| `python -m viafinger stack --from li --to met2 --rows R --cols C --out f.gds` | one via stack |
+| `python -m viafinger ring --kind p\|n\|pn --box X1 Y1 X2 Y2 (or/and --around CELL) --out f.gds` | one guard ring around an opening, or around a placed cell with its ties (the smallest opening it needs; a given --box smaller than that is refused) |
 
 ## Sign-off, each step a test
 
@@ -83,6 +89,29 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   Magic drc(full) and the KLayout deck = 0. Cases: one cell shifted 0.005 um into its neighbour
   fails (li.3, met1.2, ct.1_b, subcell overlap); diffusion exactly at the tap reach passes,
   0.005 um past it fails LU.2 and LU.3.
+- **Primitives** (`tests/test_primitives.py`, `tests/test_primitive_signoff.py`, `signoff/prims.py`):
+  ties (p+ tap on 65/44 with psdm; n+ tap with nsdm in nwell; the well tie with mcon, met1 and a
+  VPWR pin), the via stack (rows x cols of mcon and via, each conductor's enclosure and minimum
+  area from `tech.rules()`) and guard rings (p, n and nested p-in-n; licon and mcon on the ring's
+  centreline at their minimum pitch, anchored at the corners so that rings sharing a side put
+  their cuts on each other's; li1 and met1 closed all round) are registered in
+  `gallery.PRIMS`. One gallery GDS holds each alone, 3 x 3 at the minimum pitch (the largest
+  extent + space of the layers spaced between shapes; implant and nwell gaps under their
+  spacing closed, as a designer merges implants) and 3 x 3 abutted where the shapes allow (ties
+  end to end, rings sharing a side; a via stack's cuts would sit under their spacing at its
+  bounding box, so it is not abutted and says so): Magic drc(full) and the KLayout deck find 0
+  errors, each error attributed to its item. Geometry: every enclosure at least its rule, the
+  ring's cuts at their pitch, the minimum pitch one grid step closer breaks the binding
+  layer's spacing. fa_1 with a well tie strapped into VPWR and a p tie into VGND, in a nested
+  guard ring at the smallest opening the rules allow: both decks 0, LVS matches fa_1's own CDL
+  (hierarchically: fa_1 against its CDL, then the ringed cell) with the n ring one extra net
+  `GR`; netgen drops a port that joins nothing, so the ports are compared by name too. Cases:
+  a stack with met1 0.005 um short of its via enclosure fails via.4a in both decks, as drawn
+  (exactly the rule) passes; two ties (p, n) 0.005 um under diff/tap.3 fail, at it pass; a
+  ring opened at a corner 0.265 um fails diff/tap.3, 0.27 um passes DRC and fails the closure
+  check; a reference without the ring's net and the ring shorted to VGND fail LVS. Bad input
+  (zero cuts, an unknown layer pair, a ring too small for its contents or for its own nwell
+  hole): a clear error, nothing written.
 - **LVS** (`tests/test_lvs.py`): FET PCell nf = 1..6 for both devices, extracted to exactly the asked
   W, L and finger count and matched by netgen against one device of total W; each cell against its
   CDL. The verdict is read from netgen's `-json` output. `netgen_setup.tcl` sources the kit setup and
@@ -316,6 +345,7 @@ a poly contact, which that deck checks only inside areaid.ce, by the layer check
 | npc spacing | none (no npc layer) | 0.27 | npc.2 (KLayout deck); closer npc is merged by the generator |
 | npc to a diffusion licon | none (no npc layer) | 0.09 | licon.4 (KLayout deck); npc is clipped by the generator |
 | poly contact to P-diffusion | 0.19 (licon-difftap) | 0.235 | licon.9 + psdm.5a |
+| p tap to nwell | 0.13 | 0.135 | diff/tap.11 allows 0.13, but Magic's reading of an nwell band with p taps 0.13 away on both sides (abutted nested guard rings) reports diff/tap.10 |
 
 ## PDKMaster or fallback
 
@@ -327,13 +357,13 @@ cell needs. Each row was reproduced on this machine by `tools/pdkmaster_probe.py
 <!-- pdkmaster-table:begin -->
 | Feature | PDKMaster or fallback | Call | Observed (message / evidence) |
 |---|---|---|---|
-| Rule values (widths, spaces, enclosures, min W/L) | PDKMaster | `viafinger.tech.pdkmaster_rules() <- c4m.pdk.sky130.tech.primitives` | 42 values read (poly.width 0.15, nfet.min_w 0.36, pfet.min_w 0.42). Gaps overridden in viafinger/tech.py OVERRIDES: li.min_area = None, npc primitive = False, licon in diff (min,max) = 0.04, 0.12 (tap value), contact-gate 0.055. |
+| Rule values (widths, spaces, enclosures, min W/L) | PDKMaster | `viafinger.tech.pdkmaster_rules() <- c4m.pdk.sky130.tech.primitives` | 51 values read (poly.width 0.15, nfet.min_w 0.36, pfet.min_w 0.42). Gaps overridden in viafinger/tech.py OVERRIDES: li.min_area = None, npc primitive = False, licon in diff (min,max) = 0.04, 0.12 (tap value), contact-gate 0.055. |
 | Fingered nfet/pfet, shared diffusion (circuit layouter) | PDKMaster draws it | `layoutfab.new_circuitlayouter(...).transistors_layout(MOSFETInstSpec(contact_left=licon, contact_right=licon) x2), w=0.42 l=0.15; export2db(gds_layers=sky130.gds_layers)` | nfet: ok, 1 diffusion region, 2 gates, 3 licon; pfet_01v8_hvt: ok; Magic errors other than latch-up (nfet): 0; series stack: ok licon=2 diff_regions=1, 0 non-latch-up errors. Runtime deprecation warnings: 0 (deprecation is stated in the class docstrings only). |
 | GDS export of the template layers | fallback (klayout.db) | `add_wire(licon on difftap+psdm) [tap]; add_wire(licon on poly); add_wire(li, pin=li.pin); export2db(textgds_layers={'li.pin': (67, 5)})` | tap written on 65/20 (65/44 written: False); npc 95/20 written over a poly contact: False; gds_layers has 64/16: False, 122/16: False, 64/5: False, 64/59: False; li pin 67/16: True, label 67/5 (via textgds_layers): True. Magic does not see npc and reads a 65/20 tap as diffusion, so these layers are drawn by klayout.db. |
 | Automatic layout of a contacted W=0.36 sc nfet | fallback (hand-placed contacts) | `transistors_layout(MOSFETInstSpec(inst=nfet_01v8_sc w=0.36 l=0.15, contact_left=licon, contact_right=licon))` | W=0.36: AssertionError @ pdkmaster/technology/geometry.py:890 `assert (left < right) and (bottom < top)` (from pdkmaster/design/layout/_primitivelayouter.py:983 in Via); W=0.42: ok. Cause: licon-in-difftap enclosure (0.04, 0.12) gives 0 contact rows at W=0.36. |
 | Automatic mcon/li (li.6 minimum area 0.0561 um^2) | fallback (li grown to li.6) | `circuitlayouter.add_wire(net, wire=mcon) (automatic li/met1 around one mcon); add_wire(wire=licon, bottom=poly)` | li drawn under one mcon: 0.0289 um^2 (below li.6: True); li areas drawn: 0.0289 0.0561; met1 around the mcon 0.0667 um^2 (below met1.6 0.083: True, although the tech states m1 min_area). |
 | c4m-flexcell StdCellCanvas 2.72 / 0.46 / rail 0.48 | fallback (viafinger/template.py) | `c4m.flexcell.factory.StdCellCanvas(nmos=nfet_01v8_sc, nmos_min_w=0.36, pmos=pfet_01v8_hvt, pmos_min_w=0.42, cell_height=2.72, cell_horplacement_grid=0.46, m1_vssrail_width=0.48, m1_vddrail_width=0.48, well_edge_height=1.305, inside=areaid_sc); StdCellFactory(canvas=...)` | canvas accepted; rails on li inside the cell (0,0;1.38,0.48) (0,2.24;1.38,2.72), met1 shapes 0; taps in the cell: ntap (0.135,2.21;1.245,2.585), ptap (0.135,0.135;1.245,0.51); w_size='0.50': ValueError: w has to be one of ('max', 'min') @ c4m/flexcell/activecolumnscell.py:670 `raise ValueError(f"w has to be one of {w_s}")`; inv(drive=0): ValueError: Not enough height for fitting one row @ pdkmaster/design/layout/_circuitlayouter.py:666 `raise ValueError("Not enough height for fitting one row")`; nand(drive=0): ValueError: Not enough height for fitting one row @ pdkmaster/design/layout/_circuitlayouter.py:666 `raise ValueError("Not enough height for fitting one row")`; xor(drive=0): ValueError: Not enough height for fitting one row @ pdkmaster/design/layout/_circuitlayouter.py:666 `raise ValueError("Not enough height for fitting one row")`; xor(drive=1): ValueError: Not enough height for fitting one row @ pdkmaster/design/layout/_circuitlayouter.py:666 `raise ValueError("Not enough height for fitting one row")`; nand(drive=1): ok nand2_x1 width=1.84; inv(drive=1): ok inv_x1 width=1.38, lone-cell Magic errors 163 (155 without LU/nwell.4). |
-| Guard-ring generator | fallback (contacts placed on a ring by hand) | `c4m.pdk.sky130.io.Sky130IOFactory(...).guardring(type_='p', width=3.0, height=2.72)` | PDKMaster LayoutFactory/CircuitLayouter ring methods: none/none; c4m-flexcell: none; c4m-flexio IOFactory has ['guardring']: ok GuardRing_P600W544HFF, fixed ring width 0.48, layers 65/20 66/44 67/20 94/20 (tap on 65/20, no mcon/met1). |
+| Guard-ring generator | fallback (klayout.db: `viafinger/taps.py` guard_ring(), tie(); licon/mcon placed on the ring) | `c4m.pdk.sky130.io.Sky130IOFactory(...).guardring(type_='p', width=3.0, height=2.72)` | PDKMaster LayoutFactory/CircuitLayouter ring methods: none/none; c4m-flexcell: none; c4m-flexio IOFactory has ['guardring']: ok GuardRing_P600W544HFF, fixed ring width 0.48, layers 65/20 66/44 67/20 94/20 (tap on 65/20, no mcon/met1). |
 <!-- pdkmaster-table:end -->
 
 Why the FET PCell is drawn with klayout.db although PDKMaster's circuit layouter draws fingered
