@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
 
-.PHONY: all lib venv gds extract views liberty lef verilog reports drc lvs array test block clean
+.PHONY: all lib venv gds extract views liberty lef verilog reports drc lvs array test block folding clean
 
 all: lib
 
@@ -61,6 +61,10 @@ array: gds
 ## each with its sign-off (build/runs/), then reports/block.md
 block: gds
 	$(PY) -m viafinger.signoff.block --report --cores $(BLOCK_CORES)
+
+## drain capacitance of one W folded into 1..6 fingers (nfet, pfet): reports/folding.md, folding.svg
+folding: venv
+	$(PY) -m viafinger folding
 
 ## every test; the block flows run inside (tests/test_block.py, tests/test_block_kit.py), each on BLOCK_CORES cores
 test: extract

@@ -137,6 +137,15 @@ def cmd_report(args) -> None:
         print(p)
 
 
+def cmd_folding(args) -> None:
+    """Drain capacitance of one W folded into 1..6 fingers: reports/folding.md, folding.svg."""
+    from . import kit
+    from .char import folding
+    kit.check()
+    for p in folding.run():
+        print(p)
+
+
 def cmd_kit(args) -> None:
     from . import kit
     print(kit.check())
@@ -169,6 +178,7 @@ def main(argv: list[str] | None = None) -> int:
     add("verilog", cmd_verilog, cells=False)
     add("report", cmd_report)
     add("kit", cmd_kit, cells=False)
+    add("folding", cmd_folding, cells=False)
     p = add("fet", cmd_fet, cells=False)
     p.add_argument("--kind", required=True)
     p.add_argument("--w", type=float, required=True)
