@@ -10,7 +10,7 @@ import pytest
 
 from viafinger import paths
 
-JOBS = [["gds"], ["drc"], ["lvs"], ["array"], ["extract"], ["lef"], ["liberty"], ["kit"]]
+JOBS = [["gds"], ["drc"], ["lvs"], ["array"], ["extract"], ["lef"], ["liberty"], ["kit"], ["folding"]]
 
 
 def _run(args, env, build):

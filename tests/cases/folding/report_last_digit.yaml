@@ -1,0 +1,6 @@
+# the page's second-method C of pfet nf 6 one unit of its last printed digit off (past rounding)
+check: report
+edits:
+  - {op: offset, kind: pfet, nf: 6, column: "ngspice C second method (fF)", delta: 0.001}
+expect: fail
+must_mention: "pfet nf 6 ngspice C second method (fF)"
