@@ -58,6 +58,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make block` | the demonstration block with our cells and with kit cells, their sign-off, then `reports/block.md` (the flows run also inside `make test`) |
 | `make lef`, `make verilog`, `make reports` | the other committed views |
 | `python -m viafinger fet --kind nfet --w 0.65 --nf 3 --out f.gds` | one FET PCell, wired as one device |
+| `make folding` | drain capacitance of one W (3.0 um) folded into 1-6 fingers, nfet and pfet: `reports/folding.md` and `reports/folding.svg` (`python -m viafinger folding`) |
 
 ## Sign-off, each step a test
 
@@ -297,6 +298,30 @@ input transition 0.1 ns, both cells Magic-extracted the same way on one bench: c
 Rebuilt on the generator (one contacted finger each, gate contact by rule (d), no met1).
 Details: `reports/viafinger_hd__inv_1.md`. One cell cannot fit 2 sites: a contacted single
 finger needs 0.67 um of diffusion plus 0.135 um to each edge.
+
+## Folding and drain capacitance
+
+`make folding` (`viafinger/char/folding.py`) draws nfet_01v8 and pfet_01v8_hvt of W = 3.0 um as
+nf = 1..6 fingers with the FET PCell wired as one device (even columns S, odd D), extracts each
+with Magic (tt `cell_rc` style) and measures the drain: AD / PD summed over every device terminal
+on net D, Magic's C cards on D, and in ngspice (small tt model library, one session per kind and
+method) C = Q / dV over a 0 -> 1.8 V drain step with G = S = B = 0 V (the pfet: G = S = B = 1.8 V,
+D 1.8 -> 0 V, its off state). Two independent checks gate it (`tests/test_folding.py`): KLayout's
+drain area and perimeter from the GDS by connectivity (diff minus poly, joined through
+licon/li1/mcon/met1 to the label D) equal Magic's within 2 % (they agree exactly), and a second
+ngspice method (`.ac` small-signal C at 19 drain biases 0..1.8 V, trapezoid mean) equals the step
+within 5 % (worst 0.08 %); the committed page and plot equal a fresh run byte for byte; cases in
+`tests/cases/folding/` sit just past each limit. Drain C (fF, step) and C / C(nf=1):
+
+| nf | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| drain columns | 1 end | 1 inner | 1 inner + 1 end | 2 inner | 2 inner + 1 end | 3 inner |
+| nfet | 2.607 | 2.068 (0.793) | 2.396 (0.919) | 2.226 (0.854) | 2.386 (0.915) | 2.344 (0.899) |
+| pfet | 2.035 | 1.524 (0.749) | 1.865 (0.917) | 1.704 (0.838) | 1.878 (0.923) | 1.843 (0.906) |
+
+The lecture's "half the drain capacitance" holds for the drain area (AD(2)/AD(1) = 0.519), not for
+the capacitance: the gate-edge side wall, the gate overlap and the wiring stay; every even nf is
+below both odd neighbours. Details: `reports/folding.md`.
 
 ## Rule values and overrides
 
