@@ -1,7 +1,6 @@
 """Folding and drain capacitance (viafinger/char/folding.py, reports/folding.md): the gates.
 
-One W of nfet_01v8 and pfet_01v8_hvt as 1..6 fingers, measured once per test run (one
-pytest-xdist worker measures, the others read its result; see `data`):
+One W of nfet_01v8 and pfet_01v8_hvt as 1..6 fingers, measured once for the module:
 
 * layout: the drain's AD and PD that KLayout finds in the GDS by connectivity (diff minus
   poly, joined through licon/li1/mcon/met1 to the met1 label D) equal Magic's (the sums
@@ -20,9 +19,6 @@ pytest-xdist worker measures, the others read its result; see `data`):
 from __future__ import annotations
 
 import copy
-import fcntl
-import json
-import os
 import re
 from pathlib import Path
 
@@ -37,26 +33,10 @@ SECOND_TOL = 0.05
 CASES = Path(__file__).resolve().parent / "cases" / "folding"
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def data():
-    """The measurement, once per test run: under xdist the first worker to get here
-    measures and leaves JSON for the others of the same run (PYTEST_XDIST_TESTRUNUID)."""
-    uid = os.environ.get("PYTEST_XDIST_TESTRUNUID")
-    if not uid:
-        return folding.measure()
-    shared = paths.BUILD / "runs" / f"folding_{uid}.json"
-    shared.parent.mkdir(parents=True, exist_ok=True)
-    with open(shared.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if shared.exists():
-            return folding.from_json(json.loads(shared.read_text()))
-        for old in shared.parent.glob("folding_*.json"):
-            old.unlink()
-        d = folding.measure()
-        tmp = shared.with_suffix(".tmp")
-        tmp.write_text(json.dumps(folding.to_json(d)))
-        tmp.replace(shared)
-        return d
+    """The measurement, once for the module (make test hands a whole file to one worker)."""
+    return folding.measure()
 
 
 def _rel(a: float, b: float) -> float:

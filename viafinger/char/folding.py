@@ -35,7 +35,7 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -272,14 +272,6 @@ def measure(kinds=KINDS) -> dict[str, list[Row]]:
             r.c_step, r.c_ac = cs[r.nf], ca[r.nf]
         data[kind] = rows
     return data
-
-
-def to_json(data: dict[str, list[Row]]) -> dict:
-    return {k: [asdict(r) for r in rows] for k, rows in data.items()}
-
-
-def from_json(obj: dict) -> dict[str, list[Row]]:
-    return {k: [Row(**r) for r in rows] for k, rows in obj.items()}
 
 
 # ----------------------------------------------------------------------------- report
