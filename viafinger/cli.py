@@ -214,6 +214,15 @@ def cmd_report(args) -> None:
         print(p)
 
 
+def cmd_folding(args) -> None:
+    """Drain capacitance of one W folded into 1..6 fingers: reports/folding.md, folding.svg."""
+    from . import kit
+    from .char import folding
+    kit.check()
+    for p in folding.run():
+        print(p)
+
+
 def cmd_kit(args) -> None:
     from . import kit
     print(kit.check())
@@ -266,6 +275,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--out", required=True)
     p = add("prims", cmd_prims, cells=False)
     p.add_argument("--out", help="the gallery's GDS (default build/runs/.../viafinger_primitives.gds)")
+    add("folding", cmd_folding, cells=False)
     p = add("fet", cmd_fet, cells=False)
     p.add_argument("--kind", required=True)
     p.add_argument("--w", type=float, required=True)
