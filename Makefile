@@ -38,6 +38,7 @@ lib: extract
 	$(PY) -m viafinger lef
 	$(PY) -m viafinger verilog
 	$(PY) -m viafinger report
+	$(PY) -m viafinger folding
 
 liberty: extract
 	$(PY) -m viafinger liberty

@@ -37,10 +37,10 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py`, `ha.py`, `maj3.py`, `xor2.py` |
 | `cdl/` | hand-written CDL per cell |
 | `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), the primitives' sign-off (`prims.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
-| `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`) |
+| `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`), drain capacitance against folding (`folding.py`) |
 | `viafinger/views/` | Liberty, LEF and Verilog writers |
 | `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v` |
-| `reports/` | one report per cell; `reports/data/` the sizing sweep (JSON + table) |
+| `reports/` | one report per cell; `reports/folding.md` + `folding.svg` (drain capacitance against finger count); `reports/data/` the sizing sweep (JSON + table) |
 | `block/` | OpenROAD-flow-scripts designs (platform sky130hd) |
 | `tests/` | the gates; `tests/bench/` is the independent simulation bench; `tests/cases/` the cases just past each limit (ours), `tests/fixtures/` files taken from elsewhere |
 | `tools/pdkmaster_probe.py` | reproduces the PDKMaster/c4m-flexcell failures in the table below |
