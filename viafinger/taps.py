@@ -277,19 +277,17 @@ def _ring_cuts(cv: Canvas, cut: str, cx1, cy1, cx2, cy2, encs: list[tuple[float,
     w, s = r[f"{cut}.width"], r[f"{cut}.space"]
     p = w + s
     a = snap_up(max([p / 2] + [e - bw / 2 + w / 2 for e, bw in encs]))
-    placed = 0
-    n = int(math.floor((cx2 - cx1 - 2 * a) / p + 1e-9)) + 1 if cx2 - cx1 >= 2 * a else 0
-    for y in (cy1, cy2):
-        for k in range(n):
-            x = snap(cx1 + a + k * p)
-            cv.rect(cut, snap(x - w / 2), snap(y - w / 2), snap(x + w / 2), snap(y + w / 2))
-            placed += 1
-    m = int(math.floor((cy2 - cy1 - 2 * p) / p + 1e-9)) + 1 if cy2 - cy1 >= 2 * p else 0
-    for x in (cx1, cx2):
-        for k in range(m):
-            y = snap(cy1 + p + k * p)
-            cv.rect(cut, snap(x - w / 2), snap(y - w / 2), snap(x + w / 2), snap(y + w / 2))
-            placed += 1
+    def run(lo: float, hi: float, margin: float) -> list[float]:
+        """Centres from lo + margin at the pitch, none past hi - margin."""
+        if hi - lo < 2 * margin:
+            return []
+        return [snap(lo + margin + k * p) for k in range(int(math.floor((hi - lo - 2 * margin) / p + 1e-9)) + 1)]
+
+    centres = [(x, y) for y in (cy1, cy2) for x in run(cx1, cx2, a)]
+    centres += [(x, y) for x in (cx1, cx2) for y in run(cy1, cy2, p)]
+    for x, y in centres:
+        cv.rect(cut, snap(x - w / 2), snap(y - w / 2), snap(x + w / 2), snap(y + w / 2))
+    placed = len(centres)
     return placed
 
 
