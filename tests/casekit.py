@@ -43,8 +43,8 @@ def _box(r) -> db.Box:
 
 def draw(case: dict, name: str) -> Canvas:
     """Draw the case's base cell under `name` and apply its edits.  A case with `prim`
-    draws a registered primitive instead: `array: [nx, ny, min|abut]` of it (default one),
-    with `rule_values` (rule -> value) drawn in place of tech's."""
+    draws a registered primitive instead: `array: [nx, ny, min|abut|gap]` of it (default one);
+    a rule case (`rule`, `value`) draws it with that rule at that value."""
     base = case.get("cell", "viafinger_hd__inv_1")
     if "prim" in case:
         from viafinger import gallery
@@ -56,7 +56,7 @@ def draw(case: dict, name: str) -> Canvas:
             # gap: {layer: L, rule: R, by: d}: shapes of L rule R + d apart along x
             gd = case["gap"]
             gap = (gd["layer"], tech.rule(gd["rule"]) + gd["by"])
-        with tech.trial(case.get("rule_values")):
+        with tech.trial({case["rule"]: case["value"]} if "rule" in case else None):
             cell, _ = gallery.array_cell(ly, case["prim"], nx, ny, mode, gap=gap)
         cell.name = name
         cv = Canvas(ly, cell)

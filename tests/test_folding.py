@@ -179,6 +179,37 @@ def test_report_figures(data):
     assert report_problems(folding.REPORT.read_text(), data) == []
 
 
+def readme_problems(text: str, d) -> list[str]:
+    """The README's drain-C table (step C, 3 decimals, and C / C(nf=1)) against the measurement."""
+    sect = text[text.index("## Folding and drain capacitance"):]
+    problems = []
+    for kind, rows in d.items():
+        line = next((ln for ln in sect.splitlines() if ln.startswith(f"| {kind} |")), None)
+        if line is None:
+            problems.append(f"README: no {kind} row")
+            continue
+        cells = _split(line)[1:]
+        c1 = rows[0].c_step
+        want = [f"{r.c_step:.3f}" + ("" if r.nf == 1 else f" ({r.c_step / c1:.3f})") for r in rows]
+        if cells != want:
+            problems.append(f"README {kind}: {cells} != {want}")
+    return problems
+
+
+def test_readme_figures(data):
+    """The README's drain-C table equals the measurement; a figure doubled or the kinds'
+    rows traded there fail."""
+    text = (paths.REPO / "README.md").read_text()
+    assert readme_problems(text, data) == []
+    n = next(ln for ln in text.splitlines() if ln.startswith("| nfet |"))
+    p = next(ln for ln in text.splitlines() if ln.startswith("| pfet |"))
+    first = _split(n)[1]
+    doubled = text.replace(n, n.replace(f"| {first} |", f"| {float(first) * 2:.3f} |", 1))
+    assert readme_problems(doubled, data)
+    traded = "| nfet |" + p[len("| pfet |"):], "| pfet |" + n[len("| nfet |"):]
+    assert readme_problems(text.replace(n, "@@").replace(p, traded[1]).replace("@@", traded[0]), data)
+
+
 def test_report_and_plot_are_current(data, tmp_path):
     md, svg = folding.write(data, tmp_path / "folding.md", tmp_path / "folding.svg")
     assert md.read_bytes() == folding.REPORT.read_bytes(), \

@@ -139,22 +139,25 @@ def test_fa_1_in_a_nested_guard_ring():
     lay = r.gds.with_suffix(".ext.spice")
     assert sorted(extract.subckt_ports(lay, r.top)) == sorted(
         ["A", "B", "CIN", "COUT", "SUM", "VGND", "VPWR", "GR"])
-    # and the cell inside is extracted as itself, matched against its own CDL
-    assert extract.subckt_ports(lay, "viafinger_hd__fa_1")
+    # and the cell inside is extracted as itself and matched by netgen against its own CDL
+    import json
+    comps = json.loads(r.lvs.report.read_text())
+    assert ["viafinger_hd__fa_1", "viafinger_hd__fa_1"] in [c.get("name") for c in comps]
 
 
-def _short_ring_to_vgnd(cv, ring):
-    """A met1 bar across the gap between the p ring and the n ring, bottom side."""
+def _short_n_ring_to_p_ring(cv, ring):
+    """A met1 bar across the gap between the p ring (the substrate, VGND's through the p tie)
+    and the n ring, bottom side."""
     (_, pout), (nin, _) = ring.taps
     x = (pout[0] + pout[2]) / 2
     cv.rect("met1", x - 0.2, nin[1] - 0.1, x + 0.2, pout[1] + 0.1)
 
 
-@pytest.mark.parametrize("how", ["reference_without_ring_net", "ring_shorted_to_vgnd"])
+@pytest.mark.parametrize("how", ["reference_without_ring_net", "n_ring_shorted_to_p_ring"])
 def test_fa_1_ring_lvs_cases_fail(how):
     if how == "reference_without_ring_net":
         r = prims.ringed_check("viafinger_hd__fa_1", "pn", ref_extra=None, tag="_noref", klayout=False)
     else:
-        r = prims.ringed_check("viafinger_hd__fa_1", "pn", edit=_short_ring_to_vgnd, tag="_short", klayout=False)
+        r = prims.ringed_check("viafinger_hd__fa_1", "pn", edit=_short_n_ring_to_p_ring, tag="_short", klayout=False)
         assert r.magic.count == 0, "the short is clean metal: only LVS can see it"
     assert not r.lvs.match

@@ -115,8 +115,9 @@ def _enc(outer, inner) -> tuple:
 @pytest.mark.parametrize("frm,to,rows,cols,dir", [("li", "met2", 1, 1, "h"), ("li", "met2", 2, 3, "h"),
                                                   ("li", "met1", 1, 2, "v"), ("met1", "met2", 3, 1, "v")])
 def test_via_stack_enclosures_are_the_rules(frm, to, rows, cols, dir):
-    """Each conductor encloses each cut array it touches by at least its rule, by exactly the
-    rule across `dir` where no other cut or the area rule widens it; cuts at their pitch."""
+    """Each conductor encloses each cut array it touches by at least its rule (the larger,
+    one-direction value along `dir`) and holds its minimum area; cuts at their pitch in x
+    and y.  (That the tightest enclosure is exactly the rule: tests/cases/primitives.)"""
     r = tech.rules()
     cv = Canvas.new("s")
     st = via_stack(cv, frm=frm, to=to, rows=rows, cols=cols, dir=dir)
@@ -126,8 +127,9 @@ def test_via_stack_enclosures_are_the_rules(frm, to, rows, cols, dir):
         if not boxes:
             continue
         assert len(boxes) == rows * cols
-        xs = sorted({b[0] for b in boxes})
-        assert all(round((b - a) * tech.DBU, 4) == r[f"{cut}.width"] + r[f"{cut}.space"] for a, b in zip(xs, xs[1:]))
+        for k in (0, 1):
+            vs = sorted({b[k] for b in boxes})
+            assert all(round((b - a) * tech.DBU, 4) == r[f"{cut}.width"] + r[f"{cut}.space"] for a, b in zip(vs, vs[1:]))
     encs = {("li", "mcon"): "li.enc_mcon", ("met1", "mcon"): "met1.enc_mcon", ("met1", "via"): "met1.enc_via",
             ("met2", "via"): "met2.enc_via"}
     for (metal, cut), rule in encs.items():
@@ -164,8 +166,10 @@ def test_tie_geometry():
 
 
 def test_tie_refuses_bad_counts():
+    short = round(taps.tie_length(1) - tech.GRID, 3)
+    assert taps.tie_contacts(None, taps.tie_length(1)) == 1
     for kw, msg in (({"contacts": 0}, "at least one cut"), ({}, "one of the two"),
-                    ({"contacts": 1, "length": 1.0}, "one of the two"), ({"length": 0.405}, "holds no cut")):
+                    ({"contacts": 1, "length": 1.0}, "one of the two"), ({"length": short}, "holds no cut")):
         cv = Canvas.new("t")
         with pytest.raises(BadInput, match=msg):
             taps.tie(cv, "p", **kw)
@@ -176,34 +180,60 @@ def test_tie_refuses_bad_counts():
 
 @pytest.mark.parametrize("kind", ["p", "n", "pn"])
 def test_ring_contacts_at_the_minimum_pitch(kind):
-    """Licon and mcon run all round each band at their minimum pitch (the kit's density):
-    neighbours along a side exactly width + space apart."""
+    """Licon and mcon run all round each band at their minimum pitch (the kit's density): on
+    each of the four sides neighbours exactly width + space apart, as many as the side holds
+    from its corner anchors, and every cut inside its tap (or met1) band."""
     r = tech.rules()
     cv = Canvas.new("r")
     ring = taps.guard_ring(cv, kind, (0.0, 0.0, 3.0, 2.5))
-    for cut in ("licon", "mcon"):
-        p = r[f"{cut}.width"] + r[f"{cut}.space"]
-        boxes = _boxes(cv, cut)
+    t = taps.band()
+    for cut, band_layer in (("licon", "tap"), ("mcon", "met1")):
+        w, p = r[f"{cut}.width"], r[f"{cut}.width"] + r[f"{cut}.space"]
+        centres = {((b[0] + b[2]) // 2, (b[1] + b[3]) // 2) for b in _boxes(cv, cut)}
+        band_reg = _region(cv, band_layer)
+        for b in _boxes(cv, cut):
+            assert (kdb_region(b) - band_reg).is_empty(), (cut, b)
         for (ix1, iy1, ix2, iy2), _ in ring.taps:
-            yc = _u(iy1 - taps.band() / 2)
-            row = sorted(b[0] for b in boxes if (b[1] + b[3]) // 2 == yc
-                         and _u(ix1 - taps.band()) <= b[0] and b[2] <= _u(ix2 + taps.band()))
-            assert len(row) >= int((ix2 - ix1) / p), (cut, len(row))
-            assert {round((b - a) * tech.DBU, 4) for a, b in zip(row, row[1:])} == {p}
+            cx1, cy1, cx2, cy2 = (_u(v) for v in (ix1 - t / 2, iy1 - t / 2, ix2 + t / 2, iy2 + t / 2))
+            sides = {"bottom": sorted(x for x, y in centres if y == cy1 and cx1 <= x <= cx2),
+                     "top": sorted(x for x, y in centres if y == cy2 and cx1 <= x <= cx2),
+                     "left": sorted(y for x, y in centres if x == cx1 and cy1 < y < cy2),
+                     "right": sorted(y for x, y in centres if x == cx2 and cy1 < y < cy2)}
+            for side, run in sides.items():
+                span = (cx2 - cx1) if side in ("bottom", "top") else (cy2 - cy1)
+                assert len(run) >= int(span * tech.DBU / p) - 2, (cut, side, len(run))
+                assert {round((b - a) * tech.DBU, 4) for a, b in zip(run, run[1:])} == {p}, (cut, side)
+
+
+def kdb_region(b):
+    import klayout.db as kdb
+    return kdb.Region(kdb.Box(*b))
 
 
 def test_ring_refuses_too_small_an_opening():
-    with pytest.raises(BadInput, match="ring too small"):
-        taps.guard_ring(Canvas.new("r"), "n", (0.0, 0.0, 1.0, 1.0))
+    # the n ring's nwell hole: at nwell.space drawn, one grid step under refused
+    r = tech.rules()
+    side = round(r["nwell.space"] + 2 * taps.ring_profile("n")["nwell"], 3)
+    taps.guard_ring(Canvas.new("r"), "n", (0.0, 0.0, side, side))
+    with pytest.raises(BadInput, match="ring too small: its nwell hole"):
+        taps.guard_ring(Canvas.new("r"), "n", (0.0, 0.0, round(side - tech.GRID, 3), side))
+    with pytest.raises(BadInput, match="off the 0.005 um grid"):
+        taps.guard_ring(Canvas.new("r"), "p", (0.0, 0.0, 2.001, 2.0))
     cv = Canvas.new("r")
     with pytest.raises(BadInput, match="ring too small"):
         taps.guard_ring(cv, "pn", (0.0, 0.0, 0.2, 3.0))
     assert cv.cell.bbox().empty(), "nothing drawn when refused"
-    contents = {"diff": (0.0, 0.0, 2.0, 1.0)}
-    need = taps.ring_opening("p", contents)
-    taps.check_fits("p", need, contents)
-    with pytest.raises(BadInput, match="too small for its contents"):
-        taps.check_fits("p", (need[0] + 0.005, *need[1:]), contents)
+    # around contents: the opening ring_opening() gives fits, one grid step in on any side not
+    contents = {"diff": (0.0, 0.0, 2.0, 1.0), "nwell": (-0.2, 0.5, 2.2, 1.6), "li": (0.1, -0.1, 1.9, 1.1),
+                "nsdm": (-0.1, -0.2, 2.1, 0.6)}
+    for kind in ("p", "n", "pn"):
+        need = taps.ring_opening(kind, contents)
+        taps.check_fits(kind, need, contents)
+        for k, sign in ((0, 1), (1, 1), (2, -1), (3, -1)):
+            tight = list(need)
+            tight[k] = round(tight[k] + sign * tech.GRID, 3)
+            with pytest.raises(BadInput, match="too small for its contents"):
+                taps.check_fits(kind, tuple(tight), contents)
 
 
 @pytest.mark.parametrize("prim", gallery.names())

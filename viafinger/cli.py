@@ -95,9 +95,7 @@ def cmd_ring(args) -> None:
         cv, _ = gallery.ringed(args.around, args.kind, box=tuple(args.box) if args.box else None)
     else:
         cv = Canvas.new(f"ring_{args.kind}")
-        probe = Canvas.new("probe")
-        taps.guard_ring(probe, args.kind, tuple(args.box))       # refused before any write
-        taps.guard_ring(cv, args.kind, tuple(args.box))
+        taps.guard_ring(cv, args.kind, tuple(args.box))          # refused before it draws
     _write_prim(cv, args.out)
 
 

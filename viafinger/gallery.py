@@ -252,7 +252,6 @@ def ringed(cell: str, kind: str = "pn", net_n: str = "GR", name: str | None = No
     cd.build(sub)
     top = Canvas(ly, ly.create_cell(name or f"{cell}_ringed"))
     top.cell.insert(db.CellInstArray(sub.cell.cell_index(), db.Trans()))
-    r = tech.rules()
     lb = taps.layer_boxes(ly, sub.cell)
     w = lb["outline"][2]
     t = taps.band()
@@ -271,8 +270,12 @@ def ringed(cell: str, kind: str = "pn", net_n: str = "GR", name: str | None = No
     pt = taps.tie(top, "p", x0=0.0, y0=y_p, length=w, met1=True)
     # straps: each tie's met1 into its rail
     rails = {n: b for n, b in _pins(ly, sub.cell, "met1")}
-    top.rect("met1", 0.0, rails["VPWR"][3] - r["met1.width"], w, wt.boxes["met1"][1] + r["met1.width"])
-    top.rect("met1", 0.0, pt.boxes["met1"][3] - r["met1.width"], w, rails["VGND"][1] + r["met1.width"])
+    if not {"VPWR", "VGND"} <= set(rails):
+        raise BadInput(f"{cell} has no met1 VPWR and VGND rail pins to strap its ties into")
+    # each strap from the middle of the rail to the middle of its tie's met1
+    mid = lambda b: (b[1] + b[3]) / 2          # noqa: E731
+    top.rect("met1", 0.0, mid(rails["VPWR"]), w, mid(wt.boxes["met1"]))
+    top.rect("met1", 0.0, mid(pt.boxes["met1"]), w, mid(rails["VGND"]))
     for layer in PIN_LAYERS:
         for net, b in _pins(ly, sub.cell, layer):
             top.pin(net, layer, *b)

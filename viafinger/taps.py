@@ -174,9 +174,7 @@ def tie(cv: Canvas, kind: str = "p", *, x0: float = 0.0, y0: float = 0.0, contac
         cv.rect("nwell", *boxes["nwell"])
     top = "li"
     if met1:
-        m = _count(L - r["mcon.space"], "mcon")
-        if m < 1:
-            raise BadInput(f"a tie {L} um long holds no mcon clear of its ends")
+        m = _count(L - r["mcon.space"], "mcon")      # >= 1: a licon's length holds an mcon
         _cuts_along_x(cv, "mcon", x0, tap[2], yc, m)
         wm = met1_band()
         boxes["met1"] = (x0, snap(yc - wm / 2), tap[2], snap(yc + wm / 2))
@@ -267,7 +265,7 @@ def _frame(x1, y1, x2, y2, w) -> list[tuple]:
             (x1 - w, y1, x1, y2), (x2, y1, x2 + w, y2)]
 
 
-def _ring_cuts(cv: Canvas, cut: str, cx1, cy1, cx2, cy2, encs: list[tuple[float, float]]) -> int:
+def _ring_cuts(cv: Canvas, cut: str, cx1, cy1, cx2, cy2, encs: list[tuple[float, float]]) -> None:
     """Cuts on the ring's centreline box at the rule pitch.  Along the bottom and top sides
     from a corner anchor a (half a pitch, or what the one-direction enclosures of the
     conductors of width w need: enc - w/2 + cut/2), so that rings sharing a side put their
@@ -287,8 +285,6 @@ def _ring_cuts(cv: Canvas, cut: str, cx1, cy1, cx2, cy2, encs: list[tuple[float,
     centres += [(x, y) for x in (cx1, cx2) for y in run(cy1, cy2, p)]
     for x, y in centres:
         cv.rect(cut, snap(x - w / 2), snap(y - w / 2), snap(x + w / 2), snap(y + w / 2))
-    placed = len(centres)
-    return placed
 
 
 def _one_ring(cv: Canvas, kind: str, opening: tuple, boxes: dict, net: str | None) -> tuple:
@@ -347,6 +343,9 @@ def guard_ring(cv: Canvas, kind: str, opening: tuple, *, net: str | None = None,
     x1, y1, x2, y2 = opening
     if not (x2 > x1 and y2 > y1):
         raise BadInput(f"ring opening {opening} is empty")
+    off = [v for v in opening if abs(snap(v) - v) > 1e-9]
+    if off:
+        raise BadInput(f"ring opening {tuple(opening)} is off the 0.005 um grid at {off}")
     ring = Ring(kind, tuple(snap(v) for v in opening))
     if kind in ("p", "n"):
         ring.taps.append(_one_ring(cv, kind, ring.opening, ring.boxes, net))

@@ -152,7 +152,6 @@ def pdkmaster_rules() -> dict[str, float]:
     r["gate.min_l"] = nfet.computed.min_l
     r["implant.width"] = prims["nsdm"].min_width
     r["implant.space"] = prims["nsdm"].min_space
-    r["implant.area"] = prims["nsdm"].min_area
     return {k: round(float(v), 4) for k, v in r.items()}
 
 
@@ -169,6 +168,9 @@ def rules() -> dict[str, float]:
 def trial(values: dict[str, float] | None):
     """Draw with some rule values changed (cases just past a rule only); restored after."""
     r = rules()
+    unknown = sorted(set(values or {}) - set(r))
+    if unknown:
+        raise KeyError(f"no such rule: {', '.join(unknown)}")
     old = {k: r[k] for k in (values or {})}
     r.update(values or {})
     try:

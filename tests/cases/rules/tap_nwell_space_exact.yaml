@@ -5,5 +5,4 @@ rule: tap.nwell_space
 value: 0.135
 prim: ring_pn
 array: [2, 1, abut]
-rule_values: {tap.nwell_space: 0.135}
 expect: pass

@@ -6,6 +6,5 @@ rule: tap.nwell_space
 value: 0.13
 prim: ring_pn
 array: [2, 1, abut]
-rule_values: {tap.nwell_space: 0.13}
 expect: fail
 magic_rule: "diff/tap.10"

@@ -7,7 +7,9 @@ the kit's tap cells). Five cells so far, each through every sign-off step and al
 stick-level generator: the full adder `viafinger_hd__fa_1` (28-transistor mirror adder), the half
 adder `viafinger_hd__ha_1` (9 sites, kit ha_1: 10), the majority `viafinger_hd__maj3_1` (7 sites,
 kit maj3_1: 8), the XOR `viafinger_hd__xor2_1` (7 sites, kit xor2_1: 7) and the inverter
-`viafinger_hd__inv_1` (smoke test).
+`viafinger_hd__inv_1` (smoke test). Beside the FET, the primitive set has ties, the
+li1-mcon-met1-via-met2 stack and guard rings, each DRC-clean alone and in arrays (`make prims`),
+and `reports/folding.md` measures the drain capacitance of one W folded into 1..6 fingers.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -101,16 +103,18 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   spacing closed, as a designer merges implants) and 3 x 3 abutted where the shapes allow (ties
   end to end, rings sharing a side; a via stack's cuts would sit under their spacing at its
   bounding box, so it is not abutted and says so): Magic drc(full) and the KLayout deck find 0
-  errors, each error attributed to its item. Geometry: every enclosure at least its rule, the
-  ring's cuts at their pitch, the minimum pitch one grid step closer breaks the binding
+  errors, each error attributed to its item (KLayout's by the cell it reports in). Geometry:
+  every stack enclosure at least its rule, the ring's cuts on all four sides at their pitch
+  and inside their bands, the minimum pitch one grid step closer breaks the binding
   layer's spacing. fa_1 with a well tie strapped into VPWR and a p tie into VGND, in a nested
   guard ring at the smallest opening the rules allow: both decks 0, LVS matches fa_1's own CDL
   (hierarchically: fa_1 against its CDL, then the ringed cell) with the n ring one extra net
   `GR`; netgen drops a port that joins nothing, so the ports are compared by name too. Cases:
-  a stack with met1 0.005 um short of its via enclosure fails via.4a in both decks, as drawn
-  (exactly the rule) passes; two ties (p, n) 0.005 um under diff/tap.3 fail, at it pass; a
+  a stack 0.005 um short of an enclosure fails in both decks (met1 around the via: via.4a;
+  met1 around the mcon: met1.4 / m1.4; met2 around the via: met2.4 / m2.4), as drawn (exactly
+  the rule, measured) passes; two ties (p, n) 0.005 um under diff/tap.3 fail, at it pass; a
   ring opened at a corner 0.265 um fails diff/tap.3, 0.27 um passes DRC and fails the closure
-  check; a reference without the ring's net and the ring shorted to VGND fail LVS. Bad input
+  check; a reference without the ring's net and the n ring shorted to the p ring fail LVS. Bad input
   (zero cuts, an unknown layer pair, a ring too small for its contents or for its own nwell
   hole): a clear error, nothing written.
 - **LVS** (`tests/test_lvs.py`): FET PCell nf = 1..6 for both devices, extracted to exactly the asked
@@ -382,7 +386,7 @@ cell needs. Each row was reproduced on this machine by `tools/pdkmaster_probe.py
 <!-- pdkmaster-table:begin -->
 | Feature | PDKMaster or fallback | Call | Observed (message / evidence) |
 |---|---|---|---|
-| Rule values (widths, spaces, enclosures, min W/L) | PDKMaster | `viafinger.tech.pdkmaster_rules() <- c4m.pdk.sky130.tech.primitives` | 51 values read (poly.width 0.15, nfet.min_w 0.36, pfet.min_w 0.42). Gaps overridden in viafinger/tech.py OVERRIDES: li.min_area = None, npc primitive = False, licon in diff (min,max) = 0.04, 0.12 (tap value), contact-gate 0.055. |
+| Rule values (widths, spaces, enclosures, min W/L) | PDKMaster | `viafinger.tech.pdkmaster_rules() <- c4m.pdk.sky130.tech.primitives` | 50 values read (poly.width 0.15, nfet.min_w 0.36, pfet.min_w 0.42). Gaps overridden in viafinger/tech.py OVERRIDES: li.min_area = None, npc primitive = False, licon in diff (min,max) = 0.04, 0.12 (tap value), contact-gate 0.055. |
 | Fingered nfet/pfet, shared diffusion (circuit layouter) | PDKMaster draws it | `layoutfab.new_circuitlayouter(...).transistors_layout(MOSFETInstSpec(contact_left=licon, contact_right=licon) x2), w=0.42 l=0.15; export2db(gds_layers=sky130.gds_layers)` | nfet: ok, 1 diffusion region, 2 gates, 3 licon; pfet_01v8_hvt: ok; Magic errors other than latch-up (nfet): 0; series stack: ok licon=2 diff_regions=1, 0 non-latch-up errors. Runtime deprecation warnings: 0 (deprecation is stated in the class docstrings only). |
 | GDS export of the template layers | fallback (klayout.db) | `add_wire(licon on difftap+psdm) [tap]; add_wire(licon on poly); add_wire(li, pin=li.pin); export2db(textgds_layers={'li.pin': (67, 5)})` | tap written on 65/20 (65/44 written: False); npc 95/20 written over a poly contact: False; gds_layers has 64/16: False, 122/16: False, 64/5: False, 64/59: False; li pin 67/16: True, label 67/5 (via textgds_layers): True. Magic does not see npc and reads a 65/20 tap as diffusion, so these layers are drawn by klayout.db. |
 | Automatic layout of a contacted W=0.36 sc nfet | fallback (hand-placed contacts) | `transistors_layout(MOSFETInstSpec(inst=nfet_01v8_sc w=0.36 l=0.15, contact_left=licon, contact_right=licon))` | W=0.36: AssertionError @ pdkmaster/technology/geometry.py:890 `assert (left < right) and (bottom < top)` (from pdkmaster/design/layout/_primitivelayouter.py:983 in Via); W=0.42: ok. Cause: licon-in-difftap enclosure (0.04, 0.12) gives 0 contact rows at W=0.36. |

@@ -8,7 +8,7 @@ drawing is done with `klayout.db` where PDKMaster fails. Every row below is prod
 
 | Feature | PDKMaster or fallback | Call | Observed (message / evidence) |
 |---|---|---|---|
-| Rule values (widths, spaces, enclosures, min W/L) | PDKMaster | `viafinger.tech.pdkmaster_rules() <- c4m.pdk.sky130.tech.primitives` | 51 values read (poly.width 0.15, nfet.min_w 0.36, pfet.min_w 0.42). Gaps overridden in viafinger/tech.py OVERRIDES: li.min_area = None, npc primitive = False, licon in diff (min,max) = 0.04, 0.12 (tap value), contact-gate 0.055. |
+| Rule values (widths, spaces, enclosures, min W/L) | PDKMaster | `viafinger.tech.pdkmaster_rules() <- c4m.pdk.sky130.tech.primitives` | 50 values read (poly.width 0.15, nfet.min_w 0.36, pfet.min_w 0.42). Gaps overridden in viafinger/tech.py OVERRIDES: li.min_area = None, npc primitive = False, licon in diff (min,max) = 0.04, 0.12 (tap value), contact-gate 0.055. |
 | Fingered nfet/pfet, shared diffusion (circuit layouter) | PDKMaster draws it | `layoutfab.new_circuitlayouter(...).transistors_layout(MOSFETInstSpec(contact_left=licon, contact_right=licon) x2), w=0.42 l=0.15; export2db(gds_layers=sky130.gds_layers)` | nfet: ok, 1 diffusion region, 2 gates, 3 licon; pfet_01v8_hvt: ok; Magic errors other than latch-up (nfet): 0; series stack: ok licon=2 diff_regions=1, 0 non-latch-up errors. Runtime deprecation warnings: 0 (deprecation is stated in the class docstrings only). |
 | GDS export of the template layers | fallback (klayout.db) | `add_wire(licon on difftap+psdm) [tap]; add_wire(licon on poly); add_wire(li, pin=li.pin); export2db(textgds_layers={'li.pin': (67, 5)})` | tap written on 65/20 (65/44 written: False); npc 95/20 written over a poly contact: False; gds_layers has 64/16: False, 122/16: False, 64/5: False, 64/59: False; li pin 67/16: True, label 67/5 (via textgds_layers): True. Magic does not see npc and reads a 65/20 tap as diffusion, so these layers are drawn by klayout.db. |
 | Automatic layout of a contacted W=0.36 sc nfet | fallback (hand-placed contacts) | `transistors_layout(MOSFETInstSpec(inst=nfet_01v8_sc w=0.36 l=0.15, contact_left=licon, contact_right=licon))` | W=0.36: AssertionError @ pdkmaster/technology/geometry.py:890 `assert (left < right) and (bottom < top)` (from pdkmaster/design/layout/_primitivelayouter.py:983 in Via); W=0.42: ok. Cause: licon-in-difftap enclosure (0.04, 0.12) gives 0 contact rows at W=0.36. |
