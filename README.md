@@ -18,8 +18,11 @@ make lib     # creates .venv if missing, builds every cell's GDS into build/, re
 make test    # runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, spec, nokit)
 ```
 
-`make test` took 1661 s (27.7 min) on 2 cores (a clean clone under `taskset -c 0,1`); its
-workers and the two block flows' threads add up to `nproc`.
+`make test` took 3365 s (56 min) on 2 cores (a clean clone under `taskset -c 0,1`) of a host
+where ngspice loads its full model library in 41 s (FACTS: 16 s) and the unchanged Liberty bench
+takes about 13 min per corner (earlier: 5-7); on the earlier host the same suite before the
+primitives and the folding report took 1575 s. Those two add about 2 CPU-minutes. Its workers
+and the two block flows' threads add up to `nproc`.
 
 Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-flow-scripts at
 `$FLOW_HOME`, and magic, netgen, ngspice, openroad, yosys, klayout, iverilog on PATH.
