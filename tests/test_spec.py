@@ -1,6 +1,9 @@
-"""The project's files against ../shared/spec.yaml (read in place).
+"""The project's files against ../shared/spec.yaml (read in place). The one test module that
+reads it (viafinger.spec.shared_spec()); the library itself reads viafinger/library.yaml.
 
 Compared, each from the real file (never re-derived from the spec):
+  library values (viafinger/library.yaml, what `make lib` and the block read): every value
+      the spec holds, key by key, equal (numbers to 1e-9);
   block SDC (block/<block.DESIGN>/constraint.sdc): clock port and period, uncertainty,
       input/output delay = io_delay_fraction x period, driving cell and pin, output
       load, timing derates, max transition / fan-out / capacitance;
@@ -16,10 +19,10 @@ Compared, each from the real file (never re-derived from the spec):
   template (viafinger.template.TEMPLATE and the rails frame() draws).
 
 tests/cases/spec/*.yaml: one value one step off in a temp copy; the comparison must fail.
-  target: sdc | config | lib:<corner key> | template | magic_style
+  target: sdc | config | lib:<corner key> | template | magic_style | library
   replace: [old, new]      (file targets; `old` must occur exactly once)
   edit: {op: ..., ...}     (lib targets: one liberty load rule one step off, see lib_edit)
-  set: {key: value}        (template: dotted keys; magic_style: corner -> style)
+  set: {key: value}        (template, library: dotted keys; magic_style: corner -> style)
   expect: the problem key the comparison must report
 """
 from __future__ import annotations
@@ -476,7 +479,53 @@ def drawn_rails() -> dict:
 
 @pytest.fixture(scope="module")
 def sp():
-    return spec.spec()
+    return spec.shared_spec()
+
+
+def library_problems(lib: dict, sp: dict, where: str = "") -> list[tuple[str, str]]:
+    """Every value of the spec against the library's (viafinger/library.yaml), key by key."""
+    bad: list[tuple[str, str]] = []
+    for k, want in sp.items():
+        key = f"{where}.{k}" if where else str(k)
+        if not isinstance(lib, dict) or k not in lib:
+            bad.append((key, f"library.yaml has no {key} (spec: {want!r})"))
+        elif isinstance(want, dict):
+            bad += library_problems(lib[k], want, key)
+        elif isinstance(want, list):
+            got = lib[k]
+            if not isinstance(got, list) or len(got) != len(want) or not all(
+                    _eq(a, b) if not isinstance(b, (list, dict)) else a == b for a, b in zip(got, want)):
+                bad.append((key, f"library.yaml {got!r}, spec {want!r}"))
+        elif not _eq(lib[k], want):
+            bad.append((key, f"library.yaml {lib[k]!r}, spec {want!r}"))
+    return bad
+
+
+def test_library_values_match_spec(sp):
+    assert library_problems(spec.spec(), sp) == []
+
+
+def test_only_this_test_reads_the_shared_spec():
+    """`make lib` builds from the repository alone: nothing but this module reads
+    ../shared/spec.yaml (shared_spec / spec_path), and the library's values load without it."""
+    users = []
+    for root in (paths.REPO / "viafinger", paths.REPO / "tests", paths.REPO / "tools"):
+        for f in sorted(root.rglob("*.py")):
+            if f.name in ("spec.py", "test_spec.py"):
+                continue
+            if re.search(r"\b(shared_spec|spec_path)\b|shared/spec\.yaml", f.read_text()):
+                users.append(str(f.relative_to(paths.REPO)))
+    assert users == []
+    import subprocess
+    import sys
+    code = ("from viafinger import spec, template\n"
+            "assert spec.spec()['template']['height'] == template.H\n"
+            "try:\n    spec.shared_spec()\nexcept Exception as e:\n    print('ERR', e)\n")
+    env = dict(__import__("os").environ, VIAFINGER_SPEC="/nonexistent/nokit/spec.yaml")
+    r = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, env=env,
+                       cwd=paths.REPO, timeout=300)
+    assert r.returncode == 0, r.stderr
+    assert "ERR spec not found at /nonexistent/nokit/spec.yaml" in r.stdout
 
 
 def _real_sdc() -> Path:
@@ -590,6 +639,12 @@ def test_case_fails(case, sp, tmp_path, monkeypatch):
             _get(tpl, k)  # the key must exist
             _set(tpl, k, val)
         bad = template_problems(tpl, sp)
+    elif target == "library":
+        lib = copy.deepcopy(spec.spec())
+        for k, val in case["set"].items():
+            _get(lib, k)  # the key must exist
+            _set(lib, k, val)
+        bad = library_problems(lib, sp)
     elif target == "magic_style":
         styles = magic_styles(monkeypatch)
         for k, val in case["set"].items():

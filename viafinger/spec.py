@@ -1,4 +1,8 @@
-"""The shared specification (../shared/spec.yaml), read in place, never copied."""
+"""The library's own values (viafinger/library.yaml) and, for tests/test_spec.py only, the
+project specification (../shared/spec.yaml, read in place, never copied).
+
+Everything the library builds from reads spec(): a clone without ../shared builds it. The
+spec test alone reads shared_spec() and fails on any value of library.yaml that differs."""
 from __future__ import annotations
 
 import functools
@@ -42,8 +46,19 @@ def spec_path() -> Path:
                          "(set VIAFINGER_SPEC or lay shared/ beside the clone)")
 
 
+LIBRARY = Path(__file__).resolve().parent / "library.yaml"
+
+
 @functools.lru_cache(maxsize=None)
 def spec() -> dict:
+    """The library's values (viafinger/library.yaml): template, corners, Liberty, block."""
+    with open(LIBRARY) as f:
+        return yaml.safe_load(f)
+
+
+@functools.lru_cache(maxsize=None)
+def shared_spec() -> dict:
+    """The project specification, ../shared/spec.yaml: read by tests/test_spec.py only."""
     with open(spec_path()) as f:
         return yaml.safe_load(f)
 

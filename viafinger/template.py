@@ -1,7 +1,7 @@
 """The hd template: the frame every viafinger_hd cell is drawn in.
 
-Values are the kit's (read from the kit GDS of inv_1, xor2_1, fa_1); the
-spec test compares them with ../shared/spec.yaml `template`.
+Values are the kit's (read from the kit GDS of inv_1, xor2_1, fa_1), held in
+viafinger/library.yaml `template`; the spec test compares them with the project spec.
 
     y=2.96 +-------------------------------------------+  met1 VPWR rail 0.48
     y=2.72 |=============== li1 + mcon =================|  (pins VPWR, VPB)
@@ -18,38 +18,33 @@ from __future__ import annotations
 import klayout.db as db
 
 from .errors import BadInput
+from .spec import spec
 from .tech import LAYERS, DBU
 
-TEMPLATE = {
-    "height": 2.72,
-    "site": "unithd",
-    "site_width": 0.46,
-    "rail_layer": "met1",
-    "rail_width": 0.48,
-    "li_rail_height": 0.17,
-    "mcon_x0": 0.23,          # rail mcon at x = 0.23 + 0.46 i
-    "pin_layer": "li1",
-    "gate_length": 0.15,
-    "nfet": "sky130_fd_pr__nfet_01v8",
-    "pfet": "sky130_fd_pr__pfet_01v8_hvt",
-    "nfet_min_width": 0.36,
-    "pfet_min_width": 0.42,
-    "areaid_standardc": (81, 4),
-    "taps_inside_cells": False,
-    "nwell": {"bottom": 1.305, "top": 2.91, "overhang_x": 0.19},
-    "nsdm": {"bottom": -0.19, "top": 1.015},
-    "psdm": {"bottom": 1.355, "top": 2.91},
-    "hvtp": {"bottom": 1.25, "top": 2.72},
-    "bulk_pins": {"VPB": (64, 16), "VNB": (122, 16)},
-    "pin_purposes": {"pin": 16, "label": 5},
-    # diffusion window of the rows (kit cells): n fingers share their bottom edge, p fingers
-    # their top edge; a signal contact's li1 (0.08 beyond the licon) then keeps li.3 to the rail
-    "n_diff_bottom": 0.235,
-    "p_diff_top": 2.485,
-    # the platform's met1 routing tracks (OpenROAD-flow-scripts sky130hd make_tracks.tcl,
-    # y = offset + k * pitch): an input pin is reachable where an access via fits on one
-    "met1_tracks": {"offset": 0.17, "pitch": 0.34},
-}
+
+def _template() -> dict:
+    """The library's template values (viafinger/library.yaml `template`) and the drawing's
+    own: the li1 rail, the rail mcon column and the rows' diffusion window."""
+    t = spec()["template"]
+    out = {k: v for k, v in t.items() if k != "rails"}
+    out["rail_layer"], out["rail_width"] = t["rails"]["layer"], t["rails"]["width"]
+    out["areaid_standardc"] = tuple(t["areaid_standardc"])
+    out["bulk_pins"] = {k: tuple(v) for k, v in t["bulk_pins"].items()}
+    out.update({
+        "li_rail_height": 0.17,
+        "mcon_x0": 0.23,          # rail mcon at x = 0.23 + 0.46 i
+        # diffusion window of the rows (kit cells): n fingers share their bottom edge, p fingers
+        # their top edge; a signal contact's li1 (0.08 beyond the licon) then keeps li.3 to the rail
+        "n_diff_bottom": 0.235,
+        "p_diff_top": 2.485,
+        # the platform's met1 routing tracks (OpenROAD-flow-scripts sky130hd make_tracks.tcl,
+        # y = offset + k * pitch): an input pin is reachable where an access via fits on one
+        "met1_tracks": {"offset": 0.17, "pitch": 0.34},
+    })
+    return out
+
+
+TEMPLATE = _template()
 
 H = TEMPLATE["height"]
 SITE = TEMPLATE["site_width"]

@@ -1,0 +1,4 @@
+# the block's seed one off
+target: library
+set: {block.or_seed: 43}
+expect: block.or_seed

@@ -37,6 +37,7 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | `viafinger/primitives.py` | primitive PCells: fingered `fet()` (nfet_01v8 / pfet_01v8_hvt, 1-6 fingers, shared diffusion, inner series nodes optionally uncontacted), `poly_contact()` (with npc), `stack()` (one cut, the pen's layer change), `via_stack()` (the li1-mcon-met1-via-met2 stack, rows x cols cuts), `Pen` (the textbook's wire, Figure 2-33), `fet_testcell()` |
 | `viafinger/taps.py` | tap primitives: `tie()` (p+ substrate tie, n+ well tie, by contact count or length), `well_tie()` (n+ tie strapped to a met1 pin VPWR), `guard_ring()` (p+ in substrate, n+ in nwell, or both nested) and the opening a ring needs around given contents |
 | `viafinger/gallery.py` | the primitive registry (`PRIMS`) and gallery: each primitive alone, 3 x 3 at the minimum pitch, 3 x 3 abutted; a library cell placed in a guard ring (`ringed()`) |
+| `viafinger/library.yaml` | the library's own values: template, corners, Liberty header, indices and limits, comparison point, block values (`viafinger.spec.spec()`); `tests/test_spec.py` checks them against `../shared/spec.yaml` |
 | `viafinger/template.py` | the hd template (outline, areaid.standardc, nwell, nsdm, psdm, hvtp, li1 + met1 rails with mcon, supply and bulk pins) |
 | `viafinger/generator.py` | the stick-level generator: one policy for folding, shared diffusion, contacting of series nodes and gate contacts (below) |
 | `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py`, `ha.py`, `maj3.py`, `xor2.py` |
@@ -192,8 +193,11 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   reports (cell area from the final netlist and the LEF sizes, core area and wirelength from
   the DEF, slack and power from a separate standalone OpenSTA run on the final netlist and
   the sign-off SPEF), with cases: each figure times 2 and each tolerance's edges.
-- **Spec** (`tests/test_spec.py`): the block's SDC, derates, limits, corner-RC pairs, the Liberty
-  headers and the template against `../shared/spec.yaml`, read in place.
+- **Spec** (`tests/test_spec.py`): the library's own values (`viafinger/library.yaml`: template,
+  corners, Liberty indices and limits, the comparison point, the block's values), the block's SDC,
+  derates, limits, corner-RC pairs, the Liberty headers and the template against
+  `../shared/spec.yaml`, read in place. It is the one reader of that file: `make lib` builds from
+  the repository alone, on a clone with no `../shared` beside it.
 - **nokit / bad input** (`tests/test_nokit.py`, `tests/test_badinput.py`): a clear error naming the
   path or the value, exit 2, nothing written.
 
