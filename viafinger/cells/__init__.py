@@ -32,6 +32,7 @@ class CellDef:
 
 
 REGISTRY: dict[str, CellDef] = {}
+MODULES: dict[str, str] = {}         # cell name -> the module that registered it
 
 
 def stick_build(name: str, place: Callable, route: Callable) -> Callable:
@@ -49,8 +50,17 @@ def stick_build(name: str, place: Callable, route: Callable) -> Callable:
 
 
 def register(cd: CellDef) -> CellDef:
+    import sys
     REGISTRY[cd.name] = cd
+    MODULES[cd.name] = sys._getframe(1).f_globals["__name__"]
     return cd
+
+
+def module(name: str):
+    """The cell module that registered `name` (its docstring describes the cell)."""
+    import importlib
+    get(name)
+    return importlib.import_module(MODULES[name])
 
 
 def get(name: str) -> CellDef:

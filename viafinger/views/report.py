@@ -15,7 +15,6 @@ tests/test_report.py re-measures every figure with its own bench (tests/report_b
 """
 from __future__ import annotations
 
-import importlib
 import json
 import os
 import re
@@ -321,8 +320,7 @@ def sweep_section(cell: str) -> list[str]:
 # ----------------------------------------------------------------------------- text pieces
 def _doc(cell: str) -> tuple[str, str]:
     """(one-line description, sizing paragraph) from the cell module's docstring."""
-    cd = cells.get(cell)
-    mod = importlib.import_module(cd.build.__module__)
+    mod = cells.module(cell)
     doc = (mod.__doc__ or "").strip()
     if not doc:
         raise ViafingerError(f"{mod.__name__} has no docstring to describe {cell}")
