@@ -1,0 +1,4 @@
+# the same point moved by 1.1 x REPRO_REL: fails
+number: 137
+by_rel: 1.1
+fails: true
