@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
 
-.PHONY: all lib venv gds extract views liberty lef verilog reports drc lvs array prims test block folding clean
+.PHONY: all lib venv gds extract views liberty lef verilog reports datasheets drc lvs array prims test block folding clean
 
 all: lib
 
@@ -32,13 +32,14 @@ gds: venv
 extract: gds
 	$(PY) -m viafinger extract
 
-## the library: GDS, then the committed views refreshed (Liberty, LEF, Verilog, reports)
+## the library: GDS, then the committed views refreshed (Liberty, LEF, Verilog, reports), then the datasheets
 lib: extract
 	$(PY) -m viafinger liberty
 	$(PY) -m viafinger lef
 	$(PY) -m viafinger verilog
 	$(PY) -m viafinger report
 	$(PY) -m viafinger folding
+	$(PY) -m viafinger datasheet
 
 liberty: extract
 	$(PY) -m viafinger liberty
@@ -48,6 +49,9 @@ verilog: venv
 	$(PY) -m viafinger verilog
 reports: extract
 	$(PY) -m viafinger report
+## one-page PDF datasheet per cell into build/datasheets/ (from the committed Liberty and reports)
+datasheets: gds
+	$(PY) -m viafinger datasheet
 
 drc: gds
 	$(PY) -m viafinger drc

@@ -30,6 +30,8 @@ CASES = [
     (["ring", "--kind", "p", "--box", "0", "0", "5", "2", "--around", "viafinger_hd__fa_1"],
      "ring too small for its contents"),
     (["ring", "--kind", "pn", "--around", "viafinger_hd__nosuch_1"], "unknown cell 'viafinger_hd__nosuch_1'"),
+    (["datasheet", "--cell", "viafinger_hd__nosuch_1"], "unknown cell 'viafinger_hd__nosuch_1'"),
+    (["datasheet", "--cell", "viafinger_hd__inv_1"], "viafinger_hd__inv_1.gds is missing"),
 ]
 
 

@@ -11,6 +11,7 @@ import pytest
 from viafinger import paths
 
 JOBS = [["gds"], ["drc"], ["lvs"], ["array"], ["extract"], ["lef"], ["liberty"], ["kit"], ["prims"], ["folding"],
+        ["datasheet"],
         ["tie", "--kind", "p", "--contacts", "2", "--out", "t.gds"]]
 
 

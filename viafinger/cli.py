@@ -212,6 +212,17 @@ def cmd_report(args) -> None:
         print(p)
 
 
+def cmd_datasheet(args) -> None:
+    """One-page datasheet per cell: build/datasheets/<cell>.pdf (or --out DIR) from the
+    committed Liberty and report and build/gds/<cell>.gds."""
+    from . import kit
+    from .views import datasheet
+    kit.check()
+    names = _cells(args)
+    for p in datasheet.write_datasheets(names, Path(args.out) if args.out else None):
+        print(p)
+
+
 def cmd_folding(args) -> None:
     """Drain capacitance of one W folded into 1..6 fingers: reports/folding.md, folding.svg."""
     from . import kit
@@ -252,6 +263,8 @@ def main(argv: list[str] | None = None) -> int:
     add("lef", cmd_lef)
     add("verilog", cmd_verilog, cells=False)
     add("report", cmd_report)
+    p = add("datasheet", cmd_datasheet)
+    p.add_argument("--out", help="the folder for <cell>.pdf (default build/datasheets/)")
     add("kit", cmd_kit, cells=False)
     p = add("tie", cmd_tie, cells=False)
     p.add_argument("--kind", required=True, help="p (substrate tie), n (well tie) or well (n tie + met1 pin VPWR)")

@@ -14,7 +14,7 @@ and `reports/folding.md` measures the drain capacitance of one W folded into 1..
 ## Set-up (two commands on a fresh machine)
 
 ```
-make lib     # creates .venv if missing, builds every cell's GDS into build/, refreshes the committed views
+make lib     # creates .venv if missing, builds every cell's GDS into build/, refreshes the committed views, writes the datasheets
 make test    # runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, spec, nokit)
 ```
 
@@ -43,7 +43,7 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | `cdl/` | hand-written CDL per cell |
 | `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), the primitives' sign-off (`prims.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
 | `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`), drain capacitance against folding (`folding.py`) |
-| `viafinger/views/` | Liberty, LEF and Verilog writers |
+| `viafinger/views/` | Liberty, LEF and Verilog writers; the per-cell report (`report.py`) and the one-page PDF datasheet (`datasheet.py`: from the committed Liberty and report and the cell's GDS, nothing simulated) |
 | `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v` |
 | `reports/` | one report per cell; `reports/folding.md` + `folding.svg` (drain capacitance against finger count); `reports/data/` the sizing sweep (JSON + table) |
 | `block/` | OpenROAD-flow-scripts designs (platform sky130hd) |
@@ -64,6 +64,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make liberty` | characterization at tt, ss, ff into `views/lib/` |
 | `make block` | the demonstration block with our cells and with kit cells, their sign-off, then `reports/block.md` (the flows run also inside `make test`) |
 | `make lef`, `make verilog`, `make reports` | the other committed views |
+| `make datasheets` | one A4 page per cell, `build/datasheets/<cell>.pdf` (never committed; also the last step of `make lib`): function and truth table with the leakage of each state, pins with capacitance and max_capacitance, size, the layout drawn from the GDS in the kit's layer colours, delay, transition and internal energy against load at tt/ss/ff for each corner's worst arc, and the nearest kit cell beside it from the report (`python -m viafinger datasheet [--cell C] [--out DIR]`) |
 | `python -m viafinger fet --kind nfet --w 0.65 --nf 3 --out f.gds` | one FET PCell, wired as one device |
 | `make prims` | the primitive gallery (every tie, via stack and guard ring alone, 3 x 3 at the minimum pitch, 3 x 3 abutted) and fa_1 in a nested guard ring: Magic + KLayout DRC, the ringed fa_1's LVS |
 | `python -m viafinger tie --kind p\|n\|well --contacts N (or --length L) --out f.gds` | one tie (well: the n tie with a met1 pin VPWR) |
@@ -192,6 +193,17 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   reports (cell area from the final netlist and the LEF sizes, core area and wirelength from
   the DEF, slack and power from a separate standalone OpenSTA run on the final netlist and
   the sign-off SPEF), with cases: each figure times 2 and each tolerance's edges.
+- **Datasheet** (`tests/test_datasheet.py`): each cell's page built into a run folder, read back
+  by poppler-utils: exactly one page (`pdfinfo`), A4 or Letter portrait, no dates, the same
+  bytes twice; `pdftoppm` renders it and the layout picture carries ink; `pdftotext -bbox` gives
+  every word and where it sits: each inside one of the page's regions (nothing overlaps), and
+  every figure equal to its source to the printed digits, derived by the test itself (functions
+  by truth table, leakage per state, pin capacitance and max_capacitance, area, the worst arc
+  per corner by its own ranking with that arc's Liberty rows, the report's sites and kit figures
+  string for string). Cases (`tests/cases/datasheet/`): one figure one unit of its last digit
+  off (pin C, max C, leakage, delay, transition, energy, load, area, width, a kit figure and
+  ratio), ours and kit traded, the best arc for the worst, corners traded, a row dropped, two
+  pages, a line past the margin, a blank picture; the page as drawn passes.
 - **Spec** (`tests/test_spec.py`): the block's SDC, derates, limits, corner-RC pairs, the Liberty
   headers and the template against `../shared/spec.yaml`, read in place.
 - **nokit / bad input** (`tests/test_nokit.py`, `tests/test_badinput.py`): a clear error naming the
