@@ -80,10 +80,6 @@ def out_dir() -> Path:
     return paths.BUILD / "datasheets"
 
 
-def out_path(cell: str) -> Path:
-    return out_dir() / f"{cell}.pdf"
-
-
 def fmt(v: float, decimals: int) -> str:
     s = f"{v:.{decimals}f}"
     return s[1:] if re.fullmatch(r"-0\.?0*", s) else s
@@ -302,9 +298,11 @@ def collect(cell: str, arcs: dict[str, str] | None = None) -> dict:
     area = float(rep["width"]) * float(rep["height"])
     for k, g in libs.items():
         if abs(float(g.attrs["area"]) - area) > 1e-6:
-            raise ViafingerError(f"{cell}: Liberty area at {k} {g.attrs['area']} != {rep['width']} x {rep['height']} um")
+            raise ViafingerError(f"{cell}: Liberty area at {k} {g.attrs['area']} != "
+                                 f"{rep['width']} x {rep['height']} um")
     if rep["kit_cell"] != cd.kit_equivalent:
-        raise ViafingerError(f"{paths.report(cell)} compares with {rep['kit_cell']}, the CellDef names {cd.kit_equivalent}")
+        raise ViafingerError(f"{paths.report(cell)} compares with {rep['kit_cell']}, "
+                             f"the CellDef names {cd.kit_equivalent}")
     data = {"cell": cell, "desc": describe(cell), "drive": cd.drive, "kit_cell": cd.kit_equivalent,
             "corners": list(CORNERS), "corner_names": {k: spec_corner(k)["name"] for k in CORNERS},
             "inputs": list(cd.inputs), "outputs": list(cd.outputs),
@@ -539,7 +537,8 @@ def _draw_plots(pg: _Page, data: dict, box: tuple) -> None:
             size=6.5, color="#444444")
     first = y + 24
     h = (y1 - first - 2 * 24 - 8) / 2
-    specs = (("Delay (ps)", ("cell_rise", "cell_fall")), ("Output transition (ps)", ("rise_transition", "fall_transition")))
+    specs = (("Delay (ps)", ("cell_rise", "cell_fall")),
+             ("Output transition (ps)", ("rise_transition", "fall_transition")))
     for n, (ylabel, (qr, qf)) in enumerate(specs):
         top = first + n * (h + 24 + 8)
         ax = pg.axes((x0 + 34, top, x1 - 4, top + h))
@@ -585,7 +584,8 @@ def _figure(data: dict, check_fit: bool):
     pg.text("header", x1, y0 + 16, "viafinger_hd  |  SKY130 hd template", size=8, ha="right", color="#444444")
     pg.text("header", x0, y0 + 31, d["desc"] + ".", size=8.5)
     ins, outs = ", ".join(d["inputs"]), ", ".join(d["outputs"])
-    pg.text("header", x0, y0 + 44, f"Inputs {ins}; outputs {outs}; drive {d['drive']}. Corners: " + ", ".join(f"{k} = {d['corner_names'][k]}" for k in d["corners"]) + ".",
+    corners = ", ".join(f"{k} = {d['corner_names'][k]}" for k in d["corners"])
+    pg.text("header", x0, y0 + 44, f"Inputs {ins}; outputs {outs}; drive {d['drive']}. Corners: {corners}.",
             size=7.2, color="#333333")
     pg.ax.plot([x0, x1], [y0 + 50, y0 + 50], color="black", linewidth=0.8)
     # layout picture
@@ -609,8 +609,8 @@ def _figure(data: dict, check_fit: bool):
              for r in d["truth"]]
     y = pg.table("function", fx0, y, rows, head=1, size=7.0, gap=10, align="r" * (n_io + len(d["corners"])))
     y += 2
-    pg.text("function", fx0, y, "cell_leakage_power (pW): " + ", ".join(f"{k} {d['leak_cell'][k]}" for k in d["corners"]),
-            size=7.0)
+    leak = ", ".join(f"{k} {d['leak_cell'][k]}" for k in d["corners"])
+    pg.text("function", fx0, y, f"cell_leakage_power (pW): {leak}", size=7.0)
     # pins
     px0, py0, _, _ = REGIONS["pins"]
     y = pg.heading("pins", py0 + 9, "Pins")
@@ -653,8 +653,8 @@ def _figure(data: dict, check_fit: bool):
     tx0, ty0, tx1, _ = REGIONS["timing"]
     tim = d["timing"]
     y = pg.heading("timing", ty0 + 9, "Timing and energy, worst arc")
-    pg.text("timing", tx0, y - 2, f"input transition {tim['slew']} ns; worst: largest delay at {tim['rank_load_fF']} fF",
-            size=6.5, color="#444444")
+    pg.text("timing", tx0, y - 2, f"input transition {tim['slew']} ns; worst: largest delay at "
+            f"{tim['rank_load_fF']} fF", size=6.5, color="#444444")
     y += 10
     for k in d["corners"]:
         c = tim["corners"][k]
