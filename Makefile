@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
 
-.PHONY: all lib venv gds extract views liberty lef verilog reports drc lvs array prims test block folding clean
+.PHONY: all lib venv gds extract views liberty lef verilog reports drc lvs array prims test block folding damage clean
 
 all: lib
 
@@ -72,8 +72,13 @@ block: gds
 folding: venv
 	$(PY) -m viafinger folding
 
+## damaged copies of every cell (spacing, contact, swapped inputs, cut node, LEF pin, Liberty delay),
+## each caught by its gate; the table also in build/damage/damage.md
+damage: extract
+	$(PY) -m viafinger damage
+
 ## every test; the block flows run inside (tests/test_block.py, tests/test_block_kit.py), each on BLOCK_CORES cores
-test: extract
+test: extract damage
 	VIAFINGER_BLOCK_CORES=$(BLOCK_CORES) $(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder tests
 
 clean:

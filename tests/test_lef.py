@@ -71,7 +71,7 @@ def test_committed_lef_matches_layout(name, fresh_gds):
     """views/lef/<cell>.lef is what the current layout gives (regenerate: python -m viafinger lef)."""
     committed = paths.lef(name)
     assert committed.exists(), f"{committed} missing: run `python -m viafinger lef`"
-    assert committed.read_text() == lef.lef_text(name, gds=fresh_gds[name])
+    assert lef.check_against_gds(committed.read_text(), name, gds=fresh_gds[name]) == []
 
 
 def test_inv_1_antenna_equals_kit():

@@ -64,7 +64,7 @@ def test_cell_lvs_cases_fail(name, case, cell_gds):
             assert old in text
             changed = text.replace(old, new)
         else:
-            changed = _swap_nets(text, *case["cdl_swap"])
+            changed = lvs.swap_nets(text, *case["cdl_swap"])
         assert changed != text
         ref = run / f"{cell}.cdl"
         ref.write_text(changed)
@@ -82,23 +82,10 @@ def test_cell_lvs_cases_fail(name, case, cell_gds):
     assert not r.match, "LVS passed a wrong reference or a broken layout"
 
 
-def _swap_nets(text: str, a: str, b: str) -> str:
-    """The CDL with nets `a` and `b` trading places on every device line (whole names only;
-    the .SUBCKT port list and comments unchanged)."""
-    import re
-    pat = re.compile(rf"(?<![\w.]){re.escape(a)}(?![\w.])|(?<![\w.]){re.escape(b)}(?![\w.])")
-    out = []
-    for line in text.splitlines(keepends=True):
-        if line.lstrip()[:1] in ("X", "x", "M", "m"):
-            line = pat.sub(lambda m: b if m.group(0) == a else a, line)
-        out.append(line)
-    return "".join(out)
-
-
 def test_swap_nets_trades_two_nets_on_device_lines_only():
     text = paths.cdl("viafinger_hd__maj3_1").read_text()
-    once = _swap_nets(text, "A", "C")
-    assert _swap_nets(once, "A", "C") == text
+    once = lvs.swap_nets(text, "A", "C")
+    assert lvs.swap_nets(once, "A", "C") == text
     head = [ln for ln in text.splitlines() if ln.upper().startswith(".SUBCKT")]
     assert head and all(ln in once.splitlines() for ln in head)
     assert "XMN2 x1n C VGND" in once and "XMN3 xbar A x2n" in once

@@ -10,7 +10,7 @@ import pytest
 
 from viafinger import paths
 
-JOBS = [["gds"], ["drc"], ["lvs"], ["array"], ["extract"], ["lef"], ["liberty"], ["kit"], ["prims"], ["folding"],
+JOBS = [["gds"], ["drc"], ["lvs"], ["array"], ["extract"], ["lef"], ["liberty"], ["kit"], ["prims"], ["folding"], ["damage"],
         ["tie", "--kind", "p", "--contacts", "2", "--out", "t.gds"]]
 
 

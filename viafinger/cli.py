@@ -221,6 +221,29 @@ def cmd_folding(args) -> None:
         print(p)
 
 
+def cmd_damage(args) -> int:
+    """Damaged copies of every cell, each caught by its gate (signoff/damage.py): the table,
+    build/damage/damage.md; exit 1 when a damage was not caught or not applied."""
+    import resource
+    import time
+    from . import kit
+    from .signoff import damage
+    names = _cells(args)
+    kit.check()
+    t0 = time.time()
+    res = damage.run(names)
+    print(damage.table(res), end="")
+    print(damage.write_report(res))
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"damage: {len(res)} damages, wall {time.time() - t0:.1f} s, "
+          f"CPU {sum(r.ru_utime + r.ru_stime for r in ru):.1f} s")
+    bad = [o for o in res if not o.ok]
+    if bad:
+        print("viafinger: " + "; ".join(f"{o.cell} {o.damage}: {o.status}" for o in bad), file=sys.stderr)
+        return 1
+    return 0
+
+
 def cmd_kit(args) -> None:
     from . import kit
     print(kit.check())
@@ -274,6 +297,7 @@ def main(argv: list[str] | None = None) -> int:
     p = add("prims", cmd_prims, cells=False)
     p.add_argument("--out", help="the gallery's GDS (default build/runs/.../viafinger_primitives.gds)")
     add("folding", cmd_folding, cells=False)
+    add("damage", cmd_damage)
     p = add("fet", cmd_fet, cells=False)
     p.add_argument("--kind", required=True)
     p.add_argument("--w", type=float, required=True)
@@ -282,8 +306,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--out", required=True)
     args = ap.parse_args(argv)
     try:
-        args.fn(args)
+        rc = args.fn(args)
     except ViafingerError as e:
         print(f"viafinger: error: {e}", file=sys.stderr)
         return 2
-    return 0
+    return rc if isinstance(rc, int) else 0

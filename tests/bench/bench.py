@@ -26,6 +26,12 @@ simulation shows.  The related pin's timing groups must carry exactly those sens
 group per sense); each group's tables must equal, at POINTS, the WORST (max) over the
 vectors of its sense; the pin's one internal_power group the max over all its vectors.
 
+Named arcs (simulate_arcs / compare_arcs, for the damaged copies of signoff/damage.py): only
+the named timing groups at the named table points, every named cell in one circuit and one
+ngspice session (the models load once), the cells' runs side by side in each transient; the
+same side vectors, meas lines, numerics and tolerances as the whole run for delays,
+transitions and timing sense.  simulate() and compare() check what they always checked.
+
 max_capacitance, per output pin, both sides: at the declared value the worst output
 transition over every index_1 input transition and every sensitizing vector of every
 related pin is within default_max_transition (to MAXCAP_TOL, the bench's resolution), and
@@ -176,6 +182,15 @@ def max_caps(L: dict) -> dict[tuple[str, str], float]:
 
 
 # ----------------------------------------------------------------------------- session
+@dataclass
+class _Slot:
+    """One cell instance of a session's circuit: node names a<pre>_<pin>, y<pre>_<out>,
+    sources va<pre>_<pin>, loads cl<pre>_<out>, supply vd<pre> (pre is "" for circuit())."""
+    pre: str
+    ins: list
+    outs: list
+
+
 class _Session:
     def __init__(self, corner_key: str, run: Path):
         c = spec_corner(corner_key)
@@ -199,46 +214,105 @@ class _Session:
         f.write_text("\n".join(lines) + "\n")
         self.ctl += [f"source {f.name}"]
         self.ins, self.outs = ins, outs
+        self.slot = _Slot("", ins, outs)
 
-    def _inputs(self, drive_pin, env, slew):
+    def circuits(self, cells: list[tuple[str, list[str], list[str]]]) -> None:
+        """Every cell of `cells` (name, inputs, outputs) in one circuit, so that the models load
+        once: each cell its own instance, supply, input sources and loads (a slot; node names
+        carry the slot's number), run together by edge_step()."""
+        lines = [f"* bench circuits {' '.join(n for n, _, _ in cells)}", _models_line(self.c["process"])]
+        texts, insts = {}, []
+        self.slots = {}
+        for i, (name, ins, outs) in enumerate(cells, 1):
+            pre = str(i)
+            ports, texts[name] = _subckt(paths.extracted(name, self.c["key"]), name)
+            conn = {"VPWR": f"vd{pre}", "VPB": f"vd{pre}", "VGND": "0", "VNB": "0", "VSUBS": "0"}
+            conn.update({p: f"a{pre}_{p}" for p in ins})
+            conn.update({o: f"y{pre}_{o}" for o in outs})
+            insts += [f"Vd{pre} vd{pre} 0 {self.V}"]
+            insts += [f"Va{pre}_{p} a{pre}_{p} 0 PULSE(0 0 0 1n 1n 1n {3 * WINDOW_NS}n)" for p in ins]
+            insts += [f"CL{pre}_{o} y{pre}_{o} 0 0" for o in outs]
+            insts += [f"XB{pre} {' '.join(conn[p] for p in ports)} {name}"]
+            self.slots[name] = _Slot(pre, list(ins), list(outs))
+        lines += list(texts.values()) + [f".temp {self.c['temperature']}", f".options {OPTIONS}", *insts, ".end"]
+        f = self.run / "b_arcs.cir"
+        f.write_text("\n".join(lines) + "\n")
+        self.ctl += [f"source {f.name}"]
+
+    def _inputs(self, drive_pin, env, slew, slot: _Slot | None = None):
         V, W = self.V, WINDOW_NS
+        slot = slot or self.slot
         out = []
-        for p in self.ins:
+        for p in slot.ins:
             if p == drive_pin:
                 r = slew / 0.6
-                out.append(f"alter @va_{p}[pulse] = [ 0 {V} {T1_NS}n {r!r}n {r!r}n {W - r!r}n {3 * W}n ]")
+                out.append(f"alter @va{slot.pre}_{p}[pulse] = [ 0 {V} {T1_NS}n {r!r}n {r!r}n {W - r!r}n {3 * W}n ]")
             else:
                 lv = V if env[p] else 0
-                out.append(f"alter @va_{p}[pulse] = [ {lv} {lv} 0 1n 1n 1n {3 * W}n ]")
+                out.append(f"alter @va{slot.pre}_{p}[pulse] = [ {lv} {lv} 0 1n 1n 1n {3 * W}n ]")
+        return out
+
+    def _loads(self, oname, load, slot: _Slot | None = None) -> list[str]:
+        slot = slot or self.slot
+        return [f"alter cl{slot.pre}_{o} = {load if o == oname else 0}p" for o in slot.outs]
+
+    def _edge_meas(self, k, pin, oname, energy: bool, delay: bool, slot: _Slot | None = None) -> list[str]:
+        """The meas lines of run k: input slews, output levels, delays, transitions (energy: the
+        supply charge of each window)."""
+        slot = slot or self.slot
+        V, t1, W = self.V, T1_NS, WINDOW_NS
+        a, y = f"a{slot.pre}_{pin}", f"y{slot.pre}_{oname}"
+        lo, hi = 0.2 * V, 0.8 * V
+        out = [f"meas tran sr{k} trig v({a}) val={lo} td={t1}n rise=1 targ v({a}) val={hi} td={t1}n rise=1",
+               f"meas tran sf{k} trig v({a}) val={hi} td={t1 + W}n fall=1 "
+               f"targ v({a}) val={lo} td={t1 + W}n fall=1"]
+        for e, (ts, te) in enumerate(((t1, t1 + W), (t1 + W, t1 + 2 * W)), 1):
+            din = "rise" if e == 1 else "fall"
+            out += [f"meas tran y{k}_{e}a find v({y}) at={ts}n",
+                    f"meas tran y{k}_{e}b find v({y}) at={te}n"]
+            if energy:
+                out += [f"meas tran q{k}_{e} integ i(vd{slot.pre}) from={ts}n to={te}n"]
+            for dout, (x1, x2) in (("rise", (0.2, 0.8)), ("fall", (0.8, 0.2))):
+                if delay:
+                    out += [f"meas tran d{k}_{e}{dout[0]} trig v({a}) val={V / 2} td={ts}n {din}=1 "
+                            f"targ v({y}) val={V / 2} td={ts}n {dout}=1"]
+                out += [f"meas tran t{k}_{e}{dout[0]} trig v({y}) val={x1 * V} td={ts}n {dout}=1 "
+                        f"targ v({y}) val={x2 * V} td={ts}n {dout}=1"]
         return out
 
     def edge_run(self, tag, name, pin, oname, env, slew, load, energy: bool):
         """One run: rising edge of `pin` at T1, falling at T1 + WINDOW; output `oname` loaded."""
         self.k += 1
-        k, V, t1, W = self.k, self.V, T1_NS, WINDOW_NS
-        y = f"y_{oname}"
+        k = self.k
         self.ctl += self._inputs(pin, env, slew)
-        self.ctl += [f"alter cl_{o} = {load if o == oname else 0}p" for o in self.outs]
+        self.ctl += self._loads(oname, load)
         self.ctl += [f"tran {TSTEP_PS}p {self.t_end}n 0 {TMAX_PS}p"]
-        lo, hi = 0.2 * V, 0.8 * V
-        self.ctl += [f"meas tran sr{k} trig v(a_{pin}) val={lo} td={t1}n rise=1 targ v(a_{pin}) val={hi} td={t1}n rise=1",
-                     f"meas tran sf{k} trig v(a_{pin}) val={hi} td={t1 + W}n fall=1 "
-                     f"targ v(a_{pin}) val={lo} td={t1 + W}n fall=1"]
-        for e, (ts, te) in enumerate(((t1, t1 + W), (t1 + W, t1 + 2 * W)), 1):
-            din = "rise" if e == 1 else "fall"
-            self.ctl += [f"meas tran y{k}_{e}a find v({y}) at={ts}n",
-                         f"meas tran y{k}_{e}b find v({y}) at={te}n"]
-            if energy:
-                self.ctl += [f"meas tran q{k}_{e} integ i(vd) from={ts}n to={te}n"]
-            for dout, (x1, x2) in (("rise", (0.2, 0.8)), ("fall", (0.8, 0.2))):
-                if energy:
-                    self.ctl += [f"meas tran d{k}_{e}{dout[0]} trig v(a_{pin}) val={V / 2} td={ts}n {din}=1 "
-                                 f"targ v({y}) val={V / 2} td={ts}n {dout}=1"]
-                self.ctl += [f"meas tran t{k}_{e}{dout[0]} trig v({y}) val={x1 * V} td={ts}n {dout}=1 "
-                             f"targ v({y}) val={x2 * V} td={ts}n {dout}=1"]
+        self.ctl += self._edge_meas(k, pin, oname, energy, delay=energy)
         self.ctl += ["destroy all"]
         self.plan.append((tag, k, name, pin, oname, dict(env), slew, load))
         return k
+
+    def edge_step(self, runs: list[tuple]) -> None:
+        """One transient for several cells of circuits() at once: each (tag, cell, pin, output,
+        side vector, slew, load) drives its own cell's instance (at most one run per cell); the
+        other cells' inputs are held low and unloaded.  Delays and transitions only."""
+        names = [r[1] for r in runs]
+        if len(set(names)) != len(names):
+            raise ValueError(f"one run per cell and step: {names}")
+        ks = []
+        for tag, name, pin, oname, env, slew, load in runs:
+            slot = self.slots[name]
+            self.ctl += self._inputs(pin, env, slew, slot) + self._loads(oname, load, slot)
+        for name, slot in self.slots.items():
+            if name not in names:
+                self.ctl += self._inputs(None, {p: 0 for p in slot.ins}, 0, slot) + self._loads(None, 0, slot)
+        self.ctl += [f"tran {TSTEP_PS}p {self.t_end}n 0 {TMAX_PS}p"]
+        for tag, name, pin, oname, env, slew, load in runs:
+            self.k += 1
+            ks.append(self.k)
+            self.ctl += self._edge_meas(self.k, pin, oname, energy=False, delay=True, slot=self.slots[name])
+            self.plan.append((tag, self.k, name, pin, oname, dict(env), slew, load))
+        self.ctl += ["destroy all"]
 
     def cap_run(self, name, pin, env, oname, slew, load):
         self.k += 1
@@ -246,7 +320,7 @@ class _Session:
         r = slew / 0.6
         V = self.V
         self.ctl += self._inputs(pin, env, slew)
-        self.ctl += [f"alter cl_{o} = {load if o == oname else 0}p" for o in self.outs]
+        self.ctl += self._loads(oname, load)
         self.ctl += [f"tran {TSTEP_PS}p {self.t_end}n 0 {TMAX_PS}p",
                      f"meas tran sr{k} trig v(a_{pin}) val={0.2 * V} td={t1}n rise=1 "
                      f"targ v(a_{pin}) val={0.8 * V} td={t1}n rise=1",
@@ -325,7 +399,6 @@ def simulate(corner_key: str, liberty: Path | None = None, parts=("tables", "max
                                 s.edge_run(("maxcap", side, m), name, pin, o["name"], env, slew, load,
                                            energy=False)
     m = s.execute()
-    W = WINDOW_NS * 1e-9
     out: dict = {"corner": c["key"], "V": V, "cells": {}, "slew_errors": [], "parts": tuple(parts)}
     for tag, k, cell, pin, oname, env, slew, load in s.plan:
         cd = out["cells"].setdefault(cell, {"arcs": {}, "cap": {}, "leak": {}, "maxcap": {}})
@@ -343,34 +416,7 @@ def simulate(corner_key: str, liberty: Path | None = None, parts=("tables", "max
             cd["cap"][pin] = {"rise": -m[f"qr{k}"] / V * 1e12, "fall": m[f"qf{k}"] / V * 1e12}
             continue
         energy = tag[0] == "arc"
-        pt: dict = {}
-        senses = []
-        for e in (1, 2):
-            ya, yb = m[f"y{k}_{e}a"], m[f"y{k}_{e}b"]
-            if abs(yb - ya) < V / 2:
-                pt["error"] = f"output did not switch on edge {e} ({ya:.3f} -> {yb:.3f} V)"
-                break
-            if energy and min(abs(yb), abs(yb - V)) > SETTLE_FRAC * V:
-                pt["error"] = f"output not settled at the end of window {e} ({yb:.5f} V)"
-                break
-            dout = "r" if yb > ya else "f"
-            senses.append(dout)
-            word = "rise" if dout == "r" else "fall"
-            tr = m.get(f"t{k}_{e}{dout}")
-            if tr is None:
-                pt["error"] = f"no {word} transition measured on edge {e}"
-                break
-            pt[f"{word}_transition"] = tr * 1e9
-            if energy:
-                state = dict(env, **{pin: 1 if e == 1 else 0})
-                i_leak = cd["leak"][tuple(sorted(state.items()))] / V * 1e-9     # A
-                en = -m[f"q{k}_{e}"] * V - V * i_leak * W
-                en -= 0.5 * load * 1e-12 * V * V
-                pt[f"cell_{word}"] = m[f"d{k}_{e}{dout}"] * 1e9
-                pt[f"{word}_power"] = en * 1e12
-        if len(senses) == 2:
-            pt["timing_sense"] = {("f", "r"): "negative_unate", ("r", "f"): "positive_unate"}.get(
-                tuple(senses), "non_unate")
+        pt = _edge_point(m, k, V, pin, env, load, energy, delay=energy, leak=cd["leak"])
         vec = tuple(sorted(env.items()))
         if energy:
             _, a, b, fsense = tag
@@ -388,6 +434,44 @@ def simulate(corner_key: str, liberty: Path | None = None, parts=("tables", "max
             if mc[f"{side}_worst"] is None or w > mc[f"{side}_worst"][0]:
                 mc[f"{side}_worst"] = (w, f"{pin}->{oname} side {dict(env)} slew {slew}")
     return out
+
+
+def _edge_point(m: dict, k: int, V: float, pin: str, env: dict, load: float, energy: bool, delay: bool,
+                leak: dict | None = None) -> dict:
+    """Run k's figures from the meas values m: per edge the output's transition (delay: its
+    delay from the input; energy: its energy, with `leak` the session's leakage per state),
+    and the timing sense; {"error": why} where the output did not switch or settle."""
+    W = WINDOW_NS * 1e-9
+    pt: dict = {}
+    senses = []
+    for e in (1, 2):
+        ya, yb = m[f"y{k}_{e}a"], m[f"y{k}_{e}b"]
+        if abs(yb - ya) < V / 2:
+            pt["error"] = f"output did not switch on edge {e} ({ya:.3f} -> {yb:.3f} V)"
+            break
+        if energy and min(abs(yb), abs(yb - V)) > SETTLE_FRAC * V:
+            pt["error"] = f"output not settled at the end of window {e} ({yb:.5f} V)"
+            break
+        dout = "r" if yb > ya else "f"
+        senses.append(dout)
+        word = "rise" if dout == "r" else "fall"
+        tr = m.get(f"t{k}_{e}{dout}")
+        if tr is None:
+            pt["error"] = f"no {word} transition measured on edge {e}"
+            break
+        pt[f"{word}_transition"] = tr * 1e9
+        if energy:
+            state = dict(env, **{pin: 1 if e == 1 else 0})
+            i_leak = leak[tuple(sorted(state.items()))] / V * 1e-9     # A
+            en = -m[f"q{k}_{e}"] * V - V * i_leak * W
+            en -= 0.5 * load * 1e-12 * V * V
+            pt[f"{word}_power"] = en * 1e12
+        if delay:
+            pt[f"cell_{word}"] = m[f"d{k}_{e}{dout}"] * 1e9
+    if len(senses) == 2:
+        pt["timing_sense"] = {("f", "r"): "negative_unate", ("r", "f"): "positive_unate"}.get(
+            tuple(senses), "non_unate")
+    return pt
 
 
 def merge(sim: dict, other: dict) -> dict:
@@ -487,16 +571,7 @@ def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None) -> list[Ro
                         rows.append(Row(cname, name, "timing_sense", f"{where0} {sense} group", sense,
                                         "no side input of this sense", False))
                         continue
-                    for (a, b) in POINTS:
-                        where = f"{where0} {sense} [{a},{b}]"
-                        pts = [p[(a, b)] for p in mine]
-                        err = [p["error"] for p in pts if "error" in p]
-                        if err:
-                            rows.append(Row(cname, name, "simulation", where, "", "; ".join(err), False))
-                            continue
-                        for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                            tab = libparse.table(libparse.kid(t, q))
-                            add(name, q, where, tab["v"][a][b], max(p[q] for p in pts), TOL[q])
+                    _timing_rows(add, rows, cname, name, f"{where0} {sense}", t, mine, POINTS)
                 pw = [g for g in powers if g["attr"].get("related_pin") == pin]
                 if len(pw) != 1:
                     rows.append(Row(cname, name, "rise_power", f"{where0} internal_power groups", len(pw), 1, False))
@@ -512,6 +587,21 @@ def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None) -> list[Ro
                         floor = max(ENERGY_FLOOR_PJ, ENERGY_FLOOR_FRAC * max(abs(v) for r in tab["v"] for v in r))
                         add(name, q, where, tab["v"][a][b], max(p[q] for p in pts), TOL[q], floor)
     return rows
+
+
+def _timing_rows(add, rows, cname, name, where0, t, mine, points) -> None:
+    """Rows of one timing group `t` at `points`: each table against the worst (max) over the
+    simulated side vectors `mine` (their points) of the group's sense."""
+    for (a, b) in points:
+        where = f"{where0} [{a},{b}]"
+        pts = [p[(a, b)] for p in mine]
+        err = [p["error"] for p in pts if "error" in p]
+        if err:
+            rows.append(Row(cname, name, "simulation", where, "", "; ".join(err), False))
+            continue
+        for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            tab = libparse.table(libparse.kid(t, q))
+            add(name, q, where, tab["v"][a][b], max(p[q] for p in pts), TOL[q])
 
 
 def _max_capacitance_rows(rows, cname, name, o, lib_max, tt_max, mc, lim):
@@ -542,6 +632,114 @@ def _max_capacitance_rows(rows, cname, name, o, lib_max, tt_max, mc, lim):
     rows.append(Row(cname, name, "max_capacitance",
                     f"{on}: worst transition at {MAXCAP_OVER} x the declared load > {lim} ns",
                     round(mc["over_load"], 9), f"{w:.6f} ns ({where})", w > lim))
+
+
+# ----------------------------------------------------------------------------- named arcs
+@dataclass(frozen=True)
+class Arc:
+    """One timing group of a cell (output pin, related pin, timing_sense) and the (index_1,
+    index_2) positions of its tables to check."""
+    cell: str
+    output: str
+    related_pin: str
+    sense: str
+    points: tuple = tuple(POINTS)
+
+
+def _group(L: dict, arc: Arc) -> dict | None:
+    """The Liberty's timing group named by `arc` (None if it has not exactly one)."""
+    for cell in _cells(L):
+        for o in (_pins(cell, "output") if cell["name"] == arc.cell else []):
+            if o["name"] == arc.output:
+                hit = [t for t in libparse.kids(o, "timing") if t["attr"].get("related_pin") == arc.related_pin
+                       and t["attr"].get("timing_sense") == arc.sense]
+                return hit[0] if len(hit) == 1 else None
+    return None
+
+
+def simulate_arcs(corner_key: str, liberty: Path, arcs: list[Arc]) -> dict:
+    """Only the named timing groups at their named points (axes from `liberty`): each group's
+    sensitizing side vectors of its sense (from the Liberty's function string), delays and
+    transitions measured as simulate() measures them.  Every named cell goes into one circuit
+    and one ngspice session, so the models load once; in each transient every cell runs one
+    of its own points side by side (edge_step)."""
+    c = spec_corner(corner_key)
+    V = float(c["voltage"])
+    L = libparse.parse(liberty)
+    run = paths.run_dir("bench", c["name"] + "_arcs")
+    s = _Session(c["key"], run)
+    cells: dict[str, tuple] = {}
+    runs: dict[str, list] = {}
+    for arc in dict.fromkeys(arcs):
+        cell = next((x for x in _cells(L) if x["name"] == arc.cell), None)
+        t = _group(L, arc)
+        if cell is None or t is None:
+            raise ValueError(f"{liberty}: no timing group {arc.related_pin}->{arc.output} {arc.sense} in {arc.cell}")
+        ins = [p["name"] for p in _pins(cell, "input")]
+        outs = _pins(cell, "output")
+        o = next(x for x in outs if x["name"] == arc.output)
+        tab = libparse.table(libparse.kid(t, "cell_rise"))
+        bad = [pt for pt in arc.points if not (0 <= pt[0] < len(tab["i1"]) and 0 <= pt[1] < len(tab["i2"]))]
+        if bad:
+            raise ValueError(f"{arc}: points {bad} outside the {len(tab['i1'])} x {len(tab['i2'])} tables")
+        cells.setdefault(arc.cell, (arc.cell, ins, [x["name"] for x in outs]))
+        for env, fsense in _sensitizing(ins, o["attr"]["function"], arc.related_pin):
+            if fsense == arc.sense:
+                for (a, b) in arc.points:
+                    runs.setdefault(arc.cell, []).append((("arc", a, b, fsense), arc.cell, arc.related_pin,
+                                                          arc.output, env, tab["i1"][a], tab["i2"][b]))
+    s.circuits(list(cells.values()))
+    for step in itertools.zip_longest(*runs.values()):
+        s.edge_step([r for r in step if r is not None])
+    m = s.execute()
+    out: dict = {"corner": c["key"], "V": V, "cells": {}, "slew_errors": [], "parts": ("arcs",)}
+    for tag, k, cell, pin, oname, env, slew, load in s.plan:
+        cd = out["cells"].setdefault(cell, {"arcs": {}, "cap": {}, "leak": {}, "maxcap": {}})
+        for sm in ("sr", "sf"):
+            got = m.get(f"{sm}{k}")
+            if got is None or abs(got * 1e9 - slew) > INPUT_SLEW_TOL * slew:
+                out["slew_errors"].append((cell, k, sm, slew, got))
+        pt = _edge_point(m, k, V, pin, env, load, energy=False, delay=True)
+        _, a, b, fsense = tag
+        arc = cd["arcs"].setdefault((pin, oname), {})
+        arc.setdefault(tuple(sorted(env.items())), {"function_sense": fsense, "points": {}})["points"][(a, b)] = pt
+    return out
+
+
+def compare_arcs(sim: dict, liberty: Path, arcs: list[Arc]) -> list[Row]:
+    """The named groups of `liberty` against simulate_arcs(): per group its sense (every side
+    vector of it must simulate that sense) and, at its points, cell_rise, cell_fall,
+    rise_transition and fall_transition against the worst over its side vectors, at TOL."""
+    cname = spec_corner(sim["corner"])["key"]
+    L = libparse.parse(liberty)
+    rows: list[Row] = []
+
+    def add(cell, entry, where, lv, sv, tol, floor=0.0):
+        err = _rel(lv, sv, floor)
+        rows.append(Row(cname, cell, entry, where, round(lv, 9), round(sv, 9), err <= tol, err))
+
+    for cs, where, slew, got in sim["slew_errors"]:
+        rows.append(Row(cname, cs, "input_ramp", f"inst {where} {slew} ns", slew, got, False))
+    for arc in dict.fromkeys(arcs):
+        where0 = f"{arc.related_pin}->{arc.output} {arc.sense}"
+        t = _group(L, arc)
+        vecs = {vec: v for vec, v in sim["cells"].get(arc.cell, {}).get("arcs", {}).get(
+            (arc.related_pin, arc.output), {}).items() if v["function_sense"] == arc.sense}
+        if t is None or not vecs or any(pt not in v["points"] for v in vecs.values() for pt in arc.points):
+            rows.append(Row(cname, arc.cell, "timing_sense", f"{where0} group",
+                            "in Liberty" if t is not None else "no such group",
+                            "simulated" if vecs else "not simulated", False))
+            continue
+        bad = []
+        for vec, v in sorted(vecs.items()):
+            got = {v["points"][pt].get("timing_sense") for pt in arc.points}
+            if got != {arc.sense}:
+                bad.append(f"{dict(vec)}: sim {'/'.join(sorted(map(str, got)))}")
+        rows.append(Row(cname, arc.cell, "timing_sense", f"{where0} group", arc.sense,
+                        "; ".join(bad) or arc.sense, not bad))
+        _timing_rows(add, rows, cname, arc.cell, where0, t, [v["points"] for _, v in sorted(vecs.items())],
+                     arc.points)
+    return rows
 
 
 def check(corner_key: str, liberty: Path | None = None, sim: dict | None = None) -> list[Row]:

@@ -75,11 +75,22 @@ def make_context(cell_gds: Path, cell_name: str, out: Path, *, top: str | None =
     ours.read(str(cell_gds))
     if not ours.has_cell(cell_name):
         raise ViafingerError(f"cell {cell_name} not found in {cell_gds}")
-    kitly = db.Layout()
-    kitly.read(str(kit.path("sc_gds")))
     cell = _copy_cell(ly, ours, cell_name)
-    cells = {TAP: _copy_cell(ly, kitly, TAP), KIT_NEIGHBOUR: _copy_cell(ly, kitly, KIT_NEIGHBOUR), None: cell}
     top = top or f"ctx_{cell_name}"
+    place_context(ly, cell, top, mirror_second=mirror_second)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return top
+
+
+def place_context(ly: db.Layout, cell: db.Cell, top: str, *, mirror_second: bool = True,
+                  kitly: db.Layout | None = None) -> db.Cell:
+    """The two tapped rows around `cell` (already in `ly`) as a new cell `top` of `ly`; the kit
+    cells are copied from the kit GDS (or `kitly`) once per layout."""
+    if kitly is None:
+        kitly = db.Layout()
+        kitly.read(str(kit.path("sc_gds")))
+    cells = {TAP: _copy_cell(ly, kitly, TAP), KIT_NEIGHBOUR: _copy_cell(ly, kitly, KIT_NEIGHBOUR), None: cell}
     tc = ly.create_cell(top)
     for flip_row in (False, True):
         x = 0
@@ -90,9 +101,7 @@ def make_context(cell_gds: Path, cell_name: str, out: Path, *, top: str | None =
             b = cell_box(ly, c)
             tc.insert(db.CellInstArray(c.cell_index(), placement(b, x, flip_row, mirror)))
             x += b.width()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    return top
+    return tc
 
 
 _ORIENT = {getattr(db.Trans, n).rot: n for n in ("R0", "R90", "R180", "R270", "M0", "M45", "M90", "M135")}

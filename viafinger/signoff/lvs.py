@@ -79,6 +79,19 @@ def _counts(devs) -> list:
     return sorted(tuple(d) if isinstance(d, list) else d for d in devs)
 
 
+def swap_nets(text: str, a: str, b: str) -> str:
+    """A CDL with nets `a` and `b` trading places on every device line (whole names only; the
+    .SUBCKT port list and comments unchanged): the circuit with the two ports' names swapped."""
+    import re
+    pat = re.compile(rf"(?<![\w.]){re.escape(a)}(?![\w.])|(?<![\w.]){re.escape(b)}(?![\w.])")
+    out = []
+    for line in text.splitlines(keepends=True):
+        if line.lstrip()[:1] in ("X", "x", "M", "m"):
+            line = pat.sub(lambda m: b if m.group(0) == a else a, line)
+        out.append(line)
+    return "".join(out)
+
+
 def cell_lvs(cell: str, gds: Path | None = None, cdl: Path | None = None) -> LvsResult:
     """Magic-extracted cell (no parasitics) against its hand-written CDL."""
     gds = gds or paths.gds(cell)

@@ -488,3 +488,15 @@ def openroad_read(lefs: list[Path], libs: list[Path], run: Path, *, kit_cell_lef
         elif f[:1] == ["VF_LIBPIN"]:
             lib_pins.setdefault(f[1], {})[f[2]] = f[3]
     return OpenroadRead(log, problems, masters, p.returncode, lib_pins)
+
+
+# ============================================================ a LEF against its GDS
+def check_against_gds(text: str, cell_name: str, gds: Path | None = None) -> list[str]:
+    """The LEF `text` against what the cell's GDS gives (lef_text): [] when equal, else every
+    line that differs ("-" from the GDS, "+" in the LEF)."""
+    import difflib
+    want = lef_text(cell_name, gds)
+    if text == want:
+        return []
+    return [ln for ln in difflib.unified_diff(want.splitlines(), text.splitlines(), lineterm="", n=0)
+            if ln[:1] in "+-" and not ln.startswith(("+++", "---"))] or ["the texts differ in line ends"]

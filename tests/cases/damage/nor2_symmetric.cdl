@@ -1,0 +1,9 @@
+* A NOR2 symmetric in A and B: parallel nfets; the p network two series stacks, A-B and B-A.
+.SUBCKT tnor2 A B VGND VNB VPB VPWR Y
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XMN2 Y B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XMP1 x1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15
+XMP2 Y B x1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15
+XMP3 x2 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15
+XMP4 Y A x2 VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15
+.ENDS tnor2

@@ -1,0 +1,936 @@
+"""Damaged copies of every registered cell, each of which the gate that guards against it
+must catch (`python -m viafinger damage`, `make damage`, run by `make test`).
+
+Per cell, on copies under build/damage/ (build/gds and the committed views are only read):
+
+- spacing: two shapes of one wiring layer (li1, met1, met2; growing diffusion or poly could
+  draw a device) that face each other across a gap are brought to the layer's spacing rule
+  (tech.rules(), never typed) minus one grid step by growing one of them.  Every cell's
+  copy goes into one GDS, each in the tapped two-row context of the DRC gate (context.py),
+  beside a second copy brought to exactly the rule: Magic drc(full) and the kit's KLayout
+  deck (drc.py), once each over the whole GDS, must flag every copy under the rule and
+  nothing else (the two copies differ by that one grid step only).
+- contact: the one cut (licon, mcon or via) that joins an internal net (no pin label) between
+  two layers, found from the layout's own connectivity (klayout.db), removed: Magic
+  extraction + netgen against the hand CDL must fail.
+- swap: two inputs the topology is not symmetric in (netgen: the CDL against itself with
+  the two names traded on every device line; a match means symmetric, and such a pair is
+  refused) trade their pin labels: LVS must fail.
+- cut: a wire of an internal net slotted across (the slot one spacing rule long, clear of
+  every cut) so that the net falls into two pieces, each still on a device: LVS must fail.
+- lef_pin: in a copy of the committed LEF one RECT of an input pin moves one grid step off
+  the drawn pin shape: the LEF check against the GDS (lef.check_against_gds) must fail.
+- liberty_delay: in a copy of the committed tt Liberty the cell_rise or cell_fall table
+  holding the cell's largest delay (its worst arc) is halved: the independent bench
+  (tests/bench) re-simulates that group at that point and must reject it.  Every cell's
+  arc runs in one ngspice session (bench.simulate_arcs).
+
+Each damage is measured on the copy before its catching counts (the gap equals the rule
+minus 0.005, the cut is gone and the net split, the labels traded, the RECT off the shape,
+the table halved); a damage that changes nothing is "not applied".  Each gate is run on the
+undamaged copy too (LVS match, the committed LEF and Liberty accepted), so that a gate that
+fails on everything cannot pass as catching.  A damage a cell cannot have is n/a with the
+reason (inv_1: one input, no internal net).
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import cells, kit, paths, tech
+from ..errors import BadInput, ViafingerError
+from ..gallery import SPACED
+from . import context, drc, extract, lvs
+
+DAMAGES = ("spacing", "contact", "swap", "cut", "lef_pin", "liberty_delay")
+WIRES = ("li", "met1", "met2")           # layers a spacing damage or a cut may change
+CUTS = {"via": (("met1",), "met2"), "mcon": (("li",), "met1"), "licon": (("poly", "sd"), "li")}
+SEARCH = 0.5        # um past the rule within which facing shapes are looked for
+GAP = 4.0           # um between the contexts of the DRC batch
+GRID = tech.GRID
+LIB_CORNER = "tt"
+
+
+def out_dir() -> Path:
+    return paths.BUILD / "damage"
+
+
+def _u(v: float) -> int:
+    return int(round(v / tech.DBU))
+
+
+def _um(v: int) -> float:
+    return round(v * tech.DBU, 4)
+
+
+def _layer(ly: db.Layout, name: str) -> int:
+    return ly.layer(*tech.LAYERS[name])
+
+
+def _region(ly: db.Layout, cell: db.Cell, name: str) -> db.Region:
+    return db.Region(cell.begin_shapes_rec(_layer(ly, name))).merged()
+
+
+def _read(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
+    if not gds.exists():
+        raise ViafingerError(f"{gds} is missing: run `make gds` first")
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(cell):
+        raise ViafingerError(f"no cell {cell} in {gds}")
+    return ly, ly.cell(cell)
+
+
+def _box_um(b: db.Box) -> str:
+    return f"({_um(b.left)}, {_um(b.bottom)}; {_um(b.right)}, {_um(b.top)})"
+
+
+@dataclass
+class Outcome:
+    cell: str
+    damage: str
+    status: str               # caught | NOT CAUGHT | NOT APPLIED | n/a | CONTROL FAILED
+    what: str = ""            # the damage as measured on the copy (or why n/a)
+    verdict: str = ""         # what the gate said
+
+    @property
+    def ok(self) -> bool:
+        return self.status in ("caught", "n/a")
+
+
+def _judge(cell, damage, applied: tuple[bool, str], caught: bool | None, verdict: str,
+           control: tuple[bool, str] = (True, "")) -> Outcome:
+    ok_applied, what = applied
+    if not ok_applied:
+        return Outcome(cell, damage, "NOT APPLIED", what, verdict)
+    if not control[0]:
+        return Outcome(cell, damage, "CONTROL FAILED", what, control[1])
+    return Outcome(cell, damage, "caught" if caught else "NOT CAUGHT", what, verdict)
+
+
+# ======================================================================== connectivity
+class Conn:
+    """The cell's nets from its own shapes: poly, diffusion cut by poly into source/drain
+    (sd), li1, met1, met2, joined by licon, mcon and via; a net is named by its li1 / met1
+    labels (pins and supplies), an unnamed net is internal."""
+
+    def __init__(self, ly: db.Layout, cell: db.Cell):
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+        L = {nm: l2n.make_layer(_layer(ly, nm), nm)
+             for nm in ("poly", "diff", "licon", "li", "mcon", "met1", "via", "met2")}
+        L["sd"] = L["diff"] - L["poly"]
+        l2n.register(L["sd"], "sd")
+        for nm in ("li", "met1"):
+            l2n.connect(L[nm], l2n.make_text_layer(_layer(ly, f"{nm}.label"), f"{nm}_label"))
+        for nm in ("poly", "sd", "li", "met1", "met2"):
+            l2n.connect(L[nm])
+        for cut, (lowers, upper) in CUTS.items():
+            for lower in lowers:
+                l2n.connect(L[cut], L[lower])
+            l2n.connect(L[cut], L[upper])
+        l2n.extract_netlist()
+        self.l2n, self.L = l2n, L
+        self.circuit = l2n.netlist().circuit_by_name(cell.name)
+
+    def nets(self) -> list:
+        return sorted(self.circuit.each_net(), key=lambda n: self.region(n, "li").bbox().to_s()
+                      + self.region(n, "poly").bbox().to_s() + self.region(n, "sd").bbox().to_s())
+
+    def internal(self) -> list:
+        return [n for n in self.nets() if not n.name]
+
+    def region(self, net, layer: str) -> db.Region:
+        return self.l2n.shapes_of_net(net, self.L[layer], True)
+
+    def at(self, layer: str, p: db.Point):
+        return self.l2n.probe_net(self.L[layer], p)
+
+    def on_device(self, net) -> bool:
+        """The net reaches a device: a source/drain, or a gate (poly over diffusion)."""
+        if net is None:
+            return False
+        return not self.region(net, "sd").is_empty() or not (self.region(net, "poly") & self.L["diff"]).is_empty()
+
+    def describe(self, net) -> str:
+        gates = (self.region(net, "poly") & self.L["diff"]).count()
+        sds = self.region(net, "sd").count()
+        return f"{gates} gate(s), {sds} source/drain region(s)"
+
+
+def _split(ly: db.Layout, cell: db.Cell, probes: list[tuple[str, db.Point]]) -> tuple[bool, str]:
+    """Do the probe points lie on different nets, each on a device (the net split)?"""
+    c = Conn(ly, cell)
+    nets = [c.at(layer, p) for layer, p in probes]
+    if any(n is None for n in nets):
+        return False, "a probe point is on no net"
+    ids = {n.cluster_id for n in nets}
+    if len(ids) < 2:
+        return False, "the net is still one (no split)"
+    if not all(c.on_device(n) for n in nets):
+        return False, "a piece reaches no device"
+    return True, "net split in two: " + " | ".join(c.describe(n) for n in nets)
+
+
+# ======================================================================== spacing
+@dataclass(frozen=True)
+class Gap:
+    """Two shapes of `layer` facing each other across `axis` (x: vertical edges): A's edge at
+    a, B's at b (dbu), over the stretch lo..hi; A grows towards B."""
+    layer: str
+    rule: str
+    axis: str
+    a: int
+    b: int
+    lo: int
+    hi: int
+
+    @property
+    def drawn(self) -> float:
+        return _um(abs(self.b - self.a))
+
+    def strip(self, gap: float) -> db.Box:
+        """What A grows by so that the gap is `gap` um (empty at the drawn gap)."""
+        s = 1 if self.b > self.a else -1
+        end = self.b - s * _u(gap)
+        c1, c2 = sorted((self.a, end))
+        return db.Box(c1, self.lo, c2, self.hi) if self.axis == "x" else db.Box(self.lo, c1, self.hi, c2)
+
+    def window(self) -> db.Box:
+        c1, c2 = sorted((self.a, self.b))
+        return db.Box(c1, self.lo, c2, self.hi) if self.axis == "x" else db.Box(self.lo, c1, self.hi, c2)
+
+    def describe(self) -> str:
+        return (f"{self.layer} gap {self.drawn:.3f} across {self.axis} at "
+                f"{_box_um(self.window())}, rule {self.rule} {tech.rule(self.rule):.3f}")
+
+
+def _grown(region: db.Region, strip: db.Box) -> db.Region:
+    return (region + db.Region(strip)).merged() if not strip.empty() and strip.area() else region
+
+
+def measure_gap(ly: db.Layout, cell: db.Cell, g: Gap) -> float | None:
+    """The gap between the two shapes where `g` faces them, read back from the layout."""
+    r = _region(ly, cell, g.layer)
+    win = g.window().enlarged(1, 1)
+    pairs = r.space_check(_u(tech.rule(g.rule) + SEARCH), False, db.Metrics.Projection)
+    d = [ep.distance() for ep in pairs.each() if ep.bbox().inside(win)]
+    return _um(min(d)) if d else None
+
+
+def find_gap(ly: db.Layout, cell: db.Cell, layers=WIRES) -> Gap:
+    """The nearest pair of facing shapes on the first wiring layer that has one whose growth
+    to rule - GRID is a clean damage: a stretch at least the layer's width, A's strip a spacing
+    rule clear of the cell's edges (no neighbour in the context sees it), and the layer's own
+    space check (klayout.db) then failing only at the strip, and passing at exactly the rule."""
+    box = context.cell_box(ly, cell)
+    for layer in layers:
+        rule = SPACED[layer]
+        d, w = _u(tech.rule(rule)), _u(tech.rule(f"{layer}.width"))
+        r = _region(ly, cell, layer)
+        if r.is_empty() or not r.space_check(d).is_empty():
+            continue
+        inner = box.enlarged(-d, -d)
+        polys = list(r.each())
+
+        def owner(e: db.Edge) -> int:
+            m = db.Point((e.p1.x + e.p2.x) // 2, (e.p1.y + e.p2.y) // 2)
+            hit = [k for k, p in enumerate(polys) if p.inside(m)]
+            return hit[0] if len(hit) == 1 else -1
+
+        cands = []
+        for ep in r.space_check(d + _u(SEARCH), False, db.Metrics.Projection).each():
+            e1, e2 = ep.first, ep.second
+            if e1.dx() == 0 and e2.dx() == 0:
+                axis, a, b = "x", e1.p1.x, e2.p1.x
+                r1, r2 = sorted((e1.p1.y, e1.p2.y)), sorted((e2.p1.y, e2.p2.y))
+            elif e1.dy() == 0 and e2.dy() == 0:
+                axis, a, b = "y", e1.p1.y, e2.p1.y
+                r1, r2 = sorted((e1.p1.x, e1.p2.x)), sorted((e2.p1.x, e2.p2.x))
+            else:
+                continue
+            lo, hi = max(r1[0], r2[0]), min(r1[1], r2[1])
+            pa, pb = owner(e1), owner(e2)
+            if hi - lo < w or abs(b - a) < d or pa < 0 or pb < 0 or pa == pb:
+                continue
+            cands.append((abs(b - a), axis, lo, a, Gap(layer, rule, axis, a, b, lo, hi)))
+        for *_, g in sorted(cands, key=lambda c: c[:4]):
+            under, exact = g.strip(_um(d) - GRID), g.strip(_um(d))
+            if not under.inside(inner):
+                continue
+            ru = _grown(r, under)
+            marks = ru.space_check(d)
+            near = db.Region(under.enlarged(1, 1))
+            if (marks.is_empty() or any(db.Region(ep.bbox()).interacting(near).is_empty() for ep in marks.each())
+                    or not _grown(r, exact).space_check(d).is_empty() or not ru.width_check(w).is_empty()
+                    or min(ep.distance() for ep in marks.each()) != d - _u(GRID)):
+                continue
+            return g
+    raise ViafingerError(f"{cell.name}: no two facing shapes on {', '.join(layers)} can be brought under their "
+                         "spacing cleanly")
+
+
+@dataclass
+class DrcItem:
+    cell: str
+    name: str                 # the damaged copy's cell name in the batch
+    gap: Gap
+    target: float             # the gap drawn (um)
+    ctx: str = ""
+    box: tuple = ()           # the context's placed box in the batch top (um)
+    measured: float | None = None
+    magic: list = field(default_factory=list)
+    klayout: list = field(default_factory=list)
+    context_problems: list = field(default_factory=list)
+
+
+def spacing_batch(jobs: list[tuple[str, Path, Gap, float, str]], out: Path, top: str = "damage_drc",
+                  grow=None) -> tuple[Path, list[DrcItem]]:
+    """One GDS: per job (cell, its GDS, the gap, the gap to draw, a tag) a copy of the cell
+    named <cell>__gap_<tag> with the gap drawn (grow(layout, cell, gap, target) draws it; by
+    default A grows by Gap.strip), in the DRC gate's two-row context, contexts GAP apart."""
+    grow = grow or (lambda ly, c, g, t: c.shapes(_layer(ly, g.layer)).insert(g.strip(t)) if g.strip(t).area() else None)
+    ly = db.Layout()
+    ly.dbu = tech.DBU
+    kitly = db.Layout()
+    kitly.read(str(kit.path("sc_gds")))
+    topc = ly.create_cell(top)
+    items, y = [], 0
+    for cell, gds, g, target, tag in jobs:
+        src, sc = _read(gds, cell)
+        grow(src, sc, g, target)
+        name = f"{cell}__gap_{tag}"
+        c = ly.create_cell(name)
+        c.copy_tree(sc)
+        it = DrcItem(cell, name, g, target, ctx=f"ctx_{name}", measured=measure_gap(ly, c, g))
+        ctx = context.place_context(ly, c, it.ctx, kitly=kitly)
+        b = ctx.bbox()
+        topc.insert(db.CellInstArray(ctx.cell_index(), db.Trans(-b.left, y - b.bottom)))
+        it.box = (0.0, _um(y), _um(b.width()), _um(y + b.height()))
+        y += b.height() + _u(GAP)
+        items.append(it)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    for it in items:
+        it.context_problems = context.check_context(out, it.ctx, it.name)
+    return out, items
+
+
+def spacing_drc(gds: Path, top: str, items: list[DrcItem], run: Path) -> list:
+    """Both decks once over the batch; each error to its item (Magic by place, KLayout by the
+    cell it reports in, or by place); returns the errors that belong to no item."""
+    m = drc.magic_drc(gds, top, run)
+    k = drc.klayout_drc(gds, top, run)
+    by_cell = {n: it for it in items for n in (it.name, it.ctx)}
+    stray = []
+
+    def place(where: str):
+        nums = [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?", where or "")]
+        xs, ys = nums[0::2], nums[1::2]
+        for it in items:
+            x1, y1, x2, y2 = it.box
+            if xs and all(x1 - 1 <= v <= x2 + 1 for v in xs) and all(y1 - 1 <= v <= y2 + 1 for v in ys):
+                return it
+        return None
+
+    for rule, where in m.errors:
+        it = place(where)
+        (it.magic if it else stray).append(f"magic: {rule}")
+    for (rule, where), c in zip(k.errors, k.cells):
+        it = by_cell.get(c) or (place(where) if c == top else None)
+        (it.klayout if it else stray).append(f"klayout: {rule}")
+    return stray
+
+
+def _short(rules: list[str]) -> str:
+    n: dict[str, int] = {}
+    for r in rules:
+        n[r] = n.get(r, 0) + 1
+    return "; ".join(f"{r[:60]} x{c}" for r, c in n.items()) or "0 errors"
+
+
+def spacing_jobs(names: list[str], layers=WIRES) -> list[tuple]:
+    """Per cell two jobs on its gap (find_gap): one grid step under the rule and at it."""
+    jobs = []
+    for c in names:
+        ly, cell = _read(paths.gds(c), c)
+        g = find_gap(ly, cell, layers)
+        r = tech.rule(g.rule)
+        jobs += [(c, paths.gds(c), g, round(r - GRID, 4), "under"), (c, paths.gds(c), g, r, "at_rule")]
+    return jobs
+
+
+def spacing_judge(under: DrcItem, exact: DrcItem, stray: list) -> Outcome:
+    """Applied: the gaps read back as the rule - GRID and the rule (tech.rules()), both contexts
+    as the DRC gate builds them.
+    Caught: both decks flag the copy under the rule; the control: nothing at the rule and
+    nothing outside the copies."""
+    g = under.gap
+    rule = tech.rule(g.rule)
+    applied = (under.measured is not None and abs(under.measured - (rule - GRID)) < 1e-6
+               and exact.measured is not None and abs(exact.measured - rule) < 1e-6 and exact.gap == g
+               and not under.context_problems and not exact.context_problems)
+    what = (f"{g.describe()}; drawn {under.target:.3f} (measured {under.measured}) and, beside it, "
+            f"{exact.target:.3f} (measured {exact.measured})"
+            + ("; context: " + "; ".join(under.context_problems + exact.context_problems)
+               if under.context_problems or exact.context_problems else ""))
+    verdict = (f"under: {_short(under.magic)}; {_short(under.klayout)} | at the rule: "
+               f"{_short(exact.magic + exact.klayout)}" + (f" | outside every copy: {_short(stray)}" if stray else ""))
+    caught = bool(under.magic) and bool(under.klayout)
+    control = (not exact.magic and not exact.klayout and not stray,
+               f"at the rule or outside the copies: {_short(exact.magic + exact.klayout + stray)}")
+    return _judge(under.cell, "spacing", (applied, what), caught, verdict, control)
+
+
+def spacing_outcomes(names: list[str], d: Path) -> list[Outcome]:
+    run = paths.run_dir("damage", "spacing")
+    gds, items = spacing_batch(spacing_jobs(names), d / "spacing.gds")
+    stray = spacing_drc(gds, "damage_drc", items, run)
+    return [spacing_judge(*[it for it in items if it.cell == c], stray) for c in names]
+
+
+# ======================================================================== contact
+@dataclass(frozen=True)
+class Cut:
+    layer: str         # licon | mcon | via
+    box: db.Box
+    lower: str         # poly | sd | li | met1
+    upper: str
+
+    def describe(self) -> str:
+        return f"{self.layer} {_box_um(self.box)} ({self.lower}-{self.upper})"
+
+
+def _without(ly: db.Layout, cell: db.Cell, layer: str, box: db.Box) -> tuple[db.Layout, db.Cell]:
+    ly2 = ly.dup()
+    c2 = ly2.cell(cell.name)
+    sh = c2.shapes(_layer(ly2, layer))
+    hit = [s for s in sh.each() if not s.is_text() and s.bbox() == box]
+    for s in hit:
+        sh.erase(s)
+    return ly2, c2
+
+
+def find_single_cut(ly: db.Layout, cell: db.Cell) -> tuple[Cut | None, str]:
+    """A cut that alone joins a shape of an internal net on one layer to its shape on the next
+    (a via, then an mcon, then a licon: the first whose loss splits the net in two pieces that
+    both reach a device); (None, why) when the cell has none."""
+    conn = Conn(ly, cell)
+    internal = conn.internal()
+    if not internal:
+        named = sorted(n.name for n in conn.nets())
+        return None, f"no internal net (every net is a pin or a supply: {', '.join(named)})"
+    cands = []
+    for net in internal:
+        for cut, (lowers, upper) in CUTS.items():
+            polys = list(conn.region(net, cut).each())
+            ups = list(conn.region(net, upper).merged().each())
+            for lower in lowers:
+                downs = list(conn.region(net, lower).merged().each())
+                joins: dict[tuple[int, int], list] = {}
+                for p in polys:
+                    rp = db.Region(p)
+                    d = [k for k, q in enumerate(downs) if not db.Region(q).interacting(rp).is_empty()]
+                    u = [k for k, q in enumerate(ups) if not db.Region(q).interacting(rp).is_empty()]
+                    if len(d) == 1 and len(u) == 1:
+                        joins.setdefault((d[0], u[0]), []).append(p)
+                cands += [Cut(cut, ps[0].bbox(), lower, upper) for ps in joins.values() if len(ps) == 1]
+    for c in sorted(cands, key=lambda c: (list(CUTS).index(c.layer), c.box.bottom, c.box.left)):
+        ly2, c2 = _without(ly, cell, c.layer, c.box)
+        ok, _ = _split(ly2, c2, [(c.lower, c.box.center()), (c.upper, c.box.center())])
+        if ok:
+            return c, ""
+    return None, (f"no cut alone joins two layers of an internal net so that its loss splits the net "
+                  f"({len(internal)} internal nets, {len(cands)} single cuts tried)")
+
+
+def remove_cut(ly: db.Layout, cell: db.Cell, cut: Cut) -> tuple[db.Layout, db.Cell]:
+    return _without(ly, cell, cut.layer, cut.box)
+
+
+def cut_applied(ly: db.Layout, cell: db.Cell, cut: Cut) -> tuple[bool, str]:
+    left = db.Region(cell.begin_shapes_rec(_layer(ly, cut.layer))).interacting(db.Region(cut.box))
+    if not left.is_empty():
+        return False, f"{cut.describe()} still there"
+    ok, why = _split(ly, cell, [(cut.lower, cut.box.center()), (cut.upper, cut.box.center())])
+    return ok, f"the only {cut.lower}-{cut.upper} cut of an internal net, {cut.describe()}, removed: {why}"
+
+
+# ======================================================================== wire cut
+@dataclass(frozen=True)
+class Slot:
+    layer: str
+    box: db.Box
+    probes: tuple      # two points on the wire, one each side of the slot
+
+    def describe(self) -> str:
+        return f"{self.layer} slot {_box_um(self.box)}"
+
+
+def find_slot(ly: db.Layout, cell: db.Cell) -> tuple[Slot | None, str]:
+    """A slot across a wire of an internal net (one spacing rule long, clear of every cut) that
+    splits the net in two pieces both on a device; (None, why) when there is none."""
+    conn = Conn(ly, cell)
+    internal = conn.internal()
+    if not internal:
+        named = sorted(n.name for n in conn.nets())
+        return None, f"no internal net (every net is a pin or a supply: {', '.join(named)})"
+    cuts = db.Region()
+    for cut in CUTS:
+        cuts += db.Region(cell.begin_shapes_rec(_layer(ly, cut)))
+    tried = 0
+    for net in internal:
+        for layer in WIRES:
+            s = _u(tech.rule(SPACED[layer]))
+            g = _u(GRID)
+            boxes = []
+            for poly in conn.region(net, layer).merged().each():
+                for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids):
+                    boxes += [t.bbox() for t in poly.decompose_trapezoids(mode) if t.is_box()]
+            for b in sorted(set(boxes), key=lambda b: (-max(b.width(), b.height()), b.bottom, b.left)):
+                along_y = b.height() > b.width()
+                length = b.height() if along_y else b.width()
+                if length < s + 4 * g:
+                    continue
+                mid = ((b.bottom + b.top) // 2 if along_y else (b.left + b.right) // 2) // g * g
+                lo, hi = mid - s // 2 // g * g, mid - s // 2 // g * g + s
+                slot = db.Box(b.left, lo, b.right, hi) if along_y else db.Box(lo, b.bottom, hi, b.top)
+                if not cuts.interacting(db.Region(slot.enlarged(g, g))).is_empty():
+                    continue
+                cx, cy = (b.left + b.right) // 2, (b.bottom + b.top) // 2
+                probes = ((db.Point(cx, lo - g), db.Point(cx, hi + g)) if along_y
+                          else (db.Point(lo - g, cy), db.Point(hi + g, cy)))
+                tried += 1
+                ly2, c2 = apply_slot(ly, cell, Slot(layer, slot, probes))
+                ok, _ = _split(ly2, c2, [(layer, p) for p in probes])
+                if ok:
+                    return Slot(layer, slot, probes), ""
+    return None, f"no wire of the {len(internal)} internal nets splits them when slotted ({tried} slots tried)"
+
+
+def apply_slot(ly: db.Layout, cell: db.Cell, slot: Slot) -> tuple[db.Layout, db.Cell]:
+    ly2 = ly.dup()
+    c2 = ly2.cell(cell.name)
+    sh = c2.shapes(_layer(ly2, slot.layer))
+    cut = db.Region(slot.box)
+    for s in [s for s in sh.each() if not s.is_text() and not db.Region(s.polygon).interacting(cut).is_empty()]:
+        rest = db.Region(s.polygon) - cut
+        sh.erase(s)
+        sh.insert(rest)
+    return ly2, c2
+
+
+def slot_applied(ly: db.Layout, cell: db.Cell, slot: Slot) -> tuple[bool, str]:
+    left = db.Region(cell.begin_shapes_rec(_layer(ly, slot.layer))) & db.Region(slot.box)
+    if not left.is_empty():
+        return False, f"{slot.describe()}: {slot.layer} still there"
+    ok, why = _split(ly, cell, [(slot.layer, p) for p in slot.probes])
+    return ok, f"a wire of an internal net cut, {slot.describe()}: {why}"
+
+
+# ======================================================================== swap
+def symmetric(cell: str, a: str, b: str, cdl: Path | None = None, run: Path | None = None) -> bool:
+    """netgen: is the CDL the same circuit with nets a and b trading places on every device?"""
+    cdl = cdl or paths.cdl(cell)
+    run = run or paths.run_dir("damage", f"{cell}_sym_{a}_{b}")
+    sw = run / f"{cell}.{a}_{b}.cdl"
+    sw.write_text(lvs.swap_nets(cdl.read_text(), a, b))
+    return lvs.netgen_lvs(sw, cell, cdl, cell, run).match
+
+
+def check_swap(cell: str, a: str, b: str, cdl: Path | None = None) -> None:
+    """Refuse a pair the cell's topology is symmetric in (its swap would change nothing)."""
+    ports = extract.subckt_ports(cdl or paths.cdl(cell), cell)
+    for p in (a, b):
+        if p not in ports:
+            raise BadInput(f"{p} is not a port of {cell} (ports: {', '.join(ports)})")
+    if a == b or symmetric(cell, a, b, cdl):
+        raise BadInput(f"{cell} is symmetric in {a} and {b} (netgen matches its CDL against itself with the "
+                       f"two swapped): swapping them changes nothing; refused")
+
+
+def choose_pair(cell: str, cdl: Path | None = None) -> tuple[tuple[str, str] | None, str]:
+    ins = cells.get(cell).inputs
+    if len(ins) < 2:
+        return None, "one input"
+    sym = []
+    for a, b in itertools.combinations(ins, 2):
+        if symmetric(cell, a, b, cdl):
+            sym.append((a, b))
+            continue
+        return (a, b), (f"symmetric pairs skipped: {', '.join('/'.join(p) for p in sym)}" if sym else "")
+    return None, f"the topology is symmetric in every input pair ({', '.join('/'.join(p) for p in sym)})"
+
+
+def _labels(ly: db.Layout, cell: db.Cell, layer: str) -> list[tuple[str, db.Point]]:
+    return [(s.text_string, db.Point(s.text.x, s.text.y)) for s in cell.shapes(_layer(ly, layer)).each() if s.is_text()]
+
+
+def swap_labels(ly: db.Layout, cell: db.Cell, a: str, b: str, layer: str = "li.label") -> tuple[db.Layout, db.Cell]:
+    ly2 = ly.dup()
+    c2 = ly2.cell(cell.name)
+    sh = c2.shapes(_layer(ly2, layer))
+    found = {t: [s for s in sh.each() if s.is_text() and s.text_string == t] for t in (a, b)}
+    for t, hits in found.items():
+        if len(hits) != 1:
+            raise ViafingerError(f"{cell.name}: {len(hits)} labels {t!r} on {layer}, expected one")
+    found[a][0].text_string, found[b][0].text_string = b, a
+    return ly2, c2
+
+
+def swap_applied(ly0, c0, ly, cell, a: str, b: str, layer: str = "li.label") -> tuple[bool, str]:
+    before, after = _labels(ly0, c0, layer), _labels(ly, cell, layer)
+    pa = [p for t, p in before if t == a]
+    pb = [p for t, p in before if t == b]
+    qa = [p for t, p in after if t == a]
+    qb = [p for t, p in after if t == b]
+    ok = len(pa) == len(pb) == 1 and qa == pb and qb == pa
+    return ok, (f"pin labels {a} and {b} traded ({a} now at ({_um(pb[0].x)}, {_um(pb[0].y)}), "
+                f"{b} at ({_um(pa[0].x)}, {_um(pa[0].y)}))" if ok else f"labels {a}/{b} not traded")
+
+
+# ======================================================================== LVS damages
+def _lvs(gds: Path, cell: str, tag: str) -> lvs.LvsResult:
+    run = paths.run_dir("damage", f"{cell}_{tag}")
+    lay = extract.extract(gds, cell, run / f"{cell}.ext.spice", mode="lvs")
+    return lvs.netgen_lvs(lay, cell, paths.cdl(cell), cell, run)
+
+
+def _lvs_verdict(r: lvs.LvsResult) -> str:
+    return "LVS match" if r.match else "LVS mismatch: " + (r.problems[0][:140] if r.problems else "")
+
+
+def lvs_outcomes(c: str, d: Path) -> list[Outcome]:
+    ly, cell = _read(paths.gds(c), c)
+    ctrl = _lvs(paths.gds(c), c, "control")
+    control = (ctrl.match, f"the undamaged copy: {_lvs_verdict(ctrl)}")
+    out = []
+    # the only contact of an internal node
+    cut, why = find_single_cut(ly, cell)
+    if cut is None:
+        out.append(Outcome(c, "contact", "n/a", why))
+    else:
+        ly2, c2 = remove_cut(ly, cell, cut)
+        gds = d / f"{c}.contact.gds"
+        ly2.write(str(gds))
+        r = _lvs(gds, c, "contact")
+        out.append(_judge(c, "contact", cut_applied(*_read(gds, c), cut), not r.match, _lvs_verdict(r), control))
+    # two inputs swapped
+    pair, note = choose_pair(c)
+    if pair is None:
+        out.append(Outcome(c, "swap", "n/a", note))
+    else:
+        ly2, c2 = swap_labels(ly, cell, *pair)
+        gds = d / f"{c}.swap.gds"
+        ly2.write(str(gds))
+        r = _lvs(gds, c, "swap")
+        ok, what = swap_applied(ly, cell, *_read(gds, c), *pair)
+        what += f"; not symmetric (netgen){'; ' + note if note else ''}"
+        out.append(_judge(c, "swap", (ok, what), not r.match, _lvs_verdict(r), control))
+    # one internal node cut
+    slot, why = find_slot(ly, cell)
+    if slot is None:
+        out.append(Outcome(c, "cut", "n/a", why))
+    else:
+        ly2, c2 = apply_slot(ly, cell, slot)
+        gds = d / f"{c}.cut.gds"
+        ly2.write(str(gds))
+        r = _lvs(gds, c, "cut")
+        out.append(_judge(c, "cut", slot_applied(*_read(gds, c), slot), not r.match, _lvs_verdict(r), control))
+    return out
+
+
+# ======================================================================== LEF
+def drawn_pin(gds: Path, cell: str, pin: str) -> db.Region:
+    """The drawn li1 shape of a pin: li1 under the li1 pin shape that carries its label."""
+    ly, c = _read(gds, cell)
+    pins = _region(ly, c, "li.pin")
+    li = _region(ly, c, "li")
+    at = [p for t, p in _labels(ly, c, "li.label") if t == pin]
+    if len(at) != 1:
+        raise ViafingerError(f"{cell}: {len(at)} labels {pin!r} on li.label")
+    under = pins.interacting(db.Region(db.Box(at[0], at[0]).enlarged(1, 1)))
+    return (li.interacting(under) + under).merged()
+
+
+def _rect_line(r) -> str:
+    return "RECT " + " ".join(f"{v:.3f}" for v in r) + " ;"
+
+
+def move_lef_rect(text: str, cell: str, pin: str, by: tuple[float, float]) -> tuple[str, tuple, tuple]:
+    """The LEF text with the first li1 RECT of `pin` moved by `by` um: (text, old, new)."""
+    from ..views import lef
+    m = lef.parse_lef(text).get(cell)
+    if m is None or pin not in m["pins"] or not m["pins"][pin]["ports"].get("li1"):
+        raise ViafingerError(f"no li1 port of pin {pin} of {cell} in the LEF")
+    old = m["pins"][pin]["ports"]["li1"][0]
+    new = (old[0] + by[0], old[1] + by[1], old[2] + by[0], old[3] + by[1])
+    blk = re.search(rf"^  PIN {re.escape(pin)}\n.*?^  END {re.escape(pin)}\n", text, re.M | re.S)
+    line = _rect_line(old)
+    if blk is None or line not in blk.group(0):
+        raise ViafingerError(f"{cell}: {line!r} not found in PIN {pin}")
+    body = blk.group(0).replace(line, _rect_line(new), 1)
+    return text[:blk.start()] + body + text[blk.end():], old, new
+
+
+def lef_rect_off(gds: Path, cell: str, pin: str, text: str, old: tuple) -> tuple[bool, str]:
+    """Read the copy back: exactly one RECT of the pin no longer lies on the drawn pin shape
+    (its area outside the shape; every RECT the GDS gives lies on it)."""
+    from ..views import lef
+    shape = drawn_pin(gds, cell, pin)
+    rects = lef.parse_lef(text)[cell]["pins"][pin]["ports"].get("li1", [])
+    off = []
+    for r in rects:
+        b = db.Box(_u(r[0]), _u(r[1]), _u(r[2]), _u(r[3]))
+        outside = (db.Region(b) - shape).area()
+        if outside:
+            off.append((r, outside * tech.DBU ** 2))
+    if len(off) != 1:
+        return False, f"{len(off)} RECTs of pin {pin} off the drawn shape"
+    r, area = off[0]
+    return True, (f"pin {pin}: RECT {old} moved to {tuple(round(v, 3) for v in r)}, "
+                  f"{area:.6f} um2 of it off the drawn li1 pin shape")
+
+
+def lef_move(gds: Path, cell: str, pin: str, rect: tuple) -> tuple[float, float] | None:
+    """The first one-grid move (+x, -x, +y, -y) that takes `rect` partly off the pin's drawn shape."""
+    shape = drawn_pin(gds, cell, pin)
+    for dx, dy in ((GRID, 0), (-GRID, 0), (0, GRID), (0, -GRID)):
+        b = db.Box(_u(rect[0] + dx), _u(rect[1] + dy), _u(rect[2] + dx), _u(rect[3] + dy))
+        if not (db.Region(b) - shape).is_empty():
+            return dx, dy
+    return None
+
+
+def lef_outcome(c: str, d: Path, by: tuple[float, float] | None = None) -> Outcome:
+    """The first input pin's first li1 RECT moved by `by` (default: lef_move) in a copy of the
+    committed LEF; the copy against the GDS (lef.check_against_gds), and the committed LEF too."""
+    from ..views import lef
+    gds, committed = paths.gds(c), paths.lef(c)
+    if not committed.exists():
+        raise ViafingerError(f"{committed} is missing: run `make lef`")
+    text = committed.read_text()
+    pin = cells.get(c).inputs[0]
+    old = lef.parse_lef(text)[c]["pins"][pin]["ports"]["li1"][0]
+    by = by if by is not None else lef_move(gds, c, pin, old)
+    if by is None:
+        return Outcome(c, "lef_pin", "NOT APPLIED", f"no one-grid move takes pin {pin}'s RECT off its shape")
+    new_text, old, _ = move_lef_rect(text, c, pin, by)
+    out = d / f"{c}.lef"
+    out.write_text(new_text)
+    problems = lef.check_against_gds(out.read_text(), c, gds)
+    ctrl = lef.check_against_gds(text, c, gds)
+    return _judge(c, "lef_pin", lef_rect_off(gds, c, pin, out.read_text(), old), bool(problems),
+                  f"LEF check against the GDS: {len(problems)} differing lines ({'; '.join(problems[:2])})",
+                  (not ctrl, f"the committed LEF: {'; '.join(ctrl[:2])}"))
+
+
+# ======================================================================== Liberty
+def _span(text: str, head: str, lo: int = 0, hi: int | None = None) -> list[tuple[int, int]]:
+    """Spans of the brace-balanced groups whose header matches `head` within text[lo:hi]."""
+    hi = len(text) if hi is None else hi
+    out = []
+    for m in re.finditer(head, text[lo:hi]):
+        start = lo + m.start()
+        depth, i = 0, text.index("{", start)
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            if depth == 0:
+                out.append((start, i + 1))
+                break
+            i += 1
+    return out
+
+
+@dataclass(frozen=True)
+class WorstArc:
+    cell: str
+    output: str
+    related_pin: str
+    sense: str
+    table: str            # cell_rise | cell_fall
+    point: tuple          # (index_1, index_2) of the table's largest value
+    value: float
+
+    def describe(self) -> str:
+        return (f"{self.table} of {self.related_pin}->{self.output} {self.sense} "
+                f"(largest delay {self.value:.4f} ns at {list(self.point)})")
+
+
+def worst_arc(lib, cell: str) -> WorstArc:
+    """The timing table holding the cell's largest delay, read with views.liberty."""
+    from ..views import liberty
+    cg = lib.find("cell", cell)
+    if len(cg) != 1:
+        raise ViafingerError(f"the Liberty has {len(cg)} cells {cell}")
+    best = None
+    for pin in cg[0].find("pin"):
+        for t in pin.find("timing"):
+            for q in ("cell_rise", "cell_fall"):
+                for g in t.find(q):
+                    tab = liberty.table(g)
+                    for a, row in enumerate(tab.values):
+                        for b, v in enumerate(row):
+                            if best is None or v > best.value:
+                                best = WorstArc(cell, pin.args[0], t.attrs["related_pin"], t.attrs["timing_sense"],
+                                                q, (a, b), v)
+    if best is None:
+        raise ViafingerError(f"{cell} has no timing tables")
+    return best
+
+
+def halve(text: str, arc: WorstArc, factor: float = 0.5) -> str:
+    """The Liberty text with `arc`'s table times `factor` (the values only)."""
+    from ..views.liberty import num
+    (c0, c1), = _span(text, rf'\bcell\s*\("{re.escape(arc.cell)}"\)\s*\{{')
+    (p0, p1), = _span(text, rf'\bpin\s*\("{re.escape(arc.output)}"\)\s*\{{', c0 + 1, c1)
+    groups = [(a, b) for a, b in _span(text, r"\btiming\s*\(\s*\)\s*\{", p0 + 1, p1)
+              if re.search(rf'related_pin\s*:\s*"{re.escape(arc.related_pin)}"', text[a:b])
+              and re.search(rf'timing_sense\s*:\s*"{re.escape(arc.sense)}"', text[a:b])]
+    if len(groups) != 1:
+        raise ViafingerError(f"{len(groups)} timing groups {arc.related_pin}->{arc.output} {arc.sense} in {arc.cell}")
+    (t0, t1), = _span(text, rf"\b{arc.table}\s*\(", groups[0][0] + 1, groups[0][1])
+    body = text[t0:t1]
+    m = re.search(r"values\s*\((.*?)\);", body, re.S)
+    vals = re.sub(r"-?\d[\d.eE+-]*", lambda x: num(float(x.group()) * factor), m.group(1))
+    body = body[:m.start(1)] + vals + body[m.end(1):]
+    return text[:t0] + body + text[t1:]
+
+
+def halved_applied(real: Path, copy: Path, arc: WorstArc, factor: float = 0.5) -> tuple[bool, str]:
+    """Read both back (views.liberty): the arc's table is `factor` x the committed one (to 7
+    significant digits), every other table and attribute of the library unchanged."""
+    from ..views import liberty
+    a, b = liberty.read(real), liberty.read(copy)
+
+    def tables(lib):
+        out = {}
+        for cg in lib.find("cell"):
+            for pin in cg.find("pin"):
+                for k, t in enumerate(pin.find("timing")):
+                    for g in t.groups:
+                        if "values" in g.complex:
+                            out[(cg.args[0], pin.args[0], t.attrs.get("related_pin"), t.attrs.get("timing_sense"),
+                                 k, g.kind)] = liberty.table(g).values
+        return out
+
+    ta, tb = tables(a), tables(b)
+    key = [k for k in ta if k[:4] == (arc.cell, arc.output, arc.related_pin, arc.sense) and k[5] == arc.table]
+    if len(key) != 1 or set(ta) != set(tb):
+        return False, "the table is not found once in both"
+    changed = [k for k in ta if ta[k] != tb[k]]
+    old, new = ta[key[0]], tb[key[0]]
+    halved = all(abs(y - factor * x) <= 5e-7 * abs(x) + 1e-12 for ro, rn in zip(old, new) for x, y in zip(ro, rn))
+    word = "halved" if factor == 0.5 else f"times {factor}"
+    if changed != key or not halved or old == new:
+        return False, f"{len(changed)} tables changed, {word if halved else 'not ' + word}"
+    i, j = arc.point
+    return True, f"{arc.describe()} {word}: {old[i][j]:.6g} -> {new[i][j]:.6g} ns, every other table unchanged"
+
+
+def _bench():
+    import importlib.util
+    spec_ = importlib.util.spec_from_file_location("viafinger_benchload", paths.TESTS / "benchload.py")
+    mod = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(mod)
+    return mod.load()[0]
+
+
+def _committed_liberty() -> tuple[dict, Path]:
+    from .. import spec
+    ck = spec.corner(LIB_CORNER)
+    real = paths.liberty(ck["name"])
+    if not real.exists():
+        raise ViafingerError(f"{real} is missing: run `make liberty`")
+    return ck, real
+
+
+def liberty_arcs(names: list[str]) -> dict[str, WorstArc]:
+    from ..views import liberty
+    ck, real = _committed_liberty()
+    for c in names:
+        if not paths.extracted(c, ck["key"]).exists():
+            raise ViafingerError(f"{paths.extracted(c, ck['key'])} is missing: run `make extract`")
+    lib = liberty.read(real)
+    return {c: worst_arc(lib, c) for c in names}
+
+
+def liberty_sim(arcs: dict[str, WorstArc]):
+    """The bench on every cell's worst arc at its point, in one ngspice session: (bench, the
+    bench's Arc per cell, the simulation)."""
+    ck, real = _committed_liberty()
+    bench = _bench()
+    sel = {c: bench.Arc(c, a.output, a.related_pin, a.sense, (a.point,)) for c, a in arcs.items()}
+    return bench, sel, bench.simulate_arcs(ck["key"], real, list(sel.values()))
+
+
+def liberty_judge(c: str, arc: WorstArc, bench, sel, sim, copy: Path, factor: float = 0.5) -> Outcome:
+    """The copy (arc's table x factor) and the committed Liberty against the bench's simulation."""
+    _, real = _committed_liberty()
+    copy.write_text(halve(real.read_text(), arc, factor))
+    ctrl = [r for r in bench.compare_arcs(sim, real, [sel[c]]) if not r.ok]
+    rows = bench.compare_arcs(sim, copy, [sel[c]])
+    hit = [r for r in rows if not r.ok and r.entry == arc.table]
+    bad = hit[0] if hit else next((r for r in rows if not r.ok), None)
+    verdict = f"bench: {bad}" if bad else f"bench: {len(rows)} rows ok"
+    return _judge(c, "liberty_delay", halved_applied(real, copy, arc, factor), bool(hit), verdict,
+                  (not ctrl, "the committed Liberty: " + "; ".join(map(str, ctrl[:2]))))
+
+
+def liberty_outcomes(names: list[str], d: Path) -> list[Outcome]:
+    arcs = liberty_arcs(names)
+    bench, sel, sim = liberty_sim(arcs)
+    _, real = _committed_liberty()
+    return [liberty_judge(c, arcs[c], bench, sel, sim, d / f"{c}.{real.name}") for c in names]
+
+
+# ======================================================================== the run
+def run(names: list[str] | None = None) -> list[Outcome]:
+    """Every damage on every cell in `names` (default: the registry); the ngspice session of
+    the Liberty damages runs beside the layout damages (two workers)."""
+    from concurrent.futures import ThreadPoolExecutor
+    names = names or cells.names()
+    for n in names:
+        cells.get(n)
+    kit.check()
+    ck, _ = _committed_liberty()
+    for n in names:
+        for f, make in ((paths.gds(n), "gds"), (paths.extracted(n, ck["key"]), "extract"), (paths.lef(n), "lef")):
+            if not f.exists():
+                raise ViafingerError(f"{f} is missing: run `make {make}` first")
+    d = out_dir()
+    d.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        lib = ex.submit(liberty_outcomes, names, d)
+        res = spacing_outcomes(names, d)
+        for c in names:
+            res += lvs_outcomes(c, d)
+            res.append(lef_outcome(c, d))
+        res += lib.result()
+    order = {k: i for i, k in enumerate(DAMAGES)}
+    return sorted(res, key=lambda o: (names.index(o.cell), order[o.damage]))
+
+
+def table(outcomes: list[Outcome]) -> str:
+    names = list(dict.fromkeys(o.cell for o in outcomes))
+    by = {(o.cell, o.damage): o for o in outcomes}
+    lines = ["| cell | " + " | ".join(DAMAGES) + " |", "|---" * (len(DAMAGES) + 1) + "|"]
+    for c in names:
+        lines.append(f"| {c} | " + " | ".join(by[(c, k)].status if (c, k) in by else "-" for k in DAMAGES) + " |")
+    lines += ["", "| cell | damage | caught | the damage, measured on the copy | the gate |", "|---|---|---|---|---|"]
+    for o in outcomes:
+        lines.append(f"| {o.cell} | {o.damage} | {o.status} | {o.what.replace('|', '/')} | "
+                     f"{o.verdict.replace('|', '/')} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_report(outcomes: list[Outcome]) -> Path:
+    p = out_dir() / "damage.md"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    bad = [o for o in outcomes if not o.ok]
+    p.write_text("# Damaged copies of every cell (python -m viafinger damage)\n\n" + table(outcomes)
+                 + f"\n{len(outcomes)} damages, {len(bad)} not caught, not applied or with a failed control.\n")
+    return p

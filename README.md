@@ -15,7 +15,7 @@ and `reports/folding.md` measures the drain capacitance of one W folded into 1..
 
 ```
 make lib     # creates .venv if missing, builds every cell's GDS into build/, refreshes the committed views
-make test    # runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, spec, nokit)
+make test    # damages every cell (make damage), then runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, spec, nokit)
 ```
 
 `make test` took 3365 s (56 min) on 2 cores (a clean clone under `taskset -c 0,1`) of a host
@@ -41,7 +41,7 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | `viafinger/generator.py` | the stick-level generator: one policy for folding, shared diffusion, contacting of series nodes and gate contacts (below) |
 | `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py`, `ha.py`, `maj3.py`, `xor2.py` |
 | `cdl/` | hand-written CDL per cell |
-| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), the primitives' sign-off (`prims.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
+| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), the primitives' sign-off (`prims.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off, damaged copies of every cell (`damage.py`) |
 | `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`), drain capacitance against folding (`folding.py`) |
 | `viafinger/views/` | Liberty, LEF and Verilog writers |
 | `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v` |
@@ -70,6 +70,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `python -m viafinger stack --from li --to met2 --rows R --cols C --out f.gds` | one via stack |
 | `python -m viafinger ring --kind p\|n\|pn --box X1 Y1 X2 Y2 (or/and --around CELL) --out f.gds` | one guard ring around an opening, or around a placed cell with its ties (the smallest opening it needs; a given --box smaller than that is refused) |
 | `make folding` | drain capacitance of one W (3.0 um) folded into 1-6 fingers, nfet and pfet: `reports/folding.md` and `reports/folding.svg` (`python -m viafinger folding`) |
+| `make damage` | every registered cell damaged six ways on copies (spacing 0.005 um under its rule, an internal node's only contact removed, two asymmetric inputs swapped, an internal wire cut, a LEF pin RECT off its shape, the worst delay table halved), each caught by its gate: the table on stdout and in `build/damage/damage.md`, exit 1 on a damage not caught or not applied (`python -m viafinger damage [--cell C]`); `make test` runs it first |
 
 ## Sign-off, each step a test
 
@@ -141,7 +142,8 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   arc structure (timing groups, internal_power related pins, leakage states) is its kit
   equivalent's in the kit tt Liberty.
 - **LEF** (`tests/test_lef.py`): written from the GDS (pin shapes on li1, rails on met1, OBS,
-  antenna areas); OpenROAD reads it with the kit tech LEF and our Liberty without warnings.
+  antenna areas), the committed LEF equal to it (`lef.check_against_gds`); OpenROAD reads it
+  with the kit tech LEF and our Liberty without warnings.
 - **Pin access** (`tests/test_block.py`, `tests/test_generator.py`): each cell alone in a row, in
   the four orientations, at every site offset against the met1/met2 tracks, through OpenROAD's
   `pin_access`, every cell of the library: every signal pin must have an access point for the
@@ -196,6 +198,36 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   headers and the template against `../shared/spec.yaml`, read in place.
 - **nokit / bad input** (`tests/test_nokit.py`, `tests/test_badinput.py`): a clear error naming the
   path or the value, exit 2, nothing written.
+- **Damage** (`make damage`, `signoff/damage.py`, `tests/test_damage.py`): the gates above must
+  catch a damaged copy of every registered cell (copies under `build/damage/`; `build/gds` and
+  the committed views are only read), found from the registry, so a new cell is damaged without
+  new code. *spacing*: the nearest two facing shapes of one wiring layer (li1, then met1, met2)
+  whose growth stays clear of the cell edge and of third shapes are brought to the layer's
+  spacing from `tech.rules()` minus 0.005 um; every cell's copy goes into one GDS in the DRC
+  gate's two-row context, beside a copy at exactly the rule, and both decks run once over it:
+  Magic and KLayout must flag each copy under the rule and nothing else. *contact*: an internal
+  net's only cut between two of its shapes (via, then mcon, then licon), found with
+  klayout.db's connectivity, whose loss splits the net into two pieces both on a device,
+  removed: LVS must fail. *swap*: the first input pair the topology is not symmetric in (netgen
+  matches the CDL against itself with the two names traded when it is, and such a pair is
+  refused) trades pin labels: LVS must fail. *cut*: a wire of an internal net slotted across (a
+  spacing rule long, clear of every cut) so the net splits: LVS must fail. *lef_pin*: in a
+  copy of the committed LEF the first input's first RECT moves one grid step partly off its
+  drawn li1 shape: `lef.check_against_gds` (the LEF gate's own comparison) must fail.
+  *liberty_delay*: in a copy of the tt Liberty the cell_rise or cell_fall table holding the
+  cell's largest delay is halved; the bench (`tests/bench`, its named-arc mode: only those
+  groups at that table point, every cell in one circuit and one ngspice session) must reject
+  it. Each damage is read back before its catching counts (the gap measured at rule - 0.005
+  and the copy beside it at the rule, the cut gone and the net split, the labels traded, the
+  RECT off the shape, exactly that table halved), else it is "not applied"; each gate also
+  accepts the undamaged copy (LVS match, the committed LEF and Liberty), else "control
+  failed". inv_1 has one input and no internal net: its contact, swap and cut are n/a. On 2
+  cores of this (loaded) host the step took 52 s of CPU and 63 s wall (the bench's one model
+  load is 31 s of it). Cases: a gap exactly at li.space / met1.space is clean in both decks,
+  0.005 under is flagged; a gap left as drawn, one of two parallel cuts removed, a slot not
+  cut, labels traded twice, a RECT moved by 0 and a table times 1 are "not applied"; a
+  symmetric NOR2 pair and a pin with itself are refused; a RECT 0.005 off and a table times
+  0.97 are caught, times 0.99 (inside the bench's 2 %) is not.
 
 Every gate has cases just past its limit in `tests/cases/<gate>/`, each asserted to fail (and,
 where it makes sense, the same at the exact limit asserted to pass). A figure not yet met is a
