@@ -352,15 +352,20 @@ def _short(rules: list[str]) -> str:
     return "; ".join(f"{r[:60]} x{c}" for r, c in n.items()) or "0 errors"
 
 
-def spacing_jobs(names: list[str], layers=WIRES) -> list[tuple]:
-    """Per cell two jobs on its gap (find_gap): one grid step under the rule and at it."""
-    jobs = []
+def spacing_jobs(names: list[str], layers=WIRES) -> tuple[list[tuple], dict[str, str]]:
+    """Per cell two jobs on its gap (find_gap): one grid step under the rule and at it; and
+    the cells without such a gap, with the reason."""
+    jobs, missing = [], {}
     for c in names:
         ly, cell = _read(paths.gds(c), c)
-        g = find_gap(ly, cell, layers)
+        try:
+            g = find_gap(ly, cell, layers)
+        except ViafingerError as e:
+            missing[c] = str(e)
+            continue
         r = tech.rule(g.rule)
         jobs += [(c, paths.gds(c), g, round(r - GRID, 4), "under"), (c, paths.gds(c), g, r, "at_rule")]
-    return jobs
+    return jobs, missing
 
 
 def spacing_judge(under: DrcItem, exact: DrcItem, stray: list) -> Outcome:
@@ -387,9 +392,13 @@ def spacing_judge(under: DrcItem, exact: DrcItem, stray: list) -> Outcome:
 
 def spacing_outcomes(names: list[str], d: Path) -> list[Outcome]:
     run = paths.run_dir("damage", "spacing")
-    gds, items = spacing_batch(spacing_jobs(names), d / "spacing.gds")
-    stray = spacing_drc(gds, "damage_drc", items, run)
-    return [spacing_judge(*[it for it in items if it.cell == c], stray) for c in names]
+    jobs, missing = spacing_jobs(names)
+    out = [Outcome(c, "spacing", "NOT APPLIED", why) for c, why in missing.items()]
+    if jobs:
+        gds, items = spacing_batch(jobs, d / "spacing.gds")
+        stray = spacing_drc(gds, "damage_drc", items, run)
+        out += [spacing_judge(*[it for it in items if it.cell == c], stray) for c in names if c not in missing]
+    return out
 
 
 # ======================================================================== contact
@@ -706,14 +715,17 @@ def lef_move(gds: Path, cell: str, pin: str, rect: tuple) -> tuple[float, float]
 
 
 def lef_outcome(c: str, d: Path, by: tuple[float, float] | None = None) -> Outcome:
-    """The first input pin's first li1 RECT moved by `by` (default: lef_move) in a copy of the
+    """The first signal pin's first li1 RECT moved by `by` (default: lef_move) in a copy of the
     committed LEF; the copy against the GDS (lef.check_against_gds), and the committed LEF too."""
     from ..views import lef
     gds, committed = paths.gds(c), paths.lef(c)
     if not committed.exists():
         raise ViafingerError(f"{committed} is missing: run `make lef`")
     text = committed.read_text()
-    pin = cells.get(c).inputs[0]
+    cd = cells.get(c)
+    if not cd.inputs + tuple(cd.outputs):
+        return Outcome(c, "lef_pin", "n/a", "no signal pin")
+    pin = (cd.inputs + tuple(cd.outputs))[0]
     old = lef.parse_lef(text)[c]["pins"][pin]["ports"]["li1"][0]
     by = by if by is not None else lef_move(gds, c, pin, old)
     if by is None:
@@ -760,8 +772,9 @@ class WorstArc:
                 f"(largest delay {self.value:.4f} ns at {list(self.point)})")
 
 
-def worst_arc(lib, cell: str) -> WorstArc:
-    """The timing table holding the cell's largest delay, read with views.liberty."""
+def worst_arc(lib, cell: str) -> WorstArc | None:
+    """The timing table holding the cell's largest delay, read with views.liberty (None: the
+    cell has no timing table)."""
     from ..views import liberty
     cg = lib.find("cell", cell)
     if len(cg) != 1:
@@ -777,8 +790,6 @@ def worst_arc(lib, cell: str) -> WorstArc:
                             if best is None or v > best.value:
                                 best = WorstArc(cell, pin.args[0], t.attrs["related_pin"], t.attrs["timing_sense"],
                                                 q, (a, b), v)
-    if best is None:
-        raise ViafingerError(f"{cell} has no timing tables")
     return best
 
 
@@ -882,9 +893,13 @@ def liberty_judge(c: str, arc: WorstArc, bench, sel, sim, copy: Path, factor: fl
 
 def liberty_outcomes(names: list[str], d: Path) -> list[Outcome]:
     arcs = liberty_arcs(names)
-    bench, sel, sim = liberty_sim(arcs)
-    _, real = _committed_liberty()
-    return [liberty_judge(c, arcs[c], bench, sel, sim, d / f"{c}.{real.name}") for c in names]
+    out = [Outcome(c, "liberty_delay", "n/a", "no timing table in the Liberty") for c, a in arcs.items() if a is None]
+    arcs = {c: a for c, a in arcs.items() if a is not None}
+    if arcs:
+        bench, sel, sim = liberty_sim(arcs)
+        _, real = _committed_liberty()
+        out += [liberty_judge(c, arcs[c], bench, sel, sim, d / f"{c}.{real.name}") for c in arcs]
+    return out
 
 
 # ======================================================================== the run

@@ -212,7 +212,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   matches the CDL against itself with the two names traded when it is, and such a pair is
   refused) trades pin labels: LVS must fail. *cut*: a wire of an internal net slotted across (a
   spacing rule long, clear of every cut) so the net splits: LVS must fail. *lef_pin*: in a
-  copy of the committed LEF the first input's first RECT moves one grid step partly off its
+  copy of the committed LEF the first signal pin's first RECT moves one grid step partly off its
   drawn li1 shape: `lef.check_against_gds` (the LEF gate's own comparison) must fail.
   *liberty_delay*: in a copy of the tt Liberty the cell_rise or cell_fall table holding the
   cell's largest delay is halved; the bench (`tests/bench`, its named-arc mode: only those
@@ -221,9 +221,11 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   and the copy beside it at the rule, the cut gone and the net split, the labels traded, the
   RECT off the shape, exactly that table halved), else it is "not applied"; each gate also
   accepts the undamaged copy (LVS match, the committed LEF and Liberty), else "control
-  failed". inv_1 has one input and no internal net: its contact, swap and cut are n/a. On 2
-  cores of this (loaded) host the step took 52 s of CPU and 63 s wall (the bench's one model
-  load is 31 s of it). Cases: a gap exactly at li.space / met1.space is clean in both decks,
+  failed". inv_1 has one input and no internal net: its contact, swap and cut are n/a. The
+  step runs the ngspice session beside the layout damages (two workers): on this shared host
+  55 s of CPU and 31 s wall (63 s wall under `taskset -c 0,1` with other jobs on those cores),
+  31 s of the CPU the bench's one load of the kit's model library; `make damage` with its
+  `gds` and `extract` 69 s of CPU, 45 s wall. Cases: a gap exactly at li.space / met1.space is clean in both decks,
   0.005 under is flagged; a gap left as drawn, one of two parallel cuts removed, a slot not
   cut, labels traded twice, a RECT moved by 0 and a table times 1 are "not applied"; a
   symmetric NOR2 pair and a pin with itself are refused; a RECT 0.005 off and a table times
