@@ -213,7 +213,6 @@ class _Session:
         f = self.run / f"b_{name}.cir"
         f.write_text("\n".join(lines) + "\n")
         self.ctl += [f"source {f.name}"]
-        self.ins, self.outs = ins, outs
         self.slot = _Slot("", ins, outs)
 
     def circuits(self, cells: list[tuple[str, list[str], list[str]]]) -> None:
@@ -299,7 +298,6 @@ class _Session:
         names = [r[1] for r in runs]
         if len(set(names)) != len(names):
             raise ValueError(f"one run per cell and step: {names}")
-        ks = []
         for tag, name, pin, oname, env, slew, load in runs:
             slot = self.slots[name]
             self.ctl += self._inputs(pin, env, slew, slot) + self._loads(oname, load, slot)
@@ -309,7 +307,6 @@ class _Session:
         self.ctl += [f"tran {TSTEP_PS}p {self.t_end}n 0 {TMAX_PS}p"]
         for tag, name, pin, oname, env, slew, load in runs:
             self.k += 1
-            ks.append(self.k)
             self.ctl += self._edge_meas(self.k, pin, oname, energy=False, delay=True, slot=self.slots[name])
             self.plan.append((tag, self.k, name, pin, oname, dict(env), slew, load))
         self.ctl += ["destroy all"]
