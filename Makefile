@@ -83,7 +83,7 @@ damage: extract
 
 ## every test; the block flows run inside (tests/test_block.py, tests/test_block_kit.py), each on BLOCK_CORES cores
 test: extract damage
-	VIAFINGER_BLOCK_CORES=$(BLOCK_CORES) $(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder tests
+	VIAFINGER_BLOCK_CORES=$(BLOCK_CORES) $(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder --durations=25 tests
 
 clean:
 	rm -rf build
