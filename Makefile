@@ -6,8 +6,9 @@ PY     := $(VENV)/bin/python
 NPROC  := $(shell nproc)
 # the two block flows (our cells: tests/test_block.py, kit cells: tests/test_block_kit.py)
 # and the other test workers share the cores: each flow runs inside its own test worker,
-# which waits on it, on BLOCK_CORES; the two modules are scheduled first (conftest.py), so
-# while both flows run the busy cores are 2 x BLOCK_CORES + (TEST_WORKERS - 2) = nproc
+# which waits on it, on BLOCK_CORES; while both flows run the busy cores are at most
+# 2 x BLOCK_CORES + (TEST_WORKERS - 2) = nproc. Modules are handed out longest first
+# (tests/conftest.py), so that on 2 cores both workers end together
 BLOCK_CORES ?= $(shell n=$(NPROC); echo $$(( n > 7 ? n / 4 : 1 )))
 TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - 2 * b + 2 > 1 ? n - 2 * b + 2 : 1 )))
 export TMPDIR := /tmp

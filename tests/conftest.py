@@ -19,10 +19,13 @@ def cell_gds():
     return out
 
 
-# The two block flows (our cells, kit cells) take the longest: their modules go first, so
-# that with `--dist loadfile --no-loadscope-reorder` (make test) two workers start them at
-# once, each flow on BLOCK_CORES, while the other workers take the other modules.
-FIRST = ("test_block.py", "test_block_kit.py")
+# Modules go to the test workers whole (`--dist loadfile`, make test) in this order, each
+# worker taking the next when it is free: the longest first (measured on 4 workers: the
+# Liberty bench ~1400 s, the Liberty reproduction ~950 s, the report bench ~360 s, the two
+# block flows ~230 s and ~140 s, every other module under 80 s), so that on 2 workers
+# the short ones fill in behind them and both end together. The block flows run on
+# BLOCK_CORES of their own while their workers wait on them.
+FIRST = ("test_liberty_bench.py", "test_liberty.py", "test_report.py", "test_block.py", "test_block_kit.py")
 
 
 def pytest_collection_modifyitems(session, config, items):
