@@ -65,25 +65,6 @@ def test_transition_at_max_capacitance(corner_key):
 
 
 # ------------------------------------------------------------------ cases that must fail
-def _blocks(text: str, head: str, lo: int = 0, hi: int | None = None) -> list[tuple[int, int]]:
-    """Spans of the brace-balanced groups whose header matches regex `head` in text[lo:hi]."""
-    hi = len(text) if hi is None else hi
-    out = []
-    for m in re.finditer(head, text[lo:hi]):
-        start = lo + m.start()
-        depth, i = 0, text.index("{", start)
-        while True:
-            if text[i] == "{":
-                depth += 1
-            elif text[i] == "}":
-                depth -= 1
-                if depth == 0:
-                    out.append((start, i + 1))
-                    break
-            i += 1
-    return out
-
-
 def _attr(block: str, name: str) -> str | None:
     m = re.search(rf'\b{name}\s*:\s*"?([^";]*)"?\s*;', block)
     return m.group(1) if m else None
@@ -92,12 +73,12 @@ def _attr(block: str, name: str) -> str | None:
 def _regions(text: str, m: dict) -> list[tuple[int, int]]:
     """The cell block, narrowed to an output pin (`pin`) and to its timing groups of one
     related pin and sense (`related_pin`, `sense`) when the case names them."""
-    spans = _blocks(text, rf'\bcell\s*\("{re.escape(m["cell"])}"\)\s*\{{')
+    spans = vlib.group_spans(text, rf'\bcell\s*\("{re.escape(m["cell"])}"\)\s*\{{')
     assert len(spans) == 1, f"no cell {m['cell']} in the Liberty"
     if "pin" in m:
-        spans = [s for a, b in spans for s in _blocks(text, rf'\bpin\s*\("{re.escape(m["pin"])}"\)\s*\{{', a + 1, b)]
+        spans = [s for a, b in spans for s in vlib.group_spans(text, rf'\bpin\s*\("{re.escape(m["pin"])}"\)\s*\{{', a + 1, b)]
     if "related_pin" in m or "sense" in m:
-        spans = [(ta, tb) for a, b in spans for ta, tb in _blocks(text, r"\btiming\s*\(\s*\)\s*\{", a + 1, b)
+        spans = [(ta, tb) for a, b in spans for ta, tb in vlib.group_spans(text, r"\btiming\s*\(\s*\)\s*\{", a + 1, b)
                  if _attr(text[ta:tb], "related_pin") == m.get("related_pin", _attr(text[ta:tb], "related_pin"))
                  and _attr(text[ta:tb], "timing_sense") == m.get("sense", _attr(text[ta:tb], "timing_sense"))]
     assert spans, f"mutation {m} found nothing to change"

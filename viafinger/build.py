@@ -31,3 +31,16 @@ def build_all(names: list[str] | None = None) -> list[Path]:
     paths.library_gds().parent.mkdir(parents=True, exist_ok=True)
     lib.write(str(paths.library_gds()))
     return outs
+
+
+def read_cell(gds: Path, name: str, what: str = "") -> tuple[db.Layout, db.Cell]:
+    """(layout, cell) of `name` in `gds`; a clear error if the file or the cell is missing."""
+    from .errors import ViafingerError
+    if not gds.exists():
+        raise ViafingerError(f"{gds} is missing: build the GDS of {name} first (`make gds`){what}")
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(name):
+        raise ViafingerError(f"{gds} has no cell {name}")
+    return ly, ly.cell(name)
+

@@ -158,14 +158,9 @@ def _on_grid(k: int, step: float) -> float:
 def cell_area(name: str) -> tuple[float, int]:
     """(area um^2, sites) from the outline 236/0 of build/gds/<cell>.gds."""
     import klayout.db as db
+    from ..build import read_cell
     gds = paths.gds(name)
-    if not gds.exists():
-        raise ViafingerError(f"{gds} is missing: build the GDS of {name} first (area comes from its outline 236/0)")
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(name):
-        raise ViafingerError(f"{gds} has no cell {name}")
-    cell = ly.cell(name)
+    ly, cell = read_cell(gds, name, " (area comes from its outline 236/0)")
     li = ly.find_layer(236, 0)
     if li is None:
         raise ViafingerError(f"{gds}: {name} has no outline layer 236/0")

@@ -42,6 +42,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import cells, kit, paths, tech
+from ..build import read_cell
 from ..errors import BadInput, ViafingerError
 from ..gallery import SPACED
 from . import context, drc, extract, lvs
@@ -76,13 +77,7 @@ def _region(ly: db.Layout, cell: db.Cell, name: str) -> db.Region:
 
 
 def _read(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
-    if not gds.exists():
-        raise ViafingerError(f"{gds} is missing: run `make gds` first")
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(cell):
-        raise ViafingerError(f"no cell {cell} in {gds}")
-    return ly, ly.cell(cell)
+    return read_cell(gds, cell)
 
 
 def _box_um(b: db.Box) -> str:
@@ -616,39 +611,39 @@ def lvs_outcomes(c: str, d: Path) -> list[Outcome]:
     ly, cell = _read(paths.gds(c), c)
     ctrl = _lvs(paths.gds(c), c, "control")
     control = (ctrl.match, f"the undamaged copy: {_lvs_verdict(ctrl)}")
+
+    def contact():                       # the only contact of an internal node
+        cut, why = find_single_cut(ly, cell)
+        return (None, why) if cut is None else (
+            (lambda: remove_cut(ly, cell, cut), lambda ly2, c2: cut_applied(ly2, c2, cut)), "")
+
+    def swap():                          # two inputs the topology is not symmetric in
+        pair, note = choose_pair(c)
+        if pair is None:
+            return None, note
+
+        def applied(ly2, c2):
+            ok, what = swap_applied(ly, cell, ly2, c2, *pair)
+            return ok, what + f"; not symmetric (netgen){'; ' + note if note else ''}"
+        return (lambda: swap_labels(ly, cell, *pair), applied), ""
+
+    def cut():                           # one internal node cut
+        slot, why = find_slot(ly, cell)
+        return (None, why) if slot is None else (
+            (lambda: apply_slot(ly, cell, slot), lambda ly2, c2: slot_applied(ly2, c2, slot)), "")
+
     out = []
-    # the only contact of an internal node
-    cut, why = find_single_cut(ly, cell)
-    if cut is None:
-        out.append(Outcome(c, "contact", "n/a", why))
-    else:
-        ly2, c2 = remove_cut(ly, cell, cut)
-        gds = d / f"{c}.contact.gds"
+    for kind, find in (("contact", contact), ("swap", swap), ("cut", cut)):
+        how, why = find()
+        if how is None:
+            out.append(Outcome(c, kind, "n/a", why))
+            continue
+        damage, applied = how
+        ly2, _ = damage()
+        gds = d / f"{c}.{kind}.gds"
         ly2.write(str(gds))
-        r = _lvs(gds, c, "contact")
-        out.append(_judge(c, "contact", cut_applied(*_read(gds, c), cut), not r.match, _lvs_verdict(r), control))
-    # two inputs swapped
-    pair, note = choose_pair(c)
-    if pair is None:
-        out.append(Outcome(c, "swap", "n/a", note))
-    else:
-        ly2, c2 = swap_labels(ly, cell, *pair)
-        gds = d / f"{c}.swap.gds"
-        ly2.write(str(gds))
-        r = _lvs(gds, c, "swap")
-        ok, what = swap_applied(ly, cell, *_read(gds, c), *pair)
-        what += f"; not symmetric (netgen){'; ' + note if note else ''}"
-        out.append(_judge(c, "swap", (ok, what), not r.match, _lvs_verdict(r), control))
-    # one internal node cut
-    slot, why = find_slot(ly, cell)
-    if slot is None:
-        out.append(Outcome(c, "cut", "n/a", why))
-    else:
-        ly2, c2 = apply_slot(ly, cell, slot)
-        gds = d / f"{c}.cut.gds"
-        ly2.write(str(gds))
-        r = _lvs(gds, c, "cut")
-        out.append(_judge(c, "cut", slot_applied(*_read(gds, c), slot), not r.match, _lvs_verdict(r), control))
+        r = _lvs(gds, c, kind)
+        out.append(_judge(c, kind, applied(*_read(gds, c)), not r.match, _lvs_verdict(r), control))
     return out
 
 
@@ -741,22 +736,6 @@ def lef_outcome(c: str, d: Path, by: tuple[float, float] | None = None) -> Outco
 
 
 # ======================================================================== Liberty
-def _span(text: str, head: str, lo: int = 0, hi: int | None = None) -> list[tuple[int, int]]:
-    """Spans of the brace-balanced groups whose header matches `head` within text[lo:hi]."""
-    hi = len(text) if hi is None else hi
-    out = []
-    for m in re.finditer(head, text[lo:hi]):
-        start = lo + m.start()
-        depth, i = 0, text.index("{", start)
-        while True:
-            depth += {"{": 1, "}": -1}.get(text[i], 0)
-            if depth == 0:
-                out.append((start, i + 1))
-                break
-            i += 1
-    return out
-
-
 @dataclass(frozen=True)
 class WorstArc:
     cell: str
@@ -795,15 +774,15 @@ def worst_arc(lib, cell: str) -> WorstArc | None:
 
 def halve(text: str, arc: WorstArc, factor: float = 0.5) -> str:
     """The Liberty text with `arc`'s table times `factor` (the values only)."""
-    from ..views.liberty import num
-    (c0, c1), = _span(text, rf'\bcell\s*\("{re.escape(arc.cell)}"\)\s*\{{')
-    (p0, p1), = _span(text, rf'\bpin\s*\("{re.escape(arc.output)}"\)\s*\{{', c0 + 1, c1)
-    groups = [(a, b) for a, b in _span(text, r"\btiming\s*\(\s*\)\s*\{", p0 + 1, p1)
+    from ..views.liberty import group_spans, num
+    (c0, c1), = group_spans(text, rf'\bcell\s*\("{re.escape(arc.cell)}"\)\s*\{{')
+    (p0, p1), = group_spans(text, rf'\bpin\s*\("{re.escape(arc.output)}"\)\s*\{{', c0 + 1, c1)
+    groups = [(a, b) for a, b in group_spans(text, r"\btiming\s*\(\s*\)\s*\{", p0 + 1, p1)
               if re.search(rf'related_pin\s*:\s*"{re.escape(arc.related_pin)}"', text[a:b])
               and re.search(rf'timing_sense\s*:\s*"{re.escape(arc.sense)}"', text[a:b])]
     if len(groups) != 1:
         raise ViafingerError(f"{len(groups)} timing groups {arc.related_pin}->{arc.output} {arc.sense} in {arc.cell}")
-    (t0, t1), = _span(text, rf"\b{arc.table}\s*\(", groups[0][0] + 1, groups[0][1])
+    (t0, t1), = group_spans(text, rf"\b{arc.table}\s*\(", groups[0][0] + 1, groups[0][1])
     body = text[t0:t1]
     m = re.search(r"values\s*\((.*?)\);", body, re.S)
     vals = re.sub(r"-?\d[\d.eE+-]*", lambda x: num(float(x.group()) * factor), m.group(1))

@@ -219,14 +219,9 @@ def layout_shapes(cell: str) -> dict:
     "labels": [(text, x, y)], "bbox": [...]} in um, from build/gds/<cell>.gds."""
     import klayout.db as db
     from .. import tech
+    from ..build import read_cell
     gds = paths.gds(cell)
-    if not gds.exists():
-        raise ViafingerError(f"{gds} is missing: run `python -m viafinger gds` first; nothing was written")
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(cell):
-        raise ViafingerError(f"{gds} has no cell {cell}")
-    c = ly.cell(cell)
+    ly, c = read_cell(gds, cell, "; nothing was written")
     um = ly.dbu
     colours = layer_colours()
 

@@ -456,3 +456,21 @@ def bilinear(t: Table, x: float, y: float) -> float:
     v = t.values
     return ((1 - fx) * (1 - fy) * v[i][j] + fx * (1 - fy) * v[i + 1][j]
             + (1 - fx) * fy * v[i][j + 1] + fx * fy * v[i + 1][j + 1])
+
+
+def group_spans(text: str, head: str, lo: int = 0, hi: int | None = None) -> list[tuple[int, int]]:
+    """Spans of the brace-balanced groups whose header matches regex `head` in text[lo:hi]
+    (for editing a Liberty's text in place: cases and damaged copies)."""
+    hi = len(text) if hi is None else hi
+    out = []
+    for m in re.finditer(head, text[lo:hi]):
+        start = lo + m.start()
+        depth, i = 0, text.index("{", start)
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            if depth == 0:
+                out.append((start, i + 1))
+                break
+            i += 1
+    return out
+
