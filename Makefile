@@ -10,6 +10,9 @@ NPROC  := $(shell nproc)
 # while both flows run the busy cores are 2 x BLOCK_CORES + (TEST_WORKERS - 2) = nproc
 BLOCK_CORES ?= $(shell n=$(NPROC); echo $$(( n > 7 ? n / 4 : 1 )))
 TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - 2 * b + 2 > 1 ? n - 2 * b + 2 : 1 )))
+# corners characterized at once (one ngspice process each; default and at most 3): make lib LIB_JOBS=2
+LIB_JOBS ?=
+LIB_JOBS_ARG := $(if $(LIB_JOBS),--jobs $(LIB_JOBS))
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
@@ -34,14 +37,14 @@ extract: gds
 
 ## the library: GDS, then the committed views refreshed (Liberty, LEF, Verilog, reports)
 lib: extract
-	$(PY) -m viafinger liberty
+	$(PY) -m viafinger liberty $(LIB_JOBS_ARG)
 	$(PY) -m viafinger lef
 	$(PY) -m viafinger verilog
 	$(PY) -m viafinger report
 	$(PY) -m viafinger folding
 
 liberty: extract
-	$(PY) -m viafinger liberty
+	$(PY) -m viafinger liberty $(LIB_JOBS_ARG)
 lef: gds
 	$(PY) -m viafinger lef
 verilog: venv

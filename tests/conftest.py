@@ -21,8 +21,9 @@ def cell_gds():
 
 # The two block flows (our cells, kit cells) take the longest: their modules go first, so
 # that with `--dist loadfile --no-loadscope-reorder` (make test) two workers start them at
-# once, each flow on BLOCK_CORES, while the other workers take the other modules.
-FIRST = ("test_block.py", "test_block_kit.py")
+# once, each flow on BLOCK_CORES, while the other workers take the other modules; the
+# recipe's flow (tests/test_orfs_recipe.py, one core) next.
+FIRST = ("test_block.py", "test_block_kit.py", "test_orfs_recipe.py")
 
 
 def pytest_collection_modifyitems(session, config, items):

@@ -452,11 +452,12 @@ def test_make_test_cores_add_up(n, monkeypatch):
 
 def test_block_modules_scheduled_first(request):
     """make test runs --dist loadfile --no-loadscope-reorder: the two flow modules must be
-    the first two scopes of the collection (conftest.py orders them)."""
+    the first two scopes of the collection (conftest.py orders them; the recipe's one-core
+    flow, tests/test_orfs_recipe.py, next)."""
     make = (paths.REPO / "Makefile").read_text()
     assert "--dist loadfile --no-loadscope-reorder" in make
     import conftest
-    assert conftest.FIRST == ("test_block.py", "test_block_kit.py")
+    assert conftest.FIRST == ("test_block.py", "test_block_kit.py", "test_orfs_recipe.py")
     assert all((paths.TESTS / f).exists() for f in conftest.FIRST)
 
 

@@ -43,7 +43,7 @@ def test_lef_facts(name, fresh_gds, run):
     assert m["site"] == T["site"] == "unithd"
     assert abs(h - T["height"]) < 1e-6
     assert w > 0 and abs(w / T["site_width"] - round(w / T["site_width"])) < 1e-6, w
-    assert {"X", "Y"} <= set(m["symmetry"])
+    assert m["symmetry"] == ["X", "Y", "R90"]
     want = {**{p: "INPUT" for p in cd.inputs}, **{p: "OUTPUT" for p in cd.outputs},
             **{p: "INOUT" for p in cd.supplies}}
     assert {p: m["pins"][p]["direction"] for p in m["pins"]} == want
@@ -88,6 +88,22 @@ def _kit_macro(name: str) -> str:
     i = text.index(f"MACRO {name}\n")
     j = text.index(f"END {name}\n", i)
     return text[i:j + len(f"END {name}\n")]
+
+
+def test_symmetry_is_the_kits():
+    """Every sky130_fd_sc_hd macro of the kit's cell LEF and of the platform's merged LEF says
+    SYMMETRY X Y R90 (the merged LEF's one other macro, sky130_ef_sc_hd__decap_12, is a
+    BLOCK without); ours say the same."""
+    import os
+    from viafinger import kit
+    kit_lefs = [kit.path("sc_lef"), Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hd" / "lef"
+                / "sky130_fd_sc_hd_merged.lef"]
+    for f in kit_lefs:
+        macros = lef.parse_lef(f.read_text())
+        sym = {tuple(m["symmetry"]) for n, m in macros.items() if n.startswith("sky130_fd_sc_hd__")}
+        assert len(macros) > 400 and sym == {("X", "Y", "R90")}, (f, sym)
+    for n in NAMES:
+        assert lef.parse_lef(paths.lef(n).read_text())[n]["symmetry"] == list(lef.SYMMETRY) == ["X", "Y", "R90"]
 
 
 def test_check_accepts_the_kit_inv_1():
@@ -191,14 +207,25 @@ def mutate(src: Path, dst: Path, cell_name: str, how: dict) -> Path:
 
 
 def test_cases_exist():
-    kinds = {next(iter(yaml.safe_load(p.read_text())["mutate"])) for p in CASES}
+    docs = [yaml.safe_load(p.read_text()) for p in CASES]
+    kinds = {next(iter(d["mutate"])) for d in docs if "mutate" in d}
     assert {"outline_grow", "drop_pin", "pin_to_layer"} <= kinds, kinds
+    assert any("SYMMETRY" in d.get("edit_lef", [""])[0] for d in docs)
 
 
 @pytest.mark.parametrize("case", CASES, ids=[p.stem for p in CASES])
 def test_case_fails_lef_check(case, fresh_gds, run):
     d = yaml.safe_load(case.read_text())
     name = d["cell"]
+    if "edit_lef" in d:
+        # an edit of the written LEF text itself (what the layout cannot change)
+        old, new = d["edit_lef"]
+        text = lef.lef_text(name, gds=fresh_gds[name])
+        assert text.count(old) == 1, f"{case.name}: {old!r} is not in the LEF exactly once"
+        assert lef.check_lef(text, name) == []
+        problems = lef.check_lef(text.replace(old, new), name)
+        assert any(d["expect"] in p for p in problems), problems
+        return
     bad = mutate(fresh_gds[name], run / f"case_{case.stem}.gds", name, d["mutate"])
     # the check itself names the fault in the LEF the mutated layout gives ...
     text = lef.render(lef.read_macro(name, gds=bad))

@@ -99,6 +99,62 @@ def test_liberty_contents():
                         assert t.index_1 == [float(v) for v in Ls["index_1_input_transition"]]
                         assert len(t.index_2) == Ls["index_2_points"] and t.index_2[0] == Ls["index_2_first_load"]
                         assert t.index_2[-1] == max(m, tt_caps[(cd.name, o)])
+                # max_transition: the worst transition at max_capacitance, within the limit;
+                # where the tables end at max_capacitance (their last load), it is the worst of
+                # their last column (the same simulations as the search's, every combination)
+                mt = float(pin.attrs["max_transition"])
+                assert 0 < mt <= float(Ls["default_max_transition"]), (cd.name, o, mt)
+                tabs = [vlib.table(g) for tm in pin.find("timing") for g in tm.groups
+                        if g.kind in ("rise_transition", "fall_transition")]
+                if all(t.index_2[-1] == m for t in tabs):
+                    last = max(r[-1] for t in tabs for r in t.values)
+                    assert mt == pytest.approx(last, rel=1e-6), (c["name"], cd.name, o, mt, last)
+            assert cell.attrs["cell_footprint"] == cd.footprint
+            for p in cd.inputs:
+                assert float(cell.one("pin", p).attrs["max_transition"]) == float(Ls["default_max_transition"])
+
+
+def test_footprint_one_per_function():
+    """cell_footprint from the registry: viafinger_hd__<function>, the drive left off (a
+    second drive shares it); a name of another form, or a drive other than the name's, has none."""
+    from viafinger.errors import BadInput
+    assert [cells.get(n).footprint for n in cells.names()] == [n.rsplit("_", 1)[0] for n in cells.names()]
+    assert cells.footprint("viafinger_hd__fa_2") == cells.footprint("viafinger_hd__fa_4") == "viafinger_hd__fa"
+    assert cells.footprint("viafinger_hd__fa2_2") != "viafinger_hd__fa"
+    for bad, drive in (("viafinger_hd__fa", None), ("sky130_fd_sc_hd__fa_1", None), ("viafinger_hd__fa_1", 2)):
+        with pytest.raises(BadInput):
+            cells.footprint(bad, drive)
+
+
+def test_cell_data_round_trip():
+    """Every committed cell read back (liberty.cell_data) and written again gives its lines."""
+    for ck in corner_keys():
+        path = paths.liberty(corner(ck)["name"])
+        text = path.read_text()
+        for g in vlib.read(path).find("cell"):
+            i = text.index(f'    cell ("{g.args[0]}") {{')
+            j = text.index("\n    }\n", i) + len("\n    }")
+            comment = re.search(r"/\* (.*?) \*/", text[i:j]).group(1)
+            assert "\n".join(vlib.cell_lines(vlib.cell_data(g, comment))) == text[i:j], (ck, g.args[0])
+
+
+def test_writer_refuses_a_cell_without_footprint_or_max_transition(tmp_path):
+    """The writer needs cell_footprint and max_transition on every pin: without, a clear
+    error naming them, nothing written."""
+    import dataclasses
+    from viafinger.errors import BadInput
+    g = vlib.read(paths.liberty(_tt_name()))
+    cd = vlib.cell_data(g.find("cell")[0])
+    out = tmp_path / "x.lib"
+    for bad, what in ((dataclasses.replace(cd, footprint=""), "no cell_footprint"),
+                      (dataclasses.replace(cd, inputs=[dataclasses.replace(cd.inputs[0], max_transition=None)]
+                                           + cd.inputs[1:]), f"pin {cd.inputs[0].name}: no max_transition"),
+                      (dataclasses.replace(cd, outputs=[dataclasses.replace(cd.outputs[0], max_transition=None)]
+                                           + cd.outputs[1:]), f"pin {cd.outputs[0].name}: no max_transition")):
+        with pytest.raises(BadInput, match=what):
+            vlib.write_library(out, "tt", [bad])
+        assert not out.exists()
+    assert vlib.write_library(out, "tt", [cd]).exists()
 
 
 def _arc_structure(cell_group) -> dict:

@@ -33,7 +33,7 @@ def _tt_name():
 # ------------------------------------------------------------------ independent bench
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
            "capacitance", "rise_capacitance", "fall_capacitance", "leakage_power", "timing_sense",
-           "max_capacitance")
+           "max_capacitance", "max_transition", "cell_footprint")
 
 
 @pytest.mark.parametrize("corner_key", corner_keys())
@@ -62,6 +62,53 @@ def test_transition_at_max_capacitance(corner_key):
                 assert hit, f"{name} {o}: no max_capacitance check {what!r}"
                 assert all(r.ok for r in hit), "\n".join(map(str, hit))
             print("\n".join(str(r) for r in mine))
+
+
+@pytest.mark.parametrize("corner_key", corner_keys())
+def test_max_transition(corner_key):
+    """max_transition, re-simulated by the bench: every input pin's is default_max_transition;
+    every output pin's is the worst transition at its max_capacitance (every index_1 input
+    transition and sensitizing side input) to MAXTR_TOL, within default_max_transition, and
+    passed at 1.05x the load."""
+    rows = [r for r in bench.compare(_sim(corner_key), paths.liberty(corner(corner_key)["name"]))
+            if r.entry == "max_transition"]
+    for name in cells.names():
+        cd = cells.get(name)
+        for p in cd.inputs:
+            hit = [r for r in rows if r.cell == name and r.where.startswith(f"{p}: ")]
+            assert len(hit) == 1 and hit[0].ok, "\n".join(map(str, hit))
+        for o in cd.outputs:
+            mine = [r for r in rows if r.cell == name and r.where.startswith(f"{o}: ")]
+            for what in ("<= default_max_transition", "= worst transition at max_capacitance",
+                         f"passed at {bench.MAXCAP_OVER} x max_capacitance"):
+                hit = [r for r in mine if what in r.where]
+                assert hit, f"{name} {o}: no max_transition check {what!r}"
+                assert all(r.ok for r in hit), "\n".join(map(str, hit))
+            print("\n".join(str(r) for r in mine))
+
+
+def _footprints(text: str) -> list:
+    path = Path(paths.run_dir("bench", "footprint")) / "lib.lib"
+    path.write_text(text)
+    return bench.footprint_rows(libparse.parse(path), "tt")
+
+
+def test_footprints_one_per_function():
+    """The committed Liberty: each cell a footprint, none shared between our functions; a
+    second drive of fa_1 (its cell copied as fa_2) with fa_1's footprint passes, with another
+    footprint fails, and ha_1 given fa_1's footprint fails."""
+    real = paths.liberty(_tt_name()).read_text()
+    rows = _footprints(real)
+    assert rows and all(r.ok for r in rows), "\n".join(str(r) for r in rows if not r.ok)
+    fa = {"op": "add_drive", "cell": "viafinger_hd__fa_1", "name": "viafinger_hd__fa_2"}
+    same = _footprints(mutate(real, dict(fa, footprint="viafinger_hd__fa")))
+    assert all(r.ok for r in same), "\n".join(str(r) for r in same if not r.ok)
+    assert any(r.where == "one function: the same footprint" for r in same)
+    other = _footprints(mutate(real, dict(fa, footprint="viafinger_hd__fa2")))
+    assert [r.cell for r in other if not r.ok] == ["viafinger_hd__fa_1/viafinger_hd__fa_2"]
+    shared = _footprints(mutate(real, {"op": "set_attr", "cell": "viafinger_hd__ha_1", "attr": "cell_footprint",
+                                       "value": "viafinger_hd__fa"}))
+    assert [r.cell for r in shared if not r.ok] == ["viafinger_hd__fa_1/viafinger_hd__ha_1"]
 
 
 # ------------------------------------------------------------------ cases that must fail
@@ -146,6 +193,20 @@ def mutate(text: str, m: dict, ck: str = "tt") -> str:
         elif m["op"] == "max_cap_first_load":
             first = re.search(r'index_2\s*\("([^",]+)', part).group(1)
             new, n = re.subn(r"(max_capacitance\s*:\s*)[^;]+;", rf"\g<1>{first};", part)
+        elif m["op"] == "num_attr":
+            # one numeric attribute (e.g. max_transition) of the region set or scaled
+            def num_attr(x):
+                v = float(x.group(2))
+                return f"{x.group(1)}{vlib.num(m['value'] if 'value' in m else v * m['factor'])};"
+            new, n = re.subn(rf"(\b{m['attr']}\s*:\s*)([^;]+);", num_attr, part)
+        elif m["op"] == "add_drive":
+            # the cell copied under another name (a second drive of its function) with the
+            # footprint `footprint`, inserted after it
+            assert "pin" not in m, f"{m}: add_drive copies a whole cell"
+            copy = part.replace(f'cell ("{m["cell"]}")', f'cell ("{m["name"]}")', 1)
+            copy, k = re.subn(r'(cell_footprint\s*:\s*)"[^"]*"', rf'\1"{m["footprint"]}"', copy)
+            assert k == 1, f"{m}: the cell has no cell_footprint"
+            new, n = part + "\n" + copy, 1
         elif m["op"] == "max_cap_scale":
             new, n = re.subn(r"(max_capacitance\s*:\s*)([^;]+);",
                              lambda x: f"{x.group(1)}{vlib.num(float(x.group(2)) * m['factor'])};", part)
@@ -178,7 +239,9 @@ def test_bench_rejects_case(case, tmp_path):
     sim = _sim(ck)
     # the bench re-simulates the max_capacitance claims the mutant makes
     real_caps, mut_caps = (bench.max_caps(libparse.parse(p)) for p in (real, mutant))
-    changed = sorted({cell for (cell, pin), v in mut_caps.items() if v != real_caps.get((cell, pin))})
+    # (a cell the mutant adds has no netlist to simulate: the bench reports it not simulated)
+    changed = sorted({cell for (cell, pin), v in mut_caps.items()
+                      if (cell, pin) in real_caps and v != real_caps[(cell, pin)]})
     if changed:
         sim = bench.merge(sim, bench.simulate(ck, mutant, parts=("max_capacitance",), only_cells=changed))
     real_rows = {(r.entry, r.where): r for r in bench.compare(sim, real)}
@@ -193,6 +256,9 @@ def test_bench_rejects_case(case, tmp_path):
     for entry in want:
         assert caught(entry), f"{case.name}: the bench did not reject the mutated {entry}"
         print(case.stem, [str(r) for r in caught(entry)][:3])
+    if d.get("expect_where"):
+        hit = [r for e in want for r in caught(e) if d["expect_where"] in r.where]
+        assert hit, f"{case.name}: no rejected {want} check {d['expect_where']!r}"
     if d.get("expect_fail_any"):
         hit = [r for e in d["expect_fail_any"] for r in caught(e)]
         assert hit, f"{case.name}: the bench rejected none of {d['expect_fail_any']}"

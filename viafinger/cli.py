@@ -9,7 +9,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .errors import ViafingerError
+from .errors import BadInput, ViafingerError
 
 
 def _cells(args) -> list[str]:
@@ -187,7 +187,9 @@ def cmd_liberty(args) -> None:
     from .char import characterize
     kit.check()
     cs, ks = _cells(args), _corners(args)
-    for p in characterize.characterize(cs, ks):
+    if args.jobs is not None and args.jobs < 1:
+        raise BadInput(f"--jobs {args.jobs}: at least 1")
+    for p in characterize.characterize(cs, ks, jobs=args.jobs):
         print(p)
 
 
@@ -248,7 +250,9 @@ def main(argv: list[str] | None = None) -> int:
                    help="a sky130_fd_sc_hd cell to abut (repeatable; default inv_1, fa_1, xor2_1, fill_1)")
     p.add_argument("--no-drc", action="store_true", help="write the array only")
     add("extract", cmd_extract, corners=True)
-    add("liberty", cmd_liberty, corners=True)
+    p = add("liberty", cmd_liberty, corners=True)
+    p.add_argument("--jobs", type=int, help="corners simulated at once, each one ngspice process "
+                   "(default and at most characterize.MAX_JOBS = 3)")
     add("lef", cmd_lef)
     add("verilog", cmd_verilog, cells=False)
     add("report", cmd_report)

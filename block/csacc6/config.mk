@@ -21,23 +21,22 @@ export PLATFORM        = sky130hd
 export VERILOG_FILES = $(BLOCK_DIR)/src/csacc6.v
 export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 
-# Our cells: abstract, typical Liberty (synthesis), layout.
-OUR_CELLS = viafinger_hd__fa_1 viafinger_hd__ha_1 viafinger_hd__inv_1 \
-            viafinger_hd__maj3_1 viafinger_hd__xor2_1
-export ADDITIONAL_LEFS = $(foreach c,$(OUR_CELLS),$(VIAFINGER_REPO)/views/lef/$(c).lef)
-export ADDITIONAL_LIBS = $(VIAFINGER_REPO)/views/lib/viafinger_hd__tt_025C_1v80.lib
-export ADDITIONAL_GDS  = $(VIAFINGER_BUILD)/gds/viafinger_hd.gds
+# Our cells: the library's fragment for OpenROAD-flow-scripts (ADDITIONAL_LEFS / _LIBS /
+# _GDS, the kit equivalents of our cells in DONT_USE_CELLS, the PRE_FLOORPLAN_TCL hook that
+# applies them before floorplan's repair_timing; VIAFINGER_HD_LIB_<CORNER> per corner), as
+# a design outside this repository includes it (README: Using the library in
+# OpenROAD-flow-scripts).
+export VIAFINGER_HD = $(VIAFINGER_REPO)
+VIAFINGER_HD_BUILD ?= $(VIAFINGER_BUILD)
+include $(VIAFINGER_HD)/views/orfs/viafinger_hd.mk
 
 # Corners (spec corners + block.signoff_corners): Liberty <-> OpenRCX rules per corner.
 # The flow reads <CORNER>_LIB_FILES for every corner in CORNERS; sign-off
 # (viafinger/signoff/block_sta.tcl) extracts each corner with <CORNER>_RCX_RULES.
 export CORNERS = ss ff tt
-export SS_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib \
-                      $(VIAFINGER_REPO)/views/lib/viafinger_hd__ss_100C_1v60.lib
-export FF_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib \
-                      $(VIAFINGER_REPO)/views/lib/viafinger_hd__ff_n40C_1v95.lib
-export TT_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib \
-                      $(VIAFINGER_REPO)/views/lib/viafinger_hd__tt_025C_1v80.lib
+export SS_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib $(VIAFINGER_HD_LIB_SS)
+export FF_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(VIAFINGER_HD_LIB_FF)
+export TT_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib $(VIAFINGER_HD_LIB_TT)
 export SS_RCX_RULES = $(KIT_RCX_DIR)/rules.openrcx.sky130A.max.calibre
 export FF_RCX_RULES = $(KIT_RCX_DIR)/rules.openrcx.sky130A.min.calibre
 export TT_RCX_RULES = $(KIT_RCX_DIR)/rules.openrcx.sky130A.nom.calibre
@@ -47,38 +46,6 @@ export TYPICAL_CORNER = tt
 # The flow's own final report extracts one corner: the typical one. `override`:
 # the platform's config.mk (read after this file) sets its own rcx_patterns.rules.
 override export RCX_RULES = $(TT_RCX_RULES)
-
-# Keep our cells. After global routing the resizer swaps instantiated cells for
-# any kit cell of the same function (footprints ignored), so every kit cell whose
-# Liberty functions equal one of ours (inputs and outputs matched in any order and
-# naming, by truth table) is dont_use. tests/test_block.py derives that set from the
-# kit Liberty (`python -m viafinger.signoff.block --dont-use` prints it) and checks it
-# is here. By truth table only: xnor2 (an inverted xor2) is not an equivalent.
-# Kit buffers (function A) cannot stand in for an inverter and stay usable for port
-# buffers, repair and CTS: with them dont_use too, the flow quietly built the port
-# buffers and the whole clock tree from clkdlybuf4s25 delay cells.
-KIT_FULL_ADDERS = \
-    sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__fa_4 \
-    sky130_fd_sc_hd__fah_1
-KIT_HALF_ADDERS = \
-    sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__ha_2 sky130_fd_sc_hd__ha_4
-KIT_MAJORITY = \
-    sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
-KIT_XORS = \
-    sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xor2_2 sky130_fd_sc_hd__xor2_4
-KIT_INVERTERS = \
-    sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 \
-    sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__inv_12 \
-    sky130_fd_sc_hd__inv_16 \
-    sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__clkinv_2 sky130_fd_sc_hd__clkinv_4 \
-    sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__clkinv_16 \
-    sky130_fd_sc_hd__clkinvlp_2 sky130_fd_sc_hd__clkinvlp_4 \
-    sky130_fd_sc_hd__bufinv_8 sky130_fd_sc_hd__bufinv_16
-export DONT_USE_CELLS += $(KIT_FULL_ADDERS) $(KIT_HALF_ADDERS) $(KIT_MAJORITY) \
-                         $(KIT_XORS) $(KIT_INVERTERS)
-# The flow's floorplan step sizes cells (repair_timing) without applying
-# DONT_USE_CELLS; this hook applies it there too.
-export PRE_FLOORPLAN_TCL = $(VIAFINGER_REPO)/viafinger/signoff/block_dont_use.tcl
 
 # Port buffers: a plain kit buffer (left to itself, buffer_ports picks a
 # clkdlybuf4s15 delay cell).

@@ -31,6 +31,16 @@ transition over every index_1 input transition and every sensitizing vector of e
 related pin is within default_max_transition (to MAXCAP_TOL, the bench's resolution), and
 at MAXCAP_OVER x the declared value it is past it.  Every table of the pin ends at the
 larger of its declared max_capacitance and the tt Liberty's for the same pin.
+
+max_transition: every input pin's equals the library's default_max_transition; every output
+pin's is the worst output transition the bench simulates at the declared max_capacitance
+(every index_1 input transition, every sensitizing vector of every related pin) to
+MAXTR_TOL, is at most default_max_transition, and is passed at MAXCAP_OVER x the load: the
+transition at the limit load, as the kit writes it.
+
+cell_footprint: every cell has one; cells of one function (the same input pins and, per
+output pin, the same truth table, evaluated here) share it, cells of different functions
+do not (OpenROAD's resizer sizes within a footprint).
 """
 from __future__ import annotations
 
@@ -77,6 +87,9 @@ TOL = {
 # (a pass is a proof; a miss would fail loudly, never pass wrongly).
 MAXCAP_TOL = 0.003
 MAXCAP_OVER = 1.05
+# output max_transition against the worst transition re-simulated at max_capacitance: the
+# same agreement of the two simulators on a ~1.5 ns transition as MAXCAP_TOL
+MAXTR_TOL = MAXCAP_TOL
 # Output must be this close to a rail (fraction of V) at the end of each window, or the
 # energy misses part of C*V^2 (1e-4 of C*V^2 is < 1 % of the inverter's rise_power).
 SETTLE_FRAC = 1e-4
@@ -422,6 +435,7 @@ def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None) -> list[Ro
 
     for cs, where, slew, got in sim["slew_errors"]:
         rows.append(Row(cname, cs, "input_ramp", f"inst {where} {slew} ns", slew, got, False))
+    rows += footprint_rows(L, cname)
     for cell in _cells(L):
         name = cell["name"]
         sd = sim["cells"].get(name)
@@ -430,6 +444,9 @@ def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None) -> list[Ro
             continue
         for p in _pins(cell, "input"):
             pn = p["name"]
+            mt = p["attr"].get("max_transition")
+            rows.append(Row(cname, name, "max_transition", f"{pn}: = default_max_transition", mt, lim,
+                            mt is not None and abs(float(mt) - lim) <= 1e-12))
             simc = sd["cap"][pn]
             add(name, "rise_capacitance", pn, float(p["attr"]["rise_capacitance"]), simc["rise"], TOL["rise_capacitance"])
             add(name, "fall_capacitance", pn, float(p["attr"]["fall_capacitance"]), simc["fall"], TOL["fall_capacitance"])
@@ -455,6 +472,7 @@ def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None) -> list[Ro
             on = o["name"]
             lib_max = float(o["attr"].get("max_capacitance", "nan"))
             _max_capacitance_rows(rows, cname, name, o, lib_max, tt_caps.get((name, on)), sd["maxcap"].get(on), lim)
+            _max_transition_rows(rows, cname, name, o, lib_max, sd["maxcap"].get(on), lim)
             timings = libparse.kids(o, "timing")
             powers = libparse.kids(o, "internal_power")
             ins = [p["name"] for p in _pins(cell, "input")]
@@ -542,6 +560,60 @@ def _max_capacitance_rows(rows, cname, name, o, lib_max, tt_max, mc, lim):
     rows.append(Row(cname, name, "max_capacitance",
                     f"{on}: worst transition at {MAXCAP_OVER} x the declared load > {lim} ns",
                     round(mc["over_load"], 9), f"{w:.6f} ns ({where})", w > lim))
+
+
+def _max_transition_rows(rows, cname, name, o, lib_max, mc, lim):
+    """An output's max_transition: the worst transition simulated at its max_capacitance."""
+    on = o["name"]
+    mt = o["attr"].get("max_transition")
+    if mt is None:
+        rows.append(Row(cname, name, "max_transition", f"{on}: declared", None, "missing", False))
+        return
+    mt = float(mt)
+    rows.append(Row(cname, name, "max_transition", f"{on}: <= default_max_transition", mt, lim, mt <= lim))
+    if mc is None or abs(mc["declared"] - lib_max) > 1e-12 or mc["errors"] \
+            or mc["declared_worst"] is None or mc["over_worst"] is None:
+        rows.append(Row(cname, name, "max_transition", f"{on}: transitions", mt,
+                        "not simulated at the declared max_capacitance", False))
+        return
+    w, where = mc["declared_worst"]
+    err = _rel(mt, w)
+    rows.append(Row(cname, name, "max_transition", f"{on}: = worst transition at max_capacitance {lib_max} pF",
+                    mt, f"{w:.6f} ns ({where})", err <= MAXTR_TOL, err))
+    w, where = mc["over_worst"]
+    rows.append(Row(cname, name, "max_transition", f"{on}: passed at {MAXCAP_OVER} x max_capacitance",
+                    mt, f"{w:.6f} ns ({where})", w > mt))
+
+
+def function_of(cell: dict) -> tuple:
+    """A cell's function as the bench reads it: its input pins (sorted) and per output pin
+    the truth table over them."""
+    ins = sorted(p["name"] for p in _pins(cell, "input"))
+    outs = []
+    for o in sorted(_pins(cell, "output"), key=lambda o: o["name"]):
+        tt = tuple(libparse.eval_function(o["attr"].get("function", "0"), dict(zip(ins, bits)))
+                   for bits in itertools.product((0, 1), repeat=len(ins)))
+        outs.append((o["name"], tt))
+    return tuple(ins), tuple(outs)
+
+
+def footprint_rows(L: dict, cname: str) -> list[Row]:
+    """cell_footprint: present on every cell, one per function, shared within a function."""
+    rows = []
+    cells = _cells(L)
+    fp = {c["name"]: c["attr"].get("cell_footprint") for c in cells}
+    fn = {c["name"]: function_of(c) for c in cells}
+    for c in cells:
+        n = c["name"]
+        rows.append(Row(cname, n, "cell_footprint", "declared", fp[n], "a footprint", bool(fp[n])))
+    for a, b in itertools.combinations(sorted(fp), 2):
+        if fn[a] == fn[b]:
+            rows.append(Row(cname, f"{a}/{b}", "cell_footprint", "one function: the same footprint",
+                            f"{fp[a]} / {fp[b]}", "equal", fp[a] == fp[b]))
+        else:
+            rows.append(Row(cname, f"{a}/{b}", "cell_footprint", "different functions: different footprints",
+                            f"{fp[a]} / {fp[b]}", "different", fp[a] != fp[b]))
+    return rows
 
 
 def check(corner_key: str, liberty: Path | None = None, sim: dict | None = None) -> list[Row]:

@@ -6,6 +6,7 @@ generator function that draws the layout.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from typing import Callable
 
@@ -29,6 +30,24 @@ class CellDef:
     @property
     def pins(self) -> tuple[str, ...]:
         return self.inputs + tuple(self.outputs) + self.supplies
+
+    @property
+    def footprint(self) -> str:
+        """The Liberty cell_footprint: one per function, shared by its drives."""
+        return footprint(self.name, self.drive)
+
+
+def footprint(name: str, drive: int | None = None) -> str:
+    """cell_footprint of a cell named <LIB>__<function>_<drive>: "<LIB>__<function>", as the
+    kit writes "sky130_fd_sc_hd__fa" for fa_1, fa_2 and fa_4 (the resizer's
+    -match_cell_footprint sizes only within one footprint).  A name of another form, or a
+    drive other than the name's, is refused."""
+    m = re.fullmatch(rf"{LIB}__([a-z][a-z0-9]*)_(\d+)", name)
+    if not m:
+        raise BadInput(f"cell name {name!r} is not {LIB}__<function>_<drive>: no cell_footprint")
+    if drive is not None and int(m.group(2)) != drive:
+        raise BadInput(f"cell {name!r} has drive {drive}, its name says {m.group(2)}")
+    return f"{LIB}__{m.group(1)}"
 
 
 REGISTRY: dict[str, CellDef] = {}

@@ -18,6 +18,11 @@ once per simulated point with only the sources and the load changed (_Session).
    max_capacitance, ff ends at its own).  Plus one operating point per input vector for leakage
    and one run per input pin for pin capacitance.
 
+max_transition (as the kit writes it): inputs default_max_transition; outputs the worst output
+transition at the pin's max_capacitance over every combination, which the search simulated
+there to prove max_capacitance (so it is at most default_max_transition).  cell_footprint:
+the registry's (CellDef.footprint, one per function).
+
 Arcs and senses
 ---------------
 For each output and related input pin, every side-input vector under which the output
@@ -496,8 +501,13 @@ _SEARCH_LOCK = threading.Lock()
 
 
 def search_corner(names: list[str], corner_key: str) -> dict[tuple[str, str], float]:
-    """max_capacitance per (cell, output pin) at one corner, in a fixed number of rounds
-    (each one ngspice session for all pins):
+    """max_capacitance per (cell, output pin) at one corner (search())."""
+    return {p: v[0] for p, v in search(names, corner_key).items()}
+
+
+def search(names: list[str], corner_key: str) -> dict[tuple[str, str], tuple[float, float]]:
+    """(max_capacitance, the worst output transition there) per (cell, output pin) at one
+    corner, in a fixed number of rounds (each one ngspice session for all pins):
 
     1. every (arc, index_1) combination of the pin at the larger start load; the
        SEARCH['subset'] combinations with the largest transition there steer step 2;
@@ -511,6 +521,8 @@ def search_corner(names: list[str], corner_key: str) -> dict[tuple[str, str], fl
        k + step, the combinations worst at the nearest load where every one is known.  Past
        the target at k: k goes down (Newton, at least one step); within at k + step: up.
        Still undecided after the last round: an error.
+    The worst transition returned is over every combination at the answer (known there
+    exactly: step 4 simulates every combination at k).
     """
     c = spec_corner(corner_key)
     R = _check_rules()
@@ -610,12 +622,13 @@ def search_corner(names: list[str], corner_key: str) -> dict[tuple[str, str], fl
         raise ViafingerError(f"the max_capacitance search did not settle in {rnd[0]} rounds for "
                              + ", ".join(f"{p[0]} {p[1]} (last tried {_on_grid(k[p], step)} pF)" for p in missing)
                              + f" at {c['name']}; see {paths.run_dir('char', c['name'] + '_search')}/search.txt")
+    found = {p: (out[p], full[p][out[p]]) for p in pins}
     for p in pins:
-        log.append(f"max_capacitance {p[0]} {p[1]}: {out[p]} pF")
+        log.append(f"max_capacitance {p[0]} {p[1]}: {out[p]} pF, worst transition there {found[p][1]:.6f} ns")
     (paths.run_dir("char", f"{c['name']}_search") / "search.txt").write_text("\n".join(log) + "\n")
     with _SEARCH_LOCK:
-        _SEARCH_CACHE[key] = dict(out)
-    return out
+        _SEARCH_CACHE[key] = dict(found)
+    return found
 
 
 # ----------------------------------------------------------------------------- tables
@@ -641,21 +654,24 @@ def build_session(corner_key: str, subs: dict, run: Path, cmax: dict, cmax_tt: d
     return d
 
 
-def cell_data(name: str, corner_key: str, r: dict, cmax: dict, cmax_tt: dict) -> lib.CellData:
+def cell_data(name: str, corner_key: str, r: dict, cmax: dict, cmax_tt: dict, max_tr: dict) -> lib.CellData:
+    """The Liberty data of one cell from its measured runs `r`; `cmax` / `max_tr`: this
+    corner's max_capacitance and the worst output transition there per (cell, output)."""
     cd = cells.get(name)
     area, sites = cell_area(name)
     I1 = index_1()
+    default_tr = float(spec()["liberty"]["default_max_transition"])
     inputs = []
     for p in cd.inputs:
         if p not in r["cap"]:
             raise ViafingerError(f"{name}: no capacitance measured for pin {p}")
         cr, cf = r["cap"][p]["rise"], r["cap"][p]["fall"]
-        inputs.append(lib.InputPin(p, (cr + cf) / 2, cr, cf))
+        inputs.append(lib.InputPin(p, (cr + cf) / 2, cr, cf, default_tr))
     outputs = []
     groups = timing_groups(cd)
     for o, func in cd.outputs.items():
         I2 = index_2(cmax[(name, o)], cmax_tt[(name, o)])
-        op = lib.OutputPin(o, func, cmax[(name, o)])
+        op = lib.OutputPin(o, func, cmax[(name, o)], max_transition=max_tr[(name, o)])
 
         def tab(points, q):
             return lib.Table(I1, I2, [[points[(i, j)][q] for j in range(len(I2))] for i in range(len(I1))])
@@ -684,7 +700,7 @@ def cell_data(name: str, corner_key: str, r: dict, cmax: dict, cmax_tt: dict) ->
     cell_leak = sum(v for _, v in leak) / len(leak)
     comment = (f"{sites} sites; from the C-only extracted netlist "
                f"build/ext/{spec_corner(corner_key)['key']}/{name}.spice")
-    return lib.CellData(name, area, leak, cell_leak, inputs, outputs, comment)
+    return lib.CellData(name, area, leak, cell_leak, inputs, outputs, comment, cd.footprint)
 
 
 def timing_group(name: str, corner_key: str, out: str, pin: str, sense: str, cmax: float, cmax_tt: float,
@@ -734,23 +750,30 @@ def max_caps_of(liberty: Path) -> dict[tuple[str, str], float]:
 
 
 def characterize_corner(names: list[str], corner_key: str, out: Path | None = None,
-                        cmax: dict | None = None, cmax_tt: dict | None = None) -> tuple[Path, float]:
+                        cmax: dict | None = None, cmax_tt: dict | None = None,
+                        max_tr: dict | None = None) -> tuple[Path, float]:
     """Simulate `names` at one corner, write its Liberty (to `out`, default
-    views/lib/viafinger_hd__<corner>.lib); return (path, wall seconds).  max_capacitance of
-    this corner and of tt are searched unless given."""
+    views/lib/viafinger_hd__<corner>.lib); return (path, wall seconds).  This corner's
+    max_capacitance and output max_transition (`cmax`, `max_tr`: both or neither) and tt's
+    max_capacitance are searched unless given."""
     t0 = time.monotonic()
     c = spec_corner(corner_key)
+    if (cmax is None) != (max_tr is None):
+        raise BadInput("characterize_corner: give this corner's max_capacitance and output max_transition "
+                       "together (both come from its search) or neither; nothing was written")
     subs = {n: models.read_subckt(paths.extracted(n, c["key"]), n) for n in names}
     for n in names:
         cell_area(n)                          # fail before simulating
-    if cmax_tt is None:
-        cmax_tt = search_corner(names, TT)
     if cmax is None:
-        cmax = cmax_tt if c["key"] == TT else search_corner(names, c["key"])
+        found = search(names, c["key"])
+        cmax = {p: v[0] for p, v in found.items()}
+        max_tr = {p: v[1] for p, v in found.items()}
+    if cmax_tt is None:
+        cmax_tt = cmax if c["key"] == TT else search_corner(names, TT)
     run = paths.run_dir("char", c["name"])
     d = build_session(c["key"], subs, run, cmax, cmax_tt)
     res = measure(c["key"], d.runs, d.execute())
-    data = [cell_data(n, c["key"], res[n], cmax, cmax_tt) for n in names]
+    data = [cell_data(n, c["key"], res[n], cmax, cmax_tt, max_tr) for n in names]
     out = lib.write_library(out or paths.liberty(c["name"]), c["key"], data, _settings_text(c["key"]))
     return out, time.monotonic() - t0
 
@@ -781,10 +804,14 @@ def characterize(cell_names: list[str] | None = None, corners: list[str] | None 
     search_keys = sorted(set(keys) | {TT})
     jobs = max(1, min(jobs or MAX_JOBS, MAX_JOBS, os.cpu_count() or 1, len(search_keys)))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        found = dict(zip(search_keys, ex.map(lambda k: search_corner(names, k), search_keys)))
+        found = dict(zip(search_keys, ex.map(lambda k: search(names, k), search_keys)))
     t_search = time.monotonic() - t0
+
+    def caps(k, i):
+        return {p: v[i] for p, v in found[k].items()}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        done = list(ex.map(lambda k: characterize_corner(names, k, None, found[k], found[TT]), keys))
+        done = list(ex.map(lambda k: characterize_corner(names, k, None, caps(k, 0), caps(TT, 0), caps(k, 1)),
+                           keys))
     if timings is not None:
         timings["search"] = t_search
         for k, (_, dt) in zip(keys, done):

@@ -5,7 +5,9 @@
 
 What goes in, read from build/gds/<cell>.gds with klayout.db:
 - SIZE from the outline 236/0 (one box at the origin, height 2.72, width a multiple of the
-  0.46 unithd site, all from spec.yaml `template`), CLASS CORE, SYMMETRY X Y, SITE unithd.
+  0.46 unithd site, all from spec.yaml `template`), CLASS CORE, SITE unithd, SYMMETRY X Y R90
+  as the kit's cell LEFs write it (every macro of sky130_fd_sc_hd.lef and of the platform's
+  merged LEF: SYMMETRY X Y R90).
 - Pins: a label (layer/5) is a port only over a pin shape (layer/16) -- the Magic convention.
   The port geometry is the whole drawn shape (layer/20) under the pin shape, like the kit
   LEFs (their Y pin is the whole li1 output strap).  Signal pins are looked for on li1, met1
@@ -43,6 +45,7 @@ PWELL_PIN, PWELL_LABEL = (122, 16), (64, 59)
 POLY, DIFF, LICON, MCON, VIA = (66, 20), (65, 20), (66, 44), (67, 44), (68, 44)
 
 SUPPLY_USE = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
+SYMMETRY = ("X", "Y", "R90")            # the kit's, on every sky130_fd_sc_hd macro
 
 
 def _tpl() -> dict:
@@ -226,7 +229,7 @@ def render(m: Macro) -> str:
     d = m.dbu
     out = ["VERSION 5.7 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', f"MACRO {m.name}",
            "  CLASS CORE ;", f"  FOREIGN {m.name} ;", "  ORIGIN 0.000 0.000 ;",
-           f"  SIZE {_f(m.width, d)} BY {_f(m.height, d)} ;", "  SYMMETRY X Y ;",
+           f"  SIZE {_f(m.width, d)} BY {_f(m.height, d)} ;", f"  SYMMETRY {' '.join(SYMMETRY)} ;",
            f"  SITE {_tpl()['site']} ;"]
     for name in sorted(m.pins):
         p = m.pins[name]
@@ -341,8 +344,8 @@ def check_lef(text: str, cell_name: str) -> list[str]:
         bad.append(f"ORIGIN is {m.get('origin')}, expected 0 0")
     if m.get("site") != site:
         bad.append(f"SITE is {m.get('site')}, expected {site}")
-    if not {"X", "Y"} <= set(m.get("symmetry", [])):
-        bad.append(f"SYMMETRY is {' '.join(m.get('symmetry', [])) or 'missing'}, expected X Y")
+    if sorted(m.get("symmetry", [])) != sorted(SYMMETRY):
+        bad.append(f"SYMMETRY is {' '.join(m.get('symmetry', [])) or 'missing'}, expected {' '.join(SYMMETRY)}")
     w, hh = m.get("size", (0.0, 0.0))
     sites = round(w / site_w)
     if w <= 0 or sites < 1 or not _close(sites * site_w, w):

@@ -4,6 +4,20 @@ The writer takes characterized numbers (viafinger.char.characterize) and puts th
 library whose header values all come from the spec's `liberty` and `corners` sections.
 Output is deterministic: the same numbers give the same bytes (no dates, no dict order
 dependence, numbers printed with 7 significant digits).
+
+Where tools read them, the entries are written as the kit (sky130_fd_sc_hd) writes them:
+* cell_footprint per cell: one per function, shared by the drives of that function
+  ("viafinger_hd__fa" for fa_1, fa_2, ...; the kit: "sky130_fd_sc_hd__fa"), so that
+  OpenROAD's resizer, with or without -match_cell_footprint, sizes within our family;
+* max_transition on every pin: inputs default_max_transition (the kit: 1.5 on every
+  input); outputs the worst output transition at the pin's max_capacitance, over every
+  input transition of index_1 and every sensitizing side input (the kit's outputs carry
+  the transition its characterization reached at max_capacitance, e.g. fa_1 COUT 1.495584
+  at tt) -- the characterizer takes it from the max_capacitance search, which simulates
+  every combination at that load.  It is at most default_max_transition, since
+  max_capacitance is rounded down to its step.
+cell_data() reads a written cell back into the writer's data (a cell written, read back
+and written again gives the same lines).
 """
 from __future__ import annotations
 
@@ -166,6 +180,7 @@ class InputPin:
     capacitance: float
     rise_capacitance: float
     fall_capacitance: float
+    max_transition: float | None = None     # the writer requires it
 
 
 @dataclass
@@ -175,6 +190,7 @@ class OutputPin:
     max_capacitance: float
     timing: list[TimingArc] = field(default_factory=list)
     power: list[PowerArc] = field(default_factory=list)
+    max_transition: float | None = None     # the writer requires it
 
 
 @dataclass
@@ -186,6 +202,7 @@ class CellData:
     inputs: list[InputPin]
     outputs: list[OutputPin]
     comment: str = ""
+    footprint: str = ""                     # cell_footprint; the writer requires it
 
 
 def num(v: float) -> str:
@@ -272,11 +289,23 @@ def _table(kind: str, template: str, t: Table, ind: str) -> list[str]:
     ]
 
 
+def missing(cd: CellData) -> list[str]:
+    """What the writer needs and `cd` lacks (cell_footprint, max_transition per pin)."""
+    bad = [] if cd.footprint else [f"{cd.name}: no cell_footprint"]
+    bad += [f"{cd.name} pin {p.name}: no max_transition" for p in (*cd.inputs, *cd.outputs)
+            if p.max_transition is None]
+    return bad
+
+
 def cell_lines(cd: CellData) -> list[str]:
+    bad = missing(cd)
+    if bad:
+        raise BadInput("; ".join(bad) + "; nothing was written")
     out = [f'    cell ("{cd.name}") {{']
     if cd.comment:
         out.append(f"        /* {cd.comment} */")
     out += [f"        area : {num(cd.area)};",
+            f'        cell_footprint : "{cd.footprint}";',
             f"        cell_leakage_power : {num(cd.cell_leakage_power)};"]
     for when, v in cd.leakage:
         out += ["        leakage_power () {", f'            when : "{when}";',
@@ -295,6 +324,7 @@ def cell_lines(cd: CellData) -> list[str]:
                 f"            capacitance : {num(p.capacitance)};",
                 f"            rise_capacitance : {num(p.rise_capacitance)};",
                 f"            fall_capacitance : {num(p.fall_capacitance)};",
+                f"            max_transition : {num(p.max_transition)};",
                 "        }"]
     for p in cd.outputs:
         out += [f'        pin ("{p.name}") {{',
@@ -302,7 +332,8 @@ def cell_lines(cd: CellData) -> list[str]:
                 f'            function : "{p.function}";',
                 '            related_power_pin : "VPWR";',
                 '            related_ground_pin : "VGND";',
-                f"            max_capacitance : {num(p.max_capacitance)};"]
+                f"            max_capacitance : {num(p.max_capacitance)};",
+                f"            max_transition : {num(p.max_transition)};"]
         for a in p.timing:
             ind = "                "
             out += ["            timing () {", f'{ind}related_pin : "{a.related_pin}";',
@@ -326,10 +357,21 @@ def cell_lines(cd: CellData) -> list[str]:
     return out
 
 
+CONVENTIONS = ("cell_footprint: one per function, shared by its drives (viafinger_hd__<function>); "
+               "max_transition: inputs default_max_transition, outputs the worst output transition "
+               "at the pin's max_capacitance (every index_1 input transition and sensitizing side "
+               "input), as sky130_fd_sc_hd writes them")
+
+
 def write_library(path: Path, corner_key: str, cells: list[CellData], comment: str = "") -> Path:
+    """Write `cells` as one library; every cell is checked (missing()) before anything is written."""
+    bad = [b for cd in cells for b in missing(cd)]
+    if bad:
+        raise BadInput(f"{path}: " + "; ".join(bad) + "; nothing was written")
     lines = header(corner_key)
-    if comment:
-        lines.insert(1, "    /* " + comment.replace("*/", "* /") + " */")
+    notes = [comment, CONVENTIONS] if comment else [CONVENTIONS]
+    for k, note in enumerate(notes):
+        lines.insert(1 + k, "    /* " + note.replace("*/", "* /") + " */")
     for cd in sorted(cells, key=lambda c: c.name):
         lines += cell_lines(cd)
     lines.append("}")
@@ -433,6 +475,34 @@ def read(path: Path) -> Group:
         i += 1
     i += 2   # ')' '{'
     return parse_group("library", args)
+
+
+def cell_data(g: Group, comment: str = "") -> CellData:
+    """A `cell` group of a written library back as the writer's data."""
+    def f(x):
+        return None if x is None else float(x)
+    ins, outs = [], []
+    for p in g.find("pin"):
+        a = p.attrs
+        if a.get("direction") == "input":
+            ins.append(InputPin(p.args[0], float(a["capacitance"]), float(a["rise_capacitance"]),
+                                float(a["fall_capacitance"]), f(a.get("max_transition"))))
+            continue
+        op = OutputPin(p.args[0], a["function"], float(a["max_capacitance"]),
+                       max_transition=f(a.get("max_transition")))
+        for t in p.find("timing"):
+            op.timing.append(TimingArc(t.attrs["related_pin"], t.attrs["timing_sense"],
+                                       *(table(t.one(q)) for q in ("cell_rise", "cell_fall", "rise_transition",
+                                                                   "fall_transition")),
+                                       timing_type=t.attrs.get("timing_type", "combinational"),
+                                       when=t.attrs.get("when")))
+        for w in p.find("internal_power"):
+            op.power.append(PowerArc(w.attrs["related_pin"], table(w.one("rise_power")),
+                                     table(w.one("fall_power")), when=w.attrs.get("when")))
+        outs.append(op)
+    leak = [(x.attrs["when"], float(x.attrs["value"])) for x in g.find("leakage_power")]
+    return CellData(g.args[0], float(g.attrs["area"]), leak, float(g.attrs["cell_leakage_power"]),
+                    ins, outs, comment, g.attrs.get("cell_footprint", ""))
 
 
 def table(g: Group) -> Table:

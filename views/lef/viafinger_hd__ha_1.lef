@@ -6,7 +6,7 @@ MACRO viafinger_hd__ha_1
   FOREIGN viafinger_hd__ha_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 4.140 BY 2.720 ;
-  SYMMETRY X Y ;
+  SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
     DIRECTION INPUT ;

@@ -6,7 +6,7 @@ MACRO viafinger_hd__inv_1
   FOREIGN viafinger_hd__inv_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 1.380 BY 2.720 ;
-  SYMMETRY X Y ;
+  SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
     DIRECTION INPUT ;

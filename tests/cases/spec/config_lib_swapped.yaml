@@ -1,4 +1,4 @@
 # ss corner reads our ff Liberty
 target: config
-replace: ['$(VIAFINGER_REPO)/views/lib/viafinger_hd__ss_100C_1v60.lib', '$(VIAFINGER_REPO)/views/lib/viafinger_hd__ff_n40C_1v95.lib']
+replace: ['$(VIAFINGER_HD_LIB_SS)', '$(VIAFINGER_HD_LIB_FF)']
 expect: 'corner_lib:ss'

@@ -15,7 +15,7 @@ and `reports/folding.md` measures the drain capacitance of one W folded into 1..
 
 ```
 make lib     # creates .venv if missing, builds every cell's GDS into build/, refreshes the committed views
-make test    # runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, spec, nokit)
+make test    # runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, ORFS recipe, spec, nokit)
 ```
 
 `make test` took 3365 s (56 min) on 2 cores (a clean clone under `taskset -c 0,1`) of a host
@@ -28,6 +28,37 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 `$FLOW_HOME`, and magic, netgen, ngspice, openroad, yosys, klayout, iverilog on PATH.
 `.ci/run` installs what the project uses (apt packages, the venv), checks the tools, prints
 `UNMET.md` and runs `make test`.
+
+## Using the library in OpenROAD-flow-scripts
+
+Run `make lib` in the clone first (it builds the cells' GDS, `build/gds/viafinger_hd.gds`,
+which is never committed), then add three lines to the design's `config.mk`, after
+`PLATFORM = sky130hd`:
+
+```
+export VIAFINGER_HD = /path/to/viafinger-adders
+include $(VIAFINGER_HD)/views/orfs/viafinger_hd.mk
+export ADDER_MAP_FILE = $(VIAFINGER_HD_ADDER_MAP_FILE)
+```
+
+The fragment `views/orfs/viafinger_hd.mk` adds to `ADDITIONAL_LEFS` every cell LEF, to
+`ADDITIONAL_LIBS` our Liberty at the platform's typical corner (tt_025C_1v80), to
+`ADDITIONAL_GDS` the library GDS (when it is missing, the include stops with an error
+saying to run `make lib`), to `DONT_USE_CELLS` every kit cell with the function of one of
+ours (else the resizer swaps ours for them), and sets `PRE_FLOORPLAN_TCL` to a hook that
+applies that list before floorplan's `repair_timing` too (a hook the design set before the
+include runs after it). The third line maps the full and half adders Yosys extracts from
+`+` onto our fa_1 / ha_1 (the platform's map would place the kit's, which are dont_use).
+A design that sets `CORNERS` takes our Liberty per corner from `VIAFINGER_HD_LIB_TT`, `_SS`
+and `_FF`, e.g. `export SS_LIB_FILES = <kit ss Liberty> $(VIAFINGER_HD_LIB_SS)`
+(`block/csacc6/config.mk` does so). Each cell carries its `cell_footprint`
+(`viafinger_hd__<function>`, shared by the drives of a function), so the resizer sizes
+within our family: `report_equiv_cells viafinger_hd__fa_1` lists fa_1 with its larger drives
+once they exist. `tests/test_orfs_recipe.py` runs exactly these lines on a small design
+outside `block/` (`tests/cases/orfs/`: one instance of each cell, a 2-bit add, 12 flops)
+through the whole flow on one core (71 s here; 60 x 60 um die: the 50 x 50 one took 152 s,
+95 s of it in detailed routing) and finds our cells in the final netlist and GDS, no
+dont_use kit cell, and `report_equiv_cells` of each of our cells that cell alone.
 
 ## Layout of the repository
 
@@ -44,7 +75,7 @@ Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-f
 | `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), the primitives' sign-off (`prims.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
 | `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`), drain capacitance against folding (`folding.py`) |
 | `viafinger/views/` | Liberty, LEF and Verilog writers |
-| `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v` |
+| `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v`, `orfs/` (the OpenROAD-flow-scripts fragment `viafinger_hd.mk`, its floorplan hook and adder map) |
 | `reports/` | one report per cell; `reports/folding.md` + `folding.svg` (drain capacitance against finger count); `reports/data/` the sizing sweep (JSON + table) |
 | `block/` | OpenROAD-flow-scripts designs (platform sky130hd) |
 | `tests/` | the gates; `tests/bench/` is the independent simulation bench; `tests/cases/` the cases just past each limit (ours), `tests/fixtures/` files taken from elsewhere |
@@ -139,9 +170,20 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   files); `tests/bench/` re-simulates table points of every entry type with its own decks and
   `.meas` lines; a regenerated Liberty must equal the committed one byte for byte; each cell's
   arc structure (timing groups, internal_power related pins, leakage states) is its kit
-  equivalent's in the kit tt Liberty.
+  equivalent's in the kit tt Liberty. As the kit writes them: `cell_footprint` per cell
+  (`viafinger_hd__<function>`, shared by a function's drives) and `max_transition` per pin
+  (inputs default_max_transition, 1.5; outputs the worst output transition at the pin's
+  max_capacitance, taken from the max_capacitance search, which simulates every input
+  transition and side input there, as the kit's outputs carry e.g. fa_1 COUT 1.495584 at tt).
+  The bench checks both: inputs equal the default, outputs equal its own worst transition at
+  max_capacitance within 0.3 %, at most the default and passed at 1.05x the load;
+  footprints equal within a function (its own truth tables) and different between
+  functions. OpenROAD's `report_equiv_cells` on a Liberty our writer makes with a made-up
+  fa_2 beside the real cells lists fa_1 and fa_2 and no cell of another function
+  (`tests/test_orfs_recipe.py`).
 - **LEF** (`tests/test_lef.py`): written from the GDS (pin shapes on li1, rails on met1, OBS,
-  antenna areas); OpenROAD reads it with the kit tech LEF and our Liberty without warnings.
+  antenna areas, SYMMETRY X Y R90 as every kit macro); OpenROAD reads it with the kit tech LEF
+  and our Liberty without warnings.
 - **Pin access** (`tests/test_block.py`, `tests/test_generator.py`): each cell alone in a row, in
   the four orientations, at every site offset against the met1/met2 tracks, through OpenROAD's
   `pin_access`, every cell of the library: every signal pin must have an access point for the
