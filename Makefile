@@ -6,8 +6,9 @@ PY     := $(VENV)/bin/python
 NPROC  := $(shell nproc)
 # the two block flows (our cells: tests/test_block.py, kit cells: tests/test_block_kit.py)
 # and the other test workers share the cores: each flow runs inside its own test worker,
-# which waits on it, on BLOCK_CORES; the two modules are scheduled first (conftest.py), so
-# while both flows run the busy cores are 2 x BLOCK_CORES + (TEST_WORKERS - 2) = nproc
+# which waits on it, on BLOCK_CORES; while both flows run the busy cores are at most
+# 2 x BLOCK_CORES + (TEST_WORKERS - 2) = nproc. Modules are handed out longest first
+# (tests/conftest.py), so that on 2 cores both workers end together
 BLOCK_CORES ?= $(shell n=$(NPROC); echo $$(( n > 7 ? n / 4 : 1 )))
 TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - 2 * b + 2 > 1 ? n - 2 * b + 2 : 1 )))
 # corners characterized at once (one ngspice process each; default and at most 3): make lib LIB_JOBS=2
@@ -17,7 +18,7 @@ export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
 
-.PHONY: all lib venv gds extract views liberty lef verilog reports drc lvs array prims test block folding clean
+.PHONY: all lib venv gds extract views liberty lef verilog reports datasheets drc lvs array prims test block folding damage clean
 
 all: lib
 
@@ -35,13 +36,14 @@ gds: venv
 extract: gds
 	$(PY) -m viafinger extract
 
-## the library: GDS, then the committed views refreshed (Liberty, LEF, Verilog, reports)
+## the library: GDS, then the committed views refreshed (Liberty, LEF, Verilog, reports), then the datasheets
 lib: extract
 	$(PY) -m viafinger liberty $(LIB_JOBS_ARG)
 	$(PY) -m viafinger lef
 	$(PY) -m viafinger verilog
 	$(PY) -m viafinger report
 	$(PY) -m viafinger folding
+	$(PY) -m viafinger datasheet
 
 liberty: extract
 	$(PY) -m viafinger liberty $(LIB_JOBS_ARG)
@@ -51,6 +53,9 @@ verilog: venv
 	$(PY) -m viafinger verilog
 reports: extract
 	$(PY) -m viafinger report
+## one-page PDF datasheet per cell into build/datasheets/ (from the committed Liberty and reports)
+datasheets: gds
+	$(PY) -m viafinger datasheet
 
 drc: gds
 	$(PY) -m viafinger drc
@@ -75,9 +80,14 @@ block: gds
 folding: venv
 	$(PY) -m viafinger folding
 
+## damaged copies of every cell (spacing, contact, swapped inputs, cut node, LEF pin, Liberty delay),
+## each caught by its gate; the table also in build/damage/damage.md
+damage: extract
+	$(PY) -m viafinger damage
+
 ## every test; the block flows run inside (tests/test_block.py, tests/test_block_kit.py), each on BLOCK_CORES cores
-test: extract
-	VIAFINGER_BLOCK_CORES=$(BLOCK_CORES) $(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder tests
+test: extract damage
+	VIAFINGER_BLOCK_CORES=$(BLOCK_CORES) $(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder --durations=25 tests
 
 clean:
 	rm -rf build

@@ -14,8 +14,8 @@ and `reports/folding.md` measures the drain capacitance of one W folded into 1..
 ## Set-up (two commands on a fresh machine)
 
 ```
-make lib     # creates .venv if missing, builds every cell's GDS into build/, refreshes the committed views
-make test    # runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, ORFS recipe, spec, nokit)
+make lib     # creates .venv if missing, builds every cell's GDS into build/, refreshes the committed views, writes the datasheets
+make test    # damages every cell (make damage), then runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, ORFS recipe, spec, nokit)
 ```
 
 `make test` took 3365 s (56 min) on 2 cores (a clean clone under `taskset -c 0,1`) of a host
@@ -68,13 +68,14 @@ dont_use kit cell, and `report_equiv_cells` of each of our cells that cell alone
 | `viafinger/primitives.py` | primitive PCells: fingered `fet()` (nfet_01v8 / pfet_01v8_hvt, 1-6 fingers, shared diffusion, inner series nodes optionally uncontacted), `poly_contact()` (with npc), `stack()` (one cut, the pen's layer change), `via_stack()` (the li1-mcon-met1-via-met2 stack, rows x cols cuts), `Pen` (the textbook's wire, Figure 2-33), `fet_testcell()` |
 | `viafinger/taps.py` | tap primitives: `tie()` (p+ substrate tie, n+ well tie, by contact count or length), `well_tie()` (n+ tie strapped to a met1 pin VPWR), `guard_ring()` (p+ in substrate, n+ in nwell, or both nested) and the opening a ring needs around given contents |
 | `viafinger/gallery.py` | the primitive registry (`PRIMS`) and gallery: each primitive alone, 3 x 3 at the minimum pitch, 3 x 3 abutted; a library cell placed in a guard ring (`ringed()`) |
+| `viafinger/library.yaml` | the library's own values: template, corners, Liberty header, indices and limits, comparison point, block values (`viafinger.spec.spec()`); `tests/test_spec.py` checks them against `../shared/spec.yaml` |
 | `viafinger/template.py` | the hd template (outline, areaid.standardc, nwell, nsdm, psdm, hvtp, li1 + met1 rails with mcon, supply and bulk pins) |
 | `viafinger/generator.py` | the stick-level generator: one policy for folding, shared diffusion, contacting of series nodes and gate contacts (below) |
 | `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py`, `ha.py`, `maj3.py`, `xor2.py` |
 | `cdl/` | hand-written CDL per cell |
-| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), the primitives' sign-off (`prims.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off |
+| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), the primitives' sign-off (`prims.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off, damaged copies of every cell (`damage.py`) |
 | `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`), drain capacitance against folding (`folding.py`) |
-| `viafinger/views/` | Liberty, LEF and Verilog writers |
+| `viafinger/views/` | Liberty, LEF and Verilog writers; the per-cell report (`report.py`) and the one-page PDF datasheet (`datasheet.py`: from the committed Liberty and report and the cell's GDS, nothing simulated) |
 | `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v`, `orfs/` (the OpenROAD-flow-scripts fragment `viafinger_hd.mk`, its floorplan hook and adder map) |
 | `reports/` | one report per cell; `reports/folding.md` + `folding.svg` (drain capacitance against finger count); `reports/data/` the sizing sweep (JSON + table) |
 | `block/` | OpenROAD-flow-scripts designs (platform sky130hd) |
@@ -95,12 +96,14 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make liberty` | characterization at tt, ss, ff into `views/lib/` |
 | `make block` | the demonstration block with our cells and with kit cells, their sign-off, then `reports/block.md` (the flows run also inside `make test`) |
 | `make lef`, `make verilog`, `make reports` | the other committed views |
+| `make datasheets` | one A4 page per cell, `build/datasheets/<cell>.pdf` (never committed; also the last step of `make lib`): function and truth table with the leakage of each state, pins with capacitance and max_capacitance, size, the layout drawn from the GDS in the kit's layer colours, delay, transition and internal energy against load at tt/ss/ff for each corner's worst arc, and the nearest kit cell beside it from the report (`python -m viafinger datasheet [--cell C] [--out DIR]`) |
 | `python -m viafinger fet --kind nfet --w 0.65 --nf 3 --out f.gds` | one FET PCell, wired as one device |
 | `make prims` | the primitive gallery (every tie, via stack and guard ring alone, 3 x 3 at the minimum pitch, 3 x 3 abutted) and fa_1 in a nested guard ring: Magic + KLayout DRC, the ringed fa_1's LVS |
 | `python -m viafinger tie --kind p\|n\|well --contacts N (or --length L) --out f.gds` | one tie (well: the n tie with a met1 pin VPWR) |
 | `python -m viafinger stack --from li --to met2 --rows R --cols C --out f.gds` | one via stack |
 | `python -m viafinger ring --kind p\|n\|pn --box X1 Y1 X2 Y2 (or/and --around CELL) --out f.gds` | one guard ring around an opening, or around a placed cell with its ties (the smallest opening it needs; a given --box smaller than that is refused) |
 | `make folding` | drain capacitance of one W (3.0 um) folded into 1-6 fingers, nfet and pfet: `reports/folding.md` and `reports/folding.svg` (`python -m viafinger folding`) |
+| `make damage` | every registered cell damaged six ways on copies (spacing 0.005 um under its rule, an internal node's only contact removed, two asymmetric inputs swapped, an internal wire cut, a LEF pin RECT off its shape, the worst delay table halved), each caught by its gate: the table on stdout and in `build/damage/damage.md`, exit 1 on a damage not caught or not applied (`python -m viafinger damage [--cell C]`); `make test` runs it first |
 
 ## Sign-off, each step a test
 
@@ -168,7 +171,11 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   sides: within at the declared value, past at 1.05x) at tt, ss, ff from our ngspice runs
   (`viafinger/char/`, libs.tech/ngspice corners through a small library of the 1.8 V FET model
   files); `tests/bench/` re-simulates table points of every entry type with its own decks and
-  `.meas` lines; a regenerated Liberty must equal the committed one byte for byte; each cell's
+  `.meas` lines; a regenerated Liberty must equal the committed one byte for byte but for its
+  numbers, each within 2e-3 of the committed value (the simulator's noise between hosts: ngspice's
+  timestep control meets another glibc's exp/log; this host against the Liberty made on the
+  earlier one: worst 8.2e-4, ha_1 only; cases in `tests/cases/liberty_repro/` at 0.9x and 1.1x
+  the limit, a halved point, a renamed cell); each cell's
   arc structure (timing groups, internal_power related pins, leakage states) is its kit
   equivalent's in the kit tt Liberty. As the kit writes them: `cell_footprint` per cell
   (`viafinger_hd__<function>`, shared by a function's drives) and `max_transition` per pin
@@ -182,8 +189,9 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   fa_2 beside the real cells lists fa_1 and fa_2 and no cell of another function
   (`tests/test_orfs_recipe.py`).
 - **LEF** (`tests/test_lef.py`): written from the GDS (pin shapes on li1, rails on met1, OBS,
-  antenna areas, SYMMETRY X Y R90 as every kit macro); OpenROAD reads it with the kit tech LEF
-  and our Liberty without warnings.
+  antenna areas, SYMMETRY X Y R90 as every kit macro), the committed LEF equal to it
+  (`lef.check_against_gds`); OpenROAD reads it with the kit tech LEF and our Liberty without
+  warnings.
 - **Pin access** (`tests/test_block.py`, `tests/test_generator.py`): each cell alone in a row, in
   the four orientations, at every site offset against the met1/met2 tracks, through OpenROAD's
   `pin_access`, every cell of the library: every signal pin must have an access point for the
@@ -234,10 +242,56 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   reports (cell area from the final netlist and the LEF sizes, core area and wirelength from
   the DEF, slack and power from a separate standalone OpenSTA run on the final netlist and
   the sign-off SPEF), with cases: each figure times 2 and each tolerance's edges.
-- **Spec** (`tests/test_spec.py`): the block's SDC, derates, limits, corner-RC pairs, the Liberty
-  headers and the template against `../shared/spec.yaml`, read in place.
+- **Spec** (`tests/test_spec.py`): the library's own values (`viafinger/library.yaml`: template,
+  corners, Liberty indices and limits, the comparison point, the block's values), the block's SDC,
+  derates, limits, corner-RC pairs, the Liberty headers and the template against
+  `../shared/spec.yaml`, read in place. It is the one reader of that file: `make lib` builds from
+  the repository alone, on a clone with no `../shared` beside it.
+- **Datasheet** (`tests/test_datasheet.py`): each cell's page built into a run folder, read back
+  by poppler-utils: exactly one page (`pdfinfo`), A4 or Letter portrait, no dates, the same
+  bytes twice; `pdftoppm` renders it and the layout picture carries ink; `pdftotext -bbox` gives
+  every word and where it sits: each inside one of the page's regions (nothing overlaps), and
+  every figure equal to its source to the printed digits, derived by the test itself (functions
+  by truth table, leakage per state, pin capacitance and max_capacitance, area, the worst arc
+  per corner by its own ranking with that arc's Liberty rows, the report's sites and kit figures
+  string for string). Cases (`tests/cases/datasheet/`): one figure one unit of its last digit
+  off (pin C, max C, leakage, delay, transition, energy, load, area, width, a kit figure and
+  ratio), ours and kit traded, the best arc for the worst, corners traded, a row dropped, two
+  pages, a line past the margin, a blank picture; the page as drawn passes.
 - **nokit / bad input** (`tests/test_nokit.py`, `tests/test_badinput.py`): a clear error naming the
   path or the value, exit 2, nothing written.
+- **Damage** (`make damage`, `signoff/damage.py`, `tests/test_damage.py`): the gates above must
+  catch a damaged copy of every registered cell (copies under `build/damage/`; `build/gds` and
+  the committed views are only read), found from the registry, so a new cell is damaged without
+  new code. *spacing*: the nearest two facing shapes of one wiring layer (li1, then met1, met2)
+  whose growth stays clear of the cell edge and of third shapes are brought to the layer's
+  spacing from `tech.rules()` minus 0.005 um; every cell's copy goes into one GDS in the DRC
+  gate's two-row context, beside a copy at exactly the rule, and both decks run once over it:
+  Magic and KLayout must flag each copy under the rule and nothing else. *contact*: an internal
+  net's only cut between two of its shapes (via, then mcon, then licon), found with
+  klayout.db's connectivity, whose loss splits the net into two pieces both on a device,
+  removed: LVS must fail. *swap*: the first input pair the topology is not symmetric in (netgen
+  matches the CDL against itself with the two names traded when it is, and such a pair is
+  refused) trades pin labels: LVS must fail. *cut*: a wire of an internal net slotted across (a
+  spacing rule long, clear of every cut) so the net splits: LVS must fail. *lef_pin*: in a
+  copy of the committed LEF the first signal pin's first RECT moves one grid step partly off its
+  drawn li1 shape: `lef.check_against_gds` (the LEF gate's own comparison) must fail.
+  *liberty_delay*: in a copy of the tt Liberty the cell_rise or cell_fall table holding the
+  cell's largest delay is halved; the bench (`tests/bench`, its named-arc mode: only those
+  groups at that table point, every cell in one circuit and one ngspice session) must reject
+  it. Each damage is read back before its catching counts (the gap measured at rule - 0.005
+  and the copy beside it at the rule, the cut gone and the net split, the labels traded, the
+  RECT off the shape, exactly that table halved), else it is "not applied"; each gate also
+  accepts the undamaged copy (LVS match, the committed LEF and Liberty), else "control
+  failed". inv_1 has one input and no internal net: its contact, swap and cut are n/a. The
+  step runs the ngspice session beside the layout damages (two workers): on this shared host
+  55 s of CPU and 31 s wall (63 s wall under `taskset -c 0,1` with other jobs on those cores),
+  31 s of the CPU the bench's one load of the kit's model library; `make damage` with its
+  `gds` and `extract` 69 s of CPU, 45 s wall. Cases: a gap exactly at li.space / met1.space is clean in both decks,
+  0.005 under is flagged; a gap left as drawn, one of two parallel cuts removed, a slot not
+  cut, labels traded twice, a RECT moved by 0 and a table times 1 are "not applied"; a
+  symmetric NOR2 pair and a pin with itself are refused; a RECT 0.005 off and a table times
+  0.97 are caught, times 0.99 (inside the bench's 2 %) is not.
 
 Every gate has cases just past its limit in `tests/cases/<gate>/`, each asserted to fail (and,
 where it makes sense, the same at the exact limit asserted to pass). A figure not yet met is a
