@@ -700,6 +700,7 @@ def footprint_rows(L: dict, cname: str) -> list[Row]:
         else:
             rows.append(Row(cname, f"{a}/{b}", "cell_footprint", "different functions: different footprints",
                             f"{fp[a]} / {fp[b]}", "different", fp[a] != fp[b]))
+    return rows
 
 
 # ----------------------------------------------------------------------------- named arcs
