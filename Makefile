@@ -11,6 +11,9 @@ NPROC  := $(shell nproc)
 # (tests/conftest.py), so that on 2 cores both workers end together
 BLOCK_CORES ?= $(shell n=$(NPROC); echo $$(( n > 7 ? n / 4 : 1 )))
 TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - 2 * b + 2 > 1 ? n - 2 * b + 2 : 1 )))
+# corners characterized at once (one ngspice process each; default and at most 3): make lib LIB_JOBS=2
+LIB_JOBS ?=
+LIB_JOBS_ARG := $(if $(LIB_JOBS),--jobs $(LIB_JOBS))
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
@@ -35,7 +38,7 @@ extract: gds
 
 ## the library: GDS, then the committed views refreshed (Liberty, LEF, Verilog, reports), then the datasheets
 lib: extract
-	$(PY) -m viafinger liberty
+	$(PY) -m viafinger liberty $(LIB_JOBS_ARG)
 	$(PY) -m viafinger lef
 	$(PY) -m viafinger verilog
 	$(PY) -m viafinger report
@@ -43,7 +46,7 @@ lib: extract
 	$(PY) -m viafinger datasheet
 
 liberty: extract
-	$(PY) -m viafinger liberty
+	$(PY) -m viafinger liberty $(LIB_JOBS_ARG)
 lef: gds
 	$(PY) -m viafinger lef
 verilog: venv

@@ -22,10 +22,12 @@ def cell_gds():
 # Modules go to the test workers whole (`--dist loadfile`, make test) in this order, each
 # worker taking the next when it is free: the longest first (measured on 4 workers: the
 # Liberty bench ~1400 s, the Liberty reproduction ~950 s, the report bench ~360 s, the two
-# block flows ~230 s and ~140 s, every other module under 80 s), so that on 2 workers
-# the short ones fill in behind them and both end together. The block flows run on
-# BLOCK_CORES of their own while their workers wait on them.
-FIRST = ("test_liberty_bench.py", "test_liberty.py", "test_report.py", "test_block.py", "test_block_kit.py")
+# block flows ~230 s and ~140 s, the recipe's one-core flow (tests/test_orfs_recipe.py)
+# ~100 s, every other module under 80 s), so that on 2 workers the short ones fill in
+# behind them and both end together. The block flows run on BLOCK_CORES of their own
+# while their workers wait on them.
+FIRST = ("test_liberty_bench.py", "test_liberty.py", "test_report.py", "test_block.py", "test_block_kit.py",
+         "test_orfs_recipe.py")
 
 
 def pytest_collection_modifyitems(session, config, items):

@@ -1,4 +1,4 @@
 # the same point halved (0.5 = 250 x REPRO_REL): fails
-number: 137
+number: 143
 by_rel: -250
 fails: true
