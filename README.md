@@ -10,6 +10,11 @@ kit maj3_1: 8), the XOR `viafinger_hd__xor2_1` (7 sites, kit xor2_1: 7) and the 
 `viafinger_hd__inv_1` (smoke test). Beside the FET, the primitive set has ties, the
 li1-mcon-met1-via-met2 stack and guard rings, each DRC-clean alone and in arrays (`make prims`),
 and `reports/folding.md` measures the drain capacitance of one W folded into 1..6 fingers.
+Each cell has a one-page datasheet (`build/datasheets/<cell>.pdf`, written by `make lib`) beside
+its text report (`reports/<cell>.md`); designs in OpenROAD-flow-scripts take the library with
+three lines (below); `make test` first damages a copy of every cell six ways and fails unless
+each gate catches its damage. The library builds from the repository alone: its values are in
+`viafinger/library.yaml`, which the spec test compares with `../shared/spec.yaml`.
 
 ## Set-up (two commands on a fresh machine)
 
