@@ -33,6 +33,17 @@ def load(gate: str) -> list[tuple[str, dict]]:
     return out
 
 
+def judge(name: str, case: dict, bad: list) -> None:
+    """A case's outcome: `expect: pass` wants no problem, `expect: fail` at least one (and,
+    with must_mention, one that names it)."""
+    if case["expect"] == "pass":
+        assert bad == [], f"{name}: {bad}"
+    else:
+        assert bad, f"{name}: the edit was not caught"
+        if "must_mention" in case:
+            assert any(case["must_mention"] in b for b in bad), f"{name}: {bad}"
+
+
 def _u(v: float) -> int:
     return int(round(v / tech.DBU))
 

@@ -33,14 +33,14 @@ from functools import lru_cache
 from pathlib import Path
 
 import pytest
-import yaml
+
+import casekit
 
 from viafinger import cells, paths, spec
 from viafinger.errors import BadInput
 from viafinger.views import datasheet
 from viafinger.views import liberty as vlib
 
-CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 CORNERS = ("tt", "ss", "ff")
 KIT_CORNERS = ("tt", "ss")
 KIT_NAMES = ("worst delay", "worst energy per transition", "mean energy per transition")
@@ -464,9 +464,7 @@ def _collected(cell: str, arcs: str) -> dict:
 
 
 def _cases():
-    out = [(p.stem, yaml.safe_load(p.read_text())) for p in sorted(CASES.glob("*.yaml"))]
-    assert out, f"no cases in {CASES}"
-    return out
+    return casekit.load("datasheet")
 
 
 @pytest.mark.parametrize("name,case", _cases(), ids=[n for n, _ in _cases()])
@@ -478,9 +476,4 @@ def test_datasheet_cases(name, case, cell_gds):
     run = paths.run_dir("datasheet_cases", name)
     pdf = build(cell, run, data, check_fit=case.get("check_fit", True), pages=case.get("pages", 1), name=name)
     bad = problems(pdf, cell)
-    if case["expect"] == "pass":
-        assert bad == [], f"{name}: {bad}"
-    else:
-        assert bad, f"{name}: the edit was not caught"
-        if "must_mention" in case:
-            assert any(case["must_mention"] in b for b in bad), f"{name}: {bad}"
+    casekit.judge(name, case, bad)

@@ -20,17 +20,16 @@ from __future__ import annotations
 
 import copy
 import re
-from pathlib import Path
 
 import pytest
-import yaml
+
+import casekit
 
 from viafinger import paths, spec
 from viafinger.char import folding
 
 LAYOUT_TOL = 0.02
 SECOND_TOL = 0.05
-CASES = Path(__file__).resolve().parent / "cases" / "folding"
 
 
 @pytest.fixture(scope="module")
@@ -279,17 +278,10 @@ def _apply(case: dict, data) -> list[str]:
 
 
 def _cases():
-    out = [(p.stem, yaml.safe_load(p.read_text())) for p in sorted(CASES.glob("*.yaml"))]
-    assert out, f"no cases in {CASES}"
-    return out
+    return casekit.load("folding")
 
 
 @pytest.mark.parametrize("name,case", _cases(), ids=[n for n, _ in _cases()])
 def test_folding_cases(name, case, data):
     bad = _apply(case, data)
-    if case["expect"] == "pass":
-        assert bad == [], f"{name}: {bad}"
-    else:
-        assert bad, f"{name}: the edit was not caught"
-        if "must_mention" in case:
-            assert any(case["must_mention"] in b for b in bad), f"{name}: {bad}"
+    casekit.judge(name, case, bad)

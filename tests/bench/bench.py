@@ -498,6 +498,18 @@ def _rel(lib_v, sim_v, floor=0.0):
     return abs(lib_v - sim_v) / max(abs(sim_v), floor, 1e-30)
 
 
+
+def _row_adder(rows: list, cname: str, sim: dict):
+    """rows gets a Row per input ramp that missed its index_1 value (always a failure), and
+    add(cell, entry, where, lib value, simulated value, tol, floor) appends one comparison."""
+    for cs, where, slew, got in sim["slew_errors"]:
+        rows.append(Row(cname, cs, "input_ramp", f"inst {where} {slew} ns", slew, got, False))
+
+    def add(cell, entry, where, lv, sv, tol, floor=0.0):
+        err = _rel(lv, sv, floor)
+        rows.append(Row(cname, cell, entry, where, round(lv, 9), round(sv, 9), err <= tol, err))
+    return add
+
 def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None) -> list[Row]:
     c = spec_corner(sim["corner"])
     cname = c["key"]
@@ -510,12 +522,7 @@ def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None) -> list[Ro
     lim = float(Ls["default_max_transition"])
     rows: list[Row] = []
 
-    def add(cell, entry, where, lv, sv, tol, floor=0.0):
-        err = _rel(lv, sv, floor)
-        rows.append(Row(cname, cell, entry, where, round(lv, 9), round(sv, 9), err <= tol, err))
-
-    for cs, where, slew, got in sim["slew_errors"]:
-        rows.append(Row(cname, cs, "input_ramp", f"inst {where} {slew} ns", slew, got, False))
+    add = _row_adder(rows, cname, sim)
     rows += footprint_rows(L, cname)
     for cell in _cells(L):
         name = cell["name"]
@@ -783,12 +790,7 @@ def compare_arcs(sim: dict, liberty: Path, arcs: list[Arc]) -> list[Row]:
     L = libparse.parse(liberty)
     rows: list[Row] = []
 
-    def add(cell, entry, where, lv, sv, tol, floor=0.0):
-        err = _rel(lv, sv, floor)
-        rows.append(Row(cname, cell, entry, where, round(lv, 9), round(sv, 9), err <= tol, err))
-
-    for cs, where, slew, got in sim["slew_errors"]:
-        rows.append(Row(cname, cs, "input_ramp", f"inst {where} {slew} ns", slew, got, False))
+    add = _row_adder(rows, cname, sim)
     for arc in dict.fromkeys(arcs):
         where0 = f"{arc.related_pin}->{arc.output} {arc.sense}"
         t = _group(L, arc)
