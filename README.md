@@ -23,11 +23,12 @@ make lib     # creates .venv if missing, builds every cell's GDS into build/, re
 make test    # damages every cell (make damage), then runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, ORFS recipe, spec, nokit)
 ```
 
-`make test` took 3365 s (56 min) on 2 cores (a clean clone under `taskset -c 0,1`) of a host
-where ngspice loads its full model library in 41 s (FACTS: 16 s) and the unchanged Liberty bench
-takes about 13 min per corner (earlier: 5-7); on the earlier host the same suite before the
-primitives and the folding report took 1575 s. Those two add about 2 CPU-minutes. Its workers
-and the two block flows' threads add up to `nproc`.
+`make test` took 1778 s (29.6 min) on 2 cores: a clean clone under `taskset -c 0,1`, empty HOME,
+`.ci/run`, 845 passed, on a host where ngspice loads its full model library in 19.5 s (FACTS:
+16 s). The damage step before pytest takes 23 s; the longest modules are the independent Liberty
+bench (about 8 min per corner), the Liberty reproduction (about 5 min per corner) and the report
+bench (about 6 min), which the workers take first (`tests/conftest.py`). Its workers and the two
+block flows' threads add up to `nproc`.
 
 Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-flow-scripts at
 `$FLOW_HOME`, and magic, netgen, ngspice, openroad, yosys, klayout, iverilog on PATH.
