@@ -45,47 +45,25 @@ def _tt_name():
     return corner("tt")["name"]
 
 
-# The simulator's own noise between hosts: ngspice's timestep control (reltol 1e-3) steps
-# differently where the C library's exp/log round differently (another glibc, another CPU's
-# code path), so one point of a table may move in its 4th digit. Measured: the committed
-# Liberty (made on the earlier host) against this host's make lib: worst 8.2e-4 of the
-# value (ff, ha_1), every other cell byte for byte. The limit is 2.5x that; every line
-# that is not a number must be equal byte for byte.
-REPRO_REL = 2e-3
-REPRO_ABS = 1e-6            # in the Liberty's units (ns, pF, pJ, nW): below its printed digits
 NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
 
 
 def reproduction_problems(fresh: str, committed: str) -> list[str]:
-    """The regenerated Liberty against the committed one: the text with every number masked
-    equal, each number within REPRO_REL of the committed value (+ REPRO_ABS)."""
-    if NUM.sub("N", fresh) != NUM.sub("N", committed):
-        a, b = NUM.sub("N", fresh).splitlines(), NUM.sub("N", committed).splitlines()
-        k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
-        return [f"line {k + 1} differs beyond its numbers: {a[k:k + 1]} vs committed {b[k:k + 1]}"]
-    bad = []
-    lines = committed.splitlines()
-    pos = [0]
-    for line in lines:
-        pos.append(pos[-1] + len(line) + 1)
-    for m, (x, y) in zip(NUM.finditer(committed), zip(NUM.findall(fresh), NUM.findall(committed))):
-        a, b = float(x), float(y)
-        if abs(a - b) > REPRO_REL * abs(b) + REPRO_ABS:
-            ln = next(i for i in range(len(lines)) if pos[i + 1] > m.start())
-            bad.append(f"line {ln + 1}: {x} vs committed {y} ({abs(a - b) / max(abs(b), 1e-30):.2e} of it)")
-    return bad
-
-
-def worst_deviation(fresh: str, committed: str) -> float:
-    return max((abs(float(x) - float(y)) / max(abs(float(y)), 1e-30)
-                for x, y in zip(NUM.findall(fresh), NUM.findall(committed))), default=0.0)
+    """The regenerated Liberty against the committed one, byte for byte: the lines that
+    differ (one layout gives one netlist -- signoff.extract.canonical -- and one Liberty)."""
+    if fresh == committed:
+        return []
+    a, b = fresh.splitlines(), committed.splitlines()
+    bad = [f"line {i + 1}: {x.strip()!r} vs committed {y.strip()!r}" for i, (x, y) in enumerate(zip(a, b)) if x != y]
+    if len(a) != len(b):
+        bad.append(f"{len(a)} lines vs committed {len(b)}")
+    return bad or ["the files differ (line ends)"]
 
 
 @pytest.mark.parametrize("corner_key", corner_keys())
 def test_liberty_reproducible_and_current(corner_key, tmp_path):
     """Regenerated from the extracted netlists (this corner's max_capacitance searched
-    again), the Liberty equals the committed one: byte for byte but for its numbers, each
-    within the simulator's noise between hosts (REPRO_REL).  ss and ff take tt's
+    again), the Liberty equals the committed one byte for byte.  ss and ff take tt's
     max_capacitance for their index_2 from the committed tt Liberty (whose own
     reproduction is the tt case of this test)."""
     c = corner(corner_key)
@@ -93,10 +71,9 @@ def test_liberty_reproducible_and_current(corner_key, tmp_path):
     assert committed.exists(), f"run python -m viafinger liberty --corner {corner_key}"
     cmax_tt = None if c["key"] == "tt" else characterize.max_caps_of(paths.liberty(_tt_name()))
     a, dt = characterize.characterize_corner(cells.names(), corner_key, tmp_path / "a.lib", cmax_tt=cmax_tt)
-    fresh, old = a.read_text(), committed.read_text()
-    bad = reproduction_problems(fresh, old)
+    bad = reproduction_problems(a.read_text(), committed.read_text())
     assert not bad, f"{committed} is stale or not reproducible:\n" + "\n".join(bad[:20])
-    print(f"{corner_key}: characterization {dt:.1f} s, worst deviation {worst_deviation(fresh, old):.2e}")
+    print(f"{corner_key}: characterization {dt:.1f} s")
 
 
 REPRO_CASES = sorted((paths.CASES / "liberty_repro").glob("*.yaml"))
@@ -104,8 +81,8 @@ REPRO_CASES = sorted((paths.CASES / "liberty_repro").glob("*.yaml"))
 
 @pytest.mark.parametrize("case", REPRO_CASES, ids=lambda p: p.stem)
 def test_reproduction_case(case):
-    """One number of the committed tt Liberty moved (by a factor of 1 +- a fraction of
-    REPRO_REL), or a line changed: inside the limit it passes, past it it fails."""
+    """One number of the committed tt Liberty one unit off in its last printed digit, or a
+    line changed: the comparison must report it."""
     import yaml
     k = yaml.safe_load(case.read_text())
     committed = paths.liberty(_tt_name()).read_text()
@@ -115,11 +92,12 @@ def test_reproduction_case(case):
         fresh = committed.replace(old, new)
     else:
         m = list(NUM.finditer(committed))[k["number"]]
-        v = float(m.group()) * (1 + k["by_rel"] * REPRO_REL)
-        fresh = committed[:m.start()] + f"{v:.9g}" + committed[m.end():]
+        text = m.group()
+        digits = len(text.split(".")[1]) if "." in text else 0
+        fresh = committed[:m.start()] + f"{float(text) + k['last_digit'] * 10 ** -digits:.{digits}f}" + committed[m.end():]
     assert fresh != committed
-    bad = reproduction_problems(fresh, committed)
-    assert bool(bad) == k["fails"], bad
+    assert reproduction_problems(committed, committed) == []
+    assert reproduction_problems(fresh, committed), "the change was not reported"
 
 
 def test_liberty_contents():

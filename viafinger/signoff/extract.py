@@ -30,10 +30,12 @@ def extract(gds: Path, top: str, out: Path, *, mode: str = "lvs", style: str = "
 
 
 def canonical(text: str) -> str:
-    """Magic writes devices and parasitic capacitors in a run-dependent order (the
-    values are the same); ngspice's results depend on the order in the last digits.
-    Sort the X and C cards of each subckt and renumber them, so that one layout
-    always gives one netlist and one Liberty."""
+    """Magic writes devices and parasitic capacitors in a run-dependent order, and a
+    capacitor's two nodes either way round (the values are the same); ngspice's results
+    depend on the order in the last digits (ha_1's tables moved by up to 8e-4 of a value
+    between two builds). Put each capacitor's nodes in order, sort the X and C cards of
+    each subckt and renumber them, so that one layout always gives one netlist and one
+    Liberty."""
     lines = text.replace("\n+", " ").splitlines()
     out: list[str] = []
     xs: list[str] = []
@@ -52,7 +54,8 @@ def canonical(text: str) -> str:
         if len(head) == 2 and re.fullmatch(r"X\d+", head[0]):
             xs.append(head[1])
         elif len(head) == 2 and re.fullmatch(r"C\d+", head[0]):
-            cs.append(head[1])
+            a, b, *rest = head[1].split()
+            cs.append(" ".join([*sorted((a, b)), *rest]))
         else:
             if line.lower().startswith(".ends"):
                 flush()

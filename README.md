@@ -177,11 +177,11 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   sides: within at the declared value, past at 1.05x) at tt, ss, ff from our ngspice runs
   (`viafinger/char/`, libs.tech/ngspice corners through a small library of the 1.8 V FET model
   files); `tests/bench/` re-simulates table points of every entry type with its own decks and
-  `.meas` lines; a regenerated Liberty must equal the committed one byte for byte but for its
-  numbers, each within 2e-3 of the committed value (the simulator's noise between hosts: ngspice's
-  timestep control meets another glibc's exp/log; this host against the Liberty made on the
-  earlier one: worst 8.2e-4, ha_1 only; cases in `tests/cases/liberty_repro/` at 0.9x and 1.1x
-  the limit, a halved point, a renamed cell); each cell's
+  `.meas` lines; a regenerated Liberty must equal the committed one byte for byte (Magic writes a
+  capacitor's nodes either way round from run to run, which moved ha_1's tables by up to 8e-4
+  between two builds: the extracted netlist is made canonical, capacitor nodes in order and cards
+  sorted; cases in `tests/cases/liberty_repro/`: a point one unit off in its last digit, a renamed
+  cell); each cell's
   arc structure (timing groups, internal_power related pins, leakage states) is its kit
   equivalent's in the kit tt Liberty. As the kit writes them: `cell_footprint` per cell
   (`viafinger_hd__<function>`, shared by a function's drives) and `max_transition` per pin
