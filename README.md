@@ -23,9 +23,9 @@ make lib     # creates .venv if missing, builds every cell's GDS into build/, re
 make test    # damages every cell (make damage), then runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, ORFS recipe, spec, nokit)
 ```
 
-`make test` took 1778 s (29.6 min) on 2 cores: a clean clone under `taskset -c 0,1`, empty HOME,
-`.ci/run`, 845 passed, on a host where ngspice loads its full model library in 19.5 s (FACTS:
-16 s). The damage step before pytest takes 23 s; the longest modules are the independent Liberty
+`make test` took 1830 s (30.5 min) on 2 cores: a clean clone under `taskset -c 0,1`, empty HOME,
+`.ci/run`, 843 passed (tree 6c43210; 1778 s on the tree before the canonical extraction), on a
+host where ngspice loads its full model library in 19.5 s (FACTS: 16 s). The damage step before pytest takes 23 s; the longest modules are the independent Liberty
 bench (about 8 min per corner), the Liberty reproduction (about 5 min per corner) and the report
 bench (about 6 min), which the workers take first (`tests/conftest.py`). Its workers and the two
 block flows' threads add up to `nproc`.
