@@ -8,12 +8,17 @@ A figure not met is a row of UNMET.md with its measured value (tests/unmet.py).
 
 Cases: ha_1's LEF as it stood in the picorv32 run whose detailed routing did not converge
 (tests/cases/pinaccess/ha_1_as_in_picorv32.lef, the committed view of tree 4a9a005) is short
-on A and B; a copy of inv_1's LEF with pin A narrowed to one li1 square is short on A;
+on A and B; so is ha_1 rebuilt in a copy of today's source with the deliberate test bug
+tests/cases/pinaccess/ha_1_nine_sites.patch (9 sites, as it stood then); a copy of inv_1's LEF with pin A narrowed to one li1 square is short on A;
 the usable count against hand-made access points (a pair of pins whose vias clash, and the
 same one met1.space further apart); a LEF without the via or the cell: a clear error."""
 from __future__ import annotations
 
+import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -72,6 +77,28 @@ def test_ha_1_as_in_picorv32_is_short(tmp_path):
     lef.write_text((CASES / "ha_1_as_in_picorv32.lef").read_text())
     res = pa.access({"viafinger_hd__ha_1": lef}, ["sky130_fd_sc_hd__ha_1"], tmp_path / "run")
     short = pa.pin_short(res, "viafinger_hd__ha_1", "sky130_fd_sc_hd__ha_1")
+    print(res.aps, res.usable, short)
+    assert {"A", "B"} <= set(short), short
+
+
+def test_ha_1_rebuilt_in_nine_sites_is_short(tmp_path):
+    """ha_1 rebuilt from a copy of today's source with the deliberate test bug
+    tests/cases/pinaccess/ha_1_nine_sites.patch (9 sites, the break not widened: the cell as
+    it stood in picorv32's run): GDS and LEF made in the copy, its A and B short."""
+    cell, k = "viafinger_hd__ha_1", "sky130_fd_sc_hd__ha_1"
+    src = tmp_path / "src"
+    shutil.copytree(paths.REPO / "viafinger", src / "viafinger", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(paths.CDL, src / "cdl")
+    (src / "views" / "lef").mkdir(parents=True)
+    subprocess.run(["git", "apply", str(CASES / "ha_1_nine_sites.patch")], cwd=src, check=True)
+    assert "SITES = 9\n" in (src / "viafinger" / "cells" / "ha.py").read_text()
+    env = dict(os.environ, PYTHONPATH=str(src), VIAFINGER_BUILD=str(tmp_path / "build"))
+    for cmd in (["gds", "--cell", cell], ["lef", "--cell", cell]):
+        subprocess.run([sys.executable, "-m", "viafinger", *cmd], cwd=src, env=env, check=True)
+    lef = src / "views" / "lef" / f"{cell}.lef"
+    assert re.search(r"SIZE 4\.140 BY 2\.720", lef.read_text()), "the copy did not build the 9-site ha_1"
+    res = pa.access({cell: lef}, [k], tmp_path / "run")
+    short = pa.pin_short(res, cell, k)
     print(res.aps, res.usable, short)
     assert {"A", "B"} <= set(short), short
 

@@ -277,14 +277,15 @@ class _Stack(Exception):
 def place(name: str, cdl: Path, order: Sequence[tuple[str, str]], *, sites: int | None = None,
           levels: dict | None = None, widths: dict[str, float] | None = None,
           keepout=None, level_y: dict | None = None, pad_mode: str | None = None,
-          pad_side: dict[int, str] | None = None) -> Placement:
+          pad_side: dict[int, str] | None = None, gap_extra: dict[int, float] | None = None) -> Placement:
     """Place the devices of `cdl` in `order` by the policy above. `widths` overrides a
     device's W (failing cases only); `levels` asks for a contact level per gate net;
     `pad_side` asks for column k's contact (a single gate) at the 'lo' or 'hi' end of its
-    offset window.
+    offset window; `gap_extra` widens gap k (between columns k-1 and k) by the given um, room
+    the cell's track plan asks for (its pins' access on the router's tracks).
     Two neighbouring contacts that fit neither one above the other nor side by side widen
     the gap between them until they fit side by side."""
-    extra: dict[int, float] = {}
+    extra: dict[int, float] = {k: snap(v) for k, v in (gap_extra or {}).items()}
     for _ in range(64):
         try:
             return _place(name, cdl, order, sites, levels, widths, extra, keepout, level_y, pad_mode,
@@ -768,12 +769,14 @@ def draw(pl: Placement, cv: Canvas | None = None) -> Canvas:
                     base = P["contacted"] if g.contacted[row] else P["uncontacted"]
                     widen.append(snap(g.width - base))
             x0 = snap(pl.cols[start].x - HALF_L - P["end"])
+            # each node's net as this strip sees it: a break's side is the finger's own end
+            nets = [fingers[0].left] + [g.nets.get(row) for g in gs[1:-1]] + [fingers[-1].right]
             win = []
             for j, g in enumerate(gs):
                 near = [fingers[i].w for i in (j - 1, j) if 0 <= i < len(fingers)]
-                win.append(supply_window(row, min(near)) if g.nets.get(row) in SUPPLIES
+                win.append(supply_window(row, min(near)) if nets[j] in SUPPLIES
                            else signal_window(row, min(near)))
-            lim = ["h" if g.nets.get(row) in SUPPLIES else "v" for g in gs]
+            lim = ["h" if net in SUPPLIES else "v" for net in nets]
             f = fet(cv, KIND[row], [fg.w for fg in fingers], len(ks), x0=x0, y0=rw["y0"],
                     contacts=[g.contacted[row] for g in gs], li=lim, align=rw["align"], widen=widen,
                     cwindow=win)

@@ -3,8 +3,9 @@
 The kit ha_1's gates (NAND2, OAI21, two output inverters; 14 FETs): majb = !(A&B),
 sumb = !((A|B)&majb) = XNOR, COUT = !majb, SUM = !sumb.  The OAI21's n network has its
 parallel A|B pair at sumb and majb's device at VGND (the kit: majb at sumb): the n row
-then has four odd diffusion nodes (COUT, SUM, majb, t), one break, and the strip fits
-9 sites (kit ha_1: 10; with the kit's order six odd nodes, two breaks, 10 sites).
+then has four odd diffusion nodes (COUT, SUM, majb, t), one break, and the strip places in
+9 sites (with the kit's order six odd nodes, two breaks, 10 sites).  The cell is 10 sites
+(kit ha_1: 10): the tenth widens the break, so that A and B meet the router apart (below).
 
 Stick diagram (columns left to right; n row below, p row above, the same gate in both;
 (x) an uncontacted series node; || the diffusion break; the generator places, folds,
@@ -37,7 +38,13 @@ Every met1 use is internal (OBS) and listed in the report.  A and B are reached 
 router tracks between SN and MV, where no met1 of the cell is within a via's landing
 and met1.space; t and the input tracks are li1.
 
-Width: 9 sites (kit ha_1: 10).  Why not 8: why_not_fewer_sites().
+Width: 10 sites (kit ha_1: 10), the strip's 9 and GAP_EXTRA in the break (gap 4): A's track
+and B's strip lie on neighbouring router tracks (y 1.19 and 1.53, 0.34 apart), so an access
+via on each needs them apart in x; in 9 sites the room between SN and MV left OpenROAD's
+pin access 1 usable access point on A and 2 on B (the kit's worst pin: 3), and picorv32's
+detailed routing stopped with met1 spacing violations between an instance's A and B there.
+With the break 0.46 um wider, MV moves right by as much: 3 and 3.  Why not fewer:
+why_not_fewer_sites().
 
 Sizing: the topology first. The issue's NOR2 + AOI21 + NOR2 (n = NOR(A,B), SUM = AOI21,
 COUT = NOR(n, SUM); 14 FETs) drives both outputs through two pfets in series: at the kit
@@ -45,7 +52,7 @@ inverters' 1.00 um each the pull-up is half an inverter's, so the rising output 
 max_capacitance (aim >= 0.95x the kit's) are about halved, and SUM carries COUT's NOR2 gate
 besides its pin's load; 2.00 um pfets (four fingers for the NOR2, six for the AOI21) do not
 fit 9 sites. So the kit's gates stay, both outputs from inverters of the kit's size
-(max_capacitance 1.00x), and the 9 sites come from the OAI21's n order (majb's nfet at
+(max_capacitance 1.00x), and the 9-site strip comes from the OAI21's n order (majb's nfet at
 VGND, one break). Its price: t, between the A|B pair and majb's nfet, now hangs on sumb and
 swings in the four arcs that switch both outputs (the kit's t swings in the two SUM-only
 arcs), and sits at sumb's level minus a threshold in state A=B=1: energy per transition
@@ -63,7 +70,10 @@ from ..template import H, TEMPLATE
 from ..tech import snap
 
 NAME = "viafinger_hd__ha_1"
-SITES = 9
+SITES = 10
+# the tenth site widens the break (gap 4): A and B, on neighbouring router tracks, get access
+# points apart in x between SN and MV (pin access, reports/routability.md)
+GAP_EXTRA = {4: 0.46}
 ORDER = [("MN6", "MP6"),                                    # COUT inverter
          ("MN5", "MP3"),                                    # OAI21: majb (t to VGND / sumb to VPWR)
          ("MN3", "MP4"), ("MN4", "MP5"),                    # OAI21: A, B (sumb to t / sumb-u-VPWR)
@@ -125,7 +135,7 @@ def keepout(pl) -> list:
 
 def place(**kw):
     return generator.place(NAME, paths.cdl(NAME), ORDER, sites=SITES, levels=LEVELS, level_y=level_y(),
-                           keepout=keepout, **kw)
+                           keepout=keepout, gap_extra=GAP_EXTRA, **kw)
 
 
 # ----------------------------------------------------------------------------- routes
@@ -252,15 +262,20 @@ def why_not_fewer_sites() -> str:
     ends = 2 * (P["edge"] + P["end"])
     least = ends + 7 * L + P["break"] + P["uncontacted"] + 4 * P["contacted"]
     pl = place()
-    drawn = (pl.cols[-1].x - pl.cols[0].x) + L + ends
-    one_less = (SITES - 1) * TEMPLATE["site_width"]
-    return ("seven gate columns and the n row's break need more than 8 sites whatever the order: "
+    drawn = (pl.cols[-1].x - pl.cols[0].x) + L + ends - sum(GAP_EXTRA.values())
+    strip_less = (SITES - 2) * TEMPLATE["site_width"]          # one site less than the strip's 9
+    return ("the strip places there, but A and B, on neighbouring router tracks, lack room for access "
+            "vias apart in x: OpenROAD's pin access kept 1 usable access point on A and 2 on B (the "
+            "kit's worst pin 3), and picorv32 stopped with met1 spacing violations between A and B; "
+            "the tenth site widens the break. "
+            "Seven gate columns and the n row's break need more than 8 sites whatever the order: "
             f"the edge margins and strip ends ({ends:.2f} um), seven gates ({7 * L:.2f} um), the break's "
             f"gap ({P['break']:.2f} um) and five more gaps, of which one at most is "
             f"uncontacted ({P['uncontacted']:.2f} um, the others {P['contacted']:.2f} um; only s in the n row and u in the p row join two series devices and "
             f"nothing else, and a gap is uncontacted only where both rows are): {least:.3f} um > "
-            f"{one_less:.2f} um. Drawn, all five are contacted and the two beside the output inverters step "
-            f"from their W to the stages' (diff.sd_width past the wider gate): {drawn:.3f} um. One break "
+            f"{strip_less:.2f} um. Drawn, all five are contacted and the two beside the output inverters step "
+            f"from their W to the stages' (diff.sd_width past the wider gate): {drawn:.3f} um without the "
+            "tenth site's widening. One break "
             "at least: with the output inverters the n row has four odd diffusion nodes (COUT, SUM, "
             "majb, and t with three terminals); the kit's OAI21 order (majb at sumb) has six, two "
             "breaks, 10 sites.")

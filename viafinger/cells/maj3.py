@@ -32,8 +32,11 @@ Routes by track (y from the bottom):
     X   li1 strap against the left cell edge (the generator's edge output)
 met1 only for the two x2 stubs (OBS in the LEF), each on a router track; pins on li1.
 
-Width: 7 sites (kit maj3_1: 8); the strip places in 3.20 um of 3.22 (see
-why_not_fewer_sites for 6).
+Width: 8 sites (kit maj3_1: 8): the strip places in 3.20 um of 7 sites (see
+why_not_fewer_sites for 6); the eighth widens x2's n node (gap 4, GAP_EXTRA), which moves
+the Rn stub's left end 0.23 um right of C's contact: C's access vias on router track 2 keep
+met1.space to it.  In 7 sites OpenROAD's pin access kept 2 usable access points on C (the
+kit's worst pin: 4); in 8, 10.
 
 Sizing: stage nfets 0.36 (special_nfet_01v8), stage pfets 0.42, the output inverter the kit's
 (n 0.65, p 1.00), as the sizing sweep chose (reports/data/viafinger_hd__maj3_1_sweep.md): with
@@ -52,7 +55,10 @@ from ..template import TEMPLATE
 from ..tech import snap
 
 NAME = "viafinger_hd__maj3_1"
-SITES = 7
+SITES = 8
+# the eighth site widens x2's n node (gap 4): the Rn stub's left end moves clear of C's
+# access vias on router track 2 (pin access, reports/routability.md)
+GAP_EXTRA = {4: 0.46}
 ORDER = [("MN6", "MP6"),                    # output inverter (gate xbar)
          ("MN2", "MP2"), ("MN1", "MP1"),    # A-B series from xbar (x1 inner)
          ("MN3", "MP3"),                    # C from xbar to x2
@@ -132,7 +138,7 @@ def _stub_li(li: tuple, y: float) -> tuple[float, float]:
 def place(**kw):
     ly = level_y(kw.get("widths"))
     return generator.place(NAME, paths.cdl(NAME), ORDER, sites=SITES, levels=LEVELS, level_y=ly,
-                           keepout=lambda pl: keepout(pl, ly), **kw)
+                           keepout=lambda pl: keepout(pl, ly), gap_extra=GAP_EXTRA, **kw)
 
 
 # ----------------------------------------------------------------------------- routes
@@ -246,8 +252,11 @@ def why_not_fewer_sites() -> str:
     inner = 4 * (P["contacted"] + L) + (P["uncontacted"] + L)
     ends = 2 * (L / 2 + P["end"] + P["edge"])
     pl = place()
-    placed = snap(pl.cols[-1].x - pl.cols[0].x + ends)
-    return (f"six gate columns with four contacted inner gaps ({P['contacted'] + L:.2f} um pitch) and one "
+    placed = snap(pl.cols[-1].x - pl.cols[0].x + ends - sum(GAP_EXTRA.values()))
+    return (f"the strip places there, but C's access vias on router track 2 lack met1.space to the Rn "
+            f"stub: OpenROAD's pin access kept 2 usable access points on C (the kit's worst pin 4); the "
+            f"eighth site widens x2's n node (gap 4). Fewer than 7: "
+            f"six gate columns with four contacted inner gaps ({P['contacted'] + L:.2f} um pitch) and one "
             f"uncontacted ({P['uncontacted'] + L:.2f}, the series node x1: every other node joins three "
             f"devices or a supply), and {ends / 2:.2f} um from each outer gate centre to its cell edge, need "
             f"{inner + ends:.2f} um at the least, more than 6 sites ({6 * TEMPLATE['site_width']:.2f} um); as "

@@ -18,17 +18,20 @@ under the break; the n row is one Euler circuit.
 Routes by track (y from bottom):
     T0   li1 li.space above the n-row supply contacts: only as M0's landing (nor's n node)
     M0   met1 on T0's centre line: nor, from an mcon at the foot of its p node (left end)
-         down, then along over its n node (gap 1) to its gate contact (column 4), whose
-         li1 reaches down to it
+         over to B's first gate and down it, then along over its n node (gap 1) to its gate
+         contact (column 4), whose li1 reaches down to it. The riser keeps 0.2 um further
+         from the cell edge than the p node's column (an abutting cell's pin has its access
+         vias there) and away from A's gate (a riser over gap 1, beside A's gate, couples
+         nor to A: 0.7 ps more worst delay at ss, tried)
     P    the gate contacts, one level: A's contact is A's pin, raised to hold an mcon on
          the router's met1 track through the contacts
     T2   li1 li.space under the p-row contacts: B, from its contact at column 0 to the one
          at column 3 (each rises into it); X, from its rise to its p node (right end)
     X    rises in li1 from its n node (gap 4) between B's second contact (left end of its
          window) and nor's (right end of its window, li1 'h' under T2)
-    Rph  met1 over the p-row contacts near the rail: y1p, the two p nodes either side of
-         the supply contact at the break's right end (a break-end contact's li1 reaches
-         down the whole node, so li1 cannot pass under it)
+    Pf   y1p: its two p nodes (the left strip's end, gap 4) joined in li1 at the foot of
+         their contacts, under the VPWR contact at the break's right end (a supply node's
+         licons sit against its rail and its li1 stays high, at a break's end as elsewhere)
 Pins on li1: A, B (T2, on a router track), X (its rise and T2).
 """
 from __future__ import annotations
@@ -117,9 +120,12 @@ def route(pl, cv) -> None:
     pads = {k: pl.pad_of(k) for k in range(len(pl.cols))}
     g = pl.gaps
     b0, a_li, b3, n4 = pads[0].li, pads[1].li, pads[3].li, pads[4].li
-    # ---- nor: met1 M0 from the p node at the left end down to T0's line and along it, over
-    # its n node (gap 1) to nor's contact (column 4), whose li1 reaches down to it (X rises
-    # left of that contact)
+    # ---- nor: met1 M0 from an mcon at the foot of its p node (left end) over to B's first
+    # gate and down it, then along T0's centre line over its n node (gap 1) to nor's contact
+    # (column 4), whose li1 reaches down to it (X rises left of that contact). The riser
+    # keeps off the cell edge, where an abutting cell's pin has its access vias, and off A's
+    # gate: beside it (over gap 1) it couples nor to A, whose rise nor answers by falling
+    # (0.7 ps more of the worst delay at ss, measured by the sizing sweep's bench)
     px, nx = g[0].li["p"], g[1].li["n"]
     y0c = snap(t0 + lw / 2)                                  # M0: T0's centre line
     xpc = snap((px[0] + px[2]) / 2)
@@ -127,9 +133,10 @@ def route(pl, cv) -> None:
     xnc = snap((nx[0] + nx[2]) / 2)
     _li(cv, nx[0], nx[3] - lw, nx[2], t0 + lw)               # the n node's li1 up to M0's mcon
     _li(cv, n4[0], t0, n4[2], n4[3])                         # nor's contact down to M0
-    for x, y in ((xpc, ypc), (xnc, y0c), (pads[4].anchor, y0c)):
-        stack(cv, x, y, "li", "met1", dir="v", land=False)
-    Pen(cv, "met1", (xpc, ypc)).to(xpc, y0c).to(pads[4].anchor, y0c)
+    for x, y, d in ((xpc, ypc, "h"), (xnc, y0c, "h"), (pads[4].anchor, y0c, "v")):
+        stack(cv, x, y, "li", "met1", dir=d, land=False)
+    xv = pads[0].anchor
+    Pen(cv, "met1", (xpc, ypc)).to(xv, ypc).to(xv, y0c).to(pads[4].anchor, y0c)
     # ---- X: its n node (gap 4) rises between B's and nor's contacts to T2, then along T2
     # into the p node at the right end
     xn, xp = g[4].li["n"], g[5].li["p"]
@@ -142,15 +149,11 @@ def route(pl, cv) -> None:
     _li(cv, b0[0], t2, b3[2], t2 + lw)
     # ---- A: its contact's li1 raised to hold an mcon on M
     _li(cv, a_li[0], a_li[1], a_li[2], mtop)
-    # ---- y1p: met1 near the rail between its two p nodes (the left strip's end, gap 4):
-    # li1 cannot pass under the supply contact at the break's right end
-    half_rail = TEMPLATE["rail_width"] / 2
-    yr = snap(H - half_rail - r["met1.space"] - r["met1.enc_mcon"] - m / 2)
+    # ---- y1p: its two p nodes (the left strip's end, gap 4) joined in li1 at the foot of their
+    # contacts, under the VPWR contact at the break's right end (a supply node's licons sit
+    # against its rail, its li1 stays high) and over T2
     ya, yb = g[3].li["pL"], g[4].li["p"]
-    xa, xb = snap((ya[0] + ya[2]) / 2), snap((yb[0] + yb[2]) / 2)
-    stack(cv, xa, yr, "li", "met1", dir="h", land=False)
-    stack(cv, xb, yr, "li", "met1", dir="h", land=False)
-    Pen(cv, "met1", (xa, yr)).to(xb, yr)
+    _li(cv, ya[0], ya[1], yb[2], snap(ya[1] + lw))
     # ---- pins on li1
     cv.pin("A", "li", a_li[0], a_li[1], a_li[2], mtop)
     cv.pin("B", "li", b0[0], t2, b3[2], t2 + lw)
@@ -178,12 +181,11 @@ CELL = register(CellDef(
 MET1_USES = [
     ("M0: nor, from its p node (left end) over its n node to its gate contact (column 4)",
      "X rises from its n node (gap 4) to T2 between B's and nor's contacts and runs on T2 to "
-     "its p node, so nor's contact is closed in by X in li1; the p node at the left end "
-     "joins over B's first contact, where an li1 strap at the cell edge would keep li.space "
-     "to that contact only with no W step in the row (the NOR pfets' W needs one)"),
-    ("Rph: y1p, its two p nodes (the left strip's end, gap 4)", "the supply contact at "
-     "the break's right end sits between them with its li1 down the whole node (the "
-     "generator contacts a break end as a signal node), and B's T2 runs under it"),
+     "its p node, so nor's contact is closed in by X in li1 (an li1 track from the left would "
+     "cross X's rise); its riser runs down B's first gate, 0.2 um further from the cell edge than "
+     "the p node's column (a riser over gap 1, beside A's gate, was tried: nor couples to A and "
+     "the worst delay at ss grows 0.7 ps, past the kit's); with n 0.65 / p 1.00 the band holds one contact level and one li1 "
+     "track under it and one over it, which A's and B's contacts and B's T2 take"),
 ]
 
 

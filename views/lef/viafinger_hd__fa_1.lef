@@ -112,7 +112,7 @@ MACRO viafinger_hd__fa_1
         RECT 0.000 -0.085 7.360 0.085 ;
         RECT 0.655 0.085 0.985 0.465 ;
         RECT 2.415 0.085 2.745 0.465 ;
-        RECT 3.435 0.085 3.605 0.585 ;
+        RECT 3.355 0.085 3.685 0.465 ;
         RECT 4.195 0.085 4.525 0.465 ;
         RECT 6.380 0.085 6.710 0.465 ;
         RECT 1.625 0.255 1.795 0.610 ;
@@ -136,10 +136,10 @@ MACRO viafinger_hd__fa_1
         RECT 2.915 2.110 3.085 2.465 ;
         RECT 3.855 2.110 4.025 2.465 ;
         RECT 4.695 2.110 4.865 2.465 ;
-        RECT 3.435 2.135 3.605 2.635 ;
         RECT 5.115 2.135 5.285 2.465 ;
         RECT 0.655 2.255 0.985 2.635 ;
         RECT 2.415 2.255 2.745 2.635 ;
+        RECT 3.355 2.255 3.685 2.635 ;
         RECT 4.195 2.255 4.525 2.635 ;
         RECT 6.380 2.255 6.710 2.635 ;
         RECT 0.000 2.635 7.360 2.805 ;

@@ -5,7 +5,7 @@ MACRO viafinger_hd__ha_1
   CLASS CORE ;
   FOREIGN viafinger_hd__ha_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.140 BY 2.720 ;
+  SIZE 4.600 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -14,8 +14,8 @@ MACRO viafinger_hd__ha_1
     ANTENNAGATEAREA 0.282000 ;
     PORT
       LAYER li1 ;
-        RECT 3.065 1.000 3.235 1.330 ;
-        RECT 1.205 1.105 3.065 1.275 ;
+        RECT 3.525 1.000 3.695 1.330 ;
+        RECT 1.205 1.105 3.525 1.275 ;
     END
   END A
   PIN B
@@ -24,7 +24,7 @@ MACRO viafinger_hd__ha_1
     ANTENNAGATEAREA 0.282000 ;
     PORT
       LAYER li1 ;
-        RECT 2.095 1.445 2.670 1.615 ;
+        RECT 2.325 1.445 3.130 1.615 ;
     END
   END B
   PIN COUT
@@ -45,11 +45,11 @@ MACRO viafinger_hd__ha_1
     ANTENNADIFFAREA 0.429000 ;
     PORT
       LAYER li1 ;
-        RECT 3.795 0.255 3.965 0.415 ;
-        RECT 3.795 0.415 4.055 0.585 ;
-        RECT 3.885 0.585 4.055 1.795 ;
-        RECT 3.795 1.795 4.055 1.965 ;
-        RECT 3.795 1.965 3.965 2.465 ;
+        RECT 4.255 0.255 4.425 0.415 ;
+        RECT 4.255 0.415 4.515 0.585 ;
+        RECT 4.345 0.585 4.515 1.795 ;
+        RECT 4.255 1.795 4.515 1.965 ;
+        RECT 4.255 1.965 4.425 2.465 ;
     END
   END SUM
   PIN VGND
@@ -58,7 +58,7 @@ MACRO viafinger_hd__ha_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.140 0.240 ;
+        RECT 0.000 -0.240 4.600 0.240 ;
     END
   END VGND
   PIN VNB
@@ -74,7 +74,7 @@ MACRO viafinger_hd__ha_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 4.330 2.910 ;
+        RECT -0.190 1.305 4.790 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -83,41 +83,41 @@ MACRO viafinger_hd__ha_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 4.140 2.960 ;
+        RECT 0.000 2.480 4.600 2.960 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 4.140 0.085 ;
+        RECT 0.000 -0.085 4.600 0.085 ;
         RECT 0.550 0.085 0.880 0.465 ;
-        RECT 3.245 0.085 3.575 0.465 ;
+        RECT 3.705 0.085 4.035 0.465 ;
         RECT 1.075 0.255 1.245 0.755 ;
         RECT 1.495 0.255 1.665 0.585 ;
         RECT 1.915 0.255 2.085 0.925 ;
-        RECT 2.435 0.255 2.605 0.585 ;
+        RECT 2.895 0.255 3.065 0.585 ;
         RECT 1.075 0.755 1.915 0.925 ;
         RECT 0.625 1.000 0.795 1.330 ;
-        RECT 3.455 1.000 3.715 1.330 ;
-        RECT 3.455 1.330 3.625 1.955 ;
+        RECT 3.915 1.000 4.175 1.330 ;
+        RECT 3.915 1.330 4.085 1.955 ;
         RECT 1.075 1.785 1.245 2.465 ;
-        RECT 1.245 1.785 3.455 1.955 ;
-        RECT 2.855 2.135 3.025 2.465 ;
+        RECT 1.245 1.785 3.915 1.955 ;
+        RECT 3.315 2.135 3.485 2.465 ;
         RECT 0.550 2.255 0.880 2.635 ;
-        RECT 2.095 2.255 2.425 2.635 ;
-        RECT 3.245 2.255 3.575 2.635 ;
-        RECT 0.000 2.635 4.140 2.805 ;
+        RECT 2.325 2.255 2.655 2.635 ;
+        RECT 3.705 2.255 4.035 2.635 ;
+        RECT 0.000 2.635 4.600 2.805 ;
       LAYER met1 ;
         RECT 1.435 0.385 1.725 0.615 ;
-        RECT 2.375 0.385 2.665 0.570 ;
-        RECT 2.665 0.430 3.010 0.570 ;
-        RECT 2.375 0.570 2.665 0.615 ;
-        RECT 2.870 0.570 3.010 2.105 ;
+        RECT 2.835 0.385 3.125 0.570 ;
+        RECT 3.125 0.430 3.470 0.570 ;
+        RECT 2.835 0.570 3.125 0.615 ;
+        RECT 3.330 0.570 3.470 2.105 ;
         RECT 1.510 0.615 1.650 1.755 ;
         RECT 0.595 1.020 0.825 1.310 ;
         RECT 0.640 1.310 0.780 2.150 ;
         RECT 1.435 1.755 1.725 1.985 ;
-        RECT 2.795 2.105 3.085 2.335 ;
-        RECT 0.640 2.150 2.795 2.290 ;
+        RECT 3.255 2.105 3.545 2.335 ;
+        RECT 0.640 2.150 3.255 2.290 ;
   END
 END viafinger_hd__ha_1
 END LIBRARY

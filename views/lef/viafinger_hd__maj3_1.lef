@@ -5,7 +5,7 @@ MACRO viafinger_hd__maj3_1
   CLASS CORE ;
   FOREIGN viafinger_hd__maj3_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.220 BY 2.720 ;
+  SIZE 3.680 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A
@@ -15,8 +15,8 @@ MACRO viafinger_hd__maj3_1
     PORT
       LAYER li1 ;
         RECT 0.915 0.995 1.085 1.295 ;
-        RECT 1.085 1.125 2.155 1.295 ;
-        RECT 2.155 1.125 2.485 1.615 ;
+        RECT 1.085 1.125 2.615 1.295 ;
+        RECT 2.615 1.125 2.945 1.615 ;
         RECT 0.915 1.295 1.085 1.325 ;
     END
   END A
@@ -26,10 +26,10 @@ MACRO viafinger_hd__maj3_1
     ANTENNAGATEAREA 0.234000 ;
     PORT
       LAYER li1 ;
-        RECT 2.655 0.765 2.825 1.955 ;
+        RECT 3.115 0.765 3.285 1.955 ;
         RECT 1.315 1.465 1.645 1.635 ;
         RECT 1.445 1.635 1.645 1.785 ;
-        RECT 1.445 1.785 2.655 1.955 ;
+        RECT 1.445 1.785 3.115 1.955 ;
     END
   END B
   PIN C
@@ -47,7 +47,7 @@ MACRO viafinger_hd__maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.220 0.240 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
     END
   END VGND
   PIN VNB
@@ -63,7 +63,7 @@ MACRO viafinger_hd__maj3_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 3.410 2.910 ;
+        RECT -0.190 1.305 3.870 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -72,7 +72,7 @@ MACRO viafinger_hd__maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 3.220 2.960 ;
+        RECT 0.000 2.480 3.680 2.960 ;
     END
   END VPWR
   PIN X
@@ -89,12 +89,12 @@ MACRO viafinger_hd__maj3_1
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 3.220 0.085 ;
+        RECT 0.000 -0.085 3.680 0.085 ;
         RECT 0.605 0.085 0.935 0.465 ;
-        RECT 2.365 0.085 2.695 0.465 ;
+        RECT 2.825 0.085 3.155 0.465 ;
         RECT 1.575 0.255 1.745 0.585 ;
-        RECT 2.025 0.255 2.195 0.595 ;
-        RECT 2.865 0.255 3.035 0.595 ;
+        RECT 2.255 0.255 2.425 0.595 ;
+        RECT 3.325 0.255 3.495 0.595 ;
         RECT 1.105 0.415 1.275 0.805 ;
         RECT 1.275 0.415 1.575 0.585 ;
         RECT 0.525 0.635 1.105 0.805 ;
@@ -102,22 +102,22 @@ MACRO viafinger_hd__maj3_1
         RECT 0.435 0.995 0.525 1.325 ;
         RECT 0.525 1.915 1.105 2.085 ;
         RECT 1.105 1.915 1.275 2.305 ;
-        RECT 2.025 2.125 2.195 2.465 ;
-        RECT 2.865 2.125 3.035 2.465 ;
+        RECT 2.255 2.125 2.425 2.465 ;
+        RECT 3.325 2.125 3.495 2.465 ;
         RECT 1.275 2.135 1.575 2.305 ;
         RECT 1.575 2.135 1.745 2.465 ;
         RECT 0.605 2.255 0.935 2.635 ;
-        RECT 2.365 2.255 2.695 2.635 ;
-        RECT 0.000 2.635 3.220 2.805 ;
+        RECT 2.825 2.255 3.155 2.635 ;
+        RECT 0.000 2.635 3.680 2.805 ;
       LAYER met1 ;
-        RECT 1.965 0.395 2.255 0.440 ;
-        RECT 2.805 0.395 3.095 0.625 ;
-        RECT 1.965 0.440 2.805 0.580 ;
-        RECT 1.965 0.580 2.255 0.625 ;
-        RECT 1.965 2.095 2.255 2.140 ;
-        RECT 2.805 2.095 3.095 2.325 ;
-        RECT 1.965 2.140 2.805 2.280 ;
-        RECT 1.965 2.280 2.255 2.325 ;
+        RECT 2.195 0.395 2.485 0.440 ;
+        RECT 3.265 0.395 3.555 0.625 ;
+        RECT 2.195 0.440 3.265 0.580 ;
+        RECT 2.195 0.580 2.485 0.625 ;
+        RECT 2.195 2.095 2.485 2.140 ;
+        RECT 3.265 2.095 3.555 2.325 ;
+        RECT 2.195 2.140 3.265 2.280 ;
+        RECT 2.195 2.280 2.485 2.325 ;
   END
 END viafinger_hd__maj3_1
 END LIBRARY

@@ -82,22 +82,20 @@ MACRO viafinger_hd__xor2_1
         RECT 0.610 0.255 0.780 0.805 ;
         RECT 2.785 0.635 3.115 1.245 ;
         RECT 0.190 1.795 0.360 2.465 ;
-        RECT 1.505 1.795 1.675 2.465 ;
-        RECT 2.025 1.795 2.195 2.635 ;
+        RECT 1.505 1.795 2.445 1.965 ;
         RECT 2.445 1.795 2.615 2.465 ;
+        RECT 1.505 1.965 1.675 2.465 ;
         RECT 0.980 2.255 1.310 2.635 ;
+        RECT 1.945 2.255 2.275 2.635 ;
         RECT 0.000 2.635 3.220 2.805 ;
       LAYER met1 ;
-        RECT 0.580 0.575 0.810 0.650 ;
         RECT 2.835 0.575 3.065 0.865 ;
-        RECT 0.205 0.650 2.835 0.790 ;
-        RECT 0.205 0.790 0.345 1.735 ;
-        RECT 0.580 0.790 0.810 0.865 ;
-        RECT 0.160 1.735 0.390 2.025 ;
-        RECT 1.445 2.110 1.735 2.155 ;
-        RECT 2.385 2.110 2.675 2.340 ;
-        RECT 1.445 2.155 2.385 2.295 ;
-        RECT 1.445 2.295 1.735 2.340 ;
+        RECT 0.550 0.605 0.840 0.650 ;
+        RECT 0.415 0.650 2.835 0.790 ;
+        RECT 0.415 0.790 0.840 0.835 ;
+        RECT 0.415 0.835 0.555 1.765 ;
+        RECT 0.130 1.765 0.555 1.950 ;
+        RECT 0.130 1.950 0.420 1.995 ;
   END
 END viafinger_hd__xor2_1
 END LIBRARY

@@ -169,12 +169,12 @@ module viafinger_hd__ha_1 (
 
     specify
         // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
-        (A => COUT) = (0.167, 0.186);  // positive_unate
-        (B => COUT) = (0.166, 0.174);  // positive_unate
-        if (!B) (A => SUM) = (0.150, 0.229);  // positive_unate
-        if (B) (A => SUM) = (0.299, 0.255);  // negative_unate
-        if (!A) (B => SUM) = (0.157, 0.242);  // positive_unate
-        if (A) (B => SUM) = (0.282, 0.254);  // negative_unate
+        (A => COUT) = (0.168, 0.187);  // positive_unate
+        (B => COUT) = (0.166, 0.175);  // positive_unate
+        if (!B) (A => SUM) = (0.151, 0.232);  // positive_unate
+        if (B) (A => SUM) = (0.300, 0.257);  // negative_unate
+        if (!A) (B => SUM) = (0.158, 0.245);  // positive_unate
+        if (A) (B => SUM) = (0.283, 0.255);  // negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -268,9 +268,9 @@ module viafinger_hd__maj3_1 (
 
     specify
         // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
-        (A => X) = (0.155, 0.312);  // positive_unate
-        (B => X) = (0.157, 0.305);  // positive_unate
-        (C => X) = (0.149, 0.272);  // positive_unate
+        (A => X) = (0.157, 0.320);  // positive_unate
+        (B => X) = (0.158, 0.313);  // positive_unate
+        (C => X) = (0.148, 0.270);  // positive_unate
     endspecify
 endmodule
 `endcelldefine
@@ -322,9 +322,9 @@ module viafinger_hd__xor2_1 (
     specify
         // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
         if (!B) (A => X) = (0.165, 0.183);  // positive_unate
-        if (B) (A => X) = (0.192, 0.081);  // negative_unate
+        if (B) (A => X) = (0.191, 0.080);  // negative_unate
         if (!A) (B => X) = (0.175, 0.169);  // positive_unate
-        if (A) (B => X) = (0.169, 0.078);  // negative_unate
+        if (A) (B => X) = (0.168, 0.078);  // negative_unate
     endspecify
 endmodule
 `endcelldefine

@@ -5,7 +5,7 @@
 # corner's cell_rc style; the functional check must fail.
 cell: viafinger_hd__ha_1
 edits:
-  - {op: remove, layer: met1, rect: [2.45, 0.43, 3.01, 0.57]}
+  - {op: remove, layer: met1, rect: [2.91, 0.43, 3.47, 0.57]}
 expect: fail
 # COUT must be wrong where A&B (majb must fall there)
 must_fail:

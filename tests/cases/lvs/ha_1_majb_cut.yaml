@@ -4,5 +4,5 @@
 # LVS must fail.
 cell: viafinger_hd__ha_1
 edits:
-  - {op: remove, layer: met1, rect: [2.45, 0.43, 3.01, 0.57]}
+  - {op: remove, layer: met1, rect: [2.91, 0.43, 3.47, 0.57]}
 expect: fail

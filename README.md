@@ -5,7 +5,7 @@ adders, half adders, MAJ3, XOR/XNOR and 4:2 compressors, drawn from our own prim
 PCells on the hd template (2.72 um rows, 0.46 um sites, 0.48 um met1 rails, pins on li1,
 the kit's tap cells). Five cells so far, each through every sign-off step and all laid out by one
 stick-level generator: the full adder `viafinger_hd__fa_1` (28-transistor mirror adder), the half
-adder `viafinger_hd__ha_1` (9 sites, kit ha_1: 10), the majority `viafinger_hd__maj3_1` (7 sites,
+adder `viafinger_hd__ha_1` (10 sites, kit ha_1: 10), the majority `viafinger_hd__maj3_1` (8 sites,
 kit maj3_1: 8), the XOR `viafinger_hd__xor2_1` (7 sites, kit xor2_1: 7) and the inverter
 `viafinger_hd__inv_1` (smoke test). Beside the FET, the primitive set has ties, the
 li1-mcon-met1-via-met2 stack and guard rings, each DRC-clean alone and in arrays (`make prims`),
@@ -18,13 +18,14 @@ each gate catches its damage. The library builds from the repository alone: its 
 
 Of the planned core (16 cells, `planned` in `viafinger/library.yaml`: fa at drives 1, 2, 4,
 the inverted-carry fa, ha_1/2, maj3_1/2, xor2, xnor2, xor3, four 4:2 compressors) five are
-drawn; `reports/cost.md` projects what characterizing and checking the rest costs. The cells
-do not yet route as they must in a dense real block: in the routability gate
-(`block/dense`, below) our cells do not reach 0 detailed-routing violations within the cap
-that the same netlist in kit cells needs plus a margin, fa_1, ha_1, maj3_1 and xor2_1 take
-more met1 from the router than their kit cells, and pins of fa_1, ha_1, inv_1 and maj3_1
-have fewer usable access points than their kit cell's worst pin. Each is a row of `UNMET.md`
-until the cells are redrawn.
+drawn; `reports/cost.md` projects what characterizing and checking the rest costs. In the
+routability gate (`block/dense`, below) our cells now reach 0 detailed-routing violations within
+the cap (the kit twin's 4 iterations plus a margin of 4; ours need all 8), with Magic and KLayout
+DRC 0 and LVS matching. ha_1 took a tenth site and maj3_1 an eighth (both now the kit cell's
+width: rows of `UNMET.md`) so that their pins meet the router apart, and xor2_1 gave up one met1
+wire; fa_1, ha_1, maj3_1 and xor2_1 still take more met1 from the router than their kit cells,
+and fa_1's B and inv_1's Y have fewer usable access points than their kit cell's worst pin.
+Each is a row of `UNMET.md` until the cells are redrawn.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -306,8 +307,10 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   both run with detailed routing capped at 4 + a margin of 4 = 8 iterations
   (`block.DESIGN_ROUTE_ITERATIONS`, never "until it converges"; the twin's test fails when it
   needs another count), each on one core whatever the host (the router's result depends on its
-  thread count; the twin's flow took 276 s, ours 613 s on this host). The gate: 0 violations within the cap, Magic and KLayout DRC 0, LVS
-  match; the twin must pass it. Per cell beside its kit cell, from the LEFs: met1 OBS area and
+  thread count; the twin's flow took 276 s, ours 348 s on this 8-core host). The gate: 0 violations within the cap, Magic and KLayout DRC 0, LVS
+  match; the twin must pass it. Ours passes it since issue 15's changes to ha_1, maj3_1 and
+  xor2_1, at the last iteration the cap allows: violations 856, 657, 744, 70, 2, 1, 1, 0, the
+  twin 384, 130, 101, 0 (`reports/routability.md`; before those changes ours stopped at 17). Per cell beside its kit cell, from the LEFs: met1 OBS area and
   the router's horizontal met1 tracks blocked over more than half the cell's width (no more
   than the kit cell's); per pin, OpenROAD's `pin_access` at R0 and MY and every site offset
   against the tracks (an FS row's MX and R180 meet the same tracks mirrored: the counts are
@@ -316,7 +319,9 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   no two closer than met1.space, or mcon.space between cuts), each the least over the
   placements; a pin with fewer usable than the kit cell's worst pin is short. Every figure not
   met is a row of UNMET.md with its value. Cases: ha_1's LEF as it stood in the picorv32 run
-  (`tests/cases/pinaccess/`) is short on A and B; inv_1's A narrowed to one li1 square is
+  (`tests/cases/pinaccess/`) is short on A and B, and so is ha_1 rebuilt in a copy of today's
+  source with the deliberate test bug `tests/cases/pinaccess/ha_1_nine_sites.patch` (9 sites, the
+  break not widened: GDS and LEF made in the copy); inv_1's A narrowed to one li1 square is
   short; vias 0.2 um apart clash, a landing plus met1.space apart do not; OBS over exactly
   half the width blocks no track, 0.005 more blocks it; met1 area or tracks equal to the kit
   cell's pass, 0.001 um2 or one track more fail, each term alone; a pin at the kit cell's
@@ -436,8 +441,11 @@ independent re-measurement: `reports/viafinger_hd__fa_1.md`.
 ## The majority cell against kit maj3_1
 
 `viafinger_hd__maj3_1`: X = maj(A,B,C), fa_1's carry stage (A-B series from xbar, C from xbar to
-x2, A|B from x2) and an output inverter: 12 FETs, 6 gate columns in one unbroken strip, 7 sites =
-3.22 um (kit maj3_1, 14 FETs: 8 sites). Routed by track (`viafinger/cells/maj3.py`): li1 for
+x2, A|B from x2) and an output inverter: 12 FETs, 6 gate columns in one unbroken strip that places
+in 7 sites; the cell is 8 = 3.68 um (kit maj3_1, 14 FETs: 8 sites; UNMET: the aim is narrower).
+The eighth site widens x2's n node, which moves the Rn stub's left end clear of C's access vias on
+router track 2: in 7 sites OpenROAD's pin access kept 2 usable access points on C (the kit's worst
+pin 4), in 8 it keeps 10. Routed by track (`viafinger/cells/maj3.py`): li1 for
 everything but x2's two stubs, which are met1 on the router's tracks 1 and 6 (an li1 track over
 the supply contact between x2's nodes would leave the band at C's column two li1 levels where three
 are needed); xbar's n and p contacts reach the inverter's gate contact by a ring N-R-P open at
@@ -448,36 +456,40 @@ hold the strip (2.98 um at the least). Sizes from the sweep
 
 | figure | tt ours / kit | ss ours / kit |
 |---|---|---|
-| worst delay @ 5 fF / 20 fF (ps) | 313 / 381 vs 371 / 446 | 689 / 824 vs 845 / 994 |
-| mean delay @ 5 fF / 20 fF (ps) | 219 / 305 vs 254 / 346 | 467 / 623 vs 554 / 723 |
-| mean / worst energy per transition @ 5 fF (fJ) | 11.39 / 12.09 vs 13.78 / 14.28 | 9.64 / 10.15 vs 11.79 / 12.07 |
-| leakage mean / worst (pW) | 17.2 / 21.8 vs 22.7 / 27.5 | 16.3 / 21.8 vs 21.3 / 27.3 |
+| worst delay @ 5 fF / 20 fF (ps) | 320 / 389 vs 371 / 446 | 706 / 841 vs 845 / 994 |
+| mean delay @ 5 fF / 20 fF (ps) | 221 / 307 vs 254 / 346 | 471 / 628 vs 554 / 723 |
+| mean / worst energy per transition @ 5 fF (fJ) | 11.53 / 12.33 vs 13.78 / 14.28 | 9.75 / 10.34 vs 11.79 / 12.07 |
+| leakage mean / worst (pW) | 17.2 / 21.8 vs 22.7 / 27.5 | 16.7 / 23.5 vs 21.3 / 27.3 |
 | max_capacitance X (pF) | 0.1601 vs 0.1598 | |
 
-Input capacitance: A 1.06x, B 1.06x, C 0.44x the kit's (C drives one n and one p gate). Details:
+Input capacitance: A 1.06x, B 1.07x, C 0.42x the kit's (C drives one n and one p gate; tt). Details:
 `reports/viafinger_hd__maj3_1.md`.
 
 ## The half adder against kit ha_1
 
 `viafinger_hd__ha_1`: the kit's gates (NAND2 majb, OAI21 sumb = XNOR, two output inverters; 14
 FETs) with the OAI21's A|B pair at sumb and majb's nfet at VGND, so the n row needs one break:
-7 gate columns, 9 sites = 4.14 um (kit ha_1: 10). Routed by track (`viafinger/cells/ha.py`): t, A
-and B in li1 (A's and B's pins centred on router tracks), met1 for sumb's n-node riser and majb (n
-node, contact and p node over the p row); pin access and route-alone clean. The NOR2 + AOI21 + NOR2
-alternative drives both outputs through two series pfets (half the inverter's pull-up at 1.00 um)
-and was not taken. Sizes from the sweep (`reports/data/viafinger_hd__ha_1_sweep.md`): stage pfets
+7 gate columns; the strip places in 9 sites, the cell is 10 = 4.60 um (kit ha_1: 10; UNMET: the aim
+is narrower). The tenth site widens the break: A's and B's pins lie on neighbouring router tracks
+(y 1.19 and 1.53), so their access vias must sit apart in x between the met1 risers SN and MV;
+in 9 sites OpenROAD's pin access kept 1 usable access point on A and 2 on B (the kit's worst pin
+3), the picorv32 run of issue 15 stopped with met1 spacing violations there, and with the break
+0.46 um wider A and B have 3 each. Routed by track (`viafinger/cells/ha.py`): t, A and B in li1,
+met1 for sumb's n-node riser and majb (n node, contact and p node over the p row: one router
+track blocked, UNMET). The NOR2 + AOI21 + NOR2 alternative drives both outputs through two series
+pfets (half the inverter's pull-up at 1.00 um) and was not taken. Sizes from the sweep (`reports/data/viafinger_hd__ha_1_sweep.md`): stage pfets
 0.55, NAND2 nfets 0.36, OAI21 nfets 0.42, inverters 0.65 / 1.00. On the same bench as kit ha_1:
 
 | figure | tt ours / kit | ss ours / kit |
 |---|---|---|
-| worst delay @ 5 fF / 20 fF (ps) | 299 / 400 vs 310 / 411 | 587 / 761 vs 651 / 802 |
-| mean delay @ 5 fF / 20 fF (ps) | 214 / 294 vs 225 / 305 | 441 / 584 vs 463 / 607 |
-| mean / worst energy per transition @ 5 fF (fJ) | 21.22 / 27.13 vs 18.66 / 22.42 (UNMET) | 18.32 / 23.24 vs 15.92 / 19.17 (UNMET) |
+| worst delay @ 5 fF / 20 fF (ps) | 300 / 402 vs 310 / 411 | 592 / 766 vs 651 / 802 |
+| mean delay @ 5 fF / 20 fF (ps) | 215 / 295 vs 225 / 305 | 445 / 589 vs 463 / 607 |
+| mean / worst energy per transition @ 5 fF (fJ) | 21.38 / 27.29 vs 18.66 / 22.42 (UNMET) | 18.49 / 23.41 vs 15.92 / 19.17 (UNMET) |
 | leakage mean / worst (pW) | 25.5 / 31.9 vs 27.5 / 32.1 | 27.9 / 33.5 vs 27.2 / 29.5 (UNMET) |
 | max_capacitance COUT / SUM (pF) | 0.1603 / 0.1602 vs 0.1602 / 0.1603 | |
 
-Input capacitance: A 0.89x, B 0.93x the kit's. The energy and ss leakage rows follow from the
-9-site order (t hangs on sumb); details: `reports/viafinger_hd__ha_1.md`.
+Input capacitance: A 0.91x, B 0.97x the kit's (tt). The energy and ss leakage rows follow from the
+one-break order (t hangs on sumb); details: `reports/viafinger_hd__ha_1.md`.
 
 ## The XOR2 against kit xor2_1
 
@@ -485,8 +497,15 @@ Input capacitance: A 0.89x, B 0.93x the kit's. The energy and ss leakage rows fo
 xor2_1's 10 devices, 7 sites (kit: 7). Columns B A A B nor, the p row broken once (its four odd
 diffusion nodes), the n series node under the break, A's two gates on one bridged contact; li1
 tracks above the n contacts and under the p contacts, one contact level; met1 only for nor (its
-p node over B's contact to its gate contact, which X closes in) and y1p (around the break-end
-supply contact); X rises between B's and nor's contacts, placed at the ends of their windows
+p node over B's contact to its gate contact, which X closes in), its riser down B's first gate,
+0.2 um further from the cell edge than before issue 15 (there it kept a left neighbour's pin at
+the edge from leaving on met1; the dense block's last violations sat at fa_1's SUM beside it),
+and off A's gate (a riser over gap 1, beside A's gate, tried, couples nor to A and costs 0.7 ps
+of the worst delay at ss, past the kit's);
+y1p's two p nodes join in li1 under the supply contact at the break's end (the generator contacts
+a supply at a break's end against its rail, as elsewhere; before, that contact's li1 ran down the
+whole node and y1p took a met1 wire along the rail); X rises between B's and nor's contacts,
+placed at the ends of their windows
 (`pad_side`). Sizes from the sweep (`reports/data/viafinger_hd__xor2_1_sweep.md`): the kit's
 n 0.65 / p 1.00 except the NOR pfets, 0.98 (the pfet model's 0.94-1.00 um bin: nearly the drive,
 less leakage); the only one of 14 fitting variants meeting every constraint. Beside kit xor2_1 on
@@ -494,13 +513,13 @@ one bench, every aim is met:
 
 | figure | tt ours / kit | ss ours / kit |
 |---|---|---|
-| worst delay @ 5 fF / 20 fF (ps) | 190.6 / 398.8 vs 192.2 / 400.0 | 334.3 / 678.3 vs 334.8 / 684.8 |
-| mean delay @ 5 fF / 20 fF (ps) | 151.6 / 286.6 vs 154.2 / 288.7 | 269.1 / 513.7 vs 275.2 / 518.9 |
-| worst / mean energy per transition @ 5 fF (fJ) | 13.88 / 10.51 vs 14.70 / 11.06 | 12.13 / 9.19 vs 12.90 / 9.71 |
+| worst delay @ 5 fF / 20 fF (ps) | 189.5 / 397.7 vs 192.2 / 400.0 | 334.0 / 678.2 vs 334.8 / 684.8 |
+| mean delay @ 5 fF / 20 fF (ps) | 151.4 / 286.3 vs 154.2 / 288.7 | 268.5 / 513.1 vs 275.2 / 518.9 |
+| worst / mean energy per transition @ 5 fF (fJ) | 13.86 / 10.45 vs 14.70 / 11.06 | 12.11 / 9.13 vs 12.90 / 9.71 |
 | leakage mean / worst (pW) | 14.39 / 16.13 vs 14.62 / 16.59 | 18.94 / 21.93 vs 19.71 / 21.97 |
 | max_capacitance X (pF) | 0.0767 vs 0.0765 | |
 
-Input capacitance: A 0.98x, B 0.99x (tt). Details, the independent re-measurement and why 6
+Input capacitance: A 0.98x, B 1.00x (tt). Details, the independent re-measurement and why 6
 sites do not fit: `reports/viafinger_hd__xor2_1.md`.
 
 ## The inverter against kit inv_1

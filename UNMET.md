@@ -7,6 +7,8 @@ value agrees with the simulation, and a row must go once its figure is met.
 | id | figure | target | measured | note |
 |---|---|---|---|---|
 | `viafinger_hd__fa_1/width` | width of viafinger_hd__fa_1 | < 16 sites (kit fa_1: 16; the issue asks at most 15) | 16 sites | the strip places in 15 sites (6.86 um: one strip, two-finger output inverter); routing the three input buses, cobar to e6 and the two n-p joins with pins on li1 and met1 as the last layer needs 16 (reports/viafinger_hd__fa_1.md) |
+| `viafinger_hd__ha_1/width` | width of viafinger_hd__ha_1 | < 10 sites (kit ha_1: 10) | 10 sites | the strip places in 9; the tenth widens the break so that A and B, on neighbouring router tracks, have access vias apart in x (in 9 sites 1 and 2 usable access points, the kit's worst pin 3; issue 15's picorv32 run stopped at them) |
+| `viafinger_hd__maj3_1/width` | width of viafinger_hd__maj3_1 | < 8 sites (kit maj3_1: 8) | 8 sites | the strip places in 7; the eighth widens x2's n node so that C's access vias clear the Rn stub (in 7 sites 2 usable access points on C, the kit's worst pin 4) |
 | `viafinger_hd__fa_1/worst_energy_per_transition@0.005pF/tt` | worst internal energy per output transition of viafinger_hd__fa_1, 0.005 pF, tt | <= kit fa_1 (28.405 fJ) | 29.193 fJ | no swept sizing that keeps the kit's output stage meets it; the chosen one trades it for 15-18 % less worst delay; mean energy is 0.98x (reports/viafinger_hd__fa_1.md, reports/data/viafinger_hd__fa_1_sweep.md) |
 | `viafinger_hd__fa_1/worst_energy_per_transition@0.02pF/tt` | worst internal energy per output transition of viafinger_hd__fa_1, 0.02 pF, tt | <= kit fa_1 (28.765 fJ) | 29.563 fJ | as above |
 | `viafinger_hd__fa_1/worst_energy_per_transition@0.005pF/ss` | worst internal energy per output transition of viafinger_hd__fa_1, 0.005 pF, ss | <= kit fa_1 (24.140 fJ) | 24.561 fJ | as above |
@@ -24,17 +26,10 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `viafinger_hd__ha_1/worst_leakage/ss` | worst leakage over the input vectors of viafinger_hd__ha_1, ss | <= kit ha_1 (29.481 pW) | 33.494 pW | state A=B=1: t at sumb's level minus a threshold (the kit's at VGND); fails in every swept sizing; tt is 0.995x |
 | `viafinger_hd__fa_1/met1_obs_area` | met1 OBS area of viafinger_hd__fa_1 (LEF) | <= kit fa_1 (0.6108 um2) | 4.5781 um2 | the x2/y1 stubs, the cobar/sumbar joins over the rows, cobar to e6 and the A and B buses are met1 (README: The full adder); routing them in li1 needs the cell redrawn (reports/routability.md) |
 | `viafinger_hd__fa_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__fa_1 | <= kit fa_1 (1 of 6) | 5 of 6 | as above |
-| `viafinger_hd__ha_1/met1_obs_area` | met1 OBS area of viafinger_hd__ha_1 (LEF) | <= kit ha_1 (0 um2) | 1.1756 um2 | sumb's n-node riser SN and majb's Rn-MV-Rp are met1 (reports/viafinger_hd__ha_1.md); the kit draws ha_1 in li1 alone in 10 sites |
+| `viafinger_hd__ha_1/met1_obs_area` | met1 OBS area of viafinger_hd__ha_1 (LEF) | <= kit ha_1 (0 um2) | 1.24 um2 | sumb's n-node riser SN and majb's Rn-MV-Rp are met1 (reports/viafinger_hd__ha_1.md): with this order t's li1 arch closes sumb's n node in; the kit draws ha_1 in li1 alone in 10 sites with bent gates |
 | `viafinger_hd__ha_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__ha_1 | <= kit ha_1 (0 of 6) | 1 of 6 | majb's Rp run |
-| `viafinger_hd__maj3_1/met1_obs_area` | met1 OBS area of viafinger_hd__maj3_1 (LEF) | <= kit maj3_1 (0 um2) | 0.4208 um2 | x2's two met1 stubs (README: The majority cell) |
-| `viafinger_hd__xor2_1/met1_obs_area` | met1 OBS area of viafinger_hd__xor2_1 (LEF) | <= kit xor2_1 (0 um2) | 0.8928 um2 | its two met1 uses are listed in reports/viafinger_hd__xor2_1.md; not yet redrawn in li1 |
-| `viafinger_hd__xor2_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__xor2_1 | <= kit xor2_1 (0 of 6) | 1 of 6 | as above |
-| `viafinger_hd__fa_1/pin_access_B` | usable access points of viafinger_hd__fa_1 pin B (OpenROAD pin_access, least over R0/MY x 17 offsets) | >= kit fa_1's worst pin (3) | 1 | B is a met1 bus among the cell's met1 OBS; not yet redrawn |
-| `viafinger_hd__ha_1/pin_access_A` | usable access points of viafinger_hd__ha_1 pin A | >= kit ha_1's worst pin (3) | 1 | A and B sit on adjacent router tracks between SN and MV, where their access vias clash (the issue's picorv32 run stopped with met1 spacing violations there) |
-| `viafinger_hd__ha_1/pin_access_B` | usable access points of viafinger_hd__ha_1 pin B | >= kit ha_1's worst pin (3) | 2 | as above |
-| `viafinger_hd__inv_1/pin_access_Y` | usable access points of viafinger_hd__inv_1 pin Y | >= kit inv_1's worst pin (6) | 5 | not yet examined |
-| `viafinger_hd__maj3_1/pin_access_C` | usable access points of viafinger_hd__maj3_1 pin C | >= kit maj3_1's worst pin (4) | 2 | C's contact sits beside x2's met1 stub (README: Pin access) |
-| `dense/route_violations` | detailed-routing violations of block/dense with our cells after the cap (8 iterations: the kit twin's 4 plus a margin of 4) | 0 (the kit twin: 0 after 4) | 17 | violations per iteration 1373, 999, 1063, 239, 98, 19, 17, 17 (reports/routability.md): the cells' met1 and pin access above |
-| `dense/magic_drc` | Magic drc(full) errors of block/dense with our cells, routed as above | 0 (the kit twin: 0) | 35 | the routing violations left |
-| `dense/klayout_drc` | KLayout deck errors of block/dense with our cells | 0 (the kit twin: 0) | 12 | as above |
-| `dense/lvs_problems` | netgen problems of block/dense with our cells | 0, LVS match (the kit twin: match) | 5 | a route shorted into fa_1 (an internal net of one instance becomes a pin), and the nets it merges |
+| `viafinger_hd__maj3_1/met1_obs_area` | met1 OBS area of viafinger_hd__maj3_1 (LEF) | <= kit maj3_1 (0 um2) | 0.4852 um2 | x2's two met1 stubs (README: The majority cell), 0.46 um longer since the eighth site widened x2's n node for C's pin access |
+| `viafinger_hd__xor2_1/met1_obs_area` | met1 OBS area of viafinger_hd__xor2_1 (LEF) | <= kit xor2_1 (0 um2) | 0.6596 um2 | nor's M0, from its p node at the left end down B's first gate and along to its gate contact, which X closes in (reports/viafinger_hd__xor2_1.md); y1p's met1 along the rail is gone (li1 under the break-end supply contact, issue 15) |
+| `viafinger_hd__xor2_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__xor2_1 | <= kit xor2_1 (0 of 6) | 1 of 6 | M0's run along T0's line |
+| `viafinger_hd__fa_1/pin_access_B` | usable access points of viafinger_hd__fa_1 pin B (OpenROAD pin_access, least over R0/MY x 17 offsets) | >= kit fa_1's worst pin (3) | 1 | B's pin is its last contact's li1 (the B bus joining its contacts is met1 OBS, and its mcon on that contact takes the track above); one access via fits, on router track 2; fa_1 is at the kit's width and not yet redrawn |
+| `viafinger_hd__inv_1/pin_access_Y` | usable access points of viafinger_hd__inv_1 pin Y | >= kit inv_1's worst pin (6) | 5 | Y's edge track and contacts give the router 5 places at some offsets; a Y widened across the band to li.space from A's pad (tried during issue 15) still gave 5 and cut A from 8 to 5, so it was not kept |

@@ -5,11 +5,11 @@
 | figure | ours | kit | ours / kit |
 |---|---|---|---|
 | core area (um^2) | 3523.38 | 3523.38 | 1.000 |
-| cell area without taps and fill (um^2) | 1347.54 | 1353.80 | 0.995 |
-| worst setup slack at ss (ns) | 2.1699 | 1.7420 | 1.246 |
-| worst hold slack at ff (ns) | 0.0862 | 0.0787 | 1.095 |
-| total power at tt (mW) | 1.29007 | 1.11972 | 1.152 |
-| wirelength (um) | 1269 | 1260 | 1.007 |
+| cell area without taps and fill (um^2) | 1346.29 | 1353.80 | 0.994 |
+| worst setup slack at ss (ns) | 2.1444 | 1.7420 | 1.231 |
+| worst hold slack at ff (ns) | 0.0892 | 0.0787 | 1.133 |
+| total power at tt (mW) | 1.27915 | 1.11972 | 1.142 |
+| wirelength (um) | 1250 | 1260 | 0.992 |
 
 Where each figure comes from (`viafinger/signoff/block_report.py`): core area and cell area from the flow's final metrics (cell area: the standard-cell instance area less the tap cells; fill is not counted), wirelength from the detailed router's metric; the slacks and the power from the sign-off STA (OpenROAD, each corner with its own Liberty and OpenRCX rules: setup at ss, hold at ff, power at tt with OpenSTA's default activities at the SDC's clock).
 

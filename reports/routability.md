@@ -1,6 +1,6 @@
 # Routability: the dense block and each cell's pin access
 
-Written by `make routability` (`python -m viafinger.signoff.routability`) on tree 4a5445b with uncommitted changes, the flows on 1 core(s) each, a host with 8 cores.
+Written by `make routability` (`python -m viafinger.signoff.routability`) on tree 53a4ba3 with uncommitted changes, the flows on 1 core(s) each, a host with 8 cores.
 
 ## The dense block beside its kit twin
 
@@ -8,13 +8,13 @@ Written by `make routability` (`python -m viafinger.signoff.routability`) on tre
 
 | dense block | kit twin | ours |
 |---|---|---|
-| iterations to 0 violations | 4 | not within 8 |
-| violations after each iteration | 384, 130, 101, 0 | 1373, 999, 1063, 239, 98, 19, 17, 17 |
-| wirelength (um) | 32166 | 34360 |
-| vias | 6115 | 7855 |
-| Magic DRC errors | 0 | 35 |
-| KLayout DRC errors | 0 | 12 |
-| LVS | match | mismatch |
+| iterations to 0 violations | 4 | 8 |
+| violations after each iteration | 384, 130, 101, 0 | 856, 657, 744, 70, 2, 1, 1, 0 |
+| wirelength (um) | 32166 | 33859 |
+| vias | 6115 | 7407 |
+| Magic DRC errors | 0 | 0 |
+| KLayout DRC errors | 0 | 0 |
+| LVS | match | match |
 
 (8 iterations at the most were run: the cap.)
 
@@ -25,10 +25,10 @@ From each LEF's OBS: the met1 area, and the router's horizontal met1 tracks betw
 | met1 of cell | met1 OBS (um2) | tracks blocked | kit cell | its met1 OBS (um2) | its tracks blocked |
 |---|---|---|---|---|---|
 | viafinger_hd__fa_1 | 4.58 | 5 of 6 | sky130_fd_sc_hd__fa_1 | 0.61 | 1 of 6 |
-| viafinger_hd__ha_1 | 1.18 | 1 of 6 | sky130_fd_sc_hd__ha_1 | 0.00 | 0 of 6 |
+| viafinger_hd__ha_1 | 1.24 | 1 of 6 | sky130_fd_sc_hd__ha_1 | 0.00 | 0 of 6 |
 | viafinger_hd__inv_1 | 0.00 | 0 of 6 | sky130_fd_sc_hd__inv_1 | 0.00 | 0 of 6 |
-| viafinger_hd__maj3_1 | 0.42 | 0 of 6 | sky130_fd_sc_hd__maj3_1 | 0.00 | 0 of 6 |
-| viafinger_hd__xor2_1 | 0.89 | 1 of 6 | sky130_fd_sc_hd__xor2_1 | 0.00 | 0 of 6 |
+| viafinger_hd__maj3_1 | 0.49 | 0 of 6 | sky130_fd_sc_hd__maj3_1 | 0.00 | 0 of 6 |
+| viafinger_hd__xor2_1 | 0.66 | 1 of 6 | sky130_fd_sc_hd__xor2_1 | 0.00 | 0 of 6 |
 
 ## Pin access
 
@@ -42,17 +42,17 @@ OpenROAD's `pin_access`, every cell alone at each of 34 placements (R0 and MY at
 | viafinger_hd__fa_1 | COUT | 7 | 7 | 3 | no |
 | viafinger_hd__fa_1 | SUM | 5 | 5 | 3 | no |
 | sky130_fd_sc_hd__fa_1 | A 10/10, B 12/11, CIN 4/4, COUT 3/3, SUM 6/6 (access points / usable) | | | | |
-| viafinger_hd__ha_1 | A | 3 | 1 | 3 | yes |
-| viafinger_hd__ha_1 | B | 5 | 2 | 3 | yes |
+| viafinger_hd__ha_1 | A | 3 | 3 | 3 | no |
+| viafinger_hd__ha_1 | B | 3 | 3 | 3 | no |
 | viafinger_hd__ha_1 | COUT | 5 | 5 | 3 | no |
 | viafinger_hd__ha_1 | SUM | 12 | 12 | 3 | no |
 | sky130_fd_sc_hd__ha_1 | A 9/9, B 3/3, COUT 4/4, SUM 6/6 (access points / usable) | | | | |
 | viafinger_hd__inv_1 | A | 8 | 8 | 6 | no |
 | viafinger_hd__inv_1 | Y | 5 | 5 | 6 | yes |
 | sky130_fd_sc_hd__inv_1 | A 16/16, Y 6/6 (access points / usable) | | | | |
-| viafinger_hd__maj3_1 | A | 4 | 4 | 4 | no |
-| viafinger_hd__maj3_1 | B | 4 | 4 | 4 | no |
-| viafinger_hd__maj3_1 | C | 2 | 2 | 4 | yes |
+| viafinger_hd__maj3_1 | A | 6 | 6 | 4 | no |
+| viafinger_hd__maj3_1 | B | 6 | 6 | 4 | no |
+| viafinger_hd__maj3_1 | C | 10 | 10 | 4 | no |
 | viafinger_hd__maj3_1 | X | 12 | 12 | 4 | no |
 | sky130_fd_sc_hd__maj3_1 | A 4/4, B 4/4, C 8/8, X 5/5 (access points / usable) | | | | |
 | viafinger_hd__xor2_1 | A | 12 | 12 | 2 | no |
