@@ -4,7 +4,7 @@
 # layout is Magic-extracted at test time with the corner's cell_rc style; the check must fail.
 cell: viafinger_hd__xor2_1
 edits:
-  - {op: remove, layer: met1, rect: [0.205, 0.65, 0.345, 1.95]}
+  - {op: remove, layer: met1, rect: [0.415, 0.65, 0.555, 1.95]}
 expect: fail
 # X must be wrong at A = B = 0
 must_fail:

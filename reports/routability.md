@@ -1,6 +1,6 @@
 # Routability: the dense block and each cell's pin access
 
-Written by `make routability` (`python -m viafinger.signoff.routability`) on tree 53a4ba3 with uncommitted changes, the flows on 1 core(s) each, a host with 8 cores.
+Written by `make routability` (`python -m viafinger.signoff.routability`) on tree 1ec3395, the flows on 1 core(s) each, a host with 8 cores.
 
 ## The dense block beside its kit twin
 
