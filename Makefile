@@ -17,6 +17,11 @@ TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - 2 * b + 2 > 
 # corners characterized at once (one ngspice process each; default and at most 3): make lib LIB_JOBS=2
 LIB_JOBS ?=
 LIB_JOBS_ARG := $(if $(LIB_JOBS),--jobs $(LIB_JOBS))
+# make lib characterizes only the cells whose inputs (extracted netlists, models, the
+# characterizer's source, the library values: viafinger/char/inputs.py) changed since their
+# Liberty was written; FULL=1 characterizes every cell
+FULL ?=
+LIB_FULL_ARG := $(if $(filter-out 0,$(FULL)),--full)
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
@@ -41,7 +46,7 @@ extract: gds
 
 ## the library: GDS, then the committed views refreshed (Liberty, LEF, Verilog, reports), then the datasheets
 lib: extract
-	$(PY) -m viafinger liberty $(LIB_JOBS_ARG)
+	$(PY) -m viafinger liberty $(LIB_JOBS_ARG) $(LIB_FULL_ARG)
 	$(PY) -m viafinger lef
 	$(PY) -m viafinger verilog
 	$(PY) -m viafinger report
@@ -49,7 +54,7 @@ lib: extract
 	$(PY) -m viafinger datasheet
 
 liberty: extract
-	$(PY) -m viafinger liberty $(LIB_JOBS_ARG)
+	$(PY) -m viafinger liberty $(LIB_JOBS_ARG) $(LIB_FULL_ARG)
 lef: gds
 	$(PY) -m viafinger lef
 verilog: venv

@@ -186,9 +186,13 @@ def cmd_liberty(args) -> None:
     from . import kit
     from .char import characterize
     kit.check()
-    cs, ks = _cells(args), _corners(args)
     if args.jobs is not None and args.jobs < 1:
         raise BadInput(f"--jobs {args.jobs}: at least 1")
+    if not args.cell and not args.corner:
+        for p in characterize.characterize_changed(args.jobs, full=args.full):
+            print(p)
+        return
+    cs, ks = _cells(args), _corners(args)
     for p in characterize.characterize(cs, ks, jobs=args.jobs):
         print(p)
 
@@ -298,6 +302,9 @@ def main(argv: list[str] | None = None) -> int:
     p = add("liberty", cmd_liberty, corners=True)
     p.add_argument("--jobs", type=int, help="corners simulated at once, each one ngspice process "
                    "(default and at most characterize.MAX_JOBS = 3)")
+    p.add_argument("--full", action="store_true", help="characterize every cell, whether or not its "
+                   "inputs changed (make lib FULL=1); without it and without --cell/--corner only "
+                   "the cells whose inputs key differs from the one their Liberty records")
     add("lef", cmd_lef)
     add("verilog", cmd_verilog, cells=False)
     add("report", cmd_report)

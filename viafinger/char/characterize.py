@@ -82,7 +82,7 @@ from ..errors import BadInput, ViafingerError, guarded
 from ..spec import corner as spec_corner
 from ..spec import corner_keys, spec
 from ..views import liberty as lib
-from . import models, wave
+from . import inputs, models, wave
 
 # Fixed simulation settings (documented in the Liberty header comment as well).
 SETTINGS = {
@@ -656,12 +656,12 @@ def cell_data(name: str, corner_key: str, r: dict, cmax: dict, cmax_tt: dict, ma
     area, sites = cell_area(name)
     I1 = index_1()
     default_tr = float(spec()["liberty"]["default_max_transition"])
-    inputs = []
+    in_pins = []
     for p in cd.inputs:
         if p not in r["cap"]:
             raise ViafingerError(f"{name}: no capacitance measured for pin {p}")
         cr, cf = r["cap"][p]["rise"], r["cap"][p]["fall"]
-        inputs.append(lib.InputPin(p, (cr + cf) / 2, cr, cf, default_tr))
+        in_pins.append(lib.InputPin(p, (cr + cf) / 2, cr, cf, default_tr))
     outputs = []
     groups = timing_groups(cd)
     for o, func in cd.outputs.items():
@@ -694,8 +694,8 @@ def cell_data(name: str, corner_key: str, r: dict, cmax: dict, cmax_tt: dict, ma
         leak.append((lib.when_string(env, cd.inputs), lk["nW"]))
     cell_leak = sum(v for _, v in leak) / len(leak)
     comment = (f"{sites} sites; from the C-only extracted netlist "
-               f"build/ext/{spec_corner(corner_key)['key']}/{name}.spice")
-    return lib.CellData(name, area, leak, cell_leak, inputs, outputs, comment, cd.footprint)
+               f"build/ext/{spec_corner(corner_key)['key']}/{name}.spice; inputs {inputs.cell_key(name)}")
+    return lib.CellData(name, area, leak, cell_leak, in_pins, outputs, comment, cd.footprint)
 
 
 def timing_group(name: str, corner_key: str, out: str, pin: str, sense: str, cmax: float, cmax_tt: float,
@@ -812,6 +812,75 @@ def characterize(cell_names: list[str] | None = None, corners: list[str] | None 
         for k, (_, dt) in zip(keys, done):
             timings[k] = dt
     return [p for p, _ in done]
+
+
+def changed_cells(names: list[str] | None = None, corners: list[str] | None = None) -> list[str]:
+    """The cells whose committed Liberty, at any of `corners`, lacks them, has another head than
+    a run would write, or records other inputs than theirs now (inputs.cell_key): the ones
+    `make lib` characterizes again."""
+    names = sorted(names or cells.names())
+    keys = {n: inputs.cell_key(n) for n in names}
+    out: set[str] = set()
+    for k in corners or corner_keys():
+        c = spec_corner(k)
+        path = paths.liberty(c["name"])
+        if not path.exists():
+            return names
+        text = path.read_text()
+        head, blocks, _ = lib.split_library(text)
+        if head != lib.library_head(c["key"], _settings_text(c["key"])):
+            return names
+        rec = inputs.recorded(text)
+        out |= {n for n in names if n not in blocks or rec.get(n) != keys[n]}
+    return sorted(out)
+
+
+def splice_library(committed: str, fresh: str, names: list[str]) -> str:
+    """A corner's Liberty: `fresh`'s head and tail (a run of some cells), its block for each
+    cell it has, the committed block for every other cell of `names`, in name order. A cell
+    in neither: BadInput."""
+    head, new, tail = lib.split_library(fresh)
+    _, old, _ = lib.split_library(committed)
+    missing = [n for n in names if n not in new and n not in old]
+    if missing:
+        raise BadInput(f"no Liberty block for {', '.join(missing)} in the committed or the fresh library")
+    return head + "\n".join(new.get(n) or old[n] for n in sorted(names)) + tail
+
+
+def characterize_changed(jobs: int | None = None, full: bool = False, log=print) -> list[Path]:
+    """`make lib`'s Liberty: every cell of changed_cells() characterized again (all with
+    `full`), each corner's file the committed one with those cells' blocks replaced. tt
+    first (the other corners' index_2 reaches tt's max_capacitance), then the others side by
+    side. Nothing to do: nothing is simulated or written."""
+    names = cells.names()
+    todo = names if full else changed_cells(names)
+    if not todo:
+        log("Liberty current: every cell records the inputs it has now (make lib FULL=1 runs all)")
+        return []
+    if todo == names:
+        log(f"characterizing every cell ({'FULL=1' if full else 'inputs changed or no Liberty'})")
+        return characterize(names, None, jobs)
+    log(f"characterizing {', '.join(todo)} (inputs changed); the other cells' blocks are kept")
+    run = paths.run_dir("char", "changed")
+    keys = [spec_corner(k)["key"] for k in corner_keys()]
+    fresh: dict[str, Path] = {}
+    fresh[TT], _ = characterize_corner(todo, TT, run / f"{TT}.lib")
+    cmax_tt = max_caps_of(fresh[TT])
+    rest = [k for k in keys if k != TT]
+    jobs = max(1, min(jobs or MAX_JOBS, MAX_JOBS, os.cpu_count() or 1, len(rest) or 1))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for k, (p, _) in zip(rest, ex.map(lambda k: characterize_corner(todo, k, run / f"{k}.lib", cmax_tt=cmax_tt),
+                                          rest)):
+            fresh[k] = p
+    outs = []
+    for k in keys:
+        path = paths.liberty(spec_corner(k)["name"])
+        text = splice_library(path.read_text(), fresh[k].read_text(), names)
+        tmp = path.with_name(path.name + ".tmp")
+        tmp.write_text(text)
+        tmp.replace(path)
+        outs.append(path)
+    return outs
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -363,15 +363,35 @@ CONVENTIONS = ("cell_footprint: one per function, shared by its drives (viafinge
                "input), as sky130_fd_sc_hd writes them")
 
 
+def _head_lines(corner_key: str, comment: str = "") -> list[str]:
+    lines = header(corner_key)
+    notes = [comment, CONVENTIONS] if comment else [CONVENTIONS]
+    for k, note in enumerate(notes):
+        lines.insert(1 + k, "    /* " + note.replace("*/", "* /") + " */")
+    return lines
+
+
+def library_head(corner_key: str, comment: str = "") -> str:
+    """The text a library of this corner starts with, up to its first cell (split_library's head)."""
+    return "\n".join(_head_lines(corner_key, comment)) + "\n"
+
+
+def split_library(text: str) -> tuple[str, dict[str, str], str]:
+    """A Liberty's text as (its head, {cell: its block} in the order written, its tail): the
+    text is head + the blocks joined by newlines + tail. No cell group: BadInput."""
+    spans = group_spans(text, r'(?m)^    cell \("[^"]+"\) \{')
+    if not spans:
+        raise BadInput("no cell group in the Liberty")
+    blocks = {re.match(r'\s*cell \("([^"]+)"\)', text[a:b]).group(1): text[a:b] for a, b in spans}
+    return text[:spans[0][0]], blocks, text[spans[-1][1]:]
+
+
 def write_library(path: Path, corner_key: str, cells: list[CellData], comment: str = "") -> Path:
     """Write `cells` as one library; every cell is checked (missing()) before anything is written."""
     bad = [b for cd in cells for b in missing(cd)]
     if bad:
         raise BadInput(f"{path}: " + "; ".join(bad) + "; nothing was written")
-    lines = header(corner_key)
-    notes = [comment, CONVENTIONS] if comment else [CONVENTIONS]
-    for k, note in enumerate(notes):
-        lines.insert(1 + k, "    /* " + note.replace("*/", "* /") + " */")
+    lines = _head_lines(corner_key, comment)
     for cd in sorted(cells, key=lambda c: c.name):
         lines += cell_lines(cd)
     lines.append("}")

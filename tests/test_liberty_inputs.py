@@ -1,0 +1,141 @@
+"""Each committed Liberty records, per cell, the key of the inputs its tables were made from
+(viafinger/char/inputs.py), and `make lib` characterizes only the cells whose inputs changed.
+
+* The check CI runs: every cell's key, computed from the netlists `make test` has just
+  extracted from source, equals the key its Liberty records at every corner.
+* Cases: one capacitor of a rebuilt netlist edited under the unchanged committed Liberty is
+  stale; so is a cell whose Liberty records no key, or another cell's. Each of the key's
+  inputs alone changes it: a netlist, the models, a source file, the library values, the
+  cell's function; a missing netlist is an error, never a key.
+* changed_cells() picks exactly the cells whose key differs, all of them when a corner's
+  Liberty is missing or its head differs; splice_library() keeps every other cell's block as
+  committed and refuses a cell it has no block for.
+"""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from viafinger import cells, paths
+from viafinger.char import characterize as ch
+from viafinger.char import inputs
+from viafinger.errors import BadInput, ViafingerError
+from viafinger.spec import corner, corner_keys
+from viafinger.views import liberty as vlib
+
+CELL = "viafinger_hd__inv_1"
+
+
+def _text(k: str) -> str:
+    return paths.liberty(corner(k)["name"]).read_text()
+
+
+@pytest.fixture(scope="module")
+def keys():
+    return {n: inputs.cell_key(n) for n in cells.names()}
+
+
+@pytest.mark.parametrize("corner_key", corner_keys())
+def test_committed_liberty_records_the_inputs_of_today(corner_key, keys):
+    """The hash check: a committed Liberty made from other netlists, models or code fails."""
+    bad = inputs.stale(_text(corner_key), keys)
+    assert bad == [], "run make lib:\n" + "\n".join(bad)
+    assert set(inputs.recorded(_text(corner_key))) == set(cells.names())
+
+
+def _edited_netlist(tmp_path, name: str) -> "Path":
+    """The rebuilt tt netlist of `name` with its first capacitor's value one part in a
+    thousand larger."""
+    text = paths.extracted(name, "tt").read_text()
+    m = re.search(r"(?m)^(C\S+ \S+ \S+ )([0-9.eE+-]+)(f?)", text)
+    assert m, "no capacitor in the netlist"
+    v = float(m.group(2)) * 1.001
+    out = tmp_path / f"{name}.spice"
+    out.write_text(text[:m.start(2)] + f"{v:.6g}" + text[m.end(2):])
+    assert out.read_text() != text
+    return out
+
+
+def test_one_capacitor_edited_is_stale(tmp_path, keys):
+    """A rebuilt netlist whose cell changed (one capacitor value) under the unchanged committed
+    Liberty: the check fails, naming the cell; every other cell still passes."""
+    edited = inputs.cell_key(CELL, {"tt": _edited_netlist(tmp_path, CELL)})
+    assert edited != keys[CELL]
+    bad = inputs.stale(_text("tt"), keys | {CELL: edited})
+    assert len(bad) == 1 and bad[0].startswith(CELL), bad
+
+
+def test_missing_or_foreign_key_is_stale(keys):
+    text = _text("tt")
+    rec = inputs.recorded(text)
+    other = next(n for n in cells.names() if n != CELL)
+    swapped = text.replace(f"inputs {rec[CELL]}", f"inputs {rec[other]}")
+    assert [b.split(":")[0] for b in inputs.stale(swapped, keys)] == [CELL]
+    dropped = text.replace(f"; inputs {rec[CELL]}", "")
+    assert [b.split(":")[0] for b in inputs.stale(dropped, keys)] == [CELL]
+    assert "no inputs key" in inputs.stale(dropped, keys)[0]
+
+
+def test_each_input_changes_the_key(tmp_path, monkeypatch, keys):
+    k0 = keys[CELL]
+    # the models of one corner
+    monkeypatch.setattr(inputs, "models_digest", lambda k, real=inputs.models_digest: real(k) + ("x" if k == "ff" else ""))
+    assert inputs.cell_key(CELL) != k0
+    monkeypatch.undo()
+    # a source file of the characterizer
+    src = tmp_path / "wave.py"
+    src.write_text(inputs.SOURCES[2].read_text() + "\n# one line more\n")
+    inputs._file_digest.cache_clear()
+    monkeypatch.setattr(inputs, "SOURCES", inputs.SOURCES[:2] + (src,) + inputs.SOURCES[3:])
+    assert inputs.cell_key(CELL) != k0
+    monkeypatch.undo()
+    # the library values
+    vals = tmp_path / "library.yaml"
+    vals.write_text(inputs.LIBRARY_VALUES.read_text().replace("0.0001", "0.0002", 1))
+    assert vals.read_text() != inputs.LIBRARY_VALUES.read_text()
+    monkeypatch.setattr(inputs, "LIBRARY_VALUES", vals)
+    assert inputs.cell_key(CELL) != k0
+    monkeypatch.undo()
+    # the cell's function
+    import dataclasses
+    cd = cells.get(CELL)
+    monkeypatch.setitem(cells.REGISTRY, CELL, dataclasses.replace(cd, outputs={"Y": "A"}))
+    assert inputs.cell_key(CELL) != k0
+    monkeypatch.undo()
+    assert inputs.cell_key(CELL) == k0
+
+
+def test_missing_netlist_is_an_error(tmp_path):
+    with pytest.raises(ViafingerError, match="missing"):
+        inputs.cell_key(CELL, {"ss": tmp_path / "none.spice"})
+
+
+def test_changed_cells_picks_the_changed_ones(monkeypatch, keys):
+    assert ch.changed_cells() == []
+    real = inputs.cell_key
+    monkeypatch.setattr(inputs, "cell_key", lambda n, nl=None: real(n, nl)[::-1] if n == CELL else real(n, nl))
+    assert ch.changed_cells() == [CELL]
+    monkeypatch.setattr(inputs, "cell_key", lambda n, nl=None: "0" * inputs.KEY_LEN)
+    assert ch.changed_cells() == sorted(cells.names())
+
+
+def test_changed_cells_all_when_head_or_file_differs(monkeypatch, tmp_path):
+    monkeypatch.setattr(ch, "_settings_text", lambda k: "another characterizer")
+    assert ch.changed_cells() == sorted(cells.names())
+    monkeypatch.undo()
+    monkeypatch.setattr(paths, "liberty", lambda name: tmp_path / f"{name}.lib")
+    assert ch.changed_cells() == sorted(cells.names())
+
+
+def test_splice_keeps_the_other_blocks():
+    text = _text("tt")
+    head, blocks, tail = vlib.split_library(text)
+    fresh = head.replace("library (", "library (", 1) + blocks[CELL].replace("cell_leakage_power", "cell_leakage_power ", 1) + tail
+    out = ch.splice_library(text, fresh, cells.names())
+    _, got, _ = vlib.split_library(out)
+    assert got[CELL] != blocks[CELL]
+    assert {n: b for n, b in got.items() if n != CELL} == {n: b for n, b in blocks.items() if n != CELL}
+    assert ch.splice_library(text, head + blocks[CELL] + tail, cells.names()) == text
+    with pytest.raises(BadInput, match="nokit__inv_1"):
+        ch.splice_library(text, fresh, cells.names() + ["nokit__inv_1"])

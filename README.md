@@ -30,7 +30,7 @@ Each is a row of `UNMET.md` until the cells are redrawn.
 ## Set-up (two commands on a fresh machine)
 
 ```
-make lib     # creates .venv if missing, builds every cell's GDS into build/, refreshes the committed views, writes the datasheets
+make lib     # creates .venv if missing, builds every cell's GDS into build/, refreshes the committed views, writes the datasheets (FULL=1: characterize every cell again)
 make test    # damages every cell (make damage), then runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, ORFS recipe, spec, nokit)
 ```
 
@@ -136,7 +136,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make extract` | C-only Magic extraction per corner (spec `cell_rc` style) into `build/ext/<corner>/` |
 | `make drc` / `make lvs` | Magic + KLayout DRC in the abutment context, LVS against the hand CDL |
 | `make array` | the abutment array (`build/array/viafinger_hd_array.gds`): every registered cell beside every other and beside kit cells in two tapped rows, Magic + KLayout DRC (`python -m viafinger array [--out f.gds] [--kit-neighbour K] [--no-drc]`) |
-| `make liberty` | characterization at tt, ss, ff into `views/lib/` |
+| `make liberty` | characterization at tt, ss, ff into `views/lib/`: only the cells whose inputs changed (below); `FULL=1` every cell (`python -m viafinger liberty [--full]`; `--cell`/`--corner` characterize those) |
 | `make block` | the demonstration block with our cells and with kit cells, their sign-off, then `reports/block.md` (the flows run also inside `make test`) |
 | `make lef`, `make verilog`, `make reports` | the other committed views |
 | `make datasheets` | one A4 page per cell, `build/datasheets/<cell>.pdf` (never committed; also the last step of `make lib`): function and truth table with the leakage of each state, pins with capacitance and max_capacitance, size, the layout drawn from the GDS in the kit's layer colours, delay, transition and internal energy against load at tt/ss/ff for each corner's worst arc, and the nearest kit cell beside it from the report (`python -m viafinger datasheet [--cell C] [--out DIR]`) |
@@ -229,7 +229,15 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   either way round from run to run, which moved ha_1's tables by up to 8e-4 between two builds:
   the extracted netlist is made canonical, capacitor nodes in order and cards sorted; cases in
   `tests/cases/liberty_repro/`: a point one unit off in its last digit, a renamed cell. Each
-  cell's
+  cell's Liberty comment records the key of the inputs its tables come from
+  (`viafinger/char/inputs.py`: the extracted netlists of every corner, the outline, the cell's
+  function and pins, the model files each corner includes, the characterizer's and the
+  writer's source and `viafinger/library.yaml`, SHA-256); `make lib` characterizes again only
+  the cells whose key changed and splices their blocks into the committed files (`FULL=1`:
+  every cell), and `tests/test_liberty_inputs.py` fails when a committed Liberty records
+  other inputs than the netlists `make test` has just extracted (cases: one capacitor of a
+  rebuilt netlist 0.1 % larger, a cell's key missing or another cell's; each input alone
+  changes the key; a missing netlist is an error). Each cell's
   arc structure (timing groups, internal_power related pins, leakage states) is its kit
   equivalent's in the kit tt Liberty. As the kit writes them: `cell_footprint` per cell
   (`viafinger_hd__<function>`, shared by a function's drives) and `max_transition` per pin
