@@ -46,11 +46,14 @@ def _file_digest(path: str) -> str:
 
 @lru_cache(maxsize=None)
 def models_digest(corner_key: str) -> str:
-    """The device models of a corner: the small library's text and every file it includes."""
+    """The device models of a corner: the small library's text and every file it includes,
+    their paths counted from $PDK_ROOT (the same kit installed elsewhere keys alike)."""
+    from .. import kit
     from . import models
-    h = hashlib.sha256(models.model_lib(corner_key).read_text().encode())
+    root = str(kit.pdk_root())
+    h = hashlib.sha256(models.model_lib(corner_key).read_text().replace(root, "$PDK_ROOT").encode())
     for f in models.model_sources(corner_key)["includes"]:
-        h.update(f"{f}\n{_file_digest(str(f))}\n".encode())
+        h.update(f"{str(f).replace(root, '$PDK_ROOT')}\n{_file_digest(str(f))}\n".encode())
     return h.hexdigest()
 
 
