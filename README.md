@@ -34,8 +34,16 @@ make lib     # creates .venv if missing, builds every cell's GDS into build/, re
 make test    # damages every cell (make damage), then runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, ORFS recipe, spec, nokit)
 ```
 
-`make test` took 1836 s (30.6 min) on 2 cores: a clean clone under `taskset -c 0,1`, empty HOME,
-`.ci/run`, 982 passed (tree 360a41a; tree b1bd2cd, three cases fewer, took 1744 s, 389 s more
+On a fresh clone with no cell changed, `make lib` took 6 min 06 s on 2 cores (`taskset -c 2,3`,
+tree df852ec, the venv's creation included, 579 CPU-s): the Liberty step finds every cell's
+recorded inputs current and simulates nothing, the report bench, the folding page and the
+datasheets run in full; the tree was unchanged afterwards.
+
+`make test` took 1694 s (28.2 min) on 2 cores: a clean clone under `taskset -c 0,1`, empty HOME,
+`.ci/run`, 993 passed (tree df852ec; tree df05bcb, before tests/test_liberty_inputs.py, took
+1776 s with 983 passed; other jobs ran on the host's other cores, some of them on those two
+cores for part of that run). Before issue 15's cell changes: 1836 s (30.6 min),
+982 passed (tree 360a41a; tree b1bd2cd, three cases fewer, took 1744 s, 389 s more
 than without the routability gate: tests/test_dense.py,
 test_dense_kit.py, test_pinaccess.py, the dense block's flow with our cells 481 s on one core,
 its twin 244 s, the pin access 481 s, each inside its group). Without the gate, on tree 0eac47b:
