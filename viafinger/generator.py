@@ -18,8 +18,9 @@ decides, by rule:
     gate pitch) is drawn only where no orientation can share;
 (c) contacting: a node that joins exactly two series devices of its row and nothing else
     (no gate, no port, no third terminal) is left uncontacted (gate pitch 0.36 um); every
-    other node gets as many licons as its W allows (0.42 um pitch), and a supply node is
-    strapped to its rail in li1;
+    other signal node gets as many licons as its W allows (0.42 um pitch); a supply node,
+    at a break's end as anywhere else, gets one row of licons against its rail side and is
+    strapped to its rail in li1, so that li1 can pass between it and the band;
 (d) gate contacts: one poly contact (licon + poly pad + npc) per gate in the band between
     the rows.  Adjacent gates of the same net are joined by a poly bridge and share one
     contact.  A contact is centred on its gate when both neighbouring gaps are contacted;
