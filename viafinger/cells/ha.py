@@ -56,7 +56,7 @@ fit 9 sites. So the kit's gates stay, both outputs from inverters of the kit's s
 VGND, one break). Its price: t, between the A|B pair and majb's nfet, now hangs on sumb and
 swings in the four arcs that switch both outputs (the kit's t swings in the two SUM-only
 arcs), and sits at sumb's level minus a threshold in state A=B=1: energy per transition
-1.13-1.21x the kit's and ss leakage (mean 1.03x, worst 1.14x) are unmet in every variant of
+1.14-1.22x the kit's and ss leakage (mean 1.03x, worst 1.14x) are unmet in every variant of
 the sweep (UNMET.md). The widths follow the sweep's rule: the stages' pfets 0.55 (majb's and
 sumb's rise, COUT's and SUM's fall), the NAND2's nfets 0.36 (less load on A and B), the
 OAI21's 0.42, the inverters the kit's; every delay aim is met by 2.7-9.7 %.

@@ -2,7 +2,7 @@
 
 The half adder, COUT = A&B, SUM = A^B. Function COUT = (A&B), SUM = (A&!B) | (!A&B); inputs A, B; drive 1; 10 sites (4.60 um) x 2.72 um. Nearest kit cell: sky130_fd_sc_hd__ha_1 (10 sites).
 
-Sizing: the topology first. The issue's NOR2 + AOI21 + NOR2 (n = NOR(A,B), SUM = AOI21, COUT = NOR(n, SUM); 14 FETs) drives both outputs through two pfets in series: at the kit inverters' 1.00 um each the pull-up is half an inverter's, so the rising output and max_capacitance (aim >= 0.95x the kit's) are about halved, and SUM carries COUT's NOR2 gate besides its pin's load; 2.00 um pfets (four fingers for the NOR2, six for the AOI21) do not fit 9 sites. So the kit's gates stay, both outputs from inverters of the kit's size (max_capacitance 1.00x), and the 9-site strip comes from the OAI21's n order (majb's nfet at VGND, one break). Its price: t, between the A|B pair and majb's nfet, now hangs on sumb and swings in the four arcs that switch both outputs (the kit's t swings in the two SUM-only arcs), and sits at sumb's level minus a threshold in state A=B=1: energy per transition 1.13-1.21x the kit's and ss leakage (mean 1.03x, worst 1.14x) are unmet in every variant of the sweep (UNMET.md). The widths follow the sweep's rule: the stages' pfets 0.55 (majb's and sumb's rise, COUT's and SUM's fall), the NAND2's nfets 0.36 (less load on A and B), the OAI21's 0.42, the inverters the kit's; every delay aim is met by 2.7-9.7 %.
+Sizing: the topology first. The issue's NOR2 + AOI21 + NOR2 (n = NOR(A,B), SUM = AOI21, COUT = NOR(n, SUM); 14 FETs) drives both outputs through two pfets in series: at the kit inverters' 1.00 um each the pull-up is half an inverter's, so the rising output and max_capacitance (aim >= 0.95x the kit's) are about halved, and SUM carries COUT's NOR2 gate besides its pin's load; 2.00 um pfets (four fingers for the NOR2, six for the AOI21) do not fit 9 sites. So the kit's gates stay, both outputs from inverters of the kit's size (max_capacitance 1.00x), and the 9-site strip comes from the OAI21's n order (majb's nfet at VGND, one break). Its price: t, between the A|B pair and majb's nfet, now hangs on sumb and swings in the four arcs that switch both outputs (the kit's t swings in the two SUM-only arcs), and sits at sumb's level minus a threshold in state A=B=1: energy per transition 1.14-1.22x the kit's and ss leakage (mean 1.03x, worst 1.14x) are unmet in every variant of the sweep (UNMET.md). The widths follow the sweep's rule: the stages' pfets 0.55 (majb's and sumb's rise, COUT's and SUM's fall), the NAND2's nfets 0.36 (less load on A and B), the OAI21's 0.42, the inverters the kit's; every delay aim is met by 2.7-9.7 %.
 (CellDef.notes: narrower True, sites 10.)
 
 ![layout of viafinger_hd__ha_1](img/viafinger_hd__ha_1.png)
