@@ -222,6 +222,76 @@ def test_pad_side_refused_naming_the_column(req, tmp_path):
                         pad_side={0: "left"})
 
 
+def test_gap_extra_widens_that_gap_alone():
+    """A cell's track plan may widen one inner gap (ha_1's break, maj3_1's x2 node): the width
+    is added to that gap before the contacts settle, so the gap is at least its contacted
+    pitch plus the width; one grid step more widens that gap alone by one grid step."""
+    from viafinger import tech
+    from viafinger.cells import maj3
+    cdl, order = paths.cdl(maj3.NAME), maj3.ORDER
+    P = generator.pitches()
+    a = generator.place(maj3.NAME, cdl, order, gap_extra={4: 0.46})
+    b = generator.place(maj3.NAME, cdl, order, gap_extra={4: 0.46 + tech.GRID})
+    assert a.gaps[4].width >= P["contacted"] + 0.46 - 1e-9
+    assert abs(b.gaps[4].width - a.gaps[4].width - tech.GRID) < 1e-9
+    assert [g.width for g in b.gaps if g.k != 4] == [g.width for g in a.gaps if g.k != 4]
+
+
+@pytest.mark.parametrize("req,msg", [({0: 0.46}, "gap 0"), ({2: 0.46}, "gap 2"), ({1: 0.0}, "by 0.0"),
+                                     ({1: -0.46}, "by -0.46"), ({1: 0.4625}, "grid")],
+                         ids=["end_gap", "past_last", "zero", "negative", "off_grid"])
+def test_gap_extra_refused(req, msg, tmp_path):
+    """The strip's ends and a gap past the last column are not inner gaps; a width must be
+    positive and on the grid; nothing is placed."""
+    cdl = CASES / "nand2.cdl"
+    with pytest.raises(BadInput, match=msg):
+        generator.place("t_nand2", cdl, generator.euler_order("t_nand2", cdl), gap_extra=req)
+
+
+def _break_end_problems(pl) -> list[str]:
+    """Break ends of a drawn placement whose contact li1 leaves its window: a supply node's
+    the supply window against its rail, a signal node's the signal window."""
+    from viafinger import tech
+    e = tech.rules()["li.enc_licon_dir"]
+    out = []
+    for g in pl.gaps:
+        for row in "np":
+            if not g.brk.get(row):
+                continue
+            fingers = [c.n if row == "n" else c.p for c in pl.cols]
+            for key, net, f in ((row + "L", fingers[g.k - 1].right, fingers[g.k - 1]),
+                                (row + "R", fingers[g.k].left, fingers[g.k])):
+                lo, hi = (generator.supply_window if net in generator.SUPPLIES else generator.signal_window)(row, f.w)
+                y1, y2 = g.li[key][1], g.li[key][3]
+                if y1 < lo - e - 1e-9 or y2 > hi + e + 1e-9:
+                    out.append(f"gap {g.k} {key} ({net}): li1 {y1}-{y2} outside {lo}-{hi}")
+    return out
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_supply_at_a_break_end_is_contacted_against_its_rail(cell):
+    """(c): a supply node at a strip's end beside a break gets its licons in the supply window
+    against its rail, as every supply node does (its li1 stays out of the band); a signal
+    node there the signal window."""
+    pl = cells.get(cell).place()
+    generator.draw(pl)
+    assert _break_end_problems(pl) == []
+
+
+def test_break_end_check_fails_on_the_old_contact():
+    """xor2_1's VPWR break end (the p row, gap 3, right) drawn as before issue 15, its li1 down
+    the whole node (the signal window): the check names it; the signal node beside it passes."""
+    from viafinger import tech
+    pl = cells.get("viafinger_hd__xor2_1").place()
+    generator.draw(pl)
+    e = tech.rules()["li.enc_licon_dir"]
+    x1, _, x2, _ = pl.gaps[3].li["pR"]
+    lo, hi = generator.signal_window("p", pl.cols[3].p.w)
+    pl.gaps[3].li["pR"] = (x1, lo - e, x2, hi + e)
+    bad = _break_end_problems(pl)
+    assert len(bad) == 1 and "gap 3 pR (VPWR)" in bad[0], bad
+
+
 def _npc_edge_problems(npc, width: int) -> list[str]:
     """Each npc shape touches the cell edge (x = 0 or the width) or keeps npc.space from it."""
     from viafinger import tech

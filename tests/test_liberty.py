@@ -62,12 +62,9 @@ def reproduction_problems(fresh: str, committed: str) -> list[str]:
 
 def split_library(text: str) -> tuple[str, dict[str, str], str]:
     """A Liberty's text as (the head before its first cell, {cell: its block}, what follows
-    the last cell): the committed file is head + the blocks in the order written + tail."""
-    spans = vlib.group_spans(text, r'(?m)^    cell \("[^"]+"\) \{')
-    if not spans:
-        raise ValueError("no cell group in the Liberty")
-    blocks = {re.match(r'\s*cell \("([^"]+)"\)', text[a:b]).group(1): text[a:b] for a, b in spans}
-    return text[:spans[0][0]], blocks, text[spans[-1][1]:]
+    the last cell): views/liberty.py's split, which `make lib` splices by; the test below
+    holds the committed file equal to head + the blocks in the order written + tail."""
+    return vlib.split_library(text)
 
 
 @pytest.mark.parametrize("corner_key", corner_keys())

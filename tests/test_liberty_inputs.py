@@ -120,6 +120,22 @@ def test_changed_cells_picks_the_changed_ones(monkeypatch, keys):
     assert ch.changed_cells() == sorted(cells.names())
 
 
+def test_changed_cells_one_corner_alone(monkeypatch, tmp_path, keys):
+    """Copies of the three committed Liberty files where only ss records another key for one
+    cell (or a garbled one: not hex): that cell alone is picked; the copies as committed: none."""
+    rec = inputs.recorded(_text("ss"))
+    for k in corner_keys():
+        name = corner(k)["name"]
+        (tmp_path / f"{name}.lib").write_text(_text(k))
+    monkeypatch.setattr(paths, "liberty", lambda name: tmp_path / f"{name}.lib")
+    assert ch.changed_cells() == []
+    ss = tmp_path / f"{corner('ss')['name']}.lib"
+    for other in ("f" * inputs.KEY_LEN, "not-a-hex-key-00"):
+        ss.write_text(_text("ss").replace(f"inputs {rec[CELL]}", f"inputs {other}"))
+        assert ch.changed_cells() == [CELL], other
+        assert [b.split(":")[0] for b in inputs.stale(ss.read_text(), keys)] == [CELL]
+
+
 def test_changed_cells_all_when_head_or_file_differs(monkeypatch, tmp_path):
     monkeypatch.setattr(ch, "_settings_text", lambda k: "another characterizer")
     assert ch.changed_cells() == sorted(cells.names())
@@ -139,3 +155,25 @@ def test_splice_keeps_the_other_blocks():
     assert ch.splice_library(text, head + blocks[CELL] + tail, cells.names()) == text
     with pytest.raises(BadInput, match="nokit__inv_1"):
         ch.splice_library(text, fresh, cells.names() + ["nokit__inv_1"])
+
+
+def test_make_lib_recharacterizes_only_the_changed_cell(monkeypatch, tmp_path):
+    """`make lib`'s Liberty step on copies of the three committed files: as committed, nothing
+    is simulated or written; with inv_1's recorded key edited in each, inv_1 alone is
+    characterized again and every file comes back equal to the committed one, byte for byte
+    (the other cells' blocks kept, inv_1's made again from its netlists)."""
+    names = {k: corner(k)["name"] for k in corner_keys()}
+    for k, n in names.items():
+        (tmp_path / f"{n}.lib").write_text(_text(k))
+    monkeypatch.setattr(paths, "liberty", lambda name: tmp_path / f"{name}.lib")
+    said = []
+    assert ch.characterize_changed(jobs=1, log=said.append) == []
+    assert "current" in said[-1]
+    rec = inputs.recorded(_text("tt"))[CELL]
+    for k, n in names.items():
+        (tmp_path / f"{n}.lib").write_text(_text(k).replace(f"inputs {rec}", "inputs " + "0" * inputs.KEY_LEN))
+    outs = ch.characterize_changed(jobs=1, log=said.append)
+    assert CELL in said[-1] and "kept" in said[-1], said
+    assert sorted(outs) == sorted(tmp_path / f"{n}.lib" for n in names.values())
+    for k, n in names.items():
+        assert (tmp_path / f"{n}.lib").read_text() == _text(k), k

@@ -282,10 +282,19 @@ def place(name: str, cdl: Path, order: Sequence[tuple[str, str]], *, sites: int 
     """Place the devices of `cdl` in `order` by the policy above. `widths` overrides a
     device's W (failing cases only); `levels` asks for a contact level per gate net;
     `pad_side` asks for column k's contact (a single gate) at the 'lo' or 'hi' end of its
-    offset window; `gap_extra` widens gap k (between columns k-1 and k) by the given um, room
-    the cell's track plan asks for (its pins' access on the router's tracks).
+    offset window; `gap_extra` adds the given um to gap k (between columns k-1 and k) before
+    the gate contacts settle (a contact that widened that gap for its own room then needs
+    less): room the cell's track plan asks for (its pins' access on the router's tracks).
     Two neighbouring contacts that fit neither one above the other nor side by side widen
     the gap between them until they fit side by side."""
+    ncol = sum(1 for _ in order)
+    for k, v in (gap_extra or {}).items():
+        if not (isinstance(k, int) and 0 < k < ncol):
+            raise BadInput(f"{name}: gap_extra names gap {k!r}; an inner gap is 1..{ncol - 1} "
+                           f"(between two of the {ncol} columns as ordered)")
+        if not v > 0 or abs(snap(v) - v) > 1e-9:
+            raise BadInput(f"{name}: gap_extra widens gap {k} by {v!r} um; it takes a positive width on "
+                           f"the {tech.GRID} um grid")
     extra: dict[int, float] = {k: snap(v) for k, v in (gap_extra or {}).items()}
     for _ in range(64):
         try:

@@ -20,7 +20,8 @@ Of the planned core (16 cells, `planned` in `viafinger/library.yaml`: fa at driv
 the inverted-carry fa, ha_1/2, maj3_1/2, xor2, xnor2, xor3, four 4:2 compressors) five are
 drawn; `reports/cost.md` projects what characterizing and checking the rest costs. In the
 routability gate (`block/dense`, below) our cells now reach 0 detailed-routing violations within
-the cap (the kit twin's 4 iterations plus a margin of 4; ours need all 8), with Magic and KLayout
+the cap (the kit twin's 4 iterations plus a margin of 4; ours need all 8; `reports/routability.md`,
+`python -m viafinger.signoff.routability --reuse` on tree 1ec3395, each flow on 1 core of an 8-core host), with Magic and KLayout
 DRC 0 and LVS matching. ha_1 took a tenth site and maj3_1 an eighth (both now the kit cell's
 width: rows of `UNMET.md`) so that their pins meet the router apart, and xor2_1 gave up one met1
 wire; fa_1, ha_1, maj3_1 and xor2_1 still take more met1 from the router than their kit cells,
@@ -326,7 +327,8 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   thread count; the twin's flow took 276 s, ours 348 s on this 8-core host). The gate: 0 violations within the cap, Magic and KLayout DRC 0, LVS
   match; the twin must pass it. Ours passes it since issue 15's changes to ha_1, maj3_1 and
   xor2_1, at the last iteration the cap allows: violations 856, 657, 744, 70, 2, 1, 1, 0, the
-  twin 384, 130, 101, 0 (`reports/routability.md`; before those changes ours stopped at 17). Per cell beside its kit cell, from the LEFs: met1 OBS area and
+  twin 384, 130, 101, 0 (`reports/routability.md`, `python -m viafinger.signoff.routability --reuse`
+  on tree 1ec3395; before those changes ours stopped at 17: the same page on tree 4a5445b). Per cell beside its kit cell, from the LEFs: met1 OBS area and
   the router's horizontal met1 tracks blocked over more than half the cell's width (no more
   than the kit cell's); per pin, OpenROAD's `pin_access` at R0 and MY and every site offset
   against the tracks (an FS row's MX and R180 meet the same tracks mirrored: the counts are
@@ -461,7 +463,7 @@ x2, A|B from x2) and an output inverter: 12 FETs, 6 gate columns in one unbroken
 in 7 sites; the cell is 8 = 3.68 um (kit maj3_1, 14 FETs: 8 sites; UNMET: the aim is narrower).
 The eighth site widens x2's n node, which moves the Rn stub's left end clear of C's access vias on
 router track 2: in 7 sites OpenROAD's pin access kept 2 usable access points on C (the kit's worst
-pin 4), in 8 it keeps 10. Routed by track (`viafinger/cells/maj3.py`): li1 for
+pin 4), in 8 it keeps 10 (`python -m viafinger.signoff.routability --reuse`, tree 1ec3395, flows on 1 core each, 8-core host; the smaller counts from the same page on tree 4a5445b). Routed by track (`viafinger/cells/maj3.py`): li1 for
 everything but x2's two stubs, which are met1 on the router's tracks 1 and 6 (an li1 track over
 the supply contact between x2's nodes would leave the band at C's column two li1 levels where three
 are needed); xbar's n and p contacts reach the inverter's gate contact by a ring N-R-P open at
@@ -490,7 +492,7 @@ is narrower). The tenth site widens the break: A's and B's pins lie on neighbour
 (y 1.19 and 1.53), so their access vias must sit apart in x between the met1 risers SN and MV;
 in 9 sites OpenROAD's pin access kept 1 usable access point on A and 2 on B (the kit's worst pin
 3), the picorv32 run of issue 15 stopped with met1 spacing violations there, and with the break
-0.46 um wider A and B have 3 each. Routed by track (`viafinger/cells/ha.py`): t, A and B in li1,
+0.46 um wider A and B have 3 each (`python -m viafinger.signoff.routability --reuse`, tree 1ec3395, flows on 1 core each, 8-core host; the smaller counts from the same page on tree 4a5445b). Routed by track (`viafinger/cells/ha.py`): t, A and B in li1,
 met1 for sumb's n-node riser and majb (n node, contact and p node over the p row: one router
 track blocked, UNMET). The NOR2 + AOI21 + NOR2 alternative drives both outputs through two series
 pfets (half the inverter's pull-up at 1.00 um) and was not taken. Sizes from the sweep (`reports/data/viafinger_hd__ha_1_sweep.md`): stage pfets
@@ -516,7 +518,9 @@ tracks above the n contacts and under the p contacts, one contact level; met1 on
 p node over B's contact to its gate contact, which X closes in), its riser down B's first gate,
 0.2 um further from the cell edge than before issue 15 (there it kept a left neighbour's pin at
 the edge from leaving on met1; the dense block's last violations sat at fa_1's SUM beside it),
-and off A's gate (a riser over gap 1, beside A's gate, tried, couples nor to A and costs 0.7 ps
+and off A's gate (a riser over gap 1, beside A's gate, tried, couples nor to A and costs 0.7 ps (the sizing sweep's bench, `python -m
+viafinger.char.sweep --cell viafinger_hd__xor2_1`, on an uncommitted trial on tree
+53a4ba3 with issue 15's changes in progress, 8-core host: 335.03 against 334.30 ps for the CDL's sizing)
 of the worst delay at ss, past the kit's);
 y1p's two p nodes join in li1 under the supply contact at the break's end (the generator contacts
 a supply at a break's end against its rail, as elsewhere; before, that contact's li1 ran down the
