@@ -19,14 +19,16 @@ LIB_JOBS ?=
 LIB_JOBS_ARG := $(if $(LIB_JOBS),--jobs $(LIB_JOBS))
 # make lib characterizes only the cells whose inputs (extracted netlists, models, the
 # characterizer's source, the library values: viafinger/char/inputs.py) changed since their
-# Liberty was written; FULL=1 characterizes every cell
+# Liberty was written, and writes again only the report pages and the folding page whose
+# inputs key changed (viafinger/pagekeys.py); FULL=1 characterizes and writes every one
+# (make kit-fixtures: FULL=1 writes every kit fixture)
 FULL ?=
 LIB_FULL_ARG := $(if $(filter-out 0,$(FULL)),--full)
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 export MPLBACKEND := Agg
 
-.PHONY: all lib venv gds extract views liberty lef verilog reports datasheets drc lvs array prims test block folding damage cost gcd routability clean
+.PHONY: all lib venv gds extract views liberty lef verilog reports datasheets drc lvs array prims test block folding damage cost gcd routability kit-fixtures clean
 
 all: lib
 
@@ -49,8 +51,8 @@ lib: extract
 	$(PY) -m viafinger liberty $(LIB_JOBS_ARG) $(LIB_FULL_ARG)
 	$(PY) -m viafinger lef
 	$(PY) -m viafinger verilog
-	$(PY) -m viafinger report
-	$(PY) -m viafinger folding
+	$(PY) -m viafinger report $(LIB_FULL_ARG)
+	$(PY) -m viafinger folding $(LIB_FULL_ARG)
 	$(PY) -m viafinger datasheet
 
 liberty: extract
@@ -60,7 +62,7 @@ lef: gds
 verilog: venv
 	$(PY) -m viafinger verilog
 reports: extract
-	$(PY) -m viafinger report
+	$(PY) -m viafinger report $(LIB_FULL_ARG)
 ## one-page PDF datasheet per cell into build/datasheets/ (from the committed Liberty and reports)
 datasheets: gds
 	$(PY) -m viafinger datasheet
@@ -86,7 +88,14 @@ block: gds
 
 ## drain capacitance of one W folded into 1..6 fingers (nfet, pfet): reports/folding.md, folding.svg
 folding: venv
-	$(PY) -m viafinger folding
+	$(PY) -m viafinger folding $(LIB_FULL_ARG)
+
+## the kit cells' figures on the report bench (tests/fixtures/report_kit/, read by tests/test_report.py)
+## and their pin access (tests/fixtures/pinaccess_kit.json, read by tests/test_pinaccess.py): only the
+## fixtures whose key changed (FULL=1: all), up to 3 kit cells at once (at most nproc)
+kit-fixtures: venv
+	$(PY) tests/report_bench/kit_fixtures.py --jobs 3 $(LIB_FULL_ARG)
+	$(PY) -m viafinger.signoff.pinaccess --kit-fixture $(LIB_FULL_ARG)
 
 ## the routability gate: the dense block with our cells beside its kit twin, each cell's met1 and
 ## pin access beside its kit cell's (reports/routability.md; tests/test_dense*.py, test_pinaccess.py)

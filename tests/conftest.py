@@ -58,10 +58,22 @@ def group_of(item) -> tuple[str, str | None, str | None]:
     return mod, None, None
 
 
+def group_weight(mod: str, cell: str) -> float:
+    """A group's share: its cell's weight, in the Liberty reproduction scaled by the transients
+    of the fixed list against a full characterization where the cell is sampled (repro.py)."""
+    w = cell_weight(cell)
+    if mod == "test_liberty.py":
+        from viafinger.char import repro
+        if not repro.full_in_ci(cell):
+            cd = cells.get(cell)
+            w = w * repro.sampled_transients(cd) / repro.full_transients(cd)
+    return w
+
+
 def _order(item):
     mod, corner, cell = group_of(item)
     rank = FIRST.index(mod) if mod in FIRST else len(FIRST)
-    return (rank, -cell_weight(cell) if cell else 0, cell or "", corner or "")
+    return (rank, -group_weight(mod, cell) if cell else 0, cell or "", corner or "")
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -70,3 +82,56 @@ def pytest_collection_modifyitems(session, config, items):
         mod, corner, cell = group_of(it)
         if not any(True for _ in it.iter_markers("xdist_group")):
             it.add_marker(pytest.mark.xdist_group("::".join(x for x in (mod, corner, cell) if x)))
+
+
+# The unmet list's orphan check: every row of UNMET.md must be judged by some test in a run
+# of the whole suite (tests/unmet.py records each id it sees, one file per worker). The
+# controller clears the records before the workers start and reads them all at the end; a
+# row no test judged fails the run. A run of part of the suite (paths other than tests/,
+# -k, -m, --deselect, --lf, -x stopping early) cannot judge every row: it says so and checks
+# nothing there (make test always runs the whole suite).
+def _controller(config) -> bool:
+    return not hasattr(config, "workerinput")
+
+
+def _whole_suite(session) -> str | None:
+    """None for a whole run, else why not."""
+    o = session.config.option
+    args = [a.rstrip("/") for a in session.config.args]
+    if sorted(args) != ["tests"] and not (len(args) == 1 and args[0].endswith("/tests")):
+        return f"only {' '.join(session.config.args)}"
+    for flag, val in (("-k", o.keyword), ("-m", o.markexpr), ("--deselect", o.deselect),
+                      ("--lf", getattr(o, "lf", False)), ("-x / --maxfail", o.maxfail)):
+        if val:
+            return f"{flag} given"
+    if session.shouldstop or session.shouldfail:
+        return "the run stopped early"
+    return None
+
+
+def pytest_configure(config):
+    if _controller(config):
+        import unmet
+        unmet.forget_seen()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if not _controller(session.config):
+        return
+    import unmet
+    why = _whole_suite(session)
+    rep = session.config.pluginmanager.get_plugin("terminalreporter")
+    if why:
+        if rep:
+            rep.write_line(f"UNMET.md orphan check not run: {why} (a whole run of tests/ judges every row)")
+        return
+    lost = unmet.orphans(unmet.rows(), unmet.seen_ids())
+    if lost:
+        if rep:
+            rep.write_line("UNMET.md rows that no test judged in this run (each needs a test, or the row goes):",
+                           red=True)
+            for i in lost:
+                rep.write_line(f"  {i}", red=True)
+        session.exitstatus = 1
+    elif rep:
+        rep.write_line(f"UNMET.md: every row judged by a test ({len(unmet.rows())} rows)")

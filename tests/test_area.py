@@ -17,7 +17,7 @@ def test_area(cell, cell_gds):
     cd = cells.get(cell)
     if cd.notes.get("narrower"):
         ours = area.gds_sites(cell_gds[cell], cell)
-        unmet.check(f"{cell}/width", ours < area.kit_sites(cd.kit_equivalent), ours, rel=0.0)
+        unmet.check(f"{cell}/width", ours < area.kit_sites(cd.kit_equivalent), ours, kind="count")
 
 
 def test_kit_widths_read_from_the_kit_lef():

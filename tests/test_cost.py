@@ -21,7 +21,12 @@ def test_counts_from_code_equal_the_model(name):
     counts that follow from the function alone: the projection of an undrawn cell counts
     what the engines would run."""
     p = next(x for x in PLAN if x.name == name)
-    assert cost.code_counts(name) == cost.model_counts(p)
+    code, model = cost.code_counts(name), cost.model_counts(p)
+    # the max_capacitance search's count is modelled, never counted (it depends on the
+    # simulated transitions): code_counts takes the model's, so it is left out here
+    drop = ("char_search",)
+    assert {k: {q: v for q, v in c.items() if q not in drop} for k, c in code.items()} == \
+        {k: {q: v for q, v in c.items() if q not in drop} for k, c in model.items()}
 
 
 def test_plan_holds_every_registered_cell_with_its_function():
@@ -66,22 +71,32 @@ def test_cost_page_counts_are_current():
     for p in PLAN:
         n = cost.code_counts(p.name) if p.registered else cost.model_counts(p)
         t = n[ks[0]]
-        want = [t["arcs"], t["char_tables"], t["char_search"], t["char_cap"], t["char_leak"], t["bench"],
+        want = [t["arcs"], t["char_tables"], t["char_search"], t["char_cap"], t["char_leak"], t["repro"], t["bench"],
                 sum(n[k]["report"] for k in ks), sum(n[k]["report_maxcap"] for k in ks)]
         assert rows[p.name] == ("yes" if p.registered else "no", want), p.name
 
 
 def test_cost_page_names_its_run():
+    """The page names the committed tree it was made on (one of this history's commits, never
+    a tree with uncommitted changes) and its host."""
+    import subprocess
     text = cost.REPORT.read_text()
-    assert re.search(r"Written by `make cost` .* on tree \S+.*a host with \d+ cores", text)
+    m = re.search(r"Written by `make cost` .* on tree (\S+?),? (with uncommitted changes)?.*a host with \d+ cores",
+                  text)
+    assert m, "the page names no tree and host"
+    assert not m.group(2), f"reports/cost.md was made on tree {m.group(1)} with uncommitted changes: make it " \
+        "again on a committed tree"
+    r = subprocess.run(["git", "-C", str(paths.REPO), "merge-base", "--is-ancestor", m.group(1), "HEAD"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, f"tree {m.group(1)} of reports/cost.md is not a commit of this history ({r.stderr.strip()})"
     for head in ("## Transients per cell and corner (counted)", "## CPU per transient on this host",
                  "## Projection (CPU seconds)"):
         assert head in text, head
 
 
 def test_planned_core_arcs():
-    """The plan's arcs: the core of the issue that asked for the projection (693, 576 of them in
-    the four 4:2 compressors), read from the page's count table."""
+    """The plan's arcs: the 16-cell core of viafinger/library.yaml's `planned` list (693, 576 of
+    them in the four 4:2 compressors), read from the page's count table."""
     rows = _page_counts()
     assert sum(v[1][0] for v in rows.values()) == 693
     assert sum(v[1][0] for n, v in rows.items() if "__cmp42" in n) == 576

@@ -57,10 +57,10 @@ def test_route_within_the_cap(flow):
     """0 violations within routability.cap() iterations, else a row of UNMET.md with the
     violations left after the last."""
     hist = routability.route_history(flow)
-    assert len(hist) <= routability.cap(), f"{len(hist)} iterations run, the cap is {routability.cap()}"
+    assert routability.cap_problems(hist) == [], routability.cap_problems(hist)
     done = routability.converged_at(hist)
     print("violations per iteration:", [h["violations"] for h in hist], "converged after", done)
-    unmet.check("dense/route_violations", done is not None, hist[-1]["violations"], rel=0.0)
+    unmet.check("dense/route_violations", done is not None, hist[-1]["violations"], kind="count")
     if done is not None:            # a later run (after an antenna repair) ends clean too
         assert routability.route_passes(flow)[-1][-1]["violations"] == 0
 
@@ -71,15 +71,15 @@ def test_our_cells_kept(so):
 
 
 def test_magic_drc(so):
-    unmet.check("dense/magic_drc", so.magic.count == 0, so.magic.count, rel=0.0)
+    unmet.check("dense/magic_drc", so.magic.count == 0, so.magic.count, kind="count")
 
 
 def test_klayout_drc(so):
-    unmet.check("dense/klayout_drc", so.klayout.count == 0, so.klayout.count, rel=0.0)
+    unmet.check("dense/klayout_drc", so.klayout.count == 0, so.klayout.count, kind="count")
 
 
 def test_lvs(so):
-    unmet.check("dense/lvs_problems", bool(so.lvs.match), len(so.lvs.problems), rel=0.0)
+    unmet.check("dense/lvs_problems", bool(so.lvs.match), len(so.lvs.problems), kind="count")
 
 
 # ----------------------------------------------------------------------------- cases
@@ -115,6 +115,17 @@ def test_route_history_at_the_cap_and_one_past(tmp_path):
     assert routability.converged_at(at) == c and at[-1]["wirelength"] == 1000 + c - 1
     past = routability.route_history(_log(tmp_path / "b", [9] * c))
     assert routability.converged_at(past) is None and past[-1]["violations"] == 9
+
+
+def test_cap_bound_at_the_cap_and_one_past(tmp_path):
+    """The gate's bound on the run itself: 0 violations reached at the cap passes; a log that
+    reaches 0 only at cap + 1 (the flow ran past its cap) fails, as does no iteration."""
+    c = routability.cap()
+    assert routability.cap_problems(routability.route_history(_log(tmp_path / "a", [9] * (c - 1) + [0]))) == []
+    past = routability.route_history(_log(tmp_path / "b", [9] * c + [0]))
+    assert routability.converged_at(past) == c + 1
+    assert routability.cap_problems(past) == [f"{c + 1} iterations run, the cap is {c}"]
+    assert routability.cap_problems([]) != []
 
 
 @pytest.mark.parametrize("garble", ["", "Number of violations = 3.\n", "[INFO DRT-0195] Start 1st optimization "

@@ -38,7 +38,8 @@ def test_twin_routes_in_the_count_the_cap_was_set_from(flow):
     print([h["violations"] for h in hist])
     assert routability.converged_at(hist) == block.DENSE_KIT_ITERATIONS, [h["violations"] for h in hist]
     assert routability.route_passes(flow)[-1][-1]["violations"] == 0
-    assert block.DENSE_KIT_ITERATIONS + block.DENSE_MARGIN == routability.cap()
+    assert routability.cap() == routability.converged_at(hist) + block.DENSE_MARGIN, \
+        "the cap is the twin's measured count plus the margin"
 
 
 def test_twin_kit_cells_kept(so):

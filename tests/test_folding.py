@@ -11,7 +11,13 @@ One W of nfet_01v8 and pfet_01v8_hvt as 1..6 fingers, measured once for the modu
   meas lines) equals the step's Q / dV within SECOND_TOL;
 * the page: every figure of the committed reports/folding.md equals the measurement to
   its printed digits, the rows in nf order under the right kind; and the committed page
-  and plot equal what the generator writes now, byte for byte;
+  and plot equal what the generator writes now, byte for byte (its inputs line, the key of
+  today's inputs, included);
+* make lib's folding step (folding.run) on copies of the page and plot: as committed it
+  measures nothing and writes nothing; with the recorded key edited, or the plot missing,
+  it measures once and writes the committed files again, byte for byte; full measures;
+  each input changes the key (a test cell's GDS, the models, a source file), the same
+  test cells drawn again key alike;
 * tests/cases/folding/*.yaml: values just past each limit on each side fail, just inside
   pass; edits of the page (a figure doubled, one digit off, nfet and pfet traded, rows
   nf 2 and 3 traded, a wrong column count, a claim ratio doubled) fail.
@@ -214,6 +220,67 @@ def test_report_and_plot_are_current(data, tmp_path):
     assert md.read_bytes() == folding.REPORT.read_bytes(), \
         f"{folding.REPORT} is stale: run `make folding`"
     assert svg.read_bytes() == folding.PLOT.read_bytes(), f"{folding.PLOT} is stale: run `make folding`"
+
+
+def test_make_lib_folding_step(data, tmp_path, monkeypatch):
+    from viafinger import pagekeys
+    md, svg = tmp_path / "folding.md", tmp_path / "folding.svg"
+    md.write_bytes(folding.REPORT.read_bytes())
+    svg.write_bytes(folding.PLOT.read_bytes())
+    committed = {md: md.read_bytes(), svg: svg.read_bytes()}
+    monkeypatch.setattr(folding, "REPORT", md)
+    monkeypatch.setattr(folding, "PLOT", svg)
+    runs: list[int] = []
+    monkeypatch.setattr(folding, "measure", lambda: runs.append(1) or data)
+    said: list[str] = []
+    assert folding.run(log=said.append) == [] and runs == [] and "current" in said[-1]
+    assert {p: p.read_bytes() for p in committed} == committed
+    key = pagekeys.recorded(md.read_text())
+    md.write_text(md.read_text().replace(pagekeys.line(key), pagekeys.line("0" * pagekeys.KEY_LEN)))
+    assert folding.run(log=said.append) == [md, svg] and runs == [1]
+    assert {p: p.read_bytes() for p in committed} == committed
+    svg.unlink()
+    assert folding.run(log=said.append) == [md, svg] and runs == [1, 1]
+    assert {p: p.read_bytes() for p in committed} == committed
+    assert folding.run(full=True, log=said.append) == [md, svg] and runs == [1, 1, 1]
+
+
+def test_each_folding_input_changes_the_key(tmp_path, monkeypatch):
+    from viafinger.char import inputs
+    k0 = folding.inputs_key()
+    assert folding.inputs_key() == k0                  # drawn again: other time stamps, one key
+    monkeypatch.setattr(inputs, "models_digest", lambda k, real=inputs.models_digest: real(k) + "x")
+    assert folding.inputs_key() != k0
+    monkeypatch.undo()
+    pkg = tmp_path / "viafinger"                     # the sources copied under their names
+    copies = tuple(pkg / f.relative_to(folding.PKG) for f in folding.SOURCES)
+    for f, c in zip(folding.SOURCES, copies):
+        c.parent.mkdir(parents=True, exist_ok=True)
+        c.write_bytes(f.read_bytes())
+    monkeypatch.setattr(folding, "PKG", pkg)
+    monkeypatch.setattr(folding, "SOURCES", copies)
+    assert folding.inputs_key() == k0
+    for c in copies:
+        text = c.read_text()
+        c.write_text(text + "\n# one line more\n")
+        assert folding.inputs_key() != k0, c.name
+        c.write_text(text)
+    monkeypatch.undo()
+    real = folding.draw
+
+    def moved(kind, nf, run):                          # one diff shape of nfet nf 3 moved 0.005 um
+        name, gds = real(kind, nf, run)
+        if (kind, nf) == ("nfet", 3):
+            import klayout.db as db
+            ly = db.Layout()
+            ly.read(str(gds))
+            c = ly.cell(name)
+            s = next(iter(c.shapes(ly.find_layer(*folding.tech.LAYERS["diff"])).each()))
+            s.transform(db.Trans(db.Vector(int(round(0.005 / ly.dbu)), 0)))
+            ly.write(str(gds))
+        return name, gds
+    monkeypatch.setattr(folding, "draw", moved)
+    assert folding.inputs_key() != k0
 
 
 # ----------------------------------------------------------------------------- cases

@@ -6,7 +6,10 @@ import re
 import pytest
 
 from viafinger import cells, paths
-from viafinger.char import characterize, models
+import benchload
+import unmet
+from viafinger.char import characterize, models, repro
+from viafinger.errors import BadInput, ViafingerError
 from viafinger.spec import corner, corner_keys, spec
 from viafinger.views import liberty as vlib
 
@@ -78,11 +81,16 @@ def test_liberty_is_head_cells_tail(corner_key):
     assert tail == "\n}\n"
 
 
-@pytest.mark.parametrize("corner_key,cell", [(k, c) for k in corner_keys() for c in cells.names()])
+FULL = [(k, c) for k in corner_keys() for c in cells.names() if repro.full_in_ci(c)]
+SAMPLED = [(k, c) for k in corner_keys() for c in cells.names() if not repro.full_in_ci(c)]
+
+
+@pytest.mark.parametrize("corner_key,cell", FULL)
 def test_liberty_reproducible_and_current(corner_key, cell, tmp_path):
-    """Regenerated from its extracted netlist (this corner's max_capacitance searched again),
-    the cell's Liberty equals the committed one byte for byte: the library's head and the
-    cell's block.  ss and ff take tt's max_capacitance for their index_2 from the committed
+    """A cell whose full characterization is within repro.REPRO['full_max_transients']
+    transients per corner, regenerated from its extracted netlist (this corner's
+    max_capacitance searched again): its Liberty equals the committed one byte for byte, the
+    library's head and the cell's block.  ss and ff take tt's max_capacitance for their index_2 from the committed
     tt Liberty (whose own reproduction is the tt case of this test).  One cell per test, so
     that the workers share the corners' characterization; every cell's own sessions, search
     and tables are those of the whole library's run (each cell a circuit of its own)."""
@@ -100,6 +108,214 @@ def test_liberty_reproducible_and_current(corner_key, cell, tmp_path):
     print(f"{corner_key} {cell}: characterization {dt:.1f} s")
 
 
+@pytest.mark.parametrize("corner_key,cell", SAMPLED)
+def test_liberty_sampled_points(corner_key, cell):
+    """A cell above the count, re-simulated by the characterizer at the fixed list
+    (viafinger/char/repro.py: every side vector of every timing group on the table's
+    diagonal, every pin capacitance and leakage state, max_capacitance on both sides): each
+    figure within 1 % (0.5 ps, 0.01 fJ) of the committed one."""
+    bad, n = repro.reproduce(cell, corner_key)
+    assert not bad, f"{cell} at {corner_key}: the committed Liberty is not reproduced at the fixed points:\n" + \
+        "\n".join(bad[:30])
+    print(f"{corner_key} {cell}: {n} transients")
+
+
+def test_every_cell_reproduced_one_way():
+    """Every cell at every corner is reproduced in full or at the fixed points, never both or
+    neither; a cell above the count is a row of UNMET.md with its full transient count."""
+    assert sorted(FULL + SAMPLED) == sorted((k, c) for k in corner_keys() for c in cells.names())
+    assert not set(FULL) & set(SAMPLED)
+    for c in cells.names():
+        n = repro.full_transients(cells.get(c))
+        unmet.check(f"{c}/full_reproduction_in_ci", repro.full_in_ci(c), n, kind="count")
+
+
+def test_full_count_at_the_limit_and_past(monkeypatch):
+    """A cell exactly at the count is reproduced in full, one transient more is sampled."""
+    c = "viafinger_hd__ha_1"
+    n = repro.full_transients(cells.get(c))
+    monkeypatch.setitem(repro.REPRO, "full_max_transients", n)
+    assert repro.full_in_ci(c)
+    monkeypatch.setitem(repro.REPRO, "full_max_transients", n - 1)
+    assert not repro.full_in_ci(c)
+
+
+def test_sampled_points_visit_every_row_and_column():
+    """The fixed points: every row and every column of a table, the same list every call."""
+    for n1, n2 in ((7, 7), (7, 5), (5, 7), (1, 3), (3, 1)):
+        pts = repro.sampled_points(n1, n2)
+        assert {i for i, _ in pts} == set(range(n1)) and {j for _, j in pts} == set(range(n2)), (n1, n2, pts)
+        assert pts == repro.sampled_points(n1, n2)
+    assert repro.sampled_points(7, 7) == [(i, i) for i in range(7)]
+    with pytest.raises(ViafingerError):
+        repro.sampled_points(0, 7)
+
+
+def _all_figures() -> dict:
+    """{(corner, cell): the committed figures at the fixed list}, read from the Liberty alone."""
+    pts = repro.sampled_points(7, 7)
+    out = {}
+    for k in corner_keys():
+        text = paths.liberty(corner(k)["name"]).read_text()
+        for c in cells.names():
+            out[(k, c)] = repro.committed_figures(repro.committed_cell(text, c), pts)
+    return out
+
+
+_LIMIT_OK = {"within": 1.4, "past": 1.6}     # a worst transition inside / past the 1.5 ns limit
+
+
+def _exact(com: dict) -> dict:
+    """Re-simulated figures equal to the committed ones, each limit's side as it should be."""
+    return {key: {w: (repro.Figure(f.what, f.kind, _LIMIT_OK[f.kind]) if f.kind in _LIMIT_OK else f)
+                  for w, f in figs.items()} for key, figs in com.items()}
+
+
+def _scaled(figs: dict, factor: float, only=None) -> dict:
+    return {w: (repro.Figure(f.what, f.kind, f.value * factor)
+                if f.kind not in ("within", "past") and (only is None or only(f)) else f)
+            for w, f in figs.items()}
+
+
+def _verdict(fresh: dict, committed: dict) -> list[str]:
+    return [f"{k} {c}: {p}" for (k, c) in sorted(committed) for p in repro.problems(fresh[(k, c)], committed[(k, c)])]
+
+
+@pytest.mark.parametrize("factor,fails", [(1.011, True), (0.989, True), (1.009, False), (0.991, False)])
+def test_one_cell_one_corner_off(factor, fails):
+    """Every cell at every corner exact but one (fa_1 at ss), all of its figures `factor` off:
+    1.1 % either way fails naming it alone, 0.9 % passes."""
+    com = _all_figures()
+    fresh = _exact(com)
+    assert _verdict(fresh, com) == []
+    fresh[("ss", "viafinger_hd__fa_1")] = _scaled(fresh[("ss", "viafinger_hd__fa_1")], factor)
+    bad = _verdict(fresh, com)
+    if fails:
+        assert bad and all(b.startswith("ss viafinger_hd__fa_1:") for b in bad), bad[:5]
+    else:
+        assert bad == [], bad[:5]
+
+
+@pytest.mark.parametrize("kind", ["time", "energy", "cap", "leak"])
+@pytest.mark.parametrize("factor,fails", [(1.011, True), (0.989, True), (1.009, False), (0.991, False)])
+def test_one_figure_off(kind, factor, fails):
+    """One figure of one kind (the first of that kind whose tolerance is its 1 %) off alone."""
+    com = _all_figures()
+    figs = com[("tt", "viafinger_hd__ha_1")]
+    w = next(f.what for f in figs.values() if f.kind == kind and repro._tol(kind, f.value) == 0.01 * abs(f.value))
+    fresh = _exact(com)
+    fresh[("tt", "viafinger_hd__ha_1")] = _scaled(fresh[("tt", "viafinger_hd__ha_1")], factor,
+                                                 only=lambda f: f.what == w)
+    bad = _verdict(fresh, com)
+    assert (bad != []) == fails, (w, bad)
+    if fails:
+        assert len(bad) == 1 and w in bad[0]
+
+
+def test_floor_of_half_a_picosecond():
+    """A delay under 50 ps: 0.49 ps off passes (the floor), 0.51 ps fails; an energy near zero
+    0.0099 fJ off passes, 0.011 fJ fails."""
+    c = {"d": repro.Figure("d", "time", 0.02), "e": repro.Figure("e", "energy", 1e-6)}
+    for dd, de, n in ((0.00049, 0.99e-5, 0), (-0.00049, -0.99e-5, 0), (0.00051, 0, 1), (0, 1.1e-5, 1), (-0.00051, -1.1e-5, 2)):
+        f = {"d": repro.Figure("d", "time", 0.02 + dd), "e": repro.Figure("e", "energy", 1e-6 + de)}
+        assert len(repro.problems(f, c)) == n, (dd, de, repro.problems(f, c))
+
+
+@pytest.mark.parametrize("side,value,fails", [("within", 1.5, False), ("within", 1.5001, True),
+                                               ("past", 1.5001, False), ("past", 1.5, True)])
+def test_max_capacitance_sides(side, value, fails):
+    """Within: the worst transition at max_capacitance at most the limit; past: above it at
+    the next step. Each side alone, one output of one cell, the rest as committed."""
+    com = _all_figures()
+    figs = com[("ff", "viafinger_hd__xor2_1")]
+    w = next(f.what for f in figs.values() if f.kind == side)
+    fresh = _exact(com)
+    fresh[("ff", "viafinger_hd__xor2_1")][w] = repro.Figure(w, side, value)
+    bad = _verdict(fresh, com)
+    assert (bad != []) == fails, bad
+    if fails:
+        assert len(bad) == 1 and w in bad[0]
+
+
+def test_a_figure_missing_or_extra_fails():
+    com = _all_figures()[("tt", "viafinger_hd__inv_1")]
+    fresh = dict(com)
+    w = next(iter(fresh))
+    del fresh[w]
+    assert any("not re-simulated" in p for p in repro.problems(fresh, com))
+    fresh = dict(com, extra=repro.Figure("extra", "time", 1.0))
+    assert any("not in the committed" in p for p in repro.problems(fresh, com))
+
+
+def test_worst_and_top_in_both_orders():
+    """The worst transition over the combinations and the steering subset are the largest,
+    whichever order the combinations come in."""
+    vals = {("a", 1): 1.2, ("b", 1): 1.7, ("c", 1): 0.4, ("d", 1): 1.5}
+    for order in (list(vals), list(reversed(vals))):
+        d = {k: vals[k] for k in order}
+        assert repro.worst(d) == 1.7
+        assert set(repro.top(d, order, 2)) == {("b", 1), ("d", 1)}
+
+
+def test_reproduction_refuses_a_missing_or_garbled_liberty(tmp_path):
+    with pytest.raises(ViafingerError, match="missing"):
+        repro.reproduce("viafinger_hd__fa_1", "tt", tmp_path / "none.lib")
+    bad = tmp_path / "bad.lib"
+    bad.write_text("library (x) {\n  garbage\n}\n")
+    with pytest.raises(BadInput):
+        repro.reproduce("viafinger_hd__fa_1", "tt", bad)
+    other = tmp_path / "other.lib"
+    text = paths.liberty(_tt_name()).read_text()
+    other.write_text(text.replace('cell ("viafinger_hd__fa_1")', 'cell ("viafinger_hd__fa_9")'))
+    with pytest.raises(ViafingerError, match="no cell viafinger_hd__fa_1"):
+        repro.reproduce("viafinger_hd__fa_1", "tt", other)
+
+
+# ------------------------------------------------------------------ values keys
+@pytest.mark.parametrize("corner_key", corner_keys())
+def test_committed_values_are_the_characterizers(corner_key):
+    """Every cell block of the committed Liberty records the values key of its own lines: a
+    value edited after the characterizer wrote it (at a point neither the fixed list nor the
+    bench re-simulates) fails here, on every point of every table of every cell."""
+    _, blocks, _ = split_library(paths.liberty(corner(corner_key)["name"]).read_text())
+    bad = [p for p in (vlib.values_problem(b) for b in blocks.values()) if p]
+    assert not bad, "\n".join(bad)
+
+
+def _point_span(block: str, table: str, group_at: int, i: int, j: int) -> tuple[int, int]:
+    """Where the value [i][j] of the `group_at`-th `table` of a cell block stands."""
+    k = -1
+    for _ in range(group_at + 1):
+        k = block.index(f"{table} (", k + 1)
+    k = block.index("values (", k)
+    for _ in range(i + 1):
+        k = block.index('"', k + 1)
+        start = k + 1
+        k = block.index('"', k + 1)
+    nums = list(NUM.finditer(block, start, k))
+    return nums[j].start(), nums[j].end()
+
+
+def test_a_value_edited_five_percent_outside_both_lists():
+    """fa_1's COUT<-A cell_rise at [1, 3] at tt (on neither the fixed list's diagonal nor the
+    bench's points) 5 % up: the values key catches it; the block as written passes; the key
+    dropped, or the comment line gone, fails too."""
+    bench_points = benchload.load()[0].POINTS
+    assert (1, 3) not in repro.sampled_points(7, 7) and (1, 3) not in bench_points
+    _, blocks, _ = split_library(paths.liberty(_tt_name()).read_text())
+    b = blocks["viafinger_hd__fa_1"]
+    assert vlib.values_problem(b) is None
+    a, z = _point_span(b, "cell_rise", 0, 1, 3)
+    edited = b[:a] + vlib.num(float(b[a:z]) * 1.05) + b[z:]
+    assert edited != b
+    assert "a value was changed" in vlib.values_problem(edited)
+    lines = b.split("\n")
+    m = vlib.VALUES.search(lines[1][:-len(" */")])
+    nokey = "\n".join([lines[0], lines[1].replace(m.group(0), "")] + lines[2:])
+    assert "no values key" in vlib.values_problem(nokey)
+    assert "no comment line" in vlib.values_problem("\n".join(b.split("\n")[:1] + b.split("\n")[2:]))
+
+
 REPRO_CASES = sorted((paths.CASES / "liberty_repro").glob("*.yaml"))
 
 
@@ -115,10 +331,13 @@ def test_reproduction_case(case):
         assert committed.count(old) == 1, f"{old!r} occurs {committed.count(old)} times"
         fresh = committed.replace(old, new)
     else:
-        m = list(NUM.finditer(committed))[k["number"]]
-        text = m.group()
+        _, blocks, _ = split_library(committed)
+        at = committed.index(blocks[k["cell"]])
+        a, z = _point_span(blocks[k["cell"]], k["table"], k["group"], *k["point"])
+        a, z = a + at, z + at
+        text = committed[a:z]
         digits = len(text.split(".")[1]) if "." in text else 0
-        fresh = committed[:m.start()] + f"{float(text) + k['last_digit'] * 10 ** -digits:.{digits}f}" + committed[m.end():]
+        fresh = committed[:a] + f"{float(text) + k['last_digit'] * 10 ** -digits:.{digits}f}" + committed[z:]
     assert fresh != committed
     assert reproduction_problems(committed, committed) == []
     assert reproduction_problems(fresh, committed), "the change was not reported"

@@ -108,26 +108,67 @@ def test_max_transition(corner_key, cell):
 
 
 # ------------------------------------------------------------------ the bench's cut model library
+def bins_choice(stats: dict[str, tuple[int, int]]) -> str:
+    """Of {cell: (model bins its devices need, its arcs)}: the one needing the most bins; on a
+    tie the one with the fewest arcs (the cheapest to simulate), then the first by name."""
+    return min(stats, key=lambda n: (-stats[n][0], stats[n][1], n))
+
+
 def _bins_cell() -> str:
-    """The cell whose devices need the most model bins (its (device, L, W) sizes); on a tie the
-    one with the fewest arcs (the cheapest to simulate twice), then the first by name."""
-    def key(n):
-        return (-len(bench.cutlib.devices(paths.extracted(n, "tt").read_text())),
-                len(characterize.arcs_of(cells.get(n))), n)
-    return min(cells.names(), key=key)
+    """The cell whose devices need the most model bins (its (device, L, W) sizes)."""
+    return bins_choice({n: (len(bench.cutlib.devices(paths.extracted(n, "tt").read_text())),
+                            len(characterize.arcs_of(cells.get(n)))) for n in cells.names()})
 
 
-@pytest.mark.parametrize("corner_key,cell", [(k, _bins_cell()) for k in corner_keys()])
-def test_cut_models_identical(corner_key, cell):
-    """On the cell needing the most bins, the bench's tables, pin capacitances and leakage
-    with its cut model library equal those with the kit's whole section, exactly."""
-    cut = _sim(corner_key, cell)["cells"][cell]
-    full = bench.simulate(corner_key, paths.liberty(corner(corner_key)["name"]), parts=("tables",),
-                          only_cells=[cell], models="full")["cells"][cell]
-    lib = paths.run_dir("bench", f"{corner(corner_key)['name']}_cut_{cell}") / f"models_{corner(corner_key)['process']}.lib"
-    print("\n".join(ln for ln in lib.read_text().splitlines()[:40] if ln.startswith("*")))
-    for part in ("arcs", "cap", "leak"):
-        assert cut[part] and cut[part] == full[part], f"{cell} {part}: the cut library gives other values"
+def test_bins_choice_in_both_orders():
+    """Unequal inputs in both orders: the most bins wins; on equal bins the fewest arcs; on
+    both equal the first name; the least bins or the most arcs never."""
+    for stats, want in (({"a": (5, 18), "b": (7, 30), "c": (3, 1)}, "b"),
+                        ({"a": (7, 18), "b": (7, 6), "c": (2, 1)}, "b"),
+                        ({"b": (4, 6), "a": (4, 6)}, "a")):
+        for order in (list(stats), list(reversed(stats))):
+            assert bins_choice({k: stats[k] for k in order}) == want, (stats, order)
+
+
+_DEVICES: dict = {}
+
+
+def _devices(corner_key: str, models: str) -> dict:
+    if (corner_key, models) not in _DEVICES:
+        _DEVICES[(corner_key, models)] = bench.device_points(corner_key, cells.names(), models)
+    return _DEVICES[(corner_key, models)]
+
+
+@pytest.mark.parametrize("corner_key", corner_keys())
+def test_cut_keeps_every_bin_right(corner_key):
+    """Every (device, L, W) of every registered cell, one instance each, with the bench's cut
+    library (the bins kept for all cells together) and with the kit's whole section: drain
+    current off, half on and on, and gate charge, identical (tests/bench/bench.py
+    device_points): every bin the cut keeps for some cell is the one ngspice picks in the
+    whole section. (cutlib.check reads the cut back with the cut's own _covers, so it cannot
+    see a wrong bin; this comparison can: test_a_wrong_bin_is_caught.)"""
+    cut, full = _devices(corner_key, "cut"), _devices(corner_key, "full")
+    assert cut and set(cut) == set(full)
+    bad = [f"{k}: cut {cut[k]!r}, whole section {full[k]!r}" for k in cut if cut[k] != full[k]]
+    assert not bad, "\n".join(bad)
+    names = {k.rsplit(" ", 1)[0] for k in cut}
+    assert names == {f"{d.name} l={d.l} w={d.w}" for n in cells.names()
+                     for d in bench.cutlib.devices(paths.extracted(n, corner_key).read_text())}
+
+
+def test_a_wrong_bin_is_caught(monkeypatch):
+    """A cut whose bin test reads W twice too large (a finger count confused) keeps the bins of
+    other widths; cutlib.check, reading with the same test, passes it; the device comparison
+    fails (ngspice finds no bin for a device, or gives another value)."""
+    full = _devices("tt", "full")
+    real = bench.cutlib._covers
+    monkeypatch.setattr(bench.cutlib, "_covers", lambda rng, l_m, w_m: real(rng, l_m, 2 * w_m))
+    try:
+        cut = bench.device_points("tt", cells.names(), "cut")
+    except RuntimeError as e:
+        assert "ngspice failed" in str(e)
+        return
+    assert cut != full
 
 
 def test_cut_library_missing_bin(tmp_path):

@@ -79,14 +79,42 @@ def test_missing_or_foreign_key_is_stale(keys):
 
 def test_each_input_changes_the_key(tmp_path, monkeypatch, keys):
     k0 = keys[CELL]
-    # the models of one corner
-    monkeypatch.setattr(inputs, "models_digest", lambda k, real=inputs.models_digest: real(k) + ("x" if k == "ff" else ""))
+    # the bytes of one model file of one corner: a copy stands in its place (same name), then
+    # one byte of the copy changes in place
+    from viafinger.char import models
+    real_sources = models.model_sources
+    src = real_sources("ff")
+    first = src["includes"][0]
+    copy = tmp_path / "models" / first.name
+    copy.parent.mkdir()
+    copy.write_bytes(first.read_bytes())
+    monkeypatch.setattr(models, "model_sources", lambda k: dict(real_sources(k), includes=[copy] + list(
+        real_sources(k)["includes"][1:])) if k == "ff" else real_sources(k))
+    k_copy = inputs.cell_key(CELL)
+    data = bytearray(copy.read_bytes())
+    data[-2] = ord("x") if data[-2] != ord("x") else ord("y")
+    copy.write_bytes(bytes(data))
+    assert inputs.cell_key(CELL) != k_copy
+    monkeypatch.undo()
+    # area (the outline), drive and footprint
+    import dataclasses
+    real_area = ch.cell_area
+    monkeypatch.setattr(ch, "cell_area", lambda n: (lambda a: (a[0] + 0.0001, a[1]))(real_area(n)))
+    assert inputs.cell_key(CELL) != k0
+    monkeypatch.undo()
+    fp = cells.get(CELL).footprint
+    monkeypatch.setattr(cells, "footprint", lambda name, drive=None: fp)      # the drive alone
+    monkeypatch.setitem(cells.REGISTRY, CELL, dataclasses.replace(cells.get(CELL), drive=2))
+    assert cells.get(CELL).footprint == fp
+    assert inputs.cell_key(CELL) != k0
+    monkeypatch.undo()
+    monkeypatch.setattr(cells, "footprint", lambda name, drive=None: "viafinger_hd__inv_other")
+    assert cells.get(CELL).footprint != fp and cells.get(CELL).drive == 1
     assert inputs.cell_key(CELL) != k0
     monkeypatch.undo()
     # a source file of the characterizer
     src = tmp_path / "wave.py"
     src.write_text(inputs.SOURCES[2].read_text() + "\n# one line more\n")
-    inputs._file_digest.cache_clear()
     monkeypatch.setattr(inputs, "SOURCES", inputs.SOURCES[:2] + (src,) + inputs.SOURCES[3:])
     assert inputs.cell_key(CELL) != k0
     monkeypatch.undo()
@@ -123,15 +151,17 @@ def test_changed_cells_picks_the_changed_ones(monkeypatch, keys):
 def test_changed_cells_one_corner_alone(monkeypatch, tmp_path, keys):
     """Copies of the three committed Liberty files where only ss records another key for one
     cell (or a garbled one: not hex): that cell alone is picked; the copies as committed: none."""
-    rec = inputs.recorded(_text("ss"))
+    committed = {k: _text(k) for k in corner_keys()}           # read before paths.liberty is patched
+    rec = inputs.recorded(committed["ss"])
     for k in corner_keys():
         name = corner(k)["name"]
-        (tmp_path / f"{name}.lib").write_text(_text(k))
+        (tmp_path / f"{name}.lib").write_text(committed[k])
     monkeypatch.setattr(paths, "liberty", lambda name: tmp_path / f"{name}.lib")
     assert ch.changed_cells() == []
     ss = tmp_path / f"{corner('ss')['name']}.lib"
     for other in ("f" * inputs.KEY_LEN, "not-a-hex-key-00"):
-        ss.write_text(_text("ss").replace(f"inputs {rec[CELL]}", f"inputs {other}"))
+        ss.write_text(committed["ss"].replace(f"inputs {rec[CELL]}", f"inputs {other}"))
+        assert f"inputs {other}" in ss.read_text()
         assert ch.changed_cells() == [CELL], other
         assert [b.split(":")[0] for b in inputs.stale(ss.read_text(), keys)] == [CELL]
 
@@ -147,9 +177,12 @@ def test_changed_cells_all_when_head_or_file_differs(monkeypatch, tmp_path):
 def test_splice_keeps_the_other_blocks():
     text = _text("tt")
     head, blocks, tail = vlib.split_library(text)
-    fresh = head.replace("library (", "library (", 1) + blocks[CELL].replace("cell_leakage_power", "cell_leakage_power ", 1) + tail
+    fresh_head = head.replace('library ("viafinger_hd__', 'library ("viafinger_hd_fresh__', 1)
+    assert fresh_head != head
+    fresh = fresh_head + blocks[CELL].replace("cell_leakage_power", "cell_leakage_power ", 1) + tail
     out = ch.splice_library(text, fresh, cells.names())
-    _, got, _ = vlib.split_library(out)
+    got_head, got, _ = vlib.split_library(out)
+    assert got_head == fresh_head, "the splice keeps the fresh run's head"
     assert got[CELL] != blocks[CELL]
     assert {n: b for n, b in got.items() if n != CELL} == {n: b for n, b in blocks.items() if n != CELL}
     assert ch.splice_library(text, head + blocks[CELL] + tail, cells.names()) == text
@@ -163,17 +196,76 @@ def test_make_lib_recharacterizes_only_the_changed_cell(monkeypatch, tmp_path):
     characterized again and every file comes back equal to the committed one, byte for byte
     (the other cells' blocks kept, inv_1's made again from its netlists)."""
     names = {k: corner(k)["name"] for k in corner_keys()}
+    committed = {k: _text(k) for k in corner_keys()}           # read before paths.liberty is patched
     for k, n in names.items():
-        (tmp_path / f"{n}.lib").write_text(_text(k))
+        (tmp_path / f"{n}.lib").write_text(committed[k])
     monkeypatch.setattr(paths, "liberty", lambda name: tmp_path / f"{name}.lib")
     said = []
     assert ch.characterize_changed(jobs=1, log=said.append) == []
     assert "current" in said[-1]
-    rec = inputs.recorded(_text("tt"))[CELL]
+    rec = inputs.recorded(committed["tt"])[CELL]
     for k, n in names.items():
-        (tmp_path / f"{n}.lib").write_text(_text(k).replace(f"inputs {rec}", "inputs " + "0" * inputs.KEY_LEN))
+        (tmp_path / f"{n}.lib").write_text(committed[k].replace(f"inputs {rec}", "inputs " + "0" * inputs.KEY_LEN))
+        assert (tmp_path / f"{n}.lib").read_text() != committed[k]
     outs = ch.characterize_changed(jobs=1, log=said.append)
     assert CELL in said[-1] and "kept" in said[-1], said
     assert sorted(outs) == sorted(tmp_path / f"{n}.lib" for n in names.values())
     for k, n in names.items():
-        assert (tmp_path / f"{n}.lib").read_text() == _text(k), k
+        assert (tmp_path / f"{n}.lib").read_text() == committed[k], k
+
+
+# ------------------------------------------------------------------ the simulator in the key
+def test_ngspice_version_changes_the_key(monkeypatch, keys):
+    """Another ngspice version line (an upgrade) moves every key."""
+    assert "ngspice-" in inputs.ngspice_version()
+    monkeypatch.setattr(inputs, "ngspice_version", lambda: "ngspice-46 : Circuit level simulation program")
+    assert all(inputs.cell_key(n) != keys[n] for n in cells.names())
+
+
+def _lib_dir_copy(tmp_path, spinit_text: str | None):
+    """A copy of ngspice's share folder whose scripts/spinit is `spinit_text` (None: absent)."""
+    d = tmp_path / "ngspice_share"
+    (d / "scripts").mkdir(parents=True)
+    if spinit_text is not None:
+        (d / "scripts" / "spinit").write_text(spinit_text)
+    return d
+
+
+def test_startup_files_change_the_key(monkeypatch, tmp_path, keys):
+    """spinit one byte changed, and a .spiceinit put in HOME, each moves the key; as they
+    are, the key stays; a spinit that is missing is an error."""
+    spinit = inputs.startup_files()[0]
+    text = spinit.read_text()
+    monkeypatch.setenv("SPICE_LIB_DIR", str(_lib_dir_copy(tmp_path / "same", text)))
+    assert inputs.cell_key(CELL) == keys[CELL]
+    monkeypatch.setenv("SPICE_LIB_DIR", str(_lib_dir_copy(tmp_path / "edited", text[:-1] + "#")))
+    assert inputs.cell_key(CELL) != keys[CELL]
+    monkeypatch.setenv("SPICE_LIB_DIR", str(_lib_dir_copy(tmp_path / "none", None)))
+    with pytest.raises(ViafingerError, match="spinit"):
+        inputs.cell_key(CELL)
+    monkeypatch.delenv("SPICE_LIB_DIR")
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    assert inputs.cell_key(CELL) == keys[CELL]          # CI's empty HOME: no .spiceinit
+    (home / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    assert inputs.cell_key(CELL) != keys[CELL]
+
+
+def test_no_ngspice_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ViafingerError, match="not on PATH"):
+        inputs.cell_key(CELL)
+
+
+def test_a_file_edited_in_place_is_read_again(tmp_path):
+    """The digest cache is keyed by the file's size, mtime and inode: the same path edited in
+    place within one process gives the new bytes' digest."""
+    import os
+    f = tmp_path / "m.spice"
+    f.write_text("* model 1\n")
+    d0 = inputs._file_digest(str(f))
+    st = f.stat()
+    f.write_text("* model 2\n")                          # same size
+    os.utime(f, ns=(st.st_atime_ns, st.st_mtime_ns + 1_000_000))
+    assert inputs._file_digest(str(f)) != d0

@@ -32,11 +32,93 @@ CASES = paths.CASES / "pinaccess"
 pytestmark = pytest.mark.xdist_group("pinaccess")
 
 
+KITS = sorted({cells.get(n).kit_equivalent for n in cells.names()})
+
+
 @pytest.fixture(scope="module")
-def access():
-    ours = {n: paths.lef(n) for n in cells.names()}
-    kits = sorted({cells.get(n).kit_equivalent for n in cells.names()})
-    return pa.access(ours, kits, paths.run_dir("pinaccess", "cells"))
+def ours_per_placement():
+    """Our cells alone at every placement (the kit cells come from the fixture)."""
+    return pa.simulate({n: paths.lef(n) for n in cells.names()}, [], paths.run_dir("pinaccess", "cells"))
+
+
+@pytest.fixture(scope="module")
+def access(ours_per_placement):
+    return pa.folded(pa.with_kit(ours_per_placement, KITS))
+
+
+@pytest.fixture(scope="module")
+def sample():
+    """Our cells and the kit cells side by side at the fixture's sample placements, now."""
+    return pa.simulate({n: paths.lef(n) for n in cells.names()}, KITS, paths.run_dir("pinaccess", "sample"),
+                       list(pa.KIT_SAMPLE))
+
+
+# ----------------------------------------------------------------------------- the kit fixture
+def test_kit_fixture_current():
+    """The hash check: every kit cell's recorded key is the key of today's inputs."""
+    fx = pa.kit_fixture(KITS)
+    assert set(fx["keys"]) >= set(KITS)
+
+
+def test_kit_fixture_sample(sample, ours_per_placement):
+    """The fixed sample re-simulated: every kit cell equals the fixture there, and our cells
+    beside the kit cells count as they do alone (pin access is per instance)."""
+    bad = pa.sample_problems(pa.kit_fixture(KITS), KITS, sample)
+    assert bad == [], "\n".join(bad)
+    for pl in pa.KIT_SAMPLE:
+        for c in cells.names():
+            assert sample[pl][c] == ours_per_placement[pl][c], (pl, c)
+
+
+def _fixture_copy(tmp_path, edit) -> Path:
+    import json
+    fx = json.loads(pa.KIT_FIXTURE.read_text())
+    edit(fx)
+    f = tmp_path / "fx.json"
+    f.write_text(json.dumps(fx))
+    return f
+
+
+def test_kit_fixture_stale_missing_or_garbled(tmp_path):
+    """One kit cell's key edited while the others are current: an error naming it alone; a
+    missing file, one that is not JSON, one without a placement, one with a count that is
+    not a whole number: each an error naming the command, never a pass."""
+    k = KITS[0]
+    stale = _fixture_copy(tmp_path, lambda fx: fx["keys"].__setitem__(k, "0" * 16))
+    with pytest.raises(ViafingerError, match=rf"stale for {k} \(") as e:
+        pa.kit_fixture(KITS, stale)
+    assert all(o not in str(e.value) for o in KITS[1:])
+    with pytest.raises(ViafingerError, match="is missing: run `make kit-fixtures`"):
+        pa.kit_fixture(KITS, tmp_path / "none.json")
+    bad = tmp_path / "bad.json"
+    bad.write_text("{ not json")
+    with pytest.raises(ViafingerError, match="not a pin-access fixture"):
+        pa.kit_fixture(KITS, bad)
+    gone = _fixture_copy(tmp_path, lambda fx: fx["placements"].pop("MY_3"))
+    with pytest.raises(ViafingerError, match="MY_3"):
+        pa.kit_fixture(KITS, gone)
+    frac = _fixture_copy(tmp_path, lambda fx: fx["placements"]["R0_5"][k].__setitem__(
+        next(iter(fx["placements"]["R0_5"][k])), [2.5, 1]))
+    with pytest.raises(ViafingerError, match="two whole numbers"):
+        pa.kit_fixture(KITS, frac)
+
+
+@pytest.mark.parametrize("how", ["double", "plus_one", "minus_one", "drop_pin"])
+def test_kit_fixture_sample_catches_an_edit(how, sample):
+    """A count of one kit cell's pin at a sampled placement edited (doubled, one more, one
+    less, the pin gone) while everything else is as simulated: the sample check names it."""
+    import copy
+    fx = copy.deepcopy(pa.kit_fixture(KITS))
+    o, n = pa.KIT_SAMPLE[1]
+    k = KITS[-1]
+    pins = fx["placements"][f"{o}_{n}"][k]
+    p = sorted(pins)[0]
+    if how == "drop_pin":
+        del pins[p]
+    else:
+        pins[p] = [{"double": 2 * v, "plus_one": v + 1, "minus_one": v - 1}[how] for v in pins[p]]
+    bad = pa.sample_problems(fx, KITS, sample)
+    assert len(bad) == 1 and bad[0].startswith(f"{k} {p} at {o} offset {n}"), bad
 
 
 @pytest.fixture(scope="module")
@@ -53,8 +135,8 @@ def test_met1_taken(cell, kit_macros):
     print(cell, ours, k, theirs)
     assert ours.tracks == theirs.tracks > 0
     more = pa.met1_more(ours, theirs)
-    unmet.check(f"{cell}/met1_obs_area", not any("OBS" in m for m in more), ours.area)
-    unmet.check(f"{cell}/met1_tracks_blocked", not any("tracks" in m for m in more), ours.blocked, rel=0.0)
+    unmet.check(f"{cell}/met1_obs_area", not any("OBS" in m for m in more), ours.area, kind="printed")
+    unmet.check(f"{cell}/met1_tracks_blocked", not any("tracks" in m for m in more), ours.blocked, kind="count")
 
 
 @pytest.mark.parametrize("cell", cells.names())
@@ -62,12 +144,12 @@ def test_pin_access(cell, access):
     """Every signal pin has an access point at every placement, and at least as many usable
     ones as the kit cell's worst pin."""
     k = cells.get(cell).kit_equivalent
-    worst = min(access.usable[k].values())
-    print(cell, access.aps[cell], access.usable[cell], k, access.aps[k], access.usable[k])
+    short = pa.pin_short(access, cell, k)
+    print(cell, access.aps[cell], access.usable[cell], k, access.aps[k], access.usable[k], short)
     assert set(access.aps[cell]) == set(cells.get(cell).inputs) | set(cells.get(cell).outputs)
     assert all(v >= 1 for v in access.aps[cell].values()), access.aps[cell]
     for pin, n in access.usable[cell].items():
-        unmet.check(f"{cell}/pin_access_{pin}", n >= worst, n, rel=0.0)
+        unmet.check(f"{cell}/pin_access_{pin}", pin not in short, n, kind="count")
 
 
 # ----------------------------------------------------------------------------- cases
@@ -151,6 +233,29 @@ def test_met1_taken_at_half_the_width():
     mac["obs"]["met1"] = [(0.0, y - 0.07, w / 2, y + 0.07)]
     assert pa.met1_taken(mac).blocked == 0
     assert pa.met1_taken({"size": (w, 2.72), "obs": {}}) == pa.Met1(0, 0, len(ys))
+
+
+@pytest.mark.parametrize("rects,blocked", [
+    # two overlapping rectangles, each under half the width, their union just over: blocked
+    ([(0.0, 1.0), (0.9, 2.075)], 1),
+    # the same two, the union exactly half: not blocked (their lengths summed would be over)
+    ([(0.0, 1.0), (0.9, 2.07)], 0),
+    # abutting: one ends where the next starts, together just over half: blocked
+    ([(0.0, 1.0), (1.0, 2.075)], 1),
+    ([(1.0, 2.075), (0.0, 1.0)], 1),
+    # one inside the other: the outer alone counts
+    ([(0.0, 2.0), (0.5, 1.5)], 0),
+    # disjoint, their sum just over half: blocked (coverage, not extent)
+    ([(0.0, 1.0), (3.0, 4.075)], 1),
+    # past the cell's edges: clipped to the cell
+    ([(-1.0, 2.07)], 0),
+])
+def test_met1_track_coverage_merges_rectangles(rects, blocked):
+    """The blocked-track count takes the union of the rectangles on a track (w = 4.14, half
+    2.07): overlapping ones are merged, abutting ones join, an enclosed one adds nothing."""
+    y = pa.tracks_y()[2]
+    mac = {"size": (4.14, 2.72), "obs": {"met1": [(a, y - 0.07, b, y + 0.07) for a, b in rects]}}
+    assert pa.met1_taken(mac).blocked == blocked
 
 
 def test_bad_input(tmp_path):

@@ -24,6 +24,16 @@ within 0.06 %, input cap within 0.14 %, energies within 0.16 % or 0.015 fJ, leak
 tests/cases/report/*.yaml are mutated copies of a committed page that must fail (and nudges
 inside the tolerance that must pass).
 
+The kit side comes from committed fixtures (tests/fixtures/report_kit/<kit cell>.json,
+tests/report_bench/kit_fixtures.py: what they hold, what their keys hash, the fixed sample):
+each group extracts its kit cell again, recomputes the fixture's key from today's inputs (a
+stale, missing or garbled fixture is an error naming `make kit-fixtures`, never a pass) and
+re-simulates the fixed sample, which must agree with the fixture within REL_TOL (energies
+plus E_ABS; each sampled side vector's max_capacitance crossing within MAXCAP_TOL).  Cases:
+a recorded key edited, one byte of a copy of a model file, one capacitor of the kit netlist,
+one kit cell stale among current ones, a sampled figure doubled, 1.1 x REL_TOL off (fails) and
+0.9 x (passes), a missing, garbled or incomplete fixture.
+
 Per cell and corner: the bench measures one cell at one corner (and, at
 compare.MAXCAP_CORNER, its max_capacitance) in one group of tests, so that the test workers
 share the cells and corners (tests/conftest.py groups by the parameters cell and
@@ -50,8 +60,9 @@ import unmet
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "report_bench"))
 import bench  # noqa: E402
+import kit_fixtures  # noqa: E402
 
-CORNERS = ("tt", "ss")
+CORNERS = kit_fixtures.CORNERS
 REL_TOL = 0.01
 E_ABS = 0.03
 RATIO_TOL = 0.003
@@ -181,6 +192,15 @@ def hints_from(text: str | None, cd) -> dict | None:
     return out if set(out) == {(s, o) for s in bench.SIDES for o in cd.outputs} else None
 
 
+def ours_hints(text: str | None, cd, ours: dict, s: dict) -> dict:
+    """{("ours", output): pF}: the report's claim (hints_from), else a linear guess from the
+    comparison point."""
+    h = hints_from(text, cd)
+    if h is not None:
+        return {("ours", o): h[("ours", o)] for o in cd.outputs}
+    return {("ours", o): kit_fixtures.guess(ours["paths"], o, s["loads"], s["limit"]) for o in cd.outputs}
+
+
 def gds_columns(gds: Path, cell: str) -> dict:
     """Gate columns (x centres of poly over diff), per-gap contacting/breaks, met1 islands."""
     import klayout.db as db
@@ -227,51 +247,122 @@ def gds_columns(gds: Path, cell: str) -> dict:
 
 
 _MEASURED: dict = {}
+_KIT: dict = {}
+
+
+def kit_inputs(cell: str, k: str) -> dict:
+    """{"netlist": the kit cell extracted again, "fixture", "keys": {k: key now, and
+    "maxcap" at compare.MAXCAP_CORNER}} of one cell's kit cell (cached for the worker); a
+    missing or garbled fixture raises kit_fixtures.FixtureError."""
+    if (cell, k) not in _KIT:
+        cd = cells.get(cell)
+        net = kit_fixtures.kit_netlist(cell, k, paths.run_dir("report_bench", f"{cell}_{k}") / "kit")
+        fix = kit_fixtures.load(cd.kit_equivalent)
+        keys = {k: kit_fixtures.corner_key(cell, k, net)}
+        if k == compare.MAXCAP_CORNER:
+            keys["maxcap"] = kit_fixtures.maxcap_key(cell, keys[k], fix["maxcap"]["hints"])
+        _KIT[(cell, k)] = {"netlist": net, "fixture": fix, "keys": keys}
+    return _KIT[(cell, k)]
 
 
 def measure(cell: str, k: str, gds: Path) -> dict:
     """{"sites", "corners": {k: {side: figures}}, "gds" and, at compare.MAXCAP_CORNER,
-    "maxcap"} of one cell at one corner, from the bench (cached for the worker)."""
+    "maxcap"} of one cell at one corner (cached for the worker): ours from the bench, the
+    kit cell's from its fixture (its FETs from the netlist extracted again), which must
+    record today's keys (else kit_fixtures.FixtureError)."""
     if (cell, k) in _MEASURED:
         return _MEASURED[(cell, k)]
-    ch = spec.spec()["characterization"]
-    L = spec.spec()["liberty"]
     T = spec.spec()["template"]
     cd = cells.get(cell)
+    s = kit_fixtures.settings(cell, k)
+    K = kit_inputs(cell, k)
+    kit_side = kit_fixtures.kit_side(cell, k, K["fixture"], K["keys"][k])
     r = {"sites": {"ours": bench.sites(gds, cell, (236, 0), T["site_width"]),
                    "kit": bench.sites(kit.path("sc_gds"), cd.kit_equivalent, tuple(T["areaid_standardc"]),
                                       T["site_width"])},
          "corners": {}, "gds": gds_columns(gds, cell)}
-    c = spec.corner(k)
     run = paths.run_dir("report_bench", f"{cell}_{k}")
-    kn = bench.kit_extract(kit.path("sc_gds"), cd.kit_equivalent, c["cell_rc"], run / "kit")
-    nets = {"ours": paths.extracted(cell, k), "kit": kn}
-    r["corners"][k] = bench.run_corner(
-        cell=cell, kit_cell=cd.kit_equivalent, inputs=list(cd.inputs), outputs=dict(cd.outputs),
-        netlists=nets, model_lib=models.model_lib(k),
-        V=float(c["voltage"]), temp=float(c["temperature"]),
-        slew=float(ch["compare_input_transition"]),
-        loads=[float(x) for x in ch["compare_loads"]], run=run)
+    args = dict(cell=cell, kit_cell=cd.kit_equivalent, inputs=s["inputs"], outputs=s["outputs"],
+                netlists={"ours": paths.extracted(cell, k)}, model_lib=models.model_lib(k), V=s["V"], temp=s["temp"],
+                sides=("ours",))
+    ours = bench.run_corner(slew=s["slew"], loads=s["loads"], run=run, **args)["ours"]
+    r["corners"][k] = {"ours": ours,
+                       "kit": kit_side | {"fets": bench.fet_w(bench.read_sub(K["netlist"], cd.kit_equivalent)[1])}}
     if k == compare.MAXCAP_CORNER:
-        # max_capacitance: two loads near the committed figure, else near a linear guess
+        # ours: two loads near the committed figure, else near a linear guess; the kit: its fixture
         rep = paths.report(cell)
-        hints = hints_from(rep.read_text() if rep.exists() else None, cd)
-        if hints is None:
-            hints = {}
-            loads = [float(x) for x in ch["compare_loads"]]
-            for s in bench.SIDES:
-                for o in cd.outputs:
-                    P = [a for key, a in r["corners"][k][s]["paths"].items() if f"->{o}" in key.split()[0]]
-                    T0, T1 = (max(max(a["rise_transition"][x], a["fall_transition"][x]) for a in P) / 1e3
-                              for x in loads)
-                    hints[(s, o)] = loads[0] + (float(L["default_max_transition"]) - T0) * (loads[1] - loads[0]) / (T1 - T0)
-        r["maxcap"] = bench.run_maxcap(
-            cell=cell, kit_cell=cd.kit_equivalent, inputs=list(cd.inputs), outputs=dict(cd.outputs),
-            netlists=nets, model_lib=models.model_lib(k), V=float(c["voltage"]), temp=float(c["temperature"]),
-            slews=[float(x) for x in L["index_1_input_transition"]], limit=float(L["default_max_transition"]),
-            hints=hints, run=paths.run_dir("report_bench", f"{cell}_maxcap"))
+        hints = ours_hints(rep.read_text() if rep.exists() else None, cd, ours, s)
+        r["maxcap"] = bench.run_maxcap(slews=s["slews"], limit=s["limit"], hints=hints,
+                                       run=paths.run_dir("report_bench", f"{cell}_maxcap"), **args)
+        r["maxcap"].update(kit_fixtures.kit_maxcap(cell, K["fixture"], K["keys"]["maxcap"]))
     _MEASURED[(cell, k)] = r
     return r
+
+
+_SAMPLED: dict = {}
+
+
+def resimulated(cell: str, k: str) -> dict:
+    """The fixed sample of the kit cell's figures simulated again (kit_fixtures.resimulate;
+    cached for the worker)."""
+    if (cell, k) not in _SAMPLED:
+        K = kit_inputs(cell, k)
+        _SAMPLED[(cell, k)] = kit_fixtures.resimulate(cell, k, K["fixture"], K["netlist"],
+                                                      paths.run_dir("report_bench", f"{cell}_{k}_sample"))
+    return _SAMPLED[(cell, k)]
+
+
+def sample_problems(cell: str, k: str, fix: dict, S: dict) -> list[str]:
+    """The re-simulated sample S against the fixture: every figure of S within REL_TOL
+    (energies plus E_ABS) of the fixture's, each sampled max_capacitance transition within
+    REL_TOL and its side vector's crossing within MAXCAP_TOL.  A fixture that lacks a
+    sampled figure is a problem too."""
+    P: list[str] = []
+    name = f"{kit_fixtures.path(fix['kit_cell']).name} {k}"
+    F = fix["corners"][k]
+
+    def cmp(where: str, got, want: float, energy: bool = False) -> None:
+        try:
+            got = float(got)
+        except (TypeError, ValueError):
+            P.append(f"{name} {where}: fixture {got!r} is not a number")
+            return
+        if not abs(got - want) <= REL_TOL * abs(want) + (E_ABS if energy else 0.0):
+            P.append(f"{name} {where}: fixture {got:.6g}, simulated again {want:.6g} (tol {REL_TOL:.0%})")
+    for key, a in S["paths"].items():
+        f = F["paths"].get(key, {})
+        for q in bench.QUANTITIES:
+            for x, v in a[q].items():
+                cmp(f"{key} {q} @ {x:g} pF", f.get(q, {}).get(repr(x)), v, "energy" in q)
+        for e, v in a["in_cap"].items():
+            cmp(f"{key} input cap {e}", f.get("in_cap", {}).get(e), v)
+    for vec, v in S["leak"].items():
+        cmp(f"leakage {vec}", F["leak"].get(vec), v)
+    if S["transitions"]:
+        limit = kit_fixtures.settings(cell, k)["limit"]
+        try:
+            T = kit_fixtures.transitions(fix)
+        except kit_fixtures.FixtureError as e:
+            return P + [str(e)]
+        for so, d in S["transitions"].items():
+            for sv, got in d.items():
+                f = T.get(so, {}).get(sv)
+                if f is None or sorted(f) != sorted(got):
+                    P.append(f"{name} max_capacitance {so[1]} {sv}: not in the fixture at the loads {sorted(got)}")
+                    continue
+                for x, v in got.items():
+                    cmp(f"max_capacitance {so[1]} {sv} transition @ {x:.6g} pF", f[x], v)
+                lo, hi = sorted(got)
+                try:
+                    want = bench.crossing(got, lo, hi, limit, sv)
+                    have = bench.crossing(f, lo, hi, limit, sv)
+                except AssertionError as e:
+                    P.append(f"{name} max_capacitance {so[1]} {sv}: {e}")
+                    continue
+                if not abs(have - want) <= MAXCAP_TOL * want:
+                    P.append(f"{name} max_capacitance {so[1]} {sv}: crossing {have:.5f} pF in the fixture, "
+                             f"{want:.5f} pF simulated again (tol {MAXCAP_TOL:.1%})")
+    return P
 
 
 def corners_of(M: dict) -> list[str]:
@@ -837,6 +928,239 @@ def test_bench_reads_the_kit_cell(cell, corner_key, cell_gds):
     assert ref["nfet"] > 0 and ref["pfet"] > 0, ref
     assert measure(cell, corner_key, cell_gds[cell])["corners"][corner_key]["kit"]["fets"] == ref, (corner_key, ref)
     assert set(cd.pins) <= set(ports)
+
+
+@pytest.mark.parametrize("cell,corner_key", GRID)
+def test_kit_fixture_records_todays_inputs(cell, corner_key):
+    """The hash check: the kit cell's fixture records the keys of today's inputs (its netlist
+    extracted again, the model files, bench.py, the spec's values)."""
+    K = kit_inputs(cell, corner_key)
+    kc = cells.get(cell).kit_equivalent
+    bad = kit_fixtures.stale({kc: K["fixture"]}, {kc: K["keys"]})
+    assert bad == [], "\n".join(bad)
+
+
+@pytest.mark.parametrize("cell,corner_key", GRID)
+def test_kit_sample_agrees_with_fixture(cell, corner_key):
+    """The fixed sample of the kit cell's figures, simulated again, equals the fixture within
+    the bench's tolerances."""
+    fix = kit_inputs(cell, corner_key)["fixture"]
+    S = resimulated(cell, corner_key)
+    smp = kit_fixtures.sample(cell, corner_key, fix)
+    assert len(S["paths"]) == len(smp["vectors"]) > 0 and S["leak"]
+    assert {o for _, o in S["transitions"]} == (set(cells.get(cell).outputs)
+                                                if corner_key == compare.MAXCAP_CORNER else set())
+    P = sample_problems(cell, corner_key, fix, S)
+    assert P == [], "\n".join(P)
+
+
+def test_the_sample_is_fixed_and_covers_every_kit_cell():
+    """Every kit cell at every corner: one timing group (tt the first, ss the last of the
+    bench's order), at compare.MAXCAP_CORNER one max_capacitance side vector per output (the
+    one setting the fixture's figure); the same on every call; fewer side vectors than the
+    cell has wherever it has more than one group."""
+    for cell in cells.names():
+        cd = cells.get(cell)
+        fix = kit_fixtures.load(cd.kit_equivalent)
+        svs = bench.side_vectors(list(cd.inputs), dict(cd.outputs))
+        groups = list(dict.fromkeys(sv["group"] for sv in svs))
+        for j, k in enumerate(CORNERS):
+            smp = kit_fixtures.sample(cell, k, fix)
+            assert smp == kit_fixtures.sample(cell, k, fix)
+            assert {svs[i]["group"] for i in smp["vectors"]} == {groups[0] if j == 0 else groups[-1]}, (cell, k)
+            assert len(smp["vectors"]) == sum(sv["group"] == svs[smp["vectors"][0]]["group"] for sv in svs)
+            if len(groups) > 1:
+                assert len(smp["vectors"]) < len(svs)
+            if k == compare.MAXCAP_CORNER:
+                T = kit_fixtures.transitions(fix)
+                H = kit_fixtures.hints(fix)
+                lim = kit_fixtures.settings(cell, k)["limit"]
+                for o in cd.outputs:
+                    d = T[("kit", o)]
+                    cr = {sv: bench.crossing(x, H[("kit", o)], H[("kit", o)] * bench.MC_ABOVE, lim, sv)
+                          for sv, x in d.items()}
+                    assert smp["maxcap"][o] == min(cr, key=cr.get)
+            else:
+                assert smp["maxcap"] == {}
+
+
+CASE_CELL = "viafinger_hd__inv_1"
+
+
+@pytest.mark.parametrize("cell,corner_key", [(CASE_CELL, compare.MAXCAP_CORNER)])
+def test_kit_sample_cases(cell, corner_key):
+    """Edits of the fixture in the sampled part: a delay, an energy, an input cap, a leakage
+    and a max_capacitance transition doubled fail; a delay 1.1 x REL_TOL off fails, 0.9 x
+    passes; the sampled side vector's max_capacitance crossing moved 1.1 x MAXCAP_TOL (its
+    transitions within REL_TOL) fails, 0.9 x passes; the sampled side vector missing fails."""
+    import copy
+    fix = kit_inputs(cell, corner_key)["fixture"]
+    S = resimulated(cell, corner_key)
+    assert sample_problems(cell, corner_key, fix, S) == []
+    key = next(iter(S["paths"]))
+    x = max(S["paths"][key]["cell_rise"])
+
+    def edited(fn) -> list[str]:
+        f = copy.deepcopy(fix)
+        fn(f["corners"][corner_key], f)
+        return sample_problems(cell, corner_key, f, S)
+
+    def scale(q, factor, sub=None):
+        def fn(C, f):
+            d = C["paths"][key][q]
+            k_ = sub if sub is not None else repr(x)
+            d[k_] = d[k_] * factor
+        return fn
+    for q, sub in (("cell_rise", None), ("rise_energy", None), ("in_cap", "rise")):
+        assert any(q.split("_")[0] in p or "input cap" in p for p in edited(scale(q, 2.0, sub))), q
+    vec = next(iter(S["leak"]))
+    assert any("leakage" in p for p in edited(lambda C, f: C["leak"].__setitem__(vec, 2 * C["leak"][vec])))
+    want = S["paths"][key]["cell_rise"][x]
+    for factor, fails in ((1.1, True), (0.9, False)):
+        bad = edited(lambda C, f: C["paths"][key]["cell_rise"].__setitem__(repr(x), want * (1 + factor * REL_TOL)))
+        assert bool(bad) == fails, (factor, bad)
+    # max_capacitance: the sampled side vector of the output
+    (_, o), d = next(iter(S["transitions"].items()))
+    sv, got = next(iter(d.items()))
+    lo, hi = sorted(got)
+    assert any("max_capacitance" in p for p in edited(
+        lambda C, f: f["maxcap"]["transitions"][o].__setitem__(sv, [2 * v for v in f["maxcap"]["transitions"][o][sv]])))
+    slope = (got[hi] - got[lo]) / (hi - lo)
+    cross = bench.crossing(got, lo, hi, kit_fixtures.settings(cell, corner_key)["limit"], sv)
+    for factor, fails in ((1.1, True), (0.9, False)):
+        dt = factor * MAXCAP_TOL * cross * slope           # both transitions lower by dt: crossing up
+        assert dt < 0.5 * REL_TOL * got[lo]
+        bad = edited(lambda C, f: f["maxcap"]["transitions"][o].__setitem__(sv, [got[lo] - dt, got[hi] - dt]))
+        assert bool(bad) == fails and all("crossing" in p for p in bad), (factor, bad)
+    assert any("not in the fixture" in p for p in edited(lambda C, f: f["maxcap"]["transitions"][o].pop(sv)))
+    assert edited(lambda C, f: C["paths"].pop(key))
+
+
+def _edited_capacitor(src: Path, out: Path) -> Path:
+    text = src.read_text()
+    m = re.search(r"(?m)^(C\S+ \S+ \S+ )([0-9.eE+-]+)(f?)$", text)
+    assert m and float(m.group(2)) > 0, "no capacitor with a value in the kit netlist"
+    out.write_text(text[:m.start(2)] + f"{float(m.group(2)) * 1.001:.6g}" + text[m.end(2):])
+    assert out.read_text() != text
+    return out
+
+
+def _model_copy(tmp_path: Path, k: str, change: bool) -> Path:
+    """A copy of corner k's model library whose includes are copies of the kit's files; with
+    `change`, one digit of the first included file changed."""
+    from viafinger.char import models as M
+    lib = M.model_lib(k)
+    text = lib.read_text()
+    incs = re.findall(r'(?m)^\.include "([^"]+)"', text)
+    assert incs, f"{lib} includes nothing"
+    for i, f in enumerate(incs):
+        data = Path(f).read_bytes()
+        if change and i == 0:
+            j = data.index(b"=", len(data) // 2)
+            j = next(n for n in range(j, len(data)) if data[n:n + 1].isdigit())
+            data = data[:j] + (b"1" if data[j:j + 1] != b"1" else b"2") + data[j + 1:]
+        (tmp_path / Path(f).name).write_bytes(data)
+        text = text.replace(f'"{f}"', f'"{tmp_path / Path(f).name}"')
+    out = tmp_path / lib.name
+    out.write_text(text)
+    return out
+
+
+@pytest.mark.parametrize("cell,corner_key", [(CASE_CELL, compare.MAXCAP_CORNER)])
+def test_kit_fixture_stale_cases(cell, corner_key, tmp_path):
+    """A stale kit fixture fails, never passes: the recorded key edited (each corner's and
+    max_capacitance's loads), and each input changed by one byte: a copy of a model file
+    (an unchanged copy keys alike), one capacitor of the kit netlist, bench.py; measure()'s
+    kit figures refuse a stale fixture, naming the command."""
+    import copy
+    K = kit_inputs(cell, corner_key)
+    fix, keys, net = K["fixture"], K["keys"], K["netlist"]
+    kc = cells.get(cell).kit_equivalent
+    k = corner_key
+    assert kit_fixtures.stale({kc: fix}, {kc: keys}) == []
+    f = copy.deepcopy(fix)
+    f["corners"][k]["key"] = "0" * kit_fixtures.KEY_LEN
+    bad = kit_fixtures.stale({kc: f}, {kc: keys})
+    assert len(bad) == 1 and bad[0].startswith(kc) and kit_fixtures.COMMAND in bad[0], bad
+    with pytest.raises(kit_fixtures.FixtureError, match=re.escape(kit_fixtures.COMMAND)):
+        kit_fixtures.kit_side(cell, k, f, keys[k])
+    f = copy.deepcopy(fix)
+    f["maxcap"]["hints"] = {o: h * 1.05 for o, h in f["maxcap"]["hints"].items()}
+    with pytest.raises(kit_fixtures.FixtureError, match="maxcap inputs"):
+        kit_fixtures.kit_maxcap(cell, f, kit_fixtures.maxcap_key(cell, keys[k], f["maxcap"]["hints"]))
+    # each input, one byte
+    for d in ("same", "changed"):
+        (tmp_path / d).mkdir()
+    assert kit_fixtures.corner_key(cell, k, net, _model_copy(tmp_path / "same", k, False)) == keys[k]
+    assert kit_fixtures.corner_key(cell, k, net, _model_copy(tmp_path / "changed", k, True)) != keys[k]
+    assert kit_fixtures.corner_key(cell, k, _edited_capacitor(net, tmp_path / net.name)) != keys[k]
+    src = tmp_path / "bench.py"
+    src.write_text(Path(bench.__file__).read_text() + "# one line more\n")
+    assert kit_fixtures.corner_key(cell, k, net, src=src) != keys[k]
+    assert kit_fixtures.corner_key(cell, k, net) == keys[k]
+
+
+@pytest.mark.parametrize("cell,corner_key", [(CASE_CELL, compare.MAXCAP_CORNER)])
+def test_one_kit_cell_stale_among_current(cell, corner_key, tmp_path):
+    """Every kit cell's fixture current but one, whose kit netlist changed (one capacitor
+    0.1 % larger): the check fails naming that kit cell alone."""
+    fixtures = {cells.get(c).kit_equivalent: kit_fixtures.load(cells.get(c).kit_equivalent) for c in cells.names()}
+    keys = {kc: {k: f["corners"][k]["key"] for k in CORNERS} | {"maxcap": f["maxcap"]["key"]}
+            for kc, f in fixtures.items()}
+    assert kit_fixtures.stale(fixtures, keys) == []
+    K = kit_inputs(cell, corner_key)
+    kc = cells.get(cell).kit_equivalent
+    edited = _edited_capacitor(K["netlist"], tmp_path / "k.spice")
+    keys[kc][corner_key] = kit_fixtures.corner_key(cell, corner_key, edited)
+    bad = kit_fixtures.stale(fixtures, keys)
+    assert [b.split(":")[0] for b in bad] == [kc], bad
+    assert f"{corner_key} inputs" in bad[0]
+
+
+def test_missing_or_garbled_fixture_is_an_error(tmp_path):
+    """A missing, garbled (not JSON, cut short) or incomplete fixture (a corner, a side vector,
+    a load, a max_capacitance side vector gone) is an error naming the command, never a pass."""
+    import copy
+    import json
+    cell = CASE_CELL
+    kc = cells.get(cell).kit_equivalent
+    real = kit_fixtures.path(kc).read_text()
+    Err = kit_fixtures.FixtureError
+    with pytest.raises(Err, match=r"missing.*make kit-fixtures"):
+        kit_fixtures.load(kc, tmp_path / "none.json")
+    for name, text in (("not_json", "{ not json"), ("cut", real[:len(real) // 2]), ("empty", "")):
+        (tmp_path / name).write_text(text)
+        with pytest.raises(Err, match=r"garbled.*make kit-fixtures"):
+            kit_fixtures.load(kc, tmp_path / name)
+    d = json.loads(real)
+    d.pop("maxcap")
+    (tmp_path / "no_maxcap").write_text(json.dumps(d))
+    with pytest.raises(Err, match="make kit-fixtures"):
+        kit_fixtures.load(kc, tmp_path / "no_maxcap")
+    d = json.loads(real)
+    d["corners"].pop("ss")
+    (tmp_path / "no_ss").write_text(json.dumps(d))
+    with pytest.raises(Err, match="make kit-fixtures"):
+        kit_fixtures.load(kc, tmp_path / "no_ss")
+    (tmp_path / "other").write_text(real)
+    with pytest.raises(Err, match="not a fixture of sky130_fd_sc_hd__fa_1"):
+        kit_fixtures.load("sky130_fd_sc_hd__fa_1", tmp_path / "other")
+    fix = kit_fixtures.load(kc)
+    k = CORNERS[0]
+    key = fix["corners"][k]["key"]
+    sv = next(iter(fix["corners"][k]["paths"]))
+    for edit in (lambda C: C["paths"].pop(sv), lambda C: C["leak"].pop(next(iter(C["leak"]))),
+                 lambda C: C["paths"][sv]["cell_rise"].pop(next(iter(C["paths"][sv]["cell_rise"]))),
+                 lambda C: C["paths"][sv].__setitem__("cell_fall", "fast")):
+        f = copy.deepcopy(fix)
+        edit(f["corners"][k])
+        with pytest.raises(Err, match="make kit-fixtures"):
+            kit_fixtures.kit_side(cell, k, f, key)
+    f = copy.deepcopy(fix)
+    o = next(iter(f["maxcap"]["transitions"]))
+    f["maxcap"]["transitions"][o].pop(next(iter(f["maxcap"]["transitions"][o])))
+    with pytest.raises(Err, match="make kit-fixtures"):
+        kit_fixtures.kit_maxcap(cell, f, f["maxcap"]["key"])
 
 
 @pytest.mark.parametrize("corner_key,cell,name,case", _cases())

@@ -1,8 +1,19 @@
 """UNMET.md, the one list of figures not yet met, read by the tests.
 
-A test of a figure that is not met passes only while UNMET.md holds a row for it
-whose measured value agrees with the simulation (within 2 %); once the figure is
-met, the row must go. So the list can neither hide a regression nor go stale.
+A test of a figure that is not met passes only while UNMET.md holds a row for it whose
+measured value agrees with the test's own (within the tolerance of the figure's kind); once
+the figure is met, the row must go. So the list can neither hide a regression nor go stale.
+Every id that check() sees is recorded (SEEN, one file per test worker); after a whole run
+of the suite, tests/conftest.py fails the run when a row of UNMET.md was judged by no test
+(orphans()): a row nothing checks would stay forever.
+
+Tolerance per kind of figure (TOLERANCE):
+* count (sites, tracks, access points, transients, violations, DRC errors): exact;
+* printed (a value read from a committed file, e.g. a LEF's OBS area): half a unit of the
+  row's last printed digit;
+* simulated (a figure a bench simulates, the row written from the report's bench): 1 %
+  of the measured value, the report test's REL_TOL (tests/test_report.py), which it sets from
+  the measured agreement of its bench with the report's (within 0.16 % on every figure).
 
 Row format (a Markdown table): | id | figure | target | measured | note |
 """
@@ -13,11 +24,13 @@ import re
 from viafinger import paths
 
 UNMET = paths.REPO / "UNMET.md"
+SIMULATED_REL = 0.01
+KINDS = ("count", "printed", "simulated")
 
 
-def rows() -> dict[str, dict]:
+def rows(text: str | None = None) -> dict[str, dict]:
     out = {}
-    for line in UNMET.read_text().splitlines():
+    for line in (UNMET.read_text() if text is None else text).splitlines():
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
         if len(cells) < 5 or cells[0] in ("id", "") or set(cells[0]) <= set("-: "):
             continue
@@ -25,18 +38,62 @@ def rows() -> dict[str, dict]:
     return out
 
 
+NUMBER = re.compile(r"-?\d+(\.\d+)?([eE][-+]?\d+)?")
+
+
 def number(text: str) -> float:
-    m = re.search(r"-?\d+(\.\d+)?([eE][-+]?\d+)?", text)
+    m = NUMBER.search(text)
     assert m, f"no number in {text!r}"
     return float(m.group())
 
 
-def check(figure_id: str, met: bool, measured: float, rel: float = 0.02) -> None:
+def tolerance(kind: str, listed: str, measured: float) -> float:
+    """How far a row's measured value (its text `listed`) may lie from the test's value."""
+    if kind == "count":
+        return 0.0
+    if kind == "printed":
+        m = NUMBER.search(listed)
+        assert m, f"no number in {listed!r}"
+        frac = m.group(1) or ""
+        return 0.5 * 10 ** -(len(frac) - 1) if frac else 0.5
+    if kind == "simulated":
+        return SIMULATED_REL * abs(measured)
+    raise ValueError(f"unknown kind of figure {kind!r}: one of {', '.join(KINDS)}")
+
+
+def seen_file():
+    return paths.run_dir("unmet", "seen") / "ids.txt"
+
+
+def check(figure_id: str, met: bool, measured: float, kind: str = "simulated") -> None:
+    with seen_file().open("a") as f:
+        f.write(figure_id + "\n")
     listed = rows()
     if met:
         assert figure_id not in listed, f"{figure_id} is met now ({measured:g}): remove its row from UNMET.md"
         return
     assert figure_id in listed, f"{figure_id} is not met ({measured:g}) and UNMET.md has no row for it"
-    got = number(listed[figure_id]["measured"])
-    assert abs(got - measured) <= rel * abs(measured), \
-        f"UNMET.md says {figure_id} measures {got:g}, the simulation gives {measured:g}"
+    text = listed[figure_id]["measured"]
+    got = number(text)
+    tol = tolerance(kind, text, measured)
+    assert abs(got - measured) <= tol + 1e-12 * abs(measured), \
+        f"UNMET.md says {figure_id} measures {got:g}, the test gives {measured:g} ({kind}: within {tol:g})"
+
+
+def seen_ids(build=None) -> set[str]:
+    """Every id check() saw in this run, over all test workers."""
+    root = (build or paths.BUILD) / "runs"
+    out: set[str] = set()
+    for f in root.glob("*/unmet/seen/ids.txt"):
+        out |= {ln.strip() for ln in f.read_text().splitlines() if ln.strip()}
+    return out
+
+
+def forget_seen(build=None) -> None:
+    for f in ((build or paths.BUILD) / "runs").glob("*/unmet/seen/ids.txt"):
+        f.unlink()
+
+
+def orphans(listed: dict, seen: set[str]) -> list[str]:
+    """The rows no test judged."""
+    return sorted(i for i in listed if i not in seen)

@@ -211,10 +211,12 @@ def cmd_verilog(args) -> None:
 
 
 def cmd_report(args) -> None:
+    """reports/<cell>.md: with --cell those pages; else the pages whose inputs changed (--full: all)."""
     from . import kit
     from .views import report
     kit.check()
-    for p in report.write_reports(_cells(args)):
+    outs = report.write_reports(_cells(args)) if args.cell else report.write_changed(full=args.full)
+    for p in outs:
         print(p)
 
 
@@ -234,7 +236,7 @@ def cmd_folding(args) -> None:
     from . import kit
     from .char import folding
     kit.check()
-    for p in folding.run():
+    for p in folding.run(full=args.full):
         print(p)
 
 
@@ -307,7 +309,10 @@ def main(argv: list[str] | None = None) -> int:
                    "the cells whose inputs key differs from the one their Liberty records")
     add("lef", cmd_lef)
     add("verilog", cmd_verilog, cells=False)
-    add("report", cmd_report)
+    p = add("report", cmd_report)
+    p.add_argument("--full", action="store_true", help="write every page, whether or not its inputs changed "
+                   "(make lib FULL=1); without it and without --cell only the pages whose inputs key differs "
+                   "from the one they record")
     p = add("datasheet", cmd_datasheet)
     p.add_argument("--out", help="the folder for <cell>.pdf (default build/datasheets/)")
     add("kit", cmd_kit, cells=False)
@@ -331,7 +336,9 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--out", required=True)
     p = add("prims", cmd_prims, cells=False)
     p.add_argument("--out", help="the gallery's GDS (default build/runs/.../viafinger_primitives.gds)")
-    add("folding", cmd_folding, cells=False)
+    p = add("folding", cmd_folding, cells=False)
+    p.add_argument("--full", action="store_true", help="measure and write the page whether or not its inputs "
+                   "changed (make lib FULL=1)")
     add("damage", cmd_damage)
     p = add("cost", cmd_cost, cells=False)
     p.add_argument("--out", help="the page (default reports/cost.md)")

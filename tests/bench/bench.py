@@ -380,6 +380,72 @@ class _Session:
         return vals
 
 
+# ----------------------------------------------------------------------------- model bins
+DEVICE_RAMP_NS = (1.0, 2.0, 3.0)     # gate ramp start and end, the transient's end
+
+
+def device_points(corner_key: str, cell_names: list[str], models: str = "cut") -> dict[str, float]:
+    """Every (device, L, W per finger) of the named cells' extracted netlists at a corner, one
+    instance each in one circuit (drain at the far rail, source and bulk at the near one, the
+    gate ramped from off to on): its drain current off, half on and on, and the charge its
+    gate draws on the ramp, by meas; with models="cut" the bench's cut of the kit section to
+    those devices' bins (every bin the cut keeps for some cell), with "full" the whole section.
+    The two must agree exactly: a bin the cut keeps wrongly, or drops, moves some device."""
+    c = spec_corner(corner_key)
+    V = float(c["voltage"])
+    texts = [paths.extracted(n, c["key"]).read_text() for n in cell_names]
+    devs = set()
+    for t in texts:
+        devs |= cutlib.devices(t)
+    if not devs:
+        raise RuntimeError(f"no sky130_fd_pr device in {', '.join(cell_names)}")
+    run = paths.run_dir("bench", f"{c['name']}_devices_{models}")
+    t0, t1, t2 = DEVICE_RAMP_NS
+    lines = [f"* bench devices {c['name']}"]
+    if models == "cut":
+        out = run / f"models_{c['process']}.lib"
+        cutlib.cut(model_library(), c["process"], devs, out)
+        lines.append(f'.include "{out}"')
+    elif models == "full":
+        lines.append(f'.lib "{model_library()}" {c["process"]}')
+    else:
+        raise ValueError(f"models {models!r}: 'cut' or 'full'")
+    lines += [f".temp {c['temperature']}", f".options {OPTIONS}"]
+    names = sorted(devs, key=lambda d: (d.name, d.l, d.w))
+    meas = []
+    for k, d in enumerate(names):
+        p = "pfet" in d.name
+        near, far = (V, 0) if p else (0, V)
+        lines += [f"Vs{k} s{k} 0 {near}", f"Vd{k} d{k} 0 {far}",
+                  f"Vg{k} g{k} 0 PWL(0 {near} {t0}n {near} {t1}n {far})",
+                  f"X{k} d{k} g{k} s{k} s{k} {d.name} l={d.l!r} w={d.w!r}"]
+        meas += [f"meas tran off{k} find i(vd{k}) at={t0 / 2}n",
+                 f"meas tran mid{k} find i(vd{k}) at={(t0 + t1) / 2}n",
+                 f"meas tran on{k} find i(vd{k}) at={(t1 + t2) / 2}n",
+                 f"meas tran qg{k} integ i(vg{k}) from={t0}n to={t1}n"]
+    lines.append(".end")
+    cir = run / "devices.cir"
+    cir.write_text("\n".join(lines) + "\n")
+    deck = run / "devices.sp"
+    deck.write_text("\n".join(["* bench devices", ".control", "set num_threads=1", "set numdgt=12",
+                                f"source {cir.name}", f"tran 5p {t2}n", *meas, "quit", ".endc", ".end"]) + "\n")
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=run, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                       capture_output=True, text=True)
+    (run / "devices.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or re.search(r"aborted|timestep too small|singular matrix|error", r.stdout + r.stderr, re.I):
+        raise RuntimeError(f"ngspice failed on {deck} (exit {r.returncode}); see devices.log")
+    vals = {}
+    for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", r.stdout, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    out = {}
+    for k, d in enumerate(names):
+        for q in ("off", "mid", "on", "qg"):
+            if f"{q}{k}" not in vals:
+                raise RuntimeError(f"no {q} measured for {d.name} l={d.l} w={d.w}; see {run}/devices.log")
+            out[f"{d.name} l={d.l} w={d.w} {q}"] = vals[f"{q}{k}"]
+    return out
+
+
 # ----------------------------------------------------------------------------- simulate
 def _cell_session(c: dict, cell: dict, parts, run: Path, models: str) -> _Session:
     """The session of one cell of a parsed Liberty: its circuit and every run of `parts`."""

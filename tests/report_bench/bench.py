@@ -6,7 +6,11 @@ of viafinger.char.models.model_lib, checked against the full kit library by that
 own test) and the spec's comparison point and Liberty limits.  Everything else is its own:
 
 * the kit cell is extracted again by Magic into this bench's run folder (not the report's
-  cache), with the corner's cell_rc style;
+  cache), with the corner's cell_rc style, and written in this bench's canonical form
+  (`canonical`: Magic orders cards and a capacitor's two nodes differently from run to run);
+* a side may run alone (`sides`): make test simulates our cell here and takes the kit
+  cell's figures from committed fixtures that this bench made (kit_fixtures.py), re-running
+  a fixed sample of them;
 * subcircuits are read and instantiated by port name by the parser here; the sensitizing
   side vectors come from this file's own evaluation of the Liberty function;
 * one instance per (cell, side vector, load): from the DC state with the input low, a rising
@@ -42,6 +46,7 @@ MC_STEP_PS = 25.0
 MC_WIN_NS = 7.0
 MC_ABOVE = 1.01      # the second max_capacitance load: hint x MC_ABOVE
 SIDES = ("ours", "kit")
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 
 
 # ----------------------------------------------------------------------------- netlists
@@ -86,8 +91,36 @@ def xcard(inst: str, name: str, ports: list[str], conn: dict[str, str]) -> str:
     return f"{inst} {' '.join(nodes)} {name}"
 
 
+def canonical(text: str) -> str:
+    """A SPICE netlist with continuation lines joined and, in each subckt, the X cards and
+    then the C cards sorted (each capacitor's two nodes in order) and renumbered: one layout,
+    one text."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    out: list[str] = []
+    xs: list[str] = []
+    cs: list[str] = []
+    for ln in lines:
+        t = ln.split()
+        if t and re.fullmatch(r"[Xx]\d+", t[0]):
+            xs.append(" ".join(t[1:]))
+        elif t and re.fullmatch(r"[Cc]\d+", t[0]) and len(t) >= 4:
+            cs.append(" ".join(sorted(t[1:3]) + t[3:]))
+        else:
+            if t and t[0].lower() == ".ends":
+                out += [f"X{i} {b}" for i, b in enumerate(sorted(xs))] + [f"C{i} {b}" for i, b in enumerate(sorted(cs))]
+                xs, cs = [], []
+            out.append(ln)
+    return "\n".join(out) + "\n"
+
+
 def kit_extract(kit_gds: Path, kit_cell: str, style: str, run: Path) -> Path:
-    """Magic: read the kit GDS, extract `kit_cell` with `style`, C only (cthresh 0)."""
+    """Magic: read the kit GDS, extract `kit_cell` with `style`, C only (cthresh 0); the
+    netlist written in canonical form."""
     run.mkdir(parents=True, exist_ok=True)
     out = run / f"{kit_cell}.spice"
     out.unlink(missing_ok=True)
@@ -110,6 +143,7 @@ quit -noprompt
                        env=dict(os.environ, OMP_NUM_THREADS="1"))
     (run / "kit_ext.log").write_text(p.stdout + p.stderr)
     assert out.exists(), f"Magic wrote no {out}; see {run}/kit_ext.log"
+    out.write_text(canonical(out.read_text()))
     return out
 
 
@@ -176,7 +210,7 @@ def _values(log: str) -> dict[str, float]:
 
 def _head(cell, kit_cell, subs, model_lib, temp, V) -> list[str]:
     deck = [f"* report bench {cell} / {kit_cell}", f'.include "{model_lib}"']
-    for s in SIDES:
+    for s in subs:
         deck.append(subs[s][1])
     return deck + [f".temp {temp}", ".options method=gear reltol=1e-4", f"VH vh 0 {V}"]
 
@@ -191,21 +225,50 @@ def _conn(n: int, inputs, outputs, pin: str, env: dict) -> dict[str, str]:
 
 
 # ----------------------------------------------------------------------------- comparison point
+def _sides(sides, netlists: dict[str, Path], cell: str, kit_cell: str) -> tuple[dict, dict]:
+    """(subs, names) of the sides simulated: {side: (ports, text)}, {side: subckt name}."""
+    names = {"ours": cell, "kit": kit_cell}
+    assert sides and set(sides) <= set(SIDES), f"sides {sides}"
+    return {s: read_sub(netlists[s], names[s]) for s in sides}, names
+
+
+def _chosen(inputs, outputs, first_vectors, vectors) -> list[tuple[int, dict]]:
+    """(index, side vector) of the side vectors run: all, the first `first_vectors`, or
+    those at the indices `vectors`."""
+    svs = list(enumerate(side_vectors(inputs, outputs)))
+    if vectors is not None:
+        assert set(vectors) <= {i for i, _ in svs}, f"side vectors {vectors} of {len(svs)}"
+        return [x for x in svs if x[0] in set(vectors)]
+    return svs[:first_vectors]
+
+
+def caps_of(paths: dict) -> dict:
+    """{pin: {"rise", "fall"}}: a pin's input cap, the mean over its side vectors' "in_cap"."""
+    caps: dict = {}
+    for key, a in paths.items():
+        pin = key.split("->")[0]
+        for e, v in a["in_cap"].items():
+            caps.setdefault(pin, {}).setdefault(e, []).append(v)
+    return {p: {e: sum(v) / len(v) for e, v in d.items()} for p, d in caps.items()}
+
+
 def run_corner(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str, str],
                netlists: dict[str, Path], model_lib: Path, V: float, temp: float,
-               slew: float, loads: list[float], run: Path, first_vectors: int | None = None) -> dict:
-    """Simulate ours and the kit cell at the comparison point; return {side: figures}:
-    "paths" {key: {q: {load: v}}} (ps, fJ), "cap" {pin: {"rise", "fall"}} (fF, mean over the
-    pin's side vectors), "leak" {vector: pW}, "fets".  first_vectors: only that many side
-    vectors (the cost benchmark's short run, viafinger/char/cost.py)."""
-    subs = {"ours": read_sub(netlists["ours"], cell), "kit": read_sub(netlists["kit"], kit_cell)}
-    names = {"ours": cell, "kit": kit_cell}
+               slew: float, loads: list[float], run: Path, first_vectors: int | None = None,
+               sides: tuple[str, ...] = SIDES, vectors: list[int] | None = None) -> dict:
+    """Simulate the `sides` (ours and the kit cell, or one of them: `netlists` needs only
+    theirs) at the comparison point; return {side: figures}: "paths" {key: {"group",
+    q: {load: v}, "in_cap": {"rise", "fall"}}} (ps, fJ; in_cap fF at loads[0]), "cap" {pin:
+    {"rise", "fall"}} (fF, caps_of: mean over the pin's side vectors), "leak" {vector: pW},
+    "fets".  first_vectors: only that many side vectors (the cost benchmark's short run,
+    viafinger/char/cost.py); vectors: only the side vectors at these indices (a sample)."""
+    subs, names = _sides(sides, netlists, cell, kit_cell)
     ramp = slew / 0.6
     half = V / 2
     # leakage first: the energy needs the static current of the state after each edge
     deck = _head(cell, kit_cell, subs, model_lib, temp, V)
     prints, plan, n = [], [], 0
-    for s in SIDES:
+    for s in subs:
         for bits in itertools.product((0, 1), repeat=len(inputs)):
             n += 1
             vec = dict(zip(inputs, bits))
@@ -219,18 +282,17 @@ def run_corner(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str
             plan.append((n, s, vec))
     deck += [".control", "set num_threads=1", "op", "print " + " ".join(prints), "quit", ".endc", ".end"]
     vals = _values(_ngspice(deck, run / "leak", "leak"))
-    res = {s: {"paths": {}, "cap": {}, "leak": {}, "fets": fet_w(subs[s][1])} for s in SIDES}
+    res = {s: {"paths": {}, "cap": {}, "leak": {}, "fets": fet_w(subs[s][1])} for s in subs}
     leak_of = {}
     for n, s, vec in plan:
         pw = -vals[f"leak{n}"] * V * 1e12
         res[s]["leak"][" ".join(f"{p}={b}" for p, b in vec.items())] = pw
         leak_of[(s, tuple(sorted(vec.items())))] = pw
-    caps: dict = {}
-    for i, sv in enumerate(side_vectors(inputs, outputs)[:first_vectors]):
+    for i, sv in _chosen(inputs, outputs, first_vectors, vectors):
         deck = _head(cell, kit_cell, subs, model_lib, temp, V)
         meas, plan, n = [], [], 0
         o, pin = sv["out"], sv["pin"]
-        for s in SIDES:
+        for s in subs:
             for load in loads:
                 n += 1
                 deck += [f"Vdd{n} p{n} 0 {V}",
@@ -271,10 +333,9 @@ def run_corner(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str
             a.setdefault(f"{d}_transition", {})[it["load"]] = vals[f"s{m}"] * 1e12      # ps
             a.setdefault(f"{d}_energy", {})[it["load"]] = e * 1e15                      # fJ
             if it["load"] == loads[0]:
-                caps.setdefault((s, pin, "rise" if it["in_rise"] else "fall"), []).append(
-                    abs(vals[f"c{m}"]) / V * 1e15)
-    for (s, pin, e), v in caps.items():
-        res[s]["cap"].setdefault(pin, {})[e] = sum(v) / len(v)
+                a.setdefault("in_cap", {})["rise" if it["in_rise"] else "fall"] = abs(vals[f"c{m}"]) / V * 1e15
+    for s in subs:
+        res[s]["cap"] = caps_of(res[s]["paths"])
     return res
 
 
@@ -282,11 +343,23 @@ def run_corner(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str
 def run_maxcap(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str, str],
                netlists: dict[str, Path], model_lib: Path, V: float, temp: float,
                slews: list[float], limit: float, hints: dict, run: Path,
-               first_vectors: int | None = None) -> dict:
-    """hints {(side, output): pF}; first_vectors as in run_corner.  Returns {(side, output): {"loads": (lo, hi), "worst": (T_lo, T_hi),
-    "cross": pF}} with transitions in ns."""
-    subs = {"ours": read_sub(netlists["ours"], cell), "kit": read_sub(netlists["kit"], kit_cell)}
-    names = {"ours": cell, "kit": kit_cell}
+               first_vectors: int | None = None, sides: tuple[str, ...] = SIDES) -> dict:
+    """hints {(side, output): pF}; first_vectors and sides as in run_corner.  Returns
+    {(side, output): {"loads": (lo, hi), "worst": (T_lo, T_hi), "cross": pF}} with
+    transitions in ns (maxcap_cross of maxcap_transitions)."""
+    per = maxcap_transitions(cell=cell, kit_cell=kit_cell, inputs=inputs, outputs=outputs, netlists=netlists,
+                             model_lib=model_lib, V=V, temp=temp, slews=slews, hints=hints, run=run,
+                             first_vectors=first_vectors, sides=sides)
+    return maxcap_cross(per, hints, limit)
+
+
+def maxcap_transitions(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str, str],
+                       netlists: dict[str, Path], model_lib: Path, V: float, temp: float,
+                       slews: list[float], hints: dict, run: Path, first_vectors: int | None = None,
+                       sides: tuple[str, ...] = SIDES, vectors: list[int] | None = None) -> dict:
+    """{(side, output): {side vector key: {load: worst output transition (ns)}}} at the
+    loads hint and hint x MC_ABOVE of each (side, output) in `hints`; vectors as in run_corner."""
+    subs, names = _sides(sides, netlists, cell, kit_cell)
     pts, t, edges = [], T0_NS, []
     for sl in slews:
         r = sl / 0.6
@@ -295,11 +368,11 @@ def run_maxcap(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str
         t += 2 * MC_WIN_NS
     pwl = "PWL(0 0 " + " ".join(f"{a:.9g}n {b:.9g}" for a, b in pts) + ")"
     per: dict = {}
-    for i, sv in enumerate(side_vectors(inputs, outputs)[:first_vectors]):
+    for i, sv in _chosen(inputs, outputs, first_vectors, vectors):
         o = sv["out"]
         deck = _head(cell, kit_cell, subs, model_lib, temp, V)
         meas, plan, n = [], [], 0
-        for s in SIDES:
+        for s in subs:
             h = hints[(s, o)]
             for load in (h, h * MC_ABOVE):
                 n += 1
@@ -326,14 +399,24 @@ def run_maxcap(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str
                     f"max_capacitance {sv['key']} {s} load {load}: edge {j} not settled ({v_end:.3f} V)"
                 worst = max(worst, vals[f"t{n}_{j}"] * 1e9)
             per.setdefault((s, o), {}).setdefault(sv["key"], {})[load] = worst
+    return per
+
+
+def maxcap_cross(per: dict, hints: dict, limit: float) -> dict:
+    """{(side, output): {"loads": (lo, hi), "worst": (T_lo, T_hi), "cross": pF}} from
+    maxcap_transitions: each side vector's load where its worst transition reaches `limit`,
+    interpolated linearly between the two loads; the smallest over the side vectors."""
     out = {}
     for (s, o), d in per.items():
         lo, hi = hints[(s, o)], hints[(s, o)] * MC_ABOVE
-        cross = []
-        for T in d.values():
-            slope = (T[hi] - T[lo]) / (hi - lo)
-            assert slope > 0, f"{s} {o}: transition does not grow with the load"
-            cross.append(lo + (limit - T[lo]) / slope)
+        cross = [crossing(T, lo, hi, limit, f"{s} {o}") for T in d.values()]
         out[(s, o)] = {"loads": (lo, hi), "worst": (max(T[lo] for T in d.values()), max(T[hi] for T in d.values())),
                        "cross": min(cross)}
     return out
+
+
+def crossing(T: dict, lo: float, hi: float, limit: float, what: str) -> float:
+    """The load where one side vector's worst transition T {load: ns} reaches `limit`."""
+    slope = (T[hi] - T[lo]) / (hi - lo)
+    assert slope > 0, f"{what}: transition does not grow with the load"
+    return lo + (limit - T[lo]) / slope

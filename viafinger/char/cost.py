@@ -8,9 +8,13 @@ Counted, per cell and corner, in transients (one ngspice `tran` each):
   capacitance runs (one per input); the leakage operating points are listed beside them;
 * the independent Liberty bench (tests/bench): its own count of the transients it runs
   (bench.transients(), read from its session scripts);
-* the report bench (tests/report_bench): one transient per side vector at tt and at ss
-  (ours and the kit cell at both comparison loads, four instances in one transient) and
-  one per side vector for max_capacitance at compare.MAXCAP_CORNER.
+* the report bench (tests/report_bench): one transient per side vector of ours at tt and at
+  ss (both comparison loads, two instances in one transient) and one per side vector for
+  max_capacitance at compare.MAXCAP_CORNER, plus the kit cell's fixed sample (its figures
+  are a committed fixture: tests/report_bench/kit_fixtures.py): one timing group's side
+  vectors per corner and one side vector per output for max_capacitance;
+* CI's reproduction of the Liberty (viafinger/char/repro.py): the full characterization for
+  a cell within REPRO['full_max_transients'], else the fixed list;
 For a registered cell the counts come from the engines' own code (build_session and the
 benches); for every cell of the plan (viafinger/library.yaml `planned`) the same counts
 follow from its function alone (model_counts()), and tests/test_cost.py checks that the two
@@ -185,27 +189,44 @@ def _report_bench():
     return sys.modules[name]
 
 
+def _kit_fixtures():
+    """tests/report_bench/kit_fixtures.py (it imports its sibling `bench`)."""
+    d = str(paths.TESTS / "report_bench")
+    if d not in sys.path:
+        sys.path.insert(0, d)
+    return importlib.import_module("kit_fixtures")
+
+
 def model_counts(p: Planned) -> dict:
     """Per corner, from the function alone: char_tables, char_search (modelled), char_cap,
-    char_leak (operating points), bench, report (side-vector transients at that corner,
-    tt and ss only), report_maxcap (at compare.MAXCAP_CORNER); and arcs."""
+    char_leak (operating points), repro (CI's reproduction), bench, report (side-vector
+    transients at that corner, tt and ss only, ours and the kit sample), report_maxcap (at
+    compare.MAXCAP_CORNER); and arcs."""
     bench = _bench_module()
     cd = _celldef(p)
     arcs = characterize.arcs_of(cd)
     L = spec()["liberty"]
     n1, n2 = len(L["index_1_input_transition"]), int(L["index_2_points"])
-    search = 0
-    for o in p.outputs:
-        combos = sum(1 for a in arcs if a.out == o) * n1
-        sub = min(characterize.SEARCH["subset"], combos)
-        search += 3 * combos + 2 * sub
+    from . import repro
+    search = repro.search_transients(cd)
+    full = repro.full_transients(cd)
+    rep = full if full <= repro.REPRO["full_max_transients"] else repro.sampled_transients(cd)
+    # the report bench: our cell at every side vector, the kit cell's fixed sample (one timing
+    # group per corner: the first at the first corner, the last at the last) and, at the
+    # max_capacitance corner, one side vector per output
+    rc = _report_corners()
+    groups = list(dict.fromkeys((a.out, a.pin, a.sense) for a in arcs))
+
+    def kit_sample(k):
+        g = groups[rc.index(k) * (len(groups) - 1) // max(len(rc) - 1, 1)]
+        return sum(1 for a in arcs if (a.out, a.pin, a.sense) == g)
     out = {}
     for k in corner_keys():
         out[k] = {"arcs": len(arcs), "char_tables": len(arcs) * n1 * n2, "char_search": search,
-                  "char_cap": len(p.inputs), "char_leak": 2 ** len(p.inputs),
+                  "char_cap": len(p.inputs), "char_leak": 2 ** len(p.inputs), "repro": rep,
                   "bench": len(arcs) * len(bench.POINTS) + len(arcs) * (n1 + 1) + len(p.inputs),
-                  "report": len(arcs) if k in _report_corners() else 0,
-                  "report_maxcap": len(arcs) if k == compare.MAXCAP_CORNER else 0}
+                  "report": len(arcs) + kit_sample(k) if k in rc else 0,
+                  "report_maxcap": len(arcs) + len(p.outputs) if k == compare.MAXCAP_CORNER else 0}
     return out
 
 
@@ -222,6 +243,9 @@ def code_counts(name: str) -> dict:
     rb = _report_bench()
     p = next(x for x in planned() if x.name == name)
     model = model_counts(p)
+    kf = _kit_fixtures()
+    fix = kf.load(cd.kit_equivalent)
+    smp = {k: kf.sample(name, k, fix) for k in _report_corners()}
     out = {}
     for k in corner_keys():
         c = spec_corner(k)
@@ -234,12 +258,24 @@ def code_counts(name: str) -> dict:
         d = characterize.build_session(c["key"], subs, run, cmax, cmax)
         kinds = [r.kind for r in d.runs]
         n_sv = len(rb.side_vectors(list(cd.inputs), dict(cd.outputs)))
+        from . import repro
+        if repro.full_in_ci(name):
+            # CI characterizes the cell again in full: the tables and pin capacitance of its
+            # session, and the search (modelled, below)
+            rep = kinds.count("arc") + kinds.count("cap") + model[k]["char_search"]
+        else:
+            i2 = {o: characterize.index_2(0.1, 0.1) for o in cd.outputs}
+            ts = repro.table_session(name, c["key"], i2, run / "repro")
+            tk = [r.kind for r in ts.runs]
+            every = {o: characterize._combos(cd, o) for o in cd.outputs}
+            rep = tk.count("arc") + tk.count("cap") + sum(
+                len(v) + min(characterize.SEARCH["subset"], len(v)) for v in every.values())
         out[k] = {"arcs": len(characterize.arcs_of(cd)), "char_tables": kinds.count("arc"),
                   "char_search": model[k]["char_search"], "char_cap": kinds.count("cap"),
-                  "char_leak": kinds.count("leak"),
+                  "char_leak": kinds.count("leak"), "repro": rep,
                   "bench": bench.transients(c["key"], only_cells=[name])[name],
-                  "report": n_sv if k in _report_corners() else 0,
-                  "report_maxcap": n_sv if k == compare.MAXCAP_CORNER else 0}
+                  "report": n_sv + len(smp[k]["vectors"]) if k in smp else 0,
+                  "report_maxcap": n_sv + len(smp[k]["maxcap"]) if k == compare.MAXCAP_CORNER else 0}
     return out
 
 
@@ -324,15 +360,13 @@ def measure_cpu(name: str, corner_key: str = "tt") -> Cpu:
     load_b = cut + _rusage(log, "Netlist loading time") + _rusage(log, "Subckt and Param expansion time")
 
     rb = _report_bench()
-    from .. import kit
     n_sv = len(rb.side_vectors(list(cd.inputs), dict(cd.outputs)))
     run = paths.run_dir("cost", f"report_{name}")
-    kn = rb.kit_extract(kit.path("sc_gds"), cd.kit_equivalent, c["cell_rc"], run / "kit")
-    nets = {"ours": ext, "kit": kn}
+    # one side per transient, as make test runs it (ours; the kit cell's sample alike)
     args = dict(cell=name, kit_cell=cd.kit_equivalent, inputs=list(cd.inputs), outputs=dict(cd.outputs),
-                netlists=nets, model_lib=models.model_lib(c["key"]), V=float(c["voltage"]),
-                temp=float(c["temperature"]))
-    hints = {(s_, o): 0.9 * caps.get((name, o), 0.1) for s_ in rb.SIDES for o in cd.outputs}
+                netlists={"ours": ext}, model_lib=models.model_lib(c["key"]), V=float(c["voltage"]),
+                temp=float(c["temperature"]), sides=("ours",))
+    hints = {("ours", o): 0.9 * caps.get((name, o), 0.1) for o in cd.outputs}
 
     def report(first):
         return _timed(lambda: rb.run_corner(slew=float(ch["compare_input_transition"]), first_vectors=first,
@@ -347,7 +381,16 @@ def measure_cpu(name: str, corner_key: str = "tt") -> Cpu:
     per = []
     for fn, k in ((report, min(3, n_sv)), (maxcap, min(2, n_sv))):
         one = fn(1)
-        per.append(max(fn(k) - one, 0.0) / (k - 1) if k > 1 else one)
+        if k > 1:
+            more = fn(k)
+            if not (one > 0 and more > one):
+                raise ViafingerError(f"{name}: the report bench's CPU over {k} side vectors ({more:.3f} s) is not "
+                                     f"above its CPU over 1 ({one:.3f} s): no CPU per transient from them")
+            per.append((more - one) / (k - 1))
+        else:
+            if not one > 0:
+                raise ViafingerError(f"{name}: the report bench's CPU over its one side vector is {one:.3f} s")
+            per.append(one)
     return Cpu(char, per_b, load_b, per[0], per[1])
 
 
@@ -385,18 +428,18 @@ def projection(plan: list[Planned], cpu: dict[str, Cpu], counts: dict[str, dict]
         lib_s = sum((n[k]["char_tables"] + n[k]["char_search"] + n[k]["char_cap"]) * cu.char for k in n)
         bench_s = sum(n[k]["bench"] * cu.bench + cu.bench_load for k in n)
         report_s = sum(n[k]["report"] * cu.report + n[k]["report_maxcap"] * cu.report_maxcap for k in n)
-        groups = [(n[k]["char_tables"] + n[k]["char_search"] + n[k]["char_cap"]) * cu.char for k in n]
+        groups = [n[k]["repro"] * cu.char for k in n]
         groups += [n[k]["bench"] * cu.bench + cu.bench_load for k in n]
         groups += [n[k]["report"] * cu.report + n[k]["report_maxcap"] * cu.report_maxcap for k in n]
-        rows[p.name] = {"lib": lib_s, "repro": lib_s, "bench": bench_s, "report": report_s,
+        repro_s = sum(n[k]["repro"] * cu.char for k in n)
+        rows[p.name] = {"lib": lib_s, "repro": repro_s, "bench": bench_s, "report": report_s,
                         "largest_group": max(groups)}
-    # the bench's model-identity check: per corner the whole section loaded once and the tables
-    # of one cell (the one with the most model bins: at most fa_1's share) simulated again
+    # the bench's model-identity check: per corner one instance of every device size of the
+    # library, with the whole section (loaded once) and with the cut (one bench model load)
     ident = 0.0
     heavy = max((p for p in plan if p.registered), key=lambda p: counts[p.name]["tt"]["bench"])
     for k in counts[heavy.name]:
-        n = counts[heavy.name][k]
-        ident += full_load + (n["arcs"] * len(_bench_module().POINTS) + n["char_cap"]) * cpu[heavy.name].bench
+        ident += full_load + cpu[heavy.name].bench_load
     return {"cells": rows, "identity": ident}
 
 
@@ -464,20 +507,20 @@ def page(plan, counts, cpu, proj, full, wall) -> str:
          "independent Liberty bench; the report bench runs at tt and ss (max_capacitance at "
          f"{compare.MAXCAP_CORNER}), four instances per transient.",
          "",
-         "| cell | drawn | arcs | tables | search | pin cap | leakage ops | bench | report (tt+ss) | report max_cap |",
-         "|---|---|---|---|---|---|---|---|---|---|"]
+         "| cell | drawn | arcs | tables | search | pin cap | leakage ops | CI reproduction | bench | report (tt+ss) | report max_cap |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
     tot = {}
     for p in plan:
         n = counts[p.name][ks[0]]
         rep = sum(counts[p.name][k]["report"] for k in ks)
         L.append(f"| {p.name} | {'yes' if p.registered else 'no'} | {n['arcs']} | {n['char_tables']} | "
-                 f"{n['char_search']} | {n['char_cap']} | {n['char_leak']} | {n['bench']} | {rep} | "
+                 f"{n['char_search']} | {n['char_cap']} | {n['char_leak']} | {n['repro']} | {n['bench']} | {rep} | "
                  f"{sum(counts[p.name][k]['report_maxcap'] for k in ks)} |")
     for grp, sel in (("today's cells", today), ("the planned core", plan)):
         s = {q: sum(counts[p.name][ks[0]][q] for p in sel) for q in counts[plan[0].name][ks[0]]}
         tot[grp] = s
         L.append(f"| **{grp}** ({len(sel)}) | | {s['arcs']} | {s['char_tables']} | {s['char_search']} | "
-                 f"{s['char_cap']} | {s['char_leak']} | {s['bench']} | "
+                 f"{s['char_cap']} | {s['char_leak']} | {s['repro']} | {s['bench']} | "
                  f"{sum(counts[p.name][k]['report'] for p in sel for k in ks)} | "
                  f"{sum(counts[p.name][k]['report_maxcap'] for p in sel for k in ks)} |")
     L += ["", "Counts are per corner (each of " + ", ".join(ks) + ") except the report bench's."]

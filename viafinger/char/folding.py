@@ -30,6 +30,12 @@ Per device, at the tt corner (spec: voltage, temperature, cell_rc extract style)
 tests/test_folding.py holds the gates (KLayout against Magic within 2 %, the second
 method against the step within 5 %, the committed report and plot equal to what this
 module writes now, cases just past each limit).
+
+The page's last line records the key of its inputs (viafinger.pagekeys; `inputs_key`): the
+twelve test cells as drawn (their GDS), the tt model files, Magic's tech files and the code
+the page goes through (SOURCES, viafinger/library.yaml); not the versions of Magic, KLayout
+or ngspice.  `python -m viafinger folding` (make lib) measures and writes again only when
+the recorded key differs from the key now or the page or plot is missing (`--full`: always).
 """
 from __future__ import annotations
 
@@ -40,7 +46,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import paths, tech
+from .. import kit, pagekeys, paths, tech
 from ..errors import ViafingerError
 from ..primitives import MAX_FINGERS, fet_testcell
 from ..signoff import extract
@@ -59,6 +65,12 @@ STEP = {"t0_ns": 0.1, "ramp_ns": 0.1, "end_ns": 2.0, "tstep_ps": 1.0,
 AC = {"points": 19, "freqs_hz": (1e6, 2e6, 3e6), "options": "reltol=1e-6 abstol=1e-15"}
 REPORT = paths.REPORTS / "folding.md"
 PLOT = paths.REPORTS / "folding.svg"
+PKG = Path(__file__).resolve().parent.parent
+# the code the page goes through: this module, the SPICE side, the extraction and its script,
+# the spec reader and the library's values (the test cells' GDS stands for the PCell's code)
+SOURCES = tuple(PKG / f for f in ("char/folding.py", "char/models.py", "signoff/extract.py", "signoff/magic.py",
+                                  "signoff/magic_ext.tcl", "spec.py", "library.yaml"))
+KIT_FILES = ("magic_tech", "magicrc")
 
 
 @dataclass
@@ -247,6 +259,14 @@ def ac_c(kind: str, run: Path, subs: list[models.Subckt], files: list[Path]) -> 
 
 
 # ----------------------------------------------------------------------------- measure
+def draw(kind: str, nf: int, run: Path) -> tuple[str, Path]:
+    """(cell name, GDS) of the test cell of `kind` with nf fingers, written into `run`."""
+    cv = fet_testcell(kind, fingers(nf), nf, l=spec()["template"]["gate_length"])
+    gds = run / f"{cv.cell.name}.gds"
+    cv.write(gds)
+    return cv.cell.name, gds
+
+
 def measure(kinds=KINDS) -> dict[str, list[Row]]:
     """Every row of the report: draw, extract (Magic), KLayout, both ngspice methods."""
     style = spec_corner(CORNER)["cell_rc"]
@@ -256,10 +276,7 @@ def measure(kinds=KINDS) -> dict[str, list[Row]]:
         rows, subs, files = [], [], []
         for nf in NF:
             w = fingers(nf)
-            cv = fet_testcell(kind, w, nf, l=spec()["template"]["gate_length"])
-            name = cv.cell.name
-            gds = run / f"{name}.gds"
-            cv.write(gds)
+            name, gds = draw(kind, nf, run)
             net = extract.extract(gds, name, run / f"{name}.spice", mode="sim", style=style)
             ports = set(extract.subckt_ports(net, name))
             if ports != {DRAIN, SOURCE, GATE, BULK}:
@@ -409,13 +426,40 @@ def render_svg(data: dict[str, list[Row]]) -> str:
     return "\n".join(o) + "\n"
 
 
-def write(data: dict[str, list[Row]], md: Path = REPORT, svg: Path = PLOT) -> list[Path]:
+def inputs_key() -> str:
+    """The key of the inputs the page is made from (module docstring)."""
+    from . import inputs
+    k = pagekeys.Key()
+    run = paths.run_dir("folding", "key")
+    for kind in KINDS:
+        for nf in NF:
+            k.file(f"{kind} nf {nf}", draw(kind, nf, run)[1], gds=True)
+    k.text("models", inputs.models_digest(CORNER))
+    for f in SOURCES:
+        k.file(str(f.relative_to(PKG)), f)
+    for name in KIT_FILES:
+        k.file(name, kit.path(name))
+    return k.hex()
+
+
+def write(data: dict[str, list[Row]], md: Path | None = None, svg: Path | None = None,
+          key: str | None = None) -> list[Path]:
+    """The page (its inputs line last: `key`, else inputs_key() now) and the plot; default
+    REPORT and PLOT."""
     from ..views.report import _write_if_changed
-    _write_if_changed(md, render_md(data).encode())
+    md, svg = md or REPORT, svg or PLOT
+    text = render_md(data) + pagekeys.line(key or inputs_key()) + "\n"
+    _write_if_changed(md, text.encode())
     _write_if_changed(svg, render_svg(data).encode())
     return [md, svg]
 
 
-def run() -> list[Path]:
-    """`python -m viafinger folding`: measure, then reports/folding.md and folding.svg."""
-    return write(measure())
+def run(full: bool = False, log=print) -> list[Path]:
+    """`python -m viafinger folding`: when the inputs key differs from the page's (or the page
+    or plot is missing; always with `full`), measure, then reports/folding.md and folding.svg.
+    Nothing to do: nothing is simulated or written."""
+    key = inputs_key()
+    if not full and REPORT.exists() and PLOT.exists() and pagekeys.recorded(REPORT.read_text()) == key:
+        log(f"{REPORT.name} current: it records the inputs it has now (make lib FULL=1 measures again)")
+        return []
+    return write(measure(), key=key)

@@ -11,7 +11,12 @@ A cell's tables at every corner come from (and only from):
 * the device models of every corner: the small model library's text and the bytes of every
   kit file it includes (models.model_sources);
 * the characterizer's and the Liberty writer's source (SOURCES) and the library's values
-  (viafinger/library.yaml, which the spec test holds equal to the specification).
+  (viafinger/library.yaml, which the spec test holds equal to the specification);
+* the simulator: ngspice's version line (`ngspice -v`) and its start-up files, the bytes of
+  spinit (under $SPICE_LIB_DIR, else the installation's share/ngspice, /scripts/spinit) and
+  of a .spiceinit in HOME (ngspice reads both before a deck; the characterizer's run folders
+  are made fresh under build/ and hold none) -- an upgrade or a changed start-up script moves
+  every key.
 
 cell_key() hashes them (SHA-256, the first KEY_LEN hex digits); the characterizer writes the
 key into the cell's Liberty comment ("inputs <key>"); recorded() reads it back. A cell whose
@@ -21,7 +26,10 @@ recorded key equals its key now has tables that a full run would write again byt
 from __future__ import annotations
 
 import hashlib
+import os
 import re
+import shutil
+import subprocess
 from functools import lru_cache
 from pathlib import Path
 
@@ -39,12 +47,22 @@ LIBRARY_VALUES = HERE.parent / "library.yaml"
 RECORD = re.compile(r'(?m)^    cell \("([^"]+)"\) \{\n        /\* [^\n]*?\binputs ([0-9a-f]{%d})\b' % KEY_LEN)
 
 
+def _stat(path: str) -> tuple:
+    st = Path(path).stat()
+    return (st.st_size, st.st_mtime_ns, st.st_ino)
+
+
 @lru_cache(maxsize=None)
-def _file_digest(path: str) -> str:
+def _digest_of(path: str, stat: tuple) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-@lru_cache(maxsize=None)
+def _file_digest(path: str) -> str:
+    """SHA-256 of a file's bytes, cached by (path, size, mtime, inode): a file edited in place
+    is read again."""
+    return _digest_of(path, _stat(path))
+
+
 def models_digest(corner_key: str) -> str:
     """The device models of a corner: the small library's text and every file it includes,
     their paths counted from $PDK_ROOT (the same kit installed elsewhere keys alike)."""
@@ -54,6 +72,52 @@ def models_digest(corner_key: str) -> str:
     h = hashlib.sha256(models.model_lib(corner_key).read_text().replace(root, "$PDK_ROOT").encode())
     for f in models.model_sources(corner_key)["includes"]:
         h.update(f"{str(f).replace(root, '$PDK_ROOT')}\n{_file_digest(str(f))}\n".encode())
+    return h.hexdigest()
+
+
+@lru_cache(maxsize=None)
+def _version_of(binary: str, stat: tuple) -> str:
+    r = subprocess.run([binary, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    lines = [ln.strip("* ").strip() for ln in (r.stdout + r.stderr).splitlines() if re.search(r"ngspice-\S+", ln)]
+    if not lines:
+        raise ViafingerError(f"`{binary} -v` printed no ngspice version line: the characterization's "
+                             "inputs cannot be keyed")
+    return lines[0]
+
+
+def ngspice_version() -> str:
+    """ngspice's version line, e.g. 'ngspice-45 : Circuit level simulation program'."""
+    from . import models
+    binary = shutil.which(models.NGSPICE)
+    if binary is None:
+        raise ViafingerError(f"{models.NGSPICE} is not on PATH: the characterization's inputs cannot be keyed")
+    return _version_of(binary, _stat(binary))
+
+
+def startup_files() -> list[Path]:
+    """The start-up files ngspice reads before a deck: spinit ($SPICE_LIB_DIR/scripts, else
+    the installation's share/ngspice/scripts; it must exist) and HOME's .spiceinit if any."""
+    from . import models
+    binary = shutil.which(models.NGSPICE)
+    if binary is None:
+        raise ViafingerError(f"{models.NGSPICE} is not on PATH: the characterization's inputs cannot be keyed")
+    lib = os.environ.get("SPICE_LIB_DIR") or str(Path(binary).resolve().parent.parent / "share" / "ngspice")
+    spinit = Path(lib) / "scripts" / "spinit"
+    if not spinit.is_file():
+        raise ViafingerError(f"ngspice's start-up file {spinit} is missing: the characterization's inputs "
+                             "cannot be keyed")
+    out = [spinit]
+    home = Path(os.environ.get("HOME") or "/nonexistent") / ".spiceinit"
+    if home.is_file():
+        out.append(home)
+    return out
+
+
+def simulator_digest() -> str:
+    """ngspice's version line and the bytes of its start-up files (module docstring)."""
+    h = hashlib.sha256(ngspice_version().encode())
+    for f in startup_files():
+        h.update(f"\n{f.name}\n{_file_digest(str(f))}".encode())
     return h.hexdigest()
 
 
@@ -82,6 +146,7 @@ def cell_key(name: str, netlists: dict[str, Path] | None = None) -> str:
         h.update(models.read_subckt(path, name).text.encode())
         h.update(models_digest(k).encode())
     h.update(code_digest().encode())
+    h.update(simulator_digest().encode())
     return h.hexdigest()[:KEY_LEN]
 
 

@@ -485,6 +485,8 @@ def run_flow(design: str = DESIGN, variant: str = "ours", cores: int | None = No
     else:
         cfg, src = base, source_verilog(design)
     flow = Flow(design, variant, run, cfg, work, cores, source_verilog=src)
+    from ..char.cost import _tree
+    (run / "tree.txt").write_text(_tree() + "\n")       # the tree this flow ran on (pages name it)
     # detailed routing limited by count: a design that does not converge fails in minutes
     cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={cfg}", f"WORK_HOME={work}",
            f"NUM_CORES={cores}", f"FLOW_HOME={fh}",

@@ -17,6 +17,16 @@ detailed router may use (pinaccess.tcl prints them). Per pin:
 The comparison: a pin of ours with fewer usable access points than the kit cell's worst pin
 (the least usable over its pins) is short (pin_short()); it is a row of UNMET.md until it is not.
 
+The kit cells' counts are a committed fixture (tests/fixtures/pinaccess_kit.json, written by
+`make kit-fixtures`: python -m viafinger.signoff.pinaccess --kit-fixture), per placement and
+pin, with the key of what they depend on (kit_key(): each kit cell's MACRO in the kit LEF,
+the tech LEF, the platform's tracks, pinaccess.tcl, place_cells.tcl, the functions of this
+module a count goes through (COUNTING) and OpenROAD's version). Pin access is per instance (the same points with or without other cells
+in the row: a run of ours alone and of ours beside the kit cells print the same lines), so
+access() runs our cells at every placement and takes the kit cells from the fixture once
+its key is current (a stale key is an error naming the command); KIT_SAMPLE, a fixed list of
+placements, is simulated again for every kit cell in CI and must equal the fixture.
+
 met1 taken (met1_taken()): from each LEF's OBS, the met1 area, and the horizontal met1 tracks
 between the rails (the router's, from make_tracks.tcl) blocked: a track whose wire band
 (the track +- met1.width / 2) OBS covers over more than half of the cell's width.  A cell
@@ -42,6 +52,11 @@ HERE = Path(__file__).resolve().parent
 # access points, mirrored
 ORIENTS = ("R0", "MY")
 VIA = "L1M1_PR"
+KIT_FIXTURE = paths.TESTS / "fixtures" / "pinaccess_kit.json"
+KIT_SAMPLE = (("R0", 0), ("MY", 8))      # re-simulated for every kit cell in CI
+# the functions a count goes through, keyed in kit_key()
+COUNTING = ("lef_macros", "_rects", "via_shapes", "_period", "signal_pins", "run_placement", "_boxes", "_gap",
+            "usable", "_usable_cached", "simulate", "placements_all")
 
 
 # ----------------------------------------------------------------------------- LEF reading
@@ -267,8 +282,22 @@ class Access:
     placements: int = 0
 
 
-def access(lefs_ours: dict[str, Path], kit_cells: list[str], run: Path, placements=None) -> Access:
-    """Per cell and pin, access points and usable ones, the least over every placement."""
+def placements_all() -> list[tuple[str, int]]:
+    return [(o, k) for o in ORIENTS for k in range(_period())]
+
+
+def _usable_cached(pins: dict, vias: dict, memo: dict) -> dict[str, int]:
+    """usable() of one placement's points, computed once per distinct set of points (the
+    same points recur at the site offsets that meet the tracks alike)."""
+    key = tuple(sorted((p, tuple(sorted(set(v)))) for p, v in pins.items()))
+    if key not in memo:
+        memo[key] = usable(pins, vias)
+    return memo[key]
+
+
+def simulate(lefs_ours: dict[str, Path], kit_cells: list[str], run: Path, placements=None) -> dict:
+    """{(orient, offset): {cell: {pin: (access points, usable)}}} of every placement: OpenROAD's
+    pin_access on our cells (their LEFs) and the named kit cells, one run per placement."""
     kit_macros = lef_macros(_kit_lef().read_text())
     masters = {}
     for n, lef in lefs_ours.items():
@@ -280,17 +309,157 @@ def access(lefs_ours: dict[str, Path], kit_cells: list[str], run: Path, placemen
         if k not in kit_macros:
             raise ViafingerError(f"{_kit_lef()}: no MACRO {k}")
         masters[k] = kit_macros[k]
+    if not masters:
+        raise ViafingerError("pin access of no cell")
     if run.exists():
         shutil.rmtree(run)
     lefs = [_tech_lef(), _kit_lef()] + [Path(p) for p in lefs_ours.values()]
     vias = via_shapes()
-    places = placements or [(o, k) for o in ORIENTS for k in range(_period())]
-    res = Access(placements=len(places))
-    for o, k in places:
+    memo: dict = {}
+    out = {}
+    for o, k in placements or placements_all():
         got = run_placement(masters, lefs, o, k, run / f"{o}_{k}")
+        out[(o, k)] = {}
         for cell, pins in got.items():
-            fold(res, cell, {p: len(set(v)) for p, v in pins.items()}, usable(pins, vias))
+            u = _usable_cached(pins, vias, memo)
+            out[(o, k)][cell] = {p: (len(set(v)), u[p]) for p, v in pins.items()}
+    return out
+
+
+def folded(per_placement: dict) -> Access:
+    """The least over the placements of each cell's pins (fold())."""
+    res = Access(placements=len(per_placement))
+    for _, got in sorted(per_placement.items()):
+        for cell, pins in got.items():
+            fold(res, cell, {p: v[0] for p, v in pins.items()}, {p: v[1] for p, v in pins.items()})
     return res
+
+
+def access(lefs_ours: dict[str, Path], kit_cells: list[str], run: Path, placements=None,
+           kit_from: str = "fixture") -> Access:
+    """Per cell and pin, access points and usable ones, the least over every placement: our
+    cells simulated, the kit cells from the committed fixture (kit_from="fixture", its key
+    current) or simulated beside ours (kit_from="run")."""
+    if kit_from not in ("fixture", "run"):
+        raise ValueError(f"kit_from {kit_from!r}: 'fixture' or 'run'")
+    places = placements or placements_all()
+    if kit_from == "run":
+        return folded(simulate(lefs_ours, kit_cells, run, places))
+    got = simulate(lefs_ours, [], run, places) if lefs_ours else {pl: {} for pl in places}
+    return folded(with_kit(got, kit_cells))
+
+
+def with_kit(per_placement: dict, kit_cells: list[str], path: Path | None = None) -> dict:
+    """Our cells' counts per placement with the kit cells' from the fixture added (checked by
+    kit_fixture(): a stale or unreadable fixture is an error)."""
+    fx = kit_fixture(kit_cells, path)
+    out = {}
+    for pl, got in per_placement.items():
+        name = f"{pl[0]}_{pl[1]}"
+        if name not in fx["placements"]:
+            raise ViafingerError(f"{path or KIT_FIXTURE}: no placement {name}")
+        out[pl] = dict(got)
+        out[pl].update({c: {p: tuple(v) for p, v in fx["placements"][name][c].items()} for c in kit_cells})
+    return out
+
+
+# ----------------------------------------------------------------------------- the kit fixture
+def openroad_version() -> str:
+    r = subprocess.run(["openroad", "-version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    v = (r.stdout + r.stderr).strip().splitlines()
+    if r.returncode != 0 or not v:
+        raise ViafingerError("`openroad -version` printed no version: the kit fixture cannot be keyed")
+    return v[0].strip()
+
+
+def _macro_text(lef_text: str, name: str) -> str:
+    m = re.search(rf"(?ms)^MACRO {re.escape(name)}\n.*?^END {re.escape(name)}\b", lef_text)
+    if not m:
+        raise ViafingerError(f"{_kit_lef()}: no MACRO {name}")
+    return m.group(0)
+
+
+def kit_key(kit_cell: str) -> str:
+    """The key of one kit cell's counts (module docstring), SHA-256, 16 hex digits."""
+    import hashlib
+    from .block import _tracks_file
+    import inspect
+    h = hashlib.sha256(_macro_text(_kit_lef().read_text(), kit_cell).encode())
+    for f in (_tech_lef(), _tracks_file(), HERE / "pinaccess.tcl", HERE / "place_cells.tcl"):
+        h.update(f"\n{f.name}\n".encode() + Path(f).read_bytes())
+    # the code the counts go through (not the rest of this module: the fixture's own handling)
+    for fn in COUNTING:
+        h.update(inspect.getsource(globals()[fn]).encode())
+    h.update(openroad_version().encode())
+    h.update(repr(placements_all()).encode())
+    return h.hexdigest()[:16]
+
+
+def kit_fixture(kit_cells: list[str], path: Path | None = None) -> dict:
+    """The committed fixture, checked: readable, holding every named kit cell at every
+    placement, each with its key current; else an error naming what and the command."""
+    import json
+    path = Path(path or KIT_FIXTURE)
+    fix = "run `make kit-fixtures` (python -m viafinger.signoff.pinaccess --kit-fixture)"
+    if not path.exists():
+        raise ViafingerError(f"{path} is missing: {fix}")
+    try:
+        fx = json.loads(path.read_text())
+        keys, places = fx["keys"], fx["placements"]
+    except (ValueError, KeyError, TypeError) as e:
+        raise ViafingerError(f"{path} is not a pin-access fixture ({e}): {fix}") from e
+    stale = [k for k in kit_cells if keys.get(k) != kit_key(k)]
+    if stale:
+        raise ViafingerError(f"{path}: stale for {', '.join(stale)} (its key is not the one of today's "
+                             f"inputs): {fix}")
+    want = {f"{o}_{k}" for o, k in placements_all()}
+    if set(places) != want:
+        raise ViafingerError(f"{path}: placements {sorted(set(places) ^ want)} missing or extra: {fix}")
+    for name, got in places.items():
+        for k in kit_cells:
+            if k not in got or not got[k] or any(not (isinstance(v, list) and len(v) == 2 and
+                                                     all(isinstance(x, int) and x >= 0 for x in v))
+                                                 for v in got[k].values()):
+                raise ViafingerError(f"{path}: {k} at {name}: no counts, or counts that are not two whole "
+                                     f"numbers per pin: {fix}")
+    return fx
+
+
+def write_kit_fixture(kit_cells: list[str], path: Path | None = None) -> Path:
+    """Simulate the kit cells at every placement and write the fixture (keys first, so a
+    failed run writes nothing)."""
+    import json
+    path = Path(path or KIT_FIXTURE)
+    keys = {k: kit_key(k) for k in sorted(kit_cells)}
+    got = simulate({}, sorted(kit_cells), paths.run_dir("pinaccess", "kit_fixture"))
+    data = {"what": "OpenROAD pin_access of kit cells: per placement (orientation_site offset), per pin "
+                    "[access points, usable] (viafinger/signoff/pinaccess.py)",
+            "openroad": openroad_version(), "keys": keys,
+            "placements": {f"{o}_{k}": {c: {p: list(v) for p, v in pins.items()} for c, pins in sorted(cs.items())}
+                           for (o, k), cs in sorted(got.items())}}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    tmp.replace(path)
+    return path
+
+
+def sample_problems(fx: dict, kit_cells: list[str], got: dict) -> list[str]:
+    """The fixture's counts at KIT_SAMPLE against a run there now (`got`, simulate()'s result
+    at those placements): every kit cell's every pin equal, none missing on either side."""
+    bad = []
+    for (o, k) in KIT_SAMPLE:
+        want = fx["placements"][f"{o}_{k}"]
+        have = got.get((o, k))
+        if have is None:
+            bad.append(f"placement {o} offset {k} was not simulated")
+            continue
+        for c in kit_cells:
+            w, h = want.get(c, {}), {p: list(v) for p, v in have.get(c, {}).items()}
+            for p in sorted(set(w) | set(h)):
+                if w.get(p) != h.get(p):
+                    bad.append(f"{c} {p} at {o} offset {k}: fixture {w.get(p)}, simulated {h.get(p)}")
+    return bad
 
 
 def fold(res: Access, cell: str, aps: dict[str, int], use: dict[str, int]) -> None:
@@ -316,3 +485,38 @@ def pin_short(res: Access, ours: str, kit_cell: str) -> dict[str, tuple[int, int
     """Our pins with fewer usable access points than the kit cell's worst pin: {pin: (ours, kit worst)}."""
     worst = min(res.usable[kit_cell].values())
     return {p: (n, worst) for p, n in res.usable[ours].items() if n < worst}
+
+
+def main(argv: list[str] | None = None) -> int:
+    import argparse
+    import sys
+    from ..errors import guarded
+    ap = argparse.ArgumentParser(prog="python -m viafinger.signoff.pinaccess",
+                                 description="the kit cells' pin-access fixture")
+    ap.add_argument("--kit-fixture", action="store_true", help="write tests/fixtures/pinaccess_kit.json")
+    ap.add_argument("--full", action="store_true", help="write it even when every key is current")
+    a = ap.parse_args(argv)
+    if not a.kit_fixture:
+        ap.print_help()
+        return 2
+    kits = sorted({cells.get(n).kit_equivalent for n in cells.names()})
+
+    def go():
+        if not a.full:
+            try:
+                kit_fixture(kits)
+                print(f"{KIT_FIXTURE}: current for {', '.join(kits)} (--full writes it again)")
+                return KIT_FIXTURE
+            except ViafingerError as e:
+                print(f"writing it again: {e}")
+        return write_kit_fixture(kits)
+    out, code = guarded(go)
+    if code:
+        return code
+    print(out)
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -85,6 +85,16 @@ def cap() -> int:
     return block.DESIGN_ROUTE_ITERATIONS[DESIGN]
 
 
+def cap_problems(hist: list[dict]) -> list[str]:
+    """The capped run's own bound: more iterations in its first pass than the cap (the flow
+    was not held to it) is a fault, whatever the violations; none within it is not."""
+    if not hist:
+        return ["no detailed-routing iteration"]
+    if len(hist) > cap():
+        return [f"{len(hist)} iterations run, the cap is {cap()}"]
+    return []
+
+
 def route_column(flow, so) -> dict[str, str]:
     """One variant's column of the page's dense-block table, from its run."""
     hist = route_history(flow)
@@ -107,6 +117,12 @@ def page_column(text: str, variant: str) -> dict[str, str]:
     return {r[0]: r[i] for r in rows}
 
 
+def flow_tree(flow) -> str:
+    """The tree a flow ran on, as block.run_flow recorded it in its run folder."""
+    f = flow.run / "tree.txt"
+    return f.read_text().strip() if f.exists() else "not recorded (a flow run before trees were recorded)"
+
+
 def page(flows: dict, sos: dict, access, met1: dict) -> str:
     from ..char.cost import _tree
     from . import dense
@@ -116,8 +132,9 @@ def page(flows: dict, sos: dict, access, met1: dict) -> str:
     src = dense.source_path().read_text()
     counts = dense.counts(src)
     L = ["# Routability: the dense block and each cell's pin access", "",
-         f"Written by `make routability` (`python -m viafinger.signoff.routability`) on tree {_tree()}, "
-         f"the flows on {flows['ours'].cores} core(s) each, a host with {os.cpu_count()} cores.", "",
+         f"Written by `make routability` (`python -m viafinger.signoff.routability`) on tree {_tree()}; "
+         f"the flows ran on tree {flow_tree(flows['kit'])} (kit twin) and {flow_tree(flows['ours'])} (ours), "
+         f"on {flows['ours'].cores} core(s) each, a host with {os.cpu_count()} cores.", "",
          "## The dense block beside its kit twin", "",
          f"`block/dense`: {block.DESCRIPTION[DESIGN]}: "
          + ", ".join(f"{n.removeprefix(block.OUR_PREFIX)} x{c}" for n, c in counts.items())

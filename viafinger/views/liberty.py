@@ -21,6 +21,7 @@ and written again gives the same lines).
 """
 from __future__ import annotations
 
+import hashlib
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -297,13 +298,40 @@ def missing(cd: CellData) -> list[str]:
     return bad
 
 
+VALUES_LEN = 16
+VALUES = re.compile(r"; values ([0-9a-f]{%d})$" % VALUES_LEN)
+
+
+def values_key(lines: list[str]) -> str:
+    """The digest of a cell's block as written, its comment line left out (SHA-256, the first
+    VALUES_LEN hex digits): the writer records it in the comment (`values <key>`), so that a
+    value edited afterwards, its key left, is seen (values_problem)."""
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:VALUES_LEN]
+
+
+def values_problem(block: str) -> str | None:
+    """None when a committed cell block records the values key of its own lines, else what is
+    wrong (no comment, no key, or another key than its lines give)."""
+    lines = block.split("\n")
+    name = re.match(r'\s*cell \("([^"]+)"\)', lines[0])
+    name = name.group(1) if name else "?"
+    if len(lines) < 2 or not re.fullmatch(r"        /\* .* \*/", lines[1]):
+        return f"{name}: no comment line (with its values key) after the cell's first line"
+    m = VALUES.search(lines[1][len("        /* "):-len(" */")])
+    if not m:
+        return f"{name}: its comment records no values key"
+    want = values_key(lines[:1] + lines[2:])
+    if m.group(1) != want:
+        return (f"{name}: its comment records values {m.group(1)}, its lines give {want}: "
+                "a value was changed after the characterizer wrote it (run make lib)")
+    return None
+
+
 def cell_lines(cd: CellData) -> list[str]:
     bad = missing(cd)
     if bad:
         raise BadInput("; ".join(bad) + "; nothing was written")
     out = [f'    cell ("{cd.name}") {{']
-    if cd.comment:
-        out.append(f"        /* {cd.comment} */")
     out += [f"        area : {num(cd.area)};",
             f'        cell_footprint : "{cd.footprint}";',
             f"        cell_leakage_power : {num(cd.cell_leakage_power)};"]
@@ -354,6 +382,9 @@ def cell_lines(cd: CellData) -> list[str]:
             out.append("            }")
         out.append("        }")
     out.append("    }")
+    if cd.comment:
+        comment = VALUES.sub("", cd.comment)
+        out.insert(1, f"        /* {comment}; values {values_key(out)} */")
     return out
 
 

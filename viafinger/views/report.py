@@ -11,7 +11,17 @@ in the tapped context, the kit KLayout deck, the layer checks, netgen LVS), all 
 afresh.  The text has fixed number formats and no dates or absolute paths, so re-running
 on the same inputs rewrites it byte for byte.
 
-tests/test_report.py re-measures every figure with its own bench (tests/report_bench/).
+Its last line records the key of its inputs (viafinger.pagekeys; `inputs_key`): the cell's
+GDS, its extracted netlists at tt and ss, its CellDef (function, drive, kit cell), module
+(docstring, notes, placement), CDL and sweep file, the model files of tt and ss, the kit's GDS
+and the kit files the sign-off and the picture read (KIT_FILES, the layer colours), and the
+code the page goes through (SOURCES, viafinger/library.yaml).  Not in it: the versions of
+Magic, netgen, ngspice and KLayout.  `python -m viafinger report` (make lib) writes again only
+the pages whose recorded key differs from their key now, or whose page or picture is
+missing (`--full`: every page; `--cell C`: those pages).
+
+tests/test_report.py re-measures every figure of our cell with its own bench (tests/report_bench/)
+and checks the kit cell's against fixtures that bench wrote (tests/fixtures/report_kit/).
 """
 from __future__ import annotations
 
@@ -21,13 +31,27 @@ import re
 import subprocess
 from pathlib import Path
 
-from .. import cells, kit, paths
+from .. import cells, kit, pagekeys, paths
 from ..errors import ViafingerError
 from ..spec import corner as spec_corner
 from ..spec import spec
 
 CORNERS = ("tt", "ss")
 PNG_MAX_BYTES = 100_000
+PKG = Path(__file__).resolve().parent.parent
+# the code a page goes through: this writer, the comparison bench and its SPICE and waveform
+# side, the sweep's judge, the Liberty function parser, the spec reader and the library's
+# values, the layer table and template, the cell registry and generator (layout notes), the
+# sign-off (DRC in context, layer checks, extraction, LVS) with its scripts
+SOURCES = tuple(PKG / f for f in (
+    "views/report.py", "char/compare.py", "char/models.py", "char/wave.py", "char/sweep.py", "views/liberty.py",
+    "spec.py", "library.yaml", "tech.py", "template.py", "cells/__init__.py", "generator.py",
+    "signoff/drc.py", "signoff/context.py", "signoff/magic.py", "signoff/magic_drc.tcl", "signoff/layers.py",
+    "signoff/extract.py", "signoff/magic_ext.tcl", "signoff/lvs.py", "signoff/netgen_setup.tcl"))
+# the kit's files a page reads (kit.path keys): its cells' GDS, Magic's tech, netgen's setup,
+# the KLayout deck; and the picture's layer colours (LAYER_COLOURS, under the kit folder)
+KIT_FILES = ("sc_gds", "magic_tech", "magicrc", "netgen_setup", "klayout_drc")
+LAYER_COLOURS = "libs.tech/klayout/tech/sky130A.lyp"
 
 # Main table rows: (label, key, unit, format).  key: ("arc", group, quantity, load index) |
 # ("leak", vector) | ("sites",) | ("fet", kind).  Parsed back by tests/test_report.py.
@@ -380,7 +404,7 @@ def render_png(cell: str, width: int = 300, height: int = 520) -> bytes:
     gds = paths.gds(cell)
     if not gds.exists():
         raise ViafingerError(f"{gds} is missing: run `python -m viafinger gds` first")
-    lyp = kit.pdk_dir() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    lyp = kit.pdk_dir() / LAYER_COLOURS
     if not lyp.exists():
         raise ViafingerError(f"the kit lacks {lyp} (layer colours for the picture)")
     run = paths.run_dir("report_png", cell)
@@ -489,8 +513,10 @@ def render(cell: str, res: dict, signoff_line: str) -> str:
         "cycle); input cap = input charge over "
         f"an edge / V at {pt['loads'][0]:g} pF; leakage = V x DC supply "
         "current per input state. Width in sites from the outline 236/0 (ours) and areaid.sc 81/4 "
-        "(kit) in the GDS; W from the extracted netlists. Bench: viafinger.char.compare; every figure "
-        "is re-measured by tests/test_report.py with its own deck.",
+        "(kit) in the GDS; W from the extracted netlists. Bench: viafinger.char.compare; tests/test_report.py "
+        "re-measures every figure of ours with its own deck (tests/report_bench/) and checks the kit cell's "
+        "against fixtures that deck wrote (tests/fixtures/report_kit/: their inputs hashed, a fixed sample "
+        "simulated again).",
         "",
         "## Sign-off",
         "",
@@ -502,31 +528,90 @@ def render(cell: str, res: dict, signoff_line: str) -> str:
     return text
 
 
+# ----------------------------------------------------------------------------- inputs key
+def inputs_key(cell: str) -> str:
+    """The key of the inputs `cell`'s page is made from (module docstring); a missing input
+    is an error, never a key."""
+    from ..char import inputs, models
+    cd = cells.get(cell)
+    k = pagekeys.Key()
+    k.text("cell", repr((cd.name, cd.inputs, tuple(cd.outputs.items()), cd.drive, cd.kit_equivalent)))
+    k.file("module", Path(cells.module(cell).__file__))
+    k.file("cdl", paths.cdl(cell))
+    k.file("gds", paths.gds(cell), gds=True)
+    for c in CORNERS:
+        k.text(f"netlist {c}", models.read_subckt(paths.extracted(cell, c), cell).text)
+        k.text(f"models {c}", inputs.models_digest(c))
+    sweep = sweep_path(cell)
+    if sweep.exists():
+        k.file("sweep", sweep)
+    else:
+        k.text("sweep", "none")
+    for f in SOURCES:
+        k.file(str(f.relative_to(PKG)), f)
+    for name in KIT_FILES:
+        k.file(name, kit.path(name))
+    k.file("layer colours", kit.pdk_dir() / LAYER_COLOURS)
+    return k.hex()
+
+
+def _picture(cell: str) -> Path:
+    return paths.REPORTS / "img" / f"{cell}.png"
+
+
+def changed_cells(names: list[str] | None = None) -> list[str]:
+    """The cells whose page or picture is missing, or whose page records no inputs key or
+    another than `inputs_key` now: the ones `make lib` writes again."""
+    names = names or cells.names()
+    _require_inputs(names)
+    return [n for n in names if not paths.report(n).exists() or not _picture(n).exists()
+            or pagekeys.recorded(paths.report(n).read_text()) != inputs_key(n)]
+
+
 def write_report(cell: str) -> Path:
-    """Compute everything first (comparison, picture, sign-off); then write the PNG and the page."""
+    """Compute everything first (inputs key, comparison, picture, sign-off); then write the
+    PNG and the page (its inputs line last)."""
     from ..char import compare
     cells.get(cell)
     kit.check()
     check_layout_notes(cell)
     sweep_section(cell)                      # a broken sweep file fails before the runs
+    key = inputs_key(cell)
     res = compare.compare(cell, list(CORNERS))
     png = render_png(cell)
-    text = render(cell, res, signoff(cell))
-    _write_if_changed(paths.REPORTS / "img" / f"{cell}.png", png)
+    text = render(cell, res, signoff(cell)) + pagekeys.line(key) + "\n"
+    _write_if_changed(_picture(cell), png)
     out = paths.report(cell)
     _write_if_changed(out, text.encode())
     return out
 
 
-def write_reports(cell_names: list[str]) -> list[Path]:
-    """reports/<cell>.md (+ reports/img/<cell>.png) for each cell; unknown cells fail first."""
+def _require_inputs(cell_names: list[str]) -> None:
+    """Unknown cells, then a missing GDS or extracted netlist: an error before anything is written."""
     for c in cell_names:
         cells.get(c)
-    for c in cell_names:                       # inputs present before anything is written
+    for c in cell_names:
         if not paths.gds(c).exists():
             raise ViafingerError(f"{paths.gds(c)} is missing: run `python -m viafinger gds` first; nothing was written")
         for k in CORNERS:
             if not paths.extracted(c, k).exists():
                 raise ViafingerError(f"{paths.extracted(c, k)} is missing: run `python -m viafinger extract` "
                                      "first; nothing was written")
+
+
+def write_reports(cell_names: list[str]) -> list[Path]:
+    """reports/<cell>.md (+ reports/img/<cell>.png) for each cell; unknown cells fail first."""
+    _require_inputs(cell_names)
     return [write_report(c) for c in cell_names]
+
+
+def write_changed(full: bool = False, log=print) -> list[Path]:
+    """`make lib`'s reports: the pages of changed_cells() written again (every page with
+    `full`). Nothing to do: nothing is simulated or written."""
+    names = cells.names()
+    todo = names if full else changed_cells(names)
+    if not todo:
+        log("reports current: every page records the inputs it has now (make lib FULL=1 writes all)")
+        return []
+    log(f"writing the reports of {', '.join(todo)} ({'FULL=1' if full else 'inputs changed or page missing'})")
+    return write_reports(todo)

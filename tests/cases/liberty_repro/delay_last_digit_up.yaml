@@ -1,3 +1,6 @@
-# fa_1's first cell_rise point (number 143 of the tt Liberty) one unit up in its last printed digit
-number: 143
+# fa_1's first cell_rise point (its first timing group, [0, 0], tt) one unit up in its last printed digit
+cell: viafinger_hd__fa_1
+table: cell_rise
+group: 0
+point: [0, 0]
 last_digit: 1

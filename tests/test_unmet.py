@@ -1,0 +1,70 @@
+"""tests/unmet.py: the tolerance of each kind of figure, just inside and just past it on each
+side, and the orphan check over the ids the tests saw."""
+from __future__ import annotations
+
+import pytest
+
+import unmet
+
+ROWS = """| id | figure | target | measured | note |
+|---|---|---|---|---|
+| `c/width` | width | < 16 sites | 16 sites | n |
+| `c/met1_obs_area` | OBS | <= 0.6108 um2 | 4.5781 um2 | n |
+| `c/energy` | energy | <= 28.405 fJ | 29.194 fJ | n |
+"""
+
+
+@pytest.fixture
+def listed(tmp_path, monkeypatch):
+    f = tmp_path / "UNMET.md"
+    f.write_text(ROWS)
+    monkeypatch.setattr(unmet, "UNMET", f)
+    monkeypatch.setattr(unmet, "seen_file", lambda: tmp_path / "seen.txt")
+    return f
+
+
+@pytest.mark.parametrize("kind,fid,value,ok", [
+    ("count", "c/width", 16, True), ("count", "c/width", 17, False), ("count", "c/width", 15, False),
+    ("printed", "c/met1_obs_area", 4.57814, True), ("printed", "c/met1_obs_area", 4.57806, True),
+    ("printed", "c/met1_obs_area", 4.57816, False), ("printed", "c/met1_obs_area", 4.57804, False),
+    # 29.194 within 1 % of the test's value: 29.194 / 1.0099 and / 0.9901 pass, / 1.0101 and / 0.9899 fail
+    ("simulated", "c/energy", 29.194 / 1.0099, True), ("simulated", "c/energy", 29.194 / 0.9901, True),
+    ("simulated", "c/energy", 29.194 / 1.0101, False), ("simulated", "c/energy", 29.194 / 0.9899, False),
+])
+def test_tolerance_of_each_kind(listed, kind, fid, value, ok):
+    if ok:
+        unmet.check(fid, False, value, kind=kind)
+    else:
+        with pytest.raises(AssertionError, match="UNMET.md says"):
+            unmet.check(fid, False, value, kind=kind)
+
+
+def test_unknown_kind_and_met_rows(listed):
+    with pytest.raises(ValueError, match="unknown kind"):
+        unmet.check("c/width", False, 16, kind="roughly")
+    with pytest.raises(AssertionError, match="remove its row"):
+        unmet.check("c/width", True, 15, kind="count")
+    with pytest.raises(AssertionError, match="no row"):
+        unmet.check("c/other", False, 1, kind="count")
+    unmet.check("c/other", True, 1, kind="count")
+
+
+def test_orphans(listed, tmp_path):
+    """A row no test judged is an orphan; the ids check() saw are recorded, whatever its verdict."""
+    unmet.check("c/width", False, 16, kind="count")
+    with pytest.raises(AssertionError):
+        unmet.check("c/energy", False, 1.0)
+    seen = set((tmp_path / "seen.txt").read_text().split())
+    assert seen == {"c/width", "c/energy"}
+    assert unmet.orphans(unmet.rows(), seen) == ["c/met1_obs_area"]
+    assert unmet.orphans(unmet.rows(), seen | {"c/met1_obs_area"}) == []
+
+
+def test_seen_ids_over_workers(tmp_path):
+    for w, ids in (("gw0", "a\nb\n"), ("gw1", "b\nc\n")):
+        d = tmp_path / "runs" / w / "unmet" / "seen"
+        d.mkdir(parents=True)
+        (d / "ids.txt").write_text(ids)
+    assert unmet.seen_ids(tmp_path) == {"a", "b", "c"}
+    unmet.forget_seen(tmp_path)
+    assert unmet.seen_ids(tmp_path) == set()

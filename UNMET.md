@@ -6,8 +6,8 @@ value agrees with the simulation, and a row must go once its figure is met.
 
 | id | figure | target | measured | note |
 |---|---|---|---|---|
-| `viafinger_hd__fa_1/width` | width of viafinger_hd__fa_1 | < 16 sites (kit fa_1: 16; the issue asks at most 15) | 16 sites | the strip places in 15 sites (6.86 um: one strip, two-finger output inverter); routing the three input buses, cobar to e6 and the two n-p joins with pins on li1 and met1 as the last layer needs 16 (reports/viafinger_hd__fa_1.md) |
-| `viafinger_hd__ha_1/width` | width of viafinger_hd__ha_1 | < 10 sites (kit ha_1: 10) | 10 sites | the strip places in 9; the tenth widens the break so that A and B, on neighbouring router tracks, have access vias apart in x (in 9 sites 1 and 2 usable access points, the kit's worst pin 3; issue 15's picorv32 run stopped at them) |
+| `viafinger_hd__fa_1/width` | width of viafinger_hd__fa_1 | < 16 sites (kit fa_1: 16; the library's aim: narrower than its kit cell, tests/test_area.py) | 16 sites | the strip places in 15 sites (6.86 um: one strip, two-finger output inverter); routing the three input buses, cobar to e6 and the two n-p joins with pins on li1 and met1 as the last layer needs 16 (reports/viafinger_hd__fa_1.md) |
+| `viafinger_hd__ha_1/width` | width of viafinger_hd__ha_1 | < 10 sites (kit ha_1: 10) | 10 sites | the strip places in 9; the tenth widens the break so that A and B, on neighbouring router tracks, have access vias apart in x (in 9 sites 1 and 2 usable access points, the kit's worst pin 3: tests/cases/pinaccess/ha_1_nine_sites.patch, tests/test_pinaccess.py) |
 | `viafinger_hd__maj3_1/width` | width of viafinger_hd__maj3_1 | < 8 sites (kit maj3_1: 8) | 8 sites | the strip places in 7; the eighth widens x2's n node so that C's access vias clear the Rn stub (in 7 sites 2 usable access points on C, the kit's worst pin 4) |
 | `viafinger_hd__fa_1/worst_energy_per_transition@0.005pF/tt` | worst internal energy per output transition of viafinger_hd__fa_1, 0.005 pF, tt | <= kit fa_1 (28.405 fJ) | 29.194 fJ | no swept sizing that keeps the kit's output stage meets it; the chosen one trades it for 15-18 % less worst delay; mean energy is 0.98x (reports/viafinger_hd__fa_1.md, reports/data/viafinger_hd__fa_1_sweep.md) |
 | `viafinger_hd__fa_1/worst_energy_per_transition@0.02pF/tt` | worst internal energy per output transition of viafinger_hd__fa_1, 0.02 pF, tt | <= kit fa_1 (28.765 fJ) | 29.564 fJ | as above |
@@ -29,7 +29,8 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `viafinger_hd__ha_1/met1_obs_area` | met1 OBS area of viafinger_hd__ha_1 (LEF) | <= kit ha_1 (0 um2) | 1.24 um2 | sumb's n-node riser SN and majb's Rn-MV-Rp are met1 (reports/viafinger_hd__ha_1.md): with this order t's li1 arch closes sumb's n node in; the kit draws ha_1 in li1 alone in 10 sites with bent gates |
 | `viafinger_hd__ha_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__ha_1 | <= kit ha_1 (0 of 6) | 1 of 6 | majb's Rp run |
 | `viafinger_hd__maj3_1/met1_obs_area` | met1 OBS area of viafinger_hd__maj3_1 (LEF) | <= kit maj3_1 (0 um2) | 0.4852 um2 | x2's two met1 stubs (README: The majority cell), 0.46 um longer since the eighth site widened x2's n node for C's pin access |
-| `viafinger_hd__xor2_1/met1_obs_area` | met1 OBS area of viafinger_hd__xor2_1 (LEF) | <= kit xor2_1 (0 um2) | 0.6596 um2 | nor's M0, from its p node at the left end down B's first gate and along to its gate contact, which X closes in (reports/viafinger_hd__xor2_1.md); y1p's met1 along the rail is gone (li1 under the break-end supply contact, issue 15) |
+| `viafinger_hd__xor2_1/met1_obs_area` | met1 OBS area of viafinger_hd__xor2_1 (LEF) | <= kit xor2_1 (0 um2) | 0.6596 um2 | nor's M0, from its p node at the left end down B's first gate and along to its gate contact, which X closes in (reports/viafinger_hd__xor2_1.md); y1p's met1 along the rail is gone (li1 under the break-end supply contact: the generator's rule (c)) |
 | `viafinger_hd__xor2_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__xor2_1 | <= kit xor2_1 (0 of 6) | 1 of 6 | M0's run along T0's line |
 | `viafinger_hd__fa_1/pin_access_B` | usable access points of viafinger_hd__fa_1 pin B (OpenROAD pin_access, least over R0/MY x 17 offsets) | >= kit fa_1's worst pin (3) | 1 | B's pin is its last contact's li1 (the B bus joining its contacts is met1 OBS, and its mcon on that contact takes the track above); one access via fits, on router track 2; fa_1 is at the kit's width and not yet redrawn |
-| `viafinger_hd__inv_1/pin_access_Y` | usable access points of viafinger_hd__inv_1 pin Y | >= kit inv_1's worst pin (6) | 5 | Y's edge track and contacts give the router 5 places at some offsets; a Y widened across the band to li.space from A's pad (tried during issue 15) still gave 5 and cut A from 8 to 5, so it was not kept |
+| `viafinger_hd__inv_1/pin_access_Y` | usable access points of viafinger_hd__inv_1 pin Y | >= kit inv_1's worst pin (6) | 5 | Y's edge track and contacts give the router 5 places at some offsets; no redrawn Y is committed |
+| `viafinger_hd__fa_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__fa_1 | at most 500 transients per corner (viafinger/char/repro.py: REPRO) | 1275 transients per corner | its full characterization, about 230 CPU-s per corner on the 8-core host (reports/cost.md: 0.18 s per transient); CI re-simulates it at the fixed list (261 transients, 40 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__fa_1", "tt")'` under taskset -c 2, tree of this row's commit); its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key (tests/test_liberty.py::test_committed_values_are_the_characterizers) |
