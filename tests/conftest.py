@@ -25,12 +25,13 @@ def cell_gds():
 # that the workers share the Liberty bench, the Liberty reproduction and the report bench
 # (each group simulates its cell at its corner once). Groups are handed out in this order,
 # each worker taking the next when it is free: the long modules first, in FIRST's order (the
-# routability block's flow with our cells, the longest single group: its flow 613 s on one
-# core, then its sign-off; each alone on the 8-core host: the Liberty bench 462 CPU-s, the
-# reproduction 950, the pin access 590, the report bench 372, the demonstration block's two
-# flows ~230 s and ~140 s, the routability twin's flow 276 s, the recipe's one-core flow
-# ~100 s, every other module under 80 s), a long module's groups by the
-# weight of their cell (arcs x devices: the heaviest first), so that on 2 workers the short
+# routability block's flow with our cells, the longest single group; the test durations of a
+# clean clone of tree 49fc009 on 2 cores (.ci/run under taskset -c 0,1), each module's summed:
+# the dense block 382 s (its flow's fixture 352 s), the Liberty bench 401, the reproduction 365,
+# the twin 286, the pin access 280, the demonstration block 228 and its kit twin 125, the
+# report bench 177, the recipe 54, every other module under 60), a long module's groups by the
+# weight of their cell (arcs x devices, the reproduction's scaled to its fixed list: the
+# heaviest first), so that on 2 workers the short
 # ones fill in behind and both end together. The block flows run on BLOCK_CORES of their own
 # while their workers wait on them.
 FIRST = ("test_dense.py", "test_liberty_bench.py", "test_liberty.py", "test_pinaccess.py", "test_report.py",
@@ -110,13 +111,24 @@ def _whole_suite(session) -> str | None:
 
 
 def pytest_configure(config):
-    if _controller(config):
-        import unmet
-        unmet.forget_seen()
+    """The controller of a run that may judge every row names a fresh folder for the ids (a
+    pytest started inside a test inherits it and neither clears nor judges it)."""
+    import os
+    import shutil
+    import unmet
+    if not _controller(config) or config.option.collectonly or unmet.SEEN_ENV in os.environ:
+        return
+    d = paths.BUILD / "runs" / f"unmet_seen_{os.getpid()}"
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    os.environ[unmet.SEEN_ENV] = str(d)
+    config._unmet_seen = d
 
 
 def pytest_sessionfinish(session, exitstatus):
-    if not _controller(session.config):
+    d = getattr(session.config, "_unmet_seen", None)
+    if not _controller(session.config) or d is None:
         return
     import unmet
     why = _whole_suite(session)
@@ -125,7 +137,7 @@ def pytest_sessionfinish(session, exitstatus):
         if rep:
             rep.write_line(f"UNMET.md orphan check not run: {why} (a whole run of tests/ judges every row)")
         return
-    lost = unmet.orphans(unmet.rows(), unmet.seen_ids())
+    lost = unmet.orphans(unmet.rows(), unmet.seen_ids(d))
     if lost:
         if rep:
             rep.write_line("UNMET.md rows that no test judged in this run (each needs a test, or the row goes):",

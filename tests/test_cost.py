@@ -7,6 +7,8 @@ import re
 
 import pytest
 
+import unmet
+
 from viafinger import cells, kit, paths, spec
 from viafinger.char import cost
 from viafinger.errors import BadInput, ViafingerError
@@ -152,3 +154,45 @@ def test_bad_plan_writes_nothing(monkeypatch, tmp_path):
     with pytest.raises(BadInput, match="no `planned` list"):
         cost.run(out)
     assert not out.exists()
+
+
+def _budget_rows(text: str) -> dict[str, tuple[float, float, str]]:
+    m = re.search(r"(?ms)^## Budget\n.*?^\| figure \| limit \(min\) \| figure \(min\) \| from \|\n\|[-|]+\|\n(.*?)(?:\n\n|\Z)",
+                  text)
+    assert m, "reports/cost.md has no Budget table"
+    out = {}
+    for ln in m.group(1).splitlines():
+        c = [x.strip() for x in ln.strip().strip("|").split("|")]
+        out[c[0]] = (float(c[1]), float(c[2]), c[3])
+    return out
+
+
+def test_budget():
+    """Each budget figure of reports/cost.md against its limit (cost.BUDGET): past it, a row of
+    UNMET.md with the page's figure; the measured ones are cost.MEASURED's, with their run."""
+    rows = _budget_rows(cost.REPORT.read_text())
+    assert set(rows) == set(cost.BUDGET)
+    for key, (limit, value, run) in rows.items():
+        assert limit == cost.BUDGET[key] / 60
+        if key in cost.MEASURED:
+            v, r = cost.MEASURED[key]
+            assert v is not None and abs(v / 60 - value) <= 0.05 and run == r, (key, value, run)
+        unmet.check(f"budget/{key}", value <= limit, value, kind="printed")
+
+
+@pytest.mark.parametrize("value,over", [(15.0, False), (15.1, True), (9.9, False)])
+def test_budget_at_the_limit_and_past(value, over, tmp_path, monkeypatch):
+    """A figure at its limit is met, one printed unit past it is not (the row then needed)."""
+    page = ("## Budget\n\nx\n\n| figure | limit (min) | figure (min) | from |\n|---|---|---|---|\n"
+            f"| make_test_2_cores | 15 | {value:.1f} | a run |\n")
+    limit, got, _ = _budget_rows(page)["make_test_2_cores"]
+    assert (got > limit) == over
+
+
+def test_budget_figure_never_measured_is_an_error(monkeypatch):
+    monkeypatch.setitem(cost.MEASURED, "make_test_2_cores", (None, "not measured"))
+    with pytest.raises(ViafingerError, match="no figure"):
+        cost.budget_figures(100.0)
+    monkeypatch.setitem(cost.MEASURED, "make_test_2_cores", (0.0, "garbled"))
+    with pytest.raises(ViafingerError, match="no figure"):
+        cost.budget_figures(100.0)

@@ -61,10 +61,25 @@ def test_orphans(listed, tmp_path):
 
 
 def test_seen_ids_over_workers(tmp_path):
-    for w, ids in (("gw0", "a\nb\n"), ("gw1", "b\nc\n")):
-        d = tmp_path / "runs" / w / "unmet" / "seen"
-        d.mkdir(parents=True)
-        (d / "ids.txt").write_text(ids)
+    for w, ids in (("gw0_1", "a\nb\n"), ("gw1_2", "b\nc\n")):
+        (tmp_path / f"{w}.txt").write_text(ids)
     assert unmet.seen_ids(tmp_path) == {"a", "b", "c"}
-    unmet.forget_seen(tmp_path)
-    assert unmet.seen_ids(tmp_path) == set()
+    assert unmet.seen_ids(tmp_path / "none") == set()
+
+
+def test_a_pytest_inside_a_test_leaves_the_records(tmp_path):
+    """A pytest started inside a test (collect-only, as test_block does) inherits the run's
+    folder: it neither clears it nor judges the rows."""
+    import os
+    import subprocess
+    import sys
+    from viafinger import paths
+    d = tmp_path / "seen"
+    d.mkdir()
+    (d / "gw0_1.txt").write_text("c/width\n")
+    env = dict(os.environ, **{unmet.SEEN_ENV: str(d)})
+    r = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                        str(paths.TESTS / "test_unmet.py")], cwd=paths.REPO, env=env, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "no test judged" not in r.stdout
+    assert unmet.seen_ids(d) == {"c/width"}

@@ -61,8 +61,24 @@ def tolerance(kind: str, listed: str, measured: float) -> float:
     raise ValueError(f"unknown kind of figure {kind!r}: one of {', '.join(KINDS)}")
 
 
+SEEN_ENV = "VIAFINGER_UNMET_SEEN"
+
+
+def seen_dir():
+    """Where this run records the ids check() sees: the folder the run's controller named in
+    SEEN_ENV (tests/conftest.py; its workers and any pytest they start inherit it), else this
+    process's own run folder."""
+    import os
+    from pathlib import Path
+    d = os.environ.get(SEEN_ENV)
+    return Path(d) if d else paths.run_dir("unmet", "seen")
+
+
 def seen_file():
-    return paths.run_dir("unmet", "seen") / "ids.txt"
+    import os
+    d = seen_dir()
+    d.mkdir(parents=True, exist_ok=True)
+    return d / f"{os.environ.get('PYTEST_XDIST_WORKER', 'main')}_{os.getpid()}.txt"
 
 
 def check(figure_id: str, met: bool, measured: float, kind: str = "simulated") -> None:
@@ -80,18 +96,12 @@ def check(figure_id: str, met: bool, measured: float, kind: str = "simulated") -
         f"UNMET.md says {figure_id} measures {got:g}, the test gives {measured:g} ({kind}: within {tol:g})"
 
 
-def seen_ids(build=None) -> set[str]:
-    """Every id check() saw in this run, over all test workers."""
-    root = (build or paths.BUILD) / "runs"
+def seen_ids(directory) -> set[str]:
+    """Every id check() saw in a run, over all its test workers (the files in `directory`)."""
     out: set[str] = set()
-    for f in root.glob("*/unmet/seen/ids.txt"):
+    for f in sorted(directory.glob("*.txt")):
         out |= {ln.strip() for ln in f.read_text().splitlines() if ln.strip()}
     return out
-
-
-def forget_seen(build=None) -> None:
-    for f in ((build or paths.BUILD) / "runs").glob("*/unmet/seen/ids.txt"):
-        f.unlink()
 
 
 def orphans(listed: dict, seen: set[str]) -> list[str]:

@@ -409,15 +409,15 @@ def full_library_load(corner_key: str = "tt") -> float:
 
 # ----------------------------------------------------------------------------- projection
 # make test beyond the three characterization modules: every other module (the block flows
-# and the recipe's flow on one core each) and the damage step, in CPU seconds (user + sys).
-# Measured on tree 4a9a005 (those modules unchanged since) on the 8-core host: `pytest -n 3
-# --dist loadfile tests` without the three modules under /usr/bin/time, 855 s with
-# test_datasheet.py failing for want of pdfinfo, whose own run took 64 s; `make damage` as it
-# prints its CPU after the bench's cut model library, 26 s.  Held at today's figure in the
-# projection of the planned core (not projected: it grows with the cells too).
-REST_OF_TEST = {"cpu_s": 855 + 64 + 26,
-                "run": "tree 4a9a005, 8-core host: every other module 855 + 64 CPU-s (pytest -n 3), "
-                       "make damage 26 CPU-s"}
+# and the recipe's flow on one core each, the routability block and its twin, the pin access)
+# and the damage step, in worker seconds. Measured on a clean clone of tree 49fc009 under
+# `taskset -c 0,1` (.ci/run, empty HOME, 8-core host with other jobs): the test durations of
+# pytest's JUnit record summed, 2586 s, less the three modules' 400.5 + 364.8 + 176.9 s, plus
+# the damage step's 13.9 s. Held at today's figure in the projection of the planned core (not
+# projected: it grows with the cells too).
+REST_OF_TEST = {"cpu_s": round(2586 - 400.5 - 364.8 - 176.9 + 13.9),
+                "run": "a clean clone of tree 49fc009 under taskset -c 0,1 (.ci/run), 8-core host: the test "
+                       "durations summed (JUnit) less the three modules, plus make damage"}
 
 
 def projection(plan: list[Planned], cpu: dict[str, Cpu], counts: dict[str, dict], full_load: float) -> dict:
@@ -441,6 +441,35 @@ def projection(plan: list[Planned], cpu: dict[str, Cpu], counts: dict[str, dict]
     for k in counts[heavy.name]:
         ident += full_load + cpu[heavy.name].bench_load
     return {"cells": rows, "identity": ident}
+
+
+# What checking the library may cost on 2 cores, in seconds: make test for today's cells, make
+# test projected for the planned core (every gate), make lib on a fresh clone with no cell changed.
+BUDGET = {"make_test_2_cores": 15 * 60, "core_make_test_2_cores": 50 * 60, "make_lib_fresh_2_cores": 10 * 60}
+# Measured (seconds, the run); MEASURED is written here from those runs, never by make cost.
+MEASURED = {
+    "make_test_2_cores": (1309 + 14, "a clean clone of tree 49fc009 with an empty HOME, `.ci/run` under taskset -c 0,1 "
+                                     "(8-core host with other jobs): pytest 1309 s (1111 passed, 3 failed: this page, "
+                                     "then stale, and a grouping test) after the damage step's 14 s"),
+    "make_lib_fresh_2_cores": (40, "a fresh clone of tree 49fc009: `HOME=$(mktemp -d) taskset -c 2,3 make lib`, "
+                                   "the venv's creation included, 8-core host with other jobs; the Liberty, the "
+                                   "report pages and the folding page found current, the tree unchanged after"),
+}
+
+
+def budget_figures(core_wall: float) -> dict[str, tuple[float, str]]:
+    """Each BUDGET figure with its value (seconds) and where it comes from; a figure never
+    measured is an error, never a zero."""
+    out = {}
+    for key in BUDGET:
+        if key == "core_make_test_2_cores":
+            out[key] = (core_wall, "projected on this page (On 2 cores: the planned core)")
+            continue
+        v, run = MEASURED[key]
+        if v is None or v <= 0:
+            raise ViafingerError(f"cost.MEASURED[{key!r}] has no figure ({run})")
+        out[key] = (v, run)
+    return out
 
 
 def _fmt(x: float) -> str:
@@ -505,7 +534,9 @@ def page(plan, counts, cpu, proj, full, wall) -> str:
          "(tables + max_capacitance search + pin capacitance; the search modelled: rounds 1-3 and one "
          "settling round) is run by `make lib` and again by CI's reproduction; the bench is the "
          "independent Liberty bench; the report bench runs at tt and ss (max_capacitance at "
-         f"{compare.MAXCAP_CORNER}), four instances per transient.",
+         f"{compare.MAXCAP_CORNER}), two instances per transient (both loads), our cell at every side vector "
+         "and the kit cell's fixed sample (its other figures are a committed fixture); CI's reproduction is "
+         "the full characterization for a cell within the count of viafinger/char/repro.py, else its fixed list.",
          "",
          "| cell | drawn | arcs | tables | search | pin cap | leakage ops | CI reproduction | bench | report (tt+ss) | report max_cap |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -555,12 +586,25 @@ def page(plan, counts, cpu, proj, full, wall) -> str:
         summary.append(f"| {grp} | {_fmt(lib_s)} | {_fmt(lib_s / min(CORES, characterize.MAX_JOBS) / 60)} | "
                        f"{_fmt(test_s)} | {_fmt(whole)} | {_fmt(max(whole / CORES, big) / 60)} |")
     L += summary
+    core_wall = None
+    for grp, sel in (("the planned core", plan),):
+        r = [proj["cells"][p.name] for p in sel]
+        whole = (sum(x["repro"] for x in r) + sum(x["bench"] for x in r) + proj["identity"]
+                 + sum(x["report"] for x in r) + REST_OF_TEST["cpu_s"])
+        core_wall = max(whole / CORES, max(x["largest_group"] for x in r))
+    L += ["", "## Budget", "",
+          "What checking the library may cost on 2 cores (BUDGET), beside what was measured (MEASURED, each "
+          "with its run) or projected above; a figure past its limit is a row of UNMET.md "
+          "(tests/test_cost.py).", "",
+          "| figure | limit (min) | figure (min) | from |", "|---|---|---|---|"]
+    for key, (value, run) in budget_figures(core_wall).items():
+        L.append(f"| {key} | {BUDGET[key] / 60:g} | {value / 60:.1f} | {run} |")
     L += ["", f"make test beyond the three modules: {_fmt(REST_OF_TEST['cpu_s'])} CPU-s ({REST_OF_TEST['run']}), "
           "held at today's figure for the planned core.",
           "", "Wall time on 2 cores is the CPU divided by 2 (the test workers share the modules per cell and "
           "corner, `--dist loadgroup`; `make lib` runs its corners side by side), and never less than the "
-          "largest single group. The bench's model-identity check (the whole model section once per corner "
-          "and one cell's tables again) is in the bench column. The cases of each module (mutated Liberty "
+          "largest single group. The bench's model-identity check (every device size of the library with the whole model section and with the cut, once per corner) "
+          "is in the bench column. The cases of each module (mutated Liberty "
           "and report copies) re-use the groups' simulations and are not counted.", ""]
     return "\n".join(L) + "\n"
 

@@ -35,42 +35,30 @@ make lib     # creates .venv if missing, builds every cell's GDS into build/, re
 make test    # damages every cell (make damage), then runs the tests (DRC, LVS, function, Liberty vs simulation, LEF, Verilog, block, ORFS recipe, spec, nokit)
 ```
 
-On a fresh clone with no cell changed, `make lib` took 6 min 06 s on 2 cores (`taskset -c 2,3`,
-tree df852ec, the venv's creation included, 579 CPU-s): the Liberty step finds every cell's
-recorded inputs current and simulates nothing, the report bench, the folding page and the
-datasheets run in full; the tree was unchanged afterwards. Since then the report pages and the
-folding page record the key of their inputs too (`viafinger/pagekeys.py`) and `make lib`
-writes again only those whose key changed (`FULL=1`: all); `make lib` has not been timed
-again since.
+On a fresh clone with no cell changed, `make lib` took 40 s on 2 cores (tree 49fc009,
+`HOME=$(mktemp -d) taskset -c 2,3 make lib`, the venv's creation included, 8-core host with
+other jobs): the Liberty step, the report pages and the folding page each find the key of
+their inputs current and simulate nothing (`FULL=1`: all again), the datasheets are drawn from
+the committed views; the tree was unchanged afterwards (the budget: 10 min).
 
-`make test` took 1694 s (28.2 min) on 2 cores: a clean clone under `taskset -c 0,1`, empty HOME,
-`.ci/run`, 993 passed (tree df852ec; tree df05bcb, before tests/test_liberty_inputs.py, took
-1776 s with 983 passed; other jobs ran on the host's other cores, some of them on those two
-cores for part of that run). Before issue 15's cell changes: 1836 s (30.6 min),
-982 passed (tree 360a41a; tree b1bd2cd, three cases fewer, took 1744 s, 389 s more
-than without the routability gate: tests/test_dense.py,
-test_dense_kit.py, test_pinaccess.py, the dense block's flow with our cells 481 s on one core,
-its twin 244 s, the pin access 481 s, each inside its group). Without the gate, on tree 0eac47b:
-1355 s, 935 passed; the tree before the bench's cut model library and the split took 1830 s
-there. Other jobs ran on the host's other six cores meanwhile. The damage step before pytest
-takes 14-19 s. The three characterization modules go to the workers per cell and corner
+`make test` took 1323 s (22.1 min) on 2 cores: a clean clone of tree 49fc009 with an empty
+HOME, `.ci/run` under `taskset -c 0,1` (8-core host with other jobs), the damage step 14 s and
+pytest 1309 s (1111 passed; 3 failed there that later commits fix: `reports/cost.md`, then
+made on an uncommitted tree, and a grouping test that a nested pytest's orphan check broke).
+The budget is 15 min (`viafinger/char/cost.py` BUDGET): not met, a row of `UNMET.md`. The same
+command on tree 1e19660, before issue 16's sampled reproduction and fixtures, took 1737 s
+(pytest 1692 s, 1007 passed). Where the 2586 worker-seconds of that run go (the test
+durations of pytest's JUnit record, summed per module): the dense block 382 (its flow with our
+cells, on one core, 352), the Liberty bench 401, the reproduction 365, the dense block's kit
+twin 286, the pin access 280, the demonstration block 228 and its kit twin 125, the report
+bench 177, the ORFS recipe 54, every other module under 60. The two routability flows and the
+two demonstration-block flows alone take 1021 of them; they run the sign-off of real blocks and
+stay whole. The three characterization modules go to the workers per cell and corner
 (`--dist loadgroup`, groups named by the tests' `cell` and `corner_key` parameters,
-`tests/conftest.py`), the heaviest first, so that both workers end together: after the dense
-block and the pin access, the largest groups are fa_1's Liberty reproduction (about 190 s per
-corner), fa_1's report bench at tt (129 s) and fa_1's Liberty bench (about 70 s per corner).
-Its workers and the demonstration block's two flows' threads add up to `nproc`. CPU of each
-long characterization module alone (`pytest tests/<module>.py` under `/usr/bin/time`, user +
-sys, on the 8-core host with other jobs): the Liberty bench 1474 s before (the kit's whole model
-section loaded once per cell, each load dearer than the one before), 462 s after; the Liberty
-reproduction 954 s before, 950 s after; the report bench 359 s before, 372 s after. With the
-kit cells' figures taken from fixtures (`tests/fixtures/report_kit/`, a fixed sample of them
-simulated again) the report bench took 186 CPU-s (user 180.7 + sys 5.2; 105 passed; an
-earlier run of the same tests 176) against 302 CPU-s (296.0 + 6.3; 80 passed) on the tree
-before (1e19660): `taskset -c 5-7
-/usr/bin/time -v .venv/bin/python -m pytest -q -n 1 tests/test_report.py`, one worker,
-other jobs on the host's other cores.
-`make cost` (`reports/cost.md`) counts the transients behind these figures and projects them
-for the planned core.
+`tests/conftest.py`), the heaviest first, so that both workers end together (in that run one worker's
+tests summed to about 30 s more than the other's). Its workers and the demonstration block's two flows'
+threads add up to `nproc`. `make cost` (`reports/cost.md`) counts the transients behind these
+figures and projects them for the planned core.
 
 Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-flow-scripts at
 `$FLOW_HOME`, and magic, netgen, ngspice, openroad, yosys, klayout, iverilog on PATH.
@@ -382,7 +370,8 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   both run with detailed routing capped at 4 + a margin of 4 = 8 iterations
   (`block.DESIGN_ROUTE_ITERATIONS`, never "until it converges"; the twin's test fails when it
   needs another count), each on one core whatever the host (the router's result depends on its
-  thread count; the twin's flow took 276 s, ours 348 s on this 8-core host). The gate: 0 violations within the cap, Magic and KLayout DRC 0, LVS
+  thread count; their flow fixtures took 257 s (twin) and 352 s (ours) in the clean-clone run of
+  tree 49fc009 under `taskset -c 0,1`). The gate: 0 violations within the cap, Magic and KLayout DRC 0, LVS
   match; the twin must pass it. Ours passes it since issue 15's changes to ha_1, maj3_1 and
   xor2_1, at the last iteration the cap allows: violations 856, 657, 744, 70, 2, 1, 1, 0, the
   twin 384, 130, 101, 0 (`reports/routability.md`, `python -m viafinger.signoff.routability --reuse`
