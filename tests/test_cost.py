@@ -176,7 +176,7 @@ def test_budget():
         assert limit == cost.BUDGET[key] / 60
         if key in cost.MEASURED:
             v, r = cost.MEASURED[key]
-            assert v is not None and abs(v / 60 - value) <= 0.05 and run == r, (key, value, run)
+            assert v is not None and abs(v / 60 - value) <= 0.05 + 1e-9 and run == r, (key, value, run)
         unmet.check(f"budget/{key}", value <= limit, value, kind="printed")
 
 

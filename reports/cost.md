@@ -1,10 +1,10 @@
 # Characterization cost, measured and projected
 
-Written by `make cost` (`python -m viafinger cost`, viafinger/char/cost.py) on tree 49fc009, a host with 8 cores (`nproc` 2); the CPU figures were measured there in 71 s and change with the host. Counts do not: tests/test_cost.py re-derives every count below from the engines' code and the plan.
+Written by `make cost` (`python -m viafinger cost`, viafinger/char/cost.py) on tree 66f6726, a host with 8 cores (`nproc` 2); the CPU figures were measured there in 91 s and change with the host. Counts do not: tests/test_cost.py re-derives every count below from the engines' code and the plan.
 
 ## Transients per cell and corner (counted)
 
-An arc is one related pin with one sensitizing side vector. Per corner: characterization (tables + max_capacitance search + pin capacitance; the search modelled: rounds 1-3 and one settling round) is run by `make lib` and again by CI's reproduction; the bench is the independent Liberty bench; the report bench runs at tt and ss (max_capacitance at tt), four instances per transient.
+An arc is one related pin with one sensitizing side vector. Per corner: characterization (tables + max_capacitance search + pin capacitance; the search modelled: rounds 1-3 and one settling round) is run by `make lib` and again by CI's reproduction; the bench is the independent Liberty bench; the report bench runs at tt and ss (max_capacitance at tt), two instances per transient (both loads), our cell at every side vector and the kit cell's fixed sample (its other figures are a committed fixture); CI's reproduction is the full characterization for a cell within the count of viafinger/char/repro.py, else its fixed list.
 
 | cell | drawn | arcs | tables | search | pin cap | leakage ops | CI reproduction | bench | report (tt+ss) | report max_cap |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -34,42 +34,52 @@ The search's count is modelled: its settling rounds depend on the simulated tran
 
 | cell | from | characterizer (s) | bench (s) | bench model load per process (s) | report bench per transient (s) | report max_cap per transient (s) |
 |---|---|---|---|---|---|---|
-| viafinger_hd__inv_1 | measured | 0.0065 | 0.0133 | 3.25 | 0.338 | 0.219 |
-| viafinger_hd__fa_1 | measured | 0.1621 | 0.3034 | 3.17 | 1.317 | 1.586 |
-| viafinger_hd__fa_2 | viafinger_hd__fa_1 x 1 (fa_1's netlist with wider output FETs: the same nodes) | 0.1621 | 0.3034 | 3.17 | 1.317 | 1.586 |
-| viafinger_hd__fa_4 | viafinger_hd__fa_1 x 1.2 (fa_1 with its output stages folded: more devices, the same nodes) | 0.1945 | 0.3641 | 3.17 | 1.580 | 1.903 |
-| viafinger_hd__fahcon_1 | viafinger_hd__fa_1 x 1 (the mirror adder less one output inverter) | 0.1621 | 0.3034 | 3.17 | 1.317 | 1.586 |
-| viafinger_hd__ha_1 | measured | 0.0723 | 0.1426 | 3.09 | 0.707 | 0.755 |
-| viafinger_hd__ha_2 | viafinger_hd__ha_1 x 1 (ha_1's netlist with wider output FETs) | 0.0723 | 0.1426 | 3.09 | 0.707 | 0.755 |
-| viafinger_hd__maj3_1 | measured | 0.0452 | 0.0929 | 3.16 | 0.614 | 0.657 |
-| viafinger_hd__maj3_2 | viafinger_hd__maj3_1 x 1 (maj3_1's netlist with wider output FETs) | 0.0452 | 0.0929 | 3.16 | 0.614 | 0.657 |
-| viafinger_hd__xor2_1 | measured | 0.0410 | 0.0794 | 3.29 | 0.675 | 0.680 |
-| viafinger_hd__xnor2_1 | viafinger_hd__xor2_1 x 1 (xor2_1's devices, the output stage turned) | 0.0410 | 0.0794 | 3.29 | 0.675 | 0.680 |
-| viafinger_hd__xor3_1 | viafinger_hd__fa_1 x 0.9 (about 24 FETs against fa_1's 28 (CPU per transient grows with the devices)) | 0.1459 | 0.2731 | 3.17 | 1.185 | 1.427 |
-| viafinger_hd__cmp42_1 | viafinger_hd__fa_1 x 2.5 (two chained fa_1 (56 FETs): 0.26-0.59 s per transient against fa_1's 0.16-0.175 s (FACTS)) | 0.4052 | 0.7585 | 3.17 | 3.292 | 3.964 |
-| viafinger_hd__cmp42_2 | viafinger_hd__fa_1 x 2.7 (cmp42_1 with its output stages folded) | 0.4376 | 0.8192 | 3.17 | 3.555 | 4.282 |
-| viafinger_hd__cmp42x_1 | viafinger_hd__fa_1 x 2.5 (a merged XOR cell of about the chained cell's 56 FETs) | 0.4052 | 0.7585 | 3.17 | 3.292 | 3.964 |
-| viafinger_hd__cmp42x_2 | viafinger_hd__fa_1 x 2.7 (cmp42x_1 with its output stages folded) | 0.4376 | 0.8192 | 3.17 | 3.555 | 4.282 |
+| viafinger_hd__inv_1 | measured | 0.0067 | 0.0140 | 3.90 | 0.375 | 0.234 |
+| viafinger_hd__fa_1 | measured | 0.1678 | 0.3188 | 3.82 | 1.621 | 1.452 |
+| viafinger_hd__fa_2 | viafinger_hd__fa_1 x 1 (fa_1's netlist with wider output FETs: the same nodes) | 0.1678 | 0.3188 | 3.82 | 1.621 | 1.452 |
+| viafinger_hd__fa_4 | viafinger_hd__fa_1 x 1.2 (fa_1 with its output stages folded: more devices, the same nodes) | 0.2014 | 0.3826 | 3.82 | 1.945 | 1.743 |
+| viafinger_hd__fahcon_1 | viafinger_hd__fa_1 x 1 (the mirror adder less one output inverter) | 0.1678 | 0.3188 | 3.82 | 1.621 | 1.452 |
+| viafinger_hd__ha_1 | measured | 0.0839 | 0.1714 | 4.52 | 1.094 | 1.029 |
+| viafinger_hd__ha_2 | viafinger_hd__ha_1 x 1 (ha_1's netlist with wider output FETs) | 0.0839 | 0.1714 | 4.52 | 1.094 | 1.029 |
+| viafinger_hd__maj3_1 | measured | 0.0846 | 0.1109 | 4.30 | 0.922 | 1.330 |
+| viafinger_hd__maj3_2 | viafinger_hd__maj3_1 x 1 (maj3_1's netlist with wider output FETs) | 0.0846 | 0.1109 | 4.30 | 0.922 | 1.330 |
+| viafinger_hd__xor2_1 | measured | 0.0456 | 0.0857 | 3.96 | 0.673 | 0.767 |
+| viafinger_hd__xnor2_1 | viafinger_hd__xor2_1 x 1 (xor2_1's devices, the output stage turned) | 0.0456 | 0.0857 | 3.96 | 0.673 | 0.767 |
+| viafinger_hd__xor3_1 | viafinger_hd__fa_1 x 0.9 (about 24 FETs against fa_1's 28 (CPU per transient grows with the devices)) | 0.1510 | 0.2869 | 3.82 | 1.459 | 1.307 |
+| viafinger_hd__cmp42_1 | viafinger_hd__fa_1 x 2.5 (two chained fa_1 (56 FETs): 0.26-0.59 s per transient against fa_1's 0.16-0.175 s (FACTS)) | 0.4195 | 0.7970 | 3.82 | 4.053 | 3.631 |
+| viafinger_hd__cmp42_2 | viafinger_hd__fa_1 x 2.7 (cmp42_1 with its output stages folded) | 0.4531 | 0.8608 | 3.82 | 4.377 | 3.922 |
+| viafinger_hd__cmp42x_1 | viafinger_hd__fa_1 x 2.5 (a merged XOR cell of about the chained cell's 56 FETs) | 0.4195 | 0.7970 | 3.82 | 4.053 | 3.631 |
+| viafinger_hd__cmp42x_2 | viafinger_hd__fa_1 x 2.7 (cmp42x_1 with its output stages folded) | 0.4531 | 0.8608 | 3.82 | 4.377 | 3.922 |
 
-The kit's whole model section (the bench's model-identity check loads it once per corner): 12.9 CPU-s per load.
+The kit's whole model section (the bench's model-identity check loads it once per corner): 16.8 CPU-s per load.
 
 ## Projection (CPU seconds)
 
 | | make lib's Liberty | reproduction | Liberty bench | report bench | largest group |
 |---|---|---|---|---|---|
-| today's cells | 809 | 316 | 382 | 127 | 75 |
-| today's cells on 2 cores (wall) | 405 | 158 | 191 | 63 | |
-| the planned core | 54,437 | 11,250 | 19,144 | 7,076 | 1,541 |
-| the planned core on 2 cores (wall) | 27,218 | 5,625 | 9,572 | 3,538 | |
+| today's cells | 901 | 391 | 433 | 154 | 79 |
+| today's cells on 2 cores (wall) | 451 | 195 | 216 | 77 | |
+| the planned core | 56,491 | 11,775 | 20,176 | 7,916 | 1,619 |
+| the planned core on 2 cores (wall) | 28,245 | 5,888 | 10,088 | 3,958 | |
 
 ## On 2 cores
 
 | | make lib's Liberty (CPU-s) | its wall (min) | make test's three modules (CPU-s) | make test (CPU-s) | make test's wall (min) |
 |---|---|---|---|---|---|
-| today's cells | 809 | 7 | 825 | 1,770 | 15 |
-| the planned core | 54,437 | 454 | 37,471 | 38,416 | 320 |
+| today's cells | 901 | 8 | 977 | 2,635 | 22 |
+| the planned core | 56,491 | 471 | 39,868 | 41,526 | 346 |
 
-make test beyond the three modules: 945 CPU-s (tree 4a9a005, 8-core host: every other module 855 + 64 CPU-s (pytest -n 3), make damage 26 CPU-s), held at today's figure for the planned core.
+## Budget
 
-Wall time on 2 cores is the CPU divided by 2 (the test workers share the modules per cell and corner, `--dist loadgroup`; `make lib` runs its corners side by side), and never less than the largest single group. The bench's model-identity check (the whole model section once per corner and one cell's tables again) is in the bench column. The cases of each module (mutated Liberty and report copies) re-use the groups' simulations and are not counted.
+What checking the library may cost on 2 cores (BUDGET), beside what was measured (MEASURED, each with its run) or projected above; a figure past its limit is a row of UNMET.md (tests/test_cost.py).
+
+| figure | limit (min) | figure (min) | from |
+|---|---|---|---|
+| make_test_2_cores | 15 | 22.1 | a clean clone of tree 49fc009 with an empty HOME, `.ci/run` under taskset -c 0,1 (8-core host with other jobs): pytest 1309 s (1111 passed, 3 failed: this page, then stale, and a grouping test) after the damage step's 14 s |
+| core_make_test_2_cores | 50 | 346.1 | projected on this page (On 2 cores: the planned core) |
+| make_lib_fresh_2_cores | 10 | 0.7 | a fresh clone of tree 49fc009: `HOME=$(mktemp -d) taskset -c 2,3 make lib`, the venv's creation included, 8-core host with other jobs; the Liberty, the report pages and the folding page found current, the tree unchanged after |
+
+make test beyond the three modules: 1,658 CPU-s (a clean clone of tree 49fc009 under taskset -c 0,1 (.ci/run), 8-core host: the test durations summed (JUnit) less the three modules, plus make damage), held at today's figure for the planned core.
+
+Wall time on 2 cores is the CPU divided by 2 (the test workers share the modules per cell and corner, `--dist loadgroup`; `make lib` runs its corners side by side), and never less than the largest single group. The bench's model-identity check (every device size of the library with the whole model section and with the cut, once per corner) is in the bench column. The cases of each module (mutated Liberty and report copies) re-use the groups' simulations and are not counted.
 
