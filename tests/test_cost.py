@@ -196,3 +196,17 @@ def test_budget_figure_never_measured_is_an_error(monkeypatch):
     monkeypatch.setitem(cost.MEASURED, "make_test_2_cores", (0.0, "garbled"))
     with pytest.raises(ViafingerError, match="no figure"):
         cost.budget_figures(100.0)
+
+
+@pytest.mark.parametrize("one,more,k,want", [(1.0, 3.0, 3, 1.0), (2.0, None, 1, 2.0),
+                                             (1.0, 1.0, 3, None), (1.0, 0.5, 3, None), (0.0, 2.0, 3, None),
+                                             (-1.0, None, 1, None), (0.0, None, 1, None)])
+def test_cpu_per_transient_never_a_silent_zero(one, more, k, want):
+    """The report bench's CPU per side vector: the difference over k - 1 vectors; k vectors
+    taking no more than one (a garbled or negative measurement), or a run of no CPU, is an
+    error (it was max(..., 0) once: 0 s per transient)."""
+    if want is None:
+        with pytest.raises(ViafingerError, match="CPU"):
+            cost.per_transient("c", one, more, k)
+    else:
+        assert cost.per_transient("c", one, more, k) == want

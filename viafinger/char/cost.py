@@ -381,17 +381,22 @@ def measure_cpu(name: str, corner_key: str = "tt") -> Cpu:
     per = []
     for fn, k in ((report, min(3, n_sv)), (maxcap, min(2, n_sv))):
         one = fn(1)
-        if k > 1:
-            more = fn(k)
-            if not (one > 0 and more > one):
-                raise ViafingerError(f"{name}: the report bench's CPU over {k} side vectors ({more:.3f} s) is not "
-                                     f"above its CPU over 1 ({one:.3f} s): no CPU per transient from them")
-            per.append((more - one) / (k - 1))
-        else:
-            if not one > 0:
-                raise ViafingerError(f"{name}: the report bench's CPU over its one side vector is {one:.3f} s")
-            per.append(one)
+        per.append(per_transient(name, one, fn(k) if k > 1 else None, k))
     return Cpu(char, per_b, load_b, per[0], per[1])
+
+
+def per_transient(name: str, one: float, more: float | None, k: int) -> float:
+    """CPU per side vector from runs over the first 1 and the first k side vectors (their
+    difference / (k - 1); one side vector: the run over it). A run that took no CPU, or k
+    vectors taking no more than one, is an error, never a zero."""
+    if k > 1:
+        if more is None or not (one > 0 and more > one):
+            raise ViafingerError(f"{name}: the report bench's CPU over {k} side vectors ({more} s) is not "
+                                 f"above its CPU over 1 ({one:.3f} s): no CPU per transient from them")
+        return (more - one) / (k - 1)
+    if not one > 0:
+        raise ViafingerError(f"{name}: the report bench's CPU over its one side vector is {one:.3f} s")
+    return one
 
 
 def full_library_load(corner_key: str = "tt") -> float:
