@@ -177,16 +177,26 @@ def test_budget():
         if key in cost.MEASURED:
             v, r = cost.MEASURED[key]
             assert v is not None and abs(v / 60 - value) <= 0.05 + 1e-9 and run == r, (key, value, run)
-        unmet.check(f"budget/{key}", value <= limit, value, kind="printed")
+        unmet.check(f"budget/{key}", cost.within_budget(key, value), value, kind="printed")
 
 
-@pytest.mark.parametrize("value,over", [(15.0, False), (15.1, True), (9.9, False)])
-def test_budget_at_the_limit_and_past(value, over, tmp_path, monkeypatch):
-    """A figure at its limit is met, one printed unit past it is not (the row then needed)."""
+@pytest.mark.parametrize("key,value,met", [("make_test_2_cores", 15.0, True), ("make_test_2_cores", 15.1, False),
+                                           ("core_make_test_2_cores", 50.0, True),
+                                           ("core_make_test_2_cores", 50.1, False),
+                                           ("make_lib_fresh_2_cores", 10.0, True),
+                                           ("make_lib_fresh_2_cores", 10.1, False)])
+def test_budget_at_the_limit_and_past(key, value, met):
+    """Each budget figure, read from a page as printed: at its limit met, one printed unit past
+    it not (its UNMET.md row then needed)."""
     page = ("## Budget\n\nx\n\n| figure | limit (min) | figure (min) | from |\n|---|---|---|---|\n"
-            f"| make_test_2_cores | 15 | {value:.1f} | a run |\n")
-    limit, got, _ = _budget_rows(page)["make_test_2_cores"]
-    assert (got > limit) == over
+            f"| {key} | {cost.BUDGET[key] / 60:g} | {value:.1f} | a run |\n")
+    _, got, _ = _budget_rows(page)[key]
+    assert cost.within_budget(key, got) == met
+
+
+def test_budget_table_garbled_is_an_error():
+    with pytest.raises(AssertionError, match="no Budget table"):
+        _budget_rows("## Budget\n\n| figure | limit |\n")
 
 
 def test_budget_figure_never_measured_is_an_error(monkeypatch):

@@ -462,6 +462,11 @@ MEASURED = {
 }
 
 
+def within_budget(key: str, minutes: float) -> bool:
+    """A budget figure (minutes, as the page prints it) at most its limit."""
+    return minutes <= BUDGET[key] / 60
+
+
 def budget_figures(core_wall: float) -> dict[str, tuple[float, str]]:
     """Each BUDGET figure with its value (seconds) and where it comes from; a figure never
     measured is an error, never a zero."""

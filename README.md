@@ -246,8 +246,9 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   capacitance, every leakage state and their mean, and max_capacitance on both sides (every
   combination at the committed value, within the limit and its worst equal to the committed
   max_transition; past it one step above); each figure within 1 % of the committed one, or
-  0.5 ps on times, 0.01 fJ on energies (261 transients and 40 CPU-s for fa_1 at tt against
-  about 230 CPU-s in full). Cases: every cell and corner exact but fa_1 at ss 1.1 % off
+  0.5 ps on times, 0.01 fJ on energies (fa_1: 261 transients a corner, 38-41 s a corner in
+  the clean-clone run of tree 49fc009 under `taskset -c 0,1`, against about 230 CPU-s a corner
+  in full: 1275 transients at `reports/cost.md`'s 0.18 s each). Cases: every cell and corner exact but fa_1 at ss 1.1 % off
   either way fails naming it alone, 0.9 % passes; one figure of each kind alone the same;
   each side of max_capacitance alone; a figure missing or extra; a missing or garbled
   Liberty is an error. A value at a point no list re-simulates is held by each block's
