@@ -71,8 +71,15 @@ POINTS = [(0, 6), (6, 6), (6, 0), (3, 3), (2, 4)]
 T1_NS = 1.0          # first input edge
 WINDOW_NS = 20.0     # per edge; differs on purpose from the characterizer's
 TSTEP_PS = 2.0
-TMAX_PS = 100.0      # the largest step; trtol and reltol keep steps small while outputs move
-OPTIONS = "reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 method=gear maxord=2 trtol=1"
+TMAX_PS = 1000.0     # the largest step (quiet stretches); trtol and reltol keep steps small while outputs move
+# The table points at reltol 5e-5 (against 1e-5 with TMAX_PS 100 before), fa_1 at ss: the
+# largest disagreement with the Liberty per entry type moved by at most 0.08 % of the value
+# (transitions 0.13 -> 0.18 %, fall_power 0.93 -> 1.04 % of its floor), far inside TOL.
+OPTIONS = "reltol=5e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 method=gear maxord=2 trtol=1"
+# The max_capacitance runs at reltol 1e-5 (`option` before them): their limits are 0.3 %
+# (MAXCAP_TOL); at 5e-5 fa_1's worst transition at the declared load read 0.17 % above a
+# reltol 5e-7 / 20 ps reference at tt, at 1e-5 within about 0.05 %.
+MAXCAP_RELTOL = 1e-5
 
 # Relative tolerances per entry type. Measured worst disagreement of this bench with the
 # Liberty over tt/ss/ff and all checked points: see tests/test_liberty.py output
@@ -474,6 +481,7 @@ def _cell_session(c: dict, cell: dict, parts, run: Path, models: str) -> _Sessio
                       float(ch["compare_loads"][0]))
     if "max_capacitance" in parts:
         slews = [float(x) for x in spec()["liberty"]["index_1_input_transition"]]
+        s.ctl.append(f"option reltol={MAXCAP_RELTOL}")
         for o in outs:
             m = float(o["attr"].get("max_capacitance", "nan"))
             for load, side in ((m, "declared"), (m * MAXCAP_OVER, "over")):

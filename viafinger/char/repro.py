@@ -46,7 +46,11 @@ from . import characterize as ch
 from . import models
 
 REPRO = {
-    "full_max_transients": 500,   # per corner: a cell at most this is reproduced in full in CI
+    # per corner: a cell at most this is reproduced in full in CI.  300 keeps xor2_1/xnor2_1
+    # (288) and inv_1 in full; ha_1 (434), maj3_1 (429), fa_1 (1275) and every larger cell of
+    # the plan are sampled, each a row of UNMET.md; with 500 make test on 2 cores was past its
+    # budget (reports/cost.md)
+    "full_max_transients": 300,
     "rel": 0.01,                  # each figure within 1 % of the committed one ...
     "abs_ns": 0.0005,             # ... or 0.5 ps on delays and transitions
     "abs_pj": 1e-5,               # ... or 0.01 fJ on energies (they cross zero on fall_power)

@@ -234,12 +234,25 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   naming the device and W. The bench is at fixed points already: every entry type of every
   timing group at POINTS (five per table), every side vector simulated at each and the worst
   taken by the bench itself, both sides of max_capacitance and max_transition.
+  Its numerics: the table points at reltol 5e-5 with a 1 ns largest step (against 1e-5 and
+  100 ps before: fa_1 at ss 65 -> 37 CPU-s, each entry type's largest disagreement with the
+  Liberty moved by at most 0.08 % of its value), the max_capacitance runs at reltol 1e-5
+  (their limit is 0.3 %; at 5e-5 fa_1's worst transition at the declared load read 0.17 %
+  above a reltol 5e-7 / 20 ps reference). Cheaper side vectors (issue 16, section 5) are not
+  adopted: one transient per (pin, side vector, slew) with every output at its own load and
+  every switching output measured cuts fa_1's max_capacitance runs from 144 to 96 a corner,
+  but its worst transitions differ from the one-output-at-a-time ones by up to 0.17 % (fa_1)
+  and 0.20 % (ha_1) at the bench's numerics, 0.03 % only at reltol 2e-6, where the shared runs
+  cost more than the separate ones do now (fa_1 at tt: 40 against 24 CPU-s); the difference
+  shrinks with reltol, so it is the integration's and not the load's, but no reduction is
+  taken without a proof test within 0.05 %. No cell drawn today has a side input outside an
+  output's transistor cone (the other example): that reduction waits for the compressors.
   CI's reproduction by the characterizer (`viafinger/char/repro.py`, `tests/test_liberty.py`):
-  a cell whose full characterization is at most `REPRO['full_max_transients']` (500)
+  a cell whose full characterization is at most `REPRO['full_max_transients']` (300)
   transients per corner (tables, the search as modelled, pin capacitance) is regenerated and
   must equal the committed Liberty byte for byte, per cell and corner (the library's head and
   the cell's block; the committed file is its head, one block per cell in name order and its
-  closing); a larger one (today fa_1, 1275 per corner: a row of `UNMET.md`, "full-table
+  closing: today inv_1 and xor2_1); a larger one (today fa_1 1275, ha_1 434 and maj3_1 429 per corner: each a row of `UNMET.md`, "full-table
   reproduction in CI"; its full tables by `make lib FULL=1`) is re-simulated by the
   characterizer's own sessions at a fixed list, the same on every run: every side vector of
   every timing group on each table's diagonal (every row and column visited), every pin

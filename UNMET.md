@@ -33,6 +33,8 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `viafinger_hd__xor2_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__xor2_1 | <= kit xor2_1 (0 of 6) | 1 of 6 | M0's run along T0's line |
 | `viafinger_hd__fa_1/pin_access_B` | usable access points of viafinger_hd__fa_1 pin B (OpenROAD pin_access, least over R0/MY x 17 offsets) | >= kit fa_1's worst pin (3) | 1 | B's pin is its last contact's li1 (the B bus joining its contacts is met1 OBS, and its mcon on that contact takes the track above); one access via fits, on router track 2; fa_1 is at the kit's width and not yet redrawn |
 | `viafinger_hd__inv_1/pin_access_Y` | usable access points of viafinger_hd__inv_1 pin Y | >= kit inv_1's worst pin (6) | 5 | Y's edge track and contacts give the router 5 places at some offsets; no redrawn Y is committed |
-| `viafinger_hd__fa_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__fa_1 | at most 500 transients per corner (viafinger/char/repro.py: REPRO) | 1275 transients per corner | its full characterization, about 230 CPU-s per corner on the 8-core host (reports/cost.md: 0.18 s per transient); CI re-simulates it at the fixed list (261 transients, 40 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__fa_1", "tt")'` under taskset -c 2, tree of this row's commit); its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key (tests/test_liberty.py::test_committed_values_are_the_characterizers) |
+| `viafinger_hd__fa_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__fa_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 1275 transients per corner | its full characterization, about 230 CPU-s per corner on the 8-core host (reports/cost.md: 0.18 s per transient); CI re-simulates it at the fixed list (261 transients, 40 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__fa_1", "tt")'` under taskset -c 2, tree of this row's commit); its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key (tests/test_liberty.py::test_committed_values_are_the_characterizers) |
+| `viafinger_hd__ha_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__ha_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 434 transients per corner | its full characterization (about 32 CPU-s per corner on the 8-core host for ha_1, 23 for maj3_1: make test's durations on tree 13fd27e) is in make lib; CI re-simulates it at the fixed list (92 transients, 6.5 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__ha_1", "tt")'` under taskset -c 7, tree of this row's commit); the count went from 500 to 300 to bring make test on 2 cores toward its budget; its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key |
+| `viafinger_hd__maj3_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__maj3_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 429 transients per corner | its full characterization (about 32 CPU-s per corner on the 8-core host for ha_1, 23 for maj3_1: make test's durations on tree 13fd27e) is in make lib; CI re-simulates it at the fixed list (90 transients, 4.4 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__maj3_1", "tt")'` under taskset -c 7, tree of this row's commit); the count went from 500 to 300 to bring make test on 2 cores toward its budget; its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key |
 | `budget/make_test_2_cores` | `make test` on 2 cores for today's cells | at most 15 min (viafinger/char/cost.py BUDGET) | 22.1 min | a clean clone of tree 49fc009, `.ci/run` under taskset -c 0,1 (reports/cost.md, Budget): of 2586 worker-seconds, the two routability flows and the two demonstration-block flows with their sign-off take 1021 and stay whole; the sampled reproduction, the kit fixtures of the report bench and of the pin access cut it from 1737 s |
 | `budget/core_make_test_2_cores` | `make test` on 2 cores projected for the planned 16-cell core, every gate | at most 50 min (viafinger/char/cost.py BUDGET) | 346.1 min | reports/cost.md (make cost on tree 66f6726, taskset -c 2,3): the four 4:2 compressors hold 576 of the core's 693 arcs; the cheaper side vectors (one transient measuring every output that switches, side inputs outside an output's cone held) are not built, so their bench, reproduction and report bench are projected at one transient per arc |
