@@ -4,16 +4,16 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 NPROC  := $(shell nproc)
-# the demonstration block's two flows (our cells: tests/test_block.py, kit cells:
-# tests/test_block_kit.py) and the other test workers share the cores: each flow runs inside
-# its own test worker, which waits on it, on BLOCK_CORES; while both flows run the busy cores
-# are at most 2 x BLOCK_CORES + (TEST_WORKERS - 2) = nproc (the routability block's two flows,
-# tests/test_dense.py and tests/test_dense_kit.py, run on one core each, as a worker does).
+# the demonstration block's flow with our cells (tests/test_block.py; its kit-cell twin is a
+# committed fixture, make kit-fixtures) and the other test workers share the cores: the flow
+# runs inside its own test worker, which waits on it, on BLOCK_CORES; while it runs the busy
+# cores are at most BLOCK_CORES + (TEST_WORKERS - 1) = nproc (the routability block's flow,
+# tests/test_dense.py, runs on one core, as a worker does).
 # Work goes out in groups (--dist loadgroup): a module whole, the three long characterization
 # ones per cell and corner, longest first (tests/conftest.py), so that on 2 cores both workers
 # end together
 BLOCK_CORES ?= $(shell n=$(NPROC); echo $$(( n > 7 ? n / 4 : 1 )))
-TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - 2 * b + 2 > 1 ? n - 2 * b + 2 : 1 )))
+TEST_WORKERS ?= $(shell n=$(NPROC); b=$(BLOCK_CORES); echo $$(( n - b + 1 > 1 ? n - b + 1 : 1 )))
 # corners characterized at once (one ngspice process each; default and at most 3): make lib LIB_JOBS=2
 LIB_JOBS ?=
 LIB_JOBS_ARG := $(if $(LIB_JOBS),--jobs $(LIB_JOBS))
@@ -91,11 +91,14 @@ folding: venv
 	$(PY) -m viafinger folding $(LIB_FULL_ARG)
 
 ## the kit cells' figures on the report bench (tests/fixtures/report_kit/, read by tests/test_report.py)
-## and their pin access (tests/fixtures/pinaccess_kit.json, read by tests/test_pinaccess.py): only the
-## fixtures whose key changed (FULL=1: all), up to 3 kit cells at once (at most nproc)
+## and their pin access (tests/fixtures/pinaccess_kit.json, read by tests/test_pinaccess.py), and the
+## kit-cell runs of the two blocks with their sign-off (tests/fixtures/block_kit/, read by
+## tests/test_block_kit.py and tests/test_dense_kit.py): only the fixtures whose key changed
+## (FULL=1: all), up to 3 kit cells at once (at most nproc)
 kit-fixtures: venv
 	$(PY) tests/report_bench/kit_fixtures.py --jobs 3 $(LIB_FULL_ARG)
 	$(PY) -m viafinger.signoff.pinaccess --kit-fixture $(LIB_FULL_ARG)
+	$(MAKE) --no-print-directory gds && VIAFINGER_BLOCK_CORES=$(BLOCK_CORES) $(PY) -m viafinger.signoff.kit_flows $(LIB_FULL_ARG)
 
 ## the routability gate: the dense block with our cells beside its kit twin, each cell's met1 and
 ## pin access beside its kit cell's (reports/routability.md; tests/test_dense*.py, test_pinaccess.py)
@@ -111,7 +114,8 @@ gcd: gds
 cost: extract
 	$(PY) -m viafinger cost
 
-## damaged copies of every cell (spacing, contact, swapped inputs, cut node, LEF pin, Liberty delay),
+## damaged copies of every cell (spacing, contact, swapped inputs, cut node, CDL W, CDL L, CDL ports,
+## LEF pin, Liberty delay),
 ## each caught by its gate; the table also in build/damage/damage.md
 damage: extract
 	$(PY) -m viafinger damage

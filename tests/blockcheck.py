@@ -1,6 +1,9 @@
 """Shared by tests/test_block.py (our cells) and tests/test_block_kit.py (the same block in
 kit cells): the independent re-derivation of a run's report figures (tests/blockfig.py)
-and the report's cases (tests/cases/block_report/*.yaml).
+and the report's cases (tests/cases/block_report/*.yaml); the block modules' fixtures: a flow
+run here (`fixtures`: our cells) or a kit flow as its committed fixture records it
+(`recorded`: tests/fixtures/block_kit/, viafinger/signoff/kit_flows.py; make test does not
+run the kit flows).
 
 A case edits one figure of one column of reports/block.md and says whether the
 comparison with the re-derivation must pass or fail:
@@ -45,6 +48,12 @@ def check_flow_log(flow: block.Flow) -> None:
 def check_flow_cores(flow: block.Flow) -> None:
     """The flow's tools ran on the cores the Makefile gave (BLOCK_CORES), no more."""
     assert flow.cores == block.default_cores()
+    check_flow_threads(flow)
+
+
+def check_flow_threads(flow) -> None:
+    """Every tool of the flow that reports its threads (`Using N thread(s)` in its log) ran on
+    the flow's cores (flow.cores: NUM_CORES), no more, no fewer."""
     used = set()
     for log in flow.logs.glob("*.log"):
         used |= {int(n) for n in re.findall(r"Using (\d+) thread\(s\)", log.read_text())}
@@ -143,3 +152,31 @@ def fixtures(design: str, variant: str):
         assert flow.ok, f"the flow did not complete (exit {flow.returncode}); see {flow.run}/flow.log"
         return block.signoff(flow)
     return flow, so
+
+
+def recorded(design: str):
+    """The module-scoped fixtures of a kit block module whose flow is not run but read from its
+    committed fixture (viafinger/signoff/kit_flows.py): `fx` (the fixture, its key checked
+    current: a stale, missing or garbled one is an error), `kit_run` (kit_flows.view: the
+    recorded flow and sign-off, the log excerpts written into a folder of the run), `flow` and
+    `so` (block.Flow's and block.Signoff's names for what the gates read):
+    `fx, kit_run, flow, so = blockcheck.recorded(...)`."""
+    import pytest
+    from viafinger.signoff import kit_flows
+
+    @pytest.fixture(scope="module")
+    def fx():
+        return kit_flows.load(design)
+
+    @pytest.fixture(scope="module")
+    def kit_run(fx, tmp_path_factory):
+        return kit_flows.view(fx, tmp_path_factory.mktemp(f"{design}_kit") / "run")
+
+    @pytest.fixture(scope="module")
+    def flow(kit_run):
+        return kit_run[0]
+
+    @pytest.fixture(scope="module")
+    def so(kit_run):
+        return kit_run[1]
+    return fx, kit_run, flow, so

@@ -33,9 +33,12 @@ def cell_gds():
 # weight of their cell (arcs x devices, the reproduction's scaled to its fixed list: the
 # heaviest first), so that on 2 workers the short
 # ones fill in behind and both end together. The block flows run on BLOCK_CORES of their own
-# while their workers wait on them.
+# while their workers wait on them. The two kit flows (the twin, the demonstration block's kit
+# cells) are no longer run: tests/test_dense_kit.py and tests/test_block_kit.py read their
+# committed fixtures (tests/fixtures/block_kit/, viafinger/signoff/kit_flows.py), short modules
+# now, outside FIRST.
 FIRST = ("test_dense.py", "test_liberty_bench.py", "test_liberty.py", "test_pinaccess.py", "test_report.py",
-         "test_block.py", "test_block_kit.py", "test_dense_kit.py", "test_orfs_recipe.py")
+         "test_block.py", "test_orfs_recipe.py")
 SPLIT = ("test_liberty_bench.py", "test_liberty.py", "test_report.py")
 _WEIGHT: dict = {}
 

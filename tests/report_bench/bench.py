@@ -13,16 +13,34 @@ own test) and the spec's comparison point and Liberty limits.  Everything else i
   a fixed sample of them;
 * subcircuits are read and instantiated by port name by the parser here; the sensitizing
   side vectors come from this file's own evaluation of the Liberty function;
-* one instance per (cell, side vector, load): from the DC state with the input low, a rising
-  input edge and, one window later, a falling one (the report's definition: a floating
-  internal node of a series stack keeps the charge of the edge before, which moves a delay
-  of the mirror adder by up to 5 % against a DC start), its own time step (2.5 ps), the
-  window the report states (5 ns: a window still moves the energy by ~0.03 fJ/ns at its
-  end, and the state an edge starts from by a little), one ngspice session per side vector
-  (ours and kit side by side);
-* every timing, charge and energy figure is an ngspice `.meas` statement (TRIG/TARG and
-  INTEG), leakage is `print` of the operating point; Python only does the arithmetic
-  (energy = -V * INTEG i(Vdd) - leakage * window - C_L V^2 / 2 on either edge).
+* one ngspice process per call (run_corner, maxcap_transitions): it reads one circuit,
+  per side and load one instance whose inputs each have their own source and whose outputs
+  each have their own load capacitor, and then, per side vector, sets them by `alter` (the
+  pin's source the edges, every other input's a constant level, the output's capacitor the
+  load, every other output's 0) and runs one transient (ours and kit side by side, both
+  loads), its `meas` commands after it.  Why neither one process per side vector nor one
+  deck of every side vector's instances: the FET models are subcircuits whose binned
+  models ngspice expands per instance, in a time that grows faster than the instance count
+  (ngspice-45 `rusage all`, fa_1 at ss, ours: a process of one side vector's two instances
+  spent 0.35 s of its 1.47 s CPU in subcircuit and parameter expansion, the leakage deck of
+  eight instances 2.5 s, one deck of all 18 side vectors' 36 instances 53 s of its 85 s,
+  against 27 s for the 19 processes), so the circuit is expanded once and never grown
+  (fa_1, ours, the ngspice CPU of a call: at tt 27.6 -> 18.4 s, at ss 27.2 -> 18.1 s,
+  max_capacitance at tt 27.0 -> 20.5 s).
+  Against one process per side vector (every cell at tt and ss, both sides, and
+  max_capacitance at tt) the figures moved by at most 8e-5 relative (delays, transitions,
+  input caps, leakage, max_capacitance transitions) and 4e-4 fJ (energies);
+* per (side vector, load): from the DC state with the input low, a rising input edge and,
+  one window later, a falling one (the report's definition: a floating internal node of a
+  series stack keeps the charge of the edge before, which moves a delay of the mirror adder
+  by up to 5 % against a DC start), its own time step (2.5 ps), the window the report states
+  (5 ns: a window still moves the energy by ~0.03 fJ/ns at its end, and the state an edge
+  starts from by a little);
+* every timing, charge and energy figure is an ngspice `meas` command (TRIG/TARG and
+  INTEG), leakage is `print` of the supply current at the operating point of each input
+  vector (`op` after the inputs' DC levels are set by `alter`, in the same process); Python
+  only does the arithmetic (energy = -V * INTEG i(Vdd) - leakage * window - C_L V^2 / 2 on
+  either edge).
 * max_capacitance: every side vector of an output, every index_1 input transition in
   sequence on one instance (7 ns per edge, 25 ps step), at two loads close to the crossing
   (the caller's hint, normally the committed report's figure, and 1 % above it): each side
@@ -195,16 +213,19 @@ def _ngspice(deck: list[str], run: Path, name: str) -> str:
     log = p.stdout + "\n" + p.stderr
     (run / f"{name}.log").write_text(log)
     assert p.returncode == 0, f"ngspice failed, see {run}/{name}.log"
-    assert not re.search(r"meas.*failed|failed.*meas", log, re.I), f"a .meas failed; see {run}/{name}.log"
+    assert not re.search(r"meas.*failed|failed.*meas", log, re.I), f"a meas failed; see {run}/{name}.log"
+    # an `alter` of a name ngspice does not know is an error line, and the run goes on
+    assert not re.search(r"\berror\b", log, re.I), f"an error in {run}/{name}.log"
     return log
 
 
-def _values(log: str) -> dict[str, float]:
+def _values(log: str, want: list[str], where: str) -> dict[str, float]:
+    """The `name = value` lines of a log ({name: value}); every name of `want` must be there."""
     vals: dict[str, float] = {}
-    for m in re.finditer(r"^\s*([a-z]+\d+(?:_\d+)?)\s*=\s*([-+0-9.eE]+)", log, re.M):
+    for m in re.finditer(r"^\s*([a-z]+\d+(?:_\d+)*)\s*=\s*([-+0-9.eE]+)", log, re.M):
         vals[m.group(1).lower()] = float(m.group(2))
-    for m in re.finditer(r"^\s*i\(vdd(\d+)\)\s*=\s*([-+0-9.eE]+)", log, re.M | re.I):
-        vals[f"leak{m.group(1)}"] = float(m.group(2))
+    missing = [w for w in want if w not in vals]
+    assert not missing, f"no value of {', '.join(missing[:5])} in {where}"
     return vals
 
 
@@ -212,16 +233,52 @@ def _head(cell, kit_cell, subs, model_lib, temp, V) -> list[str]:
     deck = [f"* report bench {cell} / {kit_cell}", f'.include "{model_lib}"']
     for s in subs:
         deck.append(subs[s][1])
-    return deck + [f".temp {temp}", ".options method=gear reltol=1e-4", f"VH vh 0 {V}"]
+    return deck + [f".temp {temp}", ".options method=gear reltol=1e-4"]
 
 
-def _conn(n: int, inputs, outputs, pin: str, env: dict) -> dict[str, str]:
-    conn = {"VPWR": f"p{n}", "VPB": f"p{n}", "VGND": "0", "VNB": "0"}
-    for p in inputs:
-        conn[p] = f"a{n}" if p == pin else ("vh" if env[p] else "0")
-    for q in outputs:
-        conn[q] = f"y{n}_{q}"
-    return conn
+def _circuit(head: list[str], subs: dict, names: dict, inputs, outputs, V: float, per_side: int,
+             times: list[float]) -> tuple[list[str], list[tuple[int, str, int]]]:
+    """(cards, instances): `per_side` instances of each side's cell, instance n with its own
+    supply Vdd<n>, every input i driven by its own source Vi<n>_<i> (a DC value for the
+    operating points, a PWL over `times` (ns) for the transients: both set per run by
+    `alter`) and every output o loaded by its own capacitor CL<n>_<o> (set per run, 0 on an
+    output not measured).  instances: [(n, side, index among the side's)].  `op` takes a
+    source's DC value, a transient's starting point its PWL value at 0 (checked in a run's
+    "Initial Transient Solution": a pin left at DC 1.6 V by the operating points starts at
+    the PWL's 0 V; ngspice's "dc value used for op" notes come from the `alter`s)."""
+    deck, inst, n = list(head), [], 0
+    flat = "PWL(" + " ".join(f"{t:.9g}n 0" for t in times) + ")"
+    for s in subs:
+        for j in range(per_side):
+            n += 1
+            conn = {"VPWR": f"p{n}", "VPB": f"p{n}", "VGND": "0", "VNB": "0"}
+            deck.append(f"Vdd{n} p{n} 0 {V}")
+            for k, p in enumerate(inputs):
+                conn[p] = f"i{n}_{k}"
+                deck.append(f"Vi{n}_{k} i{n}_{k} 0 DC 0 {flat}")
+            for k, q in enumerate(outputs):
+                conn[q] = f"y{n}_{k}"
+                deck.append(f"CL{n}_{k} y{n}_{k} 0 0")
+            deck.append(xcard(f"X{n}", names[s], subs[s][0], conn))
+            inst.append((n, s, j))
+    return deck, inst
+
+
+def _drive(inst, inputs, outputs, sv: dict, times: list[float], pin_levels: list[float], V: float,
+           load) -> list[str]:
+    """`alter` lines for one side vector's transient: on every instance the pin's source
+    follows pin_levels at `times` (ns), every other input stays at its side-vector level
+    (a PWL over the same times: the same breakpoints), the output's capacitor is
+    load(side, index) pF and every other output's 0."""
+    out = []
+    for n, s, j in inst:
+        for k, p in enumerate(inputs):
+            lv = pin_levels if p == sv["pin"] else [V if sv["env"][p] else 0] * len(times)
+            pwl = " ".join(f"{t:.9g}e-9 {v:.9g}" for t, v in zip(times, lv))
+            out.append(f"alter @vi{n}_{k}[pwl] = [ {pwl} ]")
+        for k, q in enumerate(outputs):
+            out.append(f"alter cl{n}_{k} = " + (f"{load(s, j)!r}e-12" if q == sv["out"] else "0"))
+    return out
 
 
 # ----------------------------------------------------------------------------- comparison point
@@ -265,75 +322,72 @@ def run_corner(*, cell: str, kit_cell: str, inputs: list[str], outputs: dict[str
     subs, names = _sides(sides, netlists, cell, kit_cell)
     ramp = slew / 0.6
     half = V / 2
-    # leakage first: the energy needs the static current of the state after each edge
-    deck = _head(cell, kit_cell, subs, model_lib, temp, V)
-    prints, plan, n = [], [], 0
-    for s in subs:
-        for bits in itertools.product((0, 1), repeat=len(inputs)):
-            n += 1
-            vec = dict(zip(inputs, bits))
-            conn = {"VPWR": f"p{n}", "VPB": f"p{n}", "VGND": "0", "VNB": "0"}
-            for p in inputs:
-                conn[p] = "vh" if vec[p] else "0"
-            for q in outputs:
-                conn[q] = f"y{n}_{q}"
-            deck += [f"Vdd{n} p{n} 0 {V}", xcard(f"X{n}", names[s], subs[s][0], conn)]
-            prints.append(f"i(Vdd{n})")
-            plan.append((n, s, vec))
-    deck += [".control", "set num_threads=1", "op", "print " + " ".join(prints), "quit", ".endc", ".end"]
-    vals = _values(_ngspice(deck, run / "leak", "leak"))
+    times = [0.0, T0_NS, T0_NS + ramp, T0_NS + WIN_NS, T0_NS + WIN_NS + ramp]
+    edge = [0.0, 0.0, V, V, 0.0]
+    deck, inst = _circuit(_head(cell, kit_cell, subs, model_lib, temp, V), subs, names, inputs, outputs, V,
+                          len(loads), times)
+    ctl, want = ["set num_threads=1"], []
+    # leakage first (the energy needs the static current of the state after each edge): an
+    # operating point per input vector, every input's source at its DC level
+    leak_plan = []
+    for v, bits in enumerate(itertools.product((0, 1), repeat=len(inputs))):
+        vec = dict(zip(inputs, bits))
+        ctl += [f"alter vi{n}_{k} dc = {V if vec[p] else 0}" for n, _, _ in inst for k, p in enumerate(inputs)]
+        ctl.append("op")
+        for n, s, j in inst:
+            if j == 0:
+                ctl += [f"let lk{v}_{n} = i(vdd{n})", f"print lk{v}_{n}"]
+                want.append(f"lk{v}_{n}")
+                leak_plan.append((f"lk{v}_{n}", s, vec))
+        ctl.append("destroy all")
+    # then one transient per side vector, both loads (and both sides) side by side
+    plan = []
+    for i, sv in _chosen(inputs, outputs, first_vectors, vectors):
+        o, pin = sv["out"], sv["pin"]
+        ctl += _drive(inst, inputs, outputs, sv, times, edge, V, lambda s, j: loads[j])
+        ctl.append(f"tran {STEP_PS}p {T0_NS + 2 * WIN_NS}n 0 {STEP_PS}p")
+        ip, io = list(inputs).index(pin), list(outputs).index(o)
+        for n, s, jl in inst:
+            y, load = f"v(y{n}_{io})", loads[jl]
+            for j, in_rise in enumerate((True, False)):
+                t0 = T0_NS + j * WIN_NS
+                out_rise = in_rise == sv["positive"]
+                ie, oe = ("RISE" if in_rise else "FALL"), ("RISE" if out_rise else "FALL")
+                m = f"{i}_{n}_{j}"
+                ctl += [
+                    f"meas tran d{m} TRIG v(i{n}_{ip}) VAL={half} {ie}=1 TD={t0}n TARG {y} VAL={half} {oe}=1 TD={t0}n",
+                    f"meas tran s{m} TRIG {y} VAL={(0.2 if out_rise else 0.8) * V} {oe}=1 TD={t0}n "
+                    f"TARG {y} VAL={(0.8 if out_rise else 0.2) * V} {oe}=1 TD={t0}n",
+                    f"meas tran q{m} INTEG i(vdd{n}) FROM={t0}n TO={t0 + WIN_NS}n",
+                    f"meas tran c{m} INTEG i(vi{n}_{ip}) FROM={t0}n TO={t0 + WIN_NS}n",
+                    f"meas tran f{m} FIND {y} AT={t0 + WIN_NS}n",
+                ]
+                want += [f"{x}{m}" for x in "dsqcf"]
+                plan.append({"sv": sv, "n": n, "m": m, "side": s, "load": load, "in_rise": in_rise,
+                             "out_rise": out_rise, "state_after": {**sv["env"], pin: 1 if in_rise else 0}})
+        ctl.append("destroy all")
+    deck += [".control", *ctl, "quit", ".endc", ".end"]
+    vals = _values(_ngspice(deck, run, "bench"), want, f"{run}/bench.log")
     res = {s: {"paths": {}, "cap": {}, "leak": {}, "fets": fet_w(subs[s][1])} for s in subs}
     leak_of = {}
-    for n, s, vec in plan:
-        pw = -vals[f"leak{n}"] * V * 1e12
+    for name, s, vec in leak_plan:
+        pw = -vals[name] * V * 1e12
         res[s]["leak"][" ".join(f"{p}={b}" for p, b in vec.items())] = pw
         leak_of[(s, tuple(sorted(vec.items())))] = pw
-    for i, sv in _chosen(inputs, outputs, first_vectors, vectors):
-        deck = _head(cell, kit_cell, subs, model_lib, temp, V)
-        meas, plan, n = [], [], 0
-        o, pin = sv["out"], sv["pin"]
-        for s in subs:
-            for load in loads:
-                n += 1
-                deck += [f"Vdd{n} p{n} 0 {V}",
-                         f"Vin{n} a{n} 0 PWL(0 0 {T0_NS}n 0 {T0_NS + ramp:.9g}n {V} "
-                         f"{T0_NS + WIN_NS}n {V} {T0_NS + WIN_NS + ramp:.9g}n 0)",
-                         f"CL{n} y{n}_{o} 0 {load}p",
-                         xcard(f"X{n}", names[s], subs[s][0], _conn(n, inputs, outputs, pin, sv["env"]))]
-                y = f"v(y{n}_{o})"
-                for j, in_rise in enumerate((True, False)):
-                    t0 = T0_NS + j * WIN_NS
-                    out_rise = in_rise == sv["positive"]
-                    ie, oe = ("RISE" if in_rise else "FALL"), ("RISE" if out_rise else "FALL")
-                    m = f"{n}_{j}"
-                    meas += [
-                        f".meas tran d{m} TRIG v(a{n}) VAL={half} {ie}=1 TD={t0}n TARG {y} VAL={half} {oe}=1 TD={t0}n",
-                        f".meas tran s{m} TRIG {y} VAL={(0.2 if out_rise else 0.8) * V} {oe}=1 TD={t0}n "
-                        f"TARG {y} VAL={(0.8 if out_rise else 0.2) * V} {oe}=1 TD={t0}n",
-                        f".meas tran q{m} INTEG i(Vdd{n}) FROM={t0}n TO={t0 + WIN_NS}n",
-                        f".meas tran c{m} INTEG i(Vin{n}) FROM={t0}n TO={t0 + WIN_NS}n",
-                        f".meas tran f{m} FIND {y} AT={t0 + WIN_NS}n",
-                    ]
-                    plan.append({"n": n, "m": m, "side": s, "load": load, "in_rise": in_rise, "out_rise": out_rise,
-                                 "state_after": {**sv["env"], pin: 1 if in_rise else 0}})
-        deck += meas
-        deck += [".control", "set num_threads=1", f"tran {STEP_PS}p {T0_NS + 2 * WIN_NS}n 0 {STEP_PS}p",
-                 "quit", ".endc", ".end"]
-        vals = _values(_ngspice(deck, run / f"sv{i:02d}", "bench"))
-        for it in plan:
-            n, m, s = it["n"], it["m"], it["side"]
-            v_end = vals[f"f{m}"]
-            assert abs(v_end - (V if it["out_rise"] else 0.0)) < 0.01 * V, f"{sv['key']} instance {n} not settled"
-            d = "rise" if it["out_rise"] else "fall"
-            leak_w = leak_of[(s, tuple(sorted(it["state_after"].items())))] * 1e-12 / V    # A
-            e = -V * vals[f"q{m}"] - V * leak_w * WIN_NS * 1e-9
-            e -= 0.5 * it["load"] * 1e-12 * V * V
-            a = res[s]["paths"].setdefault(sv["key"], {"group": sv["group"]})
-            a.setdefault(f"cell_{d}", {})[it["load"]] = vals[f"d{m}"] * 1e12            # ps
-            a.setdefault(f"{d}_transition", {})[it["load"]] = vals[f"s{m}"] * 1e12      # ps
-            a.setdefault(f"{d}_energy", {})[it["load"]] = e * 1e15                      # fJ
-            if it["load"] == loads[0]:
-                a.setdefault("in_cap", {})["rise" if it["in_rise"] else "fall"] = abs(vals[f"c{m}"]) / V * 1e15
+    for it in plan:
+        sv, n, m, s = it["sv"], it["n"], it["m"], it["side"]
+        v_end = vals[f"f{m}"]
+        assert abs(v_end - (V if it["out_rise"] else 0.0)) < 0.01 * V, f"{sv['key']} instance {n} not settled"
+        d = "rise" if it["out_rise"] else "fall"
+        leak_w = leak_of[(s, tuple(sorted(it["state_after"].items())))] * 1e-12 / V    # A
+        e = -V * vals[f"q{m}"] - V * leak_w * WIN_NS * 1e-9
+        e -= 0.5 * it["load"] * 1e-12 * V * V
+        a = res[s]["paths"].setdefault(sv["key"], {"group": sv["group"]})
+        a.setdefault(f"cell_{d}", {})[it["load"]] = vals[f"d{m}"] * 1e12            # ps
+        a.setdefault(f"{d}_transition", {})[it["load"]] = vals[f"s{m}"] * 1e12      # ps
+        a.setdefault(f"{d}_energy", {})[it["load"]] = e * 1e15                      # fJ
+        if it["load"] == loads[0]:
+            a.setdefault("in_cap", {})["rise" if it["in_rise"] else "fall"] = abs(vals[f"c{m}"]) / V * 1e15
     for s in subs:
         res[s]["cap"] = caps_of(res[s]["paths"])
     return res
@@ -360,45 +414,43 @@ def maxcap_transitions(*, cell: str, kit_cell: str, inputs: list[str], outputs: 
     """{(side, output): {side vector key: {load: worst output transition (ns)}}} at the
     loads hint and hint x MC_ABOVE of each (side, output) in `hints`; vectors as in run_corner."""
     subs, names = _sides(sides, netlists, cell, kit_cell)
-    pts, t, edges = [], T0_NS, []
+    pts, t, edges = [(0.0, 0.0)], T0_NS, []
     for sl in slews:
         r = sl / 0.6
         edges += [(t, True), (t + MC_WIN_NS, False)]
         pts += [(t, 0.0), (t + r, V), (t + MC_WIN_NS, V), (t + MC_WIN_NS + r, 0.0)]
         t += 2 * MC_WIN_NS
-    pwl = "PWL(0 0 " + " ".join(f"{a:.9g}n {b:.9g}" for a, b in pts) + ")"
-    per: dict = {}
+    times, levels = [a for a, _ in pts], [b for _, b in pts]
+    deck, inst = _circuit(_head(cell, kit_cell, subs, model_lib, temp, V), subs, names, inputs, outputs, V, 2, times)
+    ctl, want, plan = ["set num_threads=1"], [], []
     for i, sv in _chosen(inputs, outputs, first_vectors, vectors):
         o = sv["out"]
-        deck = _head(cell, kit_cell, subs, model_lib, temp, V)
-        meas, plan, n = [], [], 0
-        for s in subs:
-            h = hints[(s, o)]
-            for load in (h, h * MC_ABOVE):
-                n += 1
-                deck += [f"Vdd{n} p{n} 0 {V}", f"Vin{n} a{n} 0 {pwl}", f"CL{n} y{n}_{o} 0 {load!r}p",
-                         xcard(f"X{n}", names[s], subs[s][0], _conn(n, inputs, outputs, sv["pin"], sv["env"]))]
-                y = f"v(y{n}_{o})"
-                for j, (te, in_rise) in enumerate(edges):
-                    out_rise = in_rise == sv["positive"]
-                    oe = "RISE" if out_rise else "FALL"
-                    meas.append(f".meas tran t{n}_{j} TRIG {y} VAL={(0.2 if out_rise else 0.8) * V} {oe}=1 TD={te}n "
-                                f"TARG {y} VAL={(0.8 if out_rise else 0.2) * V} {oe}=1 TD={te}n")
-                    meas.append(f".meas tran e{n}_{j} FIND {y} AT={te + MC_WIN_NS - 0.001}n")
-                plan.append((n, s, load))
-        deck += meas
-        deck += [".control", "set num_threads=1", f"tran {MC_STEP_PS}p {t}n 0 {MC_STEP_PS}p",
-                 "quit", ".endc", ".end"]
-        vals = _values(_ngspice(deck, run / f"mc{i:02d}", "maxcap"))
-        for n, s, load in plan:
-            worst = 0.0
+        at = {s: (hints[(s, o)], hints[(s, o)] * MC_ABOVE) for s in subs}     # the two loads, pF
+        ctl += _drive(inst, inputs, outputs, sv, times, levels, V, lambda s, j: at[s][j])
+        ctl.append(f"tran {MC_STEP_PS}p {t}n 0 {MC_STEP_PS}p")
+        for n, s, jl in inst:
+            y = f"v(y{n}_{list(outputs).index(o)})"
             for j, (te, in_rise) in enumerate(edges):
                 out_rise = in_rise == sv["positive"]
-                v_end = vals[f"e{n}_{j}"]
-                assert abs(v_end - (V if out_rise else 0.0)) < 0.01 * V, \
-                    f"max_capacitance {sv['key']} {s} load {load}: edge {j} not settled ({v_end:.3f} V)"
-                worst = max(worst, vals[f"t{n}_{j}"] * 1e9)
-            per.setdefault((s, o), {}).setdefault(sv["key"], {})[load] = worst
+                oe = "RISE" if out_rise else "FALL"
+                ctl += [f"meas tran t{i}_{n}_{j} TRIG {y} VAL={(0.2 if out_rise else 0.8) * V} {oe}=1 TD={te}n "
+                        f"TARG {y} VAL={(0.8 if out_rise else 0.2) * V} {oe}=1 TD={te}n",
+                        f"meas tran e{i}_{n}_{j} FIND {y} AT={te + MC_WIN_NS - 0.001}n"]
+                want += [f"t{i}_{n}_{j}", f"e{i}_{n}_{j}"]
+            plan.append((i, sv, n, s, at[s][jl]))
+        ctl.append("destroy all")
+    deck += [".control", *ctl, "quit", ".endc", ".end"]
+    vals = _values(_ngspice(deck, run, "maxcap"), want, f"{run}/maxcap.log")
+    per: dict = {}
+    for i, sv, n, s, load in plan:
+        worst = 0.0
+        for j, (te, in_rise) in enumerate(edges):
+            out_rise = in_rise == sv["positive"]
+            v_end = vals[f"e{i}_{n}_{j}"]
+            assert abs(v_end - (V if out_rise else 0.0)) < 0.01 * V, \
+                f"max_capacitance {sv['key']} {s} load {load}: edge {j} not settled ({v_end:.3f} V)"
+            worst = max(worst, vals[f"t{i}_{n}_{j}"] * 1e9)
+        per.setdefault((s, sv["out"]), {}).setdefault(sv["key"], {})[load] = worst
     return per
 
 

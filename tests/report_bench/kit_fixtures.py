@@ -34,8 +34,8 @@ garbled fixture, or one without every side vector and input vector of its cell.
 
 The sample that make test re-simulates and compares with the fixture (`sample`), fixed: the
 same on every run, from the registry and the fixture alone.  Per kit cell and corner of the
-report bench: the leakage session (every input vector) and every side vector of one timing
-group (input, output, sense), at corner number j of CORNERS the group at index
+report bench: the leakage operating points (every input vector) and every side vector of one
+timing group (input, output, sense), at corner number j of CORNERS the group at index
 j x (n - 1) / (len(CORNERS) - 1) of the cell's n groups in the bench's order (tt the first,
 ss the last: another input, and another output where the cell has two); and at
 compare.MAXCAP_CORNER, per output, the side vector whose crossing sets the kit cell's

@@ -10,6 +10,10 @@ The gate (tests/test_dense.py, tests/test_dense_kit.py, tests/test_pinaccess.py)
 * per cell, no more met1 OBS area and no more blocked met1 tracks than its kit cell;
 * per pin, at least as many usable access points as the kit cell's worst pin.
 A figure not met is a row of UNMET.md with its measured value.
+
+make test does not run the twin's flow: tests/test_dense_kit.py reads its committed fixture
+(tests/fixtures/block_kit/dense.json, keyed by its inputs: viafinger/signoff/kit_flows.py; `make
+kit-fixtures` runs it again). `make routability` runs both flows.
 """
 from __future__ import annotations
 
@@ -222,8 +226,8 @@ def main(argv: list[str] | None = None) -> int:
         ours = {n: paths.lef(n) for n in cells.names()}
         kits = [cells.get(n).kit_equivalent for n in cells.names()]
         acc = pinaccess.access(ours, kits, paths.run_dir("pinaccess", "report"))
-        km = pinaccess.lef_macros(pinaccess._kit_lef().read_text())
-        met1 = {n: pinaccess.met1_taken(pinaccess.lef_macros(ours[n].read_text())[n]) for n in ours}
+        km = pinaccess.lef_macros(pinaccess._kit_lef().read_text(), pinaccess._kit_lef())
+        met1 = {n: pinaccess.met1_taken(pinaccess.lef_macros(ours[n].read_text(), ours[n])[n]) for n in ours}
         met1.update({k: pinaccess.met1_taken(km[k]) for k in kits})
         REPORT.write_text(page(flows, sos, acc, met1))
     except ViafingerError as e:
