@@ -5,7 +5,7 @@
 * Widths from the sizing sweep (reports/data/viafinger_hd__maj3_1_sweep.md): stage nfets 0.36
 * (special_nfet_01v8, the kit's name below 0.42 inside areaid.sc), stage pfets 0.42, the output
 * inverter the kit maj3_1's (n 0.65, p 1.00).
-.SUBCKT viafinger_hd__maj3_1 A B C X VGND VNB VPB VPWR
+.SUBCKT viafinger_hd__maj3_1 A B C VGND VNB VPB VPWR X
 *.PININFO A:I B:I C:I X:O VGND:P VNB:P VPB:P VPWR:P
 * majority stage: xbar = !(A&B | C&(A|B))
 XMN1 xbar B x1n VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15

@@ -384,3 +384,39 @@ def test_array_bad_input(args, msg, tmp_path):
     assert p.stderr.startswith("viafinger: error:")
     assert _tree(build) == before, "the build folder changed"
     assert sorted(q.name for q in tmp_path.iterdir()) == ["build"]
+
+
+def test_array_cell_a_grid_step_from_its_neighbour(built):
+    """The gap side of abutment: in the array as generated (the case `exact`: it passes), our
+    inv_1 (N) right of kit inv_1 and everything right of it, in both rows, moved 0.005 um right:
+    a gap of one grid step and nothing else out of place (no overlap). The placement reader
+    names the gap in each row; Magic finds met1.2 and li.3 across it, the kit's KLayout deck
+    m1.2, li.3 and the implant and hvtp spacings, and nothing else."""
+    run = paths.run_dir("array_case", "cell_a_grid_step_from_neighbour")
+    ly = db.Layout()
+    ly.read(str(built.gds))
+    rows, placed = read_rows(ly, built.top)
+    assert placed == []
+    row = rows[0]
+    k = next(k for k in range(1, len(row)) if row[k][0] == "viafinger_hd__inv_1" and row[k][1] == "N"
+             and row[k - 1][0] == "sky130_fd_sc_hd__inv_1")
+    x0 = row[k][2].left
+    moved = 0
+    for inst in ly.cell(built.top).each_inst():
+        if _cell_box(ly, ly.cell(inst.cell_index)).transformed(inst.trans).left >= x0:
+            inst.transform(db.Trans(_u(0.005), 0))
+            moved += 1
+    assert moved == 2 * (len(row) - k)
+    gds = run / "gap.gds"
+    ly.write(str(gds))
+    ly2 = db.Layout()
+    ly2.read(str(gds))
+    _, placed = read_rows(ly2, built.top)
+    at = f"sky130_fd_sc_hd__inv_1 | viafinger_hd__inv_1 gap 0.005 um at x {x0 * tech.DBU:.3f}"
+    assert placed == [f"row 0: {at}", f"row 1: {at}"], placed
+    m, kl = array.run_drc(gds, built.top, run)
+    print(f"gap: {m.summary()} ({m.seconds:.1f} s); {kl.summary()} ({kl.seconds:.1f} s)")
+    assert {r for r, _ in m.errors} and all(("met1.2" in r or "li.3" in r) for r, _ in m.errors), m.summary()
+    assert any("met1.2" in r for r, _ in m.errors) and any("li.3" in r for r, _ in m.errors), m.summary()
+    want_k = {"m1.2", "li.3", "nsdm.1", "psdm.1", "hvtp.2"}
+    assert {r for r, _ in kl.errors} == want_k, kl.summary()

@@ -22,9 +22,18 @@ design's config lists taken out of DONT_USE_CELLS, one at a time (DONT_USE); an 
 a registered carry or a parity input moved in the RTL (the accumulator check); a function
 one minterm off finds no kit equivalent; each report figure times 2 and each just past
 its tolerance (tests/cases/block_report/, with the edges just inside that pass).
+
+At the end, the gates' own cases of tests/README.md's table (just past each limit, one item
+alone, the worst in both orders, garbled or removed input), on copies of this run's logs,
+reports, netlists and STA output: OpenROAD's STA replaced by block_sta.tcl under tclsh with
+stubbed commands, or by edited copies of its output; Magic's and KLayout's DRC reports and the
+router's output replaced by edited copies. Three kinds of garbled input that the gates read
+without an error are counted against UNMET.md rows (block_timing/, block_drc/ and
+block_cell_access/..._read_without_error).
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import os
 import re
@@ -33,14 +42,17 @@ import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
+from types import SimpleNamespace
+from xml.etree.ElementTree import ParseError
 
 import klayout.db as db
 import pytest
 
 import blockcheck
+import unmet
 from viafinger import cells, kit, paths, spec
-from viafinger.errors import BadInput
-from viafinger.signoff import block, block_report
+from viafinger.errors import BadInput, ViafingerError
+from viafinger.signoff import block, block_report, magic
 
 DESIGN = block.DESIGN
 # One flow per module: with pytest-xdist run `--dist loadgroup` (make test) so that
@@ -435,11 +447,11 @@ def _make_test_cores(n: int) -> tuple[int, int]:
 
 @pytest.mark.parametrize("n", [2, 3, 4, 6, 8, 12, 16])
 def test_make_test_cores_add_up(n, monkeypatch):
-    """Both block flows (each on BLOCK_CORES, each in its own worker) and the other
-    workers add up to nproc; block.default_cores() falls back to the same BLOCK_CORES; the
-    routability block's flows run on one core whatever the host."""
+    """The block flow (on BLOCK_CORES, in its own worker) and the other workers add up to
+    nproc; block.default_cores() falls back to the same BLOCK_CORES; the routability block's
+    flow runs on one core whatever the host."""
     b, w = _make_test_cores(n)
-    assert b >= 1 and w >= 2 and 2 * b + (w - 2) == n, (n, b, w)
+    assert b >= 1 and w >= 2 and b + (w - 1) == n, (n, b, w)
     assert block.flow_cores("dense") == 1
     monkeypatch.delenv(block.CORES_ENV, raising=False)
     monkeypatch.setattr(block, "nproc", lambda: n)
@@ -450,14 +462,14 @@ def test_block_modules_scheduled_first(request):
     """make test runs --dist loadgroup --no-loadscope-reorder: the groups go to the workers
     longest first (conftest.py orders them): the routability block's flow with our cells, the
     Liberty bench and reproduction (each per cell and corner), the pin access, the report
-    bench, the demonstration block's two flows, the routability block's twin, the recipe's
-    one-core flow (tests/test_orfs_recipe.py)."""
+    bench, the demonstration block's flow with our cells, the recipe's one-core flow
+    (tests/test_orfs_recipe.py). The two kit flows' modules read committed fixtures
+    (viafinger/signoff/kit_flows.py): short, not among them."""
     make = (paths.REPO / "Makefile").read_text()
     assert "--dist loadgroup --no-loadscope-reorder" in make
     import conftest
     assert conftest.FIRST == ("test_dense.py", "test_liberty_bench.py", "test_liberty.py", "test_pinaccess.py",
-                              "test_report.py", "test_block.py", "test_block_kit.py", "test_dense_kit.py",
-                              "test_orfs_recipe.py")
+                              "test_report.py", "test_block.py", "test_orfs_recipe.py")
     assert all((paths.TESTS / f).exists() for f in conftest.FIRST)
 
 
@@ -497,8 +509,8 @@ def test_long_modules_grouped_per_cell_and_corner(tmp_path):
         assert len(names) == 1 and names[0], (nodeid, names)
         if mod in conftest.SPLIT and cell != "None":
             assert names[0] == "::".join(x for x in (mod, corner, cell) if x != "None"), nodeid
-        elif mod not in ("test_block.py", "test_block_kit.py", "test_orfs_recipe.py", "test_dense.py",
-                         "test_dense_kit.py", "test_pinaccess.py"):     # each a group of its own name
+        elif mod not in ("test_block.py", "test_orfs_recipe.py", "test_dense.py",
+                         "test_pinaccess.py"):     # each a group of its own name
             assert names[0] == mod, nodeid
         if not groups or groups[-1] != names[0]:
             groups.append(names[0])
@@ -677,3 +689,810 @@ def test_report_ours_column_matches_rederivation(derived):
 @pytest.mark.parametrize("name,case", blockcheck.cases("ours"), ids=lambda v: v if isinstance(v, str) else "")
 def test_report_case(name, case, derived):
     blockcheck.check_case(case, _page()["ours"], derived)
+
+
+# ============================================================================= the gates' own cases
+# tests/README.md's table: per gate a case just past its limit, one item failing alone, the
+# worst taken from unequal inputs in both orders, a garbled or removed input. Each works on
+# copies of this module's flow output (the `flow` / `so` fixtures), on edited copies of its
+# logs, reports and netlists, or on in-memory data; none runs the flow again.
+
+_REAL_RUN = subprocess.run       # subprocess.run before any test replaces it
+
+
+def _edit_file(path: Path, fn) -> None:
+    """path rewritten as fn(its text); the edit must change it."""
+    old = path.read_text()
+    new = fn(old)
+    assert new != old, path
+    path.write_text(new)
+
+
+def _sub_last(pattern: str, repl: str, text: str) -> str:
+    """text with the last match of pattern replaced by repl."""
+    m = list(re.finditer(pattern, text))[-1]
+    return text[:m.start()] + repl + text[m.end():]
+
+
+def _first_half(text: str) -> str:
+    """The first half of text's lines (a file cut short)."""
+    lines = text.splitlines(keepends=True)
+    return "".join(lines[:len(lines) // 2])
+
+
+# ----------------------------------------------------------------------------- block_flow
+
+def _flow_copy(flow: block.Flow, d: Path) -> block.Flow:
+    """The flow as run, with its logs, its router DRC report and flow.log copied into d (to be
+    edited) and its results folder linked (check_flow_log reads only that 6_final.def and
+    6_final.gds exist)."""
+    new = dataclasses.replace(flow, run=d, work=d / "work")
+    shutil.copytree(flow.logs, new.logs)
+    new.reports.mkdir(parents=True)
+    shutil.copy(flow.reports / "5_route_drc.rpt", new.reports / "5_route_drc.rpt")
+    new.results.parent.mkdir(parents=True, exist_ok=True)
+    new.results.symlink_to(flow.results, target_is_directory=True)
+    shutil.copy(flow.run / "flow.log", d / "flow.log")
+    return new
+
+
+# case: (file of the copy, edit) one step past what check_flow_log accepts, every other file as run
+FLOW_LOG_CASES = {
+    "as_run": None,
+    "route_ends_at_1_violation": (
+        "logs/5_2_route.log", lambda t: _sub_last(r"Number of violations = 0\b", "Number of violations = 1", t)),
+    "seed_one_more": ("logs/5_2_route.log", lambda t: re.sub(r"-or_seed\s+\d+", f"-or_seed {SEED + 1}", t)),
+    "seed_one_less": ("logs/5_2_route.log", lambda t: re.sub(r"-or_seed\s+\d+", f"-or_seed {SEED - 1}", t)),
+    "iterations_one_more": ("logs/5_2_route.log", lambda t: re.sub(
+        r"-droute_end_iter\s+\d+", f"-droute_end_iter {block.ROUTE_ITERATIONS + 1}", t)),
+    "iterations_one_less": ("logs/5_2_route.log", lambda t: re.sub(
+        r"-droute_end_iter\s+\d+", f"-droute_end_iter {block.ROUTE_ITERATIONS - 1}", t)),
+    "route_drc_report_one_line": ("reports/5_route_drc.rpt", lambda t: t + "violation type: Short\n"),
+    "error_line_in_flow_log": ("flow.log", lambda t: t + "[ERROR GRT-0000] one error line\n"),
+    "exit_status_1": "returncode",
+}
+
+
+@pytest.mark.parametrize("case", list(FLOW_LOG_CASES))
+def test_flow_log_just_past(flow, neg_dir, case):
+    """check_flow_log on a copy of this run's logs with one file edited one step past what it
+    accepts, every other file as run: the router's last iteration leaves 1 violation (not 0),
+    the router ran with the spec's seed one more or one less, with the iteration limit one more
+    or one less, its DRC report holds one line, flow.log holds one [ERROR line, the flow exits
+    with 1. Each fails; the copy as run passes."""
+    d = neg_dir / f"flow_log_{case}"
+    d.mkdir()
+    cp = _flow_copy(flow, d)
+    how = FLOW_LOG_CASES[case]
+    if how is None:
+        blockcheck.check_flow_log(cp)
+        return
+    if how == "returncode":
+        cp.returncode = 1
+    else:
+        where, edit = how
+        _edit_file({"logs": cp.logs, "reports": cp.reports}.get(where.split("/")[0], d) / Path(where).name, edit)
+    with pytest.raises(AssertionError):
+        blockcheck.check_flow_log(cp)
+
+
+@pytest.mark.parametrize("delta", [1, -1], ids=["one_more", "one_fewer"])
+@pytest.mark.parametrize("log", ["3_3_place_gp.log", "5_2_route.log"])
+def test_flow_threads_one_tool_off(flow, neg_dir, log, delta):
+    """check_flow_threads on a copy of this run's logs: as run it passes; one tool's log
+    (global placement, detailed routing) reporting one thread more or one fewer than the flow's
+    cores, every other log as run, fails."""
+    d = neg_dir / f"threads_{log}_{delta}"
+    d.mkdir()
+    cp = _flow_copy(flow, d)
+    blockcheck.check_flow_threads(cp)
+    _edit_file(cp.logs / log, lambda t: re.sub(r"Using \d+ thread\(s\)", f"Using {flow.cores + delta} thread(s)", t))
+    with pytest.raises(AssertionError):
+        blockcheck.check_flow_threads(cp)
+
+
+# ----------------------------------------------------------------------------- block_timing
+
+_SC = spec.spec()["block"]["signoff_corners"]
+SLACK_TERMS = [(_SC["setup"], "setup"), (_SC["hold"], "hold"), (_SC["typical"], "setup"), (_SC["typical"], "hold")]
+LIMITS = ("slew_violations", "cap_violations", "fanout_violations")
+LIMIT_TERMS = [(c, lim) for c in spec.corner_keys() for lim in LIMITS]
+
+
+@pytest.mark.parametrize("corner,term", SLACK_TERMS + LIMIT_TERMS,
+                         ids=[f"{t}_at_{c}" for c, t in SLACK_TERMS + LIMIT_TERMS])
+def test_timing_term_just_past(so, corner, term):
+    """timing_met on a copy of this run's STA output with one term of one corner at its limit,
+    then one printed unit past it, every other term and corner as run: a slack of exactly 0
+    passes and -0.0001 ns (one unit of block_sta.tcl's 4 digits) fails; 0 violations of a
+    limit pass and 1 fails. The one problem names that term at that corner."""
+    sta = json.loads(json.dumps(so.sta))
+    at, past = (0, 1) if term in LIMITS else (0.0, -0.0001)
+    sta["corners"][corner][term] = at
+    assert block.timing_met(sta) == []
+    sta["corners"][corner][term] = past
+    bad = block.timing_met(sta)
+    assert len(bad) == 1 and term in bad[0] and bad[0].endswith(f" at {corner}"), bad
+
+
+def test_timing_hold_fails_at_the_hold_corner_alone(so, neg_dir):
+    """Sign-off STA of this run (block_sta.tcl in OpenROAD) with the SDC's hold uncertainty
+    raised by the worst hold slack at the hold corner plus 0.001 ns: hold fails there (about
+    -0.001 ns) and at no other corner where hold is judged (the typical corner's larger hold
+    slack stays positive; setup and the limits as run). One problem, naming the hold corner."""
+    sdc_src = Path(block.config_values(so.flow.config, ["SDC_FILE"])["SDC_FILE"])
+    sdc_text = sdc_src.read_text()
+    (u0, clock_ref), = block.read_sdc(sdc_src)["set_clock_uncertainty"]
+    hc, tc = so.sta["hold_corner"], so.sta["typical_corner"]
+    raise_by = so.sta["corners"][hc]["hold"] + 0.001
+    assert so.sta["corners"][tc]["hold"] > raise_by + 0.01
+    d = neg_dir / "sta_hold_alone"
+    d.mkdir()
+    sdc = d / "hold.sdc"
+    sdc.write_text(sdc_text + f"\nset_clock_uncertainty -hold {float(u0) + raise_by:.4f} {clock_ref}\n")
+    sta = block.sign_off_sta(so.flow, d, sdc=sdc)
+    assert -0.0016 < sta["corners"][hc]["hold"] < -0.0004, sta
+    assert block.timing_met(sta) == [f"hold slack {sta['corners'][hc]['hold']:.3f} ns at {hc}"]
+
+
+# OpenROAD's commands that block_sta.tcl calls, stubbed for tclsh: each report is read from
+# $::env(VF_FAKE_REPORTS), a Tcl file setting ::canned(<corner>,<max|min|max_slew|
+# max_capacitance|max_fanout|power>); a report missing there is a Tcl error.
+STA_PRELUDE = r"""
+source $::env(VF_FAKE_REPORTS)
+set ::capturing 0
+set ::captured {}
+namespace eval sta {}
+proc sta::redirect_string_begin {} { set ::capturing 1; set ::captured {} }
+proc sta::redirect_string_end {} { set ::capturing 0; return $::captured }
+proc vf_emit {text} { if {$::capturing} { append ::captured $text } else { puts -nonewline $text } }
+proc vf_opt {words name} { return [lindex $words [expr {[lsearch -exact $words $name] + 1}]] }
+foreach cmd {read_db define_corners read_liberty read_sdc set_propagated_clock
+             define_process_corner extract_parasitics read_spef} {
+    proc $cmd args {}
+}
+proc all_clocks {} { return core_clock }
+proc write_spef {path} { close [open $path w] }
+proc report_checks args {
+    if {[vf_opt $args -format] ne "slack_only"} { return }
+    vf_emit $::canned([vf_opt $args -scenes],[vf_opt $args -path_delay])
+}
+proc report_check_types args {
+    foreach check {max_slew max_capacitance max_fanout} {
+        if {"-$check" in $args} { vf_emit $::canned([vf_opt $args -scenes],$check) }
+    }
+}
+proc report_power args { vf_emit $::canned([vf_opt $args -corner],power) }
+source [lindex $argv end]
+exit 0
+"""
+CHECK_OF = {"slew_violations": "max_slew", "cap_violations": "max_capacitance", "fanout_violations": "max_fanout"}
+
+
+def _slack_only(groups: list[tuple[str, float]]) -> str:
+    """report_checks -format slack_only as OpenSTA prints it: one line per path group."""
+    return ("Group                                    Slack\n" + "-" * 46 + "\n"
+            + "".join(f"{g:<36}{s:>10.4f}\n" for g, s in groups) + "\n")
+
+
+def _violators(check: str, n: int) -> str:
+    """report_check_types -<check> -violators: nothing when met, else one VIOLATED line each."""
+    if not n:
+        return ""
+    return (f"{check.replace('_', ' ')}\n\nPin                                    Limit    Value   Slack\n"
+            + "-" * 60 + "\n" + "".join(f"u{i}/X  0.75  0.80  -0.05 (VIOLATED)\n" for i in range(n)) + "\n")
+
+
+def _power(watts: float) -> str:
+    """report_power's total line (internal, switching, leakage, total)."""
+    return ("Group                      Internal      Switching        Leakage          Total\n"
+            + "-" * 80 + "\n" + f"Total                0.00000000e+00 0.00000000e+00 0.00000000e+00 {watts:.8e} 100.0%\n")
+
+
+def _sta_reports(sta: dict, least_first: bool = False) -> dict[str, str]:
+    """The reports block_sta.tcl reads, made from a run's STA output: per corner two path
+    groups (core_clock at the run's worst slack, asynchronous 0.5 ns above it; the least last,
+    in the order OpenSTA printed them for this run, or first), the run's violators and power."""
+    out = {}
+    for c, v in sta["corners"].items():
+        for path_delay, key in (("max", "setup"), ("min", "hold")):
+            groups = [("asynchronous", v[key] + 0.5), ("core_clock", v[key])]
+            out[f"{c},{path_delay}"] = _slack_only(groups[::-1] if least_first else groups)
+        for key, check in CHECK_OF.items():
+            out[f"{c},{check}"] = _violators(check, v[key])
+        out[f"{c},power"] = _power(v["power"])
+    return out
+
+
+def _fake_openroad(monkeypatch, d: Path, reports: dict | None = None, out_text: str | None = None,
+                   rc: int = 0) -> None:
+    """subprocess.run with OpenROAD replaced, for block.sign_off_sta: with `reports`,
+    block_sta.tcl itself runs under tclsh with OpenROAD's commands stubbed (STA_PRELUDE) to
+    read them; else `out_text` (if not None) is written as its output (sta.json) and the exit
+    status is `rc`. Every other command runs."""
+    prelude = d / "sta_prelude.tcl"
+    prelude.write_text(STA_PRELUDE)
+    canned = d / "canned_reports.tcl"
+
+    def run(cmd, *a, **kw):
+        if cmd[0] != "openroad":
+            return _REAL_RUN(cmd, *a, **kw)
+        if reports is not None:
+            canned.write_text("".join(f"set ::canned({k}) {{{v}}}\n" for k, v in reports.items()))
+            kw["env"] = dict(kw["env"], VF_FAKE_REPORTS=str(canned))
+            return _REAL_RUN(["tclsh", str(prelude), *cmd[1:]], *a, **kw)
+        if out_text is not None:
+            Path(kw["env"]["VF_OUT"]).write_text(out_text)
+        return subprocess.CompletedProcess(cmd, rc, "", "")
+    monkeypatch.setattr(subprocess, "run", run)
+
+
+@pytest.mark.parametrize("least_first", [False, True], ids=["least_last", "least_first"])
+def test_sta_worst_slack_over_path_groups_in_both_orders(so, neg_dir, monkeypatch, least_first):
+    """block_sta.tcl's worst slack of a corner (the least over its path groups' slack_only
+    lines), run under tclsh with OpenROAD's commands stubbed, through block.sign_off_sta: two
+    groups of unequal slack per corner and check, the least the last (the order of this run's
+    report) or the first. This run's figures come back in either order. Then the other group
+    at -0.0001 ns at the setup corner, first or last: setup there is -0.0001 and fails alone."""
+    d = neg_dir / f"sta_groups_{'least_first' if least_first else 'least_last'}"
+    d.mkdir()
+    reports = _sta_reports(so.sta, least_first)
+    _fake_openroad(monkeypatch, d, reports=reports)
+    sta = block.sign_off_sta(so.flow, d)
+    assert sta["corners"] == so.sta["corners"]
+    assert block.timing_met(sta) == []
+    sc = so.sta["setup_corner"]
+    groups = [("asynchronous", -0.0001), ("core_clock", so.sta["corners"][sc]["setup"])]
+    reports[f"{sc},max"] = _slack_only(groups if least_first else groups[::-1])
+    _fake_openroad(monkeypatch, d, reports=reports)
+    sta = block.sign_off_sta(so.flow, d)
+    assert sta["corners"][sc]["setup"] == -0.0001
+    assert block.timing_met(sta) == [f"setup slack -0.000 ns at {sc}"]
+
+
+def test_sta_violators_counted_per_corner(so, neg_dir, monkeypatch):
+    """block_sta.tcl's limit counts (VIOLATED lines of report_check_types -violators), under
+    tclsh with OpenROAD's commands stubbed, through block.sign_off_sta: one slew violator at
+    the first corner, one capacitance violator at the second, one fan-out violator at the
+    third, the rest of this run's reports as run: each count 1 where it was put, 0 elsewhere,
+    and the gate names those three alone."""
+    d = neg_dir / "sta_violators"
+    d.mkdir()
+    reports = _sta_reports(so.sta)
+    put = dict(zip(spec.corner_keys(), LIMITS))
+    for c, lim in put.items():
+        reports[f"{c},{CHECK_OF[lim]}"] = _violators(CHECK_OF[lim], 1)
+    _fake_openroad(monkeypatch, d, reports=reports)
+    sta = block.sign_off_sta(so.flow, d)
+    for c in spec.corner_keys():
+        assert {lim: sta["corners"][c][lim] for lim in LIMITS} == {lim: int(put[c] == lim) for lim in LIMITS}
+    assert sorted(block.timing_met(sta)) == sorted(f"1 {lim} at {c}" for c, lim in put.items())
+
+
+def _run_sta_json(so) -> str:
+    """The STA output (sta.json) this run's sign-off wrote."""
+    return (so.flow.run / "signoff" / "sta" / "sta.json").read_text()
+
+
+def _sta_json_edited(edit):
+    """A case: this run's sta.json with edit(corners) applied."""
+    def make(so):
+        data = json.loads(_run_sta_json(so))
+        edit(data["corners"])
+        return dict(out_text=json.dumps(data))
+    return make
+
+
+def _reports_edited(key: str, text: str | None):
+    """A case: this run's reports for block_sta.tcl with one replaced by text (None: removed)."""
+    def make(so):
+        r = _sta_reports(so.sta)
+        if text is None:
+            del r[key]
+        else:
+            r[key] = text
+        return dict(reports=r)
+    return make
+
+
+_SS, _FF, _TT = _SC["setup"], _SC["hold"], _SC["typical"]
+# case: (the fake OpenROAD's input, what the error says: in its message or in sta.log)
+STA_GARBLED = {
+    "setup_report_without_a_group": (_reports_edited(f"{_SS},max", _slack_only([])), f"no setup slack at {_SS}"),
+    "slack_not_a_number": (_reports_edited(f"{_SS},max", _slack_only([]).rstrip("\n") + "\ncore_clock   n/a\n"),
+                           f"no setup slack at {_SS}"),
+    "hold_report_removed": (_reports_edited(f"{_TT},min", None), "no such element"),
+    "power_total_line_gone": (_reports_edited(f"{_TT},power", _power(1e-3).split("Total ")[0]),
+                              f"no total power at {_TT}"),
+    "power_total_not_a_number": (_reports_edited(f"{_TT},power", _power(1e-3).replace("1.00000000e-03", "n/a")),
+                                 "Expecting value"),
+    "output_not_written": (lambda so: dict(out_text=None), "sign-off STA failed"),
+    "exit_status_1": (lambda so: dict(out_text=_run_sta_json(so), rc=1), "sign-off STA failed"),
+    "output_cut_short": (lambda so: dict(out_text=_first_half(_run_sta_json(so))), "Expecting"),
+    "corner_gone": (_sta_json_edited(lambda c: c.pop(_TT)), ""),
+    "corner_renamed": (_sta_json_edited(lambda c: c.update(xx=c.pop(_TT))), ""),
+    "hold_slack_gone": (_sta_json_edited(lambda c: c[_FF].pop("hold")), "hold"),
+    "slew_count_gone": (_sta_json_edited(lambda c: c[_SS].pop("slew_violations")), "slew_violations"),
+    "slack_quoted": (_sta_json_edited(lambda c: c[_SS].update(setup=str(c[_SS]["setup"]))), "'<' not supported"),
+    "slack_null": (_sta_json_edited(lambda c: c[_SS].update(setup=None)), "'<' not supported"),
+    "rcx_rules_missing": ("rcx", f"corner {_TT}: missing file"),
+}
+# garbled copies that the gate reads without an error (UNMET.md block_timing/garbled_sta_read_without_error)
+STA_NOT_NUMBERS = {
+    "setup_slack_nan": _sta_json_edited(lambda c: c[_SS].update(setup=float("nan"))),
+    "slew_count_null": _sta_json_edited(lambda c: c[_SS].update(slew_violations=None)),
+}
+TIMING_ERRORS = (ViafingerError, ValueError, KeyError, TypeError, AssertionError)
+
+
+def _timing_gate(flow: block.Flow, d: Path) -> None:
+    """The block's timing gate as test_timing_met applies it, on a sign-off STA run into d."""
+    blockcheck.check_timing(SimpleNamespace(sta=block.sign_off_sta(flow, d)))
+
+
+@pytest.mark.parametrize("case", list(STA_GARBLED))
+def test_sta_output_garbled_is_an_error(so, neg_dir, monkeypatch, case):
+    """The timing gate on garbled or missing sign-off STA output of this run, each an error:
+    block_sta.tcl (under tclsh, OpenROAD's commands stubbed) reading a setup report without a
+    path group line, with a slack that is not a number, with one corner's hold report removed,
+    a power report without its total line or with a total that is not a number; sta.json not
+    written, written by a run exiting 1, cut to its first half; a copy of this run's sta.json
+    without a corner, with a corner renamed, without one corner's hold slack or slew count,
+    with a slack quoted or null; a corner's OpenRCX rules file missing."""
+    d = neg_dir / f"sta_garbled_{case}"
+    d.mkdir()
+    make, says = STA_GARBLED[case]
+    flow = so.flow
+    if make == "rcx":
+        cfg = d / "config.mk"
+        cfg.write_text(f"include {so.flow.config}\nexport {_TT.upper()}_RCX_RULES = {d / 'nosuch.calibre'}\n")
+        flow = dataclasses.replace(so.flow, config=cfg)
+    else:
+        _fake_openroad(monkeypatch, d, **make(so))
+    with pytest.raises(TIMING_ERRORS) as e:
+        _timing_gate(flow, d)
+    log = (d / "sta.log").read_text() if (d / "sta.log").exists() else ""
+    assert says in str(e.value) or says in log, (str(e.value), log[-2000:])
+
+
+def test_sta_figures_not_numbers_read_without_error(so, neg_dir, monkeypatch):
+    """Copies of this run's sta.json with one figure not a number: the setup slack at the
+    setup corner NaN (json.loads reads it, and NaN < 0 is false) and a corner's slew violation
+    count null (read as no violation). block.sign_off_sta returns them unchecked and the gate
+    passes both, where each must be an error: counted against UNMET.md
+    block_timing/garbled_sta_read_without_error."""
+    read = []
+    for name, make in STA_NOT_NUMBERS.items():
+        d = neg_dir / f"sta_not_number_{name}"
+        d.mkdir()
+        _fake_openroad(monkeypatch, d, **make(so))
+        try:
+            _timing_gate(so.flow, d)
+        except TIMING_ERRORS:
+            continue
+        read.append(name)
+    unmet.check("block_timing/garbled_sta_read_without_error", met=not read, measured=len(read), kind="count")
+
+
+# ----------------------------------------------------------------------------- block_drc
+
+@pytest.mark.parametrize("case", ["missing", "cut_in_the_top_cell", "top_cell_renamed"])
+def test_drc_garbled_gds_is_an_error(so, neg_dir, case):
+    """Magic and the KLayout deck on a copy of this run's merged GDS that is missing, cut to
+    95 % of its bytes (inside the top cell, which is written last) or whose top cell is
+    renamed: each deck an error, no count."""
+    d = neg_dir / f"drc_gds_{case}"
+    d.mkdir()
+    gds = d / f"{DESIGN}.gds"
+    if case == "cut_in_the_top_cell":
+        data = so.gds.read_bytes()
+        gds.write_bytes(data[:len(data) * 95 // 100])
+    elif case == "top_cell_renamed":
+        ly = db.Layout()
+        ly.read(str(so.gds))
+        ly.cell(DESIGN).name = f"{DESIGN}_renamed"
+        ly.write(str(gds))
+    with pytest.raises(ViafingerError, match=f"Magic found no cell {DESIGN}"):
+        block.magic_drc(gds, DESIGN, d)
+    with pytest.raises((ViafingerError, RuntimeError)) as e:
+        block.klayout_drc(gds, DESIGN, d)
+    if case == "cut_in_the_top_cell":
+        assert f"cell={DESIGN})" in str(e.value), e.value
+
+
+def _fake_magic(monkeypatch, text: str | None) -> None:
+    """magic.run_file replaced: the block's Magic DRC 'writes' text as its report (None: none)."""
+    def run_file(tcl, cwd, name, env=None):
+        if text is not None:
+            Path(env["VF_OUT"]).write_text(text)
+        return subprocess.CompletedProcess(["magic"], 0, "", "")
+    monkeypatch.setattr(magic, "run_file", run_file)
+
+
+def test_magic_drc_garbled_report_is_an_error(so, neg_dir, monkeypatch):
+    """block.magic_drc reading edited copies of this run's Magic report (CELL line, one
+    '<count><TAB><rule>' line per rule, TOTAL line) in place of Magic's: as run it reads 0,
+    with one rule line of 2 errors added it reads 2; not written, empty, the top cell missing,
+    another cell's, without its TOTAL line, without the rule line its TOTAL counts, a count or
+    the TOTAL not a number: each an error."""
+    run = so.magic.report.read_text()
+    top_line, total_line = run.splitlines()[0], run.splitlines()[-1]
+    assert (top_line, total_line) == (f"CELL {DESIGN} FOUND", "TOTAL 0"), run
+    two = f"{top_line}\n2\tMetal1 width < 0.14um (met1.1)\nTOTAL 2\n"
+    d = neg_dir / "magic_report"
+    d.mkdir()
+    for text, n in ((run, 0), (two, 2)):
+        _fake_magic(monkeypatch, text)
+        assert block.magic_drc(so.gds, DESIGN, d).count == n
+    garbled = {
+        "not_written": None,
+        "empty": "",
+        "top_cell_missing": f"CELL {DESIGN} MISSING\n",
+        "another_cell": run.replace(f"CELL {DESIGN} ", "CELL another "),
+        "total_line_gone": run.replace(total_line + "\n", ""),
+        "rule_line_gone": two.replace("2\tMetal1 width < 0.14um (met1.1)\n", ""),
+        "count_not_a_number": two.replace("2\tMetal1", "two\tMetal1"),
+        "total_not_a_number": run.replace(total_line, "TOTAL none"),
+    }
+    for name, text in garbled.items():
+        _fake_magic(monkeypatch, text)
+        with pytest.raises((ViafingerError, ValueError)):
+            block.magic_drc(so.gds, DESIGN, d)
+            pytest.fail(f"{name}: read without an error")
+
+
+def _fake_klayout(monkeypatch, text: str | None, rc: int = 0) -> None:
+    """subprocess.run with KLayout replaced: the deck 'writes' text as its report (None: none)
+    and exits with rc. Every other command runs."""
+    def run(cmd, *a, **kw):
+        if cmd[0] != "klayout":
+            return _REAL_RUN(cmd, *a, **kw)
+        if text is not None:
+            Path(next(x.split("=", 1)[1] for x in cmd if x.startswith("report="))).write_text(text)
+        return subprocess.CompletedProcess(cmd, rc, "", "")
+    monkeypatch.setattr(subprocess, "run", run)
+
+
+def _lyrdb_one_item(run: str) -> str:
+    """This run's KLayout report with one marker (m1.1 in the top cell) in its items."""
+    item = (f"  <item>\n   <tags/>\n   <category>'m1.1'</category>\n   <cell>{DESIGN}</cell>\n"
+            "   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n"
+            "   <values>\n    <value>polygon: (0,0;0,0.135;2,0.135;2,0)</value>\n   </values>\n  </item>\n")
+    new = re.sub(r"<items>\s*</items>", f"<items>\n{item} </items>", run)
+    assert new != run
+    return new
+
+
+def test_klayout_drc_garbled_report_is_an_error(so, neg_dir, monkeypatch):
+    """block.klayout_drc reading edited copies of this run's KLayout report in place of the
+    deck's: as run it reads 0, with one marker added 1; not written, written by a run that
+    exits 1, cut to its first half, not XML: each an error."""
+    run = so.klayout.report.read_text()
+    d = neg_dir / "klayout_report"
+    d.mkdir()
+    for text, n in ((run, 0), (_lyrdb_one_item(run), 1)):
+        _fake_klayout(monkeypatch, text)
+        assert block.klayout_drc(so.gds, DESIGN, d).count == n
+    for name, (text, rc) in {"not_written": (None, 0), "exit_status_1": (run, 1),
+                             "cut_short": (_first_half(run), 0), "not_xml": ("no report\n", 0)}.items():
+        _fake_klayout(monkeypatch, text, rc)
+        with pytest.raises((ViafingerError, ParseError)):
+            block.klayout_drc(so.gds, DESIGN, d)
+            pytest.fail(f"{name}: read without an error")
+
+
+def test_klayout_drc_garbled_report_read_without_error(so, neg_dir, monkeypatch):
+    """Edited copies of this run's KLayout report that block.klayout_drc reads without an
+    error: with one marker, its <items> element removed (read as no marker: 0, the gate
+    passes); as run, its <top-cell> naming another cell (not read: 0, passes). Each must be an
+    error: counted against UNMET.md block_drc/garbled_report_read_without_error."""
+    run = so.klayout.report.read_text()
+    d = neg_dir / "klayout_report_read"
+    d.mkdir()
+    garbled = {"items_gone": re.sub(r"<items>.*</items>\n?", "", _lyrdb_one_item(run), flags=re.S),
+               "top_cell_another": run.replace(f"<top-cell>{DESIGN}</top-cell>", "<top-cell>another</top-cell>")}
+    read = []
+    for name, text in garbled.items():
+        assert text != run
+        _fake_klayout(monkeypatch, text)
+        try:
+            r = block.klayout_drc(so.gds, DESIGN, d)
+        except (ViafingerError, ParseError):
+            continue
+        if r.count <= spec.spec()["block"]["drc_errors_allowed"]:
+            read.append(name)
+    unmet.check("block_drc/garbled_report_read_without_error", met=not read, measured=len(read), kind="count")
+
+
+# ----------------------------------------------------------------------------- block_lvs
+
+def _layout_last_line_gone(text: str) -> str:
+    """The layout netlist without the line before its last .ends (the last instance's
+    continuation line, which names its subcircuit)."""
+    lines = text.splitlines(keepends=True)
+    i = max(k for k, ln in enumerate(lines) if ln.strip().lower() == ".ends")
+    return "".join(lines[:i - 1] + lines[i:])
+
+
+# case: (which netlist, edit of its text; None: the file missing)
+LVS_GARBLED = {
+    "layout_missing": ("layout", None),
+    "layout_cut_short": ("layout", _first_half),
+    "layout_line_gone": ("layout", _layout_last_line_gone),
+    "reference_missing": ("ref", None),
+    "reference_cut_short": ("ref", _first_half),
+    "reference_top_renamed": ("ref", lambda t: t.replace(f"module {DESIGN} ", f"module {DESIGN}_renamed ", 1)),
+    "reference_unknown_cell": ("ref", lambda t: t.replace("viafinger_hd__inv_1 ", "viafinger_hd__nosuch_1 ", 1)),
+}
+
+
+@pytest.mark.parametrize("case", list(LVS_GARBLED))
+def test_lvs_garbled_netlist_fails(so, neg_dir, case):
+    """netgen LVS of this run with a copy of its layout netlist (Magic's extraction) or of its
+    reference (the power-pin Verilog) missing, cut to its first half, without one line (the
+    layout's last instance's subcircuit name), the reference's top module renamed or one of
+    our instances of an unknown cell: an error or no match, never a match."""
+    d = neg_dir / f"lvs_garbled_{case}"
+    d.mkdir()
+    which, edit = LVS_GARBLED[case]
+    files = {"layout": so.layout_spice, "ref": so.ref_v}
+    src = files[which]
+    files[which] = d / src.name
+    if edit is not None:
+        files[which].write_text(edit(src.read_text()))
+        assert files[which].read_text() != src.read_text()
+    try:
+        res = block.netgen_lvs(files["layout"], files["ref"], DESIGN, d)
+    except (ViafingerError, OSError):
+        return
+    assert not res.match, f"{case}: LVS matched"
+
+
+# ----------------------------------------------------------------------------- block_report
+
+def _report_row_edited(text: str, key: str, column: str | None = None, value: str = "") -> str:
+    """The page with the row of figure `key` edited: one column's cell set to `value`, or
+    (column None) the row gone; column 'cells' drops the row's last cell."""
+    label = block_report.LABEL[key]
+    line = next(ln for ln in text.splitlines() if ln.startswith(f"| {label} |"))
+    if column is None:
+        return text.replace(line + "\n", "")
+    m = block_report.ROW.match(line)
+    cells_ = {c: m[c] for c in ("label", "ours", "kit", "ratio")}
+    if column == "cells":
+        new = "| " + " | ".join(list(cells_.values())[:-1]) + " |"
+    else:
+        cells_[column] = value
+        new = "| " + " | ".join(cells_.values()) + " |"
+    return text.replace(line, new)
+
+
+REPORT_GARBLED = {
+    "row_gone": (lambda t: _report_row_edited(t, "hold_ff"), "no row 'worst hold slack at ff (ns)'"),
+    "ours_not_a_number": (lambda t: _report_row_edited(t, "core_area", "ours", "n/a"),
+                          "core area (um^2) ours: 'n/a' is not a number"),
+    "kit_not_a_number": (lambda t: _report_row_edited(t, "wirelength", "kit", "1,250"),
+                         "wirelength (um) kit: '1,250' is not a number"),
+    "ratio_not_a_number": (lambda t: _report_row_edited(t, "setup_ss", "ratio", "-"),
+                           "worst setup slack at ss (ns) ours / kit: '-' is not a number"),
+    "cell_gone": (lambda t: _report_row_edited(t, "power_tt", "cells"), "no row 'total power at tt (mW)'"),
+    "label_unknown": (lambda t: t.replace("| cell area without taps and fill (um^2) |", "| cell area (um^2) |"),
+                      "no row 'cell area without taps and fill (um^2)'"),
+    "empty": (lambda t: "", "no row 'core area (um^2)'"),
+}
+
+
+@pytest.mark.parametrize("case", list(REPORT_GARBLED))
+def test_report_page_garbled(case):
+    """block_report.parse on edited copies of reports/block.md: a figure's row gone, a figure
+    of ours, of kit or a ratio that is not a number, a row with a cell fewer, a label renamed,
+    an empty page: each an error naming the row (and the column)."""
+    text = block_report.REPORT.read_text()
+    edit, says = REPORT_GARBLED[case]
+    bad = edit(text)
+    assert bad != text
+    with pytest.raises(BadInput) as e:
+        block_report.parse(bad)
+    assert says in str(e.value), e.value
+
+
+def test_report_problems_name_a_missing_figure():
+    """block_report.problems with one figure gone from the reported column or from the
+    re-derivation (the committed ours column against itself otherwise): that row, missing."""
+    ours = _page()["ours"]
+    assert block_report.problems(ours, ours, "ours") == []
+    cut = {k: v for k, v in ours.items() if k != "hold_ff"}
+    for reported, derived in ((cut, ours), (ours, cut)):
+        assert block_report.problems(reported, derived, "ours") == ["worst hold slack at ff (ns) ours: missing"]
+
+
+# ----------------------------------------------------------------------------- block_cells
+
+# case: (which input, edit of its text; None: the file missing)
+CELLS_GARBLED = {
+    "final_netlist_missing": ("final", None),
+    "final_netlist_cut_short": ("final", _first_half),
+    "final_netlist_empty": ("final", lambda t: ""),
+    "final_netlist_unknown_cell": ("final", lambda t: t.replace("viafinger_hd__inv_1 ", "viafinger_hd__nosuch_1 ", 1)),
+    "source_missing": ("source", None),
+}
+
+
+@pytest.mark.parametrize("case", list(CELLS_GARBLED))
+def test_cell_count_garbled_netlist_fails(so, neg_dir, case):
+    """The cell count (our_cell_problems, as the sign-off applies it to the power-pin Verilog
+    from 6_final.def) with a copy of this run's final netlist missing, cut to its first half,
+    empty, or one of our instances of an unknown cell, or the source Verilog missing: an
+    error or problems, never none."""
+    d = neg_dir / f"cells_garbled_{case}"
+    d.mkdir()
+    which, edit = CELLS_GARBLED[case]
+    files = {"final": so.ref_v, "source": so.flow.source_verilog}
+    src = files[which]
+    files[which] = d / src.name
+    if edit is not None:
+        files[which].write_text(edit(src.read_text()))
+    eq = {c: block.kit_equivalents(c) for c in block.our_cells(_src())}
+    try:
+        bad = block.our_cell_problems(block.source_instances(files["source"]), block.instances(files["final"]), eq)
+    except OSError:
+        return
+    assert bad, f"{case}: no problem"
+
+
+@pytest.mark.parametrize("case", ["config_missing", "config_not_make", "design_unknown", "kit_liberty_missing"])
+def test_dont_use_garbled_input_is_an_error(tmp_path, case):
+    """The dont_use derivation with its config missing, a config make cannot read (an ifeq
+    without its endif), an unknown design, the kit Liberty missing: each an error."""
+    cfg = block.config_path(DESIGN)
+    design, lib = DESIGN, None
+    if case == "config_missing":
+        cfg = tmp_path / "nosuch.mk"
+    elif case == "config_not_make":
+        cfg = tmp_path / "config.mk"
+        cfg.write_text(f"include {block.config_path(DESIGN)}\nifeq (a,b)\nDONT_USE_CELLS :=\n")
+    elif case == "design_unknown":
+        design = "nosuch"
+    else:
+        lib = tmp_path / "nosuch.lib"
+    with pytest.raises((ViafingerError, BadInput, OSError)):
+        if lib is not None:
+            block.equivalents(FA_IN, FA_OUT, lib)
+        block.dont_use_problems(cfg, block.dont_use_required(design))
+
+
+# ----------------------------------------------------------------------------- block_rtl
+
+def _without_inv_model(t: str) -> str:
+    new = re.sub(r"module viafinger_hd__inv_1 \(.*?endmodule\n", "", t, count=1, flags=re.S)
+    assert new != t
+    return new
+
+
+# case: (which file, edit of its text; None: the file missing), what Icarus says
+RTL_GARBLED = {
+    "rtl_missing": ("rtl", None, "No such file or directory"),
+    "rtl_endmodule_gone": ("rtl", lambda t: t[:t.rindex("endmodule")], "syntax error"),
+    "rtl_unknown_cell": ("rtl", lambda t: t.replace("viafinger_hd__inv_1 ", "viafinger_hd__nosuch_1 ", 1),
+                         "viafinger_hd__nosuch_1"),
+    "models_missing": ("models", None, "No such file or directory"),
+    "model_of_one_cell_gone": ("models", _without_inv_model, "viafinger_hd__inv_1"),
+}
+
+
+@pytest.mark.parametrize("case", list(RTL_GARBLED))
+def test_rtl_check_garbled_is_an_error(tmp_path, case):
+    """The accumulator check (Icarus) with the block's RTL missing, without its endmodule, or
+    instantiating an unknown cell, or our Verilog models missing or without one cell's module:
+    Icarus does not compile it and the check fails with its message."""
+    which, edit, says = RTL_GARBLED[case]
+    files = {"rtl": _src(), "models": paths.verilog()}
+    src = files[which]
+    files[which] = tmp_path / src.name
+    if edit is not None:
+        files[which].write_text(edit(src.read_text()))
+    with pytest.raises(AssertionError, match=says):
+        _accumulates(files["rtl"], tmp_path / "sim", [files["models"]])
+
+
+# ----------------------------------------------------------------------------- block_cell_access
+
+def test_pin_access_just_past_an_obstruction(tmp_path):
+    """inv_1 with a met1 obstruction under its input A (A's pin box widened 0.3 um each side,
+    from 0.3 um below the pin up to an edge just below it): with the edge 0.010 um below the
+    pin every placement keeps an access point on A; one grid step (0.005 um) nearer, 0.005 um
+    below it, some placement has none and A alone is named. (The edge as the installed
+    OpenROAD finds it for inv_1's LEF as committed.)"""
+    cell = "viafinger_hd__inv_1"
+    pin = cells.get(cell).inputs[0]
+    x1, y1, x2, _ = _pin_box(paths.lef(cell).read_text(), pin, grow=0.0)
+
+    def obstructed(gap: float) -> Path:
+        obs = f"      LAYER met1 ;\n        RECT {x1 - 0.3:.3f} {y1 - 0.3:.3f} {x2 + 0.3:.3f} {y1 - gap:.3f} ;\n"
+        return _with_obs(paths.lef(cell), cell, obs, tmp_path / f"{cell}_{round(gap * 1000)}nm.lef")
+    assert block.pin_access_problems({cell: obstructed(0.010)}, tmp_path / "at", threads=block.default_cores()) == []
+    bad = block.pin_access_problems({cell: obstructed(0.005)}, tmp_path / "past", threads=block.default_cores())
+    assert bad == [f"{cell}/{pin}: no access point for the detailed router (DRT-0073)"], bad
+
+
+def _replay_openroad(monkeypatch, stdout: str) -> None:
+    """subprocess.run with OpenROAD replaced by a replay of `stdout` (exit 0). Every other
+    command runs."""
+    def run(cmd, *a, **kw):
+        if cmd[0] != "openroad":
+            return _REAL_RUN(cmd, *a, **kw)
+        return subprocess.CompletedProcess(cmd, 0, stdout, "")
+    monkeypatch.setattr(subprocess, "run", run)
+
+
+def test_route_alone_verdict_just_past(tmp_path, monkeypatch):
+    """cell_array_problems on inv_1 routed alone (a run of OpenROAD: 0 violations left), then
+    on edited copies of that run's output replayed in place of OpenROAD: as run it passes; the
+    router's last count 1 instead of 0 fails naming the violations left; without the line that
+    marks routing done, or the one that marks pin access done, it is an error."""
+    cell = "viafinger_hd__inv_1"
+    lefs = {cell: paths.lef(cell)}
+    assert block.cell_array_problems(lefs, tmp_path / "run", threads=block.default_cores()) == []
+    stdout = (tmp_path / "run" / "cell_array.log").read_text().split("\n--- stderr ---\n")[0]
+    assert re.findall(r"Number of violations = (\d+)", stdout)[-1] == "0"
+    _replay_openroad(monkeypatch, stdout)
+    assert block.cell_array_problems(lefs, tmp_path / "replay", threads=1) == []
+    _replay_openroad(monkeypatch, _sub_last(r"Number of violations = 0\b", "Number of violations = 1", stdout))
+    bad = block.cell_array_problems(lefs, tmp_path / "replay", threads=1)
+    assert len(bad) == 1 and bad[0].startswith("detailed route left 1 violations"), bad
+    for marker in ("VF_ROUTE_DONE", "VF_PA_DONE"):
+        _replay_openroad(monkeypatch, stdout.replace(marker, ""))
+        with pytest.raises(ViafingerError, match="did not finish"):
+            block.cell_array_problems(lefs, tmp_path / "replay", threads=1)
+
+
+def _lef_edited(name: str, edit, out: Path) -> Path:
+    """inv_1's LEF edited by `edit` into out (None: out left missing)."""
+    if edit is not None:
+        text = paths.lef(name).read_text()
+        out.write_text(edit(text))
+        assert out.read_text() != text
+    return out
+
+
+_INV_A_RECT = "RECT 0.565 0.995 0.735 1.325 ;"
+CELL_ACCESS_GARBLED = {
+    "lef_missing": None,
+    "lef_cut_short": lambda t: t[:len(t) // 2],
+    "size_gone": lambda t: re.sub(r"\n  SIZE [^\n]*", "", t),
+    "macro_renamed": lambda t: t.replace("MACRO viafinger_hd__inv_1", "MACRO viafinger_hd__nosuch_1"),
+    "rect_field_gone": lambda t: t.replace(_INV_A_RECT, _INV_A_RECT.replace(" 1.325", "")),
+}
+
+
+@pytest.mark.parametrize("route", [False, True], ids=["pin_access", "route_alone"])
+@pytest.mark.parametrize("case", list(CELL_ACCESS_GARBLED))
+def test_cell_access_garbled_lef_is_an_error(tmp_path, case, route):
+    """pin_access_problems and cell_array_problems on inv_1's LEF missing, cut to its first
+    half, without its SIZE, with its MACRO renamed, with one field of a RECT gone: each an
+    error, no verdict."""
+    cell = "viafinger_hd__inv_1"
+    if case == "rect_field_gone":
+        assert _INV_A_RECT in paths.lef(cell).read_text()
+    lef = _lef_edited(cell, CELL_ACCESS_GARBLED[case], tmp_path / f"{cell}.lef")
+    with pytest.raises((ViafingerError, OSError)):
+        block.cell_array_problems({cell: lef}, tmp_path / "run", threads=1, route=route)
+
+
+def test_cell_access_lef_without_a_pin_read_without_error(tmp_path):
+    """inv_1's LEF with its PIN A section gone: OpenROAD links the cell array with a warning
+    (STA-0201: port A not found) and leaves A off its nets, so neither pin access nor the
+    route-alone check sees A, and both pass; each must be an error: counted against UNMET.md
+    block_cell_access/garbled_lef_read_without_error (garbled LEF copies read without an
+    error by either check)."""
+    cell = "viafinger_hd__inv_1"
+    lef = _lef_edited(cell, lambda t: re.sub(r"\n  PIN A\n.*?\n  END A", "", t, flags=re.S), tmp_path / f"{cell}.lef")
+    passed = []
+    for route in (False, True):
+        try:
+            if block.cell_array_problems({cell: lef}, tmp_path / f"run_{route}", threads=1, route=route) == []:
+                passed.append(route)
+        except ViafingerError:
+            pass
+    unmet.check("block_cell_access/garbled_lef_read_without_error", met=not passed,
+                measured=1 if passed else 0, kind="count")

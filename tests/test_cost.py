@@ -9,7 +9,7 @@ import pytest
 
 import unmet
 
-from viafinger import cells, kit, paths, spec
+from viafinger import cells, kit, paths, plan, spec
 from viafinger.char import cost
 from viafinger.errors import BadInput, ViafingerError
 
@@ -97,7 +97,7 @@ def test_cost_page_names_its_run():
 
 
 def test_planned_core_arcs():
-    """The plan's arcs: the 16-cell core of viafinger/library.yaml's `planned` list (693, 576 of
+    """The plan's arcs: the 16 cells of viafinger/plan.yaml's `cells` list (693, 576 of
     them in the four 4:2 compressors), read from the page's count table."""
     rows = _page_counts()
     assert sum(v[1][0] for v in rows.values()) == 693
@@ -143,15 +143,15 @@ def test_missing_netlist_is_an_error_not_a_zero(monkeypatch, tmp_path):
 
 def test_bad_plan_writes_nothing(monkeypatch, tmp_path):
     out = tmp_path / "cost.md"
-    bad = dict(spec.spec(), planned=[dict(ENTRY, outputs={"Y": "A^Q"})])
-    monkeypatch.setattr(cost, "spec", lambda: bad)
+    good = plan.load()
+    bad = dict(good, cells=[dict(ENTRY, outputs={"Y": "A^Q"})])
+    monkeypatch.setattr(plan, "load", lambda path=None: bad)
     with pytest.raises(BadInput, match="unknown function"):
         cost.run(out)
     assert not out.exists()
-    no_plan = dict(spec.spec())
-    no_plan.pop("planned")
-    monkeypatch.setattr(cost, "spec", lambda: no_plan)
-    with pytest.raises(BadInput, match="no `planned` list"):
+    no_cells = dict(good, cells=[])
+    monkeypatch.setattr(plan, "load", lambda path=None: no_cells)
+    with pytest.raises(BadInput, match="no `cells` list"):
         cost.run(out)
     assert not out.exists()
 
@@ -220,3 +220,94 @@ def test_cpu_per_transient_never_a_silent_zero(one, more, k, want):
             cost.per_transient("c", one, more, k)
     else:
         assert cost.per_transient("c", one, more, k) == want
+
+
+@pytest.mark.parametrize("past", sorted(cost.BUDGET))
+def test_budget_one_row_past_the_rest_at_their_limits(past):
+    """A Budget table with every figure of cost.BUDGET, each at its limit but `past`, one
+    printed unit over it: that figure alone is not within its budget."""
+    rows = [f"| {k} | {cost.BUDGET[k] / 60:g} | {cost.BUDGET[k] / 60 + (0.1 if k == past else 0):.1f} | a run |"
+            for k in sorted(cost.BUDGET)]
+    page = ("## Budget\n\nx\n\n| figure | limit (min) | figure (min) | from |\n|---|---|---|---|\n"
+            + "\n".join(rows) + "\n")
+    got = _budget_rows(page)
+    assert set(got) == set(cost.BUDGET)
+    assert [k for k, (_, v, _) in got.items() if not cost.within_budget(k, v)] == [past]
+
+
+@pytest.fixture(scope="module")
+def counts_now():
+    """The counts derived now, once for the cases below: {cell: (code counts or None, model
+    counts)}."""
+    return {p.name: (cost.code_counts(p.name) if p.registered else None, cost.model_counts(p)) for p in PLAN}
+
+
+def _derived_once(monkeypatch, counts_now):
+    """code_counts and model_counts answer from counts_now (the same figures, derived once)."""
+    monkeypatch.setattr(cost, "code_counts", lambda name: counts_now[name][0])
+    monkeypatch.setattr(cost, "model_counts", lambda p: counts_now[p.name][1])
+
+
+def _current_counts_page(tmp_path):
+    """A copy of the cost page whose count table is the counts derived now (the committed
+    page aside: test_cost_page_counts_are_current judges that), row by row in the page's form."""
+    ks = spec.corner_keys()
+    rows = {}
+    for p in PLAN:
+        n = cost.code_counts(p.name) if p.registered else cost.model_counts(p)
+        t = n[ks[0]]
+        rows[p.name] = ("yes" if p.registered else "no",
+                        [t["arcs"], t["char_tables"], t["char_search"], t["char_cap"], t["char_leak"], t["repro"],
+                         t["bench"], sum(n[k]["report"] for k in ks), sum(n[k]["report_maxcap"] for k in ks)])
+    f = tmp_path / "cost.md"
+    f.write_text("## Transients per cell and corner (counted)\n\n"
+                 + "".join(f"| {c} | {d} | {' | '.join(map(str, v))} |\n" for c, (d, v) in rows.items()))
+    return f, rows
+
+
+@pytest.mark.parametrize("cell,column", [("viafinger_hd__xor2_1", 0), ("viafinger_hd__fa_1", 5),
+                                         ("viafinger_hd__ha_1", 8),
+                                         (next(p.name for p in PLAN if not p.registered), 6)])
+def test_page_count_one_off_fails_naming_that_cell(cell, column, tmp_path, monkeypatch, counts_now):
+    """A page whose count table equals the counts derived now passes
+    test_cost_page_counts_are_current; the same with one count of one cell one up, or one
+    down, fails naming that cell, every other row as derived."""
+    _derived_once(monkeypatch, counts_now)
+    f, rows = _current_counts_page(tmp_path)
+    monkeypatch.setattr(cost, "REPORT", f)
+    test_cost_page_counts_are_current()
+    base = f.read_text()
+    d, v = rows[cell]
+    for delta in (1, -1):
+        w = list(v)
+        w[column] += delta
+        old = f"| {cell} | {d} | {' | '.join(map(str, v))} |"
+        assert base.count(old) == 1
+        f.write_text(base.replace(old, f"| {cell} | {d} | {' | '.join(map(str, w))} |"))
+        with pytest.raises(AssertionError) as e:
+            test_cost_page_counts_are_current()
+        assert str(e.value).startswith(cell), str(e.value)[:300]
+
+
+@pytest.mark.parametrize("delta", [1, -1])
+def test_code_count_one_off_fails_that_cell_alone(delta, monkeypatch, counts_now):
+    """One count (xor2_1's bench transients at the first corner) one off in what the engines'
+    code gives: test_counts_from_code_equal_the_model fails for xor2_1 and passes for every
+    other registered cell."""
+    _derived_once(monkeypatch, counts_now)
+    k0 = spec.corner_keys()[0]
+
+    def off(name):
+        got = counts_now[name][0]
+        if name == "viafinger_hd__xor2_1":
+            got = {k: dict(v) for k, v in got.items()}
+            got[k0]["bench"] += delta
+        return got
+    monkeypatch.setattr(cost, "code_counts", off)
+    failed = []
+    for name in cells.names():
+        try:
+            test_counts_from_code_equal_the_model(name)
+        except AssertionError:
+            failed.append(name)
+    assert failed == ["viafinger_hd__xor2_1"], failed

@@ -1,9 +1,14 @@
 """The damage machinery (viafinger/signoff/damage.py) on the cases in tests/cases/damage/, each
 just past a limit: a gap exactly at its spacing rule is not flagged, one grid step under it
-is; a damage that changes nothing is reported as not applied (never as caught); a swap of a
-pair the topology is symmetric in is refused; one grid step of a LEF RECT and 3 % of a delay
-table are caught, 1 % (inside the bench's tolerance) is not.  `make damage` runs every damage
-on every registered cell (make test runs it first)."""
+is; a damage that changes nothing is reported as not applied (never as caught), also when the
+gate is stubbed to fail on everything; a swap of a pair the topology is symmetric in is
+refused; one grid step of a LEF RECT and 3 % of a delay table are caught, 1 % (inside the
+bench's tolerance) is not; a W or L of the LVS reference x 1.0011 (netgen's 2|a-b|/(a+b)
+0.1099 % against its 0.1 %) is caught, x 1.0009 (0.0900 %) is not; two ports traded on the
+reference's .SUBCKT line are caught by the port-order check.  The three damages of the LVS
+reference run here on every registered cell and must be caught on each; `make damage` runs
+every damage on every registered cell (make test runs it first) and exits 1 on any damage not
+caught, not applied, with a failed control, or MISSING for a cell."""
 from __future__ import annotations
 
 import pytest
@@ -11,6 +16,7 @@ import pytest
 import casekit
 from viafinger import cells, cli, paths, tech
 from viafinger.signoff import damage as D
+from viafinger.signoff import lvs
 
 CASES = casekit.load("damage")
 HERE = paths.CASES / "damage"
@@ -183,12 +189,16 @@ def test_swap_of_every_adder_cell_is_asymmetric():
 # ------------------------------------------------------------------ LEF
 @pytest.mark.parametrize("name,case", _of("lef_pin"), ids=_ids)
 def test_lef_case(name, case, tmp_path, monkeypatch):
+    if case.get("gate") == "mismatch":
+        from viafinger.views import lef
+        monkeypatch.setattr(lef, "check_against_gds", lambda *a, **k: ["stub: differs everywhere"])
     o = D.lef_outcome(case["cell"], tmp_path, by=tuple(case["by"]))
     if case["expect"] == "caught":
         assert o.status == "caught", o
     else:
         assert o.status == "NOT APPLIED", o
-        assert "0 differing lines" in o.verdict       # nothing changed, nothing to catch
+        # nothing changed: the real check finds nothing; the stub's failure does not count
+        assert ("1 differing lines" if case.get("gate") else "0 differing lines") in o.verdict, o
 
 
 # ------------------------------------------------------------------ Liberty
@@ -220,11 +230,116 @@ def test_worst_arc_is_the_largest_delay():
         assert a.value == max(every)
 
 
+# ------------------------------------------------------------------ the LVS reference (CDL)
+WANT = {"caught": "caught", "not_caught": "NOT CAUGHT", "not_applied": "NOT APPLIED"}
+
+
+def _failing_gate(*a, **k):
+    """A stub of the cell's LVS gate that fails every reference, by netgen and by port order."""
+    return lvs.CellLvsResult(False, ["stub: fails everything"], None, netgen_match=False,
+                             port_problems=["stub: fails everything"])
+
+
+@pytest.fixture(scope="module")
+def lvs_controls():
+    """Per cell: Magic's extraction and the undamaged LVS (the control), made once."""
+    return {c: D.lvs_control(c) for c in cells.names()}
+
+
+CDL_KINDS = ("cdl_w", "cdl_l", "cdl_ports")
+
+
+@pytest.mark.parametrize("name,case", [c for k in CDL_KINDS for c in _of(k)], ids=_ids)
+def test_cdl_case(name, case, lvs_controls, tmp_path, monkeypatch):
+    c = case["cell"]
+    lay, control = lvs_controls[c]
+    assert control[0], control
+    if case.get("gate") == "mismatch":
+        monkeypatch.setattr(lvs, "cell_lvs", _failing_gate)
+    o = D.cdl_outcome(c, tmp_path, case["damage"], control, lay, change=case.get("change"),
+                      pair=tuple(case["pair"]) if "pair" in case else None)
+    assert o.status == WANT[case["expect"]], o
+    if case.get("gate") == "mismatch":
+        assert "stub" in o.verdict, o                  # the gate failed, and the damage is not applied
+    elif case["damage"] == "cdl_ports":
+        assert o.verdict.endswith("netgen alone: match"), o.verdict      # the port order alone
+    else:
+        past = "past" if case["expect"] == "caught" else "inside"
+        assert f"its tolerance 0.1 %: {past})" in o.what.split("; beside it")[0], o.what
+        if case["expect"] == "caught":
+            assert f"LVS mismatch: property error {case['damage'][-1]}: " in o.verdict, o.verdict
+        assert "just inside (x 1.0009): LVS match" in o.verdict, o.verdict
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_every_cdl_damage_caught_on_every_cell(cell, lvs_controls, tmp_path):
+    """cdl_w, cdl_l (each beside its just-inside copy, which must match) and cdl_ports, with
+    their default factors and ports, caught on every registered cell."""
+    lay, control = lvs_controls[cell]
+    for kind in CDL_KINDS:
+        o = D.cdl_outcome(cell, tmp_path, kind, control, lay)
+        assert o.status == "caught", o
+
+
+def test_cdl_factors_straddle_netgen_tolerance():
+    """x (1 + 1.1 tol) past, x (1 + 0.9 tol) inside netgen's 2|a-b|/(a+b), tol from our setup."""
+    for p in ("w", "l"):
+        tol = lvs.tolerances()[p]
+        past, inside = D.cdl_factors(p)
+        assert (past, inside) == (pytest.approx(1.0011), pytest.approx(1.0009)) and tol == 0.001
+        dp, di = lvs.netgen_delta(1.0, past), lvs.netgen_delta(1.0, inside)
+        assert dp == pytest.approx(0.0011 / 1.00055) and dp > tol
+        assert di == pytest.approx(0.0009 / 1.00045) and di <= tol
+
+
+def test_cdl_edits_on_continued_lines(tmp_path):
+    """W on a '+' line of its device, ports over '+' lines, lower-case keywords: the edits and
+    their readback find them; a copy with a second line changed is not applied."""
+    text = (".subckt t A B\n+ Y VGND VNB VPB VPWR\n* comment\nXM1 Y A VGND VNB nfet\n+ W=0.5 L=0.15\n"
+            "XM2 Y B VGND VNB nfet W=0.5 L=0.15\n.ends\n")
+    w, dev = D.scale_param(text, "t", "w", 1.0011)
+    assert dev == "XM1" and "+ W=0.50055 L=0.15" in w and "XM2 Y B VGND VNB nfet W=0.5 " in w
+    assert D.readback("cdl_w", text, w, w, "t", "w", 1.0011, 1.0011).ok
+    assert not D.readback("cdl_w", text, w.replace("L=0.15\n.ends", "L=0.16\n.ends"), w, "t", "w",
+                          1.0011, 1.0011).ok
+    tr = D.trade_ports(text, "t", "A", "VPWR")
+    assert lvs.subckt_ports(tr, "t") == ["VPWR", "B", "Y", "VGND", "VNB", "VPB", "A"]
+    assert "XM1 Y A VGND" in tr
+    assert D.readback("cdl_ports", text, tr, "t", "A", "VPWR").ok
+    assert not D.readback("cdl_ports", text, text, "t", "A", "A").ok
+    assert not D.readback("cdl_ports", text, D.trade_ports(text, "t", "A", "B"), "t", "A", "VPWR").ok
+
+
+# ------------------------------------------------------------------ the judge
+def test_every_damage_has_one_readback():
+    assert set(D.READERS) == set(D.DAMAGES)
+
+
+def test_judge_takes_only_a_readback_and_not_applied_comes_first():
+    c = "viafinger_hd__inv_1"
+    with pytest.raises(D.ViafingerError, match="without its readback"):
+        D._judge(c, "cdl_w", (True, "intended"), True, "v")
+    with pytest.raises(D.ViafingerError, match="without its readback"):
+        D._judge(c, "cdl_w", D.Applied("cdl_l", True, "w"), True, "v")
+    no = D.Applied("cdl_w", False, "0 lines changed")
+    for caught in (True, False, None):
+        for ctrl in ((True, ""), (False, "control failed")):
+            assert D._judge(c, "cdl_w", no, caught, "LVS mismatch", ctrl).status == "NOT APPLIED"
+
+
+def test_missing_damage_is_an_outcome_not_ok():
+    names = ["viafinger_hd__inv_1", "viafinger_hd__fa_1"]
+    have = [D.Outcome(n, k, "caught") for n in names for k in D.DAMAGES if (n, k) != (names[1], "cdl_ports")]
+    m = D.missing(have, names)
+    assert [(o.cell, o.damage, o.status) for o in m] == [(names[1], "cdl_ports", "MISSING")] and not m[0].ok
+
+
 # ------------------------------------------------------------------ the command
 def test_command_exits_1_on_a_damage_not_caught(monkeypatch, tmp_path, capsys):
     c = "viafinger_hd__inv_1"
     monkeypatch.setattr(D, "out_dir", lambda: tmp_path)
-    for status, rc in (("caught", 0), ("n/a", 0), ("NOT CAUGHT", 1), ("NOT APPLIED", 1), ("CONTROL FAILED", 1)):
+    for status, rc in (("caught", 0), ("n/a", 0), ("NOT CAUGHT", 1), ("NOT APPLIED", 1), ("CONTROL FAILED", 1),
+                       ("MISSING", 1)):
         monkeypatch.setattr(D, "run", lambda names, s=status: [D.Outcome(c, "spacing", s, "w", "v")])
         assert cli.main(["damage", "--cell", c]) == rc, status
         assert f"| {c} | spacing | {status} |" in (tmp_path / "damage.md").read_text()
@@ -240,3 +355,84 @@ def test_damage_bad_input(tmp_path):
         p = casekit.run_cli(["damage", *args], build)
         assert p.returncode == 2 and p.stderr.startswith("viafinger: error:") and msg in p.stderr, p.stderr
         assert casekit.tree(build) == before, "the build folder changed"
+
+
+# ------------------------------------------------------------------ the other side of the limits
+def test_liberty_delay_above(lib_sim, tmp_path):
+    """inv_1's worst delay table x 1.03 (3 % above, past the bench's 2 % delay tolerance) is
+    caught; x 1.01 (inside it) is not (the side below: test_liberty_case)."""
+    arcs, (bench, sel, sim) = lib_sim
+    c = "viafinger_hd__inv_1"
+    for factor, want in ((1.03, "caught"), (1.01, "NOT CAUGHT")):
+        o = D.liberty_judge(c, arcs[c], bench, sel, sim, tmp_path / f"copy_{factor}.lib", factor)
+        assert o.status == want, (factor, o)
+
+
+@pytest.mark.parametrize("kind", ["cdl_w", "cdl_l"])
+def test_cdl_below(kind, lvs_controls, tmp_path):
+    """inv_1's first FET's W or L x 0.9989 in a copy of the hand CDL (netgen's 2|a-b|/(a+b)
+    0.1101 %, past its 0.1 %) is caught; x 0.9991 (0.0900 %) is not (the side above:
+    test_cdl_case)."""
+    c = "viafinger_hd__inv_1"
+    lay, control = lvs_controls[c]
+    assert control[0], control
+    for change, want, where in ((-0.0011, "caught", "past"), (-0.0009, "NOT CAUGHT", "inside")):
+        o = D.cdl_outcome(c, tmp_path, kind, control, lay, change=change)
+        assert o.status == want, (change, o)
+        if want == "caught":
+            assert f"LVS mismatch: property error {kind[-1]}: " in o.verdict, o.verdict
+        assert f"(x {1 + change:.6f}; " in o.what and f"its tolerance 0.1 %: {where})" in o.what.split("; beside it")[0], o.what
+
+
+# ------------------------------------------------------------------ the worst arc, in both orders
+def _delay_tables(cell_group):
+    return [g for pin in cell_group.find("pin") for t in pin.find("timing") for q in ("cell_rise", "cell_fall")
+            for g in t.find(q)]
+
+
+def test_worst_arc_in_both_orders():
+    """damage.worst_arc on fa_1 from the committed Liberty with every delay 0.1 ns but two
+    points, 0.5 and 0.7 ns, at the first table it reads and at the last: it names the 0.7 ns
+    table and point whichever of the two holds it, and also with the cell's pins, timing
+    groups and tables read in reverse order (taking the least, the first or the last would
+    name another)."""
+    import copy
+    from viafinger.views import liberty
+    _, real = D._committed_liberty()
+    c = "viafinger_hd__fa_1"
+    base = copy.deepcopy(liberty.read(real).one("cell", c))
+    for t in _delay_tables(base):
+        rows = liberty.table(t).values
+        t.complex["values"] = [[", ".join("0.1" for _ in r) for r in rows]]
+
+    def with_values(cell_group, first: float, last: float):
+        cg = copy.deepcopy(cell_group)
+        tabs = _delay_tables(cg)
+        assert len(tabs) > 2
+        for t, v, (i, j) in ((tabs[0], first, (0, 0)), (tabs[-1], last, (6, 6))):
+            rows = [r.split(", ") for r in t.complex["values"][0]]
+            rows[i][j] = repr(v)
+            t.complex["values"] = [[", ".join(r) for r in rows]]
+        return cg
+
+    def reversed_(cell_group):
+        cg = copy.deepcopy(cell_group)
+        cg.groups = cg.groups[::-1]
+        for pin in cg.find("pin"):
+            pin.groups = pin.groups[::-1]
+            for t in pin.find("timing"):
+                t.groups = t.groups[::-1]
+        return cg
+    for first, last in ((0.7, 0.5), (0.5, 0.7)):
+        cg = with_values(base, first, last)
+        tabs = _delay_tables(cg)
+        top = tabs[0] if first > last else tabs[-1]
+        for x in (cg, reversed_(cg)):
+            lib = liberty.Group("library", ["x"], groups=[x])
+            a = D.worst_arc(lib, c)
+            assert a.value == 0.7 and a.point == ((0, 0) if first > last else (6, 6)), (first, last, a)
+            pin = next(p for p in x.find("pin") for t in p.find("timing") for q in ("cell_rise", "cell_fall")
+                       if top in [g for g in t.find(q)])
+            t = next(t for t in pin.find("timing") if top in t.groups)
+            assert (a.output, a.related_pin, a.sense, a.table) == (pin.args[0], t.attrs["related_pin"],
+                                                                   t.attrs["timing_sense"], top.kind), a

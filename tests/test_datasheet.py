@@ -477,3 +477,104 @@ def test_datasheet_cases(name, case, cell_gds):
     pdf = build(cell, run, data, check_fit=case.get("check_fit", True), pages=case.get("pages", 1), name=name)
     bad = problems(pdf, cell)
     casekit.judge(name, case, bad)
+
+
+# ----------------------------------------------------------------------------- limits just past, in memory
+def test_region_edge_tolerance_just_past():
+    """region_lines on words placed by hand in region `pins`: a word reaching EDGE_TOL past any
+    of the four edges passes, 0.01 pt further fails naming the edge it crosses; the rest of
+    the page's words stay inside."""
+    a, b, c, d = datasheet.REGIONS["pins"]
+    cx, cy = (a + c) / 2, (b + d) / 2
+
+    def word(x0, y0, x1, y1):
+        return (x0, y0, x1, y1, "w")
+    for name, at, past in (
+            ("left", word(a - EDGE_TOL, cy - 4, a + 40, cy + 4), word(a - EDGE_TOL - 0.01, cy - 4, a + 40, cy + 4)),
+            ("right", word(c - 40, cy - 4, c + EDGE_TOL, cy + 4), word(c - 40, cy - 4, c + EDGE_TOL + 0.01, cy + 4)),
+            ("top", word(cx - 10, b - EDGE_TOL, cx + 10, b + 8), word(cx - 10, b - EDGE_TOL - 0.01, cx + 10, b + 8)),
+            ("bottom", word(cx - 10, d - 8, cx + 10, d + EDGE_TOL), word(cx - 10, d - 8, cx + 10, d + EDGE_TOL + 0.01))):
+        for w, fails in ((at, False), (past, True)):
+            bad: list[str] = []
+            lines = region_lines([w], bad)
+            assert lines["pins"] == ["w"], (name, lines)
+            assert bool(bad) == fails and all("crosses the edge of region pins" in x for x in bad), (name, w, bad)
+
+
+def _fill_render(pdf: Path, ink: int):
+    """A render (render_gray's form) of a white page whose layout picture is a 40 x 40 pixel
+    box: its top and bottom rows inked (they span the box) and `ink` pixels in all."""
+    w, h = round(datasheet.PAGE_W / 2), round(datasheet.PAGE_H / 2)        # 36 dpi
+    px = bytearray([255]) * (w * h)
+    rx0, ry0, rx1, ry1 = datasheet.REGIONS["layout"]
+    x0, y0 = int(rx0 * w / datasheet.PAGE_W) + 2, int((ry0 + PICTURE_INSET[0]) * h / datasheet.PAGE_H) + 2
+    cells_ = [(x0 + i % 40, y0 + i // 40) for i in range(40 * 40)]
+    order = cells_[:40] + cells_[-40:] + cells_[40:-40]                   # the box's two spanning rows first
+    for x, y in order[:ink]:
+        px[y * w + x] = 0
+    return lambda _pdf: (w, h, bytes(px))
+
+
+def test_ink_fill_just_past(cell_gds, monkeypatch):
+    """The render's ink fill on fa_1's datasheet as drawn, its render replaced by a made-up
+    picture of 40 x 40 pixels: 400 inked (INK_FILL, 25 %) passes, 399 fails (the only
+    problem), and the real render passes."""
+    import sys
+    cell = "viafinger_hd__fa_1"
+    pdf = build(cell, paths.run_dir("datasheet_cases", "ink_fill"), name="ink_fill")
+    assert problems(pdf, cell) == []
+    assert round(INK_FILL * 40 * 40) == 400
+    for ink, ok in ((400, True), (399, False)):
+        monkeypatch.setattr(sys.modules[__name__], "render_gray", _fill_render(pdf, ink))
+        bad = problems(pdf, cell)
+        assert (bad == []) == ok, (ink, bad)
+        if not ok:
+            assert len(bad) == 1 and "render: region layout: the picture's ink fills 24.9 %" in bad[0], bad
+
+
+# ----------------------------------------------------------------------------- the worst arc, in both orders
+def _reordered(g: vlib.Group) -> vlib.Group:
+    """A copy of a cell group with its groups, and each pin's groups, in reverse order."""
+    r = copy.deepcopy(g)
+    r.groups = r.groups[::-1]
+    for p in r.find("pin"):
+        p.groups = p.groups[::-1]
+    return r
+
+
+def _scaled_arc(g: vlib.Group, label: str, factor: float) -> vlib.Group:
+    """A copy of a cell group with one arc's cell_rise and cell_fall values x factor."""
+    r = copy.deepcopy(g)
+    (t,) = [t for lab, _, t in arcs_of(r) if lab == label]
+    for q in ("cell_rise", "cell_fall"):
+        tg = t.one(q)
+        tg.complex["values"] = [[", ".join(vlib.num(v * factor) for v in row) for row in vlib.table(tg).values]]
+    return r
+
+
+def _delay(g: vlib.Group, label: str) -> float:
+    i = slew_index(g)
+    load = max(float(x) for x in spec.spec()["characterization"]["compare_loads"])
+    (t,) = [t for lab, _, t in arcs_of(g) if lab == label]
+    return max(_interp(tb.index_2, tb.values[i], load) for tb in (vlib.table(t.one(q)) for q in ("cell_rise", "cell_fall")))
+
+
+def test_worst_arc_in_both_orders():
+    """The page's worst arc (datasheet.worst_arc) and the check's (pick_arc) on fa_1 at every
+    corner, its arcs in the Liberty's order and reversed: the arc of the largest delay, never
+    the smallest; the best arc's delays x 10 make it the worst, in both orders."""
+    for k in CORNERS:
+        g = lib_cell(k, "viafinger_hd__fa_1")
+        labels = [lab for lab, _, _ in arcs_of(g)]
+        d = {lab: _delay(g, lab) for lab in labels}
+        hi, lo = max(d, key=d.get), min(d, key=d.get)
+        assert d[hi] > d[lo] and len(set(d.values())) > 2, d
+        r = _reordered(g)
+        assert [lab for lab, _, _ in arcs_of(r)] == labels[::-1]
+        for x in (g, r):
+            assert datasheet.worst_arc(x) == pick_arc(x) == hi, (k, datasheet.worst_arc(x), pick_arc(x), hi)
+            assert pick_arc(x, best=True) == lo
+        up = _scaled_arc(g, lo, 10.0)
+        assert _delay(up, lo) > d[hi]
+        for x in (up, _reordered(up)):
+            assert datasheet.worst_arc(x) == pick_arc(x) == lo, k

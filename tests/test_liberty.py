@@ -488,3 +488,226 @@ def test_bad_input_writes_nothing():
     assert characterize.main(["--corner", "xx"]) == 2
     assert characterize.main(["--cell", "viafinger_hd__nope_1", "--corner", "tt"]) == 2
     assert [(p.stat().st_mtime_ns if p.exists() else None) for p in libs] == before
+
+
+# ------------------------------------------------------------------ test_liberty_contents on edited copies
+# test_liberty_contents run with one corner's committed Liberty replaced by an edited copy
+# (paths.liberty monkeypatched for that corner): the check's own limits, a hair inside and a
+# hair past, and the larger of two figures replaced by the smaller.
+CONTENTS_CELL, CONTENTS_PIN = "viafinger_hd__inv_1", "Y"
+
+
+def _pin_span(text: str, cell: str = CONTENTS_CELL, pin: str = CONTENTS_PIN) -> tuple[int, int]:
+    (a, b), = vlib.group_spans(text, rf'\bcell\s*\("{re.escape(cell)}"\)\s*\{{')
+    (a, b), = vlib.group_spans(text, rf'\bpin\s*\("{re.escape(pin)}"\)\s*\{{', a + 1, b)
+    return a, b
+
+
+def _set_pin_attr(text: str, attr: str, value: float) -> str:
+    a, b = _pin_span(text)
+    part, n = re.subn(rf"(\n\s*{attr}\s*:\s*)[^;]+;", rf"\g<1>{value!r};", text[a:b], count=1)
+    assert n == 1, attr
+    return text[:a] + part + text[b:]
+
+
+def _set_last_load(text: str, value: str, every: bool) -> str:
+    """The last index_2 value of the pin's first table (every=False) or of all its tables."""
+    a, b = _pin_span(text)
+    part, n = re.subn(r'(index_2\s*\("[^"]*, )([^",]+)("\))', rf"\g<1>{value}\g<3>", text[a:b],
+                      count=0 if every else 1)
+    assert n >= 1
+    return text[:a] + part + text[b:]
+
+
+def _contents_problem(monkeypatch, tmp_path, corner_key: str, text: str) -> str | None:
+    """test_liberty_contents with `corner_key`'s Liberty replaced by `text`: None when it
+    passes, else its assertion message."""
+    name = corner(corner_key)["name"]
+    real = paths.liberty
+    copy = tmp_path / f"{corner_key}_{len(list(tmp_path.iterdir()))}.lib"
+    copy.write_text(text)
+    with monkeypatch.context() as m:
+        m.setattr(paths, "liberty", lambda n: copy if n == name else real(n))
+        try:
+            test_liberty_contents()
+        except AssertionError as e:
+            return str(e) or "assertion failed"
+    return None
+
+
+def _last_column_worst(text: str) -> tuple[float, float]:
+    """(largest, least) of the last column of inv_1 Y's transition tables in `text`."""
+    import tempfile
+    from pathlib import Path
+    a, b = _pin_span(text)
+    with tempfile.TemporaryDirectory() as d:
+        f = Path(d) / "pin.lib"
+        f.write_text("library (x) {\n" + text[a:b] + "\n}\n")
+        g = vlib.read(f).one("pin", CONTENTS_PIN)
+    tabs = [vlib.table(x) for tm in g.find("timing") for x in tm.groups
+            if x.kind in ("rise_transition", "fall_transition")]
+    return max(r[-1] for t in tabs for r in t.values), min(r[-1] for t in tabs for r in t.values)
+
+
+def test_liberty_contents_just_past(monkeypatch, tmp_path):
+    """inv_1 Y, one figure at a time: max_capacitance at ss (below tt's, so its tables end at
+    tt's) off the step grid by 0.9e-6 of a step passes and by 1.1e-6 fails, up and down (the
+    check forgives 1e-6 of a step); max_transition at tt against the worst of the last column
+    (where the tables end at max_capacitance), x (1 +- 0.9e-6) passes and x (1 +- 1.1e-6)
+    fails (the check's rel 1e-6); the last index_2 of one table at ss one unit of its 7th
+    significant digit up or down fails (an equality: the committed value is the control)."""
+    step = float(spec()["liberty"]["max_capacitance_step"])
+    assert _contents_problem(monkeypatch, tmp_path, "ss", paths.liberty(corner("ss")["name"]).read_text()) is None
+    ss = paths.liberty(corner("ss")["name"]).read_text()
+    m_ss = characterize.max_caps_of(paths.liberty(corner("ss")["name"]))[(CONTENTS_CELL, CONTENTS_PIN)]
+    m_tt = characterize.max_caps_of(paths.liberty(_tt_name()))[(CONTENTS_CELL, CONTENTS_PIN)]
+    assert m_ss + 2 * step < m_tt
+    for side in (1, -1):
+        for f, ok in ((0.9e-6, True), (1.1e-6, False)):
+            got = _contents_problem(monkeypatch, tmp_path, "ss",
+                                    _set_pin_attr(ss, "max_capacitance", m_ss + side * f * step))
+            assert (got is None) == ok, (side, f, got)
+            if not ok:
+                assert "grid" in got, got
+    tt = paths.liberty(_tt_name()).read_text()
+    last, _ = _last_column_worst(tt)
+    for side in (1, -1):
+        for f, ok in ((0.9e-6, True), (1.1e-6, False)):
+            got = _contents_problem(monkeypatch, tmp_path, "tt", _set_pin_attr(tt, "max_transition",
+                                                                                 last * (1 + side * f)))
+            assert (got is None) == ok, (side, f, got)
+            if not ok:
+                assert f"'{CONTENTS_CELL}', '{CONTENTS_PIN}'" in got, got
+    end = f"{m_tt:.7g}"
+    assert f'{end}")' in ss[slice(*_pin_span(ss))]
+    for edited in (f"{m_tt + 1e-7:.7g}", f"{m_tt - 1e-7:.7g}"):
+        assert len(edited.replace(".", "").lstrip("0")) == 7, edited
+        got = _contents_problem(monkeypatch, tmp_path, "ss", _set_last_load(ss, edited, every=False))
+        assert got is not None and "= max(" in got, (edited, got)     # the last-load check
+
+
+def test_liberty_contents_larger_and_worst_in_both_orders(monkeypatch, tmp_path):
+    """Where test_liberty_contents judges a largest figure, on edited copies: inv_1 Y's tables
+    ending at the smaller max_capacitance of (this corner, tt) fail, at ss (tt's the larger)
+    and at ff (the corner's the larger); at tt, rise_transition and fall_transition traded in
+    every timing group (the worst of the last column moves to the other table) passes, and
+    max_transition set to the least of the last column fails."""
+    caps = {k: characterize.max_caps_of(paths.liberty(corner(k)["name"]))[(CONTENTS_CELL, CONTENTS_PIN)]
+            for k in ("tt", "ss", "ff")}
+    assert caps["ss"] < caps["tt"] < caps["ff"]
+    for k, smaller in (("ss", caps["ss"]), ("ff", caps["tt"])):
+        text = paths.liberty(corner(k)["name"]).read_text()
+        assert _contents_problem(monkeypatch, tmp_path, k, text) is None
+        got = _contents_problem(monkeypatch, tmp_path, k, _set_last_load(text, vlib.num(smaller), every=True))
+        assert got is not None and "= max(" in got, (k, got)     # the last-load check
+    tt = paths.liberty(_tt_name()).read_text()
+    a, b = _pin_span(tt)
+    part = tt[a:b]
+    traded = part
+    for ta, tb in sorted(vlib.group_spans(part, r"\btiming\s*\(\s*\)\s*\{"), reverse=True):
+        g = part[ta:tb]
+        (ra, rb), = vlib.group_spans(g, r"\brise_transition\s*\(")
+        (fa, fb), = vlib.group_spans(g, r"\bfall_transition\s*\(")
+        vr = re.search(r"values\s*\(.*?\);", g[ra:rb], re.S).group()
+        vf = re.search(r"values\s*\(.*?\);", g[fa:fb], re.S).group()
+        assert vr != vf and ra < fa
+        g2 = g[:ra] + g[ra:rb].replace(vr, vf) + g[rb:fa] + g[fa:fb].replace(vf, vr) + g[fb:]
+        traded = traded[:ta] + g2 + traded[tb:]
+    swapped = tt[:a] + traded + tt[b:]
+    assert swapped != tt and _last_column_worst(swapped) == _last_column_worst(tt)
+    assert _contents_problem(monkeypatch, tmp_path, "tt", swapped) is None
+    worst, least = _last_column_worst(tt)
+    assert least < worst
+    for text in (tt, swapped):
+        got = _contents_problem(monkeypatch, tmp_path, "tt", _set_pin_attr(text, "max_transition", least))
+        assert got is not None and f"'{CONTENTS_CELL}', '{CONTENTS_PIN}'" in got, got
+
+
+# ------------------------------------------------------------------ the characterizer's worst, in both orders
+def _fake_measured(cd, order: int) -> dict:
+    """cell_data's input r for `cd` without ngspice: every figure of arc n (arcs_of order) at
+    table point (i, j) is base(i, j) + n (order 1) or base(i, j) - n (order -1), so the
+    largest over a group's side vectors is its last arc in one order and its first in the
+    other; capacitances and leakages plain numbers, the DC outputs the function's."""
+    arcs = characterize.arcs_of(cd)
+    n1, n2 = len(characterize.index_1()), int(spec()["liberty"]["index_2_points"])
+    pts = {arc: {(i, j): {q: 1.0 + 0.1 * i + 0.01 * j + order * n * 0.001 + 0.0001 * k
+                          for k, q in enumerate(characterize.TIMING_Q + characterize.POWER_Q)}
+                 for i in range(n1) for j in range(n2)} for n, arc in enumerate(arcs)}
+    V = 1.8
+    leak = []
+    import itertools
+    for bits in itertools.product((0, 1), repeat=len(cd.inputs)):
+        env = dict(zip(cd.inputs, bits))
+        outs = {o: V * vlib.evaluate(vlib.parse_function(f), env) for o, f in cd.outputs.items()}
+        leak.append({"vector": list(zip(cd.inputs, bits)), "nW": 1.0 + sum(bits), "outputs": outs})
+    return {"points": pts, "cap": {p: {"rise": 0.002, "fall": 0.0021} for p in cd.inputs}, "leak": leak}
+
+
+def test_cell_data_takes_the_worst_side_vector_in_both_orders(cell_gds):
+    """maj3_1 (two side vectors per timing group): characterize.cell_data on measured figures
+    made up so that the largest of a group's vectors is its last in one order and its first in
+    the other writes, at every point, the largest over the group's vectors (timing) and over
+    the pin's vectors (internal_power), never the least; characterize.combine gives the
+    largest whichever order the arcs come in."""
+    name = "viafinger_hd__maj3_1"
+    cd = cells.get(name)
+    arcs = characterize.arcs_of(cd)
+    out = next(iter(cd.outputs))
+    cmax = {(name, out): 0.1599}
+    for order in (1, -1):
+        r = _fake_measured(cd, order)
+        got = characterize.cell_data(name, "tt", r, cmax, cmax, {(name, out): 1.49})
+        (op,) = got.outputs
+        for ta in op.timing:
+            mine = [a for a in arcs if (a.out, a.pin, a.sense) == (out, ta.related_pin, ta.timing_sense)]
+            assert len(mine) >= 2, (ta.related_pin, ta.timing_sense)
+            for q in characterize.TIMING_Q:
+                t = getattr(ta, q)
+                for i, row in enumerate(t.values):
+                    for j, v in enumerate(row):
+                        every = [r["points"][a][(i, j)][q] for a in mine]
+                        assert v == max(every) != min(every), (order, ta.related_pin, q, i, j)
+        for pa in op.power:
+            mine = [a for a in arcs if (a.out, a.pin) == (out, pa.related_pin)]
+            for q in characterize.POWER_Q:
+                for i, row in enumerate(getattr(pa, q).values):
+                    for j, v in enumerate(row):
+                        every = [r["points"][a][(i, j)][q] for a in mine]
+                        assert v == max(every) != min(every), (order, pa.related_pin, q, i, j)
+        mine = [a for a in arcs if a.pin == cd.inputs[0]]
+        for group in (mine, mine[::-1]):
+            c = characterize.combine(r["points"], group, characterize.TIMING_Q)
+            assert all(c[ij][q] == max(r["points"][a][ij][q] for a in mine) for ij in c for q in c[ij])
+
+
+def test_search_takes_the_worst_combination_in_both_orders(monkeypatch):
+    """characterize.search without ngspice (its _search_round replaced by transitions made up:
+    each (arc, input transition) combination a + 5 ns/pF x load, a growing or falling with
+    the input transition, so the worst combination is the last or the first): in both orders
+    max_capacitance is the largest 0.0001 pF step at which the WORST combination is within
+    default_max_transition, and the transition it returns (the Liberty's max_transition) is
+    that worst combination's there; a search taking the least combination would answer a
+    larger load."""
+    import math
+    name = "viafinger_hd__inv_1"
+    lim = float(spec()["liberty"]["default_max_transition"])
+    step = float(spec()["liberty"]["max_capacitance_step"])
+    slews = characterize.index_1()
+    slope = 5.0
+    for order in (1, -1):
+        offset = {s: 0.3 + 0.02 * (k if order == 1 else len(slews) - 1 - k) + 0.000037
+                  for k, s in enumerate(slews)}
+
+        def fake_round(corner_key, subs, run, trials, offset=offset):
+            return {p: {(load, arc, slew): offset[slew] + slope * load for load, combos in todo
+                        for arc, slew in combos} for p, todo in trials.items()}
+        monkeypatch.setattr(characterize, "_search_round", fake_round)
+        monkeypatch.setattr(characterize, "_SEARCH_CACHE", {})
+        (cmax, worst), = characterize.search([name], "tt").values()
+        a_hi, a_lo = max(offset.values()), min(offset.values())
+        want = math.floor((lim - a_hi) / slope / step) * step
+        assert cmax == pytest.approx(want, abs=1e-12), (order, cmax, want)
+        assert worst == pytest.approx(a_hi + slope * cmax, rel=1e-12), (order, worst)
+        assert worst <= lim < a_hi + slope * (cmax + step)
+        assert math.floor((lim - a_lo) / slope / step) * step > cmax + step

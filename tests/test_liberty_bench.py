@@ -15,7 +15,7 @@ import yaml
 
 from viafinger import cells, paths
 from viafinger.char import characterize
-from viafinger.spec import corner, corner_keys
+from viafinger.spec import corner, corner_keys, spec
 from viafinger.views import liberty as vlib
 
 
@@ -366,3 +366,243 @@ def test_bench_rejects_case(corner_key, cell, case, tmp_path):
         hit = [r for e in d["expect_fail_any"] for r in caught(e)]
         assert hit, f"{case.name}: the bench rejected none of {d['expect_fail_any']}"
         print(case.stem, [str(r) for r in hit][:5])
+
+
+# ------------------------------------------------------------------ each tolerance just past
+# The cached simulation of inv_1 at tt (shared with the other tests of that group) against a
+# copy of the committed Liberty holding inv_1 alone: one figure at a time is set so that the
+# bench's relative error is its tolerance x (1 - HAIR) (passes) or x (1 + HAIR) (fails), with
+# the Liberty above the simulation and below it. Tables: the simulated value is edited (the
+# Liberty's number stays); pin capacitances and leakages: the Liberty's number is edited
+# (`capacitance` and cell_leakage_power are the mean of simulated figures, so only the
+# Liberty's side can move them alone).
+HAIR = 0.01
+TOL_CELL = ("tt", "viafinger_hd__inv_1")
+
+
+def _one_cell_liberty(corner_key: str, cell: str, tmp_path: Path) -> Path:
+    """A copy of the committed Liberty with `cell` its only cell."""
+    head, blocks, tail = vlib.split_library(paths.liberty(corner(corner_key)["name"]).read_text())
+    out = tmp_path / "one_cell.lib"
+    out.write_text(head + blocks[cell] + tail)
+    return out
+
+
+def _set_scalar(text: str, cell: str, m: dict, value: float) -> str:
+    """The Liberty text with one number of `cell` set: a pin's attribute (m["pin"],
+    m["attr"]), a leakage_power group's value (m["when"]) or a cell attribute (m["attr"])."""
+    (a, b), = vlib.group_spans(text, rf'\bcell\s*\("{re.escape(cell)}"\)\s*\{{')
+    if "pin" in m:
+        (a, b), = vlib.group_spans(text, rf'\bpin\s*\("{re.escape(m["pin"])}"\)\s*\{{', a + 1, b)
+    elif "when" in m:
+        (a, b), = [(x, y) for x, y in vlib.group_spans(text, r"\bleakage_power\s*\(\s*\)\s*\{", a + 1, b)
+                   if _attr(text[x:y], "when") == m["when"]]
+    part, n = re.subn(rf"(\n\s*{m['attr']}\s*:\s*)[^;]+;", rf"\g<1>{value!r};", text[a:b], count=1)
+    assert n == 1, f"no {m['attr']} in {m}"
+    return text[:a] + part + text[b:]
+
+
+def _table_value(L: dict, cell: str, entry: str, pin: str, out: str, sense: str | None, a: int, b: int) -> float:
+    """The Liberty's number at table point [a, b] of a timing group (sense given) or of the
+    internal_power group (sense None) of pin -> out."""
+    c = next(x for x in libparse.kids(L, "cell") if x["name"] == cell)
+    o = libparse.kid(c, "pin", out)
+    if sense is None:
+        g = next(x for x in libparse.kids(o, "internal_power") if x["attr"].get("related_pin") == pin)
+    else:
+        g = next(x for x in libparse.kids(o, "timing")
+                 if x["attr"].get("related_pin") == pin and x["attr"].get("timing_sense") == sense)
+    return libparse.table(libparse.kid(g, entry))["v"][a][b]
+
+
+TABLE_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+SCALAR_ENTRIES = ("rise_capacitance", "fall_capacitance", "capacitance", "leakage_power", "cell_leakage_power")
+
+
+@pytest.mark.parametrize("corner_key,cell", [TOL_CELL])
+def test_each_tolerance_just_past(corner_key, cell, tmp_path):
+    """Every entry of TOL on each side: error tol x 0.99 passes, tol x 1.01 fails, and the
+    failing row is that entry's alone."""
+    import copy
+    lib = _one_cell_liberty(corner_key, cell, tmp_path)
+    sim = _sim(corner_key, cell)
+    rows0 = bench.compare(sim, lib, only_cells=[cell])
+    assert all(r.ok for r in rows0), "\n".join(str(r) for r in rows0 if not r.ok)
+    L = libparse.parse(lib)
+    text = lib.read_text()
+    sd = sim["cells"][cell]
+
+    def judged(s, path, entry, where):
+        rows = bench.compare(s, path, only_cells=[cell])
+        hit = [r for r in rows if r.entry == entry and r.where == where]
+        assert len(hit) == 1, (entry, where, [str(r) for r in rows if r.entry == entry])
+        return hit[0], [r for r in rows if not r.ok]
+
+    checked = set()
+    for entry in TABLE_ENTRIES:
+        # the row of this entry with the largest figure (energies: far above their floor)
+        r0 = max((r for r in rows0 if r.entry == entry), key=lambda r: abs(r.sim))
+        m = re.fullmatch(r"(\w+)->(\w+)(?: (\w+))? \[(\d+),(\d+)\]", r0.where)
+        pin, out, sense, a, b = m.group(1), m.group(2), m.group(3), int(m.group(4)), int(m.group(5))
+        lv = _table_value(L, cell, entry, pin, out, sense, a, b)
+        for side in (1, -1):                       # the Liberty above the simulation, below it
+            for f, ok in ((1 - HAIR, True), (1 + HAIR, False)):
+                s = copy.deepcopy(sim)
+                vecs = s["cells"][cell]["arcs"][(pin, out)]
+                sv = lv / (1 + side * f * bench.TOL[entry])
+                for v in vecs.values():
+                    if sense is None or v["points"][(a, b)].get("timing_sense") == sense:
+                        v["points"][(a, b)][entry] = sv
+                row, bad = judged(s, lib, entry, r0.where)
+                assert row.err == pytest.approx(f * bench.TOL[entry], rel=1e-6), (entry, side, f, str(row))
+                assert row.ok == ok and [(x.entry, x.where) for x in bad] == ([] if ok else [(entry, r0.where)]), \
+                    (entry, side, f, [str(x) for x in bad])
+        checked.add(entry)
+    pin = cells.get(cell).inputs[0]
+    cap = sd["cap"][pin]
+    scalars = {"rise_capacitance": ({"pin": pin, "attr": "rise_capacitance"}, cap["rise"], pin),
+               "fall_capacitance": ({"pin": pin, "attr": "fall_capacitance"}, cap["fall"], pin),
+               "capacitance": ({"pin": pin, "attr": "capacitance"}, (cap["rise"] + cap["fall"]) / 2, pin),
+               "cell_leakage_power": ({"attr": "cell_leakage_power"}, sum(sd["leak"].values()) / len(sd["leak"]), "")}
+    key, lk = next(iter(sorted(sd["leak"].items())))
+    when = "&".join(("" if v else "!") + p for p, v in key)
+    scalars["leakage_power"] = ({"when": when, "attr": "value"}, lk, "&".join(f"{p}={v}" for p, v in key))
+    for entry, (m, sv, where) in scalars.items():
+        for side in (1, -1):
+            for f, ok in ((1 - HAIR, True), (1 + HAIR, False)):
+                edited = tmp_path / f"{entry}_{side}_{f}.lib"
+                edited.write_text(_set_scalar(text, cell, m, sv * (1 + side * f * bench.TOL[entry])))
+                row, bad = judged(sim, edited, entry, where)
+                assert row.err == pytest.approx(f * bench.TOL[entry], rel=1e-6), (entry, side, f, str(row))
+                assert row.ok == ok and [(x.entry, x.where) for x in bad] == ([] if ok else [(entry, where)]), \
+                    (entry, side, f, [str(x) for x in bad])
+        checked.add(entry)
+    assert checked == set(bench.TOL), set(bench.TOL) ^ checked
+
+
+@pytest.mark.parametrize("corner_key,cell", [TOL_CELL])
+def test_max_capacitance_limits_just_past(corner_key, cell, tmp_path):
+    """max_capacitance's two verdicts on the simulated worst transitions: at the declared load
+    a worst of default_max_transition x (1 + MAXCAP_TOL) passes, x (1 + MAXCAP_TOL x 1.01)
+    fails; at MAXCAP_OVER x the load a worst equal to default_max_transition fails (it must be
+    past it), x (1 + MAXCAP_TOL x 0.01) passes. Only that max_capacitance row fails."""
+    import copy
+    lib = _one_cell_liberty(corner_key, cell, tmp_path)
+    sim = _sim(corner_key, cell)
+    lim = float(spec()["liberty"]["default_max_transition"])
+    out = next(iter(cells.get(cell).outputs))
+    declared = f"{out}: worst transition at the declared load <= {lim} ns"
+    over = f"{out}: worst transition at {bench.MAXCAP_OVER} x the declared load > {lim} ns"
+    for what, w, ok in (("declared", lim * (1 + bench.MAXCAP_TOL), True),
+                        ("declared", lim * (1 + bench.MAXCAP_TOL * (1 + HAIR)), False),
+                        ("over", lim, False),
+                        ("over", lim * (1 + bench.MAXCAP_TOL * HAIR), True)):
+        s = copy.deepcopy(sim)
+        mc = s["cells"][cell]["maxcap"][out]
+        mc[f"{what}_worst"] = (w, mc[f"{what}_worst"][1])
+        rows = [r for r in bench.compare(s, lib, only_cells=[cell]) if r.entry == "max_capacitance"]
+        where = declared if what == "declared" else over
+        assert [r.where for r in rows if r.where == where] == [where], [str(r) for r in rows]
+        assert [r.where for r in rows if not r.ok] == ([] if ok else [where]), (what, w, [str(r) for r in rows])
+
+
+# ------------------------------------------------------------------ the worst, in both orders
+@pytest.mark.parametrize("corner_key,cell", [TOL_CELL])
+def test_worst_side_vector_in_both_orders(corner_key, cell, tmp_path):
+    """The bench compares each timing group and internal_power group with the worst (max)
+    over its side vectors. inv_1's one side vector beside a second one (a copy under another
+    key) whose every figure is 10 % of its magnitude lower: every row passes whichever of
+    the two comes first; the copy 10 % higher, first or last: the group's delays,
+    transitions and rise_power fail (a bench taking the min, the first or the last vector
+    would fail one of these)."""
+    import copy
+    lib = _one_cell_liberty(corner_key, cell, tmp_path)
+    sim = _sim(corner_key, cell)
+    (pin, out), vecs = next(iter(sim["cells"][cell]["arcs"].items()))
+    (key, real), = vecs.items()
+    other = (("Z", 0),)                         # a key that sorts after the real one ()
+    assert sorted([key, other]) == [key, other]
+
+    def shifted(v: dict, by: float) -> dict:
+        w = copy.deepcopy(v)
+        for pt in w["points"].values():
+            for q in TABLE_ENTRIES:
+                if q in pt:
+                    pt[q] = pt[q] + by * abs(pt[q])
+        return w
+    for by, ok in ((-0.1, True), (0.1, False)):
+        for first, last in ((real, shifted(real, by)), (shifted(real, by), real)):
+            s = copy.deepcopy(sim)
+            s["cells"][cell]["arcs"][(pin, out)] = {key: first, other: last}
+            rows = bench.compare(s, lib, only_cells=[cell])
+            bad = {r.entry for r in rows if not r.ok}
+            if ok:
+                assert not bad, [str(r) for r in rows if not r.ok]
+            else:
+                assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power"} <= bad, bad
+
+
+def _fake_maxcap_runs(cell: str, out: str, pin: str, declared: float, transitions: list[tuple[float, float]],
+                      V: float, slew: float) -> dict:
+    """bench._collect on a session plan of max_capacitance runs at the declared load, one per
+    (rise, fall) output transition pair (ns), with meas values in place of ngspice's: the
+    inverting cell's output falls on the first input edge and rises on the second."""
+    from types import SimpleNamespace
+    plan, m = [], {}
+    for k, (tr, tf) in enumerate(transitions):
+        plan.append((("maxcap", "declared", declared), k, cell, pin, out, {}, slew, declared))
+        m.update({f"sr{k}": slew * 1e-9, f"sf{k}": slew * 1e-9, f"y{k}_1a": V, f"y{k}_1b": 0.0,
+                  f"y{k}_2a": 0.0, f"y{k}_2b": V, f"t{k}_1f": tf * 1e-9, f"t{k}_2r": tr * 1e-9})
+    res = {"V": V, "cells": {}, "slew_errors": []}
+    bench._collect(res, SimpleNamespace(plan=plan), m)
+    assert res["slew_errors"] == []
+    return res["cells"][cell]["maxcap"][out]
+
+
+@pytest.mark.parametrize("corner_key,cell", [TOL_CELL])
+def test_worst_transition_at_max_capacitance_in_both_orders(corner_key, cell, tmp_path):
+    """The worst transition at the declared max_capacitance is the largest over every run and
+    both edges (bench._collect): three runs of unequal rise and fall transitions in every
+    order give the largest; put in the simulation of inv_1, a largest just past the limit
+    fails the declared-load row in every order and one within it passes (taking the least,
+    the first or the last run would pass the first)."""
+    import copy
+    import itertools
+    lib = _one_cell_liberty(corner_key, cell, tmp_path)
+    sim = _sim(corner_key, cell)
+    out, pin = next(iter(cells.get(cell).outputs)), cells.get(cell).inputs[0]
+    declared = bench.max_caps(libparse.parse(lib))[(cell, out)]
+    lim = float(spec()["liberty"]["default_max_transition"])
+    V = float(corner(corner_key)["voltage"])
+    slew = float(spec()["liberty"]["index_1_input_transition"][-1])
+    where = f"{out}: worst transition at the declared load <= {lim} ns"
+    for top, ok in ((lim * 1.01, False), (lim * 0.99, True)):
+        runs = [(1.0, 1.2), (top, 0.9), (0.8, top - 0.05)]
+        for order in itertools.permutations(runs):
+            for flip in (False, True):           # rise and fall traded in every run
+                tr = [(b, a) if flip else (a, b) for a, b in order]
+                mc = _fake_maxcap_runs(cell, out, pin, declared, tr, V, slew)
+                assert mc["declared_worst"][0] == pytest.approx(top, rel=1e-12), (order, flip, mc)
+                s = copy.deepcopy(sim)
+                s["cells"][cell]["maxcap"][out].update(declared_worst=mc["declared_worst"])
+                row, = [r for r in bench.compare(s, lib, only_cells=[cell]) if r.where == where]
+                assert row.ok == ok, (order, flip, str(row))
+
+
+def test_last_load_is_the_larger_max_capacitance_in_both_orders():
+    """Every table of an output must end at max(this corner's, tt's) max_capacitance
+    (bench._max_capacitance_rows): inv_1 Y's tables end at its tt max_capacitance m; the
+    row passes with (corner m, tt 0.9 m) and with (corner 0.9 m, tt m), and fails with
+    (0.9 m, 0.8 m) and (1.1 m, m): the end must be the larger of the two, never the smaller."""
+    cell, out = TOL_CELL[1], next(iter(cells.get(TOL_CELL[1]).outputs))
+    L = libparse.parse(paths.liberty(_tt_name()))
+    c = next(x for x in libparse.kids(L, "cell") if x["name"] == cell)
+    o = libparse.kid(c, "pin", out)
+    m = float(o["attr"]["max_capacitance"])
+    lim = float(spec()["liberty"]["default_max_transition"])
+    for corner_m, tt_m, ok in ((m, 0.9 * m, True), (0.9 * m, m, True), (0.9 * m, 0.8 * m, False),
+                               (1.1 * m, m, False), (m, 1.1 * m, False)):
+        rows = []
+        bench._max_capacitance_rows(rows, "tt", cell, o, corner_m, tt_m, None, lim)
+        row, = [r for r in rows if "last index_2" in r.where]
+        assert row.ok == ok, (corner_m, tt_m, str(row))

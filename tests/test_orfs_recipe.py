@@ -488,3 +488,89 @@ def test_recipe_equiv_cells_and_dont_use(recipe):
     print("\n".join(f"{k}: {x}" for k, x in sorted(got.items())))
     for c in cells.names():
         assert got[(c, False)] == [c] and got[(c, True)] == [c], (c, got)
+
+
+# ----------------------------------------------------------------------------- the fragment edited
+def _edited_fragment(tmp_path: Path, old: str, new: str, monkeypatch) -> Path:
+    """A copy of the fragment with `old` (once in it) replaced by `new`; the README's lines
+    read by the tests below include that copy by its path (VIAFINGER_HD still the clone)."""
+    import sys
+    text = FRAGMENT.read_text()
+    assert text.count(old) == 1, old
+    copy = tmp_path / "edited" / "viafinger_hd.mk"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text.replace(old, new))
+    real = readme_lines()
+    lines = [ln.replace("$(VIAFINGER_HD)/views/orfs/viafinger_hd.mk", str(copy)) for ln in real]
+    assert lines != real
+    monkeypatch.setattr(sys.modules[__name__], "readme_lines", lambda: lines)
+    return copy
+
+
+def _kit_line(cell: str) -> str:
+    """The fragment's line that lists kit cell `cell` (the lists are one or more per line)."""
+    (ln,) = [ln for ln in FRAGMENT.read_text().splitlines()
+             if re.search(rf"(^|\s){re.escape(cell)}(\s|$)", ln) and not ln.lstrip().startswith("#")]
+    return ln
+
+
+# one kit equivalent of each of our cells' functions (each list of the fragment)
+ONE_EACH = ["sky130_fd_sc_hd__fa_2", "sky130_fd_sc_hd__ha_4", "sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__xor2_2",
+            "sky130_fd_sc_hd__clkinv_8"]
+
+
+@pytest.mark.parametrize("kit_cell", ONE_EACH)
+def test_fragment_without_one_kit_equivalent_fails_naming_it(kit_cell, tmp_path, monkeypatch):
+    """The fragment with one kit equivalent left out of its DONT_USE_CELLS (one item short),
+    the others as committed: test_fragment_dont_use_is_every_kit_equivalent fails naming that
+    cell alone."""
+    derived = {k for n in cells.names() for k in block.kit_equivalents(n)}
+    assert kit_cell in derived
+    line = _kit_line(kit_cell)
+    _edited_fragment(tmp_path, line, re.sub(rf"(?<!\S){re.escape(kit_cell)}(?!\S)", "", line), monkeypatch)
+    with pytest.raises(AssertionError) as e:
+        test_fragment_dont_use_is_every_kit_equivalent(tmp_path / "d")
+    assert f"([{kit_cell!r}], [])" in str(e.value), str(e.value)[:600]
+
+
+def test_fragment_with_one_kit_cell_more_fails_naming_it(tmp_path, monkeypatch):
+    """One item past on the other side: a kit cell of no function of ours (xnor2_1, an inverted
+    xor2) added to the fragment's list: the comparison fails naming it alone."""
+    line = _kit_line("sky130_fd_sc_hd__xor2_4")
+    _edited_fragment(tmp_path, line, line.replace("sky130_fd_sc_hd__xor2_4", "sky130_fd_sc_hd__xor2_4 "
+                                                  "sky130_fd_sc_hd__xnor2_1"), monkeypatch)
+    with pytest.raises(AssertionError) as e:
+        test_fragment_dont_use_is_every_kit_equivalent(tmp_path / "d")
+    assert "([], ['sky130_fd_sc_hd__xnor2_1'])" in str(e.value), str(e.value)[:600]
+
+
+@pytest.mark.parametrize("cell", NAMES)
+def test_fragment_without_one_cell_fails_naming_its_lef(cell, tmp_path, monkeypatch):
+    """The fragment with one of our cells left out of VIAFINGER_HD_CELLS (its LEF missing from
+    ADDITIONAL_LEFS), the others as committed: test_fragment_sets_the_library_views fails,
+    the LEF of that cell alone missing."""
+    text = FRAGMENT.read_text()
+    m = re.search(r"^VIAFINGER_HD_CELLS = (?:.*\\\n)*.*$", text, re.M)
+    block_text = m.group(0)
+    assert re.search(rf"(?<!\S){cell}(?!\S)", block_text)
+    _edited_fragment(tmp_path, block_text, re.sub(rf"(?<!\S){cell}(?!\S)", "", block_text), monkeypatch)
+    with pytest.raises(AssertionError) as e:
+        test_fragment_sets_the_library_views(tmp_path / "d")
+    assert "ADDITIONAL_LEFS" in str(e.traceback[-1].statement), str(e.value)[:600]
+    got = _values(_user_config(tmp_path / "e"), ["ADDITIONAL_LEFS"], platform=True)["ADDITIONAL_LEFS"].split()
+    want = [str(paths.lef(n)) for n in NAMES]
+    assert sorted(set(want) - set(got)) == [str(paths.lef(cell))] and set(got) <= set(want), got
+
+
+def test_fragment_with_one_cell_more_fails(tmp_path, monkeypatch):
+    """One item past on the other side: a cell that is not registered (viafinger_hd__fa_2)
+    added to VIAFINGER_HD_CELLS: test_fragment_sets_the_library_views fails on its LEF."""
+    old = "viafinger_hd__maj3_1 viafinger_hd__xor2_1\n"
+    _edited_fragment(tmp_path, old, "viafinger_hd__maj3_1 viafinger_hd__xor2_1 viafinger_hd__fa_2\n", monkeypatch)
+    with pytest.raises(AssertionError) as e:
+        test_fragment_sets_the_library_views(tmp_path / "d")
+    assert "ADDITIONAL_LEFS" in str(e.traceback[-1].statement), str(e.value)[:600]
+    got = _values(_user_config(tmp_path / "e"), ["ADDITIONAL_LEFS"], platform=True)["ADDITIONAL_LEFS"].split()
+    want = [str(paths.lef(n)) for n in NAMES]
+    assert sorted(set(got) - set(want)) == [str(paths.VIEWS / "lef" / "viafinger_hd__fa_2.lef")], got
+    assert set(want) <= set(got)

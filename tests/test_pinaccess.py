@@ -11,7 +11,9 @@ Cases: ha_1's LEF as it stood in the picorv32 run whose detailed routing did not
 on A and B; so is ha_1 rebuilt in a copy of today's source with the deliberate test bug
 tests/cases/pinaccess/ha_1_nine_sites.patch (9 sites, as it stood then); a copy of inv_1's LEF with pin A narrowed to one li1 square is short on A;
 the usable count against hand-made access points (a pair of pins whose vias clash, and the
-same one met1.space further apart); a LEF without the via or the cell: a clear error."""
+same one met1.space further apart); a LEF without the via or the cell: a clear error; fa_1's
+LEF garbled (a MACRO, PIN, PORT or OBS not closed or its line gone, a RECT outside any block,
+its SIZE or a RECT field gone): an error naming the file and the line."""
 from __future__ import annotations
 
 import os
@@ -25,7 +27,7 @@ import pytest
 
 import unmet
 from viafinger import cells, paths, tech
-from viafinger.errors import ViafingerError
+from viafinger.errors import BadInput, ViafingerError
 from viafinger.signoff import pinaccess as pa
 
 CASES = paths.CASES / "pinaccess"
@@ -329,3 +331,68 @@ def test_fold_keeps_the_least_over_placements():
         assert res.aps["c"] == {"A": 3, "B": 2}
         assert res.usable["c"] == {"A": min(first["A"], second["A"] - 1), "B": min(first["B"], second["B"] - 1)}
 
+
+
+# ----------------------------------------------------------------------------- garbled LEF
+def _garbled_fa_1(how: str) -> str:
+    """A copy of fa_1's committed LEF with one part garbled or removed."""
+    c = "viafinger_hd__fa_1"
+    text = paths.lef(c).read_text()
+    obs = text.index("\n  OBS\n")
+    end = text.index("\n  END\n", obs)
+    rect = re.search(r"^( +RECT [\d.-]+ [\d.-]+ [\d.-]+) [\d.-]+ ;$", text[obs:], re.M)
+    pin_a = text.index("\n  PIN A\n")
+    port_end = text.index("\n    END\n", pin_a)
+    edits = {
+        "macro_end_gone": (f"\nEND {c}\n", "\n"),
+        "macro_line_gone": (f"\nMACRO {c}\n", "\n"),
+        "size_gone": (re.search(r"\n +SIZE [^\n]*\n", text).group(), "\n"),
+        "rect_field_gone": (rect.group(0), rect.group(1) + " ;"),
+        "cut_short": (text[end:], "\n"),
+        "obs_end_gone": (text[end:end + len("\n  END\n")], "\n"),
+        "obs_line_gone": ("\n  OBS\n", "\n"),
+        "obs_layer_line_gone": (text[obs:obs + len("\n  OBS\n      LAYER li1 ;\n")], "\n  OBS\n"),
+        "pin_end_gone": ("\n  END A\n", "\n"),
+        "pin_line_gone": ("\n  PIN A\n", "\n"),
+        "port_end_gone": (text[port_end:port_end + len("\n    END\n  END A\n")], "\n  END A\n"),
+        "port_line_gone": (text[pin_a:text.index("    PORT\n", pin_a) + len("    PORT\n")],
+                           text[pin_a:text.index("    PORT\n", pin_a)]),
+    }
+    old, new = edits[how]
+    assert text.count(old) == 1, (how, old)
+    return text.replace(old, new)
+
+
+# each garbled copy and what its error must say
+GARBLED_LEF = {
+    "macro_end_gone": "MACRO viafinger_hd__fa_1 (line 4) has no END viafinger_hd__fa_1: 'END LIBRARY' comes first",
+    "macro_line_gone": "line 10: PIN outside any MACRO",
+    "size_gone": "MACRO viafinger_hd__fa_1 (line 4) has no SIZE",
+    "rect_field_gone": "is not four numbers",
+    "cut_short": "end of text: the OBS of MACRO viafinger_hd__fa_1 (line 110) has no END",
+    "obs_end_gone": "the OBS of MACRO viafinger_hd__fa_1 (line 110) has no END: 'END viafinger_hd__fa_1' comes first",
+    "obs_line_gone": "LAYER in MACRO viafinger_hd__fa_1 (line 4) outside any PIN's PORT and any OBS",
+    "obs_layer_line_gone": "RECT before any LAYER in the OBS of MACRO viafinger_hd__fa_1",
+    "pin_end_gone": "PIN A (line 11) has no END A: 'PIN B' comes first",
+    "pin_line_gone": "PORT in MACRO viafinger_hd__fa_1 (line 4) outside any PIN's PORT and any OBS",
+    "port_end_gone": "the PORT of PIN A (line 15) has no END: 'END A' comes first",
+    "port_line_gone": "LAYER in PIN A (line 11) outside a PORT",
+}
+
+
+@pytest.mark.parametrize("how", sorted(GARBLED_LEF))
+def test_met1_taken_garbled_lef_is_an_error(how, tmp_path):
+    """A copy of fa_1's LEF with one part garbled or removed (the macro's END line, its MACRO
+    line, its SIZE, one field of an OBS RECT, the text cut after the OBS's last RECT, the
+    OBS's END line, the OBS line, the OBS's LAYER line, pin A's END line, its PIN line, its
+    PORT's END line, its PORT line), read as the gate reads it (lef_macros, then met1_taken):
+    an error naming the file, the line and what is missing, never a figure."""
+    c = "viafinger_hd__fa_1"
+    as_committed = pa.met1_taken(pa.lef_macros(paths.lef(c).read_text(), paths.lef(c))[c])
+    assert as_committed.area > 0, "the case needs a LEF with met1 OBS"
+    lef = tmp_path / f"{c}.lef"
+    lef.write_text(_garbled_fa_1(how))
+    with pytest.raises(BadInput) as e:
+        pa.met1_taken(pa.lef_macros(lef.read_text(), lef)[c])
+    assert str(e.value).startswith(f"{lef}, "), str(e.value)
+    assert GARBLED_LEF[how] in str(e.value), str(e.value)

@@ -261,3 +261,30 @@ def test_min_pitch_is_the_limit(prim):
                 if not reg.space_check(_u(r[rule])).is_empty() or not reg.merged().space_check(_u(r[rule])).is_empty():
                     bad.append(layer)
             assert (bad == []) == ok, (prim, axis, step, bad)
+
+
+def test_min_pitch_takes_the_largest_in_both_orders():
+    """gallery.min_pitch on a cell of two spaced layers of unequal extent, li1 and met1, in
+    both orders (li1 the wider and met1 the taller, and the reverse; each layer created first
+    and last): each axis's pitch is the larger (extent + space) of the two, snapped up; the
+    smaller, the first or the last layer would give another pitch."""
+    from viafinger import gallery
+    r = tech.rules()
+
+    def pitch(boxes: dict, first: str):
+        ly = db.Layout()
+        ly.dbu = tech.DBU
+        c = ly.create_cell("two")
+        for name in sorted(boxes, key=lambda n: n != first):
+            w, h = boxes[name]
+            c.shapes(ly.layer(*tech.LAYERS[name])).insert(db.Box(0, 0, _u(w), _u(h)))
+        return gallery.min_pitch(ly, c)
+
+    for big, small in (("li", "met1"), ("met1", "li")):
+        boxes = {big: (2.0, 0.5), small: (0.5, 2.0)}         # `big` the wider, `small` the taller
+        want = (tech.snap_up(2.0 + r[gallery.SPACED[big]]), tech.snap_up(2.0 + r[gallery.SPACED[small]]))
+        wrong_x = tech.snap_up(0.5 + r[gallery.SPACED[small]])
+        assert want[0] != wrong_x
+        for first in (big, small):
+            got = pitch(boxes, first)
+            assert got == want, (boxes, first, got, want)

@@ -1207,3 +1207,183 @@ def test_bad_input_writes_nothing(monkeypatch, tmp_path):
         report.write_reports(cells.names())
     assert {p: p.stat().st_mtime_ns for p in paths.REPORTS.rglob("*")} == before
     assert not (tmp_path / "empty_build").exists()
+
+
+# ----------------------------------------------------------------------------- limits just past
+@pytest.mark.parametrize("cell,corner_key", [(CASE_CELL, compare.MAXCAP_CORNER)])
+def test_report_limits_just_past(cell, corner_key, cell_gds):
+    """inv_1's page against the bench's figures, one printed number at a time set to the
+    bench's value plus or minus its tolerance x 0.99 (passes: check() finds nothing) and x 1.01
+    (fails, that number alone), above and below: a delay of ours (REL_TOL plus half a unit of
+    its 6 printed decimals), an energy of ours (the same plus E_ABS), a delay's ratio
+    (RATIO_TOL), the max_capacitance aim of ours (MAXCAP_TOL of the bench's figure plus one
+    max_capacitance_step; the ratio printed again) and the summary's largest delay
+    difference (PCT_TOL)."""
+    M = measure(cell, corner_key, cell_gds[cell])
+    text = paths.report(cell).read_text()
+    assert check(cell, text, M) == []
+    k = corner_key
+    hair = 0.01
+
+    def judged(edits, ok, starts):
+        bad = mutate(text, {"edits": edits})
+        assert bad != text
+        P = check(cell, bad, M)
+        if ok:
+            assert P == [], (edits, P)
+        else:
+            assert len(P) == 1 and P[0].startswith(starts), (edits, P)
+    sides = [(side, f, ok) for side in (1, -1) for f, ok in ((1 - hair, True), (1 + hair, False))]
+    for label, energy in (("cell_rise @ 0.005 pF (ps)", False), ("rise_energy @ 0.005 pF (fJ)", True)):
+        want = bench_value(M, k, "ours", row_key(label))
+        tol = _tol(want, "0.000000", energy)
+        for side, f, ok in sides:
+            judged([{"op": "set", "row": label, "column": f"ours {k}", "value": f"{want + side * f * tol:.6f}"}],
+                   ok, f"{label} ours {k}: report")
+    label = "cell_rise @ 0.005 pF (ps)"
+    ratio = bench_value(M, k, "ours", row_key(label)) / bench_value(M, k, "kit", row_key(label))
+    for side, f, ok in sides:
+        judged([{"op": "set", "row": label, "column": f"ratio {k}", "value": f"{ratio + side * f * RATIO_TOL:.7f}"}],
+               ok, f"{label} ratio {k}: report")
+    out = next(iter(cells.get(cell).outputs))
+    aim = f"max_capacitance {out} (pF)"
+    w = maxcap_value(M, "ours", out)
+    step = float(spec.spec()["liberty"]["max_capacitance_step"])
+    kit_s = _row(tables(text)["aim"], aim, k)[3]
+    for side, f, ok in sides:
+        o = w + side * f * (MAXCAP_TOL * w + step)
+        judged([{"op": "set", "table": "aim", "row": aim, "corner": k, "column": "ours", "value": f"{o:.8f}"},
+                {"op": "set", "table": "aim", "row": aim, "corner": k, "column": "ratio",
+                 "value": f"{o / float(kit_s):.4f}"}], ok, f"{aim} {k} ours: report")
+    C = M["corners"][k]
+    go, gk = groups(C["ours"]), groups(C["kit"])
+    pct = 100 * max(abs(a[q][x] / gk[arc][q][x] - 1) for arc, a in go.items()
+                    for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition") for x in a[q])
+    head = rf"(Largest \|ours / kit - 1\|: {k}: delays and transitions ){NUM} %"
+    assert re.search(head, text)
+    for side, f, ok in sides:
+        judged([{"op": "regex", "pattern": head, "repl": rf"\g<1>{pct + side * f * PCT_TOL:.5f} %"}],
+               ok, f"summary {k} delays and transitions: report")
+
+
+@pytest.mark.parametrize("cell,corner_key", [(CASE_CELL, compare.MAXCAP_CORNER)])
+def test_kit_sample_below_and_energy_just_past(cell, corner_key):
+    """The sample's tolerances on their other side: a delay 1.1 x REL_TOL below the figure
+    simulated again fails, 0.9 x passes; an energy off by (REL_TOL of it + E_ABS) x 1.1 fails
+    and x 0.9 passes, above and below; the sampled side vector's max_capacitance crossing
+    moved 1.1 x MAXCAP_TOL down (its transitions raised, within REL_TOL) fails, 0.9 x passes
+    (the sides above: test_kit_sample_cases)."""
+    import copy
+    fix = kit_inputs(cell, corner_key)["fixture"]
+    S = resimulated(cell, corner_key)
+    assert sample_problems(cell, corner_key, fix, S) == []
+    key = next(iter(S["paths"]))
+    x = max(S["paths"][key]["cell_rise"])
+
+    def edited(fn) -> list[str]:
+        f = copy.deepcopy(fix)
+        fn(f["corners"][corner_key], f)
+        return sample_problems(cell, corner_key, f, S)
+    want = S["paths"][key]["cell_rise"][x]
+    for factor, fails in ((1.1, True), (0.9, False)):
+        bad = edited(lambda C, f: C["paths"][key]["cell_rise"].__setitem__(repr(x), want * (1 - factor * REL_TOL)))
+        assert bool(bad) == fails and all("cell_rise" in p for p in bad), (factor, bad)
+    e = S["paths"][key]["rise_energy"][x]
+    for side in (1, -1):
+        for factor, fails in ((1.1, True), (0.9, False)):
+            v = e + side * factor * (REL_TOL * abs(e) + E_ABS)
+            bad = edited(lambda C, f: C["paths"][key]["rise_energy"].__setitem__(repr(x), v))
+            assert bool(bad) == fails and all("rise_energy" in p for p in bad), (side, factor, bad)
+    (_, o), d = next(iter(S["transitions"].items()))
+    sv, got = next(iter(d.items()))
+    lo, hi = sorted(got)
+    slope = (got[hi] - got[lo]) / (hi - lo)
+    cross = bench.crossing(got, lo, hi, kit_fixtures.settings(cell, corner_key)["limit"], sv)
+    for factor, fails in ((1.1, True), (0.9, False)):
+        dt = factor * MAXCAP_TOL * cross * slope           # both transitions higher by dt: crossing down
+        assert dt < 0.5 * REL_TOL * got[lo]
+        bad = edited(lambda C, f: f["maxcap"]["transitions"][o].__setitem__(sv, [got[lo] + dt, got[hi] + dt]))
+        assert bool(bad) == fails and all("crossing" in p for p in bad), (factor, bad)
+
+
+# ----------------------------------------------------------------------------- the worst and the least, in both orders
+def _paths(a: float, b: float) -> dict:
+    """Two side vectors of one timing group, each figure at two loads; the larger of the two
+    is v1's for cell_fall and fall_transition and v2's for the rest (a < b), or the reverse."""
+    out = {}
+    for key, base in (("v1", a), ("v2", b)):
+        d = {"group": "A->Y negative_unate"}
+        for n, q in enumerate(ARC_Q[:-1]):
+            s = (a + b - base) if q in ("cell_fall", "fall_transition") else base
+            d[q] = {0.005: s + n, 0.02: 2 * s + n}
+        out[key] = d
+    return out
+
+
+def test_group_worst_and_aggregates_in_both_orders():
+    """groups() (each figure of a timing group: the worst over its side vectors) and
+    aggregates() (worst and mean delay and energy per transition, worst and mean leakage) on
+    two side vectors of unequal figures, each in both orders of the vectors and with their
+    figures traded: the largest (the mean) every time, never the least."""
+    loads = [0.005, 0.02]
+    for a, b in ((10.0, 12.0), (12.0, 10.0)):
+        P = _paths(a, b)
+        for F in ({"paths": P, "leak": {"A=0": 3.0, "A=1": 5.0}, "cap": {"A": {"rise": 2.0, "fall": 2.2}}},
+                  {"paths": dict(reversed(list(P.items()))), "leak": {"A=1": 5.0, "A=0": 3.0},
+                   "cap": {"A": {"rise": 2.0, "fall": 2.2}}}):
+            vs = list(F["paths"].values())
+            G = groups(F)["A->Y negative_unate"]
+            for q in ARC_Q[:-1]:
+                for x in loads:
+                    assert G[q][x] == max(v[q][x] for v in vs) != min(v[q][x] for v in vs), (a, b, q, x)
+            for x in loads:
+                cyc = [v["rise_energy"][x] + v["fall_energy"][x] for v in vs]
+                assert G["cycle_energy"][x] == max(cyc) != min(cyc)
+            A = aggregates(F, loads)
+            for x in loads:
+                d = [v[q][x] for v in vs for q in ("cell_rise", "cell_fall")]
+                e = [(v["rise_energy"][x] + v["fall_energy"][x]) / 2 for v in vs]
+                assert A[("worst delay", x)] == max(d) != min(d)
+                assert A[("mean delay", x)] == pytest.approx(sum(d) / len(d))
+                assert A[("worst energy per transition", x)] == max(e) != min(e)
+                assert A[("mean energy per transition", x)] == pytest.approx(sum(e) / len(e))
+            assert A[("worst leakage", None)] == 5.0 and A[("mean leakage", None)] == 4.0
+            assert A[("input cap", "A")] == pytest.approx(2.1)
+
+
+def test_maxcap_crossing_least_in_both_orders():
+    """bench.maxcap_cross: two side vectors crossing the limit at unequal loads, in both orders
+    and with their transitions traded: "cross" is the least crossing and "worst" the largest
+    transition at each load, never the other extreme."""
+    lim, lo = 1.5, 0.1
+    hi = lo * bench.MC_ABOVE
+    early = {lo: 1.48, hi: 1.52}
+    late = {lo: 1.40, hi: 1.46}
+    c_early, c_late = (bench.crossing(T, lo, hi, lim, "t") for T in (early, late))
+    assert c_early < c_late
+    for per in ({("kit", "Y"): {"sv1": early, "sv2": late}}, {("kit", "Y"): {"sv1": late, "sv2": early}},
+                {("kit", "Y"): {"sv2": late, "sv1": early}}):
+        r = bench.maxcap_cross(per, {("kit", "Y"): lo}, lim)[("kit", "Y")]
+        assert r["cross"] == c_early and r["loads"] == (lo, hi)
+        assert r["worst"] == (max(early[lo], late[lo]), max(early[hi], late[hi]))
+
+
+def test_sample_maxcap_side_vector_in_both_orders():
+    """kit_fixtures.sample's max_capacitance side vector, the least crossing: xor2_1's kit
+    fixture with its four side vectors' transitions made up so that one crosses first, another
+    second and two last; the first is sampled whichever vector holds it, in either order of
+    the fixture's vectors (the largest crossing, the first or the last vector never)."""
+    import copy
+    cell = "viafinger_hd__xor2_1"
+    k = compare.MAXCAP_CORNER
+    fix = kit_fixtures.load(cells.get(cell).kit_equivalent)
+    (o, d), = fix["maxcap"]["transitions"].items()
+    svs = list(d)
+    assert len(svs) >= 3
+    for first, second in ((svs[0], svs[-1]), (svs[-1], svs[0]), (svs[1], svs[0])):
+        T = {sv: [1.40, 1.46] for sv in svs}
+        T[first], T[second] = [1.48, 1.52], [1.46, 1.50]
+        for items in (list(T.items()), list(reversed(T.items()))):
+            f = copy.deepcopy(fix)
+            f["maxcap"]["transitions"][o] = dict(items)
+            assert kit_fixtures.sample(cell, k, f)["maxcap"][o] == first, (first, second, [i[0] for i in items])

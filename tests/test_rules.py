@@ -103,3 +103,65 @@ def test_layer_check_cases(name, case):
 def test_layer_check_clean_on_every_cell(cell_gds):
     for cell, gds in cell_gds.items():
         assert layers.check(gds, cell) == [], cell
+
+
+# ------------------------------------------------------------------ garbled or removed input
+def test_layer_check_garbled_gds(cell_gds, tmp_path):
+    """The layer check on inv_1's GDS garbled: the outline taken away, the cell not in it
+    (another name asked for), a file that is not a GDS, no file: each a problem or an error,
+    never a pass."""
+    import klayout.db as db
+    cell = "viafinger_hd__inv_1"
+    ly = db.Layout()
+    ly.read(str(cell_gds[cell]))
+    li = ly.find_layer(*tech.LAYERS["outline"])
+    ly.cell(cell).shapes(li).clear()
+    no_outline = tmp_path / "no_outline.gds"
+    ly.write(str(no_outline))
+    errs = layers.check(no_outline, cell)
+    assert errs and "outline 236/0 must be one rectangle, found 0" in errs[0], errs
+    errs = layers.check(cell_gds[cell], "viafinger_hd__nosuch_1")
+    assert errs == [f"cell viafinger_hd__nosuch_1 not found in {cell_gds[cell]}"], errs
+    garbage = tmp_path / "garbage.gds"
+    garbage.write_bytes(b"not a GDS file\n" * 4)
+    with pytest.raises(RuntimeError):
+        layers.check(garbage, cell)
+    with pytest.raises(RuntimeError):
+        layers.check(tmp_path / "absent.gds", cell)
+
+
+def test_rule_sources_garbled(monkeypatch):
+    """The rule sources garbled or missing: an unknown rule asked for (rule, trial); an
+    override whose PDKMaster value is no longer PDKMaster's, one equal to PDKMaster's, one
+    naming no Magic rule or no reason, one stating a PDKMaster value for a rule PDKMaster
+    lacks, one without its cases; PDKMaster not importable: each an error, never a pass."""
+    import dataclasses
+    import sys
+    with pytest.raises(KeyError):
+        tech.rule("poly.nosuch")
+    with pytest.raises(KeyError, match="no such rule: poly.nosuch"):
+        with tech.trial({"poly.nosuch": 0.1}):
+            pass
+    real = dict(tech.OVERRIDES)
+    o = real["licon.gate_space"]
+    garbled = {
+        "pdkmaster_stale": dataclasses.replace(o, pdkmaster=0.06),
+        "pdkmaster_equal": dataclasses.replace(o, value=o.pdkmaster),
+        "no_magic_rule": dataclasses.replace(o, magic_rule=""),
+        "no_why": dataclasses.replace(o, why=""),
+    }
+    for what, bad in garbled.items():
+        monkeypatch.setattr(tech, "OVERRIDES", {**real, bad.rule: bad})
+        with pytest.raises(AssertionError):
+            test_every_override_names_a_rule_and_differs()
+    unknown = tech.Override("poly.nosuch", 0.2, 0.19, "poly.2", "a rule PDKMaster does not have")
+    monkeypatch.setattr(tech, "OVERRIDES", {**real, unknown.rule: unknown})
+    with pytest.raises(KeyError):
+        test_every_override_names_a_rule_and_differs()
+    with pytest.raises(AssertionError, match="poly.nosuch lacks a pass or a fail case"):
+        test_every_override_has_both_cases()
+    monkeypatch.setattr(tech, "OVERRIDES", real)
+    test_every_override_names_a_rule_and_differs()
+    monkeypatch.setitem(sys.modules, "c4m.pdk", None)
+    with pytest.raises(ImportError):
+        tech.pdkmaster_rules.__wrapped__()

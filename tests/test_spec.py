@@ -678,3 +678,304 @@ def test_case_fails(case, sp, tmp_path, monkeypatch):
         raise AssertionError(f"unknown case target {target!r}")
     keys = [k for k, _ in bad]
     assert expect in keys, f"the comparison did not report {expect!r}; it reported {bad}"
+
+
+# ----------------------------------------------------------------------------- just past the comparison
+# _eq's tolerance is EPS x max(1, |spec value|). Each number moved by 1.1 of it, up and down,
+# must be reported under its key alone; moved by 0.9 of it, up and down, not at all. Two
+# keys of the Liberty header and the template are compared exactly (a list, or a dict of
+# lists, compared whole: capacitive_load_unit, bulk_pins): there the move by 0.9 is reported
+# as well.
+PAST, INSIDE = 1.1, 0.9
+
+
+def _moved(v: float, k: float) -> float:
+    return v + k * EPS * max(1.0, abs(v))
+
+
+def _numbers(d, where=()):
+    """(path, value) of every number in nested dicts and lists (a bool is not a number)."""
+    if isinstance(d, dict):
+        for k, v in d.items():
+            yield from _numbers(v, where + (k,))
+    elif isinstance(d, (list, tuple)):
+        for i, v in enumerate(d):
+            yield from _numbers(v, where + (i,))
+    elif isinstance(d, (int, float)) and not isinstance(d, bool):
+        yield where, d
+
+
+def _put(d, where, value) -> None:
+    for k in where[:-1]:
+        d = d[k]
+    if isinstance(d, tuple):
+        raise AssertionError(f"{where}: a tuple")
+    d[where[-1]] = value
+
+
+def _judge_moves(key: str, problems_at, v: float, exact: bool = False) -> list[str]:
+    """Move one number (problems_at(new value) -> problems) by PAST and INSIDE tolerances up
+    and down; what went wrong (empty: each move judged as it must be). `exact`: the key is
+    compared exactly, the move INSIDE reported too."""
+    wrong = []
+    for sign in (1, -1):
+        for k in (PAST, INSIDE):
+            keys = [p for p, _ in problems_at(_moved(v, sign * k))]
+            want = [key] if k == PAST or exact else []
+            if keys != want:
+                wrong.append(f"{key} {v!r} moved {sign * k:+g} x tolerance: reported {keys}, want {want}")
+    return wrong
+
+
+def test_library_numbers_just_past_the_comparison(sp):
+    """Every number of the spec, in a copy of the library's values, moved just past and just
+    inside the comparison's tolerance, up and down."""
+    base = spec.spec()
+    nums = list(_numbers(sp))
+    assert len(nums) > 40, nums
+    wrong = []
+    for where, v in nums:
+        key = ".".join(str(k) for k in where if isinstance(k, str))
+
+        def at(new, where=where):
+            lib = copy.deepcopy(base)
+            _put(lib, where, new)
+            return library_problems(lib, sp)
+        wrong += _judge_moves(key, at, v)
+    assert wrong == [], "\n".join(wrong)
+
+
+# the numbers of the block SDC: (the text around the number, once in the file; its key)
+SDC_NUMBERS = [("-period 5.0 ", "clock_period"), ("set_clock_uncertainty 0.10 ", "clock_uncertainty"),
+               ("set_input_delay 1.0 ", "input_delay"), ("set_output_delay 1.0 ", "output_delay"),
+               ("set_load 0.0334 ", "output_load"), ("-early 0.95\n", "timing_derate_early"),
+               ("-late 1.05\n", "timing_derate_late"), ("set_max_transition 0.75 ", "max_transition"),
+               ("set_max_fanout 10 ", "max_fanout"), ("set_max_capacitance 0.2 ", "max_capacitance")]
+NUMBER = re.compile(r"(?<![\w.])-?\d+(?:\.\d+)?")
+
+
+def _renumbered(snippet: str, new: float) -> str:
+    m = NUMBER.search(snippet)
+    return snippet[:m.start()] + repr(new) + snippet[m.end():]
+
+
+def test_sdc_numbers_just_past_the_comparison(sp, tmp_path):
+    """Every number of the block SDC, in a copy, moved just past and just inside the
+    comparison's tolerance, up and down."""
+    src = _real_sdc()
+    text = src.read_text()
+    # every number of its commands is one of SDC_NUMBERS
+    found = [m.group() for ln in text.splitlines() if not ln.lstrip().startswith("#") for m in NUMBER.finditer(ln)]
+    assert len(found) == len(SDC_NUMBERS), found
+    wrong = []
+    for snippet, key in SDC_NUMBERS:
+        v = float(NUMBER.search(snippet).group())
+
+        def at(new, snippet=snippet):
+            f = _replace_once(src, tmp_path / "constraint.sdc", snippet, _renumbered(snippet, new))
+            return sdc_problems(f, sp)
+        wrong += _judge_moves(key, at, v)
+    assert wrong == [], "\n".join(wrong)
+
+
+def _config_copy(tmp_path: Path, old: str, new: str) -> Path:
+    """A copy of the block config (and of block/sky130hd.mk when `old` is there) with `old`
+    replaced by `new`, as test_case_fails makes it."""
+    cfg, shared = block.config_path(DESIGN), block.BLOCK_ROOT / "sky130hd.mk"
+    if old in cfg.read_text():
+        f = _replace_once(cfg, tmp_path / "config.mk", old, new)
+    else:
+        shared = _replace_once(shared, tmp_path / "sky130hd.mk", old, new)
+        f = tmp_path / "config.mk"
+        f.write_text(cfg.read_text())
+    text = f.read_text().replace("BLOCK_DIR      := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))",
+                                 f"BLOCK_DIR      := {block.design_dir(DESIGN)}")
+    include = "include $(BLOCK_DIR)/../sky130hd.mk"
+    assert text.count(include) == 1
+    f.write_text(text.replace(include, f"include {shared}"))
+    return f
+
+
+CONFIG_NUMBERS = [("PLACE_DENSITY = 0.60", "place_density"), ("OR_SEED = 42", "or_seed")]
+
+
+def test_config_numbers_just_past_the_comparison(sp, tmp_path):
+    """The block config's numbers (place density, OR_SEED), in a copy, moved just past and
+    just inside the comparison's tolerance, up and down."""
+    wrong = []
+    for snippet, key in CONFIG_NUMBERS:
+        v = float(NUMBER.search(snippet).group())
+
+        def at(new, snippet=snippet):
+            return config_problems(_config_copy(tmp_path, snippet, _renumbered(snippet, new)), sp)
+        wrong += _judge_moves(key, at, v)
+    assert wrong == [], "\n".join(wrong)
+
+
+# the numbers of a Liberty header the comparison reads: (the line, the number its group 2; key)
+_THRESHOLDS = ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+LIB_HEADER_NUMBERS = (
+    [(r"^(\s*slew_derate_from_library\s*:\s*)([^;]+)(;)", "slew_derate_from_library"),
+     (r"^(\s*default_max_transition\s*:\s*)([^;]+)(;)", "default_max_transition")]
+    + [(rf"^(\s*{b}_{e}\s*:\s*)([^;]+)(;)", f"{b}_{e}") for b in _THRESHOLDS for e in ("rise", "fall")]
+    + [(r"^(\s*nom_process\s*:\s*)([^;]+)(;)", "nom_process"), (r"^(\s*nom_voltage\s*:\s*)([^;]+)(;)", "nom_voltage"),
+       (r"^(\s*nom_temperature\s*:\s*)([^;]+)(;)", "nom_temperature"),
+       (r"^(\s*voltage\s*:\s*)([^;]+)(;)", "oc_voltage"), (r"^(\s*temperature\s*:\s*)([^;]+)(;)", "oc_temperature"),
+       (r'^(\s*voltage_map\s*\(\s*"VPWR"\s*,\s*)([^)]+)(\))', "vpwr"),
+       (r"^(\s*capacitive_load_unit\s*\(\s*)([^,]+)(,)", "capacitive_load_unit")])
+
+
+@pytest.mark.parametrize("key", ["tt", "ss", "ff"])
+def test_liberty_header_numbers_just_past_the_comparison(sp, key, tmp_path):
+    """Every number of the corner's Liberty header the comparison reads, in a copy of the
+    header, moved just past and just inside the comparison's tolerance, up and down
+    (capacitive_load_unit is compared exactly)."""
+    src = paths.liberty(sp["corners"][key]["name"])
+    text = src.read_text()
+    head = text[:text.index("\n    cell")] + "\n}\n"
+    f = tmp_path / src.name
+    f.write_text(head)
+    assert liberty_problems(f, key, sp) == []
+    wrong = []
+    for pattern, k in LIB_HEADER_NUMBERS:
+        found = list(re.finditer(pattern, head, re.M))
+        assert len(found) == 1, (pattern, len(found))
+        m = found[0]
+
+        def at(new, m=m):
+            f.write_text(head[:m.start(2)] + repr(new) + head[m.end(2):])
+            return liberty_problems(f, key, sp)
+        wrong += _judge_moves(k, at, float(m.group(2)), exact=k == "capacitive_load_unit")
+    assert wrong == [], "\n".join(wrong)
+
+
+TEMPLATE_KEYS = ("height", "site_width", "gate_length", "nfet_min_width", "pfet_min_width", "areaid_standardc",
+                 "nwell", "nsdm", "psdm", "hvtp", "bulk_pins", "pin_purposes", "rail_width")
+
+
+def _listed(x):
+    if isinstance(x, dict):
+        return {k: _listed(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_listed(v) for v in x]
+    return x
+
+
+def test_template_numbers_just_past_the_comparison(sp):
+    """Every number of the template the comparison reads, in a copy, moved just past and
+    just inside the comparison's tolerance, up and down (bulk_pins' layer pairs are compared
+    exactly)."""
+    base = _listed(template.TEMPLATE)
+    nums = [(w, v) for w, v in _numbers(base) if w[0] in TEMPLATE_KEYS]
+    assert {w[0] for w, _ in nums} == set(TEMPLATE_KEYS)
+    assert not [w for w, _ in _numbers(base) if w[0] not in TEMPLATE_KEYS and w[0] in sp["template"]]
+    wrong = []
+    for where, v in nums:
+        key = "rails.width" if where[0] == "rail_width" else where[0]
+
+        def at(new, where=where):
+            tpl = copy.deepcopy(base)
+            _put(tpl, where, new)
+            return template_problems(tpl, sp)
+        wrong += _judge_moves(key, at, v, exact=key == "bulk_pins")
+    assert wrong == [], "\n".join(wrong)
+
+
+# ----------------------------------------------------------------------------- Liberty loads, one pin
+def _one_pin_liberty(path: Path, sp: dict, m: float, tables, first=None, last=None, points=None) -> Path:
+    """A Liberty of one cell with one output pin: max_capacitance m; per table (kind, rows),
+    each row (worst, slope) linear in the load, its last value `worst` at the last load and
+    `slope` ns/pF over the last step; index_2 `points` loads geometric from `first` to `last`
+    (default: the spec's first load and point count, and m)."""
+    L = sp["liberty"]
+    first = float(L["index_2_first_load"]) if first is None else first
+    last = m if last is None else last
+    n = int(L["index_2_points"]) if points is None else points
+    i2 = [first * (last / first) ** (j / (n - 1)) for j in range(n)]
+    i2[-1] = last
+    body = []
+    for kind, rows in tables:
+        vals = ", ".join('"' + ", ".join(repr(w - s * (last - x)) for x in i2) + '"' for w, s in rows)
+        body += [f'                {kind} ("tr_2_{n}") {{', '                    index_1 ("0.01, 1.5");',
+                 f'                    index_2 ("{", ".join(repr(x) for x in i2)}");',
+                 f"                    values ({vals});", "                }"]
+    path.write_text("\n".join(['library ("t") {', '    cell ("c") {', '        pin ("Y") {',
+                               '            direction : "output";', f"            max_capacitance : {m!r};",
+                               "            timing () {", '                related_pin : "A";', *body,
+                               "            }", "        }", "    }", "}"]) + "\n")
+    return path
+
+
+def _load_keys(f: Path, sp: dict) -> list[str]:
+    return sorted({k for k, _ in liberty_load_problems(f, "tt", sp, f)})
+
+
+def test_liberty_loads_just_past_each_rule(sp, tmp_path):
+    """One output pin (max_capacitance 0.1598 pF, its two transition tables ending there at
+    default_max_transition): as written, nothing reported; then each rule just past and just
+    inside, on each side: the first and the last index_2 load (EPS), the point count (one
+    less, one more), max_capacitance off its step grid (1e-6 of a step), the worst transition
+    at max_capacitance above max_capacitance_from (NUMERIC_TOL) and below it (two slopes'
+    worth of a step plus NUMERIC_TOL)."""
+    L = sp["liberty"]
+    target, step = float(L[L["max_capacitance_from"]]), float(L["max_capacitance_step"])
+    first, m, s = float(L["index_2_first_load"]), 1598 * step, 5.0
+    f = tmp_path / "one_pin.lib"
+
+    def keys(worst=target, **kw):
+        kw.setdefault("m", m)
+        return _load_keys(_one_pin_liberty(f, sp, tables=[("rise_transition", [(worst, s)]),
+                                                         ("fall_transition", [(worst * 0.9, s)])], **kw), sp)
+    assert keys() == []
+    wrong = []
+    for sign in (1, -1):
+        for k in (PAST, INSIDE):
+            got = {"index_2_first_load": keys(first=_moved(first, sign * k)),
+                   "index_2_last_load": keys(last=_moved(m, sign * k)),
+                   "max_capacitance_step": keys(m=m + sign * k * 1e-6 * step),
+                   "max_capacitance_from": keys(worst=target * (1 + k * NUMERIC_TOL) if sign > 0
+                                                else target - k * (2 * s * step + NUMERIC_TOL * target))}
+            for rule, reported in got.items():
+                want = [rule] if k == PAST else []
+                if reported != want:
+                    wrong.append(f"{rule} moved {sign * k:+g} x its tolerance: reported {reported}, want {want}")
+    for n, want in ((6, ["index_2_points"]), (7, []), (8, ["index_2_points"])):
+        if keys(points=n) != want:
+            wrong.append(f"{n} loads: reported {keys(points=n)}, want {want}")
+    assert wrong == [], "\n".join(wrong)
+
+
+def test_liberty_loads_worst_and_slope_in_both_orders(sp, tmp_path):
+    """The worst transition at max_capacitance is the largest over the tables and their rows,
+    the slope the steepest: unequal tables and rows, each in both orders. One past the upper
+    bound beside one at the target: reported; one far under the lower bound beside one at the
+    target: not reported; a worst inside the lower bound by the steeper slope, outside it by
+    the gentler: not reported. The least, the first or the last taken instead each fails one."""
+    L = sp["liberty"]
+    target, step = float(L[L["max_capacitance_from"]]), float(L["max_capacitance_step"])
+    m = 1598 * step
+    f = tmp_path / "one_pin.lib"
+
+    def margin(s):
+        return 2 * s * step + NUMERIC_TOL * target
+
+    over, under = target * (1 + PAST * NUMERIC_TOL), target - 2 * margin(5.0)
+    between = target - INSIDE * margin(10.0)
+    assert between < target - margin(1.0)
+    cases = [  # (rise rows, fall rows, reported)
+        ([(target, 5.0)], [(over, 5.0)], ["max_capacitance_from"]),
+        ([(target * 0.99, 5.0), (over, 5.0)], [(target * 0.9, 5.0)], ["max_capacitance_from"]),
+        ([(target, 5.0)], [(under, 5.0)], []),
+        ([(target, 5.0), (under, 5.0)], [(under, 5.0)], []),
+        ([(between, 1.0)], [(between, 10.0)], []),
+        ([(between, 1.0), (between, 10.0)], [(between * 0.9, 1.0)], []),
+    ]
+    wrong = []
+    for rise, fall, want in cases:
+        for a, b in ((rise, fall), (fall, rise)):
+            for ra, rb in ((a, b), (a[::-1], b[::-1])):
+                tables = [("rise_transition", ra), ("fall_transition", rb)]
+                got = _load_keys(_one_pin_liberty(f, sp, m, tables), sp)
+                if got != want:
+                    wrong.append(f"{tables}: reported {got}, want {want}")
+    assert wrong == [], "\n".join(wrong)

@@ -329,3 +329,37 @@ def test_yosys_reads_models(specify, tmp_path):
     r = subprocess.run([yosys, "-q", "-p", f"read_verilog {flag}{paths.verilog()}"], capture_output=True, text=True,
                        cwd=tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("term", ["rise", "fall"])
+def test_specify_delay_just_inside_and_just_past(term, tmp_path, monkeypatch):
+    """inv_1's A => Y delay (`term`), in a copy of the Verilog, set to the tt Liberty
+    interpolation plus and minus 0.9 x and 1.1 x the 0.0005 ns the comparison allows (printed
+    to 6 decimals): test_specify_equals_liberty_interpolation passes the first two and fails
+    the last two, naming that path's delays."""
+    import sys
+    arcs = _liberty_arcs()
+    (a,) = [x for x in arcs["viafinger_hd__inv_1"] if (x["pin"], x["out"]) == ("A", "Y")]
+    text = paths.verilog().read_text()
+    line = next(ln for ln in text.splitlines() if ln.strip().startswith("(A => Y) =") and
+                _owner(text.splitlines(), text.splitlines().index(ln)) == "viafinger_hd__inv_1")
+    m = _PATH.match(line)
+    assert text.count(line) == 1 and m
+    here = sys.modules[__name__]
+    monkeypatch.setattr(here, "_liberty_arcs", lambda: arcs)        # the same Liberty, read once
+    got = {}
+    for sign in (1, -1):
+        for k in (0.9, 1.1):
+            new = {"rise": m["rise"], "fall": m["fall"]}
+            new[term] = f"{a[term] + sign * k * 0.0005:.6f}"
+            v = tmp_path / f"v_{sign}_{k}.v"
+            v.write_text(text.replace(line, line.replace(f"({m['rise']}, {m['fall']})",
+                                                         f"({new['rise']}, {new['fall']})")))
+            monkeypatch.setattr(paths, "verilog", lambda v=v: v)
+            try:
+                test_specify_equals_liberty_interpolation()
+                got[(sign, k)] = "passes"
+            except AssertionError as e:
+                assert new[term] in str(e) or str(float(new[term])) in str(e), str(e)[:400]
+                got[(sign, k)] = "fails"
+    assert got == {(1, 0.9): "passes", (-1, 0.9): "passes", (1, 1.1): "fails", (-1, 1.1): "fails"}, got

@@ -32,6 +32,14 @@ class CellDef:
         return self.inputs + tuple(self.outputs) + self.supplies
 
     @property
+    def ports(self) -> tuple[str, ...]:
+        """The port order, the cell's contract with every instance written by position: its
+        pins sorted by name (the kit's LEF order; A B CIN COUT SUM VGND VNB VPB VPWR for
+        fa_1). The hand CDL's .SUBCKT line, the Verilog module's ports and the Liberty's and
+        LEF's pins are written in it; LVS fails on a .SUBCKT line in another order."""
+        return tuple(sorted(self.pins))
+
+    @property
     def footprint(self) -> str:
         """The Liberty cell_footprint: one per function, shared by its drives."""
         return footprint(self.name, self.drive)

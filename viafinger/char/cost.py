@@ -16,7 +16,7 @@ Counted, per cell and corner, in transients (one ngspice `tran` each):
 * CI's reproduction of the Liberty (viafinger/char/repro.py): the full characterization for
   a cell within REPRO['full_max_transients'], else the fixed list;
 For a registered cell the counts come from the engines' own code (build_session and the
-benches); for every cell of the plan (viafinger/library.yaml `planned`) the same counts
+benches); for every cell of the plan (viafinger/plan.yaml `cells`) the same counts
 follow from its function alone (model_counts()), and tests/test_cost.py checks that the two
 agree on every registered cell.  The max_capacitance search is data-dependent: its count is
 modelled (rounds 1-3 exactly, then one settling round: every combination at the rounded
@@ -49,7 +49,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
-from .. import cells, paths
+from .. import cells, paths, plan
 from ..errors import BadInput, ViafingerError, guarded
 from ..spec import corner as spec_corner
 from ..spec import corner_keys, spec
@@ -116,11 +116,12 @@ def _plan_entry(d: dict) -> Planned:
 
 
 def planned(entries: list | None = None) -> list[Planned]:
-    """The plan (library.yaml `planned`, or `entries`), each entry checked: a function over
-    its own inputs, a registered cell's function its registry's; every registered cell planned."""
-    raw = spec().get("planned") if entries is None else entries
+    """The plan's cells (viafinger/plan.yaml `cells`, or `entries`), each entry checked: a
+    function over its own inputs, a registered cell's function its registry's; every
+    registered cell planned."""
+    raw = plan.load().get("cells") if entries is None else entries
     if not raw:
-        raise BadInput("library.yaml has no `planned` list")
+        raise BadInput("viafinger/plan.yaml has no `cells` list")
     out = [_plan_entry(d) for d in raw]
     names = [p.name for p in out]
     dup = sorted({n for n in names if names.count(n) > 1})

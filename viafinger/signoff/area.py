@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import cells, kit, tech
+from ..errors import BadInput
 from ..template import SITE
 
 
@@ -20,9 +21,23 @@ def kit_sites(kit_cell: str) -> int:
 
 
 def gds_sites(gds: Path, top: str) -> int:
+    """The width in sites of cell `top`'s outline (236/0) in `gds`.  The GDS missing, the cell
+    not in it, the outline layer not in the GDS or no outline shape under the cell: an
+    error (BadInput) naming the file and what is missing, never a width."""
+    gds = Path(gds)
+    if not gds.exists():
+        raise BadInput(f"{gds} is missing: build the GDS first (python -m viafinger gds)")
     ly = db.Layout()
     ly.read(str(gds))
-    b = ly.cell(top).bbox_per_layer(ly.find_layer(*tech.LAYERS["outline"]))
+    if not ly.has_cell(top):
+        raise BadInput(f"{gds} has no cell {top}")
+    l, d = tech.LAYERS["outline"]
+    li = ly.find_layer(l, d)
+    if li is None:
+        raise BadInput(f"{gds} has no outline layer {l}/{d}: the width of {top} cannot be read")
+    b = ly.cell(top).bbox_per_layer(li)
+    if b.empty():
+        raise BadInput(f"{gds}: cell {top} has no outline {l}/{d}: its width cannot be read")
     return round(b.width() * ly.dbu / SITE)
 
 

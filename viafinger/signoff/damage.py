@@ -18,6 +18,17 @@ Per cell, on copies under build/damage/ (build/gds and the committed views are o
   refused) trade their pin labels: LVS must fail.
 - cut: a wire of an internal net slotted across (the slot one spacing rule long, clear of
   every cut) so that the net falls into two pieces, each still on a device: LVS must fail.
+- cdl_w, cdl_l: the layout as drawn, against a copy of the hand CDL whose first FET line's W
+  (L) is x (1 + 1.1 tol), tol netgen's tolerance of that property in netgen_setup.tcl
+  (lvs.tolerances(): 0.001), so that netgen's measure 2|a - b| / (a + b) (netcmp.c,
+  PropertyCheckMismatch; a bisection on fa_1's XMN1, W 0.36, put netgen's edge at x 1.00100050
+  up and x 0.99900050 down, the formula's 1 + 2 tol / (2 - tol) and 1 - 2 tol / (2 + tol);
+  tests/test_lvs.py measures both sides of both edges on inv_1) is 0.1099 %, past 0.1 %:
+  the cell's LVS (lvs.cell_lvs) must fail.  Beside it, as the control, a copy at
+  x (1 + 0.9 tol) (0.0900 %, inside) must match.
+- cdl_ports: the first input and the first output traded on the .SUBCKT line of a copy of the
+  hand CDL (every device line as it was): netgen alone matches (it pairs pins by name), the
+  cell's LVS must fail on the port order (lvs.port_order_problems).
 - lef_pin: in a copy of the committed LEF one RECT of an input pin moves one grid step off
   the drawn pin shape: the LEF check against the GDS (lef.check_against_gds) must fail.
 - liberty_delay: in a copy of the committed tt Liberty the cell_rise or cell_fall table
@@ -25,19 +36,23 @@ Per cell, on copies under build/damage/ (build/gds and the committed views are o
   (tests/bench) re-simulates that group at that point and must reject it.  Every cell's
   arc runs in one ngspice session (bench.simulate_arcs).
 
-Each damage is measured on the copy before its catching counts (the gap equals the rule
-minus 0.005, the cut is gone and the net split, the labels traded, the RECT off the shape,
-the table halved); a damage that changes nothing is "not applied".  Each gate is run on the
-undamaged copy too (LVS match, the committed LEF and Liberty accepted), so that a gate that
-fails on everything cannot pass as catching.  A damage a cell cannot have is n/a with the
-reason (inv_1: one input, no internal net).
+Each damage is read back from its copy before its catching counts, by one function for every
+kind (readback(): the gap equals the rule minus 0.005, the cut is gone and the net split, the
+labels traded, the RECT off the shape, the table halved, the W or L times the stated factor,
+the two ports traded); a damage that changes nothing is "NOT APPLIED", whatever its gate says
+(_judge reads the readback first and accepts no other).  Each gate is run on the undamaged
+copy too (LVS match, the committed LEF and Liberty accepted), so that a gate that fails on
+everything cannot pass as catching.  A damage a cell cannot have is n/a with the reason
+(inv_1: one input, no internal net); a cell without an outcome for a damage is MISSING.
 """
 from __future__ import annotations
 
+import dataclasses
 import itertools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 import klayout.db as db
 
@@ -47,13 +62,15 @@ from ..errors import BadInput, ViafingerError
 from ..gallery import SPACED
 from . import context, drc, extract, lvs
 
-DAMAGES = ("spacing", "contact", "swap", "cut", "lef_pin", "liberty_delay")
+DAMAGES = ("spacing", "contact", "swap", "cut", "cdl_w", "cdl_l", "cdl_ports", "lef_pin", "liberty_delay")
 WIRES = ("li", "met1", "met2")           # layers a spacing damage or a cut may change
 CUTS = {"via": (("met1",), "met2"), "mcon": (("li",), "met1"), "licon": (("poly", "sd"), "li")}
 SEARCH = 0.5        # um past the rule within which facing shapes are looked for
 GAP = 4.0           # um between the contexts of the DRC batch
 GRID = tech.GRID
 LIB_CORNER = "tt"
+CDL_PARAMS = {"cdl_w": "w", "cdl_l": "l"}   # damage -> the CDL property it changes
+PAST, INSIDE = 1.1, 0.9     # the W / L change, in units of netgen's tolerance: just past, just inside
 
 
 def out_dir() -> Path:
@@ -88,7 +105,7 @@ def _box_um(b: db.Box) -> str:
 class Outcome:
     cell: str
     damage: str
-    status: str               # caught | NOT CAUGHT | NOT APPLIED | n/a | CONTROL FAILED
+    status: str               # caught | NOT CAUGHT | NOT APPLIED | n/a | CONTROL FAILED | MISSING
     what: str = ""            # the damage as measured on the copy (or why n/a)
     verdict: str = ""         # what the gate said
 
@@ -97,14 +114,44 @@ class Outcome:
         return self.status in ("caught", "n/a")
 
 
-def _judge(cell, damage, applied: tuple[bool, str], caught: bool | None, verdict: str,
+@dataclass(frozen=True)
+class Applied:
+    """A damage read back from its copy by readback(): does the copy hold it, and what was measured."""
+    kind: str
+    ok: bool
+    what: str
+
+
+READERS: dict[str, Callable] = {}      # damage -> the function that reads it back from its copy
+
+
+def _reads(kind: str):
+    def register(fn):
+        READERS[kind] = fn
+        return fn
+    return register
+
+
+def readback(kind: str, *args, **kw) -> Applied:
+    """The one place every kind of damage is read back from its copy (READERS, one reader per
+    kind, each measuring the copy as written, never the damage as intended)."""
+    if kind not in READERS:
+        raise ViafingerError(f"no readback for damage {kind!r}")
+    ok, what = READERS[kind](*args, **kw)
+    return Applied(kind, bool(ok), what)
+
+
+def _judge(cell, damage, applied: Applied, caught: bool | None, verdict: str,
            control: tuple[bool, str] = (True, "")) -> Outcome:
-    ok_applied, what = applied
-    if not ok_applied:
-        return Outcome(cell, damage, "NOT APPLIED", what, verdict)
+    """NOT APPLIED when the readback finds the damage missing from the copy, whatever the gate
+    said; then CONTROL FAILED when the gate fails its control; then caught or NOT CAUGHT."""
+    if not isinstance(applied, Applied) or applied.kind != damage:
+        raise ViafingerError(f"{cell} {damage}: judged without its readback ({applied!r})")
+    if not applied.ok:
+        return Outcome(cell, damage, "NOT APPLIED", applied.what, verdict)
     if not control[0]:
-        return Outcome(cell, damage, "CONTROL FAILED", what, control[1])
-    return Outcome(cell, damage, "caught" if caught else "NOT CAUGHT", what, verdict)
+        return Outcome(cell, damage, "CONTROL FAILED", applied.what, control[1])
+    return Outcome(cell, damage, "caught" if caught else "NOT CAUGHT", applied.what, verdict)
 
 
 # ======================================================================== connectivity
@@ -363,11 +410,10 @@ def spacing_jobs(names: list[str], layers=WIRES) -> tuple[list[tuple], dict[str,
     return jobs, missing
 
 
-def spacing_judge(under: DrcItem, exact: DrcItem, stray: list) -> Outcome:
-    """Applied: the gaps read back as the rule - GRID and the rule (tech.rules()), both contexts
-    as the DRC gate builds them.
-    Caught: both decks flag the copy under the rule; the control: nothing at the rule and
-    nothing outside the copies."""
+@_reads("spacing")
+def spacing_applied(under: DrcItem, exact: DrcItem) -> tuple[bool, str]:
+    """The gaps read back from the batch as the rule - GRID and the rule (tech.rules()), both
+    contexts as the DRC gate builds them."""
     g = under.gap
     rule = tech.rule(g.rule)
     applied = (under.measured is not None and abs(under.measured - (rule - GRID)) < 1e-6
@@ -377,12 +423,19 @@ def spacing_judge(under: DrcItem, exact: DrcItem, stray: list) -> Outcome:
             f"{exact.target:.3f} (measured {exact.measured})"
             + ("; context: " + "; ".join(under.context_problems + exact.context_problems)
                if under.context_problems or exact.context_problems else ""))
+    return applied, what
+
+
+def spacing_judge(under: DrcItem, exact: DrcItem, stray: list) -> Outcome:
+    """Applied: readback (spacing_applied).
+    Caught: both decks flag the copy under the rule; the control: nothing at the rule and
+    nothing outside the copies."""
     verdict = (f"under: {_short(under.magic)}; {_short(under.klayout)} | at the rule: "
                f"{_short(exact.magic + exact.klayout)}" + (f" | outside every copy: {_short(stray)}" if stray else ""))
     caught = bool(under.magic) and bool(under.klayout)
     control = (not exact.magic and not exact.klayout and not stray,
                f"at the rule or outside the copies: {_short(exact.magic + exact.klayout + stray)}")
-    return _judge(under.cell, "spacing", (applied, what), caught, verdict, control)
+    return _judge(under.cell, "spacing", readback("spacing", under, exact), caught, verdict, control)
 
 
 def spacing_outcomes(names: list[str], d: Path) -> list[Outcome]:
@@ -455,6 +508,7 @@ def remove_cut(ly: db.Layout, cell: db.Cell, cut: Cut) -> tuple[db.Layout, db.Ce
     return _without(ly, cell, cut.layer, cut.box)
 
 
+@_reads("contact")
 def cut_applied(ly: db.Layout, cell: db.Cell, cut: Cut) -> tuple[bool, str]:
     left = db.Region(cell.begin_shapes_rec(_layer(ly, cut.layer))).interacting(db.Region(cut.box))
     if not left.is_empty():
@@ -527,6 +581,7 @@ def apply_slot(ly: db.Layout, cell: db.Cell, slot: Slot) -> tuple[db.Layout, db.
     return ly2, c2
 
 
+@_reads("cut")
 def slot_applied(ly: db.Layout, cell: db.Cell, slot: Slot) -> tuple[bool, str]:
     left = db.Region(cell.begin_shapes_rec(_layer(ly, slot.layer))) & db.Region(slot.box)
     if not left.is_empty():
@@ -585,6 +640,7 @@ def swap_labels(ly: db.Layout, cell: db.Cell, a: str, b: str, layer: str = "li.l
     return ly2, c2
 
 
+@_reads("swap")
 def swap_applied(ly0, c0, ly, cell, a: str, b: str, layer: str = "li.label") -> tuple[bool, str]:
     before, after = _labels(ly0, c0, layer), _labels(ly, cell, layer)
     pa = [p for t, p in before if t == a]
@@ -597,25 +653,41 @@ def swap_applied(ly0, c0, ly, cell, a: str, b: str, layer: str = "li.label") -> 
 
 
 # ======================================================================== LVS damages
-def _lvs(gds: Path, cell: str, tag: str) -> lvs.LvsResult:
-    run = paths.run_dir("damage", f"{cell}_{tag}")
-    lay = extract.extract(gds, cell, run / f"{cell}.ext.spice", mode="lvs")
-    return lvs.netgen_lvs(lay, cell, paths.cdl(cell), cell, run)
+def _lvs(gds: Path, cell: str, tag: str, cdl: Path | None = None, layout: Path | None = None) -> lvs.CellLvsResult:
+    """The cell's LVS gate (lvs.cell_lvs: netgen and the port order) on a copy: the layout
+    `gds` (extracted, or `layout` already extracted from it) against `cdl` (the hand CDL)."""
+    return lvs.cell_lvs(cell, gds, cdl, paths.run_dir("damage", f"{cell}_{tag}"), layout)
 
 
 def _lvs_verdict(r: lvs.LvsResult) -> str:
     return "LVS match" if r.match else "LVS mismatch: " + (r.problems[0][:140] if r.problems else "")
 
 
+def _property_verdict(r: lvs.LvsResult) -> str:
+    """netgen's property errors as 'w: 0.36 (layout) vs 0.360396 (reference)'; else _lvs_verdict."""
+    pairs = [re.findall(r'\[\["(\w+)", "([^"]+)"\]\]', p) for p in r.problems if "property errors" in p]
+    if r.match or not pairs or any(len(x) != 2 for x in pairs):
+        return _lvs_verdict(r)
+    return "LVS mismatch: property error " + "; ".join(
+        f"{a[0]}: {a[1]} (layout) vs {b[1]} (reference)" for a, b in pairs)
+
+
+def lvs_control(c: str) -> tuple[Path, tuple[bool, str]]:
+    """The undamaged cell's LVS (the control of every LVS damage) and its Magic extraction."""
+    run = paths.run_dir("damage", f"{c}_control")
+    lay = extract.extract(paths.gds(c), c, run / f"{c}.ext.spice", mode="lvs")
+    ctrl = lvs.cell_lvs(c, paths.gds(c), None, run, lay)
+    return lay, (ctrl.match, f"the undamaged copy: {_lvs_verdict(ctrl)}")
+
+
 def lvs_outcomes(c: str, d: Path) -> list[Outcome]:
     ly, cell = _read(paths.gds(c), c)
-    ctrl = _lvs(paths.gds(c), c, "control")
-    control = (ctrl.match, f"the undamaged copy: {_lvs_verdict(ctrl)}")
+    lay, control = lvs_control(c)
 
     def contact():                       # the only contact of an internal node
         cut, why = find_single_cut(ly, cell)
         return (None, why) if cut is None else (
-            (lambda: remove_cut(ly, cell, cut), lambda ly2, c2: cut_applied(ly2, c2, cut)), "")
+            (lambda: remove_cut(ly, cell, cut), lambda ly2, c2: readback("contact", ly2, c2, cut)), "")
 
     def swap():                          # two inputs the topology is not symmetric in
         pair, note = choose_pair(c)
@@ -623,14 +695,14 @@ def lvs_outcomes(c: str, d: Path) -> list[Outcome]:
             return None, note
 
         def applied(ly2, c2):
-            ok, what = swap_applied(ly, cell, ly2, c2, *pair)
-            return ok, what + f"; not symmetric (netgen){'; ' + note if note else ''}"
+            a = readback("swap", ly, cell, ly2, c2, *pair)
+            return dataclasses.replace(a, what=a.what + f"; not symmetric (netgen){'; ' + note if note else ''}")
         return (lambda: swap_labels(ly, cell, *pair), applied), ""
 
     def cut():                           # one internal node cut
         slot, why = find_slot(ly, cell)
         return (None, why) if slot is None else (
-            (lambda: apply_slot(ly, cell, slot), lambda ly2, c2: slot_applied(ly2, c2, slot)), "")
+            (lambda: apply_slot(ly, cell, slot), lambda ly2, c2: readback("cut", ly2, c2, slot)), "")
 
     out = []
     for kind, find in (("contact", contact), ("swap", swap), ("cut", cut)):
@@ -644,7 +716,199 @@ def lvs_outcomes(c: str, d: Path) -> list[Outcome]:
         ly2.write(str(gds))
         r = _lvs(gds, c, kind)
         out.append(_judge(c, kind, applied(*_read(gds, c)), not r.match, _lvs_verdict(r), control))
+    out += [cdl_outcome(c, d, kind, control, lay) for kind in ("cdl_w", "cdl_l", "cdl_ports")]
     return out
+
+
+# ======================================================================== CDL (the LVS reference)
+_DEVICE = re.compile(r"^\s*[XxMm]\S*\s")
+
+
+def _param_re(p: str) -> re.Pattern:
+    return re.compile(rf"(?<![\w.]){re.escape(p)}=(\S+)", re.I)
+
+
+def _subckt_lines(lines: list[str], cell: str) -> tuple[list[int], list[list[int]]]:
+    """Of `cell`'s .SUBCKT in CDL lines: the physical lines of its .SUBCKT line (with its '+'
+    continuations) and of each device (an X or M line with its continuations), in order."""
+    start = [k for k, ln in enumerate(lines) if ln.split()[:2] and ln.split()[0].upper() == ".SUBCKT"
+             and ln.split()[1:2] == [cell]]
+    if len(start) != 1:
+        raise ViafingerError(f"{len(start)} .SUBCKT {cell} lines in the CDL")
+    groups: list[list[int]] = []
+    k = start[0]
+    while k < len(lines) and not (lines[k].split()[:1] and lines[k].split()[0].upper() == ".ENDS"):
+        s = lines[k].lstrip()
+        if s.startswith("+") and groups:
+            groups[-1].append(k)
+        elif k == start[0] or _DEVICE.match(lines[k]):
+            groups.append([k])
+        elif s and not s.startswith("*"):
+            groups.append([k])            # another statement: ends the one before
+        k += 1
+    head, devices = groups[0], [g for g in groups[1:] if _DEVICE.match(lines[g[0]])]
+    return head, devices
+
+
+def _param_at(lines: list[str], dev: list[int], p: str) -> tuple[int, re.Match]:
+    hits = [(k, m) for k in dev for m in _param_re(p).finditer(lines[k])]
+    if len(hits) != 1:
+        raise ViafingerError(f"{lines[dev[0]].split()[0]}: {len(hits)} {p.upper()}= on the device line")
+    return hits[0]
+
+
+def _num(v: str) -> float:
+    try:
+        return float(v)
+    except ValueError:
+        raise ViafingerError(f"{v!r} is not a plain number (the CDL's W and L are in um)") from None
+
+
+def _fmt(v: float) -> str:
+    """A CDL value: to 1e-10 um, the nearest the CDL's um hold short of float noise."""
+    return f"{v:.10f}".rstrip("0").rstrip(".")
+
+
+def first_fet(text: str, cell: str) -> tuple[str, list[int]]:
+    """The first FET line of `cell` in the CDL (a device line with W= and L=): its name and
+    physical lines."""
+    lines = text.splitlines()
+    for dev in _subckt_lines(lines, cell)[1]:
+        body = " ".join(lines[k] for k in dev)
+        if _param_re("w").search(body) and _param_re("l").search(body):
+            return lines[dev[0]].split()[0], dev
+    raise ViafingerError(f"no FET line (W= and L=) in .SUBCKT {cell}")
+
+
+def cdl_factors(p: str) -> tuple[float, float]:
+    """The W (p "w") or L ("l") factors of the damage and of its control: 1 + PAST x tol and
+    1 + INSIDE x tol, tol netgen's tolerance of p in our setup; netgen's measure
+    2|a - b| / (a + b) of the first past tol, of the second not."""
+    tol = lvs.tolerances()[p]
+    past, inside = 1 + PAST * tol, 1 + INSIDE * tol
+    if not lvs.netgen_delta(1.0, inside) <= tol < lvs.netgen_delta(1.0, past):
+        raise ViafingerError(f"factors {past}, {inside} do not straddle netgen's {p} tolerance {tol}")
+    return past, inside
+
+
+def scale_param(text: str, cell: str, p: str, factor: float) -> tuple[str, str]:
+    """The CDL text with the first FET line's W or L (p) times `factor`: (text, the device)."""
+    lines = text.splitlines(keepends=True)
+    name, dev = first_fet(text, cell)
+    k, m = _param_at(lines, dev, p)
+    lines[k] = lines[k][:m.start(1)] + _fmt(_num(m.group(1)) * factor) + lines[k][m.end(1):]
+    return "".join(lines), name
+
+
+def trade_ports(text: str, cell: str, a: str, b: str) -> str:
+    """The CDL text with ports a and b trading places on `cell`'s .SUBCKT line (and its '+'
+    lines); every other line as it was."""
+    lines = text.splitlines(keepends=True)
+    head, _ = _subckt_lines([ln.rstrip("\n") for ln in lines], cell)
+    pat = re.compile(rf"(?<!\S)({re.escape(a)}|{re.escape(b)})(?!\S)")
+    for i, k in enumerate(head):
+        words = lines[k].split(None, 2) if i == 0 else None
+        if i == 0 and len(words) == 3:            # .SUBCKT <cell> <ports...>: never the name
+            pre = lines[k][:lines[k].index(words[1]) + len(words[1])]
+            lines[k] = pre + pat.sub(lambda m: b if m.group(1) == a else a, lines[k][len(pre):])
+        elif i:
+            lines[k] = pat.sub(lambda m: b if m.group(1) == a else a, lines[k])
+    return "".join(lines)
+
+
+def _changed_lines(orig: str, copy: str) -> list[int] | None:
+    a, b = orig.splitlines(), copy.splitlines()
+    return None if len(a) != len(b) else [k for k, (x, y) in enumerate(zip(a, b)) if x != y]
+
+
+def param_changed(orig: str, copy: str, cell: str, p: str, factor: float) -> tuple[bool, str]:
+    """Read one copy back: exactly one line changed, the first FET line, on it only the value
+    of p, now `factor` x the original (to 1e-9); with netgen's measure of the two values."""
+    name, dev = first_fet(orig, cell)
+    changed = _changed_lines(orig, copy)
+    if changed is None:
+        return False, "the copy has another number of lines"
+    if len(changed) != 1 or changed[0] not in dev:
+        return False, f"{len(changed)} lines changed (due: one, the {p.upper()} of {name}, the first FET line)"
+    a, b = orig.splitlines(), copy.splitlines()
+    (k, ma), (_, mb) = _param_at(a, dev, p), _param_at(b, dev, p)
+    va, vb = _num(ma.group(1)), _num(mb.group(1))
+    same_rest = a[k][:ma.start(1)] + a[k][ma.end(1):] == b[k][:mb.start(1)] + b[k][mb.end(1):]
+    got = vb / va
+    tol = lvs.tolerances()[p]
+    dl = lvs.netgen_delta(va, vb)
+    what = (f"{name} {p.upper()} {ma.group(1)} -> {mb.group(1)} um (x {got:.6f}; netgen's 2 abs(a-b)/(a+b) "
+            f"{100 * dl:.4f} %, its tolerance {100 * tol:g} %: {'past' if dl > tol else 'inside'})")
+    if not same_rest:
+        return False, what + "; more than the value changed on the line"
+    if abs(got - factor) > 1e-9 * factor:
+        return False, what + f"; not x {factor:g}"
+    return True, what
+
+
+@_reads("cdl_w")
+@_reads("cdl_l")
+def cdl_param_applied(orig: str, past: str, inside: str, cell: str, p: str, f_past: float,
+                      f_inside: float) -> tuple[bool, str]:
+    """Both copies read back (param_changed): the damage at f_past, its control at f_inside."""
+    ok1, w1 = param_changed(orig, past, cell, p, f_past)
+    ok2, w2 = param_changed(orig, inside, cell, p, f_inside)
+    return ok1 and ok2, f"{w1}; beside it (the control) {w2}"
+
+
+@_reads("cdl_ports")
+def ports_traded(orig: str, copy: str, cell: str, a: str, b: str) -> tuple[bool, str]:
+    """Read the copy back: only the .SUBCKT line changed, on it ports a and b (two that differ)
+    traded and every other port where it was."""
+    po, pc = lvs.subckt_ports(orig, cell), lvs.subckt_ports(copy, cell)
+    head, _ = _subckt_lines(orig.splitlines(), cell)
+    changed = _changed_lines(orig, copy)
+    what = f".SUBCKT {cell} {' '.join(po)} -> {' '.join(pc)}"
+    if changed is None or not set(changed) <= set(head):
+        return False, what + "; lines other than the .SUBCKT line changed"
+    if a == b or a not in po or b not in po:
+        return False, what + f"; {a} and {b} are not two ports"
+    i, j = po.index(a), po.index(b)
+    want = list(po)
+    want[i], want[j] = b, a
+    if pc != want or pc == po:
+        return False, what + f"; not {a} and {b} traded"
+    return True, f"ports {a} and {b} traded: {what}; every device line as it was"
+
+
+def cdl_outcome(c: str, d: Path, kind: str, control: tuple[bool, str], layout: Path | None = None,
+                change: float | None = None, pair: tuple[str, str] | None = None) -> Outcome:
+    """One damage of the LVS reference (cdl_w, cdl_l, cdl_ports) on a copy of the hand CDL,
+    the layout as drawn (`layout`: its extraction, made once), through the cell's LVS gate.
+    `change`: the damage's relative W / L change (default PAST x tol); `pair`: the ports to
+    trade (default the first input and the first output)."""
+    text = paths.cdl(c).read_text()
+    gds = paths.gds(c)
+    if kind in CDL_PARAMS:
+        p = CDL_PARAMS[kind]
+        past, inside = cdl_factors(p)
+        past = 1 + change if change is not None else past
+        copies = {}
+        for tag, f in (("past", past), ("inside", inside)):
+            copies[tag] = d / f"{c}.{kind}_{tag}.cdl"
+            copies[tag].write_text(scale_param(text, c, p, f)[0])
+        applied = readback(kind, text, copies["past"].read_text(), copies["inside"].read_text(), c, p, past, inside)
+        r = _lvs(gds, c, f"{kind}_past", copies["past"], layout)
+        ri = _lvs(gds, c, f"{kind}_inside", copies["inside"], layout)
+        inside_verdict = f"just inside (x {inside:g}): {_lvs_verdict(ri)}"
+        return _judge(c, kind, applied, not r.netgen_match, f"{_property_verdict(r)}; {inside_verdict}",
+                      (control[0] and ri.match, f"{control[1]}; {inside_verdict}"))
+    if kind != "cdl_ports":
+        raise ViafingerError(f"no CDL damage {kind!r}")
+    cd = cells.get(c)
+    a, b = pair or (cd.inputs[0], next(iter(cd.outputs)))
+    copy = d / f"{c}.{kind}.cdl"
+    copy.write_text(trade_ports(text, c, a, b))
+    applied = readback(kind, text, copy.read_text(), c, a, b)
+    r = _lvs(gds, c, kind, copy, layout)
+    verdict = ("; ".join(r.port_problems) or "port order as declared") + \
+        f"; netgen alone: {'match' if r.netgen_match else 'mismatch'}"
+    return _judge(c, kind, applied, bool(r.port_problems), verdict, control)
 
 
 # ======================================================================== LEF
@@ -680,6 +944,7 @@ def move_lef_rect(text: str, cell: str, pin: str, by: tuple[float, float]) -> tu
     return text[:blk.start()] + body + text[blk.end():], old, new
 
 
+@_reads("lef_pin")
 def lef_rect_off(gds: Path, cell: str, pin: str, text: str, old: tuple) -> tuple[bool, str]:
     """Read the copy back: exactly one RECT of the pin no longer lies on the drawn pin shape
     (its area outside the shape; every RECT the GDS gives lies on it)."""
@@ -730,7 +995,7 @@ def lef_outcome(c: str, d: Path, by: tuple[float, float] | None = None) -> Outco
     out.write_text(new_text)
     problems = lef.check_against_gds(out.read_text(), c, gds)
     ctrl = lef.check_against_gds(text, c, gds)
-    return _judge(c, "lef_pin", lef_rect_off(gds, c, pin, out.read_text(), old), bool(problems),
+    return _judge(c, "lef_pin", readback("lef_pin", gds, c, pin, out.read_text(), old), bool(problems),
                   f"LEF check against the GDS: {len(problems)} differing lines ({'; '.join(problems[:2])})",
                   (not ctrl, f"the committed LEF: {'; '.join(ctrl[:2])}"))
 
@@ -790,6 +1055,7 @@ def halve(text: str, arc: WorstArc, factor: float = 0.5) -> str:
     return text[:t0] + body + text[t1:]
 
 
+@_reads("liberty_delay")
 def halved_applied(real: Path, copy: Path, arc: WorstArc, factor: float = 0.5) -> tuple[bool, str]:
     """Read both back (views.liberty): the arc's table is `factor` x the committed one (to 7
     significant digits), every other table and attribute of the library unchanged."""
@@ -866,7 +1132,7 @@ def liberty_judge(c: str, arc: WorstArc, bench, sel, sim, copy: Path, factor: fl
     hit = [r for r in rows if not r.ok and r.entry == arc.table]
     bad = hit[0] if hit else next((r for r in rows if not r.ok), None)
     verdict = f"bench: {bad}" if bad else f"bench: {len(rows)} rows ok"
-    return _judge(c, "liberty_delay", halved_applied(real, copy, arc, factor), bool(hit), verdict,
+    return _judge(c, "liberty_delay", readback("liberty_delay", real, copy, arc, factor), bool(hit), verdict,
                   (not ctrl, "the committed Liberty: " + "; ".join(map(str, ctrl[:2]))))
 
 
@@ -904,8 +1170,16 @@ def run(names: list[str] | None = None) -> list[Outcome]:
             res += lvs_outcomes(c, d)
             res.append(lef_outcome(c, d))
         res += lib.result()
+    res += missing(res, names)
     order = {k: i for i, k in enumerate(DAMAGES)}
     return sorted(res, key=lambda o: (names.index(o.cell), order[o.damage]))
+
+
+def missing(outcomes: list[Outcome], names: list[str]) -> list[Outcome]:
+    """A MISSING outcome (not ok) for every cell and damage that has none."""
+    have = {(o.cell, o.damage) for o in outcomes}
+    return [Outcome(c, k, "MISSING", "no outcome for this damage") for c in names for k in DAMAGES
+            if (c, k) not in have]
 
 
 def table(outcomes: list[Outcome]) -> str:

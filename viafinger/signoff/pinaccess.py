@@ -44,7 +44,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import cells, kit, paths, tech
-from ..errors import ViafingerError
+from ..errors import BadInput, ViafingerError
 
 HERE = Path(__file__).resolve().parent
 # R0 and MY in an N row. An FS row's MX and R180 are these flipped in y, and the router's
@@ -60,22 +60,120 @@ COUNTING = ("lef_macros", "_rects", "via_shapes", "_period", "signal_pins", "run
 
 
 # ----------------------------------------------------------------------------- LEF reading
-def lef_macros(text: str) -> dict[str, dict]:
+def lef_macros(text: str, source: str | Path = "LEF text") -> dict[str, dict]:
     """{macro: {"size": (w, h), "pins": {pin: {"use", "dir", "rects": {layer: [rect]}}},
-    "obs": {layer: [rect]}}} of a LEF text (RECTs only)."""
-    out = {}
-    for m in re.finditer(r"^MACRO (\S+)\s*\n(.*?)^END \1\s*$", text, re.S | re.M):
-        body = m.group(2)
-        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
-        pins = {}
-        for pm in re.finditer(r"^\s*PIN (\S+)\s*\n(.*?)^\s*END \1\s*$", body, re.S | re.M):
-            use = re.search(r"USE\s+(\w+)", pm.group(2))
-            d = re.search(r"DIRECTION\s+(\w+)", pm.group(2))
-            pins[pm.group(1)] = {"use": use.group(1) if use else "SIGNAL", "dir": d.group(1) if d else "",
-                                 "rects": _rects(pm.group(2))}
-        obs = re.search(r"^\s*OBS\s*\n(.*?)^\s*END\s*$", body, re.S | re.M)
-        out[m.group(1)] = {"size": (float(size.group(1)), float(size.group(2))) if size else None,
-                           "pins": pins, "obs": _rects(obs.group(1)) if obs else {}}
+    "obs": {layer: [rect]}}} of a LEF text (RECTs only), read line by line ('#' starts a
+    comment).  A block that does not close is an error (BadInput naming `source`, the line
+    and what is missing): a MACRO without its END name, a PIN without its END name, a PORT
+    or an OBS without its END; so are a RECT or a LAYER outside a PIN's PORT and an OBS, a
+    RECT before any LAYER of its block, a RECT that is not four numbers, a POLYGON or a VIA
+    in a PORT or an OBS (not read: only RECTs are), a MACRO without SIZE, a MACRO or a PIN
+    of a macro given twice, and a PIN, PORT, OBS, LAYER, RECT or POLYGON outside any MACRO
+    (a LEF of macros is read: its MACRO line missing)."""
+    out: dict[str, dict] = {}
+    stack: list[tuple[str, str, int]] = []     # the open blocks: (kind, name, line)
+    mac: dict = {}
+    pin: dict = {}
+    layer = None
+
+    def bad(no: int, what: str):
+        return BadInput(f"{source}, line {no}: {what}")
+
+    def opened(kind: str, name: str, no: int) -> str:
+        return f"{kind} {name} (line {no})" if name else f"the {kind} of {stack[-2][0]} {stack[-2][1]} (line {no})"
+
+    for no, raw in enumerate(text.splitlines(), 1):
+        t = raw.split("#", 1)[0].split()
+        if not t:
+            continue
+        kw = t[0]
+        if not stack:
+            if kw == "MACRO":
+                if len(t) != 2:
+                    raise bad(no, f"MACRO line {raw.strip()!r} names no macro")
+                if t[1] in out:
+                    raise bad(no, f"MACRO {t[1]} given twice")
+                stack.append(("MACRO", t[1], no))
+                mac = {"size": None, "pins": {}, "obs": {}}
+            elif kw in ("PIN", "PORT", "OBS", "LAYER", "RECT", "POLYGON"):
+                raise bad(no, f"{kw} outside any MACRO (its MACRO line missing?)")
+            continue
+        kind, name, at = stack[-1]
+        if kw == "END":
+            closes = t[1] if len(t) > 1 else None
+            if kind in ("PORT", "OBS") and closes is None:
+                stack.pop()
+                layer = None
+                continue
+            if kind in ("MACRO", "PIN") and closes == name:
+                stack.pop()
+                if kind == "MACRO":
+                    if mac["size"] is None:
+                        raise bad(no, f"MACRO {name} (line {at}) has no SIZE")
+                    out[name] = mac
+                continue
+            want = f"END {name}" if kind in ("MACRO", "PIN") else "END"
+            raise bad(no, f"{opened(kind, name, at)} has no {want}: '{raw.strip()}' comes first")
+        if kind in ("PORT", "OBS"):
+            if kw == "LAYER":
+                if len(t) < 2 or t[1] == ";":
+                    raise bad(no, f"LAYER names no layer in {opened(kind, name, at)}")
+                layer = t[1]
+            elif kw == "RECT":
+                if layer is None:
+                    raise bad(no, f"RECT before any LAYER in {opened(kind, name, at)}")
+                try:
+                    if len(t) != 6 or t[5] != ";":
+                        raise ValueError
+                    r = tuple(float(x) for x in t[1:5])
+                except ValueError:
+                    raise bad(no, f"RECT '{raw.strip()}' is not four numbers and ';'") from None
+                (pin["rects"] if kind == "PORT" else mac["obs"]).setdefault(layer, []).append(r)
+            elif kw in ("POLYGON", "VIA"):
+                raise bad(no, f"{kw} in {opened(kind, name, at)}: only RECTs are read")
+            elif kw in ("MACRO", "PIN", "PORT", "OBS"):
+                raise bad(no, f"{opened(kind, name, at)} has no END: '{raw.strip()}' comes first")
+            continue
+        if kind == "PIN":
+            if kw == "PORT":
+                stack.append(("PORT", "", no))
+                layer = None
+            elif kw in ("MACRO", "PIN", "OBS"):
+                raise bad(no, f"PIN {name} (line {at}) has no END {name}: '{raw.strip()}' comes first")
+            elif kw in ("LAYER", "RECT", "POLYGON", "VIA"):
+                raise bad(no, f"{kw} in PIN {name} (line {at}) outside a PORT (its PORT line missing?)")
+            elif kw == "USE" and len(t) > 1:
+                pin["use"] = t[1]
+            elif kw == "DIRECTION" and len(t) > 1:
+                pin["dir"] = t[1]
+            continue
+        # kind == "MACRO"
+        if kw == "PIN":
+            if len(t) != 2:
+                raise bad(no, f"PIN line {raw.strip()!r} names no pin")
+            if t[1] in mac["pins"]:
+                raise bad(no, f"PIN {t[1]} of MACRO {name} given twice")
+            pin = mac["pins"][t[1]] = {"use": "SIGNAL", "dir": "", "rects": {}}
+            stack.append(("PIN", t[1], no))
+        elif kw == "OBS":
+            stack.append(("OBS", "", no))
+            layer = None
+        elif kw == "MACRO":
+            raise bad(no, f"MACRO {name} (line {at}) has no END {name}: '{raw.strip()}' comes first")
+        elif kw in ("PORT", "LAYER", "RECT", "POLYGON", "VIA"):
+            raise bad(no, f"{kw} in MACRO {name} (line {at}) outside any PIN's PORT and any OBS "
+                          "(its PIN, PORT or OBS line missing?)")
+        elif kw == "SIZE":
+            try:
+                if len(t) != 5 or t[2] != "BY" or t[4] != ";":
+                    raise ValueError
+                mac["size"] = (float(t[1]), float(t[3]))
+            except ValueError:
+                raise bad(no, f"SIZE '{raw.strip()}' is not 'SIZE w BY h ;'") from None
+    if stack:
+        kind, name, at = stack[-1]
+        want = f"END {name}" if kind in ("MACRO", "PIN") else "END"
+        raise BadInput(f"{source}, end of text: {opened(kind, name, at)} has no {want}")
     return out
 
 
@@ -298,10 +396,10 @@ def _usable_cached(pins: dict, vias: dict, memo: dict) -> dict[str, int]:
 def simulate(lefs_ours: dict[str, Path], kit_cells: list[str], run: Path, placements=None) -> dict:
     """{(orient, offset): {cell: {pin: (access points, usable)}}} of every placement: OpenROAD's
     pin_access on our cells (their LEFs) and the named kit cells, one run per placement."""
-    kit_macros = lef_macros(_kit_lef().read_text())
+    kit_macros = lef_macros(_kit_lef().read_text(), _kit_lef())
     masters = {}
     for n, lef in lefs_ours.items():
-        mac = lef_macros(Path(lef).read_text()).get(n)
+        mac = lef_macros(Path(lef).read_text(), lef).get(n)
         if mac is None:
             raise ViafingerError(f"{lef}: no MACRO {n}")
         masters[n] = mac

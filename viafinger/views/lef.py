@@ -231,7 +231,7 @@ def render(m: Macro) -> str:
            "  CLASS CORE ;", f"  FOREIGN {m.name} ;", "  ORIGIN 0.000 0.000 ;",
            f"  SIZE {_f(m.width, d)} BY {_f(m.height, d)} ;", f"  SYMMETRY {' '.join(SYMMETRY)} ;",
            f"  SITE {_tpl()['site']} ;"]
-    for name in sorted(m.pins):
+    for name in sorted(m.pins):            # the port order (cells.CellDef.ports): sorted by name
         p = m.pins[name]
         out += [f"  PIN {name}", f"    DIRECTION {p.direction} ;", f"    USE {p.use} ;"]
         if p.shape:

@@ -338,49 +338,54 @@ def cell_lines(cd: CellData) -> list[str]:
     for when, v in cd.leakage:
         out += ["        leakage_power () {", f'            when : "{when}";',
                 f"            value : {num(v)};", "        }"]
+    groups: dict[str, list[str]] = {}      # pin and pg_pin groups, written in the port order
     for pg, typ, extra in (("VPWR", "primary_power", 'related_bias_pin : "VPB";'),
                            ("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
                            ("VPB", "nwell", 'physical_connection : "device_layer";'),
                            ("VNB", "pwell", 'physical_connection : "device_layer";')):
-        out += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{typ}";',
-                f'            voltage_name : "{pg}";', f"            {extra}", "        }"]
+        groups[pg] = [f'        pg_pin ("{pg}") {{', f'            pg_type : "{typ}";',
+                      f'            voltage_name : "{pg}";', f"            {extra}", "        }"]
     for p in cd.inputs:
-        out += [f'        pin ("{p.name}") {{',
-                '            direction : "input";',
-                '            related_power_pin : "VPWR";',
-                '            related_ground_pin : "VGND";',
-                f"            capacitance : {num(p.capacitance)};",
-                f"            rise_capacitance : {num(p.rise_capacitance)};",
-                f"            fall_capacitance : {num(p.fall_capacitance)};",
-                f"            max_transition : {num(p.max_transition)};",
-                "        }"]
+        groups[p.name] = [f'        pin ("{p.name}") {{',
+                          '            direction : "input";',
+                          '            related_power_pin : "VPWR";',
+                          '            related_ground_pin : "VGND";',
+                          f"            capacitance : {num(p.capacitance)};",
+                          f"            rise_capacitance : {num(p.rise_capacitance)};",
+                          f"            fall_capacitance : {num(p.fall_capacitance)};",
+                          f"            max_transition : {num(p.max_transition)};",
+                          "        }"]
     for p in cd.outputs:
-        out += [f'        pin ("{p.name}") {{',
-                '            direction : "output";',
-                f'            function : "{p.function}";',
-                '            related_power_pin : "VPWR";',
-                '            related_ground_pin : "VGND";',
-                f"            max_capacitance : {num(p.max_capacitance)};",
-                f"            max_transition : {num(p.max_transition)};"]
+        g = groups[p.name] = [f'        pin ("{p.name}") {{',
+                              '            direction : "output";',
+                              f'            function : "{p.function}";',
+                              '            related_power_pin : "VPWR";',
+                              '            related_ground_pin : "VGND";',
+                              f"            max_capacitance : {num(p.max_capacitance)};",
+                              f"            max_transition : {num(p.max_transition)};"]
         for a in p.timing:
             ind = "                "
-            out += ["            timing () {", f'{ind}related_pin : "{a.related_pin}";',
-                    f'{ind}timing_sense : "{a.timing_sense}";',
-                    f'{ind}timing_type : "{a.timing_type}";']
+            g += ["            timing () {", f'{ind}related_pin : "{a.related_pin}";',
+                  f'{ind}timing_sense : "{a.timing_sense}";',
+                  f'{ind}timing_type : "{a.timing_type}";']
             if a.when:
-                out.append(f'{ind}when : "{a.when}";')
+                g.append(f'{ind}when : "{a.when}";')
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                out += _table(kind, "del_1_7_7", getattr(a, kind), ind)
-            out.append("            }")
+                g += _table(kind, "del_1_7_7", getattr(a, kind), ind)
+            g.append("            }")
         for a in p.power:
             ind = "                "
-            out += ["            internal_power () {", f'{ind}related_pin : "{a.related_pin}";']
+            g += ["            internal_power () {", f'{ind}related_pin : "{a.related_pin}";']
             if a.when:
-                out.append(f'{ind}when : "{a.when}";')
+                g.append(f'{ind}when : "{a.when}";')
             for kind in ("rise_power", "fall_power"):
-                out += _table(kind, "power_outputs_1", getattr(a, kind), ind)
-            out.append("            }")
-        out.append("        }")
+                g += _table(kind, "power_outputs_1", getattr(a, kind), ind)
+            g.append("            }")
+        g.append("        }")
+    # the port order (viafinger.cells.CellDef.ports): every pin and pg_pin sorted by name, the
+    # hand CDL's .SUBCKT order, the Verilog module's and the LEF's
+    for name in sorted(groups):
+        out += groups[name]
     out.append("    }")
     if cd.comment:
         comment = VALUES.sub("", cd.comment)

@@ -1,8 +1,9 @@
 """Verilog simulation models of viafinger_hd (views/verilog/viafinger_hd.v).
 
 One module per registered cell, built from primitive gates (not/and/or/xor/buf) that
-implement the cell's Liberty function. Ports follow the kit: with `USE_POWER_PINS` defined,
-VPWR VGND VPB VNB are ports and the output goes to x unless VPWR=1 and VGND=0; without it
+implement the cell's Liberty function. Ports are in the cell's port order (cells.CellDef.ports:
+the hand CDL's .SUBCKT order, the Liberty's and the LEF's); as in the kit, with `USE_POWER_PINS`
+defined VPWR VGND VPB VNB are ports and the output goes to x unless VPWR=1 and VGND=0; without it
 they are supply1/supply0 nets.
 
 A specify block gives each timing arc of the tt Liberty its (rise, fall) delay: cell_rise /
@@ -198,9 +199,21 @@ def _gates(ast, prefix: str) -> tuple[list[str], list[str], str]:
 def module(name: str, arcs: list[Arc]) -> str:
     cd = cells.get(name)
     outs = list(cd.outputs)
-    ports = outs + list(cd.inputs)
-    body = [f"module {name} ("] + [f"    {p}," for p in ports[:-1]] + [f"    {ports[-1]}"]
-    body += ["`ifdef USE_POWER_PINS", "    , VPWR", "    , VGND", "    , VPB", "    , VNB", "`endif", ");"]
+    ports = list(cd.ports)
+    if ports[0] in cd.supplies:
+        raise ViafingerError(f"{name}: its first port {ports[0]} is a supply; the module's port list "
+                             "opens with a signal")
+    body = [f"module {name} (", f"    {ports[0]}"]
+    for k, p in enumerate(ports[1:], 1):
+        power, before = p in cd.supplies, ports[k - 1] in cd.supplies
+        if power and not before:
+            body.append("`ifdef USE_POWER_PINS")
+        if before and not power:
+            body.append("`endif")
+        body.append(f"    , {p}")
+    if ports[-1] in cd.supplies:
+        body.append("`endif")
+    body += [");"]
     body += [f"    output {o};" for o in outs] + [f"    input  {i};" for i in cd.inputs]
     body += ["`ifdef USE_POWER_PINS",
              "    input  VPWR;", "    input  VGND;", "    input  VPB;", "    input  VNB;",

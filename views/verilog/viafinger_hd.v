@@ -6,16 +6,16 @@
 
 `celldefine
 module viafinger_hd__fa_1 (
-    COUT,
-    SUM,
-    A,
-    B,
-    CIN
+    A
+    , B
+    , CIN
+    , COUT
+    , SUM
 `ifdef USE_POWER_PINS
-    , VPWR
     , VGND
-    , VPB
     , VNB
+    , VPB
+    , VPWR
 `endif
 );
     output COUT;
@@ -115,15 +115,15 @@ endmodule
 
 `celldefine
 module viafinger_hd__ha_1 (
-    COUT,
-    SUM,
-    A,
-    B
+    A
+    , B
+    , COUT
+    , SUM
 `ifdef USE_POWER_PINS
-    , VPWR
     , VGND
-    , VPB
     , VNB
+    , VPB
+    , VPWR
 `endif
 );
     output COUT;
@@ -181,14 +181,14 @@ endmodule
 
 `celldefine
 module viafinger_hd__inv_1 (
-    Y,
     A
 `ifdef USE_POWER_PINS
-    , VPWR
     , VGND
-    , VPB
     , VNB
+    , VPB
+    , VPWR
 `endif
+    , Y
 );
     output Y;
     input  A;
@@ -222,16 +222,16 @@ endmodule
 
 `celldefine
 module viafinger_hd__maj3_1 (
-    X,
-    A,
-    B,
-    C
+    A
+    , B
+    , C
 `ifdef USE_POWER_PINS
-    , VPWR
     , VGND
-    , VPB
     , VNB
+    , VPB
+    , VPWR
 `endif
+    , X
 );
     output X;
     input  A;
@@ -277,15 +277,15 @@ endmodule
 
 `celldefine
 module viafinger_hd__xor2_1 (
-    X,
-    A,
-    B
+    A
+    , B
 `ifdef USE_POWER_PINS
-    , VPWR
     , VGND
-    , VPB
     , VNB
+    , VPB
+    , VPWR
 `endif
+    , X
 );
     output X;
     input  A;

@@ -1,0 +1,5 @@
+# total power at tt 0.055 % above the re-derived one: past the 0.05 % tolerance (the other side of kit_power_tt_past)
+column: kit
+figure: power_tt
+rel_offset: 0.00055
+expect: fail

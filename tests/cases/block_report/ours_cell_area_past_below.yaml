@@ -1,0 +1,5 @@
+# cell area 0.021 um^2 below the re-derived one: past the 0.02 um^2 tolerance (the other side of ours_cell_area_past)
+column: ours
+figure: cell_area
+offset: -0.021
+expect: fail

@@ -1,0 +1,5 @@
+# core area 0.009 um^2 above the re-derived one: inside the 0.01 um^2 tolerance (the other side of ours_core_area_inside)
+column: ours
+figure: core_area
+offset: 0.009
+expect: pass

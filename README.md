@@ -12,13 +12,16 @@ li1-mcon-met1-via-met2 stack and guard rings, each DRC-clean alone and in arrays
 and `reports/folding.md` measures the drain capacitance of one W folded into 1..6 fingers.
 Each cell has a one-page datasheet (`build/datasheets/<cell>.pdf`, written by `make lib`) beside
 its text report (`reports/<cell>.md`); designs in OpenROAD-flow-scripts take the library with
-three lines (below); `make test` first damages a copy of every cell six ways and fails unless
+three lines (below); `make test` first damages a copy of every cell nine ways and fails unless
 each gate catches its damage. The library builds from the repository alone: its values are in
 `viafinger/library.yaml`, which the spec test compares with `../shared/spec.yaml`.
 
-Of the planned core (16 cells, `planned` in `viafinger/library.yaml`: fa at drives 1, 2, 4,
-the inverted-carry fa, ha_1/2, maj3_1/2, xor2, xnor2, xor3, four 4:2 compressors) five are
-drawn; `reports/cost.md` projects what characterizing and checking the rest costs. In the
+Of the plan (viafinger/plan.yaml) 5 of 16 cells are built, 0 of 1 demonstration block, 0 of 1 planted fault and 0 of 4 families of the next release; UNMET.md lists each of the rest.
+The planned cells (`cells` in `viafinger/plan.yaml`: fa at drives 1, 2, 4,
+the inverted-carry fa, ha_1/2, maj3_1/2, xor2, xnor2, xor3, four 4:2 compressors, and the
+inverter) are the core's 15 and the smoke-test inverter; four of the core and the inverter are
+drawn, the 8x8 multiplier block, the compressor's planted fault and the next release
+(3:2 counters with inverted inputs, 5:3 counters, hvt-only and guard-ringed versions) are not; `reports/cost.md` projects what characterizing and checking the rest costs. In the
 routability gate (`block/dense`, below) our cells now reach 0 detailed-routing violations within
 the cap (the kit twin's 4 iterations plus a margin of 4; ours need all 8; `reports/routability.md`,
 `python -m viafinger.signoff.routability --reuse` on tree 1ec3395, each flow on 1 core of an 8-core host), with Magic and KLayout
@@ -157,7 +160,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make cost` | the cost of characterization and of its checks (`reports/cost.md`, a benchmark): per cell and corner the transients of the tables, the max_capacitance search, pin capacitance, the Liberty bench and the report bench, counted from the engines' code (a registered cell) or from the function (a cell of the plan, `planned` in `viafinger/library.yaml`); CPU per transient measured on the host from one short run per cell (a planned cell: a drawn cell's times a stated factor); the projection for today's cells and the planned core, `make lib` and make test on 2 cores (`python -m viafinger cost [--out F]`) |
 | `make routability` | the routability gate at full size: `block/dense` with our cells and its kit twin through the flow, their sign-off, each cell's met1 and pin access beside its kit cell's: `reports/routability.md` (the same gate runs in make test) |
 | `make gcd` | ORFS's own gcd from `$FLOW_HOME/designs/sky130hd` with the README's three lines at the end of its config, beside it kit-only: `reports/gcd.md` |
-| `make damage` | every registered cell damaged six ways on copies (spacing 0.005 um under its rule, an internal node's only contact removed, two asymmetric inputs swapped, an internal wire cut, a LEF pin RECT off its shape, the worst delay table halved), each caught by its gate: the table on stdout and in `build/damage/damage.md`, exit 1 on a damage not caught or not applied (`python -m viafinger damage [--cell C]`); `make test` runs it first |
+| `make damage` | every registered cell damaged nine ways on copies (spacing 0.005 um under its rule, an internal node's only contact removed, two asymmetric inputs swapped, an internal wire cut; in a copy of the hand CDL, the LVS reference only, one FET's W and then its L x 1.0011 (netgen's 2\|a-b\|/(a+b): 0.1099 %, past its 0.1 %) beside a copy at x 1.0009 that must match, and the first input and the first output traded on the .SUBCKT line; a LEF pin RECT off its shape, the worst delay table halved), each caught by its gate (the three CDL damages by LVS alone), each damage read back from its copy in one place (a damage that changed nothing is NOT APPLIED whatever its gate says): the table on stdout and in `build/damage/damage.md`, exit 1 on a damage not caught or not applied (`python -m viafinger damage [--cell C]`); `make test` runs it first |
 
 ## Sign-off, each step a test
 
@@ -214,7 +217,11 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   tightens the FET W/L tolerance from 1 % to 0.1 %, so one 0.005 um grid step is an error.
   Cases per adder cell (`tests/cases/lvs/`): two inputs the topology is not symmetric in swapped,
   once in the CDL (`cdl_swap`) and once at the layout's pins, and one internal node cut in the
-  layout; each must fail, and the same cell unedited matches.
+  layout; each must fail, and the same cell unedited matches. LVS also compares the reference
+  CDL's .SUBCKT port order with the cell's declared ports (`CellDef.ports`, the pins sorted by
+  name: the order of the Verilog module, the Liberty and the LEF too, `tests/test_ports.py`) and
+  fails on any difference: netgen pairs pins by name and never reads the order. netgen's W/L
+  test is 2|a-b|/(a+b) > tolerance, measured on both sides of the edge in `tests/test_lvs.py`.
 - **Function** (`tests/test_function.py`): the C-only extracted netlist (spec `cell_rc` style per
   corner) over every input vector in one ngspice session per corner, tt and ss, against the
   cell's function.
@@ -307,9 +314,12 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   platform grid (`TEMPLATE["met1_tracks"]`, checked against `make_tracks.tcl`) whose landing keeps
   met1.space to all of the cell's met1 (maj3_1's C is reached by OpenROAD but fails this stricter
   proxy by 0.03 um beside its x2 stub, so the gate is OpenROAD's own check).
-- **No copy** (`tests/test_nocopy.py`): each cell XORed (KLayout) with every kit hd cell of its
-  width in four orientations on diff, poly, li1 and met1; identical diff and poly fails. Cases: kit
-  cells read from the kit GDS at test time, renamed to our names, turned, with an li1 edit.
+- **No copy** (`tests/test_nocopy.py`): each cell XORed (KLayout) with every kit hd cell within one
+  site of its width and every kit cell of its device extent (the bounding box of diff and poly), in
+  four orientations on diff, poly, li1 and met1, aligned on the device extent (a redrawn cell box
+  does not hide a copy); identical diff and poly fails, a cell compared with no kit cell is an
+  error. Cases: kit cells read from the kit GDS at test time, renamed to our names, turned, with an
+  li1 edit, with their cell box garbled.
 - **Verilog** (`tests/test_verilog.py`): functional models with specify delays from the tt Liberty
   at the spec's comparison point; where the Liberty has a positive and a negative unate arc
   without `when` (fa_1's SUM, as the kit's), one state-dependent path per side-input state with
@@ -324,7 +334,11 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 - **Sizing sweep** (`tests/test_sweep.py`): the committed sweep re-judged by its stated rule, its
   choice equal to the CDL's widths.
 - **Report** (`tests/test_report.py`): every figure of `reports/<cell>.md` re-measured by a separate
-  bench (its own decks and `.meas` lines), the layout section against the GDS. Our cell is
+  bench (its own decks and `meas` commands: one ngspice process per cell, side and corner that
+  builds the circuit once and runs each side vector with `alter`, fa_1's 18 side vectors at tt
+  in 18 CPU-s against 28 with one process per side vector: the SKY130 models are subcircuits
+  expanded per instance, so one deck holding every side vector's instances took 85), the
+  layout section against the GDS. Our cell is
   simulated; the kit cell's figures come from committed fixtures
   (`tests/fixtures/report_kit/<kit cell>.json`, written by the same bench with `make
   kit-fixtures`), each recording per corner the key (SHA-256) of exactly what they depend on:
@@ -357,8 +371,18 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   Icarus against a behavioural accumulator first (40000 cycles from the spec's seed, clears
   among them). Through OpenROAD-flow-scripts (sky130hd, kit taps and fill, the spec's SDC
   and or_seed, detailed routing capped at 20 iterations) twice: with our cells, and with the
-  kit cell of the same name in each place (`tests/test_block_kit.py`: same RTL otherwise,
-  same config, SDC, floorplan, density and seed). Before the flow, our cells routed alone
+  kit cell of the same name in each place (same RTL otherwise, same config, SDC, floorplan,
+  density and seed). The kit run is not re-run by `make test`: `make kit-fixtures`
+  (`viafinger/signoff/kit_flows.py`) runs it with its sign-off and writes
+  `tests/fixtures/block_kit/csacc6.json` (and `dense.json` for the routability twin) with the
+  key of its inputs (the kit Verilog; every makefile, exported value and file the config names;
+  the platform's files; the flow's Makefile, scripts and util; the kit files the sign-off reads;
+  the tools' version lines; the sign-off code's source) and the log lines, counts, timing and
+  re-derived figures the gates read; `tests/test_block_kit.py` and `tests/test_dense_kit.py`
+  check that key against today's inputs (a stale one fails naming `make kit-fixtures`) and run
+  every gate of the kit run on the recorded output. Not covered by the key: the binaries beyond
+  their version lines, shared libraries, other environment variables. No flow is re-run as a
+  sample in CI (a flow has no cheap sample). Before the flow, our cells routed alone
   (each in its row, four orientations, every pin on a net: pin access and 0 violations).
   Both blocks: Magic DRC and KLayout DRC = 0 on the GDS merged with the kit GDS, Magic
   extraction + netgen LVS against a power-pin Verilog written from 6_final.def, timing met at
@@ -385,7 +409,8 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   (`block.DESIGN_ROUTE_ITERATIONS`, never "until it converges"; the twin's test fails when it
   needs another count), each on one core whatever the host (the router's result depends on its
   thread count; their flow fixtures took 257 s (twin) and 352 s (ours) in the clean-clone run of
-  tree 49fc009 under `taskset -c 0,1`). The gate: 0 violations within the cap, Magic and KLayout DRC 0, LVS
+  tree 49fc009 under `taskset -c 0,1`; the twin is now the committed fixture
+  `tests/fixtures/block_kit/dense.json`, above). The gate: 0 violations within the cap, Magic and KLayout DRC 0, LVS
   match; the twin must pass it. Ours passes it since issue 15's changes to ha_1, maj3_1 and
   xor2_1, at the last iteration the cap allows: violations 856, 657, 744, 70, 2, 1, 1, 0, the
   twin 384, 130, 101, 0 (`reports/routability.md`, `python -m viafinger.signoff.routability --reuse`

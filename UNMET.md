@@ -38,3 +38,23 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `viafinger_hd__maj3_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__maj3_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 429 transients per corner | its full characterization (about 32 CPU-s per corner on the 8-core host for ha_1, 23 for maj3_1: make test's durations on tree 13fd27e) is in make lib; CI re-simulates it at the fixed list (90 transients, 4.4 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__maj3_1", "tt")'` under taskset -c 7, tree of this row's commit); the count went from 500 to 300 to bring make test on 2 cores toward its budget; its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key |
 | `budget/make_test_2_cores` | `make test` on 2 cores for today's cells | at most 15 min (viafinger/char/cost.py BUDGET) | 22.1 min | a clean clone of tree 49fc009, `.ci/run` under taskset -c 0,1 (reports/cost.md, Budget): of 2586 worker-seconds, the two routability flows and the two demonstration-block flows with their sign-off take 1021 and stay whole; the sampled reproduction, the kit fixtures of the report bench and of the pin access cut it from 1737 s |
 | `budget/core_make_test_2_cores` | `make test` on 2 cores projected for the planned 16-cell core, every gate | at most 50 min (viafinger/char/cost.py BUDGET) | 346.1 min | reports/cost.md (make cost on tree 66f6726, taskset -c 2,3): the four 4:2 compressors hold 576 of the core's 693 arcs; the cheaper side vectors (one transient measuring every output that switches, side inputs outside an output's cone held) are not built, so their bench, reproduction and report bench are projected at one transient per arc |
+| `plan/viafinger_hd__fa_2` | cell viafinger_hd__fa_2: full adder, drive 2 (nearest kit cell sky130_fd_sc_hd__fa_2) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/viafinger_hd__fa_4` | cell viafinger_hd__fa_4: full adder, drive 4 (nearest kit cell sky130_fd_sc_hd__fa_4) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/viafinger_hd__fahcon_1` | cell viafinger_hd__fahcon_1: full adder with inverted carry out (nearest kit cell sky130_fd_sc_hd__fahcon_1) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/viafinger_hd__ha_2` | cell viafinger_hd__ha_2: half adder, drive 2 (nearest kit cell sky130_fd_sc_hd__ha_2) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/viafinger_hd__maj3_2` | cell viafinger_hd__maj3_2: 3-input majority, drive 2 (nearest kit cell sky130_fd_sc_hd__maj3_2) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/viafinger_hd__xnor2_1` | cell viafinger_hd__xnor2_1: 2-input XNOR (nearest kit cell sky130_fd_sc_hd__xnor2_1) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/viafinger_hd__xor3_1` | cell viafinger_hd__xor3_1: 3-input XOR (nearest kit cell sky130_fd_sc_hd__xor3_1) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/viafinger_hd__cmp42_1` | cell viafinger_hd__cmp42_1: 4:2 compressor as two chained adders, drive 1 (nearest kit cell none: the kit has no such cell) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/viafinger_hd__cmp42_2` | cell viafinger_hd__cmp42_2: 4:2 compressor as two chained adders, drive 2 (nearest kit cell none: the kit has no such cell) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/viafinger_hd__cmp42x_1` | cell viafinger_hd__cmp42x_1: 4:2 compressor as a merged XOR cell, drive 1 (nearest kit cell none: the kit has no such cell) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/viafinger_hd__cmp42x_2` | cell viafinger_hd__cmp42x_2: 4:2 compressor as a merged XOR cell, drive 2 (nearest kit cell none: the kit has no such cell) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/mult8x8` | block mult8x8: the demonstration 8x8 unsigned multiplier (partial products reduced by the 4:2 compressors and full adders), beside the same design in kit cells | block/mult8x8/config.mk, through the flow and its sign-off | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/cmp42_x1_x4_swapped` | planted fault cmp42_x1_x4_swapped: x1 and x4 swapped on the 4:2 compressor, whose carry output does not depend on x4 | tests/cases/faults/cmp42_x1_x4_swapped.patch, applied to a copy and caught by a gate | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/fa_inverted_inputs` | next release fa_inverted_inputs: 3:2 counters with inverted inputs | a registered cell matching viafinger_hd__fai* | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/c53` | next release c53: 5:3 counters | a registered cell matching viafinger_hd__c53* | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/hvt_only` | next release hvt_only: hvt-only low-leakage versions of the core | a registered cell matching viafinger_hd__*_lp* | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `plan/guard_ringed` | next release guard_ringed: guard-ringed versions of the core | a registered cell matching viafinger_hd__*_gr* | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
+| `block_timing/garbled_sta_read_without_error` | garbled copies of our block run's sign-off STA output (sta.json) that the block's timing gate reads without an error (signoff/block.py sign_off_sta and timing_met) | 0: each garbled copy an error | 2 of 17 | tests/test_block.py::test_sta_figures_not_numbers_read_without_error: the setup slack at the setup corner NaN (json.loads reads it; NaN < 0 is false) and a corner's slew violation count null (read as none) pass: sign_off_sta returns the JSON unchecked (kit_flows checks the kit record's: finite numbers, whole counts); the other 15 copies (tests/test_block.py::test_sta_output_garbled_is_an_error) are errors |
+| `block_drc/garbled_report_read_without_error` | garbled copies of our block run's KLayout DRC report that block.klayout_drc reads without an error (signoff/drc.py parse_lyrdb) | 0: each an error | 2 of 6 | tests/test_block.py::test_klayout_drc_garbled_report_read_without_error: a report of one marker with its <items> element removed reads as 0 markers (_lyrdb_items returns none without it), and one whose <top-cell> names another cell is read as the block's (the top cell is not compared); not written, written by a run exiting 1, cut short, not XML: errors (tests/test_block.py::test_klayout_drc_garbled_report_is_an_error) |
+| `block_cell_access/garbled_lef_read_without_error` | garbled copies of a cell's LEF that the block's pin-access and route-alone checks read without an error (signoff/block.py cell_array_problems) | 0: each an error | 1 of 6 | tests/test_block.py::test_cell_access_lef_without_a_pin_read_without_error: inv_1's LEF without its PIN A passes both checks: OpenROAD links the cell array with warnings (STA-0201, port A not found) and A is on no net, so no access point of A is asked for; the LEF missing, cut short, without SIZE, with its MACRO renamed or a RECT field gone: errors (tests/test_block.py::test_cell_access_garbled_lef_is_an_error) |
