@@ -1,6 +1,6 @@
 # Characterization cost, measured and projected
 
-Written by `make cost` (`python -m viafinger cost`, viafinger/char/cost.py) on tree 66f6726, a host with 8 cores (`nproc` 2); the CPU figures were measured there in 91 s and change with the host. Counts do not: tests/test_cost.py re-derives every count below from the engines' code and the plan.
+Written by `make cost` (`python -m viafinger cost`, viafinger/char/cost.py) on tree 0670596, a host with 8 cores (`nproc` 2); the CPU figures were measured there in 58 s and change with the host. Counts do not: tests/test_cost.py re-derives every count below from the engines' code and the plan.
 
 ## Transients per cell and corner (counted)
 
@@ -13,10 +13,10 @@ An arc is one related pin with one sensitizing side vector. Per corner: characte
 | viafinger_hd__fa_2 | no | 18 | 882 | 390 | 3 | 8 | 261 | 237 | 40 | 20 |
 | viafinger_hd__fa_4 | no | 18 | 882 | 390 | 3 | 8 | 261 | 237 | 40 | 20 |
 | viafinger_hd__fahcon_1 | no | 18 | 882 | 390 | 3 | 8 | 261 | 237 | 40 | 20 |
-| viafinger_hd__ha_1 | yes | 6 | 294 | 138 | 2 | 4 | 434 | 80 | 14 | 8 |
-| viafinger_hd__ha_2 | no | 6 | 294 | 138 | 2 | 4 | 434 | 80 | 14 | 8 |
-| viafinger_hd__maj3_1 | yes | 6 | 294 | 132 | 3 | 8 | 429 | 81 | 16 | 7 |
-| viafinger_hd__maj3_2 | no | 6 | 294 | 132 | 3 | 8 | 429 | 81 | 16 | 7 |
+| viafinger_hd__ha_1 | yes | 6 | 294 | 138 | 2 | 4 | 92 | 80 | 14 | 8 |
+| viafinger_hd__ha_2 | no | 6 | 294 | 138 | 2 | 4 | 92 | 80 | 14 | 8 |
+| viafinger_hd__maj3_1 | yes | 6 | 294 | 132 | 3 | 8 | 90 | 81 | 16 | 7 |
+| viafinger_hd__maj3_2 | no | 6 | 294 | 132 | 3 | 8 | 90 | 81 | 16 | 7 |
 | viafinger_hd__xor2_1 | yes | 4 | 196 | 90 | 2 | 4 | 288 | 54 | 10 | 5 |
 | viafinger_hd__xnor2_1 | no | 4 | 196 | 90 | 2 | 4 | 288 | 54 | 10 | 5 |
 | viafinger_hd__xor3_1 | no | 12 | 588 | 258 | 3 | 8 | 174 | 159 | 28 | 13 |
@@ -24,8 +24,8 @@ An arc is one related pin with one sensitizing side vector. Per corner: characte
 | viafinger_hd__cmp42_2 | no | 144 | 7056 | 3042 | 5 | 32 | 2030 | 1877 | 304 | 147 |
 | viafinger_hd__cmp42x_1 | no | 144 | 7056 | 3042 | 5 | 32 | 2030 | 1877 | 304 | 147 |
 | viafinger_hd__cmp42x_2 | no | 144 | 7056 | 3042 | 5 | 32 | 2030 | 1877 | 304 | 147 |
-| **today's cells** (5) | | 35 | 1715 | 777 | 11 | 26 | 1489 | 466 | 84 | 42 |
-| **the planned core** (16) | | 693 | 33957 | 14733 | 50 | 202 | 11717 | 9059 | 1488 | 723 |
+| **today's cells** (5) | | 35 | 1715 | 777 | 11 | 26 | 808 | 466 | 84 | 42 |
+| **the planned core** (16) | | 693 | 33957 | 14733 | 50 | 202 | 10355 | 9059 | 1488 | 723 |
 
 Counts are per corner (each of tt, ss, ff) except the report bench's.
 The search's count is modelled: its settling rounds depend on the simulated transitions (one round is the least; a second round on some pins adds up to the steering subset per pin).
@@ -34,40 +34,40 @@ The search's count is modelled: its settling rounds depend on the simulated tran
 
 | cell | from | characterizer (s) | bench (s) | bench model load per process (s) | report bench per transient (s) | report max_cap per transient (s) |
 |---|---|---|---|---|---|---|
-| viafinger_hd__inv_1 | measured | 0.0067 | 0.0140 | 3.90 | 0.375 | 0.234 |
-| viafinger_hd__fa_1 | measured | 0.1678 | 0.3188 | 3.82 | 1.621 | 1.452 |
-| viafinger_hd__fa_2 | viafinger_hd__fa_1 x 1 (fa_1's netlist with wider output FETs: the same nodes) | 0.1678 | 0.3188 | 3.82 | 1.621 | 1.452 |
-| viafinger_hd__fa_4 | viafinger_hd__fa_1 x 1.2 (fa_1 with its output stages folded: more devices, the same nodes) | 0.2014 | 0.3826 | 3.82 | 1.945 | 1.743 |
-| viafinger_hd__fahcon_1 | viafinger_hd__fa_1 x 1 (the mirror adder less one output inverter) | 0.1678 | 0.3188 | 3.82 | 1.621 | 1.452 |
-| viafinger_hd__ha_1 | measured | 0.0839 | 0.1714 | 4.52 | 1.094 | 1.029 |
-| viafinger_hd__ha_2 | viafinger_hd__ha_1 x 1 (ha_1's netlist with wider output FETs) | 0.0839 | 0.1714 | 4.52 | 1.094 | 1.029 |
-| viafinger_hd__maj3_1 | measured | 0.0846 | 0.1109 | 4.30 | 0.922 | 1.330 |
-| viafinger_hd__maj3_2 | viafinger_hd__maj3_1 x 1 (maj3_1's netlist with wider output FETs) | 0.0846 | 0.1109 | 4.30 | 0.922 | 1.330 |
-| viafinger_hd__xor2_1 | measured | 0.0456 | 0.0857 | 3.96 | 0.673 | 0.767 |
-| viafinger_hd__xnor2_1 | viafinger_hd__xor2_1 x 1 (xor2_1's devices, the output stage turned) | 0.0456 | 0.0857 | 3.96 | 0.673 | 0.767 |
-| viafinger_hd__xor3_1 | viafinger_hd__fa_1 x 0.9 (about 24 FETs against fa_1's 28 (CPU per transient grows with the devices)) | 0.1510 | 0.2869 | 3.82 | 1.459 | 1.307 |
-| viafinger_hd__cmp42_1 | viafinger_hd__fa_1 x 2.5 (two chained fa_1 (56 FETs): 0.26-0.59 s per transient against fa_1's 0.16-0.175 s (FACTS)) | 0.4195 | 0.7970 | 3.82 | 4.053 | 3.631 |
-| viafinger_hd__cmp42_2 | viafinger_hd__fa_1 x 2.7 (cmp42_1 with its output stages folded) | 0.4531 | 0.8608 | 3.82 | 4.377 | 3.922 |
-| viafinger_hd__cmp42x_1 | viafinger_hd__fa_1 x 2.5 (a merged XOR cell of about the chained cell's 56 FETs) | 0.4195 | 0.7970 | 3.82 | 4.053 | 3.631 |
-| viafinger_hd__cmp42x_2 | viafinger_hd__fa_1 x 2.7 (cmp42x_1 with its output stages folded) | 0.4531 | 0.8608 | 3.82 | 4.377 | 3.922 |
+| viafinger_hd__inv_1 | measured | 0.0060 | 0.0063 | 3.23 | 0.204 | 0.213 |
+| viafinger_hd__fa_1 | measured | 0.1566 | 0.1664 | 3.55 | 1.022 | 1.234 |
+| viafinger_hd__fa_2 | viafinger_hd__fa_1 x 1 (fa_1's netlist with wider output FETs: the same nodes) | 0.1566 | 0.1664 | 3.55 | 1.022 | 1.234 |
+| viafinger_hd__fa_4 | viafinger_hd__fa_1 x 1.2 (fa_1 with its output stages folded: more devices, the same nodes) | 0.1879 | 0.1997 | 3.55 | 1.226 | 1.481 |
+| viafinger_hd__fahcon_1 | viafinger_hd__fa_1 x 1 (the mirror adder less one output inverter) | 0.1566 | 0.1664 | 3.55 | 1.022 | 1.234 |
+| viafinger_hd__ha_1 | measured | 0.0719 | 0.0770 | 3.28 | 0.429 | 0.503 |
+| viafinger_hd__ha_2 | viafinger_hd__ha_1 x 1 (ha_1's netlist with wider output FETs) | 0.0719 | 0.0770 | 3.28 | 0.429 | 0.503 |
+| viafinger_hd__maj3_1 | measured | 0.0461 | 0.0493 | 3.54 | 0.391 | 0.458 |
+| viafinger_hd__maj3_2 | viafinger_hd__maj3_1 x 1 (maj3_1's netlist with wider output FETs) | 0.0461 | 0.0493 | 3.54 | 0.391 | 0.458 |
+| viafinger_hd__xor2_1 | measured | 0.0385 | 0.0416 | 3.42 | 0.316 | 0.368 |
+| viafinger_hd__xnor2_1 | viafinger_hd__xor2_1 x 1 (xor2_1's devices, the output stage turned) | 0.0385 | 0.0416 | 3.42 | 0.316 | 0.368 |
+| viafinger_hd__xor3_1 | viafinger_hd__fa_1 x 0.9 (about 24 FETs against fa_1's 28 (CPU per transient grows with the devices)) | 0.1410 | 0.1498 | 3.55 | 0.920 | 1.110 |
+| viafinger_hd__cmp42_1 | viafinger_hd__fa_1 x 2.5 (two chained fa_1 (56 FETs): 0.26-0.59 s per transient against fa_1's 0.16-0.175 s (FACTS)) | 0.3915 | 0.4161 | 3.55 | 2.555 | 3.084 |
+| viafinger_hd__cmp42_2 | viafinger_hd__fa_1 x 2.7 (cmp42_1 with its output stages folded) | 0.4229 | 0.4493 | 3.55 | 2.760 | 3.331 |
+| viafinger_hd__cmp42x_1 | viafinger_hd__fa_1 x 2.5 (a merged XOR cell of about the chained cell's 56 FETs) | 0.3915 | 0.4161 | 3.55 | 2.555 | 3.084 |
+| viafinger_hd__cmp42x_2 | viafinger_hd__fa_1 x 2.7 (cmp42x_1 with its output stages folded) | 0.4229 | 0.4493 | 3.55 | 2.760 | 3.331 |
 
-The kit's whole model section (the bench's model-identity check loads it once per corner): 16.8 CPU-s per load.
+The kit's whole model section (the bench's model-identity check loads it once per corner): 11.8 CPU-s per load.
 
 ## Projection (CPU seconds)
 
 | | make lib's Liberty | reproduction | Liberty bench | report bench | largest group |
 |---|---|---|---|---|---|
-| today's cells | 901 | 391 | 433 | 154 | 79 |
-| today's cells on 2 cores (wall) | 451 | 195 | 216 | 77 | |
-| the planned core | 56,491 | 11,775 | 20,176 | 7,916 | 1,619 |
-| the planned core on 2 cores (wall) | 28,245 | 5,888 | 10,088 | 3,958 | |
+| today's cells | 787 | 190 | 253 | 91 | 45 |
+| today's cells on 2 cores (wall) | 393 | 95 | 126 | 46 | |
+| the planned core | 52,617 | 10,641 | 10,602 | 5,483 | 909 |
+| the planned core on 2 cores (wall) | 26,308 | 5,320 | 5,301 | 2,742 | |
 
 ## On 2 cores
 
 | | make lib's Liberty (CPU-s) | its wall (min) | make test's three modules (CPU-s) | make test (CPU-s) | make test's wall (min) |
 |---|---|---|---|---|---|
-| today's cells | 901 | 8 | 977 | 2,635 | 22 |
-| the planned core | 56,491 | 471 | 39,868 | 41,526 | 346 |
+| today's cells | 787 | 7 | 534 | 2,192 | 18 |
+| the planned core | 52,617 | 438 | 26,726 | 28,384 | 237 |
 
 ## Budget
 
@@ -76,7 +76,7 @@ What checking the library may cost on 2 cores (BUDGET), beside what was measured
 | figure | limit (min) | figure (min) | from |
 |---|---|---|---|
 | make_test_2_cores | 15 | 22.1 | a clean clone of tree 49fc009 with an empty HOME, `.ci/run` under taskset -c 0,1 (8-core host with other jobs): pytest 1309 s (1111 passed, 3 failed: this page, then stale, and a grouping test) after the damage step's 14 s |
-| core_make_test_2_cores | 50 | 346.1 | projected on this page (On 2 cores: the planned core) |
+| core_make_test_2_cores | 50 | 236.5 | projected on this page (On 2 cores: the planned core) |
 | make_lib_fresh_2_cores | 10 | 0.7 | a fresh clone of tree 49fc009: `HOME=$(mktemp -d) taskset -c 2,3 make lib`, the venv's creation included, 8-core host with other jobs; the Liberty, the report pages and the folding page found current, the tree unchanged after |
 
 make test beyond the three modules: 1,658 CPU-s (a clean clone of tree 49fc009 under taskset -c 0,1 (.ci/run), 8-core host: the test durations summed (JUnit) less the three modules, plus make damage), held at today's figure for the planned core.
