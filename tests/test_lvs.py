@@ -162,13 +162,14 @@ def test_tolerances_read_from_our_setup():
 
 
 @pytest.mark.parametrize("direction", [1, -1])
-def test_netgen_w_tolerance_is_relative_to_the_mean(direction, tmp_path):
-    """inv_1's nfet W (0.65) in the reference at the edge netgen's 2|a-b|/(a+b) <= tol puts it
-    (x 1 + 2 tol / (2 - tol) upwards, x 1 - 2 tol / (2 + tol) downwards), then 1e-4 of that
-    change inside and past it: inside matches, past fails.  A change measured against the
-    layout's W alone would fail the upward inside copy (0.10004 % > 0.1 %), against the
-    reference's W alone the downward one."""
-    tol = lvs.tolerances()["w"]
+@pytest.mark.parametrize("prop,drawn", [("W", "0.65"), ("L", "0.15")])
+def test_netgen_tolerance_is_relative_to_the_mean(prop, drawn, direction, tmp_path):
+    """inv_1's nfet W (0.65), then its L (0.15), in a copy of the reference at the edge
+    netgen's 2|a-b|/(a+b) <= tol puts it (x 1 + 2 tol / (2 - tol) upwards, x 1 - 2 tol /
+    (2 + tol) downwards), then 1e-4 of that change inside and past it: inside matches, past
+    fails.  A change measured against the layout's value alone would fail the upward inside
+    copy (0.10004 % > 0.1 %), against the reference's alone the downward one."""
+    tol = lvs.tolerances()[prop.lower()]
     edge = 2 * tol / (2 - tol) if direction > 0 else 2 * tol / (2 + tol)
     text = paths.cdl(INV).read_text()
     line = "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15"
@@ -176,28 +177,8 @@ def test_netgen_w_tolerance_is_relative_to_the_mean(direction, tmp_path):
     lay = _inv_lay(tmp_path)
     got = {}
     for side, k in (("inside", 1 - 1e-4), ("past", 1 + 1e-4)):
-        w = 0.65 * (1 + direction * edge * k)
+        v = float(drawn) * (1 + direction * edge * k)
         ref = tmp_path / f"{side}.cdl"
-        ref.write_text(text.replace(line, line.replace("W=0.65", f"W={w:.12f}")))
-        got[side] = lvs.cell_lvs(INV, cdl=ref, run=tmp_path, layout=lay).match
-    assert got == {"inside": True, "past": False}, got
-
-
-@pytest.mark.parametrize("direction", [1, -1])
-def test_netgen_l_tolerance_is_relative_to_the_mean(direction, tmp_path):
-    """The same for L: inv_1's nfet L (0.15) in a copy of the reference at the edge of
-    netgen's L tolerance, 1e-4 of the change inside and past it, longer (direction 1) and
-    shorter (-1): inside matches, past fails."""
-    tol = lvs.tolerances()["l"]
-    edge = 2 * tol / (2 - tol) if direction > 0 else 2 * tol / (2 + tol)
-    text = paths.cdl(INV).read_text()
-    line = "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15"
-    assert line in text
-    lay = _inv_lay(tmp_path)
-    got = {}
-    for side, k in (("inside", 1 - 1e-4), ("past", 1 + 1e-4)):
-        length = 0.15 * (1 + direction * edge * k)
-        ref = tmp_path / f"{side}.cdl"
-        ref.write_text(text.replace(line, line.replace("L=0.15", f"L={length:.12f}")))
+        ref.write_text(text.replace(line, line.replace(f"{prop}={drawn}", f"{prop}={v:.12f}")))
         got[side] = lvs.cell_lvs(INV, cdl=ref, run=tmp_path, layout=lay).match
     assert got == {"inside": True, "past": False}, got

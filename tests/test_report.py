@@ -987,12 +987,10 @@ def test_the_sample_is_fixed_and_covers_every_kit_cell():
 CASE_CELL = "viafinger_hd__inv_1"
 
 
-@pytest.mark.parametrize("cell,corner_key", [(CASE_CELL, compare.MAXCAP_CORNER)])
-def test_kit_sample_cases(cell, corner_key):
-    """Edits of the fixture in the sampled part: a delay, an energy, an input cap, a leakage
-    and a max_capacitance transition doubled fail; a delay 1.1 x REL_TOL off fails, 0.9 x
-    passes; the sampled side vector's max_capacitance crossing moved 1.1 x MAXCAP_TOL (its
-    transitions within REL_TOL) fails, 0.9 x passes; the sampled side vector missing fails."""
+def _kit_sample(cell, corner_key):
+    """The kit fixture and the sample simulated again (which agree), the first sampled path's
+    key and its largest load, and edited(fn): the sample's problems with a copy of the
+    fixture edited by fn(corner, fixture)."""
     import copy
     fix = kit_inputs(cell, corner_key)["fixture"]
     S = resimulated(cell, corner_key)
@@ -1004,6 +1002,16 @@ def test_kit_sample_cases(cell, corner_key):
         f = copy.deepcopy(fix)
         fn(f["corners"][corner_key], f)
         return sample_problems(cell, corner_key, f, S)
+    return fix, S, key, x, edited
+
+
+@pytest.mark.parametrize("cell,corner_key", [(CASE_CELL, compare.MAXCAP_CORNER)])
+def test_kit_sample_cases(cell, corner_key):
+    """Edits of the fixture in the sampled part: a delay, an energy, an input cap, a leakage
+    and a max_capacitance transition doubled fail; a delay 1.1 x REL_TOL off fails, 0.9 x
+    passes; the sampled side vector's max_capacitance crossing moved 1.1 x MAXCAP_TOL (its
+    transitions within REL_TOL) fails, 0.9 x passes; the sampled side vector missing fails."""
+    fix, S, key, x, edited = _kit_sample(cell, corner_key)
 
     def scale(q, factor, sub=None):
         def fn(C, f):
@@ -1273,17 +1281,7 @@ def test_kit_sample_below_and_energy_just_past(cell, corner_key):
     and x 0.9 passes, above and below; the sampled side vector's max_capacitance crossing
     moved 1.1 x MAXCAP_TOL down (its transitions raised, within REL_TOL) fails, 0.9 x passes
     (the sides above: test_kit_sample_cases)."""
-    import copy
-    fix = kit_inputs(cell, corner_key)["fixture"]
-    S = resimulated(cell, corner_key)
-    assert sample_problems(cell, corner_key, fix, S) == []
-    key = next(iter(S["paths"]))
-    x = max(S["paths"][key]["cell_rise"])
-
-    def edited(fn) -> list[str]:
-        f = copy.deepcopy(fix)
-        fn(f["corners"][corner_key], f)
-        return sample_problems(cell, corner_key, f, S)
+    fix, S, key, x, edited = _kit_sample(cell, corner_key)
     want = S["paths"][key]["cell_rise"][x]
     for factor, fails in ((1.1, True), (0.9, False)):
         bad = edited(lambda C, f: C["paths"][key]["cell_rise"].__setitem__(repr(x), want * (1 - factor * REL_TOL)))

@@ -49,7 +49,7 @@ tests/test_damage.py changed in the working tree while it was being written and 
 |---|---|---|---|---|
 | `drc_cell` (each cell in the tapped two-row context: Magic drc(full) and the kit's KLayout deck, per layer and rule; tests/test_drc.py) | `tests/test_drc.py::test_drc_cases` [li_rail_under: li1 rail 0.165 um (li.1 0.17); poly_space_under: 0.205 (poly.2 0.21); li_mirror_space_under: 0.16 from its mirror image (li.3 0.17): each fails in Magic and KLayout; nwell_edge_off: nwell edge 0.005 um up, Magic diff/tap.8 (the case expects no KLayout rule: none fires there); each *_exact twin at the rule passes both decks] | `tests/test_drc.py::test_drc_cases` [each *_under / *_off case breaks one rule on one layer of inv_1, the rest as drawn; its *_exact twin passes both decks, so the rest is clean; the named rule must be among the errors] | n/a: judges error counts (0 per deck), no extreme | `tests/test_drc.py::test_lone_cell_shows_tap_rules` [the context's taps taken away: nwell.4, LU.2, LU.3]; `tests/test_nokit.py::test_nokit_empty_folder` [drc: an empty kit folder, an error naming it, nothing written]; `tests/test_nokit.py::test_nokit_pdk_root_unset` [drc] |
 | `drc_context` (the tapped two-row context itself, context.check_context) | `tests/test_drc.py::test_context_checker_rejects_shifted_instance` [one instance one grid step (0.005 um) off: the gap on one side and the overlap on the other both named]; `tests/test_drc.py::test_context_has_kit_neighbours` [as built: no gap, no overlap] | `tests/test_drc.py::test_context_checker_rejects_shifted_instance` [one of the context's instances moved, the rest in place] | n/a: judges placements and orientations, no extreme | `tests/test_drc.py::test_context_cases` [context_second_copy_unmirrored: a context built wrong, rejected naming the orientation] |
-| `lvs_cell` (LVS of the FET PCell, nf 1..6, and of each cell against its hand CDL: netgen's verdict and the .SUBCKT port order; tests/test_lvs.py) | `tests/test_lvs.py::test_netgen_w_tolerance_is_relative_to_the_mean` [inv_1's nfet W at netgen's edge 2 tol/(2 - tol) up and 2 tol/(2 + tol) down, 1e-4 of the change inside matches, past fails, both directions]; `tests/test_lvs.py::test_netgen_l_tolerance_is_relative_to_the_mean` [inv_1's nfet L the same way, longer and shorter: inside matches, past fails]; `tests/test_lvs.py::test_fet_lvs_cases_fail` [drawn W +0.005 um, drawn L +0.005 um, one finger fewer and one more]; `tests/test_damage.py::test_cdl_case` [cdl_l_past x1.0011 caught, cdl_l_inside x1.0009 not] | `tests/test_lvs.py::test_cell_lvs_cases_fail` [one pin pair traded (fa_1_a_cin_swapped, ha_1_a_b_swapped, ...), one internal net cut (fa_1_cobar_cut, ...), one device's W off (cell_cdl_w_off); the layout cases first check that the drawing without the edit matches]; `tests/test_lvs.py::test_ports_traded_fail_lvs_that_netgen_alone_matches` [inv_1's A and Y traded on the .SUBCKT line: one port problem, netgen alone matches] | n/a: a match verdict, no extreme | `tests/test_lvs.py::test_subckt_missing_or_twice_is_an_error` [no .SUBCKT line of the cell, or two: an error]; `tests/test_lvs.py::test_ports_over_continuation_lines_match` [a supply missing from the port list fails]; `tests/test_nokit.py::test_nokit_empty_folder` [lvs] |
+| `lvs_cell` (LVS of the FET PCell, nf 1..6, and of each cell against its hand CDL: netgen's verdict and the .SUBCKT port order; tests/test_lvs.py) | `tests/test_lvs.py::test_netgen_tolerance_is_relative_to_the_mean` [inv_1's nfet W, then its L, at netgen's edge 2 tol/(2 - tol) up and 2 tol/(2 + tol) down, 1e-4 of the change inside matches, past fails, both directions]; `tests/test_lvs.py::test_fet_lvs_cases_fail` [drawn W +0.005 um, drawn L +0.005 um, one finger fewer and one more]; `tests/test_damage.py::test_cdl_case` [cdl_l_past x1.0011 caught, cdl_l_inside x1.0009 not] | `tests/test_lvs.py::test_cell_lvs_cases_fail` [one pin pair traded (fa_1_a_cin_swapped, ha_1_a_b_swapped, ...), one internal net cut (fa_1_cobar_cut, ...), one device's W off (cell_cdl_w_off); the layout cases first check that the drawing without the edit matches]; `tests/test_lvs.py::test_ports_traded_fail_lvs_that_netgen_alone_matches` [inv_1's A and Y traded on the .SUBCKT line: one port problem, netgen alone matches] | n/a: a match verdict, no extreme | `tests/test_lvs.py::test_subckt_missing_or_twice_is_an_error` [no .SUBCKT line of the cell, or two: an error]; `tests/test_lvs.py::test_ports_over_continuation_lines_match` [a supply missing from the port list fails]; `tests/test_nokit.py::test_nokit_empty_folder` [lvs] |
 | `lef` (each cell's LEF: the facts per pin, check_lef; tests/test_lef.py) | `tests/test_lef.py::test_case_fails_lef_check` [width_not_site_multiple: 0.005 um wider; width_one_step_narrower: 0.005 um narrower (1.375 um); each named and refused by the writer]; `tests/test_lef.py::test_lef_facts` [as drawn: passes] | `tests/test_lef.py::test_case_fails_lef_check` [pin_missing: Y alone dropped; label_without_pin_shape: A alone; signal_pin_on_met2: A alone moved to met2; the other pins as drawn; the problem names that pin] | n/a: judges pins, layers, sizes and symmetry, no extreme | `tests/test_lef.py::test_bad_input` [unknown cell; an absent GDS: an error, nothing written]; `tests/test_lef.py::test_case_fails_lef_check` [symmetry_without_x, symmetry_without_r90: the LEF text edited] |
 | `liberty_repro` (the Liberty reproduced per corner: byte for byte, or the fixed list within 1 %; the values key; tests/test_liberty.py) | `tests/test_liberty.py::test_one_figure_off` [time, energy, cap, leak: x1.011 and x0.989 fail, x1.009 and x0.991 pass]; `tests/test_liberty.py::test_floor_of_half_a_picosecond` [+-0.49 ps pass, +-0.51 ps fail; energy 0.0099 fJ pass, 0.011 fJ fail]; `tests/test_liberty.py::test_max_capacitance_sides` [within: 1.5 pass, 1.5001 fail; past: 1.5001 pass, 1.5 fail]; `tests/test_liberty.py::test_reproduction_case` [one printed digit up, one down]; `tests/test_liberty.py::test_full_count_at_the_limit_and_past` [the count limit at ha_1's full transients: reproduced in full; one under: sampled] | `tests/test_liberty.py::test_one_cell_one_corner_off` [every cell at every corner exact but fa_1 at ss: x1.011 and x0.989 fail naming it alone, x1.009 and x0.991 pass]; `tests/test_liberty.py::test_one_figure_off` [one figure of ha_1 at tt alone, named] | `tests/test_liberty.py::test_worst_and_top_in_both_orders` [repro.worst and repro.top on four unequal values, in both orders] | `tests/test_liberty.py::test_reproduction_refuses_a_missing_or_garbled_liberty` [a missing file, garbage, the cell renamed]; `tests/test_liberty.py::test_a_figure_missing_or_extra_fails`; `tests/test_liberty.py::test_a_value_edited_five_percent_outside_both_lists` [the values key dropped, the comment line gone] |
 | `liberty_bench` (the independent bench per corner and entry type; tests/test_liberty_bench.py) | `tests/test_liberty_bench.py::test_each_tolerance_just_past` [inv_1 at tt, every entry of TOL (delays and transitions 2 %, energies 3 %, pin capacitances and leakages 2 %), the Liberty above the simulation and below it: an error of tol x 0.99 passes, tol x 1.01 fails, that row alone]; `tests/test_liberty_bench.py::test_max_capacitance_limits_just_past` [the worst transition at the declared load default_max_transition x (1 + MAXCAP_TOL) passes, x (1 + 1.01 MAXCAP_TOL) fails; at MAXCAP_OVER x the load equal to default_max_transition fails, x (1 + 0.01 MAXCAP_TOL) passes]; `tests/test_liberty_bench.py::test_bench_rejects_case` [max_transition_input_1p4999 and _1p5001: both sides of default_max_transition; max_transition_output_0p996 and _1p004: both sides of MAXTR_TOL 0.3 %; max_transition_output_over_default: 1.5005 ns]; `tests/test_damage.py::test_liberty_case` [a worst-arc delay table x0.97 caught, x0.99 not: the 2 % delay tolerance, below only] | `tests/test_liberty_bench.py::test_bench_rejects_case` [each case edits one cell, one pin or arc and one entry type at one corner, the rest as committed (e.g. fa_cout_delay_half: fa_1 B->COUT cell_rise alone); a rejected row must be one the committed Liberty passes] | `tests/test_liberty_bench.py::test_worst_side_vector_in_both_orders` [inv_1's side vector beside a copy 10 % lower or higher, each first and last: the lower passes, the higher fails the group's delays, transitions and rise_power]; `tests/test_liberty_bench.py::test_worst_transition_at_max_capacitance_in_both_orders` [bench._collect on three runs of unequal rise and fall transitions in every order: the largest; past the limit it fails the declared-load row, within it passes]; `tests/test_liberty_bench.py::test_last_load_is_the_larger_max_capacitance_in_both_orders` [the last index_2 passes at max(corner, tt) with either one the larger, fails at the smaller]; `tests/test_liberty_bench.py::test_bench_rejects_case` [fa_sum_best_side: one group's tables from the best side vector, rejected]; `tests/test_liberty_bench.py::test_transition_at_max_capacitance` [last index_2 = max(corner, tt) max_capacitance on the committed Liberty: at ss tt's is the larger, at ff the corner's]; `tests/test_liberty_bench.py::test_bins_choice_in_both_orders` [the cell needing the most model bins] | `tests/test_liberty_bench.py::test_cut_library_missing_bin` [a bin removed, no library, no .option scale, no section of that corner]; `tests/test_liberty_bench.py::test_a_wrong_bin_is_caught`; `tests/test_liberty_bench.py::test_bench_rejects_case` [footprint_empty] |
