@@ -26,14 +26,14 @@ def cell_gds():
 # (each group simulates its cell at its corner once). Groups are handed out in this order,
 # each worker taking the next when it is free: the long modules first, in FIRST's order (the
 # routability block's flow with our cells, the longest single group; the test durations of a
-# clean clone of tree 49fc009 on 2 cores (.ci/run under taskset -c 0,1), each module's summed:
-# the dense block 382 s (its flow's fixture 352 s), the Liberty bench 401, the reproduction 365,
-# the twin 286, the pin access 280, the demonstration block 228 and its kit twin 125, the
-# report bench 177, the recipe 54, every other module under 60), a long module's groups by the
+# clean clone of tree 1ad3168 (pytest -n 4 --junitxml under taskset -c 0-3), each module's
+# summed: the dense block 376 s, the Liberty bench 318, the pin access 266, the reproduction
+# 239, the demonstration block 206, the report bench 124, the recipe 53, every other module
+# under 52), a long module's groups by the
 # weight of their cell (arcs x devices, the reproduction's scaled to its fixed list: the
 # heaviest first), so that on 2 workers the short
-# ones fill in behind and both end together. The block flows run on BLOCK_CORES of their own
-# while their workers wait on them. The two kit flows (the twin, the demonstration block's kit
+# ones fill in behind and both end together. The block flow runs on BLOCK_CORES of its own
+# while its worker waits on it. The two kit flows (the twin, the demonstration block's kit
 # cells) are no longer run: tests/test_dense_kit.py and tests/test_block_kit.py read their
 # committed fixtures (tests/fixtures/block_kit/, viafinger/signoff/kit_flows.py), short modules
 # now, outside FIRST.

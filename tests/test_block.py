@@ -27,9 +27,7 @@ At the end, the gates' own cases of tests/README.md's table (just past each limi
 alone, the worst in both orders, garbled or removed input), on copies of this run's logs,
 reports, netlists and STA output: OpenROAD's STA replaced by block_sta.tcl under tclsh with
 stubbed commands, or by edited copies of its output; Magic's and KLayout's DRC reports and the
-router's output replaced by edited copies. Three kinds of garbled input that the gates read
-without an error are counted against UNMET.md rows (block_timing/, block_drc/ and
-block_cell_access/..._read_without_error).
+router's output replaced by edited copies.
 """
 from __future__ import annotations
 
@@ -49,7 +47,6 @@ import klayout.db as db
 import pytest
 
 import blockcheck
-import unmet
 from viafinger import cells, kit, paths, spec
 from viafinger.errors import BadInput, ViafingerError
 from viafinger.signoff import block, block_report, magic
@@ -1013,14 +1010,22 @@ STA_GARBLED = {
     "corner_renamed": (_sta_json_edited(lambda c: c.update(xx=c.pop(_TT))), ""),
     "hold_slack_gone": (_sta_json_edited(lambda c: c[_FF].pop("hold")), "hold"),
     "slew_count_gone": (_sta_json_edited(lambda c: c[_SS].pop("slew_violations")), "slew_violations"),
-    "slack_quoted": (_sta_json_edited(lambda c: c[_SS].update(setup=str(c[_SS]["setup"]))), "'<' not supported"),
-    "slack_null": (_sta_json_edited(lambda c: c[_SS].update(setup=None)), "'<' not supported"),
+    "slack_quoted": (_sta_json_edited(lambda c: c[_SS].update(setup=str(c[_SS]["setup"]))),
+                     f"corner {_SS}: setup '"),
+    "slack_null": (_sta_json_edited(lambda c: c[_SS].update(setup=None)), f"corner {_SS}: setup None is not a finite"),
     "rcx_rules_missing": ("rcx", f"corner {_TT}: missing file"),
 }
-# garbled copies that the gate reads without an error (UNMET.md block_timing/garbled_sta_read_without_error)
+# figures that json.loads reads and timing_met would read as met: each an error of sign_off_sta's check
+# (case: (the copy of sta.json, what the error says))
 STA_NOT_NUMBERS = {
-    "setup_slack_nan": _sta_json_edited(lambda c: c[_SS].update(setup=float("nan"))),
-    "slew_count_null": _sta_json_edited(lambda c: c[_SS].update(slew_violations=None)),
+    "setup_slack_nan": (_sta_json_edited(lambda c: c[_SS].update(setup=float("nan"))),
+                        f"corner {_SS}: setup nan is not a finite number"),
+    "hold_slack_infinite": (_sta_json_edited(lambda c: c[_FF].update(hold=float("inf"))),
+                            f"corner {_FF}: hold inf is not a finite number"),
+    "slew_count_null": (_sta_json_edited(lambda c: c[_SS].update(slew_violations=None)),
+                        f"corner {_SS}: slew_violations None is not a whole number"),
+    "fanout_count_false": (_sta_json_edited(lambda c: c[_TT].update(fanout_violations=False)),
+                           f"corner {_TT}: fanout_violations False is not a whole number"),
 }
 TIMING_ERRORS = (ViafingerError, ValueError, KeyError, TypeError, AssertionError)
 
@@ -1055,23 +1060,21 @@ def test_sta_output_garbled_is_an_error(so, neg_dir, monkeypatch, case):
     assert says in str(e.value) or says in log, (str(e.value), log[-2000:])
 
 
-def test_sta_figures_not_numbers_read_without_error(so, neg_dir, monkeypatch):
-    """Copies of this run's sta.json with one figure not a number: the setup slack at the
-    setup corner NaN (json.loads reads it, and NaN < 0 is false) and a corner's slew violation
-    count null (read as no violation). block.sign_off_sta returns them unchecked and the gate
-    passes both, where each must be an error: counted against UNMET.md
-    block_timing/garbled_sta_read_without_error."""
-    read = []
-    for name, make in STA_NOT_NUMBERS.items():
-        d = neg_dir / f"sta_not_number_{name}"
-        d.mkdir()
-        _fake_openroad(monkeypatch, d, **make(so))
-        try:
-            _timing_gate(so.flow, d)
-        except TIMING_ERRORS:
-            continue
-        read.append(name)
-    unmet.check("block_timing/garbled_sta_read_without_error", met=not read, measured=len(read), kind="count")
+@pytest.mark.parametrize("case", list(STA_NOT_NUMBERS))
+def test_sta_figures_not_numbers_are_errors(so, neg_dir, monkeypatch, case):
+    """Copies of this run's sta.json with one figure that json.loads reads but is not a
+    finite number or not a whole count: the setup slack at the setup corner NaN (NaN < 0 is
+    false: it would read as met), the hold slack at the hold corner Infinity, a corner's slew
+    violation count null and its fan-out count false (both would read as no violation). Each
+    is an error of block.sign_off_sta (block.sta_problems) naming the corner and the figure,
+    before the gate reads it."""
+    d = neg_dir / f"sta_not_number_{case}"
+    d.mkdir()
+    make, says = STA_NOT_NUMBERS[case]
+    _fake_openroad(monkeypatch, d, **make(so))
+    with pytest.raises(ViafingerError, match="sign-off STA output .* is garbled") as e:
+        _timing_gate(so.flow, d)
+    assert says in str(e.value), str(e.value)
 
 
 # ----------------------------------------------------------------------------- block_drc
@@ -1181,27 +1184,28 @@ def test_klayout_drc_garbled_report_is_an_error(so, neg_dir, monkeypatch):
             pytest.fail(f"{name}: read without an error")
 
 
-def test_klayout_drc_garbled_report_read_without_error(so, neg_dir, monkeypatch):
-    """Edited copies of this run's KLayout report that block.klayout_drc reads without an
-    error: with one marker, its <items> element removed (read as no marker: 0, the gate
-    passes); as run, its <top-cell> naming another cell (not read: 0, passes). Each must be an
-    error: counted against UNMET.md block_drc/garbled_report_read_without_error."""
+def test_klayout_drc_report_without_items_or_of_another_cell_is_an_error(so, neg_dir, monkeypatch):
+    """Edited copies of this run's KLayout report that parse as XML but are not a whole report
+    of the block: with one marker, its <items> element removed (it would read as no marker);
+    as run, its <top-cell> naming another cell, or removed. Each is an error of
+    block.klayout_drc (drc._lyrdb_items requires <items>; drc.klayout_drc compares the
+    report's <top-cell> with the cell it asked for), not a count."""
     run = so.klayout.report.read_text()
     d = neg_dir / "klayout_report_read"
     d.mkdir()
-    garbled = {"items_gone": re.sub(r"<items>.*</items>\n?", "", _lyrdb_one_item(run), flags=re.S),
-               "top_cell_another": run.replace(f"<top-cell>{DESIGN}</top-cell>", "<top-cell>another</top-cell>")}
-    read = []
-    for name, text in garbled.items():
-        assert text != run
+    top_line = f"<top-cell>{DESIGN}</top-cell>"
+    garbled = {"items_gone": (re.sub(r"<items>.*</items>\n?", "", _lyrdb_one_item(run), flags=re.S),
+                              "has no <items> element"),
+               "top_cell_another": (run.replace(top_line, "<top-cell>another</top-cell>"),
+                                    f"names top cell 'another', not '{DESIGN}'"),
+               "top_cell_gone": (run.replace(top_line, ""), f"names top cell None, not '{DESIGN}'")}
+    for name, (text, says) in garbled.items():
+        assert text != run and top_line in run, name
         _fake_klayout(monkeypatch, text)
-        try:
-            r = block.klayout_drc(so.gds, DESIGN, d)
-        except (ViafingerError, ParseError):
-            continue
-        if r.count <= spec.spec()["block"]["drc_errors_allowed"]:
-            read.append(name)
-    unmet.check("block_drc/garbled_report_read_without_error", met=not read, measured=len(read), kind="count")
+        with pytest.raises(ViafingerError) as e:
+            block.klayout_drc(so.gds, DESIGN, d)
+            pytest.fail(f"{name}: read without an error")
+        assert says in str(e.value), (name, str(e.value))
 
 
 # ----------------------------------------------------------------------------- block_lvs
@@ -1479,20 +1483,33 @@ def test_cell_access_garbled_lef_is_an_error(tmp_path, case, route):
         block.cell_array_problems({cell: lef}, tmp_path / "run", threads=1, route=route)
 
 
-def test_cell_access_lef_without_a_pin_read_without_error(tmp_path):
-    """inv_1's LEF with its PIN A section gone: OpenROAD links the cell array with a warning
-    (STA-0201: port A not found) and leaves A off its nets, so neither pin access nor the
-    route-alone check sees A, and both pass; each must be an error: counted against UNMET.md
-    block_cell_access/garbled_lef_read_without_error (garbled LEF copies read without an
-    error by either check)."""
+def _pin_section(text: str, pin: str) -> str:
+    m = re.search(rf"\n  PIN {pin}\n.*?\n  END {pin}", text, re.S)
+    assert m, pin
+    return m.group()
+
+
+CELL_ACCESS_PINS = {
+    # PIN A's section gone: OpenROAD would link the array with a warning only (STA-0201) and
+    # leave A on no net, so that no access point of A is asked for
+    "pin_gone": (lambda t: t.replace(_pin_section(t, "A"), ""), "; no PIN A"),
+    # a copy of PIN Y named Z, a pin the cell does not have (on no net: not checked either)
+    "pin_added": (lambda t: t.replace(_pin_section(t, "Y"), _pin_section(t, "Y")
+                                      + _pin_section(t, "Y").replace("PIN Y", "PIN Z").replace("END Y", "END Z")),
+                  "; PIN Z not the cell's"),
+}
+
+
+@pytest.mark.parametrize("route", [False, True], ids=["pin_access", "route_alone"])
+@pytest.mark.parametrize("case", list(CELL_ACCESS_PINS))
+def test_cell_access_lef_without_a_pin_is_an_error(tmp_path, case, route):
+    """pin_access_problems and cell_array_problems on inv_1's LEF without its PIN A, or with
+    a PIN Z added: each an error naming the pin (the LEF's signal pins against the cell's
+    inputs and outputs), before OpenROAD runs; no verdict."""
     cell = "viafinger_hd__inv_1"
-    lef = _lef_edited(cell, lambda t: re.sub(r"\n  PIN A\n.*?\n  END A", "", t, flags=re.S), tmp_path / f"{cell}.lef")
-    passed = []
-    for route in (False, True):
-        try:
-            if block.cell_array_problems({cell: lef}, tmp_path / f"run_{route}", threads=1, route=route) == []:
-                passed.append(route)
-        except ViafingerError:
-            pass
-    unmet.check("block_cell_access/garbled_lef_read_without_error", met=not passed,
-                measured=1 if passed else 0, kind="count")
+    edit, says = CELL_ACCESS_PINS[case]
+    lef = _lef_edited(cell, edit, tmp_path / f"{cell}.lef")
+    with pytest.raises(ViafingerError) as e:
+        block.cell_array_problems({cell: lef}, tmp_path / "run", threads=1, route=route)
+    assert says in str(e.value), str(e.value)
+    assert not (tmp_path / "run" / "cell_array.log").exists()

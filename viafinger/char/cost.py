@@ -421,9 +421,9 @@ def full_library_load(corner_key: str = "tt") -> float:
 # pytest's JUnit record summed, 2586 s, less the three modules' 400.5 + 364.8 + 176.9 s, plus
 # the damage step's 13.9 s. Held at today's figure in the projection of the planned core (not
 # projected: it grows with the cells too).
-REST_OF_TEST = {"cpu_s": round(2586 - 400.5 - 364.8 - 176.9 + 13.9),
-                "run": "a clean clone of tree 49fc009 under taskset -c 0,1 (.ci/run), 8-core host: the test "
-                       "durations summed (JUnit) less the three modules, plus make damage"}
+REST_OF_TEST = {"cpu_s": round(1859.3 - 318.4 - 239.4 - 123.6 + 14),
+                "run": "a clean clone of tree 1ad3168, pytest -n 4 --junitxml under taskset -c 0-3, 8-core host: "
+                       "the test durations summed (JUnit) less the three modules, plus make damage (14 s)"}
 
 
 def projection(plan: list[Planned], cpu: dict[str, Cpu], counts: dict[str, dict], full_load: float) -> dict:
@@ -454,9 +454,8 @@ def projection(plan: list[Planned], cpu: dict[str, Cpu], counts: dict[str, dict]
 BUDGET = {"make_test_2_cores": 15 * 60, "core_make_test_2_cores": 50 * 60, "make_lib_fresh_2_cores": 10 * 60}
 # Measured (seconds, the run); MEASURED is written here from those runs, never by make cost.
 MEASURED = {
-    "make_test_2_cores": (1309 + 14, "a clean clone of tree 49fc009 with an empty HOME, `.ci/run` under taskset -c 0,1 "
-                                     "(8-core host with other jobs): pytest 1309 s (1111 passed, 3 failed: this page, "
-                                     "then stale, and a grouping test) after the damage step's 14 s"),
+    "make_test_2_cores": (1002, "a clean clone of tree 1ad3168 with an empty HOME, `.ci/run` under taskset -c 0,1 "
+                                "(8-core host with other jobs): make test 1002 s, pytest 960 s (1449 passed)"),
     "make_lib_fresh_2_cores": (40, "a fresh clone of tree 49fc009: `HOME=$(mktemp -d) taskset -c 2,3 make lib`, "
                                    "the venv's creation included, 8-core host with other jobs; the Liberty, the "
                                    "report pages and the folding page found current, the tree unchanged after"),

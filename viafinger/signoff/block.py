@@ -33,6 +33,7 @@ import argparse
 import functools
 import itertools
 import json
+import math
 import os
 import re
 import shutil
@@ -619,8 +620,11 @@ def cell_array_problems(lefs: dict[str, Path], run: Path, threads: int = 1,
     up (every pin must be left by a route). Then OpenROAD's pin_access (problem:
     '<cell>/<pin>: no access point', DRT-0073) and, with route, global and detailed
     routing within ROUTE_ITERATIONS iterations (problem: the violations left, with the
-    pins of the nets they touch)."""
-    import math
+    pins of the nets they touch). Before OpenROAD runs, each LEF is read (pinaccess.lef_macros)
+    and must hold the cell's MACRO with exactly the cell's signal pins (cells.get(name):
+    inputs and outputs): a pin missing from the LEF is an error, since OpenROAD links the
+    array with a warning only (STA-0201) and leaves that pin on no net, unchecked."""
+    from .pinaccess import lef_macros, signal_pins
     from ..spec import spec
     site = spec()["template"]["site_width"]
     height = spec()["template"]["height"]
@@ -633,6 +637,17 @@ def cell_array_problems(lefs: dict[str, Path], run: Path, threads: int = 1,
     run.mkdir(parents=True)
     names = sorted(lefs)
     defs = {n: cells.get(n) for n in names}
+    for n in names:
+        macros = lef_macros(lefs[n].read_text(), lefs[n])
+        if n not in macros:
+            raise ViafingerError(f"{lefs[n]}: no MACRO {n} (it holds {', '.join(macros) or 'none'})")
+        want = list(defs[n].inputs) + list(defs[n].outputs)
+        have = signal_pins(macros[n])
+        missing, extra = [q for q in want if q not in have], [q for q in have if q not in want]
+        if missing or extra:
+            raise ViafingerError(f"{lefs[n]}: MACRO {n}'s signal pins are {', '.join(have) or 'none'}, the cell's "
+                                 f"{', '.join(want)}" + (f"; no PIN {', '.join(missing)}" if missing else "")
+                                 + (f"; PIN {', '.join(extra)} not the cell's" if extra else ""))
     widths = {n: round(_lef_size(lefs[n], n)[0] / site) for n in names}
     body, place, wires, inst_cell, net_pin = [], [], [], {}, {}
     rows = len(ORIENTS) * (min(period, ROUTE_OFFSETS) if route else period)
@@ -849,9 +864,44 @@ def sign_off_sta(flow: Flow, run: Path, sdc: Path | None = None) -> dict:
     (run / "sta.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0 or not out.exists():
         raise ViafingerError(f"sign-off STA failed; see {run}/sta.log")
-    data = json.loads(out.read_text())
+    try:
+        data = json.loads(out.read_text())
+    except (ValueError, UnicodeDecodeError) as e:
+        raise ViafingerError(f"sign-off STA output {out} is not JSON ({e}); see {run}/sta.log") from None
+    bad = sta_problems(data, list(corners))
+    if bad:
+        raise ViafingerError(f"sign-off STA output {out} is garbled: {'; '.join(bad[:6])}; see {run}/sta.log")
     data["setup_corner"], data["hold_corner"], data["typical_corner"] = cs["setup"], cs["hold"], cs["typical"]
     return data
+
+
+def sta_problems(data, corners: list[str]) -> list[str]:
+    """What block_sta.tcl's output (sta.json) lacks or holds of the wrong kind (empty: its
+    shape is right): an object {"corners": {corner: figures}} holding every sign-off corner
+    and no other, each with its slacks and power finite numbers (JSON's NaN and Infinity are
+    not) and its limit violation counts whole numbers (true and false are not)."""
+    numbers = ("setup", "hold", "power")
+    counts = ("slew_violations", "cap_violations", "fanout_violations")
+    if not isinstance(data, dict) or not isinstance(data.get("corners"), dict):
+        return ["not an object with the corners' figures"]
+    got = data["corners"]
+    bad = [f"corner {c}: missing" for c in corners if c not in got]
+    bad += [f"corner {c}: not a sign-off corner ({', '.join(corners)})" for c in got if c not in corners]
+    for c in (c for c in corners if c in got):
+        v = got[c]
+        if not isinstance(v, dict):
+            bad.append(f"corner {c}: not an object")
+            continue
+        for q in numbers + counts:
+            x = v.get(q)
+            if q not in v:
+                bad.append(f"corner {c}: no {q}")
+            elif q in numbers and not (isinstance(x, (int, float)) and not isinstance(x, bool)
+                                       and math.isfinite(x)):
+                bad.append(f"corner {c}: {q} {x!r} is not a finite number")
+            elif q in counts and not (isinstance(x, int) and not isinstance(x, bool) and x >= 0):
+                bad.append(f"corner {c}: {q} {x!r} is not a whole number")
+    return bad
 
 
 def timing_met(sta: dict) -> list[str]:

@@ -66,7 +66,8 @@ def cell_in_context(cell_gds: Path, cell: str, run: Path | None = None) -> DrcRe
 
 
 def klayout_drc(gds: Path, top: str, run: Path, threads: int = 1) -> DrcResult:
-    """The kit's sky130A_mr.drc with feol, beol and offgrid."""
+    """The kit's sky130A_mr.drc with feol, beol and offgrid. Its report is read only when its
+    <top-cell> is `top` and it holds its <items> element (an error otherwise)."""
     deck = kit.path("klayout_drc")
     report = run / f"{top}.klayout_drc.lyrdb"
     if report.exists():
@@ -79,6 +80,11 @@ def klayout_drc(gds: Path, top: str, run: Path, threads: int = 1) -> DrcResult:
     (run / f"klayout_drc_{top}.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0 or not report.exists():
         raise ViafingerError(f"KLayout DRC failed on {top} (exit {p.returncode}); see {run}/klayout_drc_{top}.log")
+    import xml.etree.ElementTree as ET
+    named = ET.parse(report).getroot().findtext("top-cell")
+    if named is None or named.strip().strip("'") != top:
+        raise ViafingerError(f"KLayout DRC report {report} names top cell {named!r}, not {top!r}: it is not "
+                             f"{top}'s report; see {run}/klayout_drc_{top}.log")
     return DrcResult("klayout", top, parse_lyrdb(report), report, [c for c, _ in _lyrdb_items(report)])
 
 
@@ -93,7 +99,8 @@ def _lyrdb_items(report: Path) -> list[tuple[str, tuple[str, str]]]:
     out = []
     items = root.find("items")
     if items is None:
-        return out
+        raise ViafingerError(f"KLayout report {report} has no <items> element (KLayout writes one, empty when "
+                             "there is no marker): not read as 0 markers")
     for it in items.findall("item"):
         cat = (it.findtext("category") or "").strip("'")
         vals = it.find("values")

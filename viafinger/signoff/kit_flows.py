@@ -113,7 +113,7 @@ PARTS = ("source", "config", "command", "platform", "flow", "kit", "tools", "sig
 BLOCK_CODE = ("make_env", "config_values", "corner_setup", "_kit_variant", "_end_iteration", "run_flow", "Flow",
               "signoff", "Signoff", "merge_gds", "pins_to_drawing", "lef_files", "reference_verilog", "instances",
               "case_clashes", "extract_layout", "cdl_files", "netgen_lvs", "_top_problems", "sign_off_sta",
-              "magic_drc", "klayout_drc")
+              "sta_problems", "magic_drc", "klayout_drc")
 OTHER_CODE = {"drc": ("DrcResult", "klayout_drc", "parse_lyrdb", "_lyrdb_items"),
               "lvs": ("LvsResult", "judge", "_counts"),
               "magic": ("run_file",),

@@ -44,23 +44,20 @@ other jobs): the Liberty step, the report pages and the folding page each find t
 their inputs current and simulate nothing (`FULL=1`: all again), the datasheets are drawn from
 the committed views; the tree was unchanged afterwards (the budget: 10 min).
 
-`make test` took 1323 s (22.1 min) on 2 cores: a clean clone of tree 49fc009 with an empty
-HOME, `.ci/run` under `taskset -c 0,1` (8-core host with other jobs), the damage step 14 s and
-pytest 1309 s (1111 passed; 3 failed there that later commits fix: `reports/cost.md`, then
-made on an uncommitted tree, and a grouping test that a nested pytest's orphan check broke).
-The budget is 15 min (`viafinger/char/cost.py` BUDGET): not met, a row of `UNMET.md`. The same
-command on tree 1e19660, before issue 16's sampled reproduction and fixtures, took 1737 s
-(pytest 1692 s, 1007 passed). Where the 2586 worker-seconds of that run go (the test
-durations of pytest's JUnit record, summed per module): the dense block 382 (its flow with our
-cells, on one core, 352), the Liberty bench 401, the reproduction 365, the dense block's kit
-twin 286, the pin access 280, the demonstration block 228 and its kit twin 125, the report
-bench 177, the ORFS recipe 54, every other module under 60. The two routability flows and the
-two demonstration-block flows alone take 1021 of them; they run the sign-off of real blocks and
-stay whole. The three characterization modules go to the workers per cell and corner
+`make test` took 1002 s (16.7 min) on 2 cores: a clean clone of tree 1ad3168 with an empty
+HOME, `.ci/run` under `taskset -c 0,1` (8-core host with other jobs), pytest 960 s (1449
+passed). The budget is 15 min (`viafinger/char/cost.py` BUDGET): not met, a row of `UNMET.md`.
+The same command took 1323 s on tree 49fc009 and 1737 s on tree 1e19660 (before issue 16's
+sampled reproduction and fixtures). Where the 1859 worker-seconds go (the test durations of
+pytest's JUnit record summed per module; `pytest -n 4 --junitxml` on a clean clone of tree
+1ad3168 under `taskset -c 0-3`): the dense block with our cells 376 (its flow on one core),
+the Liberty bench 318, the pin access of our cells at 34 placements 266, the reproduction 239,
+the demonstration block 206, the report bench 124, the ORFS recipe 53, every other module
+under 52. The kit-cell runs of both blocks (411 worker-seconds on tree 49fc009) are committed
+fixtures now. The three characterization modules go to the workers per cell and corner
 (`--dist loadgroup`, groups named by the tests' `cell` and `corner_key` parameters,
-`tests/conftest.py`), the heaviest first, so that both workers end together (in that run one worker's
-tests summed to about 30 s more than the other's). Its workers and the demonstration block's two flows'
-threads add up to `nproc`. `make cost` (`reports/cost.md`) counts the transients behind these
+`tests/conftest.py`), the heaviest first, so that both workers end together. Its workers and
+the demonstration block's flow threads add up to `nproc`. `make cost` (`reports/cost.md`) counts the transients behind these
 figures and projects them for the planned core.
 
 Needs the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), OpenROAD-flow-scripts at

@@ -36,7 +36,7 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `viafinger_hd__fa_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__fa_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 1275 transients per corner | its full characterization, about 230 CPU-s per corner on the 8-core host (reports/cost.md: 0.18 s per transient); CI re-simulates it at the fixed list (261 transients, 40 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__fa_1", "tt")'` under taskset -c 2, tree of this row's commit); its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key (tests/test_liberty.py::test_committed_values_are_the_characterizers) |
 | `viafinger_hd__ha_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__ha_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 434 transients per corner | its full characterization (about 32 CPU-s per corner on the 8-core host for ha_1, 23 for maj3_1: make test's durations on tree 13fd27e) is in make lib; CI re-simulates it at the fixed list (92 transients, 6.5 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__ha_1", "tt")'` under taskset -c 7, tree of this row's commit); the count went from 500 to 300 to bring make test on 2 cores toward its budget; its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key |
 | `viafinger_hd__maj3_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__maj3_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 429 transients per corner | its full characterization (about 32 CPU-s per corner on the 8-core host for ha_1, 23 for maj3_1: make test's durations on tree 13fd27e) is in make lib; CI re-simulates it at the fixed list (90 transients, 4.4 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__maj3_1", "tt")'` under taskset -c 7, tree of this row's commit); the count went from 500 to 300 to bring make test on 2 cores toward its budget; its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key |
-| `budget/make_test_2_cores` | `make test` on 2 cores for today's cells | at most 15 min (viafinger/char/cost.py BUDGET) | 22.1 min | a clean clone of tree 49fc009, `.ci/run` under taskset -c 0,1 (reports/cost.md, Budget): of 2586 worker-seconds, the two routability flows and the two demonstration-block flows with their sign-off take 1021 and stay whole; the sampled reproduction, the kit fixtures of the report bench and of the pin access cut it from 1737 s |
+| `budget/make_test_2_cores` | `make test` on 2 cores for today's cells | at most 15 min (viafinger/char/cost.py BUDGET) | 16.7 min | a clean clone of tree 1ad3168, `.ci/run` under taskset -c 0,1 (reports/cost.md, Budget): 1002 s, down from 1323 s on tree 49fc009 (the kit-cell block runs as keyed fixtures, the bench's numerics, the report bench in one process per side, ha_1 and maj3_1 reproduced at the fixed list); of its 1859 worker-seconds the routability flow with our cells takes 376, the pin access of our cells at 34 placements 266, the demonstration block 206 |
 | `budget/core_make_test_2_cores` | `make test` on 2 cores projected for the planned 16-cell core, every gate | at most 50 min (viafinger/char/cost.py BUDGET) | 236.5 min | reports/cost.md (make cost on tree 0670596, taskset -c 2,3): the four 4:2 compressors hold 576 of the core's 693 arcs; since 346.1 min the bench's table points run at reltol 5e-5, the reproduction is in full only within 300 transients a corner and the report bench runs one process per cell and side; the cheaper side vectors were measured and not adopted (README: the bench; no proof within 0.05 % at a cost below today's), and the rest of make test is still held at the run of tree 49fc009 (it included the two kit flows, now fixtures) |
 | `plan/viafinger_hd__fa_2` | cell viafinger_hd__fa_2: full adder, drive 2 (nearest kit cell sky130_fd_sc_hd__fa_2) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
 | `plan/viafinger_hd__fa_4` | cell viafinger_hd__fa_4: full adder, drive 4 (nearest kit cell sky130_fd_sc_hd__fa_4) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
@@ -55,6 +55,3 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `plan/c53` | next release c53: 5:3 counters | a registered cell matching viafinger_hd__c53* | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
 | `plan/hvt_only` | next release hvt_only: hvt-only low-leakage versions of the core | a registered cell matching viafinger_hd__*_lp* | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
 | `plan/guard_ringed` | next release guard_ringed: guard-ringed versions of the core | a registered cell matching viafinger_hd__*_gr* | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
-| `block_timing/garbled_sta_read_without_error` | garbled copies of our block run's sign-off STA output (sta.json) that the block's timing gate reads without an error (signoff/block.py sign_off_sta and timing_met) | 0: each garbled copy an error | 2 of 17 | tests/test_block.py::test_sta_figures_not_numbers_read_without_error: the setup slack at the setup corner NaN (json.loads reads it; NaN < 0 is false) and a corner's slew violation count null (read as none) pass: sign_off_sta returns the JSON unchecked (kit_flows checks the kit record's: finite numbers, whole counts); the other 15 copies (tests/test_block.py::test_sta_output_garbled_is_an_error) are errors |
-| `block_drc/garbled_report_read_without_error` | garbled copies of our block run's KLayout DRC report that block.klayout_drc reads without an error (signoff/drc.py parse_lyrdb) | 0: each an error | 2 of 6 | tests/test_block.py::test_klayout_drc_garbled_report_read_without_error: a report of one marker with its <items> element removed reads as 0 markers (_lyrdb_items returns none without it), and one whose <top-cell> names another cell is read as the block's (the top cell is not compared); not written, written by a run exiting 1, cut short, not XML: errors (tests/test_block.py::test_klayout_drc_garbled_report_is_an_error) |
-| `block_cell_access/garbled_lef_read_without_error` | garbled copies of a cell's LEF that the block's pin-access and route-alone checks read without an error (signoff/block.py cell_array_problems) | 0: each an error | 1 of 6 | tests/test_block.py::test_cell_access_lef_without_a_pin_read_without_error: inv_1's LEF without its PIN A passes both checks: OpenROAD links the cell array with warnings (STA-0201, port A not found) and A is on no net, so no access point of A is asked for; the LEF missing, cut short, without SIZE, with its MACRO renamed or a RECT field gone: errors (tests/test_block.py::test_cell_access_garbled_lef_is_an_error) |

@@ -62,13 +62,13 @@ tests/test_damage.py changed in the working tree while it was being written and 
 | `met1_taken` (met1 OBS area and blocked router tracks at most the kit cell's; tests/test_pinaccess.py) | `tests/test_pinaccess.py::test_met1_taken_at_half_the_width` [just over half the width blocks, exactly half does not]; `tests/test_pinaccess.py::test_met1_more_at_the_limit_and_past_it` [equal: nothing; 0.001 um2 more, or one track more: that term alone]; `tests/test_pinaccess.py::test_met1_track_coverage_merges_rectangles` [unions 2.075 over, 2.07 not] | `tests/test_pinaccess.py::test_met1_more_at_the_limit_and_past_it` [one term past, the other at the limit: that term alone reported]; `tests/test_pinaccess.py::test_met1_taken_at_half_the_width` [one track of six covered] | n/a: compares an area and a count with the kit cell's, no extreme | `tests/test_pinaccess.py::test_met1_taken_garbled_lef_is_an_error` [fa_1's LEF without its macro's END line, its MACRO line, its SIZE, one field of an OBS RECT, the OBS's END line, its OBS line or its LAYER line, pin A's END line, its PIN line, its PORT's END line or its PORT line, or cut after the OBS's last RECT: each an error naming the file, the line and what is missing] |
 | `routability` (the dense block with our cells routes to 0 violations within the cap; tests/test_dense.py) | `tests/test_dense.py::test_route_history_at_the_cap_and_one_past` [0 reached at the cap: converged; the cap run out: not]; `tests/test_dense.py::test_cap_bound_at_the_cap_and_one_past` [0 at the cap passes, 0 only at cap + 1 fails] | n/a: one figure per run (the first iteration at 0 violations, within the cap) | n/a: judges the first iteration at 0 violations in the log's order and the last count, no extreme over unequal values | `tests/test_dense.py::test_route_history_refuses_a_garbled_log` [an empty log, a count without its iteration, iterations not from 0]; `tests/test_dense.py::test_route_history_without_a_log`; `tests/test_dense.py::test_generator_refuses_bad_input` |
 | `block_flow` (the demonstration block's flow completed: router DRC empty, the spec's seed and iteration limit, the tools' threads; tests/test_block.py, tests/blockcheck.py) | `tests/test_block.py::test_flow_log_just_past` [a copy of this run's logs: the router's last iteration leaving 1 violation, its seed one more and one less, its iteration limit one more and one less, one line in its DRC report, one `[ERROR` line in flow.log, exit status 1: each fails; as_run passes]; `tests/test_block.py::test_flow_threads_one_tool_off` [global placement's or detailed routing's log one thread more or one fewer than the flow's cores fails; the copy as run passes] | `tests/test_block.py::test_flow_threads_one_tool_off` [one tool's log alone a thread off, every other log as run]; `tests/test_block.py::test_flow_log_just_past` [each case edits one file alone (the router's log, its DRC report, flow.log), the rest as run] | n/a: judges log lines and thread counts, no extreme | `tests/test_block.py::test_bad_input_writes_nothing` [unknown design or variant, cores 0 or 1.5]; `tests/test_block.py::test_bad_block_cores` [0, two, -1]; `tests/test_block_kit.py::test_garbled_fixture_fails` [route_log_missing, cores_missing: the kit run's recorded excerpts] |
-| `block_timing` (timing met at the sign-off corners: setup at ss, hold at ff, both at tt, no slew, capacitance or fan-out violation; block.timing_met) | `tests/test_block.py::test_timing_term_just_past` [a copy of this run's STA output, each term alone: setup at ss, hold at ff, setup and hold at tt: a slack of exactly 0 passes, -0.0001 ns (one printed unit) fails; slew, capacitance and fan-out violations at each corner: 0 pass, 1 fails]; `tests/test_block.py::test_sta_violators_counted_per_corner` [one VIOLATED line in one limit's report of one corner, block_sta.tcl under tclsh: counted 1 there, named]; `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [OpenROAD's STA with the hold uncertainty raised: hold about -0.001 ns at ff fails]; `tests/test_block.py::test_timing_fails_just_past_slack` [the clock period 0.05 ns past the worst setup slack: setup fails at the setup corner] | `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [sign-off STA of this run with the SDC's hold uncertainty raised by ff's worst hold slack + 0.001 ns: hold fails at ff alone, tt's passes; one problem naming ff]; `tests/test_block.py::test_timing_term_just_past` [one term of one corner past, the rest as run: one problem naming it] | `tests/test_block.py::test_sta_worst_slack_over_path_groups_in_both_orders` [block_sta.tcl under tclsh (OpenROAD's commands stubbed) through sign_off_sta: two path groups of unequal slack per corner and check, the least last (this run's order) or first: this run's figures back; the other group at -0.0001 ns at ss, first or last: setup -0.0001 there, fails alone] | `tests/test_block.py::test_sta_output_garbled_is_an_error` [block_sta.tcl reading a setup report without a group line, a slack not a number, a hold report removed, the power total gone or not a number; sta.json not written, written by a run exiting 1, cut short; a copy of this run's sta.json without a corner, a corner renamed, a hold slack or a slew count gone, a slack quoted or null; a corner's OpenRCX rules missing: errors]; `tests/test_block.py::test_sta_figures_not_numbers_read_without_error` [a slack NaN, a violation count null: read as met, counted (UNMET.md block_timing/garbled_sta_read_without_error)]; `tests/test_block_kit.py::test_garbled_fixture_fails` [slew_violations_half: the kit run's record] |
-| `block_drc` (Magic and KLayout DRC of the routed block at the spec's allowance 0) | `tests/test_block.py::test_drc_fails_on_sliver` [a met1 sliver 0.135 um wide (met1.1 0.14): met1.1 in Magic, m1.1 in KLayout]; `tests/test_block.py::test_magic_drc_clean` [as routed: 0] | `tests/test_block.py::test_drc_fails_on_sliver` [one shape on one layer in the clean block] | n/a: judges error counts, no extreme | `tests/test_block.py::test_drc_garbled_gds_is_an_error` [this run's merged GDS missing, cut at 95 % (inside the top cell), its top cell renamed: errors in Magic and KLayout]; `tests/test_block.py::test_magic_drc_garbled_report_is_an_error` [Magic's report not written, empty, the cell missing, another cell's, without TOTAL, without a rule line, a count or TOTAL not a number]; `tests/test_block.py::test_klayout_drc_garbled_report_is_an_error` [KLayout's report not written, written by a run exiting 1, cut short, not XML]; `tests/test_block.py::test_klayout_drc_garbled_report_read_without_error` [the items element removed, the top-cell naming another cell: read as clean, counted (UNMET.md block_drc/garbled_report_read_without_error)]; `tests/test_block_kit.py::test_garbled_fixture_fails` [magic_count_half, klayout_count_text, magic_count_negative, magic_count_bool: the kit run's record] |
+| `block_timing` (timing met at the sign-off corners: setup at ss, hold at ff, both at tt, no slew, capacitance or fan-out violation; block.timing_met) | `tests/test_block.py::test_timing_term_just_past` [a copy of this run's STA output, each term alone: setup at ss, hold at ff, setup and hold at tt: a slack of exactly 0 passes, -0.0001 ns (one printed unit) fails; slew, capacitance and fan-out violations at each corner: 0 pass, 1 fails]; `tests/test_block.py::test_sta_violators_counted_per_corner` [one VIOLATED line in one limit's report of one corner, block_sta.tcl under tclsh: counted 1 there, named]; `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [OpenROAD's STA with the hold uncertainty raised: hold about -0.001 ns at ff fails]; `tests/test_block.py::test_timing_fails_just_past_slack` [the clock period 0.05 ns past the worst setup slack: setup fails at the setup corner] | `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [sign-off STA of this run with the SDC's hold uncertainty raised by ff's worst hold slack + 0.001 ns: hold fails at ff alone, tt's passes; one problem naming ff]; `tests/test_block.py::test_timing_term_just_past` [one term of one corner past, the rest as run: one problem naming it] | `tests/test_block.py::test_sta_worst_slack_over_path_groups_in_both_orders` [block_sta.tcl under tclsh (OpenROAD's commands stubbed) through sign_off_sta: two path groups of unequal slack per corner and check, the least last (this run's order) or first: this run's figures back; the other group at -0.0001 ns at ss, first or last: setup -0.0001 there, fails alone] | `tests/test_block.py::test_sta_output_garbled_is_an_error` [block_sta.tcl reading a setup report without a group line, a slack not a number, a hold report removed, the power total gone or not a number; sta.json not written, written by a run exiting 1, cut short; a copy of this run's sta.json without a corner, a corner renamed, a hold slack or a slew count gone, a slack quoted or null; a corner's OpenRCX rules missing: errors]; `tests/test_block.py::test_sta_figures_not_numbers_are_errors` [a copy of this run's sta.json with a slack NaN or Infinity, a violation count null or false: errors of sign_off_sta naming the corner and figure]; `tests/test_block_kit.py::test_garbled_fixture_fails` [slew_violations_half: the kit run's record] |
+| `block_drc` (Magic and KLayout DRC of the routed block at the spec's allowance 0) | `tests/test_block.py::test_drc_fails_on_sliver` [a met1 sliver 0.135 um wide (met1.1 0.14): met1.1 in Magic, m1.1 in KLayout]; `tests/test_block.py::test_magic_drc_clean` [as routed: 0] | `tests/test_block.py::test_drc_fails_on_sliver` [one shape on one layer in the clean block] | n/a: judges error counts, no extreme | `tests/test_block.py::test_drc_garbled_gds_is_an_error` [this run's merged GDS missing, cut at 95 % (inside the top cell), its top cell renamed: errors in Magic and KLayout]; `tests/test_block.py::test_magic_drc_garbled_report_is_an_error` [Magic's report not written, empty, the cell missing, another cell's, without TOTAL, without a rule line, a count or TOTAL not a number]; `tests/test_block.py::test_klayout_drc_garbled_report_is_an_error` [KLayout's report not written, written by a run exiting 1, cut short, not XML]; `tests/test_block.py::test_klayout_drc_report_without_items_or_of_another_cell_is_an_error` [the items element removed, the top-cell naming another cell or removed: errors]; `tests/test_block_kit.py::test_garbled_fixture_fails` [magic_count_half, klayout_count_text, magic_count_negative, magic_count_bool: the kit run's record] |
 | `block_lvs` (LVS of the routed block, our cells device by device) | `tests/test_block.py::test_lvs_fails_on_changed_reference` [moved_input: one input of one instance on another net; removed_instance] | `tests/test_block.py::test_lvs_fails_on_changed_reference` [one instance changed, the rest as routed] | n/a: a match verdict, no extreme | `tests/test_block.py::test_lvs_garbled_netlist_fails` [this run's layout netlist or reference missing or cut to its first half; the layout's last instance without its subcircuit line; the reference's top module renamed, one of our instances of an unknown cell: an error or no match]; `tests/test_block_kit.py::test_garbled_fixture_fails` [lvs_missing: the kit run's record] |
 | `block_report` (reports/block.md: each figure of each column against its independent re-derivation, tests/blockfig.py; the ratios) | `tests/test_block.py::test_report_case` and `tests/test_block_kit.py::test_report_case` [tests/cases/block_report, per column, each figure on both sides: just inside its tolerance passes (0.9 of it; cell_area 0.95), just past fails (1.1 of it; cell_area 1.05): *_inside and *_past on one side, *_inside_<side> and *_past_<side> on the other (e.g. ours_cell_area_past_below, ours_core_area_past_above, ours_power_tt_past_above)] | `tests/test_block.py::test_report_case` [one figure of the ours column edited, the rest as committed, the problem names that row and column]; `tests/test_block_kit.py::test_report_case` [the kit column] | n/a: judges each figure against its re-derivation; the worst slacks it prints are block_timing's (that row) | `tests/test_block.py::test_report_page_garbled` [block_report.parse on reports/block.md edited: a row gone, a figure of ours, of kit or a ratio not a number, a row a cell short, a label renamed, an empty page: errors naming the row]; `tests/test_block.py::test_report_problems_name_a_missing_figure` [a figure gone from the column or from the re-derivation: that row, missing]; `tests/test_block_kit.py::test_rederived_figure_missing_fails`; `tests/test_block_kit.py::test_garbled_fixture_fails` [figure_missing] |
 | `block_cells` (our instances kept, one count per cell, no kit equivalent of ours; every kit equivalent dont_use) | `tests/test_block.py::test_cell_count_fails` [one instance replaced by its kit equivalent, one lost, one extra]; `tests/test_block.py::test_dont_use_fails_with_one_kit_equivalent_usable` [each listed kit equivalent taken out alone]; `tests/test_block.py::test_equivalents_one_minterm_off` [one output one minterm off]; `tests/test_block.py::test_cell_count_of_the_source_passes` | `tests/test_block.py::test_dont_use_fails_with_one_kit_equivalent_usable` [exactly that cell named]; `tests/test_block.py::test_cell_count_fails` [one instance of many] | n/a: judges counts and sets, no extreme | `tests/test_block.py::test_cell_count_garbled_netlist_fails` [this run's final netlist missing, cut short, empty, one of our instances of an unknown cell; the source missing: an error or problems]; `tests/test_block.py::test_dont_use_garbled_input_is_an_error` [the config missing or not readable by make, an unknown design, the kit Liberty missing: errors] |
 | `block_rtl` (the block's RTL accumulates, Icarus against a behavioural model) | `tests/test_block.py::test_rtl_check_fails` [an operand from the bit below, the registered carry from bit 2, the high half fed the next state, a parity input moved] | `tests/test_block.py::test_rtl_check_fails` [one bit or one input moved, the rest as written] | n/a: counts mismatching cycles, no extreme | `tests/test_block.py::test_rtl_check_garbled_is_an_error` [the RTL missing, without its endmodule, instantiating an unknown cell; our models missing, without inv_1's module: Icarus's error] |
-| `block_cell_access` (every pin of every cell of ours reachable by the detailed router, and each cell routes alone; block.pin_access_problems, block.cell_array_problems) | `tests/test_block.py::test_pin_access_just_past_an_obstruction` [a met1 obstruction under inv_1's A ending 0.010 um below the pin: every placement keeps an access point; one grid step nearer, 0.005 um below: A named]; `tests/test_block.py::test_route_alone_verdict_just_past` [inv_1 routed alone, the run's output replayed: the router's last count 0 passes, 1 fails naming the violations left] | `tests/test_block.py::test_pin_access_fails_on_a_buried_pin` [the first input of each cell alone buried, named]; `tests/test_block.py::test_route_alone_fails_on_a_boxed_pin` [inv_1's A alone, named] | n/a: judges access and violations, no extreme | `tests/test_block.py::test_cell_access_garbled_lef_is_an_error` [inv_1's LEF missing, cut short, without SIZE, its MACRO renamed, a RECT field gone: errors in both checks]; `tests/test_block.py::test_route_alone_verdict_just_past` [the router's output without its pin-access or routing done line: an error]; `tests/test_block.py::test_cell_access_lef_without_a_pin_read_without_error` [PIN A gone: both checks pass, counted (UNMET.md block_cell_access/garbled_lef_read_without_error)] |
+| `block_cell_access` (every pin of every cell of ours reachable by the detailed router, and each cell routes alone; block.pin_access_problems, block.cell_array_problems) | `tests/test_block.py::test_pin_access_just_past_an_obstruction` [a met1 obstruction under inv_1's A ending 0.010 um below the pin: every placement keeps an access point; one grid step nearer, 0.005 um below: A named]; `tests/test_block.py::test_route_alone_verdict_just_past` [inv_1 routed alone, the run's output replayed: the router's last count 0 passes, 1 fails naming the violations left] | `tests/test_block.py::test_pin_access_fails_on_a_buried_pin` [the first input of each cell alone buried, named]; `tests/test_block.py::test_route_alone_fails_on_a_boxed_pin` [inv_1's A alone, named] | n/a: judges access and violations, no extreme | `tests/test_block.py::test_cell_access_garbled_lef_is_an_error` [inv_1's LEF missing, cut short, without SIZE, its MACRO renamed, a RECT field gone: errors in both checks]; `tests/test_block.py::test_route_alone_verdict_just_past` [the router's output without its pin-access or routing done line: an error]; `tests/test_block.py::test_cell_access_lef_without_a_pin_is_an_error` [PIN A gone, a PIN Z added: errors in both checks naming the pin] |
 | `spec` (the project's files against ../shared/spec.yaml, key by key; tests/test_spec.py) | `tests/test_spec.py::test_library_numbers_just_past_the_comparison` [every number of the spec in the library's values moved 1.1 x the comparison's tolerance (1e-9 x max(1, abs(v))) up and down: reported under its key alone; 0.9 x: nothing]; `tests/test_spec.py::test_sdc_numbers_just_past_the_comparison` [every number of the block SDC, the same]; `tests/test_spec.py::test_config_numbers_just_past_the_comparison` [place density, OR_SEED]; `tests/test_spec.py::test_liberty_header_numbers_just_past_the_comparison` [tt, ss, ff: each header number compared; capacitive_load_unit is compared exactly]; `tests/test_spec.py::test_template_numbers_just_past_the_comparison` [the template's numbers; bulk_pins compared exactly]; `tests/test_spec.py::test_liberty_loads_just_past_each_rule` [one output pin: the first and the last index_2 load, the point count one less and one more, max_capacitance 1e-6 of a step off its grid, the worst transition at max_capacitance past NUMERIC_TOL above and past two slopes' worth of a step below, each side; each inside passes]; `tests/test_spec.py::test_case_fails` [tests/cases/spec: one value one step off per key] | `tests/test_spec.py::test_case_fails` [each case one key off in a copy of the real file, the rest as committed; that key must be reported] | `tests/test_spec.py::test_liberty_loads_worst_and_slope_in_both_orders` [one pin's transition tables and their rows unequal, each in both orders: the worst the largest, the slope the steepest]; `tests/test_spec.py::test_liberty_loads_match_spec` [the last load = max(corner, tt): ss (tt's larger) and ff (the corner's larger)]; `tests/test_spec.py::test_case_fails` [lib_max_capacitance_from: transitions x1.0066667, one order] | `tests/test_spec.py::test_case_fails` [sdc_variable: an SDC line not parsed; lib_index_2_points: a load dropped from every index_2]; `tests/test_spec.py::test_only_this_test_reads_the_shared_spec` [the spec not found: an error] |
 | `area` (no cell wider than its kit cell; the adders narrower; tests/test_area.py) | `tests/test_area.py::test_narrower_at_the_kit_width_and_one_site_less` [fa_1, ha_1 with the outline redrawn: with narrower, the kit width fails naming the cell and one site less passes; without it the kit width passes and one site more fails]; `tests/test_area.py::test_area_cases` [inv_at_kit_width: 3 sites passes; inv_one_site_wider: 4 fails] | n/a: one figure per cell, each cell a test of its own | n/a: compares two site counts, no extreme | `tests/test_area.py::test_garbled_input_is_an_error` [the GDS missing, the cell not in it, the GDS without its outline layer, the outline layer on another cell only, a kit cell not in the kit LEF: errors] |
 | `function` (every vector of every cell extracted and simulated at the functional corners, each output within 10 % of its rail; tests/test_function.py) | `tests/test_function.py::test_level_just_inside_and_just_past` [hand netlists whose sample sits LEVEL_FRAC x (1 - 1e-3) and x (1 + 1e-3) of the rail from its level, under and over each rail, tt: inside passes, past fails] | `tests/test_function.py::test_one_vector_of_one_output_wrong_alone` [ha_1 by hand: every sample passes; COUT wrong at A=1 B=0 alone: that one sample fails, named, the seven others pass] | n/a: judges each sample against its rail, no extreme | `tests/test_function.py::test_unknown_cell_is_bad_input` [unknown cell, unknown corner]; `tests/test_function.py::test_buffer_in_place_of_inverter_fails` [a buffer's netlist in place of the inverter's] |
