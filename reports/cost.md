@@ -1,6 +1,6 @@
 # Characterization cost, measured and projected
 
-Written by `make cost` (`python -m viafinger cost`, viafinger/char/cost.py) on tree 0670596, a host with 8 cores (`nproc` 2); the CPU figures were measured there in 58 s and change with the host. Counts do not: tests/test_cost.py re-derives every count below from the engines' code and the plan.
+Written by `make cost` (`python -m viafinger cost`, viafinger/char/cost.py) on tree 14661e4, a host with 8 cores (`nproc` 2); the CPU figures were measured there in 60 s and change with the host. Counts do not: tests/test_cost.py re-derives every count below from the engines' code and the plan.
 
 ## Transients per cell and corner (counted)
 
@@ -34,40 +34,40 @@ The search's count is modelled: its settling rounds depend on the simulated tran
 
 | cell | from | characterizer (s) | bench (s) | bench model load per process (s) | report bench per transient (s) | report max_cap per transient (s) |
 |---|---|---|---|---|---|---|
-| viafinger_hd__inv_1 | measured | 0.0060 | 0.0063 | 3.23 | 0.204 | 0.213 |
-| viafinger_hd__fa_1 | measured | 0.1566 | 0.1664 | 3.55 | 1.022 | 1.234 |
-| viafinger_hd__fa_2 | viafinger_hd__fa_1 x 1 (fa_1's netlist with wider output FETs: the same nodes) | 0.1566 | 0.1664 | 3.55 | 1.022 | 1.234 |
-| viafinger_hd__fa_4 | viafinger_hd__fa_1 x 1.2 (fa_1 with its output stages folded: more devices, the same nodes) | 0.1879 | 0.1997 | 3.55 | 1.226 | 1.481 |
-| viafinger_hd__fahcon_1 | viafinger_hd__fa_1 x 1 (the mirror adder less one output inverter) | 0.1566 | 0.1664 | 3.55 | 1.022 | 1.234 |
-| viafinger_hd__ha_1 | measured | 0.0719 | 0.0770 | 3.28 | 0.429 | 0.503 |
-| viafinger_hd__ha_2 | viafinger_hd__ha_1 x 1 (ha_1's netlist with wider output FETs) | 0.0719 | 0.0770 | 3.28 | 0.429 | 0.503 |
-| viafinger_hd__maj3_1 | measured | 0.0461 | 0.0493 | 3.54 | 0.391 | 0.458 |
-| viafinger_hd__maj3_2 | viafinger_hd__maj3_1 x 1 (maj3_1's netlist with wider output FETs) | 0.0461 | 0.0493 | 3.54 | 0.391 | 0.458 |
-| viafinger_hd__xor2_1 | measured | 0.0385 | 0.0416 | 3.42 | 0.316 | 0.368 |
-| viafinger_hd__xnor2_1 | viafinger_hd__xor2_1 x 1 (xor2_1's devices, the output stage turned) | 0.0385 | 0.0416 | 3.42 | 0.316 | 0.368 |
-| viafinger_hd__xor3_1 | viafinger_hd__fa_1 x 0.9 (about 24 FETs against fa_1's 28 (CPU per transient grows with the devices)) | 0.1410 | 0.1498 | 3.55 | 0.920 | 1.110 |
-| viafinger_hd__cmp42_1 | viafinger_hd__fa_1 x 2.5 (two chained fa_1 (56 FETs): 0.26-0.59 s per transient against fa_1's 0.16-0.175 s (FACTS)) | 0.3915 | 0.4161 | 3.55 | 2.555 | 3.084 |
-| viafinger_hd__cmp42_2 | viafinger_hd__fa_1 x 2.7 (cmp42_1 with its output stages folded) | 0.4229 | 0.4493 | 3.55 | 2.760 | 3.331 |
-| viafinger_hd__cmp42x_1 | viafinger_hd__fa_1 x 2.5 (a merged XOR cell of about the chained cell's 56 FETs) | 0.3915 | 0.4161 | 3.55 | 2.555 | 3.084 |
-| viafinger_hd__cmp42x_2 | viafinger_hd__fa_1 x 2.7 (cmp42x_1 with its output stages folded) | 0.4229 | 0.4493 | 3.55 | 2.760 | 3.331 |
+| viafinger_hd__inv_1 | measured | 0.0063 | 0.0065 | 3.59 | 0.210 | 0.222 |
+| viafinger_hd__fa_1 | measured | 0.1609 | 0.1714 | 3.80 | 0.934 | 1.176 |
+| viafinger_hd__fa_2 | viafinger_hd__fa_1 x 1 (fa_1's netlist with wider output FETs: the same nodes) | 0.1609 | 0.1714 | 3.80 | 0.934 | 1.176 |
+| viafinger_hd__fa_4 | viafinger_hd__fa_1 x 1.2 (fa_1 with its output stages folded: more devices, the same nodes) | 0.1931 | 0.2057 | 3.80 | 1.121 | 1.411 |
+| viafinger_hd__fahcon_1 | viafinger_hd__fa_1 x 1 (the mirror adder less one output inverter) | 0.1609 | 0.1714 | 3.80 | 0.934 | 1.176 |
+| viafinger_hd__ha_1 | measured | 0.0716 | 0.0775 | 3.44 | 0.441 | 0.502 |
+| viafinger_hd__ha_2 | viafinger_hd__ha_1 x 1 (ha_1's netlist with wider output FETs) | 0.0716 | 0.0775 | 3.44 | 0.441 | 0.502 |
+| viafinger_hd__maj3_1 | measured | 0.0455 | 0.0483 | 3.45 | 0.391 | 0.467 |
+| viafinger_hd__maj3_2 | viafinger_hd__maj3_1 x 1 (maj3_1's netlist with wider output FETs) | 0.0455 | 0.0483 | 3.45 | 0.391 | 0.467 |
+| viafinger_hd__xor2_1 | measured | 0.0387 | 0.0415 | 3.42 | 0.304 | 0.332 |
+| viafinger_hd__xnor2_1 | viafinger_hd__xor2_1 x 1 (xor2_1's devices, the output stage turned) | 0.0387 | 0.0415 | 3.42 | 0.304 | 0.332 |
+| viafinger_hd__xor3_1 | viafinger_hd__fa_1 x 0.9 (about 24 FETs against fa_1's 28 (CPU per transient grows with the devices)) | 0.1448 | 0.1543 | 3.80 | 0.841 | 1.058 |
+| viafinger_hd__cmp42_1 | viafinger_hd__fa_1 x 2.5 (two chained fa_1 (56 FETs): 0.26-0.59 s per transient against fa_1's 0.16-0.175 s (FACTS)) | 0.4022 | 0.4285 | 3.80 | 2.336 | 2.939 |
+| viafinger_hd__cmp42_2 | viafinger_hd__fa_1 x 2.7 (cmp42_1 with its output stages folded) | 0.4344 | 0.4628 | 3.80 | 2.522 | 3.175 |
+| viafinger_hd__cmp42x_1 | viafinger_hd__fa_1 x 2.5 (a merged XOR cell of about the chained cell's 56 FETs) | 0.4022 | 0.4285 | 3.80 | 2.336 | 2.939 |
+| viafinger_hd__cmp42x_2 | viafinger_hd__fa_1 x 2.7 (cmp42x_1 with its output stages folded) | 0.4344 | 0.4628 | 3.80 | 2.522 | 3.175 |
 
-The kit's whole model section (the bench's model-identity check loads it once per corner): 11.8 CPU-s per load.
+The kit's whole model section (the bench's model-identity check loads it once per corner): 12.6 CPU-s per load.
 
 ## Projection (CPU seconds)
 
 | | make lib's Liberty | reproduction | Liberty bench | report bench | largest group |
 |---|---|---|---|---|---|
-| today's cells | 787 | 190 | 253 | 91 | 45 |
-| today's cells on 2 cores (wall) | 393 | 95 | 126 | 46 | |
-| the planned core | 52,617 | 10,641 | 10,602 | 5,483 | 909 |
-| the planned core on 2 cores (wall) | 26,308 | 5,320 | 5,301 | 2,742 | |
+| today's cells | 802 | 193 | 261 | 87 | 44 |
+| today's cells on 2 cores (wall) | 401 | 96 | 131 | 43 | |
+| the planned core | 54,039 | 10,927 | 10,922 | 5,094 | 882 |
+| the planned core on 2 cores (wall) | 27,019 | 5,463 | 5,461 | 2,547 | |
 
 ## On 2 cores
 
 | | make lib's Liberty (CPU-s) | its wall (min) | make test's three modules (CPU-s) | make test (CPU-s) | make test's wall (min) |
 |---|---|---|---|---|---|
-| today's cells | 787 | 7 | 534 | 2,192 | 18 |
-| the planned core | 52,617 | 438 | 26,726 | 28,384 | 237 |
+| today's cells | 802 | 7 | 541 | 1,733 | 14 |
+| the planned core | 54,039 | 450 | 26,943 | 28,135 | 234 |
 
 ## Budget
 
@@ -75,11 +75,11 @@ What checking the library may cost on 2 cores (BUDGET), beside what was measured
 
 | figure | limit (min) | figure (min) | from |
 |---|---|---|---|
-| make_test_2_cores | 15 | 22.1 | a clean clone of tree 49fc009 with an empty HOME, `.ci/run` under taskset -c 0,1 (8-core host with other jobs): pytest 1309 s (1111 passed, 3 failed: this page, then stale, and a grouping test) after the damage step's 14 s |
-| core_make_test_2_cores | 50 | 236.5 | projected on this page (On 2 cores: the planned core) |
+| make_test_2_cores | 15 | 16.7 | a clean clone of tree 1ad3168 with an empty HOME, `.ci/run` under taskset -c 0,1 (8-core host with other jobs): make test 1002 s, pytest 960 s (1449 passed) |
+| core_make_test_2_cores | 50 | 234.5 | projected on this page (On 2 cores: the planned core) |
 | make_lib_fresh_2_cores | 10 | 0.7 | a fresh clone of tree 49fc009: `HOME=$(mktemp -d) taskset -c 2,3 make lib`, the venv's creation included, 8-core host with other jobs; the Liberty, the report pages and the folding page found current, the tree unchanged after |
 
-make test beyond the three modules: 1,658 CPU-s (a clean clone of tree 49fc009 under taskset -c 0,1 (.ci/run), 8-core host: the test durations summed (JUnit) less the three modules, plus make damage), held at today's figure for the planned core.
+make test beyond the three modules: 1,192 CPU-s (a clean clone of tree 1ad3168, pytest -n 4 --junitxml under taskset -c 0-3, 8-core host: the test durations summed (JUnit) less the three modules, plus make damage (14 s)), held at today's figure for the planned core.
 
 Wall time on 2 cores is the CPU divided by 2 (the test workers share the modules per cell and corner, `--dist loadgroup`; `make lib` runs its corners side by side), and never less than the largest single group. The bench's model-identity check (every device size of the library with the whole model section and with the cut, once per corner) is in the bench column. The cases of each module (mutated Liberty and report copies) re-use the groups' simulations and are not counted.
 
