@@ -13,9 +13,11 @@ the design's SDC. What it computes:
   LEF), rows must not overlap;
 * wirelength: the centre-line length of every routed wire segment of the DEF's NETS
   (signal nets; SPECIALNETS are the supplies), vias and patches not counted;
-* worst setup / hold slack and total power: a separate OpenSTA run (`sta`, the standalone
+* worst setup / hold slack and power: a separate OpenSTA run (`sta`, the standalone
   binary, not OpenROAD) on the netlist with the SPEF of each corner: `worst_slack -max /
-  -min -corner`, `report_power -corner` (default activities, the SDC's clock).
+  -min -corner`, `report_power -corner` (default activities, the SDC's clock): its Total
+  row's Internal, Switching, Leakage and Total columns (power_split(); a Total row missing,
+  or a column of it missing or not a number, is an error).
 """
 from __future__ import annotations
 
@@ -135,10 +137,30 @@ puts "VFB done"
 """
 
 
+_TOTAL_ROW = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$", re.M)
+
+
+def power_split(report: str) -> dict[str, float]:
+    """{'power_tt': total (mW), 'power_internal_tt', 'power_switching_tt' (mW),
+    'power_leakage_tt' (nW)} from the Total row of report_power's text: the four numbers and
+    the share after them; no such row, or a column of it not a number, is an error."""
+    rows = _TOTAL_ROW.findall(report)
+    assert len(rows) == 1, f"report_power: {len(rows)} Total rows of four figures and a share, want one"
+    got = {}
+    for name, v in zip(("internal", "switching", "leakage", "total"), rows[0]):
+        try:
+            got[name] = float(v)
+        except ValueError:
+            raise AssertionError(f"report_power: the Total row's {name} {v!r} is not a number") from None
+    return {"power_tt": got["total"] * 1e3, "power_internal_tt": got["internal"] * 1e3,
+            "power_switching_tt": got["switching"] * 1e3, "power_leakage_tt": got["leakage"] * 1e9}
+
+
 def sta(netlist: Path, top: str, libs: dict[str, list[Path]], spefs: dict[str, Path], sdc: Path,
         setup: str, hold: str, typical: str, run: Path) -> dict[str, float]:
     """{'setup_ss': worst setup slack at `setup` (ns), 'hold_ff': worst hold slack at `hold`
-    (ns), 'power_tt': total power at `typical` (mW)} from standalone OpenSTA."""
+    (ns), 'power_tt': total power at `typical` (mW) and its parts (power_split)} from
+    standalone OpenSTA."""
     corners = list(libs)
     netlist, sdc = Path(netlist).resolve(), Path(sdc).resolve()
     libs = {c: [Path(l).resolve() for l in ls] for c, ls in libs.items()}
@@ -159,6 +181,8 @@ def sta(netlist: Path, top: str, libs: dict[str, list[Path]], spefs: dict[str, P
         f"OpenSTA warned about its inputs; see {run}/blockfig_sta.log"
     setup_s = float(re.search(r"^VFB setup (\S+)$", p.stdout, re.M).group(1))
     hold_s = float(re.search(r"^VFB hold (\S+)$", p.stdout, re.M).group(1))
-    tot = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", p.stdout, re.M)
-    assert tot, f"no total power; see {run}/blockfig_sta.log"
-    return {"setup_ss": setup_s, "hold_ff": hold_s, "power_tt": float(tot.group(1)) * 1e3}
+    try:
+        power = power_split(p.stdout)
+    except AssertionError as e:
+        raise AssertionError(f"{e}; see {run}/blockfig_sta.log") from None
+    return {"setup_ss": setup_s, "hold_ff": hold_s, **power}

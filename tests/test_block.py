@@ -20,8 +20,11 @@ width; one input of one of our instances moved to another net, one instance remo
 replaced by its kit equivalent, one lost, one extra (the count); each kit equivalent the
 design's config lists taken out of DONT_USE_CELLS, one at a time (DONT_USE); an operand,
 a registered carry or a parity input moved in the RTL (the accumulator check); a function
-one minterm off finds no kit equivalent; each report figure times 2 and each just past
-its tolerance (tests/cases/block_report/, with the edges just inside that pass).
+one minterm off finds no kit equivalent; each report figure (the total power at tt and its
+parts, internal, switching and leakage, among them) times 2 and each just past its
+tolerance on both sides (tests/cases/block_report/, with the edges just inside that pass);
+the sign-off STA's total power at tt 1.1 block.POWER_SUM_TOL off its parts' sum, above and
+below (0.9 of it passes).
 
 At the end, the gates' own cases of tests/README.md's table (just past each limit, one item
 alone, the worst in both orders, garbled or removed input), on copies of this run's logs,
@@ -47,6 +50,7 @@ import klayout.db as db
 import pytest
 
 import blockcheck
+import blockfig
 from viafinger import cells, kit, paths, spec
 from viafinger.errors import BadInput, ViafingerError
 from viafinger.signoff import block, block_report, magic
@@ -667,6 +671,24 @@ def test_report_ratio_check_fails():
     assert block_report.ratio_problems(page)
 
 
+def test_report_power_note_follows_the_table():
+    """The page's paragraph on the power rows (block_report.power_note) is the one its table's
+    figures give: written again from the committed page's two columns, it is in the page; from
+    the columns with the internal power of ours one written unit up, or with our total before
+    (block_report.BEFORE) in place of today's, it is not."""
+    text = block_report.REPORT.read_text()
+    page = _page()
+    figs = {v: page[v] for v in block_report.VARIANTS}
+    assert "\n".join(block_report.power_note(figs)) in text
+    up = {v: dict(f) for v, f in figs.items()}
+    up["ours"]["power_internal_tt"] += 10 ** -block_report.DECIMALS["power_internal_tt"]
+    before = {v: dict(f) for v, f in figs.items()}
+    before["ours"]["power_tt"] = block_report.BEFORE["ours"]
+    assert before != figs
+    for edited in (up, before):
+        assert "\n".join(block_report.power_note(edited)) not in text
+
+
 @pytest.fixture(scope="module")
 def derived(so):
     return blockcheck.rederive(so)
@@ -880,10 +902,19 @@ def _violators(check: str, n: int) -> str:
             + "-" * 60 + "\n" + "".join(f"u{i}/X  0.75  0.80  -0.05 (VIOLATED)\n" for i in range(n)) + "\n")
 
 
-def _power(watts: float) -> str:
-    """report_power's total line (internal, switching, leakage, total)."""
+def _power(total, internal, switching, leakage) -> str:
+    """report_power's head and Total row as OpenSTA prints them with -digits 8 (Internal,
+    Switching, Leakage, Total in W, then the share); a figure given as text is printed as it
+    is, one given as None is left out (a column gone)."""
+    cols = " ".join(x if isinstance(x, str) else f"{x:.8e}"
+                    for x in (internal, switching, leakage, total) if x is not None)
     return ("Group                      Internal      Switching        Leakage          Total\n"
-            + "-" * 80 + "\n" + f"Total                0.00000000e+00 0.00000000e+00 0.00000000e+00 {watts:.8e} 100.0%\n")
+            + "-" * 80 + "\n" + f"Total                {cols} 100.0%\n")
+
+
+def _power_of(v: dict) -> str:
+    """report_power of one corner of a run's STA output (its total and the total's parts)."""
+    return _power(v["power"], v["power_internal"], v["power_switching"], v["power_leakage"])
 
 
 def _sta_reports(sta: dict, least_first: bool = False) -> dict[str, str]:
@@ -897,7 +928,7 @@ def _sta_reports(sta: dict, least_first: bool = False) -> dict[str, str]:
             out[f"{c},{path_delay}"] = _slack_only(groups[::-1] if least_first else groups)
         for key, check in CHECK_OF.items():
             out[f"{c},{check}"] = _violators(check, v[key])
-        out[f"{c},power"] = _power(v["power"])
+        out[f"{c},power"] = _power_of(v)
     return out
 
 
@@ -980,6 +1011,28 @@ def _sta_json_edited(edit):
     return make
 
 
+def _tt_power_edited(**figures):
+    """A case: this run's reports for block_sta.tcl with the typical corner's report_power
+    printing `figures` (total, internal, switching, leakage: text, or None for a column gone)
+    in place of the run's."""
+    def make(so):
+        r = _sta_reports(so.sta)
+        v = so.sta["corners"][_TT]
+        now = dict(total=v["power"], internal=v["power_internal"], switching=v["power_switching"],
+                   leakage=v["power_leakage"])
+        r[f"{_TT},power"] = _power(**dict(now, **figures))
+        return dict(reports=r)
+    return make
+
+
+def _tt_power_row_gone(so) -> dict:
+    """A case: this run's reports for block_sta.tcl, the typical corner's report_power without
+    its Total row."""
+    r = _sta_reports(so.sta)
+    r[f"{_TT},power"] = r[f"{_TT},power"].split("Total ")[0]
+    return dict(reports=r)
+
+
 def _reports_edited(key: str, text: str | None):
     """A case: this run's reports for block_sta.tcl with one replaced by text (None: removed)."""
     def make(so):
@@ -999,16 +1052,25 @@ STA_GARBLED = {
     "slack_not_a_number": (_reports_edited(f"{_SS},max", _slack_only([]).rstrip("\n") + "\ncore_clock   n/a\n"),
                            f"no setup slack at {_SS}"),
     "hold_report_removed": (_reports_edited(f"{_TT},min", None), "no such element"),
-    "power_total_line_gone": (_reports_edited(f"{_TT},power", _power(1e-3).split("Total ")[0]),
-                              f"no total power at {_TT}"),
-    "power_total_not_a_number": (_reports_edited(f"{_TT},power", _power(1e-3).replace("1.00000000e-03", "n/a")),
-                                 "Expecting value"),
+    "power_total_line_gone": (_tt_power_row_gone, f"no total power at {_TT}"),
+    "power_total_not_a_number": (_tt_power_edited(total="n/a"),
+                                 f"power at {_TT}: the Total row's total 'n/a' is not a number"),
+    "power_internal_not_a_number": (_tt_power_edited(internal="n/a"),
+                                    f"power at {_TT}: the Total row's internal 'n/a' is not a number"),
+    "power_switching_not_a_number": (_tt_power_edited(switching="-"),
+                                     f"power at {_TT}: the Total row's switching '-' is not a number"),
+    "power_leakage_not_a_number": (_tt_power_edited(leakage="n/a"),
+                                   f"power at {_TT}: the Total row's leakage 'n/a' is not a number"),
+    "power_leakage_column_gone": (_tt_power_edited(leakage=None),
+                                  f"power at {_TT}: the Total row's total '100.0%' is not a number"),
     "output_not_written": (lambda so: dict(out_text=None), "sign-off STA failed"),
     "exit_status_1": (lambda so: dict(out_text=_run_sta_json(so), rc=1), "sign-off STA failed"),
     "output_cut_short": (lambda so: dict(out_text=_first_half(_run_sta_json(so))), "Expecting"),
     "corner_gone": (_sta_json_edited(lambda c: c.pop(_TT)), ""),
     "corner_renamed": (_sta_json_edited(lambda c: c.update(xx=c.pop(_TT))), ""),
     "hold_slack_gone": (_sta_json_edited(lambda c: c[_FF].pop("hold")), "hold"),
+    "switching_power_gone": (_sta_json_edited(lambda c: c[_TT].pop("power_switching")),
+                             f"corner {_TT}: no power_switching"),
     "slew_count_gone": (_sta_json_edited(lambda c: c[_SS].pop("slew_violations")), "slew_violations"),
     "slack_quoted": (_sta_json_edited(lambda c: c[_SS].update(setup=str(c[_SS]["setup"]))),
                      f"corner {_SS}: setup '"),
@@ -1026,6 +1088,10 @@ STA_NOT_NUMBERS = {
                         f"corner {_SS}: slew_violations None is not a whole number"),
     "fanout_count_false": (_sta_json_edited(lambda c: c[_TT].update(fanout_violations=False)),
                            f"corner {_TT}: fanout_violations False is not a whole number"),
+    "leakage_power_nan": (_sta_json_edited(lambda c: c[_TT].update(power_leakage=float("nan"))),
+                          f"corner {_TT}: power_leakage nan is not a finite number"),
+    "internal_power_null": (_sta_json_edited(lambda c: c[_TT].update(power_internal=None)),
+                            f"corner {_TT}: power_internal None is not a finite number"),
 }
 TIMING_ERRORS = (ViafingerError, ValueError, KeyError, TypeError, AssertionError)
 
@@ -1040,10 +1106,12 @@ def test_sta_output_garbled_is_an_error(so, neg_dir, monkeypatch, case):
     """The timing gate on garbled or missing sign-off STA output of this run, each an error:
     block_sta.tcl (under tclsh, OpenROAD's commands stubbed) reading a setup report without a
     path group line, with a slack that is not a number, with one corner's hold report removed,
-    a power report without its total line or with a total that is not a number; sta.json not
-    written, written by a run exiting 1, cut to its first half; a copy of this run's sta.json
-    without a corner, with a corner renamed, without one corner's hold slack or slew count,
-    with a slack quoted or null; a corner's OpenRCX rules file missing."""
+    a power report without its Total row, with its total or one of the total's parts
+    (internal, switching, leakage) not a number, or with the leakage column gone (the share
+    read as the total); sta.json not written, written by a run exiting 1, cut to its first
+    half; a copy of this run's sta.json without a corner, with a corner renamed, without one
+    corner's hold slack, slew count or switching power, with a slack quoted or null; a
+    corner's OpenRCX rules file missing."""
     d = neg_dir / f"sta_garbled_{case}"
     d.mkdir()
     make, says = STA_GARBLED[case]
@@ -1065,9 +1133,10 @@ def test_sta_figures_not_numbers_are_errors(so, neg_dir, monkeypatch, case):
     """Copies of this run's sta.json with one figure that json.loads reads but is not a
     finite number or not a whole count: the setup slack at the setup corner NaN (NaN < 0 is
     false: it would read as met), the hold slack at the hold corner Infinity, a corner's slew
-    violation count null and its fan-out count false (both would read as no violation). Each
-    is an error of block.sign_off_sta (block.sta_problems) naming the corner and the figure,
-    before the gate reads it."""
+    violation count null and its fan-out count false (both would read as no violation), the
+    typical corner's leakage power NaN and its internal power null. Each is an error of
+    block.sign_off_sta (block.sta_problems) naming the corner and the figure, before the gate
+    or the report reads it."""
     d = neg_dir / f"sta_not_number_{case}"
     d.mkdir()
     make, says = STA_NOT_NUMBERS[case]
@@ -1075,6 +1144,31 @@ def test_sta_figures_not_numbers_are_errors(so, neg_dir, monkeypatch, case):
     with pytest.raises(ViafingerError, match="sign-off STA output .* is garbled") as e:
         _timing_gate(so.flow, d)
     assert says in str(e.value), str(e.value)
+
+
+@pytest.mark.parametrize("factor,ok", [(1 + 0.9 * block.POWER_SUM_TOL, True), (1 - 0.9 * block.POWER_SUM_TOL, True),
+                                       (1 + 1.1 * block.POWER_SUM_TOL, False), (1 - 1.1 * block.POWER_SUM_TOL, False)],
+                         ids=["inside_above", "inside_below", "past_above", "past_below"])
+def test_sta_power_parts_add_up_to_the_total(so, neg_dir, monkeypatch, factor, ok):
+    """A copy of this run's sta.json with the typical corner's total power times `factor`, its
+    parts (internal, switching, leakage) as run: 0.9 of block.POWER_SUM_TOL above or below
+    the parts' sum passes sign_off_sta (this run's rounding is far below it); 1.1 of it above
+    or below is an error naming that corner's total and its parts' sum, every other corner as
+    run."""
+    d = neg_dir / f"sta_power_sum_{factor!r}"
+    d.mkdir()
+    data = json.loads(_run_sta_json(so))
+    data["corners"][_TT]["power"] *= factor
+    _fake_openroad(monkeypatch, d, out_text=json.dumps(data))
+    if ok:
+        sta = block.sign_off_sta(so.flow, d)
+        assert sta["corners"][_TT]["power"] == data["corners"][_TT]["power"]
+        return
+    with pytest.raises(ViafingerError, match="sign-off STA output .* is garbled") as e:
+        block.sign_off_sta(so.flow, d)
+    msg = str(e.value)
+    assert f"corner {_TT}: power " in msg and "is not its parts' sum" in msg, msg
+    assert not any(f"corner {c}:" in msg for c in spec.corner_keys() if c != _TT), msg
 
 
 # ----------------------------------------------------------------------------- block_drc
@@ -1280,6 +1374,11 @@ REPORT_GARBLED = {
     "ratio_not_a_number": (lambda t: _report_row_edited(t, "setup_ss", "ratio", "-"),
                            "worst setup slack at ss (ns) ours / kit: '-' is not a number"),
     "cell_gone": (lambda t: _report_row_edited(t, "power_tt", "cells"), "no row 'total power at tt (mW)'"),
+    "leakage_row_gone": (lambda t: _report_row_edited(t, "power_leakage_tt"), "no row 'leakage power at tt (nW)'"),
+    "internal_not_a_number": (lambda t: _report_row_edited(t, "power_internal_tt", "ours", "n/a"),
+                              "internal power at tt (mW) ours: 'n/a' is not a number"),
+    "switching_ratio_not_a_number": (lambda t: _report_row_edited(t, "power_switching_tt", "ratio", "-"),
+                                     "switching power at tt (mW) ours / kit: '-' is not a number"),
     "label_unknown": (lambda t: t.replace("| cell area without taps and fill (um^2) |", "| cell area (um^2) |"),
                       "no row 'cell area without taps and fill (um^2)'"),
     "empty": (lambda t: "", "no row 'core area (um^2)'"),
@@ -1288,9 +1387,10 @@ REPORT_GARBLED = {
 
 @pytest.mark.parametrize("case", list(REPORT_GARBLED))
 def test_report_page_garbled(case):
-    """block_report.parse on edited copies of reports/block.md: a figure's row gone, a figure
-    of ours, of kit or a ratio that is not a number, a row with a cell fewer, a label renamed,
-    an empty page: each an error naming the row (and the column)."""
+    """block_report.parse on edited copies of reports/block.md: a figure's row gone (the worst
+    hold slack, the leakage power), a figure of ours, of kit or a ratio that is not a number
+    (among them the internal power of ours and the switching power's ratio), a row with a cell
+    fewer, a label renamed, an empty page: each an error naming the row (and the column)."""
     text = block_report.REPORT.read_text()
     edit, says = REPORT_GARBLED[case]
     bad = edit(text)
@@ -1300,14 +1400,55 @@ def test_report_page_garbled(case):
     assert says in str(e.value), e.value
 
 
-def test_report_problems_name_a_missing_figure():
-    """block_report.problems with one figure gone from the reported column or from the
-    re-derivation (the committed ours column against itself otherwise): that row, missing."""
+@pytest.mark.parametrize("key", ["hold_ff", "power_switching_tt"])
+def test_report_problems_name_a_missing_figure(key):
+    """block_report.problems with one figure (the worst hold slack, the switching power) gone
+    from the reported column or from the re-derivation (the committed ours column against
+    itself otherwise): that row, missing."""
     ours = _page()["ours"]
     assert block_report.problems(ours, ours, "ours") == []
-    cut = {k: v for k, v in ours.items() if k != "hold_ff"}
+    cut = {k: v for k, v in ours.items() if k != key}
     for reported, derived in ((cut, ours), (ours, cut)):
-        assert block_report.problems(reported, derived, "ours") == ["worst hold slack at ff (ns) ours: missing"]
+        assert block_report.problems(reported, derived, "ours") == [f"{block_report.LABEL[key]} ours: missing"]
+
+
+def test_report_cases_cover_every_figure():
+    """tests/cases/block_report holds, per column and per figure of block_report.FIGURES, the
+    figure doubled and both sides of its tolerance: a case just inside and one just past
+    above the re-derivation, and the same below (the cases test_report_case runs)."""
+    for column in block_report.VARIANTS:
+        got = {}
+        for _, c in blockcheck.cases(column):
+            off = c.get("offset", c.get("rel_offset"))
+            side = "doubled" if "factor" in c else ("above" if off > 0 else "below")
+            got.setdefault(c["figure"], set()).add((side, c["expect"]))
+        want = {("doubled", "fail"), ("above", "pass"), ("above", "fail"), ("below", "pass"), ("below", "fail")}
+        for k in block_report.KEYS:
+            assert got.get(k, set()) >= want, (column, k, sorted(want - got.get(k, set())))
+
+
+def test_rederived_power_report_garbled_is_an_error(derived, so):
+    """blockfig.power_split (the re-derivation's reading of report_power) on this run's
+    standalone OpenSTA log: as run, the figures the re-derivation gave; the Total row gone,
+    one of its parts or its total not a number, its leakage column gone, the row twice: each
+    an error naming what."""
+    log = (so.flow.run / "blockfig" / "blockfig_sta.log").read_text()
+    assert blockfig.power_split(log) == {k: derived[k] for k in ("power_tt",) + block_report.POWER_SPLIT}
+    row = next(ln for ln in log.splitlines() if ln.startswith("Total "))
+    nums = row.split()[1:5]
+    cases = {
+        "row_gone": (log.replace(row + "\n", ""), "0 Total rows"),
+        "internal_not_a_number": (log.replace(row, row.replace(nums[0], "n/a", 1)), "internal 'n/a' is not a number"),
+        "switching_not_a_number": (log.replace(row, row.replace(nums[1], "-", 1)), "switching '-' is not a number"),
+        "leakage_not_a_number": (log.replace(row, row.replace(nums[2], "n/a", 1)), "leakage 'n/a' is not a number"),
+        "total_not_a_number": (log.replace(row, row.replace(nums[3], "n/a", 1)), "total 'n/a' is not a number"),
+        "leakage_column_gone": (log.replace(row, row.replace(" " + nums[2], "", 1)), "0 Total rows"),
+        "row_twice": (log.replace(row, row + "\n" + row), "2 Total rows"),
+    }
+    for name, (text, says) in cases.items():
+        assert text != log, name
+        with pytest.raises(AssertionError, match=re.escape(says)):
+            blockfig.power_split(text)
 
 
 # ----------------------------------------------------------------------------- block_cells

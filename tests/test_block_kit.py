@@ -27,7 +27,8 @@ times 2, each tolerance's edges).
 Cases of the two kit fixtures (this one and tests/fixtures/block_kit/dense.json, read by
 tests/test_dense_kit.py): a stale key of one fails naming it alone, for a recorded key
 edited and for an input changed; a missing file; a garbled one (not JSON, a figure missing,
-a count that is not a whole number) fails with an error saying what.
+the total power's parts among them, a count that is not a whole number) fails with an error
+saying what.
 """
 from __future__ import annotations
 
@@ -217,6 +218,12 @@ GARBLED = {
     "slew_violations_half": (lambda d: next(iter(d["signoff"]["sta"]["corners"].values())).update(slew_violations=0.5),
                              "slew_violations: not a whole number"),
     "figure_missing": (_drop(["signoff", "figures", "wirelength"]), "signoff.figures.wirelength: not a number"),
+    "split_figure_missing": (_drop(["signoff", "figures", "power_internal_tt"]),
+                             "signoff.figures.power_internal_tt: not a number"),
+    "power_part_missing": (_drop(["signoff", "sta", "corners", "tt", "power_leakage"]),
+                           "signoff.sta.tt.power_leakage: not a number"),
+    "power_part_text": (_set(["signoff", "sta", "corners", "tt", "power_switching"], "3.5e-04"),
+                        "signoff.sta.tt.power_switching: not a number"),
     "lvs_missing": (_drop(["signoff", "lvs"]), "signoff.lvs: not a match"),
     "route_log_missing": (lambda d: d["flow"]["excerpts"]["logs"].pop("5_2_route.log"), "flow.excerpts"),
     "cores_missing": (_drop(["run", "cores"]), "run.cores: not a whole number"),
@@ -248,11 +255,13 @@ def test_fixture_not_json_fails(text, tmp_path):
         kit_flows.load(DESIGN, p)
 
 
-def test_rederived_figure_missing_fails(tmp_path):
-    """csacc6's re-derived figures are part of its fixture: one missing is an error."""
+@pytest.mark.parametrize("key", ["setup_ss", "power_leakage_tt"])
+def test_rederived_figure_missing_fails(key, tmp_path):
+    """csacc6's re-derived figures are part of its fixture: one missing (the worst setup
+    slack, the leakage power) is an error naming it."""
     data = kit_flows.read(DESIGN)
-    del data["rederived"]["setup_ss"]
+    del data["rederived"][key]
     p = tmp_path / f"{DESIGN}.json"
     p.write_text(json.dumps(data))
-    with pytest.raises(kit_flows.FixtureError, match=r"rederived\.setup_ss: not a number"):
+    with pytest.raises(kit_flows.FixtureError, match=rf"rederived\.{key}: not a number"):
         kit_flows.load(DESIGN, p)

@@ -73,7 +73,7 @@ def test_cost_page_counts_are_current():
     for p in PLAN:
         n = cost.code_counts(p.name) if p.registered else cost.model_counts(p)
         t = n[ks[0]]
-        want = [t["arcs"], t["char_tables"], t["char_search"], t["char_cap"], t["char_leak"], t["repro"], t["bench"],
+        want = [t["arcs"], t["char_tables"], t["char_search"], t["char_cap"], t["char_quiet"], t["char_leak"], t["repro"], t["bench"],
                 sum(n[k]["report"] for k in ks), sum(n[k]["report_maxcap"] for k in ks)]
         assert rows[p.name] == ("yes" if p.registered else "no", want), p.name
 
@@ -257,7 +257,7 @@ def _current_counts_page(tmp_path):
         n = cost.code_counts(p.name) if p.registered else cost.model_counts(p)
         t = n[ks[0]]
         rows[p.name] = ("yes" if p.registered else "no",
-                        [t["arcs"], t["char_tables"], t["char_search"], t["char_cap"], t["char_leak"], t["repro"],
+                        [t["arcs"], t["char_tables"], t["char_search"], t["char_cap"], t["char_quiet"], t["char_leak"], t["repro"],
                          t["bench"], sum(n[k]["report"] for k in ks), sum(n[k]["report_maxcap"] for k in ks)])
     f = tmp_path / "cost.md"
     f.write_text("## Transients per cell and corner (counted)\n\n"
@@ -265,9 +265,9 @@ def _current_counts_page(tmp_path):
     return f, rows
 
 
-@pytest.mark.parametrize("cell,column", [("viafinger_hd__xor2_1", 0), ("viafinger_hd__fa_1", 5),
-                                         ("viafinger_hd__ha_1", 8),
-                                         (next(p.name for p in PLAN if not p.registered), 6)])
+@pytest.mark.parametrize("cell,column", [("viafinger_hd__xor2_1", 0), ("viafinger_hd__fa_1", 6),
+                                         ("viafinger_hd__ha_1", 9), ("viafinger_hd__maj3_1", 4),
+                                         (next(p.name for p in PLAN if not p.registered), 7)])
 def test_page_count_one_off_fails_naming_that_cell(cell, column, tmp_path, monkeypatch, counts_now):
     """A page whose count table equals the counts derived now passes
     test_cost_page_counts_are_current; the same with one count of one cell one up, or one

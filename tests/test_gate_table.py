@@ -34,7 +34,7 @@ NA_COLUMNS = ("single_item", "min_max")          # where `n/a: <why>` may stand
 PREFIX = "gatecase"
 MEASURED = "0 (missing)"
 # the gates the issue names, at least (tests/README.md may list more)
-GATES = ("drc_cell", "drc_context", "lvs_cell", "lef", "liberty_repro", "liberty_bench", "liberty_contents",
+GATES = ("drc_cell", "drc_context", "lvs_cell", "lef", "liberty_repro", "liberty_bench", "liberty_contents", "power_e2e",
          "liberty_inputs_key", "report_bench", "report_inputs_key", "datasheet", "pin_access", "met1_taken",
          "routability", "block_flow", "block_timing", "block_drc", "block_lvs", "block_report", "spec", "area",
          "function", "verilog", "folding", "damage", "unmet", "cost_budget", "kit_fixture_report",

@@ -393,8 +393,19 @@ def test_liberty_contents():
                     last = max(r[-1] for t in tabs for r in t.values)
                     assert mt == pytest.approx(last, rel=1e-6), (c["name"], cd.name, o, mt, last)
             assert cell.attrs["cell_footprint"] == cd.footprint
+            quiet = {p for p, _ in characterize.quiet_vectors(cd)}
             for p in cd.inputs:
                 assert float(cell.one("pin", p).attrs["max_transition"]) == float(Ls["default_max_transition"])
+                # input internal_power: exactly on the pins with changes that switch no output
+                ip = cell.one("pin", p).find("internal_power")
+                assert len(ip) == (1 if p in quiet else 0), (ck, cd.name, p, len(ip))
+                for w in ip:
+                    assert "related_pin" not in w.attrs and [t.kind for t in w.groups] == ["rise_power", "fall_power"]
+                    for t in w.groups:
+                        assert t.args == ["power_inputs_1"] and "index_2" not in t.complex
+                        assert [float(v) for v in t.complex["index_1"][0][0].split(",")] == \
+                            [float(v) for v in Ls["index_1_input_transition"]]
+                        assert len(t.complex["values"]) == 1 and len(t.complex["values"][0]) == 1
 
 
 def test_footprint_one_per_function():
@@ -628,12 +639,17 @@ def _fake_measured(cd, order: int) -> dict:
     """cell_data's input r for `cd` without ngspice: every figure of arc n (arcs_of order) at
     table point (i, j) is base(i, j) + n (order 1) or base(i, j) - n (order -1), so the
     largest over a group's side vectors is its last arc in one order and its first in the
-    other; capacitances and leakages plain numbers, the DC outputs the function's."""
+    other; each point's load 0.01 x (j + 1) pF; the quiet changes' energies (input pin power)
+    a number per (pin, vector, index_1, direction); capacitances and leakages plain numbers,
+    the DC outputs the function's."""
     arcs = characterize.arcs_of(cd)
     n1, n2 = len(characterize.index_1()), int(spec()["liberty"]["index_2_points"])
-    pts = {arc: {(i, j): {q: 1.0 + 0.1 * i + 0.01 * j + order * n * 0.001 + 0.0001 * k
-                          for k, q in enumerate(characterize.TIMING_Q + characterize.POWER_Q)}
+    pts = {arc: {(i, j): {"load": 0.01 * (j + 1),
+                          **{q: 1.0 + 0.1 * i + 0.01 * j + order * n * 0.001 + 0.0001 * k
+                             for k, q in enumerate(characterize.TIMING_Q + characterize.POWER_Q)}}
                  for i in range(n1) for j in range(n2)} for n, arc in enumerate(arcs)}
+    quiet = {(pin, side, i): {"rise": -0.001 * (n + 1) - 0.0001 * i, "fall": 0.002 + 0.0003 * n}
+             for n, (pin, side) in enumerate(characterize.quiet_vectors(cd)) for i in range(n1)}
     V = 1.8
     leak = []
     import itertools
@@ -641,44 +657,102 @@ def _fake_measured(cd, order: int) -> dict:
         env = dict(zip(cd.inputs, bits))
         outs = {o: V * vlib.evaluate(vlib.parse_function(f), env) for o, f in cd.outputs.items()}
         leak.append({"vector": list(zip(cd.inputs, bits)), "nW": 1.0 + sum(bits), "outputs": outs})
-    return {"points": pts, "cap": {p: {"rise": 0.002, "fall": 0.0021} for p in cd.inputs}, "leak": leak}
+    return {"points": pts, "quiet": quiet, "cap": {p: {"rise": 0.002, "fall": 0.0021} for p in cd.inputs},
+            "leak": leak}
 
 
-def test_cell_data_takes_the_worst_side_vector_in_both_orders(cell_gds):
-    """maj3_1 (two side vectors per timing group): characterize.cell_data on measured figures
-    made up so that the largest of a group's vectors is its last in one order and its first in
-    the other writes, at every point, the largest over the group's vectors (timing) and over
-    the pin's vectors (internal_power), never the least; characterize.combine gives the
-    largest whichever order the arcs come in."""
-    name = "viafinger_hd__maj3_1"
+@pytest.mark.parametrize("name", ["viafinger_hd__maj3_1", "viafinger_hd__fa_1"])
+def test_cell_data_worst_timing_mean_power_in_both_orders(name, cell_gds):
+    """characterize.cell_data on measured figures made up so that the largest of a group's
+    vectors is its last in one order and its first in the other: every timing point is the
+    largest over the group's vectors, never the least; every internal_power point is the
+    MEAN over the pin's vectors of the output's share (I - P_in) / k +- C*V^2/2, recomputed
+    here from the made-up figures (k from the function: fa_1 A->COUT 2, A->SUM 1 or 2; P_in
+    of the input's direction), neither the largest nor the least; every input pin with
+    changes that switch no output (maj3_1's) carries the mean of their energies;
+    characterize.combine gives the largest whichever order the arcs come in."""
     cd = cells.get(name)
     arcs = characterize.arcs_of(cd)
-    out = next(iter(cd.outputs))
-    cmax = {(name, out): 0.1599}
+    cmax = {(name, o): 0.1599 for o in cd.outputs}
+    V = float(corner("tt")["voltage"])
+    quiet = characterize.quiet_vectors(cd)
+    assert bool(quiet) == (name == "viafinger_hd__maj3_1")
     for order in (1, -1):
         r = _fake_measured(cd, order)
-        got = characterize.cell_data(name, "tt", r, cmax, cmax, {(name, out): 1.49})
-        (op,) = got.outputs
-        for ta in op.timing:
-            mine = [a for a in arcs if (a.out, a.pin, a.sense) == (out, ta.related_pin, ta.timing_sense)]
-            assert len(mine) >= 2, (ta.related_pin, ta.timing_sense)
-            for q in characterize.TIMING_Q:
-                t = getattr(ta, q)
-                for i, row in enumerate(t.values):
-                    for j, v in enumerate(row):
-                        every = [r["points"][a][(i, j)][q] for a in mine]
-                        assert v == max(every) != min(every), (order, ta.related_pin, q, i, j)
-        for pa in op.power:
-            mine = [a for a in arcs if (a.out, a.pin) == (out, pa.related_pin)]
-            for q in characterize.POWER_Q:
-                for i, row in enumerate(getattr(pa, q).values):
-                    for j, v in enumerate(row):
-                        every = [r["points"][a][(i, j)][q] for a in mine]
-                        assert v == max(every) != min(every), (order, pa.related_pin, q, i, j)
+        got = characterize.cell_data(name, "tt", r, cmax, cmax, {k: 1.49 for k in cmax})
+        p_in = {}
+        for ip in got.inputs:
+            mine = [side for pin, side in quiet if pin == ip.name]
+            assert (ip.power is not None) == bool(mine), ip.name
+            if mine:
+                p_in[ip.name] = {}
+                for i in range(len(ip.power.index_1)):
+                    want = {d: sum(r["quiet"][(ip.name, sd, i)][d] for sd in mine) / len(mine) for d in ("rise", "fall")}
+                    assert ip.power.rise_power[i] == pytest.approx(want["rise"], rel=1e-12)
+                    assert ip.power.fall_power[i] == pytest.approx(want["fall"], rel=1e-12)
+                    p_in[ip.name][i] = want
+        for op in got.outputs:
+            out = op.name
+            for ta in op.timing:
+                mine = [a for a in arcs if (a.out, a.pin, a.sense) == (out, ta.related_pin, ta.timing_sense)]
+                for q in characterize.TIMING_Q:
+                    for i, row in enumerate(getattr(ta, q).values):
+                        for j, v in enumerate(row):
+                            every = [r["points"][a][(i, j)][q] for a in mine]
+                            assert v == max(every), (order, ta.related_pin, q, i, j)
+                            assert len(every) < 2 or v != min(every)
+            for pa in op.power:
+                mine = [a for a in arcs if (a.out, a.pin) == (out, pa.related_pin)]
+                assert len(mine) >= 2, (out, pa.related_pin)
+                for q in characterize.POWER_Q:
+                    d = q.split("_")[0]
+                    sign = 1 if d == "rise" else -1
+                    for i, row in enumerate(getattr(pa, q).values):
+                        for j, v in enumerate(row):
+                            shares = []
+                            for a in mine:
+                                pt = r["points"][a][(i, j)]
+                                half = 0.5 * pt["load"] * V * V
+                                k = sum(vlib.evaluate(vlib.parse_function(f), {**dict(a.side), a.pin: 0})
+                                        != vlib.evaluate(vlib.parse_function(f), {**dict(a.side), a.pin: 1})
+                                        for f in cd.outputs.values())
+                                din = d if a.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[d]
+                                e_in = p_in.get(a.pin, {}).get(i, {}).get(din, 0.0)
+                                shares.append((pt[q] - sign * half - e_in) / k + sign * half)
+                            assert v == pytest.approx(sum(shares) / len(shares), rel=1e-12, abs=1e-15), \
+                                (order, out, pa.related_pin, q, i, j)
+                            assert min(shares) < v < max(shares), (order, out, pa.related_pin, q, i, j)
         mine = [a for a in arcs if a.pin == cd.inputs[0]]
         for group in (mine, mine[::-1]):
             c = characterize.combine(r["points"], group, characterize.TIMING_Q)
             assert all(c[ij][q] == max(r["points"][a][ij][q] for a in mine) for ij in c for q in c[ij])
+
+
+def test_power_shares_add_up_to_the_event():
+    """The convention on fa_1 A with B=1, CIN=0 (the change switches SUM and COUT): the two
+    output shares that STA adds for the event, at one load on each output (the run loaded
+    that output alone), add up to the mean of the two runs' internal energies plus
+    C*V^2/2 per rising output less it per falling one (characterize.power_points alone)."""
+    name = "viafinger_hd__fa_1"
+    cd = cells.get(name)
+    side = (("B", 1), ("CIN", 0))
+    arcs = {a.out: a for a in characterize.arcs_of(cd) if a.pin == "A" and a.side == side}
+    assert set(arcs) == {"COUT", "SUM"} and characterize.switched(cd, "A", side) == ["COUT", "SUM"]
+    V = 1.8
+    load = {"COUT": 0.02, "SUM": 0.05}
+    internal = {"COUT": {"rise": 0.03, "fall": 0.025}, "SUM": {"rise": 0.034, "fall": 0.027}}
+    points = {}
+    for o, a in arcs.items():
+        half = 0.5 * load[o] * V * V
+        points[a] = {(0, 0): {"load": load[o], "rise_power": internal[o]["rise"] + half,
+                              "fall_power": internal[o]["fall"] - half}}
+    got = {o: characterize.power_points(cd, points, [a], {}, V)[(0, 0)] for o, a in arcs.items()}
+    # A rises: COUT rises (positive_unate), SUM falls (B=1 CIN=0: SUM = !A)
+    assert arcs["COUT"].sense == "positive_unate" and arcs["SUM"].sense == "negative_unate"
+    event = got["COUT"]["rise_power"] + got["SUM"]["fall_power"]
+    want = (internal["COUT"]["rise"] + internal["SUM"]["fall"]) / 2 \
+        + 0.5 * load["COUT"] * V * V - 0.5 * load["SUM"] * V * V
+    assert event == pytest.approx(want, rel=1e-12)
 
 
 def test_search_takes_the_worst_combination_in_both_orders(monkeypatch):

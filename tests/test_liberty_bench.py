@@ -54,7 +54,7 @@ def _tt_name():
 # ------------------------------------------------------------------ independent bench
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
            "capacitance", "rise_capacitance", "fall_capacitance", "leakage_power", "timing_sense",
-           "max_capacitance", "max_transition", "cell_footprint")
+           "max_capacitance", "max_transition", "cell_footprint", "input_power")
 
 
 @pytest.mark.parametrize("corner_key,cell", GRID)
@@ -451,8 +451,15 @@ def test_each_tolerance_just_past(corner_key, cell, tmp_path):
                 vecs = s["cells"][cell]["arcs"][(pin, out)]
                 sv = lv / (1 + side * f * bench.TOL[entry])
                 for v in vecs.values():
-                    if sense is None or v["points"][(a, b)].get("timing_sense") == sense:
-                        v["points"][(a, b)][entry] = sv
+                    pt = v["points"][(a, b)]
+                    if sense is None and entry in ("rise_power", "fall_power"):
+                        # inv_1: one output, no quiet change (k = 1, no P_in): the table's
+                        # figure is I + C*V^2/2 on the rise, I - C*V^2/2 on the fall
+                        half = 0.5 * pt["load"] * sim["V"] ** 2
+                        word = entry.split("_")[0]
+                        pt[f"{word}_internal"] = sv - (half if word == "rise" else -half)
+                    elif sense is None or pt.get("timing_sense") == sense:
+                        pt[entry] = sv
                 row, bad = judged(s, lib, entry, r0.where)
                 assert row.err == pytest.approx(f * bench.TOL[entry], rel=1e-6), (entry, side, f, str(row))
                 assert row.ok == ok and [(x.entry, x.where) for x in bad] == ([] if ok else [(entry, r0.where)]), \
@@ -478,6 +485,39 @@ def test_each_tolerance_just_past(corner_key, cell, tmp_path):
                     (entry, side, f, [str(x) for x in bad])
         checked.add(entry)
     assert checked == set(bench.TOL), set(bench.TOL) ^ checked
+
+
+@pytest.mark.parametrize("corner_key,cell", [("tt", "viafinger_hd__maj3_1")])
+def test_input_power_tolerance_just_past(corner_key, cell, tmp_path):
+    """An input pin's internal_power row (maj3_1, the changes that switch no output) on each
+    side of its limit, in both of its regimes: pin A's rise_power (|value| above
+    bench.INPUT_ENERGY_FLOOR_PJ: relative to the simulation) and pin C's rise_power (below
+    it: relative to the floor).  Every quiet vector of the pin set so that their mean is off
+    by tol x 0.99 (passes) or tol x 1.01 (fails, that row alone), the Liberty above the
+    simulation and below it."""
+    import copy
+    lib = _one_cell_liberty(corner_key, cell, tmp_path)
+    sim = _sim(corner_key, cell)
+    rows0 = bench.compare(sim, lib, only_cells=[cell])
+    assert all(r.ok for r in rows0), "\n".join(str(r) for r in rows0 if not r.ok)
+    tol, floor = bench.TOL["rise_power"], bench.INPUT_ENERGY_FLOOR_PJ
+    for pin, above in (("A", True), ("C", False)):
+        where = f"{pin} input [0]"
+        (r0,) = [r for r in rows0 if r.entry == "rise_power" and r.where == where]
+        assert (abs(r0.sim) > floor) == above, (pin, r0.sim, floor)
+        lv = r0.lib
+        for side in (1, -1):
+            for f, ok in ((1 - HAIR, True), (1 + HAIR, False)):
+                sv = lv / (1 + side * f * tol) if above else lv - side * f * tol * floor
+                s = copy.deepcopy(sim)
+                for (vec, a), pt in s["cells"][cell]["quiet"][pin].items():
+                    if a == 0:
+                        pt["rise"] = sv
+                rows = bench.compare(s, lib, only_cells=[cell])
+                (row,) = [r for r in rows if r.entry == "rise_power" and r.where == where]
+                bad = [(r.entry, r.where) for r in rows if not r.ok]
+                assert row.err == pytest.approx(f * tol, rel=1e-4), (pin, side, f, str(row))
+                assert bad == ([] if ok else [("rise_power", where)]), (pin, side, f, bad)
 
 
 @pytest.mark.parametrize("corner_key,cell", [TOL_CELL])
@@ -509,12 +549,11 @@ def test_max_capacitance_limits_just_past(corner_key, cell, tmp_path):
 # ------------------------------------------------------------------ the worst, in both orders
 @pytest.mark.parametrize("corner_key,cell", [TOL_CELL])
 def test_worst_side_vector_in_both_orders(corner_key, cell, tmp_path):
-    """The bench compares each timing group and internal_power group with the worst (max)
-    over its side vectors. inv_1's one side vector beside a second one (a copy under another
-    key) whose every figure is 10 % of its magnitude lower: every row passes whichever of
-    the two comes first; the copy 10 % higher, first or last: the group's delays,
-    transitions and rise_power fail (a bench taking the min, the first or the last vector
-    would fail one of these)."""
+    """The bench compares each timing group with the worst (max) over its side vectors.
+    inv_1's one side vector beside a second one (a copy under another key) whose every
+    delay and transition is 10 % of its magnitude lower: every row passes whichever of the
+    two comes first; the copy 10 % higher, first or last: the group's delays and transitions
+    fail (a bench taking the min, the first or the last vector would fail one of these)."""
     import copy
     lib = _one_cell_liberty(corner_key, cell, tmp_path)
     sim = _sim(corner_key, cell)
@@ -539,7 +578,56 @@ def test_worst_side_vector_in_both_orders(corner_key, cell, tmp_path):
             if ok:
                 assert not bad, [str(r) for r in rows if not r.ok]
             else:
-                assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power"} <= bad, bad
+                assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition"} <= bad, bad
+
+
+@pytest.mark.parametrize("corner_key,cell", [TOL_CELL])
+def test_mean_side_vector_power_in_both_orders(corner_key, cell, tmp_path):
+    """The bench compares each internal_power group with the MEAN over the pin's side
+    vectors of the output's share. inv_1's one side vector replaced by two (under two keys)
+    whose internal energies are the real one's +- 20 % of its magnitude: every power row
+    passes in both orders (the mean is the real one), where a bench taking the largest, the
+    least, the first or the last vector would be 20 % off (past TOL); both copies 20 % higher:
+    rise_power fails in both orders."""
+    import copy
+    lib = _one_cell_liberty(corner_key, cell, tmp_path)
+    sim = _sim(corner_key, cell)
+    (pin, out), vecs = next(iter(sim["cells"][cell]["arcs"].items()))
+    (key, real), = vecs.items()
+    other = (("Z", 0),)
+
+    def shifted(v: dict, by: float) -> dict:
+        w = copy.deepcopy(v)
+        for pt in w["points"].values():
+            for q in ("rise_internal", "fall_internal"):
+                if q in pt:
+                    pt[q] = pt[q] + by * abs(pt[q])
+        return w
+    for (b1, b2), ok in (((0.2, -0.2), True), ((0.2, 0.2), False)):
+        for first, last in ((shifted(real, b1), shifted(real, b2)), (shifted(real, b2), shifted(real, b1))):
+            s = copy.deepcopy(sim)
+            s["cells"][cell]["arcs"][(pin, out)] = {key: first, other: last}
+            rows = [r for r in bench.compare(s, lib, only_cells=[cell]) if r.entry in ("rise_power", "fall_power")]
+            assert rows
+            bad = {r.entry for r in rows if not r.ok}
+            assert (not bad) if ok else ("rise_power" in bad), (b1, b2, [str(r) for r in rows if not r.ok])
+
+
+def test_power_share_and_input_power_from_the_simulation():
+    """bench.share on made-up figures: an event switching two outputs gives each half its
+    internal energy less the input pin's power of the input's direction (negative_unate: the
+    output's rise is the input's fall), plus C*V^2/2 on the output's rise, less it on its fall;
+    with k = 1 and no input pin power, the kit's E_supply - C*V^2/2."""
+    V = 1.8
+    pt = {"load": 0.05, "rise_internal": 0.04, "fall_internal": 0.03}
+    half = 0.5 * 0.05 * V * V
+    p_in = {"rise": -0.004, "fall": 0.005}
+    assert bench.share(pt, "rise_power", "positive_unate", 2, p_in, V) == pytest.approx((0.04 + 0.004) / 2 + half)
+    assert bench.share(pt, "rise_power", "negative_unate", 2, p_in, V) == pytest.approx((0.04 - 0.005) / 2 + half)
+    assert bench.share(pt, "fall_power", "negative_unate", 2, p_in, V) == pytest.approx((0.03 + 0.004) / 2 - half)
+    e_supply_rise = 0.04 + 2 * half                      # the load's charge comes from VPWR
+    assert bench.share(pt, "rise_power", "positive_unate", 1, None, V) == pytest.approx(e_supply_rise - half)
+    assert bench.share(pt, "fall_power", "positive_unate", 1, None, V) == pytest.approx(0.03 - half)
 
 
 def _fake_maxcap_runs(cell: str, out: str, pin: str, declared: float, transitions: list[tuple[float, float]],

@@ -15,8 +15,11 @@ its own Liberty reader) and re-measures a committed Liberty with its own ngspice
 * delays and transitions: meas trig/targ at the Liberty thresholds (first crossing after
   the edge); numerics of its own (gear, its own step limits and tolerances);
 * energy: meas integ of the instance's own supply current over a window of WINDOW ns,
-  minus the static energy of the new state (from this session's own operating points),
-  minus C_load*V^2/2 on either edge (the kit Liberty's convention);
+  minus the static energy of the new state (from this session's own operating points):
+  E_supply of the edge (one output loaded, the others at 0 pF); the internal energy I is
+  E_supply less C_load*V^2 on an output rise, E_supply on a fall;
+* input changes that switch no output (found from the Liberty's functions of every output):
+  the same energy with every output at 0 pF, each output checked to stay at its rail;
 * pin capacitance: meas integ of the input source current during the input ramp, / V, at
   input transition 0.1 ns and load 0.005 pF (characterization compare point);
 * leakage: the operating-point supply current per input vector;
@@ -26,7 +29,15 @@ Arcs: for every output and related pin the bench finds the sensitizing side vect
 the Liberty's own function string, simulates each, and groups them by the sense the
 simulation shows.  The related pin's timing groups must carry exactly those senses (one
 group per sense); each group's tables must equal, at POINTS, the WORST (max) over the
-vectors of its sense; the pin's one internal_power group the max over all its vectors.
+vectors of its sense.  Power (the convention of viafinger/views/liberty.py, re-derived here
+from the simulation and the function strings): the pin's one internal_power group on the
+output must equal, at POINTS, the MEAN over all its vectors of the output's share
+    (I - P_in) / k + C_load*V^2/2 on the output's rise, - C_load*V^2/2 on its fall
+(k: the outputs the change switches, from the functions; P_in: the input pin's power at the
+input's direction, 0 for a pin without quiet changes); an input pin with quiet changes must
+have one internal_power group whose rise_power / fall_power equal, at the index_1 positions
+of POINTS, the mean over its quiet vectors of the simulated energy (P_in); a pin without
+quiet changes must have none.
 
 Named arcs (simulate_arcs / compare_arcs, for the damaged copies of signoff/damage.py): only
 the named timing groups at the named table points, every named cell in one circuit and one
@@ -116,6 +127,15 @@ SETTLE_FRAC = 1e-4
 # under 3 % of the smallest |fall_power| of the inverter at the checked points.
 ENERGY_FLOOR_PJ = 2e-5
 ENERGY_FLOOR_FRAC = 0.01
+# Floor for an input pin's own internal_power (the changes that switch no output): these are
+# small (maj3_1's C: -0.33 fJ on its rise at ss) and the window's length is part of them: an
+# internal node that settles slowly at 100 C gives C's rise -0.3437 fJ here (20 ns windows)
+# and -0.3344 fJ with the characterizer's 25 ns (the bench re-run with WINDOW_NS = 25: 0.6 to
+# 0.9 % off, against 3.3 to 3.6 % at 20 ns).  The error is taken relative to the larger of the
+# simulated value and INPUT_ENERGY_FLOOR_PJ (1 fJ): TOL x 1 fJ = 0.03 fJ, 2.4 x that window
+# term, while a halved or doubled table (0.17 fJ off at C's rise, 1.7 fJ at A's) or its rise
+# and fall traded (-0.33 against +1.29 fJ) are past it.
+INPUT_ENERGY_FLOOR_PJ = 1e-3
 INPUT_SLEW_TOL = 0.005
 SENSES = ("positive_unate", "negative_unate")
 
@@ -201,6 +221,22 @@ def _sensitizing(inputs, func, pin):
         hi = libparse.eval_function(func, {**env, pin: 1})
         if lo != hi:
             yield env, ("positive_unate" if hi else "negative_unate")
+
+
+def switched(outs: list[dict], ins: list[str], pin: str, env: dict) -> list[str]:
+    """The output pins (parsed) whose function changes with `pin` under the side vector `env`."""
+    return [o["name"] for o in outs
+            if libparse.eval_function(o["attr"]["function"], {**env, pin: 0})
+            != libparse.eval_function(o["attr"]["function"], {**env, pin: 1})]
+
+
+def quiet(outs: list[dict], ins: list[str], pin: str):
+    """Every side vector under which a change of `pin` switches no output."""
+    others = [p for p in ins if p != pin]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        env = dict(zip(others, bits))
+        if not switched(outs, ins, pin, env):
+            yield env
 
 
 def _related(o: dict) -> list[str]:
@@ -349,6 +385,27 @@ class _Session:
             self.plan.append((tag, self.k, name, pin, oname, dict(env), slew, load))
         self.ctl += ["destroy all"]
 
+    def quiet_run(self, name, pin, env, slew, a):
+        """One run of an input change that switches no output: `pin` rises at T1 and falls at
+        T1 + WINDOW under `env`, every output at 0 pF; each window's supply charge and every
+        output's level at both ends of both windows."""
+        self.k += 1
+        k, t1, W = self.k, T1_NS, WINDOW_NS
+        V = self.V
+        self.ctl += self._inputs(pin, env, slew) + self._loads(None, 0)
+        self.ctl += [f"tran {TSTEP_PS}p {self.t_end}n 0 {TMAX_PS}p",
+                     f"meas tran sr{k} trig v(a_{pin}) val={0.2 * V} td={t1}n rise=1 "
+                     f"targ v(a_{pin}) val={0.8 * V} td={t1}n rise=1",
+                     f"meas tran sf{k} trig v(a_{pin}) val={0.8 * V} td={t1 + W}n fall=1 "
+                     f"targ v(a_{pin}) val={0.2 * V} td={t1 + W}n fall=1"]
+        for e, (ts, te) in enumerate(((t1, t1 + W), (t1 + W, t1 + 2 * W)), 1):
+            self.ctl += [f"meas tran q{k}_{e} integ i(vd) from={ts}n to={te}n"]
+            for j, o in enumerate(self.slot.outs):
+                self.ctl += [f"meas tran o{k}_{e}_{j}a find v(y_{o}) at={ts}n",
+                             f"meas tran o{k}_{e}_{j}b find v(y_{o}) at={te}n"]
+        self.ctl += ["destroy all"]
+        self.plan.append((("quiet", a, len(self.slot.outs)), k, name, pin, None, dict(env), slew, 0.0))
+
     def cap_run(self, name, pin, env, oname, slew, load):
         self.k += 1
         k, t1, W = self.k, T1_NS, WINDOW_NS
@@ -474,6 +531,11 @@ def _cell_session(c: dict, cell: dict, parts, run: Path, models: str) -> _Sessio
                     for (a, b) in POINTS:
                         s.edge_run(("arc", a, b, fsense), name, pin, o["name"], env,
                                    tab["i1"][a], tab["i2"][b], energy=True)
+        i1 = libparse.table(libparse.kid(libparse.kids(outs[0], "timing")[0], "cell_rise"))["i1"]
+        for pin in ins:
+            for env in quiet(outs, ins, pin):
+                for a in sorted({a for a, _ in POINTS}):
+                    s.quiet_run(name, pin, env, i1[a], a)
         for pin in ins:
             func = outs[0]["attr"]["function"]
             env = next((e for e, _ in _sensitizing(ins, func, pin)), {p: 0 for p in ins if p != pin})
@@ -510,6 +572,19 @@ def _collect(out: dict, s: _Session, m: dict) -> None:
                 out["slew_errors"].append((cell, k, sm, slew, got))
         if tag == "cap":
             cd["cap"][pin] = {"rise": -m[f"qr{k}"] / V * 1e12, "fall": m[f"qf{k}"] / V * 1e12}
+            continue
+        if tag[0] == "quiet":
+            _, a, nout = tag
+            pt: dict = {}
+            for e, word in ((1, "rise"), (2, "fall")):
+                for j in range(nout):
+                    ya, yb = m[f"o{k}_{e}_{j}a"], m[f"o{k}_{e}_{j}b"]
+                    if abs(yb - ya) > SETTLE_FRAC * V or min(abs(yb), abs(yb - V)) > SETTLE_FRAC * V:
+                        pt["error"] = f"output {j} moved in a quiet change ({ya:.5f} -> {yb:.5f} V, edge {e})"
+                state = dict(env, **{pin: 1 if e == 1 else 0})
+                i_leak = cd["leak"][tuple(sorted(state.items()))] / V * 1e-9     # A
+                pt[word] = (-m[f"q{k}_{e}"] * V - V * i_leak * WINDOW_NS * 1e-9) * 1e12
+            cd.setdefault("quiet", {}).setdefault(pin, {})[(tuple(sorted(env.items())), a)] = pt
             continue
         energy = tag[0] == "arc"
         pt = _edge_point(m, k, V, pin, env, load, energy, delay=energy, leak=cd["leak"])
@@ -591,8 +666,10 @@ def _edge_point(m: dict, k: int, V: float, pin: str, env: dict, load: float, ene
             state = dict(env, **{pin: 1 if e == 1 else 0})
             i_leak = leak[tuple(sorted(state.items()))] / V * 1e-9     # A
             en = -m[f"q{k}_{e}"] * V - V * i_leak * W
-            en -= 0.5 * load * 1e-12 * V * V
-            pt[f"{word}_power"] = en * 1e12
+            if dout == "r":
+                en -= load * 1e-12 * V * V              # the load's charge: I, the internal energy
+            pt[f"{word}_internal"] = en * 1e12
+            pt["load"] = load
         if delay:
             pt[f"cell_{word}"] = m[f"d{k}_{e}{dout}"] * 1e9
     if len(senses) == 2:
@@ -651,6 +728,9 @@ def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None, only_cells
         if sd is None:
             rows.append(Row(cname, name, "cell", "", "in Liberty", "not simulated", False))
             continue
+        outs_all = _pins(cell, "output")
+        ins_all = [p["name"] for p in _pins(cell, "input")]
+        p_in = _input_power_rows(add, rows, cname, name, cell, sd)
         for p in _pins(cell, "input"):
             pn = p["name"]
             mt = p["attr"].get("max_transition")
@@ -719,17 +799,69 @@ def compare(sim: dict, liberty: Path, tt_liberty: Path | None = None, only_cells
                 if len(pw) != 1:
                     rows.append(Row(cname, name, "rise_power", f"{where0} internal_power groups", len(pw), 1, False))
                     continue
-                allpts = [v["points"] for _, v in sorted(vecs.items())]
                 for (a, b) in POINTS:
                     where = f"{where0} [{a},{b}]"
-                    pts = [p[(a, b)] for p in allpts]
-                    if any("error" in p for p in pts) or not pts:
+                    pts = [(vec, v["function_sense"], v["points"][(a, b)]) for vec, v in sorted(vecs.items())]
+                    if any("error" in p for _, _, p in pts) or not pts:
                         continue
                     for q in ("rise_power", "fall_power"):
                         tab = libparse.table(libparse.kid(pw[0], q))
                         floor = max(ENERGY_FLOOR_PJ, ENERGY_FLOOR_FRAC * max(abs(v) for r in tab["v"] for v in r))
-                        add(name, q, where, tab["v"][a][b], max(p[q] for p in pts), TOL[q], floor)
+                        shares = [share(p, q, sense, len(switched(outs_all, ins_all, pin, dict(vec))),
+                                        p_in.get(pin, {}).get(a), V=sim["V"]) for vec, sense, p in pts]
+                        add(name, q, where, tab["v"][a][b], sum(shares) / len(shares), TOL[q], floor)
     return rows
+
+
+def share(pt: dict, q: str, sense: str, k: int, p_in: dict | None, V: float) -> float:
+    """One vector's figure of an output's internal_power table `q` (rise_power: the output's
+    rise): (I - P_in) / k +- C_load*V^2/2, P_in that of the input's direction (0 without one)."""
+    word = q.split("_")[0]
+    half = 0.5 * pt["load"] * V * V                     # pJ (pF * V^2)
+    in_word = word if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[word]
+    e_in = p_in[in_word] if p_in else 0.0
+    return (pt[f"{word}_internal"] - e_in) / k + (half if word == "rise" else -half)
+
+
+def _input_power_rows(add, rows, cname, name, cell, sd) -> dict:
+    """Each input pin's internal_power against the mean over its quiet vectors at the
+    index_1 positions of POINTS; {pin: {index_1 position: {"rise": pJ, "fall": pJ}}} (the
+    simulated means, which the output shares take out)."""
+    out: dict = {}
+    o0 = _pins(cell, "output")[0]
+    i1_out = libparse.table(libparse.kid(libparse.kids(o0, "timing")[0], "cell_rise"))["i1"]
+    for p in _pins(cell, "input"):
+        pn = p["name"]
+        sim = sd.get("quiet", {}).get(pn, {})
+        groups = libparse.kids(p, "internal_power")
+        if not sim:
+            rows.append(Row(cname, name, "input_power", f"{pn}: no change of it is quiet", len(groups), 0,
+                            not groups))
+            continue
+        bad = [f"{dict(vec)} [{a}]: {pt['error']}" for (vec, a), pt in sorted(sim.items()) if "error" in pt]
+        if bad:
+            rows.append(Row(cname, name, "simulation", f"{pn} quiet changes", "", "; ".join(bad[:3]), False))
+            continue
+        pos = sorted({a for _, a in sim})
+        out[pn] = {a: {w: sum(pt[w] for (v, b), pt in sim.items() if b == a) /
+                       sum(1 for (v, b) in sim if b == a) for w in ("rise", "fall")} for a in pos}
+        rows.append(Row(cname, name, "input_power", f"{pn}: internal_power groups", len(groups), 1,
+                        len(groups) == 1))
+        if len(groups) != 1:
+            continue
+        for q in ("rise_power", "fall_power"):
+            t = libparse.kid(groups[0], q)
+            vals = libparse.floats(t["cplx"]["values"][0][0])
+            i1 = libparse.floats(t["cplx"]["index_1"][0][0])
+            ok = "index_2" not in t["cplx"] and len(t["cplx"]["values"][0]) == 1 and i1 == i1_out
+            rows.append(Row(cname, name, "input_power", f"{pn} {q}: one row over the outputs' index_1",
+                            f"{len(t['cplx']['values'][0])} x {len(vals)}, index_1 {i1}", f"1 x {len(i1_out)}", ok))
+            if not ok:
+                continue
+            floor = INPUT_ENERGY_FLOOR_PJ
+            for a in pos:
+                add(name, q, f"{pn} input [{a}]", vals[a], out[pn][a][q.split("_")[0]], TOL[q], floor)
+    return out
 
 
 def _timing_rows(add, rows, cname, name, where0, t, mine, points) -> None:

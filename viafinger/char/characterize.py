@@ -32,7 +32,11 @@ function is unate in gives one timing group; a pin it is not unate in (SUM = A^B
 one positive_unate and one negative_unate group, as the kit's sky130_fd_sc_hd__fa_1 does,
 no `when`.  Each table point of a group holds the WORST (largest) value over the group's
 vectors.  internal_power: one group per related pin (the kit's fa_1 SUM has one per related
-pin, no `when`), each point the largest over all sensitizing vectors of that pin.
+pin, no `when`), each point the MEAN over all sensitizing vectors of that pin of the arc's
+share (power_points; the convention: views/liberty.py's docstring).  An input change that
+switches no output (quiet_vectors: maj3_1 with its other two inputs equal) is simulated with
+every output at 0 pF ("quiet" runs, every index_1) and written as the input pin's own
+internal_power (rise_power / fall_power over index_1 only, "power_inputs_1").
 
 Definitions (all thresholds from the spec's `liberty` section)
 -------------------------------------------------------------
@@ -46,10 +50,14 @@ Definitions (all thresholds from the spec's `liberty` section)
   [edge, edge + WINDOW] of the cell's own supply (VPWR and VPB):
       E_supply = V * integral(-i(Vdd)) dt - V * I_static * WINDOW
   where I_static is the DC supply current (leakage) of the state after the edge, from the
-  leakage operating points.  rise_power = fall_power = E_supply - C_load * V^2 / 2: the kit's
-  convention (sky130_fd_sc_hd Liberty: positive and growing with load on the rise,
-  negative on the fall); tools add C*V^2/2 per toggle as switching power, so a cycle
-  totals E_supply(rise) + E_supply(fall).
+  leakage operating points.  The run loads one output (C_load), the others sit at 0 pF.
+  Its internal energy I = E_supply - C_load * V^2 on an output rise (the load's charge
+  comes from VPWR), E_supply on a fall.  Written (power_points): per side vector
+      share = (I - P_in) / k + C_load * V^2 / 2 on the rise, - C_load * V^2 / 2 on the fall
+  with k the number of outputs the input change switches and P_in the input pin's
+  internal_power at that input transition and direction (0 where the pin has none), then
+  the mean over the pin's sensitizing vectors.  With k = 1 and P_in = 0 this is the kit's
+  E_supply - C_load * V^2 / 2 (positive on the rise, negative on the fall).
 * Pin capacitance: charge delivered by the input source during the input ramp (0 to 100 %
   of the swing) divided by V, at input transition = characterization.compare_input_transition and load =
   characterization.compare_loads[0]; rise_ from the rising input edge, fall_ from the
@@ -425,6 +433,10 @@ def measure(corner_key: str, insts: list[Run], raws: dict) -> dict:
             q2 = _integral(t, vin, e2, e2 + r)      # during the falling ramp
             cell["cap"][arc.pin] = {"rise": -q1 / V * 1e12, "fall": q2 / V * 1e12}
             continue
+        if inst.kind == "quiet":
+            cell.setdefault("quiet", {})[(arc.pin, arc.side, inst.i1)] = _quiet(corner_key, inst, tr,
+                                                                               leak_current)
+            continue
         edges = _edges(corner_key, inst, tr, settle=True)
         ivdd = tr["i(vdd)"]
         for ed in edges:
@@ -438,11 +450,42 @@ def measure(corner_key: str, insts: list[Run], raws: dict) -> dict:
             raise ViafingerError(f"{inst.cell} {arc.pin}->{arc.out} side {dict(arc.side)} at {c['name']}: "
                                  f"simulation gives {sim_sense}, the function "
                                  f"{cells.get(inst.cell).outputs[arc.out]} says {arc.sense}")
-        pt = cell["points"].setdefault(arc, {}).setdefault((inst.i1, inst.i2), {})
+        pt = cell["points"].setdefault(arc, {}).setdefault((inst.i1, inst.i2), {"load": inst.load})
         for ed in edges:
             d = "rise" if ed["out"] == "r" else "fall"
             pt.update({f"cell_{d}": ed["delay"], f"{d}_transition": ed["trans"], f"{d}_power": ed["energy"]})
     return res
+
+
+def _quiet(corner_key: str, inst: Run, tr: dict, leak_current: dict) -> dict:
+    """A quiet run's energy per input edge ({"rise": pJ, "fall": pJ}, the input's direction):
+    the window's supply energy less the static energy of the state after the edge; every
+    output must sit at its function's rail at both ends of both windows (no output switches)."""
+    c = spec_corner(corner_key)
+    V = float(c["voltage"])
+    S = SETTINGS
+    ns = 1e-9
+    t = tr["time"]
+    e1 = S["t_edge1_ns"] * ns
+    e2 = e1 + S["window_ns"] * ns
+    e3 = e2 + S["window_ns"] * ns
+    cd = cells.get(inst.cell)
+    arc = inst.arc
+    out = {}
+    for (ts, te, d, lv) in ((e1, e2, "rise", 1), (e2, e3, "fall", 0)):
+        state = dict(arc.side, **{arc.pin: lv})
+        for o, func in cd.outputs.items():
+            want = V * lib.evaluate(lib.parse_function(func), state)
+            vo = tr[f"v(out_{o})".lower()]
+            for x in (_at(t, vo, ts), _at(t, vo, te)):
+                if abs(x - want) > S["settle_frac"] * V:
+                    raise ViafingerError(f"{inst.cell} {arc.pin} side {dict(arc.side)} slew {inst.slew} at "
+                                         f"{c['name']}: output {o} at {x:.4f} V, not {want:.1f} V, in an "
+                                         "input change that switches no output")
+        i_static = leak_current[(inst.cell, tuple(sorted(state.items())))]
+        e = V * (-_integral(t, tr["i(vdd)"], ts, te)) - V * i_static * (te - ts)
+        out[d] = e * 1e12
+    return out
 
 
 TIMING_Q = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -453,6 +496,66 @@ def combine(points: dict, arcs: list[Arc], qs, how=max) -> dict:
     """{(i1, i2): {q: how(value over `arcs`)}}: the worst (max) over side vectors."""
     keys = points[arcs[0]].keys()
     return {ij: {q: how(points[a][ij][q] for a in arcs) for q in qs} for ij in keys}
+
+
+def mean(values) -> float:
+    v = list(values)
+    return sum(v) / len(v)
+
+
+def switched(cd, pin: str, side) -> list[str]:
+    """The outputs that change when `pin` changes under the side vector `side`."""
+    env = dict(side)
+    return [o for o, f in cd.outputs.items()
+            if lib.evaluate(lib.parse_function(f), {**env, pin: 0}) != lib.evaluate(lib.parse_function(f), {**env, pin: 1})]
+
+
+def quiet_vectors(cd) -> list[tuple[str, tuple]]:
+    """(pin, side vector) of every input change that switches no output, in the cell's pin
+    order, vectors in counting order."""
+    out = []
+    for pin in cd.inputs:
+        others = [p for p in cd.inputs if p != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(sorted(zip(others, bits)))
+            if not switched(cd, pin, side):
+                out.append((pin, side))
+    return out
+
+
+def input_power(cd, quiet: dict) -> dict[str, dict[int, dict[str, float]]]:
+    """{pin: {i1: {"rise": pJ, "fall": pJ}}}: per input pin with quiet vectors, the mean over
+    them of the quiet runs' energy per input direction (pins without quiet vectors absent)."""
+    out: dict = {}
+    for pin, side in quiet_vectors(cd):
+        for i1 in range(len(index_1())):
+            out.setdefault(pin, {}).setdefault(i1, []).append(quiet[(pin, side, i1)])
+    return {p: {i1: {d: mean(x[d] for x in v) for d in ("rise", "fall")} for i1, v in by.items()}
+            for p, by in out.items()}
+
+
+def power_points(cd, points: dict, arcs: list[Arc], p_in: dict, V: float, how=mean) -> dict:
+    """{(i1, i2): {rise_power, fall_power}} of one internal_power group (its arcs: one output,
+    one related pin, every sensitizing vector): per vector the output's share of the event,
+    (I - P_in) / k + C*V^2/2 on the output's rise (- C*V^2/2 on its fall), I the run's internal
+    energy (E_supply less C*V^2 on the rise), k the outputs the change switches, P_in the
+    pin's input internal_power at the input's direction (p_in: input_power()[pin], or {});
+    `how` over the vectors (the Liberty: the mean)."""
+    out = {}
+    for ij in points[arcs[0]]:
+        vals = {q: [] for q in POWER_Q}
+        for a in arcs:
+            pt = points[a][ij]
+            k = len(switched(cd, a.pin, a.side))
+            half = 0.5 * pt["load"] * 1e-12 * V * V * 1e12
+            for d in ("rise", "fall"):
+                sign = 1 if d == "rise" else -1
+                internal = pt[f"{d}_power"] - sign * half
+                in_dir = d if a.sense == "positive_unate" else ("fall" if d == "rise" else "rise")
+                pin_e = p_in.get(ij[0], {}).get(in_dir, 0.0)
+                vals[f"{d}_power"].append((internal - pin_e) / k + sign * half)
+        out[ij] = {q: how(v) for q, v in vals.items()}
+    return out
 
 
 # ----------------------------------------------------------------------------- search
@@ -644,9 +747,18 @@ def build_session(corner_key: str, subs: dict, run: Path, cmax: dict, cmax_tt: d
                 continue
             seen.add(arc.pin)
             d.switching("cap", cd, arc, float(ch["compare_input_transition"]), float(ch["compare_loads"][0]))
+        quiet_runs(d, cd)
         for bits in itertools.product((0, 1), repeat=len(cd.inputs)):
             d.leak(cd, bits)
     return d
+
+
+def quiet_runs(d: "_Session", cd) -> None:
+    """Every input change that switches no output (quiet_vectors), at every index_1, every
+    output at 0 pF."""
+    for pin, side in quiet_vectors(cd):
+        for a, slew in enumerate(index_1()):
+            d.switching("quiet", cd, Arc(pin, "", side, "quiet"), slew, 0.0, a)
 
 
 def cell_data(name: str, corner_key: str, r: dict, cmax: dict, cmax_tt: dict, max_tr: dict) -> lib.CellData:
@@ -662,6 +774,13 @@ def cell_data(name: str, corner_key: str, r: dict, cmax: dict, cmax_tt: dict, ma
             raise ViafingerError(f"{name}: no capacitance measured for pin {p}")
         cr, cf = r["cap"][p]["rise"], r["cap"][p]["fall"]
         in_pins.append(lib.InputPin(p, (cr + cf) / 2, cr, cf, default_tr))
+    V = float(spec_corner(corner_key)["voltage"])
+    p_in = input_power(cd, r.get("quiet", {}))
+    for ip in in_pins:
+        if ip.name in p_in:
+            e = p_in[ip.name]
+            ip.power = lib.InputPower(I1, [e[i]["rise"] for i in range(len(I1))],
+                                      [e[i]["fall"] for i in range(len(I1))])
     outputs = []
     groups = timing_groups(cd)
     for o, func in cd.outputs.items():
@@ -679,11 +798,10 @@ def cell_data(name: str, corner_key: str, r: dict, cmax: dict, cmax_tt: dict, ma
         for pin in cd.inputs:
             mine = [a for a in arcs if (a.out, a.pin) == (o, pin)]
             if mine:
-                pts = combine(r["points"], mine, POWER_Q)
+                pts = power_points(cd, r["points"], mine, p_in.get(pin, {}), V)
                 op.power.append(lib.PowerArc(pin, *(tab(pts, q) for q in POWER_Q)))
         outputs.append(op)
     leak = []
-    V = float(spec_corner(corner_key)["voltage"])
     for lk in r["leak"]:
         env = dict(lk["vector"])
         for o, func in cd.outputs.items():
@@ -729,12 +847,14 @@ def _settings_text(corner_key: str) -> str:
     return (f"viafinger.char.characterize: ngspice, models sky130.lib.spice '{c['process']}' (1.8 V FETs), "
             f"tran step {S['tstep_ps']} ps (at most {S['tmax_ps']} ps), reltol {S['reltol']}, trtol {S['trtol']}, "
             f"{S['method']}, one run per point; linear input ramps "
-            f"(20-80 % = index_1); power = internal energy per output transition in pJ: rise = "
-            f"E(VPWR) - C_load*V^2/2 on both edges (the kit's convention), leakage energy of the window removed; "
+            f"(20-80 % = index_1); power in pJ, leakage energy of the window removed: per event (one input "
+            f"change) the internal energy split equally over the k outputs it switches, plus C*V^2/2 on an "
+            f"output rise, less it on a fall; the mean over side vectors; an input change that switches "
+            f"no output: the input pin's internal_power, taken out of the output arcs' share; "
             f"max_capacitance = the largest load at which the worst output transition reaches "
             f"{L['max_capacitance_from']} ({R['target']} ns), rounded down to {R['step']} pF; "
             f"index_2 ends at the larger of the pin's max_capacitance at this corner and at {TT}; tables "
-            f"of several side inputs hold the worst")
+            f"of several side inputs hold the worst (timing), the mean (power)")
 
 
 def max_caps_of(liberty: Path) -> dict[tuple[str, str], float]:

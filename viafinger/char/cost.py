@@ -4,8 +4,9 @@ A benchmark that prints figures (reports/cost.md), never a timed test.
 
 Counted, per cell and corner, in transients (one ngspice `tran` each):
 * characterization (`make lib`, and CI's reproduction, which re-runs it per cell and corner):
-  the NLDM tables (every arc x index_1 x index_2), the max_capacitance search and the pin
-  capacitance runs (one per input); the leakage operating points are listed beside them;
+  the NLDM tables (every arc x index_1 x index_2), the max_capacitance search, the pin
+  capacitance runs (one per input) and the input pin power runs (every input change that
+  switches no output, at every index_1); the leakage operating points are listed beside them;
 * the independent Liberty bench (tests/bench): its own count of the transients it runs
   (bench.transients(), read from its session scripts);
 * the report bench (tests/report_bench): one transient per side vector of ours at tt and at
@@ -210,6 +211,7 @@ def model_counts(p: Planned) -> dict:
     n1, n2 = len(L["index_1_input_transition"]), int(L["index_2_points"])
     from . import repro
     search = repro.search_transients(cd)
+    quiet = len(characterize.quiet_vectors(cd))       # input changes that switch no output
     full = repro.full_transients(cd)
     rep = full if full <= repro.REPRO["full_max_transients"] else repro.sampled_transients(cd)
     # the report bench: our cell at every side vector, the kit cell's fixed sample (one timing
@@ -224,8 +226,10 @@ def model_counts(p: Planned) -> dict:
     out = {}
     for k in corner_keys():
         out[k] = {"arcs": len(arcs), "char_tables": len(arcs) * n1 * n2, "char_search": search,
-                  "char_cap": len(p.inputs), "char_leak": 2 ** len(p.inputs), "repro": rep,
-                  "bench": len(arcs) * len(bench.POINTS) + len(arcs) * (n1 + 1) + len(p.inputs),
+                  "char_cap": len(p.inputs), "char_quiet": quiet * n1, "char_leak": 2 ** len(p.inputs),
+                  "repro": rep,
+                  "bench": len(arcs) * len(bench.POINTS) + len(arcs) * (n1 + 1) + len(p.inputs)
+                  + quiet * len({a for a, _ in bench.POINTS}),
                   "report": len(arcs) + kit_sample(k) if k in rc else 0,
                   "report_maxcap": len(arcs) + len(p.outputs) if k == compare.MAXCAP_CORNER else 0}
     return out
@@ -263,16 +267,17 @@ def code_counts(name: str) -> dict:
         if repro.full_in_ci(name):
             # CI characterizes the cell again in full: the tables and pin capacitance of its
             # session, and the search (modelled, below)
-            rep = kinds.count("arc") + kinds.count("cap") + model[k]["char_search"]
+            rep = kinds.count("arc") + kinds.count("cap") + kinds.count("quiet") + model[k]["char_search"]
         else:
             i2 = {o: characterize.index_2(0.1, 0.1) for o in cd.outputs}
             ts = repro.table_session(name, c["key"], i2, run / "repro")
             tk = [r.kind for r in ts.runs]
             every = {o: characterize._combos(cd, o) for o in cd.outputs}
-            rep = tk.count("arc") + tk.count("cap") + sum(
+            rep = tk.count("arc") + tk.count("cap") + tk.count("quiet") + sum(
                 len(v) + min(characterize.SEARCH["subset"], len(v)) for v in every.values())
         out[k] = {"arcs": len(characterize.arcs_of(cd)), "char_tables": kinds.count("arc"),
                   "char_search": model[k]["char_search"], "char_cap": kinds.count("cap"),
+                  "char_quiet": kinds.count("quiet"),
                   "char_leak": kinds.count("leak"), "repro": rep,
                   "bench": bench.transients(c["key"], only_cells=[name])[name],
                   "report": n_sv + len(smp[k]["vectors"]) if k in smp else 0,
@@ -431,7 +436,8 @@ def projection(plan: list[Planned], cpu: dict[str, Cpu], counts: dict[str, dict]
     rows = {}
     for p in plan:
         cu, n = cpu[p.name], counts[p.name]
-        lib_s = sum((n[k]["char_tables"] + n[k]["char_search"] + n[k]["char_cap"]) * cu.char for k in n)
+        lib_s = sum((n[k]["char_tables"] + n[k]["char_search"] + n[k]["char_cap"] + n[k]["char_quiet"]) * cu.char
+                    for k in n)
         bench_s = sum(n[k]["bench"] * cu.bench + cu.bench_load for k in n)
         report_s = sum(n[k]["report"] * cu.report + n[k]["report_maxcap"] * cu.report_maxcap for k in n)
         groups = [n[k]["repro"] * cu.char for k in n]
@@ -548,20 +554,22 @@ def page(plan, counts, cpu, proj, full, wall) -> str:
          "and the kit cell's fixed sample (its other figures are a committed fixture); CI's reproduction is "
          "the full characterization for a cell within the count of viafinger/char/repro.py, else its fixed list.",
          "",
-         "| cell | drawn | arcs | tables | search | pin cap | leakage ops | CI reproduction | bench | report (tt+ss) | report max_cap |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| cell | drawn | arcs | tables | search | pin cap | input power | leakage ops | CI reproduction | bench | "
+         "report (tt+ss) | report max_cap |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     tot = {}
     for p in plan:
         n = counts[p.name][ks[0]]
         rep = sum(counts[p.name][k]["report"] for k in ks)
         L.append(f"| {p.name} | {'yes' if p.registered else 'no'} | {n['arcs']} | {n['char_tables']} | "
-                 f"{n['char_search']} | {n['char_cap']} | {n['char_leak']} | {n['repro']} | {n['bench']} | {rep} | "
+                 f"{n['char_search']} | {n['char_cap']} | {n['char_quiet']} | {n['char_leak']} | {n['repro']} | "
+                 f"{n['bench']} | {rep} | "
                  f"{sum(counts[p.name][k]['report_maxcap'] for k in ks)} |")
     for grp, sel in (("today's cells", today), ("the planned core", plan)):
         s = {q: sum(counts[p.name][ks[0]][q] for p in sel) for q in counts[plan[0].name][ks[0]]}
         tot[grp] = s
         L.append(f"| **{grp}** ({len(sel)}) | | {s['arcs']} | {s['char_tables']} | {s['char_search']} | "
-                 f"{s['char_cap']} | {s['char_leak']} | {s['repro']} | {s['bench']} | "
+                 f"{s['char_cap']} | {s['char_quiet']} | {s['char_leak']} | {s['repro']} | {s['bench']} | "
                  f"{sum(counts[p.name][k]['report'] for p in sel for k in ks)} | "
                  f"{sum(counts[p.name][k]['report_maxcap'] for p in sel for k in ks)} |")
     L += ["", "Counts are per corner (each of " + ", ".join(ks) + ") except the report bench's."]

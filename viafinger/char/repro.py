@@ -11,8 +11,10 @@ settings and definitions) at a fixed list of figures, the same on every run:
   `sampled_points` (the diagonal (i, i) of a 7 x 7 table: every row and every column
   visited once); at each point the group's worst over its vectors is compared with the
   committed table (every entry: cell_rise/fall, rise/fall_transition of each timing group,
-  rise/fall_power of each internal_power group, which is the worst over the pin's vectors
-  of both senses);
+  the worst over its vectors; rise/fall_power of each internal_power group, the mean over
+  the pin's vectors of both senses of the output's share, characterize.power_points);
+* every input pin's internal_power (the changes that switch no output, characterize.
+  quiet_vectors) at every index_1, which the output shares take out;
 * every pin capacitance (capacitance, rise_ and fall_), as the characterizer measures it;
 * every leakage state, and cell_leakage_power (their mean);
 * max_capacitance on both sides: every (sensitizing arc, index_1 input transition) of the
@@ -86,7 +88,7 @@ def full_transients(cd) -> int:
     (modelled) and one per input pin for its capacitance."""
     L = spec()["liberty"]
     n1, n2 = len(L["index_1_input_transition"]), int(L["index_2_points"])
-    return len(ch.arcs_of(cd)) * n1 * n2 + search_transients(cd) + len(cd.inputs)
+    return len(ch.arcs_of(cd)) * n1 * n2 + search_transients(cd) + len(cd.inputs) + len(ch.quiet_vectors(cd)) * n1
 
 
 def sampled_transients(cd) -> int:
@@ -96,7 +98,8 @@ def sampled_transients(cd) -> int:
     n1, n2 = len(L["index_1_input_transition"]), int(L["index_2_points"])
     arcs = ch.arcs_of(cd)
     past = sum(min(ch.SEARCH["subset"], sum(1 for a in arcs if a.out == o) * n1) for o in cd.outputs)
-    return len(arcs) * len(sampled_points(n1, n2)) + len(arcs) * n1 + past + len(cd.inputs)
+    return (len(arcs) * len(sampled_points(n1, n2)) + len(arcs) * n1 + past + len(cd.inputs)
+            + len(ch.quiet_vectors(cd)) * n1)
 
 
 def full_in_ci(name: str) -> bool:
@@ -152,6 +155,10 @@ def committed_figures(cd: lib.CellData, points: list[tuple[int, int]]) -> dict[s
     for p in cd.inputs:
         for q in ("capacitance", "rise_capacitance", "fall_capacitance"):
             add(f"{p.name} {q}", "cap", getattr(p, q))
+        if p.power is not None:
+            for q in ch.POWER_Q:
+                for i, v in enumerate(getattr(p.power, q)):
+                    add(f"{p.name} input {q} [{i}]", "energy", v)
     for when, v in cd.leakage:
         add(f"leakage {when}", "leak", v)
     add("cell_leakage_power", "leak", cd.cell_leakage_power)
@@ -213,6 +220,7 @@ def table_session(name: str, corner_key: str, index_2: dict[str, list[float]], r
             seen.add(arc.pin)
             d.switching("cap", cd, arc, float(spec()["characterization"]["compare_input_transition"]),
                         float(spec()["characterization"]["compare_loads"][0]))
+    ch.quiet_runs(d, cd)                  # input changes that switch no output, every index_1
     for bits in itertools.product((0, 1), repeat=len(cd.inputs)):
         d.leak(cd, bits)
     return d
@@ -248,11 +256,17 @@ def simulate(name: str, corner_key: str, committed: lib.CellData) -> dict[str, F
         for ij, vals in ch.combine(res["points"], grp, ch.TIMING_Q).items():
             for q, v in vals.items():
                 add(f"{o}<-{pin} {sense} {q} [{ij[0]},{ij[1]}]", "time", v)
+    V = float(c["voltage"])
+    p_in = ch.input_power(cd, res.get("quiet", {}))
+    for pin, e in p_in.items():
+        for i in sorted(e):
+            for d in ("rise", "fall"):
+                add(f"{pin} input {d}_power [{i}]", "energy", e[i][d])
     for o in cd.outputs:
         for pin in cd.inputs:
             grp = [a for a in arcs if (a.out, a.pin) == (o, pin)]
             if grp:
-                for ij, vals in ch.combine(res["points"], grp, ch.POWER_Q).items():
+                for ij, vals in ch.power_points(cd, res["points"], grp, p_in.get(pin, {}), V).items():
                     for q, v in vals.items():
                         add(f"{o}<-{pin} {q} [{ij[0]},{ij[1]}]", "energy", v)
     for p in cd.inputs:

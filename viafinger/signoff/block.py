@@ -10,7 +10,9 @@
     LVS    Magic extraction (no C) against a power-pin Verilog written from
            6_final.def, with the kit spice and our CDL; verdict from netgen -json
     STA    sign-off corners from the design config: each corner's Liberty with its
-           own OpenRCX rules file (block_sta.tcl)
+           own OpenRCX rules file (block_sta.tcl): worst slacks, limit violations,
+           total power and its parts, internal, switching and leakage (report_power's
+           Total row; the parts must add up to the total, sta_problems)
 
 Variants: "ours" (our cells; needs views/lef, views/lib, build/gds) and "kit" (the
 same block with each of our cells replaced by its CellDef.kit_equivalent, written
@@ -875,12 +877,21 @@ def sign_off_sta(flow: Flow, run: Path, sdc: Path | None = None) -> dict:
     return data
 
 
+# report_power's parts of the total (block_sta.tcl: the Total row's Internal, Switching, Leakage)
+POWER_PARTS = ("power_internal", "power_switching", "power_leakage")
+# the parts must add up to the total within this fraction of it: block_sta.tcl reads each with
+# 9 significant digits (report_power -digits 8), so their rounding is below 2e-8 of the total;
+# a column more or fewer in the Total row, or one read from another row, is far outside
+POWER_SUM_TOL = 1e-6
+
+
 def sta_problems(data, corners: list[str]) -> list[str]:
     """What block_sta.tcl's output (sta.json) lacks or holds of the wrong kind (empty: its
     shape is right): an object {"corners": {corner: figures}} holding every sign-off corner
-    and no other, each with its slacks and power finite numbers (JSON's NaN and Infinity are
-    not) and its limit violation counts whole numbers (true and false are not)."""
-    numbers = ("setup", "hold", "power")
+    and no other, each with its slacks, its total power and the total's parts (POWER_PARTS)
+    finite numbers (JSON's NaN and Infinity are not), the parts adding up to the total within
+    POWER_SUM_TOL of it, and its limit violation counts whole numbers (true and false are not)."""
+    numbers = ("setup", "hold", "power") + POWER_PARTS
     counts = ("slew_violations", "cap_violations", "fanout_violations")
     if not isinstance(data, dict) or not isinstance(data.get("corners"), dict):
         return ["not an object with the corners' figures"]
@@ -901,6 +912,11 @@ def sta_problems(data, corners: list[str]) -> list[str]:
                 bad.append(f"corner {c}: {q} {x!r} is not a finite number")
             elif q in counts and not (isinstance(x, int) and not isinstance(x, bool) and x >= 0):
                 bad.append(f"corner {c}: {q} {x!r} is not a whole number")
+        if not any(b.startswith(f"corner {c}: ") for b in bad):
+            parts = sum(v[q] for q in POWER_PARTS)
+            if not abs(parts - v["power"]) <= POWER_SUM_TOL * abs(v["power"]):
+                bad.append(f"corner {c}: power {v['power']!r} is not its parts' sum {parts!r} "
+                           f"(internal + switching + leakage, tolerance {POWER_SUM_TOL:g} of it)")
     return bad
 
 
@@ -1010,8 +1026,9 @@ def gates_passed(s: dict) -> bool:
             and not s["timing_problems"] and not s["kept_cell_problems"])
 
 
-def report_page(sos: dict[str, "Signoff"]) -> str:
-    """reports/block.md from the sign-off of both variants of one design."""
+def report_page(sos: dict[str, "Signoff"], command: str = "python -m viafinger.signoff.block --report") -> str:
+    """reports/block.md from the sign-off of both variants of one design, naming the run that
+    made it (`command`, the tree each flow ran on, the host's cores, each flow's cores)."""
     if set(sos) != set(VARIANTS):
         raise BadInput(f"the report needs both variants {VARIANTS}, got {sorted(sos)}")
     design = sos["ours"].flow.design
@@ -1023,6 +1040,12 @@ def report_page(sos: dict[str, "Signoff"]) -> str:
     counts = ", ".join(f"{n} {c.removeprefix(OUR_PREFIX)}"
                        for c, n in sorted(Counter(sos["ours"].ours.values()).items()))
     sta = sos["ours"].sta
+    figs = {v: so.figures for v, so in sos.items()}
+    trees = {v: ((so.flow.run / "tree.txt").read_text().strip() if (so.flow.run / "tree.txt").exists()
+                 else "unknown") for v, so in sos.items()}
+    tree = trees["ours"] if len(set(trees.values())) == 1 else ", ".join(f"{v} {t}" for v, t in trees.items())
+    flows = ", ".join(f"{v} on {so.flow.cores} core{'s' if so.flow.cores != 1 else ''} in {so.flow.seconds:.0f} s"
+                      for v, so in sos.items())
     meta = {
         "design": design,
         "what": DESCRIPTION[design],
@@ -1038,28 +1061,25 @@ def report_page(sos: dict[str, "Signoff"]) -> str:
             "router's metric; the slacks and the power from the sign-off STA (OpenROAD, each "
             f"corner with its own Liberty and OpenRCX rules: setup at {sta['setup_corner']}, "
             f"hold at {sta['hold_corner']}, power at {sta['typical_corner']} with OpenSTA's "
-            "default activities at the SDC's clock).",
+            "default activities at the SDC's clock: the total and its parts, internal, "
+            "switching and leakage, from `report_power`'s Total row).",
             "",
-            "The power is STA's: switching power from the extracted wiring and the pins' "
-            "capacitance, internal power from each library's internal_power tables. Ours "
-            "come from `viafinger.char` (each table point the largest over the pin's "
-            "sensitizing side inputs, the cell's whole supply energy less C*V^2/2), the kit's "
-            "from its own characterization, so the power row compares the two libraries' "
-            "tables as much as the cells; each cell's energy beside its kit cell on one "
-            "bench is in its report (`reports/viafinger_hd__<cell>.md`).",
+            *block_report.power_note(figs),
             "",
             "Each figure is re-derived by `tests/blockfig.py` without those reports and "
             "compared within the tolerance beside it in `block_report.FIGURES` "
             "(tests/test_block.py for ours, tests/test_block_kit.py for kit): cell area as "
             "the sum of the LEF sizes of the final netlist's instances, core area from the "
-            "DEF's rows, wirelength from the DEF's routed segments, slack and power from a "
-            "separate standalone OpenSTA run on the final netlist and the sign-off SPEF of "
-            "each corner.",
+            "DEF's rows, wirelength from the DEF's routed segments, slack, power and the "
+            "power's parts from a separate standalone OpenSTA run on the final netlist and the "
+            "sign-off SPEF of each corner.",
             "",
-            "Regenerate: `make block` (both flows and their sign-off, then this page).",
+            f"Made by `{command}` (what `make block` runs) on tree {tree}, a host with {os.cpu_count()} "
+            f"cores (`nproc` {nproc()}): both flows with their sign-off, {flows}. Regenerate: "
+            "`make block`.",
         ],
     }
-    return block_report.render({v: so.figures for v, so in sos.items()}, meta)
+    return block_report.render(figs, meta)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -1090,7 +1110,8 @@ def main(argv: list[str] | None = None) -> int:
                       f"on {flow.cores} cores ({flow.run})", flush=True)
                 sos[v] = signoff(flow)
                 print(json.dumps(sos[v].summary(), indent=2), flush=True)
-            page = report_page(sos)
+            page = report_page(sos, " ".join(["python -m viafinger.signoff.block"]
+                                             + (argv if argv is not None else sys.argv[1:])))
             block_report.REPORT.write_text(page)
             print(f"wrote {block_report.REPORT}")
             return 0

@@ -9,12 +9,13 @@ Each figure is taken from what the flow and the sign-off wrote for a variant's r
                      OpenRCX rules): worst setup slack at the setup corner, worst hold
                      slack at the hold corner
     power            the sign-off STA's report_power at the typical corner (OpenSTA's
-                     default activities, the SDC's clock)
+                     default activities, the SDC's clock): its Total row, the total and
+                     its parts, internal, switching and leakage (leakage in nW)
     wirelength       the detailed router's metric (5_2_route.json)
 
 tests/blockfig.py re-derives every figure without these reports (cell area from the
 final netlist and the LEF sizes, core area and wirelength from 6_final.def, slack and power
-from a separate OpenSTA run on the final netlist and the sign-off SPEF) and
+and its parts from a separate OpenSTA run on the final netlist and the sign-off SPEF) and
 tests/test_block.py / tests/test_block_kit.py compare (problems()).
 """
 from __future__ import annotations
@@ -38,9 +39,14 @@ FIGURES = (
     ("setup_ss", "worst setup slack at ss (ns)", 4, 0.001),
     ("hold_ff", "worst hold slack at ff (ns)", 4, 0.001),
     ("power_tt", "total power at tt (mW)", 5, 0.0005),
+    ("power_internal_tt", "internal power at tt (mW)", 5, 0.0005),
+    ("power_switching_tt", "switching power at tt (mW)", 5, 0.0005),
+    ("power_leakage_tt", "leakage power at tt (nW)", 3, 0.0005),
     ("wirelength", "wirelength (um)", 0, 0.005),
 )
-RELATIVE = {"power_tt", "wirelength"}
+RELATIVE = {"power_tt", "power_internal_tt", "power_switching_tt", "power_leakage_tt", "wirelength"}
+# the total power's parts (report_power's Total row; block_sta.tcl's power_internal, ...)
+POWER_SPLIT = ("power_internal_tt", "power_switching_tt", "power_leakage_tt")
 KEYS = tuple(f[0] for f in FIGURES)
 LABEL = {f[0]: f[1] for f in FIGURES}
 DECIMALS = {f[0]: f[2] for f in FIGURES}
@@ -63,13 +69,17 @@ def figures(flow, sta: dict) -> dict[str, float]:
     if missing:
         raise ViafingerError(f"flow metrics lack {missing} ({flow.logs})")
     c = sta["corners"]
+    tt = c[sta["typical_corner"]]
     return {
         "core_area": float(m["finish__design__core__area"]),
         "cell_area": float(m["finish__design__instance__area__stdcell"])
                      - float(m.get("finish__design__instance__area__class:tap_cell", 0.0)),
         "setup_ss": float(c[sta["setup_corner"]]["setup"]),
         "hold_ff": float(c[sta["hold_corner"]]["hold"]),
-        "power_tt": float(c[sta["typical_corner"]]["power"]) * 1e3,
+        "power_tt": float(tt["power"]) * 1e3,
+        "power_internal_tt": float(tt["power_internal"]) * 1e3,
+        "power_switching_tt": float(tt["power_switching"]) * 1e3,
+        "power_leakage_tt": float(tt["power_leakage"]) * 1e9,
         "wirelength": float(r["detailedroute__route__wirelength"]),
     }
 
@@ -101,6 +111,68 @@ def render(figs: dict[str, dict[str, float]], meta: dict) -> str:
         lines.append(f"| {LABEL[k]} | {_fmt(k, figs['ours'][k])} | {_fmt(k, figs['kit'][k])} | {ratio} |")
     lines += [""] + meta["notes"] + [""]
     return "\n".join(lines)
+
+
+# the total power at tt as this page wrote it before our internal_power tables took the kit's
+# convention (reports/block.md of tree aa1bb70: each output's table the cell's whole energy less
+# C*V^2/2, the largest over the side inputs)
+BEFORE = {"tree": "aa1bb70", "ours": 1.27915, "kit": 1.11972}
+
+
+def written(figs: dict[str, dict[str, float]]) -> dict[str, dict[str, float]]:
+    """Each variant's figures as the page writes them (rounded to DECIMALS)."""
+    return {v: {k: float(_fmt(k, figs[v][k])) for k in KEYS} for v in VARIANTS}
+
+
+def power_note(figs: dict[str, dict[str, float]]) -> list[str]:
+    """The page's paragraph on the power rows: the convention of the two libraries' tables, the
+    total before and now, and the difference left by part, every number from the figures as
+    the page writes them (so that tests can write it again from the page)."""
+    w = written(figs)
+    o, t = w["ours"], w["kit"]
+    d = {k: o[k] - t[k] for k in ("power_tt",) + POWER_SPLIT}
+    r = {k: (f"{o[k] / t[k]:.3f}" if t[k] else "-") for k in ("power_tt",) + POWER_SPLIT + ("wirelength",)}
+    b = BEFORE
+    share = (f"{d['power_internal_tt'] / d['power_tt'] * 100:.0f} %" if d["power_tt"] else "all")
+
+    def by(k: str, unit: str, dec: int) -> str:
+        if not d[k]:
+            return f"equal at the {dec} decimals written"
+        return f"{d[k]:+.{dec}f} {unit} ({r[k]})"
+    return [
+        "The power rows are the sign-off STA's `report_power` at tt, its Total row (OpenSTA's default "
+        "activities at the SDC's clock, alike on both sides: one RTL, one SDC). Switching power is "
+        "C*V^2/2 per toggle of each net, C the net's extracted wiring and the capacitance of the pins "
+        "on it; internal power is each library's internal_power tables per toggle; leakage each "
+        "library's leakage_power. Our Liberty (`viafinger.char`; the convention in the docstring of "
+        "`viafinger/views/liberty.py`) now writes internal_power as the kit's does: per event, the "
+        "cell's internal energy split equally over the k outputs the input change switches, plus "
+        "C*V^2/2 on an output's rise and less it on its fall, each table point the mean over the "
+        "pin's sensitizing side inputs; an input change that switches no output is the input pin's "
+        "internal_power (maj3_1 only). Before, each output's table held the cell's whole energy of "
+        "the event less C*V^2/2, the largest over the side inputs: total power at tt ours "
+        f"{b['ours']:.5f} mW against the kit's {b['kit']:.5f}, {b['ours'] / b['kit']:.3f} (this page "
+        f"on tree {b['tree']}). Now ours {o['power_tt']:.5f} mW against {t['power_tt']:.5f}, "
+        f"{r['power_tt']}.",
+        "",
+        f"What is left of the difference, {d['power_tt']:+.5f} mW, by part: internal "
+        f"{by('power_internal_tt', 'mW', 5)}, switching {by('power_switching_tt', 'mW', 5)}, "
+        f"leakage {by('power_leakage_tt', 'nW', 3)}; leakage is "
+        f"{o['power_leakage_tt'] * 1e-6 / o['power_tt'] * 100:.4f} % of our total. Switching power "
+        "follows the wiring and the pins: the same activities on the same nets, the wire "
+        f"{r['wirelength']} of the kit's (the wirelength row), the pins' capacitance from each "
+        f"library; it comes out {r['power_switching_tt']} of the kit's. Internal power holds "
+        f"{share} of the difference. Every instance but ours is a kit cell in both blocks "
+        "(flip-flops, buffers, the clock tree), placed and routed anew from the same seed, so "
+        "the internal row sets our cells' internal_power tables against the kit's tables of the "
+        "same cells, with what the new placement changes in the kit cells' slews and loads. The "
+        "two are tables, not the cells: the end-to-end check of each Liberty against its cells "
+        "simulated alike (`tests/test_power_e2e.py`; README, Internal power) prints the kit's "
+        "Liberty against the kit's cells beside ours against ours, and where the kit's predicts "
+        "less than its cell draws and ours does not, this row's difference holds that too. What "
+        "each of our cells draws beside its kit cell, both simulated alike on one bench, is in "
+        "its report (`reports/viafinger_hd__<cell>.md`).",
+    ]
 
 
 ROW = re.compile(r"^\|\s*(?P<label>[^|]+?)\s*\|\s*(?P<ours>[^|]+?)\s*\|\s*(?P<kit>[^|]+?)\s*\|"

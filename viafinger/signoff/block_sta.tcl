@@ -2,7 +2,9 @@
 # OpenRCX rules file (the flow's final report extracts one corner only).
 # In: env VF_ODB, VF_SDC, VF_CORNERS (e.g. "ss ff tt"), VF_<C>_LIBS, VF_<C>_RCX,
 #     VF_DIR (spef folder), VF_OUT (JSON: per corner setup/hold worst slack, limit
-#     violations, total power in W with OpenSTA's default activities at the SDC's clock).
+#     violations, total power in W with OpenSTA's default activities at the SDC's clock
+#     and its parts, the Total row of report_power: power_internal, power_switching,
+#     power_leakage).
 set corners $::env(VF_CORNERS)
 read_db $::env(VF_ODB)
 define_corners {*}$corners
@@ -47,13 +49,20 @@ foreach c $corners {
         set txt [sta::redirect_string_end]
         lappend row "\"$key\": [regexp -all {VIOLATED} $txt]"
     }
+    # report_power's Total row: Internal, Switching, Leakage, Total (W), then its share
     sta::redirect_string_begin
     report_power -corner $c -digits 8
     set txt [sta::redirect_string_end]
-    if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $txt -> total]} {
+    if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $txt -> internal switching leakage total]} {
         error "no total power at $c in: $txt"
     }
-    lappend row "\"power\": $total"
+    foreach {part v} [list internal $internal switching $switching leakage $leakage total $total] {
+        if {![string is double -strict $v]} {
+            error "power at $c: the Total row's $part '$v' is not a number in: $txt"
+        }
+    }
+    lappend row "\"power\": $total" "\"power_internal\": $internal" \
+        "\"power_switching\": $switching" "\"power_leakage\": $leakage"
     if {!$first} { puts $out "," }
     set first 0
     puts -nonewline $out "  \"$c\": \{[join $row {, }]\}"

@@ -46,7 +46,8 @@ digest recorded in the fixture so that a stale error names the parts that change
              and yosys ($FLOW_HOME/../tools/install, where present) and the klayout Python
              module (merge_gds);
 * signoff    the source of the code the recorded figures go through: the functions of
-             block.py that run the flow and the sign-off (BLOCK_CODE), of drc.py, lvs.py,
+             block.py that run the flow and the sign-off (BLOCK_CODE) and the constants they
+             read (PIN_LAYERS, the two cell prefixes, POWER_PARTS, POWER_SUM_TOL), of drc.py, lvs.py,
              magic.py and block_report.py (OTHER_CODE), the Tcl scripts (TCL), tests/blockfig.py
              and blockcheck.rederive / blockcheck.lefs, and this module's record().
 
@@ -274,7 +275,8 @@ def config_digest(design: str, text: str) -> tuple[str, list[str]]:
 def signoff_code() -> str:
     from . import drc, lvs, magic
     mods = {"drc": drc, "lvs": lvs, "magic": magic, "block_report": block_report}
-    parts = [_sources(block, BLOCK_CODE), repr((block.PIN_LAYERS, block.OUR_PREFIX, block.KIT_PREFIX))]
+    parts = [_sources(block, BLOCK_CODE), repr((block.PIN_LAYERS, block.OUR_PREFIX, block.KIT_PREFIX,
+                                                block.POWER_PARTS, block.POWER_SUM_TOL))]
     parts += [_sources(mods[m], names) for m, names in OTHER_CODE.items()]
     parts += [(block.HERE / t).read_text() for t in TCL]
     parts += [(paths.TESTS / "blockfig.py").read_text(),
@@ -392,7 +394,7 @@ def shape_problems(d, design: str) -> list[str]:
     need("signoff.sta", ok, "not the corners' figures with setup, hold and typical corner")
     if ok:
         for c, v in sta["corners"].items():
-            for q in ("setup", "hold", "power"):
+            for q in ("setup", "hold", "power") + block.POWER_PARTS:
                 need(f"signoff.sta.{c}.{q}", isinstance(v, dict) and _number(v.get(q)), "not a number")
             for q in ("slew_violations", "cap_violations", "fanout_violations"):
                 need(f"signoff.sta.{c}.{q}", isinstance(v, dict) and _whole(v.get(q)), "not a whole number")

@@ -648,7 +648,9 @@ def _figure(data: dict, check_fit: bool):
     nx0, ny0, _, _ = REGIONS["notes"]
     pg.para("notes", nx0, ny0 + 8, f"Sources: the committed Liberty {d['sources']['liberty']} (ns, pF, nW, pJ, shown "
             f"as ps, fF, pW, fJ); kit comparison {d['sources']['report']}; layout {d['sources']['gds']}. rise_power / "
-            "fall_power: internal energy per output transition (the kit's convention). Written by "
+            "fall_power: this output's share (1/k where k outputs switch) of the input change's internal "
+            "energy, the mean over side inputs, C*V^2/2 added on a rise and taken off on a fall (the kit's "
+            "convention; README). Written by "
             "python -m viafinger datasheet.", color="#555555")
     if check_fit:
         pg.check_fit()

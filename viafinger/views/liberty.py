@@ -16,6 +16,36 @@ Where tools read them, the entries are written as the kit (sky130_fd_sc_hd) writ
   at tt) -- the characterizer takes it from the max_capacitance search, which simulates
   every combination at that load.  It is at most default_max_transition, since
   max_capacitance is rounded down to its step.
+
+Power (internal_power), the convention
+-------------------------------------
+An event is one input pin's change (rise or fall) under one vector of the other inputs.
+The internal_power written is such that STA's sum over the groups that fire in an event --
+the changed input pin's own group, if it has one, and the group related to that pin on
+every output the event switches -- equals the cell's supply energy in the event (VPWR and
+VPB, its leakage energy taken out) less C_o * V^2 / 2 of the load C_o on each switching
+output: the kit's convention, STA adding C*V^2/2 per output toggle as switching power.
+* Share among outputs: where an event switches k outputs (fa_1 A with B != CIN switches SUM
+  and COUT; ha_1 A with B = 1 too), each output's group carries 1/k of the event's internal
+  energy I (E_supply less C_o * V^2 on an output rise), plus C_o * V^2 / 2 on its rise, less
+  it on its fall.  The characterizer loads one output at a time (the others at 0 pF), so I
+  includes the unloaded outputs' own internal switching; the k shares add up to I where the
+  loads of the other outputs do not change it (exact at the smallest loads; what another
+  output's load adds to I is its short-circuit part, the C*V^2 of the load being in its own
+  share), and to the event's energy less sum C_o * V^2 / 2.
+* Side vectors: each point is the MEAN over the related pin's sensitizing vectors (the
+  timing tables keep the worst).  OpenSTA reads one internal_power table per (output,
+  related pin) without `when` and charges it per output toggle caused by that pin; with
+  every side vector equally likely (a uniform activity) the expected energy of such a
+  toggle is the mean, where the worst would count every toggle at the costliest vector.
+* Input changes that switch no output (maj3_1 with its two other inputs equal): the input
+  pin's internal_power group (rise_power / fall_power over index_1, the input transition,
+  template power_inputs_1, as the kit writes input pins), the mean over those vectors of
+  the event's energy.  STA charges it on every change of the pin, so it is taken out of the
+  output groups' I before the split (I - P_in); pins where every change switches an output
+  (every pin of inv_1, xor2_1, ha_1, fa_1) have no such group.
+* leakage_power / cell_leakage_power: the DC supply power per input state, as before.
+
 cell_data() reads a written cell back into the writer's data (a cell written, read back
 and written again gives the same lines).
 """
@@ -176,12 +206,20 @@ class PowerArc:
 
 
 @dataclass
+class InputPower:
+    index_1: list[float]
+    rise_power: list[float]          # per index_1: the input's rise
+    fall_power: list[float]
+
+
+@dataclass
 class InputPin:
     name: str
     capacitance: float
     rise_capacitance: float
     fall_capacitance: float
     max_transition: float | None = None     # the writer requires it
+    power: InputPower | None = None         # internal_power of the pin's changes that switch no output
 
 
 @dataclass
@@ -266,6 +304,10 @@ def header(corner_key: str) -> list[str]:
         '        variable_2 : "total_output_net_capacitance";',
         '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
         '        index_2 ("1, 2, 3, 4, 5, 6, 7");',
+        '    }',
+        '    power_lut_template ("power_inputs_1") {',
+        '        variable_1 : "input_transition_time";',
+        '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
         '    }',
         '    power_lut_template ("power_outputs_1") {',
         '        variable_1 : "input_transition_time";',
@@ -353,8 +395,16 @@ def cell_lines(cd: CellData) -> list[str]:
                           f"            capacitance : {num(p.capacitance)};",
                           f"            rise_capacitance : {num(p.rise_capacitance)};",
                           f"            fall_capacitance : {num(p.fall_capacitance)};",
-                          f"            max_transition : {num(p.max_transition)};",
-                          "        }"]
+                          f"            max_transition : {num(p.max_transition)};"]
+        if p.power is not None:
+            groups[p.name] += ["            internal_power () {"]
+            for kind in ("rise_power", "fall_power"):
+                groups[p.name] += [f'                {kind} ("power_inputs_1") {{',
+                                   f"                    index_1 ({_list(p.power.index_1)});",
+                                   f"                    values ({_list(getattr(p.power, kind))});",
+                                   "                }"]
+            groups[p.name] += ["            }"]
+        groups[p.name] += ["        }"]
     for p in cd.outputs:
         g = groups[p.name] = [f'        pin ("{p.name}") {{',
                               '            direction : "output";',
@@ -541,8 +591,14 @@ def cell_data(g: Group, comment: str = "") -> CellData:
     for p in g.find("pin"):
         a = p.attrs
         if a.get("direction") == "input":
-            ins.append(InputPin(p.args[0], float(a["capacitance"]), float(a["rise_capacitance"]),
-                                float(a["fall_capacitance"]), f(a.get("max_transition"))))
+            ip = InputPin(p.args[0], float(a["capacitance"]), float(a["rise_capacitance"]),
+                          float(a["fall_capacitance"]), f(a.get("max_transition")))
+            for w in p.find("internal_power"):
+                r, fl = (w.one(q).complex for q in ("rise_power", "fall_power"))
+                ip.power = InputPower([float(x) for x in r["index_1"][0][0].replace(",", " ").split()],
+                                      *([float(x) for x in g["values"][0][0].replace(",", " ").split()]
+                                        for g in (r, fl)))
+            ins.append(ip)
             continue
         op = OutputPin(p.args[0], a["function"], float(a["max_capacitance"]),
                        max_transition=f(a.get("max_transition")))

@@ -1,0 +1,5 @@
+# the kit block's power_switching_tt in reports/block.md times 2: the re-derivation must catch it
+column: kit
+figure: power_switching_tt
+factor: 2.0
+expect: fail

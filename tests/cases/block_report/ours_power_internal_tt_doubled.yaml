@@ -1,0 +1,5 @@
+# the ours block's power_internal_tt in reports/block.md times 2: the re-derivation must catch it
+column: ours
+figure: power_internal_tt
+factor: 2.0
+expect: fail

@@ -1,0 +1,5 @@
+# leakage power at tt 0.045 % below the re-derived one: inside the 0.05 % tolerance (the other side of ours_power_leakage_tt_inside)
+column: ours
+figure: power_leakage_tt
+rel_offset: -0.00045
+expect: pass

@@ -256,7 +256,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   transients per corner (tables, the search as modelled, pin capacitance) is regenerated and
   must equal the committed Liberty byte for byte, per cell and corner (the library's head and
   the cell's block; the committed file is its head, one block per cell in name order and its
-  closing: today inv_1 and xor2_1); a larger one (today fa_1 1275, ha_1 434 and maj3_1 429 per corner: each a row of `UNMET.md`, "full-table
+  closing: today inv_1 and xor2_1); a larger one (today fa_1 1275, ha_1 434 and maj3_1 471 per corner: each a row of `UNMET.md`, "full-table
   reproduction in CI"; its full tables by `make lib FULL=1`) is re-simulated by the
   characterizer's own sessions at a fixed list, the same on every run: every side vector of
   every timing group on each table's diagonal (every row and column visited), every pin
@@ -300,6 +300,57 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   functions. OpenROAD's `report_equiv_cells` on a Liberty our writer makes with a made-up
   fa_2 beside the real cells lists fa_1 and fa_2 and no cell of another function
   (`tests/test_orfs_recipe.py`).
+- **Internal power, the convention** (`viafinger/views/liberty.py`'s docstring says the same):
+  internal_power is written so that STA's sum over the groups that fire in one event (one
+  input pin's change under one vector of the other inputs) equals the cell's supply energy in
+  that event (VPWR and VPB, its leakage energy taken out) less C*V^2/2 of the load on each
+  output it switches: the kit's convention, STA adding C*V^2/2 per output toggle as switching
+  power. Where the change switches k outputs (fa_1's A with B != CIN switches SUM and COUT;
+  ha_1's A with B = 1), each output's group carries 1/k of the event's internal energy, plus
+  C*V^2/2 on its rise and less it on its fall. Side vectors: each power point is the MEAN over
+  the related pin's sensitizing vectors (timing keeps the worst). OpenSTA charges one table
+  per (output, related pin) for every toggle that pin causes; with every side vector equally
+  likely the expected energy of such a toggle is the mean, where the worst counts every toggle
+  at the costliest vector; the kit's tables carry no `when` either, so both libraries are read
+  alike by STA. An input change that switches no output (maj3_1's A, B or C with the other two
+  equal) is the input pin's own internal_power (rise_power / fall_power over the input
+  transition, as the kit writes maj3_1's pins), the mean over those vectors, and it is taken
+  out of the output groups' share (STA charges it on every change of the pin): maj3_1's A and
+  B -3.0 to -4.4 fJ on the rise and +3.3 to +4.4 fJ on the fall (a rise and a fall nearly
+  cancel), C -0.3 to -0.4 and +1.3 to +1.7 fJ (tt, ss, ff). inv_1, xor2_1, ha_1 and fa_1 have none: every change of their inputs switches an output
+  (fa_1's carry stage energy, where COUT holds, is in SUM's share). leakage_power per state is
+  as before. Before this convention every point was the whole cell's energy on each output,
+  the worst over the side vectors: fa_1's and ha_1's tables were about 3.5x the kit's.
+  The independent bench (`tests/bench/`) re-derives each share from its own simulation (k from
+  the functions, the mean over the vectors, the input pin power from its own quiet runs with
+  every output held at its rail) at its fixed points; an input pin's power is judged against
+  1 fJ where it is smaller (`INPUT_ENERGY_FLOOR_PJ`: the 20 ns against 25 ns window moves
+  maj3_1's C by 0.01 fJ at ss).
+  End to end (`tests/test_power_e2e.py`, `tests/power_bench/`, independent of the
+  characterizer): per cell at tt and ss, 200 input changes of a fixed seed (single changes
+  and, on 3-input cells, simultaneous pairs) at 0.1 ns input transition and 5 fF on every
+  output, simulated in ngspice on the extracted cell, against the energy predicted from the
+  committed Liberty as OpenSTA accounts it (each output toggle's arc at its actual input
+  transition and load plus C*V^2/2, each input pin's power, leakage over the time); the
+  ratio predicted / simulated must lie within 1 +- 10 %, each cell and corner a row of
+  UNMET.md while it does not. The kit's cell, Magic-extracted, with the kit's Liberty and the
+  same sequence is printed beside it as an anchor, not a pass mark (the kit's Liberty does
+  not come from these models). Ratios (`pytest tests/test_power_e2e.py -n 6 -rA`, tree of
+  this paragraph's commit, 8-core host):
+
+  | cell | ours tt | ours ss | kit tt | kit ss |
+  |---|---|---|---|---|
+  | fa_1 | 0.9336 | 0.9419 | 0.7076 | 0.6154 |
+  | ha_1 | 0.9952 | 0.9942 | 0.7845 | 0.6884 |
+  | inv_1 | 1.0011 | 0.9995 | 0.9761 | 0.9737 |
+  | maj3_1 | 1.0033 | 1.0029 | 0.9717 | 0.9306 |
+  | xor2_1 | 1.0016 | 1.0047 | 0.8281 | 0.8070 |
+
+  fa_1 is 6-7 % under; where its missing energy lies was not traced (one candidate: each
+  characterization run loads one output and leaves the other at 0 pF, so what the other
+  output's load adds to an event that switches both, beyond its C*V^2/2, is in neither
+  share). The same fa_1 with the whole energy on each output and the worst vector (the
+  Liberty before this convention, `tests/fixtures/power/`) gives 1.63 (tt) and 1.66 (ss).
 - **LEF** (`tests/test_lef.py`): written from the GDS (pin shapes on li1, rails on met1, OBS,
   antenna areas, SYMMETRY X Y R90 as every kit macro), the committed LEF equal to it
   (`lef.check_against_gds`); OpenROAD reads it with the kit tech LEF and our Liberty without
@@ -390,10 +441,17 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   floorplan's repair_timing too, so the resizer cannot swap ours; each one the design lists,
   taken out, is named. `reports/block.md` sets the two blocks side by side (core area, cell
   area without taps and fill, worst setup slack at ss, worst hold slack at ff, total power
-  at tt, wirelength); each figure is re-derived by `tests/blockfig.py` without the flow's
-  reports (cell area from the final netlist and the LEF sizes, core area and wirelength from
-  the DEF, slack and power from a separate standalone OpenSTA run on the final netlist and
-  the sign-off SPEF), with cases: each figure times 2 and each tolerance's edges.
+  at tt and its parts, internal, switching and leakage, from the Total row of the sign-off
+  STA's `report_power`, wirelength); each figure is re-derived by `tests/blockfig.py` without
+  the flow's reports (cell area from the final netlist and the LEF sizes, core area and
+  wirelength from the DEF, slack, power and its parts from a separate standalone OpenSTA run
+  on the final netlist and the sign-off SPEF), with cases: each figure times 2 and each
+  tolerance's edges on both sides; the sign-off STA's power parts must add up to its total
+  (within 1e-6 of it, `block.POWER_SUM_TOL`), and a Total row missing, a column of it gone or
+  not a number is an error. Both libraries' internal_power now follow one convention (above),
+  so the power rows compare the cells' tables, not conventions: before it, ours 1.27915 mW
+  against the kit's 1.11972 (1.142, tree aa1bb70); the page gives today's total, what is left
+  of the difference by part, and why (`block_report.power_note`).
 - **Routability** (`tests/test_dense.py`, `tests/test_dense_kit.py`, `tests/test_pinaccess.py`,
   `viafinger/signoff/dense.py`, `routability.py`, `pinaccess.py`): `block/dense`, generated from
   the registry with the spec's seed (so a new cell joins it without edits; the committed source

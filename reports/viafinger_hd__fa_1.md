@@ -266,4 +266,4 @@ Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output
 ## Sign-off
 
 Magic drc(full) in the tapped two-row context: 0 errors; kit KLayout deck (feol, beol, offgrid): 0 errors; layer checks: 0 errors; LVS (netgen, Magic extraction vs cdl/viafinger_hd__fa_1.cdl): match.
-<!-- inputs c5cfc4eb2c9a1805 -->
+<!-- inputs 7b0318a40f16e385 -->

@@ -164,4 +164,4 @@ Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output
 ## Sign-off
 
 Magic drc(full) in the tapped two-row context: 0 errors; kit KLayout deck (feol, beol, offgrid): 0 errors; layer checks: 0 errors; LVS (netgen, Magic extraction vs cdl/viafinger_hd__maj3_1.cdl): match.
-<!-- inputs 676a897af3ec7030 -->
+<!-- inputs e1303ef814a536fc -->

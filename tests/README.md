@@ -52,8 +52,9 @@ tests/test_damage.py changed in the working tree while it was being written and 
 | `lvs_cell` (LVS of the FET PCell, nf 1..6, and of each cell against its hand CDL: netgen's verdict and the .SUBCKT port order; tests/test_lvs.py) | `tests/test_lvs.py::test_netgen_tolerance_is_relative_to_the_mean` [inv_1's nfet W, then its L, at netgen's edge 2 tol/(2 - tol) up and 2 tol/(2 + tol) down, 1e-4 of the change inside matches, past fails, both directions]; `tests/test_lvs.py::test_fet_lvs_cases_fail` [drawn W +0.005 um, drawn L +0.005 um, one finger fewer and one more]; `tests/test_damage.py::test_cdl_case` [cdl_l_past x1.0011 caught, cdl_l_inside x1.0009 not] | `tests/test_lvs.py::test_cell_lvs_cases_fail` [one pin pair traded (fa_1_a_cin_swapped, ha_1_a_b_swapped, ...), one internal net cut (fa_1_cobar_cut, ...), one device's W off (cell_cdl_w_off); the layout cases first check that the drawing without the edit matches]; `tests/test_lvs.py::test_ports_traded_fail_lvs_that_netgen_alone_matches` [inv_1's A and Y traded on the .SUBCKT line: one port problem, netgen alone matches] | n/a: a match verdict, no extreme | `tests/test_lvs.py::test_subckt_missing_or_twice_is_an_error` [no .SUBCKT line of the cell, or two: an error]; `tests/test_lvs.py::test_ports_over_continuation_lines_match` [a supply missing from the port list fails]; `tests/test_nokit.py::test_nokit_empty_folder` [lvs] |
 | `lef` (each cell's LEF: the facts per pin, check_lef; tests/test_lef.py) | `tests/test_lef.py::test_case_fails_lef_check` [width_not_site_multiple: 0.005 um wider; width_one_step_narrower: 0.005 um narrower (1.375 um); each named and refused by the writer]; `tests/test_lef.py::test_lef_facts` [as drawn: passes] | `tests/test_lef.py::test_case_fails_lef_check` [pin_missing: Y alone dropped; label_without_pin_shape: A alone; signal_pin_on_met2: A alone moved to met2; the other pins as drawn; the problem names that pin] | n/a: judges pins, layers, sizes and symmetry, no extreme | `tests/test_lef.py::test_bad_input` [unknown cell; an absent GDS: an error, nothing written]; `tests/test_lef.py::test_case_fails_lef_check` [symmetry_without_x, symmetry_without_r90: the LEF text edited] |
 | `liberty_repro` (the Liberty reproduced per corner: byte for byte, or the fixed list within 1 %; the values key; tests/test_liberty.py) | `tests/test_liberty.py::test_one_figure_off` [time, energy, cap, leak: x1.011 and x0.989 fail, x1.009 and x0.991 pass]; `tests/test_liberty.py::test_floor_of_half_a_picosecond` [+-0.49 ps pass, +-0.51 ps fail; energy 0.0099 fJ pass, 0.011 fJ fail]; `tests/test_liberty.py::test_max_capacitance_sides` [within: 1.5 pass, 1.5001 fail; past: 1.5001 pass, 1.5 fail]; `tests/test_liberty.py::test_reproduction_case` [one printed digit up, one down]; `tests/test_liberty.py::test_full_count_at_the_limit_and_past` [the count limit at ha_1's full transients: reproduced in full; one under: sampled] | `tests/test_liberty.py::test_one_cell_one_corner_off` [every cell at every corner exact but fa_1 at ss: x1.011 and x0.989 fail naming it alone, x1.009 and x0.991 pass]; `tests/test_liberty.py::test_one_figure_off` [one figure of ha_1 at tt alone, named] | `tests/test_liberty.py::test_worst_and_top_in_both_orders` [repro.worst and repro.top on four unequal values, in both orders] | `tests/test_liberty.py::test_reproduction_refuses_a_missing_or_garbled_liberty` [a missing file, garbage, the cell renamed]; `tests/test_liberty.py::test_a_figure_missing_or_extra_fails`; `tests/test_liberty.py::test_a_value_edited_five_percent_outside_both_lists` [the values key dropped, the comment line gone] |
-| `liberty_bench` (the independent bench per corner and entry type; tests/test_liberty_bench.py) | `tests/test_liberty_bench.py::test_each_tolerance_just_past` [inv_1 at tt, every entry of TOL (delays and transitions 2 %, energies 3 %, pin capacitances and leakages 2 %), the Liberty above the simulation and below it: an error of tol x 0.99 passes, tol x 1.01 fails, that row alone]; `tests/test_liberty_bench.py::test_max_capacitance_limits_just_past` [the worst transition at the declared load default_max_transition x (1 + MAXCAP_TOL) passes, x (1 + 1.01 MAXCAP_TOL) fails; at MAXCAP_OVER x the load equal to default_max_transition fails, x (1 + 0.01 MAXCAP_TOL) passes]; `tests/test_liberty_bench.py::test_bench_rejects_case` [max_transition_input_1p4999 and _1p5001: both sides of default_max_transition; max_transition_output_0p996 and _1p004: both sides of MAXTR_TOL 0.3 %; max_transition_output_over_default: 1.5005 ns]; `tests/test_damage.py::test_liberty_case` [a worst-arc delay table x0.97 caught, x0.99 not: the 2 % delay tolerance, below only] | `tests/test_liberty_bench.py::test_bench_rejects_case` [each case edits one cell, one pin or arc and one entry type at one corner, the rest as committed (e.g. fa_cout_delay_half: fa_1 B->COUT cell_rise alone); a rejected row must be one the committed Liberty passes] | `tests/test_liberty_bench.py::test_worst_side_vector_in_both_orders` [inv_1's side vector beside a copy 10 % lower or higher, each first and last: the lower passes, the higher fails the group's delays, transitions and rise_power]; `tests/test_liberty_bench.py::test_worst_transition_at_max_capacitance_in_both_orders` [bench._collect on three runs of unequal rise and fall transitions in every order: the largest; past the limit it fails the declared-load row, within it passes]; `tests/test_liberty_bench.py::test_last_load_is_the_larger_max_capacitance_in_both_orders` [the last index_2 passes at max(corner, tt) with either one the larger, fails at the smaller]; `tests/test_liberty_bench.py::test_bench_rejects_case` [fa_sum_best_side: one group's tables from the best side vector, rejected]; `tests/test_liberty_bench.py::test_transition_at_max_capacitance` [last index_2 = max(corner, tt) max_capacitance on the committed Liberty: at ss tt's is the larger, at ff the corner's]; `tests/test_liberty_bench.py::test_bins_choice_in_both_orders` [the cell needing the most model bins] | `tests/test_liberty_bench.py::test_cut_library_missing_bin` [a bin removed, no library, no .option scale, no section of that corner]; `tests/test_liberty_bench.py::test_a_wrong_bin_is_caught`; `tests/test_liberty_bench.py::test_bench_rejects_case` [footprint_empty] |
-| `liberty_contents` (what the characterizer writes: cells, pins, arcs, axes, max_capacitance on its grid, max_transition as the worst at max_capacitance; tests/test_liberty.py) | `tests/test_liberty.py::test_liberty_contents_just_past` [test_liberty_contents on an edited copy of one corner's Liberty, inv_1 Y: max_capacitance at ss off the step grid by 0.9e-6 of a step passes, by 1.1e-6 fails, up and down; max_transition at tt x (1 +- 0.9e-6) of the worst of the last column passes, x (1 +- 1.1e-6) fails; one table's last index_2 at ss one unit of its 7th significant digit up or down fails] | `tests/test_liberty.py::test_arc_structure_differs_without_one_group` [ha_1's SUM without its B negative_unate group: the structure differs from the kit cell's] | `tests/test_liberty.py::test_cell_data_takes_the_worst_side_vector_in_both_orders` [maj3_1: characterize.cell_data and combine on made-up figures whose largest side vector is a group's last or its first: every timing point the largest over the group's vectors, every internal_power point over the pin's]; `tests/test_liberty.py::test_search_takes_the_worst_combination_in_both_orders` [characterize.search on made-up transitions, the worst combination the last or the first input transition: max_capacitance and the max_transition it returns from the worst]; `tests/test_liberty.py::test_liberty_contents_larger_and_worst_in_both_orders` [inv_1 Y's tables ending at the smaller of (corner, tt) max_capacitance fail at ss and at ff; rise and fall transition tables traded pass; max_transition the least of the last column fails]; `tests/test_liberty.py::test_liberty_contents` [committed ss (tt's larger) and ff (the corner's larger)] | `tests/test_liberty.py::test_writer_refuses_a_cell_without_footprint_or_max_transition`; `tests/test_liberty.py::test_footprint_one_per_function` [names of another form, a drive other than the name's]; `tests/test_liberty.py::test_bad_input_writes_nothing` [unknown corner, unknown cell] |
+| `liberty_bench` (the independent bench per corner and entry type; tests/test_liberty_bench.py) | `tests/test_liberty_bench.py::test_each_tolerance_just_past` [inv_1 at tt, every entry of TOL (delays and transitions 2 %, energies 3 %, pin capacitances and leakages 2 %), the Liberty above the simulation and below it: an error of tol x 0.99 passes, tol x 1.01 fails, that row alone]; `tests/test_liberty_bench.py::test_input_power_tolerance_just_past` [maj3_1 at tt, an input pin's internal_power above INPUT_ENERGY_FLOOR_PJ (A) and below it (C), the Liberty above the simulation and below it: tol x 0.99 passes, tol x 1.01 fails, that row alone]; `tests/test_liberty_bench.py::test_max_capacitance_limits_just_past` [the worst transition at the declared load default_max_transition x (1 + MAXCAP_TOL) passes, x (1 + 1.01 MAXCAP_TOL) fails; at MAXCAP_OVER x the load equal to default_max_transition fails, x (1 + 0.01 MAXCAP_TOL) passes]; `tests/test_liberty_bench.py::test_bench_rejects_case` [max_transition_input_1p4999 and _1p5001: both sides of default_max_transition; max_transition_output_0p996 and _1p004: both sides of MAXTR_TOL 0.3 %; max_transition_output_over_default: 1.5005 ns]; `tests/test_damage.py::test_liberty_case` [a worst-arc delay table x0.97 caught, x0.99 not: the 2 % delay tolerance, below only] | `tests/test_liberty_bench.py::test_bench_rejects_case` [each case edits one cell, one pin or arc and one entry type at one corner, the rest as committed (e.g. fa_cout_delay_half: fa_1 B->COUT cell_rise alone); a rejected row must be one the committed Liberty passes] | `tests/test_liberty_bench.py::test_worst_side_vector_in_both_orders` [inv_1's side vector beside a copy 10 % lower or higher, each first and last: the lower passes, the higher fails the group's delays and transitions]; `tests/test_liberty_bench.py::test_mean_side_vector_power_in_both_orders` [inv_1's side vector as two copies 20 % above and below it, in both orders: the power rows pass (the mean), both 20 % above: rise_power fails]; `tests/test_liberty_bench.py::test_bench_rejects_case` [fa_cout_power_whole_event: COUT's rise_power x 2, the whole event on each output; maj3_input_power_1p1: an input pin's power]; `tests/test_liberty_bench.py::test_worst_transition_at_max_capacitance_in_both_orders` [bench._collect on three runs of unequal rise and fall transitions in every order: the largest; past the limit it fails the declared-load row, within it passes]; `tests/test_liberty_bench.py::test_last_load_is_the_larger_max_capacitance_in_both_orders` [the last index_2 passes at max(corner, tt) with either one the larger, fails at the smaller]; `tests/test_liberty_bench.py::test_bench_rejects_case` [fa_sum_best_side: one group's tables from the best side vector, rejected]; `tests/test_liberty_bench.py::test_transition_at_max_capacitance` [last index_2 = max(corner, tt) max_capacitance on the committed Liberty: at ss tt's is the larger, at ff the corner's]; `tests/test_liberty_bench.py::test_bins_choice_in_both_orders` [the cell needing the most model bins] | `tests/test_liberty_bench.py::test_cut_library_missing_bin` [a bin removed, no library, no .option scale, no section of that corner]; `tests/test_liberty_bench.py::test_a_wrong_bin_is_caught`; `tests/test_liberty_bench.py::test_bench_rejects_case` [footprint_empty] |
+| `liberty_contents` (what the characterizer writes: cells, pins, arcs, axes, max_capacitance on its grid, max_transition as the worst at max_capacitance; tests/test_liberty.py) | `tests/test_liberty.py::test_liberty_contents_just_past` [test_liberty_contents on an edited copy of one corner's Liberty, inv_1 Y: max_capacitance at ss off the step grid by 0.9e-6 of a step passes, by 1.1e-6 fails, up and down; max_transition at tt x (1 +- 0.9e-6) of the worst of the last column passes, x (1 +- 1.1e-6) fails; one table's last index_2 at ss one unit of its 7th significant digit up or down fails] | `tests/test_liberty.py::test_arc_structure_differs_without_one_group` [ha_1's SUM without its B negative_unate group: the structure differs from the kit cell's] | `tests/test_liberty.py::test_cell_data_worst_timing_mean_power_in_both_orders` [maj3_1 and fa_1: characterize.cell_data and combine on made-up figures whose largest side vector is a group's last or its first: every timing point the largest over the group's vectors; every internal_power point the mean over the pin's vectors of the output's share, strictly between their least and largest; maj3_1's input pin power the mean of its quiet vectors]; `tests/test_liberty.py::test_power_shares_add_up_to_the_event` [fa_1 A switching SUM and COUT at unequal loads: the two shares add up to the event]; `tests/test_liberty.py::test_search_takes_the_worst_combination_in_both_orders` [characterize.search on made-up transitions, the worst combination the last or the first input transition: max_capacitance and the max_transition it returns from the worst]; `tests/test_liberty.py::test_liberty_contents_larger_and_worst_in_both_orders` [inv_1 Y's tables ending at the smaller of (corner, tt) max_capacitance fail at ss and at ff; rise and fall transition tables traded pass; max_transition the least of the last column fails]; `tests/test_liberty.py::test_liberty_contents` [committed ss (tt's larger) and ff (the corner's larger)] | `tests/test_liberty.py::test_writer_refuses_a_cell_without_footprint_or_max_transition`; `tests/test_liberty.py::test_footprint_one_per_function` [names of another form, a drive other than the name's]; `tests/test_liberty.py::test_bad_input_writes_nothing` [unknown corner, unknown cell] |
+| `power_e2e` (the Liberty's energy as OpenSTA sums it against a simulated sequence of 200 input changes, per cell at tt and ss, within 1 +- 10 %; tests/test_power_e2e.py, tests/power_bench) | `tests/test_power_e2e.py::test_figure_just_past_on_each_side` [inv_1 at tt and ss, its tables scaled to a prediction 1 + 0.99 x 10 % and 1 - 0.99 x 10 % (met), 1 +- 1.01 x 10 % (not met)]; `tests/test_power_e2e.py::test_case_halved_table_fails` [inv_1's rise_power x 0.5]; `tests/test_power_e2e.py::test_case_todays_convention_fails` [fa_1 as written before the convention, tests/fixtures/power]; `tests/test_power_e2e.py::test_case_shares_traded_fails` [fa_1, unequal shares traded between SUM and COUT] | `tests/test_power_e2e.py::test_case_halved_table_fails` [inv_1's table halved: inv_1 fails, every other cell's prediction as committed] | `tests/test_power_e2e.py::test_case_worst_for_mean_fails` [maj3_1's (X, C) tables the worst of its arcs: fails at tt and ss]; `tests/test_power_e2e.py::test_case_pair_order` [a simultaneous pair of unequal inputs, A's or B's arc the larger, both orders: the later pin's arc charged] | `tests/test_power_e2e.py::test_garbled_or_missing_liberty_is_an_error` [a cut Liberty, garbage, a missing file, an arc's related pin renamed]; `tests/test_power_e2e.py::test_missing_or_garbled_netlist_is_an_error` [a missing netlist, one without .ends]; `tests/test_power_e2e.py::test_figure_just_past_on_each_side` [a ratio NaN, infinite, 0 or negative: an error]; `tests/test_power_e2e.py::test_readme_table_cases` [the README's ratio table with a row gone, a figure not a number, a column missing, its head renamed: errors] |
 | `liberty_inputs_key` (each Liberty cell block records the key of its inputs; tests/test_liberty_inputs.py) | `tests/test_liberty_inputs.py::test_one_capacitor_edited_is_stale` [one capacitor x1.001]; `tests/test_liberty_inputs.py::test_each_input_changes_the_key` [one byte of a model file, the area +0.0001, the drive, the footprint, one line of a source, one library value, the function; the same inputs give the same key] (a key is equal or not: the smallest change is the case past it) | `tests/test_liberty_inputs.py::test_one_capacitor_edited_is_stale` [inv_1 alone stale, every other cell passes]; `tests/test_liberty_inputs.py::test_changed_cells_one_corner_alone` [only ss records another key for one cell: that cell alone] | n/a: judges key equality, no extreme | `tests/test_liberty_inputs.py::test_missing_or_foreign_key_is_stale` [the key dropped, another cell's key]; `tests/test_liberty_inputs.py::test_changed_cells_one_corner_alone` [a key that is not hex]; `tests/test_liberty_inputs.py::test_missing_netlist_is_an_error`; `tests/test_liberty_inputs.py::test_startup_files_change_the_key` [spinit missing]; `tests/test_liberty_inputs.py::test_no_ngspice_is_an_error` |
 | `report_bench` (reports/<cell>.md against the report's own bench per cell and corner; tests/test_report.py) | `tests/test_report.py::test_report_limits_just_past` [inv_1 at tt, one printed number at the bench's figure +- its tolerance x 0.99 passes, x 1.01 fails (that number alone), above and below: a delay (REL_TOL), an energy (REL_TOL + E_ABS), a ratio (RATIO_TOL), the max_capacitance aim (MAXCAP_TOL plus a step), the summary's largest delay difference (PCT_TOL)]; `tests/test_report.py::test_report_cases` [both_sides_inside_tolerance x1.008 passes, both_sides_past_tolerance x1.012 fails; ratio_inside_tolerance +0.0025 passes, ratio_past_tolerance +0.0035 fails; maxcap_inside_tolerance x0.9994 passes] | `tests/test_report.py::test_one_corner_judges_only_its_own` [inv_1's cell_rise @ 0.005 pF ours ss doubled: tt's check passes, ss's fails naming ours ss]; `tests/test_report.py::test_report_cases` [delay_doubled: one row of one corner, named] | `tests/test_report.py::test_group_worst_and_aggregates_in_both_orders` [groups() and aggregates() on two side vectors of unequal figures, in both orders and traded: the worst and the mean]; `tests/test_report.py::test_maxcap_crossing_least_in_both_orders` [bench.maxcap_cross in both orders: the least crossing, the largest transitions]; `tests/test_report.py::test_report_cases` [fa_sum_best_side_input: a figure from the best side vector; aim_worst_is_mean, fa_worst_delay_is_mean, fa_energy_worst_is_mean, fa_worst_leakage_is_mean: the worst replaced by the mean] | `tests/test_report.py::test_bad_input_writes_nothing` [unknown cell; the inputs missing: an error, nothing written]; `tests/test_report.py::test_report_cases` [row_dropped, aim_row_dropped, layout_one_site_less_missing, fa_met1_uses_dropped] |
 | `report_inputs_key` (each report page records the key of its inputs; tests/test_report_inputs.py) | `tests/test_report_inputs.py::test_one_capacitor_edited_is_stale` [one capacitor x1.001]; `tests/test_report_inputs.py::test_each_input_changes_the_key` [one shape moved 0.005 um, one byte of the kit GDS, the models of one corner, the CellDef, the sweep file; the GDS written again keys alike]; `tests/test_report_inputs.py::test_each_source_changes_the_key` [one line more in each source] (a key is equal or not) | `tests/test_report_inputs.py::test_one_capacitor_edited_is_stale` [that page alone stale]; `tests/test_report_inputs.py::test_write_changed_selects_the_changed_pages` [one page's key edited, one picture missing: that cell alone] | n/a: judges key equality, no extreme | `tests/test_report_inputs.py::test_recorded_reads_exactly_one_line` [the inputs line missing, doubled, not hex]; `tests/test_report_inputs.py::test_missing_or_foreign_line_is_stale`; `tests/test_report_inputs.py::test_missing_input_is_an_error` [a netlist or the GDS missing] |
@@ -62,10 +63,10 @@ tests/test_damage.py changed in the working tree while it was being written and 
 | `met1_taken` (met1 OBS area and blocked router tracks at most the kit cell's; tests/test_pinaccess.py) | `tests/test_pinaccess.py::test_met1_taken_at_half_the_width` [just over half the width blocks, exactly half does not]; `tests/test_pinaccess.py::test_met1_more_at_the_limit_and_past_it` [equal: nothing; 0.001 um2 more, or one track more: that term alone]; `tests/test_pinaccess.py::test_met1_track_coverage_merges_rectangles` [unions 2.075 over, 2.07 not] | `tests/test_pinaccess.py::test_met1_more_at_the_limit_and_past_it` [one term past, the other at the limit: that term alone reported]; `tests/test_pinaccess.py::test_met1_taken_at_half_the_width` [one track of six covered] | n/a: compares an area and a count with the kit cell's, no extreme | `tests/test_pinaccess.py::test_met1_taken_garbled_lef_is_an_error` [fa_1's LEF without its macro's END line, its MACRO line, its SIZE, one field of an OBS RECT, the OBS's END line, its OBS line or its LAYER line, pin A's END line, its PIN line, its PORT's END line or its PORT line, or cut after the OBS's last RECT: each an error naming the file, the line and what is missing] |
 | `routability` (the dense block with our cells routes to 0 violations within the cap; tests/test_dense.py) | `tests/test_dense.py::test_route_history_at_the_cap_and_one_past` [0 reached at the cap: converged; the cap run out: not]; `tests/test_dense.py::test_cap_bound_at_the_cap_and_one_past` [0 at the cap passes, 0 only at cap + 1 fails] | n/a: one figure per run (the first iteration at 0 violations, within the cap) | n/a: judges the first iteration at 0 violations in the log's order and the last count, no extreme over unequal values | `tests/test_dense.py::test_route_history_refuses_a_garbled_log` [an empty log, a count without its iteration, iterations not from 0]; `tests/test_dense.py::test_route_history_without_a_log`; `tests/test_dense.py::test_generator_refuses_bad_input` |
 | `block_flow` (the demonstration block's flow completed: router DRC empty, the spec's seed and iteration limit, the tools' threads; tests/test_block.py, tests/blockcheck.py) | `tests/test_block.py::test_flow_log_just_past` [a copy of this run's logs: the router's last iteration leaving 1 violation, its seed one more and one less, its iteration limit one more and one less, one line in its DRC report, one `[ERROR` line in flow.log, exit status 1: each fails; as_run passes]; `tests/test_block.py::test_flow_threads_one_tool_off` [global placement's or detailed routing's log one thread more or one fewer than the flow's cores fails; the copy as run passes] | `tests/test_block.py::test_flow_threads_one_tool_off` [one tool's log alone a thread off, every other log as run]; `tests/test_block.py::test_flow_log_just_past` [each case edits one file alone (the router's log, its DRC report, flow.log), the rest as run] | n/a: judges log lines and thread counts, no extreme | `tests/test_block.py::test_bad_input_writes_nothing` [unknown design or variant, cores 0 or 1.5]; `tests/test_block.py::test_bad_block_cores` [0, two, -1]; `tests/test_block_kit.py::test_garbled_fixture_fails` [route_log_missing, cores_missing: the kit run's recorded excerpts] |
-| `block_timing` (timing met at the sign-off corners: setup at ss, hold at ff, both at tt, no slew, capacitance or fan-out violation; block.timing_met) | `tests/test_block.py::test_timing_term_just_past` [a copy of this run's STA output, each term alone: setup at ss, hold at ff, setup and hold at tt: a slack of exactly 0 passes, -0.0001 ns (one printed unit) fails; slew, capacitance and fan-out violations at each corner: 0 pass, 1 fails]; `tests/test_block.py::test_sta_violators_counted_per_corner` [one VIOLATED line in one limit's report of one corner, block_sta.tcl under tclsh: counted 1 there, named]; `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [OpenROAD's STA with the hold uncertainty raised: hold about -0.001 ns at ff fails]; `tests/test_block.py::test_timing_fails_just_past_slack` [the clock period 0.05 ns past the worst setup slack: setup fails at the setup corner] | `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [sign-off STA of this run with the SDC's hold uncertainty raised by ff's worst hold slack + 0.001 ns: hold fails at ff alone, tt's passes; one problem naming ff]; `tests/test_block.py::test_timing_term_just_past` [one term of one corner past, the rest as run: one problem naming it] | `tests/test_block.py::test_sta_worst_slack_over_path_groups_in_both_orders` [block_sta.tcl under tclsh (OpenROAD's commands stubbed) through sign_off_sta: two path groups of unequal slack per corner and check, the least last (this run's order) or first: this run's figures back; the other group at -0.0001 ns at ss, first or last: setup -0.0001 there, fails alone] | `tests/test_block.py::test_sta_output_garbled_is_an_error` [block_sta.tcl reading a setup report without a group line, a slack not a number, a hold report removed, the power total gone or not a number; sta.json not written, written by a run exiting 1, cut short; a copy of this run's sta.json without a corner, a corner renamed, a hold slack or a slew count gone, a slack quoted or null; a corner's OpenRCX rules missing: errors]; `tests/test_block.py::test_sta_figures_not_numbers_are_errors` [a copy of this run's sta.json with a slack NaN or Infinity, a violation count null or false: errors of sign_off_sta naming the corner and figure]; `tests/test_block_kit.py::test_garbled_fixture_fails` [slew_violations_half: the kit run's record] |
+| `block_timing` (timing met at the sign-off corners: setup at ss, hold at ff, both at tt, no slew, capacitance or fan-out violation; block.timing_met) | `tests/test_block.py::test_timing_term_just_past` [a copy of this run's STA output, each term alone: setup at ss, hold at ff, setup and hold at tt: a slack of exactly 0 passes, -0.0001 ns (one printed unit) fails; slew, capacitance and fan-out violations at each corner: 0 pass, 1 fails]; `tests/test_block.py::test_sta_violators_counted_per_corner` [one VIOLATED line in one limit's report of one corner, block_sta.tcl under tclsh: counted 1 there, named]; `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [OpenROAD's STA with the hold uncertainty raised: hold about -0.001 ns at ff fails]; `tests/test_block.py::test_timing_fails_just_past_slack` [the clock period 0.05 ns past the worst setup slack: setup fails at the setup corner] | `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [sign-off STA of this run with the SDC's hold uncertainty raised by ff's worst hold slack + 0.001 ns: hold fails at ff alone, tt's passes; one problem naming ff]; `tests/test_block.py::test_timing_term_just_past` [one term of one corner past, the rest as run: one problem naming it] | `tests/test_block.py::test_sta_worst_slack_over_path_groups_in_both_orders` [block_sta.tcl under tclsh (OpenROAD's commands stubbed) through sign_off_sta: two path groups of unequal slack per corner and check, the least last (this run's order) or first: this run's figures back; the other group at -0.0001 ns at ss, first or last: setup -0.0001 there, fails alone] | `tests/test_block.py::test_sta_output_garbled_is_an_error` [block_sta.tcl reading a setup report without a group line, a slack not a number, a hold report removed, the power's Total row gone, its total, internal, switching or leakage not a number, its leakage column gone; sta.json not written, written by a run exiting 1, cut short; a copy of this run's sta.json without a corner, a corner renamed, a hold slack, a slew count or the switching power gone, a slack quoted or null; a corner's OpenRCX rules missing: errors]; `tests/test_block.py::test_sta_figures_not_numbers_are_errors` [a copy of this run's sta.json with a slack NaN or Infinity, a violation count null or false, tt's leakage power NaN, its internal power null: errors of sign_off_sta naming the corner and figure]; `tests/test_block_kit.py::test_garbled_fixture_fails` [slew_violations_half: the kit run's record] |
 | `block_drc` (Magic and KLayout DRC of the routed block at the spec's allowance 0) | `tests/test_block.py::test_drc_fails_on_sliver` [a met1 sliver 0.135 um wide (met1.1 0.14): met1.1 in Magic, m1.1 in KLayout]; `tests/test_block.py::test_magic_drc_clean` [as routed: 0] | `tests/test_block.py::test_drc_fails_on_sliver` [one shape on one layer in the clean block] | n/a: judges error counts, no extreme | `tests/test_block.py::test_drc_garbled_gds_is_an_error` [this run's merged GDS missing, cut at 95 % (inside the top cell), its top cell renamed: errors in Magic and KLayout]; `tests/test_block.py::test_magic_drc_garbled_report_is_an_error` [Magic's report not written, empty, the cell missing, another cell's, without TOTAL, without a rule line, a count or TOTAL not a number]; `tests/test_block.py::test_klayout_drc_garbled_report_is_an_error` [KLayout's report not written, written by a run exiting 1, cut short, not XML]; `tests/test_block.py::test_klayout_drc_report_without_items_or_of_another_cell_is_an_error` [the items element removed, the top-cell naming another cell or removed: errors]; `tests/test_block_kit.py::test_garbled_fixture_fails` [magic_count_half, klayout_count_text, magic_count_negative, magic_count_bool: the kit run's record] |
 | `block_lvs` (LVS of the routed block, our cells device by device) | `tests/test_block.py::test_lvs_fails_on_changed_reference` [moved_input: one input of one instance on another net; removed_instance] | `tests/test_block.py::test_lvs_fails_on_changed_reference` [one instance changed, the rest as routed] | n/a: a match verdict, no extreme | `tests/test_block.py::test_lvs_garbled_netlist_fails` [this run's layout netlist or reference missing or cut to its first half; the layout's last instance without its subcircuit line; the reference's top module renamed, one of our instances of an unknown cell: an error or no match]; `tests/test_block_kit.py::test_garbled_fixture_fails` [lvs_missing: the kit run's record] |
-| `block_report` (reports/block.md: each figure of each column against its independent re-derivation, tests/blockfig.py; the ratios) | `tests/test_block.py::test_report_case` and `tests/test_block_kit.py::test_report_case` [tests/cases/block_report, per column, each figure on both sides: just inside its tolerance passes (0.9 of it; cell_area 0.95), just past fails (1.1 of it; cell_area 1.05): *_inside and *_past on one side, *_inside_<side> and *_past_<side> on the other (e.g. ours_cell_area_past_below, ours_core_area_past_above, ours_power_tt_past_above)] | `tests/test_block.py::test_report_case` [one figure of the ours column edited, the rest as committed, the problem names that row and column]; `tests/test_block_kit.py::test_report_case` [the kit column] | n/a: judges each figure against its re-derivation; the worst slacks it prints are block_timing's (that row) | `tests/test_block.py::test_report_page_garbled` [block_report.parse on reports/block.md edited: a row gone, a figure of ours, of kit or a ratio not a number, a row a cell short, a label renamed, an empty page: errors naming the row]; `tests/test_block.py::test_report_problems_name_a_missing_figure` [a figure gone from the column or from the re-derivation: that row, missing]; `tests/test_block_kit.py::test_rederived_figure_missing_fails`; `tests/test_block_kit.py::test_garbled_fixture_fails` [figure_missing] |
+| `block_report` (reports/block.md: each figure of each column against its independent re-derivation, tests/blockfig.py, the total power at tt and its parts, internal, switching and leakage, among them; the ratios; the power paragraph; the sign-off STA's power parts adding up to its total) | `tests/test_block.py::test_report_case` and `tests/test_block_kit.py::test_report_case` [tests/cases/block_report, per column, each figure on both sides: just inside its tolerance passes (0.9 of it; cell_area 0.95), just past fails (1.1 of it; cell_area 1.05): *_inside and *_past on one side, *_inside_<side> and *_past_<side> on the other (e.g. ours_cell_area_past_below, ours_core_area_past_above, ours_power_tt_past_above, kit_power_leakage_tt_past_above, ours_power_switching_tt_past)]; `tests/test_block.py::test_report_cases_cover_every_figure` [every figure of FIGURES has, per column, both sides just inside and just past and doubled]; `tests/test_block.py::test_sta_power_parts_add_up_to_the_total` [tt's total 0.9 POWER_SUM_TOL above or below its parts' sum passes, 1.1 of it above or below fails naming tt alone]; `tests/test_block.py::test_report_power_note_follows_the_table` [the paragraph written again from the page's figures is in it; ours' internal power one written unit up, or ours' total before in place of today's, is not] | `tests/test_block.py::test_report_case` [one figure of the ours column edited, the rest as committed, the problem names that row and column]; `tests/test_block_kit.py::test_report_case` [the kit column]; `tests/test_block.py::test_sta_power_parts_add_up_to_the_total` [tt's total off its parts' sum, the other corners as run: tt named alone] | n/a: judges each figure against its re-derivation; the worst slacks it prints are block_timing's (that row) | `tests/test_block.py::test_report_page_garbled` [block_report.parse on reports/block.md edited: a row gone (the hold slack, the leakage power), a figure of ours, of kit or a ratio not a number (the internal power of ours, the switching power's ratio among them), a row a cell short, a label renamed, an empty page: errors naming the row]; `tests/test_block.py::test_report_problems_name_a_missing_figure` [the hold slack or the switching power gone from the column or from the re-derivation: that row, missing]; `tests/test_block.py::test_rederived_power_report_garbled_is_an_error` [the re-derivation's report_power: the Total row gone or twice, its total, internal, switching or leakage not a number, its leakage column gone: errors naming what]; `tests/test_block_kit.py::test_rederived_figure_missing_fails` [setup_ss, power_leakage_tt]; `tests/test_block_kit.py::test_garbled_fixture_fails` [figure_missing, split_figure_missing, power_part_missing, power_part_text] |
 | `block_cells` (our instances kept, one count per cell, no kit equivalent of ours; every kit equivalent dont_use) | `tests/test_block.py::test_cell_count_fails` [one instance replaced by its kit equivalent, one lost, one extra]; `tests/test_block.py::test_dont_use_fails_with_one_kit_equivalent_usable` [each listed kit equivalent taken out alone]; `tests/test_block.py::test_equivalents_one_minterm_off` [one output one minterm off]; `tests/test_block.py::test_cell_count_of_the_source_passes` | `tests/test_block.py::test_dont_use_fails_with_one_kit_equivalent_usable` [exactly that cell named]; `tests/test_block.py::test_cell_count_fails` [one instance of many] | n/a: judges counts and sets, no extreme | `tests/test_block.py::test_cell_count_garbled_netlist_fails` [this run's final netlist missing, cut short, empty, one of our instances of an unknown cell; the source missing: an error or problems]; `tests/test_block.py::test_dont_use_garbled_input_is_an_error` [the config missing or not readable by make, an unknown design, the kit Liberty missing: errors] |
 | `block_rtl` (the block's RTL accumulates, Icarus against a behavioural model) | `tests/test_block.py::test_rtl_check_fails` [an operand from the bit below, the registered carry from bit 2, the high half fed the next state, a parity input moved] | `tests/test_block.py::test_rtl_check_fails` [one bit or one input moved, the rest as written] | n/a: counts mismatching cycles, no extreme | `tests/test_block.py::test_rtl_check_garbled_is_an_error` [the RTL missing, without its endmodule, instantiating an unknown cell; our models missing, without inv_1's module: Icarus's error] |
 | `block_cell_access` (every pin of every cell of ours reachable by the detailed router, and each cell routes alone; block.pin_access_problems, block.cell_array_problems) | `tests/test_block.py::test_pin_access_just_past_an_obstruction` [a met1 obstruction under inv_1's A ending 0.010 um below the pin: every placement keeps an access point; one grid step nearer, 0.005 um below: A named]; `tests/test_block.py::test_route_alone_verdict_just_past` [inv_1 routed alone, the run's output replayed: the router's last count 0 passes, 1 fails naming the violations left] | `tests/test_block.py::test_pin_access_fails_on_a_buried_pin` [the first input of each cell alone buried, named]; `tests/test_block.py::test_route_alone_fails_on_a_boxed_pin` [inv_1's A alone, named] | n/a: judges access and violations, no extreme | `tests/test_block.py::test_cell_access_garbled_lef_is_an_error` [inv_1's LEF missing, cut short, without SIZE, its MACRO renamed, a RECT field gone: errors in both checks]; `tests/test_block.py::test_route_alone_verdict_just_past` [the router's output without its pin-access or routing done line: an error]; `tests/test_block.py::test_cell_access_lef_without_a_pin_is_an_error` [PIN A gone, a PIN Z added: errors in both checks naming the pin] |
