@@ -1,31 +1,31 @@
 # Characterization cost, measured and projected
 
-Written by `make cost` (`python -m viafinger cost`, viafinger/char/cost.py) on tree 14661e4, a host with 8 cores (`nproc` 2); the CPU figures were measured there in 60 s and change with the host. Counts do not: tests/test_cost.py re-derives every count below from the engines' code and the plan.
+Written by `make cost` (`python -m viafinger cost`, viafinger/char/cost.py) on tree 19af14d, a host with 8 cores (`nproc` 2); the CPU figures were measured there in 67 s and change with the host. Counts do not: tests/test_cost.py re-derives every count below from the engines' code and the plan.
 
 ## Transients per cell and corner (counted)
 
 An arc is one related pin with one sensitizing side vector. Per corner: characterization (tables + max_capacitance search + pin capacitance; the search modelled: rounds 1-3 and one settling round) is run by `make lib` and again by CI's reproduction; the bench is the independent Liberty bench; the report bench runs at tt and ss (max_capacitance at tt), two instances per transient (both loads), our cell at every side vector and the kit cell's fixed sample (its other figures are a committed fixture); CI's reproduction is the full characterization for a cell within the count of viafinger/char/repro.py, else its fixed list.
 
-| cell | drawn | arcs | tables | search | pin cap | leakage ops | CI reproduction | bench | report (tt+ss) | report max_cap |
-|---|---|---|---|---|---|---|---|---|---|---|
-| viafinger_hd__inv_1 | yes | 1 | 49 | 27 | 1 | 2 | 77 | 14 | 4 | 2 |
-| viafinger_hd__fa_1 | yes | 18 | 882 | 390 | 3 | 8 | 261 | 237 | 40 | 20 |
-| viafinger_hd__fa_2 | no | 18 | 882 | 390 | 3 | 8 | 261 | 237 | 40 | 20 |
-| viafinger_hd__fa_4 | no | 18 | 882 | 390 | 3 | 8 | 261 | 237 | 40 | 20 |
-| viafinger_hd__fahcon_1 | no | 18 | 882 | 390 | 3 | 8 | 261 | 237 | 40 | 20 |
-| viafinger_hd__ha_1 | yes | 6 | 294 | 138 | 2 | 4 | 92 | 80 | 14 | 8 |
-| viafinger_hd__ha_2 | no | 6 | 294 | 138 | 2 | 4 | 92 | 80 | 14 | 8 |
-| viafinger_hd__maj3_1 | yes | 6 | 294 | 132 | 3 | 8 | 90 | 81 | 16 | 7 |
-| viafinger_hd__maj3_2 | no | 6 | 294 | 132 | 3 | 8 | 90 | 81 | 16 | 7 |
-| viafinger_hd__xor2_1 | yes | 4 | 196 | 90 | 2 | 4 | 288 | 54 | 10 | 5 |
-| viafinger_hd__xnor2_1 | no | 4 | 196 | 90 | 2 | 4 | 288 | 54 | 10 | 5 |
-| viafinger_hd__xor3_1 | no | 12 | 588 | 258 | 3 | 8 | 174 | 159 | 28 | 13 |
-| viafinger_hd__cmp42_1 | no | 144 | 7056 | 3042 | 5 | 32 | 2030 | 1877 | 304 | 147 |
-| viafinger_hd__cmp42_2 | no | 144 | 7056 | 3042 | 5 | 32 | 2030 | 1877 | 304 | 147 |
-| viafinger_hd__cmp42x_1 | no | 144 | 7056 | 3042 | 5 | 32 | 2030 | 1877 | 304 | 147 |
-| viafinger_hd__cmp42x_2 | no | 144 | 7056 | 3042 | 5 | 32 | 2030 | 1877 | 304 | 147 |
-| **today's cells** (5) | | 35 | 1715 | 777 | 11 | 26 | 808 | 466 | 84 | 42 |
-| **the planned core** (16) | | 693 | 33957 | 14733 | 50 | 202 | 10355 | 9059 | 1488 | 723 |
+| cell | drawn | arcs | tables | search | pin cap | input power | leakage ops | CI reproduction | bench | report (tt+ss) | report max_cap |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| viafinger_hd__inv_1 | yes | 1 | 49 | 27 | 1 | 0 | 2 | 77 | 14 | 4 | 2 |
+| viafinger_hd__fa_1 | yes | 18 | 882 | 390 | 3 | 0 | 8 | 261 | 237 | 40 | 20 |
+| viafinger_hd__fa_2 | no | 18 | 882 | 390 | 3 | 0 | 8 | 261 | 237 | 40 | 20 |
+| viafinger_hd__fa_4 | no | 18 | 882 | 390 | 3 | 0 | 8 | 261 | 237 | 40 | 20 |
+| viafinger_hd__fahcon_1 | no | 18 | 882 | 390 | 3 | 0 | 8 | 261 | 237 | 40 | 20 |
+| viafinger_hd__ha_1 | yes | 6 | 294 | 138 | 2 | 0 | 4 | 92 | 80 | 14 | 8 |
+| viafinger_hd__ha_2 | no | 6 | 294 | 138 | 2 | 0 | 4 | 92 | 80 | 14 | 8 |
+| viafinger_hd__maj3_1 | yes | 6 | 294 | 132 | 3 | 42 | 8 | 132 | 105 | 16 | 7 |
+| viafinger_hd__maj3_2 | no | 6 | 294 | 132 | 3 | 42 | 8 | 132 | 105 | 16 | 7 |
+| viafinger_hd__xor2_1 | yes | 4 | 196 | 90 | 2 | 0 | 4 | 288 | 54 | 10 | 5 |
+| viafinger_hd__xnor2_1 | no | 4 | 196 | 90 | 2 | 0 | 4 | 288 | 54 | 10 | 5 |
+| viafinger_hd__xor3_1 | no | 12 | 588 | 258 | 3 | 0 | 8 | 174 | 159 | 28 | 13 |
+| viafinger_hd__cmp42_1 | no | 144 | 7056 | 3042 | 5 | 0 | 32 | 2030 | 1877 | 304 | 147 |
+| viafinger_hd__cmp42_2 | no | 144 | 7056 | 3042 | 5 | 0 | 32 | 2030 | 1877 | 304 | 147 |
+| viafinger_hd__cmp42x_1 | no | 144 | 7056 | 3042 | 5 | 0 | 32 | 2030 | 1877 | 304 | 147 |
+| viafinger_hd__cmp42x_2 | no | 144 | 7056 | 3042 | 5 | 0 | 32 | 2030 | 1877 | 304 | 147 |
+| **today's cells** (5) | | 35 | 1715 | 777 | 11 | 42 | 26 | 850 | 490 | 84 | 42 |
+| **the planned core** (16) | | 693 | 33957 | 14733 | 50 | 84 | 202 | 10439 | 9107 | 1488 | 723 |
 
 Counts are per corner (each of tt, ss, ff) except the report bench's.
 The search's count is modelled: its settling rounds depend on the simulated transitions (one round is the least; a second round on some pins adds up to the steering subset per pin).
@@ -34,40 +34,40 @@ The search's count is modelled: its settling rounds depend on the simulated tran
 
 | cell | from | characterizer (s) | bench (s) | bench model load per process (s) | report bench per transient (s) | report max_cap per transient (s) |
 |---|---|---|---|---|---|---|
-| viafinger_hd__inv_1 | measured | 0.0063 | 0.0065 | 3.59 | 0.210 | 0.222 |
-| viafinger_hd__fa_1 | measured | 0.1609 | 0.1714 | 3.80 | 0.934 | 1.176 |
-| viafinger_hd__fa_2 | viafinger_hd__fa_1 x 1 (fa_1's netlist with wider output FETs: the same nodes) | 0.1609 | 0.1714 | 3.80 | 0.934 | 1.176 |
-| viafinger_hd__fa_4 | viafinger_hd__fa_1 x 1.2 (fa_1 with its output stages folded: more devices, the same nodes) | 0.1931 | 0.2057 | 3.80 | 1.121 | 1.411 |
-| viafinger_hd__fahcon_1 | viafinger_hd__fa_1 x 1 (the mirror adder less one output inverter) | 0.1609 | 0.1714 | 3.80 | 0.934 | 1.176 |
-| viafinger_hd__ha_1 | measured | 0.0716 | 0.0775 | 3.44 | 0.441 | 0.502 |
-| viafinger_hd__ha_2 | viafinger_hd__ha_1 x 1 (ha_1's netlist with wider output FETs) | 0.0716 | 0.0775 | 3.44 | 0.441 | 0.502 |
-| viafinger_hd__maj3_1 | measured | 0.0455 | 0.0483 | 3.45 | 0.391 | 0.467 |
-| viafinger_hd__maj3_2 | viafinger_hd__maj3_1 x 1 (maj3_1's netlist with wider output FETs) | 0.0455 | 0.0483 | 3.45 | 0.391 | 0.467 |
-| viafinger_hd__xor2_1 | measured | 0.0387 | 0.0415 | 3.42 | 0.304 | 0.332 |
-| viafinger_hd__xnor2_1 | viafinger_hd__xor2_1 x 1 (xor2_1's devices, the output stage turned) | 0.0387 | 0.0415 | 3.42 | 0.304 | 0.332 |
-| viafinger_hd__xor3_1 | viafinger_hd__fa_1 x 0.9 (about 24 FETs against fa_1's 28 (CPU per transient grows with the devices)) | 0.1448 | 0.1543 | 3.80 | 0.841 | 1.058 |
-| viafinger_hd__cmp42_1 | viafinger_hd__fa_1 x 2.5 (two chained fa_1 (56 FETs): 0.26-0.59 s per transient against fa_1's 0.16-0.175 s (FACTS)) | 0.4022 | 0.4285 | 3.80 | 2.336 | 2.939 |
-| viafinger_hd__cmp42_2 | viafinger_hd__fa_1 x 2.7 (cmp42_1 with its output stages folded) | 0.4344 | 0.4628 | 3.80 | 2.522 | 3.175 |
-| viafinger_hd__cmp42x_1 | viafinger_hd__fa_1 x 2.5 (a merged XOR cell of about the chained cell's 56 FETs) | 0.4022 | 0.4285 | 3.80 | 2.336 | 2.939 |
-| viafinger_hd__cmp42x_2 | viafinger_hd__fa_1 x 2.7 (cmp42x_1 with its output stages folded) | 0.4344 | 0.4628 | 3.80 | 2.522 | 3.175 |
+| viafinger_hd__inv_1 | measured | 0.0065 | 0.0074 | 3.15 | 0.227 | 0.232 |
+| viafinger_hd__fa_1 | measured | 0.1554 | 0.1737 | 3.58 | 1.853 | 1.055 |
+| viafinger_hd__fa_2 | viafinger_hd__fa_1 x 1 (fa_1's netlist with wider output FETs: the same nodes) | 0.1554 | 0.1737 | 3.58 | 1.853 | 1.055 |
+| viafinger_hd__fa_4 | viafinger_hd__fa_1 x 1.2 (fa_1 with its output stages folded: more devices, the same nodes) | 0.1865 | 0.2085 | 3.58 | 2.224 | 1.266 |
+| viafinger_hd__fahcon_1 | viafinger_hd__fa_1 x 1 (the mirror adder less one output inverter) | 0.1554 | 0.1737 | 3.58 | 1.853 | 1.055 |
+| viafinger_hd__ha_1 | measured | 0.1072 | 0.0948 | 3.45 | 0.420 | 0.441 |
+| viafinger_hd__ha_2 | viafinger_hd__ha_1 x 1 (ha_1's netlist with wider output FETs) | 0.1072 | 0.0948 | 3.45 | 0.420 | 0.441 |
+| viafinger_hd__maj3_1 | measured | 0.0625 | 0.0516 | 3.23 | 0.396 | 0.485 |
+| viafinger_hd__maj3_2 | viafinger_hd__maj3_1 x 1 (maj3_1's netlist with wider output FETs) | 0.0625 | 0.0516 | 3.23 | 0.396 | 0.485 |
+| viafinger_hd__xor2_1 | measured | 0.0381 | 0.0425 | 3.30 | 0.309 | 0.445 |
+| viafinger_hd__xnor2_1 | viafinger_hd__xor2_1 x 1 (xor2_1's devices, the output stage turned) | 0.0381 | 0.0425 | 3.30 | 0.309 | 0.445 |
+| viafinger_hd__xor3_1 | viafinger_hd__fa_1 x 0.9 (about 24 FETs against fa_1's 28 (CPU per transient grows with the devices)) | 0.1399 | 0.1564 | 3.58 | 1.668 | 0.950 |
+| viafinger_hd__cmp42_1 | viafinger_hd__fa_1 x 2.5 (two chained fa_1 (56 FETs): 0.26-0.59 s per transient against fa_1's 0.16-0.175 s (FACTS)) | 0.3886 | 0.4344 | 3.58 | 4.632 | 2.638 |
+| viafinger_hd__cmp42_2 | viafinger_hd__fa_1 x 2.7 (cmp42_1 with its output stages folded) | 0.4197 | 0.4691 | 3.58 | 5.003 | 2.849 |
+| viafinger_hd__cmp42x_1 | viafinger_hd__fa_1 x 2.5 (a merged XOR cell of about the chained cell's 56 FETs) | 0.3886 | 0.4344 | 3.58 | 4.632 | 2.638 |
+| viafinger_hd__cmp42x_2 | viafinger_hd__fa_1 x 2.7 (cmp42x_1 with its output stages folded) | 0.4197 | 0.4691 | 3.58 | 5.003 | 2.849 |
 
-The kit's whole model section (the bench's model-identity check loads it once per corner): 12.6 CPU-s per load.
+The kit's whole model section (the bench's model-identity check loads it once per corner): 14.3 CPU-s per load.
 
 ## Projection (CPU seconds)
 
 | | make lib's Liberty | reproduction | Liberty bench | report bench | largest group |
 |---|---|---|---|---|---|
-| today's cells | 802 | 193 | 261 | 87 | 44 |
-| today's cells on 2 cores (wall) | 401 | 96 | 131 | 43 | |
-| the planned core | 54,039 | 10,927 | 10,922 | 5,094 | 882 |
-| the planned core on 2 cores (wall) | 27,019 | 5,463 | 5,461 | 2,547 | |
+| today's cells | 857 | 211 | 273 | 121 | 58 |
+| today's cells on 2 cores (wall) | 428 | 105 | 137 | 61 | |
+| the planned core | 52,371 | 10,605 | 11,080 | 7,980 | 1,179 |
+| the planned core on 2 cores (wall) | 26,185 | 5,302 | 5,540 | 3,990 | |
 
 ## On 2 cores
 
 | | make lib's Liberty (CPU-s) | its wall (min) | make test's three modules (CPU-s) | make test (CPU-s) | make test's wall (min) |
 |---|---|---|---|---|---|
-| today's cells | 802 | 7 | 541 | 1,733 | 14 |
-| the planned core | 54,039 | 450 | 26,943 | 28,135 | 234 |
+| today's cells | 857 | 7 | 605 | 1,797 | 15 |
+| the planned core | 52,371 | 436 | 29,665 | 30,857 | 257 |
 
 ## Budget
 
@@ -76,7 +76,7 @@ What checking the library may cost on 2 cores (BUDGET), beside what was measured
 | figure | limit (min) | figure (min) | from |
 |---|---|---|---|
 | make_test_2_cores | 15 | 16.7 | a clean clone of tree 1ad3168 with an empty HOME, `.ci/run` under taskset -c 0,1 (8-core host with other jobs): make test 1002 s, pytest 960 s (1449 passed) |
-| core_make_test_2_cores | 50 | 234.5 | projected on this page (On 2 cores: the planned core) |
+| core_make_test_2_cores | 50 | 257.1 | projected on this page (On 2 cores: the planned core) |
 | make_lib_fresh_2_cores | 10 | 0.7 | a fresh clone of tree 49fc009: `HOME=$(mktemp -d) taskset -c 2,3 make lib`, the venv's creation included, 8-core host with other jobs; the Liberty, the report pages and the folding page found current, the tree unchanged after |
 
 make test beyond the three modules: 1,192 CPU-s (a clean clone of tree 1ad3168, pytest -n 4 --junitxml under taskset -c 0-3, 8-core host: the test durations summed (JUnit) less the three modules, plus make damage (14 s)), held at today's figure for the planned core.
