@@ -27,7 +27,6 @@ from __future__ import annotations
 import argparse
 import math
 import importlib.util
-import os
 import sys
 from pathlib import Path
 
@@ -56,15 +55,13 @@ def met(r: float) -> bool:
 
 
 def our_liberty(corner_key: str) -> Path:
-    return paths.REPO / "views" / "lib" / f"viafinger_hd__{spec_corner(corner_key)['name']}.lib"
+    return paths.liberty(spec_corner(corner_key)["name"])
 
 
 def kit_liberty(corner_key: str) -> Path:
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    name = spec_corner(corner_key)["name"]
-    return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{name}.lib"
+    """The kit's sky130_fd_sc_hd Liberty of the corner (viafinger.kit: a clear error where the
+    kit lacks it)."""
+    return kit.sc_lib(spec_corner(corner_key)["name"])
 
 
 def _report_bench():
