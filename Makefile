@@ -19,9 +19,11 @@ LIB_JOBS ?=
 LIB_JOBS_ARG := $(if $(LIB_JOBS),--jobs $(LIB_JOBS))
 # make lib characterizes only the cells whose inputs (extracted netlists, models, the
 # characterizer's source, the library values: viafinger/char/inputs.py) changed since their
-# Liberty was written, and writes again only the report pages and the folding page whose
-# inputs key changed (viafinger/pagekeys.py); FULL=1 characterizes and writes every one
-# (make kit-fixtures: FULL=1 writes every kit fixture)
+# Liberty was written, writes again only the report pages and the folding page whose
+# inputs key changed (viafinger/pagekeys.py), and runs OpenROAD's pin access again only for
+# the cells whose LEF (or another part of the key: viafinger/signoff/pinaccess.py) changed
+# since their counts were recorded (tests/fixtures/pinaccess_ours.json); FULL=1 characterizes,
+# writes and simulates every one (make kit-fixtures: FULL=1 writes every kit fixture)
 FULL ?=
 LIB_FULL_ARG := $(if $(filter-out 0,$(FULL)),--full)
 export TMPDIR := /tmp
@@ -46,10 +48,12 @@ gds: venv
 extract: gds
 	$(PY) -m viafinger extract
 
-## the library: GDS, then the committed views refreshed (Liberty, LEF, Verilog, reports), then the datasheets
+## the library: GDS, then the committed views refreshed (Liberty, LEF and its pin-access record, Verilog,
+## reports), then the datasheets
 lib: extract
 	$(PY) -m viafinger liberty $(LIB_JOBS_ARG) $(LIB_FULL_ARG)
 	$(PY) -m viafinger lef
+	$(PY) -m viafinger.signoff.pinaccess --ours $(LIB_FULL_ARG)
 	$(PY) -m viafinger verilog
 	$(PY) -m viafinger report $(LIB_FULL_ARG)
 	$(PY) -m viafinger folding $(LIB_FULL_ARG)
@@ -91,7 +95,8 @@ folding: venv
 	$(PY) -m viafinger folding $(LIB_FULL_ARG)
 
 ## the kit cells' figures on the report bench (tests/fixtures/report_kit/, read by tests/test_report.py)
-## and their pin access (tests/fixtures/pinaccess_kit.json, read by tests/test_pinaccess.py), and the
+## and their pin access (tests/fixtures/pinaccess_kit.json, read by tests/test_pinaccess.py: only the kit
+## cells whose key changed are simulated again), and the
 ## kit-cell runs of the two blocks with their sign-off (tests/fixtures/block_kit/, read by
 ## tests/test_block_kit.py and tests/test_dense_kit.py): only the fixtures whose key changed
 ## (FULL=1: all), up to 3 kit cells at once (at most nproc)
@@ -100,8 +105,11 @@ kit-fixtures: venv
 	$(PY) -m viafinger.signoff.pinaccess --kit-fixture $(LIB_FULL_ARG)
 	$(MAKE) --no-print-directory gds && VIAFINGER_BLOCK_CORES=$(BLOCK_CORES) $(PY) -m viafinger.signoff.kit_flows $(LIB_FULL_ARG)
 
-## the routability gate: the dense block with our cells beside its kit twin, each cell's met1 and
-## pin access beside its kit cell's (reports/routability.md; tests/test_dense*.py, test_pinaccess.py)
+## the routability gate: the dense block and the 8 x 16 array multiplier (block/amul8x16, proved equal
+## to a*b), each with our cells beside its kit twin, each cell's met1 and pin access beside its kit
+## cell's (reports/routability.md; tests/test_dense*.py, test_amul.py, test_pinaccess.py); the four
+## flows, each on one core, the proof and the pin access run up to 4 at once (at most nproc); exit 1
+## when a gate fails (a DRC error or an LVS problem in any routed block among them)
 routability: gds
 	$(PY) -m viafinger.signoff.routability
 

@@ -1,14 +1,27 @@
 """The routability gate on the dense block with our cells (block/dense, generated from the
-registry by viafinger/signoff/dense.py): detailed routing must end with 0 violations within
-the cap (the kit twin's count plus a margin: tests/test_dense_kit.py), and the routed block
-must pass Magic and KLayout DRC and LVS. Each figure not met is a row of UNMET.md with its
-measured value (tests/unmet.py): the route's violations left at the cap, each deck's errors,
-LVS's problems.
+registry by viafinger/signoff/dense.py), gates as hard as the demonstration block's
+(tests/test_block.py): detailed routing must end with 0 violations within the cap (the kit
+twin's count plus a margin of 4: tests/test_dense_kit.py), and the routed block must pass Magic
+and KLayout DRC (0 errors) and LVS (match), every instance kept with its cell
+(routability.route_problems, routability.signoff_problems). A violation left at the cap, a DRC
+error or an LVS problem fails the test: it is never a row of UNMET.md (tests/unmet.py refuses
+such a row). Beside it, ours against the twin after the twin's iterations plus 1: not at 0
+violations, a row of UNMET.md with the count (dense/route_at_twin_plus_1), not a failure.
 
-Cases (no flow): the route history read from the router's log, its verdict at the cap and one
-past it, and a garbled log."""
+Cases that must fail, on copies made from this run (the flow is not run again): the merged GDS
+with one met1 sliver 0.135 um wide added (met1.1: 0.14), both decks; the reference netlist with
+two nets swapped (two of our instances' first inputs traded), LVS; each judged by the gate's own
+function. Without the flow: the route history read from the router's log, its verdict at the
+cap and one past it, at the twin's iterations plus 1 and one past it, a garbled log; the
+sign-off gate at 0 and 1 errors per deck, one deck or LVS alone, garbled results; detailed
+routing's time and memory read from the log."""
 from __future__ import annotations
 
+import re
+import shutil
+from types import SimpleNamespace
+
+import klayout.db as db
 import pytest
 
 import blockcheck
@@ -22,6 +35,15 @@ pytestmark = pytest.mark.xdist_group("dense")
 
 
 flow, so = blockcheck.fixtures(DESIGN, "ours")
+
+
+@pytest.fixture(scope="module")
+def neg_dir(flow):
+    d = flow.run / "negative"
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir()
+    return d
 
 
 # ----------------------------------------------------------------------------- the source
@@ -54,15 +76,21 @@ def test_generator_refuses_bad_input():
 
 # ----------------------------------------------------------------------------- the gate
 def test_route_within_the_cap(flow):
-    """0 violations within routability.cap() iterations, else a row of UNMET.md with the
-    violations left after the last."""
+    """0 violations within routability.cap() iterations (the twin's 4 plus 4), the flow held to
+    the cap, and a later routing pass (after an antenna repair) ending clean too: a gate."""
     hist = routability.route_history(flow)
-    assert routability.cap_problems(hist) == [], routability.cap_problems(hist)
-    done = routability.converged_at(hist)
-    print("violations per iteration:", [h["violations"] for h in hist], "converged after", done)
-    unmet.check("dense/route_violations", done is not None, hist[-1]["violations"], kind="count")
-    if done is not None:            # a later run (after an antenna repair) ends clean too
-        assert routability.route_passes(flow)[-1][-1]["violations"] == 0
+    print("violations per iteration:", [h["violations"] for h in hist],
+          "converged after", routability.converged_at(hist))
+    assert routability.route_problems(flow) == []
+
+
+def test_route_against_the_twin_plus_one(flow):
+    """Ours after the twin's iterations plus 1 (5): 0 violations, else a row of UNMET.md with the
+    count left then (not a failure of the gate)."""
+    k = routability.at_twin_plus_one()
+    left = routability.violations_after(routability.route_history(flow), k)
+    print(f"violations after {k} iterations:", left)
+    unmet.check("dense/route_at_twin_plus_1", left == 0, left, kind="count")
 
 
 def test_our_cells_kept(so):
@@ -70,16 +98,135 @@ def test_our_cells_kept(so):
     assert len(so.ours) == sum(dense.counts(dense.source_path().read_text()).values())
 
 
-def test_magic_drc(so):
-    unmet.check("dense/magic_drc", so.magic.count == 0, so.magic.count, kind="count")
+def test_magic_drc_clean(so):
+    blockcheck.check_drc(so.magic)
+    assert so.magic.count == 0, so.magic.summary()
 
 
-def test_klayout_drc(so):
-    unmet.check("dense/klayout_drc", so.klayout.count == 0, so.klayout.count, kind="count")
+def test_klayout_drc_clean(so):
+    blockcheck.check_drc(so.klayout)
+    assert so.klayout.count == 0, so.klayout.summary()
 
 
-def test_lvs(so):
-    unmet.check("dense/lvs_problems", bool(so.lvs.match), len(so.lvs.problems), kind="count")
+def test_lvs_match(so):
+    """LVS matches, each of our cells compared device by device (layout against our CDL)."""
+    import json
+    assert so.lvs.match, so.lvs.problems
+    comps = json.loads(so.lvs.report.read_text())
+    names = [c.get("name", [None])[0] for c in comps if isinstance(c, dict)]
+    for cell in block.our_cells(so.flow.source_verilog):
+        assert cell in names, (cell, names)
+    assert DESIGN in names
+
+
+def test_signoff_gate(so):
+    """The gate's own verdict on this run (the one make routability applies to every routed block)."""
+    assert routability.signoff_problems(so) == []
+
+
+# ----------------------------------------------------------------------------- cases that must fail
+def test_drc_fails_on_sliver(so, neg_dir):
+    """A copy of this run's merged GDS with one met1 sliver 0.135 um wide (met1.1: 0.14) in an
+    empty corner of the die: Magic (met1.1) and KLayout (m1.1) each find it, and the gate fails
+    naming both decks (a failure, not a row of UNMET.md)."""
+    ly = db.Layout()
+    ly.read(str(so.gds))
+    top = ly.cell(DESIGN)
+    assert top is not None
+    box = db.Box(1000, 1000, 1135, 3000)
+    m1 = ly.layer(68, 20)
+    region = db.Region(top.begin_shapes_rec(m1))
+    assert region.interacting(db.Region(box.enlarged(200, 200))).is_empty(), "the sliver's corner is not empty"
+    top.shapes(m1).insert(box)
+    bad = neg_dir / "sliver.gds"
+    ly.write(str(bad))
+    d = neg_dir / "drc"
+    d.mkdir()
+    m = block.magic_drc(bad, DESIGN, d)
+    assert m.count >= 1 and any("met1.1" in r for r, _ in m.errors), m.summary()
+    k = block.klayout_drc(bad, DESIGN, d)
+    assert k.count >= 1 and any(r.startswith("m1.1") for r, _ in k.errors), k.summary()
+    got = routability.signoff_problems(SimpleNamespace(magic=m, klayout=k, lvs=so.lvs, kept=[]))
+    assert [p.split(":")[0] for p in got] == ["Magic DRC", "KLayout DRC"], got
+
+
+def _ours_in_ref(text: str) -> list[tuple[str, str, str, dict[str, str]]]:
+    """(whole instance text, cell, instance, {pin: net}) of our instances in a reference."""
+    out = []
+    for m in re.finditer(r"^\s*(viafinger_hd__\w+)\s+(\S+)\s*\((.*?)\);\n", text, re.S | re.M):
+        pins = dict(re.findall(r"\.(\w+)\((.*?)\)(?=\s*[,)]|\s*$)", m.group(3) + ")"))
+        out.append((m.group(0), m.group(1), m.group(2), pins))
+    assert out, "no instance of ours in the reference"
+    return out
+
+
+def _two_nets_swapped(text: str) -> str:
+    """Two nets swapped: the first input of one of our instances and the first input of one of
+    our instances of another cell, on two different nets, trade nets."""
+    ours = _ours_in_ref(text)
+    a = ours[0]
+    pa = cells.get(a[1]).inputs[0]
+    for b in ours[1:]:
+        pb = cells.get(b[1]).inputs[0]
+        if b[1] != a[1] and b[3][pb] != a[3][pa]:
+            new_a = a[0].replace(f".{pa}({a[3][pa]})", f".{pa}({b[3][pb]})")
+            new_b = b[0].replace(f".{pb}({b[3][pb]})", f".{pb}({a[3][pa]})")
+            assert new_a != a[0] and new_b != b[0]
+            return text.replace(a[0], new_a).replace(b[0], new_b)
+    raise AssertionError("no two nets to swap")
+
+
+def test_lvs_fails_on_two_nets_swapped(so, neg_dir):
+    """A copy of this run's reference netlist with two nets swapped: LVS does not match, and the
+    gate fails naming LVS (a failure, not a row of UNMET.md)."""
+    d = neg_dir / "lvs_swapped"
+    d.mkdir()
+    ref = d / f"{DESIGN}.ref.v"
+    ref.write_text(_two_nets_swapped(so.ref_v.read_text()))
+    assert ref.read_text() != so.ref_v.read_text()
+    res = block.netgen_lvs(so.layout_spice, ref, DESIGN, d)
+    assert not res.match, "LVS matched a reference with two nets swapped"
+    got = routability.signoff_problems(SimpleNamespace(magic=so.magic, klayout=so.klayout, lvs=res, kept=[]))
+    assert [p.split(":")[0] for p in got] == ["LVS"], got
+
+
+def test_drc_and_lvs_are_never_rows_of_unmet():
+    """No row of UNMET.md for a DRC count or an LVS problem, and unmet.check refuses one: a
+    design rule is never a figure to list."""
+    assert [i for i in unmet.rows() if unmet.never_listed(i)] == []
+    for fid in ("dense/magic_drc", "dense/klayout_drc", "dense/lvs_problems"):
+        with pytest.raises(AssertionError, match="never a row of UNMET.md"):
+            unmet.check(fid, False, 1, kind="count")
+
+
+# ----------------------------------------------------------------------------- the gate's own cases
+class _Drc(SimpleNamespace):
+    def summary(self):
+        return f"{self.count} errors"
+
+
+def _so(magic=0, klayout=0, match=True, kept=()):
+    lvs = None if match is None else SimpleNamespace(match=match, problems=[] if match else ["net count"])
+    return SimpleNamespace(magic=_Drc(count=magic), klayout=_Drc(count=klayout), lvs=lvs, kept=list(kept))
+
+
+@pytest.mark.parametrize("kw,named", [
+    ({}, []), ({"magic": 1}, ["Magic DRC"]), ({"klayout": 1}, ["KLayout DRC"]), ({"match": False}, ["LVS"]),
+    ({"kept": ["u1 lost"]}, ["cells not kept"]), ({"magic": 2, "match": False}, ["Magic DRC", "LVS"]),
+], ids=["clean", "magic_one", "klayout_one", "lvs_alone", "kept_alone", "two"])
+def test_signoff_gate_just_past_and_one_alone(kw, named):
+    """0 errors per deck and a match pass; one error on one deck alone, LVS alone, a lost
+    instance alone: the gate fails naming that one."""
+    assert [p.split(":")[0] for p in routability.signoff_problems(_so(**kw))] == named
+
+
+@pytest.mark.parametrize("kw,says", [
+    ({"magic": None}, "Magic DRC: no count"), ({"klayout": True}, "KLayout DRC: no count"),
+    ({"magic": -1}, "Magic DRC: no count"), ({"klayout": "0"}, "KLayout DRC: no count"),
+    ({"match": None}, "LVS: no verdict")])
+def test_signoff_gate_garbled_is_a_failure(kw, says):
+    """A deck without a whole count, LVS without a verdict: the gate fails, never passes."""
+    assert says in routability.signoff_problems(_so(**kw))
 
 
 # ----------------------------------------------------------------------------- cases
@@ -134,6 +281,65 @@ def test_route_history_refuses_a_garbled_log(garble, tmp_path):
     """No iteration, a count without its iteration, or iterations not from 0: an error, never a pass."""
     with pytest.raises(ViafingerError):
         routability.route_history(_log(tmp_path, [], garble=garble))
+
+
+def test_violations_after_the_twin_plus_one_and_one_past(tmp_path):
+    """The figure beside the gate: 0 violations reached at the twin's iterations plus 1 is 0;
+    reached one iteration later, the count left at twin + 1; a run that reached 0 sooner stays
+    at 0; a run stopped sooner with violations left cannot say (an error), nor can n < 1."""
+    k = routability.at_twin_plus_one()
+    at = routability.route_history(_log(tmp_path / "a", [9] * (k - 1) + [0]))
+    assert routability.violations_after(at, k) == 0
+    past = routability.route_history(_log(tmp_path / "b", [9] * k + [0]))
+    assert routability.violations_after(past, k) == 9
+    sooner = routability.route_history(_log(tmp_path / "c", [9, 0]))
+    assert routability.violations_after(sooner, k) == 0
+    stopped = routability.route_history(_log(tmp_path / "d", [9, 3]))
+    with pytest.raises(ViafingerError, match="none read after"):
+        routability.violations_after(stopped, k)
+    with pytest.raises(ViafingerError):
+        routability.violations_after(at, 0)
+
+
+def test_route_gate_at_the_cap_and_one_past(tmp_path):
+    """route_problems on logs: 0 reached at the cap passes; violations left at the cap fails;
+    0 only at cap + 1 fails (the cap not held); a later pass ending with violations fails."""
+    c = routability.cap()
+    f = lambda d, v: SimpleNamespace(design=DESIGN, **vars(_log(tmp_path / d, v)))
+    assert routability.route_problems(f("a", [9] * (c - 1) + [0])) == []
+    assert any("violations left" in p for p in routability.route_problems(f("b", [9] * c)))
+    assert any("the cap is" in p for p in routability.route_problems(f("c", [9] * c + [0])))
+    g = f("d", [5, 0])
+    log = g.logs / "5_2_route.log"
+    log.write_text(log.read_text() + log.read_text().replace("= 0.", "= 2."))
+    assert any("last routing pass" in p for p in routability.route_problems(g))
+
+
+TIME_LINE = "Elapsed time: {}[h:]min:sec. CPU time: user 259.02 sys 0.73 (99%). Peak memory: 773276KB.\n"
+
+
+@pytest.mark.parametrize("elapsed,seconds", [("4:20.67", 260.67), ("1:02:03.50", 3723.5), ("0:09.00", 9.0)])
+def test_route_cost_read_from_the_log(tmp_path, elapsed, seconds):
+    f = _log(tmp_path, [3, 0])
+    log = f.logs / "5_2_route.log"
+    log.write_text(log.read_text() + TIME_LINE.format(elapsed))
+    got = routability.route_cost(f)
+    assert got["seconds"] == pytest.approx(seconds) and got["peak_mb"] == pytest.approx(773276 / 1024)
+
+
+@pytest.mark.parametrize("case", ["none", "twice", "no_memory", "no_log"])
+def test_route_cost_garbled_is_an_error(tmp_path, case):
+    """No time line, two, one without its peak memory, no log: an error, never a figure."""
+    f = _log(tmp_path, [3, 0])
+    log = f.logs / "5_2_route.log"
+    line = TIME_LINE.format("4:20.67")
+    extra = {"none": "", "twice": line * 2, "no_memory": line.replace(" Peak memory: 773276KB.", ""),
+             "no_log": ""}[case]
+    log.write_text(log.read_text() + extra)
+    if case == "no_log":
+        log.unlink()
+    with pytest.raises(ViafingerError):
+        routability.route_cost(f)
 
 
 def test_route_history_without_a_log(tmp_path):

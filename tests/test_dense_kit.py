@@ -64,6 +64,13 @@ def test_twin_routes_in_the_count_the_cap_was_set_from(flow):
         "the cap is the twin's measured count plus the margin"
 
 
+def test_twin_passes_the_gate(flow, so):
+    """The gate the dense block's run with our cells must pass (tests/test_dense.py), on the
+    twin's record: 0 violations within the cap, DRC 0 on both decks, LVS match, cells kept."""
+    assert routability.route_problems(flow) == []
+    assert routability.signoff_problems(so) == []
+
+
 def test_twin_kit_cells_kept(so):
     assert so.kept == [], so.kept
     assert not so.ours, so.ours

@@ -38,7 +38,8 @@ GATES = ("drc_cell", "drc_context", "lvs_cell", "lef", "liberty_repro", "liberty
          "liberty_inputs_key", "report_bench", "report_inputs_key", "datasheet", "pin_access", "met1_taken",
          "routability", "block_flow", "block_timing", "block_drc", "block_lvs", "block_report", "spec", "area",
          "function", "verilog", "folding", "damage", "unmet", "cost_budget", "kit_fixture_report",
-         "kit_fixture_pinaccess", "kit_fixture_block", "ports")
+         "kit_fixture_pinaccess", "kit_fixture_block", "ports", "pinaccess_ours_record", "pinaccess_canary",
+         "amul_equiv")
 NODE = re.compile(r"tests/([A-Za-z0-9_]+)\.py::([A-Za-z_][A-Za-z0-9_]*)")
 KEY = re.compile(r"^`([a-z][a-z0-9_]*)`")
 

@@ -38,9 +38,11 @@ KITS = sorted({cells.get(n).kit_equivalent for n in cells.names()})
 
 
 @pytest.fixture(scope="module")
-def ours_per_placement():
-    """Our cells alone at every placement (the kit cells come from the fixture)."""
-    return pa.simulate({n: paths.lef(n) for n in cells.names()}, [], paths.run_dir("pinaccess", "cells"))
+def ours_per_placement(ours_keyed):
+    """Our cells at every placement: recorded where their key is today's, else simulated now
+    from their LEF, inv_1 from the canary's run (ours_keyed, below); the kit cells come from
+    the fixture."""
+    return ours_keyed[0]
 
 
 @pytest.fixture(scope="module")
@@ -396,3 +398,368 @@ def test_met1_taken_garbled_lef_is_an_error(how, tmp_path):
         pa.met1_taken(pa.lef_macros(lef.read_text(), lef)[c])
     assert str(e.value).startswith(f"{lef}, "), str(e.value)
     assert GARBLED_LEF[how] in str(e.value), str(e.value)
+
+
+# =============================================================================================
+# Issue 24, part 4: pin access at a cost that scales. Each cell's counts keyed and recorded (the
+# kit cells' in tests/fixtures/pinaccess_kit.json, `make kit-fixtures`; ours in
+# tests/fixtures/pinaccess_ours.json, `make lib`), ours simulated again from their LEF when their
+# key is not today's, and the canary, inv_1 and the kit's inv_1, simulated at every placement
+# every time against both records (viafinger/signoff/pinaccess.py: key_parts, write_record,
+# ours_counts, canary_problems). Added as one section; above, only ours_per_placement changed
+# (it takes ours_keyed).
+import copy
+import json
+
+KIT_FA = "sky130_fd_sc_hd__fa_1"
+
+
+@pytest.fixture(scope="module")
+def canary():
+    """inv_1 and the kit's inv_1 simulated at every placement, now (every run of the tests)."""
+    ours, kit = pa.CANARY
+    return pa.simulate({ours: paths.lef(ours)}, [kit], paths.run_dir("pinaccess", "canary"))
+
+
+@pytest.fixture(scope="module")
+def ours_keyed(canary):
+    """(our cells' counts per placement, where each came from): ours_counts with inv_1 from the
+    canary's run."""
+    ours = pa.CANARY[0]
+    per, src = pa.ours_counts({n: paths.lef(n) for n in cells.names()}, paths.run_dir("pinaccess", "cells"),
+                              given={ours: {pl: got[ours] for pl, got in canary.items()}})
+    for n, s in src.items():
+        print(n, s)
+    return per, src
+
+
+def test_canary_in_full(canary):
+    """inv_1 and the kit's inv_1, simulated now at all 34 placements, equal both records at every
+    placement and pin: a broken or changed OpenROAD fails here, not silently on the records."""
+    assert sorted(canary) == sorted(pa.placements_all())
+    bad = pa.canary_problems(canary, pa.canary_want())
+    assert bad == [], "\n".join(bad)
+
+
+@pytest.mark.parametrize("cell", pa.CANARY)
+@pytest.mark.parametrize("which", [0, 1], ids=["access_points", "usable"])
+@pytest.mark.parametrize("delta", [1, -1], ids=["one_more", "one_less"])
+def test_canary_one_count_off_is_named_alone(canary, cell, which, delta):
+    """One recorded count of one canary cell's pin at one placement one more or one less (the
+    least change: the canary judges equality), the rest as recorded: that one named alone."""
+    want = copy.deepcopy(pa.canary_want())
+    pins = want[cell]["MY_5"]
+    p = sorted(pins)[0]
+    pins[p][which] += delta
+    bad = pa.canary_problems(canary, want)
+    assert len(bad) == 1 and bad[0].startswith(f"{cell} {p} at MY offset 5: recorded "), bad
+
+
+def test_canary_placement_or_pin_not_run_fails(canary):
+    """The canary's run without one placement, or without one pin at one placement: named, never a
+    pass (the canary is in full)."""
+    want = pa.canary_want()
+    part = {pl: v for pl, v in canary.items() if pl != ("MY", 16)}
+    assert pa.canary_problems(part, want) == ["placement MY offset 16 was not simulated"]
+    lost = copy.deepcopy(canary)
+    kit = pa.CANARY[1]
+    p = sorted(lost[("R0", 3)][kit])[-1]
+    del lost[("R0", 3)][kit][p]
+    bad = pa.canary_problems(lost, want)
+    assert len(bad) == 1 and bad[0].startswith(f"{kit} {p} at R0 offset 3: recorded ") and "simulated None" in bad[0]
+
+
+def test_canary_catches_a_broken_openroad(tmp_path, monkeypatch):
+    """An OpenROAD that gives the same version but loses the kit inv_1's Y access points: the canary
+    names Y (run at one placement here; the others then not simulated). No OpenROAD on PATH: an
+    error, from the run and from the key, never a pass."""
+    real = shutil.which("openroad")
+    assert real, "openroad is not on PATH"
+    version = pa.openroad_version()
+    kit = pa.CANARY[1]
+    fake = tmp_path / "bin" / "openroad"
+    fake.parent.mkdir()
+    fake.write_text(f'#!/bin/sh\n"{real}" "$@" | awk \'/^VF_AP {kit} Y /{{n++; next}} '
+                    '/^VF_PA_DONE /{print "VF_PA_DONE " ($2 - n); next} {print}\'\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    assert pa.openroad_version() == version              # the same version line: the key sees nothing
+    ours = pa.CANARY[0]
+    got = pa.simulate({ours: paths.lef(ours)}, [kit], tmp_path / "run", [("R0", 0)])
+    bad = pa.canary_problems(got, pa.canary_want())
+    assert any(b.startswith(f"{kit} Y at R0 offset 0: recorded ") and b.endswith("simulated [0, 0]") for b in bad), bad
+    assert not any(b.startswith(f"{ours} ") for b in bad), bad
+    assert sum("was not simulated" in b for b in bad) == len(pa.placements_all()) - 1
+    empty = tmp_path / "nobin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(ViafingerError, match="openroad is not on PATH"):
+        pa.simulate({ours: paths.lef(ours)}, [kit], tmp_path / "run2", [("R0", 0)])
+    with pytest.raises(ViafingerError, match="openroad is not on PATH"):
+        pa.kit_key(kit)
+
+
+def test_ours_record_current():
+    """Our cells' record (tests/fixtures/pinaccess_ours.json) holds every cell of ours at today's
+    key: a cell whose LEF (or any other part) changed since is named with what changed and `make
+    lib`. (Its counts were simulated again for the gate all the same: ours_keyed.)"""
+    rec, why = pa.ours_record({n: paths.lef(n) for n in cells.names()})
+    assert rec is not None and why == {}, "\n".join(why.values())
+
+
+def test_ours_counts_recorded_or_simulated_now(ours_keyed):
+    """Each cell of ours: inv_1 from the canary's run, every other from the record at today's key
+    or simulated now (its reason given); a recorded cell's counts are the record's."""
+    per, src = ours_keyed
+    lefs = {n: paths.lef(n) for n in cells.names()}
+    rec, why = pa.ours_record(lefs)
+    assert set(src) == set(cells.names())
+    assert src[pa.CANARY[0]] == "simulated now (the canary's run)"
+    for n in cells.names():
+        if n == pa.CANARY[0]:
+            continue
+        if n in why:
+            assert src[n] == f"simulated now: {why[n]}"
+        else:
+            assert src[n].startswith(f"recorded (key {pa.cell_key(n, lefs[n])}")
+            for (o, k), got in per.items():
+                assert {p: list(v) for p, v in got[n].items()} == rec["placements"][f"{o}_{k}"][n]
+
+
+def test_stale_record_of_ours_is_simulated_from_its_lef(tmp_path):
+    """inv_1's LEF changed (A narrowed to one li1 square) against the committed record: inv_1 alone
+    is simulated, from the changed LEF (its counts are that LEF's, not the record's), naming its
+    LEF as what changed; xor2_1 beside it comes from the record. The record missing: every cell
+    simulated, the reason naming the file and `make lib`."""
+    cell, other = "viafinger_hd__inv_1", "viafinger_hd__xor2_1"
+    lef = tmp_path / f"{cell}.lef"
+    lef.write_text(_narrowed(paths.lef(cell).read_text(), cell, "A"))
+    place = [("R0", 0)]
+    per, src = pa.ours_counts({cell: lef, other: paths.lef(other)}, tmp_path / "run", placements=place)
+    assert src[cell].startswith(f"simulated now: {pa.OURS_RECORD}: stale for {cell} (recorded key "), src[cell]
+    assert f"changed: {pa.PART_WHAT['lef']})" in src[cell], src[cell]
+    assert src[other].startswith("recorded (key "), src[other]
+    rec = json.loads(pa.OURS_RECORD.read_text())
+    assert per[place[0]][cell] == pa.simulate({cell: lef}, [], tmp_path / "again", place)[place[0]][cell]
+    assert {p: list(v) for p, v in per[place[0]][cell].items()} != rec["placements"]["R0_0"][cell]
+    per, src = pa.ours_counts({other: paths.lef(other)}, tmp_path / "run3", tmp_path / "none.json", placements=place)
+    assert src[other].startswith(f"simulated now: {tmp_path / 'none.json'} is missing: run `make lib`"), src[other]
+    assert per[place[0]][other] == {p: tuple(v) for p, v in rec["placements"]["R0_0"][other].items()}
+
+
+def _kit_lef_with(tmp_path, edit) -> Path:
+    text = pa._kit_lef().read_text()
+    new = edit(text)
+    assert new != text
+    f = tmp_path / "kit_merged.lef"
+    f.write_text(new)
+    return f
+
+
+def _move_one_rect(text: str, cell: str) -> str:
+    """The first RECT of `cell`'s first PIN moved up 0.005 um (one grid step)."""
+    at = text.index(f"\nMACRO {cell}\n")
+    m = re.compile(r"RECT ([\d.-]+) ([\d.-]+) ([\d.-]+) ([\d.-]+) ;").search(text, at)
+    x1, y1, x2, y2 = (float(v) for v in m.groups())
+    return text[:m.start()] + f"RECT {x1:.3f} {y1 + 0.005:.3f} {x2:.3f} {y2 + 0.005:.3f} ;" + text[m.end():]
+
+
+def test_each_part_changes_the_key(tmp_path, monkeypatch):
+    """The same inputs give the same key; one change in each part changes that part alone (a key is
+    equal or not: the least change is the case past it): a RECT of the kit fa_1 0.005 um up (its
+    LEF; the kit inv_1 unchanged), a RECT of our inv_1 0.005 um up, a comment in the kit LEF's
+    header, one byte more in the tech LEF, OpenROAD's version, a comment in pinaccess.tcl, one
+    counting function less, met1.space 0.005 um wider, one orientation less."""
+    ours, kit_inv = pa.CANARY
+    lef = paths.lef(ours)
+    base = {KIT_FA: pa.key_parts(KIT_FA), kit_inv: pa.key_parts(kit_inv), ours: pa.key_parts(ours, lef)}
+
+    def changed(lefs=None) -> dict[str, set]:
+        now = {KIT_FA: pa.key_parts(KIT_FA), kit_inv: pa.key_parts(kit_inv), ours: pa.key_parts(ours, lefs or lef)}
+        return {c: {p for p in pa.PARTS if now[c][p] != base[c][p]} for c in now}
+
+    assert changed() == {KIT_FA: set(), kit_inv: set(), ours: set()}
+    with monkeypatch.context() as m:
+        f = _kit_lef_with(tmp_path, lambda t: _move_one_rect(t, KIT_FA))
+        m.setattr(pa, "_kit_lef", lambda: f)
+        assert changed() == {KIT_FA: {"lef"}, kit_inv: set(), ours: set()}
+    moved = tmp_path / f"{ours}.lef"
+    moved.write_text(_move_one_rect(lef.read_text(), ours))
+    assert changed(moved) == {KIT_FA: set(), kit_inv: set(), ours: {"lef"}}
+    with monkeypatch.context() as m:
+        f = _kit_lef_with(tmp_path, lambda t: t.replace("\nMACRO ", "\n# one comment\nMACRO ", 1))
+        m.setattr(pa, "_kit_lef", lambda: f)
+        assert changed() == {c: {"platform"} for c in base}
+    with monkeypatch.context() as m:
+        t = tmp_path / "tech.tlef"
+        t.write_bytes(pa._tech_lef().read_bytes() + b"\n")
+        m.setattr(pa, "_tech_lef", lambda: t)
+        assert changed() == {c: {"platform"} for c in base}
+    with monkeypatch.context() as m:
+        m.setattr(pa, "openroad_version", lambda: "26Q3")
+        assert changed() == {c: {"openroad"} for c in base}
+    with monkeypatch.context() as m:
+        tcl = tmp_path / "pinaccess.tcl"
+        tcl.write_text(pa.SCRIPTS[0].read_text() + "# one comment\n")
+        m.setattr(pa, "SCRIPTS", (tcl,) + pa.SCRIPTS[1:])
+        assert changed() == {c: {"script"} for c in base}
+    with monkeypatch.context() as m:
+        m.setattr(pa, "COUNTING", pa.COUNTING[:-1])
+        assert changed() == {c: {"script"} for c in base}
+    with tech.trial({"met1.space": tech.rules()["met1.space"] + 0.005}):
+        assert changed() == {c: {"parameters"} for c in base}
+    with monkeypatch.context() as m:
+        m.setattr(pa, "ORIENTS", pa.ORIENTS[:1])
+        assert changed() == {c: {"parameters"} for c in base}
+    assert changed() == {KIT_FA: set(), kit_inv: set(), ours: set()}
+
+
+def test_stale_kit_fixture_fails_naming_the_cell_and_what_changed(tmp_path, monkeypatch):
+    """The committed kit fixture against a kit LEF whose fa_1 has one RECT 0.005 um up: stale for
+    the kit fa_1 alone, naming its LEF, its recorded and today's key and the command; against
+    another OpenROAD version: stale for every kit cell, naming both versions; the canary then has
+    nothing to compare with: an error too."""
+    with monkeypatch.context() as m:
+        f = _kit_lef_with(tmp_path, lambda t: _move_one_rect(t, KIT_FA))
+        m.setattr(pa, "_kit_lef", lambda: f)
+        with pytest.raises(ViafingerError) as e:
+            pa.kit_fixture(KITS)
+        msg = str(e.value)
+        rec = json.loads(pa.KIT_FIXTURE.read_text())
+        assert msg.startswith(f"{pa.KIT_FIXTURE}: stale for {KIT_FA} (recorded key {rec['keys'][KIT_FA]}, "
+                              f"today's {pa.kit_key(KIT_FA)}; changed: {pa.PART_WHAT['lef']})"), msg
+        assert msg.endswith("run `make kit-fixtures` (python -m viafinger.signoff.pinaccess --kit-fixture)")
+        assert all(k not in msg for k in KITS if k != KIT_FA), msg
+    with monkeypatch.context() as m:
+        m.setattr(pa, "openroad_version", lambda: "26Q3")
+        with pytest.raises(ViafingerError) as e:
+            pa.kit_fixture(KITS)
+        for k in KITS:
+            assert f"stale for {k} (" in str(e.value) or f"; {k} (" in str(e.value), str(e.value)
+        assert str(e.value).count("OpenROAD's version: 26Q2 recorded, 26Q3 now") == len(KITS), str(e.value)
+        with pytest.raises(ViafingerError, match="stale for sky130_fd_sc_hd__inv_1"):
+            pa.canary_want()
+
+
+def _rec_edit(how: str):
+    def first(d):
+        return sorted(d)[0]
+
+    def go(fx):
+        c = first(fx["keys"])
+        if how == "not_an_object":
+            return [fx]
+        if how == "parts_gone":
+            del fx["parts"]
+        elif how == "part_gone":
+            del fx["parts"][c]["openroad"]
+        elif how == "part_not_hex":
+            fx["parts"][c]["lef"] = "x" * 64
+        elif how == "key_not_hex":
+            fx["keys"][c] = "0" * 15
+        elif how == "run_gone":
+            del fx["runs"][c]
+        elif how == "run_without_tree":
+            del fx["runs"][c]["tree"]
+        elif how == "pin_gone_at_one_placement":
+            del fx["placements"]["R0_7"][c][first(fx["placements"]["R0_7"][c])]
+        elif how == "usable_over_access_points":
+            pins = fx["placements"]["MY_2"][c]
+            p = first(pins)
+            pins[p] = [pins[p][0], pins[p][0] + 1]
+        elif how == "cell_without_key":
+            fx["placements"]["R0_0"]["sky130_fd_sc_hd__nand2_1"] = {"A": [1, 1]}
+        elif how == "count_negative":
+            pins = fx["placements"]["R0_1"][c]
+            pins[first(pins)] = [-1, 0]
+        return fx
+    return go
+
+
+RECORD_GARBLED = {
+    "not_an_object": "not a JSON object",
+    "parts_gone": "parts: missing",
+    "part_gone": "not a SHA-256 of each of lef, platform, openroad, script, parameters",
+    "part_not_hex": "not a SHA-256 of each of",
+    "key_not_hex": "not 16 hex digits",
+    "run_gone": "runs: cells ['sky130_fd_sc_hd__fa_1'] missing or extra",
+    "run_without_tree": "not the run (command, tree, openroad, cores, host_cores)",
+    "pin_gone_at_one_placement": "sky130_fd_sc_hd__fa_1 at R0_7: pins ['A'] missing or extra",
+    "usable_over_access_points": "sky130_fd_sc_hd__fa_1 at MY_2: A has",
+    "cell_without_key": "sky130_fd_sc_hd__nand2_1 at R0_0: a cell without a key",
+    "count_negative": "is not two whole numbers",
+}
+
+
+@pytest.mark.parametrize("how", sorted(RECORD_GARBLED))
+def test_record_garbled_is_an_error(how, tmp_path):
+    """A copy of the kit fixture with one part of its record garbled or removed: an error naming
+    the file, what is wrong and the command, never counts; our cells' record garbled alike: every
+    cell of ours to be simulated now, the reason naming it."""
+    fx = _rec_edit(how)(json.loads(pa.KIT_FIXTURE.read_text()))
+    f = tmp_path / "fx.json"
+    f.write_text(json.dumps(fx))
+    with pytest.raises(ViafingerError) as e:
+        pa.kit_fixture(KITS, f)
+    msg = str(e.value)
+    assert msg.startswith(f"{f} is not a pin-access fixture: ") and RECORD_GARBLED[how] in msg, msg
+    assert msg.endswith("run `make kit-fixtures` (python -m viafinger.signoff.pinaccess --kit-fixture)"), msg
+    if how in ("parts_gone", "usable_over_access_points"):
+        rec, why = pa.ours_record({n: paths.lef(n) for n in cells.names()}, f)
+        assert rec is None and set(why) == set(cells.names())
+        assert all(w.startswith(f"{f} is not a pin-access fixture: ") and w.endswith("run `make lib` (python -m "
+                   "viafinger.signoff.pinaccess --ours)") for w in why.values()), why
+
+
+def test_key_needs_its_inputs(tmp_path, monkeypatch):
+    """The key of a cell whose LEF is missing, of a kit cell not in the kit LEF, with the tech LEF
+    missing, or the kit LEF missing: an error naming it, never a key."""
+    with pytest.raises(ViafingerError, match="none.lef is missing: pin access cannot be keyed"):
+        pa.key_parts("viafinger_hd__inv_1", tmp_path / "none.lef")
+    with pytest.raises(ViafingerError, match="no MACRO sky130_fd_sc_hd__nosuch_1"):
+        pa.kit_key("sky130_fd_sc_hd__nosuch_1")
+    with monkeypatch.context() as m:
+        m.setattr(pa, "_tech_lef", lambda: tmp_path / "none.tlef")
+        with pytest.raises(ViafingerError, match="none.tlef is missing"):
+            pa.kit_key(KIT_FA)
+    with monkeypatch.context() as m:
+        m.setattr(pa, "_kit_lef", lambda: tmp_path / "none_merged.lef")
+        with pytest.raises(ViafingerError, match="none_merged.lef is missing"):
+            pa.kit_key(KIT_FA)
+
+
+def test_writer_simulates_only_what_changed(tmp_path, monkeypatch, canary):
+    """write_record on a copy of the kit fixture whose inv_1 key is stale: only the kit inv_1 is
+    simulated (here: the canary's run stands in for it), every other cell's counts and run kept as
+    committed, the key written today's; written again: nothing simulated, the file unchanged;
+    --full: every cell simulated."""
+    kit = pa.CANARY[1]
+    committed = json.loads(pa.KIT_FIXTURE.read_text())
+    fx = copy.deepcopy(committed)
+    fx["keys"][kit] = "0" * 16
+    f = tmp_path / "fx.json"
+    f.write_text(json.dumps(fx))
+    calls = []
+
+    def fake(lefs_ours, kit_cells, run, placements=None):
+        calls.append((dict(lefs_ours), list(kit_cells)))
+        return {pl: {c: (canary[pl][c] if c == kit else
+                         {p: tuple(v) for p, v in committed["placements"][f"{pl[0]}_{pl[1]}"][c].items()})
+                     for c in kit_cells} for pl in pa.placements_all()}
+
+    monkeypatch.setattr(pa, "simulate", fake)
+    cl = {k: None for k in KITS}
+    _, done = pa.write_record(cl, f, "a test", pa.FIX_KIT, pa.KIT_WHAT, run=tmp_path / "run")
+    assert calls == [({}, [kit])] and list(done) == [kit]
+    assert "recorded key 0000000000000000" in done[kit]
+    new = json.loads(f.read_text())
+    assert new["keys"] == {k: pa.kit_key(k) for k in KITS}
+    assert new["placements"] == committed["placements"]
+    assert {k: v for k, v in new["runs"].items() if k != kit} == {k: v for k, v in committed["runs"].items() if k != kit}
+    assert new["runs"][kit]["command"] == "a test" and new["runs"][kit]["simulated_with"] == [kit]
+    before = f.read_text()
+    assert pa.write_record(cl, f, "a test", pa.FIX_KIT, pa.KIT_WHAT, run=tmp_path / "run")[1] == {}
+    assert f.read_text() == before and len(calls) == 1
+    _, done = pa.write_record(cl, f, "a test", pa.FIX_KIT, pa.KIT_WHAT, full=True, run=tmp_path / "run")
+    assert calls[-1] == ({}, sorted(KITS)) and set(done) == set(KITS)
+    assert json.loads(f.read_text())["placements"] == committed["placements"]

@@ -83,3 +83,24 @@ def test_a_pytest_inside_a_test_leaves_the_records(tmp_path):
     assert r.returncode == 0, r.stdout + r.stderr
     assert "no test judged" not in r.stdout
     assert unmet.seen_ids(d) == {"c/width"}
+
+
+@pytest.mark.parametrize("fid,never", [("c/magic_drc", True), ("c/klayout_drc", True), ("c/lvs_problems", True),
+                                       ("c/lvs", True), ("gatecase/block_drc/just_past", False),
+                                       ("c/route_at_twin_plus_1", False), ("c/width", False)])
+def test_drc_and_lvs_are_never_rows(tmp_path, monkeypatch, fid, never):
+    """A DRC count or an LVS problem is never a figure of UNMET.md: check() refuses such an id
+    not met even with a row that agrees (the gate fails instead); met, it passes without a row.
+    A gatecase row about a DRC gate's missing case is not one."""
+    f = tmp_path / "UNMET.md"
+    f.write_text(ROWS + f"| `{fid}` | x | 0 | 3 | n |\n" * (fid != "c/width"))
+    monkeypatch.setattr(unmet, "UNMET", f)
+    monkeypatch.setattr(unmet, "seen_file", lambda: tmp_path / "seen.txt")
+    assert unmet.never_listed(fid) is never
+    if never:
+        with pytest.raises(AssertionError, match="never a row of UNMET.md"):
+            unmet.check(fid, False, 3, kind="count")
+        f.write_text(ROWS)
+        unmet.check(fid, True, 0, kind="count")
+    else:
+        unmet.check(fid, False, 3 if fid != "c/width" else 16, kind="count")

@@ -16,6 +16,10 @@ Tolerance per kind of figure (TOLERANCE):
   the measured agreement of its bench with the report's (within 0.16 % on every figure).
 
 Row format (a Markdown table): | id | figure | target | measured | note |
+
+Never a row: a DRC count or an LVS problem (an id whose last part names DRC or LVS, e.g.
+`dense/magic_drc`, `dense/lvs_problems`; never_listed()). A design rule is never a figure to list:
+a DRC error or an LVS problem fails its gate, and check() refuses such an id when it is not met.
 """
 from __future__ import annotations
 
@@ -81,9 +85,19 @@ def seen_file():
     return d / f"{os.environ.get('PYTEST_XDIST_WORKER', 'main')}_{os.getpid()}.txt"
 
 
+NEVER = re.compile(r"(?:^|/)(?:\w+_)?(?:drc|lvs)(?:_\w+)?$", re.I)
+
+
+def never_listed(figure_id: str) -> bool:
+    """An id that names a DRC count or an LVS problem (its last part): never a row of UNMET.md."""
+    return NEVER.search(figure_id) is not None
+
+
 def check(figure_id: str, met: bool, measured: float, kind: str = "simulated") -> None:
     with seen_file().open("a") as f:
         f.write(figure_id + "\n")
+    assert met or not never_listed(figure_id), \
+        f"{figure_id} ({measured:g}): a DRC error or an LVS problem is never a row of UNMET.md: it fails its gate"
     listed = rows()
     if met:
         assert figure_id not in listed, f"{figure_id} is met now ({measured:g}): remove its row from UNMET.md"

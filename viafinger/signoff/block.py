@@ -54,7 +54,7 @@ from ..errors import BadInput, KitError, ViafingerError
 HERE = Path(__file__).resolve().parent
 BLOCK_ROOT = paths.REPO / "block"
 DESIGN = "csacc6"           # the block `make block` and tests/test_block.py run
-DESIGNS = ("csacc6", "dense")
+DESIGNS = ("csacc6", "dense", "amul8x16")
 VARIANTS = ("ours", "kit")
 OUR_PREFIX = "viafinger_hd__"
 KIT_PREFIX = "sky130_fd_sc_hd__"
@@ -599,10 +599,10 @@ ROUTE_ITERATIONS = 20                  # detailed-route iterations allowed (the 
 DENSE_KIT_ITERATIONS = 4
 DENSE_MARGIN = 4
 DESIGN_ROUTE_ITERATIONS = {"dense": DENSE_KIT_ITERATIONS + DENSE_MARGIN}
-# designs whose flow runs on a fixed number of cores whatever the host: the routability block's
-# figures (violations left, DRC errors) are rows of UNMET.md, and the detailed router's result
-# depends on its thread count
-DESIGN_CORES = {"dense": 1}
+# designs whose flow runs on a fixed number of cores whatever the host: the routability blocks'
+# figures (violations after each iteration, ours against the kit twin) are compared across runs
+# and hosts, and the detailed router's result depends on its thread count
+DESIGN_CORES = {"dense": 1, "amul8x16": 1}
 
 
 def flow_cores(design: str) -> int:
@@ -1017,6 +1017,9 @@ DESCRIPTION = {
     "dense": "the routability block: every cell of ours at least 100 times (one-input cells 50), "
              "a multiplier-like carry-save array and a fixed-seed mesh between flops "
              "(viafinger/signoff/dense.py)",
+    "amul8x16": "the routability gate's 8 x 16 unsigned array multiplier: a carry-save array of our full "
+                "and half adders and a ripple-carry merging row, its partial products kit and2_1, between two "
+                "flop stages (viafinger/signoff/amul.py, proved equal to a*b)",
 }
 
 

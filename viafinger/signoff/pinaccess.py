@@ -17,15 +17,40 @@ detailed router may use (pinaccess.tcl prints them). Per pin:
 The comparison: a pin of ours with fewer usable access points than the kit cell's worst pin
 (the least usable over its pins) is short (pin_short()); it is a row of UNMET.md until it is not.
 
-The kit cells' counts are a committed fixture (tests/fixtures/pinaccess_kit.json, written by
-`make kit-fixtures`: python -m viafinger.signoff.pinaccess --kit-fixture), per placement and
-pin, with the key of what they depend on (kit_key(): each kit cell's MACRO in the kit LEF,
-the tech LEF, the platform's tracks, pinaccess.tcl, place_cells.tcl, the functions of this
-module a count goes through (COUNTING) and OpenROAD's version). Pin access is per instance (the same points with or without other cells
-in the row: a run of ours alone and of ours beside the kit cells print the same lines), so
-access() runs our cells at every placement and takes the kit cells from the fixture once
-its key is current (a stale key is an error naming the command); KIT_SAMPLE, a fixed list of
-placements, is simulated again for every kit cell in CI and must equal the fixture.
+Each cell's counts at every placement are recorded with the key of what they depend on
+(key_parts(), SHA-256 per part, the key the first 16 hex digits over them; each part's digest
+recorded so that a stale key names what changed):
+
+* lef: the cell's own LEF: our cell's LEF file (views/lef/<cell>.lef), a kit cell's MACRO in the
+  kit LEF;
+* platform: the tech LEF (layers, sites, the access via), the kit LEF's text before its first
+  MACRO (every run reads the kit LEF), the platform's make_tracks.tcl;
+* openroad: OpenROAD's version line (`openroad -version`: "26Q2"; the binary beyond its version
+  line is not keyed: the canary below runs it);
+* script: pinaccess.tcl and place_cells.tcl, the functions of this module a count goes through
+  (COUNTING) and of block.py (BLOCK_COUNTING), read from the files as they are now;
+* parameters: the placements (ORIENTS x every site offset), the access via, the site width and
+  row height, met1.space and mcon.space (usable()).
+
+The kit cells' counts are the committed fixture tests/fixtures/pinaccess_kit.json (`make
+kit-fixtures`: python -m viafinger.signoff.pinaccess --kit-fixture), ours the committed record
+tests/fixtures/pinaccess_ours.json (`make lib`: --ours, after the LEFs are written), both written
+by write_record(), which simulates only the cells whose key changed (--full: all) and keeps the
+others' counts; each cell records the run that made its counts (command, tree, OpenROAD, cores).
+Pin access is per instance (the same points with or without other cells in the row), so cells
+recorded apart are used together. In make test (tests/test_pinaccess.py):
+
+* the kit cells come from the fixture; a kit cell whose key is not today's is an error naming
+  the cell, the parts that changed and the command (kit_fixture());
+* our cells come from the record where their key is today's; any other (its LEF changed, the
+  record missing or garbled) is simulated there and then from its LEF at every placement
+  (ours_counts()), so the gate always judges today's LEF; and a record that is not current for
+  every cell fails its own test, naming the cell, what changed and `make lib`;
+* the canary, CANARY (our inv_1 and the kit's inv_1), is simulated at every placement every
+  time and must equal both records at each placement and pin (canary_problems()): a broken or
+  changed OpenROAD fails CI instead of passing on records;
+* KIT_SAMPLE, two placements, runs every cell of ours beside every kit cell again: the kit cells
+  must equal the fixture, ours the counts used for them.
 
 met1 taken (met1_taken()): from each LEF's OBS, the met1 area, and the horizontal met1 tracks
 between the rails (the router's, from make_tracks.tcl) blocked: a track whose wire band
@@ -34,12 +59,17 @@ taking more area or more tracks than its kit cell is a row of UNMET.md until it 
 """
 from __future__ import annotations
 
+import ast
+import functools
+import hashlib
 import itertools
+import json
 import math
 import os
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -53,8 +83,9 @@ HERE = Path(__file__).resolve().parent
 ORIENTS = ("R0", "MY")
 VIA = "L1M1_PR"
 KIT_FIXTURE = paths.TESTS / "fixtures" / "pinaccess_kit.json"
+OURS_RECORD = paths.TESTS / "fixtures" / "pinaccess_ours.json"
 KIT_SAMPLE = (("R0", 0), ("MY", 8))      # re-simulated for every kit cell in CI
-# the functions a count goes through, keyed in kit_key()
+# the functions a count goes through, keyed in key_parts()
 COUNTING = ("lef_macros", "_rects", "via_shapes", "_period", "signal_pins", "run_placement", "_boxes", "_gap",
             "usable", "_usable_cached", "simulate", "placements_all")
 
@@ -298,7 +329,7 @@ def run_placement(masters: dict[str, dict], lefs: list[Path], orient: str, offse
     env = dict(os.environ, VF_LEFS=" ".join(str(p) for p in lefs), VF_V=str(v), VF_PLACE=str(pl),
                VF_DIE=f"0 0 {(x + 2) * site:.3f} {2 * height:.3f}", VF_TRACKS=str(_tracks_file()),
                OMP_NUM_THREADS="1")
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "pinaccess.tcl")],
+    p = subprocess.run([_openroad(), "-no_init", "-no_splash", "-exit", str(HERE / "pinaccess.tcl")],
                        cwd=run, capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
     (run / "pa.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     done = re.search(r"^VF_PA_DONE (\d+)", p.stdout, re.M)
@@ -461,85 +492,396 @@ def with_kit(per_placement: dict, kit_cells: list[str], path: Path | None = None
     return out
 
 
-# ----------------------------------------------------------------------------- the kit fixture
-def openroad_version() -> str:
-    r = subprocess.run(["openroad", "-version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+# ----------------------------------------------------------------------------- keyed results
+# Each cell's counts at every placement are recorded with the key of what they depend on (the
+# module docstring): the kit cells' in KIT_FIXTURE (`make kit-fixtures`), ours in OURS_RECORD
+# (`make lib`). A record: {"what", "openroad", "keys": {cell: key}, "parts": {cell: {part:
+# SHA-256}}, "runs": {cell: the run that made its counts}, "placements": {"<orient>_<offset>":
+# {cell: {pin: [access points, usable]}}}}.
+KEY_LEN = 16
+PARTS = ("lef", "platform", "openroad", "script", "parameters")
+PART_WHAT = {
+    "lef": "its LEF (our cell's LEF file; a kit cell's MACRO in the kit LEF)",
+    "platform": "the platform (the tech LEF, the kit LEF's header, make_tracks.tcl)",
+    "openroad": "OpenROAD's version",
+    "script": "the script (pinaccess.tcl, place_cells.tcl or the counting code of pinaccess.py)",
+    "parameters": "the parameters (placements, access via, site width, row height, met1.space, mcon.space)",
+}
+SCRIPTS = (HERE / "pinaccess.tcl", HERE / "place_cells.tcl")
+# the functions of block.py a count goes through (_period's tracks and pitches)
+BLOCK_COUNTING = ("_tracks_file", "_x_pitches_nm")
+FIX_KIT = "run `make kit-fixtures` (python -m viafinger.signoff.pinaccess --kit-fixture)"
+FIX_OURS = "run `make lib` (python -m viafinger.signoff.pinaccess --ours)"
+# run in full (every placement) in CI every time, against both records: ours and the kit's
+CANARY = ("viafinger_hd__inv_1", "sky130_fd_sc_hd__inv_1")
+
+
+def _openroad() -> str:
+    exe = shutil.which("openroad")
+    if exe is None:
+        raise ViafingerError("openroad is not on PATH: pin access cannot be run or keyed")
+    return exe
+
+
+@functools.lru_cache(maxsize=None)
+def _version_of(exe: str, stat: tuple) -> str:
+    r = subprocess.run([exe, "-version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     v = (r.stdout + r.stderr).strip().splitlines()
-    if r.returncode != 0 or not v:
-        raise ViafingerError("`openroad -version` printed no version: the kit fixture cannot be keyed")
+    if r.returncode != 0 or not v or not v[0].strip():
+        raise ViafingerError(f"`{exe} -version` printed no version: pin access cannot be keyed")
     return v[0].strip()
 
 
-def _macro_text(lef_text: str, name: str) -> str:
-    m = re.search(rf"(?ms)^MACRO {re.escape(name)}\n.*?^END {re.escape(name)}\b", lef_text)
-    if not m:
-        raise ViafingerError(f"{_kit_lef()}: no MACRO {name}")
-    return m.group(0)
+def openroad_version() -> str:
+    """OpenROAD's version line (on PATH; asked again when the file on PATH changes)."""
+    exe = _openroad()
+    st = os.stat(exe)
+    return _version_of(exe, (st.st_size, st.st_mtime_ns, st.st_ino))
+
+
+@functools.lru_cache(maxsize=None)
+def _digest_of(path: str, stat: tuple) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _file_digest(path: Path) -> str:
+    """SHA-256 of a file's bytes, cached by (size, mtime, inode); a missing file is an error."""
+    p = Path(path)
+    if not p.is_file():
+        raise ViafingerError(f"{p} is missing: pin access cannot be keyed")
+    st = p.stat()
+    return _digest_of(str(p), (st.st_size, st.st_mtime_ns, st.st_ino))
+
+
+@functools.lru_cache(maxsize=None)
+def _lef_texts(path: str, stat: tuple) -> tuple[str, dict[str, str]]:
+    text = Path(path).read_text()
+    first = re.search(r"(?m)^MACRO ", text)
+    macros = {m.group(1): m.group(0) for m in re.finditer(r"(?ms)^MACRO (\S+)\n.*?^END \1\b", text)}
+    return text[:first.start()] if first else text, macros
+
+
+def kit_lef_texts() -> tuple[str, dict[str, str]]:
+    """(the kit LEF's text before its first MACRO, {macro: its text MACRO .. END name})."""
+    p = _kit_lef()
+    if not p.is_file():
+        raise ViafingerError(f"{p} is missing: pin access cannot be keyed")
+    st = p.stat()
+    return _lef_texts(str(p), (st.st_size, st.st_mtime_ns, st.st_ino))
+
+
+@functools.lru_cache(maxsize=None)
+def _sources_of(file: str, stat: tuple, names: tuple[str, ...]) -> str:
+    text = Path(file).read_text()
+    found = {n.name: ast.get_source_segment(text, n) for n in ast.parse(text).body
+             if isinstance(n, (ast.FunctionDef, ast.ClassDef)) and n.name in names}
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ViafingerError(f"{file}: no function {', '.join(missing)} (the pin-access key reads them)")
+    return "\n".join(found[n] for n in names)
+
+
+def _sources(file: Path, names: tuple[str, ...]) -> str:
+    """The named top-level functions of a file as it reads now (ast, not the loaded code; read
+    again when the file changes)."""
+    st = Path(file).stat()
+    return _sources_of(str(file), (st.st_size, st.st_mtime_ns, st.st_ino), tuple(names))
+
+
+def key_parameters() -> dict:
+    """The parameters a count depends on beyond the files: the placements, the access via,
+    the site and row, and the two spacings usable() judges by."""
+    from ..spec import spec
+    T = spec()["template"]
+    r = tech.rules()
+    return {"placements": placements_all(), "via": VIA, "site_width": T["site_width"], "height": T["height"],
+            "met1.space": r["met1.space"], "mcon.space": r["mcon.space"]}
+
+
+def key_parts(cell: str, lef: Path | None = None) -> dict[str, str]:
+    """{part: SHA-256 hex} of one cell's counts (PARTS): `lef` None for a kit cell (its MACRO in
+    the kit LEF), else our cell's LEF file. Anything missing is an error, never a key."""
+    from .block import _tracks_file
+    sha = lambda s: hashlib.sha256(s.encode() if isinstance(s, str) else s).hexdigest()
+    header, macros = kit_lef_texts()
+    if lef is None:
+        if cell not in macros:
+            raise ViafingerError(f"{_kit_lef()}: no MACRO {cell}")
+        own = sha("kit LEF MACRO\n" + macros[cell])
+    else:
+        own = sha(f"cell LEF\n{_file_digest(Path(lef))}")
+    platform = sha(f"tech LEF {_file_digest(_tech_lef())}\nkit LEF header {sha(header)}\n"
+                   f"make_tracks.tcl {_file_digest(_tracks_file())}\n")
+    script = sha("".join(f"{f.name} {_file_digest(f)}\n" for f in SCRIPTS)
+                 + _sources(Path(__file__), COUNTING) + "\n"
+                 + _sources(HERE / "block.py", BLOCK_COUNTING))
+    return {"lef": own, "platform": platform, "openroad": sha(openroad_version()), "script": script,
+            "parameters": sha(repr(sorted(key_parameters().items())))}
+
+
+def key_of(parts: dict[str, str]) -> str:
+    h = hashlib.sha256()
+    for p in PARTS:
+        h.update(f"{p} {parts[p]}\n".encode())
+    return h.hexdigest()[:KEY_LEN]
 
 
 def kit_key(kit_cell: str) -> str:
     """The key of one kit cell's counts (module docstring), SHA-256, 16 hex digits."""
-    import hashlib
-    from .block import _tracks_file
-    import inspect
-    h = hashlib.sha256(_macro_text(_kit_lef().read_text(), kit_cell).encode())
-    for f in (_tech_lef(), _tracks_file(), HERE / "pinaccess.tcl", HERE / "place_cells.tcl"):
-        h.update(f"\n{f.name}\n".encode() + Path(f).read_bytes())
-    # the code the counts go through (not the rest of this module: the fixture's own handling)
-    for fn in COUNTING:
-        h.update(inspect.getsource(globals()[fn]).encode())
-    h.update(openroad_version().encode())
-    h.update(repr(placements_all()).encode())
-    return h.hexdigest()[:16]
+    return key_of(key_parts(kit_cell))
 
 
-def kit_fixture(kit_cells: list[str], path: Path | None = None) -> dict:
-    """The committed fixture, checked: readable, holding every named kit cell at every
-    placement, each with its key current; else an error naming what and the command."""
-    import json
-    path = Path(path or KIT_FIXTURE)
-    fix = "run `make kit-fixtures` (python -m viafinger.signoff.pinaccess --kit-fixture)"
+def cell_key(cell: str, lef: Path) -> str:
+    """The key of one of our cells' counts from its LEF file."""
+    return key_of(key_parts(cell, lef))
+
+
+def _whole(v) -> bool:
+    return isinstance(v, int) and not isinstance(v, bool) and v >= 0
+
+
+def record_problems(d) -> list[str]:
+    """What a record lacks or holds of the wrong kind (empty: its shape is right)."""
+    if not isinstance(d, dict):
+        return ["not a JSON object"]
+    bad = [f"{k}: missing" for k in ("keys", "parts", "runs", "placements") if not isinstance(d.get(k), dict)]
+    if bad:
+        return bad
+    names = set(d["keys"])
+    for k in ("parts", "runs"):
+        if set(d[k]) != names:
+            bad.append(f"{k}: cells {sorted(set(d[k]) ^ names)} missing or extra")
+    for c, v in d["keys"].items():
+        if not (isinstance(v, str) and re.fullmatch(rf"[0-9a-f]{{{KEY_LEN}}}", v)):
+            bad.append(f"keys.{c}: not {KEY_LEN} hex digits")
+    for c, v in d["parts"].items():
+        if not (isinstance(v, dict) and set(v) == set(PARTS)
+                and all(isinstance(x, str) and re.fullmatch(r"[0-9a-f]{64}", x) for x in v.values())):
+            bad.append(f"parts.{c}: not a SHA-256 of each of {', '.join(PARTS)}")
+    for c, v in d["runs"].items():
+        ok = isinstance(v, dict) and all(isinstance(v.get(k), str) and v[k] for k in ("command", "tree", "openroad")) \
+            and all(_whole(v.get(k)) and v[k] >= 1 for k in ("cores", "host_cores"))
+        if not ok:
+            bad.append(f"runs.{c}: not the run (command, tree, openroad, cores, host_cores)")
+    want = {f"{o}_{k}" for o, k in placements_all()}
+    if set(d["placements"]) != want:
+        bad.append(f"placements {sorted(set(d['placements']) ^ want)} missing or extra")
+    pins: dict = {}
+    for name, got in sorted(d["placements"].items()):
+        if not isinstance(got, dict):
+            bad.append(f"{name}: not a count per cell")
+            continue
+        for c in sorted(names | set(got)):
+            v = got.get(c)
+            if c not in names or not isinstance(v, dict) or not v:
+                bad.append(f"{c} at {name}: no counts" if c in names else f"{c} at {name}: a cell without a key")
+                continue
+            if pins.setdefault(c, set(v)) != set(v):
+                bad.append(f"{c} at {name}: pins {sorted(set(v) ^ pins[c])} missing or extra")
+            for p, n in sorted(v.items()):
+                if not (isinstance(n, list) and len(n) == 2 and all(_whole(x) for x in n)):
+                    bad.append(f"{c} at {name}: {p} {n!r} is not two whole numbers (access points, usable)")
+                elif n[1] > n[0]:
+                    bad.append(f"{c} at {name}: {p} has {n[1]} usable of {n[0]} access points")
+    return bad
+
+
+def read_record(path: Path, fix: str) -> dict:
+    """A record read and its shape checked (not its keys): missing, not JSON or garbled is an error
+    naming the file and `fix`."""
+    path = Path(path)
     if not path.exists():
         raise ViafingerError(f"{path} is missing: {fix}")
     try:
-        fx = json.loads(path.read_text())
-        keys, places = fx["keys"], fx["placements"]
-    except (ValueError, KeyError, TypeError) as e:
-        raise ViafingerError(f"{path} is not a pin-access fixture ({e}): {fix}") from e
-    stale = [k for k in kit_cells if keys.get(k) != kit_key(k)]
+        d = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as e:
+        raise ViafingerError(f"{path} is not a pin-access fixture (not JSON: {e}): {fix}") from None
+    bad = record_problems(d)
+    if bad:
+        raise ViafingerError(f"{path} is not a pin-access fixture: {'; '.join(bad[:6])}"
+                             f"{f' (and {len(bad) - 6} more)' if len(bad) > 6 else ''}: {fix}")
+    return d
+
+
+def stale_reason(rec: dict, cell: str, lef: Path | None = None) -> str | None:
+    """None when the record holds `cell` at today's key, else why not: the parts that changed."""
+    now = key_parts(cell, lef)          # first: a cell that is not in its LEF is an error
+    if cell not in rec["keys"]:
+        return "not recorded"
+    if key_of(now) == rec["keys"][cell]:
+        return None
+    old = rec["parts"][cell]
+    said = []
+    for p in PARTS:
+        if old.get(p) != now[p]:
+            said.append(f"{PART_WHAT[p]}: {rec['runs'][cell]['openroad']} recorded, {openroad_version()} now"
+                        if p == "openroad" else PART_WHAT[p])
+    if not said:
+        said = ["none of its recorded parts: the recorded key is not theirs"]
+    return f"recorded key {rec['keys'][cell]}, today's {key_of(now)}; changed: {'; '.join(said)}"
+
+
+def kit_fixture(kit_cells: list[str], path: Path | None = None) -> dict:
+    """The committed kit fixture, checked: readable, of the right shape, holding every named kit
+    cell at today's key; else an error naming the cells, what changed and the command."""
+    path = Path(path or KIT_FIXTURE)
+    fx = read_record(path, FIX_KIT)
+    stale = [(k, stale_reason(fx, k)) for k in kit_cells]
+    stale = [f"{k} ({why})" for k, why in stale if why]
     if stale:
-        raise ViafingerError(f"{path}: stale for {', '.join(stale)} (its key is not the one of today's "
-                             f"inputs): {fix}")
-    want = {f"{o}_{k}" for o, k in placements_all()}
-    if set(places) != want:
-        raise ViafingerError(f"{path}: placements {sorted(set(places) ^ want)} missing or extra: {fix}")
-    for name, got in places.items():
-        for k in kit_cells:
-            if k not in got or not got[k] or any(not (isinstance(v, list) and len(v) == 2 and
-                                                     all(isinstance(x, int) and x >= 0 for x in v))
-                                                 for v in got[k].values()):
-                raise ViafingerError(f"{path}: {k} at {name}: no counts, or counts that are not two whole "
-                                     f"numbers per pin: {fix}")
+        raise ViafingerError(f"{path}: stale for {'; '.join(stale)}: {FIX_KIT}")
     return fx
 
 
-def write_kit_fixture(kit_cells: list[str], path: Path | None = None) -> Path:
-    """Simulate the kit cells at every placement and write the fixture (keys first, so a
-    failed run writes nothing)."""
-    import json
-    path = Path(path or KIT_FIXTURE)
-    keys = {k: kit_key(k) for k in sorted(kit_cells)}
-    got = simulate({}, sorted(kit_cells), paths.run_dir("pinaccess", "kit_fixture"))
-    data = {"what": "OpenROAD pin_access of kit cells: per placement (orientation_site offset), per pin "
-                    "[access points, usable] (viafinger/signoff/pinaccess.py)",
-            "openroad": openroad_version(), "keys": keys,
-            "placements": {f"{o}_{k}": {c: {p: list(v) for p, v in pins.items()} for c, pins in sorted(cs.items())}
-                           for (o, k), cs in sorted(got.items())}}
+def ours_record(lefs: dict[str, Path], path: Path | None = None) -> tuple[dict | None, dict[str, str]]:
+    """(our cells' record or None, {cell: why its recorded counts cannot be used}): the record
+    missing or garbled, every cell with the error; else each cell whose key is not today's."""
+    path = Path(path or OURS_RECORD)
+    try:
+        rec = read_record(path, FIX_OURS)
+    except ViafingerError as e:
+        return None, {n: str(e) for n in lefs}
+    out = {}
+    for n, lef in lefs.items():
+        why = stale_reason(rec, n, lef)
+        if why:
+            out[n] = f"{path}: stale for {n} ({why}): {FIX_OURS}"
+    return rec, out
+
+
+def ours_counts(lefs: dict[str, Path], run: Path, path: Path | None = None, given: dict | None = None,
+                placements=None) -> tuple[dict, dict[str, str]]:
+    """({(orient, offset): {cell: {pin: (access points, usable)}}}, {cell: where its counts come
+    from}) of our cells: a cell in `given` ({cell: {(orient, offset): {pin: counts}}}, a run made
+    already: the canary) from it; a cell whose recorded key is today's from the record; every
+    other one simulated now from its LEF (one run per placement)."""
+    places = list(placements or placements_all())
+    given = given or {}
+    rec, why = ours_record(lefs, path)
+    src, todo = {}, {}
+    for n, lef in sorted(lefs.items()):
+        if n in given:
+            src[n] = "simulated now (the canary's run)"
+        elif n in why:
+            todo[n] = lef
+            src[n] = f"simulated now: {why[n]}"
+        else:
+            src[n] = f"recorded (key {rec['keys'][n]}, {rec['runs'][n]['tree']})"
+    got = simulate(todo, [], run, places) if todo else {pl: {} for pl in places}
+    out = {}
+    for pl in places:
+        out[pl] = dict(got[pl])
+        for n in lefs:
+            if n in given:
+                out[pl][n] = given[n][pl]
+            elif n not in todo:
+                out[pl][n] = {p: tuple(v) for p, v in rec["placements"][f"{pl[0]}_{pl[1]}"][n].items()}
+    return out, src
+
+
+def _run_info(command: str, openroad: str, seconds: float, together: list[str]) -> dict:
+    from ..char.cost import _tree
+    return {"command": command, "tree": _tree(), "openroad": openroad, "cores": len(os.sched_getaffinity(0)),
+            "host_cores": os.cpu_count() or 1, "seconds": round(seconds, 1), "simulated_with": together}
+
+
+def write_record(cells_lefs: dict[str, Path | None], path: Path, command: str, fix: str, what: str,
+                 full: bool = False, run: Path | None = None) -> tuple[Path, dict[str, str]]:
+    """Simulate, at every placement, the cells of `cells_lefs` ({cell: our LEF, or None for a kit
+    cell}) whose recorded key is not today's (full: all), keep the others' recorded counts, and
+    write the record of exactly those cells (keys first, so a failed run writes nothing). Returns
+    (path, {simulated cell: why})."""
+    path = Path(path)
+    try:
+        rec = read_record(path, fix)
+    except ViafingerError as e:
+        rec, whole = None, str(e)
+    parts = {c: key_parts(c, lef) for c, lef in sorted(cells_lefs.items())}
+    todo = {}
+    for c, lef in sorted(cells_lefs.items()):
+        if full:
+            todo[c] = "--full"
+        elif rec is None:
+            todo[c] = whole
+        elif rec["keys"].get(c) != key_of(parts[c]):
+            todo[c] = stale_reason(rec, c, lef) or "not recorded"
+    if rec is not None and not todo and set(rec["keys"]) == set(cells_lefs):
+        return path, {}
+    version = openroad_version()
+    places = {f"{o}_{k}": {} for o, k in placements_all()}
+    runs = {}
+    if todo:
+        t0 = time.time()
+        got = simulate({c: cells_lefs[c] for c in todo if cells_lefs[c] is not None},
+                       [c for c in todo if cells_lefs[c] is None],
+                       run or paths.run_dir("pinaccess", "record_" + path.stem))
+        info = _run_info(command, version, time.time() - t0, sorted(todo))
+        for (o, k), cs in got.items():
+            for c in todo:
+                places[f"{o}_{k}"][c] = {p: list(v) for p, v in cs[c].items()}
+        runs.update({c: info for c in todo})
+    for c in cells_lefs:
+        if c not in todo:
+            runs[c] = rec["runs"][c]
+            for name in places:
+                places[name][c] = rec["placements"][name][c]
+    data = {"what": what, "openroad": version, "keys": {c: key_of(p) for c, p in parts.items()},
+            "parts": parts, "runs": {c: runs[c] for c in sorted(runs)},
+            "placements": {n: {c: cs[c] for c in sorted(cs)} for n, cs in sorted(places.items())}}
+    bad = record_problems(data)
+    if bad:
+        raise ViafingerError(f"the record to write to {path} is not right: {'; '.join(bad[:6])}")
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp")
     tmp.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     tmp.replace(path)
-    return path
+    return path, todo
+
+
+KIT_WHAT = ("OpenROAD pin_access of kit cells: per placement (orientation_site offset), per pin "
+            "[access points, usable] (viafinger/signoff/pinaccess.py); each cell's key and its parts, "
+            "and the run that made its counts")
+OURS_WHAT = ("OpenROAD pin_access of our cells from their committed LEFs: per placement (orientation_site "
+             "offset), per pin [access points, usable] (viafinger/signoff/pinaccess.py); each cell's key and "
+             "its parts, and the run that made its counts")
+
+
+def write_kit_fixture(kit_cells: list[str], path: Path | None = None, full: bool = True) -> Path:
+    """Simulate the kit cells (full: all; else those whose key changed) and write the fixture."""
+    return write_record({k: None for k in kit_cells}, Path(path or KIT_FIXTURE),
+                        "make kit-fixtures (python -m viafinger.signoff.pinaccess --kit-fixture)", FIX_KIT,
+                        KIT_WHAT, full)[0]
+
+
+def canary_want(kit_path: Path | None = None, ours_path: Path | None = None, lef: Path | None = None) -> dict:
+    """{cell: {"<orient>_<offset>": {pin: [access points, usable]}}} of the two canary cells as
+    recorded (both records current for them, else an error: nothing to compare with)."""
+    ours, kit_cell = CANARY
+    fx = kit_fixture([kit_cell], kit_path)
+    rp = Path(ours_path or OURS_RECORD)
+    rec = read_record(rp, FIX_OURS)
+    why = stale_reason(rec, ours, lef or paths.lef(ours))
+    if why:
+        raise ViafingerError(f"{rp}: stale for {ours} ({why}): the canary has no record to equal; {FIX_OURS}")
+    return {ours: {n: rec["placements"][n][ours] for n in rec["placements"]},
+            kit_cell: {n: fx["placements"][n][kit_cell] for n in fx["placements"]}}
+
+
+def canary_problems(got: dict, want: dict) -> list[str]:
+    """The canary's run (simulate()'s result) against the records: at every placement, every pin
+    of each canary cell equal; a placement not run or a pin on one side only is a problem."""
+    bad = []
+    for o, k in placements_all():
+        have = got.get((o, k))
+        if have is None:
+            bad.append(f"placement {o} offset {k} was not simulated")
+            continue
+        for c, per in sorted(want.items()):
+            w, h = per.get(f"{o}_{k}", {}), {p: list(v) for p, v in have.get(c, {}).items()}
+            for p in sorted(set(w) | set(h)):
+                if w.get(p) != h.get(p):
+                    bad.append(f"{c} {p} at {o} offset {k}: recorded {w.get(p)}, simulated {h.get(p)}")
+    return bad
 
 
 def sample_problems(fx: dict, kit_cells: list[str], got: dict) -> list[str]:
@@ -587,32 +929,39 @@ def pin_short(res: Access, ours: str, kit_cell: str) -> dict[str, tuple[int, int
 
 def main(argv: list[str] | None = None) -> int:
     import argparse
-    import sys
     from ..errors import guarded
     ap = argparse.ArgumentParser(prog="python -m viafinger.signoff.pinaccess",
-                                 description="the kit cells' pin-access fixture")
-    ap.add_argument("--kit-fixture", action="store_true", help="write tests/fixtures/pinaccess_kit.json")
-    ap.add_argument("--full", action="store_true", help="write it even when every key is current")
+                                 description="the recorded pin access: the kit cells' fixture, our cells' record")
+    ap.add_argument("--kit-fixture", action="store_true", help=f"write {KIT_FIXTURE.relative_to(paths.REPO)} "
+                    "(make kit-fixtures)")
+    ap.add_argument("--ours", action="store_true", help=f"write {OURS_RECORD.relative_to(paths.REPO)} from the "
+                    "committed LEFs (make lib)")
+    ap.add_argument("--full", action="store_true", help="simulate every cell again, even those whose key is current")
     a = ap.parse_args(argv)
-    if not a.kit_fixture:
+    if not (a.kit_fixture or a.ours):
         ap.print_help()
         return 2
-    kits = sorted({cells.get(n).kit_equivalent for n in cells.names()})
+    jobs = []
+    if a.kit_fixture:
+        kits = sorted({cells.get(n).kit_equivalent for n in cells.names()})
+        jobs.append(({k: None for k in kits}, KIT_FIXTURE, "make kit-fixtures (python -m viafinger.signoff.pinaccess "
+                     "--kit-fixture)", FIX_KIT, KIT_WHAT))
+    if a.ours:
+        jobs.append(({n: paths.lef(n) for n in cells.names()}, OURS_RECORD, "make lib (python -m "
+                     "viafinger.signoff.pinaccess --ours)", FIX_OURS, OURS_WHAT))
 
     def go():
-        if not a.full:
-            try:
-                kit_fixture(kits)
-                print(f"{KIT_FIXTURE}: current for {', '.join(kits)} (--full writes it again)")
-                return KIT_FIXTURE
-            except ViafingerError as e:
-                print(f"writing it again: {e}")
-        return write_kit_fixture(kits)
-    out, code = guarded(go)
-    if code:
-        return code
-    print(out)
-    return 0
+        for cl, path, command, fix, what in jobs:
+            t0 = time.time()
+            out, done = write_record(cl, path, command + (" --full" if a.full else ""), fix, what, a.full)
+            if not done:
+                print(f"{out}: current for {', '.join(sorted(cl))} (--full simulates them again)")
+                continue
+            for c, why in done.items():
+                print(f"{c}: simulated at {len(placements_all())} placements ({why})")
+            print(f"{out}: written in {time.time() - t0:.1f} s")
+    _, code = guarded(go)
+    return code
 
 
 if __name__ == "__main__":

@@ -22,10 +22,15 @@ the inverted-carry fa, ha_1/2, maj3_1/2, xor2, xnor2, xor3, four 4:2 compressors
 inverter) are the core's 15 and the smoke-test inverter; four of the core and the inverter are
 drawn, the 8x8 multiplier block, the compressor's planted fault and the next release
 (3:2 counters with inverted inputs, 5:3 counters, hvt-only and guard-ringed versions) are not; `reports/cost.md` projects what characterizing and checking the rest costs. In the
-routability gate (`block/dense`, below) our cells now reach 0 detailed-routing violations within
-the cap (the kit twin's 4 iterations plus a margin of 4; ours need all 8; `reports/routability.md`,
-`python -m viafinger.signoff.routability --reuse` on tree 1ec3395, each flow on 1 core of an 8-core host), with Magic and KLayout
-DRC 0 and LVS matching. ha_1 took a tenth site and maj3_1 an eighth (both now the kit cell's
+routability gate (`block/dense`, below) our cells reach 0 detailed-routing violations within
+the cap (the kit twin's 4 iterations plus a margin of 4; ours need all 8, and after the twin's 4
+plus 1 still leave 2: a row of `UNMET.md`), with Magic and KLayout DRC 0 and LVS matching, which
+are gates as hard as the demonstration block's (a DRC error or an LVS problem in a routed block
+fails, it is never a row of `UNMET.md`). In the gate's 8 x 16 array multiplier (`block/amul8x16`,
+proved equal to a*b) the kit twin routes clean after 2 iterations, ours after 12 (430 violations
+left after 3), with 15 % more wire, 32 % more vias and 16 times the twin's detailed-routing time
+(`reports/routability.md`, `make routability` on tree d4176da with this change under
+`taskset -c 0,1`, each flow on 1 core of an 8-core host). ha_1 took a tenth site and maj3_1 an eighth (both now the kit cell's
 width: rows of `UNMET.md`) so that their pins meet the router apart, and xor2_1 gave up one met1
 wire; fa_1, ha_1, maj3_1 and xor2_1 still take more met1 from the router than their kit cells,
 and fa_1's B and inv_1's Y have fewer usable access points than their kit cell's worst pin.
@@ -42,7 +47,11 @@ On a fresh clone with no cell changed, `make lib` took 40 s on 2 cores (tree 49f
 `HOME=$(mktemp -d) taskset -c 2,3 make lib`, the venv's creation included, 8-core host with
 other jobs): the Liberty step, the report pages and the folding page each find the key of
 their inputs current and simulate nothing (`FULL=1`: all again), the datasheets are drawn from
-the committed views; the tree was unchanged afterwards (the budget: 10 min).
+the committed views; the tree was unchanged afterwards (the budget: 10 min). `make lib` has since
+gained one step, our cells' pin-access record (`python -m viafinger.signoff.pinaccess --ours`,
+after the LEFs): with every key current it simulates nothing (6.1 s on cores 6 and 7 of the same
+host, tree d4176da with the change); a cell whose LEF changed is simulated at 34 placements
+(all five of ours: 168 s). The 40 s above was not measured again.
 
 `make test` took 1002 s (16.7 min) on 2 cores: a clean clone of tree 1ad3168 with an empty
 HOME, `.ci/run` under `taskset -c 0,1` (8-core host with other jobs), pytest 960 s (1449
@@ -51,7 +60,8 @@ The same command took 1323 s on tree 49fc009 and 1737 s on tree 1e19660 (before 
 sampled reproduction and fixtures). Where the 1859 worker-seconds go (the test durations of
 pytest's JUnit record summed per module; `pytest -n 4 --junitxml` on a clean clone of tree
 1ad3168 under `taskset -c 0-3`): the dense block with our cells 376 (its flow on one core),
-the Liberty bench 318, the pin access of our cells at 34 placements 266, the reproduction 239,
+the Liberty bench 318, the pin access of our cells at 34 placements 266 (since recorded and keyed,
+CI simulating only the canary in full and the sample: below, Routability), the reproduction 239,
 the demonstration block 206, the report bench 124, the ORFS recipe 53, every other module
 under 52. The kit-cell runs of both blocks (411 worker-seconds on tree 49fc009) are committed
 fixtures now. The three characterization modules go to the workers per cell and corner
@@ -122,12 +132,12 @@ dont_use kit cell, and `report_equiv_cells` of each of our cells that cell alone
 | `viafinger/generator.py` | the stick-level generator: one policy for folding, shared diffusion, contacting of series nodes and gate contacts (below) |
 | `viafinger/cells/` | the cell factory (`cells.get(name)`), one module per cell, each read like its stick diagram (column order, nets, routes by track); `inv.py`, `fa.py`, `ha.py`, `maj3.py`, `xor2.py` |
 | `cdl/` | hand-written CDL per cell |
-| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), the primitives' sign-off (`prims.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off, damaged copies of every cell (`damage.py`), the routability block's generator (`dense.py`), pin access and met1 per cell (`pinaccess.py`), the routability gate's page (`routability.py`), ORFS's gcd with the recipe (`gcd.py`) |
+| `viafinger/signoff/` | Magic DRC (`magic_drc.tcl`), abutment context, abutment array (`array.py`), the primitives' sign-off (`prims.py`), layer checks Magic cannot see, Magic extraction (`magic_ext.tcl`), netgen LVS (`netgen_setup.tcl`), FET PCell LVS, block sign-off, damaged copies of every cell (`damage.py`), the routability blocks' generators (`dense.py`; `amul.py`, the array multiplier and its proof equal to a*b), pin access and met1 per cell (`pinaccess.py`), the routability gate's page (`routability.py`), ORFS's gcd with the recipe (`gcd.py`) |
 | `viafinger/char/` | ngspice characterization (per-corner 1.8 V FET model library, one session per corner), functional check, the comparison bench beside the kit cell (`compare.py`), the sizing sweep (`sweep.py`), drain capacitance against folding (`folding.py`), the cost of characterization and its checks, counted, measured and projected (`cost.py`) |
 | `viafinger/views/` | Liberty, LEF and Verilog writers; the per-cell report (`report.py`) and the one-page PDF datasheet (`datasheet.py`: from the committed Liberty and report and the cell's GDS, nothing simulated) |
 | `views/` | committed views: `lef/<cell>.lef`, `lib/viafinger_hd__<corner>.lib`, `verilog/viafinger_hd.v`, `orfs/` (the OpenROAD-flow-scripts fragment `viafinger_hd.mk`, its floorplan hook and adder map) |
 | `reports/` | one report per cell; `reports/folding.md` + `folding.svg` (drain capacitance against finger count); `reports/data/` the sizing sweep (JSON + table) |
-| `block/` | OpenROAD-flow-scripts designs (platform sky130hd): `csacc6` the demonstration block, `dense` the routability block (generated by `viafinger/signoff/dense.py`) |
+| `block/` | OpenROAD-flow-scripts designs (platform sky130hd): `csacc6` the demonstration block, `dense` the routability block (generated by `viafinger/signoff/dense.py`), `amul8x16` the routability gate's 8 x 16 array multiplier (generated by `viafinger/signoff/amul.py`) |
 | `tests/` | the gates; `tests/bench/` is the independent simulation bench, `tests/report_bench/` the report's; `tests/cases/` the cases just past each limit (ours), `tests/fixtures/` files taken from elsewhere (`report_kit/`: the kit cells' figures on the report bench, `make kit-fixtures`) |
 | `viafinger/pagekeys.py` | the inputs key a committed page records on its last line (`reports/<cell>.md`, `reports/folding.md`), so that `make lib` writes again only the pages whose inputs changed |
 | `tools/pdkmaster_probe.py` | reproduces the PDKMaster/c4m-flexcell failures in the table below |
@@ -155,7 +165,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make folding` | drain capacitance of one W (3.0 um) folded into 1-6 fingers, nfet and pfet: `reports/folding.md` and `reports/folding.svg`, measured and written only when the page's inputs key changed or a file is missing (`FULL=1`: always; `python -m viafinger folding [--full]`) |
 | `make kit-fixtures` | the kit cells' figures on the report bench, `tests/fixtures/report_kit/<kit cell>.json`, each with the keys of its inputs (the kit netlist as the bench extracts it, the model files, `tests/report_bench/bench.py`, the spec's values): only the fixtures whose key changed, or missing or unreadable ones (`FULL=1`: all; `python tests/report_bench/kit_fixtures.py [--full] [--cell C] [--jobs N]`); make test fails on a stale fixture, naming this command |
 | `make cost` | the cost of characterization and of its checks (`reports/cost.md`, a benchmark): per cell and corner the transients of the tables, the max_capacitance search, pin capacitance, the Liberty bench and the report bench, counted from the engines' code (a registered cell) or from the function (a cell of the plan, `planned` in `viafinger/library.yaml`); CPU per transient measured on the host from one short run per cell (a planned cell: a drawn cell's times a stated factor); the projection for today's cells and the planned core, `make lib` and make test on 2 cores (`python -m viafinger cost [--out F]`) |
-| `make routability` | the routability gate at full size: `block/dense` with our cells and its kit twin through the flow, their sign-off, each cell's met1 and pin access beside its kit cell's: `reports/routability.md` (the same gate runs in make test) |
+| `make routability` | the routability gate at full size: `block/dense` and the 8 x 16 array multiplier `block/amul8x16` (proved equal to a*b first), each with our cells and its kit twin through the flow, their sign-off, each cell's met1 and pin access beside its kit cell's: `reports/routability.md`, exit 1 when a gate fails; 1090 s on 2 cores (`taskset -c 0,1 make routability`, tree d4176da with this change: the four flows, the proof and the pin access 2 at once; the array with our cells alone 692 s). The dense block's gate runs in make test too, the array only here) |
 | `make gcd` | ORFS's own gcd from `$FLOW_HOME/designs/sky130hd` with the README's three lines at the end of its config, beside it kit-only: `reports/gcd.md` |
 | `make damage` | every registered cell damaged nine ways on copies (spacing 0.005 um under its rule, an internal node's only contact removed, two asymmetric inputs swapped, an internal wire cut; in a copy of the hand CDL, the LVS reference only, one FET's W and then its L x 1.0011 (netgen's 2\|a-b\|/(a+b): 0.1099 %, past its 0.1 %) beside a copy at x 1.0009 that must match, and the first input and the first output traded on the .SUBCKT line; a LEF pin RECT off its shape, the worst delay table halved), each caught by its gate (the three CDL damages by LVS alone), each damage read back from its copy in one place (a damage that changed nothing is NOT APPLIED whatever its gate says): the table on stdout and in `build/damage/damage.md`, exit 1 on a damage not caught or not applied (`python -m viafinger damage [--cell C]`); `make test` runs it first |
 
@@ -452,8 +462,8 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   so the power rows compare the cells' tables, not conventions: before it, ours 1.27915 mW
   against the kit's 1.11972 (1.142, tree aa1bb70); the page gives today's total, what is left
   of the difference by part, and why (`block_report.power_note`).
-- **Routability** (`tests/test_dense.py`, `tests/test_dense_kit.py`, `tests/test_pinaccess.py`,
-  `viafinger/signoff/dense.py`, `routability.py`, `pinaccess.py`): `block/dense`, generated from
+- **Routability** (`tests/test_dense.py`, `tests/test_dense_kit.py`, `tests/test_amul.py`,
+  `tests/test_pinaccess.py`, `viafinger/signoff/dense.py`, `amul.py`, `routability.py`, `pinaccess.py`): `block/dense`, generated from
   the registry with the spec's seed (so a new cell joins it without edits; the committed source
   must equal the generator's): every multi-input cell of ours at least 100 times (one-input
   cells 50), a multiplier-like carry-save array (xor2 partial products, a row of ha_1 and rows
@@ -465,27 +475,99 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   needs another count), each on one core whatever the host (the router's result depends on its
   thread count; their flow fixtures took 257 s (twin) and 352 s (ours) in the clean-clone run of
   tree 49fc009 under `taskset -c 0,1`; the twin is now the committed fixture
-  `tests/fixtures/block_kit/dense.json`, above). The gate: 0 violations within the cap, Magic and KLayout DRC 0, LVS
-  match; the twin must pass it. Ours passes it since issue 15's changes to ha_1, maj3_1 and
-  xor2_1, at the last iteration the cap allows: violations 856, 657, 744, 70, 2, 1, 1, 0, the
-  twin 384, 130, 101, 0 (`reports/routability.md`, `python -m viafinger.signoff.routability --reuse`
-  on tree 1ec3395; before those changes ours stopped at 17: the same page on tree 4a5445b). Per cell beside its kit cell, from the LEFs: met1 OBS area and
+  `tests/fixtures/block_kit/dense.json`, above). The gate (`routability.route_problems`,
+  `routability.signoff_problems`): 0 violations within the cap (a later routing pass, after an
+  antenna repair, ending clean too), Magic and KLayout DRC 0, LVS match with each of our cells
+  compared device by device, every instance kept; the twin must pass it. These are gates as hard
+  as the demonstration block's: a violation left at the cap, a DRC error or an LVS problem fails
+  make test (`tests/test_dense.py`), so a cell the router shorts into cannot land, and is never a
+  row of `UNMET.md` (`tests/unmet.py` refuses an id that names DRC or LVS). The DRC and LVS are
+  those of make test's own flow run; the cases that must fail are edits of copies of it: its
+  merged GDS with one met1 sliver 0.135 um wide (Magic's met1.1 and KLayout's m1.1, the gate
+  naming both decks) and its reference netlist with two nets swapped (two of our instances' first
+  inputs traded: no match, the gate naming LVS). They add 24 to 29 s to the dense group (the two
+  decks on the sliver copy 23.5 and 28.3 s, netgen 0.8 and 0.9 s: two runs of `taskset -c 0
+  pytest tests/test_dense.py` on tree d4176da with this change, 422 and 504 s in all with the
+  flow, the other core busy). Reported beside the gate: ours against
+  the twin after the twin's iterations plus 1 (5), not at 0 a row of `UNMET.md`
+  (`dense/route_at_twin_plus_1`, 2 today), not a failure. Ours passes the gate since issue 15's
+  changes to ha_1, maj3_1 and xor2_1, at the last iteration the cap allows: violations 856, 657,
+  744, 70, 2, 1, 1, 0, the twin 384, 130, 101, 0; wirelength 33859 um against 32166, vias 7407
+  against 6115, detailed routing (the flow's 5_2_route step) 315 s and 755 MB at its peak against
+  161 s and 613 MB (`reports/routability.md`, `make routability` on tree d4176da with this change,
+  each flow on 1 core, 2 at once under `taskset -c 0,1`; before those changes ours stopped at 17:
+  the same page on tree 4a5445b). The array multiplier `block/amul8x16` (`viafinger/signoff/amul.py`,
+  `tests/test_amul.py`), in `make routability` beside the dense block: an unsigned 8 x 16
+  carry-save (Braun) array between two flop stages, its 128 partial products kit and2_1 (the
+  library has no AND), a row of 15 ha_1, six rows of 15 fa_1 and a ripple-carry merging row (an
+  ha_1 and 14 fa_1), written by a generator from the registry's full and half adders (by
+  footprint; the committed source must equal the generator's), its twin the same text in the
+  kit's fa_1 and ha_1. Yosys proves it equal to a*b (`amul.prove`): the cells' functions from the
+  tt Liberty, the flops turned into ports (`expose -evert-dff`) on the block and on a behavioural
+  reference with the same registers (`p <= a_r * b_r`), the two in a miter proved by SAT once per
+  value of a_r (256 proofs, 193 s on one core; a whole 8 x 16 SAT proof ran over 10 min in
+  Yosys and 5 min in ABC's cec); the twin equal to it net by net (`equiv_make`, `equiv_simple`).
+  It runs at the dense block's CORE_UTILIZATION 60 and PLACE_DENSITY 0.70 (a test compares
+  them), its IO pins on the top and bottom edges (at 84 um square the platform's last met4 stripe
+  lies on the core's right edge, and its met3 via pads within spacing of IO pins there: the
+  twin's first run left 6 violations no router fixes), within the flow's limit of 21 iterations,
+  each flow on one core. The same gates apply (`make routability` exits 1 on a violation left, a
+  DRC error, an LVS problem or a failed proof). The twin routes clean after 2 iterations (28, 0),
+  ours after 12 (568, 418, 430, 109, 14, 9, 9, 1, 1, 1, 1, 0; 430 after the twin's 2 plus 1);
+  wirelength 8172 um against 7076, vias 3096 against 2352, detailed routing 595 s and 962 MB
+  against 38 s and 600 MB, the whole flow 692 s against 121 s (same run). Its timing is not
+  judged: the array's path (a half adder, six full adders down and fifteen along the merging
+  row) is far longer than the spec's 5 ns clock at ss (worst setup slack -15.5 ns ours, -17.5 ns
+  the twin's, same run). Not in make test:
+  its flow with our cells alone is 692 s on one core; make test proves the generator at small
+  sizes against a*b (2 x 2 to 5 x 8, every value of a_r), the twin against ours (3 x 5, 4 x 4),
+  the committed twin equal to the committed source in kit cells, and the cases (the reference one
+  minterm off at either end, one adder's carry from the wrong column as the deliberate test bug
+  `tests/cases/routability/amul_carry_from_the_wrong_column.patch`, the twin with one net moved,
+  garbled sources): 10 s under `taskset -c 0,1`. Per cell beside its kit cell, from the LEFs: met1 OBS area and
   the router's horizontal met1 tracks blocked over more than half the cell's width (no more
   than the kit cell's); per pin, OpenROAD's `pin_access` at R0 and MY and every site offset
   against the tracks (an FS row's MX and R180 meet the same tracks mirrored; those two
   orientations are not run), the access points the router keeps (read back from odb)
   and those usable when every pin is connected (some choice of one access via per pin with
   no two closer than met1.space, or mcon.space between cuts), each the least over the
-  placements; a pin with fewer usable than the kit cell's worst pin is short. The kit cells'
-  counts are a committed fixture (`tests/fixtures/pinaccess_kit.json`, `make kit-fixtures`),
-  per placement and pin, each kit cell with the key of its inputs (its MACRO in the kit LEF,
-  the tech LEF, the platform's tracks, `pinaccess.tcl`, `place_cells.tcl`, the functions of `pinaccess.py` a count goes through,
-  OpenROAD's version): a stale key, a missing or unreadable fixture is an error; CI simulates
-  our cells at every placement and, at the fixed sample `KIT_SAMPLE` (R0 offset 0, MY offset
-  8), our cells beside every kit cell again: the kit cells must equal the fixture and ours
-  their counts alone (pin access is per instance). Cases: one kit cell's key stale while the
-  others are current, a placement missing, a count not a whole number; a sampled count
-  doubled, one more, one less, a pin gone. Every figure not
+  placements; a pin with fewer usable than the kit cell's worst pin is short. Each cell's counts
+  are recorded per placement and pin with the key of what they depend on (`pinaccess.key_parts`,
+  each part's digest recorded): its LEF (our cell's LEF file, a kit cell's MACRO in the kit LEF),
+  the platform (the tech LEF, the kit LEF's header, `make_tracks.tcl`), OpenROAD's version line,
+  the script (`pinaccess.tcl`, `place_cells.tcl`, the functions of `pinaccess.py` and `block.py`
+  a count goes through) and its parameters (the placements, the access via, the site width and
+  row height, met1.space and mcon.space). The kit cells' counts are the committed fixture
+  `tests/fixtures/pinaccess_kit.json` (`make kit-fixtures`), ours the committed record
+  `tests/fixtures/pinaccess_ours.json` (`make lib`, after the LEFs); each writer simulates only
+  the cells whose key changed (`FULL=1`: all) and records the run (command, tree, OpenROAD, cores,
+  the host's cores). In make test a kit cell whose key is not today's is an error naming the
+  cell, the parts that changed and `make kit-fixtures`; a cell of ours whose key is not today's
+  (its LEF changed) is simulated there and then from its LEF at every placement, so the gate
+  always judges today's LEF, and `test_ours_record_current` fails naming it, what changed and
+  `make lib` (the Liberty's pattern: computed, and the stale record a failure). The canary, our
+  inv_1 and the kit's inv_1, is simulated at all 34 placements on every run and must equal both
+  records at every placement and pin: a broken or changed OpenROAD fails CI instead of passing on
+  records (its binary beyond the version line, "26Q2", is not keyed). At the fixed sample
+  `KIT_SAMPLE` (R0 offset 0, MY offset 8) every cell of ours runs beside every kit cell again:
+  the kit cells must equal the fixture and ours their recorded counts (pin access is per
+  instance). Cases: one kit cell's key stale while the others are current, the kit fa_1's LEF
+  one RECT 0.005 um up (stale, its LEF named, the others current), another OpenROAD version
+  (every kit cell stale, both versions named), one change in each part of the key changing that
+  part alone, a record garbled (parts, a run, a pin at one placement gone, usable over access
+  points, ...), a placement missing, a count not a whole number; a sampled count doubled, one
+  more, one less, a pin gone; inv_1's LEF changed against its record (simulated from that LEF);
+  the canary's counts one more or one less at one placement, a placement not run, an OpenROAD
+  of the same version that loses the kit inv_1's Y access points, no OpenROAD on PATH. The
+  pin-access tests alone (`taskset -c 6,7 .venv/bin/python -m pytest -q -p no:randomly
+  tests/test_pinaccess.py --durations=0`, 8-core host with other jobs) took 255 s on tree 54fde31
+  (every cell of ours simulated at 34 placements: that setup 208 s) and 92 s after (the working
+  tree on d4176da with these changes: the canary, the sample and the record, setup 41 s); a second
+  pair back to back, the host busier, 350 s on tree d4176da and 131 s after (setup 272 and 53 s).
+  Writing the records with every key stale took 246 s for the five kit cells and 168 s for ours
+  (34 placements each, cores 6 and 7). What is left of the group is mostly the three cases that
+  simulate a changed LEF of ours at 34 placements (the two ha_1 cases and inv_1's narrowed A,
+  44 to 70 s of it). Every figure not
   met is a row of UNMET.md with its value. Cases: ha_1's LEF as it stood in the picorv32 run
   (`tests/cases/pinaccess/`) is short on A and B, and so is ha_1 rebuilt in a copy of today's
   source with the deliberate test bug `tests/cases/pinaccess/ha_1_nine_sites.patch` (9 sites, the

@@ -1,6 +1,6 @@
-# Routability: the dense block and each cell's pin access
+# Routability: the dense block, the array multiplier and each cell's pin access
 
-Written by `make routability` (`python -m viafinger.signoff.routability`) on tree 1ec3395, the flows on 1 core(s) each, a host with 8 cores.
+Written by `make routability` (`python -m viafinger.signoff.routability`) on tree d4176da with uncommitted changes; the flows ran on tree d4176da with uncommitted changes, each on 1 core(s), 2 at once, a host with 8 cores (`nproc` 2); the whole command took 1090 s.
 
 ## The dense block beside its kit twin
 
@@ -10,13 +10,46 @@ Written by `make routability` (`python -m viafinger.signoff.routability`) on tre
 |---|---|---|
 | iterations to 0 violations | 4 | 8 |
 | violations after each iteration | 384, 130, 101, 0 | 856, 657, 744, 70, 2, 1, 1, 0 |
+| violations after 5 iterations (the twin's 4 plus 1) | 0 | 2 |
 | wirelength (um) | 32166 | 33859 |
 | vias | 6115 | 7407 |
 | Magic DRC errors | 0 | 0 |
 | KLayout DRC errors | 0 | 0 |
 | LVS | match | match |
 
-(8 iterations at the most were run: the cap.)
+(8 iterations at the most were run; the cap: 8.)
+
+Ours after the twin's iterations plus 1 not at 0 violations is a row of `UNMET.md` (`dense/route_at_twin_plus_1`); violations left at the cap, a DRC error or an LVS problem fail the gate (tests/test_dense.py).
+
+## The array multiplier beside its kit twin
+
+`block/amul8x16`: the routability gate's 8 x 16 unsigned array multiplier: a carry-save array of our full and half adders and a ripple-carry merging row, its partial products kit and2_1, between two flop stages (viafinger/signoff/amul.py, proved equal to a*b): sky130_fd_sc_hd__and2_1 x128, ha_1 x16, fa_1 x104. The twin is the same netlist with each cell of ours replaced by its kit cell; both run with CORE_UTILIZATION and PLACE_DENSITY from `block/amul8x16/config.mk` (the dense block's), the spec's seed and detailed routing capped at 21 iterations (the flow's limit for a block, block.ROUTE_ITERATIONS; the twin's count is measured).
+
+Proved equal to a*b (`amul.prove`: Yosys, the cells' functions from the tt Liberty, the flops turned into ports, one SAT proof per value of a_r): 256 of 256 cases proved, 0 failed, in 193 s; its twin equal to it (`amul.prove_same`).
+
+| array multiplier | kit twin | ours |
+|---|---|---|
+| iterations to 0 violations | 2 | 12 |
+| violations after each iteration | 28, 0 | 568, 418, 430, 109, 14, 9, 9, 1, 1, 1, 1, 0 |
+| violations after 3 iterations (the twin's 2 plus 1) | 0 | 430 |
+| wirelength (um) | 7076 | 8172 |
+| vias | 2352 | 3096 |
+| Magic DRC errors | 0 | 0 |
+| KLayout DRC errors | 0 | 0 |
+| LVS | match | match |
+
+(12 iterations at the most were run; the cap: 21.)
+
+## Detailed routing's time and memory
+
+The flow's 5_2_route step (detailed routing, with reading and writing the database) as the flow measured it (its `Elapsed time` and `Peak memory` line), this run's flows.
+
+| routing cost of block | variant | detailed routing (s) | peak memory (MB) | whole flow (s) |
+|---|---|---|---|---|
+| dense | kit | 161 | 613 | 268 |
+| dense | ours | 315 | 755 | 443 |
+| amul8x16 | kit | 38 | 600 | 121 |
+| amul8x16 | ours | 595 | 962 | 692 |
 
 ## met1 each cell takes from the router
 

@@ -59,13 +59,14 @@ tests/test_damage.py changed in the working tree while it was being written and 
 | `report_bench` (reports/<cell>.md against the report's own bench per cell and corner; tests/test_report.py) | `tests/test_report.py::test_report_limits_just_past` [inv_1 at tt, one printed number at the bench's figure +- its tolerance x 0.99 passes, x 1.01 fails (that number alone), above and below: a delay (REL_TOL), an energy (REL_TOL + E_ABS), a ratio (RATIO_TOL), the max_capacitance aim (MAXCAP_TOL plus a step), the summary's largest delay difference (PCT_TOL)]; `tests/test_report.py::test_report_cases` [both_sides_inside_tolerance x1.008 passes, both_sides_past_tolerance x1.012 fails; ratio_inside_tolerance +0.0025 passes, ratio_past_tolerance +0.0035 fails; maxcap_inside_tolerance x0.9994 passes] | `tests/test_report.py::test_one_corner_judges_only_its_own` [inv_1's cell_rise @ 0.005 pF ours ss doubled: tt's check passes, ss's fails naming ours ss]; `tests/test_report.py::test_report_cases` [delay_doubled: one row of one corner, named] | `tests/test_report.py::test_group_worst_and_aggregates_in_both_orders` [groups() and aggregates() on two side vectors of unequal figures, in both orders and traded: the worst and the mean]; `tests/test_report.py::test_maxcap_crossing_least_in_both_orders` [bench.maxcap_cross in both orders: the least crossing, the largest transitions]; `tests/test_report.py::test_report_cases` [fa_sum_best_side_input: a figure from the best side vector; aim_worst_is_mean, fa_worst_delay_is_mean, fa_energy_worst_is_mean, fa_worst_leakage_is_mean: the worst replaced by the mean] | `tests/test_report.py::test_bad_input_writes_nothing` [unknown cell; the inputs missing: an error, nothing written]; `tests/test_report.py::test_report_cases` [row_dropped, aim_row_dropped, layout_one_site_less_missing, fa_met1_uses_dropped] |
 | `report_inputs_key` (each report page records the key of its inputs; tests/test_report_inputs.py) | `tests/test_report_inputs.py::test_one_capacitor_edited_is_stale` [one capacitor x1.001]; `tests/test_report_inputs.py::test_each_input_changes_the_key` [one shape moved 0.005 um, one byte of the kit GDS, the models of one corner, the CellDef, the sweep file; the GDS written again keys alike]; `tests/test_report_inputs.py::test_each_source_changes_the_key` [one line more in each source] (a key is equal or not) | `tests/test_report_inputs.py::test_one_capacitor_edited_is_stale` [that page alone stale]; `tests/test_report_inputs.py::test_write_changed_selects_the_changed_pages` [one page's key edited, one picture missing: that cell alone] | n/a: judges key equality, no extreme | `tests/test_report_inputs.py::test_recorded_reads_exactly_one_line` [the inputs line missing, doubled, not hex]; `tests/test_report_inputs.py::test_missing_or_foreign_line_is_stale`; `tests/test_report_inputs.py::test_missing_input_is_an_error` [a netlist or the GDS missing] |
 | `datasheet` (each cell's one-page PDF against the Liberty and the report; tests/test_datasheet.py) | `tests/test_datasheet.py::test_ink_fill_just_past` [fa_1's page, its render made up: 400 of 1600 pixels inked (INK_FILL 25 %) passes, 399 fails]; `tests/test_datasheet.py::test_region_edge_tolerance_just_past` [a word EDGE_TOL past each of the four edges of a region passes, 0.01 pt further fails]; `tests/test_datasheet.py::test_datasheet_cases` [one unit of the last printed digit (the limit is half a unit), up: delay_last_digit, energy_last_digit, load_last_digit, leakage_state_last_digit, pin_cap_last_digit, size_area_last_digit, size_width_last_digit, kit_ratio_last_digit; down: transition_last_digit, leakage_cell_last_digit, max_cap_last_digit, kit_energy_last_digit, size_sites_one_less; exact passes] | `tests/test_datasheet.py::test_datasheet_cases` [delay_last_digit: one figure at tt alone; transition_last_digit: ff alone; energy_last_digit: ss alone; each named] | `tests/test_datasheet.py::test_worst_arc_in_both_orders` [fa_1 at tt, ss and ff, its arcs in the Liberty's order and reversed: datasheet.worst_arc and the check's pick_arc name the largest delay, never the smallest; the best arc's delays x 10 make it the worst in both orders]; `tests/test_datasheet.py::test_datasheet_cases` [best_arc: every corner drawn with its best arc, rejected] | `tests/test_datasheet.py::test_datasheet_cases` [kit_row_dropped, function_term_dropped, two_pages, text_overflow] |
-| `pin_access` (every pin of ours at least as many usable access points as the kit cell's worst pin, least over R0/MY and every offset; tests/test_pinaccess.py) | `tests/test_pinaccess.py::test_pin_short_takes_the_kit_cells_worst_pin` [a pin at the kit's worst count (3) not short, one under (2) short]; `tests/test_pinaccess.py::test_a_pin_narrowed_to_one_access_point_is_short`; `tests/test_pinaccess.py::test_usable_counts_clashing_vias` [0.2 um apart: clash; the landing plus met1.space apart: both usable] | `tests/test_pinaccess.py::test_pin_short_takes_the_kit_cells_worst_pin` [B alone short of three pins]; `tests/test_pinaccess.py::test_fold_keeps_the_least_over_placements` [a pin's count lower at one placement is the count kept] | `tests/test_pinaccess.py::test_pin_short_takes_the_kit_cells_worst_pin` [the kit's pins in both orders]; `tests/test_pinaccess.py::test_fold_keeps_the_least_over_placements` [two placements, both orders] | `tests/test_pinaccess.py::test_bad_input` [a LEF without the cell, a kit cell not in the LEF, a tech LEF without the via] |
+| `pin_access` (every pin of ours at least as many usable access points as the kit cell's worst pin, least over R0/MY and every offset; our counts from their record at today's key, else simulated now from today's LEF; tests/test_pinaccess.py) | `tests/test_pinaccess.py::test_pin_short_takes_the_kit_cells_worst_pin` [a pin at the kit's worst count (3) not short, one under (2) short]; `tests/test_pinaccess.py::test_a_pin_narrowed_to_one_access_point_is_short`; `tests/test_pinaccess.py::test_usable_counts_clashing_vias` [0.2 um apart: clash; the landing plus met1.space apart: both usable] | `tests/test_pinaccess.py::test_pin_short_takes_the_kit_cells_worst_pin` [B alone short of three pins]; `tests/test_pinaccess.py::test_fold_keeps_the_least_over_placements` [a pin's count lower at one placement is the count kept] | `tests/test_pinaccess.py::test_pin_short_takes_the_kit_cells_worst_pin` [the kit's pins in both orders]; `tests/test_pinaccess.py::test_fold_keeps_the_least_over_placements` [two placements, both orders] | `tests/test_pinaccess.py::test_bad_input` [a LEF without the cell, a kit cell not in the LEF, a tech LEF without the via]; `tests/test_pinaccess.py::test_stale_record_of_ours_is_simulated_from_its_lef` [inv_1's LEF changed against its record: inv_1 simulated from that LEF, not taken from the record; the record missing: every cell simulated]; `tests/test_pinaccess.py::test_record_garbled_is_an_error` [our cells' record garbled: every cell of ours simulated] |
 | `met1_taken` (met1 OBS area and blocked router tracks at most the kit cell's; tests/test_pinaccess.py) | `tests/test_pinaccess.py::test_met1_taken_at_half_the_width` [just over half the width blocks, exactly half does not]; `tests/test_pinaccess.py::test_met1_more_at_the_limit_and_past_it` [equal: nothing; 0.001 um2 more, or one track more: that term alone]; `tests/test_pinaccess.py::test_met1_track_coverage_merges_rectangles` [unions 2.075 over, 2.07 not] | `tests/test_pinaccess.py::test_met1_more_at_the_limit_and_past_it` [one term past, the other at the limit: that term alone reported]; `tests/test_pinaccess.py::test_met1_taken_at_half_the_width` [one track of six covered] | n/a: compares an area and a count with the kit cell's, no extreme | `tests/test_pinaccess.py::test_met1_taken_garbled_lef_is_an_error` [fa_1's LEF without its macro's END line, its MACRO line, its SIZE, one field of an OBS RECT, the OBS's END line, its OBS line or its LAYER line, pin A's END line, its PIN line, its PORT's END line or its PORT line, or cut after the OBS's last RECT: each an error naming the file, the line and what is missing] |
-| `routability` (the dense block with our cells routes to 0 violations within the cap; tests/test_dense.py) | `tests/test_dense.py::test_route_history_at_the_cap_and_one_past` [0 reached at the cap: converged; the cap run out: not]; `tests/test_dense.py::test_cap_bound_at_the_cap_and_one_past` [0 at the cap passes, 0 only at cap + 1 fails] | n/a: one figure per run (the first iteration at 0 violations, within the cap) | n/a: judges the first iteration at 0 violations in the log's order and the last count, no extreme over unequal values | `tests/test_dense.py::test_route_history_refuses_a_garbled_log` [an empty log, a count without its iteration, iterations not from 0]; `tests/test_dense.py::test_route_history_without_a_log`; `tests/test_dense.py::test_generator_refuses_bad_input` |
+| `routability` (the dense block with our cells routes to 0 violations within the cap, the twin's 4 iterations plus 4, and its later routing pass ends clean: a gate, tests/test_dense.py, routability.route_problems; beside it, ours after the twin's iterations plus 1: not 0 is a row of UNMET.md, dense/route_at_twin_plus_1) | `tests/test_dense.py::test_route_history_at_the_cap_and_one_past` [0 reached at the cap: converged; the cap run out: not]; `tests/test_dense.py::test_cap_bound_at_the_cap_and_one_past` [0 at the cap passes, 0 only at cap + 1 fails]; `tests/test_dense.py::test_route_gate_at_the_cap_and_one_past` [route_problems: 0 reached at the cap passes, violations left at the cap fails, 0 only at cap + 1 fails]; `tests/test_dense.py::test_violations_after_the_twin_plus_one_and_one_past` [0 reached at the twin's iterations plus 1: 0 (met); reached one iteration later: the count left then (not met)] | `tests/test_dense.py::test_route_gate_at_the_cap_and_one_past` [the first pass clean within the cap, a later routing pass alone ending with 2 violations: fails naming it] | n/a: judges the first iteration at 0 violations in the log's order and the last count, no extreme over unequal values | `tests/test_dense.py::test_route_history_refuses_a_garbled_log` [an empty log, a count without its iteration, iterations not from 0]; `tests/test_dense.py::test_route_history_without_a_log`; `tests/test_dense.py::test_generator_refuses_bad_input`; `tests/test_dense.py::test_violations_after_the_twin_plus_one_and_one_past` [a run stopped sooner with violations left, n = 0: errors]; `tests/test_dense.py::test_route_cost_garbled_is_an_error` [detailed routing's time line missing, twice, without its peak memory, no log: errors, never a figure] |
+| `amul_equiv` (the routability gate's array multiplier: the generator's netlist proved equal to a*b by Yosys, one SAT proof per value of a_r, and its twin in kit cells equal to it; tests/test_amul.py at small sizes, the 8 x 16 block in make routability) | `tests/test_amul.py::test_reference_one_minterm_off_fails_that_case_alone` [the reference's last bit flipped at a = b = 0, and at a and b all ones: that value of a_r alone fails, every other proved]; `tests/test_amul.py::test_generator_proved_equal_to_a_times_b` [the exact reference: every value proved, 2 x 2 to 5 x 8] | `tests/test_amul.py::test_planted_bug_fails` [one adder's carry from the wrong column, the deliberate test bug tests/cases/routability/amul_carry_from_the_wrong_column.patch applied to a copy of viafinger/]; `tests/test_amul.py::test_twin_with_one_net_changed_is_not_equal` [the twin with one adder's input on another net] | n/a: a proof's verdict over every case, no extreme | `tests/test_amul.py::test_garbled_source_is_an_error` [a source cut short, of an unknown cell, without its ports, missing]; `tests/test_amul.py::test_proof_without_yosys_is_an_error`; `tests/test_amul.py::test_a_proof_needs_every_case` [a case unreported, one failed, none asked: not a proof]; `tests/test_amul.py::test_generator_refuses_bad_input` [1 x 16, 8 x 1, 0 x 0, 2.5, true] |
 | `block_flow` (the demonstration block's flow completed: router DRC empty, the spec's seed and iteration limit, the tools' threads; tests/test_block.py, tests/blockcheck.py) | `tests/test_block.py::test_flow_log_just_past` [a copy of this run's logs: the router's last iteration leaving 1 violation, its seed one more and one less, its iteration limit one more and one less, one line in its DRC report, one `[ERROR` line in flow.log, exit status 1: each fails; as_run passes]; `tests/test_block.py::test_flow_threads_one_tool_off` [global placement's or detailed routing's log one thread more or one fewer than the flow's cores fails; the copy as run passes] | `tests/test_block.py::test_flow_threads_one_tool_off` [one tool's log alone a thread off, every other log as run]; `tests/test_block.py::test_flow_log_just_past` [each case edits one file alone (the router's log, its DRC report, flow.log), the rest as run] | n/a: judges log lines and thread counts, no extreme | `tests/test_block.py::test_bad_input_writes_nothing` [unknown design or variant, cores 0 or 1.5]; `tests/test_block.py::test_bad_block_cores` [0, two, -1]; `tests/test_block_kit.py::test_garbled_fixture_fails` [route_log_missing, cores_missing: the kit run's recorded excerpts] |
 | `block_timing` (timing met at the sign-off corners: setup at ss, hold at ff, both at tt, no slew, capacitance or fan-out violation; block.timing_met) | `tests/test_block.py::test_timing_term_just_past` [a copy of this run's STA output, each term alone: setup at ss, hold at ff, setup and hold at tt: a slack of exactly 0 passes, -0.0001 ns (one printed unit) fails; slew, capacitance and fan-out violations at each corner: 0 pass, 1 fails]; `tests/test_block.py::test_sta_violators_counted_per_corner` [one VIOLATED line in one limit's report of one corner, block_sta.tcl under tclsh: counted 1 there, named]; `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [OpenROAD's STA with the hold uncertainty raised: hold about -0.001 ns at ff fails]; `tests/test_block.py::test_timing_fails_just_past_slack` [the clock period 0.05 ns past the worst setup slack: setup fails at the setup corner] | `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [sign-off STA of this run with the SDC's hold uncertainty raised by ff's worst hold slack + 0.001 ns: hold fails at ff alone, tt's passes; one problem naming ff]; `tests/test_block.py::test_timing_term_just_past` [one term of one corner past, the rest as run: one problem naming it] | `tests/test_block.py::test_sta_worst_slack_over_path_groups_in_both_orders` [block_sta.tcl under tclsh (OpenROAD's commands stubbed) through sign_off_sta: two path groups of unequal slack per corner and check, the least last (this run's order) or first: this run's figures back; the other group at -0.0001 ns at ss, first or last: setup -0.0001 there, fails alone] | `tests/test_block.py::test_sta_output_garbled_is_an_error` [block_sta.tcl reading a setup report without a group line, a slack not a number, a hold report removed, the power's Total row gone, its total, internal, switching or leakage not a number, its leakage column gone; sta.json not written, written by a run exiting 1, cut short; a copy of this run's sta.json without a corner, a corner renamed, a hold slack, a slew count or the switching power gone, a slack quoted or null; a corner's OpenRCX rules missing: errors]; `tests/test_block.py::test_sta_figures_not_numbers_are_errors` [a copy of this run's sta.json with a slack NaN or Infinity, a violation count null or false, tt's leakage power NaN, its internal power null: errors of sign_off_sta naming the corner and figure]; `tests/test_block_kit.py::test_garbled_fixture_fails` [slew_violations_half: the kit run's record] |
-| `block_drc` (Magic and KLayout DRC of the routed block at the spec's allowance 0) | `tests/test_block.py::test_drc_fails_on_sliver` [a met1 sliver 0.135 um wide (met1.1 0.14): met1.1 in Magic, m1.1 in KLayout]; `tests/test_block.py::test_magic_drc_clean` [as routed: 0] | `tests/test_block.py::test_drc_fails_on_sliver` [one shape on one layer in the clean block] | n/a: judges error counts, no extreme | `tests/test_block.py::test_drc_garbled_gds_is_an_error` [this run's merged GDS missing, cut at 95 % (inside the top cell), its top cell renamed: errors in Magic and KLayout]; `tests/test_block.py::test_magic_drc_garbled_report_is_an_error` [Magic's report not written, empty, the cell missing, another cell's, without TOTAL, without a rule line, a count or TOTAL not a number]; `tests/test_block.py::test_klayout_drc_garbled_report_is_an_error` [KLayout's report not written, written by a run exiting 1, cut short, not XML]; `tests/test_block.py::test_klayout_drc_report_without_items_or_of_another_cell_is_an_error` [the items element removed, the top-cell naming another cell or removed: errors]; `tests/test_block_kit.py::test_garbled_fixture_fails` [magic_count_half, klayout_count_text, magic_count_negative, magic_count_bool: the kit run's record] |
-| `block_lvs` (LVS of the routed block, our cells device by device) | `tests/test_block.py::test_lvs_fails_on_changed_reference` [moved_input: one input of one instance on another net; removed_instance] | `tests/test_block.py::test_lvs_fails_on_changed_reference` [one instance changed, the rest as routed] | n/a: a match verdict, no extreme | `tests/test_block.py::test_lvs_garbled_netlist_fails` [this run's layout netlist or reference missing or cut to its first half; the layout's last instance without its subcircuit line; the reference's top module renamed, one of our instances of an unknown cell: an error or no match]; `tests/test_block_kit.py::test_garbled_fixture_fails` [lvs_missing: the kit run's record] |
+| `block_drc` (Magic and KLayout DRC of every routed block at 0 errors: the demonstration block, tests/test_block.py, and the dense block, tests/test_dense.py, routability.signoff_problems; never a row of UNMET.md) | `tests/test_block.py::test_drc_fails_on_sliver` [a met1 sliver 0.135 um wide (met1.1 0.14): met1.1 in Magic, m1.1 in KLayout]; `tests/test_block.py::test_magic_drc_clean` [as routed: 0]; `tests/test_dense.py::test_drc_fails_on_sliver` [a copy of the dense block's merged GDS with a met1 sliver 0.135 um wide: met1.1 in Magic, m1.1 in KLayout, the gate fails naming both decks]; `tests/test_dense.py::test_signoff_gate_just_past_and_one_alone` [0 errors per deck passes, 1 on one deck fails]; `tests/test_dense.py::test_magic_drc_clean` [the dense block as routed: 0] | `tests/test_block.py::test_drc_fails_on_sliver` [one shape on one layer in the clean block]; `tests/test_dense.py::test_signoff_gate_just_past_and_one_alone` [one deck alone at 1 error, the other at 0: that deck named]; `tests/test_dense.py::test_drc_fails_on_sliver` [one shape on one layer in the clean dense block] | n/a: judges error counts, no extreme | `tests/test_block.py::test_drc_garbled_gds_is_an_error` [this run's merged GDS missing, cut at 95 % (inside the top cell), its top cell renamed: errors in Magic and KLayout]; `tests/test_block.py::test_magic_drc_garbled_report_is_an_error` [Magic's report not written, empty, the cell missing, another cell's, without TOTAL, without a rule line, a count or TOTAL not a number]; `tests/test_block.py::test_klayout_drc_garbled_report_is_an_error` [KLayout's report not written, written by a run exiting 1, cut short, not XML]; `tests/test_block.py::test_klayout_drc_report_without_items_or_of_another_cell_is_an_error` [the items element removed, the top-cell naming another cell or removed: errors]; `tests/test_block_kit.py::test_garbled_fixture_fails` [magic_count_half, klayout_count_text, magic_count_negative, magic_count_bool: the kit run's record]; `tests/test_dense.py::test_signoff_gate_garbled_is_a_failure` [a deck's count missing, true, negative or a string: the gate fails]; `tests/test_dense.py::test_drc_and_lvs_are_never_rows_of_unmet` [unmet.check refuses the dense block's DRC ids] |
+| `block_lvs` (LVS of every routed block, our cells device by device: the demonstration block, tests/test_block.py, and the dense block, tests/test_dense.py, routability.signoff_problems; never a row of UNMET.md) | `tests/test_block.py::test_lvs_fails_on_changed_reference` [moved_input: one input of one instance on another net; removed_instance]; `tests/test_dense.py::test_lvs_fails_on_two_nets_swapped` [a copy of the dense block's reference with two nets swapped (two of our instances' first inputs traded): no match, the gate fails naming LVS]; `tests/test_dense.py::test_lvs_match` [the dense block as routed: match] | `tests/test_block.py::test_lvs_fails_on_changed_reference` [one instance changed, the rest as routed]; `tests/test_dense.py::test_signoff_gate_just_past_and_one_alone` [LVS alone not matching, both decks at 0: LVS named] | n/a: a match verdict, no extreme | `tests/test_block.py::test_lvs_garbled_netlist_fails` [this run's layout netlist or reference missing or cut to its first half; the layout's last instance without its subcircuit line; the reference's top module renamed, one of our instances of an unknown cell: an error or no match]; `tests/test_block_kit.py::test_garbled_fixture_fails` [lvs_missing: the kit run's record]; `tests/test_dense.py::test_signoff_gate_garbled_is_a_failure` [no LVS verdict: the gate fails] |
 | `block_report` (reports/block.md: each figure of each column against its independent re-derivation, tests/blockfig.py, the total power at tt and its parts, internal, switching and leakage, among them; the ratios; the power paragraph; the sign-off STA's power parts adding up to its total) | `tests/test_block.py::test_report_case` and `tests/test_block_kit.py::test_report_case` [tests/cases/block_report, per column, each figure on both sides: just inside its tolerance passes (0.9 of it; cell_area 0.95), just past fails (1.1 of it; cell_area 1.05): *_inside and *_past on one side, *_inside_<side> and *_past_<side> on the other (e.g. ours_cell_area_past_below, ours_core_area_past_above, ours_power_tt_past_above, kit_power_leakage_tt_past_above, ours_power_switching_tt_past)]; `tests/test_block.py::test_report_cases_cover_every_figure` [every figure of FIGURES has, per column, both sides just inside and just past and doubled]; `tests/test_block.py::test_sta_power_parts_add_up_to_the_total` [tt's total 0.9 POWER_SUM_TOL above or below its parts' sum passes, 1.1 of it above or below fails naming tt alone]; `tests/test_block.py::test_report_power_note_follows_the_table` [the paragraph written again from the page's figures is in it; ours' internal power one written unit up, or ours' total before in place of today's, is not] | `tests/test_block.py::test_report_case` [one figure of the ours column edited, the rest as committed, the problem names that row and column]; `tests/test_block_kit.py::test_report_case` [the kit column]; `tests/test_block.py::test_sta_power_parts_add_up_to_the_total` [tt's total off its parts' sum, the other corners as run: tt named alone] | n/a: judges each figure against its re-derivation; the worst slacks it prints are block_timing's (that row) | `tests/test_block.py::test_report_page_garbled` [block_report.parse on reports/block.md edited: a row gone (the hold slack, the leakage power), a figure of ours, of kit or a ratio not a number (the internal power of ours, the switching power's ratio among them), a row a cell short, a label renamed, an empty page: errors naming the row]; `tests/test_block.py::test_report_problems_name_a_missing_figure` [the hold slack or the switching power gone from the column or from the re-derivation: that row, missing]; `tests/test_block.py::test_rederived_power_report_garbled_is_an_error` [the re-derivation's report_power: the Total row gone or twice, its total, internal, switching or leakage not a number, its leakage column gone: errors naming what]; `tests/test_block_kit.py::test_rederived_figure_missing_fails` [setup_ss, power_leakage_tt]; `tests/test_block_kit.py::test_garbled_fixture_fails` [figure_missing, split_figure_missing, power_part_missing, power_part_text] |
 | `block_cells` (our instances kept, one count per cell, no kit equivalent of ours; every kit equivalent dont_use) | `tests/test_block.py::test_cell_count_fails` [one instance replaced by its kit equivalent, one lost, one extra]; `tests/test_block.py::test_dont_use_fails_with_one_kit_equivalent_usable` [each listed kit equivalent taken out alone]; `tests/test_block.py::test_equivalents_one_minterm_off` [one output one minterm off]; `tests/test_block.py::test_cell_count_of_the_source_passes` | `tests/test_block.py::test_dont_use_fails_with_one_kit_equivalent_usable` [exactly that cell named]; `tests/test_block.py::test_cell_count_fails` [one instance of many] | n/a: judges counts and sets, no extreme | `tests/test_block.py::test_cell_count_garbled_netlist_fails` [this run's final netlist missing, cut short, empty, one of our instances of an unknown cell; the source missing: an error or problems]; `tests/test_block.py::test_dont_use_garbled_input_is_an_error` [the config missing or not readable by make, an unknown design, the kit Liberty missing: errors] |
 | `block_rtl` (the block's RTL accumulates, Icarus against a behavioural model) | `tests/test_block.py::test_rtl_check_fails` [an operand from the bit below, the registered carry from bit 2, the high half fed the next state, a parity input moved] | `tests/test_block.py::test_rtl_check_fails` [one bit or one input moved, the rest as written] | n/a: counts mismatching cycles, no extreme | `tests/test_block.py::test_rtl_check_garbled_is_an_error` [the RTL missing, without its endmodule, instantiating an unknown cell; our models missing, without inv_1's module: Icarus's error] |
@@ -76,11 +77,13 @@ tests/test_damage.py changed in the working tree while it was being written and 
 | `verilog` (the Verilog models: current, specify delays = the tt Liberty per arc, Icarus over every vector; tests/test_verilog.py) | `tests/test_verilog.py::test_specify_delay_just_inside_and_just_past` [inv_1's A => Y rise, and fall, set to the Liberty interpolation +-0.9 x 0.0005 ns: passes; +-1.1 x: fails naming it] | `tests/test_verilog.py::test_icarus_catches_wrong_delays` [each mutation one path of one cell, the rest as written]; `tests/test_verilog.py::test_writer_rejects_liberty_sense_swapped` [one arc's sense at a time, named by cell] | n/a: each path against its own arc, no extreme | `tests/test_verilog.py::test_writer_rejects_liberty_sense_swapped` [the input Liberty with one arc's sense swapped: refused naming the cell, nothing written] |
 | `folding` (drain AD/PD, second method, reports/folding.md and README figures; tests/test_folding.py) | `tests/test_folding.py::test_folding_cases` [layout AD and PD 1.5 % above and below pass, 2.5 % above and below fail (LAYOUT_TOL 2 %); second method 4.5 % above and below pass, 5.5 % fail (SECOND_TOL 5 %); report_last_digit and report_last_digit_down: a page figure one unit of its last printed digit up and down] | `tests/test_folding.py::test_folding_cases` [layout_ad_past_above: nfet nf 3 alone; second_past_below: nfet nf 1 alone; the rest as measured] | n/a: each nf against its own measurement, no extreme | `tests/test_folding.py::test_folding_cases` [report_kinds_swapped, report_rows_swapped_nf2_nf3, report_columns_wrong]; `tests/test_folding.py::test_readme_figures` [rows traded] |
 | `damage` (every damage on every cell caught by its gate; tests/test_damage.py) | `tests/test_damage.py::test_liberty_delay_above` [inv_1's worst delay table x1.03 caught, x1.01 not]; `tests/test_damage.py::test_cdl_below` [cdl_w, cdl_l: inv_1's first FET x0.9989 caught, x0.9991 not]; `tests/test_damage.py::test_spacing_case` [at the rule clean, 0.005 um under flagged, li1 and met1]; `tests/test_damage.py::test_liberty_case` [x0.97 caught, x0.99 not]; `tests/test_damage.py::test_cdl_case` [cdl_w and cdl_l x1.0011 caught, x1.0009 not]; `tests/test_damage.py::test_lef_case` [one grid step caught, zero not applied] | `tests/test_damage.py::test_missing_damage_is_an_outcome_not_ok` [one (cell, damage) without an outcome among caught ones: it alone, MISSING, not ok] | `tests/test_damage.py::test_worst_arc_in_both_orders` [fa_1 with every delay 0.1 ns but 0.5 and 0.7 ns at the first and the last table read, traded, and the cell read in reverse order: the 0.7 ns table and point]; `tests/test_damage.py::test_worst_arc_is_the_largest_delay` [the committed Liberty] | `tests/test_damage.py::test_damage_bad_input` [unknown cell; the GDS missing]; `tests/test_damage.py::test_gap_search_refuses_a_layer_without_a_clean_pair` |
-| `unmet` (UNMET.md, the list of figures not met; tests/unmet.py, tests/test_unmet.py) | `tests/test_unmet.py::test_tolerance_of_each_kind` [count 16 vs 15 and 17; printed half a unit of the last digit either side; simulated 1 % either side] | `tests/test_unmet.py::test_orphans` [one row unjudged among judged ones, named alone] | n/a: judges each row's value, no extreme | `tests/test_unmet.py::test_unknown_kind_and_met_rows` [an unknown kind, an id without a row] |
+| `unmet` (UNMET.md, the list of figures not met; tests/unmet.py, tests/test_unmet.py) | `tests/test_unmet.py::test_tolerance_of_each_kind` [count 16 vs 15 and 17; printed half a unit of the last digit either side; simulated 1 % either side]; `tests/test_unmet.py::test_drc_and_lvs_are_never_rows` [an id naming DRC or LVS refused not met even with an agreeing row, passes met without one; a gatecase id of a DRC gate and another figure's id are not refused] | `tests/test_unmet.py::test_orphans` [one row unjudged among judged ones, named alone] | n/a: judges each row's value, no extreme | `tests/test_unmet.py::test_unknown_kind_and_met_rows` [an unknown kind, an id without a row] |
 | `cost_budget` (each budget figure of reports/cost.md against its limit; tests/test_cost.py) | `tests/test_cost.py::test_budget_at_the_limit_and_past` [each key at its limit met, one printed unit past not] | `tests/test_cost.py::test_budget_one_row_past_the_rest_at_their_limits` [every budget row at its limit but one, one printed unit past: that one alone not within its budget, each in turn] | n/a: judges each figure against its limit, no extreme | `tests/test_cost.py::test_budget_table_garbled_is_an_error`; `tests/test_cost.py::test_budget_figure_never_measured_is_an_error`; `tests/test_cost.py::test_cpu_per_transient_never_a_silent_zero` |
 | `cost_counts` (the counts of reports/cost.md from the engines' code and the model; tests/test_cost.py) | `tests/test_cost.py::test_page_count_one_off_fails_naming_that_cell` [a page of the counts derived now passes; one count one up, and one down, fails]; `tests/test_cost.py::test_code_count_one_off_fails_that_cell_alone` [xor2_1's bench count one up and one down in the code's counts] | `tests/test_cost.py::test_page_count_one_off_fails_naming_that_cell` [one count of one cell off (xor2_1, fa_1, ha_1, a planned cell), the other rows as derived: that cell named]; `tests/test_cost.py::test_code_count_one_off_fails_that_cell_alone` [xor2_1 fails, every other registered cell passes] | n/a: judges counts, no extreme | `tests/test_cost.py::test_missing_netlist_is_an_error_not_a_zero`; `tests/test_cost.py::test_planned_cell_with_unknown_function_is_refused`; `tests/test_cost.py::test_bad_plan_writes_nothing`; `tests/test_cost.py::test_kit_cell_of_another_function_or_unknown_kit_is_refused` |
 | `kit_fixture_report` (the report bench's kit-cell fixtures: keys current, the fixed sample simulated again; tests/test_report.py, tests/report_bench/kit_fixtures.py) | `tests/test_report.py::test_kit_sample_below_and_energy_just_past` [a delay 1.1 x REL_TOL below fails, 0.9 x passes; an energy off by (REL_TOL of it + E_ABS) x 1.1 fails, x 0.9 passes, above and below; the crossing 1.1 x MAXCAP_TOL down fails, 0.9 x passes]; `tests/test_report.py::test_kit_sample_cases` [a delay 1.1 x REL_TOL above fails, 0.9 x passes; the crossing 1.1 x MAXCAP_TOL up fails, 0.9 x passes]; `tests/test_report.py::test_kit_fixture_stale_cases` [one byte of a model file, one capacitor x1.001, one line of bench.py] | `tests/test_report.py::test_one_kit_cell_stale_among_current` [one kit cell stale among current ones, named alone] | `tests/test_report.py::test_sample_maxcap_side_vector_in_both_orders` [xor2_1's kit fixture with made-up transitions: the side vector crossing first is sampled whichever vector holds it, in either order of the vectors]; `tests/test_report.py::test_maxcap_crossing_least_in_both_orders` [bench.maxcap_cross: the least crossing]; `tests/test_report.py::test_the_sample_is_fixed_and_covers_every_kit_cell` [the committed fixtures] | `tests/test_report.py::test_missing_or_garbled_fixture_is_an_error` [missing, not JSON, cut short, empty, a corner, a side vector, a load, a max_capacitance side vector gone, another kit cell's] |
-| `kit_fixture_pinaccess` (the pin access kit fixture: keys current, the fixed sample simulated again; tests/test_pinaccess.py) | `tests/test_pinaccess.py::test_kit_fixture_sample_catches_an_edit` [one count one more, one less, doubled, the pin gone] | `tests/test_pinaccess.py::test_kit_fixture_sample_catches_an_edit` [one kit cell's pin at one placement, named alone]; `tests/test_pinaccess.py::test_kit_fixture_stale_missing_or_garbled` [one kit cell's key, named alone] | n/a: judges recorded counts and keys for equality, no extreme | `tests/test_pinaccess.py::test_kit_fixture_stale_missing_or_garbled` [missing, not JSON, a placement gone, a count not whole] |
+| `kit_fixture_pinaccess` (the pin access kit fixture: each kit cell's key today's, a stale one named with the parts that changed; the fixed sample simulated again; tests/test_pinaccess.py) | `tests/test_pinaccess.py::test_kit_fixture_sample_catches_an_edit` [one count one more, one less, doubled, the pin gone]; `tests/test_pinaccess.py::test_stale_kit_fixture_fails_naming_the_cell_and_what_changed` [the kit fa_1's RECT 0.005 um up: stale naming its LEF; another OpenROAD version: stale naming both versions]; `tests/test_pinaccess.py::test_each_part_changes_the_key` [one change in each part (a RECT 0.005 um, one byte of the tech LEF, a comment in the kit LEF's header or the Tcl, OpenROAD's version, met1.space +0.005 um, one orientation less) changes that part alone; the same inputs, the same key] (a key is equal or not) | `tests/test_pinaccess.py::test_kit_fixture_sample_catches_an_edit` [one kit cell's pin at one placement, named alone]; `tests/test_pinaccess.py::test_kit_fixture_stale_missing_or_garbled` [one kit cell's key, named alone]; `tests/test_pinaccess.py::test_stale_kit_fixture_fails_naming_the_cell_and_what_changed` [the kit fa_1's LEF changed: fa_1 alone named, the other four current] | n/a: judges recorded counts and keys for equality, no extreme | `tests/test_pinaccess.py::test_kit_fixture_stale_missing_or_garbled` [missing, not JSON, a placement gone, a count not whole]; `tests/test_pinaccess.py::test_record_garbled_is_an_error` [not an object, the parts gone, one part gone or not hex, a key not hex, a cell's run gone or without its tree, a pin gone at one placement, usable over access points, a cell without a key, a count negative]; `tests/test_pinaccess.py::test_key_needs_its_inputs` [a LEF, the tech LEF or the kit LEF missing, a kit cell not in the kit LEF: errors] |
+| `pinaccess_ours_record` (our cells' pin-access record, tests/fixtures/pinaccess_ours.json: each cell's key today's, a stale one named with the parts that changed and `make lib`, and simulated from its LEF for the gate meanwhile; tests/test_pinaccess.py::test_ours_record_current) | `tests/test_pinaccess.py::test_each_part_changes_the_key` [a RECT of our inv_1 0.005 um up: its LEF part alone; the same inputs, the same key] (a key is equal or not); `tests/test_pinaccess.py::test_stale_record_of_ours_is_simulated_from_its_lef` [inv_1's A narrowed: stale, naming its LEF] | `tests/test_pinaccess.py::test_stale_record_of_ours_is_simulated_from_its_lef` [inv_1 alone stale and simulated, xor2_1 beside it from the record]; `tests/test_pinaccess.py::test_ours_counts_recorded_or_simulated_now` [each cell recorded or simulated with its reason] | n/a: judges key equality, no extreme | `tests/test_pinaccess.py::test_record_garbled_is_an_error` [the parts gone, usable over access points: every cell of ours to be simulated, the reason naming the file and `make lib`]; `tests/test_pinaccess.py::test_stale_record_of_ours_is_simulated_from_its_lef` [the record missing]; `tests/test_pinaccess.py::test_key_needs_its_inputs` [our LEF missing] |
+| `pinaccess_canary` (inv_1 and the kit's inv_1 simulated at all 34 placements on every run, equal to both records at every placement and pin; tests/test_pinaccess.py::test_canary_in_full) | `tests/test_pinaccess.py::test_canary_one_count_off_is_named_alone` [one recorded count one more and one less, access points and usable, ours and the kit's]; `tests/test_pinaccess.py::test_canary_in_full` [as recorded: passes] | `tests/test_pinaccess.py::test_canary_one_count_off_is_named_alone` [one pin of one cell at one of 34 placements, named alone]; `tests/test_pinaccess.py::test_canary_placement_or_pin_not_run_fails` [one placement of 34 not run, one pin gone at one placement] | n/a: judges equality per placement and pin, no extreme | `tests/test_pinaccess.py::test_canary_catches_a_broken_openroad` [an OpenROAD of the same version that loses the kit inv_1's Y access points: Y named; no OpenROAD on PATH: an error from the run and from the key]; `tests/test_pinaccess.py::test_canary_placement_or_pin_not_run_fails`; `tests/test_pinaccess.py::test_stale_kit_fixture_fails_naming_the_cell_and_what_changed` [the records stale: the canary an error] |
 | `kit_fixture_block` (the two kit flows' fixtures, tests/fixtures/block_kit/; tests/test_block_kit.py) | `tests/test_block_kit.py::test_stale_recorded_key_fails_naming_its_fixture_alone` [one digit of the key]; `tests/test_block_kit.py::test_changed_input_makes_its_fixture_alone_stale` [a comment appended to the kit Verilog]; `tests/test_block_kit.py::test_key_follows_each_part` (a key is equal or not) | `tests/test_block_kit.py::test_stale_recorded_key_fails_naming_its_fixture_alone` [one of the two fixtures, the other loads]; `tests/test_block_kit.py::test_changed_input_makes_its_fixture_alone_stale` | n/a: judges key equality and the record's kinds, no extreme | `tests/test_block_kit.py::test_garbled_fixture_fails`; `tests/test_block_kit.py::test_fixture_not_json_fails`; `tests/test_block_kit.py::test_missing_fixture_fails`; `tests/test_block_kit.py::test_rederived_figure_missing_fails` |
 | `ports` (every view of every cell in the declared port order; tests/test_ports.py) | `tests/test_ports.py::test_one_view_of_one_cell_swapped` [two neighbouring ports (COUT, SUM) traded: the least change of an order]; `tests/test_ports.py::test_swapped_in_the_committed_text_is_read` | `tests/test_ports.py::test_one_view_of_one_cell_swapped` [one view of fa_1, every other view and cell as committed: that one named alone] | n/a: judges order equality, no extreme | `tests/test_ports.py::test_garbled_views_are_errors` [no .SUBCKT, no module, an unexpected directive, no cell, no MACRO] |
 | `plan` (viafinger/plan.yaml against the registry, block/ and UNMET.md; tests/test_plan.py) | `tests/test_plan.py::test_block_fault_and_family_built` [a block folder without config.mk is not built, with it built; a fault file; a family cell] | `tests/test_plan.py::test_a_planned_cell_neither_registered_nor_listed` [one row removed, named alone]; `tests/test_plan.py::test_a_registered_cell_still_listed`; `tests/test_plan.py::test_a_cell_built_since_must_lose_its_row` | n/a: judges sets and rows, no extreme | `tests/test_plan.py::test_missing_or_garbled_plan` [missing, not YAML, a list gone, an item without a name, one planned twice] |
