@@ -48,7 +48,7 @@ def test_lef_facts(name, fresh_gds, run):
             **{p: "INOUT" for p in cd.supplies}}
     assert {p: m["pins"][p]["direction"] for p in m["pins"]} == want
     for p in (*cd.inputs, *cd.outputs):
-        assert set(m["pins"][p]["ports"]) == {"li1"} and m["pins"][p]["ports"]["li1"], p
+        assert m["pins"][p]["ports"].get("li1") and set(m["pins"][p]["ports"]) <= {"li1", "met1"}, p
         assert m["pins"][p]["use"] == "SIGNAL"
     for p, yc in (("VPWR", T["height"]), ("VGND", 0.0)):
         pin = m["pins"][p]
@@ -72,6 +72,133 @@ def test_committed_lef_matches_layout(name, fresh_gds):
     committed = paths.lef(name)
     assert committed.exists(), f"{committed} missing: run `python -m viafinger lef`"
     assert lef.check_against_gds(committed.read_text(), name, gds=fresh_gds[name]) == []
+
+
+# ------------------------------------------------------------------ pin shapes = the net's li1 + met1
+# Connectivity drawn here on its own (klayout Regions, grown until nothing more touches),
+# not the writer's LayoutToNetlist: li1 - mcon - met1, li1 - licon - poly and li1 - licon -
+# source/drain diffusion (diff less poly).
+NET_LAYERS = ("li1", "met1")
+_GDS_OF = {"li1": "li", "met1": "met1", "mcon": "mcon", "licon": "licon", "poly": "poly", "diff": "diff"}
+
+
+def _regions(gds: Path, cell: str) -> tuple[dict, object, object]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+
+    def reg(name):
+        idx = ly.find_layer(*tech.LAYERS[name])
+        return db.Region() if idx is None else db.Region(c.begin_shapes_rec(idx)).merged()
+    r = {k: reg(v) for k, v in _GDS_OF.items()}
+    r["sd"] = r["diff"] - r["poly"]
+    return r, ly, c
+
+
+def layout_net(r: dict, seed) -> dict:
+    """The shapes on each layer connected to `seed` (an li1 region)."""
+    net = {k: db.Region() for k in ("li1", "met1", "mcon", "licon", "poly", "sd")}
+    net["li1"] = r["li1"].interacting(seed)
+    links = (("li1", "mcon"), ("mcon", "met1"), ("li1", "licon"), ("licon", "poly"), ("licon", "sd"))
+    while True:
+        size = sum(v.count() for v in net.values())
+        for a, b in links:
+            net[b] = (net[b] + r[b].interacting(net[a])).merged()
+            net[a] = (net[a] + r[a].interacting(net[b])).merged()
+        if sum(v.count() for v in net.values()) == size:
+            return net
+
+
+def _lef_region(rects) -> object:
+    out = db.Region()
+    for x1, y1, x2, y2 in rects:
+        out.insert(db.Box(_um(x1), _um(y1), _um(x2), _um(y2)))
+    return out.merged()
+
+
+def pin_problems(text: str, cell: str, gds: Path) -> list[str]:
+    """Every signal pin of the LEF `text` against the layout: its li1 and met1 are exactly the
+    li1 and met1 connected to its net in the GDS (found from the pin's li1 labels), and none
+    of them is also in OBS."""
+    m = lef.parse_lef(text)[cell]
+    r, ly, c = _regions(gds, cell)
+    cd = cells.get(cell)
+    bad = []
+    for name in (*cd.inputs, *cd.outputs):
+        at = [s.text for s in c.shapes(ly.layer(*tech.LAYERS["li.label"])).each()
+              if s.is_text() and s.text_string == name]
+        assert at, f"{cell}: no li1 label {name}"
+        net = layout_net(r, db.Region([db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1) for t in at]))
+        ports = m["pins"].get(name, {}).get("ports", {})
+        for layer in NET_LAYERS:
+            want, got = net[layer], _lef_region(ports.get(layer, []))
+            for what, diff in (("missing from the pin", want - got), ("in the pin but not on its net", got - want)):
+                if not diff.is_empty():
+                    b = diff.bbox()
+                    bad.append(f"pin {name}: {layer} {what}: {diff.area() * tech.DBU ** 2:.4f} um2 "
+                               f"around ({b.left * tech.DBU:.3f}, {b.bottom * tech.DBU:.3f}; "
+                               f"{b.right * tech.DBU:.3f}, {b.top * tech.DBU:.3f})")
+            both = got & _lef_region(m["obs"].get(layer, []))
+            if not both.is_empty():
+                bad.append(f"pin {name}: {layer} also in OBS: {both.area() * tech.DBU ** 2:.4f} um2")
+    return bad
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_pin_shapes_are_the_nets_li1_and_met1(name, fresh_gds):
+    """On every cell, each signal pin of the committed LEF is the layout's li1 + met1 connected
+    to that net (fa_1's A and B: their contacts' li1 and the met1 bus joining them), none of it
+    in OBS."""
+    assert pin_problems(paths.lef(name).read_text(), name, fresh_gds[name]) == []
+
+
+def _met1_pin() -> tuple[str, str]:
+    """A registered cell and an input of it whose LEF pin carries met1."""
+    for n in NAMES:
+        m = lef.parse_lef(paths.lef(n).read_text())[n]
+        for p in cells.get(n).inputs:
+            if m["pins"][p]["ports"].get("met1"):
+                return n, p
+    pytest.fail("no cell has a pin with met1: the cases need one (fa_1's A and B)")
+
+
+def _rect_line(r) -> str:
+    return "        RECT " + " ".join(f"{v:.3f}" for v in r) + " ;"
+
+
+def test_a_pins_met1_left_in_obs_fails(fresh_gds):
+    """Case: one met1 RECT of a pin's net moved from the PIN into OBS: the pin misses it."""
+    n, p = _met1_pin()
+    text = paths.lef(n).read_text()
+    assert pin_problems(text, n, fresh_gds[n]) == []
+    rect = lef.parse_lef(text)[n]["pins"][p]["ports"]["met1"][0]
+    line = _rect_line(rect) + "\n"
+    blk = re.search(rf"^  PIN {p}\n.*?^  END {p}\n", text, re.M | re.S)
+    assert line in blk.group(0)
+    text = text[:blk.start()] + blk.group(0).replace(line, "", 1) + text[blk.end():]
+    if "      LAYER met1 ;\n" in text[text.index("\n  OBS\n"):]:
+        i = text.index("      LAYER met1 ;\n", text.index("\n  OBS\n")) + len("      LAYER met1 ;\n")
+        text = text[:i] + line + text[i:]
+    else:
+        i = text.index("\n  END\n", text.index("\n  OBS\n")) + 1
+        text = text[:i] + "      LAYER met1 ;\n" + line + text[i:]
+    bad = pin_problems(text, n, fresh_gds[n])
+    assert any(b.startswith(f"pin {p}: met1 missing from the pin") for b in bad), bad
+
+
+def test_another_nets_met1_in_a_pin_fails(fresh_gds):
+    """Case: a met1 RECT of another net (an OBS wire, else the VGND rail) written into the pin."""
+    n, p = _met1_pin()
+    text = paths.lef(n).read_text()
+    m = lef.parse_lef(text)[n]
+    other = (m["obs"].get("met1") or m["pins"]["VGND"]["ports"]["met1"])[0]
+    blk = re.search(rf"^  PIN {p}\n.*?^  END {p}\n", text, re.M | re.S)
+    i = blk.start() + blk.group(0).index("      LAYER met1 ;\n") + len("      LAYER met1 ;\n")
+    text = text[:i] + _rect_line(other) + "\n" + text[i:]
+    bad = pin_problems(text, n, fresh_gds[n])
+    assert any(b.startswith(f"pin {p}: met1 in the pin but not on its net") for b in bad), bad
+    if other in m["obs"].get("met1", []):
+        assert any(b.startswith(f"pin {p}: met1 also in OBS") for b in bad), bad
 
 
 def test_inv_1_antenna_equals_kit():

@@ -369,8 +369,8 @@ GARBLED_LEF = {
     "macro_line_gone": "line 10: PIN outside any MACRO",
     "size_gone": "MACRO viafinger_hd__fa_1 (line 4) has no SIZE",
     "rect_field_gone": "is not four numbers",
-    "cut_short": "end of text: the OBS of MACRO viafinger_hd__fa_1 (line 110) has no END",
-    "obs_end_gone": "the OBS of MACRO viafinger_hd__fa_1 (line 110) has no END: 'END viafinger_hd__fa_1' comes first",
+    "cut_short": "end of text: the OBS of MACRO viafinger_hd__fa_1 (line {obs}) has no END",
+    "obs_end_gone": "the OBS of MACRO viafinger_hd__fa_1 (line {obs}) has no END: 'END viafinger_hd__fa_1' comes first",
     "obs_line_gone": "LAYER in MACRO viafinger_hd__fa_1 (line 4) outside any PIN's PORT and any OBS",
     "obs_layer_line_gone": "RECT before any LAYER in the OBS of MACRO viafinger_hd__fa_1",
     "pin_end_gone": "PIN A (line 11) has no END A: 'PIN B' comes first",
@@ -395,4 +395,5 @@ def test_met1_taken_garbled_lef_is_an_error(how, tmp_path):
     with pytest.raises(BadInput) as e:
         pa.met1_taken(pa.lef_macros(lef.read_text(), lef)[c])
     assert str(e.value).startswith(f"{lef}, "), str(e.value)
-    assert GARBLED_LEF[how] in str(e.value), str(e.value)
+    obs = paths.lef(c).read_text().splitlines().index("  OBS") + 1      # the OBS line as committed
+    assert GARBLED_LEF[how].format(obs=obs) in str(e.value), str(e.value)

@@ -913,15 +913,25 @@ def cdl_outcome(c: str, d: Path, kind: str, control: tuple[bool, str], layout: P
 
 # ======================================================================== LEF
 def drawn_pin(gds: Path, cell: str, pin: str) -> db.Region:
-    """The drawn li1 shape of a pin: li1 under the li1 pin shape that carries its label."""
+    """The drawn li1 of a pin: the li1 under the li1 pin shape that carries its label and every
+    li1 joined to it inside the cell (through mcon and met1, or licon and poly), as the LEF
+    writes a pin's li1."""
     ly, c = _read(gds, cell)
     pins = _region(ly, c, "li.pin")
-    li = _region(ly, c, "li")
     at = [p for t, p in _labels(ly, c, "li.label") if t == pin]
     if len(at) != 1:
         raise ViafingerError(f"{cell}: {len(at)} labels {pin!r} on li.label")
     under = pins.interacting(db.Region(db.Box(at[0], at[0]).enlarged(1, 1)))
-    return (li.interacting(under) + under).merged()
+    r = {k: _region(ly, c, k) for k in ("li", "mcon", "met1", "licon", "poly")}
+    net = {k: db.Region() for k in r}
+    net["li"] = r["li"].interacting(under)
+    while True:
+        size = sum(v.count() for v in net.values())
+        for a, b in (("li", "mcon"), ("mcon", "met1"), ("li", "licon"), ("licon", "poly")):
+            net[b] = (net[b] + r[b].interacting(net[a])).merged()
+            net[a] = (net[a] + r[a].interacting(net[b])).merged()
+        if sum(v.count() for v in net.values()) == size:
+            return (net["li"] + under).merged()
 
 
 def _rect_line(r) -> str:

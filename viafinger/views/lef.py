@@ -9,14 +9,20 @@ What goes in, read from build/gds/<cell>.gds with klayout.db:
   as the kit's cell LEFs write it (every macro of sky130_fd_sc_hd.lef and of the platform's
   merged LEF: SYMMETRY X Y R90).
 - Pins: a label (layer/5) is a port only over a pin shape (layer/16) -- the Magic convention.
-  The port geometry is the whole drawn shape (layer/20) under the pin shape, like the kit
-  LEFs (their Y pin is the whole li1 output strap).  Signal pins are looked for on li1, met1
-  and met2 so that check_lef can name a pin on the wrong layer; DIRECTION comes from the
-  cell registry.  VPWR/VGND: the met1 pin shapes (68/16 + 68/5), SHAPE ABUTMENT.
+  A signal pin's port geometry is every li1 and met1 shape connected to the pin's net inside
+  the cell (li1-mcon-met1, klayout's LayoutToNetlist on the cell's own shapes), with the
+  label's layer and its pin shape: the kit writes fa_1's A and B so, the li1 of each gate
+  contact and the met1 bus joining them (a net on li1 alone gives the li1 it is drawn as, its
+  Y pin the whole li1 output strap as in the kit LEFs).  None of it goes to OBS.  Signal pins
+  are looked for on li1, met1 and met2 so that check_lef can name a pin on the wrong layer;
+  DIRECTION comes from the cell registry.  VPWR/VGND: the met1 pin shapes (68/16 + 68/5),
+  SHAPE ABUTMENT.
   VPB: the nwell 64/20 under the 64/16 pin (label 64/5); VNB: the 122/16 pin shape (label
   64/59) on LEF layer pwell -- the kit's inv_1 LEF does the same (nwell / pwell layers).
 - OBS: li1, met1 and met2 drawing not covered by a port (the kit LEFs put the li1 rails and
   inner li1 there).
+- PIN_LAYERS: the layers a signal pin's net is taken on (li1, the template's pin layer, and
+  met1, where a cell carries a pin's net as a pin shape).
 - ANTENNAGATEAREA of inputs: poly over diffusion connected to the pin (li1-licon-poly, with
   mcon/met1 in the connectivity); ANTENNADIFFAREA of outputs: source/drain diffusion
   (diff minus poly) connected to the pin through licon.  Both computed with klayout's
@@ -45,6 +51,8 @@ PWELL_PIN, PWELL_LABEL = (122, 16), (64, 59)
 POLY, DIFF, LICON, MCON, VIA = (66, 20), (65, 20), (66, 44), (67, 44), (68, 44)
 
 SUPPLY_USE = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
+# the layers a signal pin's net is written on: the pin layer and the met1 that carries it
+PIN_LAYERS = ("li1", "met1")
 SYMMETRY = ("X", "Y", "R90")            # the kit's, on every sky130_fd_sc_hd macro
 
 
@@ -178,23 +186,31 @@ def read_macro(cell_name: str, gds: Path | None = None) -> Macro:
             if under.is_empty():
                 continue                      # a label without a pin shape is not a port
             if name in SUPPLY_USE:
-                geom = under                  # the rails: the pin shapes themselves
-            else:
-                geom = drawn.interacting(under) + under
-            p = add_port(name, lef_layer, geom.merged())
-            covered[lef_layer] = (covered[lef_layer] + geom).merged()
-            if name in SUPPLY_USE:
+                p = add_port(name, lef_layer, under)   # the rails: the pin shapes themselves
+                covered[lef_layer] = (covered[lef_layer] + under).merged()
                 p.shape = "ABUTMENT"
                 continue
-            if lef_layer == "li1":
-                net = l2n.probe_net(L["li1"], pt)
-                if net is not None:
-                    if name in cd.inputs:
-                        gate = l2n.shapes_of_net(net, L["poly"], True) & diff_all
-                        p.antenna_gate = (p.antenna_gate or 0.0) + gate.area() * ly.dbu ** 2
-                    if name in cd.outputs:
-                        d = l2n.shapes_of_net(net, sd, True)
-                        p.antenna_diff = (p.antenna_diff or 0.0) + d.area() * ly.dbu ** 2
+            # a signal pin: its net's li1 and met1 (and the label's layer) inside the cell
+            net = l2n.probe_net(L[lef_layer], pt)
+            if net is None:
+                net = l2n.probe_net(L[lef_layer], under.bbox().center())
+            geoms = {}
+            for layer in sorted(set(PIN_LAYERS) | {lef_layer}):
+                g = l2n.shapes_of_net(net, L[layer], True).merged() if net is not None else db.Region()
+                if layer == lef_layer:
+                    g = (g + drawn.interacting(under) + under).merged()
+                if not g.is_empty():
+                    geoms[layer] = g
+            for layer, g in geoms.items():
+                p = add_port(name, layer, g)
+                covered[layer] = (covered[layer] + g).merged()
+            if net is not None:
+                if name in cd.inputs:
+                    gate = l2n.shapes_of_net(net, L["poly"], True) & diff_all
+                    p.antenna_gate = (p.antenna_gate or 0.0) + gate.area() * ly.dbu ** 2
+                if name in cd.outputs:
+                    d = l2n.shapes_of_net(net, sd, True)
+                    p.antenna_diff = (p.antenna_diff or 0.0) + d.area() * ly.dbu ** 2
 
     # ---- bulk pins: nwell under the VPB pin, the VNB pwell pin shape
     for name, pin_ld, label_ld, lef_layer in (("VPB", NWELL_PIN, NWELL_LABEL, "nwell"),
@@ -369,8 +385,9 @@ def check_lef(text: str, cell_name: str) -> list[str]:
         if name in cd.inputs or name in cd.outputs:
             if p.get("use") != "SIGNAL":
                 bad.append(f"pin {name}: USE {p.get('use')}, expected SIGNAL")
-            if layers != {pin_layer}:
-                bad.append(f"signal pin {name} on {', '.join(sorted(layers))}, expected {pin_layer} only")
+            if pin_layer not in layers or not layers <= {pin_layer, *PIN_LAYERS}:
+                bad.append(f"signal pin {name} on {', '.join(sorted(layers))}, expected {pin_layer} only, "
+                           f"or {pin_layer} with the met1 that carries its net")
             for layer, rects in p["ports"].items():
                 for r in rects:
                     if r[0] < -5e-4 or r[1] < -5e-4 or r[2] > w + 5e-4 or r[3] > hh + 5e-4:

@@ -14,9 +14,21 @@ MACRO viafinger_hd__fa_1
     ANTENNAGATEAREA 0.507000 ;
     PORT
       LAYER li1 ;
+        RECT 0.965 0.995 1.135 1.695 ;
+        RECT 2.205 1.525 2.535 1.695 ;
+        RECT 4.405 1.525 4.735 1.695 ;
         RECT 5.245 1.525 5.455 1.695 ;
         RECT 5.455 1.525 5.625 1.955 ;
         RECT 5.625 1.785 6.395 1.955 ;
+      LAYER met1 ;
+        RECT 0.905 1.495 1.195 1.540 ;
+        RECT 2.225 1.495 2.515 1.540 ;
+        RECT 4.425 1.495 4.715 1.540 ;
+        RECT 5.265 1.495 5.555 1.725 ;
+        RECT 0.905 1.540 5.265 1.680 ;
+        RECT 0.905 1.680 1.195 1.725 ;
+        RECT 2.225 1.680 2.515 1.725 ;
+        RECT 4.425 1.680 4.715 1.725 ;
     END
   END A
   PIN B
@@ -26,6 +38,16 @@ MACRO viafinger_hd__fa_1
     PORT
       LAYER li1 ;
         RECT 6.225 0.765 6.395 1.355 ;
+        RECT 1.445 1.185 1.615 1.775 ;
+        RECT 3.095 1.185 3.265 1.525 ;
+        RECT 3.095 1.525 3.425 1.695 ;
+      LAYER met1 ;
+        RECT 1.385 1.155 1.675 1.200 ;
+        RECT 3.035 1.155 3.325 1.200 ;
+        RECT 6.165 1.155 6.455 1.385 ;
+        RECT 1.385 1.200 6.165 1.340 ;
+        RECT 1.385 1.340 1.675 1.385 ;
+        RECT 3.035 1.340 3.325 1.385 ;
     END
   END B
   PIN CIN
@@ -123,14 +145,8 @@ MACRO viafinger_hd__fa_1
         RECT 5.115 0.255 5.285 0.585 ;
         RECT 4.825 0.845 5.155 1.015 ;
         RECT 0.485 0.995 0.655 1.325 ;
-        RECT 0.965 0.995 1.135 1.695 ;
         RECT 6.705 0.995 6.875 1.325 ;
         RECT 6.875 1.075 6.895 1.245 ;
-        RECT 1.445 1.185 1.615 1.775 ;
-        RECT 3.095 1.185 3.265 1.525 ;
-        RECT 2.205 1.525 2.535 1.695 ;
-        RECT 3.095 1.525 3.425 1.695 ;
-        RECT 4.405 1.525 4.735 1.695 ;
         RECT 1.625 2.110 1.795 2.465 ;
         RECT 2.075 2.110 2.245 2.465 ;
         RECT 2.915 2.110 3.085 2.465 ;
@@ -164,22 +180,8 @@ MACRO viafinger_hd__fa_1
         RECT 0.455 0.860 4.845 1.000 ;
         RECT 0.455 1.000 0.685 1.305 ;
         RECT 6.695 1.015 6.925 1.305 ;
-        RECT 1.385 1.155 1.675 1.200 ;
-        RECT 3.035 1.155 3.325 1.200 ;
-        RECT 6.165 1.155 6.455 1.385 ;
-        RECT 1.385 1.200 6.165 1.340 ;
         RECT 0.500 1.305 0.640 2.125 ;
         RECT 6.740 1.305 6.880 2.295 ;
-        RECT 1.385 1.340 1.675 1.385 ;
-        RECT 3.035 1.340 3.325 1.385 ;
-        RECT 0.905 1.495 1.195 1.540 ;
-        RECT 2.225 1.495 2.515 1.540 ;
-        RECT 4.425 1.495 4.715 1.540 ;
-        RECT 5.265 1.495 5.555 1.725 ;
-        RECT 0.905 1.540 5.265 1.680 ;
-        RECT 0.905 1.680 1.195 1.725 ;
-        RECT 2.225 1.680 2.515 1.725 ;
-        RECT 4.425 1.680 4.715 1.725 ;
         RECT 1.595 2.050 1.825 2.340 ;
         RECT 2.045 2.050 2.275 2.125 ;
         RECT 2.885 2.050 3.115 2.340 ;

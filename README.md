@@ -300,9 +300,14 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   functions. OpenROAD's `report_equiv_cells` on a Liberty our writer makes with a made-up
   fa_2 beside the real cells lists fa_1 and fa_2 and no cell of another function
   (`tests/test_orfs_recipe.py`).
-- **LEF** (`tests/test_lef.py`): written from the GDS (pin shapes on li1, rails on met1, OBS,
-  antenna areas, SYMMETRY X Y R90 as every kit macro), the committed LEF equal to it
-  (`lef.check_against_gds`); OpenROAD reads it with the kit tech LEF and our Liberty without
+- **LEF** (`tests/test_lef.py`): written from the GDS (a signal pin is every li1 and met1 shape
+  connected to its net inside the cell, as the kit writes fa_1's A and B: their contacts' li1
+  and the met1 bus joining them; rails on met1, OBS the rest, antenna areas, SYMMETRY X Y R90
+  as every kit macro), the committed LEF equal to it (`lef.check_against_gds`); on every cell
+  each pin's li1 and met1 equal the layout's connected li1 and met1 of that net, found by the
+  test's own growing of regions (li1-mcon-met1, li1-licon-poly and diffusion), none of it in
+  OBS (cases: a met1 RECT of a pin's net moved into OBS, another net's met1 written into a
+  pin: both fail); OpenROAD reads it with the kit tech LEF and our Liberty without
   warnings.
 - **Pin access** (`tests/test_block.py`, `tests/test_generator.py`): each cell alone in a row, in
   the four orientations, at every site offset against the met1/met2 tracks, through OpenROAD's

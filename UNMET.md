@@ -24,8 +24,8 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `viafinger_hd__ha_1/mean_energy_per_transition@0.02pF/ss` | mean internal energy per output transition of viafinger_hd__ha_1, 0.02 pF, ss | <= kit ha_1 (16.241 fJ) | 18.816 fJ | as above |
 | `viafinger_hd__ha_1/mean_leakage/ss` | mean leakage over the input vectors of viafinger_hd__ha_1, ss | <= kit ha_1 (27.210 pW) | 27.945 pW | fails in every swept sizing; tt is 0.93x |
 | `viafinger_hd__ha_1/worst_leakage/ss` | worst leakage over the input vectors of viafinger_hd__ha_1, ss | <= kit ha_1 (29.481 pW) | 33.494 pW | state A=B=1: t at sumb's level minus a threshold (the kit's at VGND); fails in every swept sizing; tt is 0.995x |
-| `viafinger_hd__fa_1/met1_obs_area` | met1 OBS area of viafinger_hd__fa_1 (LEF) | <= kit fa_1 (0.6108 um2) | 4.5781 um2 | the x2/y1 stubs, the cobar/sumbar joins over the rows, cobar to e6 and the A and B buses are met1 (README: The full adder); routing them in li1 needs the cell redrawn (reports/routability.md) |
-| `viafinger_hd__fa_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__fa_1 | <= kit fa_1 (1 of 6) | 5 of 6 | as above |
+| `viafinger_hd__fa_1/met1_obs_area` | met1 OBS area of viafinger_hd__fa_1 (LEF) | <= kit fa_1 (0.6108 um2) | 3.0346 um2 | the x2/y1 stubs, the cobar/sumbar joins over the rows and cobar to e6 are met1 OBS (README: The full adder; the A and B buses are their pins' met1 since the LEF writer takes a pin's net); routing them in li1 needs the cell redrawn (reports/routability.md) |
+| `viafinger_hd__fa_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__fa_1 | <= kit fa_1 (1 of 6) | 3 of 6 | as above |
 | `viafinger_hd__ha_1/met1_obs_area` | met1 OBS area of viafinger_hd__ha_1 (LEF) | <= kit ha_1 (0 um2) | 1.24 um2 | sumb's n-node riser SN and majb's Rn-MV-Rp are met1 (reports/viafinger_hd__ha_1.md): with this order t's li1 arch closes sumb's n node in; the kit draws ha_1 in li1 alone in 10 sites with bent gates |
 | `viafinger_hd__ha_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__ha_1 | <= kit ha_1 (0 of 6) | 1 of 6 | majb's Rp run |
 | `viafinger_hd__maj3_1/met1_obs_area` | met1 OBS area of viafinger_hd__maj3_1 (LEF) | <= kit maj3_1 (0 um2) | 0.4852 um2 | x2's two met1 stubs (README: The majority cell), 0.46 um longer since the eighth site widened x2's n node for C's pin access |
