@@ -17,21 +17,22 @@ XMP2 x1p A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.15
 XMP3 cobar CIN x2p VPB sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.15
 XMP4 x2p A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.15
 XMP5 x2p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.15
-* sum stage: sumbar = !(A&B&CIN | cobar&(A|B|CIN))
+* sum stage: sumbar = !(A&B&CIN | cobar&(A|B|CIN)); the 3-stack from sumbar CIN-B-A (the order
+* chosen for access: viafinger/cells/fa.py, rule (g) of viafinger/generator.py)
 XMN6 sumbar cobar y1n VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
 XMN7 y1n A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
 XMN8 y1n B VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
 XMN9 y1n CIN VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
-XMN10 sumbar A y2n VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
-XMN11 y2n CIN y3n VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
-XMN12 y3n B VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
+XMN10 sumbar CIN y2n VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
+XMN11 y2n B y3n VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
+XMN12 y3n A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.15
 XMP6 sumbar cobar y1p VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 XMP7 y1p A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 XMP8 y1p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 XMP9 y1p CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-XMP10 sumbar A y2p VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-XMP11 y2p CIN y3p VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-XMP12 y3p B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMP10 sumbar CIN y2p VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMP11 y2p B y3p VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMP12 y3p A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 * output inverters
 XMN13 COUT cobar VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 XMP13 COUT cobar VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15

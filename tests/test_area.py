@@ -14,13 +14,23 @@ from viafinger.signoff import area
 
 @pytest.mark.parametrize("cell", cells.names())
 def test_area(cell, cell_gds):
-    """Never wider than the kit cell; the adders' aim, narrower than the kit cell, is a
-    figure: met, or a row of UNMET.md with the measured width."""
+    """Never wider than the kit cell; the adders' aim (area.aim_sites: the library's value in
+    viafinger/library.yaml where it gives one, else narrower than the kit cell) is a figure:
+    met, or a row of UNMET.md with the measured width."""
     assert area.check(cell, cell_gds[cell], narrower=False) == []
-    cd = cells.get(cell)
-    if cd.notes.get("narrower"):
+    aim = area.aim_sites(cell)
+    if aim is not None:
         ours = area.gds_sites(cell_gds[cell], cell)
-        unmet.check(f"{cell}/width", ours < area.kit_sites(cd.kit_equivalent), ours, kind="count")
+        unmet.check(f"{cell}/width", ours <= aim, ours, kind="count")
+
+
+def test_width_aims_are_the_librarys():
+    """fa_1's aim is the library's own value (15 sites, viafinger/library.yaml), one under its
+    kit cell; ha_1's, without one there, one under its kit cell; inv_1 has none."""
+    from viafinger.spec import spec
+    assert area.aim_sites("viafinger_hd__fa_1") == spec()["aims"]["width_sites"]["viafinger_hd__fa_1"] == 15
+    assert area.aim_sites("viafinger_hd__ha_1") == area.kit_sites("sky130_fd_sc_hd__ha_1") - 1
+    assert area.aim_sites("viafinger_hd__inv_1") is None
 
 
 def test_kit_widths_read_from_the_kit_lef():

@@ -159,21 +159,83 @@ def _access_spots(cv, pins=("A", "B", "CIN")) -> dict:
     return out
 
 
+def _met1_buses(cv, pins=("A", "B", "CIN")) -> dict:
+    """Per input pin: the router tracks (dbu) along which met1 of the pin's net runs, centred on
+    the track at met1.width, over at least half the cell's width (rule (f): the pin's bus)."""
+    import klayout.db as db
+    from viafinger import tech
+    from viafinger.template import TEMPLATE
+    ly, top = cv.ly, cv.cell
+    li = lambda name: ly.layer(*tech.LAYERS[name])
+    reg = {n: db.Region(top.begin_shapes_rec(li(n))).merged() for n in ("li", "mcon", "met1")}
+    half = round(tech.rules()["met1.width"] / 2 / ly.dbu)
+    t = TEMPLATE["met1_tracks"]
+    tracks = [round((t["offset"] + k * t["pitch"]) / ly.dbu) for k in range(8)]
+    width = top.bbox_per_layer(li("outline")).width()
+    out = {}
+    for s in top.shapes(li("li.label")).each():
+        if not (s.is_text() and s.text.string in pins):
+            continue
+        p = s.text.trans.disp
+        net_li = reg["li"].interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+        m1 = db.Region()
+        for _ in range(8):                        # grow the net through mcon and met1
+            m1 = reg["met1"].interacting(reg["mcon"].interacting(net_li))
+            grown = net_li + reg["li"].interacting(reg["mcon"].interacting(m1))
+            if grown.merged().count() == net_li.merged().count():
+                break
+            net_li = grown.merged()
+        found = []
+        for y in tracks:
+            # the x intervals where the net's met1 covers the track's whole wire band
+            gaps = sorted((p.bbox().left, p.bbox().right)
+                          for p in (db.Region(db.Box(0, y - half, width, y + half)) - m1).merged().each())
+            x, longest = 0, 0
+            for a, b in gaps + [(width, width)]:
+                longest, x = max(longest, a - x), max(x, b)
+            if 2 * longest > width:
+                found.append(y)
+        out[s.text.string] = found
+    return out
+
+
 def test_fa1_pins_reach_free_router_tracks():
-    """Each input pin of fa_1 holds an mcon centred on a router met1 track whose landing
-    keeps met1.space to all of the cell's met1."""
-    spots = _access_spots(cells.get("viafinger_hd__fa_1").build())
-    assert set(spots) == {"A", "B", "CIN"}
-    for name, found in spots.items():
-        assert found, f"{name}: no access via on a met1 track clear of the cell's met1"
+    """fa_1's inputs (rule (f)): A and B each carried on a met1 bus along one router track over
+    more than half the cell, the pin's own met1 (the router reaches it anywhere along it);
+    CIN, on li1 alone, holds an mcon centred on a router track whose landing keeps met1.space
+    to all of the cell's met1."""
+    cv = cells.get("viafinger_hd__fa_1").build()
+    buses = _met1_buses(cv)
+    assert len(buses["A"]) == 1 and len(buses["B"]) == 1 and buses["A"] != buses["B"], buses
+    assert buses["CIN"] == [], buses
+    spots = _access_spots(cv, ("CIN",))
+    assert spots["CIN"], "CIN: no access via on a met1 track clear of the cell's met1"
 
 
-@pytest.mark.parametrize("pin", ["A", "B", "CIN"])
-def test_pin_access_check_fails_just_past_the_space(pin):
-    """A met1 bar along each track a pin is reached on, met1.space from the landings'
-    edge: the pin keeps its places; 0.005 um nearer: the check finds none for it."""
+def test_bus_check_fails_off_the_track():
+    """The bus check itself: fa_1's A bus moved 0.005 um off its track is no bus on a track."""
+    import klayout.db as db
+    from viafinger import tech
+    cv = cells.get("viafinger_hd__fa_1").build()
+    (y,) = _met1_buses(cv, ("A",))["A"]
+    idx = cv.li_("met1")
+    half = round(tech.rules()["met1.width"] / 2 / cv.ly.dbu)
+    moved = 0
+    for sh in list(cv.cell.shapes(idx).each()):
+        b = sh.bbox()
+        if b.bottom == y - half and b.top == y + half:
+            sh.transform(db.Trans(0, 5))
+            moved += 1
+    assert moved
+    assert _met1_buses(cv, ("A",))["A"] == []
+
+
+def test_pin_access_check_fails_just_past_the_space():
+    """A met1 bar along each track CIN is reached on, met1.space from the landings' edge: the
+    pin keeps its places; 0.005 um nearer: the check finds none for it."""
     from viafinger import tech
     r = tech.rules()
+    pin = "CIN"
     cv0 = cells.get("viafinger_hd__fa_1").build()
     dbu = cv0.ly.dbu
     ys = sorted({y for _, y in _access_spots(cv0, (pin,))[pin]})

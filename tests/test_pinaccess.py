@@ -1,7 +1,8 @@
 """Each cell's pin access and the met1 it takes from the router, beside its kit cell's
 (viafinger/signoff/pinaccess.py; the page: reports/routability.md).
 
-* met1: our met1 OBS area and blocked met1 tracks at most the kit cell's;
+* met1: our met1 OBS area, the met1 tracks OBS blocks and those OBS and pins take at most the kit
+  cell's, counted alike, and no met1 shape crossing more than one track;
 * pin access: every pin of ours with at least as many usable access points as the kit
   cell's worst pin (OpenROAD's pin_access at R0 and MY, every site offset).
 A figure not met is a row of UNMET.md with its measured value (tests/unmet.py).
@@ -9,7 +10,11 @@ A figure not met is a row of UNMET.md with its measured value (tests/unmet.py).
 Cases: ha_1's LEF as it stood in the picorv32 run whose detailed routing did not converge
 (tests/cases/pinaccess/ha_1_as_in_picorv32.lef, the committed view of tree 4a9a005) is short
 on A and B; so is ha_1 rebuilt in a copy of today's source with the deliberate test bug
-tests/cases/pinaccess/ha_1_nine_sites.patch (9 sites, as it stood then); a copy of inv_1's LEF with pin A narrowed to one li1 square is short on A;
+tests/cases/pinaccess/ha_1_nine_sites.patch (9 sites, as it stood then); fa_1 rebuilt in a copy
+with tests/cases/pinaccess/fa_1_a_bus_obs.patch (A's and B's met1 buses written as OBS, each pin one
+contact's li1, as before issue 24) is short on A or B and fails the met1 comparison; a copy of
+fa_1's GDS with a met1 wire from rail to rail fails the track count (a shape crossing every
+track); a copy of inv_1's LEF with pin A narrowed to one li1 square is short on A;
 the usable count against hand-made access points (a pair of pins whose vias clash, and the
 same one met1.space further apart); a LEF without the via or the cell: a clear error; fa_1's
 LEF garbled (a MACRO, PIN, PORT or OBS not closed or its line gone, a RECT outside any block,
@@ -130,7 +135,8 @@ def kit_macros():
 
 @pytest.mark.parametrize("cell", cells.names())
 def test_met1_taken(cell, kit_macros):
-    """met1 OBS area and blocked tracks, each at most the kit cell's."""
+    """met1 OBS area, tracks blocked by OBS and tracks taken by OBS and pins, each at most the
+    kit cell's, counted alike for both; no met1 shape crossing more than one track."""
     k = cells.get(cell).kit_equivalent
     ours = pa.met1_taken(pa.lef_macros(paths.lef(cell).read_text())[cell])
     theirs = pa.met1_taken(kit_macros[k])
@@ -138,7 +144,16 @@ def test_met1_taken(cell, kit_macros):
     assert ours.tracks == theirs.tracks > 0
     more = pa.met1_more(ours, theirs)
     unmet.check(f"{cell}/met1_obs_area", not any("OBS" in m for m in more), ours.area, kind="printed")
-    unmet.check(f"{cell}/met1_tracks_blocked", not any("tracks" in m for m in more), ours.blocked, kind="count")
+    unmet.check(f"{cell}/met1_tracks_blocked", not any("blocked" in m for m in more), ours.blocked, kind="count")
+    unmet.check(f"{cell}/met1_tracks_taken", not any("taken" in m for m in more), ours.taken, kind="count")
+    unmet.check(f"{cell}/met1_crossing", not any("crosses" in m for m in more), ours.crossing, kind="count")
+
+
+def test_met1_taken_counts_the_kit_fa_1_as_the_issue_does():
+    """The kit's fa_1: 0.61 um2 of OBS over 1 track (its strap), 3 tracks taken with its A and
+    B buses (pins), no met1 crossing more than the track it runs along."""
+    kit = pa.met1_taken(pa.lef_macros(pa._kit_lef().read_text())["sky130_fd_sc_hd__fa_1"])
+    assert (round(kit.area, 2), kit.blocked, kit.taken, kit.crossing) == (0.61, 1, 3, 1), kit
 
 
 @pytest.mark.parametrize("cell", cells.names())
@@ -185,6 +200,78 @@ def test_ha_1_rebuilt_in_nine_sites_is_short(tmp_path):
     short = pa.pin_short(res, cell, k)
     print(res.aps, res.usable, short)
     assert {"A", "B"} <= set(short), short
+
+
+def _rebuilt_in_a_copy(tmp_path, patch: Path, cell: str) -> Path:
+    """The cell's GDS and LEF made in a copy of today's source with `patch` applied (a
+    deliberate test bug): the copy's LEF."""
+    src = tmp_path / "src"
+    shutil.copytree(paths.REPO / "viafinger", src / "viafinger", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(paths.CDL, src / "cdl")
+    (src / "views" / "lef").mkdir(parents=True)
+    subprocess.run(["git", "apply", str(patch)], cwd=src, check=True)
+    env = dict(os.environ, PYTHONPATH=str(src), VIAFINGER_BUILD=str(tmp_path / "build"))
+    for cmd in (["gds", "--cell", cell], ["lef", "--cell", cell]):
+        subprocess.run([sys.executable, "-m", "viafinger", *cmd], cwd=src, env=env, check=True)
+    return src / "views" / "lef" / f"{cell}.lef"
+
+
+def test_fa_1_with_its_a_bus_as_obs_fails_both(tmp_path):
+    """fa_1 rebuilt from a copy of today's source with the deliberate test bug
+    tests/cases/pinaccess/fa_1_a_bus_obs.patch (the LEF writer takes a pin as the li1 under its
+    label alone, as before issue 24: A's and B's met1 buses go to OBS, each pin one contact's
+    li1): its pin-access comparison fails on A or B, and its met1 comparison with the kit's
+    fa_1 fails (tracks blocked by OBS)."""
+    cell, k = "viafinger_hd__fa_1", "sky130_fd_sc_hd__fa_1"
+    lef = _rebuilt_in_a_copy(tmp_path, CASES / "fa_1_a_bus_obs.patch", cell)
+    mac = pa.lef_macros(lef.read_text(), lef)[cell]
+    assert set(mac["pins"]["A"]["rects"]) == {"li1"} and len(mac["pins"]["A"]["rects"]["li1"]) <= 2, \
+        "the copy did not write A as one contact's li1"
+    try:
+        res = pa.access({cell: lef}, [k], tmp_path / "run")
+        short = set(pa.pin_short(res, cell, k))
+        print(res.aps, res.usable, short)
+    except ViafingerError as e:            # OpenROAD stops at a pin with no access point at all
+        print(e)
+        short = {p for p, c in pa.no_access_point(tmp_path / "run") if c == cell}
+    assert {"A", "B"} & short, short
+    more = pa.met1_more(pa.met1_taken(mac), pa.met1_taken(pa.lef_macros(pa._kit_lef().read_text())[k]))
+    print(more)
+    assert any("blocked" in m for m in more), more
+
+
+def test_a_met1_wire_from_rail_to_rail_fails_the_track_count(tmp_path):
+    """A copy of fa_1's GDS with one met1 wire from the VGND rail to the VPWR rail (left of the
+    cell's other met1, met1.space from it): the LEF written from it has a met1 shape across
+    every track, and the met1
+    comparison with the kit's fa_1 fails on it; the cell as drawn passes that term."""
+    import klayout.db as db
+    from viafinger.views import lef as vlef
+    from viafinger.spec import spec
+    cell, k = "viafinger_hd__fa_1", "sky130_fd_sc_hd__fa_1"
+    kit = pa.met1_taken(pa.lef_macros(pa._kit_lef().read_text())[k])
+    as_drawn = pa.met1_taken(pa.lef_macros(paths.lef(cell).read_text())[cell])
+    assert not any("crosses" in m for m in pa.met1_more(as_drawn, kit))
+    ly = db.Layout()
+    ly.read(str(paths.gds(cell)))
+    c = ly.cell(cell)
+    T = spec()["template"]
+    r = tech.rules()
+    w = r["met1.width"]
+    u = lambda v: int(round(v / ly.dbu))    # noqa: E731
+    half_rail = T["rails"]["width"] / 2
+    # left of all the cell's met1 off the rails, met1.space from it: the wire touches the rails only
+    inner = db.Region(c.begin_shapes_rec(ly.layer(*tech.LAYERS["met1"]))) & \
+        db.Region(db.Box(c.bbox().left, u(half_rail), c.bbox().right, u(T["height"] - half_rail)))
+    x = round(inner.bbox().left * ly.dbu - r["met1.space"] - w / 2, 3)
+    assert x - w / 2 >= 0, x
+    c.shapes(ly.layer(*tech.LAYERS["met1"])).insert(db.Box(u(x - w / 2), u(half_rail), u(x + w / 2), u(T["height"] - half_rail)))
+    gds = tmp_path / f"{cell}.gds"
+    ly.write(str(gds))
+    ours = pa.met1_taken(pa.lef_macros(vlef.lef_text(cell, gds=gds))[cell])
+    more = pa.met1_more(ours, kit)
+    print(ours, more)
+    assert ours.crossing == ours.tracks and any("crosses" in m for m in more), more
 
 
 def _narrowed(text: str, cell: str, pin: str) -> str:
@@ -283,8 +370,8 @@ def test_page_met1_and_pin_access(access, kit_macros):
         k = cells.get(c).kit_equivalent
         o = pa.met1_taken(pa.lef_macros(paths.lef(c).read_text())[c])
         th = pa.met1_taken(kit_macros[k])
-        assert met1[c] == [c, f"{o.area:.2f}", f"{o.blocked} of {o.tracks}", k, f"{th.area:.2f}",
-                           f"{th.blocked} of {th.tracks}"], met1[c]
+        assert met1[c] == [c, f"{o.area:.2f}", f"{o.blocked} of {o.tracks}", f"{o.taken}", f"{o.crossing}", k,
+                           f"{th.area:.2f}", f"{th.blocked} of {th.tracks}", f"{th.taken}", f"{th.crossing}"], met1[c]
     rows = t["pin access of cell"]
     ours = {(r[0], r[1]): r[2:] for r in rows if r[0].startswith("viafinger_hd__")}
     want = {}
@@ -309,8 +396,14 @@ def test_met1_more_at_the_limit_and_past_it():
     kit = pa.Met1(0.61, 1, 6)
     assert pa.met1_more(pa.Met1(0.61, 1, 6), kit) == []
     assert [m.split()[0] for m in pa.met1_more(pa.Met1(0.611, 1, 6), kit)] == ["met1"]
-    assert [m.split()[1] for m in pa.met1_more(pa.Met1(0.61, 2, 6), kit)] == ["tracks"]
+    assert [m.split()[2] for m in pa.met1_more(pa.Met1(0.61, 2, 6), kit)] == ["blocked"]
     assert len(pa.met1_more(pa.Met1(0.62, 2, 6), kit)) == 2
+    # tracks taken by OBS and pins: the kit's fa_1 count (3), and one more; crossing: one track
+    # (the most a shape may cross), and two
+    kit = pa.Met1(0.61, 1, 6, taken=3, crossing=1)
+    assert pa.met1_more(pa.Met1(0.61, 1, 6, taken=3, crossing=1), kit) == []
+    assert [m.split()[2] for m in pa.met1_more(pa.Met1(0.61, 1, 6, taken=4, crossing=1), kit)] == ["taken"]
+    assert [m.split()[3] for m in pa.met1_more(pa.Met1(0.61, 1, 6, taken=3, crossing=2), kit)] == ["crosses"]
 
 
 def test_pin_short_takes_the_kit_cells_worst_pin():

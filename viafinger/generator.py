@@ -33,7 +33,19 @@ decides, by rule:
     of the centre (the window is the policy's; the contact still touches its gate).
 
 The cell module then routes by track (li1 first, met1 where li1 cannot close) with the
-Pen and the via stack, using the placement's coordinates (gate and node x, track y).
+Pen and the via stack, using the placement's coordinates (gate and node x, track y), by
+these rules, which every later cell follows too:
+
+(e) row stubs: two contacted nodes of one net in one row with a supply node between them
+    (whose licons sit against the rail, rule (c)) are joined in li1 along the row's stub
+    track, li.space past the supply contact's li1 (row_stub(); stub_y()), not in met1;
+(f) pins on met1: an input whose gate contacts the band cannot join in li1 is carried on a
+    met1 bus along one of the router's horizontal tracks (track_y()), an mcon on each of its
+    contacts (met1_bus()); the bus is the pin's (the LEF writer takes every li1 and met1
+    shape of a pin's net), so the router reaches the pin anywhere along it.  Other met1 of a
+    cell (OBS) runs along one track and crosses no other;
+(g) series order: the order of the devices of a series stack (the CDL lists it as laid out)
+    is the cell's to choose for the access of its gates, not fixed.
 Errors (a device not placed, placed twice over its W, gate nets that differ in a column,
 an unknown device) are BadInput naming the device or net; nothing is written.
 """
@@ -970,3 +982,53 @@ def euler_order(name: str, cdl: Path, max_nodes: int = 200000) -> list[tuple[str
     if best[0] is None:
         raise BadInput(f"{name}: no column order found within {max_nodes} expansions")
     return best[0]
+
+
+# ----------------------------------------------------------------------------- routing rules (e), (f)
+def track_y(k: int) -> float:
+    """y of the router's k-th horizontal met1 track (the template's grid, make_tracks.tcl)."""
+    t = TEMPLATE["met1_tracks"]
+    return snap(t["offset"] + k * t["pitch"])
+
+
+def stub_y(row: str) -> tuple[float, float]:
+    """(e) The row's li1 stub track (bottom, top): li.space past the li1 of a supply contact,
+    whose licons sit against the rail (supply_window()); any stage W gives the same window."""
+    r = tech.rules()
+    rows = _rows()
+    a, b = supply_window(row, rows[row]["wmin"])
+    if row == "n":
+        y1 = snap(b + r["li.space"])
+        return y1, snap(y1 + r["li.width"])
+    y2 = snap(a - r["li.space"])
+    return snap(y2 - r["li.width"]), y2
+
+
+def row_stub(pl: "Placement", cv: Canvas, row: str, keys: Sequence[tuple[int, str]]) -> tuple[float, float]:
+    """(e) Join the contacts `keys` ((gap, li key), e.g. (4, 'n'), (6, 'nL')) of one row in li1
+    along the row's stub track; each contact's li1 runs to the track. Returns the stub's x
+    extent."""
+    y1, y2 = stub_y(row)
+    boxes = [pl.gaps[k].li[key] for k, key in keys]
+    for bx1, by1, bx2, by2 in boxes:
+        cv.rect("li", bx1, min(by1, y1), bx2, max(by2, y2))
+    xa, xb = min(b[0] for b in boxes), max(b[2] for b in boxes)
+    cv.rect("li", xa, y1, xb, y2)
+    return xa, xb
+
+
+def mcon_at(cv: Canvas, x: float, y: float, dir: str = "h") -> None:
+    """An mcon centred at (x, y) on li1 drawn there, with its met1 landing (longer along `dir`)."""
+    stack(cv, x, y, "li", "met1", dir=dir, land=False)
+
+
+def met1_bus(cv: Canvas, y: float, xs: Sequence[float]) -> tuple[float, float]:
+    """(f) A met1 bus along the track at y joining mcons at xs (each on li1 the caller drew);
+    returns its x extent."""
+    for x in xs:
+        mcon_at(cv, x, y)
+    xa, xb = min(xs), max(xs)
+    if xb > xa:
+        Pen(cv, "met1", (xa, y)).to(xb, y)
+    return xa, xb
+

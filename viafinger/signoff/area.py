@@ -1,5 +1,7 @@
 """Area gate: a cell is no wider (in sites) than its nearest kit cell; cells
-whose CellDef.notes say `narrower: True` (the adders) must be strictly narrower."""
+whose CellDef.notes say `narrower: True` (the adders) must be strictly narrower.  A cell's
+width aim (aim_sites()) is the library's value where viafinger/library.yaml gives one
+(aims.width_sites), else one site under its kit cell for the adders."""
 from __future__ import annotations
 
 import re
@@ -54,3 +56,15 @@ def check(cell: str, gds: Path, top: str | None = None, narrower: bool | None = 
     elif ours > theirs:
         return [f"{cell}: {ours} sites, wider than {cd.kit_equivalent} ({theirs} sites)"]
     return []
+
+
+def aim_sites(cell: str) -> int | None:
+    """The width a cell aims at, in sites: viafinger/library.yaml aims.width_sites[cell], else
+    one site under its kit cell for a cell whose notes say narrower; None: no aim."""
+    from ..spec import spec
+    cd = cells.get(cell)
+    aims = (spec().get("aims") or {}).get("width_sites") or {}
+    if cell in aims:
+        return int(aims[cell])
+    return kit_sites(cd.kit_equivalent) - 1 if cd.notes.get("narrower") else None
+

@@ -27,10 +27,17 @@ access() runs our cells at every placement and takes the kit cells from the fixt
 its key is current (a stale key is an error naming the command); KIT_SAMPLE, a fixed list of
 placements, is simulated again for every kit cell in CI and must equal the fixture.
 
-met1 taken (met1_taken()): from each LEF's OBS, the met1 area, and the horizontal met1 tracks
-between the rails (the router's, from make_tracks.tcl) blocked: a track whose wire band
-(the track +- met1.width / 2) OBS covers over more than half of the cell's width.  A cell
-taking more area or more tracks than its kit cell is a row of UNMET.md until it is not.
+met1 taken (met1_taken()): from each LEF, counted alike for our cells and the kit's, against
+the horizontal met1 tracks between the rails (the router's, from make_tracks.tcl), a track's
+wire band being the track +- met1.width / 2:
+* area: the met1 OBS area;
+* blocked: the tracks whose band OBS covers over more than half of the cell's width;
+* taken: the tracks whose band OBS and the signal pins' met1 together cover over more than
+  half of the width (the kit's fa_1 takes 3: its A and B buses, pins, and one OBS strap);
+* crossing: the most tracks one met1 shape off the rails (OBS or a signal pin's; touching
+  rectangles are one shape) crosses, a track crossed where the shape overlaps its band.
+A cell taking more area, more blocked or taken tracks than its kit cell, or with a met1 shape
+crossing more than one track (CROSSING_MAX), is a row of UNMET.md until it is not.
 """
 from __future__ import annotations
 
@@ -229,20 +236,20 @@ def tracks_y(tracks: Path | None = None) -> list[float]:
 
 
 # ----------------------------------------------------------------------------- met1 taken
+CROSSING_MAX = 1          # no met1 off the rails crosses more than one of the router's tracks
+
+
 @dataclass
 class Met1:
     area: float
     blocked: int
     tracks: int
+    taken: int = 0
+    crossing: int = 0
 
 
-def met1_taken(macro: dict) -> Met1:
-    """met1 OBS area (um2) and the met1 tracks it blocks over more than half the cell's width."""
-    w = macro["size"][0]
-    rects = macro["obs"].get("met1", [])
-    area = sum((r[2] - r[0]) * (r[3] - r[1]) for r in rects)
-    half = tech.rules()["met1.width"] / 2
-    ys = tracks_y()
+def _covered(rects: list, ys: list[float], half: float, w: float) -> int:
+    """The tracks whose band (y +- half) `rects` cover over more than half the width w."""
     n = 0
     for y in ys:
         iv = sorted((max(0.0, r[0]), min(w, r[2])) for r in rects if r[1] < y + half and r[3] > y - half)
@@ -255,7 +262,45 @@ def met1_taken(macro: dict) -> Met1:
                 cur[1] = max(cur[1], b)
         cov += (cur[1] - cur[0]) if cur else 0.0
         n += cov > w / 2 + 1e-9
-    return Met1(round(area, 4), n, len(ys))
+    return n
+
+
+def _shapes(rects: list) -> list[list]:
+    """The rectangles grouped into shapes: rectangles that overlap or touch are one shape."""
+    parent = list(range(len(rects)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i, a in enumerate(rects):
+        for j in range(i):
+            b = rects[j]
+            if a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9:
+                parent[find(i)] = find(j)
+    groups: dict[int, list] = {}
+    for i, r in enumerate(rects):
+        groups.setdefault(find(i), []).append(r)
+    return list(groups.values())
+
+
+def met1_taken(macro: dict) -> Met1:
+    """met1 OBS area (um2), the tracks OBS blocks and the tracks OBS and signal pins take over
+    more than half the cell's width, and the most tracks one met1 shape crosses."""
+    w = macro["size"][0]
+    rects = macro["obs"].get("met1", [])
+    pins = [r for p, d in macro.get("pins", {}).items() if d["use"] not in ("POWER", "GROUND")
+            for r in d["rects"].get("met1", [])]
+    area = sum((r[2] - r[0]) * (r[3] - r[1]) for r in rects)
+    half = tech.rules()["met1.width"] / 2
+    ys = tracks_y()
+    crossing = 0
+    for shape in _shapes(rects + pins):
+        lo, hi = min(r[1] for r in shape), max(r[3] for r in shape)
+        crossing = max(crossing, sum(1 for y in ys if lo < y + half and hi > y - half))
+    return Met1(round(area, 4), _covered(rects, ys, half, w), len(ys), _covered(rects + pins, ys, half, w),
+                crossing)
 
 
 # ----------------------------------------------------------------------------- access points
@@ -312,6 +357,15 @@ def run_placement(masters: dict[str, dict], lefs: list[Path], orient: str, offse
         if cell in out and pin in out[cell]:
             out[cell][pin].append((int(ax), int(ay)))
     return out
+
+
+def no_access_point(run: Path) -> list[tuple[str, str]]:
+    """(pin, cell) of every pin OpenROAD's pin_access found no access point for (DRT-0073, where
+    it stops: run_placement() then raises) in the placements' logs under `run`."""
+    out = []
+    for log in sorted(Path(run).rglob("pa.log")):
+        out += re.findall(r"No access point for u\d+/(\S+) \((\S+)\)", log.read_text())
+    return sorted(set(out))
 
 
 def _boxes(pt, shapes, dbu=1000):
@@ -570,12 +624,17 @@ def fold(res: Access, cell: str, aps: dict[str, int], use: dict[str, int]) -> No
 
 
 def met1_more(ours: Met1, kit: Met1) -> list[str]:
-    """What our cell takes beyond its kit cell: area, blocked tracks (empty: no more)."""
+    """What our cell takes beyond its kit cell: area, blocked tracks, tracks taken by OBS and
+    pins, and a met1 shape crossing more than CROSSING_MAX tracks (empty: no more)."""
     out = []
     if ours.area > kit.area + 1e-9:
         out.append(f"met1 OBS {ours.area:.4f} um2 > {kit.area:.4f}")
     if ours.blocked > kit.blocked:
         out.append(f"{ours.blocked} tracks blocked > {kit.blocked}")
+    if ours.taken > kit.taken:
+        out.append(f"{ours.taken} tracks taken (OBS and pins) > {kit.taken}")
+    if ours.crossing > max(CROSSING_MAX, kit.crossing):
+        out.append(f"a met1 shape crosses {ours.crossing} tracks > {CROSSING_MAX}")
     return out
 
 

@@ -7,7 +7,8 @@ The gate (tests/test_dense.py, tests/test_dense_kit.py, tests/test_pinaccess.py)
 * detailed routing of the dense block ends with 0 violations within
   block.DESIGN_ROUTE_ITERATIONS["dense"] iterations (the kit twin's count plus a margin);
   Magic and KLayout DRC 0, LVS match; the twin must pass the same;
-* per cell, no more met1 OBS area and no more blocked met1 tracks than its kit cell;
+* per cell, no more met1 OBS area, no more met1 tracks blocked by OBS or taken by OBS and pins
+  than its kit cell, and no met1 shape crossing more than one track;
 * per pin, at least as many usable access points as the kit cell's worst pin.
 A figure not met is a row of UNMET.md with its measured value.
 
@@ -153,14 +154,18 @@ def page(flows: dict, sos: dict, access, met1: dict) -> str:
     n = max(len(h) for h in hist.values())
     L += ["", f"({n} iterations at the most were run: the cap.)", "",
           "## met1 each cell takes from the router", "",
-          "From each LEF's OBS: the met1 area, and the router's horizontal met1 tracks between the rails "
-          "whose wire band OBS covers over more than half the cell's width (`viafinger/signoff/pinaccess.py`).",
-          "", "| met1 of cell | met1 OBS (um2) | tracks blocked | kit cell | its met1 OBS (um2) | its tracks blocked |",
-          "|---|---|---|---|---|---|"]
+          "From each LEF, counted alike for ours and the kit's (`viafinger/signoff/pinaccess.py`): the met1 "
+          "OBS area; the router's horizontal met1 tracks between the rails whose wire band OBS covers over "
+          "more than half the cell's width (blocked), and those OBS and the signal pins' met1 together cover "
+          "so (taken); the most tracks one met1 shape off the rails crosses.",
+          "", "| met1 of cell | met1 OBS (um2) | tracks blocked | tracks taken | crossing | kit cell | its met1 OBS (um2) "
+          "| its tracks blocked | its tracks taken | its crossing |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells.names():
         k = cells.get(c).kit_equivalent
         o, t = met1[c], met1[k]
-        L.append(f"| {c} | {o.area:.2f} | {o.blocked} of {o.tracks} | {k} | {t.area:.2f} | {t.blocked} of {t.tracks} |")
+        L.append(f"| {c} | {o.area:.2f} | {o.blocked} of {o.tracks} | {o.taken} | {o.crossing} | {k} | {t.area:.2f} "
+                 f"| {t.blocked} of {t.tracks} | {t.taken} | {t.crossing} |")
     L += ["", "## Pin access", "",
           f"OpenROAD's `pin_access`, every cell alone at each of {access.placements} placements (R0 and MY at "
           "every site offset against the tracks; an FS row's MX and R180 meet the same tracks mirrored): "

@@ -6,7 +6,7 @@ value agrees with the simulation, and a row must go once its figure is met.
 
 | id | figure | target | measured | note |
 |---|---|---|---|---|
-| `viafinger_hd__fa_1/width` | width of viafinger_hd__fa_1 | < 16 sites (kit fa_1: 16; the library's aim: narrower than its kit cell, tests/test_area.py) | 16 sites | the strip places in 15 sites (6.86 um: one strip, two-finger output inverter); routing the three input buses, cobar to e6 and the two n-p joins with pins on li1 and met1 as the last layer needs 16 (reports/viafinger_hd__fa_1.md) |
+| `viafinger_hd__fa_1/width` | width of viafinger_hd__fa_1 | <= 15 sites (the library's aim, viafinger/library.yaml aims.width_sites; kit fa_1: 16) | 16 sites | the strip at the least pitches of the generator's rules (a)-(c) places in 15 sites (6.74 um of 6.90); its gate contacts need 0.50 um more (7.24 um): the inverters' contacts and A's beside each sit at one height between the inverters' wide diffusions (gaps of 0.43 and 0.425 um instead of 0.27), the 3-stack's contacts protrude into the uncontacted y2 and y3 and B's into the cobar node; fifteen sites need gates that jog in poly (reports/viafinger_hd__fa_1.md) |
 | `viafinger_hd__ha_1/width` | width of viafinger_hd__ha_1 | < 10 sites (kit ha_1: 10) | 10 sites | the strip places in 9; the tenth widens the break so that A and B, on neighbouring router tracks, have access vias apart in x (in 9 sites 1 and 2 usable access points, the kit's worst pin 3: tests/cases/pinaccess/ha_1_nine_sites.patch, tests/test_pinaccess.py) |
 | `viafinger_hd__maj3_1/width` | width of viafinger_hd__maj3_1 | < 8 sites (kit maj3_1: 8) | 8 sites | the strip places in 7; the eighth widens x2's n node so that C's access vias clear the Rn stub (in 7 sites 2 usable access points on C, the kit's worst pin 4) |
 | `viafinger_hd__fa_1/worst_energy_per_transition@0.005pF/tt` | worst internal energy per output transition of viafinger_hd__fa_1, 0.005 pF, tt | <= kit fa_1 (28.405 fJ) | 29.194 fJ | no swept sizing that keeps the kit's output stage meets it; the chosen one trades it for 15-18 % less worst delay; mean energy is 0.98x (reports/viafinger_hd__fa_1.md, reports/data/viafinger_hd__fa_1_sweep.md) |
@@ -24,14 +24,16 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `viafinger_hd__ha_1/mean_energy_per_transition@0.02pF/ss` | mean internal energy per output transition of viafinger_hd__ha_1, 0.02 pF, ss | <= kit ha_1 (16.241 fJ) | 18.816 fJ | as above |
 | `viafinger_hd__ha_1/mean_leakage/ss` | mean leakage over the input vectors of viafinger_hd__ha_1, ss | <= kit ha_1 (27.210 pW) | 27.945 pW | fails in every swept sizing; tt is 0.93x |
 | `viafinger_hd__ha_1/worst_leakage/ss` | worst leakage over the input vectors of viafinger_hd__ha_1, ss | <= kit ha_1 (29.481 pW) | 33.494 pW | state A=B=1: t at sumb's level minus a threshold (the kit's at VGND); fails in every swept sizing; tt is 0.995x |
-| `viafinger_hd__fa_1/met1_obs_area` | met1 OBS area of viafinger_hd__fa_1 (LEF) | <= kit fa_1 (0.6108 um2) | 3.0346 um2 | the x2/y1 stubs, the cobar/sumbar joins over the rows and cobar to e6 are met1 OBS (README: The full adder; the A and B buses are their pins' met1 since the LEF writer takes a pin's net); routing them in li1 needs the cell redrawn (reports/routability.md) |
-| `viafinger_hd__fa_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__fa_1 | <= kit fa_1 (1 of 6) | 3 of 6 | as above |
+| `viafinger_hd__fa_1/met1_obs_area` | met1 OBS area of viafinger_hd__fa_1 (LEF) | <= kit fa_1 (0.6108 um2) | 0.6556 um2 | cobar's met1 on router track 5, its one OBS (the kit's fa_1 has one strap too): from an mcon on cobar's p run left of B's contact at column 2 to column 9's contact, 4.02 um between the mcons against the kit strap's 3.70 (README: The full adder; reports/routability.md) |
 | `viafinger_hd__ha_1/met1_obs_area` | met1 OBS area of viafinger_hd__ha_1 (LEF) | <= kit ha_1 (0 um2) | 1.24 um2 | sumb's n-node riser SN and majb's Rn-MV-Rp are met1 (reports/viafinger_hd__ha_1.md): with this order t's li1 arch closes sumb's n node in; the kit draws ha_1 in li1 alone in 10 sites with bent gates |
 | `viafinger_hd__ha_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__ha_1 | <= kit ha_1 (0 of 6) | 1 of 6 | majb's Rp run |
+| `viafinger_hd__ha_1/met1_tracks_taken` | router met1 tracks taken by OBS and the signal pins' met1 over more than half the width of viafinger_hd__ha_1 | <= kit ha_1 (0 of 6) | 1 | majb's Rp run (OBS; no pin of ha_1 carries met1) |
+| `viafinger_hd__ha_1/met1_crossing` | the most router met1 tracks one met1 shape of viafinger_hd__ha_1 crosses | <= 1 (no met1 crosses a track it does not run along) | 6 | majb's Rn-MV-Rp: the riser MV from the n row's track to the p row's crosses all six, and SN's riser five |
 | `viafinger_hd__maj3_1/met1_obs_area` | met1 OBS area of viafinger_hd__maj3_1 (LEF) | <= kit maj3_1 (0 um2) | 0.4852 um2 | x2's two met1 stubs (README: The majority cell), 0.46 um longer since the eighth site widened x2's n node for C's pin access |
 | `viafinger_hd__xor2_1/met1_obs_area` | met1 OBS area of viafinger_hd__xor2_1 (LEF) | <= kit xor2_1 (0 um2) | 0.6596 um2 | nor's M0, from its p node at the left end down B's first gate and along to its gate contact, which X closes in (reports/viafinger_hd__xor2_1.md); y1p's met1 along the rail is gone (li1 under the break-end supply contact: the generator's rule (c)) |
 | `viafinger_hd__xor2_1/met1_tracks_blocked` | router met1 tracks blocked over more than half the width of viafinger_hd__xor2_1 | <= kit xor2_1 (0 of 6) | 1 of 6 | M0's run along T0's line |
-| `viafinger_hd__fa_1/pin_access_B` | usable access points of viafinger_hd__fa_1 pin B (OpenROAD pin_access, least over R0/MY x 17 offsets) | >= kit fa_1's worst pin (3) | 1 | B's pin is its last contact's li1 (the B bus joining its contacts is met1 OBS, and its mcon on that contact takes the track above); one access via fits, on router track 2; fa_1 is at the kit's width and not yet redrawn |
+| `viafinger_hd__xor2_1/met1_tracks_taken` | router met1 tracks taken by OBS and the signal pins' met1 over more than half the width of viafinger_hd__xor2_1 | <= kit xor2_1 (0 of 6) | 1 | M0's run along T0's line (OBS; no pin of xor2_1 carries met1) |
+| `viafinger_hd__xor2_1/met1_crossing` | the most router met1 tracks one met1 shape of viafinger_hd__xor2_1 crosses | <= 1 (no met1 crosses a track it does not run along) | 5 | nor's M0 runs down B's first gate from the p node at the left end to its gate contact |
 | `viafinger_hd__inv_1/pin_access_Y` | usable access points of viafinger_hd__inv_1 pin Y | >= kit inv_1's worst pin (6) | 5 | Y's edge track and contacts give the router 5 places at some offsets; no redrawn Y is committed |
 | `viafinger_hd__fa_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__fa_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 1275 transients per corner | its full characterization, about 230 CPU-s per corner on the 8-core host (reports/cost.md: 0.18 s per transient); CI re-simulates it at the fixed list (261 transients, 40 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__fa_1", "tt")'` under taskset -c 2, tree of this row's commit); its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key (tests/test_liberty.py::test_committed_values_are_the_characterizers) |
 | `viafinger_hd__ha_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__ha_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 434 transients per corner | its full characterization (about 32 CPU-s per corner on the 8-core host for ha_1, 23 for maj3_1: make test's durations on tree 13fd27e) is in make lib; CI re-simulates it at the fixed list (92 transients, 6.5 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__ha_1", "tt")'` under taskset -c 7, tree of this row's commit); the count went from 500 to 300 to bring make test on 2 cores toward its budget; its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key |
