@@ -97,7 +97,7 @@ def keepout(pl) -> list:
     out = []
     h = r["licon.width"] / 2 + r["li.enc_licon_dir"]
     spans = [(g[4].x - h, g[6].x), (g[7].x - h, g[9].x + h),
-             (pl.cols[2].x - 0.05, g[3].x + h)]
+             (pl.cols[2].x - generator.HALF_L, g[3].x + h)]
     for row in "np":
         y1, y2 = stub_y(row)
         out += [("b", snap(x1), y1, snap(x2), y2) for x1, x2 in spans]
@@ -135,8 +135,7 @@ def route(pl, cv) -> None:
         row_stub(pl, cv, row, [(7, row), (9, row)])
 
     # ---- cobar: its n and p nodes (gap 3) along the stub tracks to a column beside the COUT
-    # inverter's contact (column 0), which joins them (the n-p join at the cell's end, li1);
-    # met1 on track 5 from that column to column 9's contact (L2, a column up to the track)
+    # inverter's contact (column 0), which joins them (the n-p join at the cell's end, li1)
     p0 = pad[0]
     jx1 = snap(max(gap[0].li["n"][2], gap[0].li["p"][2]) + ls)     # li.space from COUT's contacts
     li(jx1, ns[0], jx1 + lw, ps[1])                                  # the join column
@@ -236,9 +235,9 @@ MET1_USES = [
      "along the band; a met1 bus along the router's track is the pin, reached anywhere along it "
      "(the kit's fa_1 draws A so)"),
     ("track 4: B (the pin)", "as A: B's contacts at 2, 4, 7 and 11"),
-    ("track 5: cobar (OBS)", "cobar runs from its node (gap 3) to column 9 across every input's "
-     "span; CIN takes the band's li1 and the stub tracks carry the x2 and y1 stubs (the kit's fa_1 "
-     "has one OBS strap too)"),
+    ("track 5: cobar (OBS)", "cobar runs from its p run (left of B's contact at 2) to column 9's "
+     "contact across every input's span; CIN takes the band's li1 and the stub tracks carry the x2 "
+     "and y1 stubs (the kit's fa_1 has one OBS strap too)"),
 ]
 
 

@@ -271,7 +271,7 @@ def layout_section(cell: str, res: dict) -> list[str]:
         raise ViafingerError(f"{cell}: {shapes} met1 shapes off the rails, and CellDef.notes['met1'] lists no use")
     if "met1" in n or shapes:
         out += ["", f"met1 inside the cell: {shapes} {'shape' if shapes == 1 else 'shapes'} off the rails "
-                "(each OBS in the LEF), for these uses:" if shapes else "met1 inside the cell: none (the rails aside)."]
+                "(in the LEF the pin's shapes where on a pin's net, else OBS), for these uses:" if shapes else "met1 inside the cell: none (the rails aside)."]
         if shapes:
             out += ["", "| met1 | reason |", "|---|---|"] + [f"| {a} | {b} |" for a, b in m]
     return out + [""]

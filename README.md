@@ -519,24 +519,42 @@ policy, for every cell and nowhere else:
   would collide.
 
 `generator.draw` draws the placement from the primitives (`fet`, `poly_contact`, `stack`, `Pen`);
-the cell module then routes by track, li1 first and met1 where li1 cannot close. Every met1 use is
-OBS in the LEF and listed with its reason in the cell's report.
+the cell module then routes by track, li1 first and met1 where li1 cannot close, by rules that
+every later cell follows too:
+
+- (e) row stubs: two contacted nodes of one net in one row with a supply node between them are
+  joined in li1 along the row's stub track, li.space past the supply contact's li1
+  (`generator.row_stub`, `stub_y`), not in met1;
+- (f) pins on met1: an input whose contacts cannot join in li1 is carried on a met1 bus along
+  one of the router's horizontal tracks (`generator.met1_bus`, `track_y`); the bus is the pin's
+  (the LEF writer takes every li1 and met1 shape of a pin's net); other met1 of a cell is OBS,
+  runs along one track and crosses no other;
+- (g) series order: the order of a series stack's devices (the CDL lists it as laid out) is the
+  cell's to choose for the access of its gates.
+
+Every met1 use is listed with its reason in the cell's report.
 
 ## The full adder against kit fa_1
 
 `viafinger_hd__fa_1`: the 28-transistor mirror adder (carry stage giving cobar, sum stage using
 cobar, two output inverters), 14 gate columns in one placement with one diffusion break (the two
-B gates either side share a poly bridge), 16 sites = 7.36 um, the kit fa_1's width (UNMET: the aim
-is narrower). Column pitches, contacted or not, and the reason one site less does not route are in
-the report: the strip places in 15 sites (6.86 um) but the band between the rows cannot carry the
-three input buses, cobar to e6 and the two n-p joins there. Routed by track (`viafinger/cells/fa.py`):
-met1 for the x2/y1 stubs and the cobar/sumbar joins over the rows, cobar to e6, the A and B buses;
-CIN in li1. The sum stage's 3-stack is ordered A-CIN-B from sumbar so that each input pin reaches a
-free met1 track of the router, and sumbar's row wires sit nearer the rails so that a via up to
-met2 fits beside each pin (the cell routes alone in every orientation). Sizes from the sweep
-(`reports/data/viafinger_hd__fa_1_sweep.md`, every aim of the report as a constraint; none of 16
-variants meets all, the rule takes the fewest unmet, then the smallest worst delay): stage nfets
-0.36 (special_nfet_01v8), carry-stage pfets 0.55, sum-stage pfets 0.42, inverters 0.65 / 1.00.
+A gates either side share a poly bridge), 16 sites = 7.36 um, the kit fa_1's width (UNMET: the
+library's aim is 15 sites, `viafinger/library.yaml` `aims.width_sites`). Redrawn in issue 24 to the
+kit's met1 budget (`viafinger/cells/fa.py`, its docstring the stick diagram and track plan): A and
+B are met1 buses along router tracks 3 and 4, their pins (rule (f)); cobar is the one met1 OBS,
+on track 5; the x2 and y1 stubs, cobar's and sumbar's runs and both n-p joins at the cell's ends
+are li1 (rule (e)); CIN is li1 with an access block on track 2. Counted as the kit's cell is
+(`pinaccess.met1_taken`): 3 tracks taken, 1 of them by OBS, no met1 crossing a track it does not
+run along, 0.66 um2 of OBS (kit fa_1: 3, 1, 0.61 um2; before: 4.58 um2 of OBS over 5 tracks).
+The carry stage's parallel pair runs B|A from x2 and the sum stage's 3-stack CIN-B-A from sumbar
+(rule (g); the CDL follows, same devices and W) so that the contacts alternate between the two
+levels the band holds. The strip at the least pitches places in 15 sites (6.74 um); its contacts
+need 0.50 um more (the report: the inverters' contacts and their neighbours' share one height
+between the inverters' wide diffusions; fifteen sites would need gates jogging in poly). Sizes
+from the sweep (`reports/data/viafinger_hd__fa_1_sweep.md`, run on the drawing before issue 24;
+every aim of the report as a constraint; none of 16 variants meets all, the rule takes the
+fewest unmet, then the smallest worst delay): stage nfets 0.36 (special_nfet_01v8), carry-stage
+pfets 0.55, sum-stage pfets 0.42, inverters 0.65 / 1.00.
 
 Beside kit fa_1, both Magic-extracted the same way, one bench (0.1 ns inputs; every arc and
 sensitizing side input, both edges):
