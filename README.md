@@ -22,14 +22,17 @@ the inverted-carry fa, ha_1/2, maj3_1/2, xor2, xnor2, xor3, four 4:2 compressors
 inverter) are the core's 15 and the smoke-test inverter; four of the core and the inverter are
 drawn, the 8x8 multiplier block, the compressor's planted fault and the next release
 (3:2 counters with inverted inputs, 5:3 counters, hvt-only and guard-ringed versions) are not; `reports/cost.md` projects what characterizing and checking the rest costs. In the
-routability gate (`block/dense`, below) our cells now reach 0 detailed-routing violations within
-the cap (the kit twin's 4 iterations plus a margin of 4; ours need all 8; `reports/routability.md`,
-`python -m viafinger.signoff.routability --reuse` on tree 1ec3395, each flow on 1 core of an 8-core host), with Magic and KLayout
-DRC 0 and LVS matching. ha_1 took a tenth site and maj3_1 an eighth (both now the kit cell's
-width: rows of `UNMET.md`) so that their pins meet the router apart, and xor2_1 gave up one met1
-wire; fa_1, ha_1, maj3_1 and xor2_1 still take more met1 from the router than their kit cells,
-and fa_1's B and inv_1's Y have fewer usable access points than their kit cell's worst pin.
-Each is a row of `UNMET.md` until the cells are redrawn.
+routability gate (`block/dense`, below) our cells reach 0 detailed-routing violations within
+the cap (the kit twin's 4 iterations plus a margin of 4) after 5 iterations, since fa_1's redraw
+(issue 24: A and B met1 pins, met1 on the kit fa_1's three tracks; before it ours needed all 8;
+`reports/routability.md`, `python -m viafinger.signoff.routability` on tree cef8214, each flow on
+1 core of an 8-core host), with Magic and KLayout DRC 0 and LVS matching. ha_1 took a tenth
+site and maj3_1 an eighth (both now the kit cell's width: rows of `UNMET.md`) so that their pins
+meet the router apart, and xor2_1 gave up one met1 wire; ha_1, maj3_1 and xor2_1 still take more
+met1 from the router than their kit cells (ha_1's and xor2_1's met1 also crosses tracks it does
+not run along), fa_1 has 0.66 um2 of met1 OBS against the kit fa_1's 0.61, and inv_1's Y has
+fewer usable access points than its kit cell's worst pin. Each is a row of `UNMET.md` until the
+cells are redrawn.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -414,11 +417,15 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   tree 49fc009 under `taskset -c 0,1`; the twin is now the committed fixture
   `tests/fixtures/block_kit/dense.json`, above). The gate: 0 violations within the cap, Magic and KLayout DRC 0, LVS
   match; the twin must pass it. Ours passes it since issue 15's changes to ha_1, maj3_1 and
-  xor2_1, at the last iteration the cap allows: violations 856, 657, 744, 70, 2, 1, 1, 0, the
-  twin 384, 130, 101, 0 (`reports/routability.md`, `python -m viafinger.signoff.routability --reuse`
-  on tree 1ec3395; before those changes ours stopped at 17: the same page on tree 4a5445b). Per cell beside its kit cell, from the LEFs: met1 OBS area and
-  the router's horizontal met1 tracks blocked over more than half the cell's width (no more
-  than the kit cell's); per pin, OpenROAD's `pin_access` at R0 and MY and every site offset
+  xor2_1, and since fa_1's redraw of issue 24 after 5 iterations: violations 532, 214, 170, 14,
+  0, the twin 384, 130, 101, 0 (`reports/routability.md`, `python -m viafinger.signoff.routability`
+  on tree cef8214, each flow on 1 core of an 8-core host; before the redraw, at the last
+  iteration the cap allows, 856, 657, 744, 70, 2, 1, 1, 0: the same page on tree 1ec3395; before
+  issue 15 ours stopped at 17: tree 4a5445b). Per cell beside its kit cell, from the LEFs,
+  counted alike (`pinaccess.met1_taken`): met1 OBS area, the router's horizontal met1 tracks
+  OBS blocks over more than half the cell's width and those OBS and the signal pins' met1 take
+  so (no more than the kit cell's: its fa_1 takes 3, its A and B pins and one OBS strap), and
+  the most tracks one met1 shape off the rails crosses (at most one); per pin, OpenROAD's `pin_access` at R0 and MY and every site offset
   against the tracks (an FS row's MX and R180 meet the same tracks mirrored; those two
   orientations are not run), the access points the router keeps (read back from odb)
   and those usable when every pin is connected (some choice of one access via per pin with
@@ -557,18 +564,19 @@ fewest unmet, then the smallest worst delay): stage nfets 0.36 (special_nfet_01v
 pfets 0.55, sum-stage pfets 0.42, inverters 0.65 / 1.00.
 
 Beside kit fa_1, both Magic-extracted the same way, one bench (0.1 ns inputs; every arc and
-sensitizing side input, both edges):
+sensitizing side input, both edges; `python -m viafinger report`, tree cef8214, on 1 core of an
+8-core host; before the redraw: the page on tree aa1bb70):
 
-| figure | tt ours / kit | ss ours / kit |
-|---|---|---|
-| worst delay @ 5 fF / 20 fF (ps) | 479 / 581 vs 582 / 685 | 1102 / 1277 vs 1325 / 1503 |
-| mean delay @ 5 fF / 20 fF (ps) | 320 / 411 vs 348 / 440 | 720 / 886 vs 783 / 953 |
-| mean energy per transition @ 5 fF (fJ) | 22.78 vs 23.15 | 19.31 vs 19.62 |
-| worst energy per transition @ 5 fF (fJ) | 29.19 vs 28.41 (UNMET) | 24.56 vs 24.14 (UNMET) |
-| leakage mean / worst (pW) | 34.5 / 40.3 vs 36.6 / 43.3 | 35.0 / 39.7 vs 35.1 / 36.6 (worst UNMET) |
-| max_capacitance COUT / SUM (pF) | 0.1600 / 0.1599 vs 0.1600 / 0.1598 | |
+| figure | tt ours / kit | ss ours / kit | before the redraw, tt / ss |
+|---|---|---|---|
+| worst delay @ 5 fF / 20 fF (ps) | 468 / 571 vs 582 / 685 | 1061 / 1232 vs 1325 / 1503 | 479 / 581, 1102 / 1277 |
+| mean delay @ 5 fF / 20 fF (ps) | 315 / 404 vs 348 / 440 | 705 / 870 vs 783 / 953 | 320 / 411, 720 / 886 |
+| mean energy per transition @ 5 fF (fJ) | 22.31 vs 23.15 | 18.82 vs 19.62 | 22.78, 19.30 |
+| worst energy per transition @ 5 fF (fJ) | 27.55 vs 28.41 | 23.47 vs 24.14 | 29.19, 24.56 |
+| leakage mean / worst (pW) | 34.5 / 37.9 vs 36.6 / 43.3 | 35.0 / 36.7 vs 35.1 / 36.6 (worst UNMET) | 34.5 / 40.3, 35.0 / 39.7 |
+| max_capacitance COUT / SUM (pF) | 0.1600 / 0.1599 vs 0.1600 / 0.1598 | | 0.1600 / 0.1599 |
 
-Input capacitance: A 0.91x, B 1.09x, CIN 0.98x the kit's (limit 1.1x). Details and the
+Input capacitance: A 0.91x, B 1.08x, CIN 0.98x the kit's (limit 1.1x). Details and the
 independent re-measurement: `reports/viafinger_hd__fa_1.md`.
 
 ## The majority cell against kit maj3_1

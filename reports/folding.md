@@ -38,4 +38,4 @@ The lecture (seeds 003, l. 191-193) says folding a wide transistor gives half th
 The drain area halves (AD(2)/AD(1) = 0.519: one inner column between two gates instead of one end column), the capacitance does not: C(2)/C(1) = 0.793 (nfet), 0.749 (pfet); without Magic's wiring C on D, 0.771 and 0.702. What folding does not shrink: the junction's side wall along the gate (the drain's gate edges add up to W for every nf), the gate overlap (per W), and the wiring. Every even nf has a smaller drain C than both odd neighbours (all its drain columns inner).
 
 ![drain capacitance against nf](folding.svg)
-<!-- inputs aeb1961c00779411 -->
+<!-- inputs 8a01c6e5c5cdb622 -->

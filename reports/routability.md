@@ -1,6 +1,6 @@
 # Routability: the dense block and each cell's pin access
 
-Written by `make routability` (`python -m viafinger.signoff.routability`) on tree 1ec3395, the flows on 1 core(s) each, a host with 8 cores.
+Written by `make routability` (`python -m viafinger.signoff.routability`) on tree cef8214 with uncommitted changes; the flows ran on tree 0968dbd with uncommitted changes (kit twin) and cef8214 with uncommitted changes (ours), on 1 core(s) each, a host with 8 cores.
 
 ## The dense block beside its kit twin
 
@@ -8,27 +8,27 @@ Written by `make routability` (`python -m viafinger.signoff.routability`) on tre
 
 | dense block | kit twin | ours |
 |---|---|---|
-| iterations to 0 violations | 4 | 8 |
-| violations after each iteration | 384, 130, 101, 0 | 856, 657, 744, 70, 2, 1, 1, 0 |
-| wirelength (um) | 32166 | 33859 |
-| vias | 6115 | 7407 |
+| iterations to 0 violations | 4 | 5 |
+| violations after each iteration | 384, 130, 101, 0 | 532, 214, 170, 14, 0 |
+| wirelength (um) | 32166 | 32635 |
+| vias | 6115 | 6736 |
 | Magic DRC errors | 0 | 0 |
 | KLayout DRC errors | 0 | 0 |
 | LVS | match | match |
 
-(8 iterations at the most were run: the cap.)
+(5 iterations at the most were run: the cap.)
 
 ## met1 each cell takes from the router
 
-From each LEF's OBS: the met1 area, and the router's horizontal met1 tracks between the rails whose wire band OBS covers over more than half the cell's width (`viafinger/signoff/pinaccess.py`).
+From each LEF, counted alike for ours and the kit's (`viafinger/signoff/pinaccess.py`): the met1 OBS area; the router's horizontal met1 tracks between the rails whose wire band OBS covers over more than half the cell's width (blocked), and those OBS and the signal pins' met1 together cover so (taken); the most tracks one met1 shape off the rails crosses.
 
-| met1 of cell | met1 OBS (um2) | tracks blocked | kit cell | its met1 OBS (um2) | its tracks blocked |
-|---|---|---|---|---|---|
-| viafinger_hd__fa_1 | 4.58 | 5 of 6 | sky130_fd_sc_hd__fa_1 | 0.61 | 1 of 6 |
-| viafinger_hd__ha_1 | 1.24 | 1 of 6 | sky130_fd_sc_hd__ha_1 | 0.00 | 0 of 6 |
-| viafinger_hd__inv_1 | 0.00 | 0 of 6 | sky130_fd_sc_hd__inv_1 | 0.00 | 0 of 6 |
-| viafinger_hd__maj3_1 | 0.49 | 0 of 6 | sky130_fd_sc_hd__maj3_1 | 0.00 | 0 of 6 |
-| viafinger_hd__xor2_1 | 0.66 | 1 of 6 | sky130_fd_sc_hd__xor2_1 | 0.00 | 0 of 6 |
+| met1 of cell | met1 OBS (um2) | tracks blocked | tracks taken | crossing | kit cell | its met1 OBS (um2) | its tracks blocked | its tracks taken | its crossing |
+|---|---|---|---|---|---|---|---|---|---|
+| viafinger_hd__fa_1 | 0.66 | 1 of 6 | 3 | 1 | sky130_fd_sc_hd__fa_1 | 0.61 | 1 of 6 | 3 | 1 |
+| viafinger_hd__ha_1 | 1.24 | 1 of 6 | 1 | 6 | sky130_fd_sc_hd__ha_1 | 0.00 | 0 of 6 | 0 | 0 |
+| viafinger_hd__inv_1 | 0.00 | 0 of 6 | 0 | 0 | sky130_fd_sc_hd__inv_1 | 0.00 | 0 of 6 | 0 | 0 |
+| viafinger_hd__maj3_1 | 0.49 | 0 of 6 | 0 | 1 | sky130_fd_sc_hd__maj3_1 | 0.00 | 0 of 6 | 0 | 0 |
+| viafinger_hd__xor2_1 | 0.66 | 1 of 6 | 1 | 5 | sky130_fd_sc_hd__xor2_1 | 0.00 | 0 of 6 | 0 | 0 |
 
 ## Pin access
 
@@ -36,10 +36,10 @@ OpenROAD's `pin_access`, every cell alone at each of 34 placements (R0 and MY at
 
 | pin access of cell | pin | access points | usable | kit cell's worst pin, usable | short |
 |---|---|---|---|---|---|
-| viafinger_hd__fa_1 | A | 4 | 4 | 3 | no |
-| viafinger_hd__fa_1 | B | 1 | 1 | 3 | yes |
-| viafinger_hd__fa_1 | CIN | 5 | 5 | 3 | no |
-| viafinger_hd__fa_1 | COUT | 7 | 7 | 3 | no |
+| viafinger_hd__fa_1 | A | 12 | 11 | 3 | no |
+| viafinger_hd__fa_1 | B | 6 | 6 | 3 | no |
+| viafinger_hd__fa_1 | CIN | 4 | 4 | 3 | no |
+| viafinger_hd__fa_1 | COUT | 5 | 5 | 3 | no |
 | viafinger_hd__fa_1 | SUM | 5 | 5 | 3 | no |
 | sky130_fd_sc_hd__fa_1 | A 10/10, B 12/11, CIN 4/4, COUT 3/3, SUM 6/6 (access points / usable) | | | | |
 | viafinger_hd__ha_1 | A | 3 | 3 | 3 | no |

@@ -16,31 +16,28 @@ The 28-transistor mirror full adder, COUT = maj(A,B,CIN), SUM = A^B^CIN. Functio
 | 2 | A | 0.580 | contacted |
 | 3 | B | 0.360 | uncontacted |
 | 4 | CIN | 0.480 | contacted |
-| 5 | A | 0.420 | contacted |
-| 6 | B | 0.420 | contacted |
-| 7 | B | 0.940 | break |
-| 8 | CIN | 0.420 | contacted |
-| 9 | A | 0.420 | contacted |
+| 5 | B | 0.420 | contacted |
+| 6 | A | 0.420 | contacted |
+| 7 | A | 0.940 | break |
+| 8 | B | 0.420 | contacted |
+| 9 | CIN | 0.420 | contacted |
 | 10 | cobar | 0.420 | contacted |
-| 11 | A | 0.420 | contacted |
-| 12 | CIN | 0.420 | uncontacted |
-| 13 | B | 0.425 | uncontacted |
+| 11 | CIN | 0.420 | contacted |
+| 12 | B | 0.420 | uncontacted |
+| 13 | A | 0.425 | uncontacted |
 | 14 | sumbar | 0.575 | contacted |
 
 Pitches: 9 contacted, 3 uncontacted, 1 break. Sum of the pitches plus 0.530 um from the last gate to the right edge: 7.360 um; 16 sites = 7.36 um.
 
-One site less (15 sites = 6.90 um) does not fit: the strip places (one strip with a two-finger output inverter, the issue's arithmetic, needs 6.64 um plus the contact widening the generator's rule (d) adds, about 0.22 um: 6.86 um), but it does not route: around e6 (the cobar-gated device of the sum stage) all three inputs have gates on both sides, so A, B, CIN and cobar need four tracks a gate contact can reach there; with two contact levels the band offers three (two met1 tracks at the contact levels and one li1 or met1 track between them, which exclude each other at a riser), and the rows are taken by the x2/y1 stubs and the internal nets' n-p joins. At 16 sites the same band leaves, right of e6, just the three places where the input pins reach a free met1 track of the router. The kit's own fa_1 (16 sites) solves the count with its A and B buses on met1 as pins.
+One site less (15 sites = 6.90 um) does not fit: the strip at the least pitches of rules (a)-(c) needs 6.74 um, within the library's aim of 15 sites (viafinger/library.yaml aims.width_sites), but its gate contacts need 0.50 um more (7.24 um): the COUT inverter's contact (column 0) can sit only at licon y 1.075 (licon.diff_space above its 0.65 um n diffusion, licon.pdiff_space below its 1.00 um p diffusion), and A's next to it shares that window (the inverter's wide diffusion runs to poly.diff_space short of A's gate), so their poly pads need poly.space side by side: the inverter's pad li.space from COUT's edge strap (its licon 0.04 right of its gate), A's flush against its uncontacted x1 node (0.06 left of its gate, poly.space to B's gate), a gap of 0.430 um instead of 0.27; the SUM inverter and A's contact at the 3-stack's end the same (0.425 um, with sumbar's riser between them); the 3-stack's contacts protrude past their gates into the uncontacted y2 and y3 (0.270 and 0.275 um instead of 0.21), and B's at 2, flush beside x1, into the cobar node (0.330 um). Fifteen sites would need contacts off their gate columns: gates 1-5 jogging right in poly by about 0.16 um into the break's room, and the sum stage's gates jogging left for the 3-stack and the SUM inverter, where no break gives room.
 
-met1 inside the cell: 8 shapes off the rails (each OBS in the LEF), for these uses:
+met1 inside the cell: 3 shapes off the rails (in the LEF the pin's shapes where on a pin's net, else OBS), for these uses:
 
 | met1 | reason |
 |---|---|
-| Rn / Rp: x2 and y1 stubs | the two diffusion nodes of x2 (and of y1) sit either side of a supply contact whose li1 runs to the rail; li1 cannot pass over it in the row |
-| Rn / Rp: cobar and sumbar from their nodes to their risers | the band above the node is taken by the neighbouring gates' contacts (li1 would come within li.3 of them) |
-| CV, SV: cobar and sumbar risers | the n-p join of each internal net, beside its inverter's gate contact; li1 there would cross the input tracks |
-| M1: cobar to e6 (column 9) | cobar crosses every input's span; T (li1) carries CIN |
-| Mm: B | the contacts alternate between two levels, so a third input cannot run in li1 |
-| M2: A | as B |
+| track 3: A (the pin) | A's four gates (contacts at 1, 5/6 and 12) alternate with B's and CIN's along the band; a met1 bus along the router's track is the pin, reached anywhere along it (the kit's fa_1 draws A so) |
+| track 4: B (the pin) | as A: B's contacts at 2, 4, 7 and 11 |
+| track 5: cobar (OBS) | cobar runs from its p run (left of B's contact at 2) to column 9's contact across every input's span; CIN takes the band's li1 and the stub tracks carry the x2 and y1 stubs (the kit's fa_1 has one OBS strap too) |
 
 ## Sizing sweep
 
@@ -82,36 +79,36 @@ Both cells C-only extracted by Magic the same way (ours: build/ext/<corner>/viaf
 
 | aim | corner | ours | kit | ratio | target | status |
 |---|---|---:|---:|---:|---|---|
-| worst delay @ 0.005 pF (ps) | tt | 478.55 | 581.92 | 0.8224 | ratio <= 1 | met |
-| worst delay @ 0.02 pF (ps) | tt | 581.00 | 685.03 | 0.8481 | ratio <= 1 | met |
-| worst delay @ 0.005 pF (ps) | ss | 1101.62 | 1325.12 | 0.8313 | ratio <= 1 | met |
-| worst delay @ 0.02 pF (ps) | ss | 1276.99 | 1503.39 | 0.8494 | ratio <= 1 | met |
-| mean delay @ 0.005 pF (ps) | tt | 320.38 | 348.36 | 0.9197 | ratio <= 1 | met |
-| mean delay @ 0.02 pF (ps) | tt | 410.56 | 439.95 | 0.9332 | ratio <= 1 | met |
-| mean delay @ 0.005 pF (ps) | ss | 719.62 | 783.46 | 0.9185 | ratio <= 1 | met |
-| mean delay @ 0.02 pF (ps) | ss | 886.47 | 953.43 | 0.9298 | ratio <= 1 | met |
-| worst energy per transition @ 0.005 pF (fJ) | tt | 29.194 | 28.405 | 1.0278 | ratio <= 1 | UNMET |
-| worst energy per transition @ 0.02 pF (fJ) | tt | 29.564 | 28.765 | 1.0278 | ratio <= 1 | UNMET |
-| worst energy per transition @ 0.005 pF (fJ) | ss | 24.561 | 24.140 | 1.0174 | ratio <= 1 | UNMET |
-| worst energy per transition @ 0.02 pF (fJ) | ss | 24.894 | 24.455 | 1.0179 | ratio <= 1 | UNMET |
-| mean energy per transition @ 0.005 pF (fJ) | tt | 22.781 | 23.150 | 0.9841 | ratio <= 1 | met |
-| mean energy per transition @ 0.02 pF (fJ) | tt | 23.133 | 23.516 | 0.9837 | ratio <= 1 | met |
-| mean energy per transition @ 0.005 pF (fJ) | ss | 19.304 | 19.623 | 0.9838 | ratio <= 1 | met |
-| mean energy per transition @ 0.02 pF (fJ) | ss | 19.618 | 19.942 | 0.9838 | ratio <= 1 | met |
+| worst delay @ 0.005 pF (ps) | tt | 468.02 | 581.92 | 0.8043 | ratio <= 1 | met |
+| worst delay @ 0.02 pF (ps) | tt | 570.60 | 685.03 | 0.8329 | ratio <= 1 | met |
+| worst delay @ 0.005 pF (ps) | ss | 1061.30 | 1325.11 | 0.8009 | ratio <= 1 | met |
+| worst delay @ 0.02 pF (ps) | ss | 1232.45 | 1503.39 | 0.8198 | ratio <= 1 | met |
+| mean delay @ 0.005 pF (ps) | tt | 314.77 | 348.36 | 0.9036 | ratio <= 1 | met |
+| mean delay @ 0.02 pF (ps) | tt | 404.31 | 439.95 | 0.9190 | ratio <= 1 | met |
+| mean delay @ 0.005 pF (ps) | ss | 704.51 | 783.46 | 0.8992 | ratio <= 1 | met |
+| mean delay @ 0.02 pF (ps) | ss | 869.86 | 953.43 | 0.9123 | ratio <= 1 | met |
+| worst energy per transition @ 0.005 pF (fJ) | tt | 27.550 | 28.405 | 0.9699 | ratio <= 1 | met |
+| worst energy per transition @ 0.02 pF (fJ) | tt | 27.951 | 28.765 | 0.9717 | ratio <= 1 | met |
+| worst energy per transition @ 0.005 pF (fJ) | ss | 23.468 | 24.140 | 0.9722 | ratio <= 1 | met |
+| worst energy per transition @ 0.02 pF (fJ) | ss | 23.830 | 24.455 | 0.9744 | ratio <= 1 | met |
+| mean energy per transition @ 0.005 pF (fJ) | tt | 22.305 | 23.150 | 0.9635 | ratio <= 1 | met |
+| mean energy per transition @ 0.02 pF (fJ) | tt | 22.678 | 23.516 | 0.9644 | ratio <= 1 | met |
+| mean energy per transition @ 0.005 pF (fJ) | ss | 18.817 | 19.623 | 0.9590 | ratio <= 1 | met |
+| mean energy per transition @ 0.02 pF (fJ) | ss | 19.142 | 19.942 | 0.9599 | ratio <= 1 | met |
 | mean leakage (pW) | tt | 34.543 | 36.622 | 0.9432 | ratio <= 1 | met |
 | mean leakage (pW) | ss | 34.979 | 35.078 | 0.9972 | ratio <= 1 | met |
-| worst leakage (pW) | tt | 40.264 | 43.253 | 0.9309 | ratio <= 1 | met |
-| worst leakage (pW) | ss | 39.701 | 36.622 | 1.0841 | ratio <= 1 | UNMET |
-| input cap A (fF) | tt | 6.9264 | 7.5918 | 0.9124 | ratio <= 1.1 | met |
-| input cap B (fF) | tt | 7.1372 | 6.5631 | 1.0875 | ratio <= 1.1 | met |
-| input cap CIN (fF) | tt | 4.8687 | 4.9547 | 0.9826 | ratio <= 1.1 | met |
-| input cap A (fF) | ss | 6.9993 | 7.9254 | 0.8832 | ratio <= 1.1 | met |
-| input cap B (fF) | ss | 7.4842 | 6.8627 | 1.0906 | ratio <= 1.1 | met |
-| input cap CIN (fF) | ss | 5.1449 | 5.2357 | 0.9826 | ratio <= 1.1 | met |
+| worst leakage (pW) | tt | 37.931 | 43.253 | 0.8770 | ratio <= 1 | met |
+| worst leakage (pW) | ss | 36.708 | 36.622 | 1.0023 | ratio <= 1 | UNMET |
+| input cap A (fF) | tt | 6.8925 | 7.5918 | 0.9079 | ratio <= 1.1 | met |
+| input cap B (fF) | tt | 7.0619 | 6.5630 | 1.0760 | ratio <= 1.1 | met |
+| input cap CIN (fF) | tt | 4.8679 | 4.9547 | 0.9825 | ratio <= 1.1 | met |
+| input cap A (fF) | ss | 7.2207 | 7.9254 | 0.9111 | ratio <= 1.1 | met |
+| input cap B (fF) | ss | 7.2965 | 6.8626 | 1.0632 | ratio <= 1.1 | met |
+| input cap CIN (fF) | ss | 5.0674 | 5.2359 | 0.9678 | ratio <= 1.1 | met |
 | max_capacitance COUT (pF) | tt | 0.1600 | 0.1600 | 1.0000 | ratio >= 0.95 | met |
 | max_capacitance SUM (pF) | tt | 0.1599 | 0.1598 | 1.0006 | ratio >= 0.95 | met |
 
-Aims not met: 5, each a row of UNMET.md (`viafinger_hd__fa_1/worst_energy_per_transition@0.005pF/tt`, `viafinger_hd__fa_1/worst_energy_per_transition@0.02pF/tt`, `viafinger_hd__fa_1/worst_energy_per_transition@0.005pF/ss`, `viafinger_hd__fa_1/worst_energy_per_transition@0.02pF/ss`, `viafinger_hd__fa_1/worst_leakage/ss`).
+Aims not met: 1, each a row of UNMET.md (`viafinger_hd__fa_1/worst_leakage/ss`).
 
 Worst and mean delay: over every arc, side vector and both edges (cell_rise and cell_fall) at one corner and load. Energy per transition: (rise_energy + fall_energy) / 2 of one arc and side vector (the internal energy per output transition), worst and mean over them. Leakage: mean and worst over the input vectors. Input cap of a pin: mean over rise and fall and over every arc of the pin. max_capacitance of an output, at tt_025C_1v80: the largest load at which the worst output transition (rise or fall, over the 7 index_1 input transitions of the spec and every sensitizing side input) reaches 1.5 ns, rounded down to 0.0001 pF; both cells on the same bench. A ratio meets its target when, rounded to 4 decimals as printed, it satisfies the relation.
 
@@ -124,146 +121,146 @@ Each arc's figure is the worst (largest) over its sensitizing side vectors.
 | width (sites) | 16 | 16 | 1.0000 | 16 | 16 | 1.0000 |
 | nfet W total (um) | 5.62 | 6.34 | 0.8864 | 5.62 | 6.34 | 0.8864 |
 | pfet W total (um) | 7.69 | 7.04 | 1.0923 | 7.69 | 7.04 | 1.0923 |
-| A->COUT positive_unate cell_rise @ 0.005 pF (ps) | 195.34 | 196.62 | 0.9935 | 412.13 | 393.37 | 1.0477 |
-| A->COUT positive_unate cell_rise @ 0.02 pF (ps) | 298.98 | 300.14 | 0.9961 | 592.45 | 572.04 | 1.0357 |
-| A->COUT positive_unate cell_fall @ 0.005 pF (ps) | 346.92 | 437.05 | 0.7938 | 752.34 | 1025.56 | 0.7336 |
-| A->COUT positive_unate cell_fall @ 0.02 pF (ps) | 423.63 | 523.81 | 0.8088 | 903.79 | 1201.24 | 0.7524 |
-| A->COUT positive_unate rise_transition @ 0.005 pF (ps) | 68.84 | 68.86 | 0.9996 | 128.82 | 126.19 | 1.0208 |
-| A->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.92 | 203.27 | 0.9983 | 346.18 | 345.11 | 1.0031 |
-| A->COUT positive_unate fall_transition @ 0.005 pF (ps) | 67.19 | 80.67 | 0.8328 | 136.16 | 167.73 | 0.8118 |
-| A->COUT positive_unate fall_transition @ 0.02 pF (ps) | 125.77 | 142.03 | 0.8855 | 251.95 | 290.13 | 0.8684 |
-| A->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 26.052 | 25.419 | 1.0249 | 21.313 | 21.144 | 1.0080 |
-| A->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 50.723 | 50.128 | 1.0119 | 40.817 | 40.681 | 1.0033 |
-| A->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 32.751 | 31.397 | 1.0431 | 27.848 | 27.198 | 1.0239 |
-| A->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 8.833 | 7.438 | 1.1877 | 9.017 | 8.329 | 1.0826 |
-| A->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 58.388 | 56.723 | 1.0294 | 49.121 | 48.257 | 1.0179 |
-| A->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 59.128 | 57.448 | 1.0292 | 49.787 | 48.910 | 1.0179 |
-| B->COUT positive_unate cell_rise @ 0.005 pF (ps) | 199.03 | 190.31 | 1.0458 | 420.10 | 373.86 | 1.1237 |
-| B->COUT positive_unate cell_rise @ 0.02 pF (ps) | 302.69 | 294.06 | 1.0293 | 600.51 | 553.11 | 1.0857 |
-| B->COUT positive_unate cell_fall @ 0.005 pF (ps) | 339.99 | 410.39 | 0.8284 | 754.52 | 956.57 | 0.7888 |
-| B->COUT positive_unate cell_fall @ 0.02 pF (ps) | 416.87 | 497.15 | 0.8385 | 906.07 | 1132.23 | 0.8003 |
-| B->COUT positive_unate rise_transition @ 0.005 pF (ps) | 69.90 | 70.36 | 0.9935 | 131.47 | 129.77 | 1.0131 |
-| B->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.92 | 203.28 | 0.9982 | 346.91 | 345.85 | 1.0031 |
-| B->COUT positive_unate fall_transition @ 0.005 pF (ps) | 69.13 | 80.67 | 0.8570 | 147.25 | 172.63 | 0.8530 |
-| B->COUT positive_unate fall_transition @ 0.02 pF (ps) | 133.31 | 147.75 | 0.9022 | 270.68 | 305.35 | 0.8864 |
-| B->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 26.661 | 26.081 | 1.0222 | 22.152 | 21.559 | 1.0275 |
-| B->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 51.323 | 50.764 | 1.0110 | 41.658 | 41.078 | 1.0141 |
-| B->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 31.046 | 30.647 | 1.0130 | 26.938 | 26.490 | 1.0169 |
-| B->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 7.118 | 6.656 | 1.0693 | 8.102 | 7.602 | 1.0658 |
-| B->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 55.246 | 56.270 | 0.9818 | 47.197 | 47.616 | 0.9912 |
-| B->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 56.002 | 57.000 | 0.9825 | 47.889 | 48.262 | 0.9923 |
-| CIN->COUT positive_unate cell_rise @ 0.005 pF (ps) | 186.47 | 185.08 | 1.0075 | 388.06 | 360.81 | 1.0755 |
-| CIN->COUT positive_unate cell_rise @ 0.02 pF (ps) | 289.69 | 289.39 | 1.0010 | 567.53 | 542.29 | 1.0465 |
-| CIN->COUT positive_unate cell_fall @ 0.005 pF (ps) | 310.33 | 384.23 | 0.8077 | 686.45 | 895.85 | 0.7663 |
-| CIN->COUT positive_unate cell_fall @ 0.02 pF (ps) | 387.02 | 470.53 | 0.8225 | 838.33 | 1071.27 | 0.7826 |
-| CIN->COUT positive_unate rise_transition @ 0.005 pF (ps) | 70.04 | 70.58 | 0.9923 | 132.20 | 130.64 | 1.0120 |
-| CIN->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.93 | 203.27 | 0.9983 | 347.10 | 346.07 | 1.0030 |
-| CIN->COUT positive_unate fall_transition @ 0.005 pF (ps) | 70.14 | 80.13 | 0.8753 | 149.81 | 174.59 | 0.8581 |
-| CIN->COUT positive_unate fall_transition @ 0.02 pF (ps) | 134.91 | 149.33 | 0.9034 | 273.08 | 307.77 | 0.8873 |
-| CIN->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 28.743 | 28.536 | 1.0073 | 23.677 | 23.444 | 1.0099 |
-| CIN->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 53.399 | 53.231 | 1.0032 | 43.179 | 42.971 | 1.0048 |
-| CIN->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 26.506 | 27.870 | 0.9510 | 23.020 | 24.181 | 0.9520 |
-| CIN->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 2.574 | 3.899 | 0.6603 | 4.184 | 5.305 | 0.7887 |
-| CIN->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 53.758 | 56.406 | 0.9531 | 45.651 | 47.625 | 0.9585 |
-| CIN->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 54.492 | 57.129 | 0.9538 | 46.326 | 48.276 | 0.9596 |
-| A->SUM positive_unate cell_rise @ 0.005 pF (ps) | 191.94 | 193.21 | 0.9934 | 417.63 | 404.11 | 1.0335 |
-| A->SUM positive_unate cell_rise @ 0.02 pF (ps) | 296.25 | 297.61 | 0.9954 | 600.49 | 585.43 | 1.0257 |
-| A->SUM positive_unate cell_fall @ 0.005 pF (ps) | 439.20 | 481.70 | 0.9118 | 1042.01 | 1129.61 | 0.9224 |
-| A->SUM positive_unate cell_fall @ 0.02 pF (ps) | 525.99 | 567.60 | 0.9267 | 1217.44 | 1304.15 | 0.9335 |
-| A->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.75 | 71.55 | 0.9888 | 134.16 | 132.64 | 1.0115 |
-| A->SUM positive_unate rise_transition @ 0.02 pF (ps) | 203.77 | 204.80 | 0.9950 | 349.95 | 349.83 | 1.0003 |
-| A->SUM positive_unate fall_transition @ 0.005 pF (ps) | 84.28 | 85.93 | 0.9808 | 176.07 | 180.06 | 0.9778 |
-| A->SUM positive_unate fall_transition @ 0.02 pF (ps) | 143.92 | 145.19 | 0.9912 | 295.19 | 298.45 | 0.9891 |
-| A->SUM positive_unate rise_energy @ 0.005 pF (fJ) | 11.131 | 12.013 | 0.9266 | 9.251 | 10.066 | 0.9190 |
-| A->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 35.788 | 36.719 | 0.9746 | 28.747 | 29.587 | 0.9716 |
-| A->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 15.900 | 16.814 | 0.9456 | 13.660 | 14.472 | 0.9439 |
-| A->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -8.143 | -7.210 | 1.1294 | -5.266 | -4.446 | 1.1846 |
-| A->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 24.468 | 27.912 | 0.8766 | 20.966 | 23.524 | 0.8912 |
-| A->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 25.223 | 28.602 | 0.8818 | 21.628 | 24.122 | 0.8966 |
-| A->SUM negative_unate cell_rise @ 0.005 pF (ps) | 478.55 | 581.92 | 0.8224 | 1053.76 | 1325.12 | 0.7952 |
-| A->SUM negative_unate cell_rise @ 0.02 pF (ps) | 581.00 | 685.03 | 0.8481 | 1229.84 | 1503.39 | 0.8180 |
-| A->SUM negative_unate cell_fall @ 0.005 pF (ps) | 414.60 | 398.51 | 1.0404 | 971.76 | 922.09 | 1.0539 |
-| A->SUM negative_unate cell_fall @ 0.02 pF (ps) | 486.18 | 468.55 | 1.0376 | 1113.99 | 1062.23 | 1.0487 |
-| A->SUM negative_unate rise_transition @ 0.005 pF (ps) | 67.65 | 71.54 | 0.9456 | 125.01 | 132.47 | 0.9437 |
-| A->SUM negative_unate rise_transition @ 0.02 pF (ps) | 202.20 | 203.41 | 0.9941 | 343.13 | 345.67 | 0.9926 |
-| A->SUM negative_unate fall_transition @ 0.005 pF (ps) | 64.10 | 67.13 | 0.9548 | 132.52 | 147.30 | 0.8997 |
-| A->SUM negative_unate fall_transition @ 0.02 pF (ps) | 118.93 | 128.46 | 0.9258 | 240.84 | 263.74 | 0.9132 |
-| A->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 49.019 | 47.816 | 1.0251 | 40.637 | 40.072 | 1.0141 |
-| A->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 73.602 | 72.429 | 1.0162 | 60.064 | 59.518 | 1.0092 |
-| A->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 9.685 | 9.082 | 1.0665 | 8.459 | 8.286 | 1.0209 |
-| A->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -14.259 | -14.814 | 0.9625 | -10.404 | -10.547 | 0.9864 |
-| A->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 58.348 | 56.810 | 1.0271 | 49.086 | 48.280 | 1.0167 |
-| A->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 59.005 | 57.530 | 1.0256 | 49.660 | 48.898 | 1.0156 |
-| B->SUM positive_unate cell_rise @ 0.005 pF (ps) | 191.91 | 191.22 | 1.0037 | 429.51 | 392.33 | 1.0948 |
-| B->SUM positive_unate cell_rise @ 0.02 pF (ps) | 296.26 | 295.74 | 1.0018 | 612.34 | 573.72 | 1.0673 |
-| B->SUM positive_unate cell_fall @ 0.005 pF (ps) | 474.69 | 463.16 | 1.0249 | 1101.62 | 1087.85 | 1.0127 |
-| B->SUM positive_unate cell_fall @ 0.02 pF (ps) | 561.48 | 549.05 | 1.0226 | 1276.99 | 1262.35 | 1.0116 |
-| B->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.75 | 71.68 | 0.9870 | 134.16 | 132.72 | 1.0108 |
-| B->SUM positive_unate rise_transition @ 0.02 pF (ps) | 203.77 | 205.08 | 0.9936 | 349.95 | 350.01 | 0.9998 |
-| B->SUM positive_unate fall_transition @ 0.005 pF (ps) | 84.27 | 85.93 | 0.9807 | 176.06 | 180.06 | 0.9778 |
-| B->SUM positive_unate fall_transition @ 0.02 pF (ps) | 143.91 | 145.19 | 0.9912 | 295.18 | 298.46 | 0.9890 |
-| B->SUM positive_unate rise_energy @ 0.005 pF (fJ) | 11.907 | 12.506 | 0.9521 | 9.887 | 10.136 | 0.9754 |
-| B->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 36.573 | 37.200 | 0.9832 | 29.382 | 29.652 | 0.9909 |
-| B->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 16.819 | 15.019 | 1.1198 | 14.447 | 12.999 | 1.1114 |
-| B->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -7.224 | -9.008 | 0.8020 | -4.480 | -5.921 | 0.7566 |
-| B->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 27.881 | 26.928 | 1.0354 | 23.317 | 22.758 | 1.0245 |
-| B->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 28.513 | 27.624 | 1.0322 | 23.891 | 23.360 | 1.0227 |
-| B->SUM negative_unate cell_rise @ 0.005 pF (ps) | 470.10 | 554.28 | 0.8481 | 1057.37 | 1254.11 | 0.8431 |
-| B->SUM negative_unate cell_rise @ 0.02 pF (ps) | 572.08 | 657.40 | 0.8702 | 1232.39 | 1432.39 | 0.8604 |
-| B->SUM negative_unate cell_fall @ 0.005 pF (ps) | 395.70 | 414.27 | 0.9552 | 937.45 | 954.48 | 0.9822 |
-| B->SUM negative_unate cell_fall @ 0.02 pF (ps) | 466.24 | 485.42 | 0.9605 | 1078.33 | 1096.26 | 0.9836 |
-| B->SUM negative_unate rise_transition @ 0.005 pF (ps) | 69.87 | 71.56 | 0.9764 | 131.38 | 132.42 | 0.9922 |
-| B->SUM negative_unate rise_transition @ 0.02 pF (ps) | 202.11 | 203.55 | 0.9929 | 344.32 | 345.69 | 0.9961 |
-| B->SUM negative_unate fall_transition @ 0.005 pF (ps) | 65.89 | 66.60 | 0.9895 | 145.42 | 145.19 | 1.0015 |
-| B->SUM negative_unate fall_transition @ 0.02 pF (ps) | 128.08 | 127.25 | 1.0065 | 263.68 | 260.71 | 1.0114 |
-| B->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 47.352 | 47.073 | 1.0059 | 39.751 | 39.371 | 1.0096 |
-| B->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 71.955 | 71.688 | 1.0037 | 59.195 | 58.822 | 1.0063 |
-| B->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 10.352 | 9.813 | 1.0549 | 9.327 | 8.738 | 1.0674 |
-| B->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -13.569 | -14.069 | 0.9645 | -9.524 | -10.082 | 0.9446 |
-| B->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 55.151 | 56.287 | 0.9798 | 47.146 | 47.595 | 0.9906 |
-| B->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 55.841 | 56.973 | 0.9801 | 47.745 | 48.190 | 0.9908 |
-| CIN->SUM positive_unate cell_rise @ 0.005 pF (ps) | 189.16 | 191.46 | 0.9880 | 414.30 | 389.47 | 1.0638 |
-| CIN->SUM positive_unate cell_rise @ 0.02 pF (ps) | 293.63 | 295.82 | 0.9926 | 597.18 | 570.82 | 1.0462 |
-| CIN->SUM positive_unate cell_fall @ 0.005 pF (ps) | 453.49 | 451.49 | 1.0044 | 1054.73 | 1077.89 | 0.9785 |
-| CIN->SUM positive_unate cell_fall @ 0.02 pF (ps) | 540.26 | 537.40 | 1.0053 | 1230.03 | 1252.51 | 0.9821 |
-| CIN->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.85 | 71.55 | 0.9902 | 134.23 | 132.65 | 1.0119 |
-| CIN->SUM positive_unate rise_transition @ 0.02 pF (ps) | 204.03 | 204.81 | 0.9962 | 350.10 | 349.84 | 1.0007 |
-| CIN->SUM positive_unate fall_transition @ 0.005 pF (ps) | 84.27 | 85.93 | 0.9807 | 176.06 | 180.07 | 0.9777 |
-| CIN->SUM positive_unate fall_transition @ 0.02 pF (ps) | 143.92 | 145.19 | 0.9913 | 295.19 | 298.46 | 0.9890 |
-| CIN->SUM positive_unate rise_energy @ 0.005 pF (fJ) | 14.993 | 15.205 | 0.9861 | 12.149 | 12.530 | 0.9697 |
-| CIN->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 39.677 | 39.900 | 0.9944 | 31.639 | 32.053 | 0.9871 |
-| CIN->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 12.296 | 12.891 | 0.9539 | 10.700 | 11.410 | 0.9378 |
-| CIN->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -11.751 | -11.131 | 1.0557 | -8.229 | -7.507 | 1.0962 |
-| CIN->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 27.289 | 26.968 | 1.0119 | 22.835 | 23.068 | 0.9899 |
-| CIN->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 27.927 | 27.698 | 1.0082 | 23.409 | 23.690 | 0.9882 |
-| CIN->SUM negative_unate cell_rise @ 0.005 pF (ps) | 444.34 | 528.49 | 0.8408 | 997.48 | 1197.26 | 0.8331 |
-| CIN->SUM negative_unate cell_rise @ 0.02 pF (ps) | 546.81 | 630.65 | 0.8671 | 1173.57 | 1372.23 | 0.8552 |
-| CIN->SUM negative_unate cell_fall @ 0.005 pF (ps) | 405.74 | 411.53 | 0.9859 | 949.83 | 943.33 | 1.0069 |
-| CIN->SUM negative_unate cell_fall @ 0.02 pF (ps) | 477.30 | 482.67 | 0.9889 | 1092.02 | 1085.10 | 1.0064 |
-| CIN->SUM negative_unate rise_transition @ 0.005 pF (ps) | 70.00 | 69.77 | 1.0034 | 131.45 | 127.91 | 1.0277 |
-| CIN->SUM negative_unate rise_transition @ 0.02 pF (ps) | 202.19 | 203.62 | 0.9930 | 344.40 | 345.14 | 0.9978 |
-| CIN->SUM negative_unate fall_transition @ 0.005 pF (ps) | 65.43 | 65.41 | 1.0002 | 143.54 | 135.25 | 1.0613 |
-| CIN->SUM negative_unate fall_transition @ 0.02 pF (ps) | 126.86 | 120.07 | 1.0565 | 260.54 | 243.26 | 1.0710 |
-| CIN->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 42.780 | 44.287 | 0.9660 | 35.815 | 37.052 | 0.9666 |
-| CIN->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 67.370 | 68.895 | 0.9779 | 55.248 | 56.495 | 0.9779 |
-| CIN->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 12.379 | 12.144 | 1.0193 | 10.822 | 10.546 | 1.0261 |
-| CIN->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -11.568 | -11.787 | 0.9814 | -8.044 | -8.311 | 0.9679 |
-| CIN->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 53.615 | 56.431 | 0.9501 | 45.572 | 47.599 | 0.9574 |
-| CIN->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 54.278 | 57.108 | 0.9504 | 46.152 | 48.184 | 0.9578 |
+| A->COUT positive_unate cell_rise @ 0.005 pF (ps) | 190.32 | 196.62 | 0.9680 | 401.43 | 393.37 | 1.0205 |
+| A->COUT positive_unate cell_rise @ 0.02 pF (ps) | 293.73 | 300.14 | 0.9787 | 580.99 | 572.04 | 1.0156 |
+| A->COUT positive_unate cell_fall @ 0.005 pF (ps) | 339.30 | 437.05 | 0.7763 | 740.58 | 1025.56 | 0.7221 |
+| A->COUT positive_unate cell_fall @ 0.02 pF (ps) | 416.10 | 523.81 | 0.7944 | 892.40 | 1201.24 | 0.7429 |
+| A->COUT positive_unate rise_transition @ 0.005 pF (ps) | 68.57 | 68.87 | 0.9956 | 127.46 | 126.19 | 1.0101 |
+| A->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.92 | 203.27 | 0.9983 | 345.32 | 345.11 | 1.0006 |
+| A->COUT positive_unate fall_transition @ 0.005 pF (ps) | 67.89 | 80.68 | 0.8415 | 136.77 | 167.72 | 0.8154 |
+| A->COUT positive_unate fall_transition @ 0.02 pF (ps) | 125.78 | 142.03 | 0.8856 | 251.27 | 290.13 | 0.8661 |
+| A->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 25.263 | 25.418 | 0.9939 | 21.051 | 21.144 | 0.9956 |
+| A->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 49.949 | 50.127 | 0.9964 | 40.555 | 40.681 | 0.9969 |
+| A->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 28.891 | 31.397 | 0.9202 | 24.617 | 27.199 | 0.9051 |
+| A->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 4.963 | 7.438 | 0.6673 | 5.777 | 8.329 | 0.6936 |
+| A->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 54.154 | 56.722 | 0.9547 | 45.615 | 48.256 | 0.9453 |
+| A->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 54.912 | 57.447 | 0.9559 | 46.286 | 48.910 | 0.9463 |
+| B->COUT positive_unate cell_rise @ 0.005 pF (ps) | 198.47 | 190.31 | 1.0428 | 418.38 | 373.86 | 1.1191 |
+| B->COUT positive_unate cell_rise @ 0.02 pF (ps) | 302.11 | 294.06 | 1.0274 | 598.32 | 553.11 | 1.0817 |
+| B->COUT positive_unate cell_fall @ 0.005 pF (ps) | 344.29 | 410.39 | 0.8389 | 767.01 | 956.57 | 0.8018 |
+| B->COUT positive_unate cell_fall @ 0.02 pF (ps) | 421.15 | 497.15 | 0.8471 | 918.97 | 1132.22 | 0.8116 |
+| B->COUT positive_unate rise_transition @ 0.005 pF (ps) | 69.75 | 70.36 | 0.9913 | 130.71 | 129.78 | 1.0072 |
+| B->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.93 | 203.28 | 0.9983 | 346.02 | 345.85 | 1.0005 |
+| B->COUT positive_unate fall_transition @ 0.005 pF (ps) | 68.40 | 80.67 | 0.8480 | 144.89 | 172.63 | 0.8393 |
+| B->COUT positive_unate fall_transition @ 0.02 pF (ps) | 132.51 | 147.75 | 0.8968 | 268.00 | 305.35 | 0.8777 |
+| B->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 26.965 | 26.082 | 1.0339 | 22.380 | 21.559 | 1.0381 |
+| B->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 51.646 | 50.764 | 1.0174 | 41.898 | 41.078 | 1.0200 |
+| B->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 29.054 | 30.647 | 0.9480 | 25.244 | 26.490 | 0.9530 |
+| B->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 5.140 | 6.656 | 0.7722 | 6.418 | 7.602 | 0.8442 |
+| B->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 55.101 | 56.270 | 0.9792 | 46.937 | 47.616 | 0.9857 |
+| B->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 55.903 | 57.000 | 0.9807 | 47.659 | 48.262 | 0.9875 |
+| CIN->COUT positive_unate cell_rise @ 0.005 pF (ps) | 188.09 | 185.09 | 1.0163 | 387.07 | 360.81 | 1.0728 |
+| CIN->COUT positive_unate cell_rise @ 0.02 pF (ps) | 291.46 | 289.39 | 1.0072 | 566.64 | 542.29 | 1.0449 |
+| CIN->COUT positive_unate cell_fall @ 0.005 pF (ps) | 313.20 | 384.23 | 0.8151 | 681.14 | 895.85 | 0.7603 |
+| CIN->COUT positive_unate cell_fall @ 0.02 pF (ps) | 389.51 | 470.53 | 0.8278 | 832.07 | 1071.27 | 0.7767 |
+| CIN->COUT positive_unate rise_transition @ 0.005 pF (ps) | 69.89 | 70.58 | 0.9902 | 131.44 | 130.64 | 1.0061 |
+| CIN->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.74 | 203.27 | 0.9974 | 346.22 | 346.06 | 1.0004 |
+| CIN->COUT positive_unate fall_transition @ 0.005 pF (ps) | 69.32 | 80.13 | 0.8651 | 147.30 | 174.60 | 0.8437 |
+| CIN->COUT positive_unate fall_transition @ 0.02 pF (ps) | 134.00 | 149.33 | 0.8973 | 270.29 | 307.77 | 0.8782 |
+| CIN->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 28.767 | 28.535 | 1.0081 | 23.728 | 23.444 | 1.0121 |
+| CIN->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 53.456 | 53.230 | 1.0043 | 43.253 | 42.971 | 1.0066 |
+| CIN->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 25.421 | 27.871 | 0.9121 | 21.748 | 24.181 | 0.8994 |
+| CIN->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 1.528 | 3.899 | 0.3918 | 2.937 | 5.305 | 0.5537 |
+| CIN->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 54.156 | 56.406 | 0.9601 | 45.373 | 47.625 | 0.9527 |
+| CIN->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 54.939 | 57.129 | 0.9617 | 46.073 | 48.276 | 0.9544 |
+| A->SUM positive_unate cell_rise @ 0.005 pF (ps) | 186.75 | 193.21 | 0.9665 | 416.84 | 404.11 | 1.0315 |
+| A->SUM positive_unate cell_rise @ 0.02 pF (ps) | 290.92 | 297.61 | 0.9775 | 598.86 | 585.43 | 1.0229 |
+| A->SUM positive_unate cell_fall @ 0.005 pF (ps) | 458.75 | 481.70 | 0.9524 | 1061.30 | 1129.61 | 0.9395 |
+| A->SUM positive_unate cell_fall @ 0.02 pF (ps) | 543.41 | 567.60 | 0.9574 | 1232.45 | 1304.15 | 0.9450 |
+| A->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.33 | 71.55 | 0.9829 | 132.46 | 132.64 | 0.9986 |
+| A->SUM positive_unate rise_transition @ 0.02 pF (ps) | 203.79 | 204.80 | 0.9950 | 349.06 | 349.83 | 0.9978 |
+| A->SUM positive_unate fall_transition @ 0.005 pF (ps) | 83.04 | 85.93 | 0.9663 | 172.23 | 180.06 | 0.9565 |
+| A->SUM positive_unate fall_transition @ 0.02 pF (ps) | 141.90 | 145.19 | 0.9774 | 290.08 | 298.45 | 0.9720 |
+| A->SUM positive_unate rise_energy @ 0.005 pF (fJ) | 11.252 | 12.013 | 0.9367 | 9.054 | 10.066 | 0.8994 |
+| A->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 35.952 | 36.718 | 0.9791 | 28.565 | 29.587 | 0.9655 |
+| A->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 15.305 | 16.814 | 0.9102 | 13.037 | 14.472 | 0.9009 |
+| A->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -8.603 | -7.210 | 1.1932 | -5.874 | -4.446 | 1.3212 |
+| A->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 26.509 | 27.913 | 0.9497 | 22.091 | 23.524 | 0.9391 |
+| A->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 27.195 | 28.602 | 0.9508 | 22.691 | 24.122 | 0.9407 |
+| A->SUM negative_unate cell_rise @ 0.005 pF (ps) | 463.86 | 581.92 | 0.7971 | 1026.33 | 1325.11 | 0.7745 |
+| A->SUM negative_unate cell_rise @ 0.02 pF (ps) | 566.43 | 685.03 | 0.8269 | 1203.60 | 1503.39 | 0.8006 |
+| A->SUM negative_unate cell_fall @ 0.005 pF (ps) | 379.49 | 398.51 | 0.9523 | 898.48 | 922.09 | 0.9744 |
+| A->SUM negative_unate cell_fall @ 0.02 pF (ps) | 448.58 | 468.55 | 0.9574 | 1036.45 | 1062.23 | 0.9757 |
+| A->SUM negative_unate rise_transition @ 0.005 pF (ps) | 68.96 | 71.55 | 0.9638 | 128.14 | 132.48 | 0.9672 |
+| A->SUM negative_unate rise_transition @ 0.02 pF (ps) | 201.89 | 203.40 | 0.9925 | 342.66 | 345.67 | 0.9913 |
+| A->SUM negative_unate fall_transition @ 0.005 pF (ps) | 65.26 | 67.14 | 0.9720 | 143.02 | 147.30 | 0.9710 |
+| A->SUM negative_unate fall_transition @ 0.02 pF (ps) | 126.76 | 128.46 | 0.9868 | 260.08 | 263.75 | 0.9861 |
+| A->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 45.194 | 47.816 | 0.9452 | 37.438 | 40.072 | 0.9343 |
+| A->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 69.823 | 72.429 | 0.9640 | 56.897 | 59.518 | 0.9560 |
+| A->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 8.949 | 9.082 | 0.9854 | 8.252 | 8.286 | 0.9959 |
+| A->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -14.944 | -14.813 | 1.0088 | -10.577 | -10.548 | 1.0028 |
+| A->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 54.143 | 56.811 | 0.9530 | 45.607 | 48.280 | 0.9446 |
+| A->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 54.870 | 57.530 | 0.9538 | 46.226 | 48.898 | 0.9454 |
+| B->SUM positive_unate cell_rise @ 0.005 pF (ps) | 185.96 | 191.21 | 0.9725 | 406.44 | 392.33 | 1.0359 |
+| B->SUM positive_unate cell_rise @ 0.02 pF (ps) | 290.27 | 295.74 | 0.9815 | 588.53 | 573.72 | 1.0258 |
+| B->SUM positive_unate cell_fall @ 0.005 pF (ps) | 439.91 | 463.17 | 0.9498 | 1021.46 | 1087.82 | 0.9390 |
+| B->SUM positive_unate cell_fall @ 0.02 pF (ps) | 524.56 | 549.05 | 0.9554 | 1192.58 | 1262.31 | 0.9448 |
+| B->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.46 | 71.67 | 0.9831 | 132.53 | 132.72 | 0.9986 |
+| B->SUM positive_unate rise_transition @ 0.02 pF (ps) | 204.07 | 205.08 | 0.9951 | 349.21 | 350.01 | 0.9977 |
+| B->SUM positive_unate fall_transition @ 0.005 pF (ps) | 83.03 | 85.93 | 0.9663 | 172.23 | 180.06 | 0.9565 |
+| B->SUM positive_unate fall_transition @ 0.02 pF (ps) | 141.90 | 145.19 | 0.9773 | 290.09 | 298.46 | 0.9720 |
+| B->SUM positive_unate rise_energy @ 0.005 pF (fJ) | 12.328 | 12.507 | 0.9857 | 9.910 | 10.137 | 0.9777 |
+| B->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 37.010 | 37.200 | 0.9949 | 29.413 | 29.652 | 0.9919 |
+| B->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 15.638 | 15.019 | 1.0412 | 13.650 | 12.999 | 1.0501 |
+| B->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -8.378 | -9.008 | 0.9301 | -5.262 | -5.921 | 0.8887 |
+| B->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 25.410 | 26.928 | 0.9436 | 21.263 | 22.758 | 0.9343 |
+| B->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 26.101 | 27.624 | 0.9449 | 21.862 | 23.360 | 0.9359 |
+| B->SUM negative_unate cell_rise @ 0.005 pF (ps) | 468.02 | 554.28 | 0.8444 | 1051.11 | 1254.11 | 0.8381 |
+| B->SUM negative_unate cell_rise @ 0.02 pF (ps) | 570.60 | 657.40 | 0.8680 | 1228.38 | 1432.39 | 0.8576 |
+| B->SUM negative_unate cell_fall @ 0.005 pF (ps) | 403.63 | 414.27 | 0.9743 | 950.36 | 954.48 | 0.9957 |
+| B->SUM negative_unate cell_fall @ 0.02 pF (ps) | 473.73 | 485.42 | 0.9759 | 1089.65 | 1096.26 | 0.9940 |
+| B->SUM negative_unate rise_transition @ 0.005 pF (ps) | 68.96 | 71.56 | 0.9636 | 128.02 | 132.41 | 0.9668 |
+| B->SUM negative_unate rise_transition @ 0.02 pF (ps) | 202.32 | 203.56 | 0.9939 | 342.70 | 345.69 | 0.9914 |
+| B->SUM negative_unate fall_transition @ 0.005 pF (ps) | 64.74 | 66.60 | 0.9721 | 141.00 | 145.19 | 0.9711 |
+| B->SUM negative_unate fall_transition @ 0.02 pF (ps) | 125.51 | 127.25 | 0.9863 | 256.86 | 260.71 | 0.9853 |
+| B->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 45.359 | 47.073 | 0.9636 | 38.064 | 39.371 | 0.9668 |
+| B->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 69.988 | 71.687 | 0.9763 | 57.522 | 58.822 | 0.9779 |
+| B->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 10.710 | 9.813 | 1.0914 | 9.581 | 8.738 | 1.0965 |
+| B->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -13.180 | -14.069 | 0.9368 | -9.247 | -10.082 | 0.9172 |
+| B->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 55.069 | 56.287 | 0.9784 | 46.905 | 47.595 | 0.9855 |
+| B->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 55.786 | 56.972 | 0.9792 | 47.514 | 48.190 | 0.9860 |
+| CIN->SUM positive_unate cell_rise @ 0.005 pF (ps) | 186.92 | 191.46 | 0.9763 | 403.93 | 389.47 | 1.0371 |
+| CIN->SUM positive_unate cell_rise @ 0.02 pF (ps) | 291.06 | 295.82 | 0.9839 | 585.98 | 570.82 | 1.0266 |
+| CIN->SUM positive_unate cell_fall @ 0.005 pF (ps) | 429.94 | 451.49 | 0.9523 | 1017.18 | 1077.89 | 0.9437 |
+| CIN->SUM positive_unate cell_fall @ 0.02 pF (ps) | 514.61 | 537.40 | 0.9576 | 1188.43 | 1252.51 | 0.9488 |
+| CIN->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.32 | 71.55 | 0.9828 | 132.47 | 132.65 | 0.9986 |
+| CIN->SUM positive_unate rise_transition @ 0.02 pF (ps) | 203.80 | 204.81 | 0.9951 | 349.06 | 349.84 | 0.9978 |
+| CIN->SUM positive_unate fall_transition @ 0.005 pF (ps) | 83.03 | 85.92 | 0.9664 | 172.24 | 180.07 | 0.9565 |
+| CIN->SUM positive_unate fall_transition @ 0.02 pF (ps) | 141.89 | 145.19 | 0.9773 | 290.09 | 298.46 | 0.9719 |
+| CIN->SUM positive_unate rise_energy @ 0.005 pF (fJ) | 14.963 | 15.205 | 0.9841 | 12.301 | 12.530 | 0.9818 |
+| CIN->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 39.645 | 39.900 | 0.9936 | 31.811 | 32.053 | 0.9924 |
+| CIN->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 12.470 | 12.891 | 0.9674 | 10.770 | 11.410 | 0.9439 |
+| CIN->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -11.540 | -11.131 | 1.0367 | -8.138 | -7.507 | 1.0841 |
+| CIN->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 25.433 | 26.968 | 0.9431 | 21.535 | 23.068 | 0.9336 |
+| CIN->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 26.160 | 27.698 | 0.9445 | 22.159 | 23.689 | 0.9354 |
+| CIN->SUM negative_unate cell_rise @ 0.005 pF (ps) | 436.97 | 528.49 | 0.8268 | 967.77 | 1197.26 | 0.8083 |
+| CIN->SUM negative_unate cell_rise @ 0.02 pF (ps) | 538.82 | 630.65 | 0.8544 | 1142.21 | 1372.23 | 0.8324 |
+| CIN->SUM negative_unate cell_fall @ 0.005 pF (ps) | 396.16 | 411.53 | 0.9626 | 920.14 | 943.33 | 0.9754 |
+| CIN->SUM negative_unate cell_fall @ 0.02 pF (ps) | 466.25 | 482.67 | 0.9660 | 1059.42 | 1085.10 | 0.9763 |
+| CIN->SUM negative_unate rise_transition @ 0.005 pF (ps) | 67.91 | 69.78 | 0.9733 | 125.07 | 127.91 | 0.9778 |
+| CIN->SUM negative_unate rise_transition @ 0.02 pF (ps) | 202.38 | 203.61 | 0.9939 | 342.87 | 345.14 | 0.9934 |
+| CIN->SUM negative_unate fall_transition @ 0.005 pF (ps) | 63.20 | 65.41 | 0.9662 | 129.79 | 135.25 | 0.9596 |
+| CIN->SUM negative_unate fall_transition @ 0.02 pF (ps) | 117.56 | 120.07 | 0.9791 | 237.36 | 243.26 | 0.9757 |
+| CIN->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 41.678 | 44.287 | 0.9411 | 34.504 | 37.052 | 0.9312 |
+| CIN->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 66.292 | 68.895 | 0.9622 | 53.925 | 56.495 | 0.9545 |
+| CIN->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 12.399 | 12.144 | 1.0209 | 10.857 | 10.546 | 1.0295 |
+| CIN->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -11.532 | -11.787 | 0.9783 | -8.002 | -8.311 | 0.9627 |
+| CIN->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 54.076 | 56.431 | 0.9583 | 45.301 | 47.598 | 0.9517 |
+| CIN->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 54.761 | 57.108 | 0.9589 | 45.887 | 48.183 | 0.9523 |
 | leakage A=0 B=0 CIN=0 (pW) | 32.594 | 32.363 | 1.0071 | 36.708 | 36.622 | 1.0023 |
-| leakage A=0 B=0 CIN=1 (pW) | 38.191 | 37.773 | 1.0111 | 38.738 | 34.701 | 1.1163 |
-| leakage A=0 B=1 CIN=0 (pW) | 40.264 | 35.610 | 1.1307 | 39.561 | 35.107 | 1.1269 |
-| leakage A=0 B=1 CIN=1 (pW) | 24.571 | 40.040 | 0.6137 | 25.773 | 35.988 | 0.7162 |
-| leakage A=1 B=0 CIN=0 (pW) | 30.473 | 35.236 | 0.8648 | 26.356 | 34.686 | 0.7598 |
-| leakage A=1 B=0 CIN=1 (pW) | 37.667 | 35.609 | 1.0578 | 39.701 | 35.090 | 1.1314 |
-| leakage A=1 B=1 CIN=0 (pW) | 35.310 | 33.089 | 1.0671 | 38.953 | 33.705 | 1.1557 |
+| leakage A=0 B=0 CIN=1 (pW) | 37.931 | 37.773 | 1.0042 | 34.652 | 34.701 | 0.9986 |
+| leakage A=0 B=1 CIN=0 (pW) | 35.723 | 35.610 | 1.0032 | 35.060 | 35.107 | 0.9987 |
+| leakage A=0 B=1 CIN=1 (pW) | 34.338 | 40.040 | 0.8576 | 35.367 | 35.988 | 0.9828 |
+| leakage A=1 B=0 CIN=0 (pW) | 35.274 | 35.236 | 1.0011 | 34.941 | 34.686 | 1.0074 |
+| leakage A=1 B=0 CIN=1 (pW) | 32.890 | 35.609 | 0.9236 | 34.950 | 35.090 | 0.9960 |
+| leakage A=1 B=1 CIN=0 (pW) | 30.321 | 33.089 | 0.9164 | 34.109 | 33.705 | 1.0120 |
 | leakage A=1 B=1 CIN=1 (pW) | 37.273 | 43.253 | 0.8618 | 34.047 | 34.727 | 0.9804 |
 
-Largest |ours / kit - 1|: tt: delays and transitions 20.6 %, cycle energy 12.3 %, input cap 8.8 %, leakage 38.6 %; ss: delays and transitions 26.6 %, cycle energy 10.9 %, input cap 11.7 %, leakage 28.4 %.
+Largest |ours / kit - 1|: tt: delays and transitions 22.4 %, cycle energy 5.7 %, input cap 9.2 %, leakage 14.2 %; ss: delays and transitions 27.8 %, cycle energy 6.6 %, input cap 8.9 %, leakage 2.0 %.
 
 Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output; energy = energy drawn from VPWR (with VPB) in the 5 ns window of the output edge, the leakage of the state after the edge removed (DC leakage power x window), and the load's C*V^2/2 removed on either edge (internal energy in the kit Liberty's rise_power / fall_power convention: positive on the rise, negative on the fall); cycle_energy = rise + fall (+ C*V^2 switching energy = the supply's energy per cycle); input cap = input charge over an edge / V at 0.005 pF; leakage = V x DC supply current per input state. Width in sites from the outline 236/0 (ours) and areaid.sc 81/4 (kit) in the GDS; W from the extracted netlists. Bench: viafinger.char.compare; tests/test_report.py re-measures every figure of ours with its own deck (tests/report_bench/) and checks the kit cell's against fixtures that deck wrote (tests/fixtures/report_kit/: their inputs hashed, a fixed sample simulated again).
 
 ## Sign-off
 
 Magic drc(full) in the tapped two-row context: 0 errors; kit KLayout deck (feol, beol, offgrid): 0 errors; layer checks: 0 errors; LVS (netgen, Magic extraction vs cdl/viafinger_hd__fa_1.cdl): match.
-<!-- inputs c5cfc4eb2c9a1805 -->
+<!-- inputs 05cab958658cd3ba -->

@@ -25,7 +25,7 @@ Pitches: 5 contacted, 0 uncontacted, 1 break. Sum of the pitches plus 0.470 um f
 
 One site less (9 sites = 4.14 um) does not fit: the strip places there, but A and B, on neighbouring router tracks, lack room for access vias apart in x: OpenROAD's pin access kept 1 usable access point on A and 2 on B (the kit's worst pin 3), and picorv32 stopped with met1 spacing violations between A and B; the tenth site widens the break. Seven gate columns and the n row's break need more than 8 sites whatever the order: the edge margins and strip ends (0.79 um), seven gates (1.05 um), the break's gap (0.79 um) and five more gaps, of which one at most is uncontacted (0.21 um, the others 0.27 um; only s in the n row and u in the p row join two series devices and nothing else, and a gap is uncontacted only where both rows are): 3.920 um > 3.68 um. Drawn, all five are contacted and the two beside the output inverters step from their W to the stages' (diff.sd_width past the wider gate): 4.135 um without the tenth site's widening. One break at least: with the output inverters the n row has four odd diffusion nodes (COUT, SUM, majb, and t with three terminals); the kit's OAI21 order (majb at sumb) has six, two breaks, 10 sites.
 
-met1 inside the cell: 2 shapes off the rails (each OBS in the LEF), for these uses:
+met1 inside the cell: 2 shapes off the rails (in the LEF the pin's shapes where on a pin's net, else OBS), for these uses:
 
 | met1 | reason |
 |---|---|
@@ -203,4 +203,4 @@ Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output
 ## Sign-off
 
 Magic drc(full) in the tapped two-row context: 0 errors; kit KLayout deck (feol, beol, offgrid): 0 errors; layer checks: 0 errors; LVS (netgen, Magic extraction vs cdl/viafinger_hd__ha_1.cdl): match.
-<!-- inputs 5c0aee527631b7ec -->
+<!-- inputs a598c39ebc1bf45d -->

@@ -24,7 +24,7 @@ Pitches: 4 contacted, 1 uncontacted, 0 breaks. Sum of the pitches plus 0.480 um 
 
 One site less (7 sites = 3.22 um) does not fit: the strip places there, but C's access vias on router track 2 lack met1.space to the Rn stub: OpenROAD's pin access kept 2 usable access points on C (the kit's worst pin 4); the eighth site widens x2's n node (gap 4). Fewer than 7: six gate columns with four contacted inner gaps (0.42 um pitch) and one uncontacted (0.36, the series node x1: every other node joins three devices or a supply), and 0.47 um from each outer gate centre to its cell edge, need 2.98 um at the least, more than 6 sites (2.76 um); as placed, with the W step at the inverter and room for B's first contact, 3.20 um. Any unbroken strip runs from X to x2 (the odd nodes of each row's graph) and leaves only x1 uncontacted, so no column order does better.
 
-met1 inside the cell: 2 shapes off the rails (each OBS in the LEF), for these uses:
+met1 inside the cell: 2 shapes off the rails (in the LEF the pin's shapes where on a pin's net, else OBS), for these uses:
 
 | met1 | reason |
 |---|---|
@@ -164,4 +164,4 @@ Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output
 ## Sign-off
 
 Magic drc(full) in the tapped two-row context: 0 errors; kit KLayout deck (feol, beol, offgrid): 0 errors; layer checks: 0 errors; LVS (netgen, Magic extraction vs cdl/viafinger_hd__maj3_1.cdl): match.
-<!-- inputs 676a897af3ec7030 -->
+<!-- inputs af2629cd9e84cc7a -->

@@ -22,7 +22,7 @@ Pitches: 3 contacted, 0 uncontacted, 1 break. Sum of the pitches plus 0.480 um f
 
 One site less (6 sites = 2.76 um) does not fit: the strip needs 3.195 um (5 gates, the p row's break 0.79 um, one W step of 0.055 um for the NOR pfets): 7 sites (3.22 um); 6 sites are 2.76 um. The p row breaks because the AOI21 pull-up with (A | B) at VPWR and the nor-gated pfet at X has four odd diffusion nodes (VPWR, y1p, nor, X). The other series order (nor-gated pfet at VPWR) has two (nor, y1p) and places in 2.62 um (6 sites), but it is a different cell on the bench: its y1p no longer sits between two off pfets in the A&B state (no stack effect: the two AOI pfets leak at the full supply) and it charges y1p in the arcs where nor toggles, the worst-energy arcs; and both of its unbroken column orders put X's p node between the two y1p nodes and beside a gate contact whose window is shut (contacted gaps on both sides), so X cannot pass from its p node to its n node between that contact and the next (0.46 um between their li1 with the next one at the far end of its window; an li1 track and its two spaces need 0.51 um). The kit's xor2_1 has the same NOR2 + AOI21 in 7 sites.
 
-met1 inside the cell: 1 shape off the rails (each OBS in the LEF), for these uses:
+met1 inside the cell: 1 shape off the rails (in the LEF the pin's shapes where on a pin's net, else OBS), for these uses:
 
 | met1 | reason |
 |---|---|
@@ -172,4 +172,4 @@ Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output
 ## Sign-off
 
 Magic drc(full) in the tapped two-row context: 0 errors; kit KLayout deck (feol, beol, offgrid): 0 errors; layer checks: 0 errors; LVS (netgen, Magic extraction vs cdl/viafinger_hd__xor2_1.cdl): match.
-<!-- inputs 58e4d363393182f8 -->
+<!-- inputs 7540622912d94fde -->
