@@ -67,4 +67,3 @@ def aim_sites(cell: str) -> int | None:
     if cell in aims:
         return int(aims[cell])
     return kit_sites(cd.kit_equivalent) - 1 if cd.notes.get("narrower") else None
-

@@ -633,7 +633,7 @@ def met1_more(ours: Met1, kit: Met1) -> list[str]:
         out.append(f"{ours.blocked} tracks blocked > {kit.blocked}")
     if ours.taken > kit.taken:
         out.append(f"{ours.taken} tracks taken (OBS and pins) > {kit.taken}")
-    if ours.crossing > max(CROSSING_MAX, kit.crossing):
+    if ours.crossing > CROSSING_MAX:
         out.append(f"a met1 shape crosses {ours.crossing} tracks > {CROSSING_MAX}")
     return out
 
