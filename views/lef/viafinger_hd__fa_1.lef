@@ -11,7 +11,7 @@ MACRO viafinger_hd__fa_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.507000 ;
+    ANTENNAGATEAREA 0.525000 ;
     PORT
       LAYER li1 ;
         RECT 3.095 0.975 3.425 1.275 ;
@@ -29,7 +29,7 @@ MACRO viafinger_hd__fa_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.507000 ;
+    ANTENNAGATEAREA 0.525000 ;
     PORT
       LAYER li1 ;
         RECT 5.745 1.435 5.915 1.765 ;
@@ -50,7 +50,7 @@ MACRO viafinger_hd__fa_1
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.370500 ;
+    ANTENNAGATEAREA 0.379500 ;
     PORT
       LAYER li1 ;
         RECT 5.035 0.765 5.575 1.145 ;
