@@ -25,7 +25,8 @@ drawn, the 8x8 multiplier block, the compressor's planted fault and the next rel
 routability gate (`block/dense`, below) our cells reach 0 detailed-routing violations within
 the cap (the kit twin's 4 iterations plus a margin of 4) after 5 iterations, since fa_1's redraw
 (issue 24: A and B met1 pins, met1 on the kit fa_1's three tracks; before it ours needed all 8;
-`reports/routability.md`, `python -m viafinger.signoff.routability` on tree cef8214, each flow on
+`reports/routability.md`, `python -m viafinger.signoff.routability`, the flows on tree b4ddf03 with
+fa_1's CDL and LEF of d31eaee, each flow on
 1 core of an 8-core host), with Magic and KLayout DRC 0 and LVS matching. ha_1 took a tenth
 site and maj3_1 an eighth (both now the kit cell's width: rows of `UNMET.md`) so that their pins
 meet the router apart, and xor2_1 gave up one met1 wire; ha_1, maj3_1 and xor2_1 still take more
@@ -419,7 +420,8 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   match; the twin must pass it. Ours passes it since issue 15's changes to ha_1, maj3_1 and
   xor2_1, and since fa_1's redraw of issue 24 after 5 iterations: violations 532, 214, 170, 14,
   0, the twin 384, 130, 101, 0 (`reports/routability.md`, `python -m viafinger.signoff.routability`
-  on tree cef8214, each flow on 1 core of an 8-core host; before the redraw, at the last
+  on tree b4ddf03 with fa_1's CDL and LEF of d31eaee, each flow on 1 core of an 8-core host;
+  before the redraw, at the last
   iteration the cap allows, 856, 657, 744, 70, 2, 1, 1, 0: the same page on tree 1ec3395; before
   issue 15 ours stopped at 17: tree 4a5445b). Per cell beside its kit cell, from the LEFs,
   counted alike (`pinaccess.met1_taken`): met1 OBS area, the router's horizontal met1 tracks
@@ -558,25 +560,28 @@ The carry stage's parallel pair runs B|A from x2 and the sum stage's 3-stack CIN
 levels the band holds. The strip at the least pitches places in 15 sites (6.74 um); its contacts
 need 0.50 um more (the report: the inverters' contacts and their neighbours' share one height
 between the inverters' wide diffusions; fifteen sites would need gates jogging in poly). Sizes
-from the sweep (`reports/data/viafinger_hd__fa_1_sweep.md`, run on the drawing before issue 24;
-every aim of the report as a constraint; none of 16 variants meets all, the rule takes the
-fewest unmet, then the smallest worst delay): stage nfets 0.36 (special_nfet_01v8), carry-stage
-pfets 0.55, sum-stage pfets 0.42, inverters 0.65 / 1.00.
+from the sweep (`reports/data/viafinger_hd__fa_1_sweep.md`, `python -m viafinger.char.sweep`
+on this drawing; every aim of the report as a constraint; 3 of 16 variants meet all, the rule
+takes the one with the smallest worst delay at ss): carry-stage nfets 0.42, sum-stage nfets 0.36
+(special_nfet_01v8), carry-stage pfets 0.55, sum-stage pfets 0.42, inverters 0.65 / 1.00 (the
+same sweep on the drawing before issue 24 took carry-stage nfets 0.36, none of its variants
+meeting every aim; on this drawing that sizing misses the worst leakage at ss alone).
 
 Beside kit fa_1, both Magic-extracted the same way, one bench (0.1 ns inputs; every arc and
-sensitizing side input, both edges; `python -m viafinger report`, tree cef8214, on 1 core of an
-8-core host; before the redraw: the page on tree aa1bb70):
+sensitizing side input, both edges; `python -m viafinger report --cell viafinger_hd__fa_1` on
+tree d31eaee, 1 core of an 8-core host; before the redraw: the page on tree
+aa1bb70); every aim of the report is met:
 
 | figure | tt ours / kit | ss ours / kit | before the redraw, tt / ss |
 |---|---|---|---|
-| worst delay @ 5 fF / 20 fF (ps) | 468 / 571 vs 582 / 685 | 1061 / 1232 vs 1325 / 1503 | 479 / 581, 1102 / 1277 |
-| mean delay @ 5 fF / 20 fF (ps) | 315 / 404 vs 348 / 440 | 705 / 870 vs 783 / 953 | 320 / 411, 720 / 886 |
-| mean energy per transition @ 5 fF (fJ) | 22.31 vs 23.15 | 18.82 vs 19.62 | 22.78, 19.30 |
-| worst energy per transition @ 5 fF (fJ) | 27.55 vs 28.41 | 23.47 vs 24.14 | 29.19, 24.56 |
-| leakage mean / worst (pW) | 34.5 / 37.9 vs 36.6 / 43.3 | 35.0 / 36.7 vs 35.1 / 36.6 (worst UNMET) | 34.5 / 40.3, 35.0 / 39.7 |
+| worst delay @ 5 fF / 20 fF (ps) | 477 / 580 vs 582 / 685 | 1073 / 1250 vs 1325 / 1503 | 479 / 581, 1102 / 1277 |
+| mean delay @ 5 fF / 20 fF (ps) | 317 / 406 vs 348 / 440 | 701 / 867 vs 783 / 953 | 320 / 411, 720 / 886 |
+| mean energy per transition @ 5 fF (fJ) | 22.48 vs 23.15 | 18.97 vs 19.62 | 22.78, 19.30 |
+| worst energy per transition @ 5 fF (fJ) | 27.71 vs 28.41 | 23.60 vs 24.14 | 29.19, 24.56 |
+| leakage mean / worst (pW) | 34.5 / 37.8 vs 36.6 / 43.3 | 34.9 / 36.6 vs 35.1 / 36.6 | 34.5 / 40.3, 35.0 / 39.7 |
 | max_capacitance COUT / SUM (pF) | 0.1600 / 0.1599 vs 0.1600 / 0.1598 | | 0.1600 / 0.1599 |
 
-Input capacitance: A 0.91x, B 1.08x, CIN 0.98x the kit's (limit 1.1x). Details and the
+Input capacitance: A 0.93x, B 1.10x (1.0956), CIN 1.00x the kit's (limit 1.1x). Details and the
 independent re-measurement: `reports/viafinger_hd__fa_1.md`.
 
 ## The majority cell against kit maj3_1

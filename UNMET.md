@@ -9,7 +9,6 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `viafinger_hd__fa_1/width` | width of viafinger_hd__fa_1 | <= 15 sites (the library's aim, viafinger/library.yaml aims.width_sites; kit fa_1: 16) | 16 sites | the strip at the least pitches of the generator's rules (a)-(c) places in 15 sites (6.74 um of 6.90); its gate contacts need 0.50 um more (7.24 um): the inverters' contacts and A's beside each sit at one height between the inverters' wide diffusions (gaps of 0.43 and 0.425 um instead of 0.27), the 3-stack's contacts protrude into the uncontacted y2 and y3 and B's into the cobar node; fifteen sites need gates that jog in poly (reports/viafinger_hd__fa_1.md) |
 | `viafinger_hd__ha_1/width` | width of viafinger_hd__ha_1 | < 10 sites (kit ha_1: 10) | 10 sites | the strip places in 9; the tenth widens the break so that A and B, on neighbouring router tracks, have access vias apart in x (in 9 sites 1 and 2 usable access points, the kit's worst pin 3: tests/cases/pinaccess/ha_1_nine_sites.patch, tests/test_pinaccess.py) |
 | `viafinger_hd__maj3_1/width` | width of viafinger_hd__maj3_1 | < 8 sites (kit maj3_1: 8) | 8 sites | the strip places in 7; the eighth widens x2's n node so that C's access vias clear the Rn stub (in 7 sites 2 usable access points on C, the kit's worst pin 4) |
-| `viafinger_hd__fa_1/worst_leakage/ss` | worst leakage over the input vectors of viafinger_hd__fa_1, ss | <= kit fa_1 (36.622 pW) | 36.708 pW | state A=B=CIN=0, 1.0023x the kit's worst (its own, the same state); 39.701 pW (1.084x) before the redraw of issue 24, whose 3-stack order CIN-B-A (rule (g)) took the worst state off A=1 B=0 CIN=1; mean leakage 0.997x at ss, 0.94x at tt (reports/viafinger_hd__fa_1.md) |
 | `viafinger_hd__ha_1/worst_energy_per_transition@0.005pF/tt` | worst internal energy per output transition of viafinger_hd__ha_1, 0.005 pF, tt | <= kit ha_1 (22.423 fJ) | 27.293 fJ | the one-break order hangs the OAI21's t on sumb: it swings in the four arcs that switch both outputs; every swept sizing fails it (reports/viafinger_hd__ha_1.md, reports/data/viafinger_hd__ha_1_sweep.md) |
 | `viafinger_hd__ha_1/worst_energy_per_transition@0.02pF/tt` | worst internal energy per output transition of viafinger_hd__ha_1, 0.02 pF, tt | <= kit ha_1 (22.833 fJ) | 27.668 fJ | as above |
 | `viafinger_hd__ha_1/worst_energy_per_transition@0.005pF/ss` | worst internal energy per output transition of viafinger_hd__ha_1, 0.005 pF, ss | <= kit ha_1 (19.166 fJ) | 23.413 fJ | as above |

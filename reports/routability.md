@@ -1,6 +1,6 @@
 # Routability: the dense block and each cell's pin access
 
-Written by `make routability` (`python -m viafinger.signoff.routability`) on tree cef8214 with uncommitted changes; the flows ran on tree 0968dbd with uncommitted changes (kit twin) and cef8214 with uncommitted changes (ours), on 1 core(s) each, a host with 8 cores.
+Written by `make routability` (`python -m viafinger.signoff.routability`) on tree d31eaee with uncommitted changes; the flows ran on tree b4ddf03 with uncommitted changes (kit twin) and b4ddf03 with uncommitted changes (ours), on 1 core(s) each, a host with 8 cores.
 
 ## The dense block beside its kit twin
 

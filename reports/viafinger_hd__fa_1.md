@@ -46,30 +46,29 @@ Stage widths (W in um) swept on the C-only Magic-extracted netlist of each varia
 | variant | carry n | carry p | sum n | sum p | inv n | inv p | worst delay @ 0.005 pF tt (ps) | worst delay @ 0.02 pF tt (ps) | worst delay @ 0.005 pF ss (ps) | worst delay @ 0.02 pF ss (ps) | mean delay @ 0.005 pF tt (ps) | mean delay @ 0.02 pF tt (ps) | mean delay @ 0.005 pF ss (ps) | mean delay @ 0.02 pF ss (ps) | worst energy/transition @ 0.005 pF tt (fJ) | worst energy/transition @ 0.02 pF tt (fJ) | worst energy/transition @ 0.005 pF ss (fJ) | worst energy/transition @ 0.02 pF ss (fJ) | mean energy/transition @ 0.005 pF tt (fJ) | mean energy/transition @ 0.02 pF tt (fJ) | mean energy/transition @ 0.005 pF ss (fJ) | mean energy/transition @ 0.02 pF ss (fJ) | mean leakage tt (pW) | mean leakage ss (pW) | worst leakage tt (pW) | worst leakage ss (pW) | input cap A tt (fF) | input cap B tt (fF) | input cap CIN tt (fF) | input cap A ss (fF) | input cap B ss (fF) | input cap CIN ss (fF) | verdict |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
 | kit | - | - | - | - | - | - | 581.9 | 685 | 1325 | 1503 | 348.4 | 439.9 | 783.5 | 953.4 | 28.41 | 28.76 | 24.14 | 24.46 | 23.15 | 23.52 | 19.62 | 19.94 | 36.62 | 35.08 | 43.25 | 36.62 | 7.592 | 6.563 | 4.955 | 7.925 | 6.863 | 5.236 | - |
-| cdl = carry p 0.55, n 0.36 (chosen) | 0.36 | 0.55 | 0.36 | 0.42 | 0.65 | 1 | 478.5 | 581 | 1102 | 1277 | 320.4 | 410.6 | 719.6 | 886.5 | 29.19 | 29.56 | 24.56 | 24.89 | 22.78 | 23.13 | 19.3 | 19.62 | 34.54 | 34.98 | 40.26 | 39.7 | 6.926 | 7.137 | 4.869 | 6.999 | 7.484 | 5.145 | chosen |
-| kit sizing | 0.42 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | 567.4 | 670.1 | 1285 | 1460 | 348.5 | 440.3 | 780.5 | 950.9 | 29.57 | 29.89 | 24.76 | 25.07 | 23.05 | 23.39 | 19.52 | 19.82 | 36.62 | 35.03 | 43.25 | 39.85 | 6.884 | 7.135 | 4.92 | 6.933 | 7.459 | 5.192 | fails: mean delay @ 0.005 pF tt (ps), mean delay @ 0.02 pF tt (ps), worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), worst leakage ss (pW) |
-| carry n 0.36 | 0.36 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | 558.6 | 661.2 | 1256 | 1431 | 345.8 | 437.5 | 781.8 | 952.2 | 29.25 | 29.58 | 24.51 | 24.81 | 22.88 | 23.22 | 19.36 | 19.66 | 36.66 | 35.07 | 43.25 | 39.85 | 6.756 | 7.004 | 4.853 | 6.788 | 7.314 | 5.118 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), mean leakage tt (pW), worst leakage ss (pW) |
-| sum n 0.36 | 0.42 | 0.42 | 0.36 | 0.42 | 0.65 | 1 | 560.1 | 662.6 | 1306 | 1482 | 343 | 434.6 | 776.8 | 946.6 | 29.13 | 29.45 | 24.4 | 24.71 | 22.72 | 23.06 | 19.2 | 19.51 | 36.69 | 35.07 | 43.25 | 39.81 | 6.789 | 7.008 | 4.81 | 6.823 | 7.319 | 5.068 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), mean leakage tt (pW), worst leakage ss (pW) |
-| carry n 0.50 | 0.5 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | does not fit |
-| carry p 0.55 | 0.42 | 0.55 | 0.42 | 0.42 | 0.65 | 1 | 491.2 | 593.7 | 1141 | 1318 | 327.6 | 418.1 | 720.3 | 887.6 | 29.97 | 30.34 | 25.19 | 25.52 | 23.29 | 23.64 | 19.78 | 20.09 | 34.43 | 34.9 | 40.15 | 39.74 | 7.151 | 7.398 | 5.046 | 7.254 | 7.772 | 5.343 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.02 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ), mean energy per transition @ 0.02 pF ss (fJ), worst leakage ss (pW), input cap B tt (fF), input cap B ss (fF) |
-| sum p 0.55 | 0.42 | 0.42 | 0.42 | 0.55 | 0.65 | 1 | 582 | 684.9 | 1319 | 1495 | 335.8 | 425.9 | 743.5 | 910.2 | 30.48 | 30.81 | 25.67 | 25.97 | 23.7 | 24.05 | 20.14 | 20.45 | 34.85 | 34.96 | 40.52 | 39.85 | 7.087 | 7.406 | 5.153 | 7.183 | 7.778 | 5.473 | fails: worst delay @ 0.005 pF tt (ps), worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.02 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ), mean energy per transition @ 0.02 pF ss (fJ), worst leakage ss (pW), input cap B tt (fF), input cap B ss (fF) |
-| carry p 0.65 | 0.42 | 0.65 | 0.42 | 0.42 | 0.65 | 1 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | does not fit |
-| inv 0.55/0.84 | 0.42 | 0.42 | 0.42 | 0.42 | 0.55 | 0.84 | 554.4 | 675.6 | 1249 | 1454 | 348.5 | 456 | 766.6 | 960.9 | 27.98 | 28.29 | 23.45 | 23.72 | 21.73 | 22.05 | 18.4 | 18.67 | 35.73 | 34.02 | 43.16 | 38.85 | 6.909 | 7.142 | 4.921 | 6.959 | 7.469 | 5.194 | fails: mean delay @ 0.005 pF tt (ps), mean delay @ 0.02 pF tt (ps), mean delay @ 0.02 pF ss (ps), worst leakage ss (pW), output nfet W, output pfet W |
+| cdl = carry p 0.55, sum n 0.36 (chosen) | 0.42 | 0.55 | 0.36 | 0.42 | 0.65 | 1 | 477 | 579.6 | 1073 | 1250 | 316.9 | 406.5 | 701.5 | 866.7 | 27.71 | 28.11 | 23.6 | 23.97 | 22.48 | 22.85 | 18.97 | 19.3 | 34.5 | 34.94 | 37.77 | 36.62 | 7.025 | 7.191 | 4.935 | 7.366 | 7.44 | 5.14 | chosen |
+| kit sizing | 0.42 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | 565.2 | 668.2 | 1287 | 1465 | 342.9 | 434.1 | 765.7 | 934.7 | 27.96 | 28.32 | 23.73 | 24.07 | 22.59 | 22.95 | 19.05 | 19.36 | 36.62 | 35.03 | 43.25 | 36.52 | 6.885 | 7.05 | 4.906 | 7.195 | 7.265 | 5.103 | meets the rule |
+| carry n 0.36 | 0.36 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | 553.6 | 656.6 | 1258 | 1436 | 340.2 | 431.3 | 767 | 935.9 | 27.6 | 27.97 | 23.42 | 23.75 | 22.42 | 22.78 | 18.89 | 19.21 | 36.66 | 35.07 | 43.25 | 36.6 | 6.755 | 6.921 | 4.839 | 7.052 | 7.122 | 5.03 | fails: mean leakage tt (pW) |
+| sum n 0.36 | 0.42 | 0.42 | 0.36 | 0.42 | 0.65 | 1 | 556 | 658.7 | 1304 | 1482 | 337.4 | 428.3 | 761.8 | 930.1 | 27.5 | 27.86 | 23.28 | 23.62 | 22.26 | 22.62 | 18.73 | 19.05 | 36.69 | 35.07 | 43.25 | 36.62 | 6.757 | 6.941 | 4.811 | 7.055 | 7.142 | 4.993 | fails: mean leakage tt (pW) |
+| carry n 0.50 | 0.5 | 0.42 | 0.42 | 0.42 | 0.65 | 1 | 579.3 | 682.3 | 1324 | 1502 | 338.5 | 429.6 | 762 | 930.7 | 28.36 | 28.73 | 24.14 | 24.46 | 22.8 | 23.16 | 19.25 | 19.56 | 36.75 | 35.12 | 43.25 | 36.6 | 7.079 | 7.237 | 5 | 7.388 | 7.456 | 5.2 | fails: worst energy per transition @ 0.02 pF ss (fJ), mean leakage tt (pW), mean leakage ss (pW), input cap B tt (fF) |
+| carry p 0.55 | 0.42 | 0.55 | 0.42 | 0.42 | 0.65 | 1 | 484.2 | 587 | 1101 | 1274 | 322 | 411.9 | 705.5 | 871.3 | 28.13 | 28.54 | 23.95 | 24.31 | 22.81 | 23.19 | 19.28 | 19.61 | 34.43 | 34.9 | 37.77 | 36.52 | 7.152 | 7.3 | 5.029 | 7.506 | 7.563 | 5.249 | fails: input cap B tt (fF), input cap B ss (fF) |
+| sum p 0.55 | 0.42 | 0.42 | 0.42 | 0.55 | 0.65 | 1 | 574.9 | 678 | 1313 | 1491 | 330.8 | 420.4 | 730.4 | 895.9 | 28.42 | 28.77 | 24.18 | 24.48 | 23.23 | 23.6 | 19.66 | 19.98 | 34.85 | 34.96 | 40.52 | 36.52 | 7.154 | 7.281 | 5.104 | 7.51 | 7.542 | 5.347 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.02 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ), mean energy per transition @ 0.02 pF ss (fJ), input cap B tt (fF) |
+| carry p 0.65 | 0.42 | 0.65 | 0.42 | 0.42 | 0.65 | 1 | 474.2 | 559.5 | 1103 | 1276 | 310.1 | 399.1 | 665.5 | 828.8 | 28.61 | 29.02 | 24.35 | 24.73 | 23.14 | 23.53 | 19.57 | 19.9 | 34.31 | 35.2 | 37.77 | 36.77 | 7.375 | 7.479 | 5.102 | 7.742 | 7.779 | 5.353 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), mean energy per transition @ 0.02 pF tt (fJ), mean leakage ss (pW), worst leakage ss (pW), input cap B tt (fF), input cap B ss (fF) |
+| inv 0.55/0.84 | 0.42 | 0.42 | 0.42 | 0.42 | 0.55 | 0.84 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | does not fit |
 | inv 2 fingers | 0.42 | 0.42 | 0.42 | 0.42 | 1.3 | 2 | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | does not fit |
-| carry p 0.55, sum n 0.36 | 0.42 | 0.55 | 0.36 | 0.42 | 0.65 | 1 | 485.5 | 588 | 1102 | 1277 | 322.5 | 412.7 | 716.6 | 883.3 | 29.49 | 29.86 | 24.81 | 25.14 | 22.96 | 23.31 | 19.46 | 19.78 | 34.5 | 34.94 | 40.15 | 39.7 | 7.055 | 7.271 | 4.936 | 7.144 | 7.631 | 5.218 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), worst leakage ss (pW), input cap B tt (fF), input cap B ss (fF) |
-| p 0.55, n 0.36 | 0.36 | 0.55 | 0.36 | 0.55 | 0.65 | 1 | 491 | 593.8 | 1087 | 1264 | 307.9 | 396.4 | 683.6 | 846.9 | 30.13 | 30.47 | 25.44 | 25.76 | 23.42 | 23.78 | 19.92 | 20.24 | 32.77 | 34.91 | 37.67 | 39.7 | 7.129 | 7.403 | 5.102 | 7.249 | 7.798 | 5.426 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.02 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ), mean energy per transition @ 0.02 pF ss (fJ), worst leakage ss (pW), input cap B tt (fF), input cap B ss (fF) |
-| n 0.36 | 0.36 | 0.42 | 0.36 | 0.42 | 0.65 | 1 | 551.4 | 653.9 | 1276 | 1452 | 340.3 | 431.8 | 777.9 | 947.8 | 28.84 | 29.16 | 24.17 | 24.47 | 22.54 | 22.88 | 19.04 | 19.35 | 36.73 | 35.11 | 43.25 | 39.81 | 6.66 | 6.874 | 4.743 | 6.679 | 7.172 | 4.994 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), mean leakage tt (pW), mean leakage ss (pW), worst leakage ss (pW) |
-| carry p 0.55, carry n 0.36 | 0.36 | 0.55 | 0.42 | 0.42 | 0.65 | 1 | 489.2 | 586.7 | 1141 | 1318 | 325.5 | 415.9 | 723.5 | 890.9 | 29.65 | 30.02 | 24.91 | 25.24 | 23.12 | 23.47 | 19.62 | 19.93 | 34.47 | 34.93 | 40.26 | 39.74 | 7.022 | 7.267 | 4.979 | 7.109 | 7.627 | 5.269 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), worst leakage ss (pW), input cap B tt (fF), input cap B ss (fF) |
-| sum p 0.55, n 0.36 | 0.36 | 0.42 | 0.36 | 0.55 | 0.65 | 1 | 566 | 668.9 | 1311 | 1487 | 328.4 | 418.2 | 743.6 | 909.9 | 29.83 | 30.16 | 25.09 | 25.38 | 23.19 | 23.54 | 19.66 | 19.98 | 34.96 | 35.04 | 40.52 | 39.81 | 6.863 | 7.145 | 4.976 | 6.929 | 7.49 | 5.275 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.02 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ), mean energy per transition @ 0.02 pF ss (fJ), worst leakage ss (pW) |
-| sum p 0.55, sum n 0.36 | 0.42 | 0.42 | 0.36 | 0.55 | 0.65 | 1 | 574.8 | 677.7 | 1341 | 1517 | 331.1 | 421 | 742.4 | 908.7 | 30.12 | 30.45 | 25.33 | 25.62 | 23.37 | 23.72 | 19.82 | 20.13 | 34.92 | 35 | 40.52 | 39.81 | 6.992 | 7.278 | 5.043 | 7.074 | 7.637 | 5.349 | fails: worst delay @ 0.005 pF ss (ps), worst delay @ 0.02 pF ss (ps), worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), mean energy per transition @ 0.005 pF tt (fJ), mean energy per transition @ 0.02 pF tt (fJ), mean energy per transition @ 0.005 pF ss (fJ), mean energy per transition @ 0.02 pF ss (fJ), worst leakage ss (pW), input cap B tt (fF), input cap B ss (fF) |
+| carry p 0.55, n 0.36 | 0.36 | 0.55 | 0.36 | 0.42 | 0.65 | 1 | 468 | 570.6 | 1061 | 1232 | 314.8 | 404.3 | 704.5 | 869.9 | 27.55 | 27.95 | 23.47 | 23.83 | 22.3 | 22.68 | 18.82 | 19.14 | 34.54 | 34.98 | 37.93 | 36.71 | 6.892 | 7.062 | 4.868 | 7.221 | 7.296 | 5.067 | fails: worst leakage ss (pW) |
+| p 0.55, n 0.36 | 0.36 | 0.55 | 0.36 | 0.55 | 0.65 | 1 | 476.1 | 578.8 | 1072 | 1250 | 302.9 | 390.9 | 670.1 | 832.1 | 28.5 | 28.87 | 24.36 | 24.7 | 22.93 | 23.31 | 19.42 | 19.75 | 32.77 | 34.91 | 34.54 | 36.71 | 7.156 | 7.293 | 5.067 | 7.53 | 7.573 | 5.312 | fails: worst energy per transition @ 0.005 pF tt (fJ), worst energy per transition @ 0.02 pF tt (fJ), worst energy per transition @ 0.005 pF ss (fJ), worst energy per transition @ 0.02 pF ss (fJ), worst leakage ss (pW), input cap B tt (fF), input cap B ss (fF) |
+| n 0.36 | 0.36 | 0.42 | 0.36 | 0.42 | 0.65 | 1 | 544.5 | 647.2 | 1274 | 1453 | 334.8 | 425.6 | 762.9 | 931.2 | 27.14 | 27.5 | 22.97 | 23.3 | 22.09 | 22.45 | 18.58 | 18.9 | 36.73 | 35.11 | 43.25 | 36.71 | 6.625 | 6.812 | 4.744 | 6.91 | 6.999 | 4.921 | fails: mean leakage tt (pW), mean leakage ss (pW), worst leakage ss (pW) |
+| carry p 0.55, carry n 0.36 | 0.36 | 0.55 | 0.42 | 0.42 | 0.65 | 1 | 475.2 | 578 | 1101 | 1274 | 319.9 | 409.7 | 708.6 | 874.5 | 27.81 | 28.21 | 23.69 | 24.05 | 22.64 | 23.01 | 19.13 | 19.45 | 34.47 | 34.93 | 37.93 | 36.6 | 7.023 | 7.171 | 4.963 | 7.363 | 7.419 | 5.177 | meets the rule |
+| sum p 0.55, n 0.36 | 0.36 | 0.42 | 0.36 | 0.55 | 0.65 | 1 | 554.2 | 657.1 | 1300 | 1479 | 323.4 | 412.7 | 730.2 | 895.2 | 28 | 28.36 | 23.83 | 24.13 | 22.73 | 23.09 | 19.19 | 19.51 | 34.96 | 35.04 | 40.52 | 36.71 | 6.895 | 7.043 | 4.943 | 7.224 | 7.275 | 5.165 | fails: worst leakage ss (pW) |
+| sum p 0.55, sum n 0.36 | 0.42 | 0.42 | 0.36 | 0.55 | 0.65 | 1 | 565.7 | 668.6 | 1330 | 1508 | 326.1 | 415.4 | 729 | 894 | 28.17 | 28.52 | 23.96 | 24.27 | 22.9 | 23.27 | 19.34 | 19.66 | 34.92 | 35 | 40.52 | 36.62 | 7.027 | 7.172 | 5.01 | 7.37 | 7.419 | 5.237 | fails: worst delay @ 0.005 pF ss (ps), worst delay @ 0.02 pF ss (ps) |
 
 Variants that do not fit:
 
-- carry n 0.50: Magic DRC in context: 12 errors Local interconnect spacing < 34 (li.3) x12
-- carry p 0.65: Magic DRC in context: 54 errors poly contact spacing to diffusion < 38 (licon.14) x5; Local interconnect spacing < 34 (li.3) x32; poly contact spacing to P-diffusion < 47 (licon.9 + psdm.5a) x5; Core local interconnect spacing < 28 (li.c2) x8; poly spacing to Diffusion < 15 (poly.4) x4
+- inv 0.55/0.84: Magic DRC in context: 32 errors Local interconnect spacing < 34 (li.3) x32
 - inv 2 fingers: viafinger_hd__fa_1: the strip needs 7.870 um = 18 sites, asked 16
 
-Chosen: cdl = carry p 0.55, n 0.36 (carry n 0.36, carry p 0.55, sum n 0.36, sum p 0.42, inv n 0.65, inv p 1).
+Chosen: cdl = carry p 0.55, sum n 0.36 (carry n 0.42, carry p 0.55, sum n 0.36, sum p 0.42, inv n 0.65, inv p 1).
 
 ## Against sky130_fd_sc_hd__fa_1
 
@@ -79,36 +78,36 @@ Both cells C-only extracted by Magic the same way (ours: build/ext/<corner>/viaf
 
 | aim | corner | ours | kit | ratio | target | status |
 |---|---|---:|---:|---:|---|---|
-| worst delay @ 0.005 pF (ps) | tt | 468.02 | 581.92 | 0.8043 | ratio <= 1 | met |
-| worst delay @ 0.02 pF (ps) | tt | 570.60 | 685.03 | 0.8329 | ratio <= 1 | met |
-| worst delay @ 0.005 pF (ps) | ss | 1061.30 | 1325.11 | 0.8009 | ratio <= 1 | met |
-| worst delay @ 0.02 pF (ps) | ss | 1232.45 | 1503.39 | 0.8198 | ratio <= 1 | met |
-| mean delay @ 0.005 pF (ps) | tt | 314.77 | 348.36 | 0.9036 | ratio <= 1 | met |
-| mean delay @ 0.02 pF (ps) | tt | 404.31 | 439.95 | 0.9190 | ratio <= 1 | met |
-| mean delay @ 0.005 pF (ps) | ss | 704.51 | 783.46 | 0.8992 | ratio <= 1 | met |
-| mean delay @ 0.02 pF (ps) | ss | 869.86 | 953.43 | 0.9123 | ratio <= 1 | met |
-| worst energy per transition @ 0.005 pF (fJ) | tt | 27.550 | 28.405 | 0.9699 | ratio <= 1 | met |
-| worst energy per transition @ 0.02 pF (fJ) | tt | 27.951 | 28.765 | 0.9717 | ratio <= 1 | met |
-| worst energy per transition @ 0.005 pF (fJ) | ss | 23.468 | 24.140 | 0.9722 | ratio <= 1 | met |
-| worst energy per transition @ 0.02 pF (fJ) | ss | 23.830 | 24.455 | 0.9744 | ratio <= 1 | met |
-| mean energy per transition @ 0.005 pF (fJ) | tt | 22.305 | 23.150 | 0.9635 | ratio <= 1 | met |
-| mean energy per transition @ 0.02 pF (fJ) | tt | 22.678 | 23.516 | 0.9644 | ratio <= 1 | met |
-| mean energy per transition @ 0.005 pF (fJ) | ss | 18.817 | 19.623 | 0.9590 | ratio <= 1 | met |
-| mean energy per transition @ 0.02 pF (fJ) | ss | 19.142 | 19.942 | 0.9599 | ratio <= 1 | met |
-| mean leakage (pW) | tt | 34.543 | 36.622 | 0.9432 | ratio <= 1 | met |
-| mean leakage (pW) | ss | 34.979 | 35.078 | 0.9972 | ratio <= 1 | met |
-| worst leakage (pW) | tt | 37.931 | 43.253 | 0.8770 | ratio <= 1 | met |
-| worst leakage (pW) | ss | 36.708 | 36.622 | 1.0023 | ratio <= 1 | UNMET |
-| input cap A (fF) | tt | 6.8925 | 7.5918 | 0.9079 | ratio <= 1.1 | met |
-| input cap B (fF) | tt | 7.0619 | 6.5630 | 1.0760 | ratio <= 1.1 | met |
-| input cap CIN (fF) | tt | 4.8679 | 4.9547 | 0.9825 | ratio <= 1.1 | met |
-| input cap A (fF) | ss | 7.2207 | 7.9254 | 0.9111 | ratio <= 1.1 | met |
-| input cap B (fF) | ss | 7.2965 | 6.8626 | 1.0632 | ratio <= 1.1 | met |
-| input cap CIN (fF) | ss | 5.0674 | 5.2359 | 0.9678 | ratio <= 1.1 | met |
+| worst delay @ 0.005 pF (ps) | tt | 476.98 | 581.92 | 0.8197 | ratio <= 1 | met |
+| worst delay @ 0.02 pF (ps) | tt | 579.56 | 685.03 | 0.8460 | ratio <= 1 | met |
+| worst delay @ 0.005 pF (ps) | ss | 1072.92 | 1325.11 | 0.8097 | ratio <= 1 | met |
+| worst delay @ 0.02 pF (ps) | ss | 1250.23 | 1503.39 | 0.8316 | ratio <= 1 | met |
+| mean delay @ 0.005 pF (ps) | tt | 316.86 | 348.36 | 0.9096 | ratio <= 1 | met |
+| mean delay @ 0.02 pF (ps) | tt | 406.46 | 439.95 | 0.9239 | ratio <= 1 | met |
+| mean delay @ 0.005 pF (ps) | ss | 701.46 | 783.46 | 0.8953 | ratio <= 1 | met |
+| mean delay @ 0.02 pF (ps) | ss | 866.75 | 953.43 | 0.9091 | ratio <= 1 | met |
+| worst energy per transition @ 0.005 pF (fJ) | tt | 27.710 | 28.405 | 0.9755 | ratio <= 1 | met |
+| worst energy per transition @ 0.02 pF (fJ) | tt | 28.114 | 28.765 | 0.9774 | ratio <= 1 | met |
+| worst energy per transition @ 0.005 pF (fJ) | ss | 23.602 | 24.140 | 0.9777 | ratio <= 1 | met |
+| worst energy per transition @ 0.02 pF (fJ) | ss | 23.966 | 24.455 | 0.9800 | ratio <= 1 | met |
+| mean energy per transition @ 0.005 pF (fJ) | tt | 22.478 | 23.150 | 0.9710 | ratio <= 1 | met |
+| mean energy per transition @ 0.02 pF (fJ) | tt | 22.852 | 23.516 | 0.9718 | ratio <= 1 | met |
+| mean energy per transition @ 0.005 pF (fJ) | ss | 18.971 | 19.623 | 0.9668 | ratio <= 1 | met |
+| mean energy per transition @ 0.02 pF (fJ) | ss | 19.296 | 19.942 | 0.9676 | ratio <= 1 | met |
+| mean leakage (pW) | tt | 34.502 | 36.622 | 0.9421 | ratio <= 1 | met |
+| mean leakage (pW) | ss | 34.942 | 35.078 | 0.9961 | ratio <= 1 | met |
+| worst leakage (pW) | tt | 37.773 | 43.253 | 0.8733 | ratio <= 1 | met |
+| worst leakage (pW) | ss | 36.622 | 36.622 | 1.0000 | ratio <= 1 | met |
+| input cap A (fF) | tt | 7.0246 | 7.5918 | 0.9253 | ratio <= 1.1 | met |
+| input cap B (fF) | tt | 7.1907 | 6.5630 | 1.0956 | ratio <= 1.1 | met |
+| input cap CIN (fF) | tt | 4.9345 | 4.9547 | 0.9959 | ratio <= 1.1 | met |
+| input cap A (fF) | ss | 7.3663 | 7.9253 | 0.9295 | ratio <= 1.1 | met |
+| input cap B (fF) | ss | 7.4400 | 6.8626 | 1.0841 | ratio <= 1.1 | met |
+| input cap CIN (fF) | ss | 5.1398 | 5.2359 | 0.9817 | ratio <= 1.1 | met |
 | max_capacitance COUT (pF) | tt | 0.1600 | 0.1600 | 1.0000 | ratio >= 0.95 | met |
 | max_capacitance SUM (pF) | tt | 0.1599 | 0.1598 | 1.0006 | ratio >= 0.95 | met |
 
-Aims not met: 1, each a row of UNMET.md (`viafinger_hd__fa_1/worst_leakage/ss`).
+Every aim is met.
 
 Worst and mean delay: over every arc, side vector and both edges (cell_rise and cell_fall) at one corner and load. Energy per transition: (rise_energy + fall_energy) / 2 of one arc and side vector (the internal energy per output transition), worst and mean over them. Leakage: mean and worst over the input vectors. Input cap of a pin: mean over rise and fall and over every arc of the pin. max_capacitance of an output, at tt_025C_1v80: the largest load at which the worst output transition (rise or fall, over the 7 index_1 input transitions of the spec and every sensitizing side input) reaches 1.5 ns, rounded down to 0.0001 pF; both cells on the same bench. A ratio meets its target when, rounded to 4 decimals as printed, it satisfies the relation.
 
@@ -119,148 +118,148 @@ Each arc's figure is the worst (largest) over its sensitizing side vectors.
 | figure | ours tt | kit tt | ratio tt | ours ss | kit ss | ratio ss |
 |---|---:|---:|---:|---:|---:|---:|
 | width (sites) | 16 | 16 | 1.0000 | 16 | 16 | 1.0000 |
-| nfet W total (um) | 5.62 | 6.34 | 0.8864 | 5.62 | 6.34 | 0.8864 |
+| nfet W total (um) | 5.92 | 6.34 | 0.9338 | 5.92 | 6.34 | 0.9338 |
 | pfet W total (um) | 7.69 | 7.04 | 1.0923 | 7.69 | 7.04 | 1.0923 |
-| A->COUT positive_unate cell_rise @ 0.005 pF (ps) | 190.32 | 196.62 | 0.9680 | 401.43 | 393.37 | 1.0205 |
-| A->COUT positive_unate cell_rise @ 0.02 pF (ps) | 293.73 | 300.14 | 0.9787 | 580.99 | 572.04 | 1.0156 |
-| A->COUT positive_unate cell_fall @ 0.005 pF (ps) | 339.30 | 437.05 | 0.7763 | 740.58 | 1025.56 | 0.7221 |
-| A->COUT positive_unate cell_fall @ 0.02 pF (ps) | 416.10 | 523.81 | 0.7944 | 892.40 | 1201.24 | 0.7429 |
-| A->COUT positive_unate rise_transition @ 0.005 pF (ps) | 68.57 | 68.87 | 0.9956 | 127.46 | 126.19 | 1.0101 |
-| A->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.92 | 203.27 | 0.9983 | 345.32 | 345.11 | 1.0006 |
-| A->COUT positive_unate fall_transition @ 0.005 pF (ps) | 67.89 | 80.68 | 0.8415 | 136.77 | 167.72 | 0.8154 |
-| A->COUT positive_unate fall_transition @ 0.02 pF (ps) | 125.78 | 142.03 | 0.8856 | 251.27 | 290.13 | 0.8661 |
-| A->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 25.263 | 25.418 | 0.9939 | 21.051 | 21.144 | 0.9956 |
-| A->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 49.949 | 50.127 | 0.9964 | 40.555 | 40.681 | 0.9969 |
-| A->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 28.891 | 31.397 | 0.9202 | 24.617 | 27.199 | 0.9051 |
-| A->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 4.963 | 7.438 | 0.6673 | 5.777 | 8.329 | 0.6936 |
-| A->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 54.154 | 56.722 | 0.9547 | 45.615 | 48.256 | 0.9453 |
-| A->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 54.912 | 57.447 | 0.9559 | 46.286 | 48.910 | 0.9463 |
-| B->COUT positive_unate cell_rise @ 0.005 pF (ps) | 198.47 | 190.31 | 1.0428 | 418.38 | 373.86 | 1.1191 |
-| B->COUT positive_unate cell_rise @ 0.02 pF (ps) | 302.11 | 294.06 | 1.0274 | 598.32 | 553.11 | 1.0817 |
-| B->COUT positive_unate cell_fall @ 0.005 pF (ps) | 344.29 | 410.39 | 0.8389 | 767.01 | 956.57 | 0.8018 |
-| B->COUT positive_unate cell_fall @ 0.02 pF (ps) | 421.15 | 497.15 | 0.8471 | 918.97 | 1132.22 | 0.8116 |
-| B->COUT positive_unate rise_transition @ 0.005 pF (ps) | 69.75 | 70.36 | 0.9913 | 130.71 | 129.78 | 1.0072 |
-| B->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.93 | 203.28 | 0.9983 | 346.02 | 345.85 | 1.0005 |
-| B->COUT positive_unate fall_transition @ 0.005 pF (ps) | 68.40 | 80.67 | 0.8480 | 144.89 | 172.63 | 0.8393 |
-| B->COUT positive_unate fall_transition @ 0.02 pF (ps) | 132.51 | 147.75 | 0.8968 | 268.00 | 305.35 | 0.8777 |
-| B->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 26.965 | 26.082 | 1.0339 | 22.380 | 21.559 | 1.0381 |
-| B->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 51.646 | 50.764 | 1.0174 | 41.898 | 41.078 | 1.0200 |
-| B->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 29.054 | 30.647 | 0.9480 | 25.244 | 26.490 | 0.9530 |
-| B->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 5.140 | 6.656 | 0.7722 | 6.418 | 7.602 | 0.8442 |
-| B->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 55.101 | 56.270 | 0.9792 | 46.937 | 47.616 | 0.9857 |
-| B->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 55.903 | 57.000 | 0.9807 | 47.659 | 48.262 | 0.9875 |
-| CIN->COUT positive_unate cell_rise @ 0.005 pF (ps) | 188.09 | 185.09 | 1.0163 | 387.07 | 360.81 | 1.0728 |
-| CIN->COUT positive_unate cell_rise @ 0.02 pF (ps) | 291.46 | 289.39 | 1.0072 | 566.64 | 542.29 | 1.0449 |
-| CIN->COUT positive_unate cell_fall @ 0.005 pF (ps) | 313.20 | 384.23 | 0.8151 | 681.14 | 895.85 | 0.7603 |
-| CIN->COUT positive_unate cell_fall @ 0.02 pF (ps) | 389.51 | 470.53 | 0.8278 | 832.07 | 1071.27 | 0.7767 |
-| CIN->COUT positive_unate rise_transition @ 0.005 pF (ps) | 69.89 | 70.58 | 0.9902 | 131.44 | 130.64 | 1.0061 |
-| CIN->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.74 | 203.27 | 0.9974 | 346.22 | 346.06 | 1.0004 |
-| CIN->COUT positive_unate fall_transition @ 0.005 pF (ps) | 69.32 | 80.13 | 0.8651 | 147.30 | 174.60 | 0.8437 |
-| CIN->COUT positive_unate fall_transition @ 0.02 pF (ps) | 134.00 | 149.33 | 0.8973 | 270.29 | 307.77 | 0.8782 |
-| CIN->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 28.767 | 28.535 | 1.0081 | 23.728 | 23.444 | 1.0121 |
-| CIN->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 53.456 | 53.230 | 1.0043 | 43.253 | 42.971 | 1.0066 |
-| CIN->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 25.421 | 27.871 | 0.9121 | 21.748 | 24.181 | 0.8994 |
-| CIN->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 1.528 | 3.899 | 0.3918 | 2.937 | 5.305 | 0.5537 |
-| CIN->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 54.156 | 56.406 | 0.9601 | 45.373 | 47.625 | 0.9527 |
-| CIN->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 54.939 | 57.129 | 0.9617 | 46.073 | 48.276 | 0.9544 |
-| A->SUM positive_unate cell_rise @ 0.005 pF (ps) | 186.75 | 193.21 | 0.9665 | 416.84 | 404.11 | 1.0315 |
-| A->SUM positive_unate cell_rise @ 0.02 pF (ps) | 290.92 | 297.61 | 0.9775 | 598.86 | 585.43 | 1.0229 |
-| A->SUM positive_unate cell_fall @ 0.005 pF (ps) | 458.75 | 481.70 | 0.9524 | 1061.30 | 1129.61 | 0.9395 |
-| A->SUM positive_unate cell_fall @ 0.02 pF (ps) | 543.41 | 567.60 | 0.9574 | 1232.45 | 1304.15 | 0.9450 |
-| A->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.33 | 71.55 | 0.9829 | 132.46 | 132.64 | 0.9986 |
-| A->SUM positive_unate rise_transition @ 0.02 pF (ps) | 203.79 | 204.80 | 0.9950 | 349.06 | 349.83 | 0.9978 |
+| A->COUT positive_unate cell_rise @ 0.005 pF (ps) | 190.85 | 196.61 | 0.9707 | 378.77 | 393.37 | 0.9629 |
+| A->COUT positive_unate cell_rise @ 0.02 pF (ps) | 294.24 | 300.14 | 0.9804 | 557.04 | 572.04 | 0.9738 |
+| A->COUT positive_unate cell_fall @ 0.005 pF (ps) | 346.30 | 437.05 | 0.7924 | 758.35 | 1025.56 | 0.7395 |
+| A->COUT positive_unate cell_fall @ 0.02 pF (ps) | 423.47 | 523.81 | 0.8084 | 911.19 | 1201.24 | 0.7585 |
+| A->COUT positive_unate rise_transition @ 0.005 pF (ps) | 68.45 | 68.87 | 0.9940 | 124.93 | 126.19 | 0.9900 |
+| A->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.80 | 203.27 | 0.9977 | 343.77 | 345.11 | 0.9961 |
+| A->COUT positive_unate fall_transition @ 0.005 pF (ps) | 68.26 | 80.68 | 0.8461 | 137.99 | 167.73 | 0.8227 |
+| A->COUT positive_unate fall_transition @ 0.02 pF (ps) | 126.32 | 142.03 | 0.8893 | 252.68 | 290.13 | 0.8709 |
+| A->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 25.276 | 25.418 | 0.9944 | 21.080 | 21.144 | 0.9970 |
+| A->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 49.965 | 50.127 | 0.9968 | 40.588 | 40.681 | 0.9977 |
+| A->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 29.461 | 31.397 | 0.9383 | 25.149 | 27.198 | 0.9246 |
+| A->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 5.530 | 7.438 | 0.7434 | 6.305 | 8.329 | 0.7570 |
+| A->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 54.737 | 56.722 | 0.9650 | 46.177 | 48.256 | 0.9569 |
+| A->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 55.495 | 57.447 | 0.9660 | 46.846 | 48.910 | 0.9578 |
+| B->COUT positive_unate cell_rise @ 0.005 pF (ps) | 197.72 | 190.31 | 1.0389 | 391.98 | 373.86 | 1.0485 |
+| B->COUT positive_unate cell_rise @ 0.02 pF (ps) | 301.32 | 294.06 | 1.0247 | 570.66 | 553.11 | 1.0317 |
+| B->COUT positive_unate cell_fall @ 0.005 pF (ps) | 352.99 | 410.39 | 0.8601 | 787.93 | 956.57 | 0.8237 |
+| B->COUT positive_unate cell_fall @ 0.02 pF (ps) | 430.21 | 497.15 | 0.8654 | 940.90 | 1132.23 | 0.8310 |
+| B->COUT positive_unate rise_transition @ 0.005 pF (ps) | 69.91 | 70.36 | 0.9937 | 128.55 | 129.77 | 0.9906 |
+| B->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.82 | 203.28 | 0.9977 | 344.59 | 345.85 | 0.9963 |
+| B->COUT positive_unate fall_transition @ 0.005 pF (ps) | 68.73 | 80.66 | 0.8520 | 145.59 | 172.63 | 0.8434 |
+| B->COUT positive_unate fall_transition @ 0.02 pF (ps) | 132.94 | 147.75 | 0.8997 | 268.88 | 305.35 | 0.8806 |
+| B->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 26.964 | 26.082 | 1.0338 | 22.412 | 21.559 | 1.0396 |
+| B->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 51.649 | 50.764 | 1.0174 | 41.937 | 41.078 | 1.0209 |
+| B->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 29.744 | 30.647 | 0.9705 | 25.859 | 26.490 | 0.9762 |
+| B->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 5.826 | 6.656 | 0.8753 | 7.028 | 7.602 | 0.9245 |
+| B->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 55.421 | 56.269 | 0.9849 | 47.204 | 47.616 | 0.9914 |
+| B->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 56.227 | 57.000 | 0.9864 | 47.932 | 48.262 | 0.9932 |
+| CIN->COUT positive_unate cell_rise @ 0.005 pF (ps) | 187.72 | 185.08 | 1.0143 | 364.28 | 360.81 | 1.0096 |
+| CIN->COUT positive_unate cell_rise @ 0.02 pF (ps) | 291.07 | 289.39 | 1.0058 | 542.56 | 542.29 | 1.0005 |
+| CIN->COUT positive_unate cell_fall @ 0.005 pF (ps) | 319.70 | 384.23 | 0.8320 | 696.55 | 895.85 | 0.7775 |
+| CIN->COUT positive_unate cell_fall @ 0.02 pF (ps) | 396.37 | 470.53 | 0.8424 | 848.37 | 1071.27 | 0.7919 |
+| CIN->COUT positive_unate rise_transition @ 0.005 pF (ps) | 70.09 | 70.57 | 0.9932 | 129.29 | 130.64 | 0.9897 |
+| CIN->COUT positive_unate rise_transition @ 0.02 pF (ps) | 202.76 | 203.27 | 0.9975 | 344.79 | 346.06 | 0.9963 |
+| CIN->COUT positive_unate fall_transition @ 0.005 pF (ps) | 69.63 | 80.13 | 0.8690 | 147.98 | 174.60 | 0.8475 |
+| CIN->COUT positive_unate fall_transition @ 0.02 pF (ps) | 134.42 | 149.33 | 0.9001 | 271.17 | 307.77 | 0.8811 |
+| CIN->COUT positive_unate rise_energy @ 0.005 pF (fJ) | 28.771 | 28.535 | 1.0083 | 23.723 | 23.444 | 1.0119 |
+| CIN->COUT positive_unate rise_energy @ 0.02 pF (fJ) | 53.464 | 53.230 | 1.0044 | 43.249 | 42.971 | 1.0065 |
+| CIN->COUT positive_unate fall_energy @ 0.005 pF (fJ) | 25.942 | 27.870 | 0.9308 | 22.122 | 24.181 | 0.9149 |
+| CIN->COUT positive_unate fall_energy @ 0.02 pF (fJ) | 2.032 | 3.899 | 0.5211 | 3.294 | 5.305 | 0.6210 |
+| CIN->COUT positive_unate cycle_energy @ 0.005 pF (fJ) | 54.713 | 56.405 | 0.9700 | 45.845 | 47.625 | 0.9626 |
+| CIN->COUT positive_unate cycle_energy @ 0.02 pF (fJ) | 55.496 | 57.129 | 0.9714 | 46.543 | 48.276 | 0.9641 |
+| A->SUM positive_unate cell_rise @ 0.005 pF (ps) | 186.74 | 193.21 | 0.9665 | 416.83 | 404.11 | 1.0315 |
+| A->SUM positive_unate cell_rise @ 0.02 pF (ps) | 290.92 | 297.61 | 0.9775 | 598.85 | 585.43 | 1.0229 |
+| A->SUM positive_unate cell_fall @ 0.005 pF (ps) | 458.76 | 481.70 | 0.9524 | 1061.31 | 1129.61 | 0.9395 |
+| A->SUM positive_unate cell_fall @ 0.02 pF (ps) | 543.42 | 567.60 | 0.9574 | 1232.46 | 1304.15 | 0.9450 |
+| A->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.33 | 71.54 | 0.9830 | 132.46 | 132.64 | 0.9986 |
+| A->SUM positive_unate rise_transition @ 0.02 pF (ps) | 203.79 | 204.80 | 0.9951 | 349.06 | 349.83 | 0.9978 |
 | A->SUM positive_unate fall_transition @ 0.005 pF (ps) | 83.04 | 85.93 | 0.9663 | 172.23 | 180.06 | 0.9565 |
-| A->SUM positive_unate fall_transition @ 0.02 pF (ps) | 141.90 | 145.19 | 0.9774 | 290.08 | 298.45 | 0.9720 |
-| A->SUM positive_unate rise_energy @ 0.005 pF (fJ) | 11.252 | 12.013 | 0.9367 | 9.054 | 10.066 | 0.8994 |
-| A->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 35.952 | 36.718 | 0.9791 | 28.565 | 29.587 | 0.9655 |
-| A->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 15.305 | 16.814 | 0.9102 | 13.037 | 14.472 | 0.9009 |
-| A->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -8.603 | -7.210 | 1.1932 | -5.874 | -4.446 | 1.3212 |
-| A->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 26.509 | 27.913 | 0.9497 | 22.091 | 23.524 | 0.9391 |
-| A->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 27.195 | 28.602 | 0.9508 | 22.691 | 24.122 | 0.9407 |
-| A->SUM negative_unate cell_rise @ 0.005 pF (ps) | 463.86 | 581.92 | 0.7971 | 1026.33 | 1325.11 | 0.7745 |
-| A->SUM negative_unate cell_rise @ 0.02 pF (ps) | 566.43 | 685.03 | 0.8269 | 1203.60 | 1503.39 | 0.8006 |
-| A->SUM negative_unate cell_fall @ 0.005 pF (ps) | 379.49 | 398.51 | 0.9523 | 898.48 | 922.09 | 0.9744 |
-| A->SUM negative_unate cell_fall @ 0.02 pF (ps) | 448.58 | 468.55 | 0.9574 | 1036.45 | 1062.23 | 0.9757 |
-| A->SUM negative_unate rise_transition @ 0.005 pF (ps) | 68.96 | 71.55 | 0.9638 | 128.14 | 132.48 | 0.9672 |
-| A->SUM negative_unate rise_transition @ 0.02 pF (ps) | 201.89 | 203.40 | 0.9925 | 342.66 | 345.67 | 0.9913 |
-| A->SUM negative_unate fall_transition @ 0.005 pF (ps) | 65.26 | 67.14 | 0.9720 | 143.02 | 147.30 | 0.9710 |
-| A->SUM negative_unate fall_transition @ 0.02 pF (ps) | 126.76 | 128.46 | 0.9868 | 260.08 | 263.75 | 0.9861 |
-| A->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 45.194 | 47.816 | 0.9452 | 37.438 | 40.072 | 0.9343 |
-| A->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 69.823 | 72.429 | 0.9640 | 56.897 | 59.518 | 0.9560 |
-| A->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 8.949 | 9.082 | 0.9854 | 8.252 | 8.286 | 0.9959 |
-| A->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -14.944 | -14.813 | 1.0088 | -10.577 | -10.548 | 1.0028 |
-| A->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 54.143 | 56.811 | 0.9530 | 45.607 | 48.280 | 0.9446 |
-| A->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 54.870 | 57.530 | 0.9538 | 46.226 | 48.898 | 0.9454 |
-| B->SUM positive_unate cell_rise @ 0.005 pF (ps) | 185.96 | 191.21 | 0.9725 | 406.44 | 392.33 | 1.0359 |
+| A->SUM positive_unate fall_transition @ 0.02 pF (ps) | 141.90 | 145.19 | 0.9773 | 290.08 | 298.45 | 0.9720 |
+| A->SUM positive_unate rise_energy @ 0.005 pF (fJ) | 11.253 | 12.013 | 0.9367 | 9.055 | 10.066 | 0.8995 |
+| A->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 35.952 | 36.718 | 0.9791 | 28.566 | 29.587 | 0.9655 |
+| A->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 15.304 | 16.814 | 0.9102 | 13.037 | 14.472 | 0.9008 |
+| A->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -8.603 | -7.210 | 1.1933 | -5.875 | -4.446 | 1.3214 |
+| A->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 26.510 | 27.913 | 0.9497 | 22.091 | 23.524 | 0.9391 |
+| A->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 27.196 | 28.602 | 0.9508 | 22.692 | 24.122 | 0.9407 |
+| A->SUM negative_unate cell_rise @ 0.005 pF (ps) | 471.11 | 581.92 | 0.8096 | 1044.98 | 1325.11 | 0.7886 |
+| A->SUM negative_unate cell_rise @ 0.02 pF (ps) | 573.68 | 685.03 | 0.8375 | 1222.30 | 1503.39 | 0.8130 |
+| A->SUM negative_unate cell_fall @ 0.005 pF (ps) | 380.03 | 398.51 | 0.9536 | 874.37 | 922.09 | 0.9483 |
+| A->SUM negative_unate cell_fall @ 0.02 pF (ps) | 449.12 | 468.54 | 0.9585 | 1012.33 | 1062.23 | 0.9530 |
+| A->SUM negative_unate rise_transition @ 0.005 pF (ps) | 69.00 | 71.55 | 0.9644 | 128.26 | 132.48 | 0.9681 |
+| A->SUM negative_unate rise_transition @ 0.02 pF (ps) | 201.90 | 203.40 | 0.9926 | 342.71 | 345.67 | 0.9914 |
+| A->SUM negative_unate fall_transition @ 0.005 pF (ps) | 65.25 | 67.14 | 0.9718 | 142.97 | 147.30 | 0.9706 |
+| A->SUM negative_unate fall_transition @ 0.02 pF (ps) | 126.76 | 128.46 | 0.9867 | 260.03 | 263.74 | 0.9859 |
+| A->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 45.774 | 47.816 | 0.9573 | 37.976 | 40.072 | 0.9477 |
+| A->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 70.403 | 72.429 | 0.9720 | 57.434 | 59.518 | 0.9650 |
+| A->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 8.956 | 9.081 | 0.9862 | 8.267 | 8.286 | 0.9978 |
+| A->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -14.939 | -14.814 | 1.0084 | -10.560 | -10.548 | 1.0012 |
+| A->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 54.731 | 56.810 | 0.9634 | 46.160 | 48.280 | 0.9561 |
+| A->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 55.457 | 57.530 | 0.9640 | 46.779 | 48.898 | 0.9567 |
+| B->SUM positive_unate cell_rise @ 0.005 pF (ps) | 185.96 | 191.22 | 0.9725 | 406.43 | 392.33 | 1.0359 |
 | B->SUM positive_unate cell_rise @ 0.02 pF (ps) | 290.27 | 295.74 | 0.9815 | 588.53 | 573.72 | 1.0258 |
-| B->SUM positive_unate cell_fall @ 0.005 pF (ps) | 439.91 | 463.17 | 0.9498 | 1021.46 | 1087.82 | 0.9390 |
-| B->SUM positive_unate cell_fall @ 0.02 pF (ps) | 524.56 | 549.05 | 0.9554 | 1192.58 | 1262.31 | 0.9448 |
+| B->SUM positive_unate cell_fall @ 0.005 pF (ps) | 439.89 | 463.16 | 0.9497 | 1021.44 | 1087.82 | 0.9390 |
+| B->SUM positive_unate cell_fall @ 0.02 pF (ps) | 524.54 | 549.05 | 0.9554 | 1192.56 | 1262.31 | 0.9447 |
 | B->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.46 | 71.67 | 0.9831 | 132.53 | 132.72 | 0.9986 |
-| B->SUM positive_unate rise_transition @ 0.02 pF (ps) | 204.07 | 205.08 | 0.9951 | 349.21 | 350.01 | 0.9977 |
+| B->SUM positive_unate rise_transition @ 0.02 pF (ps) | 204.07 | 205.08 | 0.9951 | 349.22 | 350.01 | 0.9977 |
 | B->SUM positive_unate fall_transition @ 0.005 pF (ps) | 83.03 | 85.93 | 0.9663 | 172.23 | 180.06 | 0.9565 |
 | B->SUM positive_unate fall_transition @ 0.02 pF (ps) | 141.90 | 145.19 | 0.9773 | 290.09 | 298.46 | 0.9720 |
 | B->SUM positive_unate rise_energy @ 0.005 pF (fJ) | 12.328 | 12.507 | 0.9857 | 9.910 | 10.137 | 0.9777 |
-| B->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 37.010 | 37.200 | 0.9949 | 29.413 | 29.652 | 0.9919 |
-| B->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 15.638 | 15.019 | 1.0412 | 13.650 | 12.999 | 1.0501 |
-| B->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -8.378 | -9.008 | 0.9301 | -5.262 | -5.921 | 0.8887 |
-| B->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 25.410 | 26.928 | 0.9436 | 21.263 | 22.758 | 0.9343 |
-| B->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 26.101 | 27.624 | 0.9449 | 21.862 | 23.360 | 0.9359 |
-| B->SUM negative_unate cell_rise @ 0.005 pF (ps) | 468.02 | 554.28 | 0.8444 | 1051.11 | 1254.11 | 0.8381 |
-| B->SUM negative_unate cell_rise @ 0.02 pF (ps) | 570.60 | 657.40 | 0.8680 | 1228.38 | 1432.39 | 0.8576 |
-| B->SUM negative_unate cell_fall @ 0.005 pF (ps) | 403.63 | 414.27 | 0.9743 | 950.36 | 954.48 | 0.9957 |
-| B->SUM negative_unate cell_fall @ 0.02 pF (ps) | 473.73 | 485.42 | 0.9759 | 1089.65 | 1096.26 | 0.9940 |
-| B->SUM negative_unate rise_transition @ 0.005 pF (ps) | 68.96 | 71.56 | 0.9636 | 128.02 | 132.41 | 0.9668 |
-| B->SUM negative_unate rise_transition @ 0.02 pF (ps) | 202.32 | 203.56 | 0.9939 | 342.70 | 345.69 | 0.9914 |
-| B->SUM negative_unate fall_transition @ 0.005 pF (ps) | 64.74 | 66.60 | 0.9721 | 141.00 | 145.19 | 0.9711 |
-| B->SUM negative_unate fall_transition @ 0.02 pF (ps) | 125.51 | 127.25 | 0.9863 | 256.86 | 260.71 | 0.9853 |
-| B->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 45.359 | 47.073 | 0.9636 | 38.064 | 39.371 | 0.9668 |
-| B->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 69.988 | 71.687 | 0.9763 | 57.522 | 58.822 | 0.9779 |
-| B->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 10.710 | 9.813 | 1.0914 | 9.581 | 8.738 | 1.0965 |
-| B->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -13.180 | -14.069 | 0.9368 | -9.247 | -10.082 | 0.9172 |
-| B->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 55.069 | 56.287 | 0.9784 | 46.905 | 47.595 | 0.9855 |
-| B->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 55.786 | 56.972 | 0.9792 | 47.514 | 48.190 | 0.9860 |
-| CIN->SUM positive_unate cell_rise @ 0.005 pF (ps) | 186.92 | 191.46 | 0.9763 | 403.93 | 389.47 | 1.0371 |
-| CIN->SUM positive_unate cell_rise @ 0.02 pF (ps) | 291.06 | 295.82 | 0.9839 | 585.98 | 570.82 | 1.0266 |
-| CIN->SUM positive_unate cell_fall @ 0.005 pF (ps) | 429.94 | 451.49 | 0.9523 | 1017.18 | 1077.89 | 0.9437 |
-| CIN->SUM positive_unate cell_fall @ 0.02 pF (ps) | 514.61 | 537.40 | 0.9576 | 1188.43 | 1252.51 | 0.9488 |
-| CIN->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.32 | 71.55 | 0.9828 | 132.47 | 132.65 | 0.9986 |
-| CIN->SUM positive_unate rise_transition @ 0.02 pF (ps) | 203.80 | 204.81 | 0.9951 | 349.06 | 349.84 | 0.9978 |
-| CIN->SUM positive_unate fall_transition @ 0.005 pF (ps) | 83.03 | 85.92 | 0.9664 | 172.24 | 180.07 | 0.9565 |
-| CIN->SUM positive_unate fall_transition @ 0.02 pF (ps) | 141.89 | 145.19 | 0.9773 | 290.09 | 298.46 | 0.9719 |
+| B->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 37.010 | 37.200 | 0.9949 | 29.414 | 29.652 | 0.9920 |
+| B->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 15.685 | 15.019 | 1.0444 | 13.687 | 12.999 | 1.0530 |
+| B->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -8.330 | -9.008 | 0.9247 | -5.225 | -5.921 | 0.8824 |
+| B->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 25.477 | 26.928 | 0.9461 | 21.343 | 22.758 | 0.9378 |
+| B->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 26.167 | 27.624 | 0.9473 | 21.942 | 23.360 | 0.9393 |
+| B->SUM negative_unate cell_rise @ 0.005 pF (ps) | 476.98 | 554.28 | 0.8605 | 1072.92 | 1254.11 | 0.8555 |
+| B->SUM negative_unate cell_rise @ 0.02 pF (ps) | 579.56 | 657.40 | 0.8816 | 1250.23 | 1432.39 | 0.8728 |
+| B->SUM negative_unate cell_fall @ 0.005 pF (ps) | 404.99 | 414.27 | 0.9776 | 926.93 | 954.48 | 0.9711 |
+| B->SUM negative_unate cell_fall @ 0.02 pF (ps) | 475.09 | 485.41 | 0.9787 | 1066.22 | 1096.26 | 0.9726 |
+| B->SUM negative_unate rise_transition @ 0.005 pF (ps) | 69.01 | 71.56 | 0.9643 | 128.15 | 132.42 | 0.9678 |
+| B->SUM negative_unate rise_transition @ 0.02 pF (ps) | 202.33 | 203.55 | 0.9940 | 342.72 | 345.68 | 0.9914 |
+| B->SUM negative_unate fall_transition @ 0.005 pF (ps) | 64.74 | 66.60 | 0.9720 | 140.94 | 145.19 | 0.9707 |
+| B->SUM negative_unate fall_transition @ 0.02 pF (ps) | 125.50 | 127.26 | 0.9862 | 256.81 | 260.71 | 0.9850 |
+| B->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 46.058 | 47.073 | 0.9784 | 38.685 | 39.371 | 0.9826 |
+| B->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 70.687 | 71.688 | 0.9860 | 58.143 | 58.822 | 0.9885 |
+| B->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 10.705 | 9.813 | 1.0909 | 9.599 | 8.738 | 1.0986 |
+| B->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -13.185 | -14.069 | 0.9372 | -9.227 | -10.082 | 0.9153 |
+| B->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 55.388 | 56.287 | 0.9840 | 47.160 | 47.596 | 0.9909 |
+| B->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 56.105 | 56.972 | 0.9848 | 47.771 | 48.190 | 0.9913 |
+| CIN->SUM positive_unate cell_rise @ 0.005 pF (ps) | 186.92 | 191.46 | 0.9763 | 403.92 | 389.47 | 1.0371 |
+| CIN->SUM positive_unate cell_rise @ 0.02 pF (ps) | 291.05 | 295.82 | 0.9839 | 585.98 | 570.82 | 1.0266 |
+| CIN->SUM positive_unate cell_fall @ 0.005 pF (ps) | 429.91 | 451.49 | 0.9522 | 1017.14 | 1077.89 | 0.9436 |
+| CIN->SUM positive_unate cell_fall @ 0.02 pF (ps) | 514.59 | 537.40 | 0.9575 | 1188.39 | 1252.51 | 0.9488 |
+| CIN->SUM positive_unate rise_transition @ 0.005 pF (ps) | 70.33 | 71.54 | 0.9830 | 132.47 | 132.65 | 0.9986 |
+| CIN->SUM positive_unate rise_transition @ 0.02 pF (ps) | 203.80 | 204.81 | 0.9951 | 349.07 | 349.84 | 0.9978 |
+| CIN->SUM positive_unate fall_transition @ 0.005 pF (ps) | 83.04 | 85.93 | 0.9663 | 172.24 | 180.07 | 0.9565 |
+| CIN->SUM positive_unate fall_transition @ 0.02 pF (ps) | 141.90 | 145.19 | 0.9774 | 290.08 | 298.46 | 0.9719 |
 | CIN->SUM positive_unate rise_energy @ 0.005 pF (fJ) | 14.963 | 15.205 | 0.9841 | 12.301 | 12.530 | 0.9818 |
 | CIN->SUM positive_unate rise_energy @ 0.02 pF (fJ) | 39.645 | 39.900 | 0.9936 | 31.811 | 32.053 | 0.9924 |
-| CIN->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 12.470 | 12.891 | 0.9674 | 10.770 | 11.410 | 0.9439 |
-| CIN->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -11.540 | -11.131 | 1.0367 | -8.138 | -7.507 | 1.0841 |
-| CIN->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 25.433 | 26.968 | 0.9431 | 21.535 | 23.068 | 0.9336 |
-| CIN->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 26.160 | 27.698 | 0.9445 | 22.159 | 23.689 | 0.9354 |
-| CIN->SUM negative_unate cell_rise @ 0.005 pF (ps) | 436.97 | 528.49 | 0.8268 | 967.77 | 1197.26 | 0.8083 |
-| CIN->SUM negative_unate cell_rise @ 0.02 pF (ps) | 538.82 | 630.65 | 0.8544 | 1142.21 | 1372.23 | 0.8324 |
-| CIN->SUM negative_unate cell_fall @ 0.005 pF (ps) | 396.16 | 411.53 | 0.9626 | 920.14 | 943.33 | 0.9754 |
-| CIN->SUM negative_unate cell_fall @ 0.02 pF (ps) | 466.25 | 482.67 | 0.9660 | 1059.42 | 1085.10 | 0.9763 |
-| CIN->SUM negative_unate rise_transition @ 0.005 pF (ps) | 67.91 | 69.78 | 0.9733 | 125.07 | 127.91 | 0.9778 |
-| CIN->SUM negative_unate rise_transition @ 0.02 pF (ps) | 202.38 | 203.61 | 0.9939 | 342.87 | 345.14 | 0.9934 |
-| CIN->SUM negative_unate fall_transition @ 0.005 pF (ps) | 63.20 | 65.41 | 0.9662 | 129.79 | 135.25 | 0.9596 |
-| CIN->SUM negative_unate fall_transition @ 0.02 pF (ps) | 117.56 | 120.07 | 0.9791 | 237.36 | 243.26 | 0.9757 |
-| CIN->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 41.678 | 44.287 | 0.9411 | 34.504 | 37.052 | 0.9312 |
-| CIN->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 66.292 | 68.895 | 0.9622 | 53.925 | 56.495 | 0.9545 |
-| CIN->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 12.399 | 12.144 | 1.0209 | 10.857 | 10.546 | 1.0295 |
-| CIN->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -11.532 | -11.787 | 0.9783 | -8.002 | -8.311 | 0.9627 |
-| CIN->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 54.076 | 56.431 | 0.9583 | 45.301 | 47.598 | 0.9517 |
-| CIN->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 54.761 | 57.108 | 0.9589 | 45.887 | 48.183 | 0.9523 |
-| leakage A=0 B=0 CIN=0 (pW) | 32.594 | 32.363 | 1.0071 | 36.708 | 36.622 | 1.0023 |
-| leakage A=0 B=0 CIN=1 (pW) | 37.931 | 37.773 | 1.0042 | 34.652 | 34.701 | 0.9986 |
-| leakage A=0 B=1 CIN=0 (pW) | 35.723 | 35.610 | 1.0032 | 35.060 | 35.107 | 0.9987 |
+| CIN->SUM positive_unate fall_energy @ 0.005 pF (fJ) | 12.518 | 12.891 | 0.9710 | 10.808 | 11.410 | 0.9472 |
+| CIN->SUM positive_unate fall_energy @ 0.02 pF (fJ) | -11.492 | -11.131 | 1.0325 | -8.101 | -7.507 | 1.0791 |
+| CIN->SUM positive_unate cycle_energy @ 0.005 pF (fJ) | 25.563 | 26.967 | 0.9479 | 21.705 | 23.068 | 0.9409 |
+| CIN->SUM positive_unate cycle_energy @ 0.02 pF (fJ) | 26.290 | 27.698 | 0.9492 | 22.329 | 23.689 | 0.9426 |
+| CIN->SUM negative_unate cell_rise @ 0.005 pF (ps) | 443.89 | 528.49 | 0.8399 | 984.37 | 1197.26 | 0.8222 |
+| CIN->SUM negative_unate cell_rise @ 0.02 pF (ps) | 545.75 | 630.65 | 0.8654 | 1158.82 | 1372.23 | 0.8445 |
+| CIN->SUM negative_unate cell_fall @ 0.005 pF (ps) | 396.81 | 411.53 | 0.9642 | 897.74 | 943.33 | 0.9517 |
+| CIN->SUM negative_unate cell_fall @ 0.02 pF (ps) | 466.89 | 482.67 | 0.9673 | 1037.00 | 1085.10 | 0.9557 |
+| CIN->SUM negative_unate rise_transition @ 0.005 pF (ps) | 67.94 | 69.77 | 0.9738 | 125.11 | 127.91 | 0.9781 |
+| CIN->SUM negative_unate rise_transition @ 0.02 pF (ps) | 202.38 | 203.62 | 0.9939 | 342.88 | 345.14 | 0.9935 |
+| CIN->SUM negative_unate fall_transition @ 0.005 pF (ps) | 63.20 | 65.41 | 0.9662 | 129.76 | 135.25 | 0.9594 |
+| CIN->SUM negative_unate fall_transition @ 0.02 pF (ps) | 117.56 | 120.07 | 0.9791 | 237.33 | 243.26 | 0.9756 |
+| CIN->SUM negative_unate rise_energy @ 0.005 pF (fJ) | 42.239 | 44.287 | 0.9538 | 34.928 | 37.052 | 0.9427 |
+| CIN->SUM negative_unate rise_energy @ 0.02 pF (fJ) | 66.854 | 68.895 | 0.9704 | 54.373 | 56.495 | 0.9624 |
+| CIN->SUM negative_unate fall_energy @ 0.005 pF (fJ) | 12.396 | 12.144 | 1.0207 | 10.836 | 10.546 | 1.0275 |
+| CIN->SUM negative_unate fall_energy @ 0.02 pF (fJ) | -11.534 | -11.787 | 0.9786 | -8.022 | -8.311 | 0.9652 |
+| CIN->SUM negative_unate cycle_energy @ 0.005 pF (fJ) | 54.635 | 56.431 | 0.9682 | 45.764 | 47.598 | 0.9615 |
+| CIN->SUM negative_unate cycle_energy @ 0.02 pF (fJ) | 55.319 | 57.108 | 0.9687 | 46.350 | 48.184 | 0.9620 |
+| leakage A=0 B=0 CIN=0 (pW) | 32.575 | 32.363 | 1.0065 | 36.622 | 36.622 | 1.0000 |
+| leakage A=0 B=0 CIN=1 (pW) | 37.773 | 37.773 | 1.0000 | 34.717 | 34.701 | 1.0005 |
+| leakage A=0 B=1 CIN=0 (pW) | 35.610 | 35.610 | 1.0000 | 34.985 | 35.107 | 0.9965 |
 | leakage A=0 B=1 CIN=1 (pW) | 34.338 | 40.040 | 0.8576 | 35.367 | 35.988 | 0.9828 |
-| leakage A=1 B=0 CIN=0 (pW) | 35.274 | 35.236 | 1.0011 | 34.941 | 34.686 | 1.0074 |
+| leakage A=1 B=0 CIN=0 (pW) | 35.236 | 35.236 | 1.0000 | 34.740 | 34.686 | 1.0015 |
 | leakage A=1 B=0 CIN=1 (pW) | 32.890 | 35.609 | 0.9236 | 34.950 | 35.090 | 0.9960 |
-| leakage A=1 B=1 CIN=0 (pW) | 30.321 | 33.089 | 0.9164 | 34.109 | 33.705 | 1.0120 |
+| leakage A=1 B=1 CIN=0 (pW) | 30.322 | 33.089 | 0.9164 | 34.109 | 33.705 | 1.0120 |
 | leakage A=1 B=1 CIN=1 (pW) | 37.273 | 43.253 | 0.8618 | 34.047 | 34.727 | 0.9804 |
 
-Largest |ours / kit - 1|: tt: delays and transitions 22.4 %, cycle energy 5.7 %, input cap 9.2 %, leakage 14.2 %; ss: delays and transitions 27.8 %, cycle energy 6.6 %, input cap 8.9 %, leakage 2.0 %.
+Largest |ours / kit - 1|: tt: delays and transitions 20.8 %, cycle energy 5.4 %, input cap 9.6 %, leakage 14.2 %; ss: delays and transitions 26.1 %, cycle energy 6.2 %, input cap 8.4 %, leakage 2.0 %.
 
 Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output; energy = energy drawn from VPWR (with VPB) in the 5 ns window of the output edge, the leakage of the state after the edge removed (DC leakage power x window), and the load's C*V^2/2 removed on either edge (internal energy in the kit Liberty's rise_power / fall_power convention: positive on the rise, negative on the fall); cycle_energy = rise + fall (+ C*V^2 switching energy = the supply's energy per cycle); input cap = input charge over an edge / V at 0.005 pF; leakage = V x DC supply current per input state. Width in sites from the outline 236/0 (ours) and areaid.sc 81/4 (kit) in the GDS; W from the extracted netlists. Bench: viafinger.char.compare; tests/test_report.py re-measures every figure of ours with its own deck (tests/report_bench/) and checks the kit cell's against fixtures that deck wrote (tests/fixtures/report_kit/: their inputs hashed, a fixed sample simulated again).
 
 ## Sign-off
 
 Magic drc(full) in the tapped two-row context: 0 errors; kit KLayout deck (feol, beol, offgrid): 0 errors; layer checks: 0 errors; LVS (netgen, Magic extraction vs cdl/viafinger_hd__fa_1.cdl): match.
-<!-- inputs 05cab958658cd3ba -->
+<!-- inputs 4dc187afe1a120cf -->
