@@ -15,9 +15,10 @@ Reported beside it: ours against the twin after the twin's iterations plus 1 (fo
 block a figure of UNMET.md when not 0, tests/test_dense.py), the violations after each
 iteration, wirelength, vias, and detailed routing's time and peak memory (the flow's
 5_2_route step, this run's).
-Per cell, no more met1 OBS area and no more blocked met1 tracks than its kit cell, and per pin
-at least as many usable access points as the kit cell's worst pin: each not met a row of
-UNMET.md (tests/test_pinaccess.py).
+Per cell, no more met1 OBS area, no more met1 tracks blocked by OBS or taken by OBS and pins
+than its kit cell, and no met1 shape crossing more than one track; per pin at least as many
+usable access points as the kit cell's worst pin: each not met a row of UNMET.md
+(tests/test_pinaccess.py).
 
 make test runs the dense block with our cells (tests/test_dense.py: the gate, its DRC and LVS
 on that run) and reads its twin's committed fixture (tests/fixtures/block_kit/dense.json, keyed
@@ -298,14 +299,18 @@ def page(flows: dict, sos: dict, access, met1: dict, proof=None, same: bool | No
                 L.append(f"| {d} | {v} | {c['seconds']:.0f} | {c['peak_mb']:.0f} | {whole} |")
     L += ["",
           "## met1 each cell takes from the router", "",
-          "From each LEF's OBS: the met1 area, and the router's horizontal met1 tracks between the rails "
-          "whose wire band OBS covers over more than half the cell's width (`viafinger/signoff/pinaccess.py`).",
-          "", "| met1 of cell | met1 OBS (um2) | tracks blocked | kit cell | its met1 OBS (um2) | its tracks blocked |",
-          "|---|---|---|---|---|---|"]
+          "From each LEF, counted alike for ours and the kit's (`viafinger/signoff/pinaccess.py`): the met1 "
+          "OBS area; the router's horizontal met1 tracks between the rails whose wire band OBS covers over "
+          "more than half the cell's width (blocked), and those OBS and the signal pins' met1 together cover "
+          "so (taken); the most tracks one met1 shape off the rails crosses.",
+          "", "| met1 of cell | met1 OBS (um2) | tracks blocked | tracks taken | crossing | kit cell | its met1 OBS (um2) "
+          "| its tracks blocked | its tracks taken | its crossing |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells.names():
         k = cells.get(c).kit_equivalent
         o, t = met1[c], met1[k]
-        L.append(f"| {c} | {o.area:.2f} | {o.blocked} of {o.tracks} | {k} | {t.area:.2f} | {t.blocked} of {t.tracks} |")
+        L.append(f"| {c} | {o.area:.2f} | {o.blocked} of {o.tracks} | {o.taken} | {o.crossing} | {k} | {t.area:.2f} "
+                 f"| {t.blocked} of {t.tracks} | {t.taken} | {t.crossing} |")
     L += ["", "## Pin access", "",
           f"OpenROAD's `pin_access`, every cell alone at each of {access.placements} placements (R0 and MY at "
           "every site offset against the tracks; an FS row's MX and R180 meet the same tracks mirrored): "

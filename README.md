@@ -23,18 +23,19 @@ inverter) are the core's 15 and the smoke-test inverter; four of the core and th
 drawn, the 8x8 multiplier block, the compressor's planted fault and the next release
 (3:2 counters with inverted inputs, 5:3 counters, hvt-only and guard-ringed versions) are not; `reports/cost.md` projects what characterizing and checking the rest costs. In the
 routability gate (`block/dense`, below) our cells reach 0 detailed-routing violations within
-the cap (the kit twin's 4 iterations plus a margin of 4; ours need all 8, and after the twin's 4
-plus 1 still leave 2: a row of `UNMET.md`), with Magic and KLayout DRC 0 and LVS matching, which
-are gates as hard as the demonstration block's (a DRC error or an LVS problem in a routed block
-fails, it is never a row of `UNMET.md`). In the gate's 8 x 16 array multiplier (`block/amul8x16`,
-proved equal to a*b) the kit twin routes clean after 2 iterations, ours after 12 (430 violations
-left after 3), with 15 % more wire, 32 % more vias and 16 times the twin's detailed-routing time
-(`reports/routability.md`, `make routability` on tree d4176da with this change under
-`taskset -c 0,1`, each flow on 1 core of an 8-core host). ha_1 took a tenth site and maj3_1 an eighth (both now the kit cell's
-width: rows of `UNMET.md`) so that their pins meet the router apart, and xor2_1 gave up one met1
-wire; fa_1, ha_1, maj3_1 and xor2_1 still take more met1 from the router than their kit cells,
-and fa_1's B and inv_1's Y have fewer usable access points than their kit cell's worst pin.
-Each is a row of `UNMET.md` until the cells are redrawn.
+the cap (the kit twin's 4 iterations plus a margin of 4) after @@DENSE_ITERS@@ iterations, since
+fa_1's redraw (issue 24: A and B met1 pins, met1 on the kit fa_1's three tracks; before it ours
+needed all 8, and after the twin's 4 plus 1 still left 2), with Magic and KLayout DRC 0 and LVS
+matching, which are gates as hard as the demonstration block's (a DRC error or an LVS problem in a
+routed block fails, it is never a row of `UNMET.md`). In the gate's 8 x 16 array multiplier
+(`block/amul8x16`, proved equal to a*b) @@AMUL@@ (`reports/routability.md`, `make routability` on
+tree @@TREE@@ under `taskset -c @@CORES@@`, each flow on 1 core of an 8-core host). ha_1 took a
+tenth site and maj3_1 an eighth (both now the kit cell's width: rows of `UNMET.md`) so that their
+pins meet the router apart, and xor2_1 gave up one met1 wire; ha_1, maj3_1 and xor2_1 still take
+more met1 from the router than their kit cells (ha_1's and xor2_1's met1 also crosses tracks it
+does not run along), fa_1 has 0.66 um2 of met1 OBS against the kit fa_1's 0.61, and inv_1's Y has
+fewer usable access points than its kit cell's worst pin. Each is a row of `UNMET.md` until the
+cells are redrawn.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -361,9 +362,14 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   output's load adds to an event that switches both, beyond its C*V^2/2, is in neither
   share). The same fa_1 with the whole energy on each output and the worst vector (the
   Liberty before this convention, `tests/fixtures/power/`) gives 1.63 (tt) and 1.66 (ss).
-- **LEF** (`tests/test_lef.py`): written from the GDS (pin shapes on li1, rails on met1, OBS,
-  antenna areas, SYMMETRY X Y R90 as every kit macro), the committed LEF equal to it
-  (`lef.check_against_gds`); OpenROAD reads it with the kit tech LEF and our Liberty without
+- **LEF** (`tests/test_lef.py`): written from the GDS (a signal pin is every li1 and met1 shape
+  connected to its net inside the cell, as the kit writes fa_1's A and B: their contacts' li1
+  and the met1 bus joining them; rails on met1, OBS the rest, antenna areas, SYMMETRY X Y R90
+  as every kit macro), the committed LEF equal to it (`lef.check_against_gds`); on every cell
+  each pin's li1 and met1 equal the layout's connected li1 and met1 of that net, found by the
+  test's own growing of regions (li1-mcon-met1, li1-licon-poly and diffusion), none of it in
+  OBS (cases: a met1 RECT of a pin's net moved into OBS, another net's met1 written into a
+  pin: both fail); OpenROAD reads it with the kit tech LEF and our Liberty without
   warnings.
 - **Pin access** (`tests/test_block.py`, `tests/test_generator.py`): each cell alone in a row, in
   the four orientations, at every site offset against the met1/met2 tracks, through OpenROAD's
@@ -490,13 +496,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   pytest tests/test_dense.py` on tree d4176da with this change, 422 and 504 s in all with the
   flow, the other core busy). Reported beside the gate: ours against
   the twin after the twin's iterations plus 1 (5), not at 0 a row of `UNMET.md`
-  (`dense/route_at_twin_plus_1`, 2 today), not a failure. Ours passes the gate since issue 15's
-  changes to ha_1, maj3_1 and xor2_1, at the last iteration the cap allows: violations 856, 657,
-  744, 70, 2, 1, 1, 0, the twin 384, 130, 101, 0; wirelength 33859 um against 32166, vias 7407
-  against 6115, detailed routing (the flow's 5_2_route step) 315 s and 755 MB at its peak against
-  161 s and 613 MB (`reports/routability.md`, `make routability` on tree d4176da with this change,
-  each flow on 1 core, 2 at once under `taskset -c 0,1`; before those changes ours stopped at 17:
-  the same page on tree 4a5445b). The array multiplier `block/amul8x16` (`viafinger/signoff/amul.py`,
+  (`dense/route_at_twin_plus_1`), not a failure. @@DENSE_FIG@@ The array multiplier `block/amul8x16` (`viafinger/signoff/amul.py`,
   `tests/test_amul.py`), in `make routability` beside the dense block: an unsigned 8 x 16
   carry-save (Braun) array between two flop stages, its 128 partial products kit and2_1 (the
   library has no AND), a row of 15 ha_1, six rows of 15 fa_1 and a ripple-carry merging row (an
@@ -512,10 +512,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   lies on the core's right edge, and its met3 via pads within spacing of IO pins there: the
   twin's first run left 6 violations no router fixes), within the flow's limit of 21 iterations,
   each flow on one core. The same gates apply (`make routability` exits 1 on a violation left, a
-  DRC error, an LVS problem or a failed proof). The twin routes clean after 2 iterations (28, 0),
-  ours after 12 (568, 418, 430, 109, 14, 9, 9, 1, 1, 1, 1, 0; 430 after the twin's 2 plus 1);
-  wirelength 8172 um against 7076, vias 3096 against 2352, detailed routing 595 s and 962 MB
-  against 38 s and 600 MB, the whole flow 692 s against 121 s (same run). Its timing is not
+  DRC error, an LVS problem or a failed proof). @@AMUL_FIG@@ Its timing is not
   judged: the array's path (a half adder, six full adders down and fifteen along the merging
   row) is far longer than the spec's 5 ns clock at ss (worst setup slack -15.5 ns ours, -17.5 ns
   the twin's, same run). Not in make test:
@@ -524,9 +521,11 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   the committed twin equal to the committed source in kit cells, and the cases (the reference one
   minterm off at either end, one adder's carry from the wrong column as the deliberate test bug
   `tests/cases/routability/amul_carry_from_the_wrong_column.patch`, the twin with one net moved,
-  garbled sources): 10 s under `taskset -c 0,1`. Per cell beside its kit cell, from the LEFs: met1 OBS area and
-  the router's horizontal met1 tracks blocked over more than half the cell's width (no more
-  than the kit cell's); per pin, OpenROAD's `pin_access` at R0 and MY and every site offset
+  garbled sources): 10 s under `taskset -c 0,1`. Per cell beside its kit cell, from the LEFs,
+  counted alike (`pinaccess.met1_taken`): met1 OBS area, the router's horizontal met1 tracks
+  OBS blocks over more than half the cell's width and those OBS and the signal pins' met1 take
+  so (no more than the kit cell's: its fa_1 takes 3, its A and B pins and one OBS strap), and
+  the most tracks one met1 shape off the rails crosses (at most one); per pin, OpenROAD's `pin_access` at R0 and MY and every site offset
   against the tracks (an FS row's MX and R180 meet the same tracks mirrored; those two
   orientations are not run), the access points the router keeps (read back from odb)
   and those usable when every pin is connected (some choice of one access via per pin with
@@ -654,38 +653,60 @@ policy, for every cell and nowhere else:
   would collide.
 
 `generator.draw` draws the placement from the primitives (`fet`, `poly_contact`, `stack`, `Pen`);
-the cell module then routes by track, li1 first and met1 where li1 cannot close. Every met1 use is
-OBS in the LEF and listed with its reason in the cell's report.
+the cell module then routes by track, li1 first and met1 where li1 cannot close, by rules that
+every later cell follows too:
+
+- (e) row stubs: two contacted nodes of one net in one row with a supply node between them are
+  joined in li1 along the row's stub track, li.space past the supply contact's li1
+  (`generator.row_stub`, `stub_y`), not in met1;
+- (f) pins on met1: an input whose contacts cannot join in li1 is carried on a met1 bus along
+  one of the router's horizontal tracks (`generator.met1_bus`, `track_y`); the bus is the pin's
+  (the LEF writer takes every li1 and met1 shape of a pin's net); other met1 of a cell is OBS,
+  runs along one track and crosses no other;
+- (g) series order: the order of a series stack's devices (the CDL lists it as laid out) is the
+  cell's to choose for the access of its gates.
+
+Every met1 use is listed with its reason in the cell's report.
 
 ## The full adder against kit fa_1
 
 `viafinger_hd__fa_1`: the 28-transistor mirror adder (carry stage giving cobar, sum stage using
 cobar, two output inverters), 14 gate columns in one placement with one diffusion break (the two
-B gates either side share a poly bridge), 16 sites = 7.36 um, the kit fa_1's width (UNMET: the aim
-is narrower). Column pitches, contacted or not, and the reason one site less does not route are in
-the report: the strip places in 15 sites (6.86 um) but the band between the rows cannot carry the
-three input buses, cobar to e6 and the two n-p joins there. Routed by track (`viafinger/cells/fa.py`):
-met1 for the x2/y1 stubs and the cobar/sumbar joins over the rows, cobar to e6, the A and B buses;
-CIN in li1. The sum stage's 3-stack is ordered A-CIN-B from sumbar so that each input pin reaches a
-free met1 track of the router, and sumbar's row wires sit nearer the rails so that a via up to
-met2 fits beside each pin (the cell routes alone in every orientation). Sizes from the sweep
-(`reports/data/viafinger_hd__fa_1_sweep.md`, every aim of the report as a constraint; none of 16
-variants meets all, the rule takes the fewest unmet, then the smallest worst delay): stage nfets
-0.36 (special_nfet_01v8), carry-stage pfets 0.55, sum-stage pfets 0.42, inverters 0.65 / 1.00.
+A gates either side share a poly bridge), 16 sites = 7.36 um, the kit fa_1's width (UNMET: the
+library's aim is 15 sites, `viafinger/library.yaml` `aims.width_sites`). Redrawn in issue 24 to the
+kit's met1 budget (`viafinger/cells/fa.py`, its docstring the stick diagram and track plan): A and
+B are met1 buses along router tracks 3 and 4, their pins (rule (f)); cobar is the one met1 OBS,
+on track 5; the x2 and y1 stubs, cobar's and sumbar's runs and both n-p joins at the cell's ends
+are li1 (rule (e)); CIN is li1 with an access block on track 2. Counted as the kit's cell is
+(`pinaccess.met1_taken`): 3 tracks taken, 1 of them by OBS, no met1 crossing a track it does not
+run along, 0.66 um2 of OBS (kit fa_1: 3, 1, 0.61 um2; before: 4.58 um2 of OBS over 5 tracks).
+The carry stage's parallel pair runs B|A from x2 and the sum stage's 3-stack CIN-B-A from sumbar
+(rule (g); the CDL follows, same devices and W) so that the contacts alternate between the two
+levels the band holds. The strip at the least pitches places in 15 sites (6.74 um); its contacts
+need 0.50 um more (the report: the inverters' contacts and their neighbours' share one height
+between the inverters' wide diffusions; fifteen sites would need gates jogging in poly). Sizes
+from the sweep (`reports/data/viafinger_hd__fa_1_sweep.md`, `python -m viafinger.char.sweep`
+on this drawing; every aim of the report as a constraint; 3 of 16 variants meet all, the rule
+takes the one with the smallest worst delay at ss): carry-stage nfets 0.42, sum-stage nfets 0.36
+(special_nfet_01v8), carry-stage pfets 0.55, sum-stage pfets 0.42, inverters 0.65 / 1.00 (the
+same sweep on the drawing before issue 24 took carry-stage nfets 0.36, none of its variants
+meeting every aim; on this drawing that sizing misses the worst leakage at ss alone).
 
 Beside kit fa_1, both Magic-extracted the same way, one bench (0.1 ns inputs; every arc and
-sensitizing side input, both edges):
+sensitizing side input, both edges; `python -m viafinger report --cell viafinger_hd__fa_1` on
+tree d31eaee, 1 core of an 8-core host; before the redraw: the page on tree
+aa1bb70); every aim of the report is met:
 
-| figure | tt ours / kit | ss ours / kit |
-|---|---|---|
-| worst delay @ 5 fF / 20 fF (ps) | 479 / 581 vs 582 / 685 | 1102 / 1277 vs 1325 / 1503 |
-| mean delay @ 5 fF / 20 fF (ps) | 320 / 411 vs 348 / 440 | 720 / 886 vs 783 / 953 |
-| mean energy per transition @ 5 fF (fJ) | 22.78 vs 23.15 | 19.31 vs 19.62 |
-| worst energy per transition @ 5 fF (fJ) | 29.19 vs 28.41 (UNMET) | 24.56 vs 24.14 (UNMET) |
-| leakage mean / worst (pW) | 34.5 / 40.3 vs 36.6 / 43.3 | 35.0 / 39.7 vs 35.1 / 36.6 (worst UNMET) |
-| max_capacitance COUT / SUM (pF) | 0.1600 / 0.1599 vs 0.1600 / 0.1598 | |
+| figure | tt ours / kit | ss ours / kit | before the redraw, tt / ss |
+|---|---|---|---|
+| worst delay @ 5 fF / 20 fF (ps) | 477 / 580 vs 582 / 685 | 1073 / 1250 vs 1325 / 1503 | 479 / 581, 1102 / 1277 |
+| mean delay @ 5 fF / 20 fF (ps) | 317 / 406 vs 348 / 440 | 701 / 867 vs 783 / 953 | 320 / 411, 720 / 886 |
+| mean energy per transition @ 5 fF (fJ) | 22.48 vs 23.15 | 18.97 vs 19.62 | 22.78, 19.30 |
+| worst energy per transition @ 5 fF (fJ) | 27.71 vs 28.41 | 23.60 vs 24.14 | 29.19, 24.56 |
+| leakage mean / worst (pW) | 34.5 / 37.8 vs 36.6 / 43.3 | 34.9 / 36.6 vs 35.1 / 36.6 | 34.5 / 40.3, 35.0 / 39.7 |
+| max_capacitance COUT / SUM (pF) | 0.1600 / 0.1599 vs 0.1600 / 0.1598 | | 0.1600 / 0.1599 |
 
-Input capacitance: A 0.91x, B 1.09x, CIN 0.98x the kit's (limit 1.1x). Details and the
+Input capacitance: A 0.93x, B 1.10x (1.0956), CIN 1.00x the kit's (limit 1.1x). Details and the
 independent re-measurement: `reports/viafinger_hd__fa_1.md`.
 
 ## The majority cell against kit maj3_1
