@@ -94,21 +94,21 @@ module viafinger_hd__fa_1 (
 
     specify
         // (rise, fall) ns: tt Liberty at input transition 0.1 ns, load 0.005 pF
-        (A => COUT) = (0.195, 0.347);  // positive_unate
-        (B => COUT) = (0.198, 0.339);  // positive_unate
-        (CIN => COUT) = (0.186, 0.309);  // positive_unate
-        if (!B & !CIN) (A => SUM) = (0.191, 0.438);  // positive_unate
-        if (!B & CIN) (A => SUM) = (0.480, 0.413);  // negative_unate
-        if (B & !CIN) (A => SUM) = (0.480, 0.413);  // negative_unate
-        if (B & CIN) (A => SUM) = (0.191, 0.438);  // positive_unate
-        if (!A & !CIN) (B => SUM) = (0.191, 0.476);  // positive_unate
-        if (!A & CIN) (B => SUM) = (0.470, 0.394);  // negative_unate
-        if (A & !CIN) (B => SUM) = (0.470, 0.394);  // negative_unate
-        if (A & CIN) (B => SUM) = (0.191, 0.476);  // positive_unate
-        if (!A & !B) (CIN => SUM) = (0.188, 0.453);  // positive_unate
-        if (!A & B) (CIN => SUM) = (0.444, 0.404);  // negative_unate
-        if (A & !B) (CIN => SUM) = (0.444, 0.404);  // negative_unate
-        if (A & B) (CIN => SUM) = (0.188, 0.453);  // positive_unate
+        (A => COUT) = (0.190, 0.345);  // positive_unate
+        (B => COUT) = (0.197, 0.352);  // positive_unate
+        (CIN => COUT) = (0.187, 0.319);  // positive_unate
+        if (!B & !CIN) (A => SUM) = (0.186, 0.460);  // positive_unate
+        if (!B & CIN) (A => SUM) = (0.471, 0.379);  // negative_unate
+        if (B & !CIN) (A => SUM) = (0.471, 0.379);  // negative_unate
+        if (B & CIN) (A => SUM) = (0.186, 0.460);  // positive_unate
+        if (!A & !CIN) (B => SUM) = (0.185, 0.439);  // positive_unate
+        if (!A & CIN) (B => SUM) = (0.477, 0.403);  // negative_unate
+        if (A & !CIN) (B => SUM) = (0.477, 0.403);  // negative_unate
+        if (A & CIN) (B => SUM) = (0.185, 0.439);  // positive_unate
+        if (!A & !B) (CIN => SUM) = (0.186, 0.429);  // positive_unate
+        if (!A & B) (CIN => SUM) = (0.444, 0.395);  // negative_unate
+        if (A & !B) (CIN => SUM) = (0.444, 0.395);  // negative_unate
+        if (A & B) (CIN => SUM) = (0.186, 0.429);  // positive_unate
     endspecify
 endmodule
 `endcelldefine
