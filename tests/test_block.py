@@ -418,13 +418,31 @@ def test_route_alone_fails_on_a_boxed_pin(tmp_path):
     assert bad and f"{cell}/{pin}" in " ".join(bad), bad
 
 
+def _pins_under(text: str, box: tuple) -> set[str]:
+    """The signal pins with a LEF shape inside `box` (x1, y1, x2, y2)."""
+    out = set()
+    for name, body in re.findall(r"\n  PIN (\S+)\n(.*?)\n  END \1\n", text, re.S):
+        if "USE SIGNAL" not in body:
+            continue
+        for r in re.findall(r"RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)", body):
+            x1, y1, x2, y2 = map(float, r)
+            if x1 < box[2] and x2 > box[0] and y1 < box[3] and y2 > box[1]:
+                out.add(name)
+    return out
+
+
 def test_pin_access_fails_on_a_buried_pin(tmp_path):
-    """The first input of each cell of ours under a met1 obstruction: that pin is named."""
+    """The first input of each cell of ours under a met1 obstruction: that pin is named, or,
+    where the obstruction buries other pins too (fa_1's A is a met1 bus across the cell:
+    its box buries CIN's access as well; OpenROAD stops at the first pin it cannot reach),
+    one of the pins it buries."""
     for cell in block.our_cells(_src()):
         pin = cells.get(cell).inputs[0]
         lef = _buried(paths.lef(cell), cell, pin, tmp_path / f"{cell}.lef")
+        under = _pins_under(paths.lef(cell).read_text(), _pin_box(paths.lef(cell).read_text(), pin))
         bad = block.pin_access_problems({cell: lef}, tmp_path / cell, threads=block.default_cores())
-        assert any(b.startswith(f"{cell}/{pin}:") for b in bad), bad
+        named = {b.split(":")[0].split("/")[1] for b in bad if b.startswith(f"{cell}/")}
+        assert named and named <= under and (pin in named or len(under) > 1), (bad, under)
 
 
 @pytest.mark.parametrize("kw", [{"design": "nosuch"}, {"variant": "nosuch"}, {"cores": 0}, {"cores": 1.5}])
