@@ -23,13 +23,16 @@ inverter) are the core's 15 and the smoke-test inverter; four of the core and th
 drawn, the 8x8 multiplier block, the compressor's planted fault and the next release
 (3:2 counters with inverted inputs, 5:3 counters, hvt-only and guard-ringed versions) are not; `reports/cost.md` projects what characterizing and checking the rest costs. In the
 routability gate (`block/dense`, below) our cells reach 0 detailed-routing violations within
-the cap (the kit twin's 4 iterations plus a margin of 4) after @@DENSE_ITERS@@ iterations, since
+the cap (the kit twin's 4 iterations plus a margin of 4) after 7 iterations, since
 fa_1's redraw (issue 24: A and B met1 pins, met1 on the kit fa_1's three tracks; before it ours
-needed all 8, and after the twin's 4 plus 1 still left 2), with Magic and KLayout DRC 0 and LVS
+needed all 8, and after the twin's 4 plus 1 still left 2; today 3 are left there: a row of
+`UNMET.md`), with Magic and KLayout DRC 0 and LVS
 matching, which are gates as hard as the demonstration block's (a DRC error or an LVS problem in a
 routed block fails, it is never a row of `UNMET.md`). In the gate's 8 x 16 array multiplier
-(`block/amul8x16`, proved equal to a*b) @@AMUL@@ (`reports/routability.md`, `make routability` on
-tree @@TREE@@ under `taskset -c @@CORES@@`, each flow on 1 core of an 8-core host). ha_1 took a
+(`block/amul8x16`, proved equal to a*b) the kit twin routes clean after 2 iterations, ours after 4 (13 violations left after 3;
+before fa_1's redraw 12 iterations and 430), with 7 % more wire, 3 % more vias and 0.8 times the
+twin's detailed-routing time (`reports/routability.md`, `make routability` on
+tree 86b8aee under `taskset -c 0,1`, each flow on 1 core of an 8-core host). ha_1 took a
 tenth site and maj3_1 an eighth (both now the kit cell's width: rows of `UNMET.md`) so that their
 pins meet the router apart, and xor2_1 gave up one met1 wire; ha_1, maj3_1 and xor2_1 still take
 more met1 from the router than their kit cells (ha_1's and xor2_1's met1 also crosses tracks it
@@ -166,7 +169,7 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 | `make folding` | drain capacitance of one W (3.0 um) folded into 1-6 fingers, nfet and pfet: `reports/folding.md` and `reports/folding.svg`, measured and written only when the page's inputs key changed or a file is missing (`FULL=1`: always; `python -m viafinger folding [--full]`) |
 | `make kit-fixtures` | the kit cells' figures on the report bench, `tests/fixtures/report_kit/<kit cell>.json`, each with the keys of its inputs (the kit netlist as the bench extracts it, the model files, `tests/report_bench/bench.py`, the spec's values): only the fixtures whose key changed, or missing or unreadable ones (`FULL=1`: all; `python tests/report_bench/kit_fixtures.py [--full] [--cell C] [--jobs N]`); make test fails on a stale fixture, naming this command |
 | `make cost` | the cost of characterization and of its checks (`reports/cost.md`, a benchmark): per cell and corner the transients of the tables, the max_capacitance search, pin capacitance, the Liberty bench and the report bench, counted from the engines' code (a registered cell) or from the function (a cell of the plan, `planned` in `viafinger/library.yaml`); CPU per transient measured on the host from one short run per cell (a planned cell: a drawn cell's times a stated factor); the projection for today's cells and the planned core, `make lib` and make test on 2 cores (`python -m viafinger cost [--out F]`) |
-| `make routability` | the routability gate at full size: `block/dense` and the 8 x 16 array multiplier `block/amul8x16` (proved equal to a*b first), each with our cells and its kit twin through the flow, their sign-off, each cell's met1 and pin access beside its kit cell's: `reports/routability.md`, exit 1 when a gate fails; 1090 s on 2 cores (`taskset -c 0,1 make routability`, tree d4176da with this change: the four flows, the proof and the pin access 2 at once; the array with our cells alone 692 s). The dense block's gate runs in make test too, the array only here) |
+| `make routability` | the routability gate at full size: `block/dense` and the 8 x 16 array multiplier `block/amul8x16` (proved equal to a*b first), each with our cells and its kit twin through the flow, their sign-off, each cell's met1 and pin access beside its kit cell's: `reports/routability.md`, exit 1 when a gate fails; 580 s on 2 cores (`taskset -c 0,1 make routability`, tree 86b8aee: the four flows, the proof and the pin access 2 at once; 1090 s on tree d4176da, before fa_1's redraw, when the array with our cells alone took 692 s). The dense block's gate runs in make test too, the array only here) |
 | `make gcd` | ORFS's own gcd from `$FLOW_HOME/designs/sky130hd` with the README's three lines at the end of its config, beside it kit-only: `reports/gcd.md` |
 | `make damage` | every registered cell damaged nine ways on copies (spacing 0.005 um under its rule, an internal node's only contact removed, two asymmetric inputs swapped, an internal wire cut; in a copy of the hand CDL, the LVS reference only, one FET's W and then its L x 1.0011 (netgen's 2\|a-b\|/(a+b): 0.1099 %, past its 0.1 %) beside a copy at x 1.0009 that must match, and the first input and the first output traded on the .SUBCKT line; a LEF pin RECT off its shape, the worst delay table halved), each caught by its gate (the three CDL damages by LVS alone), each damage read back from its copy in one place (a damage that changed nothing is NOT APPLIED whatever its gate says): the table on stdout and in `build/damage/damage.md`, exit 1 on a damage not caught or not applied (`python -m viafinger damage [--cell C]`); `make test` runs it first |
 
@@ -351,17 +354,18 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
 
   | cell | ours tt | ours ss | kit tt | kit ss |
   |---|---|---|---|---|
-  | fa_1 | 0.9336 | 0.9419 | 0.7076 | 0.6154 |
+  | fa_1 | 0.9273 | 0.9423 | 0.7076 | 0.6154 |
   | ha_1 | 0.9952 | 0.9942 | 0.7845 | 0.6884 |
   | inv_1 | 1.0011 | 0.9995 | 0.9761 | 0.9737 |
   | maj3_1 | 1.0033 | 1.0029 | 0.9717 | 0.9306 |
   | xor2_1 | 1.0016 | 1.0047 | 0.8281 | 0.8070 |
 
-  fa_1 is 6-7 % under; where its missing energy lies was not traced (one candidate: each
+  fa_1 is 6-7 % under (6-7 % before its redraw too); where its missing energy lies was not traced (one candidate: each
   characterization run loads one output and leaves the other at 0 pF, so what the other
   output's load adds to an event that switches both, beyond its C*V^2/2, is in neither
   share). The same fa_1 with the whole energy on each output and the worst vector (the
-  Liberty before this convention, `tests/fixtures/power/`) gives 1.63 (tt) and 1.66 (ss).
+  Liberty before this convention, `tests/fixtures/power/`, the cell drawn before issue 24) gives
+  1.63 (tt) and 1.68 (ss) against today's fa_1.
 - **LEF** (`tests/test_lef.py`): written from the GDS (a signal pin is every li1 and met1 shape
   connected to its net inside the cell, as the kit writes fa_1's A and B: their contacts' li1
   and the met1 bus joining them; rails on met1, OBS the rest, antenna areas, SYMMETRY X Y R90
@@ -496,7 +500,13 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   pytest tests/test_dense.py` on tree d4176da with this change, 422 and 504 s in all with the
   flow, the other core busy). Reported beside the gate: ours against
   the twin after the twin's iterations plus 1 (5), not at 0 a row of `UNMET.md`
-  (`dense/route_at_twin_plus_1`), not a failure. @@DENSE_FIG@@ The array multiplier `block/amul8x16` (`viafinger/signoff/amul.py`,
+  (`dense/route_at_twin_plus_1`), not a failure. Violations 565, 332, 247, 27, 3, 3, 0
+  (7 iterations), the twin 384, 130, 101, 0; wirelength 32397 um against 32166, vias 6844 against
+  6115, detailed routing (the flow's 5_2_route step) 174 s and 1077 MB at its peak against 134 s
+  and 613 MB (`reports/routability.md`, `make routability` on tree 86b8aee, each flow on 1 core, 2
+  at once under `taskset -c 0,1`; before fa_1's redraw ours needed all 8 iterations, 856, 657,
+  744, 70, 2, 1, 1, 0, the same command on tree d4176da; before issue 15's changes to ha_1, maj3_1
+  and xor2_1 ours stopped at 17: the same page on tree 4a5445b). The array multiplier `block/amul8x16` (`viafinger/signoff/amul.py`,
   `tests/test_amul.py`), in `make routability` beside the dense block: an unsigned 8 x 16
   carry-save (Braun) array between two flop stages, its 128 partial products kit and2_1 (the
   library has no AND), a row of 15 ha_1, six rows of 15 fa_1 and a ripple-carry merging row (an
@@ -512,11 +522,15 @@ GDS, extraction output, run folders and logs live under `build/` and are never c
   lies on the core's right edge, and its met3 via pads within spacing of IO pins there: the
   twin's first run left 6 violations no router fixes), within the flow's limit of 21 iterations,
   each flow on one core. The same gates apply (`make routability` exits 1 on a violation left, a
-  DRC error, an LVS problem or a failed proof). @@AMUL_FIG@@ Its timing is not
+  DRC error, an LVS problem or a failed proof). The twin routes clean after 2 iterations (28, 0), ours after 4
+  (51, 7, 13, 0; 13 after the twin's 2 plus 1); wirelength 7548 um against 7076, vias 2412 against
+  2352, detailed routing 28 s and 601 MB against 34 s and 600 MB, the whole flow 108 s against
+  115 s (same run; before fa_1's redraw ours took 12 iterations, its whole flow 692 s, tree
+  d4176da). Its timing is not
   judged: the array's path (a half adder, six full adders down and fifteen along the merging
   row) is far longer than the spec's 5 ns clock at ss (worst setup slack -15.5 ns ours, -17.5 ns
   the twin's, same run). Not in make test:
-  its flow with our cells alone is 692 s on one core; make test proves the generator at small
+  its flow with our cells alone is 108 s on one core and the 8 x 16 proof 178 s; make test proves the generator at small
   sizes against a*b (2 x 2 to 5 x 8, every value of a_r), the twin against ours (3 x 5, 4 x 4),
   the committed twin equal to the committed source in kit cells, and the cases (the reference one
   minterm off at either end, one adder's carry from the wrong column as the deliberate test bug

@@ -30,7 +30,7 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `viafinger_hd__xor2_1/met1_tracks_taken` | router met1 tracks taken by OBS and the signal pins' met1 over more than half the width of viafinger_hd__xor2_1 | <= kit xor2_1 (0 of 6) | 1 | M0's run along T0's line (OBS; no pin of xor2_1 carries met1) |
 | `viafinger_hd__xor2_1/met1_crossing` | the most router met1 tracks one met1 shape of viafinger_hd__xor2_1 crosses | <= 1 (no met1 crosses a track it does not run along) | 5 | nor's M0 runs down B's first gate from the p node at the left end to its gate contact |
 | `viafinger_hd__inv_1/pin_access_Y` | usable access points of viafinger_hd__inv_1 pin Y | >= kit inv_1's worst pin (6) | 5 | Y's edge track and contacts give the router 5 places at some offsets; no redrawn Y is committed |
-| `dense/route_at_twin_plus_1` | detailed-routing violations of the dense block with our cells after the kit twin's iterations plus 1 (5) | 0 (the twin: 0 after its 4) | 2 | ours reaches 0 only after 8 iterations, the cap (the twin's 4 plus 4; violations 856, 657, 744, 70, 2, 1, 1, 0: reports/routability.md, tests/test_dense.py); the one left after 6 is a met1 short between a fa_1's COUT (u58) and VDD (5_route_drc.rpt-5.rpt of `python -m pytest tests/test_dense.py` on tree d4176da with this change, 1 core); fa_1 takes 5 of 6 met1 tracks and has one usable access point on B (the rows above) and is being redrawn |
+| `dense/route_at_twin_plus_1` | detailed-routing violations of the dense block with our cells after the kit twin's iterations plus 1 (5) | 0 (the twin: 0 after its 4) | 3 | ours reaches 0 after 7 iterations, within the cap of 8 (the twin's 4 plus 4; violations 565, 332, 247, 27, 3, 3, 0: reports/routability.md, `make routability` on tree 86b8aee, each flow on 1 core); before fa_1's redraw (issue 24) 2 were left after 5 and ours needed all 8; ha_1, maj3_1 and xor2_1 still take more met1 than their kit cells and inv_1's Y has fewer usable access points than the kit's worst pin (the rows above) |
 | `viafinger_hd__fa_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__fa_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 1275 transients per corner | its full characterization, about 230 CPU-s per corner on the 8-core host (reports/cost.md: 0.18 s per transient); CI re-simulates it at the fixed list (261 transients, 40 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__fa_1", "tt")'` under taskset -c 2, tree of this row's commit); its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key (tests/test_liberty.py::test_committed_values_are_the_characterizers) |
 | `viafinger_hd__ha_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__ha_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 434 transients per corner | its full characterization (about 32 CPU-s per corner on the 8-core host for ha_1, 23 for maj3_1: make test's durations on tree 13fd27e) is in make lib; CI re-simulates it at the fixed list (92 transients, 6.5 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__ha_1", "tt")'` under taskset -c 7, tree of this row's commit); the count went from 500 to 300 to bring make test on 2 cores toward its budget; its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key |
 | `viafinger_hd__maj3_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__maj3_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 471 transients per corner | its full characterization (about 32 CPU-s per corner on the 8-core host for ha_1, 23 for maj3_1: make test's durations on tree 13fd27e) is in make lib; CI re-simulates it at the fixed list (132 transients with the input pin power's 42, 6.0 s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__maj3_1", "tt")'` under taskset -c 3, tree of this row's commit); the count went from 500 to 300 to bring make test on 2 cores toward its budget; its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key |
