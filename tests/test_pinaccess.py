@@ -490,6 +490,10 @@ def test_met1_taken_garbled_lef_is_an_error(how, tmp_path):
     with pytest.raises(BadInput) as e:
         pa.met1_taken(pa.lef_macros(lef.read_text(), lef)[c])
     assert str(e.value).startswith(f"{lef}, "), str(e.value)
+    obs = paths.lef(c).read_text().splitlines().index("  OBS") + 1      # the OBS line as committed
+    assert GARBLED_LEF[how].format(obs=obs) in str(e.value), str(e.value)
+
+
 # Issue 24, part 4: pin access at a cost that scales. Each cell's counts keyed and recorded (the
 # kit cells' in tests/fixtures/pinaccess_kit.json, `make kit-fixtures`; ours in
 # tests/fixtures/pinaccess_ours.json, `make lib`), ours simulated again from their LEF when their
@@ -852,9 +856,6 @@ def test_writer_simulates_only_what_changed(tmp_path, monkeypatch, canary):
     _, done = pa.write_record(cl, f, "a test", pa.FIX_KIT, pa.KIT_WHAT, full=True, run=tmp_path / "run")
     assert calls[-1] == ({}, sorted(KITS)) and set(done) == set(KITS)
     assert json.loads(f.read_text())["placements"] == committed["placements"]
-=======
-    obs = paths.lef(c).read_text().splitlines().index("  OBS") + 1      # the OBS line as committed
-    assert GARBLED_LEF[how].format(obs=obs) in str(e.value), str(e.value)
 
 
 # ======================================================================================
