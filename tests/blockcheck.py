@@ -23,10 +23,46 @@ from pathlib import Path
 import yaml
 
 import blockfig
-from viafinger import spec
+from viafinger import spec, tech
 from viafinger.signoff import block, block_report
 
 CASES = Path(__file__).resolve().parent / "cases" / "block_report"
+
+
+# ----------------------------------------------------------------------------- cases on a run's copies
+def sliver_drc(gds: Path, design: str, neg_dir: Path):
+    """A copy of a run's merged GDS with one met1 sliver 0.135 um wide (met1.1: 0.14) in an
+    empty corner of the die (nothing on met1 within 0.2 um of it), checked by both decks:
+    (Magic's result, KLayout's result), each of which must find it (met1.1, m1.1)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(design)
+    assert top is not None, f"no top cell {design} in {gds}"
+    box = db.Box(1000, 1000, 1135, 3000)
+    m1 = ly.layer(*tech.LAYERS["met1"])
+    region = db.Region(top.begin_shapes_rec(m1))
+    assert region.interacting(db.Region(box.enlarged(200, 200))).is_empty(), "the sliver's corner is not empty"
+    top.shapes(m1).insert(box)
+    bad = neg_dir / "sliver.gds"
+    ly.write(str(bad))
+    d = neg_dir / "drc"
+    d.mkdir()
+    m = block.magic_drc(bad, design, d)
+    assert m.count >= 1 and any("met1.1" in r for r, _ in m.errors), m.summary()
+    k = block.klayout_drc(bad, design, d)
+    assert k.count >= 1 and any(r.startswith("m1.1") for r, _ in k.errors), k.summary()
+    return m, k
+
+
+def ours_in_ref(text: str) -> list[tuple[str, str, str, dict[str, str]]]:
+    """(whole instance text, cell, instance, {pin: net}) of our instances in a reference."""
+    out = []
+    for m in re.finditer(r"^\s*(viafinger_hd__\w+)\s+(\S+)\s*\((.*?)\);\n", text, re.S | re.M):
+        pins = dict(re.findall(r"\.(\w+)\((.*?)\)(?=\s*[,)]|\s*$)", m.group(3) + ")"))
+        out.append((m.group(0), m.group(1), m.group(2), pins))
+    assert out, "no instance of ours in the reference"
+    return out
 
 
 # ----------------------------------------------------------------------------- the flow's gates

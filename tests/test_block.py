@@ -599,35 +599,15 @@ def test_timing_met(so):
 # ----------------------------------------------------------------------------- cases that must fail
 
 def test_drc_fails_on_sliver(so, neg_dir):
-    """A met1 sliver 0.135 um wide (met1.1: 0.14) in an empty corner of the die."""
-    ly = db.Layout()
-    ly.read(str(so.gds))
-    top = ly.cell(DESIGN)
-    top.shapes(ly.layer(68, 20)).insert(db.Box(1000, 1000, 1135, 3000))
-    bad = neg_dir / "sliver.gds"
-    ly.write(str(bad))
-    d = neg_dir / "drc"
-    d.mkdir()
-    m = block.magic_drc(bad, DESIGN, d)
-    assert m.count >= 1 and any("met1.1" in r for r, _ in m.errors), m.summary()
-    k = block.klayout_drc(bad, DESIGN, d)
-    assert k.count >= 1 and any(r.startswith("m1.1") for r, _ in k.errors), k.summary()
-
-
-def _ours_in_ref(text: str) -> list[tuple[str, str, str, dict[str, str]]]:
-    """(whole instance text, cell, instance, {pin: net}) of our instances in a reference."""
-    out = []
-    for m in re.finditer(r"^\s*(viafinger_hd__\w+)\s+(\S+)\s*\((.*?)\);\n", text, re.S | re.M):
-        pins = dict(re.findall(r"\.(\w+)\((.*?)\)(?=\s*[,)]|\s*$)", m.group(3) + ")"))
-        out.append((m.group(0), m.group(1), m.group(2), pins))
-    assert out, "no instance of ours in the reference"
-    return out
+    """A met1 sliver 0.135 um wide (met1.1: 0.14) in an empty corner of the die: both decks find it
+    (blockcheck.sliver_drc)."""
+    blockcheck.sliver_drc(so.gds, DESIGN, neg_dir)
 
 
 def _moved_input(text: str) -> str:
     """The first input of one of our instances moved to the net that the same input of
     another instance of the same cell has (a net it was not on)."""
-    ours = _ours_in_ref(text)
+    ours = blockcheck.ours_in_ref(text)
     for whole, cell, inst, pins in ours:
         pin = cells.get(cell).inputs[0]
         for _, cell2, inst2, pins2 in ours:
@@ -640,7 +620,7 @@ def _moved_input(text: str) -> str:
 
 def _removed(text: str) -> str:
     """The middle one of our instances removed."""
-    ours = _ours_in_ref(text)
+    ours = blockcheck.ours_in_ref(text)
     return text.replace(ours[len(ours) // 2][0], "")
 
 

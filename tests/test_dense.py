@@ -21,7 +21,6 @@ import re
 import shutil
 from types import SimpleNamespace
 
-import klayout.db as db
 import pytest
 
 import blockcheck
@@ -129,41 +128,15 @@ def test_drc_fails_on_sliver(so, neg_dir):
     """A copy of this run's merged GDS with one met1 sliver 0.135 um wide (met1.1: 0.14) in an
     empty corner of the die: Magic (met1.1) and KLayout (m1.1) each find it, and the gate fails
     naming both decks (a failure, not a row of UNMET.md)."""
-    ly = db.Layout()
-    ly.read(str(so.gds))
-    top = ly.cell(DESIGN)
-    assert top is not None
-    box = db.Box(1000, 1000, 1135, 3000)
-    m1 = ly.layer(68, 20)
-    region = db.Region(top.begin_shapes_rec(m1))
-    assert region.interacting(db.Region(box.enlarged(200, 200))).is_empty(), "the sliver's corner is not empty"
-    top.shapes(m1).insert(box)
-    bad = neg_dir / "sliver.gds"
-    ly.write(str(bad))
-    d = neg_dir / "drc"
-    d.mkdir()
-    m = block.magic_drc(bad, DESIGN, d)
-    assert m.count >= 1 and any("met1.1" in r for r, _ in m.errors), m.summary()
-    k = block.klayout_drc(bad, DESIGN, d)
-    assert k.count >= 1 and any(r.startswith("m1.1") for r, _ in k.errors), k.summary()
+    m, k = blockcheck.sliver_drc(so.gds, DESIGN, neg_dir)
     got = routability.signoff_problems(SimpleNamespace(magic=m, klayout=k, lvs=so.lvs, kept=[]))
     assert [p.split(":")[0] for p in got] == ["Magic DRC", "KLayout DRC"], got
-
-
-def _ours_in_ref(text: str) -> list[tuple[str, str, str, dict[str, str]]]:
-    """(whole instance text, cell, instance, {pin: net}) of our instances in a reference."""
-    out = []
-    for m in re.finditer(r"^\s*(viafinger_hd__\w+)\s+(\S+)\s*\((.*?)\);\n", text, re.S | re.M):
-        pins = dict(re.findall(r"\.(\w+)\((.*?)\)(?=\s*[,)]|\s*$)", m.group(3) + ")"))
-        out.append((m.group(0), m.group(1), m.group(2), pins))
-    assert out, "no instance of ours in the reference"
-    return out
 
 
 def _two_nets_swapped(text: str) -> str:
     """Two nets swapped: the first input of one of our instances and the first input of one of
     our instances of another cell, on two different nets, trade nets."""
-    ours = _ours_in_ref(text)
+    ours = blockcheck.ours_in_ref(text)
     a = ours[0]
     pa = cells.get(a[1]).inputs[0]
     for b in ours[1:]:

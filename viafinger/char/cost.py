@@ -460,8 +460,8 @@ def projection(plan: list[Planned], cpu: dict[str, Cpu], counts: dict[str, dict]
 BUDGET = {"make_test_2_cores": 15 * 60, "core_make_test_2_cores": 50 * 60, "make_lib_fresh_2_cores": 10 * 60}
 # Measured (seconds, the run); MEASURED is written here from those runs, never by make cost.
 MEASURED = {
-    "make_test_2_cores": (1002, "a clean clone of tree 1ad3168 with an empty HOME, `.ci/run` under taskset -c 0,1 "
-                                "(8-core host with other jobs): make test 1002 s, pytest 960 s (1449 passed)"),
+    "make_test_2_cores": (990, "a clean clone of tree bb039a1 with an empty HOME, `.ci/run` under taskset -c 0,1 "
+                               "(8-core host, the other cores idle): make test 990 s, pytest 935 s (1654 passed)"),
     "make_lib_fresh_2_cores": (40, "a fresh clone of tree 49fc009: `HOME=$(mktemp -d) taskset -c 2,3 make lib`, "
                                    "the venv's creation included, 8-core host with other jobs; the Liberty, the "
                                    "report pages and the folding page found current, the tree unchanged after"),

@@ -57,10 +57,11 @@ after the LEFs): with every key current it simulates nothing (6.1 s on cores 6 a
 host, tree d4176da with the change); a cell whose LEF changed is simulated at 34 placements
 (all five of ours: 168 s). The 40 s above was not measured again.
 
-`make test` took 1002 s (16.7 min) on 2 cores: a clean clone of tree 1ad3168 with an empty
-HOME, `.ci/run` under `taskset -c 0,1` (8-core host with other jobs), pytest 960 s (1449
+`make test` took 990 s (16.5 min) on 2 cores: a clean clone of tree bb039a1 with an empty
+HOME, `.ci/run` under `taskset -c 0,1` (8-core host, the other cores idle), pytest 935 s (1654
 passed). The budget is 15 min (`viafinger/char/cost.py` BUDGET): not met, a row of `UNMET.md`.
-The same command took 1323 s on tree 49fc009 and 1737 s on tree 1e19660 (before issue 16's
+The same command took 1079 s on tree 54fde31 (issue 18's end-to-end power check and input pin
+power added; 2 other cores busy), 1002 s on tree 1ad3168, 1323 s on tree 49fc009 and 1737 s on tree 1e19660 (before issue 16's
 sampled reproduction and fixtures). Where the 1859 worker-seconds go (the test durations of
 pytest's JUnit record summed per module; `pytest -n 4 --junitxml` on a clean clone of tree
 1ad3168 under `taskset -c 0-3`): the dense block with our cells 376 (its flow on one core),
