@@ -35,7 +35,7 @@ value agrees with the simulation, and a row must go once its figure is met.
 | `viafinger_hd__ha_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__ha_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 434 transients per corner | its full characterization (about 32 CPU-s per corner on the 8-core host for ha_1, 23 for maj3_1: make test's durations on tree 13fd27e) is in make lib; CI re-simulates it at the fixed list (92 transients, 6.5 CPU-s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__ha_1", "tt")'` under taskset -c 7, tree of this row's commit); the count went from 500 to 300 to bring make test on 2 cores toward its budget; its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key |
 | `viafinger_hd__maj3_1/full_reproduction_in_ci` | full-table reproduction in CI of viafinger_hd__maj3_1 | at most 300 transients per corner (viafinger/char/repro.py: REPRO) | 471 transients per corner | its full characterization (about 32 CPU-s per corner on the 8-core host for ha_1, 23 for maj3_1: make test's durations on tree 13fd27e) is in make lib; CI re-simulates it at the fixed list (132 transients with the input pin power's 42, 6.0 s at tt: `python -c 'from viafinger.char import repro; repro.reproduce("viafinger_hd__maj3_1", "tt")'` under taskset -c 3, tree of this row's commit); the count went from 500 to 300 to bring make test on 2 cores toward its budget; its full tables are reproduced by `make lib FULL=1`; a value edited off the list is caught by the values key |
 | `budget/make_test_2_cores` | `make test` on 2 cores for today's cells | at most 15 min (viafinger/char/cost.py BUDGET) | 16.5 min | a clean clone of tree bb039a1, `.ci/run` under taskset -c 0,1, the host's other cores idle (reports/cost.md, Budget): 990 s, pytest 935 s, 1654 passed; 1079 s on tree 54fde31 (issue 18: the end-to-end power check and the input pin power runs added), 1002 s on tree 1ad3168, 1323 s on tree 49fc009; since 54fde31 the pin access of our cells is recorded and keyed (tests/test_pinaccess.py alone on cores 6,7: 255 s on tree 54fde31, 92 s after) and fa_1's redraw brought the dense block's flow from 8 to 7 routing iterations; the routability flow with our cells, the demonstration block and the Liberty bench are the largest groups left |
-| `budget/core_make_test_2_cores` | `make test` on 2 cores projected for the planned 16-cell core, every gate | at most 50 min (viafinger/char/cost.py BUDGET) | 257.1 min | reports/cost.md (make cost on tree 19af14d, taskset -c 0,1, the host's other cores busy with other runs; a second run a minute later gave 316.3, tree 14661e4 234.5: the per-transient CPU moves by up to 40 % with the host's load, the counts grew by the input pin power runs, 84 in the core): the four 4:2 compressors hold 576 of the core's 693 arcs; since 346.1 min the bench's table points run at reltol 5e-5, the reproduction is in full only within 300 transients a corner and the report bench runs one process per cell and side; the cheaper side vectors were measured and not adopted (README: the bench; no proof within 0.05 % at a cost below today's), and the rest of make test is the JUnit record of tree 1ad3168 (1192 CPU-s) |
+| `budget/core_make_test_2_cores` | `make test` on 2 cores projected for the planned 16-cell core, every gate | at most 50 min (viafinger/char/cost.py BUDGET) | 214.3 min | reports/cost.md (make cost on tree 7c2391e, taskset -c 0,1, the host's other cores idle; on tree 19af14d, other cores busy, two runs a minute apart gave 257.1 and 316.3, tree 14661e4 234.5: the per-transient CPU moves by up to 40 % with the host's load, the counts grew by the input pin power runs, 84 in the core): the four 4:2 compressors hold 576 of the core's 693 arcs; since 346.1 min the bench's table points run at reltol 5e-5, the reproduction is in full only within 300 transients a corner and the report bench runs one process per cell and side; the cheaper side vectors were measured and not adopted (README: the bench; no proof within 0.05 % at a cost below today's), and the rest of make test is the JUnit record of tree 1ad3168 (1192 CPU-s) |
 | `plan/viafinger_hd__fa_2` | cell viafinger_hd__fa_2: full adder, drive 2 (nearest kit cell sky130_fd_sc_hd__fa_2) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
 | `plan/viafinger_hd__fa_4` | cell viafinger_hd__fa_4: full adder, drive 4 (nearest kit cell sky130_fd_sc_hd__fa_4) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |
 | `plan/viafinger_hd__fahcon_1` | cell viafinger_hd__fahcon_1: full adder with inverted carry out (nearest kit cell sky130_fd_sc_hd__fahcon_1) | registered and through every sign-off step (DRC, LVS, views, Liberty, report) | 0 (not built) | planned in viafinger/plan.yaml; not built yet |

@@ -1,6 +1,6 @@
 # Characterization cost, measured and projected
 
-Written by `make cost` (`python -m viafinger cost`, viafinger/char/cost.py) on tree 19af14d, a host with 8 cores (`nproc` 2); the CPU figures were measured there in 67 s and change with the host. Counts do not: tests/test_cost.py re-derives every count below from the engines' code and the plan.
+Written by `make cost` (`python -m viafinger cost`, viafinger/char/cost.py) on tree 7c2391e, a host with 8 cores (`nproc` 2); the CPU figures were measured there in 56 s and change with the host. Counts do not: tests/test_cost.py re-derives every count below from the engines' code and the plan.
 
 ## Transients per cell and corner (counted)
 
@@ -34,40 +34,40 @@ The search's count is modelled: its settling rounds depend on the simulated tran
 
 | cell | from | characterizer (s) | bench (s) | bench model load per process (s) | report bench per transient (s) | report max_cap per transient (s) |
 |---|---|---|---|---|---|---|
-| viafinger_hd__inv_1 | measured | 0.0065 | 0.0074 | 3.15 | 0.227 | 0.232 |
-| viafinger_hd__fa_1 | measured | 0.1554 | 0.1737 | 3.58 | 1.853 | 1.055 |
-| viafinger_hd__fa_2 | viafinger_hd__fa_1 x 1 (fa_1's netlist with wider output FETs: the same nodes) | 0.1554 | 0.1737 | 3.58 | 1.853 | 1.055 |
-| viafinger_hd__fa_4 | viafinger_hd__fa_1 x 1.2 (fa_1 with its output stages folded: more devices, the same nodes) | 0.1865 | 0.2085 | 3.58 | 2.224 | 1.266 |
-| viafinger_hd__fahcon_1 | viafinger_hd__fa_1 x 1 (the mirror adder less one output inverter) | 0.1554 | 0.1737 | 3.58 | 1.853 | 1.055 |
-| viafinger_hd__ha_1 | measured | 0.1072 | 0.0948 | 3.45 | 0.420 | 0.441 |
-| viafinger_hd__ha_2 | viafinger_hd__ha_1 x 1 (ha_1's netlist with wider output FETs) | 0.1072 | 0.0948 | 3.45 | 0.420 | 0.441 |
-| viafinger_hd__maj3_1 | measured | 0.0625 | 0.0516 | 3.23 | 0.396 | 0.485 |
-| viafinger_hd__maj3_2 | viafinger_hd__maj3_1 x 1 (maj3_1's netlist with wider output FETs) | 0.0625 | 0.0516 | 3.23 | 0.396 | 0.485 |
-| viafinger_hd__xor2_1 | measured | 0.0381 | 0.0425 | 3.30 | 0.309 | 0.445 |
-| viafinger_hd__xnor2_1 | viafinger_hd__xor2_1 x 1 (xor2_1's devices, the output stage turned) | 0.0381 | 0.0425 | 3.30 | 0.309 | 0.445 |
-| viafinger_hd__xor3_1 | viafinger_hd__fa_1 x 0.9 (about 24 FETs against fa_1's 28 (CPU per transient grows with the devices)) | 0.1399 | 0.1564 | 3.58 | 1.668 | 0.950 |
-| viafinger_hd__cmp42_1 | viafinger_hd__fa_1 x 2.5 (two chained fa_1 (56 FETs): 0.26-0.59 s per transient against fa_1's 0.16-0.175 s (FACTS)) | 0.3886 | 0.4344 | 3.58 | 4.632 | 2.638 |
-| viafinger_hd__cmp42_2 | viafinger_hd__fa_1 x 2.7 (cmp42_1 with its output stages folded) | 0.4197 | 0.4691 | 3.58 | 5.003 | 2.849 |
-| viafinger_hd__cmp42x_1 | viafinger_hd__fa_1 x 2.5 (a merged XOR cell of about the chained cell's 56 FETs) | 0.3886 | 0.4344 | 3.58 | 4.632 | 2.638 |
-| viafinger_hd__cmp42x_2 | viafinger_hd__fa_1 x 2.7 (cmp42x_1 with its output stages folded) | 0.4197 | 0.4691 | 3.58 | 5.003 | 2.849 |
+| viafinger_hd__inv_1 | measured | 0.0066 | 0.0075 | 3.21 | 0.234 | 0.253 |
+| viafinger_hd__fa_1 | measured | 0.1486 | 0.1499 | 3.14 | 0.925 | 1.045 |
+| viafinger_hd__fa_2 | viafinger_hd__fa_1 x 1 (fa_1's netlist with wider output FETs: the same nodes) | 0.1486 | 0.1499 | 3.14 | 0.925 | 1.045 |
+| viafinger_hd__fa_4 | viafinger_hd__fa_1 x 1.2 (fa_1 with its output stages folded: more devices, the same nodes) | 0.1783 | 0.1799 | 3.14 | 1.109 | 1.254 |
+| viafinger_hd__fahcon_1 | viafinger_hd__fa_1 x 1 (the mirror adder less one output inverter) | 0.1486 | 0.1499 | 3.14 | 0.925 | 1.045 |
+| viafinger_hd__ha_1 | measured | 0.0686 | 0.0738 | 2.88 | 0.421 | 0.465 |
+| viafinger_hd__ha_2 | viafinger_hd__ha_1 x 1 (ha_1's netlist with wider output FETs) | 0.0686 | 0.0738 | 2.88 | 0.421 | 0.465 |
+| viafinger_hd__maj3_1 | measured | 0.0447 | 0.0467 | 2.97 | 0.375 | 0.444 |
+| viafinger_hd__maj3_2 | viafinger_hd__maj3_1 x 1 (maj3_1's netlist with wider output FETs) | 0.0447 | 0.0467 | 2.97 | 0.375 | 0.444 |
+| viafinger_hd__xor2_1 | measured | 0.0373 | 0.0402 | 2.81 | 0.299 | 0.369 |
+| viafinger_hd__xnor2_1 | viafinger_hd__xor2_1 x 1 (xor2_1's devices, the output stage turned) | 0.0373 | 0.0402 | 2.81 | 0.299 | 0.369 |
+| viafinger_hd__xor3_1 | viafinger_hd__fa_1 x 0.9 (about 24 FETs against fa_1's 28 (CPU per transient grows with the devices)) | 0.1337 | 0.1349 | 3.14 | 0.832 | 0.940 |
+| viafinger_hd__cmp42_1 | viafinger_hd__fa_1 x 2.5 (two chained fa_1 (56 FETs): 0.26-0.59 s per transient against fa_1's 0.16-0.175 s (FACTS)) | 0.3715 | 0.3747 | 3.14 | 2.311 | 2.612 |
+| viafinger_hd__cmp42_2 | viafinger_hd__fa_1 x 2.7 (cmp42_1 with its output stages folded) | 0.4012 | 0.4047 | 3.14 | 2.496 | 2.821 |
+| viafinger_hd__cmp42x_1 | viafinger_hd__fa_1 x 2.5 (a merged XOR cell of about the chained cell's 56 FETs) | 0.3715 | 0.3747 | 3.14 | 2.311 | 2.612 |
+| viafinger_hd__cmp42x_2 | viafinger_hd__fa_1 x 2.7 (cmp42x_1 with its output stages folded) | 0.4012 | 0.4047 | 3.14 | 2.496 | 2.821 |
 
-The kit's whole model section (the bench's model-identity check loads it once per corner): 14.3 CPU-s per load.
+The kit's whole model section (the bench's model-identity check loads it once per corner): 13.0 CPU-s per load.
 
 ## Projection (CPU seconds)
 
 | | make lib's Liberty | reproduction | Liberty bench | report bench | largest group |
 |---|---|---|---|---|---|
-| today's cells | 857 | 211 | 273 | 121 | 58 |
-| today's cells on 2 cores (wall) | 428 | 105 | 137 | 61 | |
-| the planned core | 52,371 | 10,605 | 11,080 | 7,980 | 1,179 |
-| the planned core on 2 cores (wall) | 26,185 | 5,302 | 5,540 | 3,990 | |
+| today's cells | 755 | 187 | 239 | 83 | 39 |
+| today's cells on 2 cores (wall) | 377 | 93 | 120 | 41 | |
+| the planned core | 49,942 | 10,110 | 9,562 | 4,847 | 815 |
+| the planned core on 2 cores (wall) | 24,971 | 5,055 | 4,781 | 2,424 | |
 
 ## On 2 cores
 
 | | make lib's Liberty (CPU-s) | its wall (min) | make test's three modules (CPU-s) | make test (CPU-s) | make test's wall (min) |
 |---|---|---|---|---|---|
-| today's cells | 857 | 7 | 605 | 1,797 | 15 |
-| the planned core | 52,371 | 436 | 29,665 | 30,857 | 257 |
+| today's cells | 755 | 6 | 509 | 1,701 | 14 |
+| the planned core | 49,942 | 416 | 24,520 | 25,712 | 214 |
 
 ## Budget
 
@@ -75,8 +75,8 @@ What checking the library may cost on 2 cores (BUDGET), beside what was measured
 
 | figure | limit (min) | figure (min) | from |
 |---|---|---|---|
-| make_test_2_cores | 15 | 16.7 | a clean clone of tree 1ad3168 with an empty HOME, `.ci/run` under taskset -c 0,1 (8-core host with other jobs): make test 1002 s, pytest 960 s (1449 passed) |
-| core_make_test_2_cores | 50 | 257.1 | projected on this page (On 2 cores: the planned core) |
+| make_test_2_cores | 15 | 16.5 | a clean clone of tree bb039a1 with an empty HOME, `.ci/run` under taskset -c 0,1 (8-core host, the other cores idle): make test 990 s, pytest 935 s (1654 passed) |
+| core_make_test_2_cores | 50 | 214.3 | projected on this page (On 2 cores: the planned core) |
 | make_lib_fresh_2_cores | 10 | 0.7 | a fresh clone of tree 49fc009: `HOME=$(mktemp -d) taskset -c 2,3 make lib`, the venv's creation included, 8-core host with other jobs; the Liberty, the report pages and the folding page found current, the tree unchanged after |
 
 make test beyond the three modules: 1,192 CPU-s (a clean clone of tree 1ad3168, pytest -n 4 --junitxml under taskset -c 0-3, 8-core host: the test durations summed (JUnit) less the three modules, plus make damage (14 s)), held at today's figure for the planned core.
