@@ -111,6 +111,19 @@ def check_timing(so: block.Signoff) -> None:
 
 # ----------------------------------------------------------------------------- report figures
 
+def check_lvs(so: block.Signoff, design: str) -> None:
+    """LVS matches, and each of our cells was compared device by device (layout against our
+    CDL), not as a black box: every cell of ours in the source and the top cell are among the
+    report's compared circuits."""
+    import json
+    assert so.lvs.match, so.lvs.problems
+    comps = json.loads(so.lvs.report.read_text())
+    names = [c.get("name", [None])[0] for c in comps if isinstance(c, dict)]
+    for cell in block.our_cells(so.flow.source_verilog):
+        assert cell in names, (cell, names)
+    assert design in names
+
+
 def lefs(flow: block.Flow) -> list[Path]:
     return [Path(p) for p in block.lef_files(flow)]
 

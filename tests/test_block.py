@@ -583,13 +583,7 @@ def test_klayout_drc_clean(so):
 
 def test_lvs_match(so):
     assert spec.spec()["block"]["lvs"] == "match"
-    assert so.lvs.match, so.lvs.problems
-    # each of our cells was compared device by device (layout vs our CDL), not as a black box
-    comps = json.loads(so.lvs.report.read_text())
-    names = [c.get("name", [None])[0] for c in comps if isinstance(c, dict)]
-    for cell in block.our_cells(so.flow.source_verilog):
-        assert cell in names, (cell, names)
-    assert DESIGN in names
+    blockcheck.check_lvs(so, DESIGN)
 
 
 def test_timing_met(so):

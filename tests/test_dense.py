@@ -109,13 +109,7 @@ def test_klayout_drc_clean(so):
 
 def test_lvs_match(so):
     """LVS matches, each of our cells compared device by device (layout against our CDL)."""
-    import json
-    assert so.lvs.match, so.lvs.problems
-    comps = json.loads(so.lvs.report.read_text())
-    names = [c.get("name", [None])[0] for c in comps if isinstance(c, dict)]
-    for cell in block.our_cells(so.flow.source_verilog):
-        assert cell in names, (cell, names)
-    assert DESIGN in names
+    blockcheck.check_lvs(so, DESIGN)
 
 
 def test_signoff_gate(so):
