@@ -187,8 +187,8 @@ def check_case(case: dict, committed: dict[str, float], derived: dict[str, float
 
 def fixtures(design: str, variant: str):
     """The module-scoped fixtures `flow` (the design's flow of `variant` on its cores,
-    block.flow_cores) and `so` (its sign-off) of a block test module:
-    `flow, so = blockcheck.fixtures(...)`."""
+    block.flow_cores), `so` (its sign-off) and `neg_dir` (an empty folder in the run for the
+    cases' damaged copies) of a block test module: `flow, so, neg_dir = blockcheck.fixtures(...)`."""
     import pytest
     from viafinger.signoff import block
 
@@ -200,7 +200,16 @@ def fixtures(design: str, variant: str):
     def so(flow):
         assert flow.ok, f"the flow did not complete (exit {flow.returncode}); see {flow.run}/flow.log"
         return block.signoff(flow)
-    return flow, so
+
+    @pytest.fixture(scope="module")
+    def neg_dir(flow):
+        import shutil
+        d = flow.run / "negative"
+        if d.exists():
+            shutil.rmtree(d)
+        d.mkdir()
+        return d
+    return flow, so, neg_dir
 
 
 def recorded(design: str):

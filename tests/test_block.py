@@ -79,16 +79,7 @@ SEVERAL = 2          # each cell of ours instantiated at least this many times
 
 # ----------------------------------------------------------------------------- fixtures
 
-flow, so = blockcheck.fixtures(DESIGN, "ours")
-
-
-@pytest.fixture(scope="module")
-def neg_dir(flow):
-    d = flow.run / "negative"
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir()
-    return d
+flow, so, neg_dir = blockcheck.fixtures(DESIGN, "ours")
 
 
 def _src() -> Path:

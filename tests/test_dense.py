@@ -18,14 +18,13 @@ routing's time and memory read from the log."""
 from __future__ import annotations
 
 import re
-import shutil
 from types import SimpleNamespace
 
 import pytest
 
 import blockcheck
 import unmet
-from viafinger import cells
+from viafinger import cells, paths
 from viafinger.errors import ViafingerError
 from viafinger.signoff import block, dense, routability
 
@@ -33,16 +32,7 @@ DESIGN = routability.DESIGN
 pytestmark = pytest.mark.xdist_group("dense")
 
 
-flow, so = blockcheck.fixtures(DESIGN, "ours")
-
-
-@pytest.fixture(scope="module")
-def neg_dir(flow):
-    d = flow.run / "negative"
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir()
-    return d
+flow, so, neg_dir = blockcheck.fixtures(DESIGN, "ours")
 
 
 # ----------------------------------------------------------------------------- the source
@@ -319,3 +309,39 @@ def test_page_ours_column(flow, so):
     """reports/routability.md's `ours` column is this run's (make routability writes it)."""
     page = routability.REPORT.read_text()
     assert routability.page_column(page, "ours") == routability.route_column(flow, so)
+
+
+def readme_history_problems(readme: str, page: str) -> list[str]:
+    """The README's per-iteration violation lists of the dense block and the array multiplier
+    (ours and the twin) against reports/routability.md's rows `violations after each
+    iteration`: each of the page's four lists must stand in the README (whitespace folded);
+    a page without those four rows is a problem too."""
+    rows = [ln for ln in page.splitlines() if ln.startswith("| violations after each iteration |")]
+    if len(rows) != 2:
+        return [f"reports/routability.md: {len(rows)} rows of violations after each iteration (2 expected)"]
+    text = " ".join(readme.split())
+    out = []
+    for ln in rows:
+        for lst in [c.strip() for c in ln.strip().strip("|").split("|")[1:]]:
+            if not re.fullmatch(r"\d+(, \d+)*", lst):
+                out.append(f"reports/routability.md: {lst!r} is not a list of counts")
+            elif f"{lst}" not in text:
+                out.append(f"README: no violations list {lst}")
+    return out
+
+
+def test_readme_route_histories_are_the_pages():
+    """The README's dense-block and array figures per iteration are the committed page's; cases:
+    one count of ours changed in the README, the page's row gone, a count garbled."""
+    readme = (paths.REPO / "README.md").read_text()
+    page = routability.REPORT.read_text()
+    assert readme_history_problems(readme, page) == []
+    row = next(ln for ln in page.splitlines() if ln.startswith("| violations after each iteration |"))
+    ours = row.strip().strip("|").split("|")[2].strip()
+    folded = " ".join(readme.split())
+    assert folded.count(ours) >= 1
+    changed = folded.replace(ours, ours.replace(", ", ", 1", 1))
+    assert readme_history_problems(changed, page) == [f"README: no violations list {ours}"]
+    assert readme_history_problems(readme, page.replace(row + "\n", ""))[0].startswith("reports/routability.md: 1 rows")
+    garbled = page.replace(row, row.replace(ours, ours.replace(", ", ", x", 1)))
+    assert any("not a list of counts" in p for p in readme_history_problems(readme, garbled))

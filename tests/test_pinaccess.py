@@ -326,6 +326,28 @@ def test_met1_taken_at_half_the_width():
     assert pa.met1_taken({"size": (w, 2.72), "obs": {}}) == pa.Met1(0, 0, len(ys))
 
 
+def test_met1_crossing_takes_the_most_in_both_orders():
+    """crossing is the GREATEST number of tracks one met1 shape crosses: two separate shapes,
+    one over one track and one over three, give 3 whichever comes first (OBS and a signal pin's
+    met1 alike, in both orders); two touching rectangles are one shape (their tracks together);
+    a shape's edge on a track's band edge does not cross it."""
+    ys = pa.tracks_y()
+    w = 4.14
+    one = (0.2, ys[1] - 0.07, 0.6, ys[1] + 0.07)                 # along track 1 alone
+    three = (2.0, ys[2] - 0.07, 2.2, ys[4] + 0.07)                # tracks 2, 3, 4
+    for order in ([one, three], [three, one]):
+        assert pa.met1_taken({"size": (w, 2.72), "obs": {"met1": order}}).crossing == 3, order
+    pin = {"use": "SIGNAL", "rects": {"met1": [three]}}
+    for obs, pins in (([one], {"A": pin}), ([three], {"A": {"use": "SIGNAL", "rects": {"met1": [one]}}})):
+        assert pa.met1_taken({"size": (w, 2.72), "obs": {"met1": obs}, "pins": pins}).crossing == 3
+    # two rectangles touching: one shape from track 1 to track 3
+    up = (0.6, ys[1] - 0.07, 0.74, ys[3] + 0.07)
+    assert pa.met1_taken({"size": (w, 2.72), "obs": {"met1": [one, up]}}).crossing == 3
+    half = tech.rules()["met1.width"] / 2
+    edge = (0.2, ys[1] - 0.07, 0.6, ys[2] - half)                # up to track 2's band edge
+    assert pa.met1_taken({"size": (w, 2.72), "obs": {"met1": [edge]}}).crossing == 1
+
+
 @pytest.mark.parametrize("rects,blocked", [
     # two overlapping rectangles, each under half the width, their union just over: blocked
     ([(0.0, 1.0), (0.9, 2.075)], 1),

@@ -214,6 +214,13 @@ def test_case_todays_convention_fails(cell, k):
     print(f"{k} {cell}: whole energy on each output {r:.4f}, committed {now:.4f}")
     assert abs(now - 1) <= TOL, "the case needs a committed fa_1 that meets the figure"
     assert r > 1 + TOL
+    # the README gives this ratio to two decimals (section "Internal power, the convention")
+    import re
+    folded = " ".join((paths.REPO / "README.md").read_text().split())
+    m = re.search(r"Liberty before this convention, `tests/fixtures/power/`[^)]*\) gives "
+                  r"(\d+\.\d\d) \(tt\) and (\d+\.\d\d) \(ss\)", folded)
+    assert m, "the README's old-convention fa_1 ratios are missing"
+    assert abs(float(m.group(1 if k == "tt" else 2)) - r) <= 0.005 + 1e-9, (m.groups(), r)
 
 
 @pytest.mark.parametrize("cell,k", _grouped([(MAJ, k) for k in CORNERS]))

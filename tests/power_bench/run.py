@@ -26,7 +26,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -64,19 +63,9 @@ def kit_liberty(corner_key: str) -> Path:
     return kit.sc_lib(spec_corner(corner_key)["name"])
 
 
-def _report_bench():
-    name = "power_bench_report_bench"
-    if name not in sys.modules:
-        sp = importlib.util.spec_from_file_location(name, HERE.parent / "report_bench" / "bench.py")
-        mod = importlib.util.module_from_spec(sp)
-        sys.modules[name] = mod
-        sp.loader.exec_module(mod)
-    return sys.modules[name]
-
-
 def kit_netlist(cell: str, corner_key: str, run: Path) -> Path:
     """The kit cell's C-only netlist, extracted by Magic into `run` (report bench's kit_extract)."""
-    return _report_bench().kit_extract(kit.path("sc_gds"), cells.get(cell).kit_equivalent,
+    return sim.report_bench().kit_extract(kit.path("sc_gds"), cells.get(cell).kit_equivalent,
                                        spec_corner(corner_key)["cell_rc"], run)
 
 

@@ -31,33 +31,27 @@ class NetlistError(Exception):
     """A netlist this check cannot use: missing, garbled, or without the cell's subcircuit."""
 
 
+def report_bench():
+    """tests/report_bench/bench.py, loaded once (its netlist reader and the kit cells' extraction)."""
+    import importlib.util
+    import sys
+    name = "power_bench_report_bench"
+    if name not in sys.modules:
+        sp = importlib.util.spec_from_file_location(name, Path(__file__).resolve().parent.parent / "report_bench"
+                                                    / "bench.py")
+        mod = importlib.util.module_from_spec(sp)
+        sys.modules[name] = mod
+        sp.loader.exec_module(mod)
+    return sys.modules[name]
+
+
 def read_subckt(path: Path, name: str) -> tuple[list[str], str]:
-    """(ports, text) of `.subckt name` in a SPICE file; continuation lines joined."""
-    path = Path(path)
-    if not path.exists():
-        raise NetlistError(f"{path}: no such netlist")
-    lines: list[str] = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    out, ports = [], None
-    for ln in lines:
-        t = ln.split()
-        if ports is None:
-            if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == name:
-                ports = [x for x in t[2:] if "=" not in x]
-                out.append(ln)
-            continue
-        out.append(ln)
-        if t and t[0].lower() == ".ends":
-            if not any(x.split()[0][:1] in "xXmM" for x in out[1:-1] if x.split()):
-                raise NetlistError(f"{path}: .subckt {name} has no device")
-            return ports, "\n".join(out) + "\n"
-        if t and t[0].lower() == ".subckt":
-            break
-    raise NetlistError(f"{path}: no complete .subckt {name}")
+    """(ports, text) of `.subckt name` in a SPICE file (the report bench's reader): a missing
+    file, no complete subcircuit or one without a device is a NetlistError."""
+    try:
+        return report_bench().read_sub(Path(path), name)
+    except AssertionError as e:
+        raise NetlistError(str(e)) from None
 
 
 def _pwl(times_levels: list[tuple[float, float]]) -> str:

@@ -60,8 +60,8 @@ tests/test_damage.py changed in the working tree while it was being written and 
 | `report_inputs_key` (each report page records the key of its inputs; tests/test_report_inputs.py) | `tests/test_report_inputs.py::test_one_capacitor_edited_is_stale` [one capacitor x1.001]; `tests/test_report_inputs.py::test_each_input_changes_the_key` [one shape moved 0.005 um, one byte of the kit GDS, the models of one corner, the CellDef, the sweep file; the GDS written again keys alike]; `tests/test_report_inputs.py::test_each_source_changes_the_key` [one line more in each source] (a key is equal or not) | `tests/test_report_inputs.py::test_one_capacitor_edited_is_stale` [that page alone stale]; `tests/test_report_inputs.py::test_write_changed_selects_the_changed_pages` [one page's key edited, one picture missing: that cell alone] | n/a: judges key equality, no extreme | `tests/test_report_inputs.py::test_recorded_reads_exactly_one_line` [the inputs line missing, doubled, not hex]; `tests/test_report_inputs.py::test_missing_or_foreign_line_is_stale`; `tests/test_report_inputs.py::test_missing_input_is_an_error` [a netlist or the GDS missing] |
 | `datasheet` (each cell's one-page PDF against the Liberty and the report; tests/test_datasheet.py) | `tests/test_datasheet.py::test_ink_fill_just_past` [fa_1's page, its render made up: 400 of 1600 pixels inked (INK_FILL 25 %) passes, 399 fails]; `tests/test_datasheet.py::test_region_edge_tolerance_just_past` [a word EDGE_TOL past each of the four edges of a region passes, 0.01 pt further fails]; `tests/test_datasheet.py::test_datasheet_cases` [one unit of the last printed digit (the limit is half a unit), up: delay_last_digit, energy_last_digit, load_last_digit, leakage_state_last_digit, pin_cap_last_digit, size_area_last_digit, size_width_last_digit, kit_ratio_last_digit; down: transition_last_digit, leakage_cell_last_digit, max_cap_last_digit, kit_energy_last_digit, size_sites_one_less; exact passes] | `tests/test_datasheet.py::test_datasheet_cases` [delay_last_digit: one figure at tt alone; transition_last_digit: ff alone; energy_last_digit: ss alone; each named] | `tests/test_datasheet.py::test_worst_arc_in_both_orders` [fa_1 at tt, ss and ff, its arcs in the Liberty's order and reversed: datasheet.worst_arc and the check's pick_arc name the largest delay, never the smallest; the best arc's delays x 10 make it the worst in both orders]; `tests/test_datasheet.py::test_datasheet_cases` [best_arc: every corner drawn with its best arc, rejected] | `tests/test_datasheet.py::test_datasheet_cases` [kit_row_dropped, function_term_dropped, two_pages, text_overflow] |
 | `pin_access` (every pin of ours at least as many usable access points as the kit cell's worst pin, least over R0/MY and every offset; our counts from their record at today's key, else simulated now from today's LEF; tests/test_pinaccess.py) | `tests/test_pinaccess.py::test_pin_short_takes_the_kit_cells_worst_pin` [a pin at the kit's worst count (3) not short, one under (2) short]; `tests/test_pinaccess.py::test_a_pin_narrowed_to_one_access_point_is_short`; `tests/test_pinaccess.py::test_usable_counts_clashing_vias` [0.2 um apart: clash; the landing plus met1.space apart: both usable] | `tests/test_pinaccess.py::test_pin_short_takes_the_kit_cells_worst_pin` [B alone short of three pins]; `tests/test_pinaccess.py::test_fold_keeps_the_least_over_placements` [a pin's count lower at one placement is the count kept]; `tests/test_pinaccess.py::test_fa_1_with_its_a_bus_as_obs_fails_both` [fa_1 rebuilt in a copy with the deliberate test bug fa_1_a_bus_obs.patch, A's and B's buses written as OBS: A named] | `tests/test_pinaccess.py::test_pin_short_takes_the_kit_cells_worst_pin` [the kit's pins in both orders]; `tests/test_pinaccess.py::test_fold_keeps_the_least_over_placements` [two placements, both orders] | `tests/test_pinaccess.py::test_bad_input` [a LEF without the cell, a kit cell not in the LEF, a tech LEF without the via]; `tests/test_pinaccess.py::test_stale_record_of_ours_is_simulated_from_its_lef` [inv_1's LEF changed against its record: inv_1 simulated from that LEF, not taken from the record; the record missing: every cell simulated]; `tests/test_pinaccess.py::test_record_garbled_is_an_error` [our cells' record garbled: every cell of ours simulated] |
-| `met1_taken` (met1 OBS area, router tracks blocked by OBS and taken by OBS and pins at most the kit cell's, no met1 shape crossing more than one track; tests/test_pinaccess.py) | `tests/test_pinaccess.py::test_met1_taken_at_half_the_width` [just over half the width blocks, exactly half does not]; `tests/test_pinaccess.py::test_met1_more_at_the_limit_and_past_it` [equal: nothing; 0.001 um2 more, one track more blocked, one more taken (4 against the kit fa_1's 3) or a shape crossing two tracks: that term alone]; `tests/test_pinaccess.py::test_met1_track_coverage_merges_rectangles` [unions 2.075 over, 2.07 not]; `tests/test_pinaccess.py::test_met1_taken_counts_the_kit_fa_1_as_the_issue_does` [the kit's fa_1: 0.61 um2, 1 blocked, 3 taken, crossing 1] | `tests/test_pinaccess.py::test_met1_more_at_the_limit_and_past_it` [one term past, the other at the limit: that term alone reported]; `tests/test_pinaccess.py::test_met1_taken_at_half_the_width` [one track of six covered]; `tests/test_pinaccess.py::test_a_met1_wire_from_rail_to_rail_fails_the_track_count` [one met1 wire from rail to rail on a copy of fa_1: crossing 6, named]; `tests/test_pinaccess.py::test_fa_1_with_its_a_bus_as_obs_fails_both` [fa_1's A and B buses written as OBS: 3 tracks blocked] | n/a: compares an area and a count with the kit cell's, no extreme | `tests/test_pinaccess.py::test_met1_taken_garbled_lef_is_an_error` [fa_1's LEF without its macro's END line, its MACRO line, its SIZE, one field of an OBS RECT, the OBS's END line, its OBS line or its LAYER line, pin A's END line, its PIN line, its PORT's END line or its PORT line, or cut after the OBS's last RECT: each an error naming the file, the line and what is missing] |
-| `routability` (the dense block with our cells routes to 0 violations within the cap, the twin's 4 iterations plus 4, and its later routing pass ends clean: a gate, tests/test_dense.py, routability.route_problems; beside it, ours after the twin's iterations plus 1: not 0 is a row of UNMET.md, dense/route_at_twin_plus_1) | `tests/test_dense.py::test_route_history_at_the_cap_and_one_past` [0 reached at the cap: converged; the cap run out: not]; `tests/test_dense.py::test_cap_bound_at_the_cap_and_one_past` [0 at the cap passes, 0 only at cap + 1 fails]; `tests/test_dense.py::test_route_gate_at_the_cap_and_one_past` [route_problems: 0 reached at the cap passes, violations left at the cap fails, 0 only at cap + 1 fails]; `tests/test_dense.py::test_violations_after_the_twin_plus_one_and_one_past` [0 reached at the twin's iterations plus 1: 0 (met); reached one iteration later: the count left then (not met)] | `tests/test_dense.py::test_route_gate_at_the_cap_and_one_past` [the first pass clean within the cap, a later routing pass alone ending with 2 violations: fails naming it] | n/a: judges the first iteration at 0 violations in the log's order and the last count, no extreme over unequal values | `tests/test_dense.py::test_route_history_refuses_a_garbled_log` [an empty log, a count without its iteration, iterations not from 0]; `tests/test_dense.py::test_route_history_without_a_log`; `tests/test_dense.py::test_generator_refuses_bad_input`; `tests/test_dense.py::test_violations_after_the_twin_plus_one_and_one_past` [a run stopped sooner with violations left, n = 0: errors]; `tests/test_dense.py::test_route_cost_garbled_is_an_error` [detailed routing's time line missing, twice, without its peak memory, no log: errors, never a figure] |
+| `met1_taken` (met1 OBS area, router tracks blocked by OBS and taken by OBS and pins at most the kit cell's, no met1 shape crossing more than one track; tests/test_pinaccess.py) | `tests/test_pinaccess.py::test_met1_taken_at_half_the_width` [just over half the width blocks, exactly half does not]; `tests/test_pinaccess.py::test_met1_more_at_the_limit_and_past_it` [equal: nothing; 0.001 um2 more, one track more blocked, one more taken (4 against the kit fa_1's 3) or a shape crossing two tracks: that term alone]; `tests/test_pinaccess.py::test_met1_track_coverage_merges_rectangles` [unions 2.075 over, 2.07 not]; `tests/test_pinaccess.py::test_met1_taken_counts_the_kit_fa_1_as_the_issue_does` [the kit's fa_1: 0.61 um2, 1 blocked, 3 taken, crossing 1] | `tests/test_pinaccess.py::test_met1_more_at_the_limit_and_past_it` [one term past, the other at the limit: that term alone reported]; `tests/test_pinaccess.py::test_met1_taken_at_half_the_width` [one track of six covered]; `tests/test_pinaccess.py::test_a_met1_wire_from_rail_to_rail_fails_the_track_count` [one met1 wire from rail to rail on a copy of fa_1: crossing 6, named]; `tests/test_pinaccess.py::test_fa_1_with_its_a_bus_as_obs_fails_both` [fa_1's A and B buses written as OBS: 3 tracks blocked] | `tests/test_pinaccess.py::test_met1_crossing_takes_the_most_in_both_orders` [crossing, the greatest over shapes: shapes over one track and over three, OBS and pin alike, in both orders: 3] | `tests/test_pinaccess.py::test_met1_taken_garbled_lef_is_an_error` [fa_1's LEF without its macro's END line, its MACRO line, its SIZE, one field of an OBS RECT, the OBS's END line, its OBS line or its LAYER line, pin A's END line, its PIN line, its PORT's END line or its PORT line, or cut after the OBS's last RECT: each an error naming the file, the line and what is missing] |
+| `routability` (the dense block with our cells routes to 0 violations within the cap, the twin's 4 iterations plus 4, and its later routing pass ends clean: a gate, tests/test_dense.py, routability.route_problems; beside it, ours after the twin's iterations plus 1: not 0 is a row of UNMET.md, dense/route_at_twin_plus_1) | `tests/test_dense.py::test_route_history_at_the_cap_and_one_past` [0 reached at the cap: converged; the cap run out: not]; `tests/test_dense.py::test_cap_bound_at_the_cap_and_one_past` [0 at the cap passes, 0 only at cap + 1 fails]; `tests/test_dense.py::test_route_gate_at_the_cap_and_one_past` [route_problems: 0 reached at the cap passes, violations left at the cap fails, 0 only at cap + 1 fails]; `tests/test_dense.py::test_violations_after_the_twin_plus_one_and_one_past` [0 reached at the twin's iterations plus 1: 0 (met); reached one iteration later: the count left then (not met)] | `tests/test_dense.py::test_route_gate_at_the_cap_and_one_past` [the first pass clean within the cap, a later routing pass alone ending with 2 violations: fails naming it] | n/a: judges the first iteration at 0 violations in the log's order and the last count, no extreme over unequal values | `tests/test_dense.py::test_route_history_refuses_a_garbled_log` [an empty log, a count without its iteration, iterations not from 0]; `tests/test_dense.py::test_route_history_without_a_log`; `tests/test_dense.py::test_generator_refuses_bad_input`; `tests/test_dense.py::test_violations_after_the_twin_plus_one_and_one_past` [a run stopped sooner with violations left, n = 0: errors]; `tests/test_dense.py::test_route_cost_garbled_is_an_error` [detailed routing's time line missing, twice, without its peak memory, no log: errors, never a figure]; `tests/test_dense.py::test_readme_route_histories_are_the_pages` [the README's per-iteration lists against the page's: one count changed, the page's row gone, a count garbled] |
 | `amul_equiv` (the routability gate's array multiplier: the generator's netlist proved equal to a*b by Yosys, one SAT proof per value of a_r, and its twin in kit cells equal to it; tests/test_amul.py at small sizes, the 8 x 16 block in make routability) | `tests/test_amul.py::test_reference_one_minterm_off_fails_that_case_alone` [the reference's last bit flipped at a = b = 0, and at a and b all ones: that value of a_r alone fails, every other proved]; `tests/test_amul.py::test_generator_proved_equal_to_a_times_b` [the exact reference: every value proved, 2 x 2 to 5 x 8] | `tests/test_amul.py::test_planted_bug_fails` [one adder's carry from the wrong column, the deliberate test bug tests/cases/routability/amul_carry_from_the_wrong_column.patch applied to a copy of viafinger/]; `tests/test_amul.py::test_twin_with_one_net_changed_is_not_equal` [the twin with one adder's input on another net] | n/a: a proof's verdict over every case, no extreme | `tests/test_amul.py::test_garbled_source_is_an_error` [a source cut short, of an unknown cell, without its ports, missing]; `tests/test_amul.py::test_proof_without_yosys_is_an_error`; `tests/test_amul.py::test_a_proof_needs_every_case` [a case unreported, one failed, none asked: not a proof]; `tests/test_amul.py::test_generator_refuses_bad_input` [1 x 16, 8 x 1, 0 x 0, 2.5, true] |
 | `block_flow` (the demonstration block's flow completed: router DRC empty, the spec's seed and iteration limit, the tools' threads; tests/test_block.py, tests/blockcheck.py) | `tests/test_block.py::test_flow_log_just_past` [a copy of this run's logs: the router's last iteration leaving 1 violation, its seed one more and one less, its iteration limit one more and one less, one line in its DRC report, one `[ERROR` line in flow.log, exit status 1: each fails; as_run passes]; `tests/test_block.py::test_flow_threads_one_tool_off` [global placement's or detailed routing's log one thread more or one fewer than the flow's cores fails; the copy as run passes] | `tests/test_block.py::test_flow_threads_one_tool_off` [one tool's log alone a thread off, every other log as run]; `tests/test_block.py::test_flow_log_just_past` [each case edits one file alone (the router's log, its DRC report, flow.log), the rest as run] | n/a: judges log lines and thread counts, no extreme | `tests/test_block.py::test_bad_input_writes_nothing` [unknown design or variant, cores 0 or 1.5]; `tests/test_block.py::test_bad_block_cores` [0, two, -1]; `tests/test_block_kit.py::test_garbled_fixture_fails` [route_log_missing, cores_missing: the kit run's recorded excerpts] |
 | `block_timing` (timing met at the sign-off corners: setup at ss, hold at ff, both at tt, no slew, capacitance or fan-out violation; block.timing_met) | `tests/test_block.py::test_timing_term_just_past` [a copy of this run's STA output, each term alone: setup at ss, hold at ff, setup and hold at tt: a slack of exactly 0 passes, -0.0001 ns (one printed unit) fails; slew, capacitance and fan-out violations at each corner: 0 pass, 1 fails]; `tests/test_block.py::test_sta_violators_counted_per_corner` [one VIOLATED line in one limit's report of one corner, block_sta.tcl under tclsh: counted 1 there, named]; `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [OpenROAD's STA with the hold uncertainty raised: hold about -0.001 ns at ff fails]; `tests/test_block.py::test_timing_fails_just_past_slack` [the clock period 0.05 ns past the worst setup slack: setup fails at the setup corner] | `tests/test_block.py::test_timing_hold_fails_at_the_hold_corner_alone` [sign-off STA of this run with the SDC's hold uncertainty raised by ff's worst hold slack + 0.001 ns: hold fails at ff alone, tt's passes; one problem naming ff]; `tests/test_block.py::test_timing_term_just_past` [one term of one corner past, the rest as run: one problem naming it] | `tests/test_block.py::test_sta_worst_slack_over_path_groups_in_both_orders` [block_sta.tcl under tclsh (OpenROAD's commands stubbed) through sign_off_sta: two path groups of unequal slack per corner and check, the least last (this run's order) or first: this run's figures back; the other group at -0.0001 ns at ss, first or last: setup -0.0001 there, fails alone] | `tests/test_block.py::test_sta_output_garbled_is_an_error` [block_sta.tcl reading a setup report without a group line, a slack not a number, a hold report removed, the power's Total row gone, its total, internal, switching or leakage not a number, its leakage column gone; sta.json not written, written by a run exiting 1, cut short; a copy of this run's sta.json without a corner, a corner renamed, a hold slack, a slew count or the switching power gone, a slack quoted or null; a corner's OpenRCX rules missing: errors]; `tests/test_block.py::test_sta_figures_not_numbers_are_errors` [a copy of this run's sta.json with a slack NaN or Infinity, a violation count null or false, tt's leakage power NaN, its internal power null: errors of sign_off_sta naming the corner and figure]; `tests/test_block_kit.py::test_garbled_fixture_fails` [slew_violations_half: the kit run's record] |
