@@ -85,8 +85,7 @@ LEVELS = {"A": "L1", "B": "L2"}
 
 
 def _router_tracks() -> list[float]:
-    t = TEMPLATE["met1_tracks"]
-    return [snap(t["offset"] + k * t["pitch"]) for k in range(int(H / t["pitch"]) + 1)]
+    return [generator.track_y(k) for k in range(int(H / TEMPLATE["met1_tracks"]["pitch"]) + 1)]
 
 
 def _contact_li(row: str) -> tuple[float, float]:

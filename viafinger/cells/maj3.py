@@ -70,9 +70,8 @@ LEVELS = {1: "L1", 2: "L2", 3: "L1", 4: "L2", 5: "L1"}
 
 
 def track(k: int) -> float:
-    """Centre y of the router's met1 track k (TEMPLATE['met1_tracks'])."""
-    t = TEMPLATE["met1_tracks"]
-    return snap(t["offset"] + k * t["pitch"])
+    """Centre y of the router's met1 track k (generator.track_y)."""
+    return generator.track_y(k)
 
 
 def _widths(widths: dict | None = None) -> dict[str, float]:

@@ -90,8 +90,7 @@ def tracks(pl) -> dict:
 
 
 def _met1_track_at(y: float) -> float:
-    t = TEMPLATE["met1_tracks"]
-    ys = [snap(t["offset"] + k * t["pitch"]) for k in range(int(H / t["pitch"]) + 1)]
+    ys = [generator.track_y(k) for k in range(int(H / TEMPLATE["met1_tracks"]["pitch"]) + 1)]
     return min(ys, key=lambda v: abs(v - y))
 
 
