@@ -46,12 +46,22 @@ def report_bench():
 
 
 def read_subckt(path: Path, name: str) -> tuple[list[str], str]:
-    """(ports, text) of `.subckt name` in a SPICE file (the report bench's reader): a missing
-    file, no complete subcircuit or one without a device is a NetlistError."""
+    """(ports, text) of `.subckt name` in a SPICE file, read by the report bench's reader
+    (continuation lines joined); a missing file, no complete subcircuit (no .ends, or another
+    .subckt before it) or one without a device (X or M card) is a NetlistError."""
+    path = Path(path)
+    if not path.exists():
+        raise NetlistError(f"{path}: no such netlist")
     try:
-        return report_bench().read_sub(Path(path), name)
+        ports, text = report_bench().read_sub(path, name)
     except AssertionError as e:
         raise NetlistError(str(e)) from None
+    body = [ln.split() for ln in text.splitlines()[1:-1] if ln.split()]
+    if any(t[0].lower() == ".subckt" for t in body):
+        raise NetlistError(f"{path}: no complete .subckt {name} (another .subckt before its .ends)")
+    if not any(t[0][:1] in "xXmM" for t in body):
+        raise NetlistError(f"{path}: .subckt {name} has no device")
+    return ports, text
 
 
 def _pwl(times_levels: list[tuple[float, float]]) -> str:

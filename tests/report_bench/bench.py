@@ -69,11 +69,7 @@ QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "r
 
 # ----------------------------------------------------------------------------- netlists
 def read_sub(path: Path, name: str) -> tuple[list[str], str]:
-    """(ports, text) of `.subckt name` in a SPICE file; continuation lines joined.  A missing
-    file, no complete subcircuit (another .subckt before its .ends) or one without a device (X
-    or M card) is an AssertionError naming the file."""
-    if not Path(path).exists():
-        raise AssertionError(f"{path}: no such netlist")
+    """(ports, text) of `.subckt name` in a SPICE file."""
     lines = []
     for raw in Path(path).read_text().splitlines():
         if raw.startswith("+") and lines:
@@ -90,11 +86,7 @@ def read_sub(path: Path, name: str) -> tuple[list[str], str]:
             continue
         out.append(ln)
         if t and t[0].lower() == ".ends":
-            if not any(x.split()[0][:1] in "xXmM" for x in out[1:-1] if x.split()):
-                raise AssertionError(f"{path}: .subckt {name} has no device")
             return ports, "\n".join(out) + "\n"
-        if t and t[0].lower() == ".subckt":
-            break
     raise AssertionError(f"no complete .subckt {name} in {path}")
 
 
