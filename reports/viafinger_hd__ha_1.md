@@ -203,4 +203,4 @@ Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output
 ## Sign-off
 
 Magic drc(full) in the tapped two-row context: 0 errors; kit KLayout deck (feol, beol, offgrid): 0 errors; layer checks: 0 errors; LVS (netgen, Magic extraction vs cdl/viafinger_hd__ha_1.cdl): match.
-<!-- inputs 6989c62079c80006 -->
+<!-- inputs fc3874ed39f3f99e -->

@@ -164,4 +164,4 @@ Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output
 ## Sign-off
 
 Magic drc(full) in the tapped two-row context: 0 errors; kit KLayout deck (feol, beol, offgrid): 0 errors; layer checks: 0 errors; LVS (netgen, Magic extraction vs cdl/viafinger_hd__maj3_1.cdl): match.
-<!-- inputs ed8dd24da9a251fe -->
+<!-- inputs ee571f83c2442556 -->

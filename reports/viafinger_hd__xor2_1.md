@@ -172,4 +172,4 @@ Definitions: delays 50 % input to 50 % output; transitions 20-80 % of the output
 ## Sign-off
 
 Magic drc(full) in the tapped two-row context: 0 errors; kit KLayout deck (feol, beol, offgrid): 0 errors; layer checks: 0 errors; LVS (netgen, Magic extraction vs cdl/viafinger_hd__xor2_1.cdl): match.
-<!-- inputs d2aebd7456cd5b6d -->
+<!-- inputs 88f7034d74bf18fb -->
